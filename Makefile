@@ -1,0 +1,27 @@
+# Durix build and checks
+
+PYTHON ?= python3
+SCHEMATICS := $(wildcard xschem/cells/*.sch)
+NETLISTS := $(patsubst xschem/cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+CORNER ?= tt
+
+.PHONY: all netlists test signoff loop clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/cells/%.sch $(wildcard xschem/cells/*.sym) $(wildcard xschem/symbols/*.sym) tools/netlist.py
+	$(PYTHON) tools/netlist.py $< $@
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/durix.toml
+
+loop: netlists
+	signoff sim signoff/durix.toml loop --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Durix benches, measurements and model."""

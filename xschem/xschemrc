@@ -1,0 +1,6 @@
+# Durix xschem setup
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/symbols
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/cells
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+set undo_type memory
