@@ -1,0 +1,253 @@
+"""Waveform measurements."""
+
+import numpy as np
+from scipy.signal import windows
+
+EDGES = ("rise", "fall", "both")
+
+
+def _series(values, name, length=2):
+    """A finite one-dimensional float array of at least `length` values, or ValueError."""
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if array.size < length:
+        raise ValueError(f"{name} has {array.size} values, fewer than {length}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _increasing(values, name, length=2):
+    array = _series(values, name, length)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return array
+
+
+def _number(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
+
+
+def _count(value, name, smallest):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)) or value < smallest:
+        raise ValueError(f"{name} must be an integer of at least {smallest}, not {value!r}")
+    return int(value)
+
+
+def _waveform(time, values, name):
+    time = _increasing(time, "time")
+    values = _series(values, name)
+    if values.size != time.size:
+        raise ValueError(f"{name} has {values.size} values against {time.size} time points")
+    return time, values
+
+
+def crossings(time, volts, level, edge="rise"):
+    """Interpolated times at which volts crosses level, on rising, falling or both edges.
+
+    A sample exactly at level counts as above it, so rising and falling crossings alternate.
+    The result is empty when the signal never crosses.
+    """
+    time, volts = _waveform(time, volts, "volts")
+    level = _number(level, "level")
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {', '.join(EDGES)}, not {edge!r}")
+
+    # Find the samples after each change of side
+    above = volts >= level
+    rising = ~above[:-1] & above[1:]
+    falling = above[:-1] & ~above[1:]
+    chosen = {"rise": rising, "fall": falling, "both": rising | falling}[edge]
+    index = np.flatnonzero(chosen)
+
+    # Interpolate linearly inside each interval
+    start, end = volts[index], volts[index + 1]
+    return time[index] + (level - start) / (end - start) * (time[index + 1] - time[index])
+
+
+def periods(times):
+    """Intervals between successive edge times."""
+    return np.diff(_increasing(times, "edge times"))
+
+
+def frequency(time, volts, level, skip=0):
+    """Mean frequency from the rising crossings that follow the first `skip` of them."""
+    skip = _count(skip, "skip", 0)
+    edges = crossings(time, volts, level, "rise")[skip:]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} rising crossings of {level} V are left after skipping {skip}, fewer than 2")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def period_counts(clock_edges, divided_edges):
+    """Clock edges in each divided period, from one divided edge up to the next."""
+    clock = _increasing(clock_edges, "clock_edges", 1)
+    divided = _increasing(divided_edges, "divided_edges")
+    return np.diff(np.searchsorted(clock, divided))
+
+
+def ratio(clock_edges, divided_edges):
+    """Mean number of clock cycles per divided period, between the first and last divided edge."""
+    return float(np.mean(period_counts(clock_edges, divided_edges)))
+
+
+def phase_error(ref_edges, fb_edges):
+    """For each REF edge, the nearest FB edge minus the REF edge (positive when FB lags).
+
+    Every REF edge must have an FB edge of its own. Two REF edges that share their nearest
+    FB edge (a missing FB edge, or REF edges outside the span of FB) raise ValueError, so
+    limit the REF edges to the part of the run that FB covers.
+    """
+    ref = _increasing(ref_edges, "ref_edges", 1)
+    fb = _increasing(fb_edges, "fb_edges", 1)
+
+    # Pick the nearer of the FB edges on either side
+    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    nearest = np.where(np.abs(fb[before] - ref) <= np.abs(fb[after] - ref), before, after)
+
+    # Reject shared FB edges
+    shared = np.flatnonzero(np.diff(nearest) == 0)
+    if shared.size:
+        first = shared[0]
+        raise ValueError(f"REF edges at {ref[first] * 1e9:.4f} ns and {ref[first + 1] * 1e9:.4f} ns share "
+                         f"the FB edge at {fb[nearest[first]] * 1e9:.4f} ns")
+    return fb[nearest] - ref
+
+
+def hold_error(errors, last=16):
+    """Largest deviation from the mean of the last `last` phase errors."""
+    last = _count(last, "last", 2)
+    tail = _series(errors, "errors", last)[-last:]
+    return float(np.max(np.abs(tail - np.mean(tail))))
+
+
+def halving_time(ref_times, errors):
+    """Time from the first REF edge until the phase error first falls to half its first value.
+
+    The error is interpolated linearly between REF edges, so the result is not quantised to
+    a reference cycle. An error that overshoots through zero has halved on its way down.
+    """
+    times, errors = _waveform(ref_times, errors, "errors")
+    if errors[0] == 0:
+        raise ValueError("the first phase error is zero, so it has no half")
+
+    # Find the first REF edge at or below half
+    share = errors / errors[0]
+    below = np.flatnonzero(share <= 0.5)
+    if below.size == 0:
+        raise ValueError(f"the phase error never falls to half of {errors[0] * 1e12:.3g} ps")
+    index = below[0]
+
+    # Interpolate back to the crossing of half
+    fraction = (share[index - 1] - 0.5) / (share[index - 1] - share[index])
+    crossing = times[index - 1] + fraction * (times[index] - times[index - 1])
+    return float(crossing - times[0])
+
+
+def power(time, current, volts, start, stop):
+    """Mean power that a supply source delivers over [start, stop], in watts.
+
+    Pass the source's own current as ngspice gives it (i(vdd)), which is negative while the
+    source delivers power. The result is -mean(current x volts), and a window over which the
+    source absorbs power raises ValueError, because that means the current has the wrong sign.
+    volts can be the source's waveform or its fixed value.
+    """
+    time, current = _waveform(time, current, "current")
+    if np.ndim(volts) == 0:
+        volts = np.full(time.size, _number(volts, "volts"))
+    else:
+        volts = _waveform(time, volts, "volts")[1]
+    start, stop = _number(start, "start"), _number(stop, "stop")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s is not inside {time[0]:.4g} to {time[-1]:.4g} s")
+
+    # Integrate the delivered power, with the window ends interpolated
+    delivered = -current * volts
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, delivered)], delivered[inside], [np.interp(stop, time, delivered)]))
+    mean = np.trapezoid(values, span) / (stop - start)
+    if mean <= 0:
+        raise ValueError(f"the source absorbs {-mean:.4g} W over the window: pass its own current, as ngspice gives it")
+    return float(mean)
+
+
+def overlap_pct(bands):
+    """Smallest overlap of adjacent bands, in percent of the narrower band; negative for a gap.
+
+    bands holds (f_low, f_high) of each band over the control window, in band order.
+    """
+    if bands is None:
+        raise ValueError("bands is missing")
+    try:
+        table = np.asarray(bands, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("bands must be (f_low, f_high) pairs of numbers") from None
+    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 2:
+        raise ValueError(f"bands must hold at least two (f_low, f_high) pairs, not shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("bands holds a frequency that is not finite")
+    low, high = table[:, 0], table[:, 1]
+    if np.any(high <= low):
+        raise ValueError(f"band {int(np.flatnonzero(high <= low)[0])} has f_high at or below f_low")
+
+    # Compare each band with the next
+    shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    narrower = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
+    return float(np.min(100 * shared / narrower))
+
+
+def spur_dbc(time, volts, f_carrier, f_offset):
+    """Larger of the two sidebands at f_carrier +- f_offset, in dB below the carrier.
+
+    Pass only the settled part of the run. It is cut to a whole number of offset periods at
+    its end (at least 6), resampled linearly onto a uniform grid at the median simulator step
+    (and at least 16 points a carrier cycle), and windowed with a flat-top window before the
+    FFT. The flat top reads a tone within 0.01 dB wherever it falls between bins, and its
+    main lobe spans 5 bins either side, so 6 offset periods keep the sidebands clear of it.
+    Each tone is the largest bin within one bin of its frequency.
+    """
+    time, volts = _waveform(time, volts, "volts")
+    f_carrier, f_offset = _number(f_carrier, "f_carrier"), _number(f_offset, "f_offset")
+    if not 0 < f_offset < f_carrier:
+        raise ValueError(f"f_offset must lie between 0 and f_carrier, not {f_offset:.4g} Hz")
+
+    # Cut the record to whole offset periods
+    cycles = int(np.floor((time[-1] - time[0]) * f_offset))
+    if cycles < 6:
+        raise ValueError(f"the record holds {cycles} offset periods, fewer than 6")
+    duration = cycles / f_offset
+
+    # Resample onto a uniform grid
+    step = min(np.median(np.diff(time)), 1 / (16 * f_carrier))
+    points = int(np.ceil(duration / step))
+    grid = time[-1] - duration + np.arange(points) * (duration / points)
+    samples = np.interp(grid, time, volts)
+
+    # Window and transform
+    window = windows.flattop(points, sym=False)
+    spectrum = np.abs(np.fft.rfft((samples - np.mean(samples)) * window))
+
+    # Read each tone near its bin
+    def tone(frequency):
+        center = int(round(frequency * duration))
+        return np.max(spectrum[max(center - 1, 0):center + 2])
+
+    carrier = tone(f_carrier)
+    sideband = max(tone(f_carrier - f_offset), tone(f_carrier + f_offset))
+    if carrier <= 0 or sideband <= 0:
+        raise ValueError("the spectrum holds no carrier or no sideband energy")
+    return float(20 * np.log10(sideband / carrier))
