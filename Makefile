@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard xschem/cells/*.sch)
 NETLISTS := $(patsubst xschem/cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt
 
-.PHONY: all netlists test signoff loop clean
+.PHONY: all netlists test signoff check loop clean
 
 all: netlists
 
@@ -18,7 +18,10 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
-	signoff run signoff/durix.toml
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+check: test signoff
 
 loop: netlists
 	signoff sim signoff/durix.toml loop --corner $(CORNER)

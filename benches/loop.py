@@ -91,7 +91,7 @@ def run(levels, vdd, band, vtune, stem="loop", step=MAX_STEP):
                    stem, ["v(fb)", "v(xdut.ref)", "v(xdut.vtune)", "v(ph0)", "i(vsup)"], minutes=95)
     ref = measure.crossings(data["time"], data["v(xdut.ref)"], vdd / 2, "rise")
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-    ref = ref[ref > enable_at]
+    ref = ref[(ref > enable_at) & (ref < fb[-1] + REF_PERIOD / 2)]
     errors = measure.phase_error(ref, fb)
     hold = measure.hold_error(errors, last=HOLD_CYCLES)
     window = (ref[-HOLD_CYCLES - 1], ref[-1])
@@ -107,6 +107,10 @@ def run(levels, vdd, band, vtune, stem="loop", step=MAX_STEP):
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     figures["cpu_s"] = cpu
     print(f"ran {len(errors)} reference cycles in {cpu:.0f} s of ngspice CPU time", flush=True)
+    # Keep the settling record for the lock plot
+    vtune = np.interp(ref, data["time"], data["v(xdut.vtune)"])
+    np.savetxt(sim.folder() / f"{stem}_settling.csv", np.c_[ref * 1e9, errors * 1e12, vtune], delimiter=",",
+               header="ref_edge_ns,phase_error_ps,vtune_v", comments="")
     return figures, (data["time"], ref, errors)
 
 

@@ -76,6 +76,7 @@ bmid VMID VSS V = v(VDD)/2
 rpump IPUMP VSS 1meg
 rvtoi IVTOI VSS 1meg
 rota IOTA VSS 1meg
+rload VDD VSS 10k
 .ends bias
 
 .subckt ref_buffer REFCLK REF VDD VSS
