@@ -1,0 +1,345 @@
+"""Measurement tests."""
+
+import numpy as np
+import pytest
+
+from durix import measure
+
+PS = 1e-12
+NS = 1e-9
+
+
+def uneven_time(stop, step, seed=1):
+    """Time points with steps between half and one and a half times `step`, as a simulator gives."""
+    steps = np.random.default_rng(seed).uniform(0.5 * step, 1.5 * step, int(1.2 * stop / step))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def clock(frequency, phase, stop=20 * NS):
+    time = uneven_time(stop, 2 * PS)
+    return time, 0.35 + 0.35 * np.sin(2 * np.pi * frequency * time + phase)
+
+
+# crossings
+
+def test_crossings_of_a_sine_land_on_its_phase():
+    time, volts = clock(1e9, 0.3)
+    rises = measure.crossings(time, volts, 0.35, "rise")
+    falls = measure.crossings(time, volts, 0.35, "fall")
+
+    # Compare with the zero phases of the sine
+    assert rises.size == falls.size == 20
+    assert np.max(np.abs(rises - (np.arange(1, 21) - 0.3 / (2 * np.pi)) * NS)) < 0.01 * PS
+    assert np.max(np.abs(falls - (np.arange(20) + 0.5 - 0.3 / (2 * np.pi)) * NS)) < 0.01 * PS
+
+
+def test_crossings_both_interleaves_the_edges():
+    time, volts = clock(1e9, 0.3)
+    both = measure.crossings(time, volts, 0.35, "both")
+    assert both.size == 40
+    assert np.allclose(both[0::2], measure.crossings(time, volts, 0.35, "fall"))
+    assert np.allclose(both[1::2], measure.crossings(time, volts, 0.35, "rise"))
+
+
+def test_crossings_at_an_offset_level():
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    volts = np.array([0.0, 0.7, 0.7, 0.0])
+    assert measure.crossings(time, volts, 0.525) == pytest.approx([0.75 * NS])
+    assert measure.crossings(time, volts, 0.525, "fall") == pytest.approx([2.25 * NS])
+
+
+def test_crossings_of_a_flat_signal_are_empty():
+    time = np.linspace(0, 1 * NS, 11)
+    assert measure.crossings(time, np.full(11, 0.2), 0.35).size == 0
+
+
+@pytest.mark.parametrize("time, volts, level, edge", [
+    (None, [0, 1], 0.5, "rise"),
+    ([], [], 0.5, "rise"),
+    ([0.0], [1.0], 0.5, "rise"),
+    ([0, 1, 2], [0, 1], 0.5, "rise"),
+    ([0, 2, 1], [0, 1, 0], 0.5, "rise"),
+    ([0, 1, 1], [0, 1, 0], 0.5, "rise"),
+    ([0, 1, 2], [0, np.nan, 0], 0.5, "rise"),
+    ([0, 1, 2], [0, 1, 0], np.inf, "rise"),
+    ([0, 1, 2], ["0", "high", "0"], 0.5, "rise"),
+    ([0, 1, 2], [0, 1, 0], 0.5, "up"),
+])
+def test_crossings_rejects_bad_input(time, volts, level, edge):
+    with pytest.raises(ValueError):
+        measure.crossings(time, volts, level, edge)
+
+
+# periods and frequency
+
+def test_periods_are_the_edge_intervals():
+    assert measure.periods([1 * NS, 1.25 * NS, 1.75 * NS]) == pytest.approx([0.25 * NS, 0.5 * NS])
+    with pytest.raises(ValueError):
+        measure.periods([1 * NS])
+    with pytest.raises(ValueError):
+        measure.periods([2 * NS, 1 * NS])
+
+
+def chirp():
+    """Four cycles at 2 GHz, then 4 GHz until 10 ns."""
+    time = uneven_time(10 * NS, 1 * PS)
+    switch = 2 * NS
+    phase = np.where(time < switch, 2 * np.pi * 2e9 * time,
+                     2 * np.pi * (2e9 * switch + 4e9 * (time - switch))) + 0.5
+    return time, 0.35 + 0.35 * np.sin(phase)
+
+
+def test_frequency_of_a_sine():
+    time, volts = clock(4.5e9, 1.0)
+    assert measure.frequency(time, volts, 0.35) == pytest.approx(4.5e9, rel=1e-6)
+
+
+def test_frequency_skips_the_start():
+    time, volts = chirp()
+    assert measure.frequency(time, volts, 0.35, skip=4) == pytest.approx(4e9, rel=1e-6)
+    assert measure.frequency(time, volts, 0.35) < 3.8e9
+
+
+def test_frequency_needs_two_crossings():
+    time, volts = clock(1e9, 0.3, stop=2.5 * NS)
+    with pytest.raises(ValueError):
+        measure.frequency(time, volts, 0.35, skip=1)
+    with pytest.raises(ValueError):
+        measure.frequency(time, np.full(time.size, 0.1), 0.35)
+    with pytest.raises(ValueError):
+        measure.frequency(time, volts, 0.35, skip=-1)
+    with pytest.raises(ValueError):
+        measure.frequency(time, volts, 0.35, skip=0.5)
+
+
+# ratio and period counts
+
+def divided(clock_edges, counts, delay=30 * PS):
+    """Output edges a fixed delay after every clock edge that ends a period of `counts` cycles."""
+    return clock_edges[np.cumsum(np.concatenate(([0], counts)))] + delay
+
+
+def test_ratio_of_exact_dividers():
+    edges = np.arange(200) / 4.5e9
+    assert measure.ratio(edges, divided(edges, [3] * 40)) == 3.0
+    assert measure.ratio(edges, divided(edges, [4] * 40)) == 4.0
+
+
+def test_period_counts_flag_one_short_period():
+    edges = np.arange(200) / 4.5e9
+    counts = [4, 4, 3, 4, 5, 4]
+    assert list(measure.period_counts(edges, divided(edges, counts))) == counts
+    assert measure.ratio(edges, divided(edges, counts)) == pytest.approx(24 / 6)
+
+
+def test_ratio_of_a_pulse_swallow_divider():
+    # Build N = 18 from P = 5 and S = 2, as two periods of /3 and three of /4
+    edges = np.arange(400) / 4.5e9
+    prescaled = divided(edges, [3, 3, 4, 4, 4] * 10)
+    feedback = prescaled[::5]
+    assert measure.ratio(edges, feedback) == 18.0
+
+
+def test_ratio_rejects_bad_input():
+    edges = np.arange(20) * NS
+    with pytest.raises(ValueError):
+        measure.ratio(edges, [5.5 * NS])
+    with pytest.raises(ValueError):
+        measure.ratio(edges, [9.5 * NS, 5.5 * NS])
+    with pytest.raises(ValueError):
+        measure.ratio([], [1.5 * NS, 5.5 * NS])
+    with pytest.raises(ValueError):
+        measure.period_counts(edges, [1.5 * NS, np.nan])
+
+
+# phase error and hold error
+
+REF = np.arange(1, 41) * 4 * NS
+
+
+@pytest.mark.parametrize("lag", [20 * PS, -35 * PS, 1.9 * NS, -1.9 * NS])
+def test_phase_error_sign_follows_the_lag(lag):
+    errors = measure.phase_error(REF, REF + lag)
+    assert errors.size == REF.size
+    assert np.allclose(errors, lag, rtol=0, atol=1e-3 * PS)
+
+
+def test_phase_error_tracks_a_changing_lag():
+    lags = np.linspace(150, -40, REF.size) * PS
+    fb = np.concatenate(([REF[0] - 4 * NS], REF + lags, [REF[-1] + 4 * NS]))
+    assert np.allclose(measure.phase_error(REF, fb), lags, rtol=0, atol=1e-3 * PS)
+
+
+def test_phase_error_fails_on_a_missing_fb_edge():
+    fb = np.delete(REF + 20 * PS, 10)
+    with pytest.raises(ValueError):
+        measure.phase_error(REF, fb)
+    with pytest.raises(ValueError):
+        measure.phase_error(REF, [])
+    with pytest.raises(ValueError):
+        measure.phase_error(REF[::-1], REF)
+
+
+def test_phase_error_fails_outside_the_fb_span():
+    with pytest.raises(ValueError):
+        measure.phase_error(REF, REF[5:] + 20 * PS)
+
+
+@pytest.mark.parametrize("first, second, worst", [(13.0, 5.0, 4.875), (5.0, 13.0, 4.875),
+                                                  (15.0, 7.0, 4.875), (7.0, 15.0, 4.875)])
+def test_hold_error_finds_the_worst_in_either_order(first, second, worst):
+    # Place a larger excursion before the last 16 values, where it must not count
+    tail = [10.0] * 14
+    tail[3], tail[9] = first, second
+    errors = np.array([80.0] + [10.0] * 5 + tail + [10.0, 10.0]) * PS
+    assert measure.hold_error(errors) == pytest.approx(worst * PS)
+
+
+def test_hold_error_of_a_steady_offset_is_zero():
+    assert measure.hold_error(np.full(20, -12 * PS)) == pytest.approx(0, abs=1e-6 * PS)
+
+
+def test_hold_error_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.hold_error(np.ones(15) * PS)
+    with pytest.raises(ValueError):
+        measure.hold_error(np.r_[np.ones(15), np.nan] * PS)
+    with pytest.raises(ValueError):
+        measure.hold_error(None)
+    with pytest.raises(ValueError):
+        measure.hold_error(np.ones(20) * PS, last=1)
+
+
+# halving time
+
+def test_halving_time_interpolates_between_edges():
+    times = np.arange(6) * 4 * NS
+    errors = np.array([100, 80, 60, 40, 20, 10]) * PS
+    assert measure.halving_time(times, errors) == pytest.approx(10 * NS)
+    assert measure.halving_time(times, -errors) == pytest.approx(10 * NS)
+
+
+def test_halving_time_counts_from_the_first_edge():
+    times = 100 * NS + np.arange(6) * 4 * NS
+    errors = np.array([150, 140, 100, 70, 40, 10]) * PS
+    assert measure.halving_time(times, errors) == pytest.approx(8 * NS + 25 / 30 * 4 * NS)
+
+
+def test_halving_time_of_an_exponential():
+    # Sample a decay that halves in 10.4 ns at 4 ns edges, where a whole cycle would read 12 ns
+    times = np.arange(20) * 4 * NS
+    errors = 150 * PS * np.exp(-times / (15 * NS))
+    exact = 15 * NS * np.log(2)
+    assert measure.halving_time(times, errors) == pytest.approx(exact, rel=0.03)
+
+
+def test_halving_time_through_an_overshoot():
+    times = np.arange(4) * 4 * NS
+    errors = np.array([100, 100, -20, -5]) * PS
+    assert measure.halving_time(times, errors) == pytest.approx(4 * NS + 50 / 120 * 4 * NS)
+
+
+def test_halving_time_rejects_bad_input():
+    times = np.arange(5) * 4 * NS
+    with pytest.raises(ValueError):
+        measure.halving_time(times, np.array([100, 90, 80, 70, 60]) * PS)
+    with pytest.raises(ValueError):
+        measure.halving_time(times, np.array([0, 90, 80, 70, 60]) * PS)
+    with pytest.raises(ValueError):
+        measure.halving_time(times[:4], np.array([100, 90, 40, 30, 20]) * PS)
+    with pytest.raises(ValueError):
+        measure.halving_time(times[::-1], np.array([100, 90, 40, 30, 20]) * PS)
+
+
+# power
+
+def square_current(low=-1e-3, high=-3e-3, period=4 * NS, cycles=10):
+    """A supply current that alternates between two values every half period, with 1 fs edges."""
+    time, current = [], []
+    for index in range(2 * cycles):
+        start = index * period / 2
+        value = low if index % 2 == 0 else high
+        time += [start + 1e-3 * PS if index else 0.0, start + period / 2]
+        current += [value, value]
+    return np.array(time), np.array(current)
+
+
+def test_power_of_a_square_current():
+    time, current = square_current()
+    assert measure.power(time, current, 0.7, 0, 40 * NS) == pytest.approx(1.4e-3, rel=1e-6)
+    assert measure.power(time, current, np.full(time.size, 0.735), 4 * NS, 20 * NS) == pytest.approx(1.47e-3, rel=1e-6)
+
+
+def test_power_of_a_part_window():
+    # Cover 1.5 periods: one whole period and one low half at 1 mA
+    time, current = square_current()
+    assert measure.power(time, current, 0.7, 4 * NS, 10 * NS) == pytest.approx(0.7 * (4 * 2e-3 + 2 * 1e-3) / 6, rel=1e-6)
+
+
+def test_power_rejects_a_current_of_the_wrong_sign():
+    time, current = square_current()
+    with pytest.raises(ValueError):
+        measure.power(time, -current, 0.7, 0, 40 * NS)
+
+
+@pytest.mark.parametrize("start, stop, volts", [(0, 50 * NS, 0.7), (-1 * NS, 4 * NS, 0.7), (8 * NS, 4 * NS, 0.7),
+                                                (0, 4 * NS, np.nan), (0, 4 * NS, [0.7, 0.7]), (0, 4 * NS, None)])
+def test_power_rejects_a_bad_window_or_supply(start, stop, volts):
+    time, current = square_current()
+    with pytest.raises(ValueError):
+        measure.power(time, current, volts, start, stop)
+
+
+# band overlap
+
+@pytest.mark.parametrize("bands, worst", [
+    ([(1.0, 2.0), (1.5, 3.0), (2.8, 4.0)], 100 * 0.2 / 1.2),
+    ([(2.8, 4.0), (1.5, 3.0), (1.0, 2.0)], 100 * 0.2 / 1.2),
+    ([(1.0, 2.0), (1.9, 3.0), (2.0, 3.5)], 10.0),
+    ([(1.0, 2.0), (2.5, 3.0), (2.6, 3.1)], -100.0),
+])
+def test_overlap_finds_the_worst_pair(bands, worst):
+    assert measure.overlap_pct(bands) == pytest.approx(worst)
+
+
+def test_overlap_of_nested_bands_is_whole():
+    assert measure.overlap_pct([(1.0, 4.0), (2.0, 3.0)]) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("bands", [None, [], [(1.0, 2.0)], [(1.0, 2.0), (3.0, 2.5)], [(1.0, 2.0, 3.0), (2.0, 3.0, 4.0)],
+                                   [(1.0, 2.0), (np.nan, 3.0)], [(1.0, 2.0), ("fast", 3.0)]])
+def test_overlap_rejects_bad_bands(bands):
+    with pytest.raises(ValueError):
+        measure.overlap_pct(bands)
+
+
+# spur level
+
+def modulated(f_carrier, f_offset, index, stop=40 * NS, square=False):
+    time = uneven_time(stop, 1 * PS, seed=2)
+    wave = np.sin(2 * np.pi * f_carrier * time + index * np.sin(2 * np.pi * f_offset * time))
+    if square:
+        wave = np.tanh(8 * wave)
+    return time, 0.35 + 0.35 * wave
+
+
+@pytest.mark.parametrize("f_carrier, f_offset, index", [(4e9, 250e6, 0.05), (4e9, 250e6, 0.005), (4.1e9, 237e6, 0.02)])
+def test_spur_of_phase_modulation(f_carrier, f_offset, index):
+    time, volts = modulated(f_carrier, f_offset, index)
+    assert measure.spur_dbc(time, volts, f_carrier, f_offset) == pytest.approx(20 * np.log10(index / 2), abs=0.1)
+
+
+def test_spur_of_a_square_clock_reads_its_fundamental():
+    time, volts = modulated(4e9, 250e6, 0.05, square=True)
+    assert measure.spur_dbc(time, volts, 4e9, 250e6) == pytest.approx(20 * np.log10(0.025), abs=0.2)
+
+
+def test_spur_needs_six_offset_periods():
+    time, volts = modulated(4e9, 250e6, 0.05, stop=20 * NS)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(time, volts, 4e9, 250e6)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(time, volts, 4e9, 5e9)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(time[::-1], volts, 4e9, 500e6)
