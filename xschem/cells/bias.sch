@@ -1,0 +1,89 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -380 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -400 -350 0 1 {name=p2 lab=VSS}
+C {opin.sym} -400 -320 0 0 {name=p3 lab=IPUMP}
+C {opin.sym} -400 -290 0 0 {name=p4 lab=IVTOI}
+C {opin.sym} -400 -260 0 0 {name=p5 lab=IOTA}
+C {opin.sym} -400 -230 0 0 {name=p6 lab=VMID}
+T {bias} -400 -440 0 0 0.4 0.4 {}
+C {nfet.sym} 0 0 0 0 {name=M2 model=nmos_lvt nfin=16 l=100n}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vbn}
+C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vbp}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=rs}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+T {16 fins: K = 4, so I R = n Vt ln 4} 40 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 400 0 0 0 {name=M1 model=nmos_lvt nfin=4 l=100n}
+C {lab_pin.sym} 380 0 0 0 {name=l5 lab=vbn}
+C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=vbn}
+C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
+T {4 fins at 2 uA: weak inversion, 0.5 uA a fin} 440 -60 0 0 0.2 0.2 {}
+C {res.sym} 800 0 0 0 {name=R1 value="\{26k*rscale\}" m=1 footprint=1206 device=resistor}
+C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=rs}
+C {lab_pin.sym} 800 30 0 0 {name=l10 lab=VSS}
+T {26k: IPUMP = 1.5 uA at tt} 840 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 0 0 0 {name=M6 model=nmos_lvt nfin=8 l=100n}
+C {lab_pin.sym} 1180 0 0 0 {name=l11 lab=vbn}
+C {lab_pin.sym} 1220 -30 0 1 {name=l12 lab=start}
+C {lab_pin.sym} 1220 30 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 1220 0 0 1 {name=l14 lab=VSS}
+T {8 fins: 4 uA outruns M5 at every corner} 1240 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 0 0 0 {name=M7 model=nmos_rvt nfin=2 l=40n}
+C {lab_pin.sym} 1580 0 0 0 {name=l15 lab=start}
+C {lab_pin.sym} 1620 -30 0 1 {name=l16 lab=vbp}
+C {lab_pin.sym} 1620 30 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 1620 0 0 1 {name=l18 lab=VSS}
+T {RVT: pulls vbp down at power-up, leaks little at 125 C} 1640 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 0 300 0 0 {name=M8 model=nmos_lvt nfin=3 l=100n}
+C {lab_pin.sym} -20 300 0 0 {name=l19 lab=vbn}
+C {lab_pin.sym} 20 270 0 1 {name=l20 lab=IPUMP}
+C {lab_pin.sym} 20 330 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 20 300 0 1 {name=l22 lab=VSS}
+T {3 fins: 1.5 uA pump unit} 40 240 0 0 0.2 0.2 {}
+C {nfet.sym} 400 300 0 0 {name=M9 model=nmos_lvt nfin=20 l=100n}
+C {lab_pin.sym} 380 300 0 0 {name=l23 lab=vbn}
+C {lab_pin.sym} 420 270 0 1 {name=l24 lab=IVTOI}
+C {lab_pin.sym} 420 330 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 420 300 0 1 {name=l26 lab=VSS}
+T {20 fins: 10 uA} 440 240 0 0 0.2 0.2 {}
+C {nfet.sym} 800 300 0 0 {name=M10 model=nmos_lvt nfin=10 l=100n}
+C {lab_pin.sym} 780 300 0 0 {name=l27 lab=vbn}
+C {lab_pin.sym} 820 270 0 1 {name=l28 lab=IOTA}
+C {lab_pin.sym} 820 330 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 820 300 0 1 {name=l30 lab=VSS}
+T {10 fins: 5 uA} 840 240 0 0 0.2 0.2 {}
+C {res.sym} 1200 300 0 0 {name=R2 value="\{10k*rscale\}" m=1 footprint=1206 device=resistor}
+C {lab_pin.sym} 1200 270 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 1200 330 0 0 {name=l32 lab=VMID}
+T {10k: 5 kohm source for the HOLD clamp} 1240 240 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 300 0 0 {name=M3 model=pmos_lvt nfin=4 l=100n}
+C {lab_pin.sym} 1580 300 0 0 {name=l33 lab=vbp}
+C {lab_pin.sym} 1620 330 0 1 {name=l34 lab=vbp}
+C {lab_pin.sym} 1620 270 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 1620 300 0 1 {name=l36 lab=VDD}
+T {4 fins, 100n: 1:1 mirror, small Vds error} 1640 240 0 0 0.2 0.2 {}
+C {pfet.sym} 0 600 0 0 {name=M4 model=pmos_lvt nfin=4 l=100n}
+C {lab_pin.sym} -20 600 0 0 {name=l37 lab=vbp}
+C {lab_pin.sym} 20 630 0 1 {name=l38 lab=vbn}
+C {lab_pin.sym} 20 570 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 20 600 0 1 {name=l40 lab=VDD}
+T {matches M3} 40 540 0 0 0.2 0.2 {}
+C {pfet.sym} 400 600 0 0 {name=M5 model=pmos_rvt nfin=1 l=1000n}
+C {lab_pin.sym} 380 600 0 0 {name=l41 lab=vbn}
+C {lab_pin.sym} 420 630 0 1 {name=l42 lab=start}
+C {lab_pin.sym} 420 570 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 420 600 0 1 {name=l44 lab=VDD}
+T {1 fin, 1 um, gated by vbn: weak pull-up that fades once the core runs} 440 540 0 0 0.2 0.2 {}
+C {res.sym} 800 600 0 0 {name=R3 value="\{10k*rscale\}" m=1 footprint=1206 device=resistor}
+C {lab_pin.sym} 800 570 0 0 {name=l45 lab=VMID}
+C {lab_pin.sym} 800 630 0 0 {name=l46 lab=VSS}
+T {equal to R2: VMID = VDD/2} 840 540 0 0 0.2 0.2 {}
+C {capa.sym} 1200 600 0 0 {name=C1 value="\{1p*cscale\}" m=1 footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 570 0 0 {name=l47 lab=VMID}
+C {lab_pin.sym} 1200 630 0 0 {name=l48 lab=VSS}
+T {1p: holds VMID against gate kicks} 1240 540 0 0 0.2 0.2 {}
