@@ -115,8 +115,6 @@ def test_hierarchy_gets_loads_in_both_blocks():
     assert re.search(r"(?m)^\.ends pair$", text) and re.search(r"(?m)^\.ends inverter$", text)
 
 
-@pytest.mark.xfail(strict=True, reason="tools/netlist.py loads a net twice when it sits on two pins of one device, "
-                                        "and ngspice rejects the repeated Cwire_ name")
 def test_diode_connected_net_gets_one_load():
     mirror = (".subckt mirror IN OUT VDD VSS\n"
               "M1 gate gate VDD VDD pmos_lvt l=20n nfin=2\n"

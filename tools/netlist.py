@@ -40,11 +40,15 @@ def safe(net):
 
 def loaded(name, ports, lines):
     """One .subckt with a {wire} capacitor on each net that is not a port."""
-    devices = [line for line in lines if line and line[0] not in "*."]
-    nets = []
+    devices = [line for line in lines if line and line[0] not in "*"]
+    nets = {}
     for line in devices:
-        nets += [node for node in nodes_of(line, ports) if node not in nets]
-    local = [net for net in nets if net not in ports and net.lower() not in ("0", "gnd")]
+        if line[0] == ".":
+            continue
+        for node in nodes_of(line, ports):
+            nets.setdefault(node.lower(), node)
+    known = {port.lower() for port in ports} | {"0", "gnd"}
+    local = [net for key, net in nets.items() if key not in known]
     ground = "VSS" if "VSS" in ports else "0"
     loads = [f"Cwire_{safe(net)} {net} {ground} {{wire}}" for net in local]
     return [f".subckt {name} {' '.join(ports)}", *devices, *loads, f".ends {name}", ""]
@@ -56,9 +60,10 @@ def with_wire_loads(text):
     lines = text.replace("\n+", " ").split("\n")
     for line in lines:
         words = line.split()
-        if words[:1] == [".subckt"]:
-            inside = (words[1], [word for word in words[2:] if "=" not in word], [])
-        elif words[:1] == [".ends"] and inside:
+        first = words[0].lower() if words else ""
+        if first == ".subckt":
+            inside = (words[1], [word for word in words[2:] if "=" not in word and word.lower() != "params:"], [])
+        elif first == ".ends" and inside:
             out += loaded(*inside)
             inside = None
         elif inside:
