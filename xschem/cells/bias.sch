@@ -23,10 +23,10 @@ C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=vbn}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
 T {4 fins at 2 uA: weak inversion, 0.5 uA a fin} 440 -60 0 0 0.2 0.2 {}
-C {res.sym} 800 0 0 0 {name=R1 value="\{26k*rscale\}" m=1 footprint=1206 device=resistor}
+C {res.sym} 800 0 0 0 {name=R1 value="\{26.2k*rscale\}" m=1 footprint=1206 device=resistor}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=rs}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=VSS}
-T {26k: IPUMP = 1.5 uA at tt} 840 -60 0 0 0.2 0.2 {}
+T {26.2k: IPUMP = 1.5 uA at tt} 840 -60 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 0 0 0 {name=M6 model=nmos_lvt nfin=8 l=100n}
 C {lab_pin.sym} 1180 0 0 0 {name=l11 lab=vbn}
 C {lab_pin.sym} 1220 -30 0 1 {name=l12 lab=start}

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Charge pump bench"""
+
+import sys
+
+import numpy as np
+
+from durix import measure, sim
+
+CODE = 16
+OFFSETS = (-0.13, 0.0, 0.13)
+EDGE = 20e-12
+UP_PULSE = (1e-9, 4e-9)
+DN_PULSE = (6e-9, 9e-9)
+STOP = 10e-9
+STEP = 2e-12
+
+# Average the current from 1.5 ns after each rising edge to the falling edge, so that the
+# switched nodes have settled.
+SETTLE = 1.5e-9
+WINDOW_MIN = 1e-9
+
+INPUTS = ("up", "upb", "dn", "dnb")
+
+
+def driver(net, pulses):
+    """A PWL source through 100 ohm into an inverter whose output is net, high during each pulse."""
+    points = [(0.0, "{vdd}")]
+    for start, stop in pulses:
+        if start > 0:
+            points += [(start, "{vdd}"), (start + EDGE, "0")]
+        else:
+            points = [(0.0, "0")]
+        if stop < STOP:
+            points += [(stop, "0"), (stop + EDGE, "{vdd}")]
+    wave = " ".join(f"{time:.6e} {value}" for time, value in points)
+    return [f"v{net}_source {net}_source 0 PWL({wave})",
+            f"r{net}_source {net}_source {net}_drive 100",
+            f"n{net}_p {net} {net}_drive vdd vdd pmos_lvt nfin=2 l=20n",
+            f"n{net}_n {net} {net}_drive 0 0 nmos_lvt nfin=2 l=20n"]
+
+
+def complement(pulses):
+    """Pulses of the complementary input over [0, STOP]."""
+    edges = [0.0] + [edge for pulse in pulses for edge in pulse] + [STOP]
+    return [(edges[index], edges[index + 1]) for index in range(0, len(edges), 2) if edges[index + 1] > edges[index]]
+
+
+def body(vctrl, enable, up=(), dn=()):
+    """Bias and pump with VCTRL held by a source, each input driven through an inverter."""
+    code = [(CODE >> bit) & 1 for bit in range(5)]
+    # Allow more DC iterations, because the tri-stated sweep at ss and -40 C needs over 100.
+    lines = [".options itl1=500",
+             "vsupply vdd 0 {vdd}",
+             f"vctl vctrl 0 {vctrl:.6f}",
+             "xbias vdd 0 ipump_bias ivtoi iota vmid bias",
+             "vipump ipump ipump_bias 0",
+             "xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ipump iota vctrl vdd 0 charge_pump",
+             "nvtoi ivtoi ivtoi vdd vdd pmos_lvt nfin=12 l=60n",
+             f"ven en_source 0 {'{vdd}' if enable else 0}",
+             "ren en_source en 100"]
+    lines += [f"vicp{bit} icp{bit}_source 0 {'{vdd}' if code[bit] else 0}" for bit in range(5)]
+    lines += [f"ricp{bit} icp{bit}_source icp{bit} 100" for bit in range(5)]
+    lines += driver("up", up) + driver("upb", complement(up))
+    lines += driver("dn", dn) + driver("dnb", complement(dn))
+    nets = ["ipump", "ipump_bias", "ivtoi", "iota", "vmid", "en"] + list(INPUTS) + [f"{net}_drive" for net in INPUTS]
+    lines += [f"cwire_{net} {net} 0 {{wire}}" for net in nets]
+    return "\n".join(lines)
+
+
+def window_mean(time, current, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise sim.SimulationError(f"too few samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def pulse_current(data, net, level):
+    """Mean current into the pump's VCTRL over the settled end of the single pulse on net."""
+    time = data["time"]
+    rises = measure.crossings(time, data[f"v({net})"], level, "rise")
+    falls = measure.crossings(time, data[f"v({net})"], level, "fall")
+    if rises.size != 1 or falls.size != 1:
+        raise sim.SimulationError(f"{net} made {rises.size} rising and {falls.size} falling edges, not one pulse")
+    if falls[0] < rises[0] + SETTLE + WINDOW_MIN:
+        raise sim.SimulationError(f"the pulse on {net} is {(falls[0] - rises[0]) * 1e9:.3f} ns long, too short to settle")
+    return window_mean(time, data["i(vctl)"], rises[0] + SETTLE, falls[0])
+
+
+def currents(vdd, vctrl, step):
+    """Up and down currents at one VCTRL, in uA, and the unit current from the bias."""
+    deck = sim.deck(body(vctrl, True, [UP_PULSE], [DN_PULSE]) + f"\n.tran {step:.3e} {STOP:.3e} 0 {step:.3e}",
+                    f"pump at VCTRL {vctrl:.4f} V")
+    stem = f"pump_{round(vctrl * 1e4)}"
+    data = sim.run(deck, stem, ["i(vctl)", "i(vipump)", "v(up)", "v(dn)", "v(xpump.dummy)"])
+    up = pulse_current(data, "up", vdd / 2) * 1e6
+    down = -pulse_current(data, "dn", vdd / 2) * 1e6
+    ipump = window_mean(data["time"], data["i(vipump)"], 0, UP_PULSE[0]) * 1e6
+    if min(up, down, ipump) <= 0:
+        raise sim.SimulationError(f"VCTRL {vctrl:.4f} V: up {up:.3f} uA, down {down:.3f} uA, unit {ipump:.3f} uA")
+    dummy = data["v(xpump.dummy)"]
+    print(f"VCTRL {vctrl:.4f} V: up {up:.3f} uA, down {down:.3f} uA, dummy node {dummy.min():.3f} to {dummy.max():.3f} V",
+          flush=True)
+    return up, down, ipump
+
+
+def leakage(vdd):
+    """Current into VCTRL with EN low at each control voltage, in nA, from a DC sweep."""
+    low = vdd / 2 + OFFSETS[0]
+    step = (OFFSETS[-1] - OFFSETS[0]) / (len(OFFSETS) - 1)
+    deck = sim.deck(body(low, False) + f"\n.dc vctl {low:.6f} {low + (len(OFFSETS) - 0.5) * step:.6f} {step:.6f}",
+                    "pump tri-stated")
+    data = sim.run(deck, "pump_leakage", ["i(vctl)"])
+    sweep, current = next(iter(data.values())), data["i(vctl)"]
+    if sweep.size != len(OFFSETS):
+        raise sim.SimulationError(f"the leakage sweep has {sweep.size} points, not {len(OFFSETS)}")
+    for volts, amps in zip(sweep, current):
+        print(f"EN low, VCTRL {volts:.4f} V: {amps * 1e9:.4f} nA", flush=True)
+    return np.abs(current).max() * 1e9
+
+
+def main():
+    step = float(sys.argv[1]) * 1e-12 if len(sys.argv) > 1 else STEP
+    name, vdd, temperature, _ = sim.corner()
+    print(f"pump bench at {name}: {vdd} V, {temperature} C, code {CODE}, {step * 1e12:g} ps maximum step", flush=True)
+
+    # Measure both currents at each control voltage
+    results = {}
+    for offset in OFFSETS:
+        results[offset] = currents(vdd, vdd / 2 + offset, step)
+    mismatch = max(200 * abs(up - down) / (up + down) for up, down, _ in results.values())
+    up, down, ipump = results[0.0]
+
+    # Measure the leakage with the pump tri-stated
+    print("running the DC sweep with EN low", flush=True)
+    leak = leakage(vdd)
+
+    sim.report("up_ua", up)
+    sim.report("down_ua", down)
+    sim.report("mismatch_pct", mismatch)
+    sim.report("leakage_na", leak)
+    sim.report("ipump_ua", ipump)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, ValueError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
