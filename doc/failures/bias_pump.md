@@ -8,7 +8,7 @@ The start-up node sat at 0.28 V at ff instead of near 0 V, and IPUMP read 1.69 u
 
 ## Diode-connected device placed first broke the netlist
 
-With M1 (gate and drain both on vbn) first in bias.sch, tools/netlist.py wrote two `Cwire_vbn` capacitors and ngspice stopped with "device already exists". The netlister collects the nets of one device line before it checks for repeats, so a net that first appears twice on one line is loaded twice. In bias.sch and charge_pump.sch every local net first appears on a device that names it once (M2 comes before M1 in bias.sch). You must keep that order, or fix the netlister, before you move devices in either file. The first scratch run of the bias at tt showed it.
+With M1 (gate and drain both on vbn) first in bias.sch, tools/netlist.py wrote two `Cwire_vbn` capacitors and ngspice stopped with "device already exists". The netlister collected the nets of one device line before it checked for repeats. It now loads each net once, and the netlists of bias and charge_pump carry one wire capacitor for each local net. The first scratch run of the bias at tt showed it.
 
 ## Dummy follower could not absorb the up current
 
