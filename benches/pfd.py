@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+"""Phase detector bench"""
+
+import sys
+
+import numpy as np
+
+from durix import measure, sim
+
+PERIOD = 4e-9
+EDGE = 20e-12
+FIRST = 1e-9
+STEP = 1e-12
+
+# FB offset from REF in each reference cycle, positive when FB lags
+OFFSETS_PS = [0, 0, 100, -100, 20, -20, 0]
+LAG, LEAD, SMALL_LAG, SMALL_LEAD, SETTLED = 2, 3, 4, 5, 6
+
+# Reset test: FB stops after two cycles, then RST is held high for ten REF cycles
+FB_PULSES = 2
+RST_ON = FIRST + 2 * PERIOD + PERIOD / 4
+RST_CYCLES = 10
+RST_OFF = RST_ON + RST_CYCLES * PERIOD
+RST_STOP = RST_OFF + PERIOD
+
+OUTPUTS = ["up", "upb", "dn", "dnb"]
+
+
+def clock(name, node, edges):
+    """A PWL clock source through 100 ohm, rising at each of edges and high for half a period."""
+    points = ["0 0"]
+    for rise in edges:
+        fall = rise + PERIOD / 2
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
+    return [f"v{name} {name}_source 0 PWL({' '.join(points)})", f"r{name} {name}_source {node} 100"]
+
+
+def body(fb_edges, rst, stop, step):
+    """REFCLK and FB through matching ref_buffer paths into the pfd, each output loaded like a pump input."""
+    ref_edges = FIRST + PERIOD * np.arange(int((stop - FIRST) / PERIOD) + 1)
+    lines = ["vsupply vdd 0 {vdd}"]
+    lines += clock("ref", "refclk", ref_edges)
+    lines += clock("fb", "fbclk", fb_edges)
+    if rst:
+        lines += [f"vrst rst_source 0 PWL(0 0 {RST_ON:.6e} 0 {RST_ON + EDGE:.6e} {{vdd}} "
+                  f"{RST_OFF:.6e} {{vdd}} {RST_OFF + EDGE:.6e} 0)", "rrst rst_source rst 100"]
+    else:
+        lines += ["rrst 0 rst 100"]
+    lines += [
+        "xrefbuffer refclk ref vdd 0 ref_buffer",
+        "xfbbuffer fbclk fb vdd 0 ref_buffer",
+        "xdut ref fb rst up upb dn dnb vdd 0 pfd",
+    ]
+
+    # Load each output like one pump input
+    for net in OUTPUTS:
+        lines += [f"nload{net}p {net}_load {net} vdd vdd pmos_lvt nfin=2 l=20n",
+                  f"nload{net}n {net}_load {net} 0 0 nmos_lvt nfin=2 l=20n"]
+    for net in ["refclk", "ref", "fbclk", "fb", "rst"] + OUTPUTS + [f"{net}_load" for net in OUTPUTS]:
+        lines.append(f"cwire_{net} {net} 0 {{wire}}")
+
+    lines.append(f".tran {step:.3e} {stop:.6e} 0 {step:.3e}")
+    return "\n".join(lines)
+
+
+def pulse(time, volts, level, start, stop):
+    """Width of the first pulse above level that begins inside [start, stop]."""
+    rises = measure.crossings(time, volts, level, "rise")
+    falls = measure.crossings(time, volts, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if not rises.size:
+        raise sim.SimulationError(f"no pulse starts between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    ends = falls[falls > rises[0]]
+    if not ends.size:
+        raise sim.SimulationError(f"the pulse at {rises[0] * 1e9:.3f} ns never ends")
+    return ends[0] - rises[0]
+
+
+def widths(data, level, cycle):
+    """UP and DN widths of the pulses around the given reference cycle, in ps."""
+    edge = FIRST + cycle * PERIOD
+    start, stop = edge - PERIOD / 4, edge + PERIOD / 4
+    up = pulse(data["time"], data["v(up)"], level, start, stop)
+    dn = pulse(data["time"], data["v(dn)"], level, start, stop)
+    return up * 1e12, dn * 1e12
+
+
+def crossing_level(data, true, complement, cycle):
+    """Voltage at which a true output and its complement cross on the rising edge of the true one."""
+    edge = FIRST + cycle * PERIOD
+    time = data["time"]
+    window = (time > edge - PERIOD / 4) & (time < edge + PERIOD / 4)
+    difference = data[f"v({true})"][window] - data[f"v({complement})"][window]
+    when = measure.crossings(time[window], difference, 0.0, "rise")
+    if not when.size:
+        raise sim.SimulationError(f"{true} and {complement} do not cross near {edge * 1e9:.3f} ns")
+    return float(np.interp(when[0], time, data[f"v({true})"]))
+
+
+def high_intervals(time, volts, level, start, stop):
+    """Separate intervals inside [start, stop] in which volts is above level."""
+    inside = (time >= start) & (time <= stop)
+    above = volts[inside] >= level
+    if not above.size:
+        raise sim.SimulationError("the reset window holds no samples")
+    return int(above[0]) + int(np.count_nonzero(~above[:-1] & above[1:]))
+
+
+def phase_cases(vdd, step):
+    fb_edges = FIRST + PERIOD * np.arange(len(OFFSETS_PS)) + np.array(OFFSETS_PS) * 1e-12
+    stop = FIRST + (len(OFFSETS_PS) - 0.5) * PERIOD
+    deck = sim.deck(body(fb_edges, False, stop, step), "pfd phase cases")
+    print(f"running {len(OFFSETS_PS)} reference cycles with FB offsets {OFFSETS_PS} ps", flush=True)
+    data = sim.run(deck, "pfd_phase", ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(ref)", "v(fb)"])
+    level = vdd / 2
+
+    # Check that the matching paths keep the applied offset
+    ref = measure.crossings(data["time"], data["v(ref)"], level, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], level, "rise")
+    applied = measure.phase_error(ref[:len(OFFSETS_PS)], fb) * 1e12
+    print("offset at the pfd inputs (ps): " + " ".join(f"{value:.1f}" for value in applied), flush=True)
+
+    # Check for one UP and one DN pulse a cycle after the first
+    for net in ("up", "dn"):
+        rises = measure.crossings(data["time"], data[f"v({net})"], level, "rise")
+        count = np.count_nonzero(rises > FIRST + PERIOD / 2)
+        if count != len(OFFSETS_PS) - 1:
+            raise sim.SimulationError(f"{net.upper()} has {count} pulses in {len(OFFSETS_PS) - 1} cycles")
+
+    # Measure the widths at mid-supply
+    figures = {}
+    for name, cycle in [("lag", LAG), ("lead", LEAD)]:
+        up, dn = widths(data, level, cycle)
+        print(f"{name} {OFFSETS_PS[cycle]} ps: UP {up:.1f} ps, DN {dn:.1f} ps", flush=True)
+        figures[f"up_minus_dn_{name}_ps"] = up - dn
+
+    up, dn = widths(data, level, SETTLED)
+    print(f"in phase: UP {up:.1f} ps, DN {dn:.1f} ps", flush=True)
+    figures["reset_pulse_ps"] = min(up, dn)
+    figures["static_offset_ps"] = up - dn
+
+    # Compare small offsets with the applied ones
+    errors = []
+    for cycle in (SMALL_LAG, SMALL_LEAD):
+        up, dn = widths(data, level, cycle)
+        offset = OFFSETS_PS[cycle]
+        print(f"offset {offset} ps: UP {up:.1f} ps, DN {dn:.1f} ps", flush=True)
+        errors.append(100 * ((up - dn) - offset) / offset)
+    figures["pfd_gain_error_pct"] = max(abs(error) for error in errors)
+
+    # Check where each output pair crosses
+    levels = [crossing_level(data, true, complement, LAG) for true, complement in (("up", "upb"), ("dn", "dnb"))]
+    levels += [crossing_level(data, true, complement, LEAD) for true, complement in (("dn", "dnb"), ("up", "upb"))]
+    figures["cross_low_pct"] = 100 * min(levels) / vdd
+    figures["cross_high_pct"] = 100 * max(levels) / vdd
+    return figures
+
+
+def reset_case(vdd, step):
+    fb_edges = FIRST + PERIOD * np.arange(FB_PULSES)
+    deck = sim.deck(body(fb_edges, True, RST_STOP, step), "pfd held in reset")
+    print(f"running RST high for {RST_CYCLES} REF cycles with FB stopped", flush=True)
+    data = sim.run(deck, "pfd_reset", ["v(up)", "v(dn)", "v(rst)"])
+    level = vdd / 2
+    time = data["time"]
+
+    # Count pulses from shortly after RST rises until it falls
+    rst_rise = measure.crossings(time, data["v(rst)"], level, "rise")
+    rst_fall = measure.crossings(time, data["v(rst)"], level, "fall")
+    if rst_rise.size != 1 or rst_fall.size != 1:
+        raise sim.SimulationError(f"RST crossed mid-supply {rst_rise.size} times up and {rst_fall.size} times down")
+    start, stop = rst_rise[0] + 100e-12, rst_fall[0]
+    leaks = sum(high_intervals(time, data[f"v({net})"], level, start, stop) for net in ("up", "dn"))
+    print(f"pulses while RST was high: {leaks}", flush=True)
+
+    # Check that UP is set again by the first REF edge after release
+    up = measure.crossings(time, data["v(up)"], level, "rise")
+    if not np.any(up > stop):
+        raise sim.SimulationError("UP stayed low after RST was released")
+    print("UP set again after release", flush=True)
+    return {"rst_leak_pulses": leaks}
+
+
+def main():
+    step = float(sys.argv[1]) * 1e-12 if len(sys.argv) > 1 else STEP
+    name, vdd, temperature, _ = sim.corner()
+    print(f"pfd bench at {name}: {vdd} V, {temperature} C, {step * 1e12:g} ps maximum step", flush=True)
+    figures = phase_cases(vdd, step)
+
+    # Run the reset case at twice the step, because it only counts pulses
+    figures |= reset_case(vdd, 2 * step)
+    for key, value in figures.items():
+        sim.report(key, value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, ValueError) as error:
+        print(f"pfd bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,17 @@
+# Phase detector and loop filter failures
+
+The PFD is built from two static master-slave flip-flops with D tied high. A NOR gate in each latch lets one reset net clear both flip-flops, and that net is driven by a NAND of the external RST and a delayed AND of the two flip-flop outputs. Each output leaves through an isolating inverter, and from there through a pass gate and a 4-fin inverter to UP (or DN), and through two inverters to UPB (or DNB). The loop filter holds R1 with C1, C2, and R3 with C3, and an RVT transmission gate clamps VCTRL to VMID while HOLD is high. The loop filter has shown no failure so far. Each note below gives the symptom, the cause, the fix and the run that showed it. Every run is a schematic simulation of the pfd bench with a 1 ps maximum step.
+
+## Late pulse cut short near zero phase error
+
+The first PFD gave UP minus DN of 102.5 ps for a 100 ps lag and 22.1 ps for a 20 ps lag at tt, which is a 10.5 % gain error. The later of the two pulses was 3 to 4 ps narrower than the in-phase pulse. The output q of the later flip-flop was still rising when the reset came, because the pass gate of the complement path placed the 4-fin driver's gate on q, and the slave NOR pulled q up through a 2-fin stack. A stronger AND gate made it worse (19 %) because it loaded q further. An isolating inverter now takes q to both output paths, and the slave NOR's PMOS stack has 6 fins. The gain error at a 20 ps offset is now 2.3 % at tt. The pfd bench at tt showed the failure.
+
+## UP and UPB crossed at 20 % of the supply
+
+In the first cut the pass gate sat between q and the UPB driver, and the true path used two inverters. UPB fell ahead of UP rising, and the pair crossed at 20 % of VDD, so both were low for part of every edge. Both paths now start from the isolating inverter, and the pass gate has 1 fin. The pairs cross at 48 to 54 % of VDD at tt, ss and ff. The pfd bench at tt showed the failure.
+
+## Reset pulse spread wider than 30 to 50 ps
+
+With LVT devices the in-phase reset pulse was 27.9 ps at ff and 50.3 ps at ss, a ratio of 1.80. The stacked NAND and NOR gates in the reset loop spread more over corners than an inverter does, and LVT spreads more than SLVT (a 7-stage inverter ring ran 1.61 times slower at ss than at ff with LVT, 1.53 times with SLVT). The PFD is now SLVT throughout, and the two delay inverters have 2 fins at 40 nm. The pulse is 29.2 ps at ff, 36.7 ps at tt and 49.1 ps at ss. Because no gate delay spreads less than about 1.5 times over these corners, the ff end stays 0.8 ps under 30 ps. You can accept this, since the gain error at ff is 1.9 % into the pump's input load and shows no dead zone. The pfd bench at ss and ff showed the failure.
+
+The reset pulse also depends on wire load, because the reset loop runs through light nodes. With doubled wire load (3.0e-16 F) it grows to 58.9 ps at ss, above the 50 ps spur budget. This is a margin figure from the pfd bench at ss with `--at wire=3e-16`, and no fix has been made for it.
