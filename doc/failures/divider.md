@@ -8,7 +8,7 @@ In the first design the prescaler ran through reset and the counters took RST th
 
 ## No operating point with the TSPC flip-flops
 
-The first prescaler deck stopped with "Timestep too small; initial timepoint" after gmin and source stepping had failed. While CLK is low the third stage of a TSPC flip-flop has no DC path, and the Johnson loop of DFF1 and DFF2 has no single DC solution, so the operating point is singular. The benches now ramp VDD from 0 V in 100 ps, where the operating point is trivial, and start the transient from there. The first scratch run of the prescaler at tt showed it.
+The first prescaler deck stopped with "Timestep too small; initial timepoint" after gmin and source stepping had failed. While CLK is low the third stage of a TSPC flip-flop has no DC path, and the Johnson loop of DFF1 and DFF2 has no single DC solution, so the operating point is singular. The benches now ramp VDD from 0 V in 100 ps, where the operating point is trivial, and start the transient from there. A deck that starts with RST high needs no ramp, because the parked prescaler and the held counters have a DC solution, as a scratch run of the divider at tt with a fixed supply showed. The first scratch run of the prescaler at tt, which holds RST low, showed the failure.
 
 ## Singular matrix from the P and S levels
 
