@@ -104,3 +104,53 @@ Findings of the first review
      - Minor
      - The datasheet states that LOCK means frequency lock with no slip.
      - Coming: datasheet text.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan and the specification found four more cases. Each held for the plan as
+written. Three concern the controller, which is not built yet, so their rules are carried here and in
+``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - LOCK counts only FB edges. With VTUNE at its limit and the ring 0.5 % slow, about five windows in
+       six still count 32, so LOL and a quick reacquisition alternate and the band search never runs,
+       while the clock slips through every phase.
+     - Breaks loss of lock
+     - LOCK also needs short UP and DN pulses through both count windows, and a repeated LOL restarts
+       the band search.
+     - Open, with durix_ctrl: a ``logic`` case with a target just outside the window.
+   * - C2
+     - Releasing the PFD at the first FB edge consumes that edge, so a 100 ps lead turns into about
+       3.9 ns of UP.
+     - Breaks relock
+     - The PFD is released and the pump enabled together at the REF falling edge after the first aligned
+       REF and FB pair, so the PFD sees both edges of the next pair.
+     - The ``loop`` bench enables the pump a quarter period ahead of the reference edge of its first
+       pair. Open, with durix_ctrl: ``model`` relock_ns.
+   * - C3
+     - The prescaler had no reset and ran freely through standby, so the first FB edge after wake was
+       uncertain by four VCO periods, not one.
+     - Breaks relock
+     - The prescaler parks under RST with the counters, through its own MUX, and restarts on the first
+       clock edge after release, so the first FB edge follows a fixed count for each N (5 to 13 input
+       edges, listed in ``doc/failures/divider.md``). The release delay for each N belongs to the
+       controller.
+     - Scratch divider runs at tt with releases at four points of the clock period. Open: a short
+       transistor wake run, with durix_ctrl.
+   * - C4
+     - At ss and 125 °C, 1 nA on about 12.6 pF moves VTUNE 79 mV in 1 ms, which is 6 % of 4 GHz, and
+       relock from that takes about 700 ns. The relock bench wakes after only 10 µs.
+     - Breaks relock after a long standby
+     - Refresh the filter during standby by a brief resynchronisation and relock with the phases gated.
+       The pump and hold gate leak far less than the budget (``pump`` leakage_na, 0.03 nA at ss).
+     - Open, with durix_ctrl: a ``model`` wake after a long standby, and one during a refresh.
