@@ -15,7 +15,7 @@ VTUNE 0.374 V.
 | 2 | bias, charge_pump, pump-enable inverter | 4 ps | 1.77 ps | -2.1 ps | 341 s |
 | 3 | as 2, with ref_buffer, pfd and loop_filter | 3 ps | 1.33 ps | -3.4 ps | 583 s |
 | 4 | as 3, with prescaler and counters | 2 ps | 1.21 ps | -3.7 ps | 1113 s |
-| 5 | every block, with the ring | 1.5 ps | see the results table in the README | | |
+| 5 | every block, with an earlier iteration of the ring cells | 1.5 ps | 2.08 ps | -5.7 ps | 3681 s |
 
 The hold error is the largest deviation from the mean phase error over the last 16 reference cycles. The
 behavioural runs hold about 1 to 2 ps, which is the reading resolution of their bridges and coarse steps,
@@ -27,3 +27,10 @@ first of those edges was taken as the reference pair, so the loop started with a
 The testbench now ramps VDD from 0 V, because the TSPC divider has no operating point of its own, and it
 takes the reference pair at the first FB edge whose period and the one before it agree within 1 % and lie
 within 10 % of N input cycles.
+
+Step 5 ran every block on transistors, with the ring cells of an earlier design iteration (the same
+topology, with smaller keepers and a different V-to-I than the committed cells), preset by hand to band 8
+at VTUNE 0.390 V from that iteration's tuning table. It settled from 140 ps to a mean offset of -5.7 ps
+and held within 2.08 ps over the last 16 reference cycles, at 4.0 GHz and 0.63 mW. The main run took
+3681 s of ngspice CPU time, and the probe run before it about 330 s. `doc/plots/lock_transient_tt.png`
+is this run, drawn by `tools/plots.py lock` from the settling record that the loop bench writes.
