@@ -60,7 +60,7 @@ on the open list, `signoff/pending`.
 | `make loop` | Netlists the cells and runs the closed transistor loop at typical (`CORNER=ss` or `ff` for another corner), printing its figures. It needs the ring's cells, and takes about an hour of CPU time. |
 | `make check` | Runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
-`.ci/run` installs the Python packages and calls `make check`.
+`.ci/run` installs the Python packages and calls `make check`. On a clean clone it took about 10 minutes of wall time on 8 cores in this release, with the ring's rows open.
 
 ## Layout of the project
 
@@ -70,7 +70,7 @@ on the open list, `signoff/pending`.
 | `xschem/symbols` | FinFET symbols with `nfin` and `l`, since the PDK has no xschem symbols |
 | `spice` | Hand-written levels above the leaf cells: `ring`, `divider` and the analog top `durix_pll`, and the behavioural stand-ins used to close the loop first |
 | `benches` | Command benches that signoff runs at each corner |
-| `durix` | Python for the benches: ngspice runs (`sim`), waveform measurements (`measure`) and tuning curves (`tuning`) |
+| `durix` | Python for the benches: ngspice runs (`sim`) and waveform measurements (`measure`) |
 | `tools` | Netlisting with wire loads, and the datasheet plots |
 | `tests` | pytest tests of the measurements and the netlisting; `tests/faults` holds the planted faults |
 | `doc` | Bring-up notes, design failures and the design review |
