@@ -63,25 +63,12 @@ def body(fb_edges, rst, stop, step):
     return "\n".join(lines)
 
 
-def pulse(time, volts, level, start, stop):
-    """Width of the first pulse above level that begins inside [start, stop]."""
-    rises = measure.crossings(time, volts, level, "rise")
-    falls = measure.crossings(time, volts, level, "fall")
-    rises = rises[(rises >= start) & (rises <= stop)]
-    if not rises.size:
-        raise sim.SimulationError(f"no pulse starts between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    ends = falls[falls > rises[0]]
-    if not ends.size:
-        raise sim.SimulationError(f"the pulse at {rises[0] * 1e9:.3f} ns never ends")
-    return ends[0] - rises[0]
-
-
 def widths(data, level, cycle):
     """UP and DN widths of the pulses around the given reference cycle, in ps."""
     edge = FIRST + cycle * PERIOD
     start, stop = edge - PERIOD / 4, edge + PERIOD / 4
-    up = pulse(data["time"], data["v(up)"], level, start, stop)
-    dn = pulse(data["time"], data["v(dn)"], level, start, stop)
+    up = measure.pulse_width(data["time"], data["v(up)"], level, start, stop)
+    dn = measure.pulse_width(data["time"], data["v(dn)"], level, start, stop)
     return up * 1e12, dn * 1e12
 
 
@@ -95,15 +82,6 @@ def crossing_level(data, true, complement, cycle):
     if not when.size:
         raise sim.SimulationError(f"{true} and {complement} do not cross near {edge * 1e9:.3f} ns")
     return float(np.interp(when[0], time, data[f"v({true})"]))
-
-
-def high_intervals(time, volts, level, start, stop):
-    """Separate intervals inside [start, stop] in which volts is above level."""
-    inside = (time >= start) & (time <= stop)
-    above = volts[inside] >= level
-    if not above.size:
-        raise sim.SimulationError("the reset window holds no samples")
-    return int(above[0]) + int(np.count_nonzero(~above[:-1] & above[1:]))
 
 
 def phase_cases(vdd, step):
@@ -170,7 +148,7 @@ def reset_case(vdd, step):
     if rst_rise.size != 1 or rst_fall.size != 1:
         raise sim.SimulationError(f"RST crossed mid-supply {rst_rise.size} times up and {rst_fall.size} times down")
     start, stop = rst_rise[0] + 100e-12, rst_fall[0]
-    leaks = sum(high_intervals(time, data[f"v({net})"], level, start, stop) for net in ("up", "dn"))
+    leaks = sum(measure.high_intervals(time, data[f"v({net})"], level, start, stop) for net in ("up", "dn"))
     print(f"pulses while RST was high: {leaks}", flush=True)
 
     # Check that UP is set again by the first REF edge after release

@@ -77,6 +77,31 @@ def crossings(time, volts, level, edge="rise"):
     return time[index] + (level - start) / (end - start) * (time[index + 1] - time[index])
 
 
+def pulse_width(time, volts, level, start, stop):
+    """Width of the first pulse above level that begins inside [start, stop]."""
+    start, stop = _number(start, "start"), _number(stop, "stop")
+    rises = crossings(time, volts, level, "rise")
+    falls = crossings(time, volts, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if not rises.size:
+        raise ValueError(f"no pulse starts between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    ends = falls[falls > rises[0]]
+    if not ends.size:
+        raise ValueError(f"the pulse at {rises[0] * 1e9:.3f} ns never ends")
+    return float(ends[0] - rises[0])
+
+
+def high_intervals(time, volts, level, start, stop):
+    """Number of separate intervals inside [start, stop] in which volts is at or above level."""
+    time, volts = _waveform(time, volts, "volts")
+    level, start, stop = _number(level, "level"), _number(start, "start"), _number(stop, "stop")
+    inside = (time >= start) & (time <= stop)
+    above = volts[inside] >= level
+    if not above.size:
+        raise ValueError("the window holds no samples")
+    return int(above[0]) + int(np.count_nonzero(~above[:-1] & above[1:]))
+
+
 def periods(times):
     """Intervals between successive edge times."""
     return np.diff(_increasing(times, "edge times"))

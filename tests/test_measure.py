@@ -343,3 +343,58 @@ def test_spur_needs_six_offset_periods():
         measure.spur_dbc(time, volts, 4e9, 5e9)
     with pytest.raises(ValueError):
         measure.spur_dbc(time[::-1], volts, 4e9, 500e6)
+
+
+# Pulse widths and pulse counts
+
+def square_pulses(starts, width, step=1e-12, stop=3e-9):
+    time = np.arange(0, stop, step)
+    volts = np.zeros_like(time)
+    for begin in starts:
+        volts[(time >= begin) & (time < begin + width)] = 0.7
+    return time, volts
+
+
+def test_pulse_width_reads_a_known_pulse():
+    time, volts = square_pulses([1e-9], 40e-12)
+    width = measure.pulse_width(time, volts, 0.35, 0.5e-9, 1.5e-9)
+    assert width == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_pulse_width_takes_the_pulse_that_starts_in_the_window():
+    time2, volts2 = square_pulses([0.5e-9, 2e-9], 30e-12)
+    volts2[(time2 >= 2e-9) & (time2 < 2.08e-9)] = 0.7
+    assert measure.pulse_width(time2, volts2, 0.35, 1.5e-9, 2.5e-9) == pytest.approx(80e-12, abs=1e-12)
+    assert measure.pulse_width(time2, volts2, 0.35, 0.2e-9, 1e-9) == pytest.approx(30e-12, abs=1e-12)
+
+
+def test_pulse_width_fails_without_a_pulse():
+    time, volts = square_pulses([], 40e-12)
+    with pytest.raises(ValueError):
+        measure.pulse_width(time, volts, 0.35, 0, 2e-9)
+
+
+def test_pulse_width_fails_on_a_pulse_that_never_ends():
+    time, volts = square_pulses([2.9e-9], 1e-9)
+    with pytest.raises(ValueError):
+        measure.pulse_width(time, volts, 0.35, 2.5e-9, 3e-9)
+
+
+def test_high_intervals_counts_separate_pulses():
+    time, volts = square_pulses([0.5e-9, 1e-9, 2e-9], 50e-12)
+    assert measure.high_intervals(time, volts, 0.35, 0, 3e-9) == 3
+    assert measure.high_intervals(time, volts, 0.35, 0.8e-9, 1.5e-9) == 1
+    assert measure.high_intervals(time, volts, 0.35, 1.2e-9, 1.9e-9) == 0
+
+
+def test_high_intervals_counts_a_window_that_opens_high():
+    time, volts = square_pulses([0.9e-9], 200e-12)
+    assert measure.high_intervals(time, volts, 0.35, 1e-9, 2e-9) == 1
+
+
+def test_high_intervals_fails_on_an_empty_window_or_garbled_input():
+    time, volts = square_pulses([0.5e-9], 50e-12)
+    with pytest.raises(ValueError):
+        measure.high_intervals(time, volts, 0.35, 5e-9, 6e-9)
+    with pytest.raises(ValueError):
+        measure.high_intervals(time, volts[:-3], 0.35, 0, 1e-9)
