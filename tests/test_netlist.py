@@ -2,7 +2,6 @@
 
 import importlib.util
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +11,6 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tools" / "netlist.py"
 CELLS = sorted((ROOT / "xschem" / "cells").glob("*.sch"))
-XSCHEM = shutil.which("xschem") is not None
 
 specification = importlib.util.spec_from_file_location("netlist", SCRIPT)
 netlist = importlib.util.module_from_spec(specification)
@@ -124,6 +122,14 @@ def test_diode_connected_net_gets_one_load():
     assert wire_loads(blocks(netlist.with_wire_loads(mirror))["mirror"][1]) == [("gate", "VSS")]
 
 
+def test_long_port_list_keeps_every_port():
+    bank = ("**.subckt bank NODE B0 B1 B2\n*+ B3 VDD VSS\n*.iopin NODE\n"
+            "C1 NODE x0 {1f*cscale} m=1\nM1 x0 B0 VDD VDD pmos_lvt l=20n nfin=2\n**.ends\n.end\n")
+    ports, lines = blocks(netlist.with_wire_loads(bank))["bank"]
+    assert ports == ["NODE", "B0", "B1", "B2", "B3", "VDD", "VSS"]
+    assert wire_loads(lines) == [("x0", "VSS")]
+
+
 def test_text_without_subckt_fails():
     with pytest.raises(SystemExit):
         netlist.with_wire_loads("* no cell here\nM1 a b c d nmos_lvt l=20n nfin=1\n.end\n")
@@ -139,7 +145,6 @@ def netlist_of(schematic, folder):
     return output.read_text()
 
 
-@pytest.mark.skipif(not XSCHEM, reason="xschem is not on PATH")
 def test_tap_buffer_end_to_end(tmp_path):
     cells = blocks(netlist_of(ROOT / "xschem" / "cells" / "tap_buffer.sch", tmp_path))
     ports, lines = cells["tap_buffer"]
@@ -148,7 +153,6 @@ def test_tap_buffer_end_to_end(tmp_path):
     assert sorted(line.split()[0] for line in lines if line.startswith("M")) == ["M1", "M2", "M3", "M4"]
 
 
-@pytest.mark.skipif(not XSCHEM, reason="xschem is not on PATH")
 def test_escaped_values_reach_the_netlist(tmp_path):
     ports, lines = blocks(netlist_of(ROOT / "tests" / "cases" / "rc_ladder.sch", tmp_path))["rc_ladder"]
     assert ports == ["IN", "OUT", "VDD", "VSS"]
@@ -158,7 +162,6 @@ def test_escaped_values_reach_the_netlist(tmp_path):
     assert wire_loads(lines) == [("mid", "VSS")]
 
 
-@pytest.mark.skipif(not XSCHEM, reason="xschem is not on PATH")
 @pytest.mark.parametrize("schematic", CELLS, ids=[cell.stem for cell in CELLS])
 def test_cell_passives_follow_the_corner(schematic, tmp_path):
     # Check every R and C, because xschem quietly writes the symbol default (1k, 1p) for an unescaped {value}

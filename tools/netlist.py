@@ -55,7 +55,9 @@ def loaded(name, ports, lines):
 
 
 def with_wire_loads(text):
-    text = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", text)
+    # Uncomment the top cell's .subckt, with the continuation lines of a long port list, and its .ends
+    text = re.sub(r"(?m)^\*\*(\.subckt[^\n]*(?:\n\*\+[^\n]*)*)", lambda found: found[1].replace("\n*+", "\n+"), text)
+    text = re.sub(r"(?m)^\*\*\.ends", ".ends", text)
     out, inside = [], None
     lines = text.replace("\n+", " ").split("\n")
     for line in lines:
