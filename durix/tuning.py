@@ -1,0 +1,117 @@
+"""Ring oscillator tuning curves"""
+
+import numpy as np
+
+from durix import measure, sim
+
+BITS = 15
+WINDOW = 0.13
+STEP = 1e-12
+EDGE = 10e-12
+FIRST_SETTLE = 1.5e-9
+SETTLE = 0.25e-9
+PERIODS = 2
+MARGIN = 0.9
+LOAD = "6f"
+
+# Band centres and gain at typical, used only to size the measuring windows
+CENTRE_GHZ = 1.5
+STEP_GHZ = 0.32
+KVCO_GHZ_PER_V = 3.6
+
+
+def guess_hz(band, offset):
+    """A rough frequency for sizing a window; slow corners run about 0.8 of typical."""
+    _, _, temp, _ = sim.corner()
+    slow = 0.8 if sim.environment("SIGNOFF_PROCESS") == "ss" or temp > 100 else 1.0
+    return slow * (CENTRE_GHZ + STEP_GHZ * band + KVCO_GHZ_PER_V * offset) * 1e9
+
+
+def schedule(points):
+    """(band, offset, start, measure_from, stop) for each point, in the order given."""
+    segments, start = [], 0.0
+    for index, (band, offset) in enumerate(points):
+        settle = FIRST_SETTLE if index == 0 else SETTLE
+        length = (PERIODS + 0.5) / (MARGIN * guess_hz(band, offset))
+        segments.append((band, offset, start, start + settle, start + settle + length))
+        start += settle + length
+    return segments
+
+
+def staircase(levels, segments):
+    """A PWL source text that holds levels[i] through segment i and steps in EDGE between them."""
+    points = [f"0 {levels[0]}"]
+    for index in range(1, len(segments)):
+        start = segments[index][2]
+        points.append(f"{start:.6e} {levels[index - 1]}")
+        points.append(f"{start + EDGE:.6e} {levels[index]}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def testbench(segments, step):
+    """Bias, ring, taps and loaded phases, with VTUNE and the band bits stepped through the segments."""
+    bandt = " ".join(f"bandt{bit}" for bit in range(BITS))
+    phases = " ".join(f"ph{phase}" for phase in range(8))
+    lines = [
+        "vsup vdd 0 {vdd}",
+        "xbias vdd 0 ipump ivtoi iota vmid bias",
+        "npump ipump ipump vdd vdd pmos_lvt l=100n nfin=4",
+        "nota iota iota vdd vdd pmos_lvt l=100n nfin=4",
+        "vtune tunesource 0 " + staircase([f"{{vdd/2{offset:+.4f}}}" for _, offset, *_ in segments], segments),
+        "rtune tunesource vtune 3k",
+        "ren vdd ph_en 1k",
+    ]
+    for bit in range(BITS):
+        levels = ["{vdd}" if bit < band else "0" for band, *_ in segments]
+        lines.append(f"vband{bit} bandsource{bit} 0 " + staircase(levels, segments))
+        lines.append(f"rband{bit} bandsource{bit} bandt{bit} 1k")
+    lines += [
+        f"xring vtune vmid {bandt} ivtoi ph_en {phases} ck vdd 0 ring",
+        *[f"cload{phase} ph{phase} 0 {LOAD}" for phase in range(8)],
+        "nckp ckload ck vdd vdd pmos_lvt l=20n nfin=2",
+        "nckn ckload ck 0 0 nmos_lvt l=20n nfin=2",
+        "cwire_ckload ckload 0 {wire}",
+        ".ic v(xring.n0)=0 v(xring.n4)={vdd} v(vmid)={vdd/2}",
+        f".tran {step:.3e} {segments[-1][4]:.6e} 0 {step:.3e} uic",
+    ]
+    return "\n".join(lines)
+
+
+def curves(points, step=STEP, stem="tuning"):
+    """Frequency in Hz at each (band, VTUNE - VMID) point, from one transient of bias and ring."""
+    segments = schedule(points)
+    text = sim.deck(testbench(segments, step), "Ring tuning curves", levels=["ring.sp"])
+    data = sim.run(text, stem, ["v(ph0)", "v(vdd)"])
+    level = float(np.median(data["v(vdd)"])) / 2
+
+    # Drop the repeated time points that ngspice writes at source breakpoints
+    kept = np.concatenate([[True], np.diff(data["time"]) > 0])
+    time, ph0 = data["time"][kept], data["v(ph0)"][kept]
+
+    # Measure whole periods inside each window
+    result = {}
+    for band, offset, _, begin, end in segments:
+        inside = (time >= begin) & (time <= end)
+        try:
+            result[(band, offset)] = measure.frequency(time[inside], ph0[inside], level)
+        except ValueError as error:
+            raise sim.SimulationError(f"{stem}: band {band} at VMID{offset:+.3f} V: {error}") from None
+    return result
+
+
+def preset(target_ghz):
+    """(band, VTUNE in volts) that puts the ring at target_ghz in the band whose window centre is nearest."""
+    _, vdd, _, _ = sim.corner()
+    centres = curves([(band, 0.0) for band in range(BITS + 1)], stem="preset_centres")
+    band = min(range(BITS + 1), key=lambda index: abs(centres[(index, 0.0)] - target_ghz * 1e9))
+
+    # Fit the chosen band through both ends and its centre, then solve for the target
+    ends = curves([(band, -WINDOW), (band, WINDOW)], stem="preset_ends")
+    offsets = np.array([-WINDOW, 0.0, WINDOW])
+    hertz = np.array([ends[(band, -WINDOW)], centres[(band, 0.0)], ends[(band, WINDOW)]])
+    fit = np.polyfit(offsets, hertz - target_ghz * 1e9, 2)
+    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-12 and abs(root.real) <= 2 * WINDOW]
+    if not roots:
+        raise sim.SimulationError(f"band {band} does not reach {target_ghz} GHz near its window")
+    offset = min(roots, key=abs)
+    return band, vdd / 2 + float(np.clip(offset, -WINDOW, WINDOW))

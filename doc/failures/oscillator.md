@@ -1,0 +1,29 @@
+# Oscillator failures
+
+The ring has four pseudo-differential stages. Each stage is a pair of SLVT inverters with cross-coupled keepers, all on two starved rails that a 96-fin PMOS and a 96-fin NMOS feed from VBP and VBN. Every ring node carries a band bank of 15 graded capacitors. The bottom plate of each unit is switched to VDD by a PMOS whose gate is the band bit, so a high bit removes its unit and band 15, with every bit high, is the fastest. The V-to-I sets one centre current for every band, and its tuning legs, switched with the band bits, add a VTUNE - VMID current in proportion to the band's capacitance.
+
+Each note below gives the symptom, the cause, the fix and the run that showed it. Every run is a schematic simulation, in a scratch deck unless it names the oscillator bench.
+
+## Bank load halved the fastest band
+
+With every bit high, an 8-fin stage ran at 7.8 GHz at 100 uA a stage with the banks on its nodes and at 17.2 GHz without them. Each floating bottom plate carries its 0.15 fF wire load and the switch drain, in series with its unit, so the bank still loads its node with about 3 fF in band 15. The stage and its current are now sized for about 11 fF a node in band 15 (16-fin inverters at about 190 uA a stage), and the band centres are graded from that load. A scratch transient at tt with ideal bias currents showed it.
+
+## Low bands compressed at the top of the window
+
+With tuning legs that carried the offset current as well as the tuning current, band 0 drew 2.5 times the current of band 15 and reached the region where the inverters, not the rails, set the delay. Band 0 then moved 0.37 GHz over the lower half of the window and 0.22 GHz over the upper half. Each leg now also sinks its share of the offset through an NMOS copy of M4, so every band runs at the same centre current and the legs add only the VTUNE - VMID current. Scratch band runs at tt showed it.
+
+## Tuning gain fell by a third at ss
+
+The fixed starving current was a copy of IVTOI, which rises 10 % at ss, while the tuning current follows R1 and falls 21 % there. The relative swing over the window was 0.68 of its typical value. M2 now copies the VMID branch (M8), so the fixed and tuning currents both scale with R1 and R2, and the relative swing stays within -7 % and +1 % of typical. DC sweeps of vtoi with the bias at tt, ss and ff showed it.
+
+## Latched common-mode state
+
+With keepers a quarter of the inverter (6 of 24 fins), a ring started with the stage outputs alternately high and low in pairs stayed there, at 0.47 V and 0.16 V, for the whole 4 ns run, and a DC sweep of one stage gave a common-mode gain of -3.4 (a loop gain of 130). This is the latch of finding R8 in the design review. Keepers returned to the supply rails, or SLVT keepers on LVT inverters, removed the latch but lost a third of the band 15 frequency or half of Kvco at ss. The keepers now have 20 fins against 16 in the inverters, on the same starved rails. The common-mode loop gain is 0.27 to 0.33 at tt, ss and ff, for 25 to 75 uA into VBN, so no latched state exists, and the forced latched state breaks within 1 ns. The start from a supply ramp in the oscillator bench checks it at every corner.
+
+## Band overlap below 30 % at ss
+
+At ss the band steps grew where the switch size fell from 2 fins to 1 (29.0 % between bands 7 and 8 in one iteration, 29.8 % between bands 10 and 11 in the next), because a one-fin switch loses more of its unit at 125 C than a larger one. Kvco at ss is also only about 0.55 of its typical value, so the spans shrink more than the steps. The switches now have about 0.5 fF a fin and at least 2 fins, so every unit has the same RC, band 15 is centred at 6.35 GHz rather than 6.7 GHz to shorten the step to 0.32 GHz, and Kvco is about 3.6 GHz/V at typical. The smallest overlap at ss is now 35 %. Scratch band tables at ss showed the failure, and the oscillator bench at ss shows the fix.
+
+## Operating point failed at ff
+
+The transient operating point of the bias and the ring failed at ff for some band and VTUNE settings, with "Timestep too small; initial timepoint: trouble with node xbias.vbp", even with `itl1=2000`. The tuning curves now start with `uic`, with VMID and one ring pair set by `.ic`, and settle 1.5 ns before the first measurement. Scratch band sweeps at ff showed it.
