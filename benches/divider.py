@@ -8,6 +8,7 @@ import numpy as np
 
 from durix import measure, sim, tuning
 
+LEVELS = ["ring.sp", "divider.sp"]
 RATIOS = range(12, 19)
 TARGET_GHZ = 4.5
 WINDOW_TOP = 0.13
@@ -69,7 +70,7 @@ def divide(n, band, vtune, ghz, stem, step=MAX_STEP):
     p, s = codes(n)
     cycles = 4 * p + PERIODS * n + 2
     stop = RELEASE + 1.1 * cycles / (ghz * 1e9)
-    deck = sim.deck(bench(n, band, vtune, stop, step), f"divider N = {n}, band {band}", ["ring.sp", "divider.sp"])
+    deck = sim.deck(bench(n, band, vtune, stop, step), f"divider N = {n}, band {band}", LEVELS)
     data = sim.run(deck, stem, ["v(ck)", "v(fb)", "v(rst)"])
     vdd = sim.corner()[1]
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop on transistors"""
 
+import os
 import resource
 import sys
 
@@ -18,19 +19,57 @@ SETTLE = 300e-9
 MAX_STEP = 1.5e-12
 HOLD_CYCLES = 16
 LOAD = "6f"
+EDGE = 20e-12
+LEVELS = ["ring.sp", "divider.sp", "durix_pll.sp"]
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def bench(vdd, band, vtune, ref_delay, enable_at, stop, step):
-    """The testbench around durix_pll: REFCLK through 100 ohm, static codes through 1 kohm, 6 fF on every phase.
+def reference_start(vdd):
+    """Bench circuit that starts REFCLK from the second FB edge after release, so that its first rising edge
+    leads the third FB edge by about STEP_PS.
+
+    A clock of fixed phase would need a probe run to find where FB lands, because the ring's phase at the
+    release is not known in advance. Here a ramp of 1 V/ns starts at the second FB edge and both REFCLK and
+    the pump enable are functions of it, so the reference runs free at exactly REF_PERIOD from then on.
+    """
+    period_ns = REF_PERIOD * 1e9
+    offset_ns = STEP_PS * 1e-3
+    enable_ns = period_ns - offset_ns - period_ns / 4
+    sharp = 2.2 * period_ns / (2 * np.pi * EDGE * 1e9)
+    return [
+        # Count FB edges after release
+        "afb [fb div_rst] [fb_digital rst_digital] sense",
+        f".model sense adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)",
+        "aone one pullup",
+        ".model pullup d_pullup(load=1e-15)",
+        "afirst one fb_digital null rst_digital first null edge_flop",
+        "asecond first fb_digital null rst_digital second null edge_flop",
+        ".model edge_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
+        "aarm [second] [arm] drive",
+        ".model drive dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)",
+
+        # Ramp of 1 V/ns from the second FB edge
+        "gramp 0 ramp arm 0 1m",
+        "cramp ramp 0 1p",
+        "rramp ramp 0 1e12",
+
+        # Reference and pump enable as functions of the ramp
+        f"brefclk refsource 0 V = {vdd} * 0.5 * (1 + tanh({sharp:.4f} * sin(2 * pi * (v(ramp) + {offset_ns}) / {period_ns})))",
+        "rref refsource refclk 100",
+        f"bpumpen pumpensource 0 V = {vdd} * 0.5 * (1 + tanh({2.2 / (EDGE * 1e9):.4f} * (v(ramp) - {enable_ns:.4f})))",
+        "rpumpen pumpensource pump_en 100",
+    ]
+
+
+def bench(vdd, band, vtune, stop, step):
+    """The testbench around durix_pll: static codes through 1 kohm, 6 fF on every phase.
 
     VDD ramps from 0 V, because the TSPC divider has no operating point of its own, and the filter and VMID
     start at their preset voltages.
     """
-    rise = 20e-12
     codes = {f"p{i}": bit for i, bit in enumerate(bits(P, 3))}
     codes |= {f"s{i}": bit for i, bit in enumerate(bits(S, 3))}
     codes |= {f"bandt{i}": int(i < band) for i in range(15)}
@@ -41,12 +80,9 @@ def bench(vdd, band, vtune, ref_delay, enable_at, stop, step):
         f"vsup vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})",
         "vlow low 0 0",
         "vhigh high 0 PWL(0 0 100p {vdd})",
-        f"vref refsource 0 PULSE(0 {{vdd}} {ref_delay:.6e} {rise} {rise} {REF_PERIOD / 2 - rise:.6e} {REF_PERIOD})",
-        "rref refsource refclk 100",
-        f"vdivrst divrstsource 0 PWL(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + rise:.6e} 0)",
+        f"vdivrst divrstsource 0 PWL(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + EDGE:.6e} 0)",
         "rdivrst divrstsource div_rst 100",
-        f"vpumpen pumpensource 0 PWL(0 0 {enable_at:.6e} 0 {enable_at + rise:.6e} {{vdd}})",
-        "rpumpen pumpensource pump_en 100",
+        *reference_start(vdd),
     ]
     lines += [f"r{name} {'high' if level else 'low'} {name} 1k" for name, level in codes.items()]
     lines += [f"cload{i} ph{i} 0 {LOAD}" for i in range(8)]
@@ -54,84 +90,72 @@ def bench(vdd, band, vtune, ref_delay, enable_at, stop, step):
         f"xdut vdd 0 refclk {phases} fb p0 p1 p2 s0 s1 s2",
         "+ " + " ".join(f"bandt{i}" for i in range(15)),
         "+ icp0 icp1 icp2 icp3 icp4 pump_en hold ph_en div_rst durix_pll",
-        f".ic v(xdut.vctrl)={vtune:.6f} v(xdut.vmid)={vdd / 2:.6f}",
-        ".save v(xdut.ref) v(fb) v(xdut.vtune) v(ph0) i(vsup) v(refclk)",
+        f".ic v(xdut.vctrl)={vtune:.6f} v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0",
+        ".save v(xdut.ref) v(fb) v(xdut.vtune) v(ph0) v(pump_en) i(vsup)",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
     ]
     return "\n".join(lines)
 
 
-def aligned_edge(data, vdd):
-    """The first FB edge after the divider has settled to N input cycles, and the delay of the reference buffer."""
-    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb > RELEASE]
-    expected = N / (TARGET_GHZ * 1e9)
-    periods = np.diff(fb)
-    steady = [index + 2 for index in range(len(periods) - 1)
-              if abs(periods[index] / expected - 1) < 0.1 and abs(periods[index + 1] / periods[index] - 1) < 0.01]
-    if not steady:
-        raise sim.SimulationError(f"FB never settled to {N} input cycles after release: periods "
-                                  + ", ".join(f"{period * 1e9:.3f}" for period in periods) + " ns")
-    source = measure.crossings(data["time"], data["v(refclk)"], vdd / 2, "rise")
-    buffered = measure.crossings(data["time"], data["v(xdut.ref)"], vdd / 2, "rise")
-    delay = buffered[-1] - source[-1]
-    if not -1e-12 <= delay < REF_PERIOD / 2:
-        raise sim.SimulationError(f"reference buffer delay of {delay * 1e12:.1f} ps is not plausible")
-    return fb[steady[0]], delay
-
-
-def run(levels, vdd, band, vtune, stem="loop", step=MAX_STEP):
-    """Settle from a phase step; return the figures of the run."""
-    title = f"durix_pll closed loop, N = {N}, band {band}"
-
-    # Find a settled FB edge, with the pump off
-    probe_stop = RELEASE + 6 * N / (TARGET_GHZ * 1e9) + 2e-9
-    probe = sim.run(sim.deck(bench(vdd, band, vtune, 1e-9, probe_stop, probe_stop, step), title, levels),
-                    f"{stem}_probe", ["v(fb)", "v(xdut.ref)", "v(refclk)"])
-    first_fb, buffer_delay = aligned_edge(probe, vdd)
-    print(f"settled FB edge at {first_fb * 1e9:.4f} ns, reference buffer {buffer_delay * 1e12:.1f} ps", flush=True)
-
-    # Place a reference edge ahead of it by the phase step
-    aligned = first_fb - STEP_PS * 1e-12
-    ref_delay = (aligned - buffer_delay) % REF_PERIOD
-    enable_at = aligned - REF_PERIOD / 4
-    stop = aligned + SETTLE
-    print(f"reference delay {ref_delay * 1e9:.4f} ns, pump enabled at {enable_at * 1e9:.4f} ns", flush=True)
-
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    data = sim.run(sim.deck(bench(vdd, band, vtune, ref_delay, enable_at, stop, step), title, levels),
-                   stem, ["v(fb)", "v(xdut.ref)", "v(xdut.vtune)", "v(ph0)", "i(vsup)"], minutes=95)
-    ref = measure.crossings(data["time"], data["v(xdut.ref)"], vdd / 2, "rise")
-    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-    ref = ref[(ref > enable_at) & (ref < fb[-1] + REF_PERIOD / 2)]
+def figures_of(data, vdd):
+    """Phase error at each reference edge after the pump is enabled, and the figures of the hold window."""
+    time = data["time"]
+    enabled = measure.crossings(time, data["v(pump_en)"], vdd / 2, "rise")
+    if enabled.size != 1:
+        raise sim.SimulationError(f"the pump was enabled {enabled.size} times")
+    ref = measure.crossings(time, data["v(xdut.ref)"], vdd / 2, "rise")
+    fb = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    ref = ref[(ref > enabled[0]) & (ref < fb[-1] + REF_PERIOD / 2)]
+    if ref.size < HOLD_CYCLES + 2:
+        raise sim.SimulationError(f"{ref.size} reference edges after the pump enable, fewer than {HOLD_CYCLES + 2}")
     errors = measure.phase_error(ref, fb)
-    hold = measure.hold_error(errors, last=HOLD_CYCLES)
-    window = (ref[-HOLD_CYCLES - 1], ref[-1])
-    power = measure.power(data["time"], data["i(vsup)"], vdd, *window)
+
+    # Hold window: the last HOLD_CYCLES reference periods, each with exactly N PH0 edges
+    window = ref[-HOLD_CYCLES - 1:]
+    ph0 = measure.crossings(time, data["v(ph0)"], vdd / 2, "rise")
+    counts = measure.require_counts(ph0, window, N)
+    inside = ph0[(ph0 >= window[0]) & (ph0 < window[-1])]
     figures = {
         "initial_error_ps": errors[0] * 1e12,
         "final_offset_ps": float(np.mean(errors[-HOLD_CYCLES:])) * 1e12,
-        "hold_error_ps": hold * 1e12,
-        "power_mw": power * 1e3,
-        "fout_ghz": N / np.mean(np.diff(fb[-HOLD_CYCLES:])) * 1e-9,
-        "vtune_end": float(np.interp(window[1], data["time"], data["v(xdut.vtune)"])),
+        "hold_error_ps": measure.hold_error(errors, last=HOLD_CYCLES) * 1e12,
+        "power_mw": measure.power(time, data["i(vsup)"], vdd, window[0], window[-1]) * 1e3,
+        "fout_ghz": (inside.size - 1) / (inside[-1] - inside[0]) * 1e-9,
+        "hold_counts_min": int(counts.min()),
+        "vtune_end": float(np.interp(window[-1], time, data["v(xdut.vtune)"])),
     }
+    return ref, errors, figures
+
+
+def run(vdd, band, vtune, stem="loop", step=MAX_STEP):
+    """Settle from a phase step; return the figures of the run."""
+    title = f"durix_pll closed loop, N = {N}, band {band}"
+
+    # Leave room for the reference to start on the second FB edge, then settle
+    stop = RELEASE + 2.5 * REF_PERIOD + SETTLE
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    data = sim.run(sim.deck(bench(vdd, band, vtune, stop, step), title, LEVELS), stem,
+                   ["v(fb)", "v(xdut.ref)", "v(xdut.vtune)", "v(ph0)", "v(pump_en)", "i(vsup)"], minutes=95)
+    ref, errors, figures = figures_of(data, vdd)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     figures["cpu_s"] = cpu
     print(f"ran {len(errors)} reference cycles in {cpu:.0f} s of ngspice CPU time", flush=True)
+
     # Keep the settling record for the lock plot
-    vtune = np.interp(ref, data["time"], data["v(xdut.vtune)"])
-    np.savetxt(sim.folder() / f"{stem}_settling.csv", np.c_[ref * 1e9, errors * 1e12, vtune], delimiter=",",
+    vtune_at = np.interp(ref, data["time"], data["v(xdut.vtune)"])
+    np.savetxt(sim.folder() / f"{stem}_settling.csv", np.c_[ref * 1e9, errors * 1e12, vtune_at], delimiter=",",
                header="ref_edge_ns,phase_error_ps,vtune_v", comments="")
-    return figures, (data["time"], ref, errors)
+    return figures
 
 
 def main():
-    name, vdd, temperature, _ = sim.corner()
-    print(f"loop bench at {name}: {vdd} V, {temperature} C", flush=True)
+    name, vdd, temperature, params = sim.corner()
+    print(f"loop bench at {name}: {vdd} V, {temperature} C, wire {params.get('wire')}", flush=True)
     band, vtune = tuning.preset(TARGET_GHZ)
     print(f"preset band {band}, VTUNE {vtune:.4f} V for {TARGET_GHZ} GHz", flush=True)
-    figures, _ = run(["ring.sp", "divider.sp", "durix_pll.sp"], vdd, band, vtune)
+    step = float(os.environ.get("DURIX_LOOP_STEP", MAX_STEP))
+    print(f"transistor loop: N = {N}, {STEP_PS:.0f} ps step, {step * 1e12:.2f} ps maximum time step", flush=True)
+    figures = run(vdd, band, vtune, step=step)
     sim.report("band", band)
     sim.report("vtune_preset", vtune)
     for key, value in figures.items():

@@ -8,6 +8,7 @@ import numpy as np
 
 from durix import measure, sim, tuning
 
+LEVELS = ["ring.sp"]
 WINDOW = tuning.WINDOW
 OFFSETS = (-WINDOW, 0.0, WINDOW)
 KVCO_AT_GHZ = 4.0
@@ -69,6 +70,11 @@ def main():
         low, mid, high = (table[(band, offset)] / 1e9 for offset in OFFSETS)
         print(f"{band:4d}  {low:12.3f}  {mid:7.3f}  {high:12.3f}  {(high - low) / (2 * WINDOW):10.2f}", flush=True)
 
+    # Keep the table for the tuning plot
+    rows = [(band, offset, table[(band, offset)] / 1e9) for band in range(tuning.BITS + 1) for offset in OFFSETS]
+    np.savetxt(sim.folder() / "bands.csv", rows, delimiter=",", fmt=["%d", "%.3f", "%.5f"],
+               header="band,offset_v,f_ghz", comments="")
+
     # Range and overlap over the window
     spans = [(min(table[(band, offset)] for offset in OFFSETS), max(table[(band, offset)] for offset in OFFSETS))
              for band in range(tuning.BITS + 1)]
@@ -89,7 +95,7 @@ def main():
 
     # Start from a supply ramp with every node at 0 V
     print(f"startup: band {STARTUP_BAND}, VDD ramp of {RAMP * 1e9:.0f} ns from 0 V, all nodes at 0 V", flush=True)
-    text = sim.deck(startup_testbench(STARTUP_BAND), "Ring start from a supply ramp", levels=["ring.sp"])
+    text = sim.deck(startup_testbench(STARTUP_BAND), "Ring start from a supply ramp", levels=LEVELS)
     data = sim.run(text, "startup", ["v(ph0)"])
     sim.report("startup_ns", startup_time(data["time"], data["v(ph0)"], vdd) * 1e9)
 

@@ -7,6 +7,7 @@ import numpy as np
 
 from durix import measure, sim
 
+LEVELS = []
 PERIOD = 4e-9
 EDGE = 20e-12
 FIRST = 1e-9

@@ -7,6 +7,7 @@ import numpy as np
 
 from durix import measure, sim
 
+LEVELS = []
 TEST_GHZ = 4.5
 SEARCH_GHZ = (3.0, 20.0)
 RESOLUTION_GHZ = 0.1

@@ -7,6 +7,7 @@ import numpy as np
 
 from durix import measure, sim
 
+LEVELS = []
 CODE = 16
 OFFSETS = (-0.13, 0.0, 0.13)
 EDGE = 20e-12

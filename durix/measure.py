@@ -123,6 +123,22 @@ def period_counts(clock_edges, divided_edges):
     return np.diff(np.searchsorted(clock, divided))
 
 
+def require_counts(clock_edges, reference_edges, expected):
+    """Clock edges in each reference period, which must all equal `expected`, or ValueError.
+
+    A loop that locks to the wrong ratio still holds a steady phase, so its hold error alone can't
+    tell it from a good one.
+    """
+    expected = _count(expected, "expected", 1)
+    counts = period_counts(clock_edges, reference_edges)
+    wrong = np.flatnonzero(counts != expected)
+    if wrong.size:
+        first = int(wrong[0])
+        raise ValueError(f"{wrong.size} of {counts.size} reference periods hold other than {expected} clock edges, "
+                         f"the first {int(counts[first])} from {reference_edges[first] * 1e9:.4f} ns")
+    return counts
+
+
 def ratio(clock_edges, divided_edges):
     """Mean number of clock cycles per divided period, between the first and last divided edge."""
     return float(np.mean(period_counts(clock_edges, divided_edges)))

@@ -133,6 +133,34 @@ def test_period_counts_flag_one_short_period():
     assert measure.ratio(edges, divided(edges, counts)) == pytest.approx(24 / 6)
 
 
+def test_require_counts_passes_exact_periods():
+    clock = np.arange(16 * 5) * 0.25 * NS + 3 * PS
+    reference = np.arange(5) * 4 * NS
+    assert list(measure.require_counts(clock, reference, 16)) == [16, 16, 16, 16]
+
+
+@pytest.mark.parametrize("missing", [5, 40])
+def test_require_counts_fails_on_a_period_one_edge_short(missing):
+    clock = np.delete(np.arange(16 * 5) * 0.25 * NS + 3 * PS, missing)
+    reference = np.arange(5) * 4 * NS
+    with pytest.raises(ValueError, match="other than 16"):
+        measure.require_counts(clock, reference, 16)
+
+
+def test_require_counts_fails_on_a_wrong_ratio_everywhere():
+    # 15 edges a period at 3.75 GHz hold a steady phase but not N = 16
+    clock = np.arange(15 * 5) * (4 / 15) * NS + 3 * PS
+    reference = np.arange(5) * 4 * NS
+    with pytest.raises(ValueError, match="4 of 4 reference periods"):
+        measure.require_counts(clock, reference, 16)
+
+
+@pytest.mark.parametrize("expected", [0, 15.5, None, True])
+def test_require_counts_rejects_a_bad_ratio(expected):
+    with pytest.raises(ValueError):
+        measure.require_counts(np.arange(1, 20) * NS, np.arange(3) * 4 * NS, expected)
+
+
 def test_ratio_of_a_pulse_swallow_divider():
     # Build N = 18 from P = 5 and S = 2, as two periods of /3 and three of /4
     edges = np.arange(400) / 4.5e9

@@ -38,9 +38,9 @@ def tuning(record, output, label):
     figure, axes = plt.subplots(figsize=(6, 4.5))
     bands = sorted(set(int(band) for band in data["band"]))
     for band in bands:
-        points = sorted((v, f) for b, v, f in zip(data["band"], data["vtune_v"], data["f_ghz"]) if int(b) == band)
+        points = sorted((v, f) for b, v, f in zip(data["band"], data["offset_v"], data["f_ghz"]) if int(b) == band)
         axes.plot([v for v, _ in points], [f for _, f in points], ".-", markersize=3, label=str(band))
-    axes.set_xlabel("VTUNE (V)")
+    axes.set_xlabel("VTUNE - VMID (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(label, fontsize=9)
     axes.legend(title="band", fontsize=6, ncol=2, loc="upper left")
