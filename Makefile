@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard xschem/cells/*.sch)
 NETLISTS := $(patsubst xschem/cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt
 
-.PHONY: all netlists test signoff check loop clean
+.PHONY: all netlists test signoff check loop loop-halfstep clean
 
 all: netlists
 
@@ -25,6 +25,10 @@ check: test signoff
 
 loop: netlists
 	signoff sim signoff/durix.toml loop --corner $(CORNER)
+
+# Same loop with the maximum time step halved, to show that its figures have converged
+loop-halfstep: netlists
+	DURIX_LOOP_STEP=1e-12 signoff sim signoff/durix.toml loop --corner $(CORNER) --at wire=1.5e-16
 
 clean:
 	rm -rf build

@@ -102,14 +102,26 @@ def curves(points, step=STEP, stem="tuning"):
 def preset(target_ghz):
     """(band, VTUNE in volts) that puts the ring at target_ghz in the band whose window centre is nearest."""
     _, vdd, _, _ = sim.corner()
-    centres = curves([(band, 0.0) for band in range(BITS + 1)], stem="preset_centres")
-    band = min(range(BITS + 1), key=lambda index: abs(centres[(index, 0.0)] - target_ghz * 1e9))
+    target = target_ghz * 1e9
+
+    # Place the target among three band centres
+    probes = [3, 8, 13]
+    centres = curves([(band, 0.0) for band in probes], stem="preset_probes")
+    fit = np.polyfit(probes, [centres[(band, 0.0)] for band in probes], 2)
+    guess = min(range(BITS + 1), key=lambda band: abs(np.polyval(fit, band) - target))
+
+    # Measure the guess and its neighbours at the centre, and the guess at both ends
+    near = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= BITS]
+    ends = [(guess, -WINDOW), (guess, WINDOW)]
+    table = curves([(band, 0.0) for band in near] + ends, stem="preset_near")
+    band = min(near, key=lambda index: abs(table[(index, 0.0)] - target))
+    if band != guess:
+        table |= curves([(band, -WINDOW), (band, WINDOW)], stem="preset_ends")
 
     # Fit the chosen band through both ends and its centre, then solve for the target
-    ends = curves([(band, -WINDOW), (band, WINDOW)], stem="preset_ends")
     offsets = np.array([-WINDOW, 0.0, WINDOW])
-    hertz = np.array([ends[(band, -WINDOW)], centres[(band, 0.0)], ends[(band, WINDOW)]])
-    fit = np.polyfit(offsets, hertz - target_ghz * 1e9, 2)
+    hertz = np.array([table[(band, offset)] for offset in offsets])
+    fit = np.polyfit(offsets, hertz - target, 2)
     roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-12 and abs(root.real) <= 2 * WINDOW]
     if not roots:
         raise sim.SimulationError(f"band {band} does not reach {target_ghz} GHz near its window")
