@@ -5,11 +5,17 @@ SCHEMATICS := $(wildcard xschem/cells/*.sch)
 NETLISTS := $(patsubst xschem/cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt
 
-.PHONY: all netlists test signoff check loop clean
+.PHONY: all netlists logic test signoff check loop clean
 
-all: netlists
+all: netlists logic
 
 netlists: $(NETLISTS)
+
+logic: build/logic/durix_ctrl.vvp
+
+build/logic/durix_ctrl.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
 
 build/netlist/%.spice: xschem/cells/%.sch $(wildcard xschem/cells/*.sym) $(wildcard xschem/symbols/*.sym) tools/netlist.py
 	$(PYTHON) tools/netlist.py $< $@
