@@ -50,6 +50,10 @@ module durix_ctrl (
   // m x N exceeds 51.
   localparam int REACH = 51;
 
+  // While acquiring, a count that the band's whole span can't explain (a miss above twice the reach,
+  // as a stopped FB gives) ends the band at once. The first window after release is left out,
+  // because it starts before the divider runs.
+
   // Written registers
   logic [1:0] mode;
   logic       manual;
@@ -188,11 +192,11 @@ module durix_ctrl (
           if (chosen == 4'd15 && chosen_count < TARGET) miss = 13'(TARGET - chosen_count) * 13'(divide);
           if (chosen == 4'd0 && chosen_count > TARGET) miss = 13'(chosen_count - TARGET) * 13'(divide);
           count_last_next = chosen_count;
+          band_found_next = chosen;
           if (miss > 13'(REACH)) begin
             state_next = FAILED;
             cal_fail_next = 1'b1;
           end else begin
-            band_found_next = chosen;
             stale_next = 1'b0;
             cal_done_next = 1'b1;
             repeat_band_next = searches != 2'd0 && chosen == band_last;
@@ -225,6 +229,9 @@ module durix_ctrl (
               searches_next = '0;
               repeat_band_next = 1'b0;
               failed_once_next = 1'b0;
+            end else if (acquire_windows != '0 && 13'(distance(total)) * 13'(divide) > 13'(2 * REACH)) begin
+              if (manual) start_acquire = 1'b1;
+              else give_up = 1'b1;
             end else if (acquire_windows == 4'(ACQUIRE_WINDOWS - 1)) begin
               if (failed_once && !manual) give_up = 1'b1;
               else begin
