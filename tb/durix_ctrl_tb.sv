@@ -42,7 +42,9 @@ module durix_ctrl_tb;
     if (!condition) begin
       failures++;
       case_failures++;
-      if (case_failures <= 10) $display("check %s fail: %s at %0.1f ns", case_name, message, $realtime);
+      // Print the first ten of a case, and every one outside a case
+      if (case_failures <= 10 || case_name == "none")
+        $display("check %s fail: %s at %0.1f ns", case_name, message, $realtime);
     end
   endtask
 
