@@ -118,6 +118,35 @@ module durix_ctrl_tb;
 
   always @(posedge div_rst) release_time = -1.0;
 
+  // History of the last 64 reference cycles: LATE as the controller samples it, and FB edges
+  localparam int HISTORY = 64, QUIET = 58;
+  logic history_late [HISTORY];
+  int   history_fb [HISTORY];
+  int   history_index = 0, fb_seen = 0;
+
+  always @(posedge ref_clk) begin
+    history_late[history_index] = late;
+    history_fb[history_index] = fb_rises - fb_seen;
+    fb_seen = fb_rises;
+    history_index = (history_index + 1) % HISTORY;
+  end
+
+  // LOCK only after two windows of exactly 32 FB edges with no LATE hit
+  // The windows are placed within a few cycles of the controller's own, so only the 58 most recent
+  // cycles are held to it.
+  always @(posedge lock) if (rst_n) begin
+    int edges;
+    logic any_late;
+    edges = 0;
+    any_late = 1'b0;
+    for (int back = 1; back <= QUIET; back++) begin
+      edges += history_fb[(history_index - back + HISTORY) % HISTORY];
+      any_late |= history_late[(history_index - back + HISTORY) % HISTORY] === 1'b1;
+    end
+    check(!any_late, "LOCK rose after a LATE hit in its windows");
+    check(edges >= QUIET - 1 && edges <= QUIET + 1, $sformatf("LOCK rose with %0d FB edges in %0d cycles", edges, QUIET));
+  end
+
   // Invariants, checked after each rising edge
   always @(posedge ref_clk) if (rst_n) begin
     #1;
@@ -193,6 +222,19 @@ module durix_ctrl_tb;
                    dut.band_found, model.vtune, model.frequency, 1e3 * phase_error));
   endtask
 
+  // Band nearest the target at VMID, or within one count of it
+  task automatic check_band(input int n);
+    real target, count_ghz, best, chosen;
+    target = 0.25 * n;
+    count_ghz = target / 32.0;
+    best = 1e9;
+    for (int band = 0; band < 16; band++)
+      if ((model.f_mid[band] - target) ** 2 < best ** 2) best = model.f_mid[band] - target;
+    chosen = model.f_mid[dut.band_found] - target;
+    check((chosen < 0.0 ? -chosen : chosen) - (best < 0.0 ? -best : best) < count_ghz,
+          $sformatf("band %0d is %0.3f GHz from the target, the nearest %0.3f", dut.band_found, chosen, best));
+  endtask
+
   // Cold start at N
   task automatic cold_start(input int n);
     real waited, target;
@@ -202,9 +244,7 @@ module durix_ctrl_tb;
     wait_lock(3000, waited);
     check(lock, "no LOCK within 3 us of reset");
     note($sformatf("LOCK %0.0f ns after reset", waited));
-    target = 0.25 * n;
-    check(model.f_mid[dut.band_found] > target - 0.25 && model.f_mid[dut.band_found] < target + 0.25,
-          $sformatf("band %0d is not next to %0.2f GHz", dut.band_found, target));
+    check_band(n);
     check(dut.cal_done && searches == 1, "band search not done exactly once");
     check_locked(n, 1000);
     end_case();
@@ -236,6 +276,7 @@ module durix_ctrl_tb;
     note($sformatf("LOCK %0.0f ns after the N write", waited));
     check(searches == searched + 1, "not exactly one band search");
     check(dut.band_found < band_before, "band did not move down");
+    check_band(12);
     check(!lol, "LOL set by a mode change");
     check_locked(12, 1000);
     end_case();
@@ -301,6 +342,7 @@ module durix_ctrl_tb;
     check(lock, "no LOCK within 3 us of wake");
     note($sformatf("LOCK %0.0f ns after wake", waited));
     check(searches == searched + 1, "not exactly one band search");
+    check_band(18);
     check_locked(18, 1000);
     end_case();
   endtask
@@ -424,7 +466,8 @@ module durix_ctrl_tb;
 
   // Band tables with which calibration can't succeed
   task automatic cannot_calibrate(input string name, input int n, input real band15_low, input real band15_mid,
-                                  input real band15_high, input bit from_top, input int limit_ns);
+                                  input real band15_high, input bit from_top, input int expected_searches,
+                                  input int limit_ns);
     real start;
     int band_searches;
     begin_case(name);
@@ -443,6 +486,7 @@ module durix_ctrl_tb;
     note($sformatf("cal_fail %0.0f ns after reset, band %0d, %0d searches", $realtime - start,
                    dut.band_found, searches));
     band_searches = searches;
+    check(searches == expected_searches, $sformatf("cal_fail after %0d searches, not %0d", searches, expected_searches));
     repeat (2500) begin
       @(posedge ref_clk);
       #1;
@@ -510,9 +554,9 @@ module durix_ctrl_tb;
     standby_in_search();
     fb_stopped();
     registers();
-    cannot_calibrate("cal_fail_n18_band15_far", 18, 3.13, 3.60, 4.07, 1'b1, 6000);
-    cannot_calibrate("cal_fail_n18_band15_near", 18, 4.05, 4.25, 4.45, 1'b1, 15000);
-    cannot_calibrate("cal_fail_n12_band0_above", 12, 3.03, 3.50, 3.97, 1'b0, 6000);
+    cannot_calibrate("cal_fail_n18_band15_far", 18, 3.13, 3.60, 4.07, 1'b1, 1, 6000);
+    cannot_calibrate("cal_fail_n18_band15_near", 18, 4.05, 4.25, 4.45, 1'b1, 2, 15000);
+    cannot_calibrate("cal_fail_n12_band0_above", 12, 3.03, 3.50, 3.97, 1'b0, 1, 6000);
     end_band_reach();
     drift();
     $display("wake checks = %0d", wake_checks);
