@@ -85,7 +85,7 @@ module durix_ctrl_tb;
 
   // Loop monitors
   int   lock_rises = 0, lol_rises = 0, searches = 0, fb_rises = 0, failed_rises = 0, wake_checks = 0;
-  real  last_ref = 0.0, last_fb = 0.0, release_time = -1.0, first_fb = -1.0, phase_error = 1e9;
+  real  last_ref = 0.0, last_fb = 0.0, release_time = -1.0, first_fb = -1.0, phase_error = 1e9, wake_offset = 0.0;
   logic [2:0] state_before = OFF;
   logic lock_before = 1'b0, lol_before = 1'b0, fail_before = 1'b0;
   logic [4:0] divide_expected = 5'd16;
@@ -109,6 +109,7 @@ module durix_ctrl_tb;
 
   always @(posedge pump_en) if (rst_n) begin
     wake_checks++;
+    wake_offset = first_fb - release_time;
     check(release_time >= 0.0 && $realtime - release_time > 1.999 && $realtime - release_time < 2.001,
           "PUMP_EN not at the falling edge after the DIV_RST release");
     check(ref_clk == 1'b0, "PUMP_EN rose while REF was high");
@@ -309,6 +310,7 @@ module durix_ctrl_tb;
     start = $realtime;
     wait_state(ACQUIRE, 20);
     check(dut.state == ACQUIRE && searches == searched && !hold, "wake did not go straight to acquisition");
+    note($sformatf("first FB edge %0.0f ps after the DIV_RST release", 1e3 * wake_offset));
     wait_lock(1500, waited);
     check(lock, "no LOCK within 1.5 us of wake");
     note($sformatf("LOCK %0.0f ns after wake", waited));
@@ -541,6 +543,15 @@ module durix_ctrl_tb;
     check_locked(16, 2000);
     end_case();
   endtask
+
+  // Stop a case that hangs
+  // The cases take about 110 us in all. A hang ends the run without its totals, so the bench fails.
+  localparam real WATCHDOG = 400e3;
+  initial begin
+    #(WATCHDOG);
+    check(1'b0, "the run passed its watchdog");
+    $finish(0);
+  end
 
   // Cases
   initial begin

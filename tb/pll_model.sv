@@ -30,9 +30,7 @@ module pll_model (
   localparam real RELEASE_DELAY = 0.1;
   localparam real FB_DELAY = 0.05;
 
-  // Band table in GHz at VMID - 0.13 V, VMID and VMID + 0.13 V
-  // Placeholder until the oscillator bench's table at tt is typed in: band centres of 1.5 + 0.32 x band
-  // GHz at VMID and a Kvco of 3.6 GHz/V.
+  // Band table, its drift and a stalled divider
   real f_low [16], f_mid [16], f_high [16];
   real scale;
   logic fb_stopped;
@@ -47,19 +45,22 @@ module pll_model (
   logic up, dn, clear;
   real frequency;
 
-  // Load an evenly stepped table
-  task automatic load_table(input real centre, input real band_step, input real kvco);
-    for (int band = 0; band < 16; band++) begin
-      f_mid[band] = centre + band_step * band;
-      f_low[band] = f_mid[band] - kvco * WINDOW;
-      f_high[band] = f_mid[band] + kvco * WINDOW;
-    end
+  // Load the band table at tt
+  // Frequencies in GHz at VMID - 0.13 V, VMID and VMID + 0.13 V, from the oscillator bench at tt
+  // (signoff sim signoff/durix.toml oscillator --corner tt), schematic, with the ring of commit ef7ad03.
+  task automatic load_typical();
+    f_low = '{0.976, 1.267, 1.593, 1.937, 2.284, 2.625, 2.957, 3.289,
+              3.618, 3.940, 4.263, 4.588, 4.910, 5.235, 5.562, 5.891};
+    f_mid = '{1.520, 1.840, 2.161, 2.478, 2.799, 3.123, 3.442, 3.764,
+              4.083, 4.407, 4.731, 5.055, 5.379, 5.704, 6.028, 6.354};
+    f_high = '{1.956, 2.302, 2.634, 2.953, 3.271, 3.594, 3.912, 4.232,
+               4.552, 4.879, 5.207, 5.528, 5.855, 6.177, 6.496, 6.823};
     scale = 1.0;
   endtask
 
   // Discharge the filter and restart the oscillator
   task automatic power_up();
-    load_table(1.5, 0.32, 3.6);
+    load_typical();
     fb_stopped = 1'b0;
     vctrl = 0.0;
     vc1 = 0.0;
@@ -70,7 +71,7 @@ module pll_model (
   endtask
 
   initial begin
-    load_table(1.5, 0.32, 3.6);
+    load_typical();
     fb_stopped = 1'b0;
     vctrl = 0.0;
     vc1 = 0.0;
