@@ -50,10 +50,6 @@ module durix_ctrl (
   // m x N exceeds 51.
   localparam int REACH = 51;
 
-  // While acquiring, a count that the band's whole span can't explain (a miss above twice the reach,
-  // as a stopped FB gives) ends the band at once. The first window after release is left out,
-  // because it starts before the divider runs.
-
   // Written registers
   logic [1:0] mode;
   logic       manual;
@@ -230,6 +226,8 @@ module durix_ctrl (
               repeat_band_next = 1'b0;
               failed_once_next = 1'b0;
             end else if (acquire_windows != '0 && 13'(distance(total)) * 13'(divide) > 13'(2 * REACH)) begin
+              // A count that the band's whole span can't explain, as a stopped FB gives, ends the band
+              // at once. The first window is left out because it starts before the divider runs.
               if (manual) start_acquire = 1'b1;
               else give_up = 1'b1;
             end else if (acquire_windows == 4'(ACQUIRE_WINDOWS - 1)) begin
