@@ -520,11 +520,12 @@ module durix_ctrl_tb;
   // Table drifting after lock until the target leaves the band's window
   task automatic drift();
     real waited, start, final_scale;
-    int band_before, rises;
+    int band_before, rises, searched;
     begin_case("drift_after_lock");
     start_locked(16);
     band_before = dut.band_found;
     rises = lock_rises;
+    searched = searches;
     final_scale = 3.97 / model.f_high[band_before];
     start = $realtime;
     while (model.scale > final_scale) begin
@@ -538,7 +539,7 @@ module durix_ctrl_tb;
     check(dut.band_found != band_before, "still in the band that drifted away");
     check(lol, "LOL not set by the drift");
     note($sformatf("LOCK %0.0f ns after the drift began, band %0d to %0d, %0d LOCK rises, %0d searches",
-                   $realtime - start, band_before, dut.band_found, lock_rises - rises, searches));
+                   $realtime - start, band_before, dut.band_found, lock_rises - rises, searches - searched));
     check(lock_rises - rises <= 2, "LOCK rose and fell repeatedly");
     check_locked(16, 2000);
     end_case();
