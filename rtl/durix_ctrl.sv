@@ -282,26 +282,30 @@ module durix_ctrl (
         end
         MODE_STANDBY: if (state != STANDBY) begin
           state_next = STANDBY;
-          if (state == OFF || state == BIAS || state == SEARCH || state == FAILED) stale_next = 1'b1;
+          if (state == OFF || state == BIAS || state == SEARCH || state == FAILED || give_up) stale_next = 1'b1;
           start_search = 1'b0;
           start_align = 1'b0;
           start_acquire = 1'b0;
         end
-        default: begin
-          start_search = 1'b0;
-          start_align = 1'b0;
-          start_acquire = 1'b0;
+        default:
+          // A write that changes nothing leaves the sequencer's own step of this cycle alone
           if (state == OFF || (state == STANDBY && mode_written == MODE_SEARCH && (stale_now || manual))) begin
             state_next = BIAS;
             timer_next = '0;
             searches_next = '0;
-          end else if (state == STANDBY) start_align = 1'b1;
-          else if (state != BIAS && mode_written == MODE_MANUAL && !manual) start_align = 1'b1;
-          else if (state != BIAS && mode_written == MODE_SEARCH && (manual || recal)) begin
-            start_search = 1'b1;
+            start_search = 1'b0;
+            start_align = 1'b0;
+            start_acquire = 1'b0;
+          end else if (state == STANDBY || (state != BIAS && mode_written == MODE_MANUAL && !manual)) begin
+            start_search = 1'b0;
+            start_align = 1'b1;
+            start_acquire = 1'b0;
+          end else if (state != BIAS && mode_written == MODE_SEARCH && (manual || recal)) begin
             searches_next = '0;
+            start_search = 1'b1;
+            start_align = 1'b0;
+            start_acquire = 1'b0;
           end
-        end
       endcase
     end
 
@@ -310,8 +314,9 @@ module durix_ctrl (
       stale_next = 1'b1;
       if (state != OFF && state != BIAS && state != STANDBY) begin
         searches_next = '0;
-        if (manual) start_align = 1'b1;
-        else start_search = 1'b1;
+        start_search = !manual;
+        start_align = manual;
+        start_acquire = 1'b0;
       end
     end
 
