@@ -377,7 +377,7 @@ module durix_ctrl (
         band_next = step_next < 3'd4 ? band_search_next | 4'(4'd8 >> step_next)
                   : step_next == 3'd5 ? band_search_next + 4'd1 : band_search_next;
       end
-      ALIGN: hold_next = 1'b0;
+      ALIGN: hold_next = hold;
       ACQUIRE, LOCKED: begin
         hold_next = 1'b0;
         div_rst_next = 1'b0;

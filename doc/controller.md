@@ -40,7 +40,7 @@ of a rising-edge and a falling-edge flip-flop, and LOCK is decoded from the stat
 | off | 0 | 1 | 1 | 0 | 0 |
 | bias wait | 1 | 1 | 1 | 0 | 1 |
 | band search | 2 | 1 | pulsed per step | 0 | 1 |
-| divider alignment | 3 | 0 | 1 | 0 | 1 |
+| divider alignment | 3 | kept | 1 | 0 | 1 |
 | acquisition | 4 | 0 | 0 | 1 | 1 |
 | locked | 5 | 0 | 0 | 1 | 1 |
 | standby | 6 | kept | 1 | 0 | 0 |
@@ -89,8 +89,9 @@ acquisition. The band is stale after a write of N, a recal, or standby entered b
 A wake in mode 1 with a stale band takes the cold-start path from the bias wait.
 
 Writing N while the loop runs in mode 1 restarts the band search at once, and a recal (CTRL bit 2 with
-mode 1) does the same. In mode 2 a write of N realigns the divider. A calibration failure is left by a
-recal, a write of N or a change of mode.
+mode 1) does the same. In mode 2 a write of N realigns the divider. The failed state is left by a
+recal, a write of N or a write of another mode. cal_fail stays set until the next search or divider
+alignment starts.
 
 ## Verification
 
