@@ -5,11 +5,17 @@ SCHEMATICS := $(wildcard xschem/cells/*.sch)
 NETLISTS := $(patsubst xschem/cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt
 
-.PHONY: all netlists test signoff check loop loop-halfstep clean
+.PHONY: all netlists logic test signoff check loop loop-halfstep clean
 
-all: netlists
+all: netlists logic
 
 netlists: $(NETLISTS)
+
+logic: build/logic/durix_ctrl.vvp
+
+build/logic/durix_ctrl.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
 
 build/netlist/%.spice: xschem/cells/%.sch $(wildcard xschem/cells/*.sym) $(wildcard xschem/symbols/*.sym) tools/netlist.py
 	$(PYTHON) tools/netlist.py $< $@
@@ -21,7 +27,7 @@ signoff: netlists
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-check: test signoff
+check: all test signoff
 
 loop: netlists
 	signoff sim signoff/durix.toml loop --corner $(CORNER)

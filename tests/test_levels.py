@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = tomllib.loads((ROOT / "signoff" / "durix.toml").read_text())
-BENCHES = [bench for bench in CONFIG["bench"] if "benches/" in bench.get("command", "")]
+BENCHES = [bench for bench in CONFIG["bench"] if "benches/" in bench.get("command", "") and "cell" in bench]
 
 
 def subcircuits(text):
