@@ -16,6 +16,7 @@ VTUNE 0.374 V.
 | 3 | as 2, with ref_buffer, pfd and loop_filter | 3 ps | 1.33 ps | -3.4 ps | 583 s |
 | 4 | as 3, with prescaler and counters | 2 ps | 1.21 ps | -3.7 ps | 1113 s |
 | 5 | every block, with an earlier iteration of the ring cells | 1.5 ps | 2.08 ps | -5.7 ps | 3681 s |
+| 6 | every block, with the committed ring cells | 1.5 ps | 0.44 ps | -1.6 ps | 5061 s |
 
 The hold error is the largest deviation from the mean phase error over the last 16 reference cycles. The
 behavioural runs hold about 1 to 2 ps, which is the reading resolution of their bridges and coarse steps,
@@ -33,4 +34,29 @@ topology, with smaller keepers and a different V-to-I than the committed cells),
 at VTUNE 0.390 V from that iteration's tuning table. It settled from 140 ps to a mean offset of -5.7 ps
 and held within 2.08 ps over the last 16 reference cycles, at 4.0 GHz and 0.63 mW. The main run took
 3681 s of ngspice CPU time, and the probe run before it about 330 s. `doc/plots/lock_transient_tt.png`
-is this run, drawn by `tools/plots.py lock` from the settling record that the loop bench writes.
+was drawn from that run at the time.
+
+Step 6 is the loop bench itself, `signoff sim signoff/durix.toml loop --corner tt`, on the committed ring
+cells, with the band and VTUNE that the bench measured at tt (band 8, VTUNE 0.3254 V, about 25 mV below
+VMID). It ran for 300 ns after the first reference edge with a 1.5 ps maximum step. The reference now
+starts from the second FB edge after the divider's release (see below), so the run needed no probe. It
+settled from 140.6 ps to a mean offset of -1.6 ps and held within 0.44 ps over the last 16 reference
+cycles, with exactly 16 PH0 edges in each of them, at 4.000 GHz and 0.727 mW. The same bench with doubled
+wire loads preset band 9 and held within 0.60 ps at 0.745 mW. Each run took about 5000 s of ngspice CPU
+time on a machine shared with other simulations. `doc/plots/lock_transient_tt.png` is the tt run, drawn
+by `tools/plots.py lock` from the settling record that the loop bench writes.
+
+The error is within 11 ps of its final value 90 ns after the step and then decays with the R1 C1 time
+constant of about 100 ns, so the hold window of the last 16 cycles reads about 2 ps from 180 ns on. The
+bench in CI therefore runs 180 ns after the first reference edge with a 2 ps maximum step, which cuts its
+CPU time by more than half. `make loop-halfstep` repeats it with a 1 ps step.
+
+## Starting the reference without a probe
+
+The ring's phase when the divider is released is not known in advance, so an earlier version of the
+bench ran the first 30 ns once as a probe, found a settled FB edge and placed the reference 150 ps ahead
+of it in the main run. The bench now counts FB edges after the release with two XSPICE flip-flops and
+starts a 1 V/ns ramp on the second. REFCLK and the pump enable are functions of that ramp, so the first
+reference edge leads the third FB edge by 150 ps less the bench's own latency and the reference buffer's
+delay (about 10 ps together), and the reference then runs free at exactly 4 ns. The pump is enabled a
+quarter period ahead of that first reference edge.
