@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 """Charge pump bench"""
 
+import resource
 import sys
 
 import numpy as np
 
 from durix import measure, sim
 
-CODE = 16
+CODES = (12, 15, 16, 18)
+R1_CODE = 16
+R1_OHMS = 10e3
 OFFSETS = (-0.13, 0.0, 0.13)
 EDGE = 20e-12
 UP_PULSE = (1e-9, 4e-9)
@@ -46,11 +49,13 @@ def complement(pulses):
     return [(edges[index], edges[index + 1]) for index in range(0, len(edges), 2) if edges[index + 1] > edges[index]]
 
 
-def body(vctrl, enable, up=(), dn=()):
-    """Bias and pump with VCTRL held by a source, each input driven through an inverter."""
-    code = [(CODE >> bit) & 1 for bit in range(5)]
-    # Allow more DC iterations, because the tri-stated sweep at ss and -40 C needs over 100.
+def body(code, vctrl, enable, up=(), dn=()):
+    """Bias and pump at one code with VCTRL held by a source, each input driven through an inverter."""
+    bits = [(code >> bit) & 1 for bit in range(5)]
+    # Allow more DC iterations, because the tri-stated sweep at ss and -40 C needs over 100. Start the
+    # nodes that follow VCTRL at VCTRL, because gmin stepping from cold met a singular matrix at ff, code 15.
     lines = [".options itl1=500",
+             " ".join([".nodeset"] + [f"v(xpump.{net})={vctrl:.6f}" for net in ("dummy", "rep", "zrep", "zbuf")]),
              "vsupply vdd 0 {vdd}",
              f"vctl vctrl 0 {vctrl:.6f}",
              "xbias vdd 0 ipump_bias ivtoi iota vmid bias",
@@ -59,7 +64,7 @@ def body(vctrl, enable, up=(), dn=()):
              "nvtoi ivtoi ivtoi vdd vdd pmos_lvt nfin=12 l=60n",
              f"ven en_source 0 {'{vdd}' if enable else 0}",
              "ren en_source en 100"]
-    lines += [f"vicp{bit} icp{bit}_source 0 {'{vdd}' if code[bit] else 0}" for bit in range(5)]
+    lines += [f"vicp{bit} icp{bit}_source 0 {'{vdd}' if bits[bit] else 0}" for bit in range(5)]
     lines += [f"ricp{bit} icp{bit}_source icp{bit} 100" for bit in range(5)]
     lines += driver("up", up) + driver("upb", complement(up))
     lines += driver("dn", dn) + driver("dnb", complement(dn))
@@ -87,11 +92,11 @@ def pulse_current(data, net, level):
     return window_mean(time, data["i(vctl)"], rises[0] + SETTLE, falls[0])
 
 
-def currents(vdd, vctrl, step):
-    """Up and down currents at one VCTRL, in uA, and the unit current from the bias."""
-    deck = sim.deck(body(vctrl, True, [UP_PULSE], [DN_PULSE]) + f"\n.tran {step:.3e} {STOP:.3e} 0 {step:.3e}",
-                    f"pump at VCTRL {vctrl:.4f} V")
-    stem = f"pump_{round(vctrl * 1e4)}"
+def currents(code, vdd, vctrl, step):
+    """Up and down currents at one code and VCTRL, in uA, and the unit current from the bias."""
+    deck = sim.deck(body(code, vctrl, True, [UP_PULSE], [DN_PULSE]) + f"\n.tran {step:.3e} {STOP:.3e} 0 {step:.3e}",
+                    f"pump at code {code}, VCTRL {vctrl:.4f} V")
+    stem = f"pump_{code}_{round(vctrl * 1e4)}"
     data = sim.run(deck, stem, ["i(vctl)", "i(vipump)", "v(up)", "v(dn)", "v(xpump.dummy)"])
     up = pulse_current(data, "up", vdd / 2) * 1e6
     down = -pulse_current(data, "dn", vdd / 2) * 1e6
@@ -99,16 +104,16 @@ def currents(vdd, vctrl, step):
     if min(up, down, ipump) <= 0:
         raise sim.SimulationError(f"VCTRL {vctrl:.4f} V: up {up:.3f} uA, down {down:.3f} uA, unit {ipump:.3f} uA")
     dummy = data["v(xpump.dummy)"]
-    print(f"VCTRL {vctrl:.4f} V: up {up:.3f} uA, down {down:.3f} uA, dummy node {dummy.min():.3f} to {dummy.max():.3f} V",
+    print(f"code {code}, VCTRL {vctrl:.4f} V: up {up:.3f} uA, down {down:.3f} uA, dummy node {dummy.min():.3f} to {dummy.max():.3f} V",
           flush=True)
     return up, down, ipump
 
 
 def leakage(vdd):
-    """Current into VCTRL with EN low at each control voltage, in nA, from a DC sweep."""
+    """Current into VCTRL with EN low at each control voltage, in nA, from a DC sweep at the largest code."""
     low = vdd / 2 + OFFSETS[0]
     step = (OFFSETS[-1] - OFFSETS[0]) / (len(OFFSETS) - 1)
-    deck = sim.deck(body(low, False) + f"\n.dc vctl {low:.6f} {low + (len(OFFSETS) - 0.5) * step:.6f} {step:.6f}",
+    deck = sim.deck(body(max(CODES), low, False) + f"\n.dc vctl {low:.6f} {low + (len(OFFSETS) - 0.5) * step:.6f} {step:.6f}",
                     "pump tri-stated")
     data = sim.run(deck, "pump_leakage", ["i(vctl)"])
     sweep, current = next(iter(data.values())), data["i(vctl)"]
@@ -121,23 +126,37 @@ def leakage(vdd):
 
 def main():
     step = float(sys.argv[1]) * 1e-12 if len(sys.argv) > 1 else STEP
-    name, vdd, temperature, _ = sim.corner()
-    print(f"pump bench at {name}: {vdd} V, {temperature} C, code {CODE}, {step * 1e12:g} ps maximum step", flush=True)
+    name, vdd, temperature, params = sim.corner()
+    if "rscale" not in params:
+        raise sim.SimulationError("SIGNOFF_RSCALE is not set, so R1 is unknown")
+    print(f"pump bench at {name}: {vdd} V, {temperature} C, codes {list(CODES)}, {step * 1e12:g} ps maximum step",
+          flush=True)
 
-    # Measure both currents at each control voltage
-    results = {}
-    for offset in OFFSETS:
-        results[offset] = currents(vdd, vdd / 2 + offset, step)
+    # Measure both currents at each code and control voltage
+    results = {(code, offset): currents(code, vdd, vdd / 2 + offset, step) for code in CODES for offset in OFFSETS}
     mismatch = max(200 * abs(up - down) / (up + down) for up, down, _ in results.values())
-    up, down, ipump = results[0.0]
+
+    # Compare the currents at VMID with code x unit
+    errors = []
+    for code in CODES:
+        up, down, unit = results[code, 0.0]
+        worst = max(abs(up - code * unit), abs(down - code * unit)) / (code * unit) * 100
+        print(f"code {code}: {code} x {unit:.4f} uA = {code * unit:.3f} uA, error {worst:.2f} %", flush=True)
+        errors.append(worst)
+    up, down, ipump = results[R1_CODE, 0.0]
+    icp_r1 = (up + down) / 2 * 1e-6 * R1_OHMS * params["rscale"] * 1e3
 
     # Measure the leakage with the pump tri-stated
     print("running the DC sweep with EN low", flush=True)
     leak = leakage(vdd)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"ngspice CPU time {cpu:.0f} s", flush=True)
 
     sim.report("up_ua", up)
     sim.report("down_ua", down)
     sim.report("mismatch_pct", mismatch)
+    sim.report("current_error_pct", max(errors))
+    sim.report("icp_r1_mv", icp_r1)
     sim.report("leakage_na", leak)
     sim.report("ipump_ua", ipump)
 
