@@ -13,8 +13,11 @@ FIRST = 1e-9
 STEP = 1e-12
 
 # FB offset from REF in each reference cycle, positive when FB lags
-OFFSETS_PS = [0, 0, 100, -100, 20, -20, 0]
+OFFSETS_PS = [0, 0, 100, -100, 20, -20, 0, 400, -400]
 LAG, LEAD, SMALL_LAG, SMALL_LEAD, SETTLED = 2, 3, 4, 5, 6
+
+# LATE must be set by a phase error of this size or more, and stay clear at the 100 ps cycles
+LATE_PS = 400
 
 # Reset test: FB stops after two cycles, then RST is held high for ten REF cycles
 FB_PULSES = 2
@@ -50,13 +53,20 @@ def body(fb_edges, rst, stop, step):
         "xrefbuffer refclk ref vdd 0 ref_buffer",
         "xfbbuffer fbclk fb vdd 0 ref_buffer",
         "xdut ref fb rst up upb dn dnb vdd 0 pfd",
+        "xlate ref up dn late vdd 0 late_sampler",
+        # equal load on FB, so that the two paths stay matched
+        "nfbloadp fb_load fb vdd vdd pmos_lvt nfin=1 l=20n",
+        "nfbloadn fb_load fb 0 0 nmos_lvt nfin=1 l=20n",
+        # the controller's input on LATE
+        "nlatep late_load late vdd vdd pmos_lvt nfin=2 l=20n",
+        "nlaten late_load late 0 0 nmos_lvt nfin=2 l=20n",
     ]
 
     # Load each output like one pump input
     for net in OUTPUTS:
         lines += [f"nload{net}p {net}_load {net} vdd vdd pmos_lvt nfin=2 l=20n",
                   f"nload{net}n {net}_load {net} 0 0 nmos_lvt nfin=2 l=20n"]
-    for net in ["refclk", "ref", "fbclk", "fb", "rst"] + OUTPUTS + [f"{net}_load" for net in OUTPUTS]:
+    for net in ["refclk", "ref", "fbclk", "fb", "rst", "fb_load", "late", "late_load"] + OUTPUTS + [f"{net}_load" for net in OUTPUTS]:
         lines.append(f"cwire_{net} {net} 0 {{wire}}")
 
     lines.append(f".tran {step:.3e} {stop:.6e} 0 {step:.3e}")
@@ -89,7 +99,7 @@ def phase_cases(vdd, step):
     stop = FIRST + (len(OFFSETS_PS) - 0.5) * PERIOD
     deck = sim.deck(body(fb_edges, False, stop, step), "pfd phase cases")
     print(f"running {len(OFFSETS_PS)} reference cycles with FB offsets {OFFSETS_PS} ps", flush=True)
-    data = sim.run(deck, "pfd_phase", ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(ref)", "v(fb)"])
+    data = sim.run(deck, "pfd_phase", ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(ref)", "v(fb)", "v(late)", "v(xlate.dck)"])
     level = vdd / 2
 
     # Check that the matching paths keep the applied offset
@@ -131,7 +141,24 @@ def phase_cases(vdd, step):
     levels += [crossing_level(data, true, complement, LEAD) for true, complement in (("dn", "dnb"), ("up", "upb"))]
     figures["cross_low_pct"] = 100 * min(levels) / vdd
     figures["cross_high_pct"] = 100 * max(levels) / vdd
-    return figures
+    return figures | late_figures(data, ref, level)
+
+
+def late_figures(data, ref, level):
+    """Delay of the sampler's clock behind REF, and cycles in which LATE reads wrong."""
+    time = data["time"]
+    delayed = measure.crossings(time, data["v(xlate.dck)"], level, "rise")
+    delay = measure.phase_error(ref[:len(OFFSETS_PS)], delayed) * 1e12
+    print("LATE sampler delay (ps): " + " ".join(f"{value:.1f}" for value in delay), flush=True)
+
+    # Read LATE three quarters of a period after each REF edge, where it has long settled
+    errors = 0
+    for cycle, offset in enumerate(OFFSETS_PS):
+        late = float(np.interp(ref[cycle] + 0.75 * PERIOD, time, data["v(late)"])) > level
+        expected = abs(offset) >= LATE_PS
+        errors += late != expected
+        print(f"offset {offset} ps: LATE {'high' if late else 'low'}{'' if late == expected else ', WRONG'}", flush=True)
+    return {"late_delay_ps": float(np.mean(delay)), "late_errors": errors}
 
 
 def reset_case(vdd, step):
