@@ -42,15 +42,16 @@ def bench(n, band, vtune, stop, step):
              "nipump ipump ipump vdd vdd pmos_lvt nfin=2 l=20n",
              "niota iota iota vdd vdd pmos_lvt nfin=2 l=20n"]
 
-    # Hold VTUNE through 1 kohm, at a fixed voltage or at the top of the window
+    # Hold VTUNE through 1 kohm, at a fixed voltage or at the top of the window. VTUNE and RST rise with
+    # the supply, because a level on an unpowered circuit gave a singular matrix in gmin stepping.
     if vtune is None:
-        lines.append(f"bvtune vtune_source 0 V = v(vmid) + {WINDOW_TOP}")
+        lines.append(f"bvtune vtune_source 0 V = v(vmid) + {WINDOW_TOP} * v(vdd) / {{vdd}}")
     else:
-        lines.append(f"vvtune vtune_source 0 {vtune:.6f}")
+        lines.append(f"vvtune vtune_source 0 PWL(0 0 100p {vtune:.6f})")
     lines += ["rvtune vtune_source vtune 1k",
               f"xring vtune vmid {bands} ivtoi ph_en {phases} ck vdd 0 ring",
               "xdiv ck p0 p1 p2 s0 s1 s2 rst fb vdd 0 divider",
-              f"vrst rst_source 0 PWL(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + EDGE:.6e} 0)",
+              f"vrst rst_source 0 PWL(0 0 100p {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + EDGE:.6e} 0)",
               "rrst rst_source rst 100",
               # phase detector input as the load on FB
               "nfbp fbload fb vdd vdd pmos_lvt nfin=2 l=20n",
@@ -64,13 +65,12 @@ def bench(n, band, vtune, stop, step):
 
 
 def divide(n, band, vtune, ghz, stem, step=MAX_STEP):
-    """Input cycles of each FB period after release, the input frequency, input edges from release to the
-    first FB edge, and FB edges while RST was high."""
-    p, s = codes(n)
-    cycles = 4 * p + PERIODS * n + 2
+    """Input cycles of each FB period after release, the input frequency, (skipped, count) of the wake,
+    and FB edges while RST was high."""
+    cycles = PERIODS * n + 6
     stop = RELEASE + 1.1 * cycles / (ghz * 1e9)
     deck = sim.deck(bench(n, band, vtune, stop, step), f"divider N = {n}, band {band}", ["ring.sp", "divider.sp"])
-    data = sim.run(deck, stem, ["v(ck)", "v(fb)", "v(rst)"])
+    data = sim.run(deck, stem, ["v(ck)", "v(fb)", "v(rst)", "v(xdiv.out)"])
     vdd = sim.corner()[1]
 
     # Drop repeated time points, which ngspice writes when it cuts the step below the printed digits
@@ -78,6 +78,7 @@ def divide(n, band, vtune, ghz, stem, step=MAX_STEP):
     time = data["time"][keep]
     clock = measure.crossings(time, data["v(ck)"][keep], vdd / 2, "rise")
     feedback = measure.crossings(time, data["v(fb)"][keep], vdd / 2, "rise")
+    prescaler = measure.crossings(time, data["v(xdiv.out)"][keep], vdd / 2, "rise")
     release = measure.crossings(time, data["v(rst)"][keep], vdd / 2, "fall")
     if release.size != 1:
         raise sim.SimulationError(f"{stem}: RST fell {release.size} times")
@@ -93,12 +94,21 @@ def divide(n, band, vtune, ghz, stem, step=MAX_STEP):
     held = np.count_nonzero((feedback > 0.5e-9) & (feedback < release))
     after = feedback[feedback > release]
     if after.size < 2:
-        return np.array([], dtype=int), 1 / np.mean(measure.periods(clock[clock > release])), -1, held
+        return np.array([], dtype=int), 1 / np.mean(measure.periods(clock[clock > release])), None, held
     counts = measure.period_counts(clock, after)
-    first = int(np.searchsorted(clock, after[0]) - np.searchsorted(clock, release))
+    wake = measure.wake_counts(clock, prescaler, feedback, release)
     inside = clock[(clock > after[0]) & (clock < after[-1])]
     frequency = 1 / np.mean(measure.periods(inside))
-    return counts, frequency, first, held
+    return counts, frequency, wake, held
+
+
+def describe(wake):
+    if wake is None:
+        return "with fewer than two FB edges"
+    skipped, count = wake
+    if skipped < 0:
+        return "with FB ahead of the prescaler"
+    return f"on prescaler edge {skipped + 1}, second FB {count} input edges later"
 
 
 def main():
@@ -109,25 +119,32 @@ def main():
     points = {"preset": (band, vtune, TARGET_GHZ), "band15_top": (FASTEST_BAND, None, GUESS_GHZ)}
 
     # Run every N at both points, the longest first so that later runs know the frequency
-    errors, measured = 0, {}
+    errors, late_wakes, measured = 0, set(), {}
     for point, (band, vtune, ghz) in points.items():
         for n in sorted(RATIOS, reverse=True):
             started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-            counts, frequency, first, held = divide(n, band, vtune, ghz, f"{point}_n{n}")
+            counts, frequency, wake, held = divide(n, band, vtune, ghz, f"{point}_n{n}")
             ghz = measured[point, n] = frequency * 1e-9
             good = counts.size >= PERIODS and bool(np.all(counts == n)) and not held
             errors += not good
+            aligned = wake == (0, n)
+            if not aligned:
+                late_wakes.add(n)
             cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-            print(f"  {point} N = {n}: {ghz:.3f} GHz, periods {list(map(int, counts))}, first FB {first} input "
-                  f"edges after RST, {held} FB edges in reset, {'divides' if good else 'WRONG'} ({cpu:.0f} s)", flush=True)
+            print(f"  {point} N = {n}: {ghz:.3f} GHz, periods {list(map(int, counts))}, {held} FB edges in reset, "
+                  f"{'divides' if good else 'WRONG'}; wake {describe(wake)}, {'aligned' if aligned else 'NOT ALIGNED'} "
+                  f"({cpu:.0f} s)", flush=True)
 
     # Repeat the shortest run at the fastest point with half the step
     shortest = min(RATIOS)
-    counts, frequency, first, _ = divide(shortest, FASTEST_BAND, None, ghz, "step_check", MAX_STEP / 2)
+    counts, frequency, wake, _ = divide(shortest, FASTEST_BAND, None, ghz, "step_check", MAX_STEP / 2)
     change = 100 * abs(frequency * 1e-9 / measured["band15_top", shortest] - 1)
     same = counts.size >= PERIODS and bool(np.all(counts == shortest))
-    print(f"  half step: {frequency * 1e-9:.3f} GHz, periods {list(map(int, counts))}, first FB {first}", flush=True)
+    print(f"  half step: {frequency * 1e-9:.3f} GHz, periods {list(map(int, counts))}, wake {describe(wake)}", flush=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"ngspice CPU time {cpu:.0f} s", flush=True)
     sim.report("ratio_errors", errors)
+    sim.report("wake_count_errors", len(late_wakes))
     sim.report("ring_fmax_ghz", max(measured.values()))
     sim.report("step_check_pct", change)
     sim.report("step_check_ok", int(same))

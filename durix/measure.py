@@ -102,6 +102,27 @@ def high_intervals(time, volts, level, start, stop):
     return int(above[0]) + int(np.count_nonzero(~above[:-1] & above[1:]))
 
 
+def levels_at(time, volts, level, moments):
+    """For each moment, whether volts is at or above level there, from linear interpolation."""
+    time, volts = _waveform(time, volts, "volts")
+    level = _number(level, "level")
+    moments = _series(moments, "moments", 1)
+    if moments.min() < time[0] or moments.max() > time[-1]:
+        raise ValueError(f"a moment lies outside the waveform's {time[0]:.4g} to {time[-1]:.4g} s")
+    return np.interp(moments, time, volts) >= level
+
+
+def worst_error_pct(measured, expected):
+    """Largest of abs(measured - expected) / expected over pairs of values, in percent."""
+    measured = _series(measured, "measured", 1)
+    expected = _series(expected, "expected", 1)
+    if measured.size != expected.size:
+        raise ValueError(f"{measured.size} measured values against {expected.size} expected")
+    if np.any(expected <= 0):
+        raise ValueError("an expected value is not positive")
+    return float(np.max(np.abs(measured - expected) / expected) * 100)
+
+
 def periods(times):
     """Intervals between successive edge times."""
     return np.diff(_increasing(times, "edge times"))
@@ -126,6 +147,43 @@ def period_counts(clock_edges, divided_edges):
 def ratio(clock_edges, divided_edges):
     """Mean number of clock cycles per divided period, between the first and last divided edge."""
     return float(np.mean(period_counts(clock_edges, divided_edges)))
+
+
+def wake_counts(clock_edges, prescaler_edges, fb_edges, release):
+    """(skipped, count) for the first two FB edges after the divider's reset is released.
+
+    Each FB edge is put on the last prescaler output edge before it, and each prescaler edge on the
+    last clock edge before it. skipped is the number of prescaler edges after the release that come
+    before the one that raises the first FB edge, so 0 means the first FB edge follows the first
+    prescaler edge, and -1 means FB rose before any prescaler edge. count is the number of clock
+    edges from the prescaler edge that raises the first FB edge to the one that raises the second.
+    """
+    clock = _increasing(clock_edges, "clock_edges", 1)
+    prescaler = _increasing(prescaler_edges, "prescaler_edges", 1)
+    fb = _increasing(fb_edges, "fb_edges", 1)
+    release = _number(release, "release")
+
+    # Take the first two FB edges and the prescaler edges after the release
+    fb = fb[fb > release]
+    if fb.size < 2:
+        raise ValueError(f"{fb.size} FB edges follow the release, fewer than 2")
+    prescaler = prescaler[prescaler > release]
+    sources = np.searchsorted(prescaler, fb[:2]) - 1
+    if sources[0] < 0:
+        return -1, 0
+
+    # Count clock edges between the prescaler edges that raised them
+    ticks = np.searchsorted(clock, prescaler[sources]) - 1
+    if ticks[0] < 0:
+        raise ValueError(f"no clock edge precedes the prescaler edge at {prescaler[sources[0]] * 1e9:.4f} ns")
+    return int(sources[0]), int(ticks[1] - ticks[0])
+
+
+def wake_aligned(clock_edges, prescaler_edges, fb_edges, release, n):
+    """True when the first FB edge after release follows the first prescaler edge and the second comes n clock edges later."""
+    n = _count(n, "n", 1)
+    skipped, count = wake_counts(clock_edges, prescaler_edges, fb_edges, release)
+    return skipped == 0 and count == n
 
 
 def phase_error(ref_edges, fb_edges):

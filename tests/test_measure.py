@@ -153,6 +153,112 @@ def test_ratio_rejects_bad_input():
         measure.period_counts(edges, [1.5 * NS, np.nan])
 
 
+# levels at given moments and the worst relative error
+
+def test_levels_at_read_a_square_wave():
+    time = np.array([0.0, 1.0, 1.01, 2.0, 2.01, 3.0]) * NS
+    volts = np.array([0.0, 0.0, 0.7, 0.7, 0.0, 0.0])
+    moments = np.array([0.5, 1.5, 2.5]) * NS
+    assert list(measure.levels_at(time, volts, 0.35, moments)) == [False, True, False]
+    assert list(measure.levels_at(time, 0.7 - volts, 0.35, moments)) == [True, False, True]
+
+
+def test_levels_at_reject_bad_input():
+    time = np.arange(5) * NS
+    with pytest.raises(ValueError):
+        measure.levels_at(time, np.zeros(5), 0.35, [5 * NS])
+    with pytest.raises(ValueError):
+        measure.levels_at(time, np.zeros(4), 0.35, [1 * NS])
+    with pytest.raises(ValueError):
+        measure.levels_at(time, np.zeros(5), 0.35, [np.nan])
+    with pytest.raises(ValueError):
+        measure.levels_at(time, np.zeros(5), 0.35, [])
+
+
+@pytest.mark.parametrize("measured, worst", [([18.0, 24.6], 2.5), ([18.9, 24.0], 5.0)])
+def test_worst_error_finds_the_worst_in_either_order(measured, worst):
+    assert measure.worst_error_pct(measured, [18.0, 24.0]) == pytest.approx(worst)
+
+
+def test_worst_error_counts_a_low_value_as_much_as_a_high_one():
+    assert measure.worst_error_pct([9.0, 30.0], [18.0, 24.0]) == pytest.approx(50.0)
+
+
+def test_worst_error_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.worst_error_pct([1.0, 2.0], [1.0])
+    with pytest.raises(ValueError):
+        measure.worst_error_pct([1.0], [0.0])
+    with pytest.raises(ValueError):
+        measure.worst_error_pct(None, [1.0])
+    with pytest.raises(ValueError):
+        measure.worst_error_pct(["a"], [1.0])
+
+
+# wake alignment of the divider
+
+WAKE_CLOCK = np.arange(200) / 4.5e9
+WAKE_RELEASE = 3.05 * NS
+
+
+def wake_edges(periods, fb_on=(0, 4), prescaler_delay=30 * PS, fb_delay=70 * PS):
+    """Prescaler edges from the first clock edge after the release, with the given periods, and FB
+    edges a fixed delay after the chosen prescaler edges."""
+    first = int(np.searchsorted(WAKE_CLOCK, WAKE_RELEASE))
+    ticks = first + np.cumsum(np.concatenate(([0], periods)))
+    prescaler = WAKE_CLOCK[ticks] + prescaler_delay
+    return prescaler, prescaler[list(fb_on)] + fb_delay
+
+
+def test_wake_counts_of_an_aligned_divider():
+    # N = 13 is P = 4, S = 3: one /4 and three /3 periods
+    prescaler, fb = wake_edges([4, 3, 3, 3, 4, 3, 3, 3])
+    assert measure.wake_counts(WAKE_CLOCK, prescaler, fb, WAKE_RELEASE) == (0, 13)
+    assert measure.wake_aligned(WAKE_CLOCK, prescaler, fb, WAKE_RELEASE, 13)
+
+
+def test_wake_counts_put_a_slow_fb_on_its_own_prescaler_edge():
+    prescaler, fb = wake_edges([4, 4, 4, 4, 4], fb_delay=300 * PS)
+    assert measure.wake_counts(WAKE_CLOCK, prescaler, fb, WAKE_RELEASE) == (0, 16)
+
+
+def test_wake_fails_one_input_edge_short():
+    prescaler, fb = wake_edges([4, 3, 3, 2, 4, 3, 3, 3])
+    assert measure.wake_counts(WAKE_CLOCK, prescaler, fb, WAKE_RELEASE) == (0, 12)
+    assert not measure.wake_aligned(WAKE_CLOCK, prescaler, fb, WAKE_RELEASE, 13)
+
+
+def test_wake_fails_on_a_late_first_fb_edge():
+    prescaler, fb = wake_edges([4, 3, 3, 3, 4, 3, 3, 3], fb_on=(1, 5))
+    assert measure.wake_counts(WAKE_CLOCK, prescaler, fb, WAKE_RELEASE) == (1, 13)
+    assert not measure.wake_aligned(WAKE_CLOCK, prescaler, fb, WAKE_RELEASE, 13)
+
+
+def test_wake_fails_on_fb_ahead_of_the_prescaler():
+    prescaler, fb = wake_edges([4, 4, 4, 4, 4])
+    early = np.concatenate(([WAKE_RELEASE + 10 * PS], fb))
+    assert measure.wake_counts(WAKE_CLOCK, prescaler, early, WAKE_RELEASE)[0] == -1
+    assert not measure.wake_aligned(WAKE_CLOCK, prescaler, early, WAKE_RELEASE, 16)
+
+
+def test_wake_counts_reject_bad_input():
+    prescaler, fb = wake_edges([4, 4, 4, 4, 4])
+    with pytest.raises(ValueError):
+        measure.wake_counts(WAKE_CLOCK, prescaler, fb[:1], WAKE_RELEASE)
+    with pytest.raises(ValueError):
+        measure.wake_counts(WAKE_CLOCK, prescaler, fb[::-1], WAKE_RELEASE)
+    with pytest.raises(ValueError):
+        measure.wake_counts(WAKE_CLOCK, prescaler, [fb[0], np.nan], WAKE_RELEASE)
+    with pytest.raises(ValueError):
+        measure.wake_counts(WAKE_CLOCK, None, fb, WAKE_RELEASE)
+    with pytest.raises(ValueError):
+        measure.wake_counts(WAKE_CLOCK, prescaler, fb, "release")
+    with pytest.raises(ValueError):
+        measure.wake_counts(WAKE_CLOCK[WAKE_CLOCK > prescaler[0]], prescaler, fb, WAKE_RELEASE)
+    with pytest.raises(ValueError):
+        measure.wake_aligned(WAKE_CLOCK, prescaler, fb, WAKE_RELEASE, 16.0)
+
+
 # phase error and hold error
 
 REF = np.arange(1, 41) * 4 * NS

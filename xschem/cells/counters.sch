@@ -34,7 +34,7 @@ C {lab_pin.sym} 700 0 0 0 {name=l9 lab=ckb}
 C {lab_pin.sym} 740 30 0 1 {name=l10 lab=ck}
 C {lab_pin.sym} 740 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 740 0 0 1 {name=l12 lab=VDD}
-T {6 fins: clocks four flip-flops} 760 -20 0 0 0.2 0.2 {}
+T {6 fins: clocks five flip-flops} 760 -20 0 0 0.2 0.2 {}
 C {nfet.sym} 720 140 0 0 {name=M4 model=nmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} 700 140 0 0 {name=l13 lab=ckb}
 C {lab_pin.sym} 740 110 0 1 {name=l14 lab=ck}
@@ -84,6 +84,15 @@ C {lab_pin.sym} -420 940 0 0 {name=l49 lab=rstb}
 C {lab_pin.sym} -420 960 0 0 {name=l50 lab=fbq}
 C {lab_pin.sym} -420 980 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} -420 1000 0 0 {name=l52 lab=VSS}
+C {counter_dff.sym} -400 1040 0 0 {name=x5}
+C {lab_pin.sym} -420 1040 0 0 {name=l389 lab=ck}
+C {lab_pin.sym} -420 1060 0 0 {name=l390 lab=loadb}
+C {lab_pin.sym} -420 1080 0 0 {name=l391 lab=RST}
+C {lab_pin.sym} -420 1100 0 0 {name=l392 lab=rstb}
+C {lab_pin.sym} -420 1120 0 0 {name=l393 lab=loadedb}
+C {lab_pin.sym} -420 1140 0 0 {name=l394 lab=VDD}
+C {lab_pin.sym} -420 1160 0 0 {name=l395 lab=VSS}
+T {marks the count after a load, P; RST parks it there} -280 1040 0 0 0.2 0.2 {}
 T {count complements} 1320 -90 0 0 0.3 0.3 {}
 C {pfet.sym} 1360 0 0 0 {name=M7 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1340 0 0 0 {name=l53 lab=c0}
@@ -494,25 +503,25 @@ C {lab_pin.sym} 8700 140 0 0 {name=l353 lab=mcb}
 C {lab_pin.sym} 8740 110 0 1 {name=l354 lab=MC}
 C {lab_pin.sym} 8740 170 0 1 {name=l355 lab=VSS}
 C {lab_pin.sym} 8740 140 0 1 {name=l356 lab=VSS}
-T {FB at counts 2 and 1} 9000 -90 0 0 0.3 0.3 {}
+T {FB on the count after a load} 9000 -90 0 0 0.3 0.3 {}
 C {pfet.sym} 9040 0 0 0 {name=M83 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 9020 0 0 0 {name=l357 lab=c2}
+C {lab_pin.sym} 9020 0 0 0 {name=l357 lab=loadedb}
 C {lab_pin.sym} 9060 30 0 1 {name=l358 lab=fbn_s}
 C {lab_pin.sym} 9060 -30 0 1 {name=l359 lab=VDD}
 C {lab_pin.sym} 9060 0 0 1 {name=l360 lab=VDD}
-T {1 fin: count of 2 or 1} 9080 -20 0 0 0.2 0.2 {}
+T {NOR on load, not RST: load falls after the flip-flops stop copying} 9080 -20 0 0 0.2 0.2 {}
 C {pfet.sym} 9040 140 0 0 {name=M84 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 9020 140 0 0 {name=l361 lab=d1}
+C {lab_pin.sym} 9020 140 0 0 {name=l361 lab=load}
 C {lab_pin.sym} 9060 170 0 1 {name=l362 lab=fbn}
 C {lab_pin.sym} 9060 110 0 1 {name=l363 lab=fbn_s}
 C {lab_pin.sym} 9060 140 0 1 {name=l364 lab=VDD}
 C {nfet.sym} 9040 280 0 0 {name=M85 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 9020 280 0 0 {name=l365 lab=c2}
+C {lab_pin.sym} 9020 280 0 0 {name=l365 lab=loadedb}
 C {lab_pin.sym} 9060 250 0 1 {name=l366 lab=fbn}
 C {lab_pin.sym} 9060 310 0 1 {name=l367 lab=VSS}
 C {lab_pin.sym} 9060 280 0 1 {name=l368 lab=VSS}
 C {nfet.sym} 9040 420 0 0 {name=M86 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 9020 420 0 0 {name=l369 lab=d1}
+C {lab_pin.sym} 9020 420 0 0 {name=l369 lab=load}
 C {lab_pin.sym} 9060 390 0 1 {name=l370 lab=fbn}
 C {lab_pin.sym} 9060 450 0 1 {name=l371 lab=VSS}
 C {lab_pin.sym} 9060 420 0 1 {name=l372 lab=VSS}
