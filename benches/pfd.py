@@ -99,7 +99,8 @@ def phase_cases(vdd, step):
     stop = FIRST + (len(OFFSETS_PS) - 0.5) * PERIOD
     deck = sim.deck(body(fb_edges, False, stop, step), "pfd phase cases")
     print(f"running {len(OFFSETS_PS)} reference cycles with FB offsets {OFFSETS_PS} ps", flush=True)
-    data = sim.run(deck, "pfd_phase", ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(ref)", "v(fb)", "v(late)", "v(xlate.dck)"])
+    data = sim.run(deck, "pfd_phase", ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(ref)", "v(fb)", "v(late)", "v(xlate.dck)",
+                                       "v(xlate.e4)"])
     level = vdd / 2
 
     # Check that the matching paths keep the applied offset
@@ -145,20 +146,25 @@ def phase_cases(vdd, step):
 
 
 def late_figures(data, ref, level):
-    """Delay of the sampler's clock behind REF, and cycles in which LATE reads wrong."""
+    """Delays of the sampler's two chains, and cycles in which LATE reads wrong."""
     time = data["time"]
+
+    # Time the lag flip-flop's clock from REF, and the delayed DN from DN
     delayed = measure.crossings(time, data["v(xlate.dck)"], level, "rise")
-    delay = measure.phase_error(ref[:len(OFFSETS_PS)], delayed) * 1e12
-    print("LATE sampler delay (ps): " + " ".join(f"{value:.1f}" for value in delay), flush=True)
+    lag = measure.phase_error(ref[:len(OFFSETS_PS)], delayed) * 1e12
+    down = measure.crossings(time, data["v(dn)"], level, "rise")
+    lead = measure.phase_error(down, measure.crossings(time, data["v(xlate.e4)"], level, "fall")) * 1e12
+    print("LATE lag chain from REF (ps): " + " ".join(f"{value:.1f}" for value in lag), flush=True)
+    print("LATE lead chain from DN (ps): " + " ".join(f"{value:.1f}" for value in lead), flush=True)
 
     # Read LATE three quarters of a period after each REF edge, where it has long settled
     errors = 0
-    for cycle, offset in enumerate(OFFSETS_PS):
-        late = float(np.interp(ref[cycle] + 0.75 * PERIOD, time, data["v(late)"])) > level
+    readings = measure.levels_at(time, data["v(late)"], level, ref[:len(OFFSETS_PS)] + 0.75 * PERIOD)
+    for offset, late in zip(OFFSETS_PS, readings):
         expected = abs(offset) >= LATE_PS
-        errors += late != expected
+        errors += int(late != expected)
         print(f"offset {offset} ps: LATE {'high' if late else 'low'}{'' if late == expected else ', WRONG'}", flush=True)
-    return {"late_delay_ps": float(np.mean(delay)), "late_errors": errors}
+    return {"late_lag_delay_ps": float(np.mean(lag)), "late_lead_delay_ps": float(np.mean(lead)), "late_errors": errors}
 
 
 def reset_case(vdd, step):

@@ -137,12 +137,13 @@ def main():
     mismatch = max(200 * abs(up - down) / (up + down) for up, down, _ in results.values())
 
     # Compare the currents at VMID with code x unit
-    errors = []
+    measured, expected = [], []
     for code in CODES:
         up, down, unit = results[code, 0.0]
-        worst = max(abs(up - code * unit), abs(down - code * unit)) / (code * unit) * 100
-        print(f"code {code}: {code} x {unit:.4f} uA = {code * unit:.3f} uA, error {worst:.2f} %", flush=True)
-        errors.append(worst)
+        print(f"code {code}: up {up:.3f} uA, down {down:.3f} uA against {code} x {unit:.4f} uA = {code * unit:.3f} uA",
+              flush=True)
+        measured += [up, down]
+        expected += [code * unit, code * unit]
     up, down, ipump = results[R1_CODE, 0.0]
     icp_r1 = (up + down) / 2 * 1e-6 * R1_OHMS * params["rscale"] * 1e3
 
@@ -155,7 +156,7 @@ def main():
     sim.report("up_ua", up)
     sim.report("down_ua", down)
     sim.report("mismatch_pct", mismatch)
-    sim.report("current_error_pct", max(errors))
+    sim.report("current_error_pct", measure.worst_error_pct(measured, expected))
     sim.report("icp_r1_mv", icp_r1)
     sim.report("leakage_na", leak)
     sim.report("ipump_ua", ipump)
