@@ -60,6 +60,9 @@ def bench(n, band, vtune, stop, step):
     lines += [f"cload{bit} ph{bit} 0 {LOAD}" for bit in range(8)]
     nets = ["ipump", "iota", "ivtoi", "vmid", "vtune", "ck", "rst", "fb", "fbload"]
     lines += [f"cwire_{net} {net} 0 {{wire}}" for net in nets]
+
+    # Start VMID at VDD/2, because its 1 pF settles over 5 ns and left the ring 13 % slow at the release
+    lines.append(".ic v(vmid)={vdd/2}")
     lines.append(f".tran {step:.3e} {stop:.6e} 0 {step:.3e}")
     return "\n".join(lines)
 
