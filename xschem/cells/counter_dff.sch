@@ -8,6 +8,7 @@ C {ipin.sym} -600 -400 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=D}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=RST}
 C {ipin.sym} -600 -310 0 0 {name=p4 lab=RSTB}
+C {ipin.sym} -600 -190 0 0 {name=p8 lab=PARKB}
 C {opin.sym} -520 -280 0 0 {name=p5 lab=Q}
 C {iopin.sym} -600 -250 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -600 -220 0 1 {name=p7 lab=VSS}
@@ -81,12 +82,12 @@ T {matches the pfet above} 1000 120 0 0 0.2 0.2 {}
 C {nfet.sym} 1280 0 0 0 {name=M12 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1260 0 0 0 {name=l45 lab=RST}
 C {lab_pin.sym} 1300 -30 0 1 {name=l46 lab=qb}
-C {lab_pin.sym} 1300 30 0 1 {name=l47 lab=x}
+C {lab_pin.sym} 1300 30 0 1 {name=l47 lab=PARKB}
 C {lab_pin.sym} 1300 0 0 1 {name=l48 lab=VSS}
-T {1 fin: holds QB at not D while the clock is stopped} 1320 -20 0 0 0.2 0.2 {}
+T {1 fin: parks QB at PARKB, so Q does not wait for D to settle after RST} 1320 -20 0 0 0.2 0.2 {}
 C {pfet.sym} 1280 140 0 0 {name=M13 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1260 140 0 0 {name=l49 lab=RSTB}
 C {lab_pin.sym} 1300 170 0 1 {name=l50 lab=qb}
-C {lab_pin.sym} 1300 110 0 1 {name=l51 lab=x}
+C {lab_pin.sym} 1300 110 0 1 {name=l51 lab=PARKB}
 C {lab_pin.sym} 1300 140 0 1 {name=l52 lab=VDD}
 T {pairs with the nfet above} 1320 120 0 0 0.2 0.2 {}

@@ -53,6 +53,7 @@ C {lab_pin.sym} 1060 170 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1060 140 0 1 {name=l24 lab=VSS}
 T {count and FB flip-flops} -440 330 0 0 0.3 0.3 {}
 C {counter_dff.sym} -400 400 0 0 {name=x1}
+C {lab_pin.sym} -420 540 0 0 {name=l401 lab=p0b}
 C {lab_pin.sym} -420 400 0 0 {name=l25 lab=ck}
 C {lab_pin.sym} -420 420 0 0 {name=l26 lab=n0}
 C {lab_pin.sym} -420 440 0 0 {name=l27 lab=RST}
@@ -61,6 +62,7 @@ C {lab_pin.sym} -420 480 0 0 {name=l29 lab=c0}
 C {lab_pin.sym} -420 500 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} -420 520 0 0 {name=l31 lab=VSS}
 C {counter_dff.sym} -400 560 0 0 {name=x2}
+C {lab_pin.sym} -420 700 0 0 {name=l402 lab=p1b}
 C {lab_pin.sym} -420 560 0 0 {name=l32 lab=ck}
 C {lab_pin.sym} -420 580 0 0 {name=l33 lab=n1}
 C {lab_pin.sym} -420 600 0 0 {name=l34 lab=RST}
@@ -69,6 +71,7 @@ C {lab_pin.sym} -420 640 0 0 {name=l36 lab=c1}
 C {lab_pin.sym} -420 660 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} -420 680 0 0 {name=l38 lab=VSS}
 C {counter_dff.sym} -400 720 0 0 {name=x3}
+C {lab_pin.sym} -420 860 0 0 {name=l403 lab=p2b}
 C {lab_pin.sym} -420 720 0 0 {name=l39 lab=ck}
 C {lab_pin.sym} -420 740 0 0 {name=l40 lab=n2}
 C {lab_pin.sym} -420 760 0 0 {name=l41 lab=RST}
@@ -77,22 +80,24 @@ C {lab_pin.sym} -420 800 0 0 {name=l43 lab=c2}
 C {lab_pin.sym} -420 820 0 0 {name=l44 lab=VDD}
 C {lab_pin.sym} -420 840 0 0 {name=l45 lab=VSS}
 C {counter_dff.sym} -400 880 0 0 {name=x4}
+C {lab_pin.sym} -420 1020 0 0 {name=l404 lab=VDD}
 C {lab_pin.sym} -420 880 0 0 {name=l46 lab=ck}
-C {lab_pin.sym} -420 900 0 0 {name=l47 lab=fbn}
+C {lab_pin.sym} -420 900 0 0 {name=l47 lab=loaded}
 C {lab_pin.sym} -420 920 0 0 {name=l48 lab=RST}
 C {lab_pin.sym} -420 940 0 0 {name=l49 lab=rstb}
 C {lab_pin.sym} -420 960 0 0 {name=l50 lab=fbq}
 C {lab_pin.sym} -420 980 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} -420 1000 0 0 {name=l52 lab=VSS}
 C {counter_dff.sym} -400 1040 0 0 {name=x5}
+C {lab_pin.sym} -420 1180 0 0 {name=l405 lab=VSS}
 C {lab_pin.sym} -420 1040 0 0 {name=l389 lab=ck}
-C {lab_pin.sym} -420 1060 0 0 {name=l390 lab=loadb}
+C {lab_pin.sym} -420 1060 0 0 {name=l390 lab=load}
 C {lab_pin.sym} -420 1080 0 0 {name=l391 lab=RST}
 C {lab_pin.sym} -420 1100 0 0 {name=l392 lab=rstb}
-C {lab_pin.sym} -420 1120 0 0 {name=l393 lab=loadedb}
+C {lab_pin.sym} -420 1120 0 0 {name=l393 lab=loaded}
 C {lab_pin.sym} -420 1140 0 0 {name=l394 lab=VDD}
 C {lab_pin.sym} -420 1160 0 0 {name=l395 lab=VSS}
-T {marks the count after a load, P; RST parks it there} -280 1040 0 0 0.2 0.2 {}
+T {marks the count after a load, P, where RST parks the count} -280 1040 0 0 0.2 0.2 {}
 T {count complements} 1320 -90 0 0 0.3 0.3 {}
 C {pfet.sym} 1360 0 0 0 {name=M7 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1340 0 0 0 {name=l53 lab=c0}
@@ -202,34 +207,22 @@ C {lab_pin.sym} 3260 420 0 0 {name=l129 lab=z}
 C {lab_pin.sym} 3300 450 0 1 {name=l130 lab=d2}
 C {lab_pin.sym} 3300 390 0 1 {name=l131 lab=c2}
 C {lab_pin.sym} 3300 420 0 1 {name=l132 lab=VDD}
-T {load P on RST or at 1} 3560 -90 0 0 0.3 0.3 {}
-C {pfet.sym} 3600 0 0 0 {name=M27 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 3580 0 0 0 {name=l133 lab=RST}
-C {lab_pin.sym} 3620 30 0 1 {name=l134 lab=lp}
-C {lab_pin.sym} 3620 -30 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 3620 0 0 1 {name=l136 lab=VDD}
-T {2 fins: pull-up series device of the AOI} 3640 -20 0 0 0.2 0.2 {}
+T {load P at 1} 3560 -90 0 0 0.3 0.3 {}
 C {pfet.sym} 3600 140 0 0 {name=M28 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 3580 140 0 0 {name=l137 lab=c2b}
 C {lab_pin.sym} 3620 170 0 1 {name=l138 lab=loadb}
-C {lab_pin.sym} 3620 110 0 1 {name=l139 lab=lp}
+C {lab_pin.sym} 3620 110 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 3620 140 0 1 {name=l140 lab=VDD}
 C {pfet.sym} 3600 280 0 0 {name=M29 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 3580 280 0 0 {name=l141 lab=c1b}
 C {lab_pin.sym} 3620 310 0 1 {name=l142 lab=loadb}
-C {lab_pin.sym} 3620 250 0 1 {name=l143 lab=lp}
+C {lab_pin.sym} 3620 250 0 1 {name=l143 lab=VDD}
 C {lab_pin.sym} 3620 280 0 1 {name=l144 lab=VDD}
 C {pfet.sym} 3600 420 0 0 {name=M30 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 3580 420 0 0 {name=l145 lab=c0}
 C {lab_pin.sym} 3620 450 0 1 {name=l146 lab=loadb}
-C {lab_pin.sym} 3620 390 0 1 {name=l147 lab=lp}
+C {lab_pin.sym} 3620 390 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 3620 420 0 1 {name=l148 lab=VDD}
-C {nfet.sym} 3600 560 0 0 {name=M31 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 3580 560 0 0 {name=l149 lab=RST}
-C {lab_pin.sym} 3620 530 0 1 {name=l150 lab=loadb}
-C {lab_pin.sym} 3620 590 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 3620 560 0 1 {name=l152 lab=VSS}
-T {1 fin: AOI pull-down} 3640 540 0 0 0.2 0.2 {}
 C {nfet.sym} 3600 700 0 0 {name=M32 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 3580 700 0 0 {name=l153 lab=c2b}
 C {lab_pin.sym} 3620 670 0 1 {name=l154 lab=loadb}
@@ -503,28 +496,7 @@ C {lab_pin.sym} 8700 140 0 0 {name=l353 lab=mcb}
 C {lab_pin.sym} 8740 110 0 1 {name=l354 lab=MC}
 C {lab_pin.sym} 8740 170 0 1 {name=l355 lab=VSS}
 C {lab_pin.sym} 8740 140 0 1 {name=l356 lab=VSS}
-T {FB on the count after a load} 9000 -90 0 0 0.3 0.3 {}
-C {pfet.sym} 9040 0 0 0 {name=M83 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 9020 0 0 0 {name=l357 lab=loadedb}
-C {lab_pin.sym} 9060 30 0 1 {name=l358 lab=fbn_s}
-C {lab_pin.sym} 9060 -30 0 1 {name=l359 lab=VDD}
-C {lab_pin.sym} 9060 0 0 1 {name=l360 lab=VDD}
-T {NOR on load, not RST: load falls after the flip-flops stop copying} 9080 -20 0 0 0.2 0.2 {}
-C {pfet.sym} 9040 140 0 0 {name=M84 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 9020 140 0 0 {name=l361 lab=load}
-C {lab_pin.sym} 9060 170 0 1 {name=l362 lab=fbn}
-C {lab_pin.sym} 9060 110 0 1 {name=l363 lab=fbn_s}
-C {lab_pin.sym} 9060 140 0 1 {name=l364 lab=VDD}
-C {nfet.sym} 9040 280 0 0 {name=M85 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 9020 280 0 0 {name=l365 lab=loadedb}
-C {lab_pin.sym} 9060 250 0 1 {name=l366 lab=fbn}
-C {lab_pin.sym} 9060 310 0 1 {name=l367 lab=VSS}
-C {lab_pin.sym} 9060 280 0 1 {name=l368 lab=VSS}
-C {nfet.sym} 9040 420 0 0 {name=M86 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 9020 420 0 0 {name=l369 lab=load}
-C {lab_pin.sym} 9060 390 0 1 {name=l370 lab=fbn}
-C {lab_pin.sym} 9060 450 0 1 {name=l371 lab=VSS}
-C {lab_pin.sym} 9060 420 0 1 {name=l372 lab=VSS}
+T {retimed FB out} 9320 -90 0 0 0.3 0.3 {}
 C {pfet.sym} 9360 0 0 0 {name=M87 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 9340 0 0 0 {name=l373 lab=fbq}
 C {lab_pin.sym} 9380 30 0 1 {name=l374 lab=fbb}
@@ -547,3 +519,35 @@ C {lab_pin.sym} 9660 140 0 0 {name=l385 lab=fbb}
 C {lab_pin.sym} 9700 110 0 1 {name=l386 lab=FB}
 C {lab_pin.sym} 9700 170 0 1 {name=l387 lab=VSS}
 C {lab_pin.sym} 9700 140 0 1 {name=l388 lab=VSS}
+T {P complements} 9960 -90 0 0 0.3 0.3 {}
+C {pfet.sym} 10000 0 0 0 {name=M91 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 9980 0 0 0 {name=l410 lab=P0}
+C {lab_pin.sym} 10020 30 0 1 {name=l411 lab=p0b}
+C {lab_pin.sym} 10020 -30 0 1 {name=l412 lab=VDD}
+C {lab_pin.sym} 10020 0 0 1 {name=l413 lab=VDD}
+T {1 fin: parking value of the count} 10040 -20 0 0 0.2 0.2 {}
+C {nfet.sym} 10000 140 0 0 {name=M92 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 9980 140 0 0 {name=l414 lab=P0}
+C {lab_pin.sym} 10020 110 0 1 {name=l415 lab=p0b}
+C {lab_pin.sym} 10020 170 0 1 {name=l416 lab=VSS}
+C {lab_pin.sym} 10020 140 0 1 {name=l417 lab=VSS}
+C {pfet.sym} 10320 0 0 0 {name=M93 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 10300 0 0 0 {name=l418 lab=P1}
+C {lab_pin.sym} 10340 30 0 1 {name=l419 lab=p1b}
+C {lab_pin.sym} 10340 -30 0 1 {name=l420 lab=VDD}
+C {lab_pin.sym} 10340 0 0 1 {name=l421 lab=VDD}
+C {nfet.sym} 10320 140 0 0 {name=M94 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 10300 140 0 0 {name=l422 lab=P1}
+C {lab_pin.sym} 10340 110 0 1 {name=l423 lab=p1b}
+C {lab_pin.sym} 10340 170 0 1 {name=l424 lab=VSS}
+C {lab_pin.sym} 10340 140 0 1 {name=l425 lab=VSS}
+C {pfet.sym} 10640 0 0 0 {name=M95 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 10620 0 0 0 {name=l426 lab=P2}
+C {lab_pin.sym} 10660 30 0 1 {name=l427 lab=p2b}
+C {lab_pin.sym} 10660 -30 0 1 {name=l428 lab=VDD}
+C {lab_pin.sym} 10660 0 0 1 {name=l429 lab=VDD}
+C {nfet.sym} 10640 140 0 0 {name=M96 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 10620 140 0 0 {name=l430 lab=P2}
+C {lab_pin.sym} 10660 110 0 1 {name=l431 lab=p2b}
+C {lab_pin.sym} 10660 170 0 1 {name=l432 lab=VSS}
+C {lab_pin.sym} 10660 140 0 1 {name=l433 lab=VSS}
