@@ -149,13 +149,20 @@ def late_figures(data, ref, level):
     """Delays of the sampler's two chains, and cycles in which LATE reads wrong."""
     time = data["time"]
 
-    # Time the lag flip-flop's clock from REF, and the delayed DN from DN
+    # Time the lag flip-flop's clock from REF in every cycle
     delayed = measure.crossings(time, data["v(xlate.dck)"], level, "rise")
     lag = measure.phase_error(ref[:len(OFFSETS_PS)], delayed) * 1e12
-    down = measure.crossings(time, data["v(dn)"], level, "rise")
-    lead = measure.phase_error(down, measure.crossings(time, data["v(xlate.e4)"], level, "fall")) * 1e12
     print("LATE lag chain from REF (ps): " + " ".join(f"{value:.1f}" for value in lag), flush=True)
-    print("LATE lead chain from DN (ps): " + " ".join(f"{value:.1f}" for value in lead), flush=True)
+
+    # Time the delayed DN on the widest DN pulse only, since the chain swallows a reset-width pulse
+    edge = FIRST + OFFSETS_PS.index(-LATE_PS) * PERIOD
+    down = measure.crossings(time, data["v(dn)"], level, "rise")
+    down = down[(down > edge - PERIOD / 4) & (down < edge)]
+    delayed_down = measure.crossings(time, data["v(xlate.e4)"], level, "fall")
+    if down.size != 1 or not np.any(delayed_down > down[0]):
+        raise sim.SimulationError(f"no single DN edge and delayed DN edge in the cycle with {-LATE_PS} ps")
+    lead = (delayed_down[delayed_down > down[0]][0] - down[0]) * 1e12
+    print(f"LATE lead chain from DN (ps): {lead:.1f}", flush=True)
 
     # Read LATE three quarters of a period after each REF edge, where it has long settled
     errors = 0
@@ -164,7 +171,7 @@ def late_figures(data, ref, level):
         expected = abs(offset) >= LATE_PS
         errors += int(late != expected)
         print(f"offset {offset} ps: LATE {'high' if late else 'low'}{'' if late == expected else ', WRONG'}", flush=True)
-    return {"late_lag_delay_ps": float(np.mean(lag)), "late_lead_delay_ps": float(np.mean(lead)), "late_errors": errors}
+    return {"late_lag_delay_ps": float(np.mean(lag)), "late_lead_delay_ps": lead, "late_errors": errors}
 
 
 def reset_case(vdd, step):
