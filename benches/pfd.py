@@ -164,9 +164,9 @@ def late_figures(data, ref, level):
     lead = (delayed_down[delayed_down > down[0]][0] - down[0]) * 1e12
     print(f"LATE lead chain from DN (ps): {lead:.1f}", flush=True)
 
-    # Read LATE three quarters of a period after each REF edge, where it has long settled
+    # Read LATE 1.6 ns after each REF edge, where it has long settled and the run has not ended
     errors = 0
-    readings = measure.levels_at(time, data["v(late)"], level, ref[:len(OFFSETS_PS)] + 0.75 * PERIOD)
+    readings = measure.levels_at(time, data["v(late)"], level, ref[:len(OFFSETS_PS)] + 0.4 * PERIOD)
     for offset, late in zip(OFFSETS_PS, readings):
         expected = abs(offset) >= LATE_PS
         errors += int(late != expected)
