@@ -15,3 +15,17 @@ In the first cut the pass gate sat between q and the UPB driver, and the true pa
 With LVT devices the in-phase reset pulse was 27.9 ps at ff and 50.3 ps at ss, a ratio of 1.80. The stacked NAND and NOR gates in the reset loop spread more over corners than an inverter does, and LVT spreads more than SLVT (a 7-stage inverter ring ran 1.61 times slower at ss than at ff with LVT, 1.53 times with SLVT). The PFD is now SLVT throughout, and the two delay inverters have 2 fins at 40 nm. The pulse is 29.2 ps at ff, 36.7 ps at tt and 49.1 ps at ss. Because no gate delay spreads less than about 1.5 times over these corners, the ff end stays 0.8 ps under 30 ps. You can accept this, since the gain error at ff is 1.9 % into the pump's input load and shows no dead zone. The pfd bench at ss and ff showed the failure.
 
 The reset pulse also depends on wire load, because the reset loop runs through light nodes. With doubled wire load (3.0e-16 F) it grows to 58.9 ps at ss, above the 50 ps spur budget. This is a margin figure from the pfd bench at ss with `--at wire=3e-16`, and no fix has been made for it.
+
+## LATE blind to a leading FB
+
+The late sampler was planned as one flip-flop that samples UP or DN on REF delayed by about 200 ps. When FB leads, DN rises at the FB edge and falls one reset pulse after REF, so it is already low 200 ps after REF, and a lead of any size short of a whole period would have left LATE clear. This was found by working the lead case through the plan before the cell was drawn. The sampler therefore has two static flip-flops, and LATE is their OR. One samples UP on REF delayed by an inverter chain, and the other samples DN, delayed by a second chain, on REF itself, so each catches an error of its own sign that exceeds its chain's delay. Static flip-flops hold LATE through the 4 ns reference period at 125 C, where a TSPC storage node would leak.
+
+## LATE set by a 100 ps lag at ff
+
+With four 190 nm stages in both chains, the pfd bench at ff set LATE in the cycle with 100 ps of lag, while the chain delayed REF by 153.4 ps. UP falls one PFD delay and one reset pulse (29.2 ps at ff) after the FB edge, so the lag flip-flop sees a lag of about 94 ps as late there. The two thresholds differ by two PFD delays and a reset pulse, so the lag chain now has six stages and the lead chain keeps four. The lag threshold, the chain delay less the PFD delay and the reset pulse, then sits near 175 ps at ff and 340 ps at ss, between the 100 ps that must pass and the 400 ps that must be caught. A lead is caught once it exceeds the lead chain's delay. The pfd bench at each corner gives the delays below (schematic), and LATE is wrong in no cycle. The lead chain also swallows a pulse as short as the reset pulse, so it is timed on the 400 ps lead.
+
+| Corner | Lag chain, REF to the delayed clock | Lead chain, DN to the delayed DN | late_errors |
+|---|---|---|---|
+| tt | 312.3 ps | 204.2 ps | 0 |
+| ss | 433.1 ps | 285.5 ps | 0 |
+| ff | 232.7 ps | 151.2 ps | 0 |
