@@ -25,3 +25,25 @@ The first pump gave 25.4 uA at code 16 at tt against 24 uA. The legs sit at VCTR
 ## Leakage sweep did not converge at ss and -40 C
 
 The tri-stated DC sweep stopped with "Transient op failed, timestep too small" (trouble at xbias.vbp) at the ss process and -40 C, although the transients at the same point converged. The default limit of 100 DC iterations was too low for the bias loop together with the replica loop. The bench decks now set `itl1=500`. The pump bench at ss with `--at temp=-40` showed the failure.
+
+## Operating point of the pump bench at ff with code 15
+
+With code 15 at ff the pump bench stopped at VCTRL = VMID - 0.13 V with "singular matrix" on a device's thermal node, met during dynamic gmin stepping, although the stepping then completed. The deck now sets the nodes that follow VCTRL (the dummy node, the replica node and the two compensation nodes) to VCTRL with `.nodeset`, so the operating point converges without gmin stepping. The pump bench at ff with codes 12, 15, 16 and 18 showed the failure.
+
+## Loop gain spread over corners
+
+The loop gain goes as Icp x R1 x Kvco, and the plan holds that product within ±15 % of typical at every corner and crossing. The pump unit comes from the beta multiplier, whose current goes as T/R, so Icp x R1 at code 16 goes as absolute temperature. It was expected that the pump's reference alone would have to flatten this, with Kvco nearly constant. The measured Kvco is far from constant, and it moves with the process corner as much as with temperature, so the product misses the ±15 % at every corner but typical.
+
+| Condition | Icp x R1, code 16 | Kvco near 4 GHz | Product against typical |
+|---|---|---|---|
+| tt | 241.8 mV | 3.60 GHz/V | 0 % |
+| ss | 333.4 mV | 1.99 GHz/V | -24 % |
+| ff | 192.6 mV | 6.28 GHz/V | +39 % |
+| ss, -40 C | 181 mV | 4.07 GHz/V | -15 % |
+| ff, 125 C, 0.665 V | 330 mV | 3.23 GHz/V | +22 % |
+| ss, R and C -20 % | 347 mV | 2.06 GHz/V | -18 % |
+| ff, R and C +20 % | 179 mV | 4.03 GHz/V | -17 % |
+
+Icp x R1 at tt, ss and ff is the pump bench's icp_r1_mv (schematic). At the crossings it is 16 times the bias's unit current from a scratch .op of the bias into the pump's input diode, times R1 (schematic), because the pump bench was not run there; at tt that estimate reads 240.5 mV against the bench's 241.8 mV. Kvco at tt, ss and ff is the oscillator bench's kvco_ghz_per_v (schematic, ring cells as committed with the ring). Kvco at the crossings comes from scratch runs of `durix.tuning.curves` at each crossing, which take Kvco the way the oscillator bench does, in the band centred nearest 4.0 GHz at VMID ± 0.13 V (schematic).
+
+The ring's tuning gain spans 1.99 to 6.28 GHz/V over the three corners, a ratio of 3.2. At 125 C and 0.665 V, ss devices give 1.99 GHz/V and ff devices 3.23 GHz/V, so a reference that follows only temperature, supply and the passive spread cannot serve both. Each candidate reference measured here changed its Icp x R1 by 12 % or less between those two conditions: the beta multiplier, a weak-inversion RVT device on the multiplier's gate (which rises faster with temperature), and SLVT and LVT followers of VMID into a resistor (which follow the V-to-I's own VMID branch), each from a scratch .op at all seven conditions. A minimax search over non-negative mixes of the first three found none better than ±32 % in the worst case, against ±38 % for the beta multiplier alone. The pump's reference is therefore left unchanged. The spread must be taken out where it arises, in the ring's tuning gain, or by a pump code that the controller sets from a Kvco measured during calibration. Until then the row that holds the product stays open.
