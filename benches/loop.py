@@ -86,12 +86,16 @@ def bench(vdd, band, vtune, stop, step):
     ]
     lines += [f"r{name} {'high' if level else 'low'} {name} 1k" for name, level in codes.items()]
     lines += [f"cload{i} ph{i} 0 {LOAD}" for i in range(8)]
+
+    # Controller input on LATE
+    lines += ["nlatep lateload late vdd vdd pmos_lvt nfin=2 l=20n", "nlaten lateload late 0 0 nmos_lvt nfin=2 l=20n",
+              "cwire_lateload lateload 0 {wire}"]
     lines += [
-        f"xdut vdd 0 refclk {phases} fb p0 p1 p2 s0 s1 s2",
+        f"xdut vdd 0 refclk {phases} fb late p0 p1 p2 s0 s1 s2",
         "+ " + " ".join(f"bandt{i}" for i in range(15)),
         "+ icp0 icp1 icp2 icp3 icp4 pump_en hold ph_en div_rst durix_pll",
         f".ic v(xdut.vctrl)={vtune:.6f} v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0",
-        ".save v(xdut.ref) v(fb) v(xdut.vtune) v(ph0) v(pump_en) i(vsup)",
+        ".save v(xdut.ref) v(fb) v(late) v(xdut.vtune) v(ph0) v(pump_en) i(vsup)",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
     ]
     return "\n".join(lines)
@@ -122,6 +126,7 @@ def figures_of(data, vdd):
         "power_mw": measure.power(time, data["i(vsup)"], vdd, window[0], window[-1]) * 1e3,
         "fout_ghz": (inside.size - 1) / (inside[-1] - inside[0]) * 1e-9,
         "hold_counts_min": int(counts.min()),
+        "late_in_hold": measure.high_intervals(time, data["v(late)"], vdd / 2, window[0], window[-1]),
         "vtune_end": float(np.interp(window[-1], time, data["v(xdut.vtune)"])),
     }
     return ref, errors, figures
@@ -135,7 +140,7 @@ def run(vdd, band, vtune, stem="loop", step=MAX_STEP):
     stop = RELEASE + 2.5 * REF_PERIOD + SETTLE
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     data = sim.run(sim.deck(bench(vdd, band, vtune, stop, step), title, LEVELS), stem,
-                   ["v(fb)", "v(xdut.ref)", "v(xdut.vtune)", "v(ph0)", "v(pump_en)", "i(vsup)"], minutes=95)
+                   ["v(fb)", "v(late)", "v(xdut.ref)", "v(xdut.vtune)", "v(ph0)", "v(pump_en)", "i(vsup)"], minutes=95)
     ref, errors, figures = figures_of(data, vdd)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     figures["cpu_s"] = cpu
