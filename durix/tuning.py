@@ -48,8 +48,11 @@ def staircase(levels, segments):
     return "pwl(" + " ".join(points) + ")"
 
 
-def testbench(segments, step):
-    """Bias, ring, taps and loaded phases, with VTUNE and the band bits stepped through the segments."""
+def fixture(tune, bands, supply="vdd"):
+    """Bias, ring, taps and loaded phases, with VTUNE and each band bit driven by the source texts given.
+
+    The ring takes its supply from node `supply`, so that a bench can put a meter in series.
+    """
     bandt = " ".join(f"bandt{bit}" for bit in range(BITS))
     phases = " ".join(f"ph{phase}" for phase in range(8))
     lines = [
@@ -57,20 +60,28 @@ def testbench(segments, step):
         "xbias vdd 0 ipump ivtoi iota vmid bias",
         "npump ipump ipump vdd vdd pmos_lvt l=100n nfin=4",
         "nota iota iota vdd vdd pmos_lvt l=100n nfin=4",
-        "vtune tunesource 0 " + staircase([f"{{vdd/2{offset:+.4f}}}" for _, offset, *_ in segments], segments),
+        f"vtune tunesource 0 {tune}",
         "rtune tunesource vtune 3k",
         "ren vdd ph_en 1k",
     ]
     for bit in range(BITS):
-        levels = ["{vdd}" if bit < band else "0" for band, *_ in segments]
-        lines.append(f"vband{bit} bandsource{bit} 0 " + staircase(levels, segments))
+        lines.append(f"vband{bit} bandsource{bit} 0 {bands[bit]}")
         lines.append(f"rband{bit} bandsource{bit} bandt{bit} 1k")
     lines += [
-        f"xring vtune vmid {bandt} ivtoi ph_en {phases} ck vdd 0 ring",
+        f"xring vtune vmid {bandt} ivtoi ph_en {phases} ck {supply} 0 ring",
         *[f"cload{phase} ph{phase} 0 {LOAD}" for phase in range(8)],
         "nckp ckload ck vdd vdd pmos_lvt l=20n nfin=2",
         "nckn ckload ck 0 0 nmos_lvt l=20n nfin=2",
         "cwire_ckload ckload 0 {wire}",
+    ]
+    return lines
+
+
+def testbench(segments, step):
+    """The fixture with VTUNE and the band bits stepped through the segments."""
+    tune = staircase([f"{{vdd/2{offset:+.4f}}}" for _, offset, *_ in segments], segments)
+    bands = [staircase(["{vdd}" if bit < band else "0" for band, *_ in segments], segments) for bit in range(BITS)]
+    lines = fixture(tune, bands) + [
         ".ic v(xring.n0)=0 v(xring.n4)={vdd} v(vmid)={vdd/2}",
         f".tran {step:.3e} {segments[-1][4]:.6e} 0 {step:.3e} uic",
     ]
@@ -101,6 +112,12 @@ def curves(points, step=STEP, stem="tuning"):
 
 def preset(target_ghz):
     """(band, VTUNE in volts) that puts the ring at target_ghz in the band whose window centre is nearest."""
+    band, vtune, _ = operating_point(target_ghz)
+    return band, vtune
+
+
+def operating_point(target_ghz):
+    """(band, VTUNE in volts, gain in Hz/V at that VTUNE) for target_ghz, as preset chooses them."""
     _, vdd, _, _ = sim.corner()
     centres = curves([(band, 0.0) for band in range(BITS + 1)], stem="preset_centres")
     band = min(range(BITS + 1), key=lambda index: abs(centres[(index, 0.0)] - target_ghz * 1e9))
@@ -113,5 +130,5 @@ def preset(target_ghz):
     roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-12 and abs(root.real) <= 2 * WINDOW]
     if not roots:
         raise sim.SimulationError(f"band {band} does not reach {target_ghz} GHz near its window")
-    offset = min(roots, key=abs)
-    return band, vdd / 2 + float(np.clip(offset, -WINDOW, WINDOW))
+    offset = float(np.clip(min(roots, key=abs), -WINDOW, WINDOW))
+    return band, vdd / 2 + offset, float(np.polyval(np.polyder(fit), offset))
