@@ -17,7 +17,7 @@ STEP = 1e-12
 RECOVERY = 1.5
 POINTS = 32
 SCALE = 1e15
-NOISE_SWEEP = "dec 5 1k 1g"
+NOISE_SWEEP = "dec 5 1k 10g"
 GENERATORS = ("1overf", "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd", "rg", "rs", "thermal")
 
 # Supply devices of the ring core: each stage's starving source and every PMOS of vtoi on VDD
@@ -136,29 +136,58 @@ def run_noise(text, stem, minutes=10):
     if done.returncode or trouble or not data.is_file():
         reason = trouble[0].strip() if trouble else f"exit {done.returncode}"
         raise sim.SimulationError(f"{stem}: {reason}; see {where / stem}.log")
-    return sim.read(data)
+    return read_columns(data)
 
 
-def device_noise(data):
-    """(frequency, {device: (total, flicker)}) in output units per root hertz, from a .noise run's vectors.
+def read_columns(path):
+    """(names, table) of a wrdata file, keeping repeated names, which sim.read would merge."""
+    lines = path.read_text().split("\n")
+    names = [name.lower() for name in lines[0].split()]
+    table = np.loadtxt(lines[1:], ndmin=2)
+    if not names or table.shape[0] == 0 or table.shape[1] != len(names):
+        raise sim.SimulationError(f"{path}: {table.shape[1]} columns under {len(names)} names")
+    return names, table
 
-    The devices' totals must add in power to the output noise within 1 %.
+
+def device_noise(names, table):
+    """(frequency, {device: (total, flicker, gate)}) in output units per root hertz, from a .noise run.
+
+    total adds every generator of the device but its gate-current shot noise, and gate holds
+    that shot noise, which BSIM-CMG gives implausibly large (micro-amperes per root hertz) at
+    some frozen points where a device has no drain-source voltage. The generators must add
+    in power to each device's total, and the devices to the output noise, within 1 %.
     """
-    frequency = data.get("frequency")
-    if frequency is None or "onoise_spectrum" not in data:
+    columns = {}
+    for index, name in enumerate(names):
+        columns.setdefault(name, []).append(table[:, index])
+    if "frequency" not in columns or "onoise_spectrum" not in columns:
         raise sim.SimulationError("the noise data holds no frequency or no onoise_spectrum")
+    frequency = columns["frequency"][0]
+
+    # Sort each device's generators
     devices = {}
-    for name, values in data.items():
+    for name, values in columns.items():
         if not name.startswith("onoise_") or name == "onoise_spectrum":
             continue
-        device = name[len("onoise_"):]
-        if device.rsplit("_", 1)[-1] in GENERATORS and device.rsplit("_", 1)[0] in {
-                key[len("onoise_"):] for key in data}:
+        device, _, generator = name[len("onoise_"):].rpartition("_")
+        if generator not in GENERATORS or f"onoise_{device}" not in columns:
             continue
-        devices[device] = (values, data.get(f"onoise_{device}_1overf", np.zeros_like(values)))
+        entry = devices.setdefault(device, {key: np.zeros(frequency.size) for key in ("total", "flicker", "gate")})
+        power = np.sum([column ** 2 for column in values], axis=0)
+        entry["gate" if generator.startswith("ig") else "total"] += power
+        if generator == "1overf":
+            entry["flicker"] = power
     if not devices:
         raise sim.SimulationError("the noise data holds no device contributions")
-    summed = np.sqrt(np.sum([total ** 2 for total, _ in devices.values()], axis=0))
-    if np.max(np.abs(summed / data["onoise_spectrum"] - 1)) > 0.01:
+
+    # Check the sums against ngspice's own totals
+    for device, entry in devices.items():
+        stated = columns[f"onoise_{device}"][0] ** 2
+        if np.max(np.abs(entry["total"] + entry["gate"] - stated) / np.maximum(stated, 1e-300)) > 0.01:
+            raise sim.SimulationError(f"the generators of {device} do not add up to its noise")
+    output = columns["onoise_spectrum"][0] ** 2
+    summed = np.sum([columns[f"onoise_{device}"][0] ** 2 for device in devices], axis=0)
+    if np.max(np.abs(summed / output - 1)) > 0.01:
         raise sim.SimulationError("the devices' noise does not add up to the output noise")
-    return frequency, devices
+    return frequency, {device: (np.sqrt(entry["total"]), np.sqrt(entry["flicker"]), np.sqrt(entry["gate"]))
+                       for device, entry in devices.items()}
