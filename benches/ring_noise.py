@@ -12,6 +12,7 @@ TARGET_GHZ = 4.0
 N = 16
 LOW, HIGH = 1e4, 125e6
 OFFSET = 1e6
+RESIDUAL = 50e-15
 
 # Loop of the plan: pump, filter, and half a reference period of sampling delay
 PLAN = dict(icp=N * 1.5e-6, r1=10e3, c1=10e-12, c2=0.25e-12, r3=3e3, c3=0.3e-12, n=N, delay=2e-9)
@@ -105,6 +106,9 @@ def main():
     print(f"sensitivity mean {np.mean(isf.value) * 1e-15:+.4f} rad/fC, rms {np.sqrt(np.mean(isf.value ** 2)) * 1e-15:.4f} "
           f"rad/fC over the kicks", flush=True)
     sim.report("f0_ghz", carrier_hz / 1e9)
+    if isf.residual > RESIDUAL:
+        raise sim.SimulationError(f"the edges fit the kicks to {isf.residual * 1e15:.0f} fs rms, over "
+                                  f"{RESIDUAL * 1e15:.0f} fs: the period is not steady")
     if abs(carrier_hz / (TARGET_GHZ * 1e9) - 1) > 0.01:
         raise sim.SimulationError(f"the kick run ran at {carrier_hz / 1e9:.4f} GHz, not within 1 % of {TARGET_GHZ} GHz")
 

@@ -12,7 +12,7 @@ CHARGE = 0.2e-15
 KICK_WIDTH = 1e-12
 SPACING = 3.618
 QUIET = 3
-SETTLE = 1.5e-9
+SETTLE = 3e-9
 STEP = 1e-12
 RECOVERY = 1.5
 POINTS = 32
@@ -49,6 +49,10 @@ def kick_source(times):
 def kick_run(band, vtune, period, step=STEP, stem="kicks"):
     """One transient of bias and ring at a fixed band and VTUNE with charge kicks on n0.
 
+    The run starts from the operating point with one ring pair held, not with uic, because
+    from uic the period at ss drifted by 0.8 ps over 20 ns while the bias and V-to-I settled,
+    and the fit took the drift for kicks.
+
     Returns the kick times and the run's vectors: every ring node, the ring's supply current
     through a meter, and the drain current of each ring-core supply device.
     """
@@ -59,8 +63,8 @@ def kick_run(band, vtune, period, step=STEP, stem="kicks"):
     lines = tuning.fixture(tune, bands, supply="vddring") + [
         "vmeter vdd vddring 0",
         kick_source(times),
-        ".ic v(xring.n0)=0 v(xring.n4)={vdd} v(vmid)={vdd/2}",
-        f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic",
+        ".ic v(xring.n0)=0 v(xring.n4)={vdd}",
+        f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
     ]
     vectors = [f"v(xring.n{node})" for node in range(NODES)] + ["i(vmeter)"] + currents
     lines.append(".save " + " ".join(vectors))
