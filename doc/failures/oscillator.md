@@ -27,3 +27,11 @@ At ss the band steps grew where the switch size fell from 2 fins to 1 (29.0 % be
 ## Operating point failed at ff
 
 The transient operating point of the bias and the ring failed at ff for some band and VTUNE settings, with "Timestep too small; initial timepoint: trouble with node xbias.vbp", even with `itl1=2000`. The tuning curves now start with `uic`, with VMID and one ring pair set by `.ic`, and settle 1.5 ns before the first measurement. Scratch band sweeps at ff showed it.
+
+## Ring jitter over its budget at ss
+
+The first run of the `ring_noise` bench at ss (band 10, 4.0 GHz) estimated 6.94 ps of ring jitter after the loop against a budget of 3.5 ps, with 0.58 mW in the ring level. The V-to-I gave 6.3 ps of it and the stages 2.8 ps, because the V-to-I ran a quarter of the stage current through a chain of mirrors whose thermal noise moves every stage's current together. The bias reached the ring as well, at 11.8 ps, because M11 copied the offset current from IVTOI into VBN and nothing removed it there. Scaling the stages and banks with the V-to-I was tried in scratch band runs at ss, and it moved band 15 up by 16 % at twice the size and by 29 % at five times, since the wire loads and the tap and phase-buffer inputs do not scale. The stages and banks are therefore unchanged. Every V-to-I device except the bias diode M1 now has 12 times its fins, and R1 and R2 are 416.7 ohm, so the V-to-I runs 12 times its current at the same voltages and the stages mirror a third of its reference. M60 removes the share of the offset that M11 carries, so the noise of the bias current cancels in every band, and M2 grew from 183 to 239 fins before the factor to keep the centre current at tt. A scratch band run at tt moved bands 0, 8 and 15 by under 1 %, and the oscillator bench and the `ring_noise` bench show the result at each corner (`doc/ring_noise.md`).
+
+## Kick fit upset by a drifting period
+
+The first `ring_noise` run on the scaled V-to-I started the kick transient with `uic`, like the tuning curves. The period at ss then drifted by 0.8 ps over 20 ns while the bias and V-to-I settled, the fit took the drift for kicks, and its residual rose from 19 fs to 157 fs. The kick run now starts from the operating point with one ring pair held and settles 3 ns before the first kick, and the bench fails when the residual exceeds 50 fs.
