@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard xschem/cells/*.sch)
 NETLISTS := $(patsubst xschem/cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt
 
-.PHONY: all netlists test signoff check loop clean
+.PHONY: all netlists test signoff check loop ring-noise clean
 
 all: netlists
 
@@ -25,6 +25,9 @@ check: test signoff
 
 loop: netlists
 	signoff sim signoff/durix.toml loop --corner $(CORNER)
+
+ring-noise: netlists
+	signoff sim signoff/durix.toml ring_noise --corner $(CORNER)
 
 clean:
 	rm -rf build
