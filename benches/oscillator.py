@@ -13,7 +13,8 @@ OFFSETS = (-WINDOW, 0.0, WINDOW)
 KVCO_AT_GHZ = 4.0
 STARTUP_BAND = 0
 RAMP = 2e-9
-STARTUP_STOP = 10e-9
+# VMID charges through the bias divider's 1 pF over about 7 ns at ss, and the centre current follows it
+STARTUP_STOP = 15e-9
 STARTUP_CYCLES = 5
 
 

@@ -16,24 +16,26 @@ class Sensitivity:
     residual: float
 
 
-def isf_from_edges(edges, kicks, charge, settle=1.5):
+def isf_from_edges(edges, kicks, charge, settle=1.5, guard=0.05):
     """Impulse sensitivity from the rising edges of a ring that took small charge kicks.
 
     edges are the rising crossings of one node over the whole run and kicks the times of the
     kicks, each of `charge` coulombs into the kicked node. Every edge is modelled as
     t0 + n T less the advance of every kick before it, and the advances are fitted by least
     squares, leaving out the edges within `settle` periods after each kick while the amplitude
-    recovers. phase is the kick's place in the cycle (0 to 1 after the rising edge before it)
+    recovers, and those within `guard` periods before a kick, which the kick's own pulse can
+    move. phase is the kick's place in the cycle (0 to 1 after the rising edge before it)
     and value the phase shift in rad/C, positive when the kick advances the oscillation.
     """
     edges = _increasing(edges, "edges", 4)
     kicks = _increasing(kicks, "kicks", 1)
     charge = _number(charge, "charge")
     settle = _number(settle, "settle")
+    guard = _number(guard, "guard")
     if charge == 0:
         raise ValueError("charge is zero")
-    if settle < 0:
-        raise ValueError("settle is negative")
+    if settle < 0 or guard < 0:
+        raise ValueError("settle and guard must not be negative")
     if kicks[0] <= edges[1] or kicks[-1] >= edges[-1]:
         raise ValueError("every kick must fall after the second edge and before the last")
 
@@ -41,7 +43,8 @@ def isf_from_edges(edges, kicks, charge, settle=1.5):
     guess = float(np.median(np.diff(edges)))
     before = np.searchsorted(kicks, edges)
     since = edges - np.where(before > 0, kicks[np.maximum(before - 1, 0)], -np.inf)
-    kept = since > settle * guess
+    ahead = np.where(before < kicks.size, kicks[np.minimum(before, kicks.size - 1)], np.inf) - edges
+    kept = (since > settle * guess) & (ahead > guard * guess)
     if np.count_nonzero(kept[before == 0]) < 2:
         raise ValueError("fewer than 2 clear edges come before the first kick")
     clear = np.bincount(before[kept], minlength=kicks.size + 1)

@@ -68,6 +68,19 @@ def test_isf_reports_edge_noise_as_residual():
     assert np.max(np.abs(result.value - shape(phases))) < 0.1 * 2e14
 
 
+def test_isf_ignores_an_edge_that_a_kick_overlaps():
+    phases = (np.arange(12) * 0.618) % 1
+    edges, kicks = kicked_edges(phases)
+
+    # Move the edge just before kick 5 by 1 ps, as the start of the kick's pulse would
+    index = np.searchsorted(edges, kicks[5]) - 1
+    edges[index] -= 1 * PS
+    kicks[5] = edges[index] + 0.3 * PS
+    result = noise.isf_from_edges(edges, kicks, 0.2 * FC)
+    assert result.residual < 1e-18
+    assert noise.isf_from_edges(edges, kicks, 0.2 * FC, guard=0.0).residual > 1e-16
+
+
 def test_isf_refuses_bad_inputs():
     edges, kicks = kicked_edges(np.array([0.2, 0.7]))
     with pytest.raises(ValueError, match="charge is zero"):
