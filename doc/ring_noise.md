@@ -23,7 +23,7 @@ does, at the band and VTUNE that `durix.tuning.operating_point` chooses for 4.0 
    the carrier folds down through the rest of the weight, as in Hajimiri and Lee, "A General Theory of
    Phase Noise in Electrical Oscillators". Because `.noise` gives no sign, the cycle mean is taken
    over magnitudes, which makes the offset part an upper bound.
-5. The loop's high-pass shapes the free-running phase noise. The loop is the plan's: Icp = 16 x 1.5 uA,
+5. The loop's high-pass shapes the free-running phase noise. The loop is the planned one: Icp = 16 x 1.5 uA,
    R1 10 kohm, C1 10 pF, C2 0.25 pF, R3 3 kohm, C3 0.3 pF, N = 16, half a reference period of sampling
    delay, and Kvco measured at the operating point of the run.
 6. The shaped phase noise is integrated from 10 kHz to 125 MHz into rms jitter.
@@ -43,11 +43,44 @@ signoff sim signoff/durix.toml ring_noise --corner ss
 
 ## Results
 
-RESULTS
+The table gives the figures of the `ring_noise` bench on the current cells, each from one `signoff sim`
+run at the corner named, on the schematic. Ring level means everything in `spice/ring.sp` (stages,
+banks, V-to-I, taps and phase buffers driving 6 fF), and ring core means the stages and the V-to-I.
+
+| Figure | ss (0.665 V, 125 C) | tt (0.70 V, 25 C) |
+|---|---|---|
+| Band and VTUNE for 4.0 GHz | 11, 0.287 V | TT_BAND |
+| Carrier of the kick run | 3.988 GHz | TT_F0 |
+| Kvco at the operating point | 1.95 GHz/V | TT_KVCO |
+| Fit residual of the kick run | 2.4 fs | TT_RESIDUAL |
+| Ring level power | 4.59 mW | TT_POWER |
+| Ring core power | 4.45 mW | TT_CORE |
+| Free-running L(f) at 1 MHz | -80.7 dBc/Hz | TT_PN |
+| Loop bandwidth, phase margin | 7.39 MHz, 57.6 degrees | TT_LOOP |
+| Ring jitter after the loop, 10 kHz to 125 MHz | 3.47 ps | TT_JITTER |
+| ngspice CPU time of the bench | 643 s | TT_CPU |
+
+At ss the ring's jitter splits by group as follows (root-sum-square, each group on its own through the
+same loop).
+
+| Group | Jitter at ss |
+|---|---|
+| Stages | 2.92 ps |
+| V-to-I | 1.87 ps |
+| Band banks | 0.25 ps |
+| Ring, all three | 3.47 ps |
+| Bias cell and the testbench's VTUNE resistor (not the ring's share) | 2.46 ps |
+
+In the bias group, the VMID divider's two 10 kohm resistors give about 1.5 ps each, because VMID sets
+the V-to-I's fixed starving current through M7 and M2.
 
 ## Against the budget
 
-BUDGET
+The jitter budget gives the ring 3.5 ps of the 5 ps at ss, and the estimate of 3.47 ps meets it with
+almost no margin. The project row `ring_jitter` holds the bench to it at ss. The ring buys this with
+power. The power budget gives the ring and V-to-I 1.2 mW at tt, and the ring core now takes TT_CORE there,
+most of it in the V-to-I, which runs 24 times its first current (`doc/failures/oscillator.md`). Note
+that the bias group's 2.46 ps is over the 1.5 ps that the budget leaves for the pump and bias together.
 
 ## Limits of the estimate
 
@@ -55,6 +88,8 @@ BUDGET
   magnitudes.
 - The starved rails and the V-to-I are frozen with the ring nodes, so their noise reaches the nodes as a
   quasi-static current.
-- The loop uses the plan's pump current and filter values with the measured Kvco. The pump's own spread
+- The loop uses the planned pump current and filter values with the measured Kvco. The pump's own spread
   over corners is not included.
+- Only n0 is kicked. The other nodes take its sensitivity, shifted by their lags, which the ring's
+  symmetry allows because every node carries the same bank, tap and phase buffer.
 - The phase buffers add their own jitter after the ring, which this bench does not estimate.
