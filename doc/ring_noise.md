@@ -49,19 +49,19 @@ banks, V-to-I, taps and phase buffers driving 6 fF), and ring core means the sta
 
 | Figure | ss (0.665 V, 125 C) | tt (0.70 V, 25 C) |
 |---|---|---|
-| Band and VTUNE for 4.0 GHz | 11, 0.287 V | TT_BAND |
-| Carrier of the kick run | 3.988 GHz | TT_F0 |
-| Kvco at the operating point | 1.95 GHz/V | TT_KVCO |
-| Fit residual of the kick run | 2.4 fs | TT_RESIDUAL |
-| Ring level power | 4.59 mW | TT_POWER |
-| Ring core power | 4.45 mW | TT_CORE |
-| Free-running L(f) at 1 MHz | -80.7 dBc/Hz | TT_PN |
-| Loop bandwidth, phase margin | 7.39 MHz, 57.6 degrees | TT_LOOP |
-| Ring jitter after the loop, 10 kHz to 125 MHz | 3.47 ps | TT_JITTER |
-| ngspice CPU time of the bench | 643 s | TT_CPU |
+| Band and VTUNE for 4.0 GHz | 11, 0.287 V | 8, 0.320 V |
+| Carrier of the kick run | 3.988 GHz | 3.986 GHz |
+| Kvco at the operating point | 1.95 GHz/V | 3.37 GHz/V |
+| Fit residual of the kick run | 2.4 fs | 1.7 fs |
+| Ring level power | 4.59 mW | 4.94 mW |
+| Ring core power | 4.45 mW | 4.79 mW |
+| Free-running L(f) at 1 MHz | -80.7 dBc/Hz | -81.8 dBc/Hz |
+| Loop bandwidth, phase margin | 7.39 MHz, 57.6 degrees | 13.2 MHz, 56.5 degrees |
+| Ring jitter after the loop, 10 kHz to 125 MHz | 3.47 ps | 2.48 ps |
+| ngspice CPU time of the bench | 643 s | 741 s |
 
-At ss the ring's jitter splits by group as follows (root-sum-square, each group on its own through the
-same loop).
+At ss the ring's jitter splits by group as follows. Each group goes through the same loop on its own,
+and the groups add in power.
 
 | Group | Jitter at ss |
 |---|---|
@@ -78,8 +78,8 @@ the V-to-I's fixed starving current through M7 and M2.
 
 The jitter budget gives the ring 3.5 ps of the 5 ps at ss, and the estimate of 3.47 ps meets it with
 almost no margin. The project row `ring_jitter` holds the bench to it at ss. The ring buys this with
-power. The power budget gives the ring and V-to-I 1.2 mW at tt, and the ring core now takes TT_CORE there,
-most of it in the V-to-I, which runs 24 times its first current (`doc/failures/oscillator.md`). Note
+power. The power budget gives the ring and V-to-I 1.2 mW at tt, and the ring core now takes 4.79 mW
+there, most of it in the V-to-I, which runs 24 times its first current (`doc/failures/oscillator.md`). Note
 that the bias group's 2.46 ps is over the 1.5 ps that the budget leaves for the pump and bias together.
 
 ## Limits of the estimate
