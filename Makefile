@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard xschem/cells/*.sch)
 NETLISTS := $(patsubst xschem/cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt
 
-.PHONY: all netlists logic test signoff check loop loop-halfstep clean
+.PHONY: all netlists logic test signoff check loop loop-halfstep ring-noise clean
 
 all: netlists logic
 
@@ -35,6 +35,9 @@ loop: netlists
 # Same loop with the maximum time step halved, to show that its figures have converged
 loop-halfstep: netlists
 	DURIX_LOOP_STEP=1e-12 signoff sim signoff/durix.toml loop --corner $(CORNER) --at wire=1.5e-16
+
+ring-noise: netlists
+	signoff sim signoff/durix.toml ring_noise --corner $(CORNER)
 
 clean:
 	rm -rf build
