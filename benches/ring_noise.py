@@ -8,6 +8,7 @@ import numpy as np
 
 from durix import measure, noise, sensitivity, sim, tuning
 
+LEVELS = ["ring.sp"]
 TARGET_GHZ = 4.0
 N = 16
 LOW, HIGH = 1e4, 125e6
