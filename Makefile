@@ -4,20 +4,37 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/cells/*.sch)
 NETLISTS := $(patsubst xschem/cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt
+OPENVAF ?= openvaf
+IVERILOG ?= iverilog
+CONTROLLER ?= rtl/durix_ctrl.sv
+VERILOG_A := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
+MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists test signoff check loop clean
+.PHONY: all netlists model test signoff check loop clean
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/cells/%.sch $(wildcard xschem/cells/*.sym) $(wildcard xschem/symbols/*.sym) tools/netlist.py
 	$(PYTHON) tools/netlist.py $< $@
 
-test: netlists
+# Behavioural model: Verilog-A devices and the logic for d_cosim
+model: $(OSDI) build/model/durix_model.vvp
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	$(OPENVAF) $< -o $@
+
+build/model/durix_model.vvp: $(MODEL_LOGIC)
+	@mkdir -p build/model
+	$(IVERILOG) -g2012 -o $@ $(MODEL_LOGIC)
+
+test: netlists model
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
 

@@ -1,0 +1,607 @@
+"""Behavioural model: block measurements, fits and runs"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import control
+import numpy as np
+
+from durix import measure, sim, tuning
+
+ROOT = sim.ROOT
+BUILD = ROOT / "build" / "model"
+OSDI = {"durix_vco": "vco.osdi", "durix_filter": "filter.osdi", "durix_pump": "pump.osdi"}
+LOGIC = "durix_model.vvp"
+
+BANDS = tuning.BITS + 1
+WINDOW = tuning.WINDOW
+OFFSETS = (-WINDOW, 0.0, WINDOW)
+REF_HZ = 250e6
+REF_PERIOD = 1 / REF_HZ
+RATIOS = range(12, 19)
+CODES = tuple(RATIOS)
+
+# Filter as drawn, before the corner's rscale and cscale
+R1, C1, C2, R3, C3 = 10e3, 10e-12, 0.25e-12, 3e3, 0.3e-12
+
+# Divider measurement
+DIVIDER_GHZ = 2.0
+DIVIDER_RATIOS = (12, 16, 18)
+DIVIDER_RELEASE = 3.1e-9
+DIVIDER_STEP = 1.5e-12
+FMAX_RATIO = 18
+FMAX_HEADROOM = 1.15
+FMAX_FLOOR_GHZ = 3.0
+FMAX_STEPS = 4
+
+# LATE sampler delay, typed in because the sampler is not a drawn cell yet
+LATE_DELAY = 200e-12
+
+# Model run
+MODEL_STEP = 2e-12
+PHASE_LIMIT = 5e-12
+SETTLE_CYCLES = 125
+STANDBY_CYCLES = 15
+WAKE_CYCLES = 135
+TIMEOUT_CYCLES = 900
+STANDBY_MODELLED = 10e-6
+WAKE_PHASES = (0.0, 0.25, 0.5, 0.75)
+HOLD_CYCLES = 16
+
+
+class FitError(ValueError):
+    pass
+
+
+def codes(n):
+    """P and S of the counters for N = 4P - S."""
+    p = -(-n // 4)
+    return p, 4 * p - n
+
+
+# Measurement
+
+def measure_oscillator(stem="model_bands"):
+    """Ring frequency at both window ends and VMID for every band, from one transient."""
+    points = [(band, offset) for band in range(BANDS - 1, -1, -1) for offset in OFFSETS]
+    return tuning.curves(points, stem=stem)
+
+
+def _dc_blocks(vdd, fit_codes):
+    """Pump and filter instances for one DC sweep of the control voltage over the window."""
+    lines = [".options itl1=500 itl2=200",
+             "vsupply vdd 0 {vdd}",
+             f"vsweep sweep 0 {vdd / 2:.6f}",
+             f"vmidsource vmidref 0 {vdd / 2:.6f}",
+             "vhigh high 0 {vdd}"]
+    instances = [(f"up{code}", code, "up", 1) for code in fit_codes]
+    instances += [(f"dn{code}", code, "dn", 1) for code in fit_codes]
+    instances += [("off", max(fit_codes), "up", 0)]
+    for name, code, side, enable in instances:
+        levels = {"up": side == "up", "upb": side != "up", "dn": side == "dn", "dnb": side != "dn"}
+        lines += [f"xbias_{name} vdd 0 ipump_{name} ivtoi_{name} iota_{name} vmid_{name} bias",
+                  f"nvtoi_{name} ivtoi_{name} ivtoi_{name} vdd vdd pmos_lvt nfin=12 l=60n",
+                  f"vmeas_{name} sweep vctrl_{name} 0",
+                  f"ren_{name} {'high' if enable else '0'} en_{name} 100"]
+        lines += [f"r{pin}_{name} {'high' if level else '0'} {pin}_{name} 1k" for pin, level in levels.items()]
+        lines += [f"ricp{bit}_{name} {'high' if (code >> bit) & 1 else '0'} icp{bit}_{name} 1k" for bit in range(5)]
+        pins = " ".join(f"{pin}_{name}" for pin in ("up", "upb", "dn", "dnb", "en"))
+        pins += " " + " ".join(f"icp{bit}_{name}" for bit in range(5))
+        lines.append(f"xpump_{name} {pins} ipump_{name} iota_{name} vctrl_{name} vdd 0 charge_pump")
+
+    # Filter clamp on and off, VTUNE from the sweep
+    for name, hold in (("held", "high"), ("free", "0")):
+        lines += [f"vtmeas_{name} sweep vtune_{name} 0",
+                  f"xfilter_{name} vctrl_{name} vtune_{name} vmidref {hold} vdd 0 loop_filter"]
+    low = vdd / 2 - WINDOW
+    lines.append(f".dc vsweep {low:.6f} {vdd / 2 + 1.5 * WINDOW:.6f} {WINDOW:.6f}")
+    return lines, instances
+
+
+def measure_pump(fit_codes=CODES, stem="model_pump"):
+    """Pump currents at every code, leakage, and the HOLD clamp, from one DC sweep over the window.
+
+    Returns {"up": {code: A}, "down": {code: A}, "pump_leak": A, "hold_leak": A, "hold_ron": ohm},
+    with currents positive in their own direction and leakage positive into the filter.
+    """
+    _, vdd, _, _ = sim.corner()
+    lines, instances = _dc_blocks(vdd, fit_codes)
+    vectors = [f"i(vmeas_{name})" for name, *_ in instances] + ["i(vtmeas_held)", "i(vtmeas_free)"]
+    data = sim.run(sim.deck("\n".join(lines), "Pump and filter at DC over the window"), stem, vectors)
+    sweep = next(iter(data.values()))
+    if sweep.size != len(OFFSETS):
+        raise sim.SimulationError(f"{stem}: the sweep has {sweep.size} points, not {len(OFFSETS)}")
+    middle = int(np.argmin(np.abs(sweep - vdd / 2)))
+
+    # The sweep source sinks what the pump pushes into VCTRL, so its current is minus the pump's
+    found = {"up": {}, "down": {}}
+    for code in fit_codes:
+        found["up"][code] = -float(data[f"i(vmeas_up{code})"][middle])
+        found["down"][code] = float(data[f"i(vmeas_dn{code})"][middle])
+    leak = -data["i(vmeas_off)"]
+    found["pump_leak"] = float(leak[np.argmax(np.abs(leak))])
+    free = -data["i(vtmeas_free)"]
+    found["hold_leak"] = float(free[np.argmax(np.abs(free))])
+    held = data["i(vtmeas_held)"]
+    found["hold_ron"] = clamp_resistance(sweep, held)
+    return found
+
+
+def divider_bench(frequency, ratios, release, stop, step):
+    """Dividers side by side, each clocked through 100 ohm and its own tap_buffer and loaded like the PFD."""
+    period = 1 / frequency
+    edge = min(20e-12, period / 8)
+    lines = ["vsup vdd 0 PWL(0 0 100p {vdd})",
+             f"vclk clksource 0 PULSE(0 {{vdd}} {period / 4:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})",
+             f"vrst rstsource 0 PWL(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)"]
+    for n in ratios:
+        p, s = codes(n)
+        pins = {f"p{bit}": (p >> bit) & 1 for bit in range(3)} | {f"s{bit}": (s >> bit) & 1 for bit in range(3)}
+        lines += [f"rclk{n} clksource in{n} 100",
+                  f"xtap{n} in{n} ck{n} vdd 0 tap_buffer",
+                  f"rrst{n} rstsource rst{n} 100",
+                  f"xdiv{n} ck{n} " + " ".join(f"{pin}_{n}" for pin in pins) + f" rst{n} fb{n} vdd 0 divider",
+                  f"nfbp{n} fbload{n} fb{n} vdd vdd pmos_lvt nfin=2 l=20n",
+                  f"nfbn{n} fbload{n} fb{n} 0 0 nmos_lvt nfin=2 l=20n"]
+        lines += [f"r{pin}_{n} {'vdd' if level else '0'} {pin}_{n} 1k" for pin, level in pins.items()]
+        lines += [f"cwire_{net}{n} {net}{n} 0 {{wire}}" for net in ("in", "ck", "rst", "fb", "fbload")]
+    lines.append(f".tran {step:.3e} {stop:.6e} 0 {step:.3e}")
+    return "\n".join(lines)
+
+
+def run_dividers(frequency, ratios, stem, periods=2, step=DIVIDER_STEP):
+    """{N: (CK rising edges, FB rising edges)} and the release time, from one transient."""
+    _, vdd, _, _ = sim.corner()
+    cycles = 4 * max(codes(n)[0] for n in ratios) + periods * max(ratios) + 4
+    stop = DIVIDER_RELEASE + cycles / frequency
+    text = sim.deck(divider_bench(frequency, ratios, DIVIDER_RELEASE, stop, step),
+                    f"dividers at {frequency * 1e-9:.3f} GHz", ["divider.sp"])
+    vectors = [f"v({net}{n})" for n in ratios for net in ("ck", "fb")] + [f"v(rst{ratios[0]})"]
+    data = sim.run(text, stem, vectors)
+    keep = np.concatenate(([True], np.diff(data["time"]) > 0))
+    time = data["time"][keep]
+    release = measure.crossings(time, data[f"v(rst{ratios[0]})"][keep], vdd / 2, "fall")
+    if release.size != 1:
+        raise sim.SimulationError(f"{stem}: RST fell {release.size} times")
+    edges = {n: (measure.crossings(time, data[f"v(ck{n})"][keep], vdd / 2, "rise"),
+                 measure.crossings(time, data[f"v(fb{n})"][keep], vdd / 2, "rise")) for n in ratios}
+    return edges, float(release[0])
+
+
+def measure_divider(stem="model_divider"):
+    """Steady delay, first-edge latency and wake count of the divider at N = 12, 16 and 18."""
+    edges, release = run_dividers(DIVIDER_GHZ * 1e9, DIVIDER_RATIOS, stem)
+    return {n: divider_timing(clock, feedback, release, n) for n, (clock, feedback) in edges.items()}
+
+
+def divides(clock, feedback, release, n, periods=2):
+    """True when FB, after its first edge past release, makes `periods` periods of exactly N clock edges."""
+    after = measure._series(feedback, "FB edges", 0)
+    after = after[after > release]
+    if after.size < periods + 1:
+        return False
+    return bool(np.all(measure.period_counts(clock, after) == n))
+
+
+def measure_fmax(top_hz, stem="model_fmax"):
+    """Highest tested input frequency at which the divider holds N = 18, and whether it is a bound only.
+
+    The divider is first tried a little above the ring's fastest frequency. If it holds there, that
+    frequency is kept as a lower bound, which is all the model needs. Otherwise fmax is bisected.
+    """
+    high = FMAX_HEADROOM * top_hz
+    edges, release = run_dividers(high, (FMAX_RATIO,), f"{stem}_top")
+    if divides(*edges[FMAX_RATIO], release, FMAX_RATIO):
+        return high, True
+    low = FMAX_FLOOR_GHZ * 1e9
+    for index in range(FMAX_STEPS):
+        middle = (low + high) / 2
+        edges, release = run_dividers(middle, (FMAX_RATIO,), f"{stem}_{index}")
+        low, high = (middle, high) if divides(*edges[FMAX_RATIO], release, FMAX_RATIO) else (low, middle)
+    return low, False
+
+
+def measure_pfd(step=1e-12):
+    """Reset pulse and static offset of the PFD, in seconds, from the pfd bench's phase cases."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("pfd_bench", ROOT / "benches" / "pfd.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    _, vdd, _, _ = sim.corner()
+    figures = bench.phase_cases(vdd, step)
+    return figures["reset_pulse_ps"] * 1e-12, figures["static_offset_ps"] * 1e-12
+
+
+# Fits
+
+def fit_bands(table):
+    """Per band (centre Hz, slope Hz/V, curvature Hz/V^2) through the window ends and VMID."""
+    if table is None:
+        raise FitError("the band table is missing")
+    fits = []
+    for band in range(BANDS):
+        try:
+            hertz = np.array([float(table[(band, offset)]) for offset in OFFSETS])
+        except KeyError:
+            raise FitError(f"band {band} lacks a point of the window") from None
+        if not np.all(np.isfinite(hertz)) or np.any(hertz <= 0):
+            raise FitError(f"band {band} has a frequency that is not positive")
+        if np.any(np.diff(hertz) <= 0):
+            raise FitError(f"band {band} does not rise with VTUNE")
+        curve, slope, centre = np.polyfit(np.array(OFFSETS), hertz, 2)
+        fits.append((float(centre), float(slope), float(curve)))
+    return fits
+
+
+def band_frequency(fits, band, offset):
+    centre, slope, curve = fits[band]
+    return centre + slope * offset + curve * offset * offset
+
+
+def lock_point(fits, hertz):
+    """(band, VTUNE - VMID, Kvco in Hz/V) at which the ring runs at hertz.
+
+    The band is the one whose VMID frequency is nearest, as the band search's last step keeps.
+    """
+    if not fits:
+        raise FitError("the band fits are missing")
+    band = min(range(len(fits)), key=lambda index: abs(fits[index][0] - hertz))
+    centre, slope, curve = fits[band]
+    if abs(curve) < 1e-9 * abs(slope):
+        offset = (hertz - centre) / slope
+    else:
+        roots = np.roots([curve, slope, centre - hertz])
+        real = [root.real for root in roots if abs(root.imag) < 1e-9]
+        if not real:
+            raise FitError(f"band {band} never reaches {hertz * 1e-9:.3f} GHz")
+        offset = min(real, key=abs)
+    if abs(offset) > WINDOW:
+        raise FitError(f"band {band} reaches {hertz * 1e-9:.3f} GHz only at VMID{offset:+.3f} V, outside the window")
+    return band, float(offset), float(slope + 2 * curve * offset)
+
+
+def fit_pump(up, down):
+    """Unit up and down currents by least squares through the origin over the codes, and their mismatch in %."""
+    if not up or not down or set(up) != set(down):
+        raise FitError("the pump currents need the same codes up and down")
+    code = np.array(sorted(up), dtype=float)
+    source = np.array([up[key] for key in sorted(up)], dtype=float)
+    sink = np.array([down[key] for key in sorted(down)], dtype=float)
+    if not np.all(np.isfinite(source)) or not np.all(np.isfinite(sink)):
+        raise FitError("a pump current is not finite")
+    if np.any(source <= 0) or np.any(sink <= 0):
+        raise FitError("a pump current has the wrong sign")
+    unit_up = float(code @ source / (code @ code))
+    unit_down = float(code @ sink / (code @ code))
+    return unit_up, unit_down, 200 * (unit_up - unit_down) / (unit_up + unit_down)
+
+
+def clamp_resistance(volts, current):
+    """On-resistance of the HOLD clamp from its current at the two ends of a sweep."""
+    volts = measure._series(volts, "volts")
+    current = measure._series(current, "current")
+    if volts.size != current.size:
+        raise FitError("the clamp sweep and its currents differ in length")
+    slope = (current[-1] - current[0]) / (volts[-1] - volts[0])
+    if slope <= 0:
+        raise FitError("the HOLD clamp does not conduct")
+    return float(1 / slope)
+
+
+def divider_timing(clock, feedback, release, n):
+    """(steady delay, first-edge extra latency, input edges from release to the first FB edge's trigger).
+
+    Each later FB edge follows the N-th input edge after the previous one, so the input edge N before
+    the second FB edge's trigger is the first FB edge's trigger. The trigger of a steady edge is the
+    last input edge before it, so the clock period must exceed the delay.
+    """
+    clock = measure._increasing(clock, "clock edges")
+    feedback = measure._series(feedback, "FB edges", 0)
+    after = feedback[feedback > release]
+    if after.size < 3:
+        raise FitError(f"N = {n}: {after.size} FB edges after release, fewer than 3")
+    triggers = np.searchsorted(clock, after[1:]) - 1
+    if np.any(triggers < 0):
+        raise FitError(f"N = {n}: an FB edge comes before any input edge")
+    if np.any(np.diff(triggers) != n):
+        raise FitError(f"N = {n}: FB periods of {list(np.diff(triggers))} input edges")
+    delays = after[1:] - clock[triggers]
+    period = float(np.median(np.diff(clock)))
+    if np.any(delays >= period) or np.ptp(delays) > 0.05 * period:
+        raise FitError(f"N = {n}: FB delays of {delays * 1e12} ps are not steady under one input period")
+    first = triggers[0] - n
+    if first < 0 or clock[first] <= release:
+        raise FitError(f"N = {n}: the first FB edge has no input edge after release to follow")
+    count = int(first - np.searchsorted(clock, release) + 1)
+    delay = float(np.mean(delays))
+    return delay, float(after[0] - clock[first] - delay), count
+
+
+def filter_values(rscale, cscale):
+    return R1 * rscale, C1 * cscale, C2 * cscale, R3 * rscale, C3 * cscale
+
+
+def loop_figures(icp, kvco, n, r1, c1, c2, r3, c3):
+    """Closed-loop -3 dB bandwidth in Hz and phase margin in degrees of the linear loop.
+
+    icp in A, kvco in Hz/V. The open loop is Icp Z(s) Kvco / (N s), with Z from the pump current to VTUNE.
+    """
+    for name, value in (("icp", icp), ("kvco", kvco), ("n", n), ("r1", r1), ("c1", c1)):
+        if not np.isfinite(value) or value <= 0:
+            raise FitError(f"{name} must be positive, not {value!r}")
+    s = control.tf("s")
+    admittance = c2 * s + 1 / (r1 + 1 / (c1 * s)) + 1 / (r3 + 1 / (c3 * s))
+    impedance = control.minreal(1 / admittance / (1 + r3 * c3 * s), verbose=False)
+    open_loop = icp * kvco * impedance / (n * s)
+    _, margin, _, crossover = control.margin(open_loop)
+    closed = control.feedback(open_loop, 1)
+    omega = np.logspace(np.log10(crossover) - 3, np.log10(crossover) + 3, 6000)
+    magnitude = np.abs(closed(1j * omega))
+    below = np.flatnonzero(magnitude < 1 / np.sqrt(2))
+    if not below.size:
+        raise FitError("the closed loop never falls 3 dB")
+    index = below[0]
+    fraction = (magnitude[index - 1] - 1 / np.sqrt(2)) / (magnitude[index - 1] - magnitude[index])
+    bandwidth = np.exp(np.log(omega[index - 1]) + fraction * (np.log(omega[index]) - np.log(omega[index - 1])))
+    return float(bandwidth / (2 * np.pi)), float(margin)
+
+
+def spread_pct(value, typical):
+    """Signed difference of value from typical, in percent of typical."""
+    if not np.isfinite(typical) or typical <= 0:
+        raise FitError("the typical value must be positive")
+    if not np.isfinite(value):
+        raise FitError("the value is not finite")
+    return float(100 * (value / typical - 1))
+
+
+def worst(figures, key=max):
+    """(name, value) of the worst entry of {name: value}, by key."""
+    if not figures:
+        raise FitError("there is nothing to pick the worst from")
+    name = key(figures, key=lambda item: figures[item])
+    return name, figures[name]
+
+
+# Events of a run
+
+def read_events(path):
+    """REF edges, FB edges and control changes that the model's logic wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path} is missing")
+    ref, fb, changes = [], [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            if fields[0] == "R" and len(fields) == 2:
+                ref.append(float(fields[1]) * 1e-9)
+            elif fields[0] == "F" and len(fields) == 2:
+                fb.append(float(fields[1]) * 1e-9)
+            elif fields[0] == "S" and len(fields) % 2 == 0:
+                state = {fields[index]: fields[index + 1] for index in range(2, len(fields), 2)}
+                state = {key: value if key == "bandt" else int(value) for key, value in state.items()}
+                changes.append((float(fields[1]) * 1e-9, state))
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise FitError(f"{path.name} line {number} is garbled: {line!r}") from None
+    return np.array(ref), np.array(fb), changes
+
+
+def read_sequence(path):
+    """[(mark, time in s)] from the register sequence's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path} is missing")
+    marks = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in ("reset", "lock", "timeout", "standby", "wake", "end"):
+            raise FitError(f"{path.name} line {number} is garbled: {line!r}")
+        marks.append((fields[0], float(fields[1]) * 1e-9))
+    return marks
+
+
+def first_change(changes, signal, value, after=0.0):
+    """Time of the first change at or after `after` that sets signal to value, or None."""
+    for time, state in changes:
+        if time >= after and state.get(signal) == value:
+            return time
+    return None
+
+
+def last_exceedance(times, errors, limit):
+    """Time after which abs(error) stays within limit, interpolated between REF edges.
+
+    Returns times[0] when the error is within limit from the start, and raises FitError when it
+    is still outside at the last edge.
+    """
+    times, errors = measure._waveform(times, errors, "errors")
+    limit = measure._number(limit, "limit")
+    outside = np.flatnonzero(np.abs(errors) > limit)
+    if not outside.size:
+        return float(times[0])
+    index = outside[-1]
+    if index == errors.size - 1:
+        raise FitError(f"the phase error is still {errors[-1] * 1e12:.1f} ps at the last edge")
+    level = np.sign(errors[index]) * limit
+    fraction = (errors[index] - level) / (errors[index] - errors[index + 1])
+    return float(times[index] + fraction * (times[index + 1] - times[index]))
+
+
+def relock_time(ref, fb, release, stop, hold=HOLD_CYCLES):
+    """(relock time from release, first phase error, settled offset) of one wake.
+
+    The phase error is FB minus REF at every REF edge from the first FB edge after release up to stop,
+    taken from its mean over the last `hold` edges.
+    """
+    ref = measure._increasing(ref, "REF edges")
+    fb = measure._increasing(fb, "FB edges")
+    fb = fb[(fb > release) & (fb < stop)]
+    if fb.size < hold + 2:
+        raise FitError(f"{fb.size} FB edges between release and the end of the wake")
+    edges = ref[(ref >= release) & (ref <= fb[-1] + REF_PERIOD / 2)]
+    edges = edges[edges >= fb[0] - REF_PERIOD / 2]
+    errors = measure.phase_error(edges, fb)
+    offset = float(np.mean(errors[-hold:]))
+    settled = last_exceedance(edges, errors - offset, PHASE_LIMIT)
+    return settled - release, float(errors[0]), offset
+
+
+# Model run
+
+def compiled():
+    """Paths of the compiled Verilog-A and logic, or FitError when a build is missing or stale."""
+    sources = list((ROOT / "model").glob("*.va")) + list((ROOT / "model").glob("*.sv")) + list((ROOT / "rtl").glob("*.sv"))
+    newest = max(path.stat().st_mtime for path in sources)
+    paths = [BUILD / name for name in list(OSDI.values()) + [LOGIC]]
+    for path in paths:
+        if not path.is_file():
+            raise FitError(f"{path} is missing: run make model")
+        if path.stat().st_mtime < newest:
+            raise FitError(f"{path} is older than its sources: run make model")
+    return paths
+
+
+def vco_parameters(fits, vdd):
+    values = [f"vdd={vdd:.6g}", f"offset_gain={1 / (vdd * 1e-9):.6e}"]
+    for band, (centre, slope, curve) in enumerate(fits):
+        values += [f"f{band}={centre:.9e}", f"k{band}={slope:.9e}", f"q{band}={curve:.9e}"]
+    return " ".join(values)
+
+
+def model_deck(fit, step):
+    """The behavioural loop at the corner, with the logic through d_cosim."""
+    vdd, rscale, cscale = fit["vdd"], fit["rscale"], fit["cscale"]
+    r1, c1, c2, r3, c3 = filter_values(rscale, cscale)
+    fmax_gate = 0.5 / fit["fmax"]
+    fb_delay = max(fit["divider_delay"] - fmax_gate - 3e-12, 1e-12)
+    pulse = fit["reset_pulse"]
+    offset = fit["pfd_offset"]
+    bandt = " ".join(f"bandt{bit}" for bit in range(14, -1, -1))
+    bandt_analog = " ".join(f"bandt{bit}_a" for bit in range(14, -1, -1))
+    icp = " ".join(f"icp{bit}" for bit in range(4, -1, -1))
+    icp_analog = " ".join(f"icp{bit}_a" for bit in range(4, -1, -1))
+    rdata = " ".join(f"rdata{bit}" for bit in range(7, -1, -1))
+    lines = [
+        f"* Durix behavioural loop",
+        f'.include "{sim.environment("SIGNOFF_HEADER")}"',
+        "vsupply vdd 0 {vdd}",
+        "vmid vmid 0 {vdd/2}",
+
+        # reference through 100 ohm with 20 ps edges
+        f"vref refsource 0 PULSE(0 {{vdd}} 1n 20p 20p {REF_PERIOD / 2 - 20e-12:.6e} {REF_PERIOD:.6e})",
+        "rref refsource refclk 100",
+        "aref [refclk] [ref] sense",
+
+        # logic
+        f"alogic [div_release_n vco fb late ref] [done shift {rdata} {icp} {bandt} s2 s1 s0 p2 p1 p0 "
+        "cal_fail lol lock ph_en hold pump_en div_rst fb_first fb_raw] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{BUILD / LOGIC}"] delay=1e-12',
+        f"adrive [{bandt} {icp} pump_en hold lock shift done] [{bandt_analog} {icp_analog} pump_en_a hold_a lock_a "
+        "shift_a done_a] drive",
+
+        # oscillator, kicked once to leave the origin
+        "vkick kick 0 PULSE(0 1 0.2n 10p 10p 30p 1)",
+        f"nvco vtune vmid {' '.join(f'bandt{bit}_a' for bit in range(15))} kick shift_a ck vco_fit",
+        f".model vco_fit durix_vco {vco_parameters(fit['bands'], vdd)}",
+
+        # divider: fmax gate, count in the logic, release and FB delays
+        "ack [ck] [vco_raw] sense",
+        "afmax vco_raw vco fmax_gate",
+        f".model fmax_gate d_buffer(rise_delay={fmax_gate:.4e} fall_delay={fmax_gate:.4e} inertial_delay=true)",
+        "arelease div_rst div_release_n release_gate",
+        ".model release_gate d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+        "afbdelay fb_raw fb_steady fb_gate",
+        f".model fb_gate d_buffer(rise_delay={fb_delay:.4e} fall_delay={fb_delay:.4e})",
+        "afirstdelay fb_first fb_wake first_gate",
+        f".model first_gate d_buffer(rise_delay={fb_delay + max(fit['first_extra'], 0):.4e} fall_delay={fb_delay:.4e})",
+        "afbor [fb_steady fb_wake] fb or_gate",
+
+        # phase detector with its fitted reset pulse and static offset
+        "ahigh one high",
+        ".model high d_pullup(load=0)",
+        "alow zero low",
+        ".model low d_pulldown(load=0)",
+        "arefpath ref ref_pfd ref_gate",
+        f".model ref_gate d_buffer(rise_delay={1e-12 + max(-offset, 0):.4e} fall_delay=1e-12)",
+        "afbpath fb fb_pfd fb_path_gate",
+        f".model fb_path_gate d_buffer(rise_delay={1e-12 + max(offset, 0):.4e} fall_delay=1e-12)",
+        "aupflop one ref_pfd zero clear uq uqb flop",
+        "adnflop one fb_pfd zero clear dq dqb flop",
+        ".model flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
+        "aboth [uq dq] both and_gate",
+        ".model and_gate d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        "areset both both_late reset_gate",
+        f".model reset_gate d_buffer(rise_delay={max(pulse - 3e-12, 1e-12):.4e} fall_delay=1e-12)",
+        "apfdrst pump_en pfd_rst not_gate",
+        ".model not_gate d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+        "aclear [both_late pfd_rst] clear or_gate",
+        ".model or_gate d_or(rise_delay=1e-12 fall_delay=1e-12)",
+        "apfdout [uq dq] [up dn] drive",
+
+        # LATE sampler on REF delayed
+        "aeither [uq dq] either or_gate",
+        "alatedelay ref ref_late late_gate",
+        f".model late_gate d_buffer(rise_delay={LATE_DELAY:.4e} fall_delay={LATE_DELAY:.4e})",
+        "alateflop either ref_late zero zero late lateb flop",
+
+        # pump and filter
+        f"npump up dn pump_en_a {' '.join(f'icp{bit}_a' for bit in range(5))} vctrl pump_fit",
+        f".model pump_fit durix_pump unit_up={fit['unit_up']:.6e} unit_down={fit['unit_down']:.6e} "
+        f"leak={fit['pump_leak']:.4e} drift={STANDBY_MODELLED / (STANDBY_CYCLES * REF_PERIOD):.6g} vdd={vdd:.6g}",
+        "nfilter vctrl vtune vmid hold_a filter_fit",
+        f".model filter_fit durix_filter r1={r1:.6e} c1={c1:.6e} c2={c2:.6e} r3={r3:.6e} c3={c3:.6e} "
+        f"ron={fit['hold_ron']:.6e} leak={fit['hold_leak']:.4e} vdd={vdd:.6g}",
+        f".ic v(vctrl)={vdd / 2:.6f} v(vtune)={vdd / 2:.6f}",
+
+        # bridges
+        f".model sense adc_bridge(in_low={vdd / 2:.6f} in_high={vdd / 2:.6f} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model drive dac_bridge(out_low=0 out_high={vdd:.6f} t_rise=10e-12 t_fall=10e-12)",
+    ]
+    return "\n".join(lines)
+
+
+def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=30):
+    """Run cold start and the wakes at N in folder; return (events, sequence marks, CPU seconds)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("events.txt", "sequence_log.txt", "vtune.dat"):
+        (folder / name).unlink(missing_ok=True)
+    setting = [n, SETTLE_CYCLES, len(wakes), STANDBY_CYCLES, WAKE_CYCLES, TIMEOUT_CYCLES]
+    (folder / "sequence.txt").write_text(" ".join(map(str, setting)) + "\n"
+                                         + " ".join(f"{phase:.4f}" for phase in wakes) + "\n")
+    stop = (TIMEOUT_CYCLES + SETTLE_CYCLES + len(wakes) * (STANDBY_CYCLES + WAKE_CYCLES + 2) + 20) * REF_PERIOD
+    control_lines = [".control"] + [f"pre_osdi {BUILD / name}" for name in OSDI.values()] + [
+        "set num_threads=1",
+        f"stop when v(done_a) > {fit['vdd'] / 2:.4f}",
+        f"tran 1n {stop:.6e} 0 {step:.3e}",
+        "wrdata vtune.dat v(vtune) v(vctrl)",
+        ".endc"]
+    text = model_deck(fit, step) + "\n.options interp\n" + "\n".join(control_lines) + "\n.end\n"
+    (folder / "model.sp").write_text(text)
+    started = os.times()
+    try:
+        done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise sim.SimulationError(f"model run at N = {n} ran over {minutes} minutes") from None
+    ended = os.times()
+    cpu = (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
+    log = done.stdout + done.stderr
+    (folder / "model.log").write_text(log)
+    trouble = [line for line in log.splitlines() if FAILURES.search(line)]
+    if done.returncode or trouble:
+        raise sim.SimulationError(f"model run at N = {n}: {trouble[0].strip() if trouble else done.returncode}; "
+                                  f"see {folder / 'model.log'}")
+    return read_events(folder / "events.txt"), read_sequence(folder / "sequence_log.txt"), cpu
+
+
+# Failures in a model run's log; the stop at the end of the sequence prints a pause that is not one
+FAILURES = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b|^\s*ERROR\b|error:|Fatal|"
+                      r"no such vector|Unable to open|Too (few|many) parameters|singular matrix|"
+                      r"Could not find|unknown subckt|is not a valid|Cannot open|WARNING: output scheduled|"
+                      r"Warning simulated event|event queue overflow|mismatched", re.M | re.I)

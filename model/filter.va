@@ -1,0 +1,40 @@
+// Durix loop filter with the HOLD clamp
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module durix_filter(vctrl, vtune, vmid, hold);
+inout vctrl, vtune;
+input vmid, hold;
+electrical vctrl, vtune, vmid, hold;
+electrical zero;
+
+parameter real r1 = 10e3 from (0:inf);
+parameter real c1 = 10e-12 from (0:inf);
+parameter real c2 = 0.25e-12 from (0:inf);
+parameter real r3 = 3e3 from (0:inf);
+parameter real c3 = 0.3e-12 from (0:inf);
+parameter real ron = 2e3 from (0:inf);
+parameter real roff = 1e12 from (0:inf);
+parameter real leak = 0;
+parameter real vdd = 0.7 from (0:inf);
+
+real closed;
+
+analog begin
+    // Zero, integrating capacitor and the two ripple poles
+    I(vctrl, zero) <+ V(vctrl, zero) / r1;
+    I(zero) <+ c1 * ddt(V(zero));
+    I(vctrl) <+ c2 * ddt(V(vctrl));
+    I(vctrl, vtune) <+ V(vctrl, vtune) / r3;
+    I(vtune) <+ c3 * ddt(V(vtune));
+
+    // Clamp to VMID while HOLD is high
+    closed = 0.5 * (1 + tanh(20 * (V(hold) / vdd - 0.5)));
+    I(vtune, vmid) <+ V(vtune, vmid) * (closed / ron + (1 - closed) / roff);
+
+    // Gate leakage into VTUNE
+    I(vtune) <+ -leak;
+end
+
+endmodule
