@@ -6,16 +6,22 @@ NETLISTS := $(patsubst xschem/cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CORNER ?= tt
 OPENVAF ?= openvaf
 IVERILOG ?= iverilog
-CONTROLLER ?= rtl/durix_ctrl.sv
+CONTROLLER ?= $(wildcard rtl/*.sv)
 VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model test signoff check loop clean
+.PHONY: all netlists model logic test signoff check loop clean
 
-all: netlists model
+all: netlists model logic
 
 netlists: $(NETLISTS)
+
+logic: build/logic/durix_ctrl.vvp
+
+build/logic/durix_ctrl.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
 
 build/netlist/%.spice: xschem/cells/%.sch $(wildcard xschem/cells/*.sym) $(wildcard xschem/symbols/*.sym) tools/netlist.py
 	$(PYTHON) tools/netlist.py $< $@
