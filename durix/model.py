@@ -27,7 +27,7 @@ CODES = tuple(RATIOS)
 R1, C1, C2, R3, C3 = 10e3, 10e-12, 0.25e-12, 3e3, 0.3e-12
 
 # Divider measurement
-DIVIDER_GHZ = 2.0
+DIVIDER_GHZ = 4.0
 DIVIDER_RATIOS = (12, 16, 18)
 DIVIDER_RELEASE = 3.1e-9
 DIVIDER_STEP = 1.5e-12
