@@ -7,7 +7,7 @@ import sys
 from durix import model, sim
 
 # Icp x R1 x Kvco at N = 16 and typical, from this bench at tt (model fitted to the schematic)
-TYPICAL_LOOP_GAIN_HZ = None
+TYPICAL_LOOP_GAIN_HZ = 868.165e6
 LOOP_GAIN_RATIO = 16
 
 
@@ -78,8 +78,6 @@ def main():
     gain = gains[LOOP_GAIN_RATIO]
     print(f"model: Icp x R1 x Kvco at N = {LOOP_GAIN_RATIO} is {gain * 1e-6:.2f} MHz", flush=True)
     sim.report("loop_gain_mhz", gain * 1e-6)
-    if TYPICAL_LOOP_GAIN_HZ is None:
-        raise sim.SimulationError("the typical loop gain is not typed in yet")
     spread = model.spread_pct(gain, TYPICAL_LOOP_GAIN_HZ)
     print(f"model: loop gain {spread:+.2f} % from typical ({TYPICAL_LOOP_GAIN_HZ * 1e-6:.2f} MHz)", flush=True)
     sim.report("loop_gain_spread_pct", abs(spread))
