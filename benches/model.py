@@ -7,6 +7,7 @@ import sys
 from durix import model, sim
 
 # Icp x R1 x Kvco at N = 16 and typical, from this bench at tt (model fitted to the schematic)
+LEVELS = ["ring.sp", "divider.sp"]
 TYPICAL_LOOP_GAIN_HZ = 868.165e6
 LOOP_GAIN_RATIO = 16
 
