@@ -25,8 +25,8 @@ Findings of the first review
      - Band centres span about 1.5 to 6.7 GHz at typical, so each target is at least one band inside.
        The search ends by counting the resulting band and the next one. Calibration fails only when an
        end band misses by more than its half-span.
-     - Coming: ``model`` cold_start at every corner for N = 12 and 18, and logic cases with end-band
-       tables (open in ``signoff/pending``).
+     - Logic cases cal_fail_n18_band15_far, cal_fail_n18_band15_near, cal_fail_n12_band0_above and
+       end_band_within_reach_n18. Open: ``model`` cold_start at every corner.
    * - R2
      - At ss, band 15 slows only with the devices and runs near 5.5 GHz. The band search visits it for
        N = 17 and 18, and a divider held only to 4.5 GHz overruns, counts low and steers the loop the
@@ -68,7 +68,7 @@ Findings of the first review
      - A stopped FB left the controller waiting for a count that never returns.
      - Breaks the logic and loss of lock
      - A free-running Gray counter on FB, sampled in the REF domain, so a stopped FB reads as 0.
-     - Coming: ``logic`` case with FB stopped during search and while locked.
+     - Logic case loss_of_lock_fb_stopped, with FB stopped during the search and while locked.
    * - R8
      - Four pseudo-differential stages with a crossed closure do not invert the common mode, so with
        weak keepers a supply ramp from 0 V latches the ring.
@@ -103,7 +103,7 @@ Findings of the first review
      - LOCK rises on two exact counts while the phase error is still 0.3 to 1.1 ns.
      - Minor
      - The datasheet states that LOCK means frequency lock with no slip.
-     - Coming: datasheet text.
+     - ``doc/controller.md`` states it; the datasheet will too.
 
 Cases of the second review
 --------------------------
@@ -128,7 +128,7 @@ written. Three concern the controller, which is not built yet, so their rules ar
      - Breaks loss of lock
      - LOCK also needs short UP and DN pulses through both count windows, and a repeated LOL restarts
        the band search.
-     - Open, with durix_ctrl: a ``logic`` case with a target just outside the window.
+     - Logic case drift_after_lock, which ends in one new search and LOCK in another band.
    * - C2
      - Releasing the PFD at the first FB edge consumes that edge, so a 100 ps lead turns into about
        3.9 ns of UP.
@@ -154,3 +154,100 @@ written. Three concern the controller, which is not built yet, so their rules ar
      - Refresh the filter during standby by a brief resynchronisation and relock with the phases gated.
        The pump and hold gate leak far less than the budget (``pump`` leakage_na, 0.03 nA at ss).
      - Open, with durix_ctrl: a ``model`` wake after a long standby, and one during a refresh.
+
+Findings on the first landing
+-----------------------------
+
+The first landing, with every block but the ring, was read from its cells, benches and CI logs, and
+the changed wake and lock rules were read once more against the built divider. Each finding below
+carries its fix in this release or stays open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - A divider that counts 15 at P = 4, S = 0 locks the loop at 3.75 GHz with a small hold error,
+       and an FB-based frequency reads 4.000 GHz.
+     - Lets lock_typical pass a wrong N
+     - The loop bench counts PH0 rising edges in every reference period of the hold window and fails
+       unless each holds exactly N. fout comes from PH0. The probe and its gate are gone (L5).
+     - ``loop`` hold_counts_min; ``tests/test_measure.py`` fails a period one edge short and a loop
+       at 15 edges a period.
+   * - L2
+     - durix_pll instantiates ``inverter``, which was in neither the library's cells nor the loop
+       bench's list, so signoff could not build the loop deck.
+     - Breaks lock_typical and power
+     - ``inverter`` is in both lists.
+     - ``tests/test_levels.py`` resolves every instance of the hand-written levels against each
+       bench's cells and levels, by name and pin count.
+   * - L3
+     - Icp x R1 goes as T (242, 333 and 193 mV at tt, ss and ff), and Kvco follows the devices (3.6,
+       2.0 and 6.3 GHz/V at tt, ss and ff), so the loop gain is 24 % low at ss and 38 % high at ff.
+     - Breaks bandwidth_high at ff
+     - Open. Every pump reference tried moved 12 % or less between ss and ff devices at 125 °C and
+       0.665 V, where Kvco moves 1.6 times, so the compensation belongs in the ring's tuning gain or
+       in a pump code set from a measured Kvco (``doc/failures/bias_pump.md``).
+     - ``model`` loop_gain_spread_pct and bw_max_mhz at every corner (both open).
+   * - L4
+     - Only code 16 ran in the pump bench, so a wrong leg in bits 0 to 3 passed.
+     - Hides a bandwidth error
+     - The pump bench runs codes 12, 15, 16 and 18 and takes current error and matching as the worst
+       over codes.
+     - ``pump`` current_error_pct (project row pump_current) and mismatch_pct at every corner.
+   * - L5
+     - The whole loop took 3681 s plus a 330 s probe, against 40 minutes planned, and CI runs it twice.
+     - Threatens CI's time
+     - The reference starts from the second FB edge after release, so no probe runs, and the bench
+       ends 180 ns after the first reference edge, at a 2 ps maximum step.
+     - ``loop`` cpu_s at tt, recorded in the README; ``make loop-halfstep`` at 1 ps.
+   * - L6
+     - After DIV_RST the first FB edge followed a fixed count that is not N, so at wake FB landed up
+       to 1.5 ns from the reference edge.
+     - Breaks relock
+     - FB is taken from the count after a load, so it rises on the first prescaler edge after the
+       release and N input edges after that. Each counter flip-flop parks at its own level under RST,
+       so nothing in the count moves when RST falls.
+     - ``divider`` wake_count_errors (project row divider_wake) at every corner.
+   * - L7
+     - The ring had about a quarter of its budgeted power, and the ring_noise bench at ss estimated
+       6.94 ps for the ring, with the bias reaching VBN through the V-to-I at 11.8 ps.
+     - Breaks jitter
+     - The V-to-I is scaled by 24 and a new device removes the offset share that carried the bias's
+       noise. The ring's estimate at ss is 3.47 ps at 4.59 mW (``doc/ring_noise.md``).
+     - ``ring_noise`` ring_jitter_ps at ss (project row ring_jitter); coming: ``noise`` jitter_ps.
+   * - W1
+     - The parked prescaler puts its output edges 1 + 3a + 4b input edges after release, so exactly N
+       input edges to the first FB edge can't be built.
+     - Breaks L6 and relock
+     - As L6: the first FB edge comes on the first prescaler edge after release.
+     - ``divider`` wake_count_errors; the logic bench's wakes, 21 of them, each check the first FB
+       edge and the pump enable.
+   * - W2
+     - Sampling UP and DN at the reference falling edge sees only errors over 2 ns, so a slowly slipping
+       loop holds LOCK. A single sampler 200 ps after REF then missed every lead, because DN has fallen
+       by then, and a 100 ps lag set it at ff.
+     - Leaves C1 open
+     - Two flip-flops, one taking UP on REF delayed by six inverters (233 to 433 ps over corners) and
+       one taking DN on REF delayed by four, with LATE their OR. A hit blocks LOCK for its window and
+       sets LOL while locked.
+     - ``pfd`` late_errors at ±100 and ±400 ps, both signs, every corner (project row late_sampler);
+       ``loop`` late_in_hold; logic case drift_after_lock.
+   * - W3
+     - A band search during standby reads a stopped FB as 0 and ends in cal_fail.
+     - Breaks relock after a mode change
+     - The search, window counts and LOCK and LOL are frozen while the divider is in reset, and an N
+       write, a recal or an interrupted search marks the band stale, so the wake takes the cold-start
+       path.
+     - Logic cases standby_write_n_wake and standby_during_search.
+   * - W4
+     - At N = 18 with band 15 a little short, the search could return band 15 for ever.
+     - Breaks the can't-calibrate case
+     - The end-band test scales with N, and a second search since the last LOCK that returns the same
+       band and fails sets cal_fail and keeps HOLD.
+     - Logic cases cal_fail_n18_band15_near, cal_fail_n18_band15_far and cal_fail_n12_band0_above.
