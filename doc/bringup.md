@@ -48,8 +48,11 @@ by `tools/plots.py lock` from the settling record that the loop bench writes.
 
 The error is within 11 ps of its final value 90 ns after the step and then decays with the R1 C1 time
 constant of about 100 ns, so the hold window of the last 16 cycles reads about 2 ps from 180 ns on. The
-bench in CI therefore runs 180 ns after the first reference edge with a 2 ps maximum step, which cuts its
-CPU time by more than half. `make loop-halfstep` repeats it with a 1 ps step.
+bench in CI therefore runs 180 ns after the first reference edge with a 2 ps maximum step. On the same
+cells that version held within 1.08 ps at tt and 1.90 ps with doubled wire loads, at 0.727 mW, in 2622 s
+of ngspice CPU time, about half of the longer run. `make loop-halfstep` repeats it with a 1 ps step, and
+has not been run yet. These runs used the ring before its V-to-I was scaled for the jitter budget
+(`doc/ring_noise.md`); the figures of the present cells are those of the CI run in the README.
 
 ## Starting the reference without a probe
 
