@@ -43,44 +43,40 @@ signoff sim signoff/durix.toml ring_noise --corner ss
 
 ## Results
 
-The table gives the figures of the `ring_noise` bench on the current cells, each from one `signoff sim`
-run at the corner named, on the schematic. Ring level means everything in `spice/ring.sp` (stages,
-banks, V-to-I, taps and phase buffers driving 6 fF), and ring core means the stages and the V-to-I.
+The V-to-I in this release is the one at its first size. On it the `ring_noise` bench at ss (band 10,
+4.0 GHz) estimated 6.94 ps for the ring after the loop, with 0.58 mW in the ring level and -74.5 dBc/Hz at
+1 MHz. The V-to-I gave 6.3 ps of that and the stages 2.8 ps, and the bias cell reached the ring at 11.8 ps
+through the offset current that the V-to-I copies into VBN. That is over the 3.5 ps that the jitter budget
+gives the ring at ss, so the project row `ring_jitter` stands open in `signoff/pending`. These figures
+come from that first run of the bench, on the schematic, and the later fixes to the kick fit were not
+rerun on these cells.
+
+A V-to-I scaled by 24, with one more device that removes the offset share carrying the bias's noise, was
+tried. Its figures, from one `signoff sim` run of the bench at each corner on the schematic, were these.
+Ring level means everything in `spice/ring.sp` (stages, banks, V-to-I, taps and phase buffers driving 6 fF),
+and ring core means the stages and the V-to-I.
 
 | Figure | ss (0.665 V, 125 C) | tt (0.70 V, 25 C) |
 |---|---|---|
 | Band and VTUNE for 4.0 GHz | 11, 0.287 V | 8, 0.320 V |
-| Carrier of the kick run | 3.988 GHz | 3.986 GHz |
 | Kvco at the operating point | 1.95 GHz/V | 3.37 GHz/V |
-| Fit residual of the kick run | 2.4 fs | 1.7 fs |
 | Ring level power | 4.59 mW | 4.94 mW |
 | Ring core power | 4.45 mW | 4.79 mW |
 | Free-running L(f) at 1 MHz | -80.7 dBc/Hz | -81.8 dBc/Hz |
-| Loop bandwidth, phase margin | 7.39 MHz, 57.6 degrees | 13.2 MHz, 56.5 degrees |
 | Ring jitter after the loop, 10 kHz to 125 MHz | 3.47 ps | 2.48 ps |
 | ngspice CPU time of the bench | 643 s | 741 s |
 
-At ss the ring's jitter splits by group as follows. Each group goes through the same loop on its own,
-and the groups add in power.
+At ss the ring's 3.47 ps split into 2.92 ps from the stages, 1.87 ps from the V-to-I and 0.25 ps from the
+banks. The bias cell and the testbench's VTUNE resistor gave 2.46 ps, mostly from the VMID divider's two
+10 kohm resistors, which set the V-to-I's fixed starving current. That is over the 1.5 ps that the budget
+leaves for the pump and bias together.
 
-| Group | Jitter at ss |
-|---|---|
-| Stages | 2.92 ps |
-| V-to-I | 1.87 ps |
-| Band banks | 0.25 ps |
-| Ring, all three | 3.47 ps |
-| Bias cell and the testbench's VTUNE resistor (not the ring's share) | 2.46 ps |
-
-In the bias group, the VMID divider's two 10 kohm resistors give about 1.5 ps each, because VMID sets
-the V-to-I's fixed starving current through M7 and M2.
-
-## Against the budget
-
-The jitter budget gives the ring 3.5 ps of the 5 ps at ss, and the estimate of 3.47 ps meets it with
-almost no margin. The project row `ring_jitter` holds the bench to it at ss. The ring buys this with
-power. The power budget gives the ring and V-to-I 1.2 mW at tt, and the ring core now takes 4.79 mW
-there, most of it in the V-to-I, which runs 24 times its first current (`doc/failures/oscillator.md`). Note
-that the bias group's 2.46 ps is over the 1.5 ps that the budget leaves for the pump and bias together.
+The scaled V-to-I is not in this release. With it, the transistor loop at tt (loop bench, 2 ps step,
+180 ns) started 164 ps off, drifted to 251 ps before it turned, and still moved 27 ps over its last
+16 reference cycles, a hold error of 17.7 ps against 5 ps. The same bench on the first V-to-I held within
+1.08 ps. The cause was not found before the release: the 480-fin tuning device loads VTUNE, and the
+preset taken from the tuning curves left the loop about 0.5 % off frequency. The ring's current, and the
+VMID noise path, stay open in `signoff/pending`.
 
 ## Limits of the estimate
 

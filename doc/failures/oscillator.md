@@ -30,7 +30,7 @@ The transient operating point of the bias and the ring failed at ff for some ban
 
 ## Ring jitter over its budget at ss
 
-The first run of the `ring_noise` bench at ss (band 10, 4.0 GHz) estimated 6.94 ps of ring jitter after the loop against a budget of 3.5 ps, with 0.58 mW in the ring level. The V-to-I gave 6.3 ps of it and the stages 2.8 ps, because the V-to-I ran a quarter of the stage current through a chain of mirrors whose thermal noise moves every stage's current together. The bias reached the ring as well, at 11.8 ps, because M11 copied the offset current from IVTOI into VBN and nothing removed it there. Scaling the stages and banks with the V-to-I was tried in scratch band runs at ss, and it moved band 15 up by 16 % at twice the size and by 29 % at five times, since the wire loads and the tap and phase-buffer inputs do not scale. The stages and banks are therefore unchanged, and the V-to-I takes the current instead. In a first step every V-to-I device except the bias diode M1 got 12 times its fins, with R1 and R2 divided by 12, so that it ran 12 times its current at the same voltages. M60 was added to remove the share of the offset that M11 carries, so the noise of the bias current cancels in every band, and M2 grew from 183 to 239 fins before the factor to keep the centre current at tt. A scratch band run at tt moved bands 0, 8 and 15 by under 1 %. The `ring_noise` bench script at ss, run by hand on the corner's header and cells, then gave 3.79 ps (stages 2.81 ps, V-to-I 2.53 ps) and 2.48 mW in the ring level, still over the budget, while the bias fell from 11.8 ps to 2.3 ps. The V-to-I now has 24 times its first fins, with R1 and R2 at 208.3 ohm, and the stages mirror a sixth of its reference. The `ring_noise` bench at ss now gives 3.47 ps with 4.59 mW in the ring level, and `doc/ring_noise.md` has the figures at ss and tt.
+The first run of the `ring_noise` bench at ss (band 10, 4.0 GHz) estimated 6.94 ps of ring jitter after the loop against a budget of 3.5 ps, with 0.58 mW in the ring level. The V-to-I gave 6.3 ps of it and the stages 2.8 ps, because the V-to-I ran a quarter of the stage current through a chain of mirrors whose thermal noise moves every stage's current together. The bias reached the ring as well, at 11.8 ps, because M11 copied the offset current from IVTOI into VBN and nothing removed it there. Scaling the stages and banks with the V-to-I was tried in scratch band runs at ss, and it moved band 15 up by 16 % at twice the size and by 29 % at five times, since the wire loads and the tap and phase-buffer inputs do not scale. The stages and banks are therefore unchanged, and the V-to-I takes the current instead. In a first step every V-to-I device except the bias diode M1 got 12 times its fins, with R1 and R2 divided by 12, so that it ran 12 times its current at the same voltages. M60 was added to remove the share of the offset that M11 carries, so the noise of the bias current cancels in every band, and M2 grew from 183 to 239 fins before the factor to keep the centre current at tt. A scratch band run at tt moved bands 0, 8 and 15 by under 1 %. The `ring_noise` bench script at ss, run by hand on the corner's header and cells, then gave 3.79 ps (stages 2.81 ps, V-to-I 2.53 ps) and 2.48 mW in the ring level, still over the budget, while the bias fell from 11.8 ps to 2.3 ps. The V-to-I now has 24 times its first fins, with R1 and R2 at 208.3 ohm, and the stages mirror a sixth of its reference. The `ring_noise` bench at ss then gave 3.47 ps with 4.59 mW in the ring level. With that V-to-I the transistor loop at tt settled too slowly to hold (17.7 ps against 5 ps in the loop bench), so this release keeps the V-to-I at its first size and the ring's jitter row open. `doc/ring_noise.md` has the figures of both.
 
 ## Slow start at ss
 
