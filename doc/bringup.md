@@ -51,8 +51,7 @@ constant of about 100 ns, so the hold window of the last 16 cycles reads about 2
 bench in CI therefore runs 180 ns after the first reference edge with a 2 ps maximum step. On the same
 cells that version held within 1.08 ps at tt and 1.90 ps with doubled wire loads, at 0.727 mW, in 2622 s
 of ngspice CPU time, about half of the longer run. `make loop-halfstep` repeats it with a 1 ps step, and
-has not been run yet. These runs used the ring before its V-to-I was scaled for the jitter budget
-(`doc/ring_noise.md`); the figures of the present cells are those of the CI run in the README.
+has not been run yet.
 
 ## Starting the reference without a probe
 

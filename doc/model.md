@@ -14,7 +14,7 @@ uses the model. Every figure it prints is the model's, fitted to the schematic.
 | Charge pump | `model/pump.va` | Up and down currents at codes 12 to 18 and VMID, from a DC sweep of bias and pump. The unit currents are a least-squares fit through the origin. Leakage with EN low is the worst over the window. |
 | PFD | XSPICE flip-flops, AND and reset delay in the deck | Reset pulse and static offset from the pfd bench's phase cases. |
 | Divider | Count in `model/durix_model.sv`, XSPICE delays in the deck | Steady delay and first-edge latency of `divider` at N = 12, 16 and 18, clocked at 4 GHz through a tap_buffer. fmax from a run a little above the ring's fastest frequency. |
-| LATE sampler | XSPICE flip-flop on REF delayed by 200 ps | Not fitted: the sampler is not a drawn cell yet. |
+| LATE sampler | XSPICE flip-flop on REF delayed by 200 ps | Not fitted yet. The drawn cell has a lag chain of 312, 433 and 233 ps and a lead chain of 204, 285 and 151 ps at tt, ss and ff (pfd bench). |
 | Controller | `rtl/durix_ctrl.sv` through d_cosim | Runs as written. `model/sequence.sv` writes its registers. |
 
 The oscillator is a quadrature pair, two `ddt()` nodes rotated at the band's frequency with a term that pulls
@@ -49,3 +49,9 @@ for it. The same happens with the divider count, the Verilog-A devices and the o
 `benches/model.py` does not yet run the cold start or the wakes, and prints no `cold_start_us` or
 `relock_ns`. Note that an output of the d_cosim module that leaves X after time 0 also stops the run, so
 the wrapper passes unknown outputs as 0.
+
+A run of `durix_ctrl` alone through d_cosim, with REF, FB and reset from PULSE and PWL sources and a
+10 ps step, went past the release and through 2 µs of band search. The wrapper with its sequence module
+but with a held VCO input and no feedback through the deck still stopped near 270 ns, so the cause lies in
+what the wrapper adds (its `initial` sequence on `@(negedge ref_clk)`, its 1 fs precision or its output
+width) rather than in the controller. These were scratch runs.
