@@ -51,7 +51,8 @@ for it. The same happens with the divider count, the Verilog-A devices and the o
 the wrapper passes unknown outputs as 0.
 
 A run of `durix_ctrl` alone through d_cosim, with REF, FB and reset from PULSE and PWL sources and a
-10 ps step, went past the release and through 2 µs of band search. The wrapper with its sequence module
-but with a held VCO input and no feedback through the deck still stopped near 270 ns, so the cause lies in
-what the wrapper adds (its `initial` sequence on `@(negedge ref_clk)`, its 1 fs precision or its output
-width) rather than in the controller. These were scratch runs.
+10 ps maximum step, went past the release and through 2 µs of band search. The model's wrapper, with its
+logging and divider count removed, its sequence cut down to a reset, 1 ps precision, a held VCO input, no
+feedback through the deck and a 5 ps maximum step, still had not passed about 270 ns when the run was
+stopped after one to three minutes. Whether it had stopped or only slowed was not settled. These were
+scratch runs.
