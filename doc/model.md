@@ -50,9 +50,8 @@ for it. The same happens with the divider count, the Verilog-A devices and the o
 `relock_ns`. Note that an output of the d_cosim module that leaves X after time 0 also stops the run, so
 the wrapper passes unknown outputs as 0.
 
-A run of `durix_ctrl` alone through d_cosim, with REF, FB and reset from PULSE and PWL sources and a
-10 ps maximum step, went past the release and through 2 µs of band search. The model's wrapper, with its
-logging and divider count removed, its sequence cut down to a reset, 1 ps precision, a held VCO input, no
-feedback through the deck and a 5 ps maximum step, still had not passed about 270 ns when the run was
-stopped after one to three minutes. Whether it had stopped or only slowed was not settled. These were
-scratch runs.
+Scratch runs found the cause. The same small deck (`durix_ctrl` in a wrapper, REF, FB and reset from
+PULSE and PWL sources, a 10 ps maximum step) ran 600 ns in under 3 s of CPU time with an output vector of
+32 bits, and stopped advancing with 33 bits or more, where the model's wrapper has 45. The Icarus bridge of
+d_cosim on this machine therefore takes at most 32 output bits, and the wrapper must be cut to that (the
+register read data, P and S need not leave it) before the cold-start and wake runs can serve the bench.
