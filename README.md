@@ -40,9 +40,9 @@ wake change, which its bandwidth and margin do not use. A dash marks a row set a
 | Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.9 GHz | ≥ 20 GHz | `prescaler` bench, schematic |
 | Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 † | 0 | 0 | `divider` bench, schematic |
 | Divider wake misses, N = 12 to 18 (project row) | 0 | 0 † | 0 | 0 | `divider` bench, schematic |
-| Transistor loop hold error at 4.0 GHz | at most 5 ps | @loop_hold | – | – | `loop` bench, schematic |
-| Same, doubled wire load | at most 5 ps | @loop_hold2 | – | – | `loop` bench, schematic |
-| Power at 4.0 GHz, all phases loaded | at most 13 mW | @loop_power | – | – | `loop` bench, schematic |
+| Transistor loop hold error at 4.0 GHz | at most 5 ps | 1.15 ps | – | – | `loop` bench, schematic |
+| Same, doubled wire load | at most 5 ps | 1.97 ps | – | – | `loop` bench, schematic |
+| Power at 4.0 GHz, all phases loaded | at most 13 mW | 0.729 mW | – | – | `loop` bench, schematic |
 | Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 12.69 MHz | 9.15 MHz | 16.40 MHz | `model` bench, model |
 | Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 13.36 MHz | 9.92 MHz | 19.04 MHz (unmet) | `model` bench, model |
 | Phase margin, smallest over N = 12 to 18 | at least 50° | 61.4° | 60.9° | 61.8° | `model` bench, model |

@@ -17,6 +17,7 @@ VTUNE 0.374 V.
 | 4 | as 3, with prescaler and counters | 2 ps | 1.21 ps | -3.7 ps | 1113 s |
 | 5 | every block, with an earlier iteration of the ring cells | 1.5 ps | 2.08 ps | -5.7 ps | 3681 s |
 | 6 | every block, with the committed ring cells | 1.5 ps | 0.44 ps | -1.6 ps | 5061 s |
+| 7 | as 6, with the late sampler and the divider's wake change, 180 ns | 2 ps | 1.15 ps | -3.8 ps | 2561 s |
 
 The hold error is the largest deviation from the mean phase error over the last 16 reference cycles. The
 behavioural runs hold about 1 to 2 ps, which is the reading resolution of their bridges and coarse steps,
@@ -52,6 +53,11 @@ bench in CI therefore runs 180 ns after the first reference edge with a 2 ps max
 cells that version held within 1.08 ps at tt and 1.90 ps with doubled wire loads, at 0.727 mW, in 2622 s
 of ngspice CPU time, about half of the longer run. `make loop-halfstep` repeats it with a 1 ps step, and
 has not been run yet.
+
+Step 7 is the same bench after the late sampler joined the analog top and the divider took its wake
+change: it started 142.5 ps off and held within 1.15 ps at 0.729 mW, with exactly 16 PH0 edges in every
+period of the hold window and LATE low throughout it, in 2561 s, and within 1.97 ps with doubled wire
+loads in 2490 s. These are the figures of the README.
 
 ## Starting the reference without a probe
 
