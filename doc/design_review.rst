@@ -204,7 +204,7 @@ carries its fix in this release or stays open in ``signoff/pending``.
      - The whole loop took 3681 s plus a 330 s probe, against 40 minutes planned, and CI runs it twice.
      - Threatens CI's time
      - The reference starts from the second FB edge after release, so no probe runs, and the bench
-       ends 180 ns after the first reference edge, at a 2 ps maximum step.
+       ends 150 ns after the first reference edge, at a 2 ps maximum step.
      - ``loop`` cpu_s at tt, recorded in the README; ``make loop-halfstep`` at 1 ps.
    * - L6
      - After DIV_RST the first FB edge followed a fixed count that is not N, so at wake FB landed up
@@ -218,8 +218,9 @@ carries its fix in this release or stays open in ``signoff/pending``.
      - The ring had about a quarter of its budgeted power, and the ring_noise bench at ss estimated
        6.94 ps for the ring, with the bias reaching VBN through the V-to-I at 11.8 ps.
      - Breaks jitter
-     - The V-to-I is scaled by 24 and a new device removes the offset share that carried the bias's
-       noise. The ring's estimate at ss is 3.47 ps at 4.59 mW (``doc/ring_noise.md``).
+     - Open. A V-to-I scaled by 24, with a new device that removes the offset share carrying the
+       bias's noise, brought the estimate at ss to 3.47 ps at 4.59 mW, but the transistor loop at tt then
+       held only 17.7 ps, so that V-to-I is not in this release (``doc/ring_noise.md``).
      - ``ring_noise`` ring_jitter_ps at ss (project row ring_jitter); coming: ``noise`` jitter_ps.
    * - W1
      - The parked prescaler puts its output edges 1 + 3a + 4b input edges after release, so exactly N
