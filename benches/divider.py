@@ -2,7 +2,6 @@
 """Divider fed by the ring"""
 
 import resource
-import sys
 
 import numpy as np
 
@@ -155,8 +154,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError) as error:
-        print(f"divider bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.serve(main, "divider")

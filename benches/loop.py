@@ -3,7 +3,6 @@
 
 import os
 import resource
-import sys
 
 import numpy as np
 
@@ -168,8 +167,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.serve(main, "loop")

@@ -2,7 +2,6 @@
 """Behavioural model bench"""
 
 import resource
-import sys
 
 from durix import model, sim
 
@@ -93,8 +92,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.serve(main, "model")

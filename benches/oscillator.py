@@ -2,7 +2,6 @@
 """Oscillator bench"""
 
 import resource
-import sys
 
 import numpy as np
 
@@ -105,8 +104,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError) as error:
-        print(f"oscillator bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.serve(main, "oscillator")

@@ -213,8 +213,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError) as error:
-        print(f"pfd bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.serve(main, "pfd")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Prescaler divide ratios and speed"""
 
-import sys
 
 import numpy as np
 
@@ -120,8 +119,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError) as error:
-        print(f"prescaler bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.serve(main, "prescaler")

@@ -164,8 +164,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError) as error:
-        print(f"pump bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.serve(main, "pump")

@@ -2,7 +2,6 @@
 """Ring phase-noise estimate"""
 
 import resource
-import sys
 
 import numpy as np
 
@@ -169,8 +168,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError) as error:
-        print(f"ring noise bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.serve(main, "ring noise")

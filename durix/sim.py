@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -86,3 +87,12 @@ def read(path):
 def report(name, value):
     """Print one figure for signoff, as 'name = number'."""
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def serve(main, name):
+    """Run a bench's main, and exit non-zero with the reason when a simulation or a measurement fails."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
