@@ -30,21 +30,12 @@ RST_STOP = RST_OFF + PERIOD
 OUTPUTS = ["up", "upb", "dn", "dnb"]
 
 
-def clock(name, node, edges):
-    """A PWL clock source through 100 ohm, rising at each of edges and high for half a period."""
-    points = ["0 0"]
-    for rise in edges:
-        fall = rise + PERIOD / 2
-        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
-    return [f"v{name} {name}_source 0 PWL({' '.join(points)})", f"r{name} {name}_source {node} 100"]
-
-
 def body(fb_edges, rst, stop, step):
     """REFCLK and FB through matching ref_buffer paths into the pfd, each output loaded like a pump input."""
     ref_edges = FIRST + PERIOD * np.arange(int((stop - FIRST) / PERIOD) + 1)
     lines = ["vsupply vdd 0 {vdd}"]
-    lines += clock("ref", "refclk", ref_edges)
-    lines += clock("fb", "fbclk", fb_edges)
+    lines += sim.clock("ref", "refclk", ref_edges, PERIOD, EDGE)
+    lines += sim.clock("fb", "fbclk", fb_edges, PERIOD, EDGE)
     if rst:
         lines += [f"vrst rst_source 0 PWL(0 0 {RST_ON:.6e} 0 {RST_ON + EDGE:.6e} {{vdd}} "
                   f"{RST_OFF:.6e} {{vdd}} {RST_OFF + EDGE:.6e} 0)", "rrst rst_source rst 100"]

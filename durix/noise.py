@@ -151,6 +151,11 @@ class Loop:
         """|1 / (1 + G)|^2, the high-pass by which the loop shapes the oscillator's phase noise."""
         return np.abs(1 / (1 + self.gain(frequency))) ** 2
 
+    def tracking(self, frequency):
+        """|G / (1 + G)|^2, the low-pass by which the loop passes noise at the phase detector."""
+        gain = self.gain(frequency)
+        return np.abs(gain / (1 + gain)) ** 2
+
     def figures(self, low=1e4, high=1e9):
         """(closed-loop -3 dB bandwidth in Hz, phase margin in degrees)."""
         frequency = np.logspace(np.log10(low), np.log10(high), 4001)
@@ -202,3 +207,63 @@ def rms_jitter(frequency, s_phi, carrier, low, high):
     if carrier <= 0:
         raise ValueError("carrier must be positive")
     return float(np.sqrt(integral(frequency, s_phi, low, high)) / (2 * np.pi * carrier))
+
+
+def on_grid(frequency, density, grid):
+    """A positive density interpolated in log-log onto grid, which must lie inside its frequencies."""
+    frequency = _increasing(frequency, "frequency", 2)
+    density = _series(density, "density", 2)
+    grid = _series(grid, "grid", 1)
+    if density.size != frequency.size:
+        raise ValueError(f"{density.size} densities against {frequency.size} frequencies")
+    if np.any(density <= 0) or frequency[0] <= 0:
+        raise ValueError("frequencies and densities must be positive")
+    if grid.min() < frequency[0] * (1 - 1e-9) or grid.max() > frequency[-1] * (1 + 1e-9):
+        raise ValueError(f"the grid reaches outside {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
+
+
+def band_grid(low, high, points=1201):
+    """Log-spaced frequencies from low to high, both ends exact."""
+    grid = np.logspace(np.log10(low), np.log10(high), points)
+    grid[[0, -1]] = low, high
+    return grid
+
+
+def shaped_jitter(frequency, s_phi, shaping, carrier, low, high):
+    """Rms jitter in seconds of phase noise s_phi after a shaping |H|^2 (a function of frequency), from low to high."""
+    grid = band_grid(low, high)
+    return rms_jitter(grid, on_grid(frequency, s_phi, grid) * shaping(grid), carrier, low, high)
+
+
+SOURCES = ("oscillator", "timing", "pump", "tune")
+
+
+def output_phase(kind, frequency, density, loop, carrier):
+    """One-sided output phase noise in rad^2/Hz of a noise source in the loop, at carrier Hz.
+
+    kind oscillator: free-running phase noise in rad^2/Hz, high-passed by the loop. timing: edge
+    timing error at the phase detector in s^2/Hz. pump: current into the filter in A^2/Hz.
+    tune: voltage at VTUNE in V^2/Hz. The last three are relative to the loop's own gain.
+    """
+    if kind not in SOURCES:
+        raise ValueError(f"kind must be one of {', '.join(SOURCES)}, not {kind!r}")
+    frequency = _increasing(frequency, "frequency", 1)
+    density = _series(density, "density", 1)
+    carrier = _number(carrier, "carrier")
+    if density.size != frequency.size:
+        raise ValueError(f"{density.size} densities against {frequency.size} frequencies")
+    if frequency[0] <= 0 or carrier <= 0:
+        raise ValueError("frequencies and the carrier must be positive")
+    if np.any(density < 0):
+        raise ValueError("a density is negative")
+    gain = loop.gain(frequency)
+    tracked = np.abs(gain / (1 + gain)) ** 2
+    rejected = np.abs(1 / (1 + gain)) ** 2
+    if kind == "oscillator":
+        return density * rejected
+    if kind == "timing":
+        return density * (2 * np.pi * carrier) ** 2 * tracked
+    if kind == "pump":
+        return density * (2 * np.pi * loop.n / loop.icp) ** 2 * tracked
+    return density * (loop.kvco / frequency) ** 2 * rejected

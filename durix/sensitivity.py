@@ -1,10 +1,11 @@
 """Ring impulse sensitivity and cycle noise runs"""
 
 import subprocess
+from dataclasses import dataclass
 
 import numpy as np
 
-from durix import measure, sim, tuning
+from durix import measure, noise, sim, tuning
 
 NODES = 8
 KICKS = 32
@@ -19,6 +20,14 @@ POINTS = 32
 SCALE = 1e15
 NOISE_SWEEP = "dec 5 1k 10g"
 GENERATORS = ("1overf", "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd", "rg", "rs", "thermal")
+RESIDUAL = 50e-15
+
+# Device groups of the ring, by instance path
+GROUPS = {"stages": "xring.xstage", "banks": "xring.xbank", "vtoi": "xring.xvtoi"}
+
+# The taps, phase buffers and dummy loads reach the ring nodes only through gate current, whose
+# derivative BSIM-CMG gives implausibly large at some frozen points, so their noise is left out.
+LOADS = ("xring.xtap", "xring.xph", "xring.nload")
 
 # Supply devices of the ring core: each stage's starving source and every PMOS of vtoi on VDD
 STAGE_SOURCES = [f"n.xring.xstage{stage}.nm1" for stage in range(1, 5)]
@@ -118,12 +127,15 @@ def frozen_deck(band, vtune, voltages, weights):
     return sim.deck("\n".join(lines), "Ring noise at a frozen point of its cycle", levels=["ring.sp"])
 
 
-def run_noise(text, stem, minutes=10):
-    """Run a .noise deck and return its spectral densities, every device and generator included."""
+def run_noise(text, stem, minutes=10, before=()):
+    """Run a .noise deck and return its spectral densities, every device and generator included.
+
+    Control lines in `before` run ahead of the analysis, and their output stays in the log.
+    """
     where = sim.folder()
     data = where / f"{stem}.dat"
     data.unlink(missing_ok=True)
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", *before, "run",
                "setplot noise1", f"wrdata {data.name} all", ".endc"]
     text = text.replace("\n.end\n", "\n" + "\n".join(control) + "\n.end\n")
     (where / f"{stem}.sp").write_text(text)
@@ -195,3 +207,120 @@ def device_noise(names, table):
         raise sim.SimulationError("the devices' noise does not add up to the output noise")
     return frequency, {device: (np.sqrt(entry["total"]), np.sqrt(entry["flicker"]), np.sqrt(entry["gate"]))
                        for device, entry in devices.items()}
+
+
+def group(device):
+    """Ring group of a device in the frozen runs: a key of GROUPS, loads, bias, or bench."""
+    for name, prefix in GROUPS.items():
+        if prefix in device:
+            return name
+    if any(prefix in device for prefix in LOADS):
+        return "loads"
+    return "bias" if "xbias." in device else "bench"
+
+
+def supply_power(data, vdd, start):
+    """(ring level, ring core) mean power in watts after `start`: the meter, and the stages' and vtoi's supply devices."""
+    time = data["time"]
+    total = measure.power(time, -data["i(vmeter)"], vdd, start, time[-1])
+    core = sum(measure.power(time, data[f"@{device}[ids]"], vdd, start, time[-1])
+               for device in STAGE_SOURCES + VTOI_SOURCES)
+    return total, core
+
+
+def frozen_noise(band, vtune, isf, lags, voltages, carrier_hz):
+    """Noise of every device at each frozen point: (frequency, devices, baseband[j, d, k], carrier[j, d]).
+
+    Both are weighted by each node's impulse sensitivity, in (rad/s)/sqrt(Hz) and (rad/s)^2/Hz.
+    """
+    devices, baseband, carrier, frequency = None, [], [], None
+    points = voltages.shape[0]
+    for point in range(points):
+        weights = noise.periodic(isf.phase, isf.value, point / points - lags) / SCALE
+        text = frozen_deck(band, vtune, voltages[point], weights)
+        frequency, table = device_noise(*run_noise(text, f"frozen{point}"))
+        if devices is None:
+            devices = sorted(table)
+            near = int(np.argmin(np.abs(np.log(frequency / carrier_hz))))
+        if sorted(table) != devices:
+            raise sim.SimulationError(f"frozen point {point} lists other devices than the first")
+        total = np.array([table[device][0] for device in devices]) * SCALE
+        flicker = np.array([table[device][1] for device in devices]) * SCALE
+        baseband.append(total)
+        carrier.append(np.maximum(total[:, near] ** 2 - flicker[:, near] ** 2, 0.0))
+        print(f"frozen point {point + 1} of {points}: output {np.sqrt(np.sum(total[:, near] ** 2)):.4g} (rad/s)/sqrt(Hz) "
+              f"at {frequency[near] / 1e9:.2f} GHz", flush=True)
+    return frequency, devices, np.array(baseband), np.array(carrier)
+
+
+@dataclass
+class RingRun:
+    """The ring at its operating point: tuning, impulse sensitivity, power and the frozen noise runs."""
+    band: int
+    vtune: float
+    kvco: float
+    isf: noise.Sensitivity
+    power: float
+    core_power: float
+    frequency: np.ndarray
+    devices: list
+    baseband: np.ndarray
+    carrier: np.ndarray
+
+    @property
+    def carrier_hz(self):
+        return 1 / self.isf.period
+
+    def chosen(self, groups):
+        """Indices of the devices whose group is in `groups`."""
+        return [index for index, device in enumerate(self.devices) if group(device) in groups]
+
+    def psd(self, groups):
+        """(S_phi, folded part, offset part) of the free-running ring from the devices in `groups`."""
+        chosen = self.chosen(groups)
+        if not chosen:
+            raise sim.SimulationError(f"no device of the frozen runs is in {', '.join(groups)}")
+        return noise.oscillator_psd(self.frequency, self.baseband[:, chosen], self.carrier[:, chosen])
+
+
+def ring_run(target_ghz, vdd):
+    """Tune the ring to target_ghz, kick it for its impulse sensitivity and run .noise over its cycle."""
+
+    # Find the band and VTUNE for the target and the gain there
+    band, vtune, kvco = tuning.operating_point(target_ghz)
+    print(f"band {band}, VTUNE {vtune:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V at the operating point", flush=True)
+
+    # Kick n0 and fit the impulse sensitivity
+    print(f"kick run: {KICKS} kicks of {CHARGE * 1e15:.2f} fC on n0, {STEP * 1e12:.1f} ps step", flush=True)
+    kicks, data = kick_run(band, vtune, 1 / (target_ghz * 1e9))
+
+    # Drop the repeated time points that ngspice writes at source breakpoints
+    kept = np.concatenate([[True], np.diff(data["time"]) > 0])
+    data = {name: values[kept] for name, values in data.items()}
+    time, nodes = data["time"], [data[f"v(xring.n{node})"] for node in range(NODES)]
+    edges = measure.crossings(time, nodes[0], vdd / 2, "rise")
+    edges = edges[edges > SETTLE]
+    isf = noise.isf_from_edges(edges, kicks, CHARGE, RECOVERY)
+    carrier_hz = 1 / isf.period
+    print(f"period {isf.period * 1e12:.3f} ps ({carrier_hz / 1e9:.4f} GHz), fit residual {isf.residual * 1e15:.1f} fs",
+          flush=True)
+    print("kick  phase  sensitivity rad/fC", flush=True)
+    for index in np.argsort(isf.phase):
+        print(f"{index:4d}  {isf.phase[index]:.3f}  {isf.value[index] * 1e-15:+.4f}", flush=True)
+    print(f"sensitivity mean {np.mean(isf.value) * 1e-15:+.4f} rad/fC, rms {np.sqrt(np.mean(isf.value ** 2)) * 1e-15:.4f} "
+          f"rad/fC over the kicks", flush=True)
+    if isf.residual > RESIDUAL:
+        raise sim.SimulationError(f"the edges fit the kicks to {isf.residual * 1e15:.0f} fs rms, over "
+                                  f"{RESIDUAL * 1e15:.0f} fs: the period is not steady")
+    if abs(carrier_hz / (target_ghz * 1e9) - 1) > 0.01:
+        raise sim.SimulationError(f"the kick run ran at {carrier_hz / 1e9:.4f} GHz, not within 1 % of {target_ghz} GHz")
+
+    # Power of the ring level and of its core
+    total, core = supply_power(data, vdd, SETTLE)
+    print(f"ring level {total * 1e3:.3f} mW, of which stages and vtoi {core * 1e3:.3f} mW", flush=True)
+
+    # Freeze the cycle before the first kick and run .noise at each point
+    start, lags, voltages = cycle(time, nodes, vdd, kicks[0], isf.period)
+    print("node lags behind n0 in periods: " + " ".join(f"{lag:.3f}" for lag in lags), flush=True)
+    frequency, devices, baseband, carrier = frozen_noise(band, vtune, isf, lags, voltages, carrier_hz)
+    return RingRun(band, vtune, kvco, isf, total, core, frequency, devices, baseband, carrier)

@@ -83,6 +83,15 @@ def read(path):
     return {name.lower(): table[:, index] for index, name in enumerate(names)}
 
 
+def clock(name, node, edges, period, edge):
+    """A PWL clock source through 100 ohm, rising at each of edges and high for half a period."""
+    points = ["0 0"]
+    for rise in edges:
+        fall = rise + period / 2
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + edge:.6e} 0"]
+    return [f"v{name} {name}_source 0 PWL({' '.join(points)})", f"r{name} {name}_source {node} 100"]
+
+
 def report(name, value):
     """Print one figure for signoff, as 'name = number'."""
     print(f"{name} = {value:.6g}", flush=True)

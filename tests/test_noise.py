@@ -218,3 +218,99 @@ def test_integral_refuses_bad_inputs():
         noise.integral(frequency, None, 1e4, 1e8)
     with pytest.raises(ValueError, match="carrier"):
         noise.rms_jitter(frequency, np.ones(13), 0.0, 1e4, 1e8)
+
+
+# output phase by source
+
+class FlatLoop:
+    """A loop whose gain is the same at every frequency, to give each transfer a known value."""
+
+    def __init__(self, gain, icp=24e-6, kvco=2e9, n=16):
+        self.value, self.icp, self.kvco, self.n = gain, icp, kvco, n
+
+    def gain(self, frequency):
+        return np.full(np.size(frequency), self.value, dtype=complex)
+
+
+CARRIER = 4e9
+BAND = noise.band_grid(1e4, 125e6, 241)
+
+
+def test_timing_noise_inside_the_loop_gives_its_own_jitter():
+    # With the loop tracking fully, 1e-30 s^2/Hz over the band is sqrt(1e-30 x band) of output jitter
+    s_t = np.full(BAND.size, 1e-30)
+    phase = noise.output_phase("timing", BAND, s_t, FlatLoop(1e9), CARRIER)
+    jitter = noise.rms_jitter(BAND, phase, CARRIER, 1e4, 125e6)
+    assert jitter == pytest.approx(np.sqrt(1e-30 * (125e6 - 1e4)), rel=1e-6)
+
+    # Four times the density is twice the jitter
+    double = noise.rms_jitter(BAND, noise.output_phase("timing", BAND, 4 * s_t, FlatLoop(1e9), CARRIER), CARRIER, 1e4,
+                              125e6)
+    assert double == pytest.approx(2 * jitter, rel=1e-9)
+
+
+def test_pump_noise_reads_as_phase_through_n_over_icp():
+    s_i = np.full(BAND.size, 1e-24)
+    loop = FlatLoop(1e9)
+    jitter = noise.rms_jitter(BAND, noise.output_phase("pump", BAND, s_i, loop, CARRIER), CARRIER, 1e4, 125e6)
+
+    # 1 pA/sqrt(Hz) at Icp 24 uA and N 16 is 2 pi N / Icp rad per ampere at the output
+    expected = np.sqrt(1e-24 * (125e6 - 1e4)) * 2 * np.pi * 16 / 24e-6 / (2 * np.pi * CARRIER)
+    assert jitter == pytest.approx(expected, rel=1e-6)
+
+
+def test_tune_noise_outside_the_loop_integrates_as_one_over_f_squared():
+    s_v = np.full(BAND.size, 1e-16)
+    phase = noise.output_phase("tune", BAND, s_v, FlatLoop(0.0), CARRIER)
+
+    # 10 nV/sqrt(Hz) on 2 GHz/V gives (Kvco / f)^2 S_v, whose integral is Kvco^2 S_v (1 / low - 1 / high)
+    expected = np.sqrt(2e9 ** 2 * 1e-16 * (1 / 1e4 - 1 / 125e6)) / (2 * np.pi * CARRIER)
+    assert noise.rms_jitter(BAND, phase, CARRIER, 1e4, 125e6) == pytest.approx(expected, rel=1e-3)
+    assert np.allclose(noise.output_phase("oscillator", BAND, s_v, FlatLoop(0.0), CARRIER), s_v)
+
+
+def test_real_loop_tracks_below_and_rejects_above_its_bandwidth():
+    loop = noise.Loop(**PLAN, delay=2e-9)
+    bandwidth, _ = loop.figures()
+    low, high = loop.tracking([1e4, 20 * bandwidth])
+    assert low == pytest.approx(1, abs=0.01)
+    assert high < 0.05
+
+    # Tracking and rejection of the same gain sum to one only with the right feedback sign
+    gain = loop.gain([bandwidth])[0]
+    assert gain / (1 + gain) + 1 / (1 + gain) == pytest.approx(1)
+    assert loop.tracking([bandwidth])[0] == pytest.approx(abs(gain / (1 + gain)) ** 2)
+    assert abs(gain / (1 - gain)) ** 2 != pytest.approx(loop.tracking([bandwidth])[0], rel=0.1)
+
+
+def test_output_phase_refuses_bad_inputs():
+    with pytest.raises(ValueError, match="kind"):
+        noise.output_phase("reference", BAND, np.ones(BAND.size), FlatLoop(1.0), CARRIER)
+    with pytest.raises(ValueError, match="against"):
+        noise.output_phase("timing", BAND, np.ones(3), FlatLoop(1.0), CARRIER)
+    with pytest.raises(ValueError, match="negative"):
+        noise.output_phase("pump", BAND, -np.ones(BAND.size), FlatLoop(1.0), CARRIER)
+    with pytest.raises(ValueError, match="missing"):
+        noise.output_phase("tune", BAND, None, FlatLoop(1.0), CARRIER)
+    with pytest.raises(ValueError, match="positive"):
+        noise.output_phase("tune", BAND, np.ones(BAND.size), FlatLoop(1.0), 0.0)
+
+
+def test_on_grid_interpolates_power_laws_and_stays_inside():
+    frequency = np.array([1e3, 1e5, 1e7])
+    values = noise.on_grid(frequency, 1e-10 / frequency, [1e4, 1e6])
+    assert np.allclose(values, 1e-10 / np.array([1e4, 1e6]))
+    with pytest.raises(ValueError, match="reaches outside"):
+        noise.on_grid(frequency, np.ones(3), [1e2])
+    with pytest.raises(ValueError, match="positive"):
+        noise.on_grid(frequency, np.zeros(3), [1e4])
+
+
+def test_shaped_jitter_applies_the_shaping():
+    frequency = np.logspace(3, 9, 61)
+    s_phi = np.full(frequency.size, 1e-14)
+    plain = noise.shaped_jitter(frequency, s_phi, lambda f: np.ones(np.size(f)), CARRIER, 1e4, 125e6)
+    assert plain == pytest.approx(noise.rms_jitter(frequency, s_phi, CARRIER, 1e4, 125e6), rel=1e-6)
+    quarter = noise.shaped_jitter(frequency, s_phi, lambda f: np.full(np.size(f), 0.25), CARRIER, 1e4, 125e6)
+    assert quarter == pytest.approx(plain / 2, rel=1e-9)
+    assert noise.band_grid(1e4, 125e6, 5)[[0, -1]] == pytest.approx([1e4, 125e6])

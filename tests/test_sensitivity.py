@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from durix import sensitivity, sim
+from durix import noise, sensitivity, sim
 
 PS = 1e-12
 PERIOD = 250 * PS
@@ -108,3 +108,27 @@ def test_kick_source_puts_the_charge_in():
     values = [float(value) for value in text[text.index("(") + 1:-1].split()]
     times, amps = np.array(values[0::2]), np.array(values[1::2])
     assert np.trapezoid(amps, times) == pytest.approx(2 * sensitivity.CHARGE, rel=1e-9)
+
+
+def test_group_sorts_ring_bias_and_bench():
+    assert sensitivity.group("n.xring.xstage3.nm2") == "stages"
+    assert sensitivity.group("n.xring.xvtoi.nm6") == "vtoi"
+    assert sensitivity.group("n.xring.xtap4.nm1") == "loads"
+    assert sensitivity.group("r.xbias.r2") == "bias"
+    assert sensitivity.group("rtune") == "bench"
+
+
+def test_ring_run_picks_its_groups():
+    frequency = np.array([1e4, 1e6])
+    devices = ["n.xring.xstage1.nm1", "r.xbias.r2", "rtune"]
+    baseband = np.array([[[1.0, 1.0], [2.0, 2.0], [4.0, 4.0]]] * 2)
+    carrier = np.zeros((2, 3))
+    isf = noise.Sensitivity(np.array([0.0, 0.5]), np.ones(2), 250 * PS, 0.0)
+    ring = sensitivity.RingRun(10, 0.3, 2e9, isf, 1e-3, 1e-3, frequency, devices, baseband, carrier)
+    assert ring.carrier_hz == pytest.approx(4e9)
+    assert ring.chosen(["stages"]) == [0]
+    stages = ring.psd(["stages"])[0]
+    bias = ring.psd(["bias"])[0]
+    assert np.allclose(bias, 4 * stages)
+    with pytest.raises(sim.SimulationError, match="no device"):
+        ring.psd(["banks"])
