@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep ring-noise clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep ring-noise noise noise-plot clean
 
 all: netlists model logic
 
@@ -55,6 +55,18 @@ loop-halfstep: netlists
 
 ring-noise: netlists
 	signoff sim signoff/durix.toml ring_noise --corner $(CORNER)
+
+# Jitter estimate at ss, then its phase noise by source
+NOISE_RECORD := build/signoff/durix.sim.noise/spec/noise/ss/phase_noise.csv
+
+noise: netlists
+	signoff sim signoff/durix.toml noise --corner ss
+	$(MAKE) noise-plot
+
+noise-plot:
+	@test -f $(NOISE_RECORD) || { echo "$(NOISE_RECORD) is missing: run make noise"; exit 1; }
+	$(PYTHON) tools/plots.py phase_noise $(NOISE_RECORD) doc/plots/phase_noise_ss.png \
+		--label "noise bench at ss, 4.0 GHz, schematic: estimate from device noise and simulated sensitivities"
 
 clean:
 	rm -rf build

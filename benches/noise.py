@@ -55,12 +55,12 @@ def library(levels=()):
     return edges.subcircuits(text)
 
 
-def block_noise(frequency, table, gate_free=True):
+def block_noise(table):
     """{block: noise power density} summed over each block's devices, gate shot noise left out."""
     powers = {}
-    for device, (total, _, gate) in table.items():
+    for device, (total, _, _) in table.items():
         name = block(device)
-        powers[name] = powers.get(name, 0.0) + total ** 2 + (0 if gate_free else gate ** 2)
+        powers[name] = powers.get(name, 0.0) + total ** 2
     return powers
 
 
@@ -175,7 +175,7 @@ def node_noise(circuit, time, volts, net, moment, stem, levels):
     if not found:
         raise sim.SimulationError(f"{stem}: the log holds no charging current")
     frequency, devices = sensitivity.device_noise(names, table)
-    return frequency, block_noise(frequency, devices), float(found.group(1)), vdd / 2 / slew
+    return frequency, block_noise(devices), float(found.group(1)), vdd / 2 / slew
 
 
 def edge_noise(circuit, time, volts, chains, stem, levels=()):
@@ -189,9 +189,9 @@ def edge_noise(circuit, time, volts, chains, stem, levels=()):
                 continue
             grid, density = edges.edge_density(frequency, np.sqrt(power), current, window, REF_HZ)
             total[name] = total.get(name, 0.0) + density
-            parts.append(f"{name} {np.sqrt(density[0] * REF_HZ / 2) * 1e15:.1f}")
+            parts.append(f"{name} {np.sqrt(density[-1] * REF_HZ / 2) * 1e15:.1f}")
         print(f"  {net:28s} at {moment * 1e9:8.4f} ns: charging {abs(current) * 1e6:7.2f} uA over {window * 1e12:5.1f} ps; "
-              f"rms per edge at the lowest offset, fs: {', '.join(parts) or 'none'}", flush=True)
+              f"white part per edge, fs rms: {', '.join(parts) or 'none'}", flush=True)
     return grid, total
 
 
@@ -226,9 +226,9 @@ def main():
     sim.report("loop_margin_deg", margin)
 
     # Run the front end in phase and trace its edges
-    lib = library()
+    cells = library()
     circuit = front_circuit()
-    devices, nets = edges.flatten("\n".join(circuit + front_sources()), lib)
+    devices, nets = edges.flatten("\n".join(circuit + front_sources()), cells)
     print(f"front end run: {len(nets)} nets, REF and FB in phase at {REF_HZ / 1e6:.0f} MHz", flush=True)
     time, volts, crossings = transient(circuit, front_sources(), nets, FIRST + PERIOD + 1e-9, STEP, "noise_front",
                                        "Reference buffer, PFD and pump in phase")
@@ -277,14 +277,18 @@ def main():
     states = {}
     for state in ("on", "off"):
         frequency, table = sensitivity.device_noise(*sensitivity.run_noise(pump_deck(state), f"noise_pump_{state}"))
-        states[state] = block_noise(frequency, table)
+        states[state] = block_noise(table)
+        at = int(np.argmin(np.abs(np.log(frequency / 1e7))))
+        largest = sorted(table, key=lambda device: -table[device][0][at])[:4]
+        print(f"  pump {state}: {np.sqrt(states[state]['pump'][at]) * 1e12:.3g} pA/sqrt(Hz) into VCTRL at 10 MHz, "
+              f"largest " + ", ".join(f"{device} {table[device][0][at] * 1e12:.3g}" for device in largest), flush=True)
     pump_frequency = frequency
     frequency, table = sensitivity.device_noise(*sensitivity.run_noise(filter_deck(), "noise_filter"))
     filter_frequency = frequency
-    filter_power = block_noise(frequency, table)["filter"]
+    filter_power = block_noise(table)["filter"]
     at = int(np.argmin(np.abs(np.log(frequency / 1e6))))
     for device in sorted(table):
-        print(f"  filter {device:24s} {table[device][0][at] * 1e9:8.3f} nV/sqrt(Hz) at VTUNE, 1 MHz", flush=True)
+        print(f"  filter {device:24s} {table[device][0][at] * 1e9:.3g} nV/sqrt(Hz) at VTUNE, 1 MHz", flush=True)
 
     # Gather every source as output phase noise
     band = noise.band_grid(LOW, HIGH, 241)
@@ -302,16 +306,19 @@ def main():
     phase["pump"] = pump_sources["pump"]
     phase["bias"] = bias_ring + pump_sources["bias"]
     phase["filter"] = noise.output_phase("tune", band, noise.on_grid(filter_frequency, filter_power, band), loop, CARRIER)
-    timing = {name: front.get(name, 0.0) for name in ("ref_buffer", "pfd")}
-    timing["pump"] = front.get("pump", 0.0)
-    timing["divider"] = divider.get("divider", 0.0)
-    for name, density in timing.items():
-        if np.ndim(density) == 0:
-            raise sim.SimulationError(f"no edge of the {name} was found in the traced paths")
-        part = noise.output_phase("timing", band, noise.on_grid(grid, density, band), loop, CARRIER)
+    for name in ("ref_buffer", "pfd", "pump"):
+        if name not in front:
+            raise sim.SimulationError(f"no node of the {name} lies on the traced front end edges")
+    if "divider" not in divider:
+        raise sim.SimulationError("no node of the divider lies on the traced FB edge")
+    edge_phase = {}
+    for found in (front, divider):
+        for name, density in found.items():
+            part = noise.output_phase("timing", band, noise.on_grid(grid, density, band), loop, CARRIER)
+            edge_phase[name] = edge_phase.get(name, 0.0) + part
+    for name, part in edge_phase.items():
         phase[name] = phase.get(name, 0.0) + part
-    pump_edges = noise.rms_jitter(band, noise.output_phase("timing", band, noise.on_grid(grid, timing["pump"], band), loop,
-                                                          CARRIER), CARRIER, LOW, HIGH)
+    pump_edges = noise.rms_jitter(band, edge_phase["pump"], CARRIER, LOW, HIGH)
 
     # Integrate and report
     total = sum(phase.values())

@@ -31,7 +31,7 @@ def test_block_noise_adds_power_and_leaves_gate_shot_noise_out():
     ones = np.ones(3)
     table = {"n.xpfd.nm1": (3 * ones, ones, 100 * ones), "n.xpfd.nm2": (4 * ones, ones, ones),
              "n.xref.nm1": (ones, ones, ones)}
-    powers = BENCH.block_noise(np.array([1e3, 1e6, 1e9]), table)
+    powers = BENCH.block_noise(table)
     assert np.allclose(powers["pfd"], 25)
     assert np.allclose(powers["ref_buffer"], 1)
 

@@ -49,14 +49,32 @@ def tuning(record, output, label):
     figure.savefig(output, dpi=90)
 
 
+def phase_noise(record, output, label):
+    data = table(record)
+    figure, axes = plt.subplots(figsize=(6, 4.5))
+    offset = data.pop("offset_hz")
+    total = data.pop("total")
+    for name, values in data.items():
+        axes.semilogx(offset, values, linewidth=1, label=name.replace("_", " "))
+    axes.semilogx(offset, total, color="black", linewidth=2, label="total")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) after the loop (dBc/Hz)")
+    axes.set_ylim(max(min(total) - 60, -200), max(total) + 10)
+    axes.set_title(label, fontsize=9)
+    axes.legend(fontsize=7, loc="lower left", ncol=2)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["lock", "tuning"])
+    parser.add_argument("kind", choices=["lock", "tuning", "phase_noise"])
     parser.add_argument("record")
     parser.add_argument("output")
     parser.add_argument("--label", default="")
     args = parser.parse_args()
-    {"lock": lock, "tuning": tuning}[args.kind](Path(args.record), Path(args.output), args.label)
+    {"lock": lock, "tuning": tuning, "phase_noise": phase_noise}[args.kind](Path(args.record), Path(args.output), args.label)
     print(f"wrote {args.output}")
 
 
