@@ -153,7 +153,6 @@ def crossing_after(crossings, volts, time, net, after, edge):
     """First crossing of net after `after` on a rising or falling edge."""
     if net not in crossings:
         raise sim.SimulationError(f"{net} never switches")
-    _, vdd, _, _ = sim.corner()
     for moment in crossings[net][crossings[net] > after]:
         slope = np.interp(moment + 0.5e-12, time, volts[net]) - np.interp(moment - 0.5e-12, time, volts[net])
         if (slope > 0) == (edge == "rise"):

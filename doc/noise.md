@@ -1,0 +1,121 @@
+# Loop jitter
+
+The `noise` bench estimates the integrated jitter of the whole loop at ss and 4.0 GHz (N = 16), from 10 kHz
+to 125 MHz, which is where the specification sets its jitter limit. ngspice has no periodic noise analysis
+and its devices are silent in a transient, so each source is taken from `.noise` of its own cell at its
+operating points and carried to the output phase through the loop fitted at the corner. Every figure here
+is an estimate from device noise and simulated sensitivities, on the schematic with wire loads, with
+BSIM-CMG's default flicker coefficients because the kit's model cards carry none.
+
+## Sources
+
+| Source | Cells simulated | Operating points | Path to the output phase |
+|---|---|---|---|
+| Ring | ring_stage, band_bank, vtoi | 32 points over one cycle, weighted by the impulse sensitivity from 32 charge kicks | free-running phase noise, high-passed by 1 / (1 + G) |
+| Bias | bias | the ring's 32 points (through IVTOI and VMID into the V-to-I), and the pump's two states | as the ring, and as pump current |
+| Pump | charge_pump | DC with UP and DN both on, and both off, and the switch drivers at each edge | current into VCTRL, times 2 pi N / Icp, low-passed by G / (1 + G) |
+| Filter | loop_filter (R1, R3, the HOLD clamp off) | DC, with VCTRL fed only by the pump | voltage at VTUNE, times Kvco / f, high-passed by 1 / (1 + G) |
+| Reference buffer and PFD | ref_buffer, pfd, late_sampler as a load | every node on the traced edges, at its crossing | timing error at the PFD, times 2 pi f_out, low-passed by G / (1 + G) |
+| Divider | tap_buffer, prescaler, counters | every node on the traced FB edge, at its crossing | as the reference buffer |
+
+G is the open loop Icp Z(s) Kvco / (N s), with the sampling delay of half a reference period. The ring part
+is the `ring_noise` bench's method, run by the same code (Ring phase noise, How the estimate is made). Its
+frozen runs hold the bias cell too, so the bias noise that reaches the ring through the V-to-I comes from
+the same runs. The testbench's VTUNE resistor in those runs is left out, because the filter line counts R3.
+
+## Edge timing
+
+The front end runs one transient with REF and FB in phase, each fed through 100 ohm with 20 ps edges. The
+reference buffer drives the PFD and the LATE sampler, and the PFD drives the pump at code 16 with VCTRL
+held at VMID. The divider runs at N = 16, clocked at 4 GHz through its tap buffer, as the model bench
+measures it. From each switching node the bench traces back to the gate or channel neighbour that crossed
+VDD/2 last within 150 ps before it, until it reaches the input. The edges traced are the pump's switch
+gates turning on (from REF and from FB), the same gates turning off after the reset, and FB rising. The
+release edges share the reset path, which moves UP and DN together, so the nodes that both of them share
+are left out.
+
+At each node's crossing every net is held at its voltage from the transient, and `.noise` gives the noise
+current into the node's hold. The DC current of that hold is the current that charges the node, C times
+its slew rate. The noise charge gathered over the time the edge takes to reach the threshold,
+w = (VDD/2) / slew, divided by that current, is the edge's timing error. Its density is
+S_i(f) w² sinc²(f w) / I². Each edge samples it once a reference period, so the part above 125 MHz folds
+down as white. Gate shot noise is left out, as in the ring, because BSIM-CMG gives it implausibly large
+values at some frozen points.
+
+## Pump
+
+Both pump currents flow into the filter for the longer of the UP and DN pulses in lock, a fraction D of
+the reference period. Noise slower than the reference passes as D² of the on-state density, and the white
+part, read near 1 GHz, folds down as D (1 - D) of its level. For the rest of the period the pump leaks
+through its off switches, which is taken from the off state in the same way with 1 - D.
+
+## Loop at ss
+
+The bench fits the loop from the cells at the corner. Icp comes from a DC sweep of bias and pump, the filter
+is as drawn times rscale and cscale, and Kvco is the slope of the tuning curve at the ring's operating point.
+
+| Item | Value |
+|---|---|
+| Icp at code 16 | 27.77 µA |
+| R1, C1 | 12.0 kohm, 12.0 pF |
+| C2 | 0.300 pF |
+| R3, C3 | 3.6 kohm, 0.360 pF |
+| Band, VTUNE, Kvco | 10, 0.390 V, 1.978 GHz/V |
+| Sampling delay | 2 ns |
+| Bandwidth, phase margin | 10.51 MHz, 56.8° |
+
+## Running it
+
+```
+make netlists
+signoff sim signoff/durix.toml noise --corner ss
+make noise-plot
+```
+
+`make noise` does all three. The bench writes `phase_noise.csv` into its run folder, and `make noise-plot`
+draws `doc/plots/phase_noise_ss.png` from it with `tools/plots.py`. The jitter rows hold at ss alone, so
+`signoff run` calls the bench at ss only.
+
+## Results
+
+The table comes from one `signoff sim` run of the `noise` bench at ss (0.665 V, 125 °C, passives +20 %) on
+the schematic of this release, with the V-to-I at its first size. Two runs of the bench gave the same
+figures and took 605 s and 675 s of ngspice CPU time on a shared machine, of which the ring took 491 s and
+550 s.
+
+| Source | Jitter, ps rms | Budget, ps rms |
+|---|---|---|
+| Ring (stages, banks, V-to-I) | 6.37 | 3.5 |
+| Bias | 11.28 | 1.5 with the pump |
+| Pump | 1.20 | (with the bias) |
+| Filter (R1, R3) | 0.77 | 1.2 |
+| Reference buffer | 0.03 | 1.5 with the PFD |
+| PFD | 0.25 | (with the reference buffer) |
+| Divider | 0.11 | 1.0 |
+| Total | 13.04 | 5 (stretch 4) |
+
+The bias reaches the output almost entirely through the V-to-I (11.27 ps), which copies the bias's offset
+current into VBN, and only 0.46 ps through the pump. The total misses the 5 ps limit, and the ring alone
+misses its 3.5 ps share, as the ring noise bench found. Both wait for a V-to-I with more current and
+without the bias's offset share.
+
+Of the pump's 1.20 ps, the switch drivers' edges give 0.08 ps. The rest is current noise while both
+currents flow. Its largest sources are the code switches that connect the gates of the 64-fin current
+sources to their bias lines (NM57 and NM59), whose channel noise reaches those gates unfiltered.
+
+![Phase noise by source](plots/phase_noise_ss.png)
+
+The plot is the same run, drawn by `make noise-plot`.
+
+## Limits of the estimate
+
+- The ring's own limits apply (Ring phase noise, Limits of the estimate).
+- The window over which an edge gathers noise is taken from the slew at the threshold, which is an
+  estimate of the time the node spends moving before it crosses.
+- The trace takes the driver that switched last, which can add a node that only enables the edge (the
+  PFD's inverted clock, for one), so the PFD figure errs high.
+- The divider's tap buffer is fed a 20 ps edge, sharper than the ring node that drives it in the loop, so
+  the tap buffer's first stage reads low.
+- The pump's on state is its DC state with both switches on. A pulse of 48 to 59 ps does not settle it.
+- The reference source's own phase noise lies outside the IP and is not included.
+- The phase buffers add jitter after the loop, which this bench does not estimate.
