@@ -66,7 +66,7 @@ noise: netlists
 noise-plot:
 	@test -f $(NOISE_RECORD) || { echo "$(NOISE_RECORD) is missing: run make noise"; exit 1; }
 	$(PYTHON) tools/plots.py phase_noise $(NOISE_RECORD) doc/plots/phase_noise_ss.png \
-		--label "noise bench at ss, 4.0 GHz, schematic: estimate from device noise and simulated sensitivities"
+		--label "noise bench, ss, 4.0 GHz, schematic (estimate from device noise and simulated sensitivities)"
 
 clean:
 	rm -rf build

@@ -60,7 +60,7 @@ def phase_noise(record, output, label):
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) after the loop (dBc/Hz)")
     axes.set_ylim(max(min(total) - 60, -200), max(total) + 10)
-    axes.set_title(label, fontsize=9)
+    axes.set_title(label, fontsize=7)
     axes.legend(fontsize=7, loc="lower left", ncol=2)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
