@@ -21,13 +21,13 @@ DELAY = PERIOD / 2
 WHITE_HZ = 1e9
 SWEEP = "dec 5 1k 10g"
 
-# Front end run: REF and FB in phase, the second edge is the one measured
+# Front end run with REF and FB in phase, measured on its second edge
 FIRST = 1e-9
 EDGE = 20e-12
 STEP = 1e-12
 DIVIDER_STEP = 1.5e-12
 
-# Blocks by the top instance of a device; everything else in a deck is the testbench's
+# Blocks by the top instance of a device, all else being the testbench
 BLOCKS = {"ref_buffer": ("xref",), "pfd": ("xpfd", "xlate"), "pump": ("xpump",), "bias": ("xbias",),
           "filter": ("xfilter",), "divider": ("xtap", "xdiv")}
 SHARES = ("ring", "bias", "pump", "filter", "ref_buffer", "pfd", "divider")
