@@ -2,10 +2,11 @@
 
 import subprocess
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from durix import measure, noise, sim, tuning
+from durix import edges, measure, noise, sim, tuning
 
 NODES = 8
 KICKS = 32
@@ -29,10 +30,8 @@ GROUPS = {"stages": "xring.xstage", "banks": "xring.xbank", "vtoi": "xring.xvtoi
 # derivative BSIM-CMG gives implausibly large at some frozen points, so their noise is left out.
 LOADS = ("xring.xtap", "xring.xph", "xring.nload")
 
-# Supply devices of the ring core: each stage's starving source and every PMOS of vtoi on VDD
-STAGE_SOURCES = [f"n.xring.xstage{stage}.nm1" for stage in range(1, 5)]
-VTOI_SOURCES = [f"n.xring.xvtoi.nm{index}" for index in
-                (1, 2, 3, 8, 9, 10, 11, 12, 15, 18, 21, 24, 27, 30, 33, 36, 39, 42, 45, 48, 51, 54, 59)]
+# Instances of the ring core in ring.sp
+CORE = [("ring_stage", f"xring.xstage{stage}") for stage in range(1, 5)] + [("vtoi", "xring.xvtoi")]
 
 
 def static_sources(band, vtune, ac=False):
@@ -55,6 +54,26 @@ def kick_source(times):
     return "ikick 0 xring.n0 pwl(" + " ".join(points) + ")"
 
 
+def supply_devices(library, cell, path):
+    """Devices of `cell` with a channel end on its VDD port, as ngspice names them in the instance at `path`."""
+    if cell not in library:
+        raise ValueError(f"the library lacks {cell}")
+    ports, elements = library[cell]
+    if "vdd" not in ports:
+        raise ValueError(f"{cell} has no VDD port")
+    found = [f"{name[0]}.{path}.{name}" for kind, name, nodes, _ in elements
+             if kind == "device" and "vdd" in (nodes[0], nodes[2])]
+    if not found:
+        raise ValueError(f"{cell} has no device on VDD")
+    return found
+
+
+def core_sources():
+    """Supply devices of the ring core, read from the cells under test: the stages' starving sources and the V-to-I's."""
+    library = edges.subcircuits(Path(sim.environment("SIGNOFF_NETLIST")).read_text())
+    return [device for cell, path in CORE for device in supply_devices(library, cell, path)]
+
+
 def kick_run(band, vtune, period, step=STEP, stem="kicks"):
     """One transient of bias and ring at a fixed band and VTUNE with charge kicks on n0.
 
@@ -68,7 +87,7 @@ def kick_run(band, vtune, period, step=STEP, stem="kicks"):
     times = kick_times(period)
     stop = times[-1] + 3 * period
     tune, bands = static_sources(band, vtune)
-    currents = [f"@{device}[ids]" for device in STAGE_SOURCES + VTOI_SOURCES]
+    currents = [f"@{device}[ids]" for device in core_sources()]
     lines = tuning.fixture(tune, bands, supply="vddring") + [
         "vmeter vdd vddring 0",
         kick_source(times),
@@ -223,8 +242,7 @@ def supply_power(data, vdd, start):
     """(ring level, ring core) mean power in watts after `start`: the meter, and the stages' and vtoi's supply devices."""
     time = data["time"]
     total = measure.power(time, -data["i(vmeter)"], vdd, start, time[-1])
-    core = sum(measure.power(time, data[f"@{device}[ids]"], vdd, start, time[-1])
-               for device in STAGE_SOURCES + VTOI_SOURCES)
+    core = sum(measure.power(time, data[name], vdd, start, time[-1]) for name in data if name.startswith("@"))
     return total, core
 
 

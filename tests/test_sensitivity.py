@@ -132,3 +132,27 @@ def test_ring_run_picks_its_groups():
     assert np.allclose(bias, 4 * stages)
     with pytest.raises(sim.SimulationError, match="no device"):
         ring.psd(["banks"])
+
+
+CELLS = """
+.subckt stage INP OUTP VBP VDD VSS
+NM1 vp VBP VDD VDD pmos_lvt l=40n nfin=96
+NM2 OUTP INP vp VDD pmos_slvt l=20n nfin=16
+NM3 OUTP INP VSS VSS nmos_slvt l=20n nfin=16
+NM4 VDD VBP spare VSS nmos_lvt l=40n nfin=2
+.ends stage
+.subckt nosupply A B
+R1 A B 1k
+.ends nosupply
+"""
+
+
+def test_supply_devices_finds_every_channel_on_vdd():
+    from durix import edges
+    library = edges.subcircuits(CELLS)
+    assert sensitivity.supply_devices(library, "stage", "xring.xstage2") == ["n.xring.xstage2.nm1",
+                                                                              "n.xring.xstage2.nm4"]
+    with pytest.raises(ValueError, match="lacks"):
+        sensitivity.supply_devices(library, "vtoi", "xring.xvtoi")
+    with pytest.raises(ValueError, match="no VDD port"):
+        sensitivity.supply_devices(library, "nosupply", "xa")
