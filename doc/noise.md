@@ -79,9 +79,8 @@ draws `doc/plots/phase_noise_ss.png` from it with `tools/plots.py`. The jitter r
 ## Results
 
 The table comes from one `signoff sim` run of the `noise` bench at ss (0.665 V, 125 °C, passives +20 %) on
-the schematic of this release, with the V-to-I at its first size. Two runs of the bench gave the same
-figures and took 605 s and 675 s of ngspice CPU time on a shared machine, of which the ring took 491 s and
-550 s.
+the schematic of this release, with the V-to-I at its first size. Three runs of the bench gave the same
+figures and took 605 to 681 s of ngspice CPU time on a shared machine, of which the ring took 491 to 563 s.
 
 | Source | Jitter, ps rms | Budget, ps rms |
 |---|---|---|
