@@ -31,7 +31,7 @@ does, at the band and VTUNE that `durix.tuning.operating_point` chooses for 4.0 
 The ring's share counts the stages, the band banks and the V-to-I. The taps, phase buffers and dummy
 loads reach the ring nodes only through gate current, and BSIM-CMG gives that path implausibly large
 values (micro-amperes per root hertz) at some frozen points, so their noise is left out. The bias cell
-and the testbench's 3 kohm VTUNE resistor are printed as a separate group, since they belong to other
+and the testbench's 3 kohm VTUNE resistor are printed as two more groups, since they belong to other
 lines of the jitter budget.
 
 Run the bench with:
