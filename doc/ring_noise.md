@@ -48,8 +48,9 @@ The V-to-I in this release is the one at its first size. On it the `ring_noise` 
 1 MHz. The V-to-I gave 6.3 ps of that and the stages 2.8 ps, and the bias cell reached the ring at 11.8 ps
 through the offset current that the V-to-I copies into VBN. That is over the 3.5 ps that the jitter budget
 gives the ring at ss, so the project row `ring_jitter` stands open in `signoff/pending`. These figures
-come from that first run of the bench, on the schematic, and the later fixes to the kick fit were not
-rerun on these cells.
+come from that first run of the bench, on the schematic. A later `signoff sim` run at ss on the same cells,
+with the fixes to the kick fit, gave 6.96 ps for the ring (2.74 ps from the stages, 6.39 ps from the V-to-I
+and 0.26 ps from the banks), and 12.3 ps for the bias cell. It took 573 s of ngspice CPU time.
 
 A V-to-I scaled by 24, with one more device that removes the offset share carrying the bias's noise, was
 tried. Its figures, from one `signoff sim` run of the bench at each corner on the schematic, were these.
