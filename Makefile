@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep ring-noise clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep ring-noise flow layout-plot clean
 
 all: netlists model logic
 
@@ -55,6 +55,14 @@ loop-halfstep: netlists
 
 ring-noise: netlists
 	signoff sim signoff/durix.toml ring_noise --corner $(CORNER)
+
+# Controller through ORFS on asap7, into build/flow
+flow:
+	sh flow/run.sh
+
+# Picture of the routed controller, from the flow's GDS
+layout-plot:
+	$${PYTHON_EXE:-python3} tools/layout_plot.py
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
-UNITS_NS = {"ps": 1e-3, "ns": 1.0}
+UNITS_NS = {"1ps": 1e-3, "1ns": 1.0}
 REPORTS = Path("build/flow/reports/asap7/durix_ctrl/base")
 
 # Slack of this size or more is the timer's infinity: nothing is constrained at that corner

@@ -10,7 +10,7 @@ from durix import flow
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def corner_report(slow, fast, unit="ps"):
+def corner_report(slow, fast, unit="1ps"):
     """A corner slack report with (setup, hold) for each corner, slow first."""
     lines = [f"time unit {unit}"]
     for name, (setup, hold) in (("slow", slow), ("fast", fast)):
@@ -54,7 +54,7 @@ def test_the_worse_corner_is_taken_in_either_order(slow, fast, worst):
 
 
 def test_a_report_in_ns_is_not_scaled():
-    setup, hold, _ = flow.corner_slack(corner_report((0.4, 0.02), (1.2, 0.05), unit="ns"))
+    setup, hold, _ = flow.corner_slack(corner_report((0.4, 0.02), (1.2, 0.05), unit="1ns"))
     assert (setup, hold) == pytest.approx((0.4, 0.02))
 
 
@@ -62,7 +62,7 @@ def test_a_report_in_ns_is_not_scaled():
     "",
     corner_report((10, 20), (30, 40)).replace("corner fast\n", "").replace("setup_slack 30\nhold_slack 40\n", ""),
     corner_report((10, 20), (30, 40)).replace("hold_slack 40\n", ""),
-    corner_report((10, 20), (30, 40)).replace("time unit ps\n", ""),
+    corner_report((10, 20), (30, 40)).replace("time unit 1ps\n", ""),
     corner_report((10, 20), (30, 40)).replace("corner slow", "corner fast"),
 ])
 def test_a_missing_section_fails(text):
@@ -74,7 +74,7 @@ def test_a_missing_section_fails(text):
     corner_report((10, 20), ("3O.5", 40)),
     corner_report((10, 20), (30, 40)).replace("hold_slack 20", "hold slack 20"),
     corner_report((10, 20), (30, 40)) + "worst slack max 10\n",
-    corner_report((10, 20), (30, 40), unit="fs"),
+    corner_report((10, 20), (30, 40), unit="1fs"),
     corner_report((10, 20), (30, "1000000000000000019884624838656.00")),
     corner_report((10, 20), (30, "nan")),
     corner_report((10, 20), (30, 40)) + "setup_slack 5\n",

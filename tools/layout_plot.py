@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Routed layout picture"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,23 +9,30 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "flow" / "results" / "asap7" / "durix_ctrl" / "base" / "6_final.gds"
 PICTURE = ROOT / "doc" / "plots" / "controller_layout.png"
-PIXELS = 640
+PIXELS = 600
+
+# Routing layers (GDS layer, colour), lowest first so that upper metals are drawn on top
+METALS = [(19, "#9a9a9a"), (20, "#3b6fd8"), (30, "#2e9e4f"), (40, "#e08a1e"), (50, "#c8343a"),
+          (60, "#8a4fc0"), (70, "#4a4a4a")]
 
 
 def main():
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        sys.exit("layout plot: FLOW_HOME is not set")
-    properties = Path(flow_home) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
-    for path in (GDS, properties):
-        if not path.is_file():
-            sys.exit(f"layout plot: {path} is missing")
+    if not GDS.is_file():
+        sys.exit(f"layout plot: {GDS} is missing, run make flow first")
 
-    # Load the routed GDS with the kit's colours
+    # Load the routed GDS
     print(f"layout plot: reading {GDS.relative_to(ROOT)}", flush=True)
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
-    view.load_layer_props(str(properties))
+    view.load_layout(str(GDS), False)
+    view.clear_layers()
+
+    # Show the metals only, solid, since the device layers of a 7 nm cell blur into grey at this size
+    for layer, colour in METALS:
+        properties = lay.LayerProperties()
+        properties.source = f"{layer}/0@1"
+        properties.fill_color = properties.frame_color = int(colour[1:], 16)
+        properties.dither_pattern = 0
+        view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
 
