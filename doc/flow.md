@@ -1,0 +1,115 @@
+# Controller layout
+
+`durix_ctrl` is taken from its SystemVerilog to a routed layout by the stock OpenROAD flow (ORFS) on the
+ASAP7 kit. The flow reads the RTL with Yosys's built-in `read_slang`, maps it to the slow library, places
+and routes it on a small square die and writes the routed database, the GDS and its own reports. Nothing
+analog is drawn, so this block is the only layout of the project.
+
+You run it with `make flow`, which calls `flow/run.sh`. The script needs `FLOW_HOME` to point at the ORFS
+`flow` folder, empties `build/flow` and runs ORFS there with two threads, so nothing is written into
+`FLOW_HOME`. The layout picture below is drawn from the flow's GDS by `make layout-plot`
+(`tools/layout_plot.py`, with the klayout module of `$PYTHON_EXE`).
+
+## Settings
+
+| Setting | Value |
+|---|---|
+| Configuration | `flow/config.mk`, with the constraints in `flow/durix_ctrl.sdc` |
+| Front end | `SYNTH_HDL_FRONTEND = slang` |
+| Synthesis corner | `CORNER = WC` (the kit's default is the fast library) |
+| Timing corners | `CORNERS = slow fast`, from `$(WC_NLDM_LIB_FILES)` and `$(BC_NLDM_LIB_FILES)` |
+| Cells | RVT, with LVT loaded so that repair can swap it in |
+| Floorplan | 40 % core utilisation, aspect ratio 1, 2 µm core margin, placement density 0.60 |
+| Repair margins | 20 ps setup, 20 ps hold |
+| Threads | 2 |
+
+Timing is repaired once, after the clock tree, by `flow/post_cts.tcl`, and the stock repairs at
+floorplan and global route are turned off (`REMOVE_ABC_BUFFERS`, `SKIP_CTS_REPAIR_TIMING`,
+`SKIP_INCREMENTAL_REPAIR`). The stock repair has no iteration limit, so a constraint that can't be met
+keeps it busy for a long time, while this repair stops after 1000 iterations.
+
+The LVT cells are needed because of one half-cycle path. The FB synchroniser samples on the falling edge
+of REF, and its edge count runs through the window arithmetic and the band search (including the miss
+times N products) into the rising-edge registers, which leaves it 2 ns. On RVT alone that path missed
+the slow corner by about 240 ps after placement. A rising-edge register after the synchroniser would
+give it a whole period, at the cost of one cycle of latency in every count.
+
+## Constraints
+
+The SDC is in ps and fF, as the kit's libraries are. A 5 % derate is set in it
+(`set_timing_derate -early 0.95` and `-late 1.05`), so every slack below is derated.
+
+| Clock | Port | Period |
+|---|---|---|
+| ref | clk | 4000 ps (250 MHz) |
+| fb | fb | 1400 ps |
+
+FB is asynchronous to REF and clocks only the Gray counter. Its period is set by the fastest divider
+output that the controller can meet, the ring's top band at ff (about 8.1 GHz in the oscillator bench,
+schematic) over N = 12.
+
+| Ports | Input delay, max and min | Output delay, max and min | Reason |
+|---|---|---|---|
+| addr, wdata, write | 1600, 50 ps | | The host is a block on REF and keeps 40 % of the period |
+| rdata, lock, lol, cal_fail | | 1600, 0 ps | Sampled by the host on the next REF edge |
+| late | 1000, 200 ps | | Its flip-flop is clocked by REF delayed by about 200 ps |
+| rst_n | 1000, 50 ps | | Released by the system's synchroniser on REF |
+| p, s, bandt, icp, pump_en, hold, ph_en, div_rst | | 1000, 0 ps | The divider and the PFD take DIV_RST and PUMP_EN within the period |
+
+Inputs are driven by `BUFx2_ASAP7_75t_R`, and outputs are loaded with 2 fF (bus and status) or 4 fF
+(analog controls).
+
+Two exceptions cover the clock-domain crossing. The Gray code goes from the FB domain into the first
+stage of the REF synchroniser under `set_max_delay -ignore_clock_latency` of one FB period, so that no
+two bits are in flight at once, with `set_false_path -hold` because a hold check between unrelated clocks
+has no meaning. The reset release is a false path into the FB domain, because DIV_RST resets high, so
+the divider is held and FB is still whenever rst_n rises.
+
+## Results
+
+The figures come from `signoff sim signoff/durix.toml flow`, the `flow` bench, on the committed RTL
+and constraints. The bench has no corners of its own. One flow run times both libraries.
+
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| Setup slack (flow_setup) | SETUP_SLOW | SETUP_FAST | at least 0 ns, worst of the two |
+| Hold slack (flow_hold) | HOLD_SLOW | HOLD_FAST | at least 0 ns, worst of the two |
+
+| Figure | Value |
+|---|---|
+| Routing DRC markers and antenna violations (flow_violations) | VIOLATIONS |
+| Standard cells (without fill) | CELLS |
+| Cell area | AREA |
+| Core utilisation | UTIL |
+| Die | DIE |
+| CPU time of the flow | CPU |
+| Wall time of the flow | WALL |
+
+![Routed controller](plots/controller_layout.png)
+
+The picture shows metals M1 to M7 of the routed GDS. It is drawn by `make layout-plot` after `make flow`.
+
+## Flow bench
+
+`benches/flow.py` runs `flow/run.sh` and reads three of the flow's reports in
+`build/flow/reports/asap7/durix_ctrl/base`:
+- `6_corner_slack.rpt`, written at the end of the final report by `flow/corner_slack.tcl`, with the worst
+  setup and hold slack of each corner. The bench takes the worse corner of each, and its worst setup
+  slack must equal the final report's own (`6_finish.rpt`).
+- `5_route_drc.rpt`, the detailed router's DRC markers, which is empty when the routing is clean.
+- `drt_antennas.log`, the antenna check after routing, which is empty when no net breaks the rule.
+
+A report that is missing, a section that is missing or a line that can't be read fails the bench with
+no figure. The tests are in `tests/test_flow.py`, on the small reports in `tests/cases`. The flow stops
+with an error on an unrouted net, so unrouted nets also fail the bench.
+
+## Layout fault
+
+The fault `sdc_period_in_ns` (`tests/faults/sdc_period_in_ns.patch`) writes the REF period as 4, in ns,
+in an SDC that the flow reads in ps. FAULT_RESULT
+
+## Not covered
+
+The flow's `make lvs` fails as installed and is not run. No DRC deck is run on the GDS beyond the
+detailed router's own check. The SDC does not follow the clock tree's mean arrival for its port budgets,
+and `signoff` does not time this block itself, since the project's configuration is of kind models.
