@@ -30,8 +30,8 @@ keeps it busy for a long time, while this repair stops after 1000 iterations.
 
 The LVT cells are needed because of one half-cycle path. The FB synchroniser samples on the falling edge
 of REF, and its edge count runs through the window arithmetic and the band search (including the miss
-times N products) into the rising-edge registers, which leaves it 2 ns. On RVT alone that path missed
-the slow corner by about 240 ps after placement. A rising-edge register after the synchroniser would
+times N products) into the rising-edge registers, which leaves it 2 ns. In a flow run on RVT cells
+alone, with the stock repairs, that path missed the slow corner by 245 ps after detailed placement. A rising-edge register after the synchroniser would
 give it a whole period, at the cost of one cycle of latency in every count.
 
 ## Constraints
@@ -67,23 +67,25 @@ the divider is held and FB is still whenever rst_n rises.
 
 ## Results
 
-The figures come from `signoff sim signoff/durix.toml flow`, the `flow` bench, on the committed RTL
-and constraints. The bench has no corners of its own. One flow run times both libraries.
+The figures come from one run of `signoff sim signoff/durix.toml flow` (the `flow` bench, which signoff
+lists at tt because it has no corners of its own) on the committed RTL and constraints. The slack is
+timed by the flow's own OpenSTA, with both libraries loaded, on parasitics that OpenRCX extracts from the
+routed layout.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Setup slack (flow_setup) | SETUP_SLOW | SETUP_FAST | at least 0 ns, worst of the two |
-| Hold slack (flow_hold) | HOLD_SLOW | HOLD_FAST | at least 0 ns, worst of the two |
+| Setup slack (flow_setup) | 37.75 ps | 626.41 ps | at least 0 ns, worst of the two |
+| Hold slack (flow_hold) | 26.72 ps | 25.20 ps | at least 0 ns, worst of the two |
 
 | Figure | Value |
 |---|---|
-| Routing DRC markers and antenna violations (flow_violations) | VIOLATIONS |
-| Standard cells (without fill) | CELLS |
-| Cell area | AREA |
-| Core utilisation | UTIL |
-| Die | DIE |
-| CPU time of the flow | CPU |
-| Wall time of the flow | WALL |
+| Routing DRC markers and antenna violations (flow_violations) | 0 and 0 |
+| Standard cells, without fill | 2140, of which 164 are tap cells and 267 are LVT |
+| Cell area | 229.5 µm² |
+| Core utilisation | 46 % of 496.2 µm² |
+| Die | 26.46 µm square (700.2 µm²) |
+| CPU time of the flow | 1241 s |
+| Wall time of the flow | 1143 s, on a shared machine |
 
 ![Routed controller](plots/controller_layout.png)
 
