@@ -7,7 +7,8 @@ set fb_period 1400
 create_clock -name ref -period $ref_period [get_ports clk]
 
 # FB runs in its own domain and only clocks the Gray counter. Its period is the fastest divider
-# output the controller can meet (the ring's top band at ff is about 8.1 GHz, over N = 12).
+# output the controller can meet, the ring's top band over N = 12 (8.1 GHz at ff in the oscillator
+# bench, schematic).
 create_clock -name fb -period $fb_period [get_ports fb]
 
 # Derate

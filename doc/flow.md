@@ -23,16 +23,19 @@ You run it with `make flow`, which calls `flow/run.sh`. The script needs `FLOW_H
 | Repair margins | 20 ps setup, 20 ps hold |
 | Threads | 2 |
 
-Timing is repaired once, after the clock tree, by `flow/post_cts.tcl`, and the stock repairs at
-floorplan and global route are turned off (`REMOVE_ABC_BUFFERS`, `SKIP_CTS_REPAIR_TIMING`,
+Timing is repaired once, after the clock tree, by `flow/post_cts.tcl`, in place of the stock repairs at
+floorplan, clock tree and global route (`REMOVE_ABC_BUFFERS`, `SKIP_CTS_REPAIR_TIMING`,
 `SKIP_INCREMENTAL_REPAIR`). The stock repair has no iteration limit, so a constraint that can't be met
-keeps it busy for a long time, while this repair stops after 1000 iterations.
+keeps it busy for a long time, while this repair stops after 1000 iterations. Note that
+`SKIP_INCREMENTAL_REPAIR` also drops the electrical repair after global routing. The one after placement
+still runs.
 
 The LVT cells are needed because of one half-cycle path. The FB synchroniser samples on the falling edge
 of REF, and its edge count runs through the window arithmetic and the band search (including the miss
 times N products) into the rising-edge registers, which leaves it 2 ns. In a flow run on RVT cells
-alone, with the stock repairs, that path missed the slow corner by 245 ps after detailed placement. A rising-edge register after the synchroniser would
-give it a whole period, at the cost of one cycle of latency in every count.
+alone, with the stock repairs, that path missed the slow corner by 245 ps after detailed placement. A
+rising-edge register after the synchroniser would give it a whole period, at the cost of one cycle of
+latency in every count.
 
 ## Constraints
 
