@@ -26,7 +26,8 @@ You run it with `make flow`, which calls `flow/run.sh`. The script needs `FLOW_H
 Timing is repaired once, after the clock tree, by `flow/post_cts.tcl`, in place of the stock repairs at
 floorplan, clock tree and global route (`REMOVE_ABC_BUFFERS`, `SKIP_CTS_REPAIR_TIMING`,
 `SKIP_INCREMENTAL_REPAIR`). The stock repair has no iteration limit, so a constraint that can't be met
-keeps it busy for a long time, while this repair stops after 1000 iterations. Note that
+keeps it busy for a long time, while this repair is given `-max_iterations 1000` (it ended at iteration
+1200 in the fault run below, which took 331 s for it). Note that
 `SKIP_INCREMENTAL_REPAIR` also drops the electrical repair after global routing. The one after placement
 still runs.
 
@@ -111,7 +112,18 @@ with an error on an unrouted net, so unrouted nets also fail the bench.
 ## Layout fault
 
 The fault `sdc_period_in_ns` (`tests/faults/sdc_period_in_ns.patch`) writes the REF period as 4, in ns,
-in an SDC that the flow reads in ps. FAULT_RESULT
+in an SDC that the flow reads in ps, and it is aimed at flow_setup. It was run once by hand, with the patch
+applied to a copy of the project and the flow bench run there. The bench printed the figures below, so
+flow_setup and flow_hold both fail under it. The bounded setup repair ended at iteration 1200, and the
+hold repair that follows inserted no buffers and reported that it could not repair every hold check
+within its margin.
+
+| Figure | slow | fast |
+|---|---|---|
+| Setup slack | -3401.37 ps | -3302.21 ps |
+| Hold slack | -42.66 ps | 5.89 ps |
+| Routing DRC markers and antenna violations | 0 and 0 | |
+| CPU and wall time of the flow | 1665 s and 1213 s | |
 
 ## Not covered
 
