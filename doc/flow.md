@@ -48,9 +48,9 @@ The SDC is in ps and fF, as the kit's libraries are. A 5 % derate is set in it
 | ref | clk | 4000 ps (250 MHz) |
 | fb | fb | 1400 ps |
 
-FB is asynchronous to REF and clocks only the Gray counter. Its period is set by the fastest divider
-output that the controller can meet, the ring's top band at ff (about 8.1 GHz in the oscillator bench,
-schematic) over N = 12.
+FB is asynchronous to REF and clocks only the Gray counter. Its period is a little shorter than that of
+the fastest divider output that the controller can meet, the ring's top band at ff (about 8.1 GHz in the
+oscillator bench, schematic) over N = 12, which is about 1480 ps.
 
 | Ports | Input delay, max and min | Output delay, max and min | Reason |
 |---|---|---|---|
@@ -113,8 +113,9 @@ with an error on an unrouted net, so unrouted nets also fail the bench.
 
 The fault `sdc_period_in_ns` (`tests/faults/sdc_period_in_ns.patch`) writes the REF period as 4, in ns,
 in an SDC that the flow reads in ps, and it is aimed at flow_setup. It was run once by hand, with the patch
-applied to a copy of the project and the flow bench run there. The bench printed the figures below, so
-flow_setup and flow_hold both fail under it. The bounded setup repair ended at iteration 1200, and the
+applied to a copy of the project and the flow bench run there. The bench printed
+`setup_slack_ns = -3.4014`, `hold_slack_ns = -0.0427` and `violations = 0`, so flow_setup and flow_hold
+both fail under it. The table gives its corners as the flow reported them. The bounded setup repair ended at iteration 1200, and the
 hold repair that follows inserted no buffers and reported that it could not repair every hold check
 within its margin.
 
@@ -129,4 +130,5 @@ within its margin.
 
 The flow's `make lvs` fails as installed and is not run. No DRC deck is run on the GDS beyond the
 detailed router's own check. The SDC does not follow the clock tree's mean arrival for its port budgets,
-and `signoff` does not time this block itself, since the project's configuration is of kind models.
+and `signoff` does not time this block itself, since the project's configuration is of kind models. The
+fault has been run by hand only, not yet through `signoff run`.
