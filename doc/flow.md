@@ -71,8 +71,9 @@ the divider is held and FB is still whenever rst_n rises.
 
 ## Results
 
-The figures come from one run of `signoff sim signoff/durix.toml flow` (the `flow` bench, which signoff
-lists at tt because it has no corners of its own) on the committed RTL and constraints. The slack is
+The figures come from a run of `signoff sim signoff/durix.toml flow` (the `flow` bench, which signoff
+lists at tt because it has no corners of its own) on the committed RTL and constraints. An earlier run,
+whose SDC and repair script differed only in comments, gave the same slack and counts. The slack is
 timed by the flow's own OpenSTA, with both libraries loaded, on parasitics that OpenRCX extracts from the
 routed layout.
 
@@ -88,8 +89,8 @@ routed layout.
 | Cell area | 229.5 µm² |
 | Core utilisation | 46 % of 496.2 µm² |
 | Die | 26.46 µm square (700.2 µm²) |
-| CPU time of the flow | 1241 s |
-| Wall time of the flow | 1143 s, on a shared machine |
+| CPU time of the flow | 1272 s |
+| Wall time of the flow | 875 s, on a shared machine |
 
 ![Routed controller](plots/controller_layout.png)
 
