@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x ring-noise noise noise-plot clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x ring-noise noise noise-plot flow layout-plot clean
 
 all: netlists model logic
 
@@ -71,6 +71,14 @@ noise-plot:
 	@test -f $(NOISE_RECORD) || { echo "$(NOISE_RECORD) is missing: run make noise"; exit 1; }
 	$(PYTHON) tools/plots.py phase_noise $(NOISE_RECORD) doc/plots/phase_noise_ss.png \
 		--label "noise bench, ss, 4.0 GHz, schematic (estimate from device noise and simulated sensitivities)"
+
+# Controller through ORFS on asap7, into build/flow
+flow:
+	sh flow/run.sh
+
+# Picture of the routed controller, from the flow's GDS
+layout-plot:
+	$${PYTHON_EXE:-python3} tools/layout_plot.py
 
 clean:
 	rm -rf build
