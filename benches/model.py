@@ -17,43 +17,59 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def main():
-    corner, vdd, temp, params = sim.corner()
-    rscale, cscale = params.get("rscale", 1.0), params.get("cscale", 1.0)
-    print(f"model bench at {corner}: VDD {vdd} V, {temp} C, rscale {rscale}, cscale {cscale}", flush=True)
+def measure(vdd):
+    """Block measurements on the schematic at this corner."""
+    targets = [n * model.REF_HZ for n in model.RATIOS]
+    print(f"measuring {model.BANDS} bands at VMID, then the window ends of the bands around "
+          f"{model.RATIOS[0] * model.REF_HZ * 1e-9:.2f} to {model.RATIOS[-1] * model.REF_HZ * 1e-9:.2f} GHz and band 15",
+          flush=True)
+    table = model.measure_bands(targets)
+    print(f"  {len(table)} oscillator points, CPU so far {cpu_seconds():.0f} s", flush=True)
 
-    # Measure the ring's bands on transistors
-    print(f"measuring {model.BANDS} bands at VMID and both window ends", flush=True)
-    table = model.measure_oscillator()
-    bands = model.fit_bands(table)
-    print("band  centre GHz  slope GHz/V  curvature GHz/V^2  (fit, schematic)", flush=True)
-    for band, (centre, slope, curve) in enumerate(bands):
-        print(f"{band:4d}  {centre * 1e-9:10.3f}  {slope * 1e-9:11.3f}  {curve * 1e-9:17.3f}", flush=True)
+    print(f"measuring the pump at codes {model.PUMP_CODES}, leakage and the clamp", flush=True)
+    pump = model.measure_pump(model.PUMP_CODES)
     print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
 
-    # Measure pump, leakage and the HOLD clamp at DC
-    print(f"measuring the pump at codes {model.CODES[0]} to {model.CODES[-1]}, leakage and the clamp", flush=True)
-    pump = model.measure_pump()
-    unit_up, unit_down, mismatch = model.fit_pump(pump["up"], pump["down"])
-    print(f"  unit current up {unit_up * 1e6:.4f} uA, down {unit_down * 1e6:.4f} uA, apart {mismatch:+.3f} %", flush=True)
-    print(f"  leakage into the filter: pump {pump['pump_leak'] * 1e9:+.4f} nA, HOLD gate {pump['hold_leak'] * 1e9:+.4f} nA, "
-          f"clamp {pump['hold_ron'] * 1e-3:.3f} kohm", flush=True)
+    print("measuring the PFD reset pulse and the LATE sampler's chains", flush=True)
+    pfd = model.measure_pfd_timing()
+    print(f"  reset pulse {pfd['reset_pulse'] * 1e12:.1f} ps, static offset {pfd['offset'] * 1e12:+.2f} ps, "
+          f"LATE lag chain {pfd['late_lag'] * 1e12:.1f} ps, lead chain {pfd['late_lead'] * 1e12:.1f} ps "
+          f"(schematic), {pfd['late_errors']} LATE readings wrong", flush=True)
 
-    # Measure PFD reset pulse and divider timing
-    print("measuring the PFD reset pulse", flush=True)
-    pulse, offset = model.measure_pfd()
-    print(f"  reset pulse {pulse * 1e12:.1f} ps, static offset {offset * 1e12:+.2f} ps", flush=True)
     print(f"measuring the divider at {model.DIVIDER_GHZ} GHz for N = {model.DIVIDER_RATIOS}", flush=True)
     timing = model.measure_divider()
     for n, (delay, extra, count) in timing.items():
         print(f"  N = {n}: steady delay {delay * 1e12:.1f} ps, first edge {extra * 1e12:+.1f} ps later, "
               f"first FB on input edge {count} after release", flush=True)
-    wake_errors = sum(count != 1 for _, _, count in timing.values())
+    print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
+    return table, pump, pfd, timing
+
+
+def main():
+    corner, vdd, temp, params = sim.corner()
+    rscale, cscale = params.get("rscale", 1.0), params.get("cscale", 1.0)
+    print(f"model bench at {corner}: VDD {vdd} V, {temp} C, rscale {rscale}, cscale {cscale}", flush=True)
+    table, pump, pfd, timing = measure(vdd)
+
+    # Fit the bands
+    bands, borrowed = model.fit_bands_sparse(table)
+    print("band  centre GHz  slope GHz/V  curvature GHz/V^2  (fit, schematic)", flush=True)
+    for band, (centre, slope, curve) in enumerate(bands):
+        note = f"  slope and curvature of band {borrowed[band]}" if band in borrowed else ""
+        print(f"{band:4d}  {centre * 1e-9:10.3f}  {slope * 1e-9:11.3f}  {curve * 1e-9:17.3f}{note}", flush=True)
+
+    # Find the divider's fmax above the fastest band
     top = max(model.band_frequency(bands, model.BANDS - 1, offset) for offset in model.OFFSETS)
     print(f"measuring divider fmax above the ring's fastest {top * 1e-9:.3f} GHz", flush=True)
     fmax, bound = model.measure_fmax(top)
-    print(f"  divider fmax {'at least ' if bound else ''}{fmax * 1e-9:.3f} GHz", flush=True)
-    print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
+    print(f"  divider fmax {'at least ' if bound else ''}{fmax * 1e-9:.3f} GHz, CPU so far {cpu_seconds():.0f} s",
+          flush=True)
+
+    # Fit the pump
+    unit_up, unit_down, mismatch = model.fit_pump(pump["up"], pump["down"])
+    print(f"  unit current up {unit_up * 1e6:.4f} uA, down {unit_down * 1e6:.4f} uA, apart {mismatch:+.3f} %", flush=True)
+    print(f"  leakage into the filter: pump {pump['pump_leak'] * 1e9:+.4f} nA, HOLD gate {pump['hold_leak'] * 1e9:+.4f} nA, "
+          f"clamp {pump['hold_ron'] * 1e-3:.3f} kohm", flush=True)
 
     # Fit the linear loop at every N
     filter_values = model.filter_values(rscale, cscale)
@@ -61,13 +77,15 @@ def main():
     print("N   band  VTUNE-VMID V  Kvco GHz/V  Icp uA  bandwidth MHz  margin deg  (fitted linear loop)", flush=True)
     for n in model.RATIOS:
         band, tune, kvco = model.lock_point(bands, n * model.REF_HZ)
+        if band in borrowed:
+            raise model.FitError(f"N = {n} locks in band {band}, whose slope was not measured")
         icp = n * (unit_up + unit_down) / 2
         bandwidth[n], margin[n] = model.loop_figures(icp, kvco, n, *filter_values)
         gains[n] = icp * filter_values[0] * kvco
         print(f"{n:2d}  {band:4d}  {tune:+12.4f}  {kvco * 1e-9:10.3f}  {icp * 1e6:6.2f}  {bandwidth[n] * 1e-6:13.3f}  "
               f"{margin[n]:10.2f}", flush=True)
 
-    # Report the model's figures
+    # Report the linear loop's figures
     print("figures below come from the model fitted to the schematic at this corner", flush=True)
     low, high = model.worst(bandwidth, min), model.worst(bandwidth, max)
     worst_margin = model.worst(margin, min)
@@ -84,11 +102,50 @@ def main():
     sim.report("loop_gain_spread_pct", abs(spread))
     sim.report("unit_up_ua", unit_up * 1e6)
     sim.report("unit_down_ua", unit_down * 1e6)
-    sim.report("reset_pulse_ps", pulse * 1e12)
+    sim.report("reset_pulse_ps", pfd["reset_pulse"] * 1e12)
+    sim.report("late_lag_ps", pfd["late_lag"] * 1e12)
+    sim.report("late_lead_ps", pfd["late_lead"] * 1e12)
     sim.report("divider_delay_ps", timing[LOOP_GAIN_RATIO][0] * 1e12)
     sim.report("t_fix_ps", timing[LOOP_GAIN_RATIO][1] * 1e12)
-    sim.report("wake_count_errors", wake_errors)
+    sim.report("wake_count_errors", sum(count != 1 for _, _, count in timing.values()))
     sim.report("divider_fmax_ghz", fmax * 1e-9)
+
+    # Run the closed loop with durix_ctrl through d_cosim
+    fit = model.model_parameters(vdd, rscale, cscale, bands, pump, pfd, timing, fmax, LOOP_GAIN_RATIO)
+    print(f"model: standby lasts {model.STANDBY_CYCLES} reference cycles, with the fitted leakage onto the filter "
+          f"(pump and HOLD gate) scaled by {model.drift():.1f}, so the filter drifts as in "
+          f"{model.STANDBY_MODELLED * 1e6:.0f} us of standby; the ring's phase is then turned by "
+          f"{', '.join(f'{phase:g}' for phase in model.WAKE_PHASES)} of a period before each wake", flush=True)
+    cold, relock = {}, {}
+    for n in model.MODEL_RATIOS:
+        print(f"running the model at N = {n}: cold start, then {len(model.WAKE_PHASES)} standby and wake cycles, "
+              f"{model.MODEL_STEP * 1e12:g} ps steps", flush=True)
+        (ref, fb, changes), marks, cpu = model.run_model(fit, n, sim.folder() / f"model_n{n}")
+        cold[n] = model.cold_start_time(marks, changes)
+        state = model.locked_state(changes, 0.0)
+        band = model.thermometer_band(state["bandt"])
+        if state.get("icp") != n:
+            raise model.FitError(f"N = {n}: the controller set pump code {state.get('icp')} at LOCK")
+        if band in borrowed:
+            raise model.FitError(f"N = {n}: the search locked band {band}, whose slope was not measured")
+        print(f"model: N = {n}, cold start {cold[n] * 1e6:.3f} us from reset to LOCK in band {band}, "
+              f"run CPU {cpu:.0f} s", flush=True)
+        windows = model.wake_windows(marks)
+        if len(windows) != len(model.WAKE_PHASES):
+            raise model.FitError(f"N = {n}: {len(windows)} wakes, not {len(model.WAKE_PHASES)}")
+        for phase, (wake, stop) in zip(model.WAKE_PHASES, windows):
+            time, first, settled = model.wake_relock(ref, fb, wake, stop)
+            relock[(n, phase)] = time
+            print(f"model: N = {n}, ring turned {phase:g} period, first phase error {first * 1e12:+.1f} ps, "
+                  f"relock {'at least ' if not settled else ''}{time * 1e9:.1f} ns", flush=True)
+
+    # Report the closed loop's figures
+    slowest = model.worst(cold, max)
+    print(f"model: slowest cold start at N = {slowest[0]}", flush=True)
+    sim.report("cold_start_us", slowest[1] * 1e6)
+    longest = model.worst(relock, max)
+    print(f"model: longest relock at N = {longest[0][0]} with the ring turned {longest[0][1]:g} period", flush=True)
+    sim.report("relock_ns", longest[1] * 1e9)
     print(f"CPU time of the simulations: {cpu_seconds():.0f} s", flush=True)
 
 

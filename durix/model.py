@@ -26,6 +26,10 @@ CODES = tuple(RATIOS)
 # Filter as drawn, before the corner's rscale and cscale
 R1, C1, C2, R3, C3 = 10e3, 10e-12, 0.25e-12, 3e3, 0.3e-12
 
+# Oscillator and PFD steps, twice the bench's own, which a halving run at tt showed to agree
+BAND_STEP = 2e-12
+PFD_STEP = 2e-12
+
 # Divider measurement
 DIVIDER_GHZ = 4.0
 DIVIDER_RATIOS = (12, 16, 18)
@@ -36,16 +40,22 @@ FMAX_HEADROOM = 1.15
 FMAX_FLOOR_GHZ = 3.0
 FMAX_STEPS = 4
 
-# LATE sampler delay, typed in because the sampler is not a drawn cell yet
-LATE_DELAY = 200e-12
-
 # Model run
+MODEL_RATIOS = (12, 16, 18)
+PUMP_CODES = MODEL_RATIOS
 MODEL_STEP = 2e-12
 PHASE_LIMIT = 5e-12
-SETTLE_CYCLES = 125
-STANDBY_CYCLES = 15
-WAKE_CYCLES = 135
-TIMEOUT_CYCLES = 900
+SETTLE_CYCLES = 100
+STANDBY_CYCLES = 6
+WAKE_CYCLES = 140
+TIMEOUT_CYCLES = 800
+
+# The sequence ends a settling or wake window early, after LEAST_CYCLES, once the last QUIET_EDGES
+# phase errors lie within QUIET_PS of each other. WAKE_CYCLES is long enough that a wake which never
+# goes quiet still reads over the relock limit.
+LEAST_CYCLES = 40
+QUIET_EDGES = 32
+QUIET_PS = 4.0
 STANDBY_MODELLED = 10e-6
 WAKE_PHASES = (0.0, 0.25, 0.5, 0.75)
 HOLD_CYCLES = 16
@@ -67,6 +77,37 @@ def measure_oscillator(stem="model_bands"):
     """Ring frequency at both window ends and VMID for every band, from one transient."""
     points = [(band, offset) for band in range(BANDS - 1, -1, -1) for offset in OFFSETS]
     return tuning.curves(points, stem=stem)
+
+
+def bracket_bands(centres, targets):
+    """Bands whose VMID frequencies lie nearest below and above each target, from {(band, 0.0): Hz}."""
+    try:
+        hertz = np.array([float(centres[(band, 0.0)]) for band in range(BANDS)])
+    except (KeyError, TypeError):
+        raise FitError("the band centres need every band at VMID") from None
+    if not np.all(np.isfinite(hertz)) or np.any(hertz <= 0) or np.any(np.diff(hertz) <= 0):
+        raise FitError("the band centres must be positive and rise with the band")
+    if not targets:
+        raise FitError("there is no target frequency")
+    chosen = set()
+    for target in targets:
+        above = int(np.searchsorted(hertz, target))
+        chosen |= {min(max(above - 1, 0), BANDS - 1), min(above, BANDS - 1)}
+    return sorted(chosen)
+
+
+def measure_bands(targets, stem="model_bands", step=BAND_STEP):
+    """Ring frequency at VMID in every band, and at both window ends in the bands around each target.
+
+    The search holds VTUNE at VMID, so only the bands that can end up locked need their slope. Band 15
+    gets its ends as well, because the divider's fmax test starts from its top frequency.
+    """
+    centres = tuning.curves([(band, 0.0) for band in range(BANDS - 1, -1, -1)], step, f"{stem}_centre")
+    ends = sorted(set(bracket_bands(centres, targets)) | {BANDS - 1})
+    table = dict(centres)
+    table |= tuning.curves([(band, offset) for band in reversed(ends) for offset in (WINDOW, -WINDOW)],
+                           step, f"{stem}_ends")
+    return table
 
 
 def _dc_blocks(vdd, fit_codes):
@@ -154,7 +195,8 @@ def divider_bench(frequency, ratios, release, stop, step):
 def run_dividers(frequency, ratios, stem, periods=2, step=DIVIDER_STEP):
     """{N: (CK rising edges, FB rising edges)} and the release time, from one transient."""
     _, vdd, _, _ = sim.corner()
-    cycles = 4 * max(codes(n)[0] for n in ratios) + periods * max(ratios) + 4
+    # Allow five input edges to the first FB edge, which the prescaler's parked state bounds
+    cycles = periods * max(ratios) + 8
     stop = DIVIDER_RELEASE + cycles / frequency
     text = sim.deck(divider_bench(frequency, ratios, DIVIDER_RELEASE, stop, step),
                     f"dividers at {frequency * 1e-9:.3f} GHz", ["divider.sp"])
@@ -170,9 +212,9 @@ def run_dividers(frequency, ratios, stem, periods=2, step=DIVIDER_STEP):
     return edges, float(release[0])
 
 
-def measure_divider(stem="model_divider"):
-    """Steady delay, first-edge latency and wake count of the divider at N = 12, 16 and 18."""
-    edges, release = run_dividers(DIVIDER_GHZ * 1e9, DIVIDER_RATIOS, stem)
+def measure_divider(stem="model_divider", ratios=DIVIDER_RATIOS):
+    """Steady delay, first-edge latency and wake count of the divider at each N, by default 12, 16 and 18."""
+    edges, release = run_dividers(DIVIDER_GHZ * 1e9, tuple(ratios), stem)
     return {n: divider_timing(clock, feedback, release, n) for n, (clock, feedback) in edges.items()}
 
 
@@ -203,15 +245,46 @@ def measure_fmax(top_hz, stem="model_fmax"):
     return low, False
 
 
-def measure_pfd(step=1e-12):
-    """Reset pulse and static offset of the PFD, in seconds, from the pfd bench's phase cases."""
+def measure_pfd_timing(step=PFD_STEP):
+    """PFD and LATE sampler timing from the pfd bench's phase cases, in seconds.
+
+    Returns {"reset_pulse", "offset", "late_lag", "late_lead", "late_errors"}: the lag chain runs from
+    REF to the clock that samples UP, the lead chain delays DN into a flip-flop clocked by REF.
+    """
     import importlib.util
     spec = importlib.util.spec_from_file_location("pfd_bench", ROOT / "benches" / "pfd.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     _, vdd, _, _ = sim.corner()
-    figures = bench.phase_cases(vdd, step)
-    return figures["reset_pulse_ps"] * 1e-12, figures["static_offset_ps"] * 1e-12
+    return pfd_timing(bench.phase_cases(vdd, step))
+
+
+def pfd_timing(figures):
+    """Seconds from the pfd bench's figures in ps."""
+    keys = {"reset_pulse": "reset_pulse_ps", "offset": "static_offset_ps", "late_lag": "late_lag_delay_ps",
+            "late_lead": "late_lead_delay_ps"}
+    timing = {}
+    for name, key in keys.items():
+        try:
+            value = float(figures[key])
+        except (KeyError, TypeError, ValueError):
+            raise FitError(f"the pfd bench gave no {key}") from None
+        if not np.isfinite(value):
+            raise FitError(f"{key} is not finite")
+        timing[name] = value * 1e-12
+    for name in ("reset_pulse", "late_lag", "late_lead"):
+        if timing[name] <= 0:
+            raise FitError(f"{keys[name]} must be positive, not {timing[name] * 1e12:g}")
+    if timing["late_lag"] <= timing["reset_pulse"] or timing["late_lead"] <= timing["reset_pulse"]:
+        raise FitError("a LATE chain is no longer than the reset pulse")
+    timing["late_errors"] = int(figures.get("late_errors", 0))
+    return timing
+
+
+def measure_pfd(step=1e-12):
+    """Reset pulse and static offset of the PFD, in seconds, from the pfd bench's phase cases."""
+    timing = measure_pfd_timing(step)
+    return timing["reset_pulse"], timing["offset"]
 
 
 # Fits
@@ -220,19 +293,52 @@ def fit_bands(table):
     """Per band (centre Hz, slope Hz/V, curvature Hz/V^2) through the window ends and VMID."""
     if table is None:
         raise FitError("the band table is missing")
-    fits = []
+    return [_fit_band(table, band) for band in range(BANDS)]
+
+
+def _fit_band(table, band):
+    try:
+        hertz = np.array([float(table[(band, offset)]) for offset in OFFSETS])
+    except KeyError:
+        raise FitError(f"band {band} lacks a point of the window") from None
+    if not np.all(np.isfinite(hertz)) or np.any(hertz <= 0):
+        raise FitError(f"band {band} has a frequency that is not positive")
+    if np.any(np.diff(hertz) <= 0):
+        raise FitError(f"band {band} does not rise with VTUNE")
+    curve, slope, centre = np.polyfit(np.array(OFFSETS), hertz, 2)
+    return float(centre), float(slope), float(curve)
+
+
+def fit_bands_sparse(table):
+    """Band fits from every band at VMID and the window ends of some bands.
+
+    A band without its ends keeps its own centre and borrows the slope and curvature of the nearest
+    band that has them. Returns (fits as fit_bands gives them, {band: band it borrows from}).
+    """
+    if not table:
+        raise FitError("the band table is missing")
+    full = [band for band in range(BANDS) if all((band, offset) in table for offset in OFFSETS)]
+    if not full:
+        raise FitError("no band has both window ends")
+    own = {band: _fit_band(table, band) for band in full}
+    fits, borrowed = [], {}
     for band in range(BANDS):
         try:
-            hertz = np.array([float(table[(band, offset)]) for offset in OFFSETS])
+            centre = float(table[(band, 0.0)])
         except KeyError:
-            raise FitError(f"band {band} lacks a point of the window") from None
-        if not np.all(np.isfinite(hertz)) or np.any(hertz <= 0):
+            raise FitError(f"band {band} has no point at VMID") from None
+        if not np.isfinite(centre) or centre <= 0:
             raise FitError(f"band {band} has a frequency that is not positive")
-        if np.any(np.diff(hertz) <= 0):
-            raise FitError(f"band {band} does not rise with VTUNE")
-        curve, slope, centre = np.polyfit(np.array(OFFSETS), hertz, 2)
-        fits.append((float(centre), float(slope), float(curve)))
-    return fits
+        if band in own:
+            fits.append(own[band])
+            continue
+        source = min(full, key=lambda index: (abs(index - band), index))
+        borrowed[band] = source
+        fits.append((centre, own[source][1], own[source][2]))
+    centres = [fit[0] for fit in fits]
+    if np.any(np.diff(centres) <= 0):
+        raise FitError("the band centres do not rise with the band")
+    return fits, borrowed
 
 
 def band_frequency(fits, band, offset):
@@ -317,6 +423,29 @@ def divider_timing(clock, feedback, release, n):
     count = int(first - np.searchsorted(clock, release) + 1)
     delay = float(np.mean(delays))
     return delay, float(after[0] - clock[first] - delay), count
+
+
+def model_parameters(vdd, rscale, cscale, bands, pump, pfd, timing, fmax, ratio=16):
+    """The fitted values that model_deck takes, from the measurements and fits at one corner.
+
+    The divider's delays are those at N = ratio.
+    """
+    unit_up, unit_down, _ = fit_pump(pump["up"], pump["down"])
+    if ratio not in timing:
+        raise FitError(f"the divider was not measured at N = {ratio}")
+    delay, extra, _ = timing[ratio]
+    for name, value in (("vdd", vdd), ("rscale", rscale), ("cscale", cscale), ("fmax", fmax),
+                        ("divider delay", delay), ("clamp resistance", pump["hold_ron"])):
+        if not np.isfinite(value) or value <= 0:
+            raise FitError(f"the {name} must be positive, not {value!r}")
+    if len(bands) != BANDS:
+        raise FitError(f"{len(bands)} band fits, not {BANDS}")
+    return {"vdd": vdd, "rscale": rscale, "cscale": cscale, "bands": list(bands),
+            "unit_up": unit_up, "unit_down": unit_down, "pump_leak": pump["pump_leak"],
+            "hold_leak": pump["hold_leak"], "hold_ron": pump["hold_ron"],
+            "reset_pulse": pfd["reset_pulse"], "pfd_offset": pfd["offset"],
+            "late_lag": pfd["late_lag"], "late_lead": pfd["late_lead"],
+            "divider_delay": delay, "first_extra": extra, "fmax": fmax}
 
 
 def filter_values(rscale, cscale):
@@ -438,6 +567,13 @@ def relock_time(ref, fb, release, stop, hold=HOLD_CYCLES):
     The phase error is FB minus REF at every REF edge from the first FB edge after release up to stop,
     taken from its mean over the last `hold` edges.
     """
+    edges, errors, offset = wake_errors(ref, fb, release, stop, hold)
+    settled = last_exceedance(edges, errors - offset, PHASE_LIMIT)
+    return settled - release, float(errors[0]), offset
+
+
+def wake_errors(ref, fb, release, stop, hold=HOLD_CYCLES):
+    """(REF edges, phase errors, settled offset) from the first FB edge after release up to stop."""
     ref = measure._increasing(ref, "REF edges")
     fb = measure._increasing(fb, "FB edges")
     fb = fb[(fb > release) & (fb < stop)]
@@ -446,9 +582,60 @@ def relock_time(ref, fb, release, stop, hold=HOLD_CYCLES):
     edges = ref[(ref >= release) & (ref <= fb[-1] + REF_PERIOD / 2)]
     edges = edges[edges >= fb[0] - REF_PERIOD / 2]
     errors = measure.phase_error(edges, fb)
-    offset = float(np.mean(errors[-hold:]))
-    settled = last_exceedance(edges, errors - offset, PHASE_LIMIT)
-    return settled - release, float(errors[0]), offset
+    return edges, errors, float(np.mean(errors[-hold:]))
+
+
+def wake_relock(ref, fb, wake, stop, hold=HOLD_CYCLES):
+    """(relock time from wake, first phase error, settled) of one wake in a model run.
+
+    A wake whose error still exceeds the limit at its last REF edge gives the whole window, a lower
+    bound, with settled False.
+    """
+    edges, errors, offset = wake_errors(ref, fb, wake, stop, hold)
+    if abs(errors[-1] - offset) > PHASE_LIMIT:
+        return float(edges[-1] - wake), float(errors[0]), False
+    return last_exceedance(edges, errors - offset, PHASE_LIMIT) - wake, float(errors[0]), True
+
+
+def cold_start_time(marks, changes):
+    """Time from the release of reset to the first LOCK, or FitError when the run timed out."""
+    starts = [time for mark, time in marks if mark == "reset"]
+    if len(starts) != 1:
+        raise FitError(f"the sequence released reset {len(starts)} times")
+    if any(mark == "timeout" for mark, _ in marks):
+        raise FitError("LOCK never rose before the sequence timed out")
+    locked = first_change(changes, "lock", 1, starts[0])
+    if locked is None:
+        raise FitError("LOCK never rose after reset")
+    return locked - starts[0]
+
+
+def wake_windows(marks):
+    """[(wake time, end of its window)] from the sequence marks: each wake runs to the next mark."""
+    windows = []
+    for index, (mark, time) in enumerate(marks):
+        if mark != "wake":
+            continue
+        if index + 1 == len(marks):
+            raise FitError("the last wake has no end")
+        windows.append((time, marks[index + 1][1]))
+    return windows
+
+
+def locked_state(changes, after):
+    """The logic's state at the first LOCK at or after `after`."""
+    for time, state in changes:
+        if time >= after and state.get("lock") == 1:
+            return state
+    raise FitError("LOCK never rose")
+
+
+def thermometer_band(code):
+    """Band of a logged BANDT code, most significant bit first."""
+    code = str(code)
+    if len(code) != BANDS - 1 or set(code) - {"0", "1"} or "10" in code:
+        raise FitError(f"the band code {code!r} is not a thermometer code")
+    return code.count("1")
 
 
 # Model run
@@ -466,6 +653,11 @@ def compiled():
     return paths
 
 
+def drift():
+    """Factor on the leakage while tri-stated, so that the model's standby moves the filter as 10 us would."""
+    return STANDBY_MODELLED / (STANDBY_CYCLES * REF_PERIOD)
+
+
 def vco_parameters(fits, vdd):
     values = [f"vdd={vdd:.6g}", f"offset_gain={1 / (vdd * 1e-9):.6e}"]
     for band, (centre, slope, curve) in enumerate(fits):
@@ -481,11 +673,10 @@ def model_deck(fit, step):
     fb_delay = max(fit["divider_delay"] - fmax_gate - 3e-12, 1e-12)
     pulse = fit["reset_pulse"]
     offset = fit["pfd_offset"]
-    bandt = " ".join(f"bandt{bit}" for bit in range(14, -1, -1))
-    bandt_analog = " ".join(f"bandt{bit}_a" for bit in range(14, -1, -1))
+    band = " ".join(f"band{bit}" for bit in range(3, -1, -1))
+    band_analog = " ".join(f"band{bit}_a" for bit in range(3, -1, -1))
     icp = " ".join(f"icp{bit}" for bit in range(4, -1, -1))
     icp_analog = " ".join(f"icp{bit}_a" for bit in range(4, -1, -1))
-    rdata = " ".join(f"rdata{bit}" for bit in range(7, -1, -1))
     lines = [
         f"* Durix behavioural loop",
         f'.include "{sim.environment("SIGNOFF_HEADER")}"',
@@ -498,15 +689,15 @@ def model_deck(fit, step):
         "aref [refclk] [ref] sense",
 
         # logic
-        f"alogic [div_release_n vco fb late ref] [done shift {rdata} {icp} {bandt} s2 s1 s0 p2 p1 p0 "
+        f"alogic [div_release_n vco fb late ref] [done shift {icp} {band} "
         "cal_fail lol lock ph_en hold pump_en div_rst fb_first fb_raw] logic",
         f'.model logic d_cosim simulation="ivlng" sim_args=["{BUILD / LOGIC}"] delay=1e-12',
-        f"adrive [{bandt} {icp} pump_en hold lock shift done] [{bandt_analog} {icp_analog} pump_en_a hold_a lock_a "
+        f"adrive [{band} {icp} pump_en hold lock shift done] [{band_analog} {icp_analog} pump_en_a hold_a lock_a "
         "shift_a done_a] drive",
 
         # oscillator, kicked once to leave the origin
         "vkick kick 0 PULSE(0 1 0.2n 10p 10p 30p 1)",
-        f"nvco vtune vmid {' '.join(f'bandt{bit}_a' for bit in range(15))} kick shift_a ck vco_fit",
+        f"nvco vtune vmid {' '.join(f'band{bit}_a' for bit in range(4))} kick shift_a ck vco_fit",
         f".model vco_fit durix_vco {vco_parameters(fit['bands'], vdd)}",
 
         # divider: fmax gate, count in the logic, release and FB delays
@@ -543,16 +734,20 @@ def model_deck(fit, step):
         ".model or_gate d_or(rise_delay=1e-12 fall_delay=1e-12)",
         "apfdout [uq dq] [up dn] drive",
 
-        # LATE sampler on REF delayed
-        "aeither [uq dq] either or_gate",
-        "alatedelay ref ref_late late_gate",
-        f".model late_gate d_buffer(rise_delay={LATE_DELAY:.4e} fall_delay={LATE_DELAY:.4e})",
-        "alateflop either ref_late zero zero late lateb flop",
+        # LATE sampler: UP on REF delayed, or DN delayed on REF, with the drawn chains' fitted delays
+        "alagdelay ref ref_lag lag_gate",
+        f".model lag_gate d_buffer(rise_delay={fit['late_lag']:.4e} fall_delay={fit['late_lag']:.4e})",
+        "alagflop uq ref_lag zero zero lag_hit lag_hitb flop",
+        "aleaddelay dq dq_lead lead_gate",
+        f".model lead_gate d_buffer(rise_delay={fit['late_lead']:.4e} fall_delay={fit['late_lead']:.4e} "
+        "inertial_delay=true)",
+        "aleadflop dq_lead ref zero zero lead_hit lead_hitb flop",
+        "alate [lag_hit lead_hit] late or_gate",
 
         # pump and filter
         f"npump up dn pump_en_a {' '.join(f'icp{bit}_a' for bit in range(5))} vctrl pump_fit",
         f".model pump_fit durix_pump unit_up={fit['unit_up']:.6e} unit_down={fit['unit_down']:.6e} "
-        f"leak={fit['pump_leak']:.4e} drift={STANDBY_MODELLED / (STANDBY_CYCLES * REF_PERIOD):.6g} vdd={vdd:.6g}",
+        f"leak={fit['pump_leak']:.4e} gate_leak={fit['hold_leak']:.4e} drift={drift():.6g} vdd={vdd:.6g}",
         "nfilter vctrl vtune vmid hold_a filter_fit",
         f".model filter_fit durix_filter r1={r1:.6e} c1={c1:.6e} c2={c2:.6e} r3={r3:.6e} c3={c3:.6e} "
         f"ron={fit['hold_ron']:.6e} leak={fit['hold_leak']:.4e} vdd={vdd:.6g}",
@@ -571,7 +766,8 @@ def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=30):
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("events.txt", "sequence_log.txt", "vtune.dat"):
         (folder / name).unlink(missing_ok=True)
-    setting = [n, SETTLE_CYCLES, len(wakes), STANDBY_CYCLES, WAKE_CYCLES, TIMEOUT_CYCLES]
+    setting = [n, SETTLE_CYCLES, len(wakes), STANDBY_CYCLES, WAKE_CYCLES, TIMEOUT_CYCLES, LEAST_CYCLES, QUIET_EDGES,
+               f"{QUIET_PS * 1e-3:.4f}"]
     (folder / "sequence.txt").write_text(" ".join(map(str, setting)) + "\n"
                                          + " ".join(f"{phase:.4f}" for phase in wakes) + "\n")
     stop = (TIMEOUT_CYCLES + SETTLE_CYCLES + len(wakes) * (STANDBY_CYCLES + WAKE_CYCLES + 2) + 20) * REF_PERIOD

@@ -2,7 +2,7 @@
 
 `timescale 1ns/1fs
 
-module durix_model (input logic [4:0] in, output logic [44:0] out);
+module durix_model (input logic [4:0] in, output logic [19:0] out);
     logic ref_clk, rst_n, write, late, fb, vco, div_release_n, shift, done;
     logic [3:0] addr;
     logic [7:0] wdata, rdata;
@@ -12,17 +12,24 @@ module durix_model (input logic [4:0] in, output logic [44:0] out);
     logic pump_en, hold, ph_en, div_rst, lock, lol, cal_fail;
     logic fb_raw, fb_first, parked;
     logic [4:0] count, n;
+    logic [3:0] band;
     integer events;
 
-    assign {div_release_n, vco, fb, late, ref_clk} = in;
-    logic [44:0] outputs;
+    // Read unknown inputs as 0, as the outputs below
+    assign {div_release_n, vco, fb, late, ref_clk} = {in[4] === 1'b1, in[3] === 1'b1, in[2] === 1'b1, in[1] === 1'b1,
+                                                      in[0] === 1'b1};
+    logic [19:0] outputs;
+
+    // Send the band as its 4-bit code and keep rdata, P and S inside, because the Icarus bridge of
+    // d_cosim stalls with more than 32 output bits
+    assign band = 4'($countones(bandt));
 
     // Pass unknown outputs as 0, because d_cosim with Icarus stalls when an output leaves X after time 0
-    assign outputs = {done, shift, rdata, icp, bandt, s, p, cal_fail, lol, lock, ph_en, hold, pump_en, div_rst, fb_first, fb_raw};
+    assign outputs = {done, shift, icp, band, cal_fail, lol, lock, ph_en, hold, pump_en, div_rst, fb_first, fb_raw};
     always_comb
-        for (int index = 0; index < 45; index++) out[index] = (outputs[index] === 1'b1);
+        for (int index = 0; index < 20; index++) out[index] = (outputs[index] === 1'b1);
 
-    durix_sequence script (.ref_clk(ref_clk), .lock(lock), .rst_n(rst_n), .write(write), .addr(addr),
+    durix_sequence script (.ref_clk(ref_clk), .fb(fb), .lock(lock), .rst_n(rst_n), .write(write), .addr(addr),
                              .wdata(wdata), .shift(shift), .done(done));
 
     durix_ctrl controller (
@@ -61,8 +68,16 @@ module durix_model (input logic [4:0] in, output logic [44:0] out);
     // Log edges and control changes for the bench
     always @(posedge ref_clk) $fdisplay(events, "R %.6f", $realtime);
     always @(posedge fb) $fdisplay(events, "F %.6f", $realtime);
-    always @(lock or lol or cal_fail or div_rst or pump_en or hold or ph_en or bandt or p or s or icp)
-        $fdisplay(events, "S %.6f lock %0d lol %0d cal_fail %0d div_rst %0d pump_en %0d hold %0d ph_en %0d bandt %b p %0d s %0d icp %0d",
-                  $realtime, lock, lol, cal_fail, div_rst, pump_en, hold, ph_en, bandt, p, s, icp);
-    always @(lock or lol or cal_fail or div_rst or pump_en or hold or ph_en or bandt) $fflush(events);
+    // Log only once reset has been asserted, so that no line holds X
+    logic armed = 1'b0;
+    always @(negedge rst_n) armed = 1'b1;
+
+    always @(armed or rst_n or lock or lol or cal_fail or div_rst or pump_en or hold or ph_en or bandt or p or s or icp
+             or controller.count_last)
+        if (armed && rst_n) begin
+            $fdisplay(events, "S %.6f lock %0d lol %0d cal_fail %0d div_rst %0d pump_en %0d hold %0d ph_en %0d bandt %b p %0d s %0d icp %0d count %0d",
+                      $realtime, lock, lol, cal_fail, div_rst, pump_en, hold, ph_en,
+                      bandt, p, s, icp, controller.count_last);
+            $fflush(events);
+        end
 endmodule

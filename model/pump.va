@@ -12,6 +12,7 @@ parameter real unit_up = 1.5e-6;
 parameter real unit_down = 1.5e-6;
 parameter real leak = 0;
 parameter real drift = 1 from [1:inf);
+parameter real gate_leak = 0;
 parameter real vdd = 0.7 from (0:inf);
 
 integer code;
@@ -31,8 +32,10 @@ analog begin
     sink = min(max(V(dn) / vdd, 0), 1);
     enabled = min(max(V(en) / vdd, 0), 1);
 
-    // Scale the leakage while tri-stated, so a short standby drifts like a long one
-    I(vctrl) <+ -enabled * code * (unit_up * source - unit_down * sink) - leak * (enabled + (1 - enabled) * drift);
+    // Scale the leakage while tri-stated, so a short standby drifts like a long one. The HOLD gate's
+    // leakage reaches the filter through its own model once, so only its extra share is added here.
+    I(vctrl) <+ -enabled * code * (unit_up * source - unit_down * sink) - leak * (enabled + (1 - enabled) * drift)
+                - (1 - enabled) * (drift - 1) * gate_leak;
 end
 
 endmodule

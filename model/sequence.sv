@@ -2,11 +2,14 @@
 
 `timescale 1ns/1fs
 
-module durix_sequence (input logic ref_clk, input logic lock, output logic rst_n, output logic write,
-                       output logic [3:0] addr, output logic [7:0] wdata, output logic shift,
-                       output logic done);
+module durix_sequence (input logic ref_clk, input logic fb, input logic lock, output logic rst_n,
+                       output logic write, output logic [3:0] addr, output logic [7:0] wdata,
+                       output logic shift, output logic done);
     integer setup, log, found, n, settle, wakes, standby, wake_cycles, timeout, cycle, wake;
+    integer quiet_edges, least_cycles, seen;
     real shift_ns [0:7];
+    real quiet_ns, last_ref, ref_period, error;
+    real errors [0:63];
 
     task automatic bus_write(input logic [3:0] where, input logic [7:0] value);
         addr = where;
@@ -16,19 +19,55 @@ module durix_sequence (input logic ref_clk, input logic lock, output logic rst_n
         write = 1'b0;
     endtask
 
+    // Track FB minus the last REF edge, wrapped to within half a period
     initial begin
-        rst_n = 1'b0;
+        seen = 0;
+        last_ref = 0.0;
+        ref_period = 4.0;
+    end
+
+    always @(posedge ref_clk) begin
+        if (last_ref > 0.0) ref_period = $realtime - last_ref;
+        last_ref = $realtime;
+    end
+
+    always @(posedge fb) begin
+        error = $realtime - last_ref;
+        if (error > ref_period / 2) error = error - ref_period;
+        errors[seen % 64] = error;
+        seen = seen + 1;
+    end
+
+    // True when the last quiet_edges errors lie within quiet_ns of each other
+    function automatic logic quiet();
+        real low, high;
+        if (seen < quiet_edges) return 1'b0;
+        low = errors[(seen - 1) % 64];
+        high = low;
+        for (int index = 2; index <= quiet_edges; index++) begin
+            if (errors[(seen - index) % 64] < low) low = errors[(seen - index) % 64];
+            if (errors[(seen - index) % 64] > high) high = errors[(seen - index) % 64];
+        end
+        return high - low < quiet_ns;
+    endfunction
+
+    initial begin
         write = 1'b0;
         addr = 4'd0;
         wdata = 8'd0;
         shift = 1'b0;
         done = 1'b0;
 
+        // Assert reset just after time 0, because a flop that waits on its edge misses one at time 0
+        rst_n = 1'b1;
+        #0.1 rst_n = 1'b0;
+
         // Read the run's settings
         setup = $fopen("sequence.txt", "r");
         if (setup == 0) $fatal(1, "sequence.txt is missing");
-        found = $fscanf(setup, "%d %d %d %d %d %d", n, settle, wakes, standby, wake_cycles, timeout);
-        if (found != 6 || wakes > 8) $fatal(1, "sequence.txt is garbled");
+        found = $fscanf(setup, "%d %d %d %d %d %d %d %d %f", n, settle, wakes, standby, wake_cycles, timeout,
+                        least_cycles, quiet_edges, quiet_ns);
+        if (found != 9 || wakes > 8 || quiet_edges > 64 || quiet_edges < 2) $fatal(1, "sequence.txt is garbled");
         for (wake = 0; wake < wakes; wake++)
             if ($fscanf(setup, "%f", shift_ns[wake]) != 1) $fatal(1, "sequence.txt lacks a phase shift");
         $fclose(setup);
@@ -49,9 +88,12 @@ module durix_sequence (input logic ref_clk, input logic lock, output logic rst_n
             done = 1'b1;
         end else begin
             $fdisplay(log, "lock %.6f", $realtime);
-            repeat (settle) @(negedge ref_clk);
 
-            // Standby, turn the ring's phase, then wake
+            // Let the phase settle, up to a limit
+            seen = 0;
+            for (cycle = 0; cycle < settle && (cycle < least_cycles || !quiet()); cycle++) @(negedge ref_clk);
+
+            // Standby, turn the ring's phase, then wake until the phase error is quiet
             for (wake = 0; wake < wakes; wake++) begin
                 $fdisplay(log, "standby %.6f", $realtime);
                 bus_write(4'd0, 8'd3);
@@ -63,7 +105,9 @@ module durix_sequence (input logic ref_clk, input logic lock, output logic rst_n
                 repeat (standby - 2) @(negedge ref_clk);
                 $fdisplay(log, "wake %.6f", $realtime);
                 bus_write(4'd0, 8'd1);
-                repeat (wake_cycles) @(negedge ref_clk);
+                seen = 0;
+                for (cycle = 1; cycle < wake_cycles && (cycle < least_cycles || !quiet()); cycle++)
+                    @(negedge ref_clk);
             end
             $fdisplay(log, "end %.6f", $realtime);
             $fflush(log);

@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module durix_vco(vtune, vmid, bandt0, bandt1, bandt2, bandt3, bandt4, bandt5, bandt6, bandt7, bandt8, bandt9, bandt10, bandt11, bandt12, bandt13, bandt14, kick, offset, ck);
-input vtune, vmid, bandt0, bandt1, bandt2, bandt3, bandt4, bandt5, bandt6, bandt7, bandt8, bandt9, bandt10, bandt11, bandt12, bandt13, bandt14, kick, offset;
+module durix_vco(vtune, vmid, band0, band1, band2, band3, kick, offset, ck);
+input vtune, vmid, band0, band1, band2, band3, kick, offset;
 output ck;
-electrical vtune, vmid, bandt0, bandt1, bandt2, bandt3, bandt4, bandt5, bandt6, bandt7, bandt8, bandt9, bandt10, bandt11, bandt12, bandt13, bandt14, kick, offset, ck;
+electrical vtune, vmid, band0, band1, band2, band3, kick, offset, ck;
 electrical x, y;
 
 parameter real vdd = 0.7 from (0:inf);
@@ -70,23 +70,12 @@ integer band;
 real centre, slope, curve, tune, frequency, omega, radius;
 
 analog begin
-    // Count the thermometer bits
+    // Decode the band code
     band = 0;
-    if (V(bandt0) > vdd / 2) band = band + 1;
-    if (V(bandt1) > vdd / 2) band = band + 1;
-    if (V(bandt2) > vdd / 2) band = band + 1;
-    if (V(bandt3) > vdd / 2) band = band + 1;
-    if (V(bandt4) > vdd / 2) band = band + 1;
-    if (V(bandt5) > vdd / 2) band = band + 1;
-    if (V(bandt6) > vdd / 2) band = band + 1;
-    if (V(bandt7) > vdd / 2) band = band + 1;
-    if (V(bandt8) > vdd / 2) band = band + 1;
-    if (V(bandt9) > vdd / 2) band = band + 1;
-    if (V(bandt10) > vdd / 2) band = band + 1;
-    if (V(bandt11) > vdd / 2) band = band + 1;
-    if (V(bandt12) > vdd / 2) band = band + 1;
-    if (V(bandt13) > vdd / 2) band = band + 1;
-    if (V(bandt14) > vdd / 2) band = band + 1;
+    if (V(band0) > vdd / 2) band = band + 1;
+    if (V(band1) > vdd / 2) band = band + 2;
+    if (V(band2) > vdd / 2) band = band + 4;
+    if (V(band3) > vdd / 2) band = band + 8;
 
     // Look up the band's fit
     case (band)

@@ -236,3 +236,221 @@ def test_relock_time_from_a_decaying_error():
     assert relock == pytest.approx(4 * NS * 10 * np.log(40), rel=0.02)
     with pytest.raises(model.FitError):
         model.relock_time(ref, fb[:10], release, ref[-1])
+
+
+# bracket_bands and fit_bands_sparse
+
+def centre_table(centres):
+    return {(band, 0.0): hertz for band, hertz in enumerate(centres)}
+
+
+def test_bracket_bands_takes_the_bands_either_side():
+    print("bracketing 3.0, 4.0 and 4.5 GHz among 16 band centres")
+    # Band 4 sits at 2.78 GHz and band 5 at 3.10 GHz, band 15 at 6.30 GHz
+    assert model.bracket_bands(centre_table(CENTRES), [3.0 * GHZ]) == [4, 5]
+    assert model.bracket_bands(centre_table(CENTRES), [4.5 * GHZ, 3.0 * GHZ]) == [4, 5, 9, 10]
+    assert model.bracket_bands(centre_table(CENTRES), [9 * GHZ]) == [15]
+    assert model.bracket_bands(centre_table(CENTRES), [1 * GHZ]) == [0]
+
+
+def test_bracket_bands_fails_on_missing_or_falling_centres():
+    table = centre_table(CENTRES)
+    del table[(3, 0.0)]
+    with pytest.raises(model.FitError, match="every band"):
+        model.bracket_bands(table, [3 * GHZ])
+    with pytest.raises(model.FitError, match="rise"):
+        model.bracket_bands(centre_table(CENTRES[::-1]), [3 * GHZ])
+    with pytest.raises(model.FitError, match="target"):
+        model.bracket_bands(centre_table(CENTRES), [])
+
+
+def sparse_table(ends):
+    table = quadratic_table(CENTRES)
+    return {key: value for key, value in table.items() if key[1] == 0.0 or key[0] in ends}
+
+
+def test_fit_bands_sparse_borrows_the_nearest_slope():
+    print("fitting bands 5 and 9 fully, the rest at VMID only")
+    table = sparse_table({5, 9})
+    table[(9, model.WINDOW)] += 0.1 * GHZ
+    fits, borrowed = model.fit_bands_sparse(table)
+    assert len(fits) == model.BANDS
+    assert borrowed == {band: 5 if band <= 7 else 9 for band in range(model.BANDS) if band not in (5, 9)}
+
+    # Each band keeps its own centre, and band 8 takes band 9's steeper slope, not band 5's
+    for band, (centre, _, _) in enumerate(fits):
+        assert centre == pytest.approx(CENTRES[band], rel=1e-9)
+    assert fits[5][1] == pytest.approx(3.6 * GHZ, rel=1e-9)
+    assert fits[8][1] == pytest.approx(fits[9][1]) and fits[9][1] > 3.9 * GHZ
+    assert fits[8][2] == pytest.approx(fits[9][2])
+
+
+def test_fit_bands_sparse_matches_fit_bands_on_a_full_table():
+    table = quadratic_table(CENTRES)
+    fits, borrowed = model.fit_bands_sparse(table)
+    assert borrowed == {}
+    assert np.array(fits) == pytest.approx(np.array(model.fit_bands(table)))
+
+
+def test_fit_bands_sparse_fails_without_ends_or_centres():
+    with pytest.raises(model.FitError, match="both window ends"):
+        model.fit_bands_sparse(centre_table(CENTRES))
+    table = sparse_table({5})
+    del table[(11, 0.0)]
+    with pytest.raises(model.FitError, match="band 11"):
+        model.fit_bands_sparse(table)
+    table = sparse_table({5})
+    table[(12, 0.0)] = -1.0
+    with pytest.raises(model.FitError, match="band 12"):
+        model.fit_bands_sparse(table)
+    with pytest.raises(model.FitError, match="missing"):
+        model.fit_bands_sparse({})
+
+
+# pfd_timing and model_parameters
+
+PFD_FIGURES = {"reset_pulse_ps": 36.7, "static_offset_ps": -0.25, "late_lag_delay_ps": 312.3,
+               "late_lead_delay_ps": 204.2, "late_errors": 0}
+
+
+def test_pfd_timing_in_seconds_with_signs():
+    timing = model.pfd_timing(PFD_FIGURES)
+    assert timing["reset_pulse"] == pytest.approx(36.7 * PS)
+    assert timing["offset"] == pytest.approx(-0.25 * PS)
+    assert timing["late_lag"] == pytest.approx(312.3 * PS)
+    assert timing["late_lead"] == pytest.approx(204.2 * PS)
+    assert timing["late_errors"] == 0
+
+
+def test_pfd_timing_fails_on_missing_or_garbled_figures():
+    for key in ("reset_pulse_ps", "late_lag_delay_ps", "late_lead_delay_ps"):
+        figures = dict(PFD_FIGURES)
+        del figures[key]
+        with pytest.raises(model.FitError, match=key):
+            model.pfd_timing(figures)
+    with pytest.raises(model.FitError, match="late_lag"):
+        model.pfd_timing(PFD_FIGURES | {"late_lag_delay_ps": float("nan")})
+    with pytest.raises(model.FitError, match="positive"):
+        model.pfd_timing(PFD_FIGURES | {"late_lead_delay_ps": -204.2})
+
+    # A chain shorter than the reset pulse would flag a locked loop
+    with pytest.raises(model.FitError, match="reset pulse"):
+        model.pfd_timing(PFD_FIGURES | {"late_lead_delay_ps": 30.0})
+
+
+PUMP = {"up": {code: code * 1.52e-6 for code in (12, 16, 18)}, "down": {code: code * 1.48e-6 for code in (12, 16, 18)},
+        "pump_leak": -30e-12, "hold_leak": 20e-12, "hold_ron": 4e3}
+TIMING = {12: (43e-12, 5e-12, 1), 16: (44e-12, 6e-12, 1), 18: (45e-12, 7e-12, 1)}
+
+
+def test_model_parameters_gathers_the_fits():
+    bands = model.fit_bands(quadratic_table(CENTRES))
+    fit = model.model_parameters(0.7, 1.2, 0.8, bands, PUMP, model.pfd_timing(PFD_FIGURES), TIMING, 8e9)
+    assert fit["unit_up"] == pytest.approx(1.52e-6) and fit["unit_down"] == pytest.approx(1.48e-6)
+    assert fit["pump_leak"] == -30e-12 and fit["hold_leak"] == 20e-12
+    assert fit["divider_delay"] == 44e-12 and fit["first_extra"] == 6e-12
+    assert fit["late_lag"] == pytest.approx(312.3 * PS) and fit["late_lead"] == pytest.approx(204.2 * PS)
+    assert (fit["rscale"], fit["cscale"], fit["fmax"]) == (1.2, 0.8, 8e9)
+    assert model.model_parameters(0.7, 1, 1, bands, PUMP, model.pfd_timing(PFD_FIGURES), TIMING, 8e9,
+                                  ratio=18)["divider_delay"] == 45e-12
+
+
+def test_model_parameters_fails_on_missing_or_bad_input():
+    bands = model.fit_bands(quadratic_table(CENTRES))
+    pfd = model.pfd_timing(PFD_FIGURES)
+    with pytest.raises(model.FitError, match="N = 16"):
+        model.model_parameters(0.7, 1, 1, bands, PUMP, pfd, {12: TIMING[12]}, 8e9)
+    with pytest.raises(model.FitError, match="fmax"):
+        model.model_parameters(0.7, 1, 1, bands, PUMP, pfd, TIMING, float("nan"))
+    with pytest.raises(model.FitError, match="band fits"):
+        model.model_parameters(0.7, 1, 1, bands[:-1], PUMP, pfd, TIMING, 8e9)
+    with pytest.raises(model.FitError, match="wrong sign"):
+        model.model_parameters(0.7, 1, 1, bands, PUMP | {"down": {12: -1e-6, 16: 1e-6, 18: 1e-6}}, pfd, TIMING, 8e9)
+
+
+def test_drift_stretches_standby_to_ten_microseconds():
+    assert model.drift() * model.STANDBY_CYCLES * model.REF_PERIOD == pytest.approx(10e-6)
+
+
+# cold start, wakes and the locked state
+
+MARKS = [("reset", 15 * NS), ("lock", 1555 * NS), ("standby", 1715 * NS), ("wake", 1739 * NS),
+         ("standby", 2103 * NS), ("wake", 2127 * NS), ("end", 2500 * NS)]
+
+
+def test_cold_start_time_from_reset_to_lock():
+    changes = [(10 * NS, {"lock": 1}), (900 * NS, {"lock": 0}), (1553 * NS, {"lock": 1})]
+    print("cold start from the reset release at 15 ns")
+    assert model.cold_start_time(MARKS, changes[1:]) == pytest.approx(1538 * NS)
+
+    # A LOCK before reset is released does not count
+    assert model.cold_start_time(MARKS, changes) == pytest.approx(1538 * NS)
+
+
+def test_cold_start_time_fails_on_timeout_or_no_lock():
+    with pytest.raises(model.FitError, match="timed out"):
+        model.cold_start_time([("reset", 15 * NS), ("timeout", 3215 * NS)], [])
+    with pytest.raises(model.FitError, match="never rose"):
+        model.cold_start_time(MARKS, [(900 * NS, {"lock": 0})])
+    with pytest.raises(model.FitError, match="reset"):
+        model.cold_start_time(MARKS[1:], [(1553 * NS, {"lock": 1})])
+
+
+def test_wake_windows_run_to_the_next_mark():
+    assert model.wake_windows(MARKS) == [(1739 * NS, 2103 * NS), (2127 * NS, 2500 * NS)]
+    with pytest.raises(model.FitError, match="no end"):
+        model.wake_windows(MARKS[:-1])
+
+
+def decaying_wake(first_ps, cycles=120, settled_ps=3.0, tau=10.0):
+    wake = 100 * NS
+    ref = wake + 2 * NS + 4 * NS * np.arange(cycles)
+    error = (settled_ps + (first_ps - settled_ps) * np.exp(-np.arange(cycles) / tau)) * PS
+    return wake, ref, ref + error
+
+
+def test_wake_relock_known_answer_and_sign():
+    wake, ref, fb = decaying_wake(203.0)
+    relock, first, settled = model.wake_relock(ref, fb, wake, ref[-1] + 1 * NS)
+
+    # 200 ps decays to 5 ps after 10 ln 40 = 36.9 cycles, counted from the wake 2 ns before the first edge
+    assert settled
+    assert first == pytest.approx(203 * PS)
+    assert relock == pytest.approx(2 * NS + 4 * NS * 10 * np.log(40), rel=0.02)
+
+    # FB leading by the same amount gives the same time and a negative first error
+    wake, ref, fb = decaying_wake(-197.0)
+    relock_lead, first_lead, _ = model.wake_relock(ref, fb, wake, ref[-1] + 1 * NS)
+    assert first_lead == pytest.approx(-197 * PS)
+    assert relock_lead == pytest.approx(relock, rel=1e-6)
+
+    # A loop twice as slow takes about twice as long
+    wake, ref, fb = decaying_wake(203.0, tau=20.0, cycles=200)
+    assert model.wake_relock(ref, fb, wake, ref[-1] + 1 * NS)[0] == pytest.approx(2 * NS + 4 * NS * 20 * np.log(40),
+                                                                                rel=0.02)
+
+
+def test_wake_relock_unsettled_reads_the_whole_window():
+    wake, ref, fb = decaying_wake(203.0, cycles=140, tau=60.0)
+    fb[-1] += 20 * PS
+    relock, _, settled = model.wake_relock(ref, fb, wake, ref[-1] + 1 * NS)
+    assert not settled
+    assert relock == pytest.approx(ref[-1] - wake)
+    assert relock > 500 * NS
+    with pytest.raises(model.FitError, match="FB edges"):
+        model.wake_relock(ref, fb[:10], wake, ref[-1] + 1 * NS)
+
+
+def test_locked_state_and_thermometer_band():
+    changes = [(20 * NS, {"lock": 0, "bandt": "000000000000000"}),
+               (1553 * NS, {"lock": 1, "bandt": "000000011111111", "icp": 16})]
+    state = model.locked_state(changes, 0.0)
+    assert state["icp"] == 16
+    assert model.thermometer_band(state["bandt"]) == 8
+    assert model.thermometer_band("111111111111111") == 15
+    assert model.thermometer_band("000000000000000") == 0
+    with pytest.raises(model.FitError, match="never rose"):
+        model.locked_state(changes[:1], 0.0)
+    for code in ("000000011101111", "00000001111111", "00000001111111x"):
+        with pytest.raises(model.FitError, match="thermometer"):
+            model.thermometer_band(code)
