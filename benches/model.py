@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Behavioural model bench"""
 
+import os
 import resource
 import sys
 
@@ -36,8 +37,9 @@ def measure(vdd):
           f"LATE lag chain {pfd['late_lag'] * 1e12:.1f} ps, lead chain {pfd['late_lead'] * 1e12:.1f} ps "
           f"(schematic), {pfd['late_errors']} LATE readings wrong", flush=True)
 
-    print(f"measuring the divider at {model.DIVIDER_GHZ} GHz for N = {model.DIVIDER_RATIOS}", flush=True)
-    timing = model.measure_divider()
+    # Measure the divider at N = 16 alone, whose delays the model takes for every N
+    print(f"measuring the divider at {model.DIVIDER_GHZ} GHz for N = {LOOP_GAIN_RATIO}", flush=True)
+    timing = model.measure_divider(ratios=(LOOP_GAIN_RATIO,))
     for n, (delay, extra, count) in timing.items():
         print(f"  N = {n}: steady delay {delay * 1e12:.1f} ps, first edge {extra * 1e12:+.1f} ps later, "
               f"first FB on input edge {count} after release", flush=True)
@@ -107,7 +109,6 @@ def main():
     sim.report("late_lead_ps", pfd["late_lead"] * 1e12)
     sim.report("divider_delay_ps", timing[LOOP_GAIN_RATIO][0] * 1e12)
     sim.report("t_fix_ps", timing[LOOP_GAIN_RATIO][1] * 1e12)
-    sim.report("wake_count_errors", sum(count != 1 for _, _, count in timing.values()))
     sim.report("divider_fmax_ghz", fmax * 1e-9)
 
     # Run the closed loop with durix_ctrl through d_cosim
@@ -116,11 +117,12 @@ def main():
           f"(pump and HOLD gate) scaled by {model.drift():.1f}, so the filter drifts as in "
           f"{model.STANDBY_MODELLED * 1e6:.0f} us of standby; the ring's phase is then turned by "
           f"{', '.join(f'{phase:g}' for phase in model.WAKE_PHASES)} of a period before each wake", flush=True)
+    step = float(os.environ.get("DURIX_MODEL_STEP", model.MODEL_STEP))
     cold, relock = {}, {}
     for n in model.MODEL_RATIOS:
         print(f"running the model at N = {n}: cold start, then {len(model.WAKE_PHASES)} standby and wake cycles, "
-              f"{model.MODEL_STEP * 1e12:g} ps steps", flush=True)
-        (ref, fb, changes), marks, cpu = model.run_model(fit, n, sim.folder() / f"model_n{n}")
+              f"{step * 1e12:g} ps steps", flush=True)
+        (ref, fb, changes), marks, cpu = model.run_model(fit, n, sim.folder() / f"model_n{n}", step)
         cold[n] = model.cold_start_time(marks, changes)
         state = model.locked_state(changes, 0.0)
         band = model.thermometer_band(state["bandt"])

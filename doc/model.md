@@ -9,21 +9,24 @@ uses the model. Every figure it prints is the model's, fitted to the schematic.
 
 | Part | File | Fitted from |
 |---|---|---|
-| Oscillator | `model/vco.va` | Ring frequency at VMID and at both ends of the VMID ± 0.13 V window in each of the 16 bands, one transient of bias, V-to-I, ring, banks and buffers (`durix/tuning.py`). Each band gets a quadratic in VTUNE - VMID. |
+| Oscillator | `model/vco.va` | Ring frequency at VMID in all 16 bands, and at both ends of the VMID ± 0.13 V window in band 15 and in the two bands around each of 3.0 to 4.5 GHz in 250 MHz steps (`durix/tuning.py`, 2 ps steps). Each band gets a quadratic in VTUNE - VMID. |
 | Loop filter and HOLD clamp | `model/filter.va` | R1, C1, C2, R3 and C3 as drawn, times the corner's rscale and cscale. Clamp resistance and gate leakage from a DC sweep of `loop_filter`. |
-| Charge pump | `model/pump.va` | Up and down currents at codes 12 to 18 and VMID, from a DC sweep of bias and pump. The unit currents are a least-squares fit through the origin. Leakage with EN low is the worst over the window. |
-| PFD | XSPICE flip-flops, AND and reset delay in the deck | Reset pulse and static offset from the pfd bench's phase cases. |
-| Divider | Count in `model/durix_model.sv`, XSPICE delays in the deck | Steady delay and first-edge latency of `divider` at N = 12, 16 and 18, clocked at 4 GHz through a tap_buffer. fmax from a run a little above the ring's fastest frequency. |
-| LATE sampler | XSPICE flip-flop on REF delayed by 200 ps | Not fitted yet. The drawn cell has a lag chain of 312, 433 and 233 ps and a lead chain of 204, 285 and 151 ps at tt, ss and ff (pfd bench). |
+| Charge pump | `model/pump.va` | Up and down currents at codes 12, 16 and 18 and VMID, from a DC sweep of bias and pump. The unit currents are a least-squares fit through the origin. Leakage with EN low is the worst over the window. |
+| PFD | XSPICE flip-flops, AND and reset delay in the deck | Reset pulse and static offset from the pfd bench's phase cases, run at 2 ps steps. |
+| LATE sampler | XSPICE flip-flops in the deck | Lag chain (REF to the clock that samples UP) and lead chain (DN into the flip-flop clocked by REF) from the same pfd run. |
+| Divider | Count in `model/durix_model.sv`, XSPICE delays in the deck | Steady delay and first-edge latency of `divider` at N = 16, clocked at 4 GHz through a tap_buffer. fmax from a run a little above band 15's top frequency. |
 | Controller | `rtl/durix_ctrl.sv` through d_cosim | Runs as written. `model/sequence.sv` writes its registers. |
 
 The oscillator is a quadrature pair, two `ddt()` nodes rotated at the band's frequency with a term that pulls
-the amplitude to 1, and its output is squared up through tanh. The origin is a DC solution, so a 30 ps pulse on
-its `kick` input starts it. Its `offset` input shifts the frequency by 1 GHz per (VDD x 1 ns), which lets a
-pulse of a few hundred picoseconds turn the ring's phase by a known fraction of a cycle during standby.
+the amplitude to 1, and its output is squared up through tanh. It takes the band as a 4-bit code. The origin
+is a DC solution, so a 30 ps pulse on its `kick` input starts it. Its `offset` input shifts the frequency by
+1 GHz per (VDD x 1 ns), which lets a pulse of a few hundred picoseconds turn the ring's phase by a known
+fraction of a cycle during standby.
 
-The pump scales its leakage by `drift` while EN is low, so a standby of 15 reference cycles moves the filter as
-10 µs of real standby would.
+The search holds VTUNE at VMID, so a band needs its slope only if the loop can lock in it. A band without
+measured window ends keeps its own centre and takes the slope and curvature of the nearest band that has
+them, and the bench prints which. The bench stops with an error if the linear loop or a closed-loop run
+locks in such a band.
 
 ## Linear loop
 
@@ -35,6 +38,67 @@ Icp is N times the mean of the fitted unit currents.
 `loop_gain_spread_pct` compares Icp x R1 x Kvco at N = 16 with its typical value of 868.165 MHz, which the
 model bench printed at tt.
 
+## Closed-loop runs
+
+The bench runs the model once at each of N = 12, 16 and 18, with `durix_ctrl` inside through d_cosim and
+Icarus. The register sequence releases reset, writes N and mode 1, and waits for LOCK, so the controller
+itself does the bias wait, the band search and the lock detection. The cold start is the time from the
+release of reset to LOCK, and `cold_start_us` is the worst over the three runs.
+
+After LOCK the sequence waits until the phase error is quiet and then goes through four standby and wake
+cycles. Each standby lasts 6 reference cycles. While the pump is tri-stated its model scales the leakage onto
+the filter (pump and HOLD gate, as fitted) by 416.7, so the filter drifts as far as it would in 10 µs of
+standby. The 10 µs of standby is therefore represented by that drift applied to the wake state, and not
+simulated. During the standby a pulse on the oscillator's `offset` input turns the ring by 0, 0.25, 0.5 or
+0.75 of a period, so the four wakes start from first FB edges spread over one VCO period after t_fix.
+
+The phase error is FB minus REF at each REF edge, taken from its mean over the last 16 edges of the wake.
+The relock time runs from the wake write to the last time that error exceeds 5 ps, interpolated between REF
+edges, and `relock_ns` is the worst over the three N and four phases. A settling or wake window ends once
+the last 32 errors lie within 4 ps of each other, after at least 40 reference cycles. A wake that never goes
+quiet ends after 140 cycles and reads its whole window, over 500 ns, so it fails the row.
+
+The bench also checks that the controller set pump code N at LOCK.
+
+## Results
+
+Every figure below is the model's, fitted to the schematic by the model bench at that corner
+(`signoff sim signoff/durix.toml model --corner CORNER`). CPU time is that of every simulation the bench ran.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Cold start, worst of N = 12, 16, 18 | at most 3 µs | | | |
+| Relock, worst of N = 12, 16, 18 and four phases | at most 500 ns | | | |
+| Bandwidth, smallest | at least 6 MHz | | | |
+| Bandwidth, largest | at most 15 MHz | | | |
+| Phase margin, smallest | at least 50° | | | |
+| Loop gain apart from typical | at most 15 % | | | |
+| LATE lag and lead chains | | | | |
+| Bench CPU time | about 12 min | | | |
+
+## Time steps
+
+The model runs at a 2 ps maximum step. A halving run at tt, N = 16, with the fits of an earlier tt run of the
+bench (1 ps oscillator and PFD measurements), compared 2 ps with 1 ps:
+
+| Figure | 2 ps | 1 ps |
+|---|---|---|
+| Cold start | 1.538 µs | 1.538 µs |
+| Relock, ring turned 0 | 231.8 ns | 221.1 ns |
+| Relock, ring turned 0.25 | 208.0 ns | 197.3 ns |
+| Relock, ring turned 0.5 | 161.8 ns | 169.6 ns |
+| Relock, ring turned 0.75 | 109.8 ns | 117.6 ns |
+| ngspice CPU | 112 s | 189 s |
+
+The first phase errors agreed within 1 ps (252.7, 190.7, 128.7 and 66.7 ps at 2 ps). The relock times
+differ by up to 11 ns (5 %), which is about the resolution that the adc_bridge's one step of timing error
+gives on a 5 ps threshold. A 4 ps step stopped with a time reversal in the Icarus bridge, because ngspice
+rejected a step after d_cosim had advanced.
+
+The oscillator and PFD measurements run at 2 ps, twice the step of their own benches. Against the 1 ps run
+at tt, band centres agreed within 0.2 %, slopes within 0.5 %, and the reset pulse and both LATE chains
+within 0.1 ps.
+
 ## Building
 
 `make model` compiles the Verilog-A with OpenVAF into `build/model/*.osdi` and the logic with
@@ -43,15 +107,12 @@ logic with `.model logic d_cosim simulation="ivlng"`.
 
 ## Known limits
 
-The d_cosim runs with Icarus stop advancing at the controller's first DIV_RST release after the bias wait
-(about 270 ns). ngspice's main thread then spins in the Icarus bridge's `step()` while the Verilog thread waits
-for it. The same happens with the divider count, the Verilog-A devices and the output logging removed, so
-`benches/model.py` does not yet run the cold start or the wakes, and prints no `cold_start_us` or
-`relock_ns`. Note that an output of the d_cosim module that leaves X after time 0 also stops the run, so
-the wrapper passes unknown outputs as 0.
+The Icarus bridge of d_cosim on this machine stops advancing when the module's output vector is wider than
+32 bits, so the wrapper sends the band as its 4-bit code and keeps the register read data, P and S inside
+(20 bits out). An output that leaves X after time 0 also stops the run, so the wrapper passes unknown
+outputs and inputs as 0. The register sequence asserts reset 0.1 ns after time 0, because a reset asserted
+at time 0 can race the flip-flops that wait on its edge, and the FB counter's Gray code then stays X.
 
-Scratch runs found the cause. The same small deck (`durix_ctrl` in a wrapper, REF, FB and reset from
-PULSE and PWL sources, a 10 ps maximum step) ran 600 ns in under 3 s of CPU time with an output vector of
-32 bits, and stopped advancing with 33 bits or more, where the model's wrapper has 45. The Icarus bridge of
-d_cosim on this machine therefore takes at most 32 output bits, and the wrapper must be cut to that (the
-register read data, P and S need not leave it) before the cold-start and wake runs can serve the bench.
+A model run costs about 70 µs of CPU for every time point, and taking the oscillator's edges off the
+logic's inputs did not change that, so the CPU time of a run follows its length in simulated time. This is
+why the settling and wake windows end once the phase error is quiet.
