@@ -192,12 +192,21 @@ def divider_bench(frequency, ratios, release, stop, step):
     return "\n".join(lines)
 
 
+def divider_cycles(ratios, periods):
+    """Input cycles after release for `periods` whole FB periods at the largest N.
+
+    The prescaler parks one input edge before its output rises, so the first FB edge comes within
+    five input edges. Three more cover the last FB edge's delay and the reading of it.
+    """
+    if not ratios or min(ratios) < 1 or periods < 1:
+        raise FitError("the divider run needs a ratio and a period")
+    return periods * max(ratios) + 8
+
+
 def run_dividers(frequency, ratios, stem, periods=2, step=DIVIDER_STEP):
     """{N: (CK rising edges, FB rising edges)} and the release time, from one transient."""
     _, vdd, _, _ = sim.corner()
-    # Allow five input edges to the first FB edge, which the prescaler's parked state bounds
-    cycles = periods * max(ratios) + 8
-    stop = DIVIDER_RELEASE + cycles / frequency
+    stop = DIVIDER_RELEASE + divider_cycles(ratios, periods) / frequency
     text = sim.deck(divider_bench(frequency, ratios, DIVIDER_RELEASE, stop, step),
                     f"dividers at {frequency * 1e-9:.3f} GHz", ["divider.sp"])
     vectors = [f"v({net}{n})" for n in ratios for net in ("ck", "fb")] + [f"v(rst{ratios[0]})"]

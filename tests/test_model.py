@@ -1,5 +1,7 @@
 """Model fit and run-analysis tests."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -454,3 +456,56 @@ def test_locked_state_and_thermometer_band():
     for code in ("000000011101111", "00000001111111", "00000001111111x"):
         with pytest.raises(model.FitError, match="thermometer"):
             model.thermometer_band(code)
+
+
+# model_deck
+
+def deck_fit():
+    bands = model.fit_bands(quadratic_table(CENTRES))
+    return model.model_parameters(0.7, 1.0, 1.0, bands, PUMP, model.pfd_timing(PFD_FIGURES), TIMING, 8e9)
+
+
+def test_model_deck_places_the_fitted_late_chains(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nowhere/header.spice")
+    text = model.model_deck(deck_fit(), model.MODEL_STEP)
+    print("checking the LATE sampler, the pump's drift and the logic's outputs in the deck")
+
+    # UP is sampled on REF delayed by the lag chain, and DN delayed by the lead chain on REF
+    assert re.search(r"^alagdelay ref ref_lag lag_gate$", text, re.M)
+    assert re.search(r"^alagflop uq ref_lag ", text, re.M)
+    assert re.search(r"^aleaddelay dq dq_lead lead_gate$", text, re.M)
+    assert re.search(r"^aleadflop dq_lead ref ", text, re.M)
+    lag = re.search(r"model lag_gate d_buffer\(rise_delay=(\S+) ", text)
+    lead = re.search(r"model lead_gate d_buffer\(rise_delay=(\S+) ", text)
+    assert float(lag[1]) == pytest.approx(312.3 * PS, rel=1e-3)
+    assert float(lead[1]) == pytest.approx(204.2 * PS, rel=1e-3)
+
+    # The HOLD gate's leakage joins the pump's, both scaled to 10 us of standby
+    pump = re.search(r"durix_pump .*leak=(\S+) gate_leak=(\S+) drift=(\S+)", text)
+    assert float(pump[1]) == pytest.approx(-30e-12) and float(pump[2]) == pytest.approx(20e-12)
+    assert float(pump[3]) == pytest.approx(model.drift(), rel=1e-5)
+
+    # The logic drives at most 32 outputs, and the oscillator takes a 4-bit band code
+    outputs = re.search(r"^alogic \[[^\]]*\] \[([^\]]*)\] logic$", text, re.M)[1].split()
+    assert len(outputs) <= 32
+    assert outputs[2:11] == ["icp4", "icp3", "icp2", "icp1", "icp0", "band3", "band2", "band1", "band0"]
+    assert re.search(r"^nvco vtune vmid band0_a band1_a band2_a band3_a kick shift_a ck vco_fit$", text, re.M)
+
+
+def test_model_deck_fails_on_a_missing_fit(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nowhere/header.spice")
+    fit = deck_fit()
+    del fit["late_lead"]
+    with pytest.raises(KeyError, match="late_lead"):
+        model.model_deck(fit, model.MODEL_STEP)
+
+
+def test_divider_cycles_follow_the_largest_ratio():
+    assert model.divider_cycles((12, 16, 18), 2) == 44
+    assert model.divider_cycles((18, 12), 2) == 44
+    assert model.divider_cycles((16,), 2) == 40
+    assert model.divider_cycles((16,), 4) == 72
+    with pytest.raises(model.FitError):
+        model.divider_cycles((), 2)
+    with pytest.raises(model.FitError):
+        model.divider_cycles((16,), 0)
