@@ -67,14 +67,20 @@ Every figure below is the model's, fitted to the schematic by the model bench at
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Cold start, worst of N = 12, 16, 18 | at most 3 µs | | | |
-| Relock, worst of N = 12, 16, 18 and four phases | at most 500 ns | | | |
-| Bandwidth, smallest | at least 6 MHz | | | |
-| Bandwidth, largest | at most 15 MHz | | | |
-| Phase margin, smallest | at least 50° | | | |
-| Loop gain apart from typical | at most 15 % | | | |
-| LATE lag and lead chains | | | | |
-| Bench CPU time | about 12 min | | | |
+| Cold start, worst of N = 12, 16, 18 | at most 3 µs | 1.666 µs (N = 12) | 1.538 µs | 1.698 µs (N = 16) |
+| Relock, worst of N = 12, 16, 18 and four phases | at most 500 ns | 235.2 ns | 317.6 ns | 156.3 ns |
+| Worst relock at | | N = 12, turned 0.25 | N = 12, turned 0 | N = 12, turned 0.25 |
+| Bandwidth, smallest | at least 6 MHz | 12.67 MHz | 9.06 MHz | 16.47 MHz |
+| Bandwidth, largest | at most 15 MHz | 13.39 MHz | 9.92 MHz | 19.06 MHz (unmet) |
+| Phase margin, smallest | at least 50° | 61.35° | 60.94° | 61.81° |
+| Loop gain apart from typical | at most 15 % | 0.13 % | 24.0 % (unmet) | 38.0 % (unmet) |
+| LATE lag and lead chains (schematic) | | 312.3, 204.2 ps | 433.1, 285.4 ps | 232.7, 151.2 ps |
+| Oscillator points | | 32 | 30 | 30 |
+| Bench CPU time | | 699 s | 754 s | 747 s |
+
+The cold starts at ss took 1.538 µs at every N. The relock stretch goal of 250 ns is met at tt and ff and
+missed at ss. Of each bench's CPU time, the three closed-loop runs took 340 s at tt, 376 s at ss and 308 s
+at ff, and the oscillator points 217, 228 and 263 s.
 
 ## Time steps
 
