@@ -84,25 +84,28 @@ at ff, and the oscillator points 217, 228 and 263 s.
 
 ## Time steps
 
-The model runs at a 2 ps maximum step. A halving run at tt, N = 16, with the fits of an earlier tt run of the
-bench (1 ps oscillator and PFD measurements), compared 2 ps with 1 ps:
+The model runs at a 2 ps maximum step. `make model-halfstep CORNER=tt` runs the same bench with a 1 ps
+step, on the same block measurements and fits, and gave these figures at tt:
 
 | Figure | 2 ps | 1 ps |
 |---|---|---|
-| Cold start | 1.538 µs | 1.538 µs |
-| Relock, ring turned 0 | 231.8 ns | 221.1 ns |
-| Relock, ring turned 0.25 | 208.0 ns | 197.3 ns |
-| Relock, ring turned 0.5 | 161.8 ns | 169.6 ns |
-| Relock, ring turned 0.75 | 109.8 ns | 117.6 ns |
-| ngspice CPU | 112 s | 189 s |
+| Cold start, N = 12 | 1.666 µs | 1.666 µs |
+| Cold start, N = 16 | 1.542 µs | 1.538 µs |
+| Cold start, N = 18 | 1.542 µs | 1.538 µs |
+| Relock, N = 12, turned 0.25 | 235.2 ns | 226.2 ns |
+| Relock, N = 16, turned 0 | 231.7 ns | 230.2 ns |
+| Relock, worst | 235.2 ns | 230.2 ns |
+| CPU of the three model runs | 340 s | 657 s |
 
-The first phase errors agreed within 1 ps (252.7, 190.7, 128.7 and 66.7 ps at 2 ps). The relock times
-differ by up to 11 ns (5 %), which is about the resolution that the adc_bridge's one step of timing error
-gives on a 5 ps threshold. A 4 ps step stopped with a time reversal in the Icarus bridge, because ngspice
-rejected a step after d_cosim had advanced.
+The cold starts differ by one reference cycle at most, and the worst relock by 5 ns (2 %). Single wakes at
+N = 12 and 16 differ by up to 17 ns (at N = 12 turned 0.75, 151.4 against 134.0 ns), and their first phase
+errors by 2 ps at most. The adc_bridge places an edge up to one step late, which moves the last crossing of
+a slowly decaying error through 5 ps by several reference cycles. At N = 18 the ring's phase at the first wake fell on
+the other side of a VCO period in the two runs, so those wakes are not compared. A 4 ps step stopped with a
+time reversal in the Icarus bridge, because ngspice rejected a step after d_cosim had advanced.
 
-The oscillator and PFD measurements run at 2 ps, twice the step of their own benches. Against the 1 ps run
-at tt, band centres agreed within 0.2 %, slopes within 0.5 %, and the reset pulse and both LATE chains
+The oscillator and PFD measurements run at 2 ps, twice the step of their own benches. Against an earlier
+run of this bench at tt with 1 ps steps for both, band centres agreed within 0.2 %, slopes within 0.5 %, and the reset pulse and both LATE chains
 within 0.1 ps.
 
 ## Building
