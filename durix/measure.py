@@ -350,3 +350,70 @@ def spur_dbc(time, volts, f_carrier, f_offset):
     if carrier <= 0 or sideband <= 0:
         raise ValueError("the spectrum holds no carrier or no sideband energy")
     return float(20 * np.log10(sideband / carrier))
+
+
+def phase_spacing_errors(edges, cycles):
+    """Mean error of each adjacent phase spacing against a period / phases, in seconds.
+
+    edges holds the rising-edge times of each phase in phase order (PH0 first), each phase
+    lagging the one before by about a period / phases. Each of `cycles` cycles starts on a
+    PH0 edge, takes the first edge of every later phase after the one before, and ends on
+    the next PH0 edge, which closes the last spacing (PH7 to PH0). The period is the mean
+    over those cycles. Spacing k runs from phase k to phase k + 1, and a spacing more than
+    a quarter of its nominal value off means edges out of order or missing, so it raises
+    ValueError.
+    """
+    if edges is None:
+        raise ValueError("edges is missing")
+    cycles = _count(cycles, "cycles", 1)
+    phases = [_increasing(times, f"edges of phase {index}", 1) for index, times in enumerate(edges)]
+    if len(phases) < 2:
+        raise ValueError(f"{len(phases)} phases given, at least 2 are needed")
+
+    # Walk each cycle from its PH0 edge through every phase
+    starts = phases[0]
+    if starts.size < cycles + 1:
+        raise ValueError(f"phase 0 has {starts.size} edges, fewer than {cycles + 1}")
+    spacings = np.empty((cycles, len(phases)))
+    for cycle in range(cycles):
+        now = starts[cycle]
+        for index, times in enumerate(phases[1:], start=1):
+            later = times[times > now]
+            if not later.size:
+                raise ValueError(f"phase {index} has no edge after {now * 1e9:.4f} ns")
+            spacings[cycle, index - 1] = later[0] - now
+            now = later[0]
+        spacings[cycle, -1] = starts[cycle + 1] - now
+
+    # Compare with the ideal spacing of the measured period
+    period = np.mean(spacings.sum(axis=1))
+    nominal = period / len(phases)
+    errors = spacings - nominal
+    wrong = np.argwhere(np.abs(errors) > nominal / 4)
+    if wrong.size:
+        cycle, index = wrong[0]
+        raise ValueError(f"spacing {index} of cycle {cycle} is {spacings[cycle, index] * 1e12:.2f} ps against "
+                         f"{nominal * 1e12:.2f} ps: phases out of order or an edge missing")
+    return errors.mean(axis=0)
+
+
+def spacing_statistics(errors):
+    """(worst, systematic, sigma) over seeds from an array of spacing errors, one row a seed.
+
+    For each spacing (column) the mean and the sample standard deviation over seeds are taken.
+    worst is the largest abs(mean) + 3 sigma, systematic the largest abs(mean) and sigma the
+    largest standard deviation, each over the spacings.
+    """
+    if errors is None:
+        raise ValueError("errors is missing")
+    try:
+        table = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("errors must be rows of numbers, one row a seed") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] < 1:
+        raise ValueError(f"errors must hold at least two seeds of spacings, not shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("errors holds a value that is not finite")
+    mean = table.mean(axis=0)
+    sigma = table.std(axis=0, ddof=1)
+    return float(np.max(np.abs(mean) + 3 * sigma)), float(np.max(np.abs(mean))), float(np.max(sigma))
