@@ -104,20 +104,27 @@ def main():
         print(f"only devices whose path matches {only!r} are varied", flush=True)
 
     # Run every seed from the start state
-    rows = []
+    rows, periods = [], []
     for seed in SEEDS:
         errors, period, largest = seed_run(cells, band, vtune, state, seed, step, only)
         rows.append(errors)
+        periods.append(period)
         worst = np.max(np.abs(errors)) * 1e12
         print(f"seed {seed}: period {period * 1e12:.2f} ps, worst spacing error {worst:.3f} ps, "
               f"largest shift {largest * 1e3:.1f} mV ({cpu_seconds():.0f} s CPU so far)", flush=True)
 
+    # Scale each seed to the target period. Bias and V-to-I mismatch move the free-running ring by up to
+    # a fifth, which the loop would take out, and the spacing errors of a starved ring follow its period.
+    raw = np.array(rows)
+    periods = np.array(periods)
+    table = raw * (1 / (TARGET_GHZ * 1e9) / periods)[:, None]
+
     # Keep every seed's spacing errors for the report
-    table = np.array(rows)
-    header = "seed," + ",".join(f"ph{phase}_ph{(phase + 1) % PHASES}_ps" for phase in range(PHASES))
-    np.savetxt(sim.folder() / "spacing.csv", np.c_[SEEDS, table * 1e12], delimiter=",", header=header, comments="",
-               fmt=["%d"] + ["%.4f"] * PHASES)
+    header = "seed,period_ps," + ",".join(f"ph{phase}_ph{(phase + 1) % PHASES}_ps" for phase in range(PHASES))
+    np.savetxt(sim.folder() / "spacing.csv", np.c_[SEEDS, periods * 1e12, raw * 1e12], delimiter=",", header=header,
+               comments="", fmt=["%d", "%.3f"] + ["%.4f"] * PHASES)
     mean, sigma = table.mean(axis=0) * 1e12, table.std(axis=0, ddof=1) * 1e12
+    print(f"spacing errors scaled to {TARGET_GHZ} GHz", flush=True)
     print("spacing   mean ps   sigma ps   |mean| + 3 sigma ps", flush=True)
     for phase in range(PHASES):
         print(f"PH{phase}-PH{(phase + 1) % PHASES}   {mean[phase]:7.3f}   {sigma[phase]:8.3f}   "
@@ -126,6 +133,9 @@ def main():
     worst, systematic, spread = measure.spacing_statistics(table)
     sim.report("band", band)
     sim.report("vtune", vtune)
+    sim.report("period_min_ps", periods.min() * 1e12)
+    sim.report("period_max_ps", periods.max() * 1e12)
+    sim.report("unscaled_3sigma_ps", measure.spacing_statistics(raw)[0] * 1e12)
     sim.report("systematic_ps", systematic * 1e12)
     sim.report("sigma_max_ps", spread * 1e12)
     sim.report("spacing_3sigma_ps", worst * 1e12)
