@@ -17,6 +17,8 @@ MAX_STEP = 2e-12
 START = 3e-9
 SETTLE = 0.75e-9
 CYCLES = 4
+# Bias and V-to-I mismatch stretch the free-running period by up to about a quarter
+SLOWEST = 1.4
 WIRE_LOADS = [f"cwire_ph{phase} ph{phase} 0 {{wire}}" for phase in range(PHASES)]
 LEVELS = ["ring.sp"]
 
@@ -64,7 +66,7 @@ def start_state(cells, band, vtune, step):
 def seed_run(cells, band, vtune, state, seed, step, only=None):
     """Spacing errors of one seed, in seconds, and the largest threshold shift that it drew."""
     circuit, shifts = mismatch.vary(cells, top(band, vtune), seed, only=only)
-    stop = SETTLE + (CYCLES + 1.5) / (TARGET_GHZ * 1e9)
+    stop = SETTLE + (CYCLES + 1.5) * SLOWEST / (TARGET_GHZ * 1e9)
     conditions = " ".join(f"v({name})={value:.6f}" for name, value in sorted(state.items()))
     body = [circuit, f".ic {conditions}", f".save {' '.join(f'v(ph{phase})' for phase in range(PHASES))}",
             f".tran {step:.3e} {stop:.3e} 0 {step:.3e} uic"]
@@ -79,7 +81,10 @@ def seed_run(cells, band, vtune, state, seed, step, only=None):
     for name in phases:
         rises = measure.crossings(time[kept], data[name][kept], vdd / 2, "rise")
         edges.append(rises[rises > SETTLE])
-    errors = measure.phase_spacing_errors(edges, CYCLES)
+    try:
+        errors = measure.phase_spacing_errors(edges, CYCLES)
+    except ValueError as error:
+        raise sim.SimulationError(f"seed {seed}: {error}") from None
     period = (edges[0][CYCLES] - edges[0][0]) / CYCLES
     largest = max(abs(value) for value, _ in shifts.values())
     return errors, period, largest
