@@ -1,0 +1,30 @@
+# Phase spacing failures
+
+The eight phases come from the four ring stages through one phase buffer on each ring node. A phase buffer is a NAND gate on the ring node and PH_EN, followed by an inverter that drives the lane load of 6 fF plus wire. A tap buffer on every ring node gives each node the same load. Each note below gives the symptom, the cause, the fix and the run that showed it. Every run is a schematic simulation with threshold mismatch of 15 mV on one fin, divided by the root of nfin, on every device.
+
+## Phase buffers and starving devices over their share
+
+The first run of the `phases` bench at tt, on phase buffers of 2 and 3 fins at the ring node, printed worst spacing errors of up to 4.1 ps for single seeds. It stopped at seed 139, whose free-running period was too long for the measuring window, so it printed no figure. Scratch runs at tt (band 8, VTUNE 0.3252 V) then varied one group of devices at a time over 10 seeds and gave the sigma of each adjacent spacing, as an rms over the eight spacings:
+
+| Devices varied | Sigma of a spacing |
+|---|---|
+| Phase buffers | 1.09 ps |
+| Phase buffers, NAND stage only | 1.02 ps |
+| Ring stages, starving devices M1 and M2 (96 fins) | 0.99 ps |
+| Ring stages, inverters M3 to M6 (16 fins) | 0.32 ps |
+| Ring stages, keepers M7 to M10 (20 fins) | 0.08 ps |
+| Taps and their dummy loads | 0.013 ps |
+| Bias, V-to-I and the testbench's bias loads | 0.015 ps |
+| Band banks | 0.005 ps |
+
+The NAND stage sees the slow edge of the starved ring node, so its threshold offset turns directly into a time offset. A starving device moves the current of both halves of its stage, and so two spacings half a period apart. The buffer's input devices now have 8 times their fins (M1 16, M3 and M4 24), and its inverter twice its fins (M5 20, M6 16), which brought the buffers' share to 0.36 ps in the same scratch runs (with M2 at 16 fins, since cut to 2 because it only holds the output low). The larger input adds load to every ring node, and the ring at band 8 and the same VTUNE ran 15 % slower (249.5 ps against 287.9 ps), so the bench's preset moved from band 8 to band 10 at tt.
+
+With the new buffers the `phases` bench gave 3.68 ps at tt and 4.57 ps at ff, over the 3 ps limit, and 2.64 ps at ss. The ring's starving devices now set most of the sigma, and they belong to the ring stage and the V-to-I. Five times their fins would bring their share from 0.99 ps to about 0.44 ps at the same gm/I, since the shift falls as the root of the fins. A 4:1 mirror from the V-to-I would then need its reference scaled as well, or the extra fins drawn at five times the length to keep the current.
+
+## Frequency spread between seeds
+
+Bias and V-to-I mismatch moved the free-running period from 203 ps to 300 ps over the 40 seeds at tt, with VTUNE held at the preset. In the locked loop VTUNE and the band take that out, so each seed's spacing errors are scaled by 250 ps over its own period before the statistics. The spacing errors of a starved ring follow its stage delay, so this is first-order. The unscaled figure is printed too, and it was 3.63 ps against 3.68 ps scaled at tt.
+
+## Measuring window too short for slow seeds
+
+Seed 139 at tt ran at a period over 275 ps, and the run held only four PH0 edges after the settling time, so the measurement raised an error and the bench failed. Every seed now runs for 1.4 times the target period per measured cycle.

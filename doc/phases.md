@@ -1,0 +1,78 @@
+# Phase spacing with mismatch
+
+The eight phases PH0 to PH7 are the ring nodes n0 to n7, each through its own phase buffer. Node nk lags
+n(k-1) by one stage delay, so in a perfect ring every adjacent spacing is an eighth of the period. Device
+threshold mismatch moves the stage delays and the buffers' switching points, and the `phases` bench
+measures what that does to the spacing, with no trim. The figure is from the schematic, with wire loads.
+
+## How the bench works
+
+The bench simulates the bias, V-to-I, ring stages, band banks, taps with their dummy loads and the phase
+buffers, each buffer loaded by 6 fF and its own wire, as the oscillator bench does. It takes these steps
+at each corner:
+
+1. `durix.tuning.preset` chooses the band and VTUNE for 4.0 GHz.
+2. One nominal run of 3 ns from a start with VMID and one ring pair set gives the voltage of every node.
+3. Each of 40 fixed seeds (101 to 140) draws a threshold shift for every device from a normal
+   distribution with a sigma of 15 mV divided by the root of its nfin, read from the netlist. Each
+   instance of a cell gets its own copy of the cell, so that no two instances share a draw.
+4. Each seed starts from the nominal node voltages with `uic`, settles for 0.75 ns and measures four
+   cycles of the rising edges of PH0 to PH7 at half of VDD, with a 2 ps maximum step.
+5. Each spacing error is the mean over those cycles of the time from PHk to PH(k+1), less the measured
+   period over 8. The last spacing runs from PH7 to the next PH0 edge.
+6. Each seed's errors are scaled to the 250 ps period (see below). For each of the eight spacings the
+   mean and sigma over the seeds are taken, and `spacing_3sigma_ps` is the worst abs(mean) + 3 sigma.
+
+The kit has no mismatch models, so the shift goes into BSIM-CMG's instance parameter `delvtrand`. A scratch
+run at tt on one fin (Vgs 0.35 V, Vds 0.7 V) showed that a positive `delvtrand` lowers the threshold: +15 mV
+raised the NMOS current from 6.60 uA to 7.88 uA and the PMOS current from 5.03 uA to 6.01 uA, and -15 mV
+lowered them to 5.42 uA and 4.15 uA. The bench therefore writes `delvtrand` as the negated shift, so that a
+positive shift slows the device. signoff passes the cells' device lines with their `nfin` and `l`, renamed
+to N for the OSDI device, and the bench adds `delvtrand` to each line of its copies.
+
+The free-running period of a seed moves with the bias and V-to-I mismatch, from 203 ps to 300 ps at tt
+with VTUNE fixed, which the band and VTUNE would take out in the locked loop. The bench scales each
+seed's spacing errors by 250 ps over its own period, since the errors of a starved ring follow its stage
+delay, and prints the unscaled figure as `unscaled_3sigma_ps` beside it.
+
+Run the bench with:
+
+```
+make phases CORNER=tt
+make phases-halfstep CORNER=tt
+```
+
+The second target reruns the same seeds with a 1 ps maximum step. Set `DURIX_PHASES_ONLY` to a pattern
+of device paths (for example `xph` or `xstage.*\.nm[12]$`) to vary only those devices, which splits the
+sigma by group. The bench writes every seed's period and raw spacing errors to `spacing.csv` in its run
+folder.
+
+## Results
+
+Every figure below is from one `signoff sim` run of the `phases` bench on the schematic, with the phase
+buffer of this release. The systematic part is the largest abs(mean) over the spacings and the sigma is
+the largest sigma.
+
+| Corner | Band, VTUNE | spacing_3sigma_ps | Unscaled | Systematic | Largest sigma | Period over seeds | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt (0.70 V, 25 C) | 10, 0.3439 V | 3.68 ps (unmet) | 3.63 ps | 0.26 ps | 1.14 ps | 203 to 300 ps | 774 s |
+| ss (0.665 V, 125 C) | 13, 0.2882 V | 2.64 ps | 2.63 ps | 0.26 ps | 0.80 ps | 220 to 284 ps | 760 s |
+| ff (0.735 V, -40 C) | 6, 0.3674 V | 4.57 ps (unmet) | 4.48 ps | 0.29 ps | 1.43 ps | 197 to 307 ps | 859 s |
+
+The limit is 3 ps at every corner. With 40 seeds the systematic part is mostly the sampling error of the
+mean (about sigma over the root of 40, or 0.18 ps at tt). The nominal run of the same bench, measured
+afterwards from its data, had no spacing error above 0.03 ps at tt, 0.05 ps at ss and 0.02 ps at ff.
+
+## Convergence
+
+A scratch run of seed 101 at tt (band 8, VTUNE 0.3252 V, the earlier phase buffer) agreed within 0.06 ps
+on every spacing between a settling time of 0.75 ns and one of 3 ns. Without mismatch the spacing errors
+were at most 0.04 ps after 0.75 ns.
+
+## What the figure needs
+
+At tt the ring stages' starving devices set most of the sigma. The scratch runs that varied one group of
+devices at a time are under "Phase buffers and starving devices over their share" in Phase spacing
+failures. The phase buffer's input devices were
+given eight times their fins for the same reason, which is the only change to the cells that this bench
+led to. The tap buffers and the band banks add less than 0.02 ps each.
