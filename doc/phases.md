@@ -33,7 +33,10 @@ to N for the OSDI device, and the bench adds `delvtrand` to each line of its cop
 The free-running period of a seed moves with the bias and V-to-I mismatch, from 203 ps to 300 ps at tt
 with VTUNE fixed, which the band and VTUNE would take out in the locked loop. The bench scales each
 seed's spacing errors by 250 ps over its own period, since the errors of a starved ring follow its stage
-delay, and prints the unscaled figure as `unscaled_3sigma_ps` beside it.
+delay, and prints the unscaled figure as `unscaled_3sigma_ps` beside it. The scaling is first-order. A
+scratch run of seed 101 at tt (band 10) ran at 273.4 ps with the preset VTUNE of 0.3439 V and at 249.0 ps
+with VTUNE at 0.439 V, and the scaled errors of the first were 0 % to 8 % larger than the errors of the
+second (2.33 ps against 2.17 ps on the largest spacing).
 
 Run the bench with:
 
@@ -64,6 +67,10 @@ mean (about sigma over the root of 40, or 0.18 ps at tt). The nominal run of the
 afterwards from its data, had no spacing error above 0.03 ps at tt, 0.05 ps at ss and 0.02 ps at ff.
 
 ## Convergence
+
+The `phases` bench at tt with the maximum step halved to 1 ps (`make phases-halfstep`) gave 3.677 ps
+against 3.676 ps at 2 ps, in 1288 s of CPU time. No seed's spacing error moved by more than 0.04 ps, and
+no period by more than 0.1 ps, so the 2 ps step is kept.
 
 A scratch run of seed 101 at tt (band 8, VTUNE 0.3252 V, the earlier phase buffer) agreed within 0.06 ps
 on every spacing between a settling time of 0.75 ns and one of 3 ns. Without mismatch the spacing errors
