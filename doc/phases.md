@@ -80,8 +80,8 @@ were at most 0.04 ps after 0.75 ns.
 
 At tt the ring stages' starving devices (M1 and M2, 96 fins) set most of the sigma, and they need about
 five times their fins. At ff, with their shifts drawn for 480 fins at their present size and bias, the
-bench script gave 2.45 ps against 4.57 ps, in a scratch run on the cells of the ff run. The scratch runs that varied one group of
-devices at a time are under "Phase buffers and starving devices over their share" in Phase spacing
-failures. The phase buffer's input devices were
-given eight times their fins for the same reason, which is the only change to the cells that this bench
-led to. The tap buffers and the band banks add less than 0.02 ps each.
+bench script gave 2.45 ps against 4.57 ps, in a scratch run on the cells of the ff run. The phase
+buffer's input devices were given eight times their fins, which is the only change to the cells that this
+bench led to. The tap buffers and the band banks add less than 0.02 ps each. The scratch runs that varied
+one group of devices at a time are under "Phase buffers and starving devices over their share" in Phase
+spacing failures.
