@@ -17,7 +17,15 @@ The first run of the `phases` bench at tt, on phase buffers of 2 and 3 fins at t
 | Bias, V-to-I and the testbench's bias loads | 0.015 ps |
 | Band banks | 0.005 ps |
 
-The NAND stage sees the slow edge of the starved ring node, so its threshold offset turns directly into a time offset. A starving device moves the current of both halves of its stage, and so two spacings half a period apart. The buffer's input devices now have 8 times their fins (M1 16, M3 and M4 24), and its inverter twice its fins (M5 20, M6 16), which brought the buffers' share to 0.36 ps in the same scratch runs (with M2 at 16 fins, since cut to 2 because it only holds the output low). The larger input adds load to every ring node, and the ring at band 8 and the same VTUNE ran 15 % slower (249.5 ps against 287.9 ps), so the bench's preset moved from band 8 to band 10 at tt. The `oscillator` bench at ss with the new buffers gave 4.80 GHz at the top of band 15 (5.82 GHz before), a smallest band overlap of 46.5 % and a Kvco of 1.78 GHz/V in band 13, so the output range still holds at the slow corner.
+The NAND stage sees the slow edge of the starved ring node, so its threshold offset turns directly into a time offset. A starving device moves the current of both halves of its stage, and so two spacings half a period apart. The buffer's input devices now have 8 times their fins (M1 16, M3 and M4 24), and its inverter twice its fins (M5 20, M6 16), which brought the buffers' share to 0.36 ps in the same scratch runs (with M2 at 16 fins, since cut to 2 because it only holds the output low). The larger input adds load to every ring node, and the ring at band 8 and the same VTUNE ran 15 % slower (249.5 ps against 287.9 ps), so the bench's preset moved from band 8 to band 10 at tt. The `oscillator` bench with the new buffers still meets its rows at every corner:
+
+| Corner | Lowest frequency | Highest frequency | Smallest overlap | Kvco near 4.0 GHz |
+|---|---|---|---|---|
+| tt | 0.922 GHz (0.976 before) | 5.545 GHz (6.823 before) | 70.9 % | 3.17 GHz/V |
+| ss | 0.771 GHz (0.806 before) | 4.802 GHz (5.822 before) | 46.5 % | 1.78 GHz/V |
+| ff | 1.340 GHz (1.448 before) | 6.478 GHz (8.113 before) | 79.7 % | 5.17 GHz/V |
+
+The lower Kvco moves the loop's bandwidth and gain, and the model, loop, divider and ring noise benches have not been rerun on these buffers.
 
 With the new buffers the `phases` bench gave 3.68 ps at tt and 4.57 ps at ff, over the 3 ps limit, and 2.64 ps at ss. The ring's starving devices now set most of the sigma, and they belong to the ring stage and the V-to-I. Five times their fins would bring their share from 0.99 ps to about 0.44 ps at the same gm/I, since the shift falls as the root of the fins. The 4:1 mirror from the V-to-I would then need its reference scaled as well, to keep the current. A scratch run of the `phases` bench script at ff, on the cells and header of the bench's ff run, drew the starving devices' shifts with the sigma of 480 fins while keeping their 96 fins, and gave 2.45 ps (largest sigma 0.77 ps) against 4.57 ps. A first scratch attempt that gave the starving devices 480 fins at five times the length changed the stage's bias instead, ran seed 101 at 312 ps and failed on seed 102 with its phases out of order, so it says nothing about mismatch and was dropped.
 
