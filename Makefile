@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x model-halfstep ring-noise noise noise-plot flow layout-plot clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x model-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep clean
 
 all: netlists model logic
 
@@ -60,6 +60,13 @@ loop-wire2x: netlists
 # Model bench with the model's maximum time step halved
 model-halfstep: netlists model
 	DURIX_MODEL_STEP=1e-12 signoff sim signoff/durix.toml model --corner $(CORNER)
+
+phases: netlists
+	signoff sim signoff/durix.toml phases --corner $(CORNER)
+
+# Same seeds with the maximum time step halved, to show that the spacing figure has converged
+phases-halfstep: netlists
+	DURIX_PHASES_STEP=1e-12 signoff sim signoff/durix.toml phases --corner $(CORNER)
 
 ring-noise: netlists
 	signoff sim signoff/durix.toml ring_noise --corner $(CORNER)
