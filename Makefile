@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep ring-noise clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep cycles cycles-halfstep ring-noise clean
 
 all: netlists model logic
 
@@ -52,6 +52,13 @@ loop: netlists
 # Same loop with the maximum time step halved, to show that its figures have converged
 loop-halfstep: netlists
 	DURIX_LOOP_STEP=1e-12 signoff sim signoff/durix.toml loop --corner $(CORNER) --at wire=1.5e-16
+
+cycles: netlists model
+	signoff sim signoff/durix.toml cycles --corner $(CORNER)
+
+# Same cycles with the transistor deck's maximum time step halved
+cycles-halfstep: netlists model
+	DURIX_CYCLES_STEP=1e-12 signoff sim signoff/durix.toml cycles --corner $(CORNER)
 
 ring-noise: netlists
 	signoff sim signoff/durix.toml ring_noise --corner $(CORNER)

@@ -27,29 +27,36 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def reference_start(vdd):
+def reference_start(vdd, lead_ps=STEP_PS, jump=None, fb="fb", release="div_rst", enable="pump_en"):
     """Bench circuit that starts REFCLK from the second FB edge after release, so that its first rising edge
-    leads the third FB edge by about STEP_PS.
+    leads the third FB edge by about lead_ps.
 
     A clock of fixed phase would need a probe run to find where FB lands, because the ring's phase at the
     release is not known in advance. Here a ramp of 1 V/ns starts at the second FB edge and both REFCLK and
     the pump enable are functions of it, so the reference runs free at exactly REF_PERIOD from then on.
+    jump, as (edge, ps), advances the reference by ps a quarter period after its rising edge of that number,
+    while REFCLK is high and flat. fb, release and enable name the nets that the circuit uses.
     """
     period_ns = REF_PERIOD * 1e9
-    offset_ns = STEP_PS * 1e-3
+    offset_ns = lead_ps * 1e-3
     enable_ns = period_ns - offset_ns - period_ns / 4
     sharp = 2.2 * period_ns / (2 * np.pi * EDGE * 1e9)
+    phase = f"v(ramp) + {offset_ns}"
+    if jump:
+        edge, size_ps = jump
+        at_ns = edge * period_ns - offset_ns + period_ns / 4
+        phase += f" + {size_ps * 1e-3} * 0.5 * (1 + tanh((v(ramp) - {at_ns:.4f}) / {EDGE * 1e9 / 2:.4f}))"
     return [
         # Count FB edges after release
-        "afb [fb div_rst] [fb_digital rst_digital] sense",
-        f".model sense adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)",
-        "aone one pullup",
+        f"afb [{fb} {release}] [fb_digital rst_digital] start_sense",
+        f".model start_sense adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)",
+        "aone start_one pullup",
         ".model pullup d_pullup(load=1e-15)",
-        "afirst one fb_digital null rst_digital first null edge_flop",
+        "afirst start_one fb_digital null rst_digital first null edge_flop",
         "asecond first fb_digital null rst_digital second null edge_flop",
         ".model edge_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
-        "aarm [second] [arm] drive",
-        ".model drive dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)",
+        "aarm [second] [arm] start_drive",
+        ".model start_drive dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)",
 
         # Ramp of 1 V/ns from the second FB edge
         "gramp 0 ramp arm 0 1m",
@@ -57,19 +64,20 @@ def reference_start(vdd):
         "rramp ramp 0 1e12",
 
         # Reference and pump enable as functions of the ramp
-        f"brefclk refsource 0 V = {vdd} * 0.5 * (1 + tanh({sharp:.4f} * sin(2 * pi * (v(ramp) + {offset_ns}) / {period_ns})))",
+        f"brefclk refsource 0 V = {vdd} * 0.5 * (1 + tanh({sharp:.4f} * sin(2 * pi * ({phase}) / {period_ns})))",
         "rref refsource refclk 100",
         f"bpumpen pumpensource 0 V = {vdd} * 0.5 * (1 + tanh({2.2 / (EDGE * 1e9):.4f} * (v(ramp) - {enable_ns:.4f})))",
-        "rpumpen pumpensource pump_en 100",
+        f"rpumpen pumpensource {enable} 100",
     ]
 
 
-def bench(vdd, band, vtune, stop, step):
+def bench(vdd, band, vtune, stop, step, lead_ps=STEP_PS, jump=None, start=None):
     """The testbench around durix_pll: static codes through 1 kohm, 6 fF on every phase.
 
     VDD ramps from 0 V, because the TSPC divider has no operating point of its own, and the filter and VMID
-    start at their preset voltages.
+    start at their preset voltages. start, as {node: volts}, replaces the filter's preset.
     """
+    start = start or {"xdut.vctrl": vtune}
     codes = {f"p{i}": bit for i, bit in enumerate(bits(P, 3))}
     codes |= {f"s{i}": bit for i, bit in enumerate(bits(S, 3))}
     codes |= {f"bandt{i}": int(i < band) for i in range(15)}
@@ -82,7 +90,7 @@ def bench(vdd, band, vtune, stop, step):
         "vhigh high 0 PWL(0 0 100p {vdd})",
         f"vdivrst divrstsource 0 PWL(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + EDGE:.6e} 0)",
         "rdivrst divrstsource div_rst 100",
-        *reference_start(vdd),
+        *reference_start(vdd, lead_ps, jump),
     ]
     lines += [f"r{name} {'high' if level else 'low'} {name} 1k" for name, level in codes.items()]
     lines += [f"cload{i} ph{i} 0 {LOAD}" for i in range(8)]
@@ -94,7 +102,7 @@ def bench(vdd, band, vtune, stop, step):
         f"xdut vdd 0 refclk {phases} fb late p0 p1 p2 s0 s1 s2",
         "+ " + " ".join(f"bandt{i}" for i in range(15)),
         "+ icp0 icp1 icp2 icp3 icp4 pump_en hold ph_en div_rst durix_pll",
-        f".ic v(xdut.vctrl)={vtune:.6f} v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0",
+        ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in start.items()) + f" v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0",
         ".save v(xdut.ref) v(fb) v(late) v(xdut.vtune) v(ph0) v(pump_en) i(vsup)",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
     ]

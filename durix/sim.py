@@ -44,15 +44,16 @@ def deck(body, title, levels=()):
     return "\n".join(lines + [body.strip(), ".end", ""])
 
 
-def run(text, stem, vectors, minutes=30):
+def run(text, stem, vectors, minutes=30, setup=()):
     """Run a deck whose body holds its analysis, and return {vector: array} with 'time' (or the sweep) first.
 
-    The deck must not hold a .control section: one is added that runs it and writes the vectors.
+    The deck must not hold a .control section: one is added that runs it and writes the vectors, after
+    the setup commands (pre_osdi lines, for example).
     """
     where = folder()
     data = where / f"{stem}.dat"
     data.unlink(missing_ok=True)
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
+    control = [".control", *setup, "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
                f"wrdata {data.name} " + " ".join(vectors), ".endc"]
     text = text.replace("\n.end\n", "\n" + "\n".join(control) + "\n.end\n")
     (where / f"{stem}.sp").write_text(text)

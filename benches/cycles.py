@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""Locked cycles on transistors against the model"""
+
+import os
+import resource
+import sys
+
+import numpy as np
+
+from benches import loop
+from durix import cycles, measure, model, sim
+
+N = loop.N
+TARGET_HZ = 4.0e9
+REF_PERIOD = loop.REF_PERIOD
+RELEASE = loop.RELEASE
+
+# Settling run of the model
+SETTLE_LEAD_PS = loop.STEP_PS
+SETTLE_TIME = 400e-9
+HOLD_CYCLES = 16
+
+# Cycles started in lock, in both runs
+LOCKED_CYCLES = 8
+STEP_PS = 30.0
+AFTER_CYCLES = 16
+BASELINE_CYCLES = 4
+EDGES = LOCKED_CYCLES + AFTER_CYCLES + 1
+
+# The transistor deck sees REF after the reference buffer, about 10 ps later than the model does
+REF_BUFFER_PS = 10.0
+
+# Lines of the model's deck that serve its controller, replaced here by fixed codes and a counter
+CONTROLLER_LINES = ("vref", "rref", "alogic", ".model logic", "adrive", ".ic")
+
+MODEL_VECTORS = ["v(refclk)", "v(fb_a)", "v(pump_en_a)", "v(vctrl)", "v(vtune)", "v(nfilter#zero)"]
+TRANSISTOR_VECTORS = ["v(xdut.ref)", "v(fb)", "v(pump_en)", "v(ph0)", "v(xdut.vctrl)", "v(xdut.vtune)",
+                      "v(xdut.xlf.c1top)"]
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def fit_corner(vdd, rscale, cscale):
+    """Measure the blocks on transistors at the corner and return the model's fit."""
+    print(f"measuring {model.BANDS} bands of the ring at VMID and both window ends", flush=True)
+    bands = model.fit_bands(model.measure_oscillator("cycles_bands"))
+
+    print("measuring the pump, its leakage and the HOLD clamp at DC", flush=True)
+    pump = model.measure_pump(stem="cycles_pump")
+    unit_up, unit_down, mismatch = model.fit_pump(pump["up"], pump["down"])
+    print(f"  unit current up {unit_up * 1e6:.4f} uA, down {unit_down * 1e6:.4f} uA ({mismatch:+.3f} %)", flush=True)
+
+    print("measuring the PFD and the divider", flush=True)
+    pulse, pfd_offset = model.measure_pfd()
+    timing = model.measure_divider("cycles_divider")
+    delay, extra, _ = timing[N]
+    top = max(model.band_frequency(bands, model.BANDS - 1, offset) for offset in model.OFFSETS)
+    fmax, bound = model.measure_fmax(top, "cycles_fmax")
+    print(f"  reset pulse {pulse * 1e12:.1f} ps, static offset {pfd_offset * 1e12:+.2f} ps, divider delay "
+          f"{delay * 1e12:.1f} ps at N = {N}, fmax {'at least ' if bound else ''}{fmax * 1e-9:.3f} GHz", flush=True)
+    print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
+    return {"vdd": vdd, "rscale": rscale, "cscale": cscale, "bands": bands, "unit_up": unit_up,
+            "unit_down": unit_down, "pump_leak": pump["pump_leak"], "hold_leak": pump["hold_leak"],
+            "hold_ron": pump["hold_ron"], "reset_pulse": pulse, "pfd_offset": pfd_offset, "divider_delay": delay,
+            "first_extra": extra, "fmax": fmax}
+
+
+def without(text, names):
+    """The deck's lines less those that start with any of names, each of which must be found."""
+    lines = text.split("\n")
+    kept = [line for line in lines if not any(line.startswith(name + " ") for name in names)]
+    for name in names:
+        if not any(line.startswith(name + " ") for line in lines):
+            raise sim.SimulationError(f"the model's deck has no line {name!r} to replace")
+    return kept
+
+
+def behavioural(fit, band, start, lead_ps, jump, stop):
+    """The model's loop with fixed codes, an XSPICE counter as divider and the loop bench's reference start."""
+    vdd = fit["vdd"]
+    p, s = model.codes(N)
+    lines = without(model.model_deck(fit, model.MODEL_STEP), CONTROLLER_LINES)
+    lines += [
+        # Codes and the held inputs
+        *[f"vband{bit} bandt{bit}_a 0 {vdd if bit < band else 0}" for bit in range(15)],
+        *[f"vicp{bit} icp{bit}_a 0 {vdd if (N >> bit) & 1 else 0}" for bit in range(5)],
+        "vhold hold_a 0 0",
+        "vshift shift_a 0 0",
+
+        # Divider released as in the transistor deck
+        f"vrelease div_rst_a 0 PWL(0 {vdd} {RELEASE:.6e} {vdd} {RELEASE + loop.EDGE:.6e} 0)",
+        "areleasein [div_rst_a] [div_rst] sense",
+        "adivide vco fb_raw divide",
+        f".model divide d_fdiv(div_factor={4 * p - s} high_cycles={N // 2} i_count=0 rise_delay=1e-12 fall_delay=1e-12)",
+        "afirstlow fb_first low",
+        "afbout [fb] [fb_a] drive",
+        "aenable [pump_en_a] [pump_en] sense",
+
+        # Reference from the second FB edge
+        *loop.reference_start(vdd, lead_ps, jump, fb="fb_a", release="div_rst_a", enable="pump_en_a"),
+        ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in start.items()) + " v(ramp)=0",
+        f".tran {model.MODEL_STEP:.3e} {stop:.6e} 0 {model.MODEL_STEP:.3e}",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def run_model(fit, band, start, lead_ps, jump, stop, stem):
+    setup = [f"pre_osdi {path}" for path in model.compiled() if path.suffix == ".osdi"]
+    data = sim.run(behavioural(fit, band, start, lead_ps, jump, stop), stem, MODEL_VECTORS, minutes=20, setup=setup)
+    log = (sim.folder() / f"{stem}.log").read_text()
+    trouble = [line for line in log.splitlines() if model.FAILURES.search(line)]
+    if trouble:
+        raise sim.SimulationError(f"{stem}: {trouble[0].strip()}")
+    return data
+
+
+def edges_of(data, vdd, ref, fb, enable, count=None):
+    """REF edges after the pump enable (the first count of them), and the phase error at each."""
+    time = data["time"]
+    enabled = measure.crossings(time, data[enable], vdd / 2, "rise")
+    if enabled.size != 1:
+        raise sim.SimulationError(f"the pump was enabled {enabled.size} times")
+    ref_edges = measure.crossings(time, data[ref], vdd / 2, "rise")
+    fb_edges = measure.crossings(time, data[fb], vdd / 2, "rise")
+    ref_edges = ref_edges[(ref_edges > enabled[0]) & (ref_edges < fb_edges[-1] + REF_PERIOD / 2)]
+    if count is not None:
+        if ref_edges.size < count:
+            raise sim.SimulationError(f"{ref_edges.size} reference edges after the pump enable, fewer than {count}")
+        ref_edges = ref_edges[:count]
+    return ref_edges, measure.phase_error(ref_edges, fb_edges)
+
+
+def settle(fit, band, vtune):
+    """The model's settling run from a phase step; return its figures and its settled state."""
+    vdd = fit["vdd"]
+    stop = RELEASE + 2.5 * REF_PERIOD + SETTLE_TIME
+    print(f"model: settling from a {SETTLE_LEAD_PS:.0f} ps step at N = {N}, band {band}, VTUNE {vtune:.4f} V, "
+          f"{stop * 1e9:.0f} ns", flush=True)
+    data = run_model(fit, band, {"vctrl": vtune, "vtune": vtune}, SETTLE_LEAD_PS, None, stop, "cycles_settle")
+    ref, errors = edges_of(data, vdd, "v(refclk)", "v(fb_a)", "v(pump_en_a)")
+    if errors.size < HOLD_CYCLES + 2:
+        raise sim.SimulationError(f"the settling run gave {errors.size} reference edges")
+    offset = float(np.mean(errors[-HOLD_CYCLES:]))
+    hold = measure.hold_error(errors, HOLD_CYCLES)
+
+    # Take the state just before the last reference edge, with the pump quiet
+    moment = ref[-1] - REF_PERIOD / 8
+    state = {node: float(np.interp(moment, data["time"], data[f"v({node})"])) for node in ("vctrl", "vtune")}
+    state["zero"] = float(np.interp(moment, data["time"], data["v(nfilter#zero)"]))
+    print(f"model: first phase error {errors[0] * 1e12:.1f} ps, settled offset {offset * 1e12:+.2f} ps over "
+          f"{errors.size} reference edges", flush=True)
+    print(f"model: settled VCTRL {state['vctrl']:.5f} V, VTUNE {state['vtune']:.5f} V, C1 {state['zero']:.5f} V",
+          flush=True)
+    return hold, offset, SETTLE_LEAD_PS * 1e-12 - errors[0], state
+
+
+def stepped(ref, errors):
+    """Figures of the cycles started in lock: halving time, baseline and deviations after the step."""
+    before, after = errors[:LOCKED_CYCLES + 1], errors[LOCKED_CYCLES + 1:]
+    baseline = before[-BASELINE_CYCLES:]
+    halving = cycles.settled_halving(ref[LOCKED_CYCLES + 1:], after, baseline)
+    return halving, after - np.mean(baseline)
+
+
+def main():
+    corner, vdd, temp, params = sim.corner()
+    rscale, cscale = params.get("rscale", 1.0), params.get("cscale", 1.0)
+    step = float(os.environ.get("DURIX_CYCLES_STEP", loop.MAX_STEP))
+    print(f"cycles bench at {corner}: VDD {vdd} V, {temp} C, rscale {rscale}, cscale {cscale}, "
+          f"wire {params.get('wire')}", flush=True)
+
+    # Fit the model at the corner
+    fit = fit_corner(vdd, rscale, cscale)
+    band, tune, kvco = model.lock_point(fit["bands"], TARGET_HZ)
+    print(f"model: {TARGET_HZ * 1e-9:.1f} GHz in band {band} at VMID{tune:+.4f} V, Kvco {kvco * 1e-9:.3f} GHz/V",
+          flush=True)
+
+    # Settle the model from a phase step
+    hold, offset, latency, state = settle(fit, band, vdd / 2 + tune)
+    print(f"model: largest deviation from the mean over the last {HOLD_CYCLES} cycles {hold * 1e12:.3f} ps", flush=True)
+    sim.report("settle_hold_ps", hold * 1e12)
+    print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
+
+    # Step the model from its settled state
+    jump = (LOCKED_CYCLES + 1, STEP_PS)
+    stop = RELEASE + (EDGES + 2) * REF_PERIOD
+    print(f"model: {LOCKED_CYCLES} cycles from the settled state, a {STEP_PS:.0f} ps reference step, "
+          f"{AFTER_CYCLES} cycles", flush=True)
+    data = run_model(fit, band, {"vctrl": state["vctrl"], "vtune": state["vtune"]},
+                     offset * 1e12 + latency * 1e12, jump, stop, "cycles_model_step")
+    ref, errors = edges_of(data, vdd, "v(refclk)", "v(fb_a)", "v(pump_en_a)", EDGES)
+    model_halving, model_deviations = stepped(ref, errors)
+    print(f"model: first phase error {errors[0] * 1e12:+.2f} ps, {model_deviations[0] * 1e12:+.2f} ps after the step, "
+          f"halved in {model_halving * 1e9:.3f} ns", flush=True)
+    sim.report("model_halving_ns", model_halving * 1e9)
+
+    # Same cycles on transistors
+    start = {"xdut.vctrl": state["vctrl"], "xdut.vtune": state["vtune"], "xdut.xlf.c1top": state["zero"]}
+    lead_ps = (offset + latency) * 1e12 + REF_BUFFER_PS
+    print(f"transistors: durix_pll from the model's settled state, band {band}, {step * 1e12:.2f} ps maximum step, "
+          f"{stop * 1e9:.0f} ns", flush=True)
+    before = cpu_seconds()
+    text = sim.deck(loop.bench(vdd, band, state["vtune"], stop, step, lead_ps, jump, start),
+                    f"durix_pll cycles in lock, N = {N}, band {band}", loop.LEVELS)
+    data = sim.run(text, "cycles_transistors", TRANSISTOR_VECTORS, minutes=60)
+    print(f"transistors: {cpu_seconds() - before:.0f} s of ngspice CPU time", flush=True)
+    ref, errors = edges_of(data, vdd, "v(xdut.ref)", "v(fb)", "v(pump_en)", EDGES)
+    halving, deviations = stepped(ref, errors)
+    ph0 = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, "rise")
+    counts = measure.period_counts(ph0, ref)
+    wrong = cycles.correction_wrong(deviations, STEP_PS * 1e-12)
+    print(f"transistors: first phase error {errors[0] * 1e12:+.2f} ps, {deviations[0] * 1e12:+.2f} ps after the step, "
+          f"{deviations[-1] * 1e12:+.2f} ps at the last edge", flush=True)
+    print(f"transistors: PH0 edges in the {counts.size} reference periods: {' '.join(map(str, counts))}", flush=True)
+    print(f"transistors: correction after the step {'of the wrong sign' if wrong else 'of the right sign'}", flush=True)
+    sim.report("cycle_errors", cycles.count_errors(ph0, ref, N) + wrong)
+
+    settled = ph0[(ph0 >= ref[0]) & (ph0 < ref[LOCKED_CYCLES])]
+    amplitude, period = cycles.timing_modulation(settled, N)
+    spur = cycles.spur_dbc(settled, N)
+    print(f"transistors: PH0 timing modulation at 250 MHz {amplitude * 1e12:.4f} ps peak over {LOCKED_CYCLES} cycles "
+          f"before the step, carrier {1e-9 / period:.4f} GHz", flush=True)
+    print(f"transistors: reference spur {spur:.2f} dBc, the first sideband of that timing modulation taken as "
+          "narrow-band phase modulation", flush=True)
+    sim.report("ref_spur_dbc", spur)
+
+    print(f"transistors: phase error halved in {halving * 1e9:.3f} ns after the step, "
+          f"model {model_halving * 1e9:.3f} ns", flush=True)
+    sim.report("transistor_halving_ns", halving * 1e9)
+    sim.report("agreement_pct", cycles.agreement_pct(model_halving, halving))
+    print(f"CPU time of the simulations: {cpu_seconds():.0f} s", flush=True)
+    sim.report("cpu_s", cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, ValueError) as error:
+        print(f"cycles bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,80 @@
+"""Locked-loop cycle measurements"""
+
+import numpy as np
+
+from durix import measure
+
+
+def count_errors(clock_edges, reference_edges, n):
+    """Reference periods that hold other than n rising clock edges."""
+    n = measure._count(n, "n", 1)
+    counts = measure.period_counts(clock_edges, reference_edges)
+    return int(np.count_nonzero(counts != n))
+
+
+def correction_wrong(deviations, step):
+    """1 when the loop does not pull a phase step back, else 0.
+
+    deviations are the phase errors at the reference edges after the step, less the settled error
+    before it, and step is the error that the step adds. The first deviation must carry the step's
+    sign, and the mean over the later half must lie nearer zero than the first, on the same side or past it.
+    """
+    deviations = measure._series(deviations, "deviations", 2)
+    step = measure._number(step, "step")
+    if step == 0:
+        raise ValueError("the step is zero, so it has no sign")
+    sign = np.sign(step)
+    seen = deviations[0] * sign > 0
+    later = float(np.mean(deviations[deviations.size // 2:]))
+    pulled = (later - deviations[0]) * sign < 0
+    return int(not (seen and pulled))
+
+
+def settled_halving(times, errors, before):
+    """Time for the phase error after a step to halve, from the first reference edge after the step.
+
+    errors are taken from the settled error, the mean of `before`, and interpolated between edges.
+    """
+    before = measure._series(before, "errors before the step", 1)
+    errors = measure._series(errors, "errors after the step")
+    return measure.halving_time(times, errors - np.mean(before))
+
+
+def agreement_pct(model, transistors):
+    """Model against transistors, in percent of the transistors' figure."""
+    model = measure._number(model, "model")
+    transistors = measure._number(transistors, "transistors")
+    if model <= 0 or transistors <= 0:
+        raise ValueError("both times must be positive")
+    return float(100 * abs(model - transistors) / transistors)
+
+
+def timing_modulation(edges, n):
+    """Peak timing error of a clock's edges at 1/n of its own rate, and its period, in seconds.
+
+    The edge times are fitted by least squares to a start, a period, a slow drift of the period,
+    and a cosine and sine of the edge number at 1/n of the clock rate.
+    """
+    n = measure._count(n, "n", 3)
+    edges = measure._increasing(edges, "edges", 2 * n + 1)
+    index = np.arange(edges.size, dtype=float)
+    angle = 2 * np.pi * index / n
+    basis = np.c_[np.ones_like(index), index, index * index, np.cos(angle), np.sin(angle)]
+    coefficients, *_ = np.linalg.lstsq(basis, edges - edges[0], rcond=None)
+    period = float(coefficients[1])
+    if period <= 0:
+        raise ValueError("the edges give no positive period")
+    return float(np.hypot(coefficients[3], coefficients[4])), period
+
+
+def spur_dbc(edges, n):
+    """Sideband at 1/n of a clock's rate, relative to the carrier, from its edge times.
+
+    Narrow-band phase modulation of peak beta puts each sideband at beta / 2 of the carrier, and a peak
+    timing error a on a period T gives beta = 2 pi a / T.
+    """
+    amplitude, period = timing_modulation(edges, n)
+    beta = 2 * np.pi * amplitude / period
+    if beta == 0:
+        raise ValueError("the edges carry no modulation at all")
+    return float(20 * np.log10(beta / 2))
