@@ -52,15 +52,17 @@ def agreement_pct(model, transistors):
 def timing_modulation(edges, n):
     """Peak timing error of a clock's edges at 1/n of its own rate, and its period, in seconds.
 
-    The edge times are fitted by least squares to a start, a period, a slow drift of the period,
-    and a cosine and sine of the edge number at 1/n of the clock rate.
+    The edge times are fitted by least squares to a start, a period, a slow drift of the period and
+    every harmonic of 1/n of the clock rate, so that the higher harmonics can't leak into the first.
     """
     n = measure._count(n, "n", 3)
     edges = measure._increasing(edges, "edges", 2 * n + 1)
     index = np.arange(edges.size, dtype=float)
-    angle = 2 * np.pi * index / n
-    basis = np.c_[np.ones_like(index), index, index * index, np.cos(angle), np.sin(angle)]
-    coefficients, *_ = np.linalg.lstsq(basis, edges - edges[0], rcond=None)
+    columns = [np.ones_like(index), index, index * index]
+    for harmonic in range(1, n // 2 + 1):
+        angle = 2 * np.pi * harmonic * index / n
+        columns += [np.cos(angle)] if 2 * harmonic == n else [np.cos(angle), np.sin(angle)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), edges - edges[0], rcond=None)
     period = float(coefficients[1])
     if period <= 0:
         raise ValueError("the edges give no positive period")
