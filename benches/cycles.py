@@ -14,6 +14,7 @@ N = loop.N
 TARGET_HZ = 4.0e9
 REF_PERIOD = loop.REF_PERIOD
 RELEASE = loop.RELEASE
+LEVELS = loop.LEVELS
 
 # Settling run of the model
 SETTLE_LEAD_PS = loop.STEP_PS
@@ -206,7 +207,7 @@ def main():
           f"{stop * 1e9:.0f} ns", flush=True)
     before = cpu_seconds()
     text = sim.deck(loop.bench(vdd, band, state["vtune"], stop, step, lead_ps, jump, start),
-                    f"durix_pll cycles in lock, N = {N}, band {band}", loop.LEVELS)
+                    f"durix_pll cycles in lock, N = {N}, band {band}", LEVELS)
     data = sim.run(text, "cycles_transistors", TRANSISTOR_VECTORS, minutes=60)
     print(f"transistors: {cpu_seconds() - before:.0f} s of ngspice CPU time", flush=True)
     ref, errors = edges_of(data, vdd, "v(xdut.ref)", "v(fb)", "v(pump_en)", EDGES)
