@@ -35,8 +35,7 @@ REF_BUFFER_PS = 10.0
 CONTROLLER_LINES = ("vref", "rref", "alogic", ".model logic", "adrive", ".ic")
 
 MODEL_VECTORS = ["v(refclk)", "v(fb_a)", "v(pump_en_a)", "v(vctrl)", "v(vtune)", "v(nfilter#zero)"]
-TRANSISTOR_VECTORS = ["v(xdut.ref)", "v(fb)", "v(pump_en)", "v(ph0)", "v(xdut.vctrl)", "v(xdut.vtune)",
-                      "v(xdut.xlf.c1top)"]
+TRANSISTOR_VECTORS = ["v(xdut.ref)", "v(fb)", "v(pump_en)", "v(ph0)", "v(xdut.vtune)"]
 
 
 def cpu_seconds():
