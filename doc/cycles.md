@@ -63,3 +63,35 @@ to show that its figures have converged. It takes about twice the transistor run
 part of CI.
 
 ## Results
+Each figure below comes from one `signoff sim signoff/durix.toml cycles` run at the corner, on the
+schematic of this release, with a 2 ps maximum step on the transistors. The ff run and the step-halving
+run (`make cycles-halfstep`) have not been made.
+
+| Figure | Limit | tt | ss | Run |
+|---|---|---|---|---|
+| `settle_hold_ps` | at most 5 ps | 1.21 ps | 1.66 ps | model |
+| `cycle_errors` | 0 | 0 | 0 | transistors |
+| `ref_spur_dbc` | at most -35 dBc | -67.7 dBc | -59.8 dBc | transistors, periodic timing error as narrow-band phase modulation |
+| Halving time after the 30 ps step | | 14.80 ns | 21.20 ns | model |
+| Halving time after the 30 ps step | | 12.81 ns | 15.08 ns | transistors |
+| `agreement_pct` | at most 20 % | 15.6 % | 40.6 % (unmet) | model and transistors |
+| Band, settled VTUNE | | 8, 0.3272 V | 10, 0.3911 V | model |
+| CPU time | | 2832 s | 2876 s | whole bench |
+
+Of the CPU time, the block measurements took about 1070 s at tt and 1170 s at ss, the two model runs
+about 15 s, and the transistor cycles 1749 s and 1704 s. The bench therefore takes about 47 minutes a
+corner, over the 25 minutes that the plan gives it.
+
+At ss the transistors do not start in their own lock. At the model's settled VTUNE their ring runs at
+4.0029 GHz over the 8 cycles before the step (the ring alone, in the oscillator fixture, ran at
+4.0034 GHz there), while the model's fit puts 4.000 GHz at that voltage. The quadratic through the
+window ends and VMID of band 10 misses the ring by about 0.08 % near VMID + 0.059 V. The transistor
+loop therefore pulls in from a 3 MHz frequency error while it answers the step. Its phase error drifts by
+about -2.5 ps a cycle before the step and goes on towards -23 ps after it, so the error halves sooner
+than the step alone would make it. The model's halving time at ss is not in question, because the model
+starts in its own lock. At tt the same drift is about -0.8 ps a cycle and the agreement holds.
+
+Note that at tt a PH0 edge lies 29 ps ahead of each reference edge in lock. The 30 ps step brings the
+next reference edge to within 3.2 ps of that PH0 edge, so a step a few picoseconds larger would move one
+PH0 edge into the previous reference period and read as two cycle errors, although the divider counts
+correctly.
