@@ -83,8 +83,8 @@ about 15 s, and the transistor cycles 1749 s and 1704 s. The bench therefore tak
 corner, over the 25 minutes that the plan gives it.
 
 At ss the transistors do not start in their own lock. At the model's settled VTUNE their ring runs at
-4.0029 GHz over the 8 cycles before the step (the ring alone, in the oscillator fixture, ran at
-4.0034 GHz there), while the model's fit puts 4.000 GHz at that voltage. The quadratic through the
+4.0029 GHz over the 8 cycles before the step (one run of `durix.tuning.curves` outside the
+bench, on the ring alone with the same ss netlist, read 4.0034 GHz there), while the model's fit puts 4.000 GHz at that voltage. The quadratic through the
 window ends and VMID of band 10 misses the ring by about 0.08 % near VMID + 0.059 V. The transistor
 loop therefore pulls in from a 3 MHz frequency error while it answers the step. Its phase error drifts by
 about -2.5 ps a cycle before the step and goes on towards -23 ps after it, so the error halves sooner
