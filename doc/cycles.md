@@ -64,8 +64,10 @@ part of CI.
 
 ## Results
 Each figure below comes from one `signoff sim signoff/durix.toml cycles` run at the corner, on the
-schematic of this release, with a 2 ps maximum step on the transistors. The ff run and the step-halving
-run (`make cycles-halfstep`) have not been made.
+schematic of this release, with a 2 ps maximum step on the transistors. The run at ff was stopped
+during its transistor cycles, so it gave only the model's figures: `settle_hold_ps` 1.27 ps and a halving
+time of 9.39 ns, in band 4 at VTUNE 0.3837 V. The step-halving run (`make cycles-halfstep`) has not been
+made at any corner.
 
 | Figure | Limit | tt | ss | Run |
 |---|---|---|---|---|
