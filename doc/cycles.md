@@ -82,7 +82,7 @@ made at any corner.
 
 Of the CPU time, the block measurements took about 1070 s at tt and 1170 s at ss, the two model runs
 about 15 s, and the transistor cycles 1749 s and 1704 s. The bench therefore takes about 47 minutes a
-corner, over the 25 minutes that the plan gives it.
+corner, against about 30 minutes in the plan (12 for the transistor cycles).
 
 At ss the transistors do not start in their own lock. At the model's settled VTUNE their ring runs at
 4.0029 GHz over the 8 cycles before the step (one run of `durix.tuning.curves` outside the
