@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x model-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x model-halfstep cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep clean
 
 all: netlists model logic
 
@@ -67,6 +67,13 @@ phases: netlists
 # Same seeds with the maximum time step halved, to show that the spacing figure has converged
 phases-halfstep: netlists
 	DURIX_PHASES_STEP=1e-12 signoff sim signoff/durix.toml phases --corner $(CORNER)
+
+cycles: netlists model
+	signoff sim signoff/durix.toml cycles --corner $(CORNER)
+
+# Same cycles with the transistor deck's maximum time step halved
+cycles-halfstep: netlists model
+	DURIX_CYCLES_STEP=1e-12 signoff sim signoff/durix.toml cycles --corner $(CORNER)
 
 ring-noise: netlists
 	signoff sim signoff/durix.toml ring_noise --corner $(CORNER)

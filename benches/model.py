@@ -2,7 +2,6 @@
 """Behavioural model bench"""
 
 import os
-import resource
 
 from durix import model, sim
 
@@ -12,45 +11,13 @@ TYPICAL_LOOP_GAIN_HZ = 868.165e6
 LOOP_GAIN_RATIO = 16
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
-def measure(vdd):
-    """Block measurements on the schematic at this corner."""
-    targets = [n * model.REF_HZ for n in model.RATIOS]
-    print(f"measuring {model.BANDS} bands at VMID, then the window ends of the bands around "
-          f"{model.RATIOS[0] * model.REF_HZ * 1e-9:.2f} to {model.RATIOS[-1] * model.REF_HZ * 1e-9:.2f} GHz and band 15",
-          flush=True)
-    table = model.measure_bands(targets)
-    print(f"  {len(table)} oscillator points, CPU so far {cpu_seconds():.0f} s", flush=True)
-
-    print(f"measuring the pump at codes {model.PUMP_CODES}, leakage and the clamp", flush=True)
-    pump = model.measure_pump(model.PUMP_CODES)
-    print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
-
-    print("measuring the PFD reset pulse and the LATE sampler's chains", flush=True)
-    pfd = model.measure_pfd_timing()
-    print(f"  reset pulse {pfd['reset_pulse'] * 1e12:.1f} ps, static offset {pfd['offset'] * 1e12:+.2f} ps, "
-          f"LATE lag chain {pfd['late_lag'] * 1e12:.1f} ps, lead chain {pfd['late_lead'] * 1e12:.1f} ps "
-          f"(schematic), {pfd['late_errors']} LATE readings wrong", flush=True)
-
-    # Measure the divider at N = 16 alone, whose delays the model takes for every N
-    print(f"measuring the divider at {model.DIVIDER_GHZ} GHz for N = {LOOP_GAIN_RATIO}", flush=True)
-    timing = model.measure_divider(ratios=(LOOP_GAIN_RATIO,))
-    for n, (delay, extra, count) in timing.items():
-        print(f"  N = {n}: steady delay {delay * 1e12:.1f} ps, first edge {extra * 1e12:+.1f} ps later, "
-              f"first FB on input edge {count} after release", flush=True)
-    print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
-    return table, pump, pfd, timing
 
 
 def main():
     corner, vdd, temp, params = sim.corner()
     rscale, cscale = params.get("rscale", 1.0), params.get("cscale", 1.0)
     print(f"model bench at {corner}: VDD {vdd} V, {temp} C, rscale {rscale}, cscale {cscale}", flush=True)
-    table, pump, pfd, timing = measure(vdd)
+    table, pump, pfd, timing = model.measure_blocks(LOOP_GAIN_RATIO)
 
     # Fit the bands
     bands, borrowed = model.fit_bands_sparse(table)
@@ -63,7 +30,7 @@ def main():
     top = max(model.band_frequency(bands, model.BANDS - 1, offset) for offset in model.OFFSETS)
     print(f"measuring divider fmax above the ring's fastest {top * 1e-9:.3f} GHz", flush=True)
     fmax, bound = model.measure_fmax(top)
-    print(f"  divider fmax {'at least ' if bound else ''}{fmax * 1e-9:.3f} GHz, CPU so far {cpu_seconds():.0f} s",
+    print(f"  divider fmax {'at least ' if bound else ''}{fmax * 1e-9:.3f} GHz, CPU so far {model.cpu_seconds():.0f} s",
           flush=True)
 
     # Fit the pump
@@ -147,7 +114,7 @@ def main():
     longest = model.worst(relock, max)
     print(f"model: longest relock at N = {longest[0][0]} with the ring turned {longest[0][1]:g} period", flush=True)
     sim.report("relock_ns", longest[1] * 1e9)
-    print(f"CPU time of the simulations: {cpu_seconds():.0f} s", flush=True)
+    print(f"CPU time of the simulations: {model.cpu_seconds():.0f} s", flush=True)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -810,3 +811,37 @@ FAILURES = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b|^
                       r"no such vector|Unable to open|Too (few|many) parameters|singular matrix|"
                       r"Could not find|unknown subckt|is not a valid|Cannot open|WARNING: output scheduled|"
                       r"Warning simulated event|event queue overflow|mismatched", re.M | re.I)
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def measure_blocks(ratio=16):
+    """Block measurements on the schematic at this corner, with the divider at N = ratio alone."""
+    targets = [n * REF_HZ for n in RATIOS]
+    print(f"measuring {BANDS} bands at VMID, then the window ends of the bands around "
+          f"{RATIOS[0] * REF_HZ * 1e-9:.2f} to {RATIOS[-1] * REF_HZ * 1e-9:.2f} GHz and band 15",
+          flush=True)
+    table = measure_bands(targets)
+    print(f"  {len(table)} oscillator points, CPU so far {cpu_seconds():.0f} s", flush=True)
+
+    print(f"measuring the pump at codes {PUMP_CODES}, leakage and the clamp", flush=True)
+    pump = measure_pump(PUMP_CODES)
+    print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
+
+    print("measuring the PFD reset pulse and the LATE sampler's chains", flush=True)
+    pfd = measure_pfd_timing()
+    print(f"  reset pulse {pfd['reset_pulse'] * 1e12:.1f} ps, static offset {pfd['offset'] * 1e12:+.2f} ps, "
+          f"LATE lag chain {pfd['late_lag'] * 1e12:.1f} ps, lead chain {pfd['late_lead'] * 1e12:.1f} ps "
+          f"(schematic), {pfd['late_errors']} LATE readings wrong", flush=True)
+
+    # Measure the divider at one N, whose delays the model takes for every N
+    print(f"measuring the divider at {DIVIDER_GHZ} GHz for N = {ratio}", flush=True)
+    timing = measure_divider(ratios=(ratio,))
+    for n, (delay, extra, count) in timing.items():
+        print(f"  N = {n}: steady delay {delay * 1e12:.1f} ps, first edge {extra * 1e12:+.1f} ps later, "
+              f"first FB on input edge {count} after release", flush=True)
+    print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
+    return table, pump, pfd, timing
