@@ -57,13 +57,15 @@ Findings of the first review
      - Breaks relock
      - The PFD is held in reset while the pump is tri-stated.
      - ``pfd`` rst_leak_pulses (no UP or DN pulse while RST is high, with FB stopped); the ``loop``
-       bench enables the pump between reference edges. Coming: ``model`` relock_ns.
+       bench enables the pump between reference edges; ``model`` relock_ns at every corner, with
+       ``durix_ctrl`` through d_cosim raising PUMP_EN on every wake.
    * - R6
      - The R1 C1 zero moves down at ss, so relock took 380 to 460 ns there, and leakage drift over a
        longer standby pushed it past 500 ns.
      - Margin on relock
      - New filter. Pump and hold-gate leakage onto the filter 1 nA or less in total.
-     - ``pump`` leakage_na; coming: ``model`` relock_ns with the wake phase swept.
+     - ``pump`` leakage_na; ``model`` relock_ns at every corner, after the drift of 10 µs of standby
+       and with the ring turned by 0, 0.25, 0.5 and 0.75 of a period before each wake.
    * - R7
      - A stopped FB left the controller waiting for a count that never returns.
      - Breaks the logic and loss of lock
@@ -80,25 +82,29 @@ Findings of the first review
        corner, over the 30-minute budget.
      - Breaks the CI budget
      - The whole loop runs at typical only. At every corner the ``cycles`` bench stands in.
-     - ``loop`` at tt with a 1.5 ps step. Each frequency figure of ``oscillator`` and the 4.5 GHz
-       ratios of ``prescaler`` are repeated with the step halved inside the bench. Coming: ``cycles``
-       at every corner.
+     - ``loop`` at tt. Each frequency figure of ``oscillator`` and the 4.5 GHz ratios of ``prescaler``
+       are repeated with the step halved inside the bench. ``cycles`` at every corner; its halved-step
+       run (``make cycles-halfstep``) has not been made yet.
    * - R10
      - A phase-spacing budget of 0.3 + 3 x 0.9 ps met the 3 ps limit exactly, and the worst-of-eight
        estimate reads high.
      - Breaks phase spacing
      - Sigma of each adjacent spacing 0.65 ps or less, with more fins on starving and buffer devices.
-     - Coming: ``phases`` at every corner.
+     - ``phases`` spacing_3sigma_ps at every corner. The phase buffers now have eight times their input
+       fins. The ring's starving devices still need about five times theirs, so the row is open at tt
+       and ff.
    * - R11
      - A halving time taken at reference edges is quantised to a cycle, so model agreement could flip.
      - Makes agreement flip
      - The phase error is interpolated between reference edges.
-     - ``tests/test_measure.py`` tests the interpolated halving time; coming: ``cycles`` agreement_pct.
+     - ``cycles`` agreement_pct at every corner; ``tests/test_cycles.py`` tests the interpolated
+       halving time on known exponentials.
    * - R12
      - R3 of 12 kohm put 1.4 ps of jitter on VTUNE at ss.
      - Margin on jitter
      - R3 3 kohm with C3 0.3 pF.
-     - Coming: ``noise`` jitter_ps by source.
+     - ``noise`` at ss: the filter resistors give 0.77 ps (estimate from device noise and simulated
+       sensitivities).
    * - R13
      - LOCK rises on two exact counts while the phase error is still 0.3 to 1.1 ns.
      - Minor
