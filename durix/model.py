@@ -651,16 +651,16 @@ def thermometer_band(code):
 # Model run
 
 def compiled():
-    """Paths of the compiled Verilog-A and logic, or FitError when a build is missing or stale."""
-    sources = list((ROOT / "model").glob("*.va")) + list((ROOT / "model").glob("*.sv")) + list((ROOT / "rtl").glob("*.sv"))
-    newest = max(path.stat().st_mtime for path in sources)
-    paths = [BUILD / name for name in list(OSDI.values()) + [LOGIC]]
-    for path in paths:
+    """Paths of the compiled Verilog-A and logic, or FitError when a build is missing or older than its sources."""
+    logic = list((ROOT / "model").glob("*.sv")) + list((ROOT / "rtl").glob("*.sv"))
+    builds = {BUILD / name: [ROOT / "model" / f"{module.removeprefix('durix_')}.va"] for module, name in OSDI.items()}
+    builds[BUILD / LOGIC] = logic
+    for path, sources in builds.items():
         if not path.is_file():
             raise FitError(f"{path} is missing: run make model")
-        if path.stat().st_mtime < newest:
+        if path.stat().st_mtime < max(source.stat().st_mtime for source in sources):
             raise FitError(f"{path} is older than its sources: run make model")
-    return paths
+    return list(builds)
 
 
 def drift():
