@@ -23,7 +23,7 @@ GENERATORS = ("1overf", "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd",
 # Supply devices of the ring core: each stage's starving source and every PMOS of vtoi on VDD
 STAGE_SOURCES = [f"n.xring.xstage{stage}.nm1" for stage in range(1, 5)]
 VTOI_SOURCES = [f"n.xring.xvtoi.nm{index}" for index in
-                (1, 2, 3, 8, 9, 10, 11, 12, 15, 18, 21, 24, 27, 30, 33, 36, 39, 42, 45, 48, 51, 54, 59)]
+                (1, 2, 3, 8, 9, 10, 11, 12, 15, 18, 21, 24, 27, 59)]
 
 
 def static_sources(band, vtune, ac=False):

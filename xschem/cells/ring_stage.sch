@@ -24,7 +24,7 @@ C {lab_pin.sym} 400 100 0 0 {name=l5 lab=VBN}
 C {lab_pin.sym} 440 70 0 1 {name=l6 lab=vn}
 C {lab_pin.sym} 440 130 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 440 100 0 1 {name=l8 lab=VSS}
-T {96 fins, 2 x minimum length: starving sink, mirrors the vtoi reference 4:1} 460 30 0 0 0.2 0.2 {}
+T {96 fins, 2 x minimum length: starving sink, a sixth of the vtoi reference} 460 30 0 0 0.2 0.2 {}
 C {pfet.sym} 0 400 0 0 {name=M3 model=pmos_slvt nfin=16 l=20n}
 C {lab_pin.sym} -20 400 0 0 {name=l9 lab=INP}
 C {lab_pin.sym} 20 430 0 1 {name=l10 lab=OUTP}

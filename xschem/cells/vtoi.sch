@@ -33,359 +33,203 @@ C {lab_pin.sym} 20 130 0 1 {name=l2 lab=IVTOI}
 C {lab_pin.sym} 20 70 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=VDD}
 T {4 fins: diode for the 10 uA of the bias} 40 30 0 0 0.2 0.2 {}
-C {pfet.sym} 420 100 0 0 {name=M2 model=pmos_lvt nfin=183 l=40n}
+C {pfet.sym} 420 100 0 0 {name=M2 model=pmos_lvt nfin=5736 l=40n}
 C {lab_pin.sym} 400 100 0 0 {name=l5 lab=d2}
 C {lab_pin.sym} 440 130 0 1 {name=l6 lab=VBN}
 C {lab_pin.sym} 440 70 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 440 100 0 1 {name=l8 lab=VDD}
-T {183 fins: fixed starving current, a copy of the VMID branch} 460 30 0 0 0.2 0.2 {}
-C {pfet.sym} 840 100 0 0 {name=M3 model=pmos_lvt nfin=12 l=40n}
+T {5736 fins: fixed starving current, a copy of the VMID branch, sized at tt to carry the offset share that M60 removes from M11} 460 30 0 0 0.2 0.2 {}
+C {pfet.sym} 840 100 0 0 {name=M3 model=pmos_lvt nfin=288 l=40n}
 C {lab_pin.sym} 820 100 0 0 {name=l9 lab=IVTOI}
 C {lab_pin.sym} 860 130 0 1 {name=l10 lab=off}
 C {lab_pin.sym} 860 70 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 860 100 0 1 {name=l12 lab=VDD}
-T {12 fins: 30 uA offset} 880 30 0 0 0.2 0.2 {}
-C {nfet.sym} 0 400 0 0 {name=M4 model=nmos_lvt nfin=128 l=40n}
+T {288 fins: 720 uA offset} 880 30 0 0 0.2 0.2 {}
+C {nfet.sym} 0 400 0 0 {name=M4 model=nmos_lvt nfin=3072 l=40n}
 C {lab_pin.sym} -20 400 0 0 {name=l13 lab=off}
 C {lab_pin.sym} 20 370 0 1 {name=l14 lab=off}
 C {lab_pin.sym} 20 430 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l16 lab=VSS}
-T {128 fins, as M10, so each leg sinks what it sources at VMID} 40 330 0 0 0.2 0.2 {}
-C {nfet.sym} 420 400 0 0 {name=M5 model=nmos_lvt nfin=128 l=40n}
+T {3072 fins, as M10, so each leg sinks what it sources at VMID} 40 330 0 0 0.2 0.2 {}
+C {nfet.sym} 420 400 0 0 {name=M5 model=nmos_lvt nfin=3072 l=40n}
 C {lab_pin.sym} 400 400 0 0 {name=l17 lab=off}
 C {lab_pin.sym} 440 370 0 1 {name=l18 lab=tune}
 C {lab_pin.sym} 440 430 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 440 400 0 1 {name=l20 lab=VSS}
 T {offset into the tuning diode} 460 330 0 0 0.2 0.2 {}
-C {nfet.sym} 0 700 0 0 {name=M6 model=nmos_slvt nfin=20 l=40n}
+C {nfet.sym} 0 700 0 0 {name=M6 model=nmos_slvt nfin=480 l=40n}
 C {lab_pin.sym} -20 700 0 0 {name=l21 lab=VTUNE}
 C {lab_pin.sym} 20 670 0 1 {name=l22 lab=tune}
 C {lab_pin.sym} 20 730 0 1 {name=l23 lab=s1}
 C {lab_pin.sym} 20 700 0 1 {name=l24 lab=VSS}
-T {20 fins SLVT: low Vgs leaves R1 the headroom} 40 630 0 0 0.2 0.2 {}
-C {nfet.sym} 420 700 0 0 {name=M7 model=nmos_slvt nfin=20 l=40n}
+T {480 fins SLVT: low Vgs leaves R1 the headroom} 40 630 0 0 0.2 0.2 {}
+C {nfet.sym} 420 700 0 0 {name=M7 model=nmos_slvt nfin=480 l=40n}
 C {lab_pin.sym} 400 700 0 0 {name=l25 lab=VMID}
 C {lab_pin.sym} 440 670 0 1 {name=l26 lab=d2}
 C {lab_pin.sym} 440 730 0 1 {name=l27 lab=s2}
 C {lab_pin.sym} 440 700 0 1 {name=l28 lab=VSS}
 T {matches M6} 460 630 0 0 0.2 0.2 {}
-C {res.sym} 840 700 0 0 {name=R1 value="\{5k*rscale\}" m=1}
+C {res.sym} 840 700 0 0 {name=R1 value="\{208.3*rscale\}" m=1}
 C {lab_pin.sym} 840 670 0 1 {name=l29 lab=s1}
 C {lab_pin.sym} 840 730 0 1 {name=l30 lab=VSS}
-T {5 kohm: about 75 uA/V} 880 630 0 0 0.2 0.2 {}
-C {res.sym} 0 1000 0 0 {name=R2 value="\{5k*rscale\}" m=1}
+T {208.3 ohm: about 1.8 mA/V} 880 630 0 0 0.2 0.2 {}
+C {res.sym} 0 1000 0 0 {name=R2 value="\{208.3*rscale\}" m=1}
 C {lab_pin.sym} 0 970 0 1 {name=l31 lab=s2}
 C {lab_pin.sym} 0 1030 0 1 {name=l32 lab=VSS}
 T {matches R1} 40 930 0 0 0.2 0.2 {}
-C {pfet.sym} 420 1000 0 0 {name=M8 model=pmos_lvt nfin=128 l=40n}
+C {pfet.sym} 420 1000 0 0 {name=M8 model=pmos_lvt nfin=3072 l=40n}
 C {lab_pin.sym} 400 1000 0 0 {name=l33 lab=d2}
 C {lab_pin.sym} 440 1030 0 1 {name=l34 lab=d2}
 C {lab_pin.sym} 440 970 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 440 1000 0 1 {name=l36 lab=VDD}
 T {VMID branch diode} 460 930 0 0 0.2 0.2 {}
-C {pfet.sym} 840 1000 0 0 {name=M9 model=pmos_lvt nfin=128 l=40n}
+C {pfet.sym} 840 1000 0 0 {name=M9 model=pmos_lvt nfin=3072 l=40n}
 C {lab_pin.sym} 820 1000 0 0 {name=l37 lab=d2}
 C {lab_pin.sym} 860 1030 0 1 {name=l38 lab=tune}
 C {lab_pin.sym} 860 970 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 860 1000 0 1 {name=l40 lab=VDD}
 T {subtracts the VMID branch} 880 930 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1300 0 0 {name=M10 model=pmos_lvt nfin=128 l=40n}
+C {pfet.sym} 0 1300 0 0 {name=M10 model=pmos_lvt nfin=3072 l=40n}
 C {lab_pin.sym} -20 1300 0 0 {name=l41 lab=tune}
 C {lab_pin.sym} 20 1330 0 1 {name=l42 lab=tune}
 C {lab_pin.sym} 20 1270 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 20 1300 0 1 {name=l44 lab=VDD}
-T {128 fins: tuning diode, offset plus VTUNE minus VMID current} 40 1230 0 0 0.2 0.2 {}
-C {pfet.sym} 420 1300 0 0 {name=M11 model=pmos_lvt nfin=46 l=40n}
+T {3072 fins: tuning diode, offset plus VTUNE minus VMID current} 40 1230 0 0 0.2 0.2 {}
+C {pfet.sym} 420 1300 0 0 {name=M11 model=pmos_lvt nfin=1752 l=40n}
 C {lab_pin.sym} 400 1300 0 0 {name=l45 lab=tune}
 C {lab_pin.sym} 440 1330 0 1 {name=l46 lab=VBN}
 C {lab_pin.sym} 440 1270 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 440 1300 0 1 {name=l48 lab=VDD}
-T {46 fins: tuning of band 15} 460 1230 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1600 0 0 {name=M12 model=pmos_lvt nfin=59 l=40n}
+T {1752 fins: tuning above band 5, the same in every band so that Kvco follows frequency there} 460 1230 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1600 0 0 {name=M12 model=pmos_lvt nfin=1104 l=40n}
 C {lab_pin.sym} -20 1600 0 0 {name=l49 lab=tune}
 C {lab_pin.sym} 20 1630 0 1 {name=l50 lab=leg0}
 C {lab_pin.sym} 20 1570 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 20 1600 0 1 {name=l52 lab=VDD}
-T {59 fins: leg 0, sized with band capacitance} 40 1530 0 0 0.2 0.2 {}
-C {nfet.sym} 420 1600 0 0 {name=M13 model=nmos_lvt nfin=59 l=40n}
+T {1104 fins: leg 0, keeps band 0 overlapping at ss} 40 1530 0 0 0.2 0.2 {}
+C {nfet.sym} 420 1600 0 0 {name=M13 model=nmos_lvt nfin=1104 l=40n}
 C {lab_pin.sym} 400 1600 0 0 {name=l53 lab=off}
 C {lab_pin.sym} 440 1570 0 1 {name=l54 lab=leg0}
 C {lab_pin.sym} 440 1630 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 440 1600 0 1 {name=l56 lab=VSS}
 T {removes the offset} 460 1530 0 0 0.2 0.2 {}
-C {pfet.sym} 840 1600 0 0 {name=M14 model=pmos_lvt nfin=2 l=20n}
+C {pfet.sym} 840 1600 0 0 {name=M14 model=pmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 820 1600 0 0 {name=l57 lab=BANDT0}
 C {lab_pin.sym} 860 1630 0 1 {name=l58 lab=VBN}
 C {lab_pin.sym} 860 1570 0 1 {name=l59 lab=leg0}
 C {lab_pin.sym} 860 1600 0 1 {name=l60 lab=VDD}
 T {on below band 1} 880 1530 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1900 0 0 {name=M15 model=pmos_lvt nfin=41 l=40n}
+C {pfet.sym} 0 1900 0 0 {name=M15 model=pmos_lvt nfin=768 l=40n}
 C {lab_pin.sym} -20 1900 0 0 {name=l61 lab=tune}
 C {lab_pin.sym} 20 1930 0 1 {name=l62 lab=leg1}
 C {lab_pin.sym} 20 1870 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 20 1900 0 1 {name=l64 lab=VDD}
-T {41 fins: leg 1, sized with band capacitance} 40 1830 0 0 0.2 0.2 {}
-C {nfet.sym} 420 1900 0 0 {name=M16 model=nmos_lvt nfin=41 l=40n}
+T {768 fins: leg 1, keeps band 1 overlapping at ss} 40 1830 0 0 0.2 0.2 {}
+C {nfet.sym} 420 1900 0 0 {name=M16 model=nmos_lvt nfin=768 l=40n}
 C {lab_pin.sym} 400 1900 0 0 {name=l65 lab=off}
 C {lab_pin.sym} 440 1870 0 1 {name=l66 lab=leg1}
 C {lab_pin.sym} 440 1930 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 440 1900 0 1 {name=l68 lab=VSS}
 T {removes the offset} 460 1830 0 0 0.2 0.2 {}
-C {pfet.sym} 840 1900 0 0 {name=M17 model=pmos_lvt nfin=2 l=20n}
+C {pfet.sym} 840 1900 0 0 {name=M17 model=pmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 820 1900 0 0 {name=l69 lab=BANDT1}
 C {lab_pin.sym} 860 1930 0 1 {name=l70 lab=VBN}
 C {lab_pin.sym} 860 1870 0 1 {name=l71 lab=leg1}
 C {lab_pin.sym} 860 1900 0 1 {name=l72 lab=VDD}
 T {on below band 2} 880 1830 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2200 0 0 {name=M18 model=pmos_lvt nfin=29 l=40n}
+C {pfet.sym} 0 2200 0 0 {name=M18 model=pmos_lvt nfin=544 l=40n}
 C {lab_pin.sym} -20 2200 0 0 {name=l73 lab=tune}
 C {lab_pin.sym} 20 2230 0 1 {name=l74 lab=leg2}
 C {lab_pin.sym} 20 2170 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 20 2200 0 1 {name=l76 lab=VDD}
-T {29 fins: leg 2, sized with band capacitance} 40 2130 0 0 0.2 0.2 {}
-C {nfet.sym} 420 2200 0 0 {name=M19 model=nmos_lvt nfin=29 l=40n}
+T {544 fins: leg 2, keeps band 2 overlapping at ss} 40 2130 0 0 0.2 0.2 {}
+C {nfet.sym} 420 2200 0 0 {name=M19 model=nmos_lvt nfin=544 l=40n}
 C {lab_pin.sym} 400 2200 0 0 {name=l77 lab=off}
 C {lab_pin.sym} 440 2170 0 1 {name=l78 lab=leg2}
 C {lab_pin.sym} 440 2230 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 440 2200 0 1 {name=l80 lab=VSS}
 T {removes the offset} 460 2130 0 0 0.2 0.2 {}
-C {pfet.sym} 840 2200 0 0 {name=M20 model=pmos_lvt nfin=2 l=20n}
+C {pfet.sym} 840 2200 0 0 {name=M20 model=pmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 820 2200 0 0 {name=l81 lab=BANDT2}
 C {lab_pin.sym} 860 2230 0 1 {name=l82 lab=VBN}
 C {lab_pin.sym} 860 2170 0 1 {name=l83 lab=leg2}
 C {lab_pin.sym} 860 2200 0 1 {name=l84 lab=VDD}
 T {on below band 3} 880 2130 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2500 0 0 {name=M21 model=pmos_lvt nfin=21 l=40n}
+C {pfet.sym} 0 2500 0 0 {name=M21 model=pmos_lvt nfin=392 l=40n}
 C {lab_pin.sym} -20 2500 0 0 {name=l85 lab=tune}
 C {lab_pin.sym} 20 2530 0 1 {name=l86 lab=leg3}
 C {lab_pin.sym} 20 2470 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 20 2500 0 1 {name=l88 lab=VDD}
-T {21 fins: leg 3, sized with band capacitance} 40 2430 0 0 0.2 0.2 {}
-C {nfet.sym} 420 2500 0 0 {name=M22 model=nmos_lvt nfin=21 l=40n}
+T {392 fins: leg 3, keeps band 3 overlapping at ss} 40 2430 0 0 0.2 0.2 {}
+C {nfet.sym} 420 2500 0 0 {name=M22 model=nmos_lvt nfin=392 l=40n}
 C {lab_pin.sym} 400 2500 0 0 {name=l89 lab=off}
 C {lab_pin.sym} 440 2470 0 1 {name=l90 lab=leg3}
 C {lab_pin.sym} 440 2530 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 440 2500 0 1 {name=l92 lab=VSS}
 T {removes the offset} 460 2430 0 0 0.2 0.2 {}
-C {pfet.sym} 840 2500 0 0 {name=M23 model=pmos_lvt nfin=2 l=20n}
+C {pfet.sym} 840 2500 0 0 {name=M23 model=pmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 820 2500 0 0 {name=l93 lab=BANDT3}
 C {lab_pin.sym} 860 2530 0 1 {name=l94 lab=VBN}
 C {lab_pin.sym} 860 2470 0 1 {name=l95 lab=leg3}
 C {lab_pin.sym} 860 2500 0 1 {name=l96 lab=VDD}
 T {on below band 4} 880 2430 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2800 0 0 {name=M24 model=pmos_lvt nfin=15 l=40n}
+C {pfet.sym} 0 2800 0 0 {name=M24 model=pmos_lvt nfin=120 l=40n}
 C {lab_pin.sym} -20 2800 0 0 {name=l97 lab=tune}
 C {lab_pin.sym} 20 2830 0 1 {name=l98 lab=leg4}
 C {lab_pin.sym} 20 2770 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 20 2800 0 1 {name=l100 lab=VDD}
-T {15 fins: leg 4, sized with band capacitance} 40 2730 0 0 0.2 0.2 {}
-C {nfet.sym} 420 2800 0 0 {name=M25 model=nmos_lvt nfin=15 l=40n}
+T {120 fins: leg 4, keeps band 4 overlapping at ss} 40 2730 0 0 0.2 0.2 {}
+C {nfet.sym} 420 2800 0 0 {name=M25 model=nmos_lvt nfin=120 l=40n}
 C {lab_pin.sym} 400 2800 0 0 {name=l101 lab=off}
 C {lab_pin.sym} 440 2770 0 1 {name=l102 lab=leg4}
 C {lab_pin.sym} 440 2830 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 440 2800 0 1 {name=l104 lab=VSS}
 T {removes the offset} 460 2730 0 0 0.2 0.2 {}
-C {pfet.sym} 840 2800 0 0 {name=M26 model=pmos_lvt nfin=2 l=20n}
+C {pfet.sym} 840 2800 0 0 {name=M26 model=pmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 820 2800 0 0 {name=l105 lab=BANDT4}
 C {lab_pin.sym} 860 2830 0 1 {name=l106 lab=VBN}
 C {lab_pin.sym} 860 2770 0 1 {name=l107 lab=leg4}
 C {lab_pin.sym} 860 2800 0 1 {name=l108 lab=VDD}
 T {on below band 5} 880 2730 0 0 0.2 0.2 {}
-C {pfet.sym} 0 3100 0 0 {name=M27 model=pmos_lvt nfin=11 l=40n}
+C {pfet.sym} 0 3100 0 0 {name=M27 model=pmos_lvt nfin=224 l=40n}
 C {lab_pin.sym} -20 3100 0 0 {name=l109 lab=tune}
 C {lab_pin.sym} 20 3130 0 1 {name=l110 lab=leg5}
 C {lab_pin.sym} 20 3070 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 20 3100 0 1 {name=l112 lab=VDD}
-T {11 fins: leg 5, sized with band capacitance} 40 3030 0 0 0.2 0.2 {}
-C {nfet.sym} 420 3100 0 0 {name=M28 model=nmos_lvt nfin=11 l=40n}
+T {224 fins: leg 5, keeps band 5 overlapping at ss} 40 3030 0 0 0.2 0.2 {}
+C {nfet.sym} 420 3100 0 0 {name=M28 model=nmos_lvt nfin=224 l=40n}
 C {lab_pin.sym} 400 3100 0 0 {name=l113 lab=off}
 C {lab_pin.sym} 440 3070 0 1 {name=l114 lab=leg5}
 C {lab_pin.sym} 440 3130 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 440 3100 0 1 {name=l116 lab=VSS}
 T {removes the offset} 460 3030 0 0 0.2 0.2 {}
-C {pfet.sym} 840 3100 0 0 {name=M29 model=pmos_lvt nfin=2 l=20n}
+C {pfet.sym} 840 3100 0 0 {name=M29 model=pmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 820 3100 0 0 {name=l117 lab=BANDT5}
 C {lab_pin.sym} 860 3130 0 1 {name=l118 lab=VBN}
 C {lab_pin.sym} 860 3070 0 1 {name=l119 lab=leg5}
 C {lab_pin.sym} 860 3100 0 1 {name=l120 lab=VDD}
 T {on below band 6} 880 3030 0 0 0.2 0.2 {}
-C {pfet.sym} 0 3400 0 0 {name=M30 model=pmos_lvt nfin=9 l=40n}
-C {lab_pin.sym} -20 3400 0 0 {name=l121 lab=tune}
-C {lab_pin.sym} 20 3430 0 1 {name=l122 lab=leg6}
-C {lab_pin.sym} 20 3370 0 1 {name=l123 lab=VDD}
-C {lab_pin.sym} 20 3400 0 1 {name=l124 lab=VDD}
-T {9 fins: leg 6, sized with band capacitance} 40 3330 0 0 0.2 0.2 {}
-C {nfet.sym} 420 3400 0 0 {name=M31 model=nmos_lvt nfin=9 l=40n}
-C {lab_pin.sym} 400 3400 0 0 {name=l125 lab=off}
-C {lab_pin.sym} 440 3370 0 1 {name=l126 lab=leg6}
-C {lab_pin.sym} 440 3430 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 440 3400 0 1 {name=l128 lab=VSS}
-T {removes the offset} 460 3330 0 0 0.2 0.2 {}
-C {pfet.sym} 840 3400 0 0 {name=M32 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 820 3400 0 0 {name=l129 lab=BANDT6}
-C {lab_pin.sym} 860 3430 0 1 {name=l130 lab=VBN}
-C {lab_pin.sym} 860 3370 0 1 {name=l131 lab=leg6}
-C {lab_pin.sym} 860 3400 0 1 {name=l132 lab=VDD}
-T {on below band 7} 880 3330 0 0 0.2 0.2 {}
-C {pfet.sym} 0 3700 0 0 {name=M33 model=pmos_lvt nfin=7 l=40n}
-C {lab_pin.sym} -20 3700 0 0 {name=l133 lab=tune}
-C {lab_pin.sym} 20 3730 0 1 {name=l134 lab=leg7}
-C {lab_pin.sym} 20 3670 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 20 3700 0 1 {name=l136 lab=VDD}
-T {7 fins: leg 7, sized with band capacitance} 40 3630 0 0 0.2 0.2 {}
-C {nfet.sym} 420 3700 0 0 {name=M34 model=nmos_lvt nfin=7 l=40n}
-C {lab_pin.sym} 400 3700 0 0 {name=l137 lab=off}
-C {lab_pin.sym} 440 3670 0 1 {name=l138 lab=leg7}
-C {lab_pin.sym} 440 3730 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 440 3700 0 1 {name=l140 lab=VSS}
-T {removes the offset} 460 3630 0 0 0.2 0.2 {}
-C {pfet.sym} 840 3700 0 0 {name=M35 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 820 3700 0 0 {name=l141 lab=BANDT7}
-C {lab_pin.sym} 860 3730 0 1 {name=l142 lab=VBN}
-C {lab_pin.sym} 860 3670 0 1 {name=l143 lab=leg7}
-C {lab_pin.sym} 860 3700 0 1 {name=l144 lab=VDD}
-T {on below band 8} 880 3630 0 0 0.2 0.2 {}
-C {pfet.sym} 0 4000 0 0 {name=M36 model=pmos_lvt nfin=5 l=40n}
-C {lab_pin.sym} -20 4000 0 0 {name=l145 lab=tune}
-C {lab_pin.sym} 20 4030 0 1 {name=l146 lab=leg8}
-C {lab_pin.sym} 20 3970 0 1 {name=l147 lab=VDD}
-C {lab_pin.sym} 20 4000 0 1 {name=l148 lab=VDD}
-T {5 fins: leg 8, sized with band capacitance} 40 3930 0 0 0.2 0.2 {}
-C {nfet.sym} 420 4000 0 0 {name=M37 model=nmos_lvt nfin=5 l=40n}
-C {lab_pin.sym} 400 4000 0 0 {name=l149 lab=off}
-C {lab_pin.sym} 440 3970 0 1 {name=l150 lab=leg8}
-C {lab_pin.sym} 440 4030 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 440 4000 0 1 {name=l152 lab=VSS}
-T {removes the offset} 460 3930 0 0 0.2 0.2 {}
-C {pfet.sym} 840 4000 0 0 {name=M38 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 820 4000 0 0 {name=l153 lab=BANDT8}
-C {lab_pin.sym} 860 4030 0 1 {name=l154 lab=VBN}
-C {lab_pin.sym} 860 3970 0 1 {name=l155 lab=leg8}
-C {lab_pin.sym} 860 4000 0 1 {name=l156 lab=VDD}
-T {on below band 9} 880 3930 0 0 0.2 0.2 {}
-C {pfet.sym} 0 4300 0 0 {name=M39 model=pmos_lvt nfin=4 l=40n}
-C {lab_pin.sym} -20 4300 0 0 {name=l157 lab=tune}
-C {lab_pin.sym} 20 4330 0 1 {name=l158 lab=leg9}
-C {lab_pin.sym} 20 4270 0 1 {name=l159 lab=VDD}
-C {lab_pin.sym} 20 4300 0 1 {name=l160 lab=VDD}
-T {4 fins: leg 9, sized with band capacitance} 40 4230 0 0 0.2 0.2 {}
-C {nfet.sym} 420 4300 0 0 {name=M40 model=nmos_lvt nfin=4 l=40n}
-C {lab_pin.sym} 400 4300 0 0 {name=l161 lab=off}
-C {lab_pin.sym} 440 4270 0 1 {name=l162 lab=leg9}
-C {lab_pin.sym} 440 4330 0 1 {name=l163 lab=VSS}
-C {lab_pin.sym} 440 4300 0 1 {name=l164 lab=VSS}
-T {removes the offset} 460 4230 0 0 0.2 0.2 {}
-C {pfet.sym} 840 4300 0 0 {name=M41 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 820 4300 0 0 {name=l165 lab=BANDT9}
-C {lab_pin.sym} 860 4330 0 1 {name=l166 lab=VBN}
-C {lab_pin.sym} 860 4270 0 1 {name=l167 lab=leg9}
-C {lab_pin.sym} 860 4300 0 1 {name=l168 lab=VDD}
-T {on below band 10} 880 4230 0 0 0.2 0.2 {}
-C {pfet.sym} 0 4600 0 0 {name=M42 model=pmos_lvt nfin=4 l=40n}
-C {lab_pin.sym} -20 4600 0 0 {name=l169 lab=tune}
-C {lab_pin.sym} 20 4630 0 1 {name=l170 lab=leg10}
-C {lab_pin.sym} 20 4570 0 1 {name=l171 lab=VDD}
-C {lab_pin.sym} 20 4600 0 1 {name=l172 lab=VDD}
-T {4 fins: leg 10, sized with band capacitance} 40 4530 0 0 0.2 0.2 {}
-C {nfet.sym} 420 4600 0 0 {name=M43 model=nmos_lvt nfin=4 l=40n}
-C {lab_pin.sym} 400 4600 0 0 {name=l173 lab=off}
-C {lab_pin.sym} 440 4570 0 1 {name=l174 lab=leg10}
-C {lab_pin.sym} 440 4630 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 440 4600 0 1 {name=l176 lab=VSS}
-T {removes the offset} 460 4530 0 0 0.2 0.2 {}
-C {pfet.sym} 840 4600 0 0 {name=M44 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 820 4600 0 0 {name=l177 lab=BANDT10}
-C {lab_pin.sym} 860 4630 0 1 {name=l178 lab=VBN}
-C {lab_pin.sym} 860 4570 0 1 {name=l179 lab=leg10}
-C {lab_pin.sym} 860 4600 0 1 {name=l180 lab=VDD}
-T {on below band 11} 880 4530 0 0 0.2 0.2 {}
-C {pfet.sym} 0 4900 0 0 {name=M45 model=pmos_lvt nfin=3 l=40n}
-C {lab_pin.sym} -20 4900 0 0 {name=l181 lab=tune}
-C {lab_pin.sym} 20 4930 0 1 {name=l182 lab=leg11}
-C {lab_pin.sym} 20 4870 0 1 {name=l183 lab=VDD}
-C {lab_pin.sym} 20 4900 0 1 {name=l184 lab=VDD}
-T {3 fins: leg 11, sized with band capacitance} 40 4830 0 0 0.2 0.2 {}
-C {nfet.sym} 420 4900 0 0 {name=M46 model=nmos_lvt nfin=3 l=40n}
-C {lab_pin.sym} 400 4900 0 0 {name=l185 lab=off}
-C {lab_pin.sym} 440 4870 0 1 {name=l186 lab=leg11}
-C {lab_pin.sym} 440 4930 0 1 {name=l187 lab=VSS}
-C {lab_pin.sym} 440 4900 0 1 {name=l188 lab=VSS}
-T {removes the offset} 460 4830 0 0 0.2 0.2 {}
-C {pfet.sym} 840 4900 0 0 {name=M47 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 820 4900 0 0 {name=l189 lab=BANDT11}
-C {lab_pin.sym} 860 4930 0 1 {name=l190 lab=VBN}
-C {lab_pin.sym} 860 4870 0 1 {name=l191 lab=leg11}
-C {lab_pin.sym} 860 4900 0 1 {name=l192 lab=VDD}
-T {on below band 12} 880 4830 0 0 0.2 0.2 {}
-C {pfet.sym} 0 5200 0 0 {name=M48 model=pmos_lvt nfin=3 l=40n}
-C {lab_pin.sym} -20 5200 0 0 {name=l193 lab=tune}
-C {lab_pin.sym} 20 5230 0 1 {name=l194 lab=leg12}
-C {lab_pin.sym} 20 5170 0 1 {name=l195 lab=VDD}
-C {lab_pin.sym} 20 5200 0 1 {name=l196 lab=VDD}
-T {3 fins: leg 12, sized with band capacitance} 40 5130 0 0 0.2 0.2 {}
-C {nfet.sym} 420 5200 0 0 {name=M49 model=nmos_lvt nfin=3 l=40n}
-C {lab_pin.sym} 400 5200 0 0 {name=l197 lab=off}
-C {lab_pin.sym} 440 5170 0 1 {name=l198 lab=leg12}
-C {lab_pin.sym} 440 5230 0 1 {name=l199 lab=VSS}
-C {lab_pin.sym} 440 5200 0 1 {name=l200 lab=VSS}
-T {removes the offset} 460 5130 0 0 0.2 0.2 {}
-C {pfet.sym} 840 5200 0 0 {name=M50 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 820 5200 0 0 {name=l201 lab=BANDT12}
-C {lab_pin.sym} 860 5230 0 1 {name=l202 lab=VBN}
-C {lab_pin.sym} 860 5170 0 1 {name=l203 lab=leg12}
-C {lab_pin.sym} 860 5200 0 1 {name=l204 lab=VDD}
-T {on below band 13} 880 5130 0 0 0.2 0.2 {}
-C {pfet.sym} 0 5500 0 0 {name=M51 model=pmos_lvt nfin=3 l=40n}
-C {lab_pin.sym} -20 5500 0 0 {name=l205 lab=tune}
-C {lab_pin.sym} 20 5530 0 1 {name=l206 lab=leg13}
-C {lab_pin.sym} 20 5470 0 1 {name=l207 lab=VDD}
-C {lab_pin.sym} 20 5500 0 1 {name=l208 lab=VDD}
-T {3 fins: leg 13, sized with band capacitance} 40 5430 0 0 0.2 0.2 {}
-C {nfet.sym} 420 5500 0 0 {name=M52 model=nmos_lvt nfin=3 l=40n}
-C {lab_pin.sym} 400 5500 0 0 {name=l209 lab=off}
-C {lab_pin.sym} 440 5470 0 1 {name=l210 lab=leg13}
-C {lab_pin.sym} 440 5530 0 1 {name=l211 lab=VSS}
-C {lab_pin.sym} 440 5500 0 1 {name=l212 lab=VSS}
-T {removes the offset} 460 5430 0 0 0.2 0.2 {}
-C {pfet.sym} 840 5500 0 0 {name=M53 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 820 5500 0 0 {name=l213 lab=BANDT13}
-C {lab_pin.sym} 860 5530 0 1 {name=l214 lab=VBN}
-C {lab_pin.sym} 860 5470 0 1 {name=l215 lab=leg13}
-C {lab_pin.sym} 860 5500 0 1 {name=l216 lab=VDD}
-T {on below band 14} 880 5430 0 0 0.2 0.2 {}
-C {pfet.sym} 0 5800 0 0 {name=M54 model=pmos_lvt nfin=2 l=40n}
-C {lab_pin.sym} -20 5800 0 0 {name=l217 lab=tune}
-C {lab_pin.sym} 20 5830 0 1 {name=l218 lab=leg14}
-C {lab_pin.sym} 20 5770 0 1 {name=l219 lab=VDD}
-C {lab_pin.sym} 20 5800 0 1 {name=l220 lab=VDD}
-T {2 fins: leg 14, sized with band capacitance} 40 5730 0 0 0.2 0.2 {}
-C {nfet.sym} 420 5800 0 0 {name=M55 model=nmos_lvt nfin=2 l=40n}
-C {lab_pin.sym} 400 5800 0 0 {name=l221 lab=off}
-C {lab_pin.sym} 440 5770 0 1 {name=l222 lab=leg14}
-C {lab_pin.sym} 440 5830 0 1 {name=l223 lab=VSS}
-C {lab_pin.sym} 440 5800 0 1 {name=l224 lab=VSS}
-T {removes the offset} 460 5730 0 0 0.2 0.2 {}
-C {pfet.sym} 840 5800 0 0 {name=M56 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 820 5800 0 0 {name=l225 lab=BANDT14}
-C {lab_pin.sym} 860 5830 0 1 {name=l226 lab=VBN}
-C {lab_pin.sym} 860 5770 0 1 {name=l227 lab=leg14}
-C {lab_pin.sym} 860 5800 0 1 {name=l228 lab=VDD}
-T {on below band 15} 880 5730 0 0 0.2 0.2 {}
-C {nfet.sym} 0 6100 0 0 {name=M57 model=nmos_lvt nfin=24 l=40n}
+C {nfet.sym} 0 6100 0 0 {name=M57 model=nmos_lvt nfin=576 l=40n}
 C {lab_pin.sym} -20 6100 0 0 {name=l229 lab=VBN}
 C {lab_pin.sym} 20 6070 0 1 {name=l230 lab=VBN}
 C {lab_pin.sym} 20 6130 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 20 6100 0 1 {name=l232 lab=VSS}
-T {24 fins: starving reference, 1/4 of a stage} 40 6030 0 0 0.2 0.2 {}
-C {nfet.sym} 420 6100 0 0 {name=M58 model=nmos_lvt nfin=24 l=40n}
+T {576 fins: starving reference, 6 x a stage sink, for low noise in the stage current} 40 6030 0 0 0.2 0.2 {}
+C {nfet.sym} 420 6100 0 0 {name=M58 model=nmos_lvt nfin=576 l=40n}
 C {lab_pin.sym} 400 6100 0 0 {name=l233 lab=VBN}
 C {lab_pin.sym} 440 6070 0 1 {name=l234 lab=VBP}
 C {lab_pin.sym} 440 6130 0 1 {name=l235 lab=VSS}
 C {lab_pin.sym} 440 6100 0 1 {name=l236 lab=VSS}
 T {copy for VBP} 460 6030 0 0 0.2 0.2 {}
-C {pfet.sym} 840 6100 0 0 {name=M59 model=pmos_lvt nfin=24 l=40n}
+C {pfet.sym} 840 6100 0 0 {name=M59 model=pmos_lvt nfin=576 l=40n}
 C {lab_pin.sym} 820 6100 0 0 {name=l237 lab=VBP}
 C {lab_pin.sym} 860 6130 0 1 {name=l238 lab=VBP}
 C {lab_pin.sym} 860 6070 0 1 {name=l239 lab=VDD}
 C {lab_pin.sym} 860 6100 0 1 {name=l240 lab=VDD}
-T {24 fins: PMOS starving reference} 880 6030 0 0 0.2 0.2 {}
+T {576 fins: PMOS starving reference} 880 6030 0 0 0.2 0.2 {}
+C {nfet.sym} 0 6400 0 0 {name=M60 model=nmos_lvt nfin=1752 l=40n}
+C {lab_pin.sym} -20 6400 0 0 {name=l241 lab=off}
+C {lab_pin.sym} 20 6370 0 1 {name=l242 lab=VBN}
+C {lab_pin.sym} 20 6430 0 1 {name=l243 lab=VSS}
+C {lab_pin.sym} 20 6400 0 1 {name=l244 lab=VSS}
+T {matches M11: removes the offset share that M11 carries} 40 6330 0 0 0.2 0.2 {}
