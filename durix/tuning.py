@@ -8,7 +8,9 @@ BITS = 15
 WINDOW = 0.13
 STEP = 1e-12
 EDGE = 10e-12
-FIRST_SETTLE = 1.5e-9
+# The uic start kicks VMID through the V-to-I's large VMID device, and VMID recovers through the bias
+# divider in about 5 ns (7 ns at ss). Measuring sooner read the ring up to 1 % fast.
+FIRST_SETTLE = 20e-9
 SETTLE = 0.25e-9
 PERIODS = 2
 MARGIN = 0.9

@@ -1,6 +1,6 @@
 # Oscillator failures
 
-The ring has four pseudo-differential stages. Each stage is a pair of SLVT inverters with cross-coupled keepers, all on two starved rails that a 96-fin PMOS and a 96-fin NMOS feed from VBP and VBN. Every ring node carries a band bank of 15 graded capacitors. The bottom plate of each unit is switched to VDD by a PMOS whose gate is the band bit, so a high bit removes its unit and band 15, with every bit high, is the fastest. The V-to-I sets one centre current for every band, and its tuning legs, switched with the band bits, add a VTUNE - VMID current in proportion to the band's capacitance.
+The ring has four pseudo-differential stages. Each stage is a pair of SLVT inverters with cross-coupled keepers, all on two starved rails that a 96-fin PMOS and a 96-fin NMOS feed from VBP and VBN. Every ring node carries a band bank of 15 graded capacitors. The bottom plate of each unit is switched to VDD by a PMOS whose gate is the band bit, so a high bit removes its unit and band 15, with every bit high, is the fastest. The V-to-I sets one centre current for every band and adds a VTUNE - VMID current to it. That tuning current is the same in bands 6 to 15, and legs switched with the band bits add more of it in bands 0 to 5, so Kvco follows frequency in the bands that the loop uses (see the last section).
 
 Each note below gives the symptom, the cause, the fix and the run that showed it. Every run is a schematic simulation, in a scratch deck unless it names the oscillator bench.
 
@@ -30,7 +30,7 @@ The transient operating point of the bias and the ring failed at ff for some ban
 
 ## Ring jitter over its budget at ss
 
-The first run of the `ring_noise` bench at ss (band 10, 4.0 GHz) estimated 6.94 ps of ring jitter after the loop against a budget of 3.5 ps, with 0.58 mW in the ring level. The V-to-I gave 6.3 ps of it and the stages 2.8 ps, because the V-to-I ran a quarter of the stage current through a chain of mirrors whose thermal noise moves every stage's current together. The bias reached the ring as well, at 11.8 ps, because M11 copied the offset current from IVTOI into VBN and nothing removed it there. Scaling the stages and banks with the V-to-I was tried in scratch band runs at ss, and it moved band 15 up by 16 % at twice the size and by 29 % at five times, since the wire loads and the tap and phase-buffer inputs do not scale. The stages and banks are therefore unchanged, and the V-to-I takes the current instead. In a first step every V-to-I device except the bias diode M1 got 12 times its fins, with R1 and R2 divided by 12, so that it ran 12 times its current at the same voltages. M60 was added to remove the share of the offset that M11 carries, so the noise of the bias current cancels in every band, and M2 grew from 183 to 239 fins before the factor to keep the centre current at tt. A scratch band run at tt moved bands 0, 8 and 15 by under 1 %. The `ring_noise` bench script at ss, run by hand on the corner's header and cells, then gave 3.79 ps (stages 2.81 ps, V-to-I 2.53 ps) and 2.48 mW in the ring level, still over the budget, while the bias fell from 11.8 ps to 2.3 ps. The V-to-I now has 24 times its first fins, with R1 and R2 at 208.3 ohm, and the stages mirror a sixth of its reference. The `ring_noise` bench at ss then gave 3.47 ps with 4.59 mW in the ring level. With that V-to-I the transistor loop at tt settled too slowly to hold (17.7 ps against 5 ps in the loop bench), so this release keeps the V-to-I at its first size and the ring's jitter row open. `doc/ring_noise.md` has the figures of both.
+The first run of the `ring_noise` bench at ss (band 10, 4.0 GHz) estimated 6.94 ps of ring jitter after the loop against a budget of 3.5 ps, with 0.58 mW in the ring level. The V-to-I gave 6.3 ps of it and the stages 2.8 ps, because the V-to-I ran a quarter of the stage current through a chain of mirrors whose thermal noise moves every stage's current together. The bias reached the ring as well, at 11.8 ps, because M11 copied the offset current from IVTOI into VBN and nothing removed it there. Scaling the stages and banks with the V-to-I was tried in scratch band runs at ss, and it moved band 15 up by 16 % at twice the size and by 29 % at five times, since the wire loads and the tap and phase-buffer inputs do not scale. The stages and banks are therefore unchanged, and the V-to-I takes the current instead. In a first step every V-to-I device except the bias diode M1 got 12 times its fins, with R1 and R2 divided by 12, so that it ran 12 times its current at the same voltages. M60 was added to remove the share of the offset that M11 carries, so the noise of the bias current cancels in every band, and M2 grew from 183 to 239 fins before the factor to keep the centre current at tt. A scratch band run at tt moved bands 0, 8 and 15 by under 1 %. The `ring_noise` bench script at ss, run by hand on the corner's header and cells, then gave 3.79 ps (stages 2.81 ps, V-to-I 2.53 ps) and 2.48 mW in the ring level, still over the budget, while the bias fell from 11.8 ps to 2.3 ps. The V-to-I now has 24 times its first fins, with R1 and R2 at 208.3 ohm, and the stages mirror a sixth of its reference. The `ring_noise` bench at ss then gave 3.47 ps with 4.59 mW in the ring level. With that V-to-I the transistor loop at tt first settled too slowly to hold (17.7 ps against 5 ps in the loop bench), so it was reverted once. It is now back, with the tuning legs of the next section, and `doc/ring_noise.md` has the figures of each version.
 
 ## Slow start at ss
 
@@ -39,3 +39,20 @@ With the whole centre current copied from the VMID branch, the first oscillator 
 ## Kick fit upset by a drifting period
 
 The first `ring_noise` run on the scaled V-to-I started the kick transient with `uic`, like the tuning curves. The period at ss then drifted by 0.8 ps over 20 ns while the bias and V-to-I settled, the fit took the drift for kicks, and its residual rose from 19 fs to 157 fs. The kick run now starts from the operating point with one ring pair held and settles 3 ns before the first kick, and the bench fails when the residual exceeds 50 fs.
+
+## Loop gain followed the band search
+
+With the V-to-I at 24 times its first size and legs that followed the band capacitance, Kvco in the band centred nearest 4.0 GHz was 3.52 GHz/V at tt (band 8), 2.11 GHz/V at ss (band 11) and 6.05 GHz/V at ff (band 4). Times the pump bench's Icp x R1 at code 16, the loop gain at N = 16 was 17 % below typical at ss and 37 % above it at ff. These band tables came from scratch runs of `durix.tuning.curves` over all 16 bands at each corner (schematic).
+
+At the lock point Kvco is about α x f x (tuning current per volt) / (centre current), where α is the ring's fractional change of frequency for a fractional change of current (about 0.6 at ss and 0.8 at tt here). Legs that follow the band capacitance hold Kvco the same in every band at one corner. The band search, however, picks a band for 4.0 GHz that moves with the ring's speed, and the tuning current in that band moved with it: the band-11 legs at ss gave 0.81 of the band-8 tuning current, and the band-4 legs at ff gave 1.6 times as much. Because ss and ff devices pick different bands at the same temperature, no reference that follows only temperature, supply or R can cancel this (see the last section of `doc/failures/bias_pump.md`).
+
+The tuning current is therefore the same in every band from 6 to 15, where only M11 carries it, so that Kvco there follows frequency and not the band. Legs remain in bands 0 to 5, where the overlap at ss needs them. The sizes came from the three scratch band tables: each band's window was rescaled by its new tuning current, and the model's lock point and linear loop (`durix.model`) were run on the result for N = 12 to 18 with the pump bench's unit currents. The shapes tried there are listed below (figures predicted by that study, not simulated).
+
+| Tuning current against the band-following legs | Loop gain at ss / ff | Smallest overlap | Bandwidth over N and corners |
+|---|---|---|---|
+| As drawn before (legs follow the band) | -18 % / +39 % | 36 % | 9.7 to 18.2 MHz |
+| Legs cut to the square root of the band capacitance | -12 % at ss | below 0 at ss | not taken further |
+| Same in every band, no legs | -2 % at ss | below 0 at ss | not taken further |
+| Same from band 6 up, legs in bands 0 to 5 (drawn) | +1 % / +4 % | 33 % | 9.2 to 14.4 MHz, margin 57 degrees or more |
+
+The cost is that Kvco now rises with frequency in the bands that the loop uses, by about 1.3 times from N = 12 to N = 18 at tt, so the bandwidth rises with N. The model bench's bandwidth rows cover that at every corner.
