@@ -32,7 +32,7 @@ from the pump current to VTUNE. For each N from 12 to 18 the band is the one who
 N x 250 MHz, as the search's last step keeps, and Kvco is the slope of that band's fit at the lock voltage.
 Icp is N times the mean of the fitted unit currents.
 
-`loop_gain_spread_pct` compares Icp x R1 x Kvco at N = 16 with its typical value of 868.165 MHz, which the
+`loop_gain_spread_pct` compares Icp x R1 x Kvco at N = 16 with its typical value of 896.123 MHz, which the
 model bench printed at tt.
 
 ## Building

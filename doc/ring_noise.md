@@ -43,40 +43,42 @@ signoff sim signoff/durix.toml ring_noise --corner ss
 
 ## Results
 
-The V-to-I in this release is the one at its first size. On it the `ring_noise` bench at ss (band 10,
-4.0 GHz) estimated 6.94 ps for the ring after the loop, with 0.58 mW in the ring level and -74.5 dBc/Hz at
-1 MHz. The V-to-I gave 6.3 ps of that and the stages 2.8 ps, and the bias cell reached the ring at 11.8 ps
-through the offset current that the V-to-I copies into VBN. That is over the 3.5 ps that the jitter budget
-gives the ring at ss, so the project row `ring_jitter` stands open in `signoff/pending`. These figures
-come from that first run of the bench, on the schematic, and the later fixes to the kick fit were not
-rerun on these cells.
+The V-to-I in this release has 24 times the fins of its first size, with R1 and R2 at 208.3 ohm, and the
+stages mirror a sixth of its reference. M60 removes the share of the bias's offset current that M11 carries,
+so the bias's noise cancels in VBN. Its tuning current is the same in bands 6 to 15, as described in
+`doc/failures/oscillator.md`. Run the bench at ss on it and you get the first column below, from one
+`signoff sim` run on the schematic. The other columns are the earlier versions, each from one run of the
+bench at ss on the schematic. Ring level means everything in `spice/ring.sp` (stages, banks, V-to-I, taps
+and phase buffers driving 6 fF), and ring core means the stages and the V-to-I.
 
-A V-to-I scaled by 24, with one more device that removes the offset share carrying the bias's noise, was
-tried. Its figures, from one `signoff sim` run of the bench at each corner on the schematic, were these.
-Ring level means everything in `spice/ring.sp` (stages, banks, V-to-I, taps and phase buffers driving 6 fF),
-and ring core means the stages and the V-to-I.
+| Figure at ss (0.665 V, 125 C) | This release | Scaled by 24, band legs | First size |
+|---|---|---|---|
+| Band and VTUNE for 4.0 GHz | 11, 0.292 V | 11, 0.287 V | 10 |
+| Kvco at the operating point | 2.72 GHz/V | 1.95 GHz/V | not kept |
+| Loop bandwidth of the planned loop | 10.4 MHz | not kept | not kept |
+| Ring level power | 4.36 mW | 4.59 mW | 0.58 mW |
+| Ring core power | 4.23 mW | 4.45 mW | not kept |
+| Free-running L(f) at 1 MHz | -80.8 dBc/Hz | -80.7 dBc/Hz | -74.5 dBc/Hz |
+| Ring jitter after the loop, 10 kHz to 125 MHz | 3.01 ps | 3.47 ps | 6.94 ps |
+| Stages, V-to-I and banks alone | 2.52, 1.63 and 0.22 ps | 2.92, 1.87 and 0.25 ps | 2.8 ps and 6.3 ps (V-to-I) |
+| Bias cell and the testbench's VTUNE resistor | 2.05 ps | 2.46 ps | 11.8 ps |
+| ngspice CPU time of the bench | 758 s | 643 s | not kept |
 
-| Figure | ss (0.665 V, 125 C) | tt (0.70 V, 25 C) |
-|---|---|---|
-| Band and VTUNE for 4.0 GHz | 11, 0.287 V | 8, 0.320 V |
-| Kvco at the operating point | 1.95 GHz/V | 3.37 GHz/V |
-| Ring level power | 4.59 mW | 4.94 mW |
-| Ring core power | 4.45 mW | 4.79 mW |
-| Free-running L(f) at 1 MHz | -80.7 dBc/Hz | -81.8 dBc/Hz |
-| Ring jitter after the loop, 10 kHz to 125 MHz | 3.47 ps | 2.48 ps |
-| ngspice CPU time of the bench | 643 s | 741 s |
+The ring's 3.01 ps is within the 3.5 ps that the jitter budget gives it at ss, so the project row
+`ring_jitter` is met. It fell from 3.47 ps mostly because Kvco at ss rose from 1.95 to 2.72 GHz/V, which
+widens the loop and suppresses more of the ring's own noise. The largest single devices are the V-to-I's
+VMID branch diode M8 and its copy M2 (0.72 and 0.71 ps), the VBN diode M57 (0.63 ps) and each stage's
+starving source (0.52 ps).
 
-At ss the ring's 3.47 ps split into 2.92 ps from the stages, 1.87 ps from the V-to-I and 0.25 ps from the
-banks. The bias cell and the testbench's VTUNE resistor gave 2.46 ps, mostly from the VMID divider's two
-10 kohm resistors, which set the V-to-I's fixed starving current. That is over the 1.5 ps that the budget
-leaves for the pump and bias together.
+The bias cell and the VTUNE resistor still give 2.05 ps, mostly from the VMID divider's two 10 kohm
+resistors, which set the V-to-I's centre current. That is over the 1.5 ps that the budget leaves for the
+pump and bias together, and it stays open in `signoff/pending`.
 
-The scaled V-to-I is not in this release. With it, the transistor loop at tt (loop bench, 2 ps step,
-180 ns) started 164 ps off, drifted to 251 ps before it turned, and still moved 27 ps over its last
-16 reference cycles, a hold error of 17.7 ps against 5 ps. The same bench on the first V-to-I held within
-1.08 ps. The cause was not found before the release: the 480-fin tuning device loads VTUNE, and the
-preset taken from the tuning curves left the loop about 0.5 % off frequency. The ring's current, and the
-VMID noise path, stay open in `signoff/pending`.
+The scaled V-to-I first failed the transistor loop at tt (loop bench, 2 ps step, 180 ns): it started 164 ps
+off, drifted to 251 ps before it turned, and still moved 27 ps over its last 16 reference cycles, a hold
+error of 17.7 ps against 5 ps. The preset was about 1 % off, because the tuning curves measured while VMID
+was still recovering from the start of their transient, and the 480-fin VMID device of this V-to-I made
+that kick larger. `doc/failures/oscillator.md` ("Preset 1 % off in the loop") has the runs that found it.
 
 ## Limits of the estimate
 

@@ -47,3 +47,5 @@ The loop gain goes as Icp x R1 x Kvco, and the plan holds that product within ±
 Icp x R1 at tt, ss and ff is the pump bench's icp_r1_mv (schematic). At the crossings it is 16 times the bias's unit current from a scratch .op of the bias into the pump's input diode, times R1 (schematic), because the pump bench was not run there; at tt that estimate reads 240.5 mV against the bench's 241.8 mV. Kvco at tt, ss and ff is the oscillator bench's kvco_ghz_per_v (schematic, ring cells as committed with the ring). Kvco at the crossings comes from scratch runs of `durix.tuning.curves` at each crossing, which take Kvco the way the oscillator bench does, in the band centred nearest 4.0 GHz at VMID ± 0.13 V (schematic).
 
 The ring's tuning gain spans 1.99 to 6.28 GHz/V over the three corners, a ratio of 3.2. At 125 C and 0.665 V, ss devices give 1.99 GHz/V and ff devices 3.23 GHz/V, so a reference that follows only temperature, supply and the passive spread cannot serve both. Each candidate reference measured here changed its Icp x R1 by 12 % or less between those two conditions: the beta multiplier, a weak-inversion RVT device on the multiplier's gate (which rises faster with temperature), and SLVT and LVT followers of VMID into a resistor (which follow the V-to-I's own VMID branch), each from a scratch .op at all seven conditions. A minimax search over non-negative mixes of the first three found none better than ±32 % in the worst case, against ±38 % for the beta multiplier alone. The pump's reference is therefore left unchanged. The spread must be taken out where it arises, in the ring's tuning gain, or by a pump code that the controller sets from a Kvco measured during calibration. Until then the row that holds the product stays open.
+
+The spread was then taken out in the V-to-I, whose tuning current is now the same in every band that the loop uses at 4.0 GHz, so that Kvco at the lock point follows frequency and not the band that the search picks. `doc/failures/oscillator.md` ("Loop gain followed the band search") has the analysis and the figures. The pump's reference is unchanged.

@@ -40,6 +40,12 @@ With the whole centre current copied from the VMID branch, the first oscillator 
 
 The first `ring_noise` run on the scaled V-to-I started the kick transient with `uic`, like the tuning curves. The period at ss then drifted by 0.8 ps over 20 ns while the bias and V-to-I settled, the fit took the drift for kicks, and its residual rose from 19 fs to 157 fs. The kick run now starts from the operating point with one ring pair held and settles 3 ns before the first kick, and the bench fails when the residual exceeds 50 fs.
 
+## Preset 1 % off in the loop
+
+The loop bench takes its band and VTUNE from `durix.tuning.preset`. With the V-to-I scaled by 24, a scratch run of the loop bench's own deck at tt with the pump held off (band 8, VTUNE 37 mV below VMID) ran the ring at 3.960 GHz once VTUNE and VMID had settled, 25 ns after the start, while the tuning curves had put it at 4.000 GHz. The loop therefore started with a frequency error, which settles with the R1 C1 time constant of about 100 ns. That is consistent with the slow settling of the earlier loop run on this V-to-I (17.7 ps, about 0.5 % off). The tuning curves read the same point at 4.005 GHz with a 2 ps step and 4.006 GHz with 1 ps, so the loop's larger time step was not the cause. The tap's load was not either, because a prescaler on CK in place of the 2-fin inverter left the point at 4.005 GHz.
+
+The cause is VMID. The tuning curves start with `uic`, and the start kicks VMID about 5 mV high through the gate of the V-to-I's VMID device, which has 480 fins in this V-to-I and had 20 before. VMID then recovers through the bias divider and its 1 pF in about 5 ns (7 ns at ss), but the curves measured from 1.5 ns on. Because the centre current follows VMID, the early points read the ring up to 1 % fast. The curves now settle 20 ns before the first point, and the same point then reads 3.961 GHz, within 0.03 % of the loop deck. Every bench that uses the tuning curves (oscillator, ring_noise, model, divider and loop) takes the longer settle, at a cost of about 20 ns of simulated time for each transient.
+
 ## Loop gain followed the band search
 
 With the V-to-I at 24 times its first size and legs that followed the band capacitance, Kvco in the band centred nearest 4.0 GHz was 3.52 GHz/V at tt (band 8), 2.11 GHz/V at ss (band 11) and 6.05 GHz/V at ff (band 4). Times the pump bench's Icp x R1 at code 16, the loop gain at N = 16 was 17 % below typical at ss and 37 % above it at ff. These band tables came from scratch runs of `durix.tuning.curves` over all 16 bands at each corner (schematic).
