@@ -8,7 +8,7 @@ from durix import model, sim
 
 # Icp x R1 x Kvco at N = 16 and typical, from this bench at tt (model fitted to the schematic)
 LEVELS = ["ring.sp", "divider.sp"]
-TYPICAL_LOOP_GAIN_HZ = 868.165e6
+TYPICAL_LOOP_GAIN_HZ = 896.123e6
 LOOP_GAIN_RATIO = 16
 
 
