@@ -62,3 +62,21 @@ The tuning current is therefore the same in every band from 6 to 15, where only 
 | Same from band 6 up, legs in bands 0 to 5 (drawn) | +1 % / +4 % | 33 % | 9.2 to 14.4 MHz, margin 57 degrees or more |
 
 The cost is that Kvco now rises with frequency in the bands that the loop uses, by about 1.3 times from N = 12 to N = 18 at tt, so the bandwidth rises with N. The model bench's bandwidth rows cover that at every corner.
+
+The drawn V-to-I gave these figures, each from one `signoff sim` run on the schematic. The model bench's figures are the model's, fitted to the schematic at the corner, and the typical loop gain of the `loop_gain_spread` row is now 896.123 MHz from its run at tt. Range and overlap come from the model bench's band fits, which use the 20 ns settle of the previous section. The oscillator bench at ss and ff ran before that fix and read 5.894 and 8.787 GHz for the top of band 15, against 5.876 and 8.721 GHz from the fits, with the same smallest overlap.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band for 4.0 GHz and Kvco there (model) | 8, 3.71 GHz/V | 11, 2.67 GHz/V | 4, 4.80 GHz/V |
+| Pump unit current (model bench's DC sweep) | 1.511 uA | 1.737 uA | 1.505 uA |
+| Icp x R1 x Kvco at N = 16 (model) | 896.1 MHz | 891.7 MHz (-0.5 %) | 925.3 MHz (+3.3 %) |
+| Bandwidth over N = 12 to 18 (model) | 11.10 to 14.29 MHz | 9.22 to 13.83 MHz | 13.49 to 15.22 MHz |
+| Smallest phase margin (model) | 60.9 degrees | 57.5 degrees | 62.1 degrees |
+| Lowest and highest frequency over the window (model bench's band fits) | 1.053 to 7.117 GHz | 0.816 to 5.876 GHz | 1.624 to 8.721 GHz |
+| Smallest adjacent overlap (model bench's band fits) | 59.1 % | 35.2 % | 69.5 % |
+| Start from a VDD ramp (oscillator bench) | not rerun | 3.46 ns | 3.78 ns |
+| ngspice CPU time | model 1081 s | model 1038 s, oscillator 706 s | model 1091 s, oscillator 705 s |
+
+The loop gain now holds within 3.3 % of typical at ss and ff. The bandwidth at ff still reaches 15.22 MHz at N = 12, against the specification's 15 MHz, because bands 2 and 3 carry legs that the overlap at ss needs and so give the highest Kvco at ff (5.43 GHz/V). Cutting legs 2 and 3 by about 6 % should bring it under 15 MHz, at some cost to the overlap at ss, and has not been simulated.
+
+At the crossings only one scratch band run was made. At ss and -40 C the centre current falls with the VMID branch's overdrive, so bands 8 to 11 centre at only 2.59 to 3.39 GHz and 4.0 GHz lies in band 13 or above, outside the bands that run covered. The loop gain there is therefore not known, and neither is whether 4.5 GHz stays one band inside the range at that crossing.
