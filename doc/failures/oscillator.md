@@ -79,4 +79,4 @@ The drawn V-to-I gave these figures, each from one `signoff sim` run on the sche
 
 The loop gain now holds within 3.3 % of typical at ss and ff. The bandwidth at ff still reaches 15.22 MHz at N = 12, against the specification's 15 MHz, because bands 2 and 3 carry legs that the overlap at ss needs and so give the highest Kvco at ff (5.43 GHz/V). Cutting legs 2 and 3 by about 6 % should bring it under 15 MHz, at some cost to the overlap at ss, and has not been simulated.
 
-At the crossings only one scratch band run was made. At ss and -40 C the centre current falls with the VMID branch's overdrive, so bands 8 to 11 centre at only 2.59 to 3.39 GHz and 4.0 GHz lies in band 13 or above, outside the bands that run covered. The loop gain there is therefore not known, and neither is whether 4.5 GHz stays one band inside the range at that crossing.
+At the crossings only one scratch band run was made. At ss and -40 C the centre current falls with the VMID branch's overdrive, so bands 8 to 11 centre at only 2.59 to 3.39 GHz and 4.0 GHz lies in band 13 or above, outside the bands that run covered. At ff, 125 C and 0.665 V the centre current rises instead, bands 6 to 9 centre at 4.74 to 5.79 GHz, and 4.0 GHz lies in band 5 or below, again outside the run. The loop gain at both crossings is therefore not known, and neither is whether 4.5 GHz stays one band inside the range at ss and -40 C. These were scratch runs of `durix.tuning.curves` with the 20 ns settle (schematic), 264 s and 258 s of ngspice CPU time.
