@@ -79,6 +79,10 @@ off, drifted to 251 ps before it turned, and still moved 27 ps over its last 16 
 error of 17.7 ps against 5 ps. The preset was about 1 % off, because the tuning curves measured while VMID
 was still recovering from the start of their transient, and the 480-fin VMID device of this V-to-I made
 that kick larger. `doc/failures/oscillator.md` ("Preset 1 % off in the loop") has the runs that found it.
+With the longer settle the loop bench at tt (schematic, 2 ps step, 180 ns) preset band 8 at VTUNE 0.3223 V, started
+124.9 ps off and held within 1.01 ps over its last 16 reference cycles, with exactly 16 PH0 edges in each,
+a final offset of -3.2 ps, 4.85 mW for the whole loop and 2518 s of ngspice CPU time. Its run with doubled
+wire loads stopped on a singular-matrix warning at node nloadp7 and gave no figure.
 
 ## Limits of the estimate
 
