@@ -45,6 +45,21 @@ def deck(body, title, levels=()):
     return "\n".join(lines + [body.strip(), ".end", ""])
 
 
+# A stepping run that ngspice reports as completed has found the operating point
+STEPPING = re.compile(r"^Note: Starting (dynamic gmin|source|true gmin) stepping$.*?^Note: .*stepping completed$",
+                      re.M | re.S)
+
+
+def troubles(log):
+    """Lines of an ngspice log that void its run.
+
+    A singular matrix met inside a gmin or source stepping that then completed is left out, because the
+    stepping is how ngspice resolves it (the loop deck's supply starts at 0 V).
+    """
+    kept = STEPPING.sub("", log)
+    return [line for line in kept.split("\n") if FAILURES.search(line)]
+
+
 def run(text, stem, vectors, minutes=30, setup=()):
     """Run a deck whose body holds its analysis, and return {vector: array} with 'time' (or the sweep) first.
 
@@ -66,7 +81,7 @@ def run(text, stem, vectors, minutes=30, setup=()):
     (where / f"{stem}.log").write_text(log)
     if done.returncode:
         raise SimulationError(f"{stem}: ngspice exited with {done.returncode}; see {where / stem}.log")
-    trouble = [line for line in log.split("\n") if FAILURES.search(line)]
+    trouble = troubles(log)
     if trouble:
         raise SimulationError(f"{stem}: {trouble[0].strip()}; see {where / stem}.log")
     if not data.is_file():
