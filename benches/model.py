@@ -5,9 +5,11 @@ import os
 
 from durix import model, sim
 
-# Icp x R1 x Kvco at N = 16 and typical, from this bench at tt (model fitted to the schematic)
 LEVELS = ["ring.sp", "divider.sp"]
-TYPICAL_LOOP_GAIN_HZ = 896.123e6
+
+# Icp x R1 x Kvco at N = 16 and typical: 900.429 MHz from this bench at tt with R1 at 10 kohm (model fitted
+# to the schematic), times 0.9 for R1 at 9 kohm
+TYPICAL_LOOP_GAIN_HZ = 810.386e6
 LOOP_GAIN_RATIO = 16
 
 

@@ -14,7 +14,7 @@ LOW, HIGH = 1e4, 125e6
 OFFSET = 1e6
 
 # Loop of the plan: pump, filter, and half a reference period of sampling delay
-PLAN = dict(icp=N * 1.5e-6, r1=10e3, c1=10e-12, c2=0.25e-12, r3=3e3, c3=0.3e-12, n=N, delay=2e-9)
+PLAN = dict(icp=N * 1.5e-6, r1=9e3, c1=10e-12, c2=0.25e-12, r3=3e3, c3=0.3e-12, n=N, delay=2e-9)
 
 
 def main():

@@ -25,7 +25,7 @@ RATIOS = range(12, 19)
 CODES = tuple(RATIOS)
 
 # Filter as drawn, before the corner's rscale and cscale
-R1, C1, C2, R3, C3 = 10e3, 10e-12, 0.25e-12, 3e3, 0.3e-12
+R1, C1, C2, R3, C3 = 9e3, 10e-12, 0.25e-12, 3e3, 0.3e-12
 
 # Oscillator and PFD steps, twice the bench's own, which a halving run at tt showed to agree
 BAND_STEP = 2e-12

@@ -9,7 +9,7 @@ input vmid, hold;
 electrical vctrl, vtune, vmid, hold;
 electrical zero;
 
-parameter real r1 = 10e3 from (0:inf);
+parameter real r1 = 9e3 from (0:inf);
 parameter real c1 = 10e-12 from (0:inf);
 parameter real c2 = 0.25e-12 from (0:inf);
 parameter real r3 = 3e3 from (0:inf);

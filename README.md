@@ -89,16 +89,22 @@ too.
 
 ## Running it
 
-You need ngspice 45 with OSDI, xschem 3.4, Icarus Verilog, OpenVAF, the ASAP7 PDK under `$PDK_ROOT`,
+You need ngspice 45 with OSDI, xschem 3.4, Icarus Verilog, OpenVAF, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the ASAP7 PDK under `$PDK_ROOT`,
 Python 3.11 with numpy, scipy, control, pytest and matplotlib, and `signoff`, the project's sign-off
 command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the open list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Netlists the cells and runs the closed transistor loop at typical (`CORNER=ss` or `ff` for another corner), with the kit's and with doubled wire loads, printing the figures. Each run takes about 45 minutes of CPU time. |
+| `make loop` | Netlists the cells and runs the closed transistor loop at typical (`CORNER=ss` or `ff` for another corner), with the kit's and with doubled wire loads, printing the figures. Each run takes about 40 minutes of CPU time. |
 | `make loop-halfstep` | The same loop with its 2 ps maximum step halved, to show that its figures have converged. |
+| `make loop-wire2x` | The loop with doubled wire loads at ss and ff, the corners that CI leaves out. |
+| `make cycles` | The cycles bench at `CORNER`: the model's settling run and the transistor cycles started in lock. `make cycles-halfstep` repeats it with a 1 ps transistor step. |
+| `make model-halfstep` | The model bench with a 1 ps model step, to show that its figures have converged. |
+| `make phases` | The 40 mismatch seeds of the phases bench at `CORNER`. `make phases-halfstep` repeats them with a 1 ps step. |
 | `make ring-noise` | The ring's phase-noise and jitter estimate at the corner. |
+| `make noise` | The jitter estimate at ss by source, and its plot `doc/plots/phase_noise_ss.png`. |
+| `make flow` | Runs `durix_ctrl` through the OpenROAD flow on the ASAP7 kit into `build/flow`. `make layout-plot` then draws `doc/plots/controller_layout.png`. |
 | `make logic` | Compiles `durix_ctrl` with Icarus. |
 | `make model` | Compiles the model's Verilog-A with OpenVAF and its logic with Icarus. |
 | `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. |
@@ -113,6 +119,7 @@ everything that failed is on the open list, `signoff/pending`.
 | `xschem/symbols` | FinFET symbols with `nfin` and `l`, since the PDK has no xschem symbols |
 | `spice` | Hand-written levels above the leaf cells: `ring`, `divider` and the analog top `durix_pll`, and the behavioural stand-ins used to close the loop first |
 | `rtl` | The controller `durix_ctrl` in SystemVerilog |
+| `flow` | The controller's OpenROAD flow settings, constraints and scripts |
 | `tb` | The controller's testbench, its real-number loop model and its reset test |
 | `model` | The behavioural model: Verilog-A oscillator, filter and pump, and its logic wrapper for d_cosim |
 | `benches` | Command benches that signoff runs at each corner |

@@ -102,7 +102,7 @@ to `build/logic/durix_ctrl.vvp`, for d_cosim.
 
 The loop model is event-driven where the loop is digital and steps the filter and the oscillator phase
 every 125 ps with real numbers. It holds the band table of the oscillator bench at tt (schematic), a
-tri-state PFD with a 40 ps reset, the pump at ICP x 1.5 µA into the filter (R1 10 kohm with C1 10 pF,
+tri-state PFD with a 40 ps reset, the pump at ICP x 1.5 µA into the filter (R1 9 kohm with C1 10 pF,
 C2 0.25 pF, R3 3 kohm with C3 0.3 pF), a 2 kohm HOLD switch, a divider whose first FB edge after release
 comes on the first oscillator edge, and a LATE flip-flop clocked 200 ps after REF. Past the control
 window the model holds the frequency at the window's end, so a target outside it can't be reached.

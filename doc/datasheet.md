@@ -28,7 +28,7 @@ Dual-Mode Frequency Synthesizer for GSM and Wideband CDMA in 0.5 µm CMOS", Sect
 | pfd | Tri-state phase-frequency detector with a delayed reset, held clear while the pump is off |
 | late_sampler | Flip-flop that samples UP or DN about 200 ps after REF and raises LATE on a phase error past the lock window |
 | charge_pump | Current-steering pump, ICP x 1.5 µA, with a dummy branch held at VCTRL by a unity-gain amplifier |
-| loop_filter | R1 10 kΩ with C1 10 pF, C2 0.25 pF, R3 3 kΩ with C3 0.3 pF, and a clamp of VTUNE to VMID while HOLD |
+| loop_filter | R1 9 kΩ with C1 10 pF, C2 0.25 pF, R3 3 kΩ with C3 0.3 pF, and a clamp of VTUNE to VMID while HOLD |
 | vtoi | Differential V-to-I around VMID whose tuning legs follow the band, so that Kvco is similar in every band |
 | ring | Four current-starved pseudo-differential stages with a 15-step thermometer capacitor bank on each node |
 | phase_buffer | Gated inverter chain per phase, held low while PH_EN is low |

@@ -24,7 +24,7 @@ does, at the band and VTUNE that `durix.tuning.operating_point` chooses for 4.0 
    Phase Noise in Electrical Oscillators". Because `.noise` gives no sign, the cycle mean is taken
    over magnitudes, which makes the offset part an upper bound.
 5. The loop's high-pass shapes the free-running phase noise. The loop is the planned one: Icp = 16 x 1.5 uA,
-   R1 10 kohm, C1 10 pF, C2 0.25 pF, R3 3 kohm, C3 0.3 pF, N = 16, half a reference period of sampling
+   R1 9 kohm, C1 10 pF, C2 0.25 pF, R3 3 kohm, C3 0.3 pF, N = 16, half a reference period of sampling
    delay, and Kvco measured at the operating point of the run.
 6. The shaped phase noise is integrated from 10 kHz to 125 MHz into rms jitter.
 
