@@ -193,13 +193,14 @@ carries its fix in this release or stays open in ``signoff/pending``.
      - ``tests/test_levels.py`` resolves every instance of the hand-written levels against each
        bench's cells and levels, by name and pin count.
    * - L3
-     - Icp x R1 goes as T (242, 333 and 193 mV at tt, ss and ff), and Kvco follows the devices (3.6,
-       2.0 and 6.3 GHz/V at tt, ss and ff), so the loop gain is 24 % low at ss and 38 % high at ff.
+     - Icp x R1 goes as T (242, 333 and 193 mV at tt, ss and ff), and Kvco followed the devices (3.6,
+       2.0 and 6.3 GHz/V at tt, ss and ff), so the loop gain was 24 % low at ss and 38 % high at ff.
      - Breaks bandwidth_high at ff
-     - Open. Every pump reference tried moved 12 % or less between ss and ff devices at 125 °C and
-       0.665 V, where Kvco moves 1.6 times, so the compensation belongs in the ring's tuning gain or
-       in a pump code set from a measured Kvco (``doc/failures/bias_pump.md``).
-     - ``model`` loop_gain_spread_pct and bw_max_mhz at every corner (both open).
+     - The V-to-I's tuning current is the same in bands 6 to 15, so that Kvco follows the frequency that
+       the band search lands on rather than the band, and the corner's speed no longer moves the loop
+       gain. R1 is 9 kohm, so that the widest bandwidth at ff stays under 15 MHz
+       (``doc/failures/oscillator.md``).
+     - ``model`` loop_gain_spread_pct and bw_max_mhz at every corner.
    * - L4
      - Only code 16 ran in the pump bench, so a wrong leg in bits 0 to 3 passed.
      - Hides a bandwidth error
@@ -224,10 +225,11 @@ carries its fix in this release or stays open in ``signoff/pending``.
      - The ring had about a quarter of its budgeted power, and the ring_noise bench at ss estimated
        6.94 ps for the ring, with the bias reaching VBN through the V-to-I at 11.8 ps.
      - Breaks jitter
-     - Open. A V-to-I scaled by 24, with a new device that removes the offset share carrying the
-       bias's noise, brought the estimate at ss to 3.47 ps at 4.59 mW, but the transistor loop at tt then
-       held only 17.7 ps, so that V-to-I is not in this release (``doc/ring_noise.md``).
-     - ``ring_noise`` ring_jitter_ps at ss (project row ring_jitter); coming: ``noise`` jitter_ps.
+     - The V-to-I is scaled by 24, a new device removes the offset share that carried the bias's noise,
+       and the ring level draws about 4.4 mW. The scaled V-to-I first failed the transistor loop, because
+       the tuning curves were read while VMID still recovered from the start of their transient and put
+       the preset 1 % off. They now settle 20 ns first (``doc/ring_noise.md``).
+     - ``ring_noise`` ring_jitter_ps at ss (project row ring_jitter); ``noise`` jitter_ps at ss.
    * - W1
      - The parked prescaler puts its output edges 1 + 3a + 4b input edges after release, so exactly N
        input edges to the first FB edge can't be built.
@@ -258,3 +260,31 @@ carries its fix in this release or stays open in ``signoff/pending``.
      - The end-band test scales with N, and a second search since the last LOCK that returns the same
        band and fails sets cal_fail and keeps HOLD.
      - Logic cases cal_fail_n18_band15_near, cal_fail_n18_band15_far and cal_fail_n12_band0_above.
+
+Findings of the controller's layout
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The FB synchroniser samples on the REF falling edge, so its count reaches the sequencer's
+       rising-edge registers in half a period. On RVT cells alone the slow corner missed setup by 245 ps
+       after placement.
+     - Breaks flow_setup
+     - LVT cells are loaded beside RVT, so that repair can swap them in. A rising-edge register after the
+       synchroniser would give the path a whole period at the cost of one cycle of latency.
+     - ``flow`` setup_slack_ns.
+   * - F2
+     - The stock flow's timing repairs have no iteration limit, so under a constraint that can't be met
+       the flow runs on for a long time.
+     - Threatens CI's time under a fault
+     - One repair after the clock tree, limited to 1000 iterations, replaces the stock repairs.
+     - The ``sdc_period_in_ns`` fault, run by hand in 1213 s of wall time.
+
