@@ -136,3 +136,56 @@ its first FB edge comes on the first prescaler output edge after the release, an
 the following falling edge of REF, so the loop restarts within t_fix plus one VCO period of phase error. A
 wake after N was written, after a recal, or after standby was entered during a band search takes the
 cold-start path instead.
+
+## Performance
+
+Every figure below is the one that the run of `.ci/run` on a clean clone of this release printed
+({CIRUN}), at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives
+-20 %). The margin is the distance to the limit at the worst corner. The analog blocks are schematics with
+the kit's wire load on every local net, since nothing analog is drawn. Figures marked model come from the
+behavioural model fitted at the same corner to the blocks' own benches, and jitter figures are estimates
+from device noise and simulated sensitivities, with BSIM-CMG's default flicker coefficients because the
+kit's model cards carry none.
+
+{PERFORMANCE}
+
+## Jitter by source
+
+{JITTER}
+
+![Phase noise by source](plots/phase_noise_ss.png)
+
+## Tuning and lock
+
+![Tuning curves](plots/tuning_tt.png)
+
+![Lock transient](plots/lock_transient_tt.png)
+
+The tuning curves are the oscillator bench at tt and the lock transient the loop bench at tt, both from
+the run above. The V-to-I's tuning current is the same in bands 6 to 15, so Kvco follows the output
+frequency and the loop gain holds over corners. With the pump code equal to N, the bandwidth then grows
+from N = 12 to N = 18 ({BANDWIDTH_TT} at tt).
+
+## Standby
+
+In standby the filter keeps its charge, and only the pump's and the HOLD gate's leakage move it. The
+model's relock figure includes the drift of 10 µs of standby at the measured leakage. A longer standby
+has not been simulated, so the longest standby for which relock is shown is 10 µs. After a longer
+standby, write recal with mode 1, which takes the cold-start path.
+
+## Controller layout
+
+![Controller layout](plots/controller_layout.png)
+
+| Figure | Value |
+|---|---|
+| Standard cells | 2140, of which 164 are tap cells |
+| Cell area | 229.5 µm² |
+| Utilisation | 46 % of a 496.2 µm² core |
+| Die | 26.46 µm square |
+
+These come from the flow's own reports of the run in `doc/flow.md`.
+
+## Known misses
+
+{MISSES}
