@@ -57,7 +57,14 @@ has not been run yet.
 Step 7 is the same bench after the late sampler joined the analog top and the divider took its wake
 change: it started 142.5 ps off and held within 1.15 ps at 0.729 mW, with exactly 16 PH0 edges in every
 period of the hold window and LATE low throughout it, in 2561 s, and within 1.97 ps with doubled wire
-loads in 2490 s. These are the figures of the README.
+loads in 2490 s.
+
+Step 8 is the same bench on the V-to-I scaled by 24, the larger phase buffers and R1 at 9 kohm, ending
+150 ns after the first reference edge, so that it fits the CPU budget. In the CI run on a clean clone of
+this release it preset band 10 at VTUNE 0.3387 V, started 123.1 ps off, settled to a mean offset of
+-10.1 ps and held within 2.97 ps over the last 16 reference cycles, with exactly 16 PH0 edges in each, at
+5.01 mW for the whole loop, in 2187 s of ngspice CPU time. The wider V-to-I loads VTUNE, and the loop's
+tail now decays more slowly, which the offset shows. These are the figures of the README.
 
 ## Starting the reference without a probe
 
