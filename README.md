@@ -20,78 +20,97 @@ wake from the reference clock.
 
 ## Results
 
-The table gives every row of the specification and the project's own rows that a bench of this release
-judges, from the schematic (no layout is drawn) or from the behavioural model fitted to it, at tt
-(0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). Each
-figure comes from a `signoff sim` run of the bench named in the last column, on the cells of this release,
-except the two marked †, which come from a run with the V-to-I scaled for the jitter budget, a change that
-is not in this release. The model's figures come from runs made before the late sampler and the divider's
-wake change, which its bandwidth and margin do not use. A dash marks a row set at fewer corners.
+The table gives every row of the specification and the project's own rows, at tt (0.70 V, 25 °C), ss
+(0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). Every figure is the one that
+the run of `.ci/run` on a clean clone printed, on 2026-12-21 on a machine of 8 cores, for commit 098ab64,
+whose cells, benches and scripts this release keeps unchanged. The analog blocks are schematics,
+since nothing analog is drawn on the kit, and the source column says whether a figure comes from the
+schematic, from the behavioural model fitted to it at the same corner, or from the controller's routed
+layout. Jitter figures are estimates from device noise and simulated sensitivities, with BSIM-CMG's
+default flicker coefficients because the kit's model cards carry none. A dash marks a row set at fewer
+corners.
 
-| Row | Limit | tt | ss | ff | Source |
+| Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| Output range, lowest frequency | at most 3.0 GHz | 0.976 GHz | 0.806 GHz | 1.448 GHz | `oscillator` bench, schematic |
-| Output range, highest frequency | at least 4.5 GHz | 6.823 GHz | 5.822 GHz | 8.113 GHz | `oscillator` bench, schematic |
-| Smallest overlap of adjacent bands | at least 30 % | 64.9 % | 34.9 % | 77.0 % | `oscillator` bench, schematic |
-| Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler` bench, schematic |
-| Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | `prescaler` bench, schematic |
-| Both ratios, doubled wire load | as above | 3, 4 | 3, 4 | 3, 4 | `prescaler` bench, schematic |
-| Prescaler fmax (stretch) | at least 5.4 GHz | ≥ 20 GHz | ≥ 20 GHz | ≥ 20 GHz | `prescaler` bench, schematic; 20 GHz is the top of its search |
-| Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.9 GHz | ≥ 20 GHz | `prescaler` bench, schematic |
-| Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 † | 0 | 0 | `divider` bench, schematic |
-| Divider wake misses, N = 12 to 18 (project row) | 0 | 0 † | 0 | 0 | `divider` bench, schematic |
-| Transistor loop hold error at 4.0 GHz | at most 5 ps | 1.15 ps | – | – | `loop` bench, schematic |
-| Same, doubled wire load | at most 5 ps | 1.97 ps | – | – | `loop` bench, schematic |
-| Power at 4.0 GHz, all phases loaded | at most 13 mW | 0.729 mW | – | – | `loop` bench, schematic |
-| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 12.69 MHz | 9.15 MHz | 16.40 MHz | `model` bench, model |
-| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 13.36 MHz | 9.92 MHz | 19.04 MHz (unmet) | `model` bench, model |
-| Phase margin, smallest over N = 12 to 18 | at least 50° | 61.4° | 60.9° | 61.8° | `model` bench, model |
-| Loop gain apart from typical (project row) | at most 15 % | typical | 23.5 % (unmet) | 38.2 % (unmet) | `model` bench, model |
-| Cold start to LOCK | at most 3 µs | not run | not run | not run | `model` bench, model (open) |
-| Relock from standby | at most 500 ns | not run | not run | not run | `model` bench, model (open) |
-| Ring's share of jitter at 4.0 GHz (project row, estimate) | at most 3.5 ps | – | 6.94 ps (unmet) | – | `ring_noise` bench, schematic, estimate from device noise and simulated sensitivities |
-| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.74 % | 2.39 % | 1.30 % | `pump` bench, schematic |
-| Pump up and down apart, worst over codes (project row) | at most 5 % | 0.18 % | 0.41 % | 0.22 % | `pump` bench, schematic |
-| Pump leakage onto VCTRL, EN low (project row) | at most 1 nA | 0.030 nA | 0.034 nA | 0.046 nA | `pump` bench, schematic |
-| PFD pulses while RST is high (project row) | 0 | 0 | 0 | 0 | `pfd` bench, schematic |
-| PFD reset pulse (project row) | at most 50 ps | 36.7 ps | 49.1 ps | 29.2 ps | `pfd` bench, schematic |
-| LATE wrong at ±100 and ±400 ps (project row) | 0 | 0 | 0 | 0 | `pfd` bench, schematic |
-| Logic bench failures, cases passed | 0, at least 6 | 0, 14 | – | – | `logic` bench, RTL around a real-number loop |
-| Outputs unknown after reset | 0 | 0 | – | – | `logic` bench, Icarus reset test |
+| Output range, lowest frequency | at most 3.0 GHz | 0.995 GHz | 0.781 GHz | 1.50 GHz | `oscillator`, schematic |
+| Output range, highest frequency | at least 4.5 GHz | 5.80 GHz | 4.85 GHz | 7.00 GHz | `oscillator`, schematic |
+| Smallest overlap of adjacent bands | at least 30 % | 63.99 % | 40.81 % | 72.24 % | `oscillator`, schematic |
+| Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic |
+| Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | `prescaler`, schematic |
+| Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic |
+| Prescaler ratio in /4, doubled wire load | 3.99 to 4.01 | 4 | 4 | 4 | `prescaler`, schematic |
+| Prescaler fmax (stretch) | at least 5.4 GHz | ≥ 20 GHz | ≥ 20 GHz | ≥ 20 GHz | `prescaler`, schematic; 20 GHz is the top of its search |
+| Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | `prescaler`, schematic |
+| Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | `divider`, schematic |
+| Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | `divider`, schematic |
+| Transistor loop hold error at 4.0 GHz | at most 5 ps | 2.97 ps | – | – | `loop`, schematic |
+| Same, doubled wire load | at most 5 ps | 2.37 ps | – | – | `loop`, schematic |
+| Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.01 mW | – | – | `loop`, schematic |
+| Behavioural settling hold error | at most 5 ps | 1.28 ps | 0.206 ps | 1.50 ps | `cycles`, model |
+| Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | `cycles`, schematic |
+| Reference spur at 4.0 GHz | at most -35 dBc | -51.50 dBc | -52.32 dBc | -60.01 dBc | `cycles`, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 23.59 % | 34.66 % | 15.66 % | `cycles`, model and schematic |
+| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.54 µs | 1.74 µs | 1.54 µs | `model`, model |
+| Relock from standby to 5 ps | at most 500 ns | 267.0 ns | 313.4 ns | 173.0 ns | `model`, model |
+| Relock (stretch) | at most 250 ns | 267.0 ns | 313.4 ns | 173.0 ns | `model`, model |
+| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 9.01 MHz | 9.04 MHz | 10.98 MHz | `model`, model |
+| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 13.26 MHz | 12.84 MHz | 12.30 MHz | `model`, model |
+| Phase margin, smallest over N = 12 to 18 | at least 50° | 61.65° | 59.37° | 60.02° | `model`, model |
+| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 2.55 % | 8.70 % | `model`, model |
+| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 3.67 ps | – | `noise`, schematic, estimate |
+| Same (stretch) | at most 4 ps | – | 3.67 ps | – | `noise`, schematic, estimate |
+| Ring's share of that jitter (project row) | at most 3.5 ps | – | 2.98 ps | – | `ring_noise`, schematic, estimate |
+| Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 4.00 ps | 2.96 ps | 4.78 ps | `phases`, schematic, 40 seeds |
+| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.744 % | 2.39 % | 1.30 % | `pump`, schematic |
+| Pump up and down apart, worst over codes (project row) | at most 5 % | 0.18 % | 0.408 % | 0.221 % | `pump`, schematic |
+| Pump leakage onto VCTRL, EN low (project row) | at most 1 nA | 0.0302 nA | 0.0336 nA | 0.0465 nA | `pump`, schematic |
+| PFD pulses while RST is high (project row) | 0 | 0 | 0 | 0 | `pfd`, schematic |
+| PFD reset pulse (project row) | at most 50 ps | 36.65 ps | 49.12 ps | 29.23 ps | `pfd`, schematic |
+| LATE wrong at ±100 and ±400 ps (project row) | 0 | 0 | 0 | 0 | `pfd`, schematic |
+| Logic bench failures | 0 | 0 | – | – | `logic`, RTL around a real-number loop |
+| Logic bench cases passed | at least 6 | 14 | – | – | `logic`, RTL around a real-number loop |
+| Outputs unknown after reset | 0 | 0 | – | – | `logic`, Icarus reset test |
+| Controller setup slack, slow and fast, 5 % derate | at least 0 ns | 0.0377 ns | – | – | `flow`, routed layout |
+| Controller hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0252 ns | – | – | `flow`, routed layout |
+| Routing DRC and antenna violations | 0 | 0 | – | – | `flow`, routed layout |
 
-The ring, bias, V-to-I and every other analog block run as transistors in the loop bench: it measures
+The ring, bias, V-to-I and every other analog block run as transistors in the loop bench. It measures
 the band and VTUNE for 4.0 GHz at the corner, ramps the supply from 0 V, starts the reference 150 ps ahead
-of the third FB edge after the divider's release, and judges the last 16 of about 45 reference cycles
-(`doc/bringup.md`). Every reference period of that window must hold exactly 16 PH0 edges.
+of the third FB edge after the divider's release, and judges the last 16 reference cycles, each of which
+must hold exactly 16 PH0 edges (`doc/bringup.md`). The cycles bench does the same at every corner from
+the model's settled state, with a 30 ps reference step (`doc/cycles.md`). The model runs `durix_ctrl`
+itself through d_cosim and Icarus for the cold start and the wakes (`doc/model.md`).
 
 ![Lock transient](doc/plots/lock_transient_tt.png)
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
-The lock transient is the loop bench at tt with a 1.5 ps step over 300 ns, and the tuning curves are the
-oscillator bench at tt, both on the ring cells of this release (`doc/bringup.md`). Three faults are
-planted, each a patch that signoff applies to a copy: the prescaler's MUX select inverted (aimed at
-`prescaler_div3`), the band search keeping the band farther from 32 counts (aimed at `logic_bench`) and the
-V-to-I's tuning legs left on as in band 0 (aimed at `phase_margin`, which the model bench read as 45.6°
-at tt with it in a run outside CI).
+![Phase noise by source](doc/plots/phase_noise_ss.png)
+
+![Controller layout](doc/plots/controller_layout.png)
+
+The lock transient is the loop bench at tt, the tuning curves the oscillator bench at tt and the phase
+noise the noise bench at ss, each from the run named above. The controller's layout is the flow bench's
+routed GDS (`doc/flow.md`). Four faults are planted, each a patch that signoff applies to a copy: the
+prescaler's MUX select inverted (aimed at `prescaler_div3`), the band search keeping the band farther from
+32 counts (aimed at `logic_bench`), the V-to-I's tuning legs left on as in band 0 (aimed at
+`phase_margin`) and the controller's clock period written in ns in an SDC that is in ps (aimed at
+`flow_setup`).
 
 These rows are not met and stand in `signoff/pending` with their reasons:
-- Cold start and relock. The model's closed-loop run, with `durix_ctrl` through d_cosim and Icarus, stops
-  advancing at the controller's first DIV_RST release, so the model bench prints neither figure.
-- Bandwidth at ff and the loop-gain spread at ss and ff. The ring's Kvco follows the devices (2.0, 3.6 and
-  6.3 GHz/V at ss, tt and ff in the oscillator bench), and neither the pump reference nor the V-to-I
-  compensates it yet (`doc/failures/bias_pump.md`).
-- The ring's share of jitter at ss, an estimate of 6.94 ps against 3.5 ps. A V-to-I scaled by 24 met it,
-  but the transistor loop then settled too slowly, so it is not in this release (`doc/ring_noise.md`).
+- Phase spacing at tt and ff. The ring stages' starving devices give most of the sigma of a spacing and
+  need about five times their fins (`doc/phases.md`).
+- Model agreement at tt and ss. The transistors halve the 30 ps step more slowly than the model, and the
+  cause is not yet found (`doc/cycles.md`).
 
-Every part not built yet (the cycles, phases, noise and flow benches, and the layout fault) is listed there
-too.
+The margins with doubled wire loads at every corner, the crossings and the release run are not done yet,
+and are listed there too.
 
 ## Running it
 
-You need ngspice 45 with OSDI, xschem 3.4, Icarus Verilog, OpenVAF, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the ASAP7 PDK under `$PDK_ROOT`,
-Python 3.11 with numpy, scipy, control, pytest and matplotlib, and `signoff`, the project's sign-off
-command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
+You need ngspice 45 with OSDI, xschem 3.4, Icarus Verilog, OpenVAF, Yosys and OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, the ASAP7 PDK under `$PDK_ROOT`, Python 3.11 with numpy,
+scipy, control, pytest and matplotlib, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the open list, `signoff/pending`.
 
 | Command | What it does |
