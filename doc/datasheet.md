@@ -140,18 +140,79 @@ cold-start path instead.
 ## Performance
 
 Every figure below is the one that the run of `.ci/run` on a clean clone of this release printed
-({CIRUN}), at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives
+(commit 098ab64 on 2026-12-21, on a machine of 8 cores, whose cells, benches and scripts this release
+keeps unchanged), at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives
 -20 %). The margin is the distance to the limit at the worst corner. The analog blocks are schematics with
 the kit's wire load on every local net, since nothing analog is drawn. Figures marked model come from the
 behavioural model fitted at the same corner to the blocks' own benches, and jitter figures are estimates
 from device noise and simulated sensitivities, with BSIM-CMG's default flicker coefficients because the
 kit's model cards carry none.
 
-{PERFORMANCE}
+| Row | Limit | tt | ss | ff | Margin | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| Output range, lowest frequency | at most 3.0 GHz | 0.995 GHz | 0.781 GHz | 1.50 GHz | 1.50 GHz | oscillator bench, schematic |
+| Output range, highest frequency | at least 4.5 GHz | 5.80 GHz | 4.85 GHz | 7.00 GHz | 0.348 GHz | oscillator bench, schematic |
+| Smallest overlap of adjacent bands | at least 30 % | 63.99 % | 40.81 % | 72.24 % | 10.81 % | oscillator bench, schematic |
+| Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | exact | prescaler bench, schematic |
+| Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | exact | prescaler bench, schematic |
+| Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | exact | prescaler bench, schematic |
+| Prescaler ratio in /4, doubled wire load | 3.99 to 4.01 | 4 | 4 | 4 | exact | prescaler bench, schematic |
+| Prescaler fmax (stretch) | at least 5.4 GHz | ≥ 20 GHz | ≥ 20 GHz | ≥ 20 GHz | ≥ 14.6 GHz | prescaler bench, schematic |
+| Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | 10.48 GHz | prescaler bench, schematic |
+| Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | met | divider bench, schematic |
+| Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | met | divider bench, schematic |
+| Transistor loop hold error at 4.0 GHz | at most 5 ps | 2.97 ps | – | – | 2.03 ps | loop bench, schematic |
+| Same, doubled wire load | at most 5 ps | 2.37 ps | – | – | 2.63 ps | loop bench, schematic |
+| Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.01 mW | – | – | 7.99 mW | loop bench, schematic |
+| Behavioural settling hold error | at most 5 ps | 1.28 ps | 0.206 ps | 1.50 ps | 3.50 ps | cycles bench, model |
+| Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | met | cycles bench, schematic |
+| Reference spur at 4.0 GHz | at most -35 dBc | -51.50 dBc | -52.32 dBc | -60.01 dBc | 16.50 dB | cycles bench, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 23.59 % | 34.66 % | 15.66 % | unmet by 14.66 % | cycles bench, model and schematic |
+| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.54 µs | 1.74 µs | 1.54 µs | 1.26 µs | model bench, model |
+| Relock from standby to 5 ps | at most 500 ns | 267.0 ns | 313.4 ns | 173.0 ns | 186.6 ns | model bench, model |
+| Relock (stretch) | at most 250 ns | 267.0 ns | 313.4 ns | 173.0 ns | unmet by 63.43 ns | model bench, model |
+| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 9.01 MHz | 9.04 MHz | 10.98 MHz | 3.01 MHz | model bench, model |
+| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 13.26 MHz | 12.84 MHz | 12.30 MHz | 1.74 MHz | model bench, model |
+| Phase margin, smallest over N = 12 to 18 | at least 50° | 61.65° | 59.37° | 60.02° | 9.37° | model bench, model |
+| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 2.55 % | 8.70 % | 6.30 % | model bench, model |
+| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 3.67 ps | – | 1.33 ps | noise bench, schematic, estimate |
+| Same (stretch) | at most 4 ps | – | 3.67 ps | – | 0.328 ps | noise bench, schematic, estimate |
+| Ring's share of that jitter (project row) | at most 3.5 ps | – | 2.98 ps | – | 0.516 ps | ring_noise bench, schematic, estimate |
+| Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 4.00 ps | 2.96 ps | 4.78 ps | unmet by 1.78 ps | phases bench, schematic, 40 seeds |
+| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.744 % | 2.39 % | 1.30 % | 2.61 % | pump bench, schematic |
+| Pump up and down apart, worst over codes (project row) | at most 5 % | 0.18 % | 0.408 % | 0.221 % | 4.59 % | pump bench, schematic |
+| Pump leakage onto VCTRL, EN low (project row) | at most 1 nA | 0.0302 nA | 0.0336 nA | 0.0465 nA | 0.954 nA | pump bench, schematic |
+| PFD pulses while RST is high (project row) | 0 | 0 | 0 | 0 | met | pfd bench, schematic |
+| PFD reset pulse (project row) | at most 50 ps | 36.65 ps | 49.12 ps | 29.23 ps | 0.877 ps | pfd bench, schematic |
+| LATE wrong at ±100 and ±400 ps (project row) | 0 | 0 | 0 | 0 | met | pfd bench, schematic |
+| Logic bench failures | 0 | 0 | – | – | met | logic bench, RTL around a real-number loop |
+| Logic bench cases passed | at least 6 | 14 | – | – | 8 | logic bench, RTL around a real-number loop |
+| Outputs unknown after reset | 0 | 0 | – | – | met | logic bench, Icarus reset test |
+| Controller setup slack, slow and fast, 5 % derate | at least 0 ns | 0.0377 ns | – | – | 0.0377 ns | flow bench, routed layout |
+| Controller hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0252 ns | – | – | 0.0252 ns | flow bench, routed layout |
+| Routing DRC and antenna violations | 0 | 0 | – | – | met | flow bench, routed layout |
 
 ## Jitter by source
 
-{JITTER}
+The noise bench estimates the integrated jitter at ss and 4.0 GHz, from 10 kHz to 125 MHz, by shaping
+each block's noise with the fitted closed loop (12.8 MHz bandwidth and 55.1° margin at N = 16 there).
+These are estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker
+coefficients.
+
+| Source | Jitter at ss | Budget |
+|---|---|---|
+| Ring (stages, band banks, V-to-I) | 2.75 ps | 3.5 ps |
+| Bias (1.73 ps through the V-to-I, 0.51 ps through the pump) | 1.80 ps | 1.5 ps with the pump |
+| Charge pump | 1.32 ps | (with the bias) |
+| Filter resistors R1 and R3 | 0.91 ps | 1.2 ps |
+| Reference buffer | 0.04 ps | 1.5 ps with the PFD |
+| PFD | 0.28 ps | (with the reference buffer) |
+| Divider | 0.12 ps | 1.0 ps |
+| Total | 3.67 ps | 5 ps (stretch 4 ps) |
+
+The bias and the pump together exceed their share of the budget, mostly through the VMID divider's
+resistors, which set the V-to-I's centre current, but the total meets both the limit and the stretch
+goal. The phase buffers and the reference source's own noise are not included.
 
 ![Phase noise by source](plots/phase_noise_ss.png)
 
@@ -164,7 +225,7 @@ kit's model cards carry none.
 The tuning curves are the oscillator bench at tt and the lock transient the loop bench at tt, both from
 the run above. The V-to-I's tuning current is the same in bands 6 to 15, so Kvco follows the output
 frequency and the loop gain holds over corners. With the pump code equal to N, the bandwidth then grows
-from N = 12 to N = 18 ({BANDWIDTH_TT} at tt).
+from N = 12 to N = 18 (9.0 to 13.3 MHz at tt).
 
 ## Standby
 
@@ -188,4 +249,11 @@ These come from the flow's own reports of the run in `doc/flow.md`.
 
 ## Known misses
 
-{MISSES}
+| Row | Figure | Reason |
+|---|---|---|
+| Adjacent phase spacing at 3 sigma | 4.00 ps at tt, 4.78 ps at ff, against 3 ps | The ring stages' starving devices give most of the sigma of a spacing and need about five times their fins. |
+| Model against transistors | 23.6 % at tt, 34.7 % at ss, against 20 % | The transistors halve a 30 ps step more slowly than the model (20.4 ns against 15.6 ns at tt). The cause is not yet found. |
+| Relock (stretch) | 267 ns at tt, 313 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period. |
+
+The doubled-wire margins at ss and ff and the crossings (slow and cold, fast and hot at 0.665 V, and
+passives against transistors) have not been characterised yet.
