@@ -91,11 +91,13 @@ itself through d_cosim and Icarus for the cold start and the wakes (`doc/model.m
 
 The lock transient is the loop bench at tt, the tuning curves the oscillator bench at tt and the phase
 noise the noise bench at ss, each from the run named above. The controller's layout is the flow bench's
-routed GDS (`doc/flow.md`). Four faults are planted, each a patch that signoff applies to a copy: the
+routed GDS (`doc/flow.md`). Five faults are planted, each a patch that signoff applies to a copy: the
 prescaler's MUX select inverted (aimed at `prescaler_div3`), the band search keeping the band farther from
-32 counts (aimed at `logic_bench`), the V-to-I's tuning legs left on as in band 0 (aimed at
-`phase_margin`) and the controller's clock period written in ns in an SDC that is in ps (aimed at
-`flow_setup`).
+32 counts (aimed at `logic_bench`), the pump's bit-4 legs drawn at twice their size (aimed at
+`bandwidth_high`), the controller's clock period written in ns in an SDC that is in ps (aimed at
+`flow_setup`) and the V-to-I's tuning legs left on as in band 0 (aimed at `phase_margin`). The last is not
+caught yet, because with it the model bench's band measurement at tt stops before the row is judged, so it
+stands in `signoff/pending`.
 
 These rows are not met and stand in `signoff/pending` with their reasons:
 - Phase spacing at tt and ff. The ring stages' starving devices give most of the sigma of a spacing and
