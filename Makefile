@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x model-halfstep cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x wire2x model-halfstep cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep clean
 
 all: netlists model logic
 
@@ -56,6 +56,13 @@ loop-halfstep: netlists
 # Loop with doubled wire loads at the corners that CI leaves out
 loop-wire2x: netlists
 	signoff sim signoff/durix.toml loop --corner ss,ff --at wire=3e-16 --out build/signoff/loop-wire2x
+
+# Oscillator and PFD with doubled wire loads at every corner, one simulation at a time
+WIRE2X_OUT := build/signoff/wire2x
+
+wire2x: netlists
+	signoff sim signoff/durix.toml oscillator --corner tt,ss,ff --at wire=3e-16 -j 1 --out $(WIRE2X_OUT)/oscillator
+	signoff sim signoff/durix.toml pfd --corner tt,ss,ff --at wire=3e-16 -j 1 --out $(WIRE2X_OUT)/pfd
 
 # Model bench with the model's maximum time step halved
 model-halfstep: netlists model

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Phase detector bench"""
 
+import resource
 import sys
 
 import numpy as np
@@ -201,6 +202,9 @@ def main():
     figures |= reset_case(vdd, 2 * step)
     for key, value in figures.items():
         sim.report(key, value)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU time of the simulations: {used.ru_utime + used.ru_stime:.0f} s", flush=True)
 
 
 if __name__ == "__main__":
