@@ -53,9 +53,13 @@ loop: netlists
 loop-halfstep: netlists
 	DURIX_LOOP_STEP=1e-12 signoff sim signoff/durix.toml loop --corner $(CORNER) --at wire=1.5e-16
 
-# Loop with doubled wire loads at the corners that CI leaves out
+# Loop with doubled wire loads at the corners that CI leaves out. It settles for 250 ns, because the
+# 150 ns of the CI run ends inside the slow tail of the filter zero at ss and ff.
+WIRE2X_CORNERS ?= ss,ff
+
 loop-wire2x: netlists
-	signoff sim signoff/durix.toml loop --corner ss,ff --at wire=3e-16 --out build/signoff/loop-wire2x
+	DURIX_LOOP_SETTLE=250e-9 signoff sim signoff/durix.toml loop --corner $(WIRE2X_CORNERS) --at wire=3e-16 \
+		--out build/signoff/loop-wire2x
 
 # Oscillator and PFD with doubled wire loads at every corner, one simulation at a time
 WIRE2X_OUT := build/signoff/wire2x

@@ -139,12 +139,12 @@ def figures_of(data, vdd):
     return ref, errors, figures
 
 
-def run(vdd, band, vtune, stem="loop", step=MAX_STEP):
-    """Settle from a phase step; return the figures of the run."""
+def run(vdd, band, vtune, stem="loop", step=MAX_STEP, settle=SETTLE):
+    """Settle from a phase step for settle seconds after the reference starts; return the figures of the run."""
     title = f"durix_pll closed loop, N = {N}, band {band}"
 
     # Leave room for the reference to start on the second FB edge, then settle
-    stop = RELEASE + 2.5 * REF_PERIOD + SETTLE
+    stop = RELEASE + 2.5 * REF_PERIOD + settle
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     data = sim.run(sim.deck(bench(vdd, band, vtune, stop, step), title, LEVELS), stem,
                    ["v(fb)", "v(late)", "v(xdut.ref)", "v(xdut.vtune)", "v(ph0)", "v(pump_en)", "i(vsup)"], minutes=95)
@@ -166,8 +166,10 @@ def main():
     band, vtune = tuning.preset(TARGET_GHZ)
     print(f"preset band {band}, VTUNE {vtune:.4f} V for {TARGET_GHZ} GHz", flush=True)
     step = float(os.environ.get("DURIX_LOOP_STEP", MAX_STEP))
-    print(f"transistor loop: N = {N}, {STEP_PS:.0f} ps step, {step * 1e12:.2f} ps maximum time step", flush=True)
-    figures = run(vdd, band, vtune, step=step)
+    settle = float(os.environ.get("DURIX_LOOP_SETTLE", SETTLE))
+    print(f"transistor loop: N = {N}, {STEP_PS:.0f} ps step, {step * 1e12:.2f} ps maximum time step, "
+          f"{settle * 1e9:.0f} ns of settling", flush=True)
+    figures = run(vdd, band, vtune, step=step, settle=settle)
     sim.report("band", band)
     sim.report("vtune_preset", vtune)
     for key, value in figures.items():
