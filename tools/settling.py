@@ -104,6 +104,7 @@ def report_run(folder):
     print("ref edge ns  error ps  PH0 GHz  VTUNE mean, mV from preset")
     for edge, error, hertz, volts in zip(ref, errors, frequency, vtune):
         print(f"{edge * 1e9:11.1f}  {error * 1e12:8.2f}  {hertz * 1e-9:7.4f}  {(volts - preset) * 1e3:+8.2f}")
+    print(f"{ref[-1] * 1e9:11.1f}  {errors[-1] * 1e12:8.2f}")
     print(f"hold error over the last {HOLD_CYCLES} cycles: {measure.hold_error(errors, HOLD_CYCLES) * 1e12:.2f} ps")
 
 
