@@ -28,13 +28,13 @@ Kit-load figures are from the CI run and doubled-load figures from `make wire2x`
 | Row | Limit | Corner | Kit load | Doubled load | Margin change |
 |---|---|---|---|---|---|
 | Lowest frequency | at most 3.0 GHz | tt | 0.995 GHz | 0.992 GHz | +0.004 GHz |
-| | | ss | 0.781 GHz | @SS_LOW@ | @SS_LOW_D@ |
+| | | ss | 0.781 GHz | 0.778 GHz | +0.003 GHz |
 | | | ff | 1.504 GHz | @FF_LOW@ | @FF_LOW_D@ |
 | Highest frequency | at least 4.5 GHz | tt | 5.799 GHz | 5.038 GHz | -0.761 GHz |
-| | | ss | 4.848 GHz | @SS_HIGH@ | @SS_HIGH_D@ |
+| | | ss | 4.848 GHz | 4.143 GHz | -0.705 GHz |
 | | | ff | 6.997 GHz | @FF_HIGH@ | @FF_HIGH_D@ |
 | Smallest band overlap | at least 30 % | tt | 63.99 % | 64.95 % | +0.97 % |
-| | | ss | 40.81 % | @SS_OV@ | @SS_OV_D@ |
+| | | ss | 40.81 % | 43.12 % | +2.31 % |
 | | | ff | 72.24 % | @FF_OV@ | @FF_OV_D@ |
 
 Doubled wire load slows the fast bands far more than the slow ones. At tt band 0 at VMID drops from 1.428
@@ -42,13 +42,13 @@ to 1.423 GHz, while band 15 drops from 5.168 to 4.494 GHz (13 %). The bank adds 
 the fast bands, so the same wire load is a larger share of each ring node there. The lowest frequency
 barely moves and the overlap even grows, but the top of the range loses 0.7 to @LOSS_FF@ GHz.
 
-At ss this costs the range. Band 15 reaches only @SS_HIGH@ at the top of the window, short of 4.5 GHz, so
+At ss this costs the range. Band 15 reaches only 4.143 GHz at the top of the window, short of 4.5 GHz, so
 with doubled wire load N = 18 can't lock at ss, and 4.0 GHz needs band 15 at VMID + 0.070 V (loop bench
 preset of `make loop-wire2x`). The row is met with the kit's load and stays in CI there. The fix belongs
 to the ring and the bank and is not made here. The capacitance left on a ring node in band 15 must fall by
-about 9 %, or the ring's current in the top bands must rise by as much, to bring 4.5 GHz back inside
-band 15 at ss. The low end has room for it, because band 0 starts at 0.78 GHz at ss against the 3.0 GHz
-that the range needs, so a bank with less capacitance per band can give up frequency at the bottom.
+about 8 %, or the ring's current in the top bands must rise by about 9 %, to bring 4.5 GHz back inside
+band 15 at ss. Raising every band by that share keeps the low end met, because band 0 starts at 0.78 GHz at
+ss and 1.50 GHz at ff against the 3.0 GHz that the range needs.
 
 ## Prescaler
 
@@ -64,8 +64,8 @@ frequency at which /3 and /4 both hold, up to 20 GHz. Every figure is from the C
 | | | ff | ≥ 20 GHz | ≥ 20 GHz | none seen |
 
 The search stops at 20 GHz, so a kit-load figure is a lower bound and the change at ss is at least the one
-given. The prescaler keeps a margin of 10.5 GHz over the stretch limit at ss with doubled wire load, and
-more than 9 GHz over the fastest band that the ring reaches at any corner.
+given. With doubled wire load the prescaler keeps 10.5 GHz over the stretch limit at ss, and 11.7 GHz over
+the top of the ring's band 15 at ss with the same load (4.143 GHz).
 
 ## PFD reset pulse
 
