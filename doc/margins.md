@@ -29,18 +29,18 @@ Kit-load figures are from the CI run and doubled-load figures from `make wire2x`
 |---|---|---|---|---|---|
 | Lowest frequency | at most 3.0 GHz | tt | 0.995 GHz | 0.992 GHz | +0.004 GHz |
 | | | ss | 0.781 GHz | 0.778 GHz | +0.003 GHz |
-| | | ff | 1.504 GHz | @FF_LOW@ | @FF_LOW_D@ |
+| | | ff | 1.504 GHz | 1.498 GHz | +0.007 GHz |
 | Highest frequency | at least 4.5 GHz | tt | 5.799 GHz | 5.038 GHz | -0.761 GHz |
 | | | ss | 4.848 GHz | 4.143 GHz | -0.705 GHz |
-| | | ff | 6.997 GHz | @FF_HIGH@ | @FF_HIGH_D@ |
+| | | ff | 6.997 GHz | 6.202 GHz | -0.795 GHz |
 | Smallest band overlap | at least 30 % | tt | 63.99 % | 64.95 % | +0.97 % |
 | | | ss | 40.81 % | 43.12 % | +2.31 % |
-| | | ff | 72.24 % | @FF_OV@ | @FF_OV_D@ |
+| | | ff | 72.24 % | 72.93 % | +0.69 % |
 
 Doubled wire load slows the fast bands far more than the slow ones. At tt band 0 at VMID drops from 1.428
 to 1.423 GHz, while band 15 drops from 5.168 to 4.494 GHz (13 %). The bank adds the least capacitance in
 the fast bands, so the same wire load is a larger share of each ring node there. The lowest frequency
-barely moves and the overlap even grows, but the top of the range loses 0.7 to @LOSS_FF@ GHz.
+barely moves and the overlap even grows, but the top of the range loses 0.7 to 0.8 GHz at every corner.
 
 At ss this costs the range. Band 15 reaches only 4.143 GHz at the top of the window, short of 4.5 GHz, so
 with doubled wire load N = 18 can't lock at ss, and 4.0 GHz needs band 15 at VMID + 0.070 V (loop bench
