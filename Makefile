@@ -64,9 +64,12 @@ loop-wire2x: netlists
 # Oscillator and PFD with doubled wire loads at every corner, one simulation at a time
 WIRE2X_OUT := build/signoff/wire2x
 
+# Run both benches even when a row is missed, then fail if either one missed
 wire2x: netlists
-	signoff sim signoff/durix.toml oscillator --corner tt,ss,ff --at wire=3e-16 -j 1 --out $(WIRE2X_OUT)/oscillator
-	signoff sim signoff/durix.toml pfd --corner tt,ss,ff --at wire=3e-16 -j 1 --out $(WIRE2X_OUT)/pfd
+	@status=0; \
+	signoff sim signoff/durix.toml oscillator --corner tt,ss,ff --at wire=3e-16 -j 1 --out $(WIRE2X_OUT)/oscillator || status=1; \
+	signoff sim signoff/durix.toml pfd --corner tt,ss,ff --at wire=3e-16 -j 1 --out $(WIRE2X_OUT)/pfd || status=1; \
+	exit $$status
 
 # Model bench with the model's maximum time step halved
 model-halfstep: netlists model

@@ -163,6 +163,6 @@ ngspice times that each bench printed.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| `make wire2x`, oscillator bench | 1341 s | 1598 s | @FF_OSC_CPU@ |
+| `make wire2x`, oscillator bench | 1341 s | 1598 s | 1803 s |
 | `make wire2x`, pfd bench | @TT_PFD_CPU@ | @SS_PFD_CPU@ | @FF_PFD_CPU@ |
 | `make loop-wire2x`, 150 ns of settling | | 1762 s | 1921 s |
