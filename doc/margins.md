@@ -44,7 +44,8 @@ barely moves and the overlap even grows, but the top of the range loses 0.7 to 0
 
 At ss this costs the range. Band 15 reaches only 4.143 GHz at the top of the window, short of 4.5 GHz, so
 with doubled wire load N = 18 can't lock at ss, and 4.0 GHz needs band 15 at VMID + 0.070 V (loop bench
-preset of `make loop-wire2x`). The row is met with the kit's load and stays in CI there. The fix belongs
+preset of `make loop-wire2x`). The row is met with the kit's load and stays in CI there, but signoff reports it
+as missed with doubled wire load, so `make wire2x` ends with an error. The fix belongs
 to the ring and the bank and is not made here. The capacitance left on a ring node in band 15 must fall by
 about 8 %, or the ring's current in the top bands must rise by about 9 %, to bring 4.5 GHz back inside
 band 15 at ss. Raising every band by that share keeps the low end met, because band 0 starts at 0.78 GHz at
@@ -75,10 +76,23 @@ Kit-load figures are from the CI run and doubled-load figures from `make wire2x`
 | Row | Limit | Corner | Kit load | Doubled load | Margin change |
 |---|---|---|---|---|---|
 | Reset pulse | at most 50 ps | tt | 36.65 ps | @TT_PFD@ | @TT_PFD_D@ |
-| | | ss | 49.12 ps | @SS_PFD@ | @SS_PFD_D@ |
+| | | ss | 49.12 ps | 58.94 ps | -9.82 ps |
 | | | ff | 29.23 ps | @FF_PFD@ | @FF_PFD_D@ |
+| LATE readings wrong at ±100 and ±400 ps | 0 | tt | 0 | @TT_LATE@ | @TT_LATE_D@ |
+| | | ss | 0 | 1 | -1 |
+| | | ff | 0 | @FF_LATE@ | @FF_LATE_D@ |
 
-@PFD_TEXT@
+With doubled wire load the reset pulse at ss grows to 58.94 ps, over the 50 ps limit of its row, and
+the margin of 0.88 ps that it had with the kit's load is gone. The same run misses the late_sampler row
+once. The LATE chain from REF grows from 433 to 535 ps at ss, so LATE stays low for a 400 ps lag, while it
+still catches a 400 ps lead through its 356 ps chain from DN. @PFD_TT_FF@
+
+Both chains are inverter chains whose delay grows with the load on every node, and both already sat
+near their limits at ss. The fix belongs to the PFD and the late sampler and is not made here. The reset
+delay must spread less over corners, because 29.2 ps at ff and 49.1 ps at ss with the kit's load leave
+no room in the 30 to 50 ps window for the 20 % that doubled wire load adds at ss. The LATE chain must be
+shortened at ss, where it is 433 ps with the kit's load against the 150 to 300 ps planned for it, so that
+a 400 ps lag is caught with room to spare.
 
 ## Transistor loop
 
@@ -164,5 +178,5 @@ ngspice times that each bench printed.
 | Run | tt | ss | ff |
 |---|---|---|---|
 | `make wire2x`, oscillator bench | 1341 s | 1598 s | 1803 s |
-| `make wire2x`, pfd bench | @TT_PFD_CPU@ | @SS_PFD_CPU@ | @FF_PFD_CPU@ |
+| `make wire2x`, pfd bench | @TT_PFD_CPU@ | 274 s | @FF_PFD_CPU@ |
 | `make loop-wire2x`, 150 ns of settling | | 1762 s | 1921 s |
