@@ -4,8 +4,8 @@ Nothing analog is drawn on the ASAP7 PDK, so every analog cell is judged as a sc
 wire load. The netlister places `{wire}` on every local net of each leaf cell, and the corners set it to
 1.5e-16 F (0.15 fF), the kit's wire load, at tt, ss and ff alike. To see how much room the design leaves
 for real parasitics, you rerun every row that wire loads touch with `wire = 3e-16` and compare. Those
-rows are the oscillator's range and band overlap, the prescaler's ratios and speed, the PFD's reset pulse,
-and the transistor loop's hold error and power.
+rows are the oscillator's range and band overlap, the prescaler's ratios and speed, the PFD's reset pulse
+and LATE sampler, and the transistor loop's hold error and power.
 
 Every figure here is from the schematic at the corner given, except the lines marked as the linear loop,
 which come from the model's fitted linear loop. Each schematic figure comes from one of three runs.
@@ -68,9 +68,10 @@ The search stops at 20 GHz, so a kit-load figure is a lower bound and the change
 given. With doubled wire load the prescaler keeps 10.5 GHz over the stretch limit at ss, and 11.7 GHz over
 the top of the ring's band 15 at ss with the same load (4.143 GHz).
 
-## PFD reset pulse
+## PFD reset pulse and LATE
 
-The pfd bench takes the reset pulse as the common minimum width of UP and DN with REF and FB in phase.
+The pfd bench takes the reset pulse as the common minimum width of UP and DN with REF and FB in phase,
+and checks that LATE stays low at ±100 ps of phase error and is set at ±400 ps.
 Kit-load figures are from the CI run and doubled-load figures from `make wire2x`.
 
 | Row | Limit | Corner | Kit load | Doubled load | Margin change |
