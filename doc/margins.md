@@ -76,10 +76,10 @@ Kit-load figures are from the CI run and doubled-load figures from `make wire2x`
 
 | Row | Limit | Corner | Kit load | Doubled load | Margin change |
 |---|---|---|---|---|---|
-| Reset pulse | at most 50 ps | tt | 36.65 ps | @TT_PFD@ | @TT_PFD_D@ |
+| Reset pulse | at most 50 ps | tt | 36.65 ps | 43.31 ps | -6.66 ps |
 | | | ss | 49.12 ps | 58.94 ps | -9.82 ps |
 | | | ff | 29.23 ps | @FF_PFD@ | @FF_PFD_D@ |
-| LATE readings wrong at ±100 and ±400 ps | 0 | tt | 0 | @TT_LATE@ | @TT_LATE_D@ |
+| LATE readings wrong at ±100 and ±400 ps | 0 | tt | 0 | 0 | none |
 | | | ss | 0 | 1 | -1 |
 | | | ff | 0 | @FF_LATE@ | @FF_LATE_D@ |
 
@@ -179,5 +179,5 @@ ngspice times that each bench printed.
 | Run | tt | ss | ff |
 |---|---|---|---|
 | `make wire2x`, oscillator bench | 1341 s | 1598 s | 1803 s |
-| `make wire2x`, pfd bench | @TT_PFD_CPU@ | 274 s | @FF_PFD_CPU@ |
+| `make wire2x`, pfd bench | 245 s | 274 s | @FF_PFD_CPU@ |
 | `make loop-wire2x`, 150 ns of settling | | 1762 s | 1921 s |
