@@ -78,17 +78,18 @@ Kit-load figures are from the CI run and doubled-load figures from `make wire2x`
 |---|---|---|---|---|---|
 | Reset pulse | at most 50 ps | tt | 36.65 ps | 43.31 ps | -6.66 ps |
 | | | ss | 49.12 ps | 58.94 ps | -9.82 ps |
-| | | ff | 29.23 ps | @FF_PFD@ | @FF_PFD_D@ |
+| | | ff | 29.23 ps | 33.78 ps | -4.55 ps |
 | LATE readings wrong at ±100 and ±400 ps | 0 | tt | 0 | 0 | none |
 | | | ss | 0 | 1 | -1 |
-| | | ff | 0 | @FF_LATE@ | @FF_LATE_D@ |
+| | | ff | 0 | 0 | none |
 
 With doubled wire load the reset pulse at ss grows to 58.94 ps, over the 50 ps limit of its row, and
 the margin of 0.88 ps that it had with the kit's load is gone. The same run misses the late_sampler row
 once. The LATE chain from REF grows from 433 to 535 ps at ss, so LATE stays low for a 400 ps lag, while it
-still catches a 400 ps lead through its 356 ps chain from DN. @PFD_TT_FF@
+still catches a 400 ps lead through its 356 ps chain from DN. At tt and ff both rows stay met, with LATE
+chains from REF of 376 and 270 ps.
 
-Both chains are inverter chains whose delay grows with the load on every node, and both already sat
+Both delays are chains of gates whose delay grows with the load on every node, and both already sat
 near their limits at ss. The fix belongs to the PFD and the late sampler and is not made here. The reset
 delay must spread less over corners, because 29.2 ps at ff and 49.1 ps at ss with the kit's load leave
 no room in the 30 to 50 ps window for the 20 % that doubled wire load adds at ss. The LATE chain must be
@@ -179,5 +180,5 @@ ngspice times that each bench printed.
 | Run | tt | ss | ff |
 |---|---|---|---|
 | `make wire2x`, oscillator bench | 1341 s | 1598 s | 1803 s |
-| `make wire2x`, pfd bench | 245 s | 274 s | @FF_PFD_CPU@ |
+| `make wire2x`, pfd bench | 245 s | 274 s | 244 s |
 | `make loop-wire2x`, 150 ns of settling | | 1762 s | 1921 s |
