@@ -148,7 +148,8 @@ reads 4.1 to 9.2 ps over the same window, and 1.2 to 1.5 ps once the run is 25 c
 
 The preset is not the cause. It is read with the doubled wire load, since its decks include the run's
 corner header, and the VTUNE at which PH0 passes 4.000 GHz during the run lies within about 1 mV of it
-(+1.0 and +1.2 mV at tt, -0.6 mV at ss and under 0.1 mV at ff). Neither band sits at its window's edge. A
+(+1.0 and +1.2 mV at tt, -0.6 mV at ss and under 0.1 mV at ff). Neither band sits at its window's edge. The ss run lands in band 15 because doubled wire load slows
+the top bands, as the oscillator figures above show. A
 millivolt still matters, though. It is worth 13 to 23 ps of phase error that leaves through the same slow
 tail, and VTUNE also sits 2.0 to 2.5 mV above the preset just before the pump is enabled, from charge
 coupled onto the filter while VDD ramps. These start errors, of either sign, are the likely reason why
@@ -157,8 +158,8 @@ transistors undershoot by 39 ps against the linear loop's 27 ps, and the cause o
 found.
 
 The hold error at tt has the same cause, so the 2.97 ps of the CI run holds less margin than it shows.
-The linear loop alone reads 5.5 ps over that window, and the transistors read less because their start
-error partly cancels the tail.
+The linear loop alone reads 5.5 ps over that window, and the transistors likely read less because their
+start error partly cancels the tail.
 
 `make loop-wire2x` now sets `DURIX_LOOP_SETTLE=250e-9`, so the loop bench settles 250 ns (63 reference
 cycles) before the hold window ends, and costs about 60 % more CPU time. The CI run keeps 150 ns and its
