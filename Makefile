@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x model-halfstep cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x loop-wake model-halfstep cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep clean
 
 all: netlists model logic
 
@@ -56,6 +56,10 @@ loop-halfstep: netlists
 # Loop with doubled wire loads at the corners that CI leaves out
 loop-wire2x: netlists
 	signoff sim signoff/durix.toml loop --corner ss,ff --at wire=3e-16 --out build/signoff/loop-wire2x
+
+# Whole loop from lock through standby and wake, with the controller's release sequence
+loop-wake: netlists
+	signoff sim signoff/durix.toml loop_wake --corner $(CORNER)
 
 # Model bench with the model's maximum time step halved
 model-halfstep: netlists model

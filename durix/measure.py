@@ -202,6 +202,40 @@ def wake_aligned(clock_edges, prescaler_edges, fb_edges, release, n):
     return skipped == 0 and count == n
 
 
+def _edges(values, name):
+    """Increasing edge times, possibly none."""
+    if values is not None and np.size(values) == 0:
+        return np.array([])
+    return _increasing(values, name, 1)
+
+
+def release_windows(rises, falls, stop):
+    """(release, end) for each falling reset edge, up to the next rising one or to stop.
+
+    The reset must rise first and then alternate, so a missing or doubled edge fails.
+    """
+    rises = _increasing(rises, "rises", 1)
+    falls = _edges(falls, "falls")
+    stop = _number(stop, "stop")
+    if rises.size - falls.size not in (0, 1):
+        raise ValueError(f"{rises.size} rising and {falls.size} falling reset edges do not alternate")
+    order = np.empty(rises.size + falls.size)
+    order[0::2], order[1::2] = rises, falls
+    if np.any(np.diff(order) <= 0) or order[-1] >= stop:
+        raise ValueError("the reset edges do not alternate, rising first, before stop")
+    ends = np.append(rises[1:], stop)[:falls.size]
+    return [(float(release), float(end)) for release, end in zip(falls, ends)]
+
+
+def edges_in_reset(edges, rises, falls, start, stop):
+    """Edges in each interval with the reset asserted, from its rise (or start, if later) to its fall or stop."""
+    edges = _edges(edges, "edges")
+    release_windows(rises, falls, stop)
+    start = _number(start, "start")
+    ends = np.append(np.asarray(falls, dtype=float), stop)[:len(rises)]
+    return np.array([np.count_nonzero((edges >= max(rise, start)) & (edges <= fall)) for rise, fall in zip(rises, ends)])
+
+
 def phase_error(ref_edges, fb_edges):
     """For each REF edge, the nearest FB edge minus the REF edge (positive when FB lags).
 

@@ -112,30 +112,34 @@ def curves(points, step=STEP, stem="tuning"):
     return result
 
 
-def preset(target_ghz):
-    """(band, VTUNE in volts) that puts the ring at target_ghz in the band whose window centre is nearest."""
-    band, vtune, _ = operating_point(target_ghz)
+def preset(target_ghz, measure_curves=None):
+    """(band, VTUNE in volts) that puts the ring at target_ghz in the band whose window centre is nearest.
+
+    measure_curves takes the place of curves, for a bench that measures the ring in its own deck.
+    """
+    band, vtune, _ = operating_point(target_ghz, measure_curves)
     return band, vtune
 
 
-def operating_point(target_ghz):
+def operating_point(target_ghz, measure_curves=None):
     """(band, VTUNE in volts, gain in Hz/V at that VTUNE) for target_ghz, as preset chooses them."""
     _, vdd, _, _ = sim.corner()
+    measure_curves = measure_curves or curves
     target = target_ghz * 1e9
 
     # Place the target among three band centres
     probes = [3, 8, 13]
-    centres = curves([(band, 0.0) for band in probes], stem="preset_probes")
+    centres = measure_curves([(band, 0.0) for band in probes], stem="preset_probes")
     fit = np.polyfit(probes, [centres[(band, 0.0)] for band in probes], 2)
     guess = min(range(BITS + 1), key=lambda band: abs(np.polyval(fit, band) - target))
 
     # Measure the guess and its neighbours at the centre, and the guess at both ends
     near = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= BITS]
     ends = [(guess, -WINDOW), (guess, WINDOW)]
-    table = curves([(band, 0.0) for band in near] + ends, stem="preset_near")
+    table = measure_curves([(band, 0.0) for band in near] + ends, stem="preset_near")
     band = min(near, key=lambda index: abs(table[(index, 0.0)] - target))
     if band != guess:
-        table |= curves([(band, -WINDOW), (band, WINDOW)], stem="preset_ends")
+        table |= measure_curves([(band, -WINDOW), (band, WINDOW)], stem="preset_ends")
 
     # Fit the chosen band through both ends and its centre, then solve for the target
     offsets = np.array([-WINDOW, 0.0, WINDOW])

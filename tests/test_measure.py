@@ -532,3 +532,64 @@ def test_high_intervals_fails_on_an_empty_window_or_garbled_input():
         measure.high_intervals(time, volts, 0.35, 5e-9, 6e-9)
     with pytest.raises(ValueError):
         measure.high_intervals(time, volts[:-3], 0.35, 0, 1e-9)
+
+
+# divider releases in one run
+
+RST_RISES = np.array([0.05, 5.2, 11.7]) * NS
+RST_FALLS = np.array([1.0, 5.6, 12.1]) * NS
+RST_STOP = 18.0 * NS
+
+
+def test_release_windows_run_from_each_fall_to_the_next_rise():
+    windows = measure.release_windows(RST_RISES, RST_FALLS, RST_STOP)
+    assert np.allclose(windows, [(1.0 * NS, 5.2 * NS), (5.6 * NS, 11.7 * NS), (12.1 * NS, 18.0 * NS)], rtol=0, atol=1e-15)
+
+
+def test_release_windows_end_with_a_reset_still_asserted():
+    windows = measure.release_windows(np.append(RST_RISES, 15 * NS), RST_FALLS, RST_STOP)
+    assert len(windows) == 3
+    assert windows[-1] == pytest.approx((12.1 * NS, 15 * NS))
+
+
+@pytest.mark.parametrize("rises, falls, stop", [
+    (RST_FALLS, RST_RISES, RST_STOP),
+    (RST_RISES, RST_FALLS[[0, 0, 2]] + [0, 0.1 * NS, 0], RST_STOP),
+    (RST_RISES[:1], RST_FALLS, RST_STOP),
+    (RST_RISES, RST_FALLS, 12.0 * NS),
+    (RST_RISES[::-1], RST_FALLS, RST_STOP),
+    (RST_RISES, [1.0 * NS, np.nan, 12.1 * NS], RST_STOP),
+    (None, RST_FALLS, RST_STOP),
+    (RST_RISES, None, RST_STOP),
+    (RST_RISES, RST_FALLS, "end"),
+])
+def test_release_windows_reject_garbled_edges(rises, falls, stop):
+    with pytest.raises(ValueError):
+        measure.release_windows(rises, falls, stop)
+
+
+def test_edges_in_reset_count_each_asserted_interval():
+    fb = np.array([0.3, 0.8, 3.0, 5.4, 7.0, 11.9, 12.0, 13.0]) * NS
+    held = measure.edges_in_reset(fb, RST_RISES, RST_FALLS, 0.5 * NS, RST_STOP)
+    assert list(held) == [1, 1, 2]
+
+
+def test_edges_in_reset_see_a_reset_left_asserted():
+    rises = np.append(RST_RISES, 15 * NS)
+    held = measure.edges_in_reset([2.0 * NS, 16.0 * NS, 17.0 * NS], rises, RST_FALLS, 0.5 * NS, RST_STOP)
+    assert list(held) == [0, 0, 0, 2]
+
+
+def test_edges_in_reset_of_a_clean_run_are_zero():
+    assert not measure.edges_in_reset([], RST_RISES, RST_FALLS, 0.5 * NS, RST_STOP).any()
+
+
+def test_edges_in_reset_reject_garbled_input():
+    with pytest.raises(ValueError):
+        measure.edges_in_reset([3.0 * NS, 2.0 * NS], RST_RISES, RST_FALLS, 0.5 * NS, RST_STOP)
+    with pytest.raises(ValueError):
+        measure.edges_in_reset(None, RST_RISES, RST_FALLS, 0.5 * NS, RST_STOP)
+    with pytest.raises(ValueError):
+        measure.edges_in_reset([2.0 * NS], RST_FALLS, RST_RISES, 0.5 * NS, RST_STOP)
+    with pytest.raises(ValueError):
+        measure.edges_in_reset([2.0 * NS], RST_RISES, RST_FALLS, "start", RST_STOP)
