@@ -20,10 +20,13 @@ LOAD = "6f"
 # Release timing
 SETTLE = 1e-9
 POINT_SETTLE = 0.25e-9
-HOLD = 0.4e-9
 LATENCY = 0.15e-9
 SLOW = 0.97
 HELD_FROM = 0.5e-9
+
+# Hold RST for at least one /4 prescaler cycle, so that the prescaler parks and the held counters see it run
+HOLD_CYCLES = 4
+HOLD = 0.4e-9
 
 
 def codes(n):
@@ -154,7 +157,7 @@ def schedule(hertz, ratios=RATIOS):
     for n in ratios:
         end = release + (PERIODS * n + 1) * period + LATENCY
         segments.append((n, release, end))
-        release = end + HOLD
+        release = end + max(HOLD, HOLD_CYCLES * period)
     return segments
 
 
@@ -163,9 +166,9 @@ def divide(segments, band, vtune, stem, step=MAX_STEP):
     and FB edges while RST was high before it."""
     reset = [(0.0, 1)]
     ratios = [(0.0, segments[0][0])]
-    for (_, release, end), (n, _, _) in zip(segments, segments[1:]):
+    for (_, release, end), (n, following, _) in zip(segments, segments[1:]):
         reset += [(release, 0), (end, 1)]
-        ratios.append((end + HOLD / 2, n))
+        ratios.append(((end + following) / 2, n))
     reset.append((segments[-1][1], 0))
     stop = segments[-1][2]
     found = edges(stem, testbench(stop, step, reset, ratios, [(0.0, band)],
