@@ -15,10 +15,10 @@ MAX_STEP = loop.MAX_STEP
 LEVELS = loop.LEVELS
 
 # Reference edges, counted from the first after the start
-STANDBY_EDGE = 5
+STANDBY_EDGE = 4
 ALIGN_CYCLES = 2
-WAKE_EDGE = 8
-LAST_EDGE = 20
+WAKE_EDGE = 7
+LAST_EDGE = 17
 PAIRS = 6
 
 # The loop bench at tt settled with FB about 10 ps ahead of REF, so the start leads by that much
@@ -59,9 +59,9 @@ def bench(vdd, band, vtune, stop, step):
     lines += [
         f"bdivrst divrstsource 0 V = v(first_rst) + {vdd} * ({standby} - {wake})",
         "rdivrst divrstsource div_rst 100",
-        f"bpumpen pumpensource 0 V = {vdd} * (0.5 * (1 + tanh((v(ramp) - {enable_ns:.4f}) / "
+        f"bpump pumpsource 0 V = {vdd} * (0.5 * (1 + tanh((v(ramp) - {enable_ns:.4f}) / "
         f"{loop.EDGE * 1e9 / 2:.4f})) - {standby} + {pump})",
-        "rpumpen pumpensource pump_en 100",
+        "rpump pumpsource pump_en 100",
         f"bphen phensource 0 V = {vdd} * (1 - {standby} + {align})",
         "rphen phensource ph_en 1k",
     ]
