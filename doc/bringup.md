@@ -75,3 +75,27 @@ starts a 1 V/ns ramp on the second. REFCLK and the pump enable are functions of 
 reference edge leads the third FB edge by 150 ps less the bench's own latency and the reference buffer's
 delay (about 10 ps together), and the reference then runs free at exactly 4 ns. The pump is enabled a
 quarter period ahead of that first reference edge.
+
+## Wake from standby on transistors
+
+`make loop-wake` runs the whole transistor loop through standby and wake at `CORNER`, with the release
+sequence of `durix_ctrl`. The loop starts in lock as in the loop bench, with the band and VTUNE of
+`tuning.preset` for 4.0 GHz, the filter preset to that VTUNE, and the reference started from the second FB
+edge so that its first edge leads the third FB edge by 10 ps, the offset at which the loop bench settled
+at tt. The controller's outputs are functions of the same ramp as REFCLK, 40 ps after the reference edge
+that clocks them, to stand for the reference buffer and a flip-flop's clock-to-output delay.
+
+| Reference edge | DIV_RST | PUMP_EN and PFD | PH_EN |
+|---|---|---|---|
+| 1 to 3 | low | enabled | high |
+| 4 (standby) | rises | off, PFD held in reset | falls |
+| 5 (two ALIGN cycles) | high | off | rises |
+| 7 (ACQUIRE) | falls | rises at the falling REF edge that follows | high |
+| 8 to 17 | low | enabled | high |
+
+HOLD stays low throughout, so the filter keeps its charge and the ring keeps running. The bench prints
+the phase error of the locked pairs before standby, the FB edges seen while DIV_RST was high, the
+prescaler edge that raises the first FB edge after the release and the input edges to the second, the
+delay from reference edge 7 to the first FB edge in VCO periods, and the phase error of every pair that
+the PFD sees after PUMP_EN rises. The whole run has not been made yet. A scratch run of its first 5 ps at tt showed that the deck
+parses and starts.

@@ -34,15 +34,36 @@ ring slower than planned fails the row and never shortens the check.
 
 ## Results
 
-RESULTS
+Every figure below is from the divider bench on the schematic, run through `signoff sim` on this
+release, one corner at a time. The CPU times are ngspice's own, taken on a machine shared with other
+simulations.
+
+| Corner | Preset for 4.5 GHz | Preset point | Band 15, top of the window | ratio_errors | wake_count_errors | Half step |
+|---|---|---|---|---|---|---|
+| tt | band 12, VTUNE 0.3420 V | 4.475 to 4.492 GHz | 5.794 to 5.821 GHz | 0 | 0 | same periods, 0.064 % |
+| ss | band 15, VTUNE 0.3371 V | 4.487 to 4.498 GHz | 4.845 to 4.858 GHz | 0 | 0 | same periods, 0.047 % |
+FFROW
+
+Every release at both points and every corner had its first FB edge on the first prescaler edge, periods
+of exactly N, and no FB edge while RST was high. The ring runs about 0.4 % faster for the first 10 ns,
+while the bias settles from its `.ic`, and the survey reads it in that time, so the preset point settles
+up to 0.6 % below 4.5 GHz.
+
+| Corner | Survey | Preset point | Band 15 point | Half step | Whole bench |
+|---|---|---|---|---|---|
+| tt | 104 s | 612 s | 549 s | 133 s | 1397 s |
+| ss | 114 s | 693 s | 673 s | 130 s | 1610 s |
+FFCPU
 
 ## Bench time
 
 Until this release the bench ran each N at each point as its own deck, with 3 ns before the release and
 1.1 x (2N + 6) input periods after it, and chose the preset with `tuning.preset` itself. That function
 measures the ring alone at a 1 ps step, and each of its two or three decks starts with 20 ns of settling,
-so it took 369 s at tt (a scratch run on this machine, schematic). The last CI run gave the bench 1682 to
-1774 s of ngspice CPU time a corner.
+so it took 369 s at tt in a scratch run on the same shared machine. The last CI run gave that bench 1682
+to 1774 s of ngspice CPU time a corner.
 
 The counted cycles now set the bench time. Each N at each point needs its release, two FB periods and a
-short reset, so about 220 input periods at each point remain.
+short reset, about 2N + 5 input periods in all. At tt the preset point simulated 57.3 ns in 612 s at a
+2 ps step. A shorter bench would have to judge an N on fewer than two FB periods, which this bench never
+does.
