@@ -99,7 +99,7 @@ def testbench(stop, step, reset, ratios, bands, vtune):
     return "\n".join(lines)
 
 
-def edges(stem, deck, step=MAX_STEP):
+def edges(stem, deck):
     """Rising edges of CK, FB and the prescaler output, and the rises and falls of RST."""
     data = sim.run(sim.deck(deck, stem, LEVELS), stem, ["v(ck)", "v(fb)", "v(rst)", "v(xdiv.out)"])
     vdd = sim.corner()[1]
@@ -172,7 +172,7 @@ def divide(segments, band, vtune, stem, step=MAX_STEP):
     reset.append((segments[-1][1], 0))
     stop = segments[-1][2]
     found = edges(stem, testbench(stop, step, reset, ratios, [(0.0, band)],
-                                  None if vtune is None else [(0.0, vtune)]), step)
+                                  None if vtune is None else [(0.0, vtune)]))
 
     clock, feedback, prescaler = found["ck"], found["fb"], found["xdiv.out"]
     windows = measure.release_windows(found["rst"], found["rst_fall"], found["stop"])
