@@ -42,7 +42,7 @@ simulations.
 |---|---|---|---|---|---|---|
 | tt | band 12, VTUNE 0.3420 V | 4.475 to 4.492 GHz | 5.794 to 5.821 GHz | 0 | 0 | same periods, 0.064 % |
 | ss | band 15, VTUNE 0.3371 V | 4.487 to 4.498 GHz | 4.845 to 4.858 GHz | 0 | 0 | same periods, 0.047 % |
-FFROW
+| ff | band 7, VTUNE 0.3814 V | 4.474 to 4.493 GHz | 6.992 to 7.037 GHz | 0 | 0 | same periods, 0.079 % |
 
 Every release at both points and every corner had its first FB edge on the first prescaler edge, periods
 of exactly N, and no FB edge while RST was high. The ring runs about 0.4 % faster for the first 10 ns,
@@ -53,7 +53,7 @@ up to 0.6 % below 4.5 GHz.
 |---|---|---|---|---|---|
 | tt | 104 s | 612 s | 549 s | 133 s | 1397 s |
 | ss | 114 s | 693 s | 673 s | 130 s | 1610 s |
-FFCPU
+| ff | 136 s | 753 s | 487 s | 119 s | 1494 s |
 
 ## Bench time
 
