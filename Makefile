@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x wire2x model-halfstep cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x loop-wake wire2x model-halfstep cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep clean
 
 all: netlists model logic
 
@@ -70,6 +70,10 @@ wire2x: netlists
 	signoff sim signoff/durix.toml oscillator --corner tt,ss,ff --at wire=3e-16 -j 1 --out $(WIRE2X_OUT)/oscillator || status=1; \
 	signoff sim signoff/durix.toml pfd --corner tt,ss,ff --at wire=3e-16 -j 1 --out $(WIRE2X_OUT)/pfd || status=1; \
 	exit $$status
+
+# Whole loop from lock through standby and wake, with the controller's release sequence
+loop-wake: netlists
+	signoff sim signoff/durix.toml loop_wake --corner $(CORNER)
 
 # Model bench with the model's maximum time step halved
 model-halfstep: netlists model
