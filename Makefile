@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x model-halfstep cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x model-halfstep cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep crossings hold-clamp clean
 
 all: netlists model logic
 
@@ -97,6 +97,33 @@ flow:
 # Picture of the routed controller, from the flow's GDS
 layout-plot:
 	$${PYTHON_EXE:-python3} tools/layout_plot.py
+
+# Crossings of the corners: ss cold (A), ff hot at low supply (B), ss with low R and C (C),
+# ff with high R and C (D). Each --at takes one name, because a comma in it starts a sweep.
+CROSSING_A := --corner ss --at temp=-40
+CROSSING_B := --corner ff --at temp=125 --at vdd=0.665
+CROSSING_C := --corner ss --at rscale=0.8 --at cscale=0.8
+CROSSING_D := --corner ff --at rscale=1.2 --at cscale=1.2
+CROSSINGS ?= A B C D
+CROSSING_BENCHES ?= pump pfd prescaler oscillator model
+CROSSING_CORES ?= 2
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),crossing-$(crossing)-$(bench)))
+
+crossings: netlists model
+	$(MAKE) -k -j $(CROSSING_CORES) $(CROSSING_RUNS)
+
+crossing-%:
+	@mkdir -p build/signoff/crossings
+	signoff sim signoff/durix.toml $(word 2,$(subst -, ,$*)) $(CROSSING_$(word 1,$(subst -, ,$*))) -j 1 \
+		--out build/signoff/crossings/$* > build/signoff/crossings/$*.log 2>&1 || \
+		{ echo "crossing $*: failed, see build/signoff/crossings/$*.log"; exit 1; }
+	@echo "crossing $*: done"; tail -n 3 build/signoff/crossings/$*.log
+
+# HOLD clamp settling at slow and cold, and at ss
+hold-clamp: netlists
+	$(MAKE) -k -j $(CROSSING_CORES) crossing-A-hold_clamp crossing-ss-hold_clamp
+
+CROSSING_ss := --corner ss
 
 clean:
 	rm -rf build

@@ -417,3 +417,45 @@ def spacing_statistics(errors):
     mean = table.mean(axis=0)
     sigma = table.std(axis=0, ddof=1)
     return float(np.max(np.abs(mean) + 3 * sigma)), float(np.max(np.abs(mean))), float(np.max(sigma))
+
+
+def settling_time(time, volts, target, tolerance, start):
+    """Time after start at which volts last leaves target +- tolerance, interpolated.
+
+    A waveform that is still outside the band at its end has not settled, which is an error.
+    A waveform already inside the band at start and never leaving it settles at once (0).
+    """
+    time, volts = _waveform(time, volts, "volts")
+    target = _number(target, "target")
+    tolerance = _number(tolerance, "tolerance")
+    start = _number(start, "start")
+    if tolerance <= 0:
+        raise ValueError(f"tolerance must be positive, not {tolerance}")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:.4g} s lies outside the run, {time[0]:.4g} to {time[-1]:.4g} s")
+
+    # Find the last sample outside the band
+    error = np.abs(volts - target) - tolerance
+    after = time >= start
+    outside = np.flatnonzero(after & (error > 0))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == time.size - 1:
+        raise ValueError(f"still {error[-1] + tolerance:.4g} V from {target:.4g} V at the end of the run")
+
+    # Interpolate to the edge of the band
+    fraction = error[last] / (error[last] - error[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def mean_between(time, volts, start, stop):
+    """Time average of volts over [start, stop], with both ends interpolated."""
+    time, volts = _waveform(time, volts, "volts")
+    start, stop = _number(start, "start"), _number(stop, "stop")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the window {start:.4g} to {stop:.4g} s is empty or outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, volts)
+    return float(np.trapezoid(values, points) / (stop - start))

@@ -532,3 +532,75 @@ def test_high_intervals_fails_on_an_empty_window_or_garbled_input():
         measure.high_intervals(time, volts, 0.35, 5e-9, 6e-9)
     with pytest.raises(ValueError):
         measure.high_intervals(time, volts[:-3], 0.35, 0, 1e-9)
+
+
+# settling time
+
+def decay(start_volts, tau, stop=2000 * NS, target=0.35):
+    time = uneven_time(stop, 0.5 * NS)
+    return time, target + (start_volts - target) * np.exp(-time / tau)
+
+
+@pytest.mark.parametrize("start_volts", [0.0, 0.7, 0.22, 0.48])
+def test_settling_time_of_an_exponential_either_side(start_volts):
+    tau = 150 * NS
+    time, volts = decay(start_volts, tau)
+    expected = tau * np.log(abs(start_volts - 0.35) / 0.01)
+    assert measure.settling_time(time, volts, 0.35, 0.01, 0.0) == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_time_counts_from_start():
+    time, volts = decay(0.0, 100 * NS)
+    whole = measure.settling_time(time, volts, 0.35, 0.01, 0.0)
+    assert measure.settling_time(time, volts, 0.35, 0.01, 50 * NS) == pytest.approx(whole - 50 * NS, rel=1e-3)
+
+
+def test_settling_time_takes_the_last_exit_not_the_first_entry():
+    time = uneven_time(1000 * NS, 0.5 * NS)
+    volts = 0.35 + 0.1 * np.exp(-time / (100 * NS)) * np.cos(2 * np.pi * time / (200 * NS))
+    last = measure.settling_time(time, volts, 0.35, 0.01, 0.0)
+    assert last > 150 * NS
+    assert np.all(np.abs(volts[time > last + 1 * NS] - 0.35) <= 0.01)
+
+
+def test_settling_time_inside_the_band_is_zero():
+    time, volts = decay(0.355, 100 * NS)
+    assert measure.settling_time(time, volts, 0.35, 0.01, 0.0) == 0.0
+
+
+def test_settling_time_rejects_a_run_that_never_settles_and_bad_input():
+    time, volts = decay(0.0, 10000 * NS)
+    with pytest.raises(ValueError, match="end of the run"):
+        measure.settling_time(time, volts, 0.35, 0.01, 0.0)
+    time, volts = decay(0.0, 100 * NS)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, volts[:-1], 0.35, 0.01, 0.0)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, np.r_[volts[:-1], np.nan], 0.35, 0.01, 0.0)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, volts, 0.35, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, volts, 0.35, 0.01, 5000 * NS)
+    with pytest.raises(ValueError):
+        measure.settling_time(None, volts, 0.35, 0.01, 0.0)
+
+
+# mean between
+
+def test_mean_between_of_a_ramp_and_an_exponential():
+    time = uneven_time(100 * NS, 0.1 * NS)
+    assert measure.mean_between(time, time / NS, 20 * NS, 60 * NS) == pytest.approx(40.0, rel=1e-6)
+    tau = 30 * NS
+    expected = tau / (80 * NS) * (np.exp(-20 / 30) - np.exp(-100 / 30))
+    time = uneven_time(200 * NS, 0.1 * NS)
+    assert measure.mean_between(time, np.exp(-time / tau), 20 * NS, 100 * NS) == pytest.approx(expected, rel=1e-4)
+
+
+def test_mean_between_rejects_bad_windows_and_input():
+    time = uneven_time(100 * NS, 0.1 * NS)
+    with pytest.raises(ValueError):
+        measure.mean_between(time, time, 60 * NS, 20 * NS)
+    with pytest.raises(ValueError):
+        measure.mean_between(time, time, 20 * NS, 200 * NS)
+    with pytest.raises(ValueError):
+        measure.mean_between(time, "garbled", 20 * NS, 60 * NS)

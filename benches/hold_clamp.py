@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""HOLD clamp settling"""
+
+import resource
+
+import numpy as np
+
+from durix import measure, sim
+
+# Starting points of VCTRL, C1 and VTUNE: 0 V at a cold start, the window ends, and VDD
+STARTS = {"cold": lambda vdd: 0.0, "window_low": lambda vdd: vdd / 2 - 0.13,
+          "window_high": lambda vdd: vdd / 2 + 0.13, "rail_high": lambda vdd: vdd}
+HOLD_AT = 1e-9
+EDGE = 20e-12
+STOP = 4e-6
+MAX_STEP = 100e-12
+BAND = 8
+PUMP_CODE = 16
+
+# Controller timing: the first count window opens 5 reference cycles after HOLD rises on a restart,
+# and 64 cycles later on a cold start, and lasts 32 cycles
+REF_PERIOD = 4e-9
+RESTART_OPEN = 5 * REF_PERIOD
+COLD_OPEN = (64 + 5) * REF_PERIOD
+WINDOW = 32 * REF_PERIOD
+
+# One count over 32 cycles is 3 GHz/V x 128 ns / N of VTUNE error, 31 mV at N = 12. Settling is taken
+# to a third of that.
+TOLERANCE = 0.010
+
+
+def instance(name, vdd, start):
+    """Bias, tri-stated pump, filter and V-to-I, with HOLD driven through an inverter from 100 ohm."""
+    thermometer = [f"hi_{name}" if bit < BAND else "0" for bit in range(15)]
+    icp = [f"hi_{name}" if (PUMP_CODE >> bit) & 1 else "0" for bit in range(5)]
+    wave = f"0 {{vdd}} {HOLD_AT:.4e} {{vdd}} {HOLD_AT + EDGE:.4e} 0"
+    lines = [
+        f"rhi_{name} vdd hi_{name} 100",
+        f"xbias_{name} vdd 0 ipump_{name} ivtoi_{name} iota_{name} vmid_{name} bias",
+        f"xpump_{name} 0 hi_{name} 0 hi_{name} 0 {' '.join(icp)} ipump_{name} iota_{name} vctrl_{name} vdd 0 charge_pump",
+        f"xfilter_{name} vctrl_{name} vtune_{name} vmid_{name} hold_{name} vdd 0 loop_filter",
+        f"xvtoi_{name} vtune_{name} vmid_{name} {' '.join(thermometer)} ivtoi_{name} vbp_{name} vbn_{name} vdd 0 vtoi",
+        f"vhold_{name} holdsrc_{name} 0 PWL({wave})",
+        f"rhold_{name} holdsrc_{name} holddrive_{name} 100",
+        f"nholdp_{name} hold_{name} holddrive_{name} vdd vdd pmos_lvt nfin=2 l=20n",
+        f"nholdn_{name} hold_{name} holddrive_{name} 0 0 nmos_lvt nfin=2 l=20n",
+    ]
+    nets = ["hi", "ipump", "ivtoi", "iota", "vmid", "vctrl", "vtune", "vbp", "vbn", "holddrive"]
+    lines += [f"cwire_{net}_{name} {net}_{name} 0 {{wire}}" for net in nets]
+
+    # Hold the filter at its starting point through the operating point
+    volts = start(vdd)
+    lines.append(f".ic v(vctrl_{name})={volts:.4f} v(xfilter_{name}.c1top)={volts:.4f} v(vtune_{name})={volts:.4f}")
+    return lines
+
+
+def figures(data, name):
+    """HOLD edge, VMID at the end, settling time and mean errors over the first count windows."""
+    time = data["time"]
+    vmid = float(data[f"v(vmid_{name})"][-1])
+    edges = measure.crossings(time, data[f"v(hold_{name})"], vmid, "rise")
+    if edges.size != 1:
+        raise sim.SimulationError(f"{name}: HOLD made {edges.size} rising edges, not one")
+    hold = float(edges[0])
+    vtune = data[f"v(vtune_{name})"]
+    settle = measure.settling_time(time, vtune, vmid, TOLERANCE, hold)
+    restart = measure.mean_between(time, vtune - vmid, hold + RESTART_OPEN, hold + RESTART_OPEN + WINDOW)
+    cold = measure.mean_between(time, vtune - vmid, hold + COLD_OPEN, hold + COLD_OPEN + WINDOW)
+    return {"vmid": vmid, "settle": settle, "restart": restart, "cold": cold,
+            "at_open": float(np.interp(hold + RESTART_OPEN, time, vtune)) - vmid}
+
+
+def main():
+    corner, vdd, temp, params = sim.corner()
+    print(f"hold_clamp bench at {corner}: VDD {vdd} V, {temp} C, rscale {params.get('rscale')}, "
+          f"cscale {params.get('cscale')}, {MAX_STEP * 1e12:g} ps maximum step", flush=True)
+
+    # Run every starting point in one deck
+    lines = [".options itl1=500", "vsupply vdd 0 {vdd}"]
+    for name, start in STARTS.items():
+        lines += instance(name, vdd, start)
+    lines.append(f".tran {MAX_STEP:.3e} {STOP:.3e} 0 {MAX_STEP:.3e}")
+    vectors = [f"v({net}_{name})" for name in STARTS for net in ("vmid", "vtune", "hold")]
+    print(f"running {len(STARTS)} clamps for {STOP * 1e6:g} us", flush=True)
+    data = sim.run(sim.deck("\n".join(lines), "HOLD clamp from four starting points"), "hold_clamp", vectors)
+
+    # Measure each starting point
+    found = {}
+    print("start        VMID V  settle ns  error at open mV  restart window mV  cold window mV  (schematic)", flush=True)
+    for name in STARTS:
+        found[name] = figures(data, name)
+        one = found[name]
+        print(f"{name:11s}  {one['vmid']:.4f}  {one['settle'] * 1e9:9.1f}  {one['at_open'] * 1e3:+15.2f}  "
+              f"{one['restart'] * 1e3:+17.2f}  {one['cold'] * 1e3:+14.2f}", flush=True)
+    print(f"ngspice CPU time {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s", flush=True)
+
+    # Report the worst over the starting points
+    restarts = [name for name in STARTS if name != "cold"]
+    sim.report("settle_ns", max(one["settle"] for one in found.values()) * 1e9)
+    sim.report("restart_window_mv", max(abs(found[name]["restart"]) for name in restarts) * 1e3)
+    sim.report("cold_window_mv", abs(found["cold"]["cold"]) * 1e3)
+    sim.report("vmid_v", found["cold"]["vmid"])
+
+
+if __name__ == "__main__":
+    sim.serve(main, "hold_clamp")
