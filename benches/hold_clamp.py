@@ -67,7 +67,7 @@ def figures(data, name):
     edges = measure.crossings(time, data[f"v(hold_{name})"], vmid[-1], "rise")
     if edges.size != 1:
         raise sim.SimulationError(f"{name}: HOLD made {edges.size} rising edges, not one")
-    hold = 0.0 if name == "cold" else float(edges[0])
+    hold = float(time[0]) if name == "cold" else float(edges[0])
     difference = data[f"v(vtune_{name})"] - vmid
     after = time >= hold + RESTART_OPEN
     return {"vmid": float(vmid[-1]), "start": float(np.interp(hold, time, difference)),
