@@ -20,12 +20,19 @@ LOAD = "6f"
 CENTRE_GHZ = 1.5
 STEP_GHZ = 0.32
 KVCO_GHZ_PER_V = 3.6
+COLD_SLOW = 0.45
 
 
 def guess_hz(band, offset):
     """A rough frequency for sizing a window; slow corners run about 0.8 of typical."""
     _, _, temp, _ = sim.corner()
-    slow = 0.8 if sim.environment("SIGNOFF_PROCESS") == "ss" or temp > 100 else 1.0
+    slow_process = sim.environment("SIGNOFF_PROCESS") == "ss"
+    slow = 0.8 if slow_process or temp > 100 else 1.0
+
+    # Size for half of typical at ss below 0 C, because the bias current goes as absolute temperature
+    # and starves the ring there (0.47 of typical in band 8 at the window's bottom, at ss and -40 C)
+    if slow_process and temp < 0:
+        slow = COLD_SLOW
     return slow * (CENTRE_GHZ + STEP_GHZ * band + KVCO_GHZ_PER_V * offset) * 1e9
 
 
