@@ -27,6 +27,58 @@ Give every parameter its own `--at`. A comma inside one `--at` starts a sweep, s
 header reads `.param rscale=cscale=0.8`. Check the first lines of `header.spice` in each run folder
 (temperature, `vdd`, `rscale` and `cscale`) before you read its figures.
 
+## Block benches
+
+Every figure below is from the schematic, with wire loads, at the crossing named in its column. A dash
+means that the bench was not run there. The pump and HOLD clamp benches print their own ngspice CPU
+time. The pfd and prescaler benches print none, so their time is the wall time of the single-threaded
+run, from the run folder's first header to its last log.
+
+| Pump (`pump`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Up and down apart, worst over codes (`mismatch_pct`) | at most 5 % | 0.223 % | 0.290 % | 1.06 % | 0.257 % |
+| Current against code x unit (`current_error_pct`) | at most 5 % | 2.55 % | 3.30 % | 1.49 % | 2.92 % |
+| Leakage onto VCTRL, EN low (`leakage_na`) | at most 1 nA | 0.0182 nA | 0.0318 nA | 0.0643 nA | 0.0466 nA |
+| Icp x R1 at code 16 (`icp_r1_mv`) | none | 159 mV | 305 mV | 309 mV | 166 mV |
+| ngspice CPU time | | 129 s | 125 s | 140 s | 134 s |
+
+| PFD (`pfd`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Pulses while RST is high (`rst_leak_pulses`) | 0 | 0 | 0 | – | 0 |
+| Reset pulse (`reset_pulse_ps`) | at most 50 ps | 39.2 ps | 38.3 ps | – | 29.2 ps |
+| LATE wrong at ±100 and ±400 ps (`late_errors`) | 0 | 0 | 0 | – | 0 |
+| LATE lag and lead chains | none | 314, 205 ps | 360, 235 ps | – | 233, 151 ps |
+| Wall time | | 243 s | 193 s | – | 235 s |
+
+| Prescaler (`prescaler`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Ratio in /3 at 4.5 GHz, with 1x and 2x wire load | 2.99 to 3.01 | – | 3, 3 | – | 3, 3 |
+| Ratio in /4 at 4.5 GHz, with 1x and 2x wire load | 3.99 to 4.01 | – | 4, 4 | – | 4, 4 |
+| fmax, with 1x and 2x wire load (stretch) | at least 5.4 GHz | – | ≥ 20, ≥ 20 GHz | – | ≥ 20, ≥ 20 GHz |
+| Wall time, both wire loads | | – | 560 s | – | 516 s |
+
+Icp x R1 follows absolute temperature, as the beta multiplier sets it, and does not follow R. It is
+159 mV at A against 305 mV at B, so the loop gain at the crossings depends on how well the V-to-I
+tracks the same current (see the loop gain below).
+
+## Oscillator
+
+| Oscillator (`oscillator`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Lowest frequency of band 0 (`f_low_ghz`) | at most 3.0 GHz | OSC_A_LOW | 1.71 GHz | – | – |
+| Highest frequency of band 15 (`f_high_ghz`) | at least 4.5 GHz | OSC_A_HIGH | 6.58 GHz | – | – |
+| Smallest overlap of adjacent bands (`overlap_min_pct`) | at least 30 % | OSC_A_OVERLAP | 46.9 % | – | – |
+| Band centred nearest 4.0 GHz, and its Kvco | none | OSC_A_BAND | band 6, 2.44 GHz/V | – | – |
+| Start-up from a VDD ramp (`startup_ns`) | none | OSC_A_START | 2.23 ns | – | – |
+| CPU time | | OSC_A_CPU | 1809 s | – | – |
+
+At A the first run of the bench stopped with no figure. The ring ran at 0.47 to 0.67 of the typical band
+line that `durix.tuning` uses to size its measuring windows, below the 0.8 that the tuning windows
+assumed for every slow case, so the window for band 8 at VMID - 0.13 V held one rising edge of PH0. The
+ring itself oscillated in every band. The windows are now sized for 0.45 of typical at ss below 0 °C
+(`COLD_SLOW`). The decks that the change produces at tt, ss and ff are byte for byte those of the
+previous commit, which was checked for the oscillator bench's band deck, so no CI figure can move.
+
 ## HOLD clamp
 
 While HOLD is asserted, a transmission gate of two 16-fin RVT devices in `loop_filter` ties VCTRL to
@@ -63,3 +115,32 @@ The clamp meets what the search needs at A, with the margin halved against ss. M
 error appears on VMID itself, which the divider's 5 kohm lets the filter pull by up to 127 mV from a rail.
 The V-to-I converts VTUNE less VMID, so the table judges that difference, and a VMID that moves also
 moves the V-to-I's fixed starving current, which this bench does not measure.
+
+## Loop gain and band
+
+The model bench measures the ring, pump, PFD and divider at the crossing, fits the model to them and
+gives the linear loop's figures for N = 12 to 18, then runs cold start and wake at N = 12, 16 and 18.
+Every figure in this section comes from the model fitted to the schematic at the crossing named.
+
+| Model (`model`) | Limit | A | B |
+|---|---|---|---|
+| Smallest bandwidth, N = 12 to 18 (`bw_min_mhz`) | at least 6 MHz | 9.98 MHz | MODEL_B_BWMIN |
+| Largest bandwidth (`bw_max_mhz`) | at most 15 MHz | 13.81 MHz | MODEL_B_BWMAX |
+| Smallest phase margin (`pm_min_deg`) | at least 50° | 58.6° | MODEL_B_PM |
+| Loop gain apart from typical, N = 16 (`loop_gain_spread_pct`) | at most 15 % | 9.01 % | MODEL_B_SPREAD |
+| Icp x R1 x Kvco at N = 16 | none | 883 MHz | MODEL_B_GAIN |
+| Cold start to LOCK, worst of N = 12, 16, 18 (`cold_start_us`) | at most 3 µs | none at N = 18 (cal_fail) | MODEL_B_COLD |
+| Relock from standby to 5 ps (`relock_ns`) | at most 500 ns | 267 ns at N = 12, none at N = 18 | MODEL_B_RELOCK |
+| Band and VTUNE - VMID at 4.0 GHz (N = 16) | | band 15, +0.042 V | MODEL_B_BAND16 |
+| Band and VTUNE - VMID at 4.5 GHz (N = 18) | | band 15, +0.129 V | MODEL_B_BAND18 |
+| Band 15 at VMID, and the divider's fmax | | 3.77 GHz, ≥ 5.18 GHz | MODEL_B_TOP |
+| HOLD clamp resistance | | 5.99 kohm | MODEL_B_CLAMP |
+| CPU time | | MODEL_A_CPU | MODEL_B_CPU |
+
+At A the bench printed its linear-loop figures and the cold starts and wakes at N = 12 and 16, and then
+stopped at N = 18, so signoff recorded no figure for any model row there. The figures in the A column are
+the ones that the bench printed before it stopped.
+
+The loop gain holds at A. The pump's unit current falls to 0.92 µA, and Kvco at the lock point rises to
+5.6 GHz/V because the 4.0 GHz lock moves up to band 15, where the tuning legs are fewest. The product at
+N = 16 stays 9 % above typical, against the 15 % that the loop-gain row allows.
