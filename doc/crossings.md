@@ -5,7 +5,7 @@ cold chip and a high supply (ff), and move the resistors and capacitors with the
 specification's ranges (supply 0.7 V ± 5 %, -40 to 125 °C, passives ± 20 %) also allow the crossings
 below. Hot is slow on this kit, but the beta multiplier's current goes as T/R, so a cold chip starves the
 ring and the pump, and R and C that move against the devices change the loop gain in ways that the
-corners never show. Each block's shortest bench is run once at every crossing, outside CI.
+corners never show. Each block's shortest bench is meant to run once at every crossing, outside CI.
 
 | Crossing | Process | Temperature | Supply | rscale, cscale | `signoff sim` options |
 |---|---|---|---|---|---|
@@ -65,17 +65,23 @@ tracks the same current (see the loop gain below).
 
 | Oscillator (`oscillator`) | Limit | A | B | C | D |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 (`f_low_ghz`) | at most 3.0 GHz | OSC_A_LOW | 1.71 GHz | – | – |
-| Highest frequency of band 15 (`f_high_ghz`) | at least 4.5 GHz | OSC_A_HIGH | 6.58 GHz | – | – |
-| Smallest overlap of adjacent bands (`overlap_min_pct`) | at least 30 % | OSC_A_OVERLAP | 46.9 % | – | – |
-| Band centred nearest 4.0 GHz, and its Kvco | none | OSC_A_BAND | band 6, 2.44 GHz/V | – | – |
-| Start-up from a VDD ramp (`startup_ns`) | none | OSC_A_START | 2.23 ns | – | – |
-| CPU time | | OSC_A_CPU | 1809 s | – | – |
+| Lowest frequency of band 0 (`f_low_ghz`) | at most 3.0 GHz | 0.497 GHz | 1.71 GHz | – | – |
+| Highest frequency of band 15 (`f_high_ghz`) | at least 4.5 GHz | 4.507 GHz | 6.58 GHz | – | – |
+| Smallest overlap of adjacent bands (`overlap_min_pct`) | at least 30 % | 73.9 % | 46.9 % | – | – |
+| Band centred nearest 4.0 GHz, and its Kvco | none | band 15, 5.40 GHz/V | band 6, 2.44 GHz/V | – | – |
+| Start-up from a VDD ramp (`startup_ns`) | none | cut by the time-out | 2.23 ns | – | – |
+| CPU time | | stopped at 40 min (wall) | 1809 s | – | – |
 
-At A the first run of the bench stopped with no figure. The ring ran at 0.47 to 0.67 of the typical band
-line that `durix.tuning` uses to size its measuring windows, below the 0.8 that the tuning windows
-assumed for every slow case, so the window for band 8 at VMID - 0.13 V held one rising edge of PH0. The
-ring itself oscillated in every band. The windows are now sized for 0.45 of typical at ss below 0 °C
+At A the oscillator figures are the ones that the bench printed in its second run. That run took longer
+than the bench's 40 minutes, because its windows are longer at A, and signoff stopped it during the
+start-up run that follows the band table, so signoff itself recorded no figure for the three oscillator
+rows there. The highest frequency at A meets its limit by 7 MHz.
+
+The first run of the bench at A stopped with no figure, because the window for band 8 at VMID - 0.13 V
+held only one rising edge of PH0. `durix.tuning` sizes each window from a typical band line
+(1.5 GHz + 0.32 GHz a band + 3.6 GHz/V) times 0.8 for every slow case. At A the band centres that the
+model bench measured are 0.54 to 0.60 of that line, and lower still at the window's bottom, where the
+waveform of that first run held a slow but regular oscillation in every band. The windows are now sized for 0.45 of typical at ss below 0 °C
 (`COLD_SLOW`). The decks that the change produces at tt, ss and ff are byte for byte those of the
 previous commit, which was checked for the oscillator bench's band deck, so no CI figure can move.
 
@@ -124,23 +130,50 @@ Every figure in this section comes from the model fitted to the schematic at the
 
 | Model (`model`) | Limit | A | B |
 |---|---|---|---|
-| Smallest bandwidth, N = 12 to 18 (`bw_min_mhz`) | at least 6 MHz | 9.98 MHz | MODEL_B_BWMIN |
-| Largest bandwidth (`bw_max_mhz`) | at most 15 MHz | 13.81 MHz | MODEL_B_BWMAX |
-| Smallest phase margin (`pm_min_deg`) | at least 50° | 58.6° | MODEL_B_PM |
-| Loop gain apart from typical, N = 16 (`loop_gain_spread_pct`) | at most 15 % | 9.01 % | MODEL_B_SPREAD |
-| Icp x R1 x Kvco at N = 16 | none | 883 MHz | MODEL_B_GAIN |
-| Cold start to LOCK, worst of N = 12, 16, 18 (`cold_start_us`) | at most 3 µs | none at N = 18 (cal_fail) | MODEL_B_COLD |
-| Relock from standby to 5 ps (`relock_ns`) | at most 500 ns | 267 ns at N = 12, none at N = 18 | MODEL_B_RELOCK |
-| Band and VTUNE - VMID at 4.0 GHz (N = 16) | | band 15, +0.042 V | MODEL_B_BAND16 |
-| Band and VTUNE - VMID at 4.5 GHz (N = 18) | | band 15, +0.129 V | MODEL_B_BAND18 |
-| Band 15 at VMID, and the divider's fmax | | 3.77 GHz, ≥ 5.18 GHz | MODEL_B_TOP |
-| HOLD clamp resistance | | 5.99 kohm | MODEL_B_CLAMP |
-| CPU time | | MODEL_A_CPU | MODEL_B_CPU |
+| Smallest bandwidth, N = 12 to 18 (`bw_min_mhz`) | at least 6 MHz | 9.98 MHz | 10.84 MHz |
+| Largest bandwidth (`bw_max_mhz`) | at most 15 MHz | 13.81 MHz | 11.64 MHz |
+| Smallest phase margin (`pm_min_deg`) | at least 50° | 58.6° | 59.9° |
+| Loop gain apart from typical, N = 16 (`loop_gain_spread_pct`) | at most 15 % | 9.01 % | 6.47 % |
+| Icp x R1 x Kvco at N = 16 | none | 883 MHz | 758 MHz |
+| Cold start to LOCK, worst of N = 12, 16, 18 (`cold_start_us`) | at most 3 µs | none at N = 18 (cal_fail) | 1.67 µs |
+| Relock from standby to 5 ps (`relock_ns`) | at most 500 ns | 267 ns at N = 12, none at N = 18 | 197 ns |
+| Band and VTUNE - VMID at 4.0 GHz (N = 16) | | band 15, +0.042 V | band 6, -0.049 V |
+| Band and VTUNE - VMID at 4.5 GHz (N = 18) | | band 15, +0.129 V | band 7, +0.041 V |
+| Band 15 at VMID, and the divider's fmax | | 3.77 GHz, ≥ 5.18 GHz | 6.13 GHz, ≥ 7.56 GHz |
+| HOLD clamp resistance | | 5.99 kohm | 3.15 kohm |
+| CPU time | | 1322 s (wall) | 1142 s |
 
-At A the bench printed its linear-loop figures and the cold starts and wakes at N = 12 and 16, and then
+At B every model row is met, and signoff recorded the figures. At A the bench printed its linear-loop figures and the cold starts and wakes at N = 12 and 16, and then
 stopped at N = 18, so signoff recorded no figure for any model row there. The figures in the A column are
 the ones that the bench printed before it stopped.
 
-The loop gain holds at A. The pump's unit current falls to 0.92 µA, and Kvco at the lock point rises to
-5.6 GHz/V because the 4.0 GHz lock moves up to band 15, where the tuning legs are fewest. The product at
-N = 16 stays 9 % above typical, against the 15 % that the loop-gain row allows.
+The loop gain holds at both crossings. At B the pump's unit current rises to 2.64 µA, and the 4.0 GHz
+lock falls to band 6 with Kvco of 2.49 GHz/V, 6.5 % under typical in all. At A the pump's unit current falls to 0.92 µA, and Kvco at the lock point rises to
+5.6 GHz/V because the 4.0 GHz lock moves up to band 15 and Kvco grows with the band (4.3 GHz/V in
+band 11 to 5.9 GHz/V in band 15). The product at N = 16 stays 9 % above typical, against the 15 % that
+the loop-gain row allows.
+
+## Misses and what was done
+
+**Oscillator bench at A.** The bench stopped on its own measuring windows, as described under
+Oscillator. The window sizing in `durix/tuning.py` was changed for ss below 0 °C, with a test, and the
+bench was run again at A, where it printed every band and then ran over its 40 minutes in the start-up
+run. The same sizing serves the model bench, which measured every band at A with it. The oscillator,
+model and other benches were not rerun at tt, ss and ff, since their decks there are unchanged.
+
+**No lock at 4.5 GHz at A.** The beta multiplier's current goes as absolute temperature, so at ss and
+-40 °C it starves the ring (the pump's unit current from the same bias is 0.94 µA at A). Band 15 centres
+at 3.77 GHz and reaches 4.5 GHz only at VMID + 0.129 V, the edge of the control window. At N = 18 the band
+search ends in band 15, where the fitted band puts the count at VMID at about 26.8 against 32. That miss (5.2 counts, or 93 in the controller's N-scaled units) is over
+its end-band reach of 51, so the controller sets cal_fail and keeps HOLD, and LOCK never rises. The
+cold-start and relock rows therefore miss at A for N = 18 (model). Widening the reach would not help,
+because the loop would then hold VTUNE at the window's edge with nothing left for drift. The mend is not
+local to one block. The ring needs more speed at ss and cold, from a starving current that does not fall
+with temperature or from bands with headroom above 4.5 GHz, and either change moves every corner. It is
+listed as open with its figure.
+
+## What was not run
+
+The pfd and prescaler benches at C, the prescaler at A, and the oscillator and model benches at C and D
+were not run, and neither was the divider bench at any crossing. The loop gain at C and D is therefore
+known only from the pump's Icp x R1 (309 mV at C and 166 mV at D), with no Kvco.
