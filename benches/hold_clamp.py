@@ -7,6 +7,8 @@ import numpy as np
 
 from durix import measure, sim
 
+LEVELS = []
+
 # Starting points of VCTRL, C1 and VTUNE: 0 V at a cold start, the window ends, and VDD
 STARTS = {"cold": lambda vdd: 0.0, "window_low": lambda vdd: vdd / 2 - 0.13,
           "window_high": lambda vdd: vdd / 2 + 0.13, "rail_high": lambda vdd: vdd}
