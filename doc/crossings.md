@@ -1,0 +1,179 @@
+# Crossings of the corners
+
+The three sign-off corners pair slow devices with a hot chip and a low supply (ss), fast devices with a
+cold chip and a high supply (ff), and move the resistors and capacitors with the process. The
+specification's ranges (supply 0.7 V ± 5 %, -40 to 125 °C, passives ± 20 %) also allow the crossings
+below. Hot is slow on this kit, but the beta multiplier's current goes as T/R, so a cold chip starves the
+ring and the pump, and R and C that move against the devices change the loop gain in ways that the
+corners never show. Each block's shortest bench is meant to run once at every crossing, outside CI.
+
+| Crossing | Process | Temperature | Supply | rscale, cscale | `signoff sim` options |
+|---|---|---|---|---|---|
+| A | ss | -40 °C | 0.665 V | 1.2 | `--corner ss --at temp=-40` |
+| B | ff | 125 °C | 0.665 V | 0.8 | `--corner ff --at temp=125 --at vdd=0.665` |
+| C | ss | 125 °C | 0.665 V | 0.8 | `--corner ss --at rscale=0.8 --at cscale=0.8` |
+| D | ff | -40 °C | 0.735 V | 1.2 | `--corner ff --at rscale=1.2 --at cscale=1.2` |
+
+## Running the crossings
+
+`make crossings` runs the pump, pfd, prescaler, oscillator and model benches at A to D, one simulation
+at a time per core (`CROSSING_CORES`, 2 by default). Each run goes to `build/signoff/crossings/X-BENCH`,
+with its console output in `X-BENCH.log` beside it. You can narrow a run with `CROSSINGS` and
+`CROSSING_BENCHES`, or run one with `make crossing-A-model`. The divider bench is left out of the default
+list because it takes about 28 minutes a run.
+
+Give every parameter its own `--at`. A comma inside one `--at` starts a sweep, so
+`--at rscale=0.8,cscale=0.8` runs rscale = 0.8 with the corner's cscale, and then a second run whose
+header reads `.param rscale=cscale=0.8`. Check the first lines of `header.spice` in each run folder
+(temperature, `vdd`, `rscale` and `cscale`) before you read its figures.
+
+## Block benches
+
+Every figure below is from the schematic, with wire loads, at the crossing named in its column. A dash
+means that the bench was not run there. The pump and HOLD clamp benches print their own ngspice CPU
+time. The pfd and prescaler benches print none, so their time is the wall time of the single-threaded
+run, from the run folder's first header to its last log.
+
+| Pump (`pump`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Up and down apart, worst over codes (`mismatch_pct`) | at most 5 % | 0.223 % | 0.290 % | 1.06 % | 0.257 % |
+| Current against code x unit (`current_error_pct`) | at most 5 % | 2.55 % | 3.30 % | 1.49 % | 2.92 % |
+| Leakage onto VCTRL, EN low (`leakage_na`) | at most 1 nA | 0.0182 nA | 0.0318 nA | 0.0643 nA | 0.0466 nA |
+| Icp x R1 at code 16 (`icp_r1_mv`) | none | 159 mV | 305 mV | 309 mV | 166 mV |
+| ngspice CPU time | | 129 s | 125 s | 140 s | 134 s |
+
+| PFD (`pfd`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Pulses while RST is high (`rst_leak_pulses`) | 0 | 0 | 0 | – | 0 |
+| Reset pulse (`reset_pulse_ps`) | at most 50 ps | 39.2 ps | 38.3 ps | – | 29.2 ps |
+| LATE wrong at ±100 and ±400 ps (`late_errors`) | 0 | 0 | 0 | – | 0 |
+| LATE lag and lead chains | none | 314, 205 ps | 360, 235 ps | – | 233, 151 ps |
+| Wall time | | 243 s | 193 s | – | 235 s |
+
+| Prescaler (`prescaler`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Ratio in /3 at 4.5 GHz, with 1x and 2x wire load | 2.99 to 3.01 | – | 3, 3 | – | 3, 3 |
+| Ratio in /4 at 4.5 GHz, with 1x and 2x wire load | 3.99 to 4.01 | – | 4, 4 | – | 4, 4 |
+| fmax, with 1x and 2x wire load (stretch) | at least 5.4 GHz | – | ≥ 20, ≥ 20 GHz | – | ≥ 20, ≥ 20 GHz |
+| Wall time, both wire loads | | – | 560 s | – | 516 s |
+
+Icp x R1 follows absolute temperature, as the beta multiplier sets it, and does not follow R. It is
+159 mV at A against 305 mV at B, so the loop gain at the crossings depends on how well the V-to-I
+tracks the same current (see the loop gain below).
+
+## Oscillator
+
+| Oscillator (`oscillator`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Lowest frequency of band 0 (`f_low_ghz`) | at most 3.0 GHz | 0.497 GHz | 1.71 GHz | – | – |
+| Highest frequency of band 15 (`f_high_ghz`) | at least 4.5 GHz | 4.507 GHz | 6.58 GHz | – | – |
+| Smallest overlap of adjacent bands (`overlap_min_pct`) | at least 30 % | 73.9 % | 46.9 % | – | – |
+| Band centred nearest 4.0 GHz, and its Kvco | none | band 15, 5.40 GHz/V | band 6, 2.44 GHz/V | – | – |
+| Start-up from a VDD ramp (`startup_ns`) | none | cut by the time-out | 2.23 ns | – | – |
+| CPU time | | stopped at 40 min (wall) | 1809 s | – | – |
+
+At A the oscillator figures are the ones that the bench printed in its second run. That run took longer
+than the bench's 40 minutes, because its windows are longer at A, and signoff stopped it during the
+start-up run that follows the band table, so signoff itself recorded no figure for the three oscillator
+rows there. The highest frequency at A meets its limit by 7 MHz.
+
+The first run of the bench at A stopped with no figure, because the window for band 8 at VMID - 0.13 V
+held only one rising edge of PH0. `durix.tuning` sizes each window from a typical band line
+(1.5 GHz + 0.32 GHz a band + 3.6 GHz/V) times 0.8 for every slow case. At A the band centres that the
+model bench measured are 0.54 to 0.60 of that line, and lower still at the window's bottom, where the
+waveform of that first run held a slow but regular oscillation in every band. The windows are now sized for 0.45 of typical at ss below 0 °C
+(`COLD_SLOW`). The decks that the change produces at tt, ss and ff are byte for byte those of the
+previous commit, which was checked for the oscillator bench's band deck, so no CI figure can move.
+
+## HOLD clamp
+
+While HOLD is asserted, a transmission gate of two 16-fin RVT devices in `loop_filter` ties VCTRL to
+VMID, and C1 discharges through R1, the gate and the bias's VMID divider (10 kohm against 10 kohm, with
+1 pF). At ss and -40 °C the gate has about 0.33 V of drive (VDD less VMID), the least of any case. The
+`hold_clamp` bench (`make hold-clamp`, not in CI) measures the settling of VTUNE against VMID, which is
+what the V-to-I converts. Its deck holds four copies of bias, tri-stated pump, filter and V-to-I (band 8),
+ramps the supply from 0 V in 2 ns and starts the filter from each of these points:
+
+- cold: every node at 0 V, with HOLD following the supply, as after power-up,
+- window_low and window_high: VMID ∓ 0.13 V, with HOLD rising at 400 ns,
+- rail_high: VDD, as after an acquisition that ran VTUNE into the rail, with HOLD rising at 400 ns.
+
+The band search sets what the clamp must reach. After a restart, the first count window opens 5
+reference cycles (20 ns) after HOLD rises and lasts 32 cycles. At a cold start it opens after the 64
+cycles of the bias wait as well (276 ns). One count in a window is N x 7.8 MHz of VCO frequency, which
+is 31 mV of VTUNE at N = 12 and Kvco 3 GHz/V, and fewer volts for a larger N. An error of less than one
+count in a binary step can move the search by one band at most, and the last step, which counts the
+found band and the next one up, takes that back. The clamp therefore needs less than 31 mV of mean
+error over the first window, and it must be settled to 10 mV (a third of a count) before the last step
+opens, 153 cycles (612 ns) after HOLD.
+
+| Figure (schematic, `hold_clamp`) | Need | ss | A (ss, -40 °C) |
+|---|---|---|---|
+| Settling of VTUNE - VMID to 10 mV, worst start (rail_high) | under 612 ns | 221 ns | 355 ns |
+| Settling from the window ends | under 612 ns | 5 to 15 ns | 63 to 146 ns |
+| Mean error in the first window after a restart, from the window ends | under 31 mV | 6.0, 7.3 mV | 9.5, 12.4 mV |
+| Same, from VDD | under 31 mV | 18.6 mV | 20.2 mV |
+| Mean error in the first window of a cold start | under 31 mV | 5.0 mV | 8.4 mV |
+| Largest excursion of VMID after the window opens | none set | 126 mV | 127 mV |
+| ngspice CPU time | | 349 s | 378 s |
+
+The clamp meets what the search needs at A, with the margin halved against ss. Most of the initial
+error appears on VMID itself, which the divider's 5 kohm lets the filter pull by up to 127 mV from a rail.
+The V-to-I converts VTUNE less VMID, so the table judges that difference, and a VMID that moves also
+moves the V-to-I's fixed starving current, which this bench does not measure.
+
+## Loop gain and band
+
+The model bench measures the ring, pump, PFD and divider at the crossing, fits the model to them and
+gives the linear loop's figures for N = 12 to 18, then runs cold start and wake at N = 12, 16 and 18.
+Every figure in this section comes from the model fitted to the schematic at the crossing named.
+
+| Model (`model`) | Limit | A | B |
+|---|---|---|---|
+| Smallest bandwidth, N = 12 to 18 (`bw_min_mhz`) | at least 6 MHz | 9.98 MHz | 10.84 MHz |
+| Largest bandwidth (`bw_max_mhz`) | at most 15 MHz | 13.81 MHz | 11.64 MHz |
+| Smallest phase margin (`pm_min_deg`) | at least 50° | 58.6° | 59.9° |
+| Loop gain apart from typical, N = 16 (`loop_gain_spread_pct`) | at most 15 % | 9.01 % | 6.47 % |
+| Icp x R1 x Kvco at N = 16 | none | 883 MHz | 758 MHz |
+| Cold start to LOCK, worst of N = 12, 16, 18 (`cold_start_us`) | at most 3 µs | none at N = 18 (cal_fail) | 1.67 µs |
+| Relock from standby to 5 ps (`relock_ns`) | at most 500 ns | 267 ns at N = 12, none at N = 18 | 197 ns |
+| Band and VTUNE - VMID at 4.0 GHz (N = 16) | | band 15, +0.042 V | band 6, -0.049 V |
+| Band and VTUNE - VMID at 4.5 GHz (N = 18) | | band 15, +0.129 V | band 7, +0.041 V |
+| Band 15 at VMID, and the divider's fmax | | 3.77 GHz, ≥ 5.18 GHz | 6.13 GHz, ≥ 7.56 GHz |
+| HOLD clamp resistance | | 5.99 kohm | 3.15 kohm |
+| CPU time | | 1322 s (wall) | 1142 s |
+
+At B every model row is met, and signoff recorded the figures. At A the bench printed its linear-loop figures and the cold starts and wakes at N = 12 and 16, and then
+stopped at N = 18, so signoff recorded no figure for any model row there. The figures in the A column are
+the ones that the bench printed before it stopped.
+
+The loop gain holds at both crossings. At B the pump's unit current rises to 2.64 µA, and the 4.0 GHz
+lock falls to band 6 with Kvco of 2.49 GHz/V, 6.5 % under typical in all. At A the pump's unit current falls to 0.92 µA, and Kvco at the lock point rises to
+5.6 GHz/V because the 4.0 GHz lock moves up to band 15 and Kvco grows with the band (4.3 GHz/V in
+band 11 to 5.9 GHz/V in band 15). The product at N = 16 stays 9 % above typical, against the 15 % that
+the loop-gain row allows.
+
+## Misses and what was done
+
+**Oscillator bench at A.** The bench stopped on its own measuring windows, as described under
+Oscillator. The window sizing in `durix/tuning.py` was changed for ss below 0 °C, with a test, and the
+bench was run again at A, where it printed every band and then ran over its 40 minutes in the start-up
+run. The same sizing serves the model bench, which measured every band at A with it. The oscillator,
+model and other benches were not rerun at tt, ss and ff, since their decks there are unchanged.
+
+**No lock at 4.5 GHz at A.** The beta multiplier's current goes as absolute temperature, so at ss and
+-40 °C it starves the ring (the pump's unit current from the same bias is 0.94 µA at A). Band 15 centres
+at 3.77 GHz and reaches 4.5 GHz only at VMID + 0.129 V, the edge of the control window. At N = 18 the band
+search ends in band 15, where the fitted band puts the count at VMID at about 26.8 against 32. That miss (5.2 counts, or 93 in the controller's N-scaled units) is over
+its end-band reach of 51, so the controller sets cal_fail and keeps HOLD, and LOCK never rises. The
+cold-start and relock rows therefore miss at A for N = 18 (model). Widening the reach would not help,
+because the loop would then hold VTUNE at the window's edge with nothing left for drift. The mend is not
+local to one block. The ring needs more speed at ss and cold, from a starving current that does not fall
+with temperature or from bands with headroom above 4.5 GHz, and either change moves every corner. It is
+listed as open with its figure.
+
+## What was not run
+
+The pfd and prescaler benches at C, the prescaler at A, and the oscillator and model benches at C and D
+were not run, and neither was the divider bench at any crossing. The loop gain at C and D is therefore
+known only from the pump's Icp x R1 (309 mV at C and 166 mV at D), with no Kvco.
