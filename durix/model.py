@@ -27,6 +27,9 @@ CODES = tuple(RATIOS)
 # Filter as drawn, before the corner's rscale and cscale
 R1, C1, C2, R3, C3 = 9e3, 10e-12, 0.25e-12, 3e3, 0.3e-12
 
+# Periods of the longer windows for band ends that run far below their guessed frequency
+LONG_PERIODS = (8, 32)
+
 # Oscillator and PFD steps, twice the bench's own, which a halving run at tt showed to agree
 BAND_STEP = 2e-12
 PFD_STEP = 2e-12
@@ -106,8 +109,31 @@ def measure_bands(targets, stem="model_bands", step=BAND_STEP):
     centres = tuning.curves([(band, 0.0) for band in range(BANDS - 1, -1, -1)], step, f"{stem}_centre")
     ends = sorted(set(bracket_bands(centres, targets)) | {BANDS - 1})
     table = dict(centres)
-    table |= tuning.curves([(band, offset) for band in reversed(ends) for offset in (WINDOW, -WINDOW)],
-                           step, f"{stem}_ends")
+    points = [(band, offset) for band in reversed(ends) for offset in (WINDOW, -WINDOW)]
+    table |= remeasure_short(tuning.curves(points, step, f"{stem}_ends", short_ok=True), step, f"{stem}_ends")
+    return table
+
+
+def remeasure_short(found, step, stem, periods=LONG_PERIODS):
+    """Fill the points of {(band, offset): Hz or None} that gave too few edges, in longer windows.
+
+    A design far off the guessed tuning curve can run a band's window end well below the guess, so the
+    first window holds under two periods there. Each pass lengthens the windows of the points still
+    short to the next count of periods, and the last pass must measure them all.
+    """
+    table = dict(found)
+    for attempt, count in enumerate(periods):
+        short = [point for point, hertz in table.items() if hertz is None]
+        if not short:
+            break
+        names = ", ".join(f"band {band} at VMID{offset:+.3f} V" for band, offset in short)
+        print(f"  too few edges at {names}, measuring again over {count} periods", flush=True)
+        table |= tuning.curves(short, step, f"{stem}_long{attempt}", periods=count, short_ok=True)
+    short = [point for point, hertz in table.items() if hertz is None]
+    if short:
+        band, offset = short[0]
+        raise sim.SimulationError(f"{stem}: band {band} at VMID{offset:+.3f} V gave too few edges over "
+                                  f"{periods[-1] if periods else tuning.PERIODS} periods")
     return table
 
 
@@ -663,9 +689,11 @@ def compiled():
     return list(builds)
 
 
-def drift():
-    """Factor on the leakage while tri-stated, so that the model's standby moves the filter as 10 us would."""
-    return STANDBY_MODELLED / (STANDBY_CYCLES * REF_PERIOD)
+def drift(standby=STANDBY_MODELLED):
+    """Factor on the leakage while tri-stated, so that the model's standby moves the filter as `standby` seconds would."""
+    if not np.isfinite(standby) or standby < STANDBY_CYCLES * REF_PERIOD:
+        raise FitError(f"a standby of {standby!r} s is shorter than the {STANDBY_CYCLES} reference cycles that stand for it")
+    return standby / (STANDBY_CYCLES * REF_PERIOD)
 
 
 def vco_parameters(fits, vdd):
@@ -675,7 +703,7 @@ def vco_parameters(fits, vdd):
     return " ".join(values)
 
 
-def model_deck(fit, step):
+def model_deck(fit, step, standby=STANDBY_MODELLED):
     """The behavioural loop at the corner, with the logic through d_cosim."""
     vdd, rscale, cscale = fit["vdd"], fit["rscale"], fit["cscale"]
     r1, c1, c2, r3, c3 = filter_values(rscale, cscale)
@@ -757,7 +785,7 @@ def model_deck(fit, step):
         # pump and filter
         f"npump up dn pump_en_a {' '.join(f'icp{bit}_a' for bit in range(5))} vctrl pump_fit",
         f".model pump_fit durix_pump unit_up={fit['unit_up']:.6e} unit_down={fit['unit_down']:.6e} "
-        f"leak={fit['pump_leak']:.4e} gate_leak={fit['hold_leak']:.4e} drift={drift():.6g} vdd={vdd:.6g}",
+        f"leak={fit['pump_leak']:.4e} gate_leak={fit['hold_leak']:.4e} drift={drift(standby):.6g} vdd={vdd:.6g}",
         "nfilter vctrl vtune vmid hold_a filter_fit",
         f".model filter_fit durix_filter r1={r1:.6e} c1={c1:.6e} c2={c2:.6e} r3={r3:.6e} c3={c3:.6e} "
         f"ron={fit['hold_ron']:.6e} leak={fit['hold_leak']:.4e} vdd={vdd:.6g}",
@@ -770,8 +798,11 @@ def model_deck(fit, step):
     return "\n".join(lines)
 
 
-def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=30):
-    """Run cold start and the wakes at N in folder; return (events, sequence marks, CPU seconds)."""
+def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=30, standby=STANDBY_MODELLED):
+    """Run cold start and the wakes at N in folder, each after `standby` seconds of drift.
+
+    Returns (events, sequence marks, CPU seconds).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("events.txt", "sequence_log.txt", "vtune.dat"):
@@ -787,7 +818,7 @@ def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=30):
         f"tran 1n {stop:.6e} 0 {step:.3e}",
         "wrdata vtune.dat v(vtune) v(vctrl)",
         ".endc"]
-    text = model_deck(fit, step) + "\n.options interp\n" + "\n".join(control_lines) + "\n.end\n"
+    text = model_deck(fit, step, standby) + "\n.options interp\n" + "\n".join(control_lines) + "\n.end\n"
     (folder / "model.sp").write_text(text)
     started = os.times()
     try:

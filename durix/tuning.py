@@ -29,12 +29,14 @@ def guess_hz(band, offset):
     return slow * (CENTRE_GHZ + STEP_GHZ * band + KVCO_GHZ_PER_V * offset) * 1e9
 
 
-def schedule(points):
+def schedule(points, periods=PERIODS):
     """(band, offset, start, measure_from, stop) for each point, in the order given."""
+    if periods < 1:
+        raise ValueError(f"a window needs at least one period, not {periods}")
     segments, start = [], 0.0
     for index, (band, offset) in enumerate(points):
         settle = FIRST_SETTLE if index == 0 else SETTLE
-        length = (PERIODS + 0.5) / (MARGIN * guess_hz(band, offset))
+        length = (periods + 0.5) / (MARGIN * guess_hz(band, offset))
         segments.append((band, offset, start, start + settle, start + settle + length))
         start += settle + length
     return segments
@@ -90,25 +92,47 @@ def testbench(segments, step):
     return "\n".join(lines)
 
 
-def curves(points, step=STEP, stem="tuning"):
-    """Frequency in Hz at each (band, VTUNE - VMID) point, from one transient of bias and ring."""
-    segments = schedule(points)
+def curves(points, step=STEP, stem="tuning", periods=PERIODS, short_ok=False):
+    """Frequency in Hz at each (band, VTUNE - VMID) point, from one transient of bias and ring.
+
+    Each window is sized for `periods` periods at the guessed frequency. With short_ok, a point whose
+    window holds fewer than two rising edges gives None, so the caller can measure it again in a
+    longer window; otherwise it fails.
+    """
+    segments = schedule(points, periods)
     text = sim.deck(testbench(segments, step), "Ring tuning curves", levels=["ring.sp"])
     data = sim.run(text, stem, ["v(ph0)", "v(vdd)"])
     level = float(np.median(data["v(vdd)"])) / 2
+    try:
+        return window_frequencies(data["time"], data["v(ph0)"], level, segments, short_ok)
+    except ValueError as error:
+        raise sim.SimulationError(f"{stem}: {error}") from None
+
+
+def window_frequencies(time, ph0, level, segments, short_ok=False):
+    """{(band, offset): Hz} from whole periods of PH0 inside each segment's measuring window.
+
+    A window with fewer than two rising edges gives None with short_ok, and ValueError without.
+    """
+    time, ph0 = measure._series(time, "time"), measure._series(ph0, "ph0")
+    if time.size != ph0.size:
+        raise ValueError(f"ph0 has {ph0.size} values against {time.size} time points")
+    if not segments:
+        raise ValueError("there is no window to measure")
 
     # Drop the repeated time points that ngspice writes at source breakpoints
-    kept = np.concatenate([[True], np.diff(data["time"]) > 0])
-    time, ph0 = data["time"][kept], data["v(ph0)"][kept]
+    kept = np.concatenate([[True], np.diff(time) > 0])
+    time, ph0 = time[kept], ph0[kept]
 
-    # Measure whole periods inside each window
     result = {}
     for band, offset, _, begin, end in segments:
         inside = (time >= begin) & (time <= end)
         try:
-            result[(band, offset)] = measure.frequency(time[inside], ph0[inside], level)
+            edges = measure.crossings(time[inside], ph0[inside], level, "rise")
+            short = edges.size < 2 and short_ok
+            result[(band, offset)] = None if short else measure.frequency(time[inside], ph0[inside], level)
         except ValueError as error:
-            raise sim.SimulationError(f"{stem}: band {band} at VMID{offset:+.3f} V: {error}") from None
+            raise ValueError(f"band {band} at VMID{offset:+.3f} V: {error}") from None
     return result
 
 

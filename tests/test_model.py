@@ -509,3 +509,38 @@ def test_divider_cycles_follow_the_largest_ratio():
         model.divider_cycles((), 2)
     with pytest.raises(model.FitError):
         model.divider_cycles((16,), 0)
+
+
+# remeasure_short and the standby length
+
+def test_remeasure_short_lengthens_only_the_short_points(monkeypatch):
+    calls = []
+
+    def fake(points, step, stem, periods, short_ok):
+        calls.append((list(points), periods))
+        return {point: (None if periods < 32 and point == (15, -0.13) else 3.5 * GHZ) for point in points}
+    monkeypatch.setattr(model.tuning, "curves", fake)
+    found = {(15, 0.13): 7.0 * GHZ, (15, -0.13): None, (14, -0.13): None}
+    table = model.remeasure_short(found, 2e-12, "ends")
+    assert table == {(15, 0.13): 7.0 * GHZ, (15, -0.13): 3.5 * GHZ, (14, -0.13): 3.5 * GHZ}
+    assert calls == [([(15, -0.13), (14, -0.13)], 8), ([(15, -0.13)], 32)]
+
+
+def test_remeasure_short_leaves_a_full_table_alone(monkeypatch):
+    monkeypatch.setattr(model.tuning, "curves", lambda *args, **kwargs: pytest.fail("remeasured a full table"))
+    found = {(15, 0.13): 7.0 * GHZ, (15, -0.13): 4.0 * GHZ}
+    assert model.remeasure_short(found, 2e-12, "ends") == found
+
+
+def test_remeasure_short_fails_when_a_point_stays_short(monkeypatch):
+    monkeypatch.setattr(model.tuning, "curves", lambda points, *args, **kwargs: {point: None for point in points})
+    with pytest.raises(model.sim.SimulationError, match="band 15 at VMID-0.130 V"):
+        model.remeasure_short({(15, -0.13): None}, 2e-12, "ends")
+
+
+def test_drift_follows_the_standby_length():
+    assert model.drift(1e-3) == pytest.approx(100 * model.drift())
+    assert model.drift(1e-3) * model.STANDBY_CYCLES * model.REF_PERIOD == pytest.approx(1e-3)
+    for bad in (1e-9, float("nan"), -1e-6):
+        with pytest.raises(model.FitError):
+            model.drift(bad)

@@ -1,0 +1,91 @@
+"""Tuning-curve window tests."""
+
+import numpy as np
+import pytest
+
+from durix import sim, tuning
+
+GHZ = 1e9
+NS = 1e-9
+
+
+def square(time, hertz):
+    return np.where(np.sin(2 * np.pi * hertz * time + 0.3) >= 0, 0.7, 0.0)
+
+
+def segments(*windows):
+    return [(band, offset, 0.0, begin, end) for band, offset, begin, end in windows]
+
+
+@pytest.fixture
+def typical(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+
+
+# window_frequencies
+
+def test_window_frequencies_reads_each_window():
+    time = np.arange(0, 4 * NS, 0.2e-12)
+    ph0 = np.where(time < 2 * NS, square(time, 3 * GHZ), square(time, 5 * GHZ))
+    found = tuning.window_frequencies(time, ph0, 0.35, segments((15, 0.0, 0.1 * NS, 1.9 * NS),
+                                                                  (15, 0.13, 2.1 * NS, 3.9 * NS)))
+    assert found[(15, 0.0)] == pytest.approx(3 * GHZ, rel=2e-3)
+    assert found[(15, 0.13)] == pytest.approx(5 * GHZ, rel=2e-3)
+
+
+def test_window_frequencies_drops_repeated_time_points():
+    time = np.arange(0, 2 * NS, 0.2e-12)
+    time = np.insert(time, 1000, time[1000])
+    found = tuning.window_frequencies(time, square(time, 4 * GHZ), 0.35, segments((3, 0.0, 0.0, 1.9 * NS)))
+    assert found[(3, 0.0)] == pytest.approx(4 * GHZ, rel=2e-3)
+
+
+def test_window_frequencies_short_window_gives_none_or_fails():
+    time = np.arange(0, 4 * NS, 0.2e-12)
+    ph0 = square(time, 1 * GHZ)
+    windows = segments((15, -0.13, 0.1 * NS, 1.2 * NS), (14, 0.0, 0.0, 3.9 * NS))
+    found = tuning.window_frequencies(time, ph0, 0.35, windows, short_ok=True)
+    assert found[(15, -0.13)] is None
+    assert found[(14, 0.0)] == pytest.approx(1 * GHZ, rel=2e-3)
+    with pytest.raises(ValueError, match="band 15 at VMID-0.130 V"):
+        tuning.window_frequencies(time, ph0, 0.35, windows)
+
+
+def test_window_frequencies_fails_on_missing_or_garbled_input():
+    time = np.arange(0, 2 * NS, 0.2e-12)
+    ph0 = square(time, 4 * GHZ)
+    window = segments((3, 0.0, 0.0, 1.9 * NS))
+    with pytest.raises(ValueError):
+        tuning.window_frequencies(None, ph0, 0.35, window)
+    with pytest.raises(ValueError):
+        tuning.window_frequencies(time, ph0[:-5], 0.35, window)
+    with pytest.raises(ValueError):
+        tuning.window_frequencies(time, np.where(time > NS, np.nan, ph0), 0.35, window)
+    with pytest.raises(ValueError):
+        tuning.window_frequencies(time, ph0, 0.35, [])
+
+
+# schedule
+
+def test_schedule_lengthens_windows_by_the_count_of_periods(typical):
+    short = tuning.schedule([(15, -0.13), (15, 0.13)])
+    long = tuning.schedule([(15, -0.13), (15, 0.13)], periods=8)
+    for first, second in zip(short, long):
+        assert (second[4] - second[3]) / (first[4] - first[3]) == pytest.approx(8.5 / 2.5)
+    assert long[1][2] == pytest.approx(long[0][4])
+    with pytest.raises(ValueError):
+        tuning.schedule([(15, 0.0)], periods=0)
+
+
+def test_curves_reports_a_failed_window_as_a_simulation_error(typical, monkeypatch):
+    def flat(text, stem, vectors):
+        time = np.arange(0, 40 * NS, 1e-12)
+        return {"time": time, "v(ph0)": np.zeros_like(time), "v(vdd)": np.full_like(time, 0.7)}
+    monkeypatch.setattr(sim, "deck", lambda body, title, levels=(): body)
+    monkeypatch.setattr(sim, "run", flat)
+    with pytest.raises(sim.SimulationError, match="band 15 at VMID"):
+        tuning.curves([(15, 0.0)])
+    assert tuning.curves([(15, 0.0)], short_ok=True) == {(15, 0.0): None}
