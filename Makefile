@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x model-halfstep standby cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep clean
 
 all: netlists model logic
 
@@ -61,9 +61,13 @@ loop-wire2x: netlists
 model-halfstep: netlists model
 	DURIX_MODEL_STEP=1e-12 signoff sim signoff/durix.toml model --corner $(CORNER)
 
+# Bias settling from a supply ramp against the controller's bias wait (not in CI)
+bias-startup: netlists
+	signoff sim signoff/durix.toml bias_startup --corner tt,ss,ff -j 1 --out build/signoff/bias-startup
+
 # Longest standby for which relock holds, from the model at every corner (not in CI)
 standby: netlists model
-	signoff sim signoff/durix.toml standby --corner tt,ss,ff -j 1
+	signoff sim signoff/durix.toml standby --corner tt,ss,ff -j 1 --out build/signoff/standby
 
 phases: netlists
 	signoff sim signoff/durix.toml phases --corner $(CORNER)

@@ -417,3 +417,26 @@ def spacing_statistics(errors):
     mean = table.mean(axis=0)
     sigma = table.std(axis=0, ddof=1)
     return float(np.max(np.abs(mean) + 3 * sigma)), float(np.max(np.abs(mean))), float(np.max(sigma))
+
+
+def settle_time(time, values, tolerance, start=0.0, last=None):
+    """Time from start after which values stay within tolerance (a fraction) of their final value.
+
+    The final value is the mean over the last `last` seconds, by default the last 2 % of the run. A
+    run that is still outside at its end, or whose final value is zero, fails.
+    """
+    time, values = _waveform(time, values, "values")
+    tolerance, start = _number(tolerance, "tolerance"), _number(start, "start")
+    if tolerance <= 0:
+        raise ValueError(f"tolerance must be positive, not {tolerance}")
+    last = 0.02 * (time[-1] - time[0]) if last is None else _number(last, "last")
+    final = float(np.mean(values[time >= time[-1] - last]))
+    if final == 0:
+        raise ValueError("the final value is zero, so a relative tolerance has no meaning")
+    outside = np.flatnonzero((np.abs(values - final) > tolerance * abs(final)) & (time >= start))
+    if not outside.size:
+        return 0.0
+    index = outside[-1]
+    if index >= np.flatnonzero(time >= time[-1] - last)[0]:
+        raise ValueError("the values are still outside the tolerance at the end of the run")
+    return float(time[index + 1] - start)

@@ -532,3 +532,33 @@ def test_high_intervals_fails_on_an_empty_window_or_garbled_input():
         measure.high_intervals(time, volts, 0.35, 5e-9, 6e-9)
     with pytest.raises(ValueError):
         measure.high_intervals(time, volts[:-3], 0.35, 0, 1e-9)
+
+
+# settle_time
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 1e-6, 100001)
+    volts = 0.35 * (1 - np.exp(-(time - 2e-9).clip(0) / 50e-9))
+    assert measure.settle_time(time, volts, 0.01, start=2e-9) == pytest.approx(50e-9 * np.log(100), rel=1e-3)
+    assert measure.settle_time(time, volts, 0.02, start=2e-9) == pytest.approx(50e-9 * np.log(50), rel=1e-3)
+    assert measure.settle_time(time, -volts, 0.01, start=2e-9) == pytest.approx(50e-9 * np.log(100), rel=1e-3)
+
+
+def test_settle_time_of_a_ringing_overshoot():
+    time = np.linspace(0, 1e-6, 100001)
+    volts = 1 + np.exp(-time / 40e-9) * np.cos(2 * np.pi * time / 30e-9)
+    settled = measure.settle_time(time, volts, 0.01)
+    assert 40e-9 * np.log(100) - 30e-9 < settled <= 40e-9 * np.log(100)
+    assert np.all(np.abs(volts[time > settled] - 1) <= 0.01)
+
+
+def test_settle_time_fails_when_unsettled_or_garbled():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError):
+        measure.settle_time(time, 1 + time / 1e-6, 0.001)
+    with pytest.raises(ValueError):
+        measure.settle_time(time, np.zeros_like(time), 0.01)
+    with pytest.raises(ValueError):
+        measure.settle_time(time, np.ones(10), 0.01)
+    with pytest.raises(ValueError):
+        measure.settle_time(time, np.ones_like(time), 0)
