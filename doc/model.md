@@ -23,6 +23,13 @@ is a DC solution, so a 30 ps pulse on its `kick` input starts it. Its `offset` i
 1 GHz per (VDD x 1 ns), which lets a pulse of a few hundred picoseconds turn the ring's phase by a known
 fraction of a cycle during standby.
 
+Each oscillator point is measured over two periods of a frequency guessed from typical band spacing and
+gain. A window end that gives fewer than two rising edges there is measured again in its own transient,
+over 8 and then 32 periods of the guess, and the bench fails only if it is still short after that. The
+design as drawn never needs the longer windows, so its figures are unchanged by them. A design far from
+the guess does, for example a V-to-I whose tuning legs stay on in every band, which puts band 15 at the
+bottom of the window well below the guessed frequency.
+
 The search holds VTUNE at VMID, so a band needs its slope only if the loop can lock in it. A band without
 measured window ends keeps its own centre and takes the slope and curvature of the nearest band that has
 them, and the bench prints which. The bench stops with an error if the linear loop or a closed-loop run
