@@ -5,7 +5,7 @@ import numpy as np
 from durix import model
 
 # Standby lengths tried, in increasing order, and the relock limits they are judged against
-LENGTHS = (10e-6, 40e-6, 160e-6, 640e-6, 2.56e-3, 10.24e-3)
+LENGTHS = (10e-6, 1e-3, 3e-3, 10e-3, 30e-3)
 RELOCK_LIMIT = 500e-9
 RELOCK_STRETCH = 250e-9
 
