@@ -83,7 +83,7 @@ C {res.sym} 800 600 0 0 {name=R3 value="\{10k*rscale\}" m=1 footprint=1206 devic
 C {lab_pin.sym} 800 570 0 0 {name=l45 lab=VMID}
 C {lab_pin.sym} 800 630 0 0 {name=l46 lab=VSS}
 T {equal to R2: VMID = VDD/2} 840 540 0 0 0.2 0.2 {}
-C {capa.sym} 1200 600 0 0 {name=C1 value="\{20p*cscale\}" m=1 footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1200 600 0 0 {name=C1 value="\{1p*cscale\}" m=1 footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1200 570 0 0 {name=l47 lab=VMID}
 C {lab_pin.sym} 1200 630 0 0 {name=l48 lab=VSS}
-T {20p: corner of the divider noise at 1.6 MHz, under the loop bandwidth} 1240 540 0 0 0.2 0.2 {}
+T {1p: holds VMID against gate kicks} 1240 540 0 0 0.2 0.2 {}
