@@ -18,7 +18,16 @@ def main():
     rscale, cscale = params.get("rscale", 1.0), params.get("cscale", 1.0)
     lengths = standby.lengths(os.environ.get("DURIX_STANDBY_US"))
     print(f"standby bench at {corner}: VDD {vdd} V, {temp} C, rscale {rscale}, cscale {cscale}", flush=True)
-    table, pump, pfd, timing = model.measure_blocks(LOOP_GAIN_RATIO)
+
+    # Measure the blocks as the model bench does, with window ends only around N = 12
+    target = RATIO * model.REF_HZ
+    print(f"measuring {model.BANDS} bands at VMID, then the window ends of the bands around "
+          f"{target * 1e-9:.2f} GHz and band 15", flush=True)
+    table = model.measure_bands([target])
+    pump = model.measure_pump(model.PUMP_CODES)
+    pfd = model.measure_pfd_timing()
+    timing = model.measure_divider(ratios=(LOOP_GAIN_RATIO,))
+    print(f"  {len(table)} oscillator points, CPU so far {model.cpu_seconds():.0f} s", flush=True)
 
     # Fit the model as the model bench does
     bands, borrowed = model.fit_bands_sparse(table)
@@ -41,7 +50,11 @@ def main():
               f"{len(model.WAKE_PHASES)} wake phases", flush=True)
         folder = sim.folder() / f"standby_{length * 1e6:g}us"
         (ref, fb, changes), marks, cpu = model.run_model(fit, RATIO, folder, step, standby=length)
-        model.cold_start_time(marks, changes)
+        cold = model.cold_start_time(marks, changes)
+        band = model.thermometer_band(model.locked_state(changes, 0.0)["bandt"])
+        if band in borrowed:
+            raise model.FitError(f"N = {RATIO}: the search locked band {band}, whose slope was not measured")
+        print(f"model: cold start {cold * 1e6:.3f} us to LOCK in band {band}", flush=True)
         relocks[length], phase, settled = standby.worst_wake(ref, fb, marks, model.WAKE_PHASES)
         print(f"model: {length * 1e6:g} us of standby, longest relock {'at least ' if not settled else ''}"
               f"{relocks[length] * 1e9:.1f} ns with the ring turned {phase:g} period, run CPU {cpu:.0f} s", flush=True)
