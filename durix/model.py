@@ -603,13 +603,17 @@ def relock_time(ref, fb, release, stop, hold=HOLD_CYCLES):
     The phase error is FB minus REF at every REF edge from the first FB edge after release up to stop,
     taken from its mean over the last `hold` edges.
     """
-    edges, errors, offset = wake_errors(ref, fb, release, stop, hold)
+    edges, errors, offset, first = wake_errors(ref, fb, release, stop, hold)
     settled = last_exceedance(edges, errors - offset, PHASE_LIMIT)
-    return settled - release, float(errors[0]), offset
+    return settled - release, first, offset
 
 
 def wake_errors(ref, fb, release, stop, hold=HOLD_CYCLES):
-    """(REF edges, phase errors, settled offset) from the first FB edge after release up to stop."""
+    """(REF edges, phase errors, settled offset, first phase error) from the first FB edge after release up to stop.
+
+    The edges and errors start after the last cycle slip, and the first phase error is that of the first
+    REF edge, slip or not.
+    """
     ref = measure._increasing(ref, "REF edges")
     fb = measure._increasing(fb, "FB edges")
     fb = fb[(fb > release) & (fb < stop)]
@@ -617,20 +621,47 @@ def wake_errors(ref, fb, release, stop, hold=HOLD_CYCLES):
         raise FitError(f"{fb.size} FB edges between release and the end of the wake")
     edges = ref[(ref >= release) & (ref <= fb[-1] + REF_PERIOD / 2)]
     edges = edges[edges >= fb[0] - REF_PERIOD / 2]
+    first = float(measure.phase_error(edges[:1], fb)[0]) if edges.size else np.nan
+    edges = after_slip(edges, fb)
+    if edges.size < hold:
+        raise SlipError(f"{edges.size} REF edges after the last cycle slip, fewer than {hold}", first)
     errors = measure.phase_error(edges, fb)
-    return edges, errors, float(np.mean(errors[-hold:]))
+    return edges, errors, float(np.mean(errors[-hold:])), first
+
+
+class SlipError(FitError):
+    def __init__(self, message, first):
+        super().__init__(message)
+        self.first = first
+
+
+def after_slip(ref, fb):
+    """REF edges after the last two that share their nearest FB edge, where FB slipped a cycle."""
+    ref = measure._series(ref, "REF edges", 0)
+    fb = measure._increasing(fb, "FB edges", 1)
+    if not ref.size:
+        return ref
+    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    nearest = np.where(np.abs(fb[before] - ref) <= np.abs(fb[after] - ref), before, after)
+    shared = np.flatnonzero(np.diff(nearest) == 0)
+    return ref[shared[-1] + 2:] if shared.size else ref
 
 
 def wake_relock(ref, fb, wake, stop, hold=HOLD_CYCLES):
     """(relock time from wake, first phase error, settled) of one wake in a model run.
 
-    A wake whose error still exceeds the limit at its last REF edge gives the whole window, a lower
-    bound, with settled False.
+    The error is taken after the last cycle slip, if FB slipped. A wake whose error still exceeds the
+    limit at its last REF edge, or that slips too late to leave `hold` edges, gives the whole window,
+    a lower bound, with settled False.
     """
-    edges, errors, offset = wake_errors(ref, fb, wake, stop, hold)
+    try:
+        edges, errors, offset, first = wake_errors(ref, fb, wake, stop, hold)
+    except SlipError as slip:
+        return float(stop - wake), slip.first, False
     if abs(errors[-1] - offset) > PHASE_LIMIT:
-        return float(edges[-1] - wake), float(errors[0]), False
-    return last_exceedance(edges, errors - offset, PHASE_LIMIT) - wake, float(errors[0]), True
+        return float(edges[-1] - wake), first, False
+    return last_exceedance(edges, errors - offset, PHASE_LIMIT) - wake, first, True
 
 
 def cold_start_time(marks, changes):

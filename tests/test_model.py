@@ -544,3 +544,37 @@ def test_drift_follows_the_standby_length():
     for bad in (1e-9, float("nan"), -1e-6):
         with pytest.raises(model.FitError):
             model.drift(bad)
+
+
+# cycle slips after a wake
+
+def test_after_slip_keeps_the_edges_after_the_last_shared_fb_edge():
+    ref = 4 * NS * np.arange(1, 11)
+    fb = np.delete(ref + 50 * PS, [3, 6])
+    assert np.allclose(model.after_slip(ref, fb), ref[7:])
+    assert np.allclose(model.after_slip(ref, ref + 50 * PS), ref)
+    with pytest.raises(ValueError):
+        model.after_slip(ref, fb[::-1])
+    with pytest.raises(ValueError):
+        model.after_slip(None, fb)
+
+
+def test_wake_relock_times_a_slip_from_the_wake():
+    wake, ref, fb = decaying_wake(3.0, cycles=120)
+    fb = np.delete(fb, 30)
+    relock, first, settled = model.wake_relock(ref, fb, wake, ref[-1] + 1 * NS)
+
+    # The slip at edge 30 is the last excursion, so relock ends at the first edge after it
+    assert settled
+    assert first == pytest.approx(3 * PS)
+    assert relock == pytest.approx(ref[31] - wake)
+
+
+def test_wake_relock_reads_a_late_slip_as_the_whole_window():
+    for drop in (110, 115):
+        wake, ref, fb = decaying_wake(100.0, cycles=120)
+        stop = ref[-1] + 1 * NS
+        relock, first, settled = model.wake_relock(ref, np.delete(fb, drop), wake, stop)
+        assert not settled
+        assert first == pytest.approx(100 * PS)
+        assert relock == pytest.approx(stop - wake)
