@@ -65,6 +65,12 @@ edges, and `relock_ns` is the worst over the three N and four phases. A settling
 the last 32 errors lie within 4 ps of each other, after at least 40 reference cycles. A wake that never goes
 quiet ends after 140 cycles and reads its whole window, over 500 ns, so it fails the row.
 
+If FB slips a cycle during a wake, two REF edges share their nearest FB edge. The relock is then timed
+from the REF edges after the last slip, since the slip itself is an excursion. A wake that slips too late
+to leave 16 REF edges after the slip reads its whole window, unsettled, as a wake that never goes quiet
+does. The design as drawn does not slip, but a design with too much loop gain can lose lock after a wake,
+and its run still gives figures.
+
 The bench also checks that the controller set pump code N at LOCK.
 
 ## Results
