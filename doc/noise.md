@@ -106,6 +106,32 @@ sources to their bias lines (NM57 and NM59), whose channel noise reaches those g
 
 The plot is the same run, drawn by `make noise-plot`.
 
+## Bias noise and VMID start-up
+
+The bias and the pump together exceed the 1.5 ps that the jitter budget gives them, mostly through the
+VMID divider's resistors (R2 and R3 of `bias`), whose noise reaches the ring through the V-to-I's centre
+current. C1 of `bias` (1 pF) filters it only above about 32 MHz at tt. A larger C1 cannot be used on its
+own, because VMID then rises too slowly after power-up:
+
+- The bias must settle within the controller's bias wait of 64 reference cycles (256 ns). The
+  `bias_startup` bench ramps VDD in 2 ns with every node at 0 V, the V-to-I and the pump's mirrors as loads,
+  and the filter clamped to VMID as during the bias wait. The bias currents settle within 1 ns, but VMID
+  reaches 1 % of its final value only after 515, 635 and 344 ns at tt, ss and ff with C1 as drawn,
+  because it charges the filter's 10 pF through the clamp. At the end of the bias wait VMID is still 6.4,
+  10.2 and 2.5 % low. With C1 at 10 pF VMID settles after 603 and 694 ns at tt and ss, and at 20 pF after
+  678 and 733 ns (the same bench on edited copies of the schematic).
+- The oscillator bench starts the ring from a supply ramp and needs it running within 15 ns. With C1 at
+  20 pF the ring gave only 5 PH0 edges in that time at ss (its start-up deck, run by hand on the edited
+  schematic), so the bench would fail. A longer window costs more than 10 minutes of CPU a corner.
+
+A hand calculation with the loop of the table above puts the divider's share at about 0.18 of its present
+value with C1 at 10 pF and 0.10 at 20 pF, which is what the budget needs. Meeting it therefore takes a VMID
+that starts fast and is filtered in lock, for example a faster start-up path for VMID or a separate,
+filtered VMID for the V-to-I, and both change more than `bias`.
+
+`make bias-startup` runs the `bias_startup` bench at tt, ss and ff. No row uses it, so `signoff run`
+leaves it out.
+
 ## Limits of the estimate
 
 - The ring's own limits apply (Ring phase noise, Limits of the estimate).
