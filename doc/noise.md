@@ -124,8 +124,10 @@ own, because VMID then rises too slowly after power-up:
   20 pF the ring gave only 5 PH0 edges in that time at ss (its start-up deck, run by hand on the edited
   schematic), so the bench would fail. A longer window costs more than 10 minutes of CPU a corner.
 
-A hand calculation with the loop of the table above puts the divider's share at about 0.18 of its present
-value with C1 at 10 pF and 0.10 at 20 pF, which is what the budget needs. Meeting it therefore takes a VMID
+With the pump at 1.32 ps the bias must fall from 1.80 to about 0.7 ps. A hand calculation of the divider's
+noise through the loop in the table above scales its share by about 0.18 with C1 at 10 pF and 0.10 at
+20 pF, which would do if the divider is most of the 1.73 ps. This was not confirmed with the noise bench,
+because neither value can stay in the design. Meeting the budget therefore takes a VMID
 that starts fast and is filtered in lock, for example a faster start-up path for VMID or a separate,
 filtered VMID for the V-to-I, and both change more than `bias`.
 
