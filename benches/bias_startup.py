@@ -9,6 +9,7 @@ STEP = 0.1e-9
 TOLERANCE = 0.01
 # durix_ctrl waits 64 reference cycles for the bias after reset
 BIAS_WAIT = 64 / 250e6
+LEVELS = []
 
 
 def testbench():
@@ -39,7 +40,7 @@ def main():
     corner, vdd, temp, _ = sim.corner()
     print(f"bias start-up at {corner}: VDD {vdd} V, {temp} C, a {RAMP * 1e9:g} ns ramp from 0 V, "
           f"{STOP * 1e9:g} ns", flush=True)
-    data = sim.run(sim.deck(testbench(), "Bias start-up from a supply ramp"), "bias_startup",
+    data = sim.run(sim.deck(testbench(), "Bias start-up from a supply ramp", LEVELS), "bias_startup",
                    ["v(vmid)", "v(vtune)", "i(vmpump)", "i(vmota)", "i(vmvtoi)"])
     signals = {"vmid": "v(vmid)", "vtune": "v(vtune)", "ipump": "i(vmpump)", "iota": "i(vmota)",
                "ivtoi": "i(vmvtoi)"}
