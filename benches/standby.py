@@ -38,7 +38,7 @@ def main():
     leak = pump["pump_leak"] + pump["hold_leak"]
     _, c1, c2, _, c3 = model.filter_values(rscale, cscale)
     print(f"  leakage onto the filter {leak * 1e9:+.4f} nA (pump {pump['pump_leak'] * 1e9:+.4f}, HOLD gate "
-          f"{pump['hold_leak'] * 1e9:+.4f}), {leak / (c1 + c2 + c3) * 1e3:+.3f} mV/ms over the filter's "
+          f"{pump['hold_leak'] * 1e9:+.4f}), {leak / (c1 + c2 + c3):+.3f} mV/ms over the filter's "
           f"{(c1 + c2 + c3) * 1e12:.2f} pF", flush=True)
 
     # Wake after each standby length until relock passes the limit
