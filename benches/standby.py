@@ -55,10 +55,15 @@ def main():
         if band in borrowed:
             raise model.FitError(f"N = {RATIO}: the search locked band {band}, whose slope was not measured")
         print(f"model: cold start {cold * 1e6:.3f} us to LOCK in band {band}", flush=True)
-        relocks[length], phase, settled = standby.worst_wake(ref, fb, marks, model.WAKE_PHASES)
-        print(f"model: {length * 1e6:g} us of standby, longest relock {'at least ' if not settled else ''}"
-              f"{relocks[length] * 1e9:.1f} ns with the ring turned {phase:g} period, run CPU {cpu:.0f} s", flush=True)
-        if relocks[length] > standby.RELOCK_LIMIT:
+
+        # The pump is tri-stated for longer than the standby's cycles, so the drift stands for more
+        off = min(standby.pump_off(changes, wake) for wake, _ in model.wake_windows(marks))
+        held = standby.modelled(length, off)
+        relocks[held], phase, settled = standby.worst_wake(ref, fb, marks, model.WAKE_PHASES)
+        print(f"model: {length * 1e6:g} us of standby, pump off {off * 1e9:.1f} ns, so {held * 1e6:.0f} us of drift; "
+              f"longest relock {'at least ' if not settled else ''}{relocks[held] * 1e9:.1f} ns with the ring turned "
+              f"{phase:g} period, run CPU {cpu:.0f} s", flush=True)
+        if relocks[held] > standby.RELOCK_LIMIT:
             break
 
     # Report the longest standby within each limit

@@ -47,3 +47,24 @@ def longest(relocks, limit):
             break
         best = length
     return best
+
+
+def pump_off(changes, wake):
+    """Time the pump stays tri-stated around a wake, from PUMP_EN falling before it to rising after it."""
+    falls, rises = [], []
+    enabled = None
+    for time, state in changes:
+        if "pump_en" not in state or state["pump_en"] == enabled:
+            continue
+        enabled = state["pump_en"]
+        (rises if enabled else falls).append(time)
+    before = [time for time in falls if time <= wake]
+    after = [time for time in rises if time > wake]
+    if not before or not after:
+        raise model.FitError(f"PUMP_EN does not fall before and rise after the wake at {wake * 1e9:.1f} ns")
+    return after[0] - before[-1]
+
+
+def modelled(length, off):
+    """Standby that the drift stands for: the leakage is scaled for `length`, but acts for the whole time off."""
+    return model.drift(length) * off

@@ -65,3 +65,20 @@ def test_worst_wake_fails_on_a_missing_wake():
     ref, fb, marks = decaying_run((20e-12, 80e-12))
     with pytest.raises(model.FitError):
         standby.worst_wake(ref, fb, marks, (0.0, 0.25, 0.5))
+
+
+def test_pump_off_spans_the_wake():
+    changes = [(15 * NS, {"pump_en": 0}), (1171 * NS, {"pump_en": 1}), (1500 * NS, {"lock": 1}),
+               (1957 * NS, {"pump_en": 0}), (1960 * NS, {"pump_en": 0, "hold": 0}), (1991 * NS, {"pump_en": 1}),
+               (2541 * NS, {"pump_en": 0}), (2575 * NS, {"pump_en": 1})]
+    assert standby.pump_off(changes, 1979 * NS) == pytest.approx(34 * NS)
+    assert standby.pump_off(changes, 2563 * NS) == pytest.approx(34 * NS)
+    with pytest.raises(model.FitError):
+        standby.pump_off(changes, 2600 * NS)
+    with pytest.raises(model.FitError):
+        standby.pump_off([], 1979 * NS)
+
+
+def test_modelled_standby_follows_the_time_off():
+    assert standby.modelled(10 * US, 24 * NS) == pytest.approx(10 * US)
+    assert standby.modelled(1e-3, 34 * NS) == pytest.approx(1e-3 * 34 / 24)
