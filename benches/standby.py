@@ -56,8 +56,11 @@ def main():
             raise model.FitError(f"N = {RATIO}: the search locked band {band}, whose slope was not measured")
         print(f"model: cold start {cold * 1e6:.3f} us to LOCK in band {band}", flush=True)
 
-        # The pump is tri-stated for longer than the standby's cycles, so the drift stands for more
-        off = min(standby.pump_off(changes, wake) for wake, _ in model.wake_windows(marks))
+        # The pump is tri-stated for longer than the standby's cycles, so the drift stands for more. A wake
+        # that restarts the band search keeps it off, and the shortest wake that re-enabled it counts.
+        offs = [standby.pump_off(changes, wake, stop) for wake, stop in model.wake_windows(marks)]
+        offs = [off for off in offs if off is not None]
+        off = min(offs) if offs else model.STANDBY_CYCLES * model.REF_PERIOD
         held = standby.modelled(length, off)
         relocks[held], phase, settled = standby.worst_wake(ref, fb, marks, model.WAKE_PHASES)
         print(f"model: {length * 1e6:g} us of standby, pump off {off * 1e9:.1f} ns, so {held * 1e6:.0f} us of drift; "

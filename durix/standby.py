@@ -49,8 +49,11 @@ def longest(relocks, limit):
     return best
 
 
-def pump_off(changes, wake):
-    """Time the pump stays tri-stated around a wake, from PUMP_EN falling before it to rising after it."""
+def pump_off(changes, wake, stop=np.inf):
+    """Time the pump stays tri-stated around a wake, from PUMP_EN falling before it to rising after it.
+
+    Returns None when the pump stays off up to stop, as it does when the wake restarts the band search.
+    """
     falls, rises = [], []
     enabled = None
     for time, state in changes:
@@ -59,9 +62,11 @@ def pump_off(changes, wake):
         enabled = state["pump_en"]
         (rises if enabled else falls).append(time)
     before = [time for time in falls if time <= wake]
+    if not before:
+        raise model.FitError(f"PUMP_EN does not fall before the wake at {wake * 1e9:.1f} ns")
     after = [time for time in rises if time > wake]
-    if not before or not after:
-        raise model.FitError(f"PUMP_EN does not fall before and rise after the wake at {wake * 1e9:.1f} ns")
+    if not after or after[0] > stop:
+        return None
     return after[0] - before[-1]
 
 

@@ -73,8 +73,10 @@ def test_pump_off_spans_the_wake():
                (2541 * NS, {"pump_en": 0}), (2575 * NS, {"pump_en": 1})]
     assert standby.pump_off(changes, 1979 * NS) == pytest.approx(34 * NS)
     assert standby.pump_off(changes, 2563 * NS) == pytest.approx(34 * NS)
+    assert standby.pump_off(changes, 2600 * NS) is None
+    assert standby.pump_off(changes, 1979 * NS, stop=1985 * NS) is None
     with pytest.raises(model.FitError):
-        standby.pump_off(changes, 2600 * NS)
+        standby.pump_off(changes, 10 * NS)
     with pytest.raises(model.FitError):
         standby.pump_off([], 1979 * NS)
 
