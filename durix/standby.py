@@ -4,9 +4,9 @@ import numpy as np
 
 from durix import model
 
-# Standby lengths tried, in increasing order, and the relock limits they are judged against. The model
-# bench already gives the relock after 10 us.
-LENGTHS = (1e-3, 3e-3, 10e-3, 30e-3)
+# Standby lengths tried, in increasing order, and the relock limits they are judged against. Keep the
+# model bench's 10 us first, because the relock is not monotonic in the standby.
+LENGTHS = (10e-6, 1e-3, 3e-3, 10e-3, 30e-3)
 RELOCK_LIMIT = 500e-9
 RELOCK_STRETCH = 250e-9
 

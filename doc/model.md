@@ -56,7 +56,9 @@ After LOCK the sequence waits until the phase error is quiet and then goes throu
 cycles. Each standby lasts 6 reference cycles. While the pump is tri-stated its model scales the leakage onto
 the filter (pump and HOLD gate, as fitted) by 416.7, so the filter drifts as far as it would in 10 µs of
 standby. The 10 µs of standby is therefore represented by that drift applied to the wake state, and not
-simulated. During the standby a pulse on the oscillator's `offset` input turns the ring by 0, 0.25, 0.5 or
+simulated. Note that the pump stays tri-stated for 8.5 reference cycles (34 ns) around each wake, from the
+standby write to the pump's enable after the first aligned FB edge, so the drift modelled is that of
+14.2 µs, which errs on the long side. During the standby a pulse on the oscillator's `offset` input turns the ring by 0, 0.25, 0.5 or
 0.75 of a period, so the four wakes start from first FB edges spread over one VCO period after t_fix.
 
 The phase error is FB minus REF at each REF edge, taken from its mean over the last 16 edges of the wake.
@@ -94,6 +96,33 @@ Every figure below is the model's, fitted to the schematic by the model bench at
 The cold starts at ss took 1.538 µs at every N. The relock stretch goal of 250 ns is met at tt and ff and
 missed at ss. Of each bench's CPU time, the three closed-loop runs took 340 s at tt, 376 s at ss and 308 s
 at ff, and the oscillator points 217, 228 and 263 s.
+
+## Longest standby
+
+The controller has no refresh of the filter in standby, so relock after a long standby depends on the
+drift that the leakage causes. `make standby` runs the `standby` bench at tt, ss and ff. It fits the model
+as the model bench does, measuring the window ends only of the bands around 3.0 GHz and band 15, and runs
+the cold start and four wakes at N = 12 after standbys of 1, 3, 10 and 30 ms, until the worst relock of a
+run exceeds 500 ns. N = 12 had the longest relock at every corner, and the frequency error that a drift of
+VTUNE gives at FB is largest there. Each standby is modelled as in the model bench, with the leakage
+scaled to the length, and the bench judges it by the drift it stands for over the 34 ns for which the pump
+is off (1.417 times the nominal length). No row uses the bench, so `signoff run` leaves it out.
+
+| Corner | Leakage onto the filter (pump, HOLD gate) | Drift | Worst relock after the modelled standby | Relock within 500 ns up to | Within 250 ns up to |
+|---|---|---|---|---|---|
+| tt | -0.0601 nA (-0.0301, -0.0300) | -5.70 mV/ms | TTRELOCK | TTLONG | TTSTRETCH |
+| ss | -0.0215 nA (+0.0335, -0.0551) | -1.70 mV/ms | 281.7 ns after 1.42 ms, 285.1 ns after 4.25 ms, at least 632.0 ns after 14.2 ms | 4.25 ms | none tried |
+| ff | not run | | | | |
+
+The figures are the model's, fitted to the schematic by the `standby` bench at each corner. The tt row
+comes from one run of the bench. The ss row comes from an earlier run of it, which stopped at a cycle slip
+in its 14.2 ms wakes before the bench read slips as described above. Its three runs were read again with
+the bench's present code (`durix/standby.py`, `model.wake_relock`). That run took 873 s of CPU before its
+last run, whose time was not recorded. After too long a standby the window count at wake is off by a
+count or more, the controller sets LOL and restarts the band search, and relock takes the cold-start path.
+
+The 250 ns stretch goal is already missed at the standard 10 µs at tt and ss, as the Results show. The
+leakage is taken as constant over the window, as fitted, while the real leakage changes as VTUNE drifts.
 
 ## Time steps
 
