@@ -232,13 +232,13 @@ from N = 12 to N = 18 (9.0 to 13.3 MHz at tt).
 In standby the filter keeps its charge, and only the pump's and the HOLD gate's leakage move it. The
 controller does not refresh the filter, so relock holds only up to a certain standby. The table gives the
 longest standby after which the model relocked within each limit at N = 12, from the leakage that the
-model fitted at each corner (`standby` bench, model). Longer standbys were tried in steps of about three,
-so the true limit lies between the figure and the next step, which is given too.
+model fitted at each corner (`standby` and `model` benches, model). Standbys were tried in steps of about
+three, so the true limit lies between the figure and the next step, which is given too.
 
 | Standby, relock within | tt | ss | ff |
 |---|---|---|---|
-| 500 ns | TTLONG | 4.25 ms (not 14.2 ms) | not run |
-| 250 ns (stretch) | TTSTRETCH | none (281.7 ns after 1.42 ms) | not run |
+| 500 ns | at least 4.25 ms | 4.25 ms (not 14.2 ms) | not run |
+| 250 ns (stretch) | none (267.0 ns after 14.2 µs) | none (313.4 ns after 14.2 µs) | not run |
 
 After a longer standby, write recal with mode 1, which takes the cold-start path.
 

@@ -102,27 +102,37 @@ at ff, and the oscillator points 217, 228 and 263 s.
 The controller has no refresh of the filter in standby, so relock after a long standby depends on the
 drift that the leakage causes. `make standby` runs the `standby` bench at tt, ss and ff. It fits the model
 as the model bench does, measuring the window ends only of the bands around 3.0 GHz and band 15, and runs
-the cold start and four wakes at N = 12 after standbys of 1, 3, 10 and 30 ms, until the worst relock of a
-run exceeds 500 ns. N = 12 had the longest relock at every corner, and the frequency error that a drift of
+the cold start and four wakes at N = 12 after standbys of 10 µs and 1, 3, 10 and 30 ms, until the worst
+relock of a run exceeds 500 ns. N = 12 had the longest relock at every corner, and the frequency error that a drift of
 VTUNE gives at FB is largest there. Each standby is modelled as in the model bench, with the leakage
 scaled to the length, and the bench judges it by the drift it stands for over the 34 ns for which the pump
 is off (1.417 times the nominal length). No row uses the bench, so `signoff run` leaves it out.
 
 | Corner | Leakage onto the filter (pump, HOLD gate) | Drift | Worst relock after the modelled standby | Relock within 500 ns up to | Within 250 ns up to |
 |---|---|---|---|---|---|
-| tt | -0.0601 nA (-0.0301, -0.0300) | -5.70 mV/ms | TTRELOCK | TTLONG | TTSTRETCH |
-| ss | -0.0215 nA (+0.0335, -0.0551) | -1.70 mV/ms | 281.7 ns after 1.42 ms, 285.1 ns after 4.25 ms, at least 632.0 ns after 14.2 ms | 4.25 ms | none tried |
+| tt | -0.0601 nA (-0.0301, -0.0300) | -5.70 mV/ms | 232.2 ns after 1.42 ms, 284.2 ns after 4.25 ms, 14.2 ms not judged | at least 4.25 ms | none |
+| ss | -0.0215 nA (+0.0335, -0.0551) | -1.70 mV/ms | 281.7 ns after 1.42 ms, 285.1 ns after 4.25 ms, at least 632.0 ns after 14.2 ms | 4.25 ms | none |
 | ff | not run | | | | |
 
-The figures are the model's, fitted to the schematic by the `standby` bench at each corner. The tt row
-comes from one run of the bench. The ss row comes from an earlier run of it, which stopped at a cycle slip
-in its 14.2 ms wakes before the bench read slips as described above. Its three runs were read again with
-the bench's present code (`durix/standby.py`, `model.wake_relock`). That run took 873 s of CPU before its
-last run, whose time was not recorded. After too long a standby the window count at wake is off by a
-count or more, the controller sets LOL and restarts the band search, and relock takes the cold-start path.
+The figures are the model's, fitted to the schematic by the `standby` bench at each corner. The runs
+recorded here started at 1 ms. The point after 10 µs (14.2 µs of drift) comes from the model bench, 267.0 ns
+at N = 12 at tt and 313.4 ns as the worst over N at ss. Relock is not monotonic in the standby, because the
+drift moves the first phase error of a wake either way (at tt 232.2 ns after 1.42 ms against 267.0 ns after
+14.2 µs), which is why the bench now starts at 10 µs. The tt row comes from one run of the bench (907 s
+of CPU up to its 14.2 ms run). The ss row comes from an earlier run, which stopped at a cycle slip in its 14.2 ms wakes before
+the bench read slips as described above. Its three runs were read again with the bench's present code
+(`durix/standby.py` and `model.wake_relock`). That run took 873 s of CPU before its last run, whose time
+was not recorded. After too long a standby the window count at wake is off by a count or more, the
+controller sets LOL and restarts the band search, and relock takes the cold-start path.
 
-The 250 ns stretch goal is already missed at the standard 10 µs at tt and ss, as the Results show. The
-leakage is taken as constant over the window, as fitted, while the real leakage changes as VTUNE drifts.
+The 250 ns stretch goal is already missed at the standard 10 µs at tt and ss. The bench was not run at ff.
+
+The pump model scales its leakage whenever the pump is tri-stated, so the scaling also acts during the
+bias wait and the band search of the cold start, where HOLD clamps the filter to VMID through about
+4 kohm. At the model bench's factor of 416.7 this moves VTUNE by about 0.1 mV, but at the factor for
+14.2 ms it moved the search at tt into band 7, whose slope was not measured, and that run stopped. A
+longer standby can therefore be judged only once the leakage is scaled during standby alone. The leakage
+is also taken as constant over the window, as fitted, while the real leakage changes as VTUNE drifts.
 
 ## Time steps
 
