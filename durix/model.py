@@ -27,6 +27,9 @@ CODES = tuple(RATIOS)
 # Filter as drawn, before the corner's rscale and cscale
 R1, C1, C2, R3, C3 = 9e3, 10e-12, 0.25e-12, 3e3, 0.3e-12
 
+# Periods of the longer windows for band ends that run far below their guessed frequency
+LONG_PERIODS = (8, 32)
+
 # Oscillator and PFD steps, twice the bench's own, which a halving run at tt showed to agree
 BAND_STEP = 2e-12
 PFD_STEP = 2e-12
@@ -106,8 +109,31 @@ def measure_bands(targets, stem="model_bands", step=BAND_STEP):
     centres = tuning.curves([(band, 0.0) for band in range(BANDS - 1, -1, -1)], step, f"{stem}_centre")
     ends = sorted(set(bracket_bands(centres, targets)) | {BANDS - 1})
     table = dict(centres)
-    table |= tuning.curves([(band, offset) for band in reversed(ends) for offset in (WINDOW, -WINDOW)],
-                           step, f"{stem}_ends")
+    points = [(band, offset) for band in reversed(ends) for offset in (WINDOW, -WINDOW)]
+    table |= remeasure_short(tuning.curves(points, step, f"{stem}_ends", short_ok=True), step, f"{stem}_ends")
+    return table
+
+
+def remeasure_short(found, step, stem, periods=LONG_PERIODS):
+    """Fill the points of {(band, offset): Hz or None} that gave too few edges, in longer windows.
+
+    A design far off the guessed tuning curve can run a band's window end well below the guess, so the
+    first window holds under two periods there. Each pass lengthens the windows of the points still
+    short to the next count of periods, and the last pass must measure them all.
+    """
+    table = dict(found)
+    for attempt, count in enumerate(periods):
+        short = [point for point, hertz in table.items() if hertz is None]
+        if not short:
+            break
+        names = ", ".join(f"band {band} at VMID{offset:+.3f} V" for band, offset in short)
+        print(f"  too few edges at {names}, measuring again over {count} periods", flush=True)
+        table |= tuning.curves(short, step, f"{stem}_long{attempt}", periods=count, short_ok=True)
+    short = [point for point, hertz in table.items() if hertz is None]
+    if short:
+        band, offset = short[0]
+        raise sim.SimulationError(f"{stem}: band {band} at VMID{offset:+.3f} V gave too few edges over "
+                                  f"{periods[-1] if periods else tuning.PERIODS} periods")
     return table
 
 
@@ -577,13 +603,17 @@ def relock_time(ref, fb, release, stop, hold=HOLD_CYCLES):
     The phase error is FB minus REF at every REF edge from the first FB edge after release up to stop,
     taken from its mean over the last `hold` edges.
     """
-    edges, errors, offset = wake_errors(ref, fb, release, stop, hold)
+    edges, errors, offset, first = wake_errors(ref, fb, release, stop, hold)
     settled = last_exceedance(edges, errors - offset, PHASE_LIMIT)
-    return settled - release, float(errors[0]), offset
+    return settled - release, first, offset
 
 
 def wake_errors(ref, fb, release, stop, hold=HOLD_CYCLES):
-    """(REF edges, phase errors, settled offset) from the first FB edge after release up to stop."""
+    """(REF edges, phase errors, settled offset, first phase error) from the first FB edge after release up to stop.
+
+    The edges and errors start after the last cycle slip, and the first phase error is that of the first
+    REF edge, slip or not.
+    """
     ref = measure._increasing(ref, "REF edges")
     fb = measure._increasing(fb, "FB edges")
     fb = fb[(fb > release) & (fb < stop)]
@@ -591,20 +621,47 @@ def wake_errors(ref, fb, release, stop, hold=HOLD_CYCLES):
         raise FitError(f"{fb.size} FB edges between release and the end of the wake")
     edges = ref[(ref >= release) & (ref <= fb[-1] + REF_PERIOD / 2)]
     edges = edges[edges >= fb[0] - REF_PERIOD / 2]
+    first = float(measure.phase_error(edges[:1], fb)[0]) if edges.size else np.nan
+    edges = after_slip(edges, fb)
+    if edges.size < hold:
+        raise SlipError(f"{edges.size} REF edges after the last cycle slip, fewer than {hold}", first)
     errors = measure.phase_error(edges, fb)
-    return edges, errors, float(np.mean(errors[-hold:]))
+    return edges, errors, float(np.mean(errors[-hold:])), first
+
+
+class SlipError(FitError):
+    def __init__(self, message, first):
+        super().__init__(message)
+        self.first = first
+
+
+def after_slip(ref, fb):
+    """REF edges after the last two that share their nearest FB edge, where FB slipped a cycle."""
+    ref = measure._series(ref, "REF edges", 0)
+    fb = measure._increasing(fb, "FB edges", 1)
+    if not ref.size:
+        return ref
+    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    nearest = np.where(np.abs(fb[before] - ref) <= np.abs(fb[after] - ref), before, after)
+    shared = np.flatnonzero(np.diff(nearest) == 0)
+    return ref[shared[-1] + 2:] if shared.size else ref
 
 
 def wake_relock(ref, fb, wake, stop, hold=HOLD_CYCLES):
     """(relock time from wake, first phase error, settled) of one wake in a model run.
 
-    A wake whose error still exceeds the limit at its last REF edge gives the whole window, a lower
-    bound, with settled False.
+    The error is taken after the last cycle slip, if FB slipped. A wake whose error still exceeds the
+    limit at its last REF edge, or that slips too late to leave `hold` edges, gives the whole window,
+    a lower bound, with settled False.
     """
-    edges, errors, offset = wake_errors(ref, fb, wake, stop, hold)
+    try:
+        edges, errors, offset, first = wake_errors(ref, fb, wake, stop, hold)
+    except SlipError as slip:
+        return float(stop - wake), slip.first, False
     if abs(errors[-1] - offset) > PHASE_LIMIT:
-        return float(edges[-1] - wake), float(errors[0]), False
-    return last_exceedance(edges, errors - offset, PHASE_LIMIT) - wake, float(errors[0]), True
+        return float(edges[-1] - wake), first, False
+    return last_exceedance(edges, errors - offset, PHASE_LIMIT) - wake, first, True
 
 
 def cold_start_time(marks, changes):
@@ -663,9 +720,11 @@ def compiled():
     return list(builds)
 
 
-def drift():
-    """Factor on the leakage while tri-stated, so that the model's standby moves the filter as 10 us would."""
-    return STANDBY_MODELLED / (STANDBY_CYCLES * REF_PERIOD)
+def drift(standby=STANDBY_MODELLED):
+    """Factor on the leakage while tri-stated, so that the model's standby moves the filter as `standby` seconds would."""
+    if not np.isfinite(standby) or standby < STANDBY_CYCLES * REF_PERIOD:
+        raise FitError(f"a standby of {standby!r} s is shorter than the {STANDBY_CYCLES} reference cycles that stand for it")
+    return standby / (STANDBY_CYCLES * REF_PERIOD)
 
 
 def vco_parameters(fits, vdd):
@@ -675,7 +734,7 @@ def vco_parameters(fits, vdd):
     return " ".join(values)
 
 
-def model_deck(fit, step):
+def model_deck(fit, step, standby=STANDBY_MODELLED):
     """The behavioural loop at the corner, with the logic through d_cosim."""
     vdd, rscale, cscale = fit["vdd"], fit["rscale"], fit["cscale"]
     r1, c1, c2, r3, c3 = filter_values(rscale, cscale)
@@ -757,7 +816,7 @@ def model_deck(fit, step):
         # pump and filter
         f"npump up dn pump_en_a {' '.join(f'icp{bit}_a' for bit in range(5))} vctrl pump_fit",
         f".model pump_fit durix_pump unit_up={fit['unit_up']:.6e} unit_down={fit['unit_down']:.6e} "
-        f"leak={fit['pump_leak']:.4e} gate_leak={fit['hold_leak']:.4e} drift={drift():.6g} vdd={vdd:.6g}",
+        f"leak={fit['pump_leak']:.4e} gate_leak={fit['hold_leak']:.4e} drift={drift(standby):.6g} vdd={vdd:.6g}",
         "nfilter vctrl vtune vmid hold_a filter_fit",
         f".model filter_fit durix_filter r1={r1:.6e} c1={c1:.6e} c2={c2:.6e} r3={r3:.6e} c3={c3:.6e} "
         f"ron={fit['hold_ron']:.6e} leak={fit['hold_leak']:.4e} vdd={vdd:.6g}",
@@ -770,8 +829,11 @@ def model_deck(fit, step):
     return "\n".join(lines)
 
 
-def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=30):
-    """Run cold start and the wakes at N in folder; return (events, sequence marks, CPU seconds)."""
+def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=30, standby=STANDBY_MODELLED):
+    """Run cold start and the wakes at N in folder, each after `standby` seconds of drift.
+
+    Returns (events, sequence marks, CPU seconds).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("events.txt", "sequence_log.txt", "vtune.dat"):
@@ -787,7 +849,7 @@ def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=30):
         f"tran 1n {stop:.6e} 0 {step:.3e}",
         "wrdata vtune.dat v(vtune) v(vctrl)",
         ".endc"]
-    text = model_deck(fit, step) + "\n.options interp\n" + "\n".join(control_lines) + "\n.end\n"
+    text = model_deck(fit, step, standby) + "\n.options interp\n" + "\n".join(control_lines) + "\n.end\n"
     (folder / "model.sp").write_text(text)
     started = os.times()
     try:

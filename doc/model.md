@@ -23,6 +23,13 @@ is a DC solution, so a 30 ps pulse on its `kick` input starts it. Its `offset` i
 1 GHz per (VDD x 1 ns), which lets a pulse of a few hundred picoseconds turn the ring's phase by a known
 fraction of a cycle during standby.
 
+Each oscillator point is measured over two periods of a frequency guessed from typical band spacing and
+gain. A window end that gives fewer than two rising edges there is measured again in its own transient,
+over 8 and then 32 periods of the guess, and the bench fails only if it is still short after that. The
+design as drawn never needs the longer windows, so its figures are unchanged by them. A design far from
+the guess does, for example a V-to-I whose tuning legs stay on in every band, which puts band 15 at the
+bottom of the window well below the guessed frequency.
+
 The search holds VTUNE at VMID, so a band needs its slope only if the loop can lock in it. A band without
 measured window ends keeps its own centre and takes the slope and curvature of the nearest band that has
 them, and the bench prints which. The bench stops with an error if the linear loop or a closed-loop run
@@ -49,7 +56,9 @@ After LOCK the sequence waits until the phase error is quiet and then goes throu
 cycles. Each standby lasts 6 reference cycles. While the pump is tri-stated its model scales the leakage onto
 the filter (pump and HOLD gate, as fitted) by 416.7, so the filter drifts as far as it would in 10 µs of
 standby. The 10 µs of standby is therefore represented by that drift applied to the wake state, and not
-simulated. During the standby a pulse on the oscillator's `offset` input turns the ring by 0, 0.25, 0.5 or
+simulated. Note that the pump stays tri-stated for 8.5 reference cycles (34 ns) around each wake, from the
+standby write to the pump's enable after the first aligned FB edge, so the drift modelled is that of
+14.2 µs, which errs on the long side. During the standby a pulse on the oscillator's `offset` input turns the ring by 0, 0.25, 0.5 or
 0.75 of a period, so the four wakes start from first FB edges spread over one VCO period after t_fix.
 
 The phase error is FB minus REF at each REF edge, taken from its mean over the last 16 edges of the wake.
@@ -57,6 +66,12 @@ The relock time runs from the wake write to the last time that error exceeds 5 p
 edges, and `relock_ns` is the worst over the three N and four phases. A settling or wake window ends once
 the last 32 errors lie within 4 ps of each other, after at least 40 reference cycles. A wake that never goes
 quiet ends after 140 cycles and reads its whole window, over 500 ns, so it fails the row.
+
+If FB slips a cycle during a wake, two REF edges share their nearest FB edge. The relock is then timed
+from the REF edges after the last slip, since the slip itself is an excursion. A wake that slips too late
+to leave 16 REF edges after the slip reads its whole window, unsettled, as a wake that never goes quiet
+does. The design as drawn does not slip, but a design with too much loop gain can lose lock after a wake,
+and its run still gives figures.
 
 The bench also checks that the controller set pump code N at LOCK.
 
@@ -81,6 +96,43 @@ Every figure below is the model's, fitted to the schematic by the model bench at
 The cold starts at ss took 1.538 µs at every N. The relock stretch goal of 250 ns is met at tt and ff and
 missed at ss. Of each bench's CPU time, the three closed-loop runs took 340 s at tt, 376 s at ss and 308 s
 at ff, and the oscillator points 217, 228 and 263 s.
+
+## Longest standby
+
+The controller has no refresh of the filter in standby, so relock after a long standby depends on the
+drift that the leakage causes. `make standby` runs the `standby` bench at tt, ss and ff. It fits the model
+as the model bench does, measuring the window ends only of the bands around 3.0 GHz and band 15, and runs
+the cold start and four wakes at N = 12 after standbys of 10 µs and 1, 3, 10 and 30 ms, until the worst
+relock of a run exceeds 500 ns. N = 12 had the longest relock at every corner, and the frequency error that a drift of
+VTUNE gives at FB is largest there. Each standby is modelled as in the model bench, with the leakage
+scaled to the length, and the bench judges it by the drift it stands for over the 34 ns for which the pump
+is off (1.417 times the nominal length). No row uses the bench, so `signoff run` leaves it out.
+
+| Corner | Leakage onto the filter (pump, HOLD gate) | Drift | Worst relock after the modelled standby | Relock within 500 ns up to | Within 250 ns up to |
+|---|---|---|---|---|---|
+| tt | -0.0601 nA (-0.0301, -0.0300) | -5.70 mV/ms | 232.2 ns after 1.42 ms, 284.2 ns after 4.25 ms, 14.2 ms not judged | at least 4.25 ms | none |
+| ss | -0.0215 nA (+0.0335, -0.0551) | -1.70 mV/ms | 281.7 ns after 1.42 ms, 285.1 ns after 4.25 ms, at least 632.0 ns after 14.2 ms | 4.25 ms | none |
+| ff | not run | | | | |
+
+The figures are the model's, fitted to the schematic by the `standby` bench at each corner. The runs
+recorded here started at 1 ms. The point after 10 µs (14.2 µs of drift) comes from the model bench, 267.0 ns
+at N = 12 at tt and 313.4 ns as the worst over N at ss. Relock is not monotonic in the standby, because the
+drift moves the first phase error of a wake either way (at tt 232.2 ns after 1.42 ms against 267.0 ns after
+14.2 µs), which is why the bench now starts at 10 µs. The tt row comes from one run of the bench (907 s
+of CPU up to its 14.2 ms run). The ss row comes from an earlier run, which stopped at a cycle slip in its 14.2 ms wakes before
+the bench read slips as described above. Its three runs were read again with the bench's present code
+(`durix/standby.py` and `model.wake_relock`). That run took 873 s of CPU before its last run, whose time
+was not recorded. After too long a standby the window count at wake is off by a count or more, the
+controller sets LOL and restarts the band search, and relock takes the cold-start path.
+
+The 250 ns stretch goal is already missed at the standard 10 µs at tt and ss. The bench was not run at ff.
+
+The pump model scales its leakage whenever the pump is tri-stated, so the scaling also acts during the
+bias wait and the band search of the cold start, where HOLD clamps the filter to VMID through about
+4 kohm. At the model bench's factor of 416.7 this moves VTUNE by about 0.1 mV, but at the factor for
+14.2 ms it moved the search at tt into band 7, whose slope was not measured, and that run stopped. A
+longer standby can therefore be judged only once the leakage is scaled during standby alone. The leakage
+is also taken as constant over the window, as fitted, while the real leakage changes as VTUNE drifts.
 
 ## Time steps
 
