@@ -7,7 +7,7 @@ import resource
 import numpy as np
 
 from benches import loop
-from durix import cycles, measure, model, sim
+from durix import cycles, measure, model, sim, tuning
 
 N = loop.N
 TARGET_HZ = 4.0e9
@@ -30,23 +30,80 @@ EDGES = LOCKED_CYCLES + AFTER_CYCLES + 1
 # The transistor deck sees REF after the reference buffer, about 10 ps later than the model does
 REF_BUFFER_PS = 10.0
 
+# The transistor run ends this long after its last reference edge is due
+TAIL = 1e-9
+
+# Points of the lock band, this far apart around its estimated lock point
+LOCAL_SPAN = 0.03
+
+# The model's step run takes the filter state of the transistors this long before their pump enable
+STATE_LEAD = 50e-12
+
+# Largest gap between the two runs' first phase errors once the model's reference is placed
+PHASE_MATCH = 2e-12
+PHASE_RUNS = 3
+
 # Lines of the model's deck that serve its controller, replaced here by fixed codes and a counter
 CONTROLLER_LINES = ("vref", "rref", "alogic", ".model logic", "adrive", ".ic")
 
-MODEL_VECTORS = ["v(refclk)", "v(fb_a)", "v(pump_en_a)", "v(vctrl)", "v(vtune)", "v(nfilter#zero)"]
-TRANSISTOR_VECTORS = ["v(xdut.ref)", "v(fb)", "v(pump_en)", "v(ph0)", "v(xdut.vtune)"]
+MODEL_VECTORS = ["v(refclk)", "v(fb_a)", "v(pump_en_a)", "v(vctrl)", "v(vtune)", "v(c1top)"]
+FILTER_NODES = {"vctrl": "xdut.vctrl", "c1top": "xdut.xlf.c1top", "vtune": "xdut.vtune"}
+TRANSISTOR_VECTORS = ["v(xdut.ref)", "v(fb)", "v(pump_en)", "v(ph0)"] + [f"v({node})" for node in FILTER_NODES.values()]
+
+
+def measure_bands():
+    """Every band at VMID, the lock band at three points around its lock point, and band 15 at the window ends.
+
+    Returns (band fits, bands whose slope is borrowed). The lock band is fitted through its own three points,
+    so that the model runs at the ring's frequency where the loop settles.
+    """
+    top = model.BANDS - 1
+    print(f"measuring {model.BANDS} bands at VMID", flush=True)
+    centres = tuning.curves([(band, 0.0) for band in range(top, -1, -1)], model.BAND_STEP, "cycles_bands_centre")
+    band = min(range(model.BANDS), key=lambda index: abs(centres[(index, 0.0)] - TARGET_HZ))
+    offsets = cycles.lock_offsets(centres[(band, 0.0)], TARGET_HZ, tuning.KVCO_GHZ_PER_V * 1e9, model.WINDOW,
+                                  LOCAL_SPAN)
+    points = [(band, offset) for offset in offsets] + [(top, -model.WINDOW), (top, model.WINDOW)]
+    print(f"measuring band {band} at VMID{offsets[0]:+.4f}, {offsets[1]:+.4f} and {offsets[2]:+.4f} V, "
+          f"and band {top} at the window ends", flush=True)
+    near = tuning.curves(points, model.BAND_STEP, "cycles_bands_near")
+
+    # Fit band 15 through its ends for the divider test, then the lock band through its own points
+    fits, borrowed = model.fit_bands_sparse(centres | {point: near[point] for point in points[3:]})
+    fits[band] = model.fit_band_points({offset: near[(band, offset)] for offset in offsets})
+    borrowed.pop(band, None)
+    print(f"  band {band}: " + ", ".join(f"{near[(band, offset)] * 1e-9:.5f} GHz at VMID{offset:+.4f} V"
+                                         for offset in offsets) + f", CPU so far {model.cpu_seconds():.0f} s",
+          flush=True)
+    return fits, borrowed, offsets
 
 
 def fit_corner(vdd, rscale, cscale):
-    """Measure the blocks on transistors at the corner, as the model bench does, and return the model's fit."""
-    table, pump, pfd, timing = model.measure_blocks(N)
-    bands, borrowed = model.fit_bands_sparse(table)
+    """Measure the blocks on transistors at the corner and return the model's fit at N = 16."""
+    bands, borrowed, offsets = measure_bands()
+
+    # Pump at the loop's own code, which the fit then holds exactly
+    print(f"measuring the pump at code {N}, leakage and the clamp", flush=True)
+    pump = model.measure_pump((N,), "cycles_pump")
+    print(f"  CPU so far {model.cpu_seconds():.0f} s", flush=True)
+
+    print("measuring the PFD reset pulse and the LATE sampler's chains", flush=True)
+    pfd = model.measure_pfd_timing()
+    print(f"  reset pulse {pfd['reset_pulse'] * 1e12:.1f} ps, static offset {pfd['offset'] * 1e12:+.2f} ps", flush=True)
+
+    print(f"measuring the divider at {model.DIVIDER_GHZ} GHz for N = {N}", flush=True)
+    timing = model.measure_divider("cycles_divider", ratios=(N,))
+    delay, extra, count = timing[N]
+    print(f"  steady delay {delay * 1e12:.1f} ps, first edge {extra * 1e12:+.1f} ps later, CPU so far "
+          f"{model.cpu_seconds():.0f} s", flush=True)
+
     top = max(model.band_frequency(bands, model.BANDS - 1, offset) for offset in model.OFFSETS)
     fmax, bound = model.measure_fmax(top, "cycles_fmax")
     print(f"  divider fmax {'at least ' if bound else ''}{fmax * 1e-9:.3f} GHz, CPU so far {model.cpu_seconds():.0f} s",
           flush=True)
     fit = model.model_parameters(vdd, rscale, cscale, bands, pump, pfd, timing, fmax, N)
     fit["borrowed"] = borrowed
+    fit["lock_offsets"] = offsets
     return fit
 
 
@@ -132,11 +189,10 @@ def settle(fit, band, vtune):
 
     # Take the state just before the last reference edge, with the pump quiet
     moment = ref[-1] - REF_PERIOD / 8
-    state = {node: float(np.interp(moment, data["time"], data[f"v({node})"])) for node in ("vctrl", "vtune")}
-    state["zero"] = float(np.interp(moment, data["time"], data["v(nfilter#zero)"]))
+    state = {node: float(np.interp(moment, data["time"], data[f"v({node})"])) for node in FILTER_NODES}
     print(f"model: first phase error {errors[0] * 1e12:.1f} ps, settled offset {offset * 1e12:+.2f} ps over "
           f"{errors.size} reference edges", flush=True)
-    print(f"model: settled VCTRL {state['vctrl']:.5f} V, VTUNE {state['vtune']:.5f} V, C1 {state['zero']:.5f} V",
+    print(f"model: settled VCTRL {state['vctrl']:.5f} V, VTUNE {state['vtune']:.5f} V, C1 {state['c1top']:.5f} V",
           flush=True)
     return hold, offset, SETTLE_LEAD_PS * 1e-12 - errors[0], state
 
@@ -147,6 +203,25 @@ def stepped(ref, errors):
     baseline = before[-BASELINE_CYCLES:]
     halving = cycles.settled_halving(ref[LOCKED_CYCLES + 1:], after, baseline)
     return halving, after - np.mean(baseline)
+
+
+def model_step(fit, band, start, lead_ps, jump, stop, stem):
+    """The model's cycles with the reference step: (REF edges, phase errors, pump enable time)."""
+    vdd = fit["vdd"]
+    data = run_model(fit, band, start, lead_ps, jump, stop, stem)
+    ref, errors = edges_of(data, vdd, "v(refclk)", "v(fb_a)", "v(pump_en_a)", EDGES)
+    enabled = measure.crossings(data["time"], data["v(pump_en_a)"], vdd / 2, "rise")[0]
+    return ref, errors, enabled
+
+
+def transistor_state(data, vdd):
+    """Filter voltages of the transistor run just before its pump enable, and the enable time."""
+    enabled = measure.crossings(data["time"], data["v(pump_en)"], vdd / 2, "rise")
+    if enabled.size != 1:
+        raise sim.SimulationError(f"the transistors' pump was enabled {enabled.size} times")
+    moment = enabled[0] - STATE_LEAD
+    state = {node: float(np.interp(moment, data["time"], data[f"v({name})"])) for node, name in FILTER_NODES.items()}
+    return state, moment
 
 
 def main():
@@ -161,6 +236,9 @@ def main():
     band, tune, kvco = model.lock_point(fit["bands"], TARGET_HZ)
     if band in fit["borrowed"]:
         raise model.FitError(f"{TARGET_HZ * 1e-9:.1f} GHz lies in band {band}, whose slope was not measured")
+    low, _, high = fit["lock_offsets"]
+    if not low <= tune <= high:
+        raise model.FitError(f"the lock point VMID{tune:+.4f} V lies outside the measured points of band {band}")
     print(f"model: {TARGET_HZ * 1e-9:.1f} GHz in band {band} at VMID{tune:+.4f} V, Kvco {kvco * 1e-9:.3f} GHz/V",
           flush=True)
 
@@ -170,27 +248,27 @@ def main():
     sim.report("settle_hold_ps", hold * 1e12)
     print(f"  CPU so far {model.cpu_seconds():.0f} s", flush=True)
 
-    # Step the model from its settled state
+    # Step the model from its own settled state
     jump = (LOCKED_CYCLES + 1, STEP_PS)
     stop = RELEASE + (EDGES + 2) * REF_PERIOD
+    lead_ps = (offset + latency) * 1e12
     print(f"model: {LOCKED_CYCLES} cycles from the settled state, a {STEP_PS:.0f} ps reference step, "
           f"{AFTER_CYCLES} cycles", flush=True)
-    data = run_model(fit, band, {"vctrl": state["vctrl"], "vtune": state["vtune"]},
-                     offset * 1e12 + latency * 1e12, jump, stop, "cycles_model_step")
-    ref, errors = edges_of(data, vdd, "v(refclk)", "v(fb_a)", "v(pump_en_a)", EDGES)
-    model_halving, model_deviations = stepped(ref, errors)
-    print(f"model: first phase error {errors[0] * 1e12:+.2f} ps, {model_deviations[0] * 1e12:+.2f} ps after the step, "
-          f"halved in {model_halving * 1e9:.3f} ns", flush=True)
-    sim.report("model_halving_ns", model_halving * 1e9)
+    ref, errors, _ = model_step(fit, band, state, lead_ps, jump, stop, "cycles_model_locked")
+    locked_halving, deviations = stepped(ref, errors)
+    print(f"model: first phase error {errors[0] * 1e12:+.2f} ps, {deviations[0] * 1e12:+.2f} ps after the step, "
+          f"halved in {locked_halving * 1e9:.3f} ns", flush=True)
+    sim.report("model_locked_halving_ns", locked_halving * 1e9)
 
-    # Same cycles on transistors
-    start = {"xdut.vctrl": state["vctrl"], "xdut.vtune": state["vtune"], "xdut.xlf.c1top": state["zero"]}
-    lead_ps = (offset + latency) * 1e12 + REF_BUFFER_PS
+    # Same cycles on transistors, ended just after the last reference edge that is read
+    start = {FILTER_NODES[node]: volts for node, volts in state.items()}
+    stop = ref[-1] + TAIL
     print(f"transistors: durix_pll from the model's settled state, band {band}, {step * 1e12:.2f} ps maximum step, "
-          f"{stop * 1e9:.0f} ns", flush=True)
+          f"{stop * 1e9:.1f} ns", flush=True)
     before = model.cpu_seconds()
-    text = sim.deck(loop.bench(vdd, band, state["vtune"], stop, step, lead_ps, jump, start),
+    text = sim.deck(loop.bench(vdd, band, state["vtune"], stop, step, lead_ps + REF_BUFFER_PS, jump, start),
                     f"durix_pll cycles in lock, N = {N}, band {band}", LEVELS)
+    text = text.replace("\n.tran ", "\n.save " + " ".join(TRANSISTOR_VECTORS) + "\n.tran ", 1)
     data = sim.run(text, "cycles_transistors", TRANSISTOR_VECTORS, minutes=60)
     print(f"transistors: {model.cpu_seconds() - before:.0f} s of ngspice CPU time", flush=True)
     ref, errors = edges_of(data, vdd, "v(xdut.ref)", "v(fb)", "v(pump_en)", EDGES)
@@ -212,10 +290,33 @@ def main():
     print(f"transistors: reference spur {spur:.2f} dBc, the first sideband of that timing modulation taken as "
           "narrow-band phase modulation", flush=True)
     sim.report("ref_spur_dbc", spur)
-
-    print(f"transistors: phase error halved in {halving * 1e9:.3f} ns after the step, "
-          f"model {model_halving * 1e9:.3f} ns", flush=True)
+    print(f"transistors: phase error halved in {halving * 1e9:.3f} ns after the step", flush=True)
     sim.report("transistor_halving_ns", halving * 1e9)
+
+    # Rerun the model from the transistors' own state at their pump enable, and their first phase error.
+    # Their supply ramps from 0 V, which kicks the filter, so they do not start in the model's lock.
+    found, moment = transistor_state(data, vdd)
+    print("transistors: at the pump enable VCTRL {vctrl:.5f} V, C1 {c1top:.5f} V, VTUNE {vtune:.5f} V".format(**found),
+          flush=True)
+    r1, c1, c2, r3, c3 = model.filter_values(rscale, cscale)
+    first = errors[0]
+    for _ in range(PHASE_RUNS):
+        volts = cycles.filter_start([found[node] for node in ("vctrl", "c1top", "vtune")], moment, r1, c1, c2, r3, c3)
+        begin = dict(zip(("vctrl", "c1top", "vtune"), volts))
+        ref, errors, enabled = model_step(fit, band, begin, lead_ps, jump, stop, "cycles_model_step")
+        print(f"model: from the transistors' state, first phase error {errors[0] * 1e12:+.2f} ps against "
+              f"{first * 1e12:+.2f} ps", flush=True)
+        if abs(errors[0] - first) <= PHASE_MATCH:
+            break
+        lead_ps += (first - errors[0]) * 1e12
+        moment = enabled - STATE_LEAD
+    else:
+        raise sim.SimulationError(f"the model's first phase error stays {(errors[0] - first) * 1e12:+.2f} ps from "
+                                  "the transistors'")
+    model_halving, deviations = stepped(ref, errors)
+    print(f"model: {deviations[0] * 1e12:+.2f} ps after the step, halved in {model_halving * 1e9:.3f} ns, "
+          f"transistors {halving * 1e9:.3f} ns", flush=True)
+    sim.report("model_halving_ns", model_halving * 1e9)
     sim.report("agreement_pct", cycles.agreement_pct(model_halving, halving))
     print(f"CPU time of the simulations: {model.cpu_seconds():.0f} s", flush=True)
     sim.report("cpu_s", model.cpu_seconds())

@@ -80,3 +80,44 @@ def spur_dbc(edges, n):
     if beta == 0:
         raise ValueError("the edges carry no modulation at all")
     return float(20 * np.log10(beta / 2))
+
+
+def lock_offsets(centre, target, gain, window, span):
+    """Three VTUNE - VMID points, span apart, around the estimated lock point of a band, inside the window.
+
+    centre is the band's frequency at VMID and gain a rough Kvco, both in Hz and Hz/V.
+    """
+    centre, target = measure._number(centre, "centre"), measure._number(target, "target")
+    gain, window, span = measure._number(gain, "gain"), measure._number(window, "window"), measure._number(span, "span")
+    if centre <= 0 or target <= 0 or gain <= 0:
+        raise ValueError("the centre, target and gain must be positive")
+    if not 0 < span < window:
+        raise ValueError("the span must be positive and less than the window")
+    middle = float(np.clip((target - centre) / gain, span - window, window - span))
+    return middle - span, middle, middle + span
+
+
+def filter_matrix(r1, c1, c2, r3, c3):
+    """d/dt of (VCTRL, C1, VTUNE) for the filter left alone, as a matrix."""
+    for name, value in (("r1", r1), ("c1", c1), ("c2", c2), ("r3", r3), ("c3", c3)):
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be positive, not {value!r}")
+    return np.array([[-(1 / r1 + 1 / r3) / c2, 1 / (r1 * c2), 1 / (r3 * c2)],
+                     [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
+                     [1 / (r3 * c3), 0.0, -1 / (r3 * c3)]])
+
+
+def filter_start(state, seconds, r1, c1, c2, r3, c3):
+    """(VCTRL, C1, VTUNE) at time 0 from which the filter, left alone, reaches state after seconds.
+
+    The fastest mode (R3 against C2 and C3, well under a nanosecond) has died out by then, so it is
+    dropped: tracing it back would multiply its trace in state by e^30 and more.
+    """
+    state = measure._series(state, "filter state", 3)
+    seconds = measure._number(seconds, "seconds")
+    if state.size != 3 or seconds < 0:
+        raise ValueError("the filter state needs three voltages and a time of zero or more")
+    rates, modes = np.linalg.eig(filter_matrix(r1, c1, c2, r3, c3))
+    weights = np.linalg.solve(modes, state)
+    weights[np.argmin(rates.real)] = 0
+    return tuple(float(value) for value in (modes @ (weights * np.exp(-rates * seconds))).real)

@@ -351,6 +351,27 @@ def fit_bands_sparse(table):
     return fits, borrowed
 
 
+def fit_band_points(points):
+    """(centre, slope, curvature) of one band from {VTUNE - VMID: Hz} at three or more points.
+
+    A band measured close around its lock point gives the frequency and gain there more closely than
+    the quadratic through the window ends and VMID, which can miss the ring by 0.1 % between them.
+    """
+    if not points or len(points) < 3:
+        raise FitError("a band fit needs three points or more")
+    try:
+        offsets = np.array(sorted(points), dtype=float)
+        hertz = np.array([float(points[offset]) for offset in sorted(points)])
+    except (TypeError, ValueError):
+        raise FitError("the band points must be numbers") from None
+    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(hertz)) or np.any(hertz <= 0):
+        raise FitError("a band point is not a positive frequency")
+    if np.any(np.diff(hertz) <= 0):
+        raise FitError("the band does not rise with VTUNE")
+    curve, slope, centre = np.polyfit(offsets, hertz, 2)
+    return float(centre), float(slope), float(curve)
+
+
 def band_frequency(fits, band, offset):
     centre, slope, curve = fits[band]
     return centre + slope * offset + curve * offset * offset
@@ -758,7 +779,7 @@ def model_deck(fit, step):
         f"npump up dn pump_en_a {' '.join(f'icp{bit}_a' for bit in range(5))} vctrl pump_fit",
         f".model pump_fit durix_pump unit_up={fit['unit_up']:.6e} unit_down={fit['unit_down']:.6e} "
         f"leak={fit['pump_leak']:.4e} gate_leak={fit['hold_leak']:.4e} drift={drift():.6g} vdd={vdd:.6g}",
-        "nfilter vctrl vtune vmid hold_a filter_fit",
+        "nfilter vctrl vtune vmid hold_a c1top filter_fit",
         f".model filter_fit durix_filter r1={r1:.6e} c1={c1:.6e} c2={c2:.6e} r3={r3:.6e} c3={c3:.6e} "
         f"ron={fit['hold_ron']:.6e} leak={fit['hold_leak']:.4e} vdd={vdd:.6g}",
         f".ic v(vctrl)={vdd / 2:.6f} v(vtune)={vdd / 2:.6f}",

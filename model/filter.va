@@ -3,11 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module durix_filter(vctrl, vtune, vmid, hold);
-inout vctrl, vtune;
+module durix_filter(vctrl, vtune, vmid, hold, zero);
+inout vctrl, vtune, zero;
 input vmid, hold;
-electrical vctrl, vtune, vmid, hold;
-electrical zero;
+electrical vctrl, vtune, vmid, hold, zero;
 
 parameter real r1 = 9e3 from (0:inf);
 parameter real c1 = 10e-12 from (0:inf);

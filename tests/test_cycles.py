@@ -2,6 +2,7 @@
 
 import numpy as np
 import pytest
+from scipy.linalg import expm
 
 from benches import cycles as bench
 from durix import cycles, sim
@@ -157,6 +158,64 @@ def test_spur_rejects_garbled_input():
         cycles.spur_dbc(np.r_[modulated(PS)[:-1], np.nan], N)
     with pytest.raises(ValueError):
         cycles.spur_dbc(None, N)
+
+
+# Lock band points
+
+def test_lock_offsets_centre_on_the_estimated_lock_point():
+    low, middle, high = cycles.lock_offsets(4.06e9, 4.0e9, 3.0e9, 0.13, 0.03)
+    assert middle == pytest.approx(-0.02)
+    assert (low, high) == pytest.approx((-0.05, 0.01))
+
+
+@pytest.mark.parametrize("target, expected", [(3.0e9, -0.10), (5.0e9, 0.10)])
+def test_lock_offsets_stay_inside_the_window(target, expected):
+    low, middle, high = cycles.lock_offsets(4.0e9, target, 3.6e9, 0.13, 0.03)
+    assert middle == pytest.approx(expected)
+    assert -0.13 <= low < high <= 0.13
+
+
+def test_lock_offsets_reject_garbled_input():
+    with pytest.raises(ValueError):
+        cycles.lock_offsets(4.0e9, 4.0e9, -3.6e9, 0.13, 0.03)
+    with pytest.raises(ValueError):
+        cycles.lock_offsets(4.0e9, 4.0e9, 3.6e9, 0.13, 0.2)
+    with pytest.raises(ValueError):
+        cycles.lock_offsets(None, 4.0e9, 3.6e9, 0.13, 0.03)
+
+
+# Filter start traced back
+
+FILTER = (9e3, 10e-12, 0.25e-12, 3e3, 0.3e-12)
+
+
+def test_filter_start_reaches_the_state_left_alone():
+    state = np.array([0.3414, 0.3399, 0.3417])
+    seconds = 11 * NS
+    start = cycles.filter_start(state, seconds, *FILTER)
+    reached = expm(cycles.filter_matrix(*FILTER) * seconds) @ np.array(start)
+    print(f"start {start}, reached {reached}")
+    assert reached == pytest.approx(state, abs=1e-5)
+
+
+def test_filter_start_keeps_the_charge_and_undoes_the_slow_decay():
+    start = np.array([0.36, 0.34, 0.36])
+    seconds = 11 * NS
+    state = expm(cycles.filter_matrix(*FILTER) * seconds) @ start
+    back = np.array(cycles.filter_start(state, seconds, *FILTER))
+    capacitors = np.array([FILTER[2], FILTER[1], FILTER[4]])
+    assert capacitors @ back == pytest.approx(capacitors @ start, rel=1e-9)
+    assert back[1] == pytest.approx(0.34, abs=1e-4)
+    assert back[0] - back[1] > 0.5 * (start[0] - start[1])
+
+
+def test_filter_start_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        cycles.filter_start([0.34, 0.34], NS, *FILTER)
+    with pytest.raises(ValueError):
+        cycles.filter_start([0.34, 0.34, 0.34], -NS, *FILTER)
+    with pytest.raises(ValueError):
+        cycles.filter_start([0.34, 0.34, 0.34], NS, 9e3, 0, 0.25e-12, 3e3, 0.3e-12)
 
 
 # Deck surgery

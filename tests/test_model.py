@@ -44,6 +44,27 @@ def test_fit_bands_fails_on_a_missing_or_falling_band():
         model.fit_bands(None)
 
 
+def test_fit_band_points_recovers_a_quadratic_away_from_vmid():
+    print("fitting one band through three points around its lock point")
+    offsets = (-0.05, -0.02, 0.01)
+    points = {offset: 4.06 * GHZ + 3.6 * GHZ * offset - 2 * GHZ * offset * offset for offset in offsets}
+    centre, slope, curve = model.fit_band_points(points)
+    assert centre == pytest.approx(4.06 * GHZ, rel=1e-9)
+    assert slope == pytest.approx(3.6 * GHZ, rel=1e-6)
+    assert curve == pytest.approx(-2 * GHZ, rel=1e-4)
+
+
+def test_fit_band_points_fails_on_too_few_falling_or_garbled_points():
+    with pytest.raises(model.FitError, match="three points"):
+        model.fit_band_points({-0.01: 4.0 * GHZ, 0.01: 4.1 * GHZ})
+    with pytest.raises(model.FitError, match="does not rise"):
+        model.fit_band_points({-0.01: 4.1 * GHZ, 0.0: 4.0 * GHZ, 0.01: 3.9 * GHZ})
+    with pytest.raises(model.FitError, match="positive"):
+        model.fit_band_points({-0.01: 4.0 * GHZ, 0.0: np.nan, 0.01: 4.1 * GHZ})
+    with pytest.raises(model.FitError):
+        model.fit_band_points(None)
+
+
 def test_lock_point_solves_inside_the_nearest_band():
     fits = model.fit_bands(quadratic_table(CENTRES))
     band, offset, kvco = model.lock_point(fits, 4.0 * GHZ)
