@@ -33,8 +33,8 @@ REF_BUFFER_PS = 10.0
 # The transistor run ends this long after its last reference edge is due
 TAIL = 1e-9
 
-# Points of the lock band, this far apart around its estimated lock point
-LOCAL_SPAN = 0.03
+# Farthest that the lock point may lie from the lock band's own point
+LOCK_MISS = 0.03
 
 # The model's step run takes the filter state of the transistors this long before their pump enable
 STATE_LEAD = 50e-12
@@ -52,35 +52,35 @@ TRANSISTOR_VECTORS = ["v(xdut.ref)", "v(fb)", "v(pump_en)", "v(ph0)"] + [f"v({no
 
 
 def measure_bands():
-    """Every band at VMID, the lock band at three points around its lock point, and band 15 at the window ends.
+    """Every band at VMID, and the window ends of the lock band and of band 15, which the divider test needs.
 
-    Returns (band fits, bands whose slope is borrowed). The lock band is fitted through its own three points,
-    so that the model runs at the ring's frequency where the loop settles.
+    Returns (band fits, bands whose slope is borrowed, VTUNE - VMID of the lock band's own point). The lock
+    band is also measured at its estimated lock point, first in its run so that it has the run's long settle,
+    and its fit is moved onto that point.
     """
     top = model.BANDS - 1
     print(f"measuring {model.BANDS} bands at VMID", flush=True)
     centres = tuning.curves([(band, 0.0) for band in range(top, -1, -1)], model.BAND_STEP, "cycles_bands_centre")
     band = min(range(model.BANDS), key=lambda index: abs(centres[(index, 0.0)] - TARGET_HZ))
-    offsets = cycles.lock_offsets(centres[(band, 0.0)], TARGET_HZ, tuning.KVCO_GHZ_PER_V * 1e9, model.WINDOW,
-                                  LOCAL_SPAN)
-    points = [(band, offset) for offset in offsets] + [(top, -model.WINDOW), (top, model.WINDOW)]
-    print(f"measuring band {band} at VMID{offsets[0]:+.4f}, {offsets[1]:+.4f} and {offsets[2]:+.4f} V, "
-          f"and band {top} at the window ends", flush=True)
-    near = tuning.curves(points, model.BAND_STEP, "cycles_bands_near")
+    estimate = cycles.lock_estimate(centres[(band, 0.0)], TARGET_HZ, tuning.KVCO_GHZ_PER_V * 1e9, model.WINDOW)
+    ends = [(index, offset) for index in dict.fromkeys((band, top)) for offset in (model.WINDOW, -model.WINDOW)]
+    print(f"measuring band {band} at VMID{estimate:+.4f} V, then the window ends of bands "
+          f"{' and '.join(str(index) for index in dict.fromkeys((band, top)))}", flush=True)
+    near = tuning.curves([(band, estimate)] + ends, model.BAND_STEP, "cycles_bands_near")
 
-    # Fit band 15 through its ends for the divider test, then the lock band through its own points
-    fits, borrowed = model.fit_bands_sparse(centres | {point: near[point] for point in points[3:]})
-    fits[band] = model.fit_band_points({offset: near[(band, offset)] for offset in offsets})
-    borrowed.pop(band, None)
-    print(f"  band {band}: " + ", ".join(f"{near[(band, offset)] * 1e-9:.5f} GHz at VMID{offset:+.4f} V"
-                                         for offset in offsets) + f", CPU so far {model.cpu_seconds():.0f} s",
-          flush=True)
-    return fits, borrowed, offsets
+    # Fit through the ends and VMID, then move the lock band onto its own point
+    fits, borrowed = model.fit_bands_sparse(centres | {point: near[point] for point in ends})
+    before = model.band_frequency(fits, band, estimate)
+    fits[band] = model.fit_band_through(fits[band], estimate, near[(band, estimate)])
+    print(f"  band {band}: {near[(band, estimate)] * 1e-9:.5f} GHz at VMID{estimate:+.4f} V, "
+          f"{(near[(band, estimate)] - before) * 1e-6:+.2f} MHz from the fit through the ends, "
+          f"CPU so far {model.cpu_seconds():.0f} s", flush=True)
+    return fits, borrowed, estimate
 
 
 def fit_corner(vdd, rscale, cscale):
     """Measure the blocks on transistors at the corner and return the model's fit at N = 16."""
-    bands, borrowed, offsets = measure_bands()
+    bands, borrowed, estimate = measure_bands()
 
     # Pump at the loop's own code, which the fit then holds exactly
     print(f"measuring the pump at code {N}, leakage and the clamp", flush=True)
@@ -103,7 +103,7 @@ def fit_corner(vdd, rscale, cscale):
           flush=True)
     fit = model.model_parameters(vdd, rscale, cscale, bands, pump, pfd, timing, fmax, N)
     fit["borrowed"] = borrowed
-    fit["lock_offsets"] = offsets
+    fit["lock_estimate"] = estimate
     return fit
 
 
@@ -236,9 +236,9 @@ def main():
     band, tune, kvco = model.lock_point(fit["bands"], TARGET_HZ)
     if band in fit["borrowed"]:
         raise model.FitError(f"{TARGET_HZ * 1e-9:.1f} GHz lies in band {band}, whose slope was not measured")
-    low, _, high = fit["lock_offsets"]
-    if not low <= tune <= high:
-        raise model.FitError(f"the lock point VMID{tune:+.4f} V lies outside the measured points of band {band}")
+    if abs(tune - fit["lock_estimate"]) > LOCK_MISS:
+        raise model.FitError(f"the lock point VMID{tune:+.4f} V lies over {LOCK_MISS * 1e3:.0f} mV from the point "
+                             f"measured in band {band}")
     print(f"model: {TARGET_HZ * 1e-9:.1f} GHz in band {band} at VMID{tune:+.4f} V, Kvco {kvco * 1e-9:.3f} GHz/V",
           flush=True)
 

@@ -82,19 +82,16 @@ def spur_dbc(edges, n):
     return float(20 * np.log10(beta / 2))
 
 
-def lock_offsets(centre, target, gain, window, span):
-    """Three VTUNE - VMID points, span apart, around the estimated lock point of a band, inside the window.
+def lock_estimate(centre, target, gain, window):
+    """VTUNE - VMID at which a band should reach target, from its VMID frequency and a rough Kvco, kept in the window.
 
-    centre is the band's frequency at VMID and gain a rough Kvco, both in Hz and Hz/V.
+    centre, target and gain are in Hz and Hz/V.
     """
     centre, target = measure._number(centre, "centre"), measure._number(target, "target")
-    gain, window, span = measure._number(gain, "gain"), measure._number(window, "window"), measure._number(span, "span")
-    if centre <= 0 or target <= 0 or gain <= 0:
-        raise ValueError("the centre, target and gain must be positive")
-    if not 0 < span < window:
-        raise ValueError("the span must be positive and less than the window")
-    middle = float(np.clip((target - centre) / gain, span - window, window - span))
-    return middle - span, middle, middle + span
+    gain, window = measure._number(gain, "gain"), measure._number(window, "window")
+    if centre <= 0 or target <= 0 or gain <= 0 or window <= 0:
+        raise ValueError("the centre, target, gain and window must be positive")
+    return float(np.clip((target - centre) / gain, -window, window))
 
 
 def filter_matrix(r1, c1, c2, r3, c3):

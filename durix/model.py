@@ -351,25 +351,24 @@ def fit_bands_sparse(table):
     return fits, borrowed
 
 
-def fit_band_points(points):
-    """(centre, slope, curvature) of one band from {VTUNE - VMID: Hz} at three or more points.
+def fit_band_through(fit, offset, hertz):
+    """A band's (centre, slope, curvature) moved by a constant so that it gives hertz at VTUNE - VMID = offset.
 
-    A band measured close around its lock point gives the frequency and gain there more closely than
-    the quadratic through the window ends and VMID, which can miss the ring by 0.1 % between them.
+    The fit through the window ends and VMID can miss the ring by a few MHz between them, which moves the
+    loop's settled VTUNE. A point measured where the loop settles pins the frequency there.
     """
-    if not points or len(points) < 3:
-        raise FitError("a band fit needs three points or more")
     try:
-        offsets = np.array(sorted(points), dtype=float)
-        hertz = np.array([float(points[offset]) for offset in sorted(points)])
+        centre, slope, curve = (float(value) for value in fit)
+        offset, hertz = float(offset), float(hertz)
     except (TypeError, ValueError):
-        raise FitError("the band points must be numbers") from None
-    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(hertz)) or np.any(hertz <= 0):
-        raise FitError("a band point is not a positive frequency")
-    if np.any(np.diff(hertz) <= 0):
-        raise FitError("the band does not rise with VTUNE")
-    curve, slope, centre = np.polyfit(offsets, hertz, 2)
-    return float(centre), float(slope), float(curve)
+        raise FitError("the band fit and its point must be numbers") from None
+    if not all(np.isfinite(value) for value in (centre, slope, curve, offset, hertz)):
+        raise FitError("the band fit or its point is not finite")
+    if hertz <= 0 or slope <= 0:
+        raise FitError("the band's point and slope must be positive")
+    if abs(offset) > WINDOW:
+        raise FitError(f"VMID{offset:+.3f} V lies outside the window")
+    return centre + hertz - (centre + slope * offset + curve * offset * offset), slope, curve
 
 
 def band_frequency(fits, band, offset):

@@ -160,28 +160,25 @@ def test_spur_rejects_garbled_input():
         cycles.spur_dbc(None, N)
 
 
-# Lock band points
+# Lock estimate
 
-def test_lock_offsets_centre_on_the_estimated_lock_point():
-    low, middle, high = cycles.lock_offsets(4.06e9, 4.0e9, 3.0e9, 0.13, 0.03)
-    assert middle == pytest.approx(-0.02)
-    assert (low, high) == pytest.approx((-0.05, 0.01))
-
-
-@pytest.mark.parametrize("target, expected", [(3.0e9, -0.10), (5.0e9, 0.10)])
-def test_lock_offsets_stay_inside_the_window(target, expected):
-    low, middle, high = cycles.lock_offsets(4.0e9, target, 3.6e9, 0.13, 0.03)
-    assert middle == pytest.approx(expected)
-    assert -0.13 <= low < high <= 0.13
+@pytest.mark.parametrize("centre, expected", [(4.06e9, -0.02), (3.97e9, 0.01)])
+def test_lock_estimate_of_a_band_either_side(centre, expected):
+    assert cycles.lock_estimate(centre, 4.0e9, 3.0e9, 0.13) == pytest.approx(expected)
 
 
-def test_lock_offsets_reject_garbled_input():
+@pytest.mark.parametrize("target, expected", [(3.0e9, -0.13), (5.0e9, 0.13)])
+def test_lock_estimate_stays_inside_the_window(target, expected):
+    assert cycles.lock_estimate(4.0e9, target, 3.6e9, 0.13) == pytest.approx(expected)
+
+
+def test_lock_estimate_rejects_garbled_input():
     with pytest.raises(ValueError):
-        cycles.lock_offsets(4.0e9, 4.0e9, -3.6e9, 0.13, 0.03)
+        cycles.lock_estimate(4.0e9, 4.0e9, -3.6e9, 0.13)
     with pytest.raises(ValueError):
-        cycles.lock_offsets(4.0e9, 4.0e9, 3.6e9, 0.13, 0.2)
+        cycles.lock_estimate(4.0e9, 4.0e9, 3.6e9, 0)
     with pytest.raises(ValueError):
-        cycles.lock_offsets(None, 4.0e9, 3.6e9, 0.13, 0.03)
+        cycles.lock_estimate(None, 4.0e9, 3.6e9, 0.13)
 
 
 # Filter start traced back

@@ -44,25 +44,31 @@ def test_fit_bands_fails_on_a_missing_or_falling_band():
         model.fit_bands(None)
 
 
-def test_fit_band_points_recovers_a_quadratic_away_from_vmid():
-    print("fitting one band through three points around its lock point")
-    offsets = (-0.05, -0.02, 0.01)
-    points = {offset: 4.06 * GHZ + 3.6 * GHZ * offset - 2 * GHZ * offset * offset for offset in offsets}
-    centre, slope, curve = model.fit_band_points(points)
-    assert centre == pytest.approx(4.06 * GHZ, rel=1e-9)
-    assert slope == pytest.approx(3.6 * GHZ, rel=1e-6)
-    assert curve == pytest.approx(-2 * GHZ, rel=1e-4)
+def test_fit_band_through_moves_the_band_onto_its_point():
+    print("moving a band fit onto a point 4 MHz below it")
+    fit = (4.06 * GHZ, 3.6 * GHZ, -2 * GHZ)
+    moved = model.fit_band_through(fit, -0.02, 4.06 * GHZ - 0.072 * GHZ - 0.0008 * GHZ - 4e6)
+    assert moved[0] == pytest.approx(4.06 * GHZ - 4e6, rel=1e-12)
+    assert moved[1:] == fit[1:]
+    assert model.band_frequency([moved], 0, -0.02) == pytest.approx(fit[0] - 0.072 * GHZ - 0.0008 * GHZ - 4e6)
 
 
-def test_fit_band_points_fails_on_too_few_falling_or_garbled_points():
-    with pytest.raises(model.FitError, match="three points"):
-        model.fit_band_points({-0.01: 4.0 * GHZ, 0.01: 4.1 * GHZ})
-    with pytest.raises(model.FitError, match="does not rise"):
-        model.fit_band_points({-0.01: 4.1 * GHZ, 0.0: 4.0 * GHZ, 0.01: 3.9 * GHZ})
+def test_fit_band_through_moves_either_way():
+    fit = (4.0 * GHZ, 3.6 * GHZ, 0.0)
+    assert model.fit_band_through(fit, 0.01, 4.040 * GHZ)[0] == pytest.approx(4.004 * GHZ)
+    assert model.fit_band_through(fit, 0.01, 4.032 * GHZ)[0] == pytest.approx(3.996 * GHZ)
+
+
+def test_fit_band_through_fails_on_garbled_input():
+    fit = (4.0 * GHZ, 3.6 * GHZ, 0.0)
+    with pytest.raises(model.FitError, match="outside the window"):
+        model.fit_band_through(fit, 0.2, 4.0 * GHZ)
     with pytest.raises(model.FitError, match="positive"):
-        model.fit_band_points({-0.01: 4.0 * GHZ, 0.0: np.nan, 0.01: 4.1 * GHZ})
+        model.fit_band_through(fit, 0.0, -4.0 * GHZ)
     with pytest.raises(model.FitError):
-        model.fit_band_points(None)
+        model.fit_band_through(fit, np.nan, 4.0 * GHZ)
+    with pytest.raises(model.FitError):
+        model.fit_band_through(None, 0.0, 4.0 * GHZ)
 
 
 def test_lock_point_solves_inside_the_nearest_band():
