@@ -18,8 +18,8 @@ The cycles bench now measures the lock band at its estimated lock point as the f
 run, so that it has the run's 20 ns settle, and moves that band's fit by a constant onto the point. The
 estimate comes from the band's VMID frequency and the nominal 3.6 GHz/V. Only the window ends of the lock
 band and of band 15 (for the divider's fmax test) are measured, instead of those of every band around
-3.0 to 4.5 GHz. The pump is measured at code 16 alone, so the fit holds the loop's own current exactly
-(24.17 µA at tt, against 24.18 µA from the fit over codes 12, 16 and 18). Attempt 1 stays in place.
+3.0 to 4.5 GHz. The pump is measured at code 16 alone, so the fit holds the loop's own current, which at
+tt differs from the fit over codes 12, 16 and 18 by under 0.01 %. Attempt 1 stays in place.
 
 ## Runs and figures
 
@@ -38,7 +38,7 @@ One `signoff sim signoff/durix.toml cycles` run at each corner, with attempts 1 
 
 The ring in the CI run's transistor cycles needed 0.33967 V for 4.0 GHz at tt, which is where the model
 now settles. Over the run the transistors' C1 and the model's C1 stay within 0.05 mV of each other, and
-the phase errors before the step within 2 to 4 ps:
+the phase errors before the step within 4 ps:
 
 | Reference edge | 1 | 3 | 5 | 7 | 9 | 10 (after the step) | 12 | 14 | 16 | 18 | 20 | 25 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -48,7 +48,11 @@ the phase errors before the step within 2 to 4 ps:
 ## Verdict
 
 Met at tt with 12.9 % against 20 %. What is left is in the decay after the step. Over edges 11 to 16 the
-transistors' error falls by about 3.5 ps a cycle and the model's by about 2.9 ps, and the transistors
-undershoot the settled error by about 1 ps more at the end. The model's errors also come in steps of about
-1 ps, from its edge timing at the 2 ps step, which moves its halving time by up to a quarter of a cycle.
-These were not traced further.
+transistors' error falls by about 3.5 ps a cycle and the model's by about 2.9 ps, and at the last edge
+the model's error lies 6.6 ps above the transistors'. The model's errors also come in steps of about 1 ps,
+from its edge timing at the 2 ps step, which moves its halving time by up to a quarter of a cycle.
+
+The first phase error is matched, but the two runs settle to static phase errors about 12 ps apart at tt
+(the model's own lock reads +6.2 ps, and the transistors head for about -7 ps), because FB and REF are
+read at different points in the two decks. The model therefore starts further from its own lock than the
+transistors do from theirs. Neither this nor the faster decay was traced further.
