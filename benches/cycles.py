@@ -93,7 +93,7 @@ def fit_corner(vdd, rscale, cscale):
 
     print(f"measuring the divider at {model.DIVIDER_GHZ} GHz for N = {N}", flush=True)
     timing = model.measure_divider("cycles_divider", ratios=(N,))
-    delay, extra, count = timing[N]
+    delay, extra, _ = timing[N]
     print(f"  steady delay {delay * 1e12:.1f} ps, first edge {extra * 1e12:+.1f} ps later, CPU so far "
           f"{model.cpu_seconds():.0f} s", flush=True)
 
