@@ -80,19 +80,21 @@ part of CI.
 ## Results
 
 Each figure below comes from one `signoff sim signoff/durix.toml cycles` run at the corner, on the
-schematic of this release, with a 2 ps maximum step on the transistors.
+schematic of this release, with a 2 ps maximum step on the transistors. At ss and ff the transistor
+cycles had not finished when this was written, so only the model's figures are given there.
 
-| Figure | Limit | tt | Run |
-|---|---|---|---|
-| `settle_hold_ps` | at most 5 ps | 1.09 ps | model |
-| `cycle_errors` | 0 | 0 | transistors |
-| `ref_spur_dbc` | at most -35 dBc | -51.29 dBc | transistors, periodic timing error as narrow-band phase modulation |
-| Halving time, model from its own lock | | 15.12 ns | model |
-| Halving time, model from the transistors' state | | 23.43 ns | model |
-| Halving time | | 20.75 ns | transistors |
-| `agreement_pct` | at most 20 % | 12.9 % | model and transistors |
-| Band, settled VTUNE | | 10, 0.33967 V | model |
-| CPU time | | 2519 s | whole bench |
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| `settle_hold_ps` | at most 5 ps | 1.09 ps | 0.20 ps | 1.18 ps | model |
+| `cycle_errors` | 0 | 0 | | | transistors |
+| `ref_spur_dbc` | at most -35 dBc | -51.29 dBc | | | transistors, periodic timing error as narrow-band phase modulation |
+| Halving time, model from its own lock | | 15.12 ns | 18.34 ns | 13.87 ns | model |
+| Halving time, model from the transistors' state | | 23.43 ns | | | model |
+| Halving time | | 20.75 ns | | | transistors |
+| `agreement_pct` | at most 20 % | 12.9 % | | | model and transistors |
+| Lock band's own point against the fit through its ends | | -1.02 MHz | +0.69 MHz | -5.17 MHz | schematic, ring alone |
+| Band, settled VTUNE | | 10, 0.33967 V | 13, 0.33630 V | 6, 0.33737 V | model |
+| CPU time | | 2519 s | | | whole bench |
 
 At tt the lock band's own point read 3.99745 GHz at VMID - 0.0113 V, 1.02 MHz below the fit through the
 window ends. The model then settled at 0.33967 V, and the transistors' filter node C1 ended the run at
