@@ -80,21 +80,20 @@ part of CI.
 ## Results
 
 Each figure below comes from one `signoff sim signoff/durix.toml cycles` run at the corner, on the
-schematic of this release, with a 2 ps maximum step on the transistors. At ss and ff the transistor
-cycles had not finished when this was written, so only the model's figures are given there.
+schematic of this release, with a 2 ps maximum step on the transistors.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | `settle_hold_ps` | at most 5 ps | 1.09 ps | 0.20 ps | 1.18 ps | model |
-| `cycle_errors` | 0 | 0 | | | transistors |
-| `ref_spur_dbc` | at most -35 dBc | -51.29 dBc | | | transistors, periodic timing error as narrow-band phase modulation |
+| `cycle_errors` | 0 | 0 | 0 | 0 | transistors |
+| `ref_spur_dbc` | at most -35 dBc | -51.29 dBc | -52.20 dBc | -51.96 dBc | transistors, periodic timing error as narrow-band phase modulation |
 | Halving time, model from its own lock | | 15.12 ns | 18.34 ns | 13.87 ns | model |
-| Halving time, model from the transistors' state | | 23.43 ns | | | model |
-| Halving time | | 20.75 ns | | | transistors |
-| `agreement_pct` | at most 20 % | 12.9 % | | | model and transistors |
+| Halving time, model from the transistors' state | | 23.43 ns | 28.65 ns | 20.62 ns | model |
+| Halving time | | 20.75 ns | 27.44 ns | 16.90 ns | transistors |
+| `agreement_pct` | at most 20 % | 12.9 % | 4.4 % | 22.0 % (unmet) | model and transistors |
 | Lock band's own point against the fit through its ends | | -1.02 MHz | +0.69 MHz | -5.17 MHz | schematic, ring alone |
 | Band, settled VTUNE | | 10, 0.33967 V | 13, 0.33630 V | 6, 0.33737 V | model |
-| CPU time | | 2519 s | | | whole bench |
+| CPU time | | 2519 s | 2458 s | 2613 s | whole bench |
 
 At tt the lock band's own point read 3.99745 GHz at VMID - 0.0113 V, 1.02 MHz below the fit through the
 window ends. The model then settled at 0.33967 V, and the transistors' filter node C1 ended the run at
@@ -103,8 +102,8 @@ the transistors' ring ran 1.18 MHz slow. Note that the model's quadrature oscill
 slower than its frequency parameter at its 2 ps step, so the model settles about 0.27 mV above the lock
 point of its fit.
 
-The CPU time of the run above was taken while the machine ran 7 to 8 single-thread jobs on 8 cores, and
-the transistor cycles took 2018 s of it (109.5 ns). A CI run of the earlier bench, on a quieter machine,
+The CPU times above were taken while the machine ran 7 to 8 single-thread jobs on 8 cores, and the
+transistor cycles took 2018 s (tt), 1789 s (ss) and 1931 s (ff) of them. A CI run of the earlier bench, on a quieter machine,
 took 1530 s for 112 ns of transistor cycles and 1937 s in all at tt, 2080 s at ss and 2271 s at ff. The
 bench now measures 21 oscillator points instead of 34 and the pump at one code instead of three, and ends
 the transistor run 2.5 ns sooner. Under the same load the block measurements took 481 s against 505 s

@@ -45,8 +45,8 @@ the phase errors before the step within 4 ps:
 | Transistors (ps) | -14.1 | -20.8 | -16.3 | -10.5 | -6.3 | 25.1 | 20.3 | 12.2 | 5.0 | -0.5 | -4.2 | -7.2 |
 | Model (ps) | -12.1 | -18.1 | -14.1 | -10.1 | -6.0 | 26.0 | 22.0 | 16.0 | 8.0 | 4.0 | 2.0 | -0.6 |
 
-At ss and ff the runs had not finished their transistor cycles when this was written. Their model side
-gave the figures below. The VTUNE that the ring needs for 4.0 GHz comes from the CI run's transistor
+At ss and ff the runs gave 28.65 ns (model) against 27.44 ns (transistors), 4.4 %, and 20.62 ns against
+16.90 ns, 22.0 %. The VTUNE that the ring needs for 4.0 GHz comes from the CI run's transistor
 cycles at each corner (PH0's frequency against VTUNE over the run).
 
 | Corner | Lock band's own point against the fit through its ends | Model's settled VTUNE | VTUNE that the ring needs | Ring at the model's VTUNE |
@@ -59,7 +59,7 @@ Before this attempt the ring ran 1.18 MHz slow at tt, 0.19 MHz fast at ss and 3.
 
 ## Verdict
 
-Met at tt with 12.9 % against 20 %, and not yet judged at ss and ff. What is left is in the decay after the step. Over edges 11 to 16 the
+Met at tt (12.9 %) and ss (4.4 %), unmet at ff (22.0 % against 20 %). What is left is in the decay after the step. Over edges 11 to 16 the
 transistors' error falls by about 3.5 ps a cycle and the model's by about 2.9 ps, and at the last edge
 the model's error lies 6.6 ps above the transistors'. The model's errors also come in steps of about 1 ps,
 from its edge timing at the 2 ps step, which moves its halving time by up to a quarter of a cycle.
@@ -68,3 +68,7 @@ The first phase error is matched, but the two runs settle to static phase errors
 (the model's own lock reads +6.2 ps, and the transistors head for about -7 ps), because FB and REF are
 read at different points in the two decks. The model therefore starts further from its own lock than the
 transistors do from theirs. Neither this nor the faster decay was traced further.
+
+At ff the model settles 0.35 mV above the VTUNE that the ring needs, so the lock band's own point, measured
+on the ring alone, now overshoots the ring in the loop by about 1.5 MHz. The remaining difference at ff was
+not traced further.
