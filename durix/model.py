@@ -377,6 +377,26 @@ def fit_bands_sparse(table):
     return fits, borrowed
 
 
+def fit_band_through(fit, offset, hertz):
+    """A band's (centre, slope, curvature) moved by a constant so that it gives hertz at VTUNE - VMID = offset.
+
+    The fit through the window ends and VMID can miss the ring by a few MHz between them, which moves the
+    loop's settled VTUNE. A point measured where the loop settles pins the frequency there.
+    """
+    try:
+        centre, slope, curve = (float(value) for value in fit)
+        offset, hertz = float(offset), float(hertz)
+    except (TypeError, ValueError):
+        raise FitError("the band fit and its point must be numbers") from None
+    if not all(np.isfinite(value) for value in (centre, slope, curve, offset, hertz)):
+        raise FitError("the band fit or its point is not finite")
+    if hertz <= 0 or slope <= 0:
+        raise FitError("the band's point and slope must be positive")
+    if abs(offset) > WINDOW:
+        raise FitError(f"VMID{offset:+.3f} V lies outside the window")
+    return centre + hertz - (centre + slope * offset + curve * offset * offset), slope, curve
+
+
 def band_frequency(fits, band, offset):
     centre, slope, curve = fits[band]
     return centre + slope * offset + curve * offset * offset
@@ -817,7 +837,7 @@ def model_deck(fit, step, standby=STANDBY_MODELLED):
         f"npump up dn pump_en_a {' '.join(f'icp{bit}_a' for bit in range(5))} vctrl pump_fit",
         f".model pump_fit durix_pump unit_up={fit['unit_up']:.6e} unit_down={fit['unit_down']:.6e} "
         f"leak={fit['pump_leak']:.4e} gate_leak={fit['hold_leak']:.4e} drift={drift(standby):.6g} vdd={vdd:.6g}",
-        "nfilter vctrl vtune vmid hold_a filter_fit",
+        "nfilter vctrl vtune vmid hold_a c1top filter_fit",
         f".model filter_fit durix_filter r1={r1:.6e} c1={c1:.6e} c2={c2:.6e} r3={r3:.6e} c3={c3:.6e} "
         f"ron={fit['hold_ron']:.6e} leak={fit['hold_leak']:.4e} vdd={vdd:.6g}",
         f".ic v(vctrl)={vdd / 2:.6f} v(vtune)={vdd / 2:.6f}",

@@ -44,6 +44,33 @@ def test_fit_bands_fails_on_a_missing_or_falling_band():
         model.fit_bands(None)
 
 
+def test_fit_band_through_moves_the_band_onto_its_point():
+    print("moving a band fit onto a point 4 MHz below it")
+    fit = (4.06 * GHZ, 3.6 * GHZ, -2 * GHZ)
+    moved = model.fit_band_through(fit, -0.02, 4.06 * GHZ - 0.072 * GHZ - 0.0008 * GHZ - 4e6)
+    assert moved[0] == pytest.approx(4.06 * GHZ - 4e6, rel=1e-12)
+    assert moved[1:] == fit[1:]
+    assert model.band_frequency([moved], 0, -0.02) == pytest.approx(fit[0] - 0.072 * GHZ - 0.0008 * GHZ - 4e6)
+
+
+def test_fit_band_through_moves_either_way():
+    fit = (4.0 * GHZ, 3.6 * GHZ, 0.0)
+    assert model.fit_band_through(fit, 0.01, 4.040 * GHZ)[0] == pytest.approx(4.004 * GHZ)
+    assert model.fit_band_through(fit, 0.01, 4.032 * GHZ)[0] == pytest.approx(3.996 * GHZ)
+
+
+def test_fit_band_through_fails_on_garbled_input():
+    fit = (4.0 * GHZ, 3.6 * GHZ, 0.0)
+    with pytest.raises(model.FitError, match="outside the window"):
+        model.fit_band_through(fit, 0.2, 4.0 * GHZ)
+    with pytest.raises(model.FitError, match="positive"):
+        model.fit_band_through(fit, 0.0, -4.0 * GHZ)
+    with pytest.raises(model.FitError):
+        model.fit_band_through(fit, np.nan, 4.0 * GHZ)
+    with pytest.raises(model.FitError):
+        model.fit_band_through(None, 0.0, 4.0 * GHZ)
+
+
 def test_lock_point_solves_inside_the_nearest_band():
     fits = model.fit_bands(quadratic_table(CENTRES))
     band, offset, kvco = model.lock_point(fits, 4.0 * GHZ)
