@@ -288,3 +288,80 @@ Findings of the controller's layout
      - One repair after the clock tree, limited to 1000 iterations, replaces the stock repairs.
      - The ``sdc_period_in_ns`` fault, run by hand in 1213 s of wall time.
 
+
+Findings of the corner, margin and crossing runs
+------------------------------------------------
+
+These come from the cycles, phases, model and standby benches, the doubled-wire runs in
+``doc/margins.md`` and the crossings in ``doc/crossings.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The cycles bench's transistors start from a supply ramp that kicks VTUNE by about 20 mV, so the
+       filter is still 0.3 to 1 mV off and the phase error still drifting when the 30 ps step comes. The
+       model started in its own lock and saw the step alone, so the halving times differed by 24 %.
+     - Breaks model_agreement
+     - The model's step run starts from the transistors' filter state and first phase error. A start
+       of the transistors without the ramp's kick would be cleaner and is not made.
+     - ``cycles`` agreement_pct; ``doc/attempts/model_agreement_1.md``.
+   * - A2
+     - The band fit from the window's ends misses the ring by 1 to 5 MHz at the lock point.
+     - Breaks model_agreement
+     - The cycles bench measures the lock band at its estimated lock point and shifts the fit onto it.
+       The model bench keeps the fit from the ends.
+     - ``cycles`` agreement_pct; ``doc/attempts/model_agreement_2.md``.
+   * - P1
+     - Each stage's unequal pull-up and pull-down starving currents move the even phases against the odd
+       ones, which gave about 1 ps of the sigma of a spacing with 96-fin starving devices.
+     - Breaks phase_spacing
+     - Starving devices of 1920 fins, with the V-to-I's references scaled to keep the 6:1 mirror.
+     - ``phases`` spacing_3sigma_ps; ``doc/attempts/phase_spacing_1.md`` and ``_2.md``.
+   * - V1
+     - With the V-to-I's tuning legs stuck on, band 15 at the window's bottom gave fewer than two edges in
+       its window, so the model bench stopped instead of judging the design.
+     - Hides a planted fault
+     - A short band end is measured again over 8 and then 32 periods.
+     - The ``vtoi_legs_at_band0`` fault.
+   * - M1
+     - The loop bench's 150 ns ends inside the tail of the filter zero (58 to 130 ns). The fitted linear
+       loop, started from the same error, reads 5.5 ps at tt over the same window, so the 2.97 ps of the
+       transistor loop depends on its start error.
+     - Margin on lock_typical
+     - Open. ``make loop-wire2x`` settles 250 ns; CI keeps 150 ns for its time.
+     - ``tools/settling.py`` on the loop runs.
+   * - M2
+     - With doubled wire load band 15 reaches only 4.143 GHz at ss.
+     - Loses 4.5 GHz with parasitics
+     - Open: about 8 % less capacitance on a ring node in band 15, or 9 % more ring current there.
+     - ``make wire2x``, oscillator.
+   * - M3
+     - With doubled wire load the PFD's reset pulse is 58.94 ps at ss and LATE's delay 535 ps, so a 400 ps
+       lag is missed.
+     - Breaks pfd_reset_pulse and late_sampler with parasitics
+     - Open: a reset delay and LATE delay that spread less over corners.
+     - ``make wire2x``, pfd.
+   * - X1
+     - At ss and -40 °C the bias starves the ring, band 15 centres at 3.77 GHz, and N = 18 ends the band
+       search in cal_fail, so LOCK never rises.
+     - Breaks cold_start and relock at a crossing
+     - Open: a starving current that does not fall with temperature, or bands with headroom above 4.5 GHz.
+     - ``make crossing-A-model``.
+   * - X2
+     - The tuning windows assumed a slow ring at 0.8 of typical, so at ss and -40 °C a window held one edge.
+     - Stops the oscillator and model benches at a crossing
+     - Windows sized for 0.45 of typical at ss below 0 °C; the decks at tt, ss and ff are unchanged.
+     - ``tests/test_tuning.py``; ``make crossing-A-oscillator``.
+   * - B1
+     - VMID reaches 1 % of its final value 515, 635 and 344 ns after the supply ramp (tt, ss, ff), behind
+       the filter's 10 pF through the clamp, against the controller's 256 ns bias wait.
+     - The band search starts with VMID up to 10 % low
+     - Open: a start-up path for VMID, or a longer bias wait.
+     - ``make bias-startup``.
