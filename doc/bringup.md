@@ -97,5 +97,17 @@ HOLD stays low throughout, so the filter keeps its charge and the ring keeps run
 the phase error of the locked pairs before standby, the FB edges seen while DIV_RST was high, the
 prescaler edge that raises the first FB edge after the release and the input edges to the second, the
 delay from reference edge 7 to the first FB edge in VCO periods, and the phase error of every pair that
-the PFD sees after PUMP_EN rises. The whole run has not been made yet. A scratch run of its first 5 ps at tt showed that the deck
-parses and starts.
+the PFD sees after PUMP_EN rises.
+
+One run at tt (`make loop-wake CORNER=tt`, schematic, 951 s of ngspice CPU) printed these figures. The
+loop had not settled before standby, so its last pairs read -16.1, -17.9 and -14.9 ps.
+
+| Figure | tt |
+|---|---|
+| FB edges while DIV_RST was high | 0 |
+| Prescaler edge that raises the first FB edge after the release | 1 |
+| Input edges from the first FB edge to the second | 16 |
+| First FB edge after reference edge 7 | 119.8 ps, 0.48 VCO periods |
+| Phase error of pairs 1 to 10 after PUMP_EN | +122.5, +115.0, +101.5, +85.6, +69.6, +54.7, +41.3, +29.8, +20.3, +12.4 ps |
+
+The wake starts within half a VCO period, and the error falls steadily with no slip.
