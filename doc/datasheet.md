@@ -237,8 +237,8 @@ three, so the true limit lies between the figure and the next step, which is giv
 
 | Standby, relock within | tt | ss | ff |
 |---|---|---|---|
-| 500 ns | at least 4.25 ms | 4.25 ms (not 14.2 ms) | not run |
-| 250 ns (stretch) | none (267.0 ns after 14.2 µs) | none (313.4 ns after 14.2 µs) | not run |
+| 500 ns | at least 4.25 ms | 4.25 ms (not 14.2 ms) | at least 4.25 ms |
+| 250 ns (stretch) | none (267.0 ns after 14.2 µs) | none (313.4 ns after 14.2 µs) | at least 4.25 ms (231.8 ns) |
 
 After a longer standby, write recal with mode 1, which takes the cold-start path.
 

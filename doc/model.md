@@ -112,7 +112,7 @@ is off (1.417 times the nominal length). No row uses the bench, so `signoff run`
 |---|---|---|---|---|---|
 | tt | -0.0601 nA (-0.0301, -0.0300) | -5.70 mV/ms | 232.2 ns after 1.42 ms, 284.2 ns after 4.25 ms, 14.2 ms not judged | at least 4.25 ms | none |
 | ss | -0.0215 nA (+0.0335, -0.0551) | -1.70 mV/ms | 281.7 ns after 1.42 ms, 285.1 ns after 4.25 ms, at least 632.0 ns after 14.2 ms | 4.25 ms | none |
-| ff | not run | | | | |
+| ff | -0.0931 nA (-0.0465, -0.0466) | -11.03 mV/ms | 172.8 ns after 14.2 µs, 172.3 ns after 1.42 ms, 231.8 ns after 4.25 ms, 14.2 ms not judged | at least 4.25 ms | at least 4.25 ms |
 
 The figures are the model's, fitted to the schematic by the `standby` bench at each corner. The runs
 recorded here started at 1 ms. The point after 10 µs (14.2 µs of drift) comes from the model bench, 267.0 ns
@@ -125,7 +125,7 @@ the bench read slips as described above. Its three runs were read again with the
 was not recorded. After too long a standby the window count at wake is off by a count or more, the
 controller sets LOL and restarts the band search, and relock takes the cold-start path.
 
-The 250 ns stretch goal is already missed at the standard 10 µs at tt and ss. The bench was not run at ff.
+The 250 ns stretch goal is already missed at the standard 10 µs at tt and ss. The ff row comes from one run of the bench at ff alone (`signoff sim signoff/durix.toml standby --corner ff`), whose 14.2 ms run stopped as the tt one did, with the search in band 4, whose slope was not measured.
 
 The pump model scales its leakage whenever the pump is tri-stated, so the scaling also acts during the
 bias wait and the band search of the cold start, where HOLD clamps the filter to VMID through about
