@@ -18,7 +18,7 @@ C {lab_pin.sym} -20 100 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 20 130 0 1 {name=l2 lab=vp}
 C {lab_pin.sym} 20 70 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=VDD}
-T {1920 fins, 2 x minimum length: starving source shared by both halves, weak inversion, so its mismatch falls as sqrt(nfin)} 40 30 0 0 0.2 0.2 {}
+T {1920 fins, 2 x minimum length: starving source shared by both halves, near weak inversion, so its mismatch falls as sqrt(nfin)} 40 30 0 0 0.2 0.2 {}
 C {nfet.sym} 420 100 0 0 {name=M2 model=nmos_lvt nfin=1920 l=40n}
 C {lab_pin.sym} 400 100 0 0 {name=l5 lab=VBN}
 C {lab_pin.sym} 440 70 0 1 {name=l6 lab=vn}
