@@ -21,6 +21,12 @@ Every figure below is from `signoff sim` on the schematic, one bench at a time.
 | | sigma_max_ps | 0.94 ps | 0.65 ps | |
 | | band, VTUNE | 10, 0.3232 V | 10, 0.3427 V | |
 | | period over the seeds | 232.4 to 251.0 ps | 232.3 to 250.7 ps | |
+| phases, ff | spacing_3sigma_ps | not run | 2.48 ps | 1355 s |
+| | unscaled_3sigma_ps | | 2.43 ps | |
+| | systematic_ps | | 0.20 ps | |
+| | sigma_max_ps | | 0.77 ps | |
+| | band, VTUNE | | 6, 0.3497 V | |
+| | period over the seeds | | 228.5 to 250.1 ps | |
 
 At tt the phases bench printed these spacings, scaled to 4.0 GHz:
 
@@ -35,10 +41,13 @@ At tt the phases bench printed these spacings, scaled to 4.0 GHz:
 | PH6-PH7 | 0.007 ps | 0.650 ps | 1.957 ps |
 | PH7-PH0 | 0.102 ps | 0.506 ps | 1.620 ps |
 
+At ff the largest spacings were PH5-PH6 (mean 0.200 ps, sigma 0.761 ps, 2.482 ps) and PH0-PH1 (mean
+-0.156 ps, sigma 0.768 ps, 2.461 ps), and the smallest PH1-PH2 (1.877 ps).
+
 ## Analysis
 
 The alternating pattern that attempt 1 found fell from a sigma of 0.69 ps to 0.34 ps over the 40 seeds
-at tt, half as much, as four times the fins predict in weak inversion. Adjacent spacings now correlate at
+at tt, half as much, as four times the fins predict in weak inversion. At ff it is 0.51 ps. Adjacent spacings now correlate at
 only -0.2 to -0.55. What is left after the pattern is removed is 0.40 to 0.51 ps on each spacing, and it
 is now the larger part. Earlier scratch runs put most of it in the phase buffers and the ring's inverters
 (M3 to M6), which both load the ring nodes, so a further cut costs frequency range.
@@ -48,4 +57,9 @@ rails, and the ring at band 10 needs VTUNE 20 mV higher for 4.0 GHz than in atte
 
 ## Verdict
 
-Met at tt with 0.96 ps of margin.
+Met at tt (2.04 ps) and at ff (2.48 ps), the worst corner of the CI run, with 0.52 ps of margin there.
+Power does not change, because the stage current keeps its mirror ratio. The oscillator bench at tt
+was started after the ff run and is recorded below. The phases and oscillator benches at ss were not
+run in the time available, and neither were the ring_noise, noise, loop, cycles and divider benches,
+which all see the larger VBN and VBP capacitance and the lower starving overdrive. No third attempt was
+made, because this one meets the row at the two corners that failed.
