@@ -76,6 +76,25 @@ A scratch run of seed 101 at tt (band 8, VTUNE 0.3252 V, the earlier phase buffe
 on every spacing between a settling time of 0.75 ns and one of 3 ns. Without mismatch the spacing errors
 were at most 0.04 ps after 0.75 ns.
 
+## Larger starving devices
+
+The figures in the Results table are from ring stages whose starving devices M1 and M2 had 96 fins. With
+1920 fins on each, and the V-to-I's starving references M57, M58 and M59 at 11520 fins so that the 6:1
+mirror ratio and the stage current stay as they were, the `phases` bench on the schematic gave the
+figures below. The phases bench at ss has not been run on these cells.
+
+| Corner | Band, VTUNE | spacing_3sigma_ps | Unscaled | Systematic | Largest sigma | Period over seeds | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt (0.70 V, 25 C) | 10, 0.3427 V | 2.04 ps | 2.01 ps | 0.15 ps | 0.65 ps | 232 to 251 ps | 1285 s |
+| ff (0.735 V, -40 C) | 6, 0.3497 V | 2.48 ps | 2.43 ps | 0.20 ps | 0.77 ps | 229 to 250 ps | 1355 s |
+
+Most of a starving device's error takes one form. The edge that raises the even phases is pulled down in
+stages 1 and 3 and up in stages 2 and 4, and the edge that raises the odd phases the other way round, and
+only the keepers hold the two edges half a period apart. A stage whose source and sink are unequal makes
+one edge faster than the other, so the even phases move against the odd ones and adjacent spacings err in
+opposite directions. A shift common to every stage cancels, which is why the V-to-I adds almost nothing.
+The records "Phase spacing, attempt 1" and "Phase spacing, attempt 2" give the runs at 480 and 1920 fins.
+
 ## What the figure needs
 
 At tt the ring stages' starving devices (M1 and M2, 96 fins) set most of the sigma, and they need about
