@@ -97,10 +97,12 @@ The records "Phase spacing, attempt 1" and "Phase spacing, attempt 2" give the r
 
 ## What the figure needs
 
-At tt the ring stages' starving devices (M1 and M2, 96 fins) set most of the sigma, and they need about
-five times their fins. At ff, with their shifts drawn for 480 fins at their present size and bias, the
-bench script gave 2.45 ps against 4.57 ps, in a scratch run on the cells of the ff run. The phase
-buffer's input devices were given eight times their fins, which is the only change to the cells that this
-bench led to. The tap buffers and the band banks add less than 0.02 ps each. The scratch runs that varied
-one group of devices at a time are under "Phase buffers and starving devices over their share" in Phase
-spacing failures.
+With 96 fins the ring stages' starving devices (M1 and M2) set most of the sigma at tt. At ff, with their
+shifts drawn for 480 fins at their present size and bias, the bench script gave 2.45 ps against 4.57 ps,
+in a scratch run on the cells of the ff run. Five times their fins gave 2.99 ps at tt, which left no
+margin, so they now have twenty times their fins. The phase buffer's input devices were given eight times
+their fins. With 1920-fin starving devices, the part of the sigma that does not alternate (0.40 to 0.51
+ps a spacing at tt) is the larger, and the earlier scratch runs put most of it in the phase buffers and
+the ring's inverters. The tap buffers and the band banks add less than 0.02 ps each. The scratch runs
+that varied one group of devices at a time are under "Phase buffers and starving devices over their
+share" in Phase spacing failures.
