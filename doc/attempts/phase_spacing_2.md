@@ -21,6 +21,10 @@ Every figure below is from `signoff sim` on the schematic, one bench at a time.
 | | sigma_max_ps | 0.94 ps | 0.65 ps | |
 | | band, VTUNE | 10, 0.3232 V | 10, 0.3427 V | |
 | | period over the seeds | 232.4 to 251.0 ps | 232.3 to 250.7 ps | |
+| oscillator, tt | f_low_ghz | 1.166 GHz | 1.208 GHz | see below |
+| | f_high_ghz | 5.88 GHz | 5.86 GHz | |
+| | overlap_min_pct | 64.22 % | 62.10 % | |
+| | kvco_ghz_per_v (band 10) | 3.92 GHz/V | 3.68 GHz/V | |
 | phases, ff | spacing_3sigma_ps | not run | 2.48 ps | 1355 s |
 | | unscaled_3sigma_ps | | 2.43 ps | |
 | | systematic_ps | | 0.20 ps | |
@@ -58,8 +62,8 @@ rails, and the ring at band 10 needs VTUNE 20 mV higher for 4.0 GHz than in atte
 ## Verdict
 
 Met at tt (2.04 ps) and at ff (2.48 ps), the worst corner of the CI run, with 0.52 ps of margin there.
-Power does not change, because the stage current keeps its mirror ratio. The oscillator bench at tt
-was started after the ff run and is recorded below. The phases and oscillator benches at ss were not
+Power does not change, because the stage current keeps its mirror ratio. The oscillator bench at tt,
+run after the ff run, meets the range and overlap rows. The phases and oscillator benches at ss were not
 run in the time available, and neither were the ring_noise, noise, loop, cycles and divider benches,
 which all see the larger VBN and VBP capacitance and the lower starving overdrive. No third attempt was
 made, because this one meets the row at the two corners that failed.
