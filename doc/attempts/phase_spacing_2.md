@@ -57,7 +57,9 @@ is now the larger part. Earlier scratch runs put most of it in the phase buffers
 (M3 to M6), which both load the ring nodes, so a further cut costs frequency range.
 
 The larger starving devices add gate capacitance to VBN and VBP and drain capacitance to each stage's
-rails, and the ring at band 10 needs VTUNE 20 mV higher for 4.0 GHz than in attempt 1.
+rails, and the ring at band 10 needs VTUNE 20 mV higher for 4.0 GHz than in attempt 1. Kvco in band 10 at
+tt fell from 3.92 to 3.68 GHz/V, which moves the loop's gain and bandwidth, so the model would need to be
+fitted again before the loop rows can be read on these cells.
 
 ## Verdict
 
