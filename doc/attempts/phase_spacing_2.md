@@ -21,10 +21,12 @@ Every figure below is from `signoff sim` on the schematic, one bench at a time.
 | | sigma_max_ps | 0.94 ps | 0.65 ps | |
 | | band, VTUNE | 10, 0.3232 V | 10, 0.3427 V | |
 | | period over the seeds | 232.4 to 251.0 ps | 232.3 to 250.7 ps | |
-| oscillator, tt | f_low_ghz | 1.166 GHz | 1.208 GHz | see below |
+| oscillator, tt | f_low_ghz | 1.166 GHz | 1.208 GHz | 1355 s |
 | | f_high_ghz | 5.88 GHz | 5.86 GHz | |
 | | overlap_min_pct | 64.22 % | 62.10 % | |
 | | kvco_ghz_per_v (band 10) | 3.92 GHz/V | 3.68 GHz/V | |
+| | step_check_pct | -0.010 % | -0.006 % | |
+| | startup_ns | 4.45 ns | 4.35 ns | |
 | phases, ff | spacing_3sigma_ps | not run | 2.48 ps | 1355 s |
 | | unscaled_3sigma_ps | | 2.43 ps | |
 | | systematic_ps | | 0.20 ps | |
