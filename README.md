@@ -119,11 +119,16 @@ everything that failed is on the open list, `signoff/pending`.
 |---|---|
 | `make loop` | Netlists the cells and runs the closed transistor loop at typical (`CORNER=ss` or `ff` for another corner), with the kit's and with doubled wire loads, printing the figures. Each run takes about 40 minutes of CPU time. |
 | `make loop-halfstep` | The same loop with its 2 ps maximum step halved, to show that its figures have converged. |
-| `make loop-wire2x` | The loop with doubled wire loads at ss and ff, the corners that CI leaves out. |
+| `make loop-wire2x` | The loop with doubled wire loads at ss and ff, the corners that CI leaves out, settling 250 ns (`WIRE2X_CORNERS=ff` for one corner). |
+| `make wire2x` | The oscillator and pfd benches with doubled wire loads at tt, ss and ff, into `build/signoff/wire2x` (`doc/margins.md`). It ends with an error while a row is missed there. |
+| `make loop-wake` | The whole transistor loop at `CORNER` from lock through standby and wake, with the controller's release sequence. It prints the first FB edge after the release and the phase error of the first pairs (`doc/bringup.md`). |
 | `make cycles` | The cycles bench at `CORNER`: the model's settling run and the transistor cycles started in lock. `make cycles-halfstep` repeats it with a 1 ps transistor step. |
 | `make model-halfstep` | The model bench with a 1 ps model step, to show that its figures have converged. |
 | `make phases` | The 40 mismatch seeds of the phases bench at `CORNER`. `make phases-halfstep` repeats them with a 1 ps step. |
 | `make ring-noise` | The ring's phase-noise and jitter estimate at the corner. |
+| `make standby` | The model's wake after standbys of 10 µs to 30 ms at tt, ss and ff, for the longest standby after which relock holds (`doc/model.md`). |
+| `make bias-startup` | The time for VMID and the bias currents to settle after a supply ramp. |
+| `make crossings` | The pump, pfd, prescaler, oscillator and model benches at the four crossings of the corners, into `build/signoff/crossings` (`doc/crossings.md`). `make hold-clamp` gives the HOLD clamp's settling at ss and at ss and -40 °C. |
 | `make noise` | The jitter estimate at ss by source, and its plot `doc/plots/phase_noise_ss.png`. |
 | `make flow` | Runs `durix_ctrl` through the OpenROAD flow on the ASAP7 kit into `build/flow`. `make layout-plot` then draws `doc/plots/controller_layout.png`. |
 | `make logic` | Compiles `durix_ctrl` with Icarus. |
