@@ -242,6 +242,43 @@ three, so the true limit lies between the figure and the next step, which is giv
 
 After a longer standby, write recal with mode 1, which takes the cold-start path.
 
+## Margins with doubled wire loads
+
+Nothing analog is drawn, so every analog figure carries an estimated wire load of 0.15 fF on each local
+net. Doubling it shows how much room the design leaves for real parasitics. The prescaler rows and the
+loop at tt run with doubled wire load in CI (table above). The other figures come from `make wire2x`
+(oscillator and PFD at every corner) and `make loop-wire2x` (loop at ss and ff), on the cells with 96-fin
+starving devices, and `doc/margins.md` gives all of them with their runs.
+
+| Row | Limit | Kit load, worst corner | Doubled load, worst corner | Run |
+|---|---|---|---|---|
+| Highest frequency | at least 4.5 GHz | 4.848 GHz (ss) | 4.143 GHz (ss), missed | `make wire2x` |
+| Lowest frequency | at most 3.0 GHz | 1.504 GHz (ff) | 1.498 GHz (ff) | `make wire2x` |
+| Smallest band overlap | at least 30 % | 40.81 % (ss) | 43.12 % (ss) | `make wire2x` |
+| Prescaler fmax (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz (ss) | CI |
+| PFD reset pulse | at most 50 ps | 49.12 ps (ss) | 58.94 ps (ss), missed | `make wire2x` |
+| LATE wrong at ±100 and ±400 ps | 0 | 0 | 1 (ss), missed | `make wire2x` |
+| Hold error | at most 5 ps | see Performance (tt) | 5.20 ps (ss), 13.47 ps (ff) | `make loop-wire2x`, 150 ns |
+| Power | at most 13 mW | see Performance (tt) | 6.36 mW (ff) | `make loop-wire2x` |
+
+With doubled wire load you lose the top of the range at ss (N = 18 can't lock there), and the PFD's reset
+pulse and LATE delay at ss leave their windows. The hold errors at ss and ff come from runs that end
+inside the slow tail of the filter zero, and the fitted linear loop reads 4.1 and 9.2 ps over the same
+windows, so they measure the bench's window more than a lost margin.
+
+## Crossings
+
+The corners pair slow devices with hot and a low supply. `make crossings` also runs the block benches at
+ss and -40 °C (A), ff at 125 °C and 0.665 V (B), and ss and ff with R and C moved against the process (C
+and D), on the cells with 96-fin starving devices, and `doc/crossings.md` gives every figure with its run.
+The pump, PFD and prescaler meet every row at each crossing where they ran, and the HOLD clamp settles to
+10 mV in 355 ns at A, within the 612 ns that the band search allows. The loop gain stays within 9.0 % of
+typical at A and 6.5 % at B (model).
+
+At A the bias starves the ring, band 15 centres at 3.77 GHz and reaches 4.5 GHz only at the top of the
+control window, so at N = 18 the band search ends in cal_fail and LOCK never rises. Durix therefore
+supports 4.5 GHz only above about 0 °C at the slow corner. This is a known miss.
+
 ## Controller layout
 
 ![Controller layout](plots/controller_layout.png)
