@@ -276,8 +276,9 @@ The pump, PFD and prescaler meet every row at each crossing where they ran, and 
 typical at A and 6.5 % at B (model).
 
 At A the bias starves the ring, band 15 centres at 3.77 GHz and reaches 4.5 GHz only at the top of the
-control window, so at N = 18 the band search ends in cal_fail and LOCK never rises. Durix therefore
-supports 4.5 GHz only above about 0 °C at the slow corner. This is a known miss.
+control window, so at N = 18 the band search ends in cal_fail and LOCK never rises. At slow devices and -40 °C
+Durix therefore can't lock at 4.5 GHz. The coldest temperature at which it still can at ss has not been
+simulated. This is a known miss.
 
 ## Controller layout
 
