@@ -70,6 +70,22 @@ def reference_start(vdd, lead_ps=STEP_PS, jump=None, fb="fb", release="div_rst",
     ]
 
 
+def dut(codes):
+    """Static codes through 1 kohm, 6 fF on every phase, a controller input on LATE, and durix_pll."""
+    phases = " ".join(f"ph{i}" for i in range(8))
+    lines = [f"r{name} {'high' if level else 'low'} {name} 1k" for name, level in codes.items()]
+    lines += [f"cload{i} ph{i} 0 {LOAD}" for i in range(8)]
+
+    # Controller input on LATE
+    lines += ["nlatep lateload late vdd vdd pmos_lvt nfin=2 l=20n", "nlaten lateload late 0 0 nmos_lvt nfin=2 l=20n",
+              "cwire_lateload lateload 0 {wire}"]
+    return lines + [
+        f"xdut vdd 0 refclk {phases} fb late p0 p1 p2 s0 s1 s2",
+        "+ " + " ".join(f"bandt{i}" for i in range(15)),
+        "+ icp0 icp1 icp2 icp3 icp4 pump_en hold ph_en div_rst durix_pll",
+    ]
+
+
 def bench(vdd, band, vtune, stop, step, lead_ps=STEP_PS, jump=None, start=None):
     """The testbench around durix_pll: static codes through 1 kohm, 6 fF on every phase.
 
@@ -82,7 +98,6 @@ def bench(vdd, band, vtune, stop, step, lead_ps=STEP_PS, jump=None, start=None):
     codes |= {f"bandt{i}": int(i < band) for i in range(15)}
     codes |= {f"icp{i}": bit for i, bit in enumerate(bits(CODE, 5))}
     codes |= {"hold": 0, "ph_en": 1}
-    phases = " ".join(f"ph{i}" for i in range(8))
     lines = [
         f"vsup vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})",
         "vlow low 0 0",
@@ -91,16 +106,8 @@ def bench(vdd, band, vtune, stop, step, lead_ps=STEP_PS, jump=None, start=None):
         "rdivrst divrstsource div_rst 100",
         *reference_start(vdd, lead_ps, jump),
     ]
-    lines += [f"r{name} {'high' if level else 'low'} {name} 1k" for name, level in codes.items()]
-    lines += [f"cload{i} ph{i} 0 {LOAD}" for i in range(8)]
-
-    # Controller input on LATE
-    lines += ["nlatep lateload late vdd vdd pmos_lvt nfin=2 l=20n", "nlaten lateload late 0 0 nmos_lvt nfin=2 l=20n",
-              "cwire_lateload lateload 0 {wire}"]
+    lines += dut(codes)
     lines += [
-        f"xdut vdd 0 refclk {phases} fb late p0 p1 p2 s0 s1 s2",
-        "+ " + " ".join(f"bandt{i}" for i in range(15)),
-        "+ icp0 icp1 icp2 icp3 icp4 pump_en hold ph_en div_rst durix_pll",
         ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in start.items()) + f" v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0",
         ".save v(xdut.ref) v(fb) v(late) v(xdut.vtune) v(ph0) v(pump_en) i(vsup)",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",

@@ -41,7 +41,6 @@ def bench(vdd, band, vtune, stop, step):
     codes |= {f"bandt{i}": int(i < band) for i in range(15)}
     codes |= {f"icp{i}": bit for i, bit in enumerate(loop.bits(CODE, 5))}
     codes |= {"hold": 0}
-    phases = " ".join(f"ph{i}" for i in range(8))
     enable_ns = REF_PERIOD * 1e9 * 0.75 - LEAD_PS * 1e-3
 
     # Start the reference from the first release, as the loop bench does
@@ -65,14 +64,8 @@ def bench(vdd, band, vtune, stop, step):
         f"bphen phensource 0 V = {vdd} * (1 - {standby} + {align})",
         "rphen phensource ph_en 1k",
     ]
-    lines += [f"r{name} {'high' if level else 'low'} {name} 1k" for name, level in codes.items()]
-    lines += [f"cload{i} ph{i} 0 {loop.LOAD}" for i in range(8)]
-    lines += ["nlatep lateload late vdd vdd pmos_lvt nfin=2 l=20n", "nlaten lateload late 0 0 nmos_lvt nfin=2 l=20n",
-              "cwire_lateload lateload 0 {wire}"]
+    lines += loop.dut(codes)
     lines += [
-        f"xdut vdd 0 refclk {phases} fb late p0 p1 p2 s0 s1 s2",
-        "+ " + " ".join(f"bandt{i}" for i in range(15)),
-        "+ icp0 icp1 icp2 icp3 icp4 pump_en hold ph_en div_rst durix_pll",
         f".ic v(xdut.vctrl)={vtune:.6f} v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0",
         ".save v(xdut.ref) v(fb) v(xdut.ck) v(xdut.xdiv.out) v(div_rst) v(pump_en) v(xdut.vtune)",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
