@@ -46,18 +46,18 @@ run, from the run folder's first header to its last log.
 
 | PFD (`pfd`) | Limit | A | B | C | D |
 |---|---|---|---|---|---|
-| Pulses while RST is high (`rst_leak_pulses`) | 0 | 0 | 0 | – | 0 |
-| Reset pulse (`reset_pulse_ps`) | at most 50 ps | 39.2 ps | 38.3 ps | – | 29.2 ps |
-| LATE wrong at ±100 and ±400 ps (`late_errors`) | 0 | 0 | 0 | – | 0 |
-| LATE lag and lead chains | none | 314, 205 ps | 360, 235 ps | – | 233, 151 ps |
-| Wall time | | 243 s | 193 s | – | 235 s |
+| Pulses while RST is high (`rst_leak_pulses`) | 0 | 0 | 0 | 0 | 0 |
+| Reset pulse (`reset_pulse_ps`) | at most 50 ps | 39.2 ps | 38.3 ps | 49.1 ps | 29.2 ps |
+| LATE wrong at ±100 and ±400 ps (`late_errors`) | 0 | 0 | 0 | 0 | 0 |
+| LATE lag and lead chains | none | 314, 205 ps | 360, 235 ps | 433, 285 ps | 233, 151 ps |
+| Wall time | | 243 s | 193 s | 220 s | 235 s |
 
 | Prescaler (`prescaler`) | Limit | A | B | C | D |
 |---|---|---|---|---|---|
-| Ratio in /3 at 4.5 GHz, with 1x and 2x wire load | 2.99 to 3.01 | – | 3, 3 | – | 3, 3 |
-| Ratio in /4 at 4.5 GHz, with 1x and 2x wire load | 3.99 to 4.01 | – | 4, 4 | – | 4, 4 |
-| fmax, with 1x and 2x wire load (stretch) | at least 5.4 GHz | – | ≥ 20, ≥ 20 GHz | – | ≥ 20, ≥ 20 GHz |
-| Wall time, both wire loads | | – | 560 s | – | 516 s |
+| Ratio in /3 at 4.5 GHz, with 1x and 2x wire load | 2.99 to 3.01 | 3, 3 | 3, 3 | 3, 3 | 3, 3 |
+| Ratio in /4 at 4.5 GHz, with 1x and 2x wire load | 3.99 to 4.01 | 4, 4 | 4, 4 | 4, 4 | 4, 4 |
+| fmax, with 1x and 2x wire load (stretch) | at least 5.4 GHz | ≥ 20, 17.40 GHz | ≥ 20, ≥ 20 GHz | ≥ 20, 15.88 GHz | ≥ 20, ≥ 20 GHz |
+| Wall time, both wire loads | | 495 s | 560 s | 496 s | 516 s |
 
 Icp x R1 follows absolute temperature, as the beta multiplier sets it, and does not follow R. It is
 159 mV at A against 305 mV at B, so the loop gain at the crossings depends on how well the V-to-I
@@ -67,12 +67,12 @@ tracks the same current (see the loop gain below).
 
 | Oscillator (`oscillator`) | Limit | A | B | C | D |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 (`f_low_ghz`) | at most 3.0 GHz | 0.497 GHz | 1.71 GHz | – | – |
-| Highest frequency of band 15 (`f_high_ghz`) | at least 4.5 GHz | 4.507 GHz | 6.58 GHz | – | – |
-| Smallest overlap of adjacent bands (`overlap_min_pct`) | at least 30 % | 73.9 % | 46.9 % | – | – |
-| Band centred nearest 4.0 GHz, and its Kvco | none | band 15, 5.40 GHz/V | band 6, 2.44 GHz/V | – | – |
-| Start-up from a VDD ramp (`startup_ns`) | none | cut by the time-out | 2.23 ns | – | – |
-| CPU time | | stopped at 40 min (wall) | 1809 s | – | – |
+| Lowest frequency of band 0 (`f_low_ghz`) | at most 3.0 GHz | 0.497 GHz | 1.71 GHz | 1.22 GHz | 0.892 GHz |
+| Highest frequency of band 15 (`f_high_ghz`) | at least 4.5 GHz | 4.507 GHz | 6.58 GHz | 5.42 GHz | 5.70 GHz |
+| Smallest overlap of adjacent bands (`overlap_min_pct`) | at least 30 % | 73.9 % | 46.9 % | 39.2 % | 68.0 % |
+| Band centred nearest 4.0 GHz, and its Kvco | none | band 15, 5.40 GHz/V | band 6, 2.44 GHz/V | band 10, 2.40 GHz/V | band 11, 4.29 GHz/V |
+| Start-up from a VDD ramp (`startup_ns`) | none | cut by the time-out | 2.23 ns | 2.74 ns | 5.56 ns |
+| CPU time | | stopped at 40 min (wall) | 1809 s | 1137 s | 1131 s |
 
 At A the oscillator figures are the ones that the bench printed in its second run. That run took longer
 than the bench's 40 minutes, because its windows are longer at A, and signoff stopped it during the
