@@ -130,22 +130,22 @@ The model bench measures the ring, pump, PFD and divider at the crossing, fits t
 gives the linear loop's figures for N = 12 to 18, then runs cold start and wake at N = 12, 16 and 18.
 Every figure in this section comes from the model fitted to the schematic at the crossing named.
 
-| Model (`model`) | Limit | A | B |
-|---|---|---|---|
-| Smallest bandwidth, N = 12 to 18 (`bw_min_mhz`) | at least 6 MHz | 9.98 MHz | 10.84 MHz |
-| Largest bandwidth (`bw_max_mhz`) | at most 15 MHz | 13.81 MHz | 11.64 MHz |
-| Smallest phase margin (`pm_min_deg`) | at least 50° | 58.6° | 59.9° |
-| Loop gain apart from typical, N = 16 (`loop_gain_spread_pct`) | at most 15 % | 9.01 % | 6.47 % |
-| Icp x R1 x Kvco at N = 16 | none | 883 MHz | 758 MHz |
-| Cold start to LOCK, worst of N = 12, 16, 18 (`cold_start_us`) | at most 3 µs | none at N = 18 (cal_fail) | 1.67 µs |
-| Relock from standby to 5 ps (`relock_ns`) | at most 500 ns | 267 ns at N = 12, none at N = 18 | 197 ns |
-| Band and VTUNE - VMID at 4.0 GHz (N = 16) | | band 15, +0.042 V | band 6, -0.049 V |
-| Band and VTUNE - VMID at 4.5 GHz (N = 18) | | band 15, +0.129 V | band 7, +0.041 V |
-| Band 15 at VMID, and the divider's fmax | | 3.77 GHz, ≥ 5.18 GHz | 6.13 GHz, ≥ 7.56 GHz |
-| HOLD clamp resistance | | 5.99 kohm | 3.15 kohm |
-| CPU time | | 1322 s (wall) | 1142 s |
+| Model (`model`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Smallest bandwidth, N = 12 to 18 (`bw_min_mhz`) | at least 6 MHz | 9.98 MHz | 10.84 MHz | 8.69 MHz | 7.90 MHz |
+| Largest bandwidth (`bw_max_mhz`) | at most 15 MHz | 13.81 MHz | 11.64 MHz | 11.94 MHz | 11.68 MHz |
+| Smallest phase margin (`pm_min_deg`) | at least 50° | 58.6° | 59.9° | 57.2° | 60.2° |
+| Loop gain apart from typical, N = 16 (`loop_gain_spread_pct`) | at most 15 % | 9.01 % | 6.47 % | 5.96 % | 12.5 % |
+| Icp x R1 x Kvco at N = 16 | none | 883 MHz | 758 MHz | 762 MHz | 709 MHz |
+| Cold start to LOCK, worst of N = 12, 16, 18 (`cold_start_us`) | at most 3 µs | none at N = 18 (cal_fail) | 1.67 µs | 1.54 µs | 1.67 µs |
+| Relock from standby to 5 ps (`relock_ns`) | at most 500 ns | 267 ns at N = 12, none at N = 18 | 197 ns | 212 ns | 302 ns |
+| Band and VTUNE - VMID at 4.0 GHz (N = 16) | | band 15, +0.042 V | band 6, -0.049 V | band 10, -0.041 V | band 11, -0.010 V |
+| Band and VTUNE - VMID at 4.5 GHz (N = 18) | | band 15, +0.129 V | band 7, +0.041 V | band 12, -0.001 V | band 13, -0.006 V |
+| Band 15 at VMID, and the divider's fmax | | 3.77 GHz, ≥ 5.18 GHz | 6.13 GHz, ≥ 7.56 GHz | 5.05 GHz, ≥ 6.22 GHz | 5.01 GHz, ≥ 6.55 GHz |
+| HOLD clamp resistance | | 5.99 kohm | 3.15 kohm | 3.70 kohm | 4.30 kohm |
+| CPU time | | 1322 s (wall) | 1142 s | 741 s | 738 s |
 
-At B every model row is met, and signoff recorded the figures. At A the bench printed its linear-loop figures and the cold starts and wakes at N = 12 and 16, and then
+At B, C and D every model row is met, and signoff recorded the figures, except the 250 ns relock stretch at D (302 ns). The loop-gain spread at D is taken against the typical loop gain of the same cells, 810.4 MHz; the run itself printed 11.38 % against 799.9 MHz, the typical of the present cells, because the bench's constant changed while it ran. At A the bench printed its linear-loop figures and the cold starts and wakes at N = 12 and 16, and then
 stopped at N = 18, so signoff recorded no figure for any model row there. The figures in the A column are
 the ones that the bench printed before it stopped.
 
