@@ -273,7 +273,7 @@ ss and -40 °C (A), ff at 125 °C and 0.665 V (B), and ss and ff with R and C mo
 and D), on the cells with 96-fin starving devices, and `doc/crossings.md` gives every figure with its run.
 The pump, PFD and prescaler meet every row at each crossing where they ran, and the HOLD clamp settles to
 10 mV in 355 ns at A, within the 612 ns that the band search allows. The loop gain stays within 9.0 % of
-typical at A and 6.5 % at B (model).
+typical at A, 6.5 % at B, 6.0 % at C and 12.5 % at D, against the 15 % of its row (model).
 
 At A the bias starves the ring, band 15 centres at 3.77 GHz and reaches 4.5 GHz only at the top of the
 control window, so at N = 18 the band search ends in cal_fail and LOCK never rises. At slow devices and -40 °C
