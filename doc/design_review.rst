@@ -151,15 +151,17 @@ written. Three concern the controller, which is not built yet, so their rules ar
        clock edge after release, so the first FB edge follows a fixed count for each N (5 to 13 input
        edges, listed in ``doc/failures/divider.md``). The release delay for each N belongs to the
        controller.
-     - Scratch divider runs at tt with releases at four points of the clock period. Open: a short
-       transistor wake run, with durix_ctrl.
+     - ``divider`` wake_count_errors at every corner, and ``make loop-wake``: the whole transistor loop
+       through standby and the controller's release sequence at tt, whose first FB edge came on prescaler
+       edge 1, 0.48 VCO periods after the reference edge (``doc/bringup.md``).
    * - C4
      - At ss and 125 °C, 1 nA on about 12.6 pF moves VTUNE 79 mV in 1 ms, which is 6 % of 4 GHz, and
        relock from that takes about 700 ns. The relock bench wakes after only 10 µs.
      - Breaks relock after a long standby
      - Refresh the filter during standby by a brief resynchronisation and relock with the phases gated.
        The pump and hold gate leak far less than the budget (``pump`` leakage_na, 0.03 nA at ss).
-     - Open, with durix_ctrl: a ``model`` wake after a long standby, and one during a refresh.
+     - ``make standby``: relock within 500 ns up to at least 4.25 ms of standby at tt and ff and up to
+       4.25 ms at ss (model). No refresh is built, so the datasheet gives that limit.
 
 Findings on the first landing
 -----------------------------
