@@ -158,10 +158,11 @@ written. Three concern the controller, which is not built yet, so their rules ar
      - At ss and 125 °C, 1 nA on about 12.6 pF moves VTUNE 79 mV in 1 ms, which is 6 % of 4 GHz, and
        relock from that takes about 700 ns. The relock bench wakes after only 10 µs.
      - Breaks relock after a long standby
-     - Refresh the filter during standby by a brief resynchronisation and relock with the phases gated.
-       The pump and hold gate leak far less than the budget (``pump`` leakage_na, 0.03 nA at ss).
+     - No refresh is built. The pump and hold gate leak far less than the budget (``pump`` leakage_na,
+       0.03 nA at ss), and the datasheet gives the longest standby after which relock holds, with recal
+       for a longer one. A refresh by a brief resynchronisation with the phases gated stays open.
      - ``make standby``: relock within 500 ns up to at least 4.25 ms of standby at tt and ff and up to
-       4.25 ms at ss (model). No refresh is built, so the datasheet gives that limit.
+       4.25 ms at ss (model).
 
 Findings on the first landing
 -----------------------------
