@@ -7,9 +7,9 @@ from durix import model, sim
 
 LEVELS = ["ring.sp", "divider.sp"]
 
-# Icp x R1 x Kvco at N = 16 and typical, from this bench at tt with the 1920-fin starving devices (model
-# fitted to the schematic)
-TYPICAL_LOOP_GAIN_HZ = 799.857e6
+# Icp x R1 x Kvco at N = 16 and typical: 900.429 MHz from this bench at tt with R1 at 10 kohm (model fitted
+# to the schematic), times 0.9 for R1 at 9 kohm
+TYPICAL_LOOP_GAIN_HZ = 810.386e6
 LOOP_GAIN_RATIO = 16
 
 
