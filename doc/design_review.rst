@@ -325,7 +325,9 @@ These come from the cycles, phases, model and standby benches, the doubled-wire 
      - Each stage's unequal pull-up and pull-down starving currents move the even phases against the odd
        ones, which gave about 1 ps of the sigma of a spacing with 96-fin starving devices.
      - Breaks phase_spacing
-     - Starving devices of 1920 fins, with the V-to-I's references scaled to keep the 6:1 mirror.
+     - Open. Starving devices of 1920 fins, with the V-to-I's references scaled to keep the 6:1 mirror,
+       met the row (2.04, 1.78, 2.48 ps) but the model then lost lock at ss and the bias's jitter grew to
+       2.86 ps, so the cells keep 96 fins.
      - ``phases`` spacing_3sigma_ps; ``doc/attempts/phase_spacing_1.md`` and ``_2.md``.
    * - V1
      - With the V-to-I's tuning legs stuck on, band 15 at the window's bottom gave fewer than two edges in

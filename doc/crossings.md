@@ -14,8 +14,6 @@ corners never show. Each block's shortest bench is meant to run once at every cr
 | C | ss | 125 °C | 0.665 V | 0.8 | `--corner ss --at rscale=0.8 --at cscale=0.8` |
 | D | ff | -40 °C | 0.735 V | 1.2 | `--corner ff --at rscale=1.2 --at cscale=1.2` |
 
-Every run here was made on the cells with 96-fin starving devices in the ring, before they grew to 1920 fins (`doc/phases.md`). The pump, PFD and prescaler cells are unchanged since.
-
 ## Running the crossings
 
 `make crossings` runs the pump, pfd, prescaler, oscillator and model benches at A to D, one simulation

@@ -247,8 +247,7 @@ After a longer standby, write recal with mode 1, which takes the cold-start path
 Nothing analog is drawn, so every analog figure carries an estimated wire load of 0.15 fF on each local
 net. Doubling it shows how much room the design leaves for real parasitics. The prescaler rows and the
 loop at tt run with doubled wire load in CI (table above). The other figures come from `make wire2x`
-(oscillator and PFD at every corner) and `make loop-wire2x` (loop at ss and ff), on the cells with 96-fin
-starving devices, and `doc/margins.md` gives all of them with their runs.
+(oscillator and PFD at every corner) and `make loop-wire2x` (loop at ss and ff), and `doc/margins.md` gives all of them with their runs.
 
 | Row | Limit | Kit load, worst corner | Doubled load, worst corner | Run |
 |---|---|---|---|---|
@@ -270,7 +269,7 @@ windows, so they measure the bench's window more than a lost margin.
 
 The corners pair slow devices with hot and a low supply. `make crossings` also runs the block benches at
 ss and -40 °C (A), ff at 125 °C and 0.665 V (B), and ss and ff with R and C moved against the process (C
-and D), on the cells with 96-fin starving devices, and `doc/crossings.md` gives every figure with its run.
+and D), and `doc/crossings.md` gives every figure with its run.
 The pump, PFD and prescaler meet every row at each crossing where they ran, and the HOLD clamp settles to
 10 mV in 355 ns at A, within the 612 ns that the band search allows. The loop gain stays within 9.0 % of
 typical at A, 6.5 % at B, 6.0 % at C and 12.5 % at D, against the 15 % of its row (model).

@@ -16,8 +16,6 @@ which come from the model's fitted linear loop. Each schematic figure comes from
 | `make wire2x` | The oscillator and pfd benches with doubled wire load at tt, ss and ff, on the cells and benches of that commit. |
 | `make loop-wire2x` | The loop bench with doubled wire load at ss and ff, with the 150 ns of settling that the CI run also uses. |
 
-The ring's starving devices have since grown from 96 to 1920 fins (`doc/phases.md`). That change keeps the stage current, and at tt it raised the bottom of band 0 from 0.995 to 1.208 GHz and the top of band 15 from 5.80 to 5.86 GHz (phases and oscillator attempt runs in `doc/attempts/phase_spacing_2.md`), so the oscillator and loop figures here stand for the present cells only approximately. The PFD and prescaler cells are unchanged.
-
 The margin of a figure is its distance from the limit, positive while the row is met. The tables give
 the margin change, which is the margin with doubled wire load less the margin with the kit's load. A
 negative change means that margin was lost.

@@ -78,31 +78,26 @@ were at most 0.04 ps after 0.75 ns.
 
 ## Larger starving devices
 
-The figures in the Results table are from ring stages whose starving devices M1 and M2 had 96 fins. With
-1920 fins on each, and the V-to-I's starving references M57, M58 and M59 at 11520 fins so that the 6:1
-mirror ratio and the stage current stay as they were, the `phases` bench on the schematic gave the
-figures below. The phases bench at ss has not been run on these cells.
-
-| Corner | Band, VTUNE | spacing_3sigma_ps | Unscaled | Systematic | Largest sigma | Period over seeds | CPU time |
-|---|---|---|---|---|---|---|---|
-| tt (0.70 V, 25 C) | 10, 0.3427 V | 2.04 ps | 2.01 ps | 0.15 ps | 0.65 ps | 232 to 251 ps | 1285 s |
-| ff (0.735 V, -40 C) | 6, 0.3497 V | 2.48 ps | 2.43 ps | 0.20 ps | 0.77 ps | 229 to 250 ps | 1355 s |
+The figures in the Results table are from the cells as they stand, whose ring stages have 96-fin
+starving devices M1 and M2. With 1920 fins on each, and the V-to-I's starving references M57, M58 and M59
+at 11520 fins so that the 6:1 mirror ratio and the stage current stay as they were, the `phases` bench on
+the schematic gave 2.04, 1.78 and 2.48 ps at tt, ss and ff in a whole signoff run, which meets the row.
+The same run lost the model's relock at ss and the jitter stretch, so the cells were returned to 96 fins.
+The records "Phase spacing, attempt 1" and "Phase spacing, attempt 2" give both attempts and that run.
 
 Most of a starving device's error takes one form. The edge that raises the even phases is pulled down in
 stages 1 and 3 and up in stages 2 and 4, and the edge that raises the odd phases the other way round, and
 only the keepers hold the two edges half a period apart. A stage whose source and sink are unequal makes
 one edge faster than the other, so the even phases move against the odd ones and adjacent spacings err in
 opposite directions. A shift common to every stage cancels, which is why the V-to-I adds almost nothing.
-The records "Phase spacing, attempt 1" and "Phase spacing, attempt 2" give the runs at 480 and 1920 fins.
 
 ## What the figure needs
 
-With 96 fins the ring stages' starving devices (M1 and M2) set most of the sigma at tt. At ff, with their
-shifts drawn for 480 fins at their present size and bias, the bench script gave 2.45 ps against 4.57 ps,
-in a scratch run on the cells of the ff run. Five times their fins gave 2.99 ps at tt, which left no
-margin, so they now have twenty times their fins. The phase buffer's input devices were given eight times
-their fins. With 1920-fin starving devices, the part of the sigma that does not alternate (0.40 to 0.51
-ps a spacing at tt) is the larger, and the earlier scratch runs put most of it in the phase buffers and
-the ring's inverters. The tap buffers and the band banks add less than 0.02 ps each. The scratch runs
-that varied one group of devices at a time are under "Phase buffers and starving devices over their
-share" in Phase spacing failures.
+With 96 fins the ring stages' starving devices (M1 and M2) set most of the sigma at tt. Five times their
+fins gave 2.99 ps at tt, which left no margin, and twenty times gave 2.04 ps. With 1920-fin starving
+devices, the part of the sigma that does not alternate (0.40 to 0.51 ps a spacing at tt) is the larger,
+and the earlier scratch runs put most of it in the phase buffers and the ring's inverters. The tap
+buffers and the band banks add less than 0.02 ps each. The phase buffer's input devices have eight times
+their original fins. The scratch runs that varied one group of devices at a time are under "Phase buffers
+and starving devices over their share" in Phase spacing failures. Larger starving devices can only stay
+once the loss of lock at ss that they bring is understood.

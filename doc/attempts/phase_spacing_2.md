@@ -71,3 +71,30 @@ run after the ff run, meets the range and overlap rows. The phases and oscillato
 run in the time available, and neither were the ring_noise, noise, loop, cycles and divider benches,
 which all see the larger VBN and VBP capacitance and the lower starving overdrive. No third attempt was
 made, because this one meets the row at the two corners that failed.
+
+## Whole run and outcome
+
+One whole `signoff run --release` on a clean clone of commit 1c590b2, which carried these cells, gave the
+figures below (schematic, or model fitted to the schematic where marked).
+
+| Figure | tt | ss | ff | 96-fin cells, CI run of 098ab64 |
+|---|---|---|---|---|
+| spacing_3sigma_ps | 2.04 ps | 1.78 ps | 2.48 ps | 4.00, 2.96, 4.78 ps |
+| f_low_ghz, f_high_ghz | 1.208, 5.858 GHz | 0.925, 5.135 GHz | 1.793, 6.967 GHz | 0.995 to 1.504, 4.848 to 6.997 GHz |
+| relock_ns (model) | 283.1 ns | at least 560 ns, over 500 | 184.1 ns | 267.0, 313.4, 173.0 ns |
+| loop_gain_spread_pct (model) | 0.00 % | 4.33 % | 13.88 % | 0.00, 2.55, 8.70 % |
+| agreement_pct (cycles) | 11.39 % | 7.78 % | 22.10 % | |
+| hold_error_ps, power (loop) | 3.63 ps, 5.27 mW | | | 2.97 ps, 5.01 mW |
+| ring_jitter_ps (estimate) | | 3.26 ps | | 2.98 ps |
+| jitter_ps (estimate) | | 4.49 ps, bias 2.86 ps | | 3.67 ps, bias 1.80 ps |
+
+At ss the model locked after its cold start and then set LOL about 340 ns later, with the window count at
+38 against 32, while VTUNE stayed at VMID + 0.036 V and FB stayed within 2 ps of REF. Every wake at ss then
+restarted the search, so relock read the whole 560 ns window. The cause was not found. With the 96-fin
+cells and the same scripts the model bench at ss relocked in 313.4 ns (`signoff sim` at ss with the
+scripts of this release and the two cells returned to 96 and 576 fins). The bias's share of the jitter grew from 1.80
+to 2.86 ps, almost all through the V-to-I's 11520-fin references, which now sit in weak inversion, so the
+4 ps stretch goal is lost.
+
+The cells were therefore returned to 96-fin starving devices and 576-fin references. The row stays unmet,
+and this attempt shows that it can be met at the cost of the relock at ss and the jitter stretch.
