@@ -91,6 +91,17 @@ def main():
         print(f"running the model at N = {n}: cold start, then {len(model.WAKE_PHASES)} standby and wake cycles, "
               f"{step * 1e12:g} ps steps", flush=True)
         (ref, fb, changes), marks, cpu = model.run_model(fit, n, sim.folder() / f"model_n{n}", step)
+
+        # Judge a loop that never locks by its bounds, so that its rows fail on their figures
+        timeout = model.lock_timeout(marks)
+        if timeout is not None:
+            cold[n] = timeout
+            window = model.WAKE_CYCLES * model.REF_PERIOD
+            relock |= {(n, phase): window for phase in model.WAKE_PHASES}
+            print(f"model: N = {n}, LOCK never rose within {timeout * 1e6:.3f} us, so the cold start is at least "
+                  f"that and every wake is counted as the whole {window * 1e9:.0f} ns window, run CPU {cpu:.0f} s",
+                  flush=True)
+            continue
         cold[n] = model.cold_start_time(marks, changes)
         state = model.locked_state(changes, 0.0)
         band = model.thermometer_band(state["bandt"])

@@ -697,6 +697,17 @@ def cold_start_time(marks, changes):
     return locked - starts[0]
 
 
+def lock_timeout(marks):
+    """Time from the release of reset to the sequence's timeout mark, or None when LOCK rose in time."""
+    starts = [time for mark, time in marks if mark == "reset"]
+    stops = [time for mark, time in marks if mark == "timeout"]
+    if not stops:
+        return None
+    if len(starts) != 1 or len(stops) != 1 or stops[0] <= starts[0]:
+        raise FitError(f"the sequence has {len(starts)} resets and {len(stops)} timeouts out of order")
+    return stops[0] - starts[0]
+
+
 def wake_windows(marks):
     """[(wake time, end of its window)] from the sequence marks: each wake runs to the next mark."""
     windows = []

@@ -605,3 +605,19 @@ def test_wake_relock_reads_a_late_slip_as_the_whole_window():
         assert not settled
         assert first == pytest.approx(100 * PS)
         assert relock == pytest.approx(stop - wake)
+
+
+def test_lock_timeout_gives_time_from_reset():
+    marks = [("reset", 10e-9), ("timeout", 3210e-9), ("end", 3300e-9)]
+    assert model.lock_timeout(marks) == pytest.approx(3200e-9)
+
+
+def test_lock_timeout_is_none_when_lock_rose():
+    assert model.lock_timeout([("reset", 10e-9), ("lock", 1500e-9), ("standby", 2000e-9)]) is None
+
+
+def test_lock_timeout_fails_on_marks_out_of_order():
+    with pytest.raises(model.FitError):
+        model.lock_timeout([("timeout", 5e-9), ("reset", 10e-9)])
+    with pytest.raises(model.FitError):
+        model.lock_timeout([("timeout", 3000e-9)])
