@@ -21,14 +21,17 @@ wake from the reference clock.
 ## Results
 
 The table gives every row of the specification and the project's own rows, at tt (0.70 V, 25 °C), ss
-(0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). Every figure is the one that
-the run of `.ci/run` on a clean clone printed, on 2026-12-21 on a machine of 8 cores, for commit 098ab64,
-whose cells, benches and scripts this release keeps unchanged. The analog blocks are schematics,
-since nothing analog is drawn on the kit, and the source column says whether a figure comes from the
-schematic, from the behavioural model fitted to it at the same corner, or from the controller's routed
-layout. Jitter figures are estimates from device noise and simulated sensitivities, with BSIM-CMG's
-default flicker coefficients because the kit's model cards carry none. A dash marks a row set at fewer
-corners.
+(0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). The cells of this release are
+those of commit 098ab64, and every figure is the one that the run of `.ci/run` on a clean clone of that
+commit printed (2026-12-21, on a machine of 8 cores), except the four rows of the cycles bench. Those come
+from `signoff sim signoff/durix.toml cycles` at each corner on the same cells with this release's cycles
+bench, which starts the model from the transistors' state (`doc/cycles.md`). The divider bench of this
+release, which releases every N in one deck, gave 0 and 0 at every corner in the same way
+(`doc/divider.md`). The analog blocks are schematics, since nothing analog is drawn on the kit, and the
+source column says whether a figure comes from the schematic, from the behavioural model fitted to it at
+the same corner, or from the controller's routed layout. Jitter figures are estimates from device noise
+and simulated sensitivities, with BSIM-CMG's default flicker coefficients because the kit's model cards
+carry none. A dash marks a row set at fewer corners.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -46,10 +49,10 @@ corners.
 | Transistor loop hold error at 4.0 GHz | at most 5 ps | 2.97 ps | – | – | `loop`, schematic |
 | Same, doubled wire load | at most 5 ps | 2.37 ps | – | – | `loop`, schematic |
 | Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.01 mW | – | – | `loop`, schematic |
-| Behavioural settling hold error | at most 5 ps | 1.28 ps | 0.206 ps | 1.50 ps | `cycles`, model |
+| Behavioural settling hold error | at most 5 ps | 1.09 ps | 0.20 ps | 1.18 ps | `cycles`, model |
 | Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | `cycles`, schematic |
-| Reference spur at 4.0 GHz | at most -35 dBc | -51.50 dBc | -52.32 dBc | -60.01 dBc | `cycles`, schematic |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 23.59 % | 34.66 % | 15.66 % | `cycles`, model and schematic |
+| Reference spur at 4.0 GHz | at most -35 dBc | -51.29 dBc | -52.20 dBc | -51.96 dBc | `cycles`, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 12.9 % | 4.4 % | 22.0 % | `cycles`, model and schematic |
 | Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.54 µs | 1.74 µs | 1.54 µs | `model`, model |
 | Relock from standby to 5 ps | at most 500 ns | 267.0 ns | 313.4 ns | 173.0 ns | `model`, model |
 | Relock (stretch) | at most 250 ns | 267.0 ns | 313.4 ns | 173.0 ns | `model`, model |

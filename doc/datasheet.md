@@ -139,14 +139,15 @@ cold-start path instead.
 
 ## Performance
 
-Every figure below is the one that the run of `.ci/run` on a clean clone of this release printed
-(commit 098ab64 on 2026-12-21, on a machine of 8 cores, whose cells, benches and scripts this release
-keeps unchanged), at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives
--20 %). The margin is the distance to the limit at the worst corner. The analog blocks are schematics with
-the kit's wire load on every local net, since nothing analog is drawn. Figures marked model come from the
-behavioural model fitted at the same corner to the blocks' own benches, and jitter figures are estimates
-from device noise and simulated sensitivities, with BSIM-CMG's default flicker coefficients because the
-kit's model cards carry none.
+The cells of this release are those of commit 098ab64, and every figure below is the one that the run of
+`.ci/run` on a clean clone of that commit printed (2026-12-21, on a machine of 8 cores), except the four
+rows of the cycles bench, which come from `signoff sim signoff/durix.toml cycles` at each corner with this
+release's cycles bench on the same cells (`doc/cycles.md`). The figures are at tt (0.70 V, 25 °C), ss
+(0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). The margin is the distance to
+the limit at the worst corner. The analog blocks are schematics with the kit's wire load on every local
+net, since nothing analog is drawn. Figures marked model come from the behavioural model fitted at the
+same corner to the blocks' own benches, and jitter figures are estimates from device noise and simulated
+sensitivities, with BSIM-CMG's default flicker coefficients because the kit's model cards carry none.
 
 | Row | Limit | tt | ss | ff | Margin | Source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -164,10 +165,10 @@ kit's model cards carry none.
 | Transistor loop hold error at 4.0 GHz | at most 5 ps | 2.97 ps | – | – | 2.03 ps | loop bench, schematic |
 | Same, doubled wire load | at most 5 ps | 2.37 ps | – | – | 2.63 ps | loop bench, schematic |
 | Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.01 mW | – | – | 7.99 mW | loop bench, schematic |
-| Behavioural settling hold error | at most 5 ps | 1.28 ps | 0.206 ps | 1.50 ps | 3.50 ps | cycles bench, model |
+| Behavioural settling hold error | at most 5 ps | 1.09 ps | 0.20 ps | 1.18 ps | 3.82 ps | cycles bench, model |
 | Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | met | cycles bench, schematic |
-| Reference spur at 4.0 GHz | at most -35 dBc | -51.50 dBc | -52.32 dBc | -60.01 dBc | 16.50 dB | cycles bench, schematic |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 23.59 % | 34.66 % | 15.66 % | unmet by 14.66 % | cycles bench, model and schematic |
+| Reference spur at 4.0 GHz | at most -35 dBc | -51.29 dBc | -52.20 dBc | -51.96 dBc | 16.29 dB | cycles bench, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 12.9 % | 4.4 % | 22.0 % | unmet by 2.0 % | cycles bench, model and schematic |
 | Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.54 µs | 1.74 µs | 1.54 µs | 1.26 µs | model bench, model |
 | Relock from standby to 5 ps | at most 500 ns | 267.0 ns | 313.4 ns | 173.0 ns | 186.6 ns | model bench, model |
 | Relock (stretch) | at most 250 ns | 267.0 ns | 313.4 ns | 173.0 ns | unmet by 63.43 ns | model bench, model |
@@ -296,9 +297,8 @@ These come from the flow's own reports of the run in `doc/flow.md`.
 
 | Row | Figure | Reason |
 |---|---|---|
-| Adjacent phase spacing at 3 sigma | 4.00 ps at tt, 4.78 ps at ff, against 3 ps | The ring stages' starving devices give most of the sigma of a spacing and need about five times their fins. |
-| Model against transistors | 23.6 % at tt, 34.7 % at ss, against 20 % | The transistors halve a 30 ps step more slowly than the model (20.4 ns against 15.6 ns at tt). The cause is not yet found. |
+| Adjacent phase spacing at 3 sigma | 4.00 ps at tt, 4.78 ps at ff, against 3 ps | The ring stages' starving devices give most of the sigma of a spacing. With 1920 fins they met the row (2.04, 1.78 and 2.48 ps), but the model then lost lock at ss and the bias's jitter rose to 2.86 ps, so they keep 96 fins (`doc/phases.md`). |
+| Model against transistors | 22.0 % at ff, against 20 % | The transistors fall about 15 % faster after the 30 ps step than the model at ff, which is not yet explained (`doc/cycles.md`). |
 | Relock (stretch) | 267 ns at tt, 313 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period. |
-
-The doubled-wire margins at ss and ff and the crossings (slow and cold, fast and hot at 0.665 V, and
-passives against transistors) have not been characterised yet.
+| 4.5 GHz at ss and -40 °C | band 15 reaches 4.507 GHz at the window's top, and N = 18 ends in cal_fail | The bias's current falls with temperature and starves the ring (`doc/crossings.md`). |
+| Doubled wire load at ss | 4.143 GHz top of range, 58.94 ps PFD reset pulse | The top bands and the PFD's delays have too little margin for twice the kit's wire load (`doc/margins.md`). |
