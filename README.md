@@ -98,18 +98,31 @@ routed GDS (`doc/flow.md`). Five faults are planted, each a patch that signoff a
 prescaler's MUX select inverted (aimed at `prescaler_div3`), the band search keeping the band farther from
 32 counts (aimed at `logic_bench`), the pump's bit-4 legs drawn at twice their size (aimed at
 `bandwidth_high`), the controller's clock period written in ns in an SDC that is in ps (aimed at
-`flow_setup`) and the V-to-I's tuning legs left on as in band 0 (aimed at `phase_margin`). The last is not
-caught yet, because with it the model bench's band measurement at tt stops before the row is judged, so it
-stands in `signoff/pending`.
+`flow_setup`) and the V-to-I's tuning legs left on as in band 0 (aimed at `bandwidth_high`). With the last
+the model bench measures band ends that give few edges over more periods, and a loop that never locks is
+judged by its bounds, so the bench reads 28.5, 27.6 and 26.6 MHz of bandwidth at tt, ss and ff on a
+patched copy (`signoff sim`, model fitted to the schematic).
 
 These rows are not met and stand in `signoff/pending` with their reasons:
-- Phase spacing at tt and ff. The ring stages' starving devices give most of the sigma of a spacing and
-  need about five times their fins (`doc/phases.md`).
-- Model agreement at tt and ss. The transistors halve the 30 ps step more slowly than the model, and the
-  cause is not yet found (`doc/cycles.md`).
+- Phase spacing at tt and ff. The ring stages' starving devices give most of the sigma of a spacing. With
+  1920 fins they met the row in a whole run, but the model then lost lock at ss, so they keep 96 fins
+  (`doc/phases.md`).
+- Model agreement at ff, 22.0 % against 20 %. The model now starts from the transistors' state, which
+  brought tt and ss within the row (`doc/cycles.md`).
 
-The margins with doubled wire loads at every corner, the crossings and the release run are not done yet,
-and are listed there too.
+The margins with doubled wire loads are in `doc/margins.md` and the crossings of the corners in
+`doc/crossings.md`. Their misses stand in `signoff/pending` as open cases.
+
+`signoff run signoff/durix.toml --release` was run once, on a clean clone of commit 1c590b2 after
+`make all test` (476 tests passed), from 06:15 to 08:14 on 2026-12-21. That commit carried ring stages with
+1920-fin starving devices, which this release has returned to 96 fins. Its last line was
+`SIGNOFF FAIL durix (not signed off): 1 passed; failed: spec, faults`, with lock passed, spec 35 of 37
+items passed in 4775 s and faults 5 of 6 in 2302 s. The two spec items that failed were relock at ss
+(560 ns against 500 ns, because the model set LOL in lock with those cells) and model_agreement at ff
+(22.1 % against 20 %, on the open list). Every planted fault was caught, so the fault item that failed was
+the open-list row of the V-to-I fault, which covered nothing and has since been removed. With the cells
+returned, a model bench at ss relocked in 313.4 ns. No run has been made with `--release` on the cells of
+this release, and the release bars can't pass while `signoff/pending` holds rows.
 
 ## Running it
 
