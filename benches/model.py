@@ -13,8 +13,6 @@ TYPICAL_LOOP_GAIN_HZ = 810.386e6
 LOOP_GAIN_RATIO = 16
 
 
-
-
 def main():
     corner, vdd, temp, params = sim.corner()
     rscale, cscale = params.get("rscale", 1.0), params.get("cscale", 1.0)

@@ -20,14 +20,7 @@ def main():
     print(f"standby bench at {corner}: VDD {vdd} V, {temp} C, rscale {rscale}, cscale {cscale}", flush=True)
 
     # Measure the blocks as the model bench does, with window ends only around N = 12
-    target = RATIO * model.REF_HZ
-    print(f"measuring {model.BANDS} bands at VMID, then the window ends of the bands around "
-          f"{target * 1e-9:.2f} GHz and band 15", flush=True)
-    table = model.measure_bands([target])
-    pump = model.measure_pump(model.PUMP_CODES)
-    pfd = model.measure_pfd_timing()
-    timing = model.measure_divider(ratios=(LOOP_GAIN_RATIO,))
-    print(f"  {len(table)} oscillator points, CPU so far {model.cpu_seconds():.0f} s", flush=True)
+    table, pump, pfd, timing = model.measure_blocks(LOOP_GAIN_RATIO, [RATIO * model.REF_HZ])
 
     # Fit the model as the model bench does
     bands, borrowed = model.fit_bands_sparse(table)

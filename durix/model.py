@@ -911,11 +911,14 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def measure_blocks(ratio=16):
-    """Block measurements on the schematic at this corner, with the divider at N = ratio alone."""
-    targets = [n * REF_HZ for n in RATIOS]
+def measure_blocks(ratio=16, targets=None):
+    """Block measurements on the schematic at this corner, with the divider at N = ratio alone.
+
+    The window ends are measured for the bands around each target frequency, by default every N's.
+    """
+    targets = targets or [n * REF_HZ for n in RATIOS]
     print(f"measuring {BANDS} bands at VMID, then the window ends of the bands around "
-          f"{RATIOS[0] * REF_HZ * 1e-9:.2f} to {RATIOS[-1] * REF_HZ * 1e-9:.2f} GHz and band 15",
+          f"{min(targets) * 1e-9:.2f} to {max(targets) * 1e-9:.2f} GHz and band 15",
           flush=True)
     table = measure_bands(targets)
     print(f"  {len(table)} oscillator points, CPU so far {cpu_seconds():.0f} s", flush=True)
