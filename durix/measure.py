@@ -236,6 +236,13 @@ def edges_in_reset(edges, rises, falls, start, stop):
     return np.array([np.count_nonzero((edges >= max(rise, start)) & (edges <= fall)) for rise, fall in zip(rises, ends)])
 
 
+def nearest_edges(ref, fb):
+    """Index of the nearest FB edge to each REF edge, the earlier one on a tie; both arrays increasing."""
+    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    return np.where(np.abs(fb[before] - ref) <= np.abs(fb[after] - ref), before, after)
+
+
 def phase_error(ref_edges, fb_edges):
     """For each REF edge, the nearest FB edge minus the REF edge (positive when FB lags).
 
@@ -245,11 +252,7 @@ def phase_error(ref_edges, fb_edges):
     """
     ref = _increasing(ref_edges, "ref_edges", 1)
     fb = _increasing(fb_edges, "fb_edges", 1)
-
-    # Pick the nearer of the FB edges on either side
-    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
-    before = np.clip(after - 1, 0, fb.size - 1)
-    nearest = np.where(np.abs(fb[before] - ref) <= np.abs(fb[after] - ref), before, after)
+    nearest = nearest_edges(ref, fb)
 
     # Reject shared FB edges
     shared = np.flatnonzero(np.diff(nearest) == 0)

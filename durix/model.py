@@ -661,10 +661,7 @@ def after_slip(ref, fb):
     fb = measure._increasing(fb, "FB edges", 1)
     if not ref.size:
         return ref
-    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
-    before = np.clip(after - 1, 0, fb.size - 1)
-    nearest = np.where(np.abs(fb[before] - ref) <= np.abs(fb[after] - ref), before, after)
-    shared = np.flatnonzero(np.diff(nearest) == 0)
+    shared = np.flatnonzero(np.diff(measure.nearest_edges(ref, fb)) == 0)
     return ref[shared[-1] + 2:] if shared.size else ref
 
 
