@@ -19,7 +19,6 @@ LOAD = "6f"
 
 # Release timing
 SETTLE = 1e-9
-POINT_SETTLE = 0.25e-9
 LATENCY = 0.15e-9
 SLOW = 0.97
 HELD_FROM = 0.5e-9
@@ -131,16 +130,12 @@ def survey(points, stem):
         wanted.append((FASTEST_BAND, tuning.WINDOW))
 
     # Give each point a short settle and about two and a half periods
-    windows, start = [], 0.0
-    for index, (band, offset) in enumerate(wanted):
-        begin = start + (SETTLE if index == 0 else POINT_SETTLE)
-        end = begin + (tuning.PERIODS + 0.5) / (tuning.MARGIN * tuning.guess_hz(band, offset))
-        windows.append((band, offset, start, begin, end))
-        start = end
+    windows = tuning.schedule(wanted, first_settle=SETTLE)
+    stop = windows[-1][4]
 
     bands = [(start, band) for band, _, start, _, _ in windows]
     vtune = [(start, vdd / 2 + offset) for _, offset, start, _, _ in windows]
-    deck = testbench(start, MAX_STEP, [(0.0, 1)], [(0.0, 16)], bands, vtune)
+    deck = testbench(stop, MAX_STEP, [(0.0, 1)], [(0.0, 16)], bands, vtune)
     found = edges(stem, deck)
     for band, offset, _, begin, end in windows:
         inside = found["ck"][(found["ck"] >= begin) & (found["ck"] <= end)]

@@ -36,13 +36,13 @@ def guess_hz(band, offset):
     return slow * (CENTRE_GHZ + STEP_GHZ * band + KVCO_GHZ_PER_V * offset) * 1e9
 
 
-def schedule(points, periods=PERIODS):
+def schedule(points, periods=PERIODS, first_settle=FIRST_SETTLE):
     """(band, offset, start, measure_from, stop) for each point, in the order given."""
     if periods < 1:
         raise ValueError(f"a window needs at least one period, not {periods}")
     segments, start = [], 0.0
     for index, (band, offset) in enumerate(points):
-        settle = FIRST_SETTLE if index == 0 else SETTLE
+        settle = first_settle if index == 0 else SETTLE
         length = (periods + 0.5) / (MARGIN * guess_hz(band, offset))
         segments.append((band, offset, start, start + settle, start + settle + length))
         start += settle + length
