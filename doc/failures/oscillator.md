@@ -80,3 +80,12 @@ The drawn V-to-I gave these figures, each from one `signoff sim` run on the sche
 The loop gain now holds within 3.3 % of typical at ss and ff. The bandwidth at ff still reaches 15.22 MHz at N = 12, against the specification's 15 MHz, because bands 2 and 3 carry legs that the overlap at ss needs and so give the highest Kvco at ff (5.43 GHz/V). Cutting legs 2 and 3 by about 6 % should bring it under 15 MHz, at some cost to the overlap at ss, and has not been simulated.
 
 At the crossings only one scratch band run was made. At ss and -40 C the centre current falls with the VMID branch's overdrive, so bands 8 to 11 centre at only 2.59 to 3.39 GHz and 4.0 GHz lies in band 13 or above, outside the bands that run covered. At ff, 125 C and 0.665 V the centre current rises instead, bands 6 to 9 centre at 4.74 to 5.79 GHz, and 4.0 GHz lies in band 5 or below, again outside the run. The loop gain at both crossings is therefore not known, and neither is whether 4.5 GHz stays one band inside the range at ss and -40 C. These were scratch runs of `durix.tuning.curves` with the 20 ns settle (schematic), 264 s and 258 s of ngspice CPU time.
+
+## Tuning windows too short at ss and -40 C
+
+The oscillator bench at ss and -40 C stopped because the window for band 8 at VMID - 0.13 V held one PH0
+edge. `durix.tuning` sized every slow window for 0.8 of the typical band line, but the bias's current
+falls with temperature and the ring ran at 0.47 of typical there. The windows are now sized for 0.45 of
+typical at ss below 0 C, and the decks at tt, ss and ff are unchanged (`make crossing-A-oscillator`,
+schematic). At the same crossing band 15 reaches 4.507 GHz only at the window's top, so N = 18 ends the
+band search in cal_fail. That miss is open (`doc/crossings.md`).

@@ -36,3 +36,13 @@ Bias and V-to-I mismatch moved the free-running period from 203 ps to 300 ps ove
 ## Measuring window too short for slow seeds
 
 Seed 139 at tt ran at a period over 275 ps, and the run held only four PH0 edges after the settling time, so the measurement raised an error and the bench failed. Every seed now runs for 1.4 times the target period per measured cycle.
+
+## Larger starving devices lost the model's lock at ss
+
+With 1920-fin starving devices in the ring stages and 11520-fin references in the V-to-I, the phases
+bench met 3 ps at every corner (2.04, 1.78 and 2.48 ps), but in the same whole signoff run of commit
+1c590b2 the model bench at ss locked after its cold start and then set LOL about 340 ns later, with the
+window count at 38 against 32 while VTUNE and FB stayed steady, so relock read 560 ns against 500 ns. The
+bias's jitter share also rose from 1.80 to 2.86 ps, because the references sit in weak inversion. The
+cause of the LOL is not found. The cells went back to 96 and 576 fins, and a model bench at ss then
+relocked in 313.4 ns. The record "Phase spacing, attempt 2" gives the whole run.
