@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x loop-wake wire2x model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep crossings hold-clamp clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x loop-wake wire2x oscillator-step model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep crossings hold-clamp clean
 
 all: netlists model logic
 
@@ -40,9 +40,13 @@ build/model/durix_model.vvp: $(MODEL_LOGIC)
 test: netlists model
 	$(PYTHON) -m pytest -q tests
 
+# Ten workers on eight cores, because signoff splits its workers evenly among the planted faults and
+# each of the five then gets two, so that the model bench's three corners take two rounds, not three
+SIGNOFF_JOBS ?= 10
+
 signoff: netlists model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "signoff run $$config"; signoff run $$config || exit 1; done
+		echo "signoff run $$config -j $(SIGNOFF_JOBS)"; signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 check: all test signoff
 
@@ -70,6 +74,10 @@ wire2x: netlists
 	signoff sim signoff/durix.toml oscillator --corner tt,ss,ff --at wire=3e-16 -j 1 --out $(WIRE2X_OUT)/oscillator || status=1; \
 	signoff sim signoff/durix.toml pfd --corner tt,ss,ff --at wire=3e-16 -j 1 --out $(WIRE2X_OUT)/pfd || status=1; \
 	exit $$status
+
+# Oscillator frequency at its fastest point with the time step halved, at every corner (not in CI)
+oscillator-step: netlists
+	signoff sim signoff/durix.toml oscillator_step --corner tt,ss,ff -j 1 --out build/signoff/oscillator-step
 
 # Whole loop from lock through standby and wake, with the controller's release sequence
 loop-wake: netlists

@@ -170,9 +170,11 @@ def run(vdd, band, vtune, stem="loop", step=MAX_STEP, settle=SETTLE):
 def main():
     name, vdd, temperature, params = sim.corner()
     print(f"loop bench at {name}: {vdd} V, {temperature} C, wire {params.get('wire')}", flush=True)
-    band, vtune = tuning.preset(TARGET_GHZ)
-    print(f"preset band {band}, VTUNE {vtune:.4f} V for {TARGET_GHZ} GHz", flush=True)
     step = float(os.environ.get("DURIX_LOOP_STEP", MAX_STEP))
+
+    # Measure the preset at the loop's own time step, which the ring's frequency then matches
+    band, vtune = tuning.preset(TARGET_GHZ, step=step)
+    print(f"preset band {band}, VTUNE {vtune:.4f} V for {TARGET_GHZ} GHz", flush=True)
     settle = float(os.environ.get("DURIX_LOOP_SETTLE", SETTLE))
     print(f"transistor loop: N = {N}, {STEP_PS:.0f} ps step, {step * 1e12:.2f} ps maximum time step, "
           f"{settle * 1e9:.0f} ns of settling", flush=True)

@@ -86,13 +86,6 @@ def main():
     print(f"Kvco taken in band {centre}, the band centred nearest {KVCO_AT_GHZ} GHz", flush=True)
     sim.report("kvco_ghz_per_v", kvco)
 
-    # Halve the step once on that band
-    print(f"step check: band {centre} at VMID with {tuning.STEP * 1e12:.1f} ps and {tuning.STEP * 5e11:.2f} ps", flush=True)
-    full = tuning.curves([(centre, 0.0)], stem="step_full")[(centre, 0.0)]
-    half = tuning.curves([(centre, 0.0)], step=tuning.STEP / 2, stem="step_half")[(centre, 0.0)]
-    print(f"band {centre}: {full / 1e9:.4f} GHz at full step, {half / 1e9:.4f} GHz at half step", flush=True)
-    sim.report("step_check_pct", 100 * (full - half) / half)
-
     # Start from a supply ramp with every node at 0 V
     print(f"startup: band {STARTUP_BAND}, VDD ramp of {RAMP * 1e9:.0f} ns from 0 V, all nodes at 0 V", flush=True)
     text = sim.deck(startup_testbench(STARTUP_BAND), "Ring start from a supply ramp", levels=LEVELS)

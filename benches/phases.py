@@ -97,7 +97,7 @@ def main():
           f"{len(SEEDS)} seeds, {step * 1e12:.2f} ps maximum step", flush=True)
 
     # Find the band and VTUNE for the target
-    band, vtune = tuning.preset(TARGET_GHZ)
+    band, vtune = tuning.preset(TARGET_GHZ, step=step)
     print(f"preset band {band}, VTUNE {vtune:.4f} V for {TARGET_GHZ} GHz ({cpu_seconds():.0f} s CPU so far)", flush=True)
 
     # Run the nominal ring once for the start state

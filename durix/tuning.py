@@ -1,10 +1,13 @@
 """Ring oscillator tuning curves"""
 
+import functools
+
 import numpy as np
 
 from durix import measure, sim
 
 BITS = 15
+LEVELS = ["ring.sp"]
 WINDOW = 0.13
 STEP = 1e-12
 EDGE = 10e-12
@@ -107,7 +110,7 @@ def curves(points, step=STEP, stem="tuning", periods=PERIODS, short_ok=False):
     longer window; otherwise it fails.
     """
     segments = schedule(points, periods)
-    text = sim.deck(testbench(segments, step), "Ring tuning curves", levels=["ring.sp"])
+    text = sim.deck(testbench(segments, step), "Ring tuning curves", levels=LEVELS)
     data = sim.run(text, stem, ["v(ph0)", "v(vdd)"])
     level = float(np.median(data["v(vdd)"])) / 2
     try:
@@ -143,19 +146,20 @@ def window_frequencies(time, ph0, level, segments, short_ok=False):
     return result
 
 
-def preset(target_ghz, measure_curves=None):
+def preset(target_ghz, measure_curves=None, step=STEP):
     """(band, VTUNE in volts) that puts the ring at target_ghz in the band whose window centre is nearest.
 
     measure_curves takes the place of curves, for a bench that measures the ring in its own deck.
+    step is the maximum time step of the curves runs.
     """
-    band, vtune, _ = operating_point(target_ghz, measure_curves)
+    band, vtune, _ = operating_point(target_ghz, measure_curves, step)
     return band, vtune
 
 
-def operating_point(target_ghz, measure_curves=None):
+def operating_point(target_ghz, measure_curves=None, step=STEP):
     """(band, VTUNE in volts, gain in Hz/V at that VTUNE) for target_ghz, as preset chooses them."""
     _, vdd, _, _ = sim.corner()
-    measure_curves = measure_curves or curves
+    measure_curves = measure_curves or functools.partial(curves, step=step)
     target = target_ghz * 1e9
 
     # Place the target among three band centres
