@@ -137,6 +137,7 @@ everything that failed is on the open list, `signoff/pending`.
 | `make loop-halfstep` | The same loop with its 2 ps maximum step halved, to show that its figures have converged. |
 | `make loop-wire2x` | The loop with doubled wire loads at ss and ff, the corners that CI leaves out, settling 250 ns (`WIRE2X_CORNERS=ff` for one corner). |
 | `make wire2x` | The oscillator and pfd benches with doubled wire loads at tt, ss and ff, into `build/signoff/wire2x` (`doc/margins.md`). It ends with an error while a row is missed there. |
+| `make oscillator-step` | The ring's frequency at its fastest point, band 15 at VMID + 0.13 V, at the 1 ps step of the oscillator bench and at 0.5 ps, at tt, ss and ff, to show that the tuning curves have converged. CI leaves it out. |
 | `make loop-wake` | The whole transistor loop at `CORNER` from lock through standby and wake, with the controller's release sequence. It prints the first FB edge after the release and the phase error of the first pairs (`doc/bringup.md`). |
 | `make cycles` | The cycles bench at `CORNER`: the model's settling run and the transistor cycles started in lock. `make cycles-halfstep` repeats it with a 1 ps transistor step. |
 | `make model-halfstep` | The model bench with a 1 ps model step, to show that its figures have converged. |
@@ -149,7 +150,7 @@ everything that failed is on the open list, `signoff/pending`.
 | `make flow` | Runs `durix_ctrl` through the OpenROAD flow on the ASAP7 kit into `build/flow`. `make layout-plot` then draws `doc/plots/controller_layout.png`. |
 | `make logic` | Compiles `durix_ctrl` with Icarus. |
 | `make model` | Compiles the model's Verilog-A with OpenVAF and its logic with Icarus. |
-| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. |
+| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff ten workers (`SIGNOFF_JOBS`), because signoff shares its workers out evenly among the five planted faults, and with two each the model bench's three corners take two rounds instead of three. |
 
 `.ci/run` installs the Python packages and calls `make check`.
 
