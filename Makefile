@@ -40,9 +40,9 @@ build/model/durix_model.vvp: $(MODEL_LOGIC)
 test: netlists model
 	$(PYTHON) -m pytest -q tests
 
-# Ten workers on eight cores, because signoff splits its workers evenly among the planted faults and
-# each of the five then gets two, so that the model bench's three corners take two rounds, not three
-SIGNOFF_JOBS ?= 10
+# Fifteen workers on eight cores, because signoff splits its workers evenly among the planted faults,
+# and with three each the model bench's three corners run side by side, not in three rounds
+SIGNOFF_JOBS ?= 15
 
 signoff: netlists model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -269,7 +269,7 @@ def main():
     text = sim.deck(loop.bench(vdd, band, state["vtune"], stop, step, lead_ps + REF_BUFFER_PS, jump, start),
                     f"durix_pll cycles in lock, N = {N}, band {band}", LEVELS)
     text = text.replace("\n.tran ", "\n.save " + " ".join(TRANSISTOR_VECTORS) + "\n.tran ", 1)
-    data = sim.run(text, "cycles_transistors", TRANSISTOR_VECTORS, minutes=60)
+    data = sim.run(text, "cycles_transistors", TRANSISTOR_VECTORS, minutes=90)
     print(f"transistors: {model.cpu_seconds() - before:.0f} s of ngspice CPU time", flush=True)
     ref, errors = edges_of(data, vdd, "v(xdut.ref)", "v(fb)", "v(pump_en)", EDGES)
     halving, deviations = stepped(ref, errors)

@@ -117,7 +117,7 @@ def test_schedule_lengthens_windows_by_the_count_of_periods(typical):
 
 
 def test_curves_reports_a_failed_window_as_a_simulation_error(typical, monkeypatch):
-    def flat(text, stem, vectors):
+    def flat(text, stem, vectors, minutes=30):
         time = np.arange(0, 40 * NS, 1e-12)
         return {"time": time, "v(ph0)": np.zeros_like(time), "v(vdd)": np.full_like(time, 0.7)}
     monkeypatch.setattr(sim, "deck", lambda body, title, levels=(): body)

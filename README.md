@@ -150,7 +150,7 @@ everything that failed is on the open list, `signoff/pending`.
 | `make flow` | Runs `durix_ctrl` through the OpenROAD flow on the ASAP7 kit into `build/flow`. `make layout-plot` then draws `doc/plots/controller_layout.png`. |
 | `make logic` | Compiles `durix_ctrl` with Icarus. |
 | `make model` | Compiles the model's Verilog-A with OpenVAF and its logic with Icarus. |
-| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff ten workers (`SIGNOFF_JOBS`), because signoff shares its workers out evenly among the five planted faults, and with two each the model bench's three corners take two rounds instead of three. |
+| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff fifteen workers on the eight cores (`SIGNOFF_JOBS`), because signoff shares its workers out evenly among the five planted faults, and with three each the model bench runs its three corners side by side instead of in three rounds. |
 
 `.ci/run` installs the Python packages and calls `make check`.
 

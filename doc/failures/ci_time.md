@@ -1,0 +1,34 @@
+# CI time failures
+
+CI runs `.ci/run` on one machine of 8 cores and stops it after 120 minutes. The whole `signoff run` takes
+almost all of that time, in two phases: the benches of every row at every corner, then the planted
+faults, each in a patched copy. Each note below gives the symptom, the cause, the fix and the run that
+showed it.
+
+## Landing stopped at 120 minutes
+
+The CI run of commit 61596be was stopped after 120 minutes, during the fault phase. The release run of
+commit 1c590b2 on the same scripts had taken 118.3 minutes, 80 of them in the spec phase and 38 in the
+fault phase. Two things made it long.
+
+signoff queues the benches in the order of the rows, and lock_wire2x is the last row of the locked list
+that uses a transistor bench. Its loop run, 28 minutes of CPU after an 8-minute preset, therefore started
+only after every other corner's bench had started, and ran alone at the end of the spec phase with seven
+cores idle. The loop bench at tt runs the same way earlier, so the two loops set the spec phase's length
+with whatever is queued ahead of the second one.
+
+signoff divides its workers evenly among the planted faults. With 8 workers and five faults each fault
+got one, so the two faults aimed at bandwidth_high ran the model bench at tt, ss and ff one after the
+other, 38 minutes each, while the three short faults had long finished.
+
+The fix cuts what is queued ahead of the second loop and the time of both loops, and gives each fault
+two workers:
+- The loop bench and the phases bench measure their preset at their own 2 ps step, not 1 ps, which
+  halves the two preset runs of each.
+- The oscillator bench no longer repeats its frequency at half its step in every run. That check now
+  runs at the ring's fastest point in its own bench, `make oscillator-step`, which gave -0.015, -0.010
+  and -0.019 % at tt, ss and ff (band 15 at VMID + 0.13 V, schematic, 635 to 702 s of CPU a corner).
+- `make check` runs signoff with fifteen workers on the eight cores, so that each of the five faults
+  gets three, and the model bench runs its three corners side by side instead of in three rounds. The
+  benches then share the cores for most of the spec phase, so the loop's, the cycles bench's and the
+  tuning runs' own time-outs were raised to allow for it.
