@@ -13,18 +13,18 @@ C {ipin.sym} -300 -490 0 0 {name=p6 lab=VBN}
 C {iopin.sym} -300 -460 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -300 -430 0 0 {name=p8 lab=VSS}
 T {ring_stage} -320 -680 0 0 0.4 0.4 {}
-C {pfet.sym} 0 100 0 0 {name=M1 model=pmos_lvt nfin=960 l=40n}
+C {pfet.sym} 0 100 0 0 {name=M1 model=pmos_lvt nfin=1440 l=40n}
 C {lab_pin.sym} -20 100 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 20 130 0 1 {name=l2 lab=vp}
 C {lab_pin.sym} 20 70 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=VDD}
-T {960 fins, 2 x minimum length: starving source shared by both halves, its mismatch sets the even-odd phase skew} 40 30 0 0 0.2 0.2 {}
-C {nfet.sym} 420 100 0 0 {name=M2 model=nmos_lvt nfin=960 l=40n}
+T {1440 fins, 2 x minimum length: starving source shared by both halves, its mismatch sets the even-odd phase skew} 40 30 0 0 0.2 0.2 {}
+C {nfet.sym} 420 100 0 0 {name=M2 model=nmos_lvt nfin=1440 l=40n}
 C {lab_pin.sym} 400 100 0 0 {name=l5 lab=VBN}
 C {lab_pin.sym} 440 70 0 1 {name=l6 lab=vn}
 C {lab_pin.sym} 440 130 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 440 100 0 1 {name=l8 lab=VSS}
-T {960 fins, 2 x minimum length: starving sink, a sixth of the vtoi reference} 460 30 0 0 0.2 0.2 {}
+T {1440 fins, 2 x minimum length: starving sink, a sixth of the vtoi reference} 460 30 0 0 0.2 0.2 {}
 C {pfet.sym} 0 400 0 0 {name=M3 model=pmos_slvt nfin=16 l=20n}
 C {lab_pin.sym} -20 400 0 0 {name=l9 lab=INP}
 C {lab_pin.sym} 20 430 0 1 {name=l10 lab=OUTP}

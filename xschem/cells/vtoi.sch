@@ -209,24 +209,24 @@ C {lab_pin.sym} 860 3130 0 1 {name=l118 lab=VBN}
 C {lab_pin.sym} 860 3070 0 1 {name=l119 lab=leg5}
 C {lab_pin.sym} 860 3100 0 1 {name=l120 lab=VDD}
 T {on below band 6} 880 3030 0 0 0.2 0.2 {}
-C {nfet.sym} 0 6100 0 0 {name=M57 model=nmos_lvt nfin=5760 l=40n}
+C {nfet.sym} 0 6100 0 0 {name=M57 model=nmos_lvt nfin=8640 l=40n}
 C {lab_pin.sym} -20 6100 0 0 {name=l229 lab=VBN}
 C {lab_pin.sym} 20 6070 0 1 {name=l230 lab=VBN}
 C {lab_pin.sym} 20 6130 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 20 6100 0 1 {name=l232 lab=VSS}
-T {5760 fins: starving reference, 6 x a stage sink, so the stage current keeps its ratio} 40 6030 0 0 0.2 0.2 {}
-C {nfet.sym} 420 6100 0 0 {name=M58 model=nmos_lvt nfin=5760 l=40n}
+T {8640 fins: starving reference, 6 x a stage sink, so the stage current keeps its ratio} 40 6030 0 0 0.2 0.2 {}
+C {nfet.sym} 420 6100 0 0 {name=M58 model=nmos_lvt nfin=8640 l=40n}
 C {lab_pin.sym} 400 6100 0 0 {name=l233 lab=VBN}
 C {lab_pin.sym} 440 6070 0 1 {name=l234 lab=VBP}
 C {lab_pin.sym} 440 6130 0 1 {name=l235 lab=VSS}
 C {lab_pin.sym} 440 6100 0 1 {name=l236 lab=VSS}
 T {copy for VBP} 460 6030 0 0 0.2 0.2 {}
-C {pfet.sym} 840 6100 0 0 {name=M59 model=pmos_lvt nfin=5760 l=40n}
+C {pfet.sym} 840 6100 0 0 {name=M59 model=pmos_lvt nfin=8640 l=40n}
 C {lab_pin.sym} 820 6100 0 0 {name=l237 lab=VBP}
 C {lab_pin.sym} 860 6130 0 1 {name=l238 lab=VBP}
 C {lab_pin.sym} 860 6070 0 1 {name=l239 lab=VDD}
 C {lab_pin.sym} 860 6100 0 1 {name=l240 lab=VDD}
-T {5760 fins: PMOS starving reference, 6 x a stage source} 880 6030 0 0 0.2 0.2 {}
+T {8640 fins: PMOS starving reference, 6 x a stage source} 880 6030 0 0 0.2 0.2 {}
 C {nfet.sym} 0 6400 0 0 {name=M60 model=nmos_lvt nfin=1752 l=40n}
 C {lab_pin.sym} -20 6400 0 0 {name=l241 lab=off}
 C {lab_pin.sym} 20 6370 0 1 {name=l242 lab=VBN}
