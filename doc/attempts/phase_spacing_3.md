@@ -10,18 +10,20 @@ The size comes from the first two records. The alternating pattern that the star
 from 480 to 1920 fins at tt, as weak inversion predicts, while the rest of the sigma (0.39 to 0.59 ps a
 spacing at tt) did not move with them. At ff attempt 2 left a pattern of 0.51 ps under a largest sigma
 of 0.77 ps, so about 0.58 ps of rest on the worst spacing. Holding that rest and letting the pattern
-fall as the root of the fins, a largest sigma of 0.83 ps (2.7 ps with 0.2 ps of systematic error, 0.3 ps
-inside the limit) needs a pattern of 0.59 ps, or about 1430 fins. The smallest size with that margin was
-taken, because attempt 2 lost the model's relock at ss for a reason that was not found, and a smaller
-step from the 96-fin cells was more likely to keep it.
+fall as the root of the fins, 960 fins (the geometric middle of attempts 1 and 2) give 2.8 to 3.0 ps at
+ff, and a largest sigma of 0.83 ps (2.7 ps with 0.2 ps of systematic error, 0.3 ps inside the limit)
+needs a pattern of 0.59 ps, or about 1430 fins.
 
-The attempt first tried 960 fins with 5760-fin references (commit d30d629), the geometric middle of
-attempts 1 and 2. That read 3.14 ps at ff, so it went no further and the cells went to 1440 fins.
+The attempt took two steps. 960 fins with 5760-fin references went first (commit d30d629), because they
+are the smaller change from the 96-fin cells, and attempt 2 lost the model's relock at ss for a reason
+that was not found. They read 3.14 ps at ff, so the cells went to 1440 fins, the smallest size with the
+margin above, and every later run is on those.
 
 ## Runs
 
-Every figure below is from `signoff sim` on the schematic, one bench at a time, with the scripts of
-commit 1070064.
+Every figure below is from `signoff sim`, one bench at a time, with the scripts of commit 1070064. The
+phases figures are from the schematic, and the model figures from the model fitted to the schematic at
+the same corner.
 
 | Bench, corner | Figure | 96 fins (CI run of 098ab64) | 960 fins | 1440 fins | CPU time |
 |---|---|---|---|---|---|
@@ -48,6 +50,11 @@ commit 1070064.
 | | bw_min_mhz, bw_max_mhz | 9.04, 12.84 MHz | | 9.60, 13.59 MHz | |
 | | pm_min_deg | 59.37 deg | | 58.77 deg | |
 | | loop_gain_spread_pct | 2.55 % | | 4.46 % | |
+| model, ff (model fitted to the schematic) | relock_ns | 173.0 ns | not run | 188.4 ns | 1124 s |
+| | cold_start_us | 1.54 us | | 1.538 us | |
+| | bw_min_mhz, bw_max_mhz | 10.98, 12.30 MHz | | 10.23, 11.65 MHz | |
+| | pm_min_deg | 60.02 deg | | 59.29 deg | |
+| | loop_gain_spread_pct | 8.70 % | | 13.47 % | |
 
 At ff and tt the 1440-fin cells gave these spacings, scaled to 4.0 GHz. At ss the worst were PH6-PH7
 (mean 0.017 ps, sigma 0.598 ps, 1.810 ps) and PH5-PH6 (1.787 ps).
@@ -86,8 +93,9 @@ Each seed's scaled spacing errors were split, as in attempt 1, into one alternat
 
 The pattern follows the root of the fins at both corners: scaled from attempt 2, 1440 fins predict
 0.39 ps at tt and 0.59 ps at ff, and 960 fins 0.72 ps at ff. The starving devices therefore behave as in
-weak inversion from 960 fins at ff and from 480 at tt. The rest is the same on every size, which confirms
-that it comes from the phase buffers and the ring's inverters (M3 to M6). At ff 960 fins left the
+weak inversion from 960 fins at ff and from 480 at tt. The rest is the same on every size, so it does not
+come from the starving devices. The scratch runs in Phase spacing failures put it in the phase buffers
+and the ring's inverters (M3 to M6). At ff 960 fins left the
 pattern larger than the rest on every spacing, and the two worst spacings (PH0-PH1 and PH5-PH6, the
 pair that attempt 2 also found worst) read 3.14 and 3.06 ps.
 
@@ -96,9 +104,21 @@ to 300 ps with 96 fins, so the scaling to 250 ps now moves the figure by 0.04 to
 
 The larger starving devices add gate capacitance to VBN and VBP and put the references further into
 weak inversion. At ss the model bench fitted 2.82 GHz/V at N = 16 (band 12) and a loop gain 4.46 %
-above typical, against 2.55 % with 96 fins and 4.33 % with 1920 fins. The cause of attempt 2's LOL at ss
+above typical, against 2.55 % with 96 fins and 4.33 % with 1920 fins. At ff the loop gain fell to
+13.47 % below typical, against 8.70 % with 96 fins and 13.88 % with 1920, so the loop_gain_spread row
+(at most 15 %) keeps only 1.5 points of margin at ff. The cause of attempt 2's LOL at ss
 is still not known, because its logs are gone and the 1920-fin cells were not run again.
 
 ## Verdict
 
-VERDICT_TEXT
+The row is met at every corner on the schematic: 2.73 ps at ff, 2.16 ps at tt and 1.81 ps at ss, with
+0.27 ps of margin at ff. With these cells the model at ss relocked within 300.7 ns and never set LOL, so
+the loss of lock that attempt 2 met at ss did not appear at 1440 fins, and at ff it relocked within
+188.4 ns. Power should not move, because the stage current keeps its mirror ratio, but no bench that
+measures it was run.
+
+The oscillator bench (range and overlap rows), the ring_noise and noise benches (jitter, where attempt 2
+lost the 4 ps stretch through the references), and the loop, cycles and divider benches were not run
+on these cells, and neither was a whole signoff run. They must be read before the cells are adopted,
+the jitter at ss above all, since the references sit between those of the 96-fin cells (bias share
+1.80 ps) and those of attempt 2 (2.86 ps).
