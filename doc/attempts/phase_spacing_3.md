@@ -91,13 +91,13 @@ Each seed's scaled spacing errors were split, as in attempt 1, into one alternat
 | 1440 fins, ff | 0.61 ps | 0.39 to 0.54 ps | -0.55 to -0.76 |
 | 1440 fins, ss | 0.27 ps | 0.37 to 0.49 ps | -0.16 to -0.56 |
 
-The pattern follows the root of the fins at both corners: scaled from attempt 2, 1440 fins predict
-0.39 ps at tt and 0.59 ps at ff, and 960 fins 0.72 ps at ff. The starving devices therefore behave as in
-weak inversion from 960 fins at ff and from 480 at tt. The rest is the same on every size, so it does not
-come from the starving devices. The scratch runs in Phase spacing failures put it in the phase buffers
-and the ring's inverters (M3 to M6). At ff 960 fins left the
-pattern larger than the rest on every spacing, and the two worst spacings (PH0-PH1 and PH5-PH6, the
-pair that attempt 2 also found worst) read 3.14 and 3.06 ps.
+The pattern follows the root of the fins at both corners: scaled from attempt 2, 1440 fins predict 0.39
+ps at tt and 0.59 ps at ff, and 960 fins 0.72 ps at ff. The starving devices therefore behave as in weak
+inversion from 960 fins at ff and from 480 at tt. The rest is the same on every size, so it does not come
+from the starving devices. The scratch runs in Phase spacing failures put it in the phase buffers and the
+ring's inverters (M3 to M6). At ff 960 fins left the pattern larger than the rest on every spacing, and
+the two worst spacings (PH0-PH1 and PH5-PH6, the pair that attempt 2 also found worst) read 3.14 and 3.06
+ps.
 
 The free-running period over the seeds spans 228 to 250 ps at ff and 232 to 251 ps at tt, against 203
 to 300 ps with 96 fins, so the scaling to 250 ps now moves the figure by 0.04 to 0.07 ps.
@@ -106,16 +106,36 @@ The larger starving devices add gate capacitance to VBN and VBP and put the refe
 weak inversion. At ss the model bench fitted 2.82 GHz/V at N = 16 (band 12) and a loop gain 4.46 %
 above typical, against 2.55 % with 96 fins and 4.33 % with 1920 fins. At ff the loop gain fell to
 13.47 % below typical, against 8.70 % with 96 fins and 13.88 % with 1920, so the loop_gain_spread row
-(at most 15 %) keeps only 1.5 points of margin at ff. The cause of attempt 2's LOL at ss
-is still not known, because its logs are gone and the 1920-fin cells were not run again.
+(at most 15 %) keeps only 1.5 points of margin at ff.
+
+## Attempt 2's cells in the model at ss
+
+To look for the cause of attempt 2's loss of lock, the model bench was run once more at ss on the
+1920-fin and 11520-fin netlists of attempt 2, with the scripts and every other cell of this attempt
+(`signoff sim` at ss, model fitted to the schematic, not a change to the cells). It repeated the failure.
+At N = 12, 16 and 18 the model locked at 1.538 us, and LOL rose 344, 356 and 232 ns later with the
+window count at 38, after which every wake read at least 558 ns, the whole window, so relock_ns
+read 560 ns (1240 s of CPU time).
+
+The controller's own event log (`events.txt`) shows why. In each of these runs the logic's REF input has
+no rising edge for 92, 104 and 108 ns (23 to 27 reference cycles), starting 76 to 168 ns after LOCK,
+while FB edges keep arriving every 4 ns within 4 ps of the reference grid. The FB counter, read once per
+controller clock, then sees 23 to 27 FB edges in one clock period. Its 4-bit difference wraps and
+reads the saturated 7 instead of 1, so the window holds 31 ordinary periods and one of 7, which is the
+38 that set LOL at every N. FB held its place on the reference grid through the gap, which it could not
+have done had the PFD lost REF as well, so the REF edges were lost between ngspice and the logic in the
+d_cosim link, not in the loop. The 1440-fin runs at ss and ff have no such gap. What makes
+the link drop the reference input on the 1920-fin fit was not found, and the model's result at ss for
+any cells should be read with this failure in mind.
 
 ## Verdict
 
 The row is met at every corner on the schematic: 2.73 ps at ff, 2.16 ps at tt and 1.81 ps at ss, with
 0.27 ps of margin at ff. With these cells the model at ss relocked within 300.7 ns and never set LOL, so
-the loss of lock that attempt 2 met at ss did not appear at 1440 fins, and at ff it relocked within
-188.4 ns. Power should not move, because the stage current keeps its mirror ratio, but no bench that
-measures it was run.
+the loss of lock that attempt 2 met at ss did not appear at 1440 fins, and at ff it relocked within 188.4
+ns. That loss of lock came from reference edges lost on the way into the model's logic, not from the
+loop, but its trigger is still unknown. Power should not move, because the stage current keeps its mirror
+ratio, but no bench that measures it was run.
 
 The oscillator bench (range and overlap rows), the ring_noise and noise benches (jitter, where attempt 2
 lost the 4 ps stretch through the references), and the loop, cycles and divider benches were not run
