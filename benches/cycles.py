@@ -20,6 +20,11 @@ SETTLE_LEAD_PS = loop.STEP_PS
 SETTLE_TIME = 400e-9
 HOLD_CYCLES = 16
 
+# The model runs here at a quarter of its usual step. At 2 ps its quadrature oscillator runs 0.84 MHz slow
+# at 4 GHz (the trapezoidal rule's (omega h)^2 / 12), which moves its lock by 0.2 mV of VTUNE, and its FB
+# edges fall on the step grid, so that its phase errors come in steps of about 2 ps.
+MODEL_STEP = 0.5e-12
+
 # Cycles started in lock, in both runs
 LOCKED_CYCLES = 8
 STEP_PS = 30.0
@@ -33,8 +38,14 @@ REF_BUFFER_PS = 10.0
 # The transistor run ends this long after its last reference edge is due
 TAIL = 1e-9
 
-# Farthest that the lock point may lie from the lock band's own point
-LOCK_MISS = 0.03
+# The lock band is fitted through three points this far apart around its estimated lock point, each
+# read after a settle that the V-to-I needs (about 0.2 ns of tail after a step of VTUNE) and over more
+# periods than the window ends, because its slope there is the loop's Kvco
+LOCAL_SPAN = 0.015
+LOCAL_HOLD = (1.5e-9, 8)
+
+# Farthest that the lock point may lie from the middle of the local points
+LOCK_MISS = LOCAL_SPAN
 
 # The model's step run takes the filter state of the transistors this long before their pump enable
 STATE_LEAD = 50e-12
@@ -52,35 +63,41 @@ TRANSISTOR_VECTORS = ["v(xdut.ref)", "v(fb)", "v(pump_en)", "v(ph0)"] + [f"v({no
 
 
 def measure_bands():
-    """Every band at VMID, and the window ends of the lock band and of band 15, which the divider test needs.
+    """Every band at VMID, the window ends of the lock band and of band 15, and three points around the lock.
 
-    Returns (band fits, bands whose slope is borrowed, VTUNE - VMID of the lock band's own point). The lock
-    band is also measured at its estimated lock point, first in its run so that it has the run's long settle,
-    and its fit is moved onto that point.
+    Returns (band fits, bands whose slope is borrowed, VTUNE - VMID of the middle local point). The lock
+    band's fit is the quadratic through its three local points. They come after the window ends in their
+    run, so that VMID has recovered from the run's start, which reads the ring up to 1.5 MHz fast at 20 ns.
     """
     top = model.BANDS - 1
     print(f"measuring {model.BANDS} bands at VMID", flush=True)
     centres = tuning.curves([(band, 0.0) for band in range(top, -1, -1)], model.BAND_STEP, "cycles_bands_centre")
     band = min(range(model.BANDS), key=lambda index: abs(centres[(index, 0.0)] - TARGET_HZ))
     estimate = cycles.lock_estimate(centres[(band, 0.0)], TARGET_HZ, tuning.KVCO_GHZ_PER_V * 1e9, model.WINDOW)
-    ends = [(index, offset) for index in dict.fromkeys((band, top)) for offset in (model.WINDOW, -model.WINDOW)]
-    print(f"measuring band {band} at VMID{estimate:+.4f} V, then the window ends of bands "
-          f"{' and '.join(str(index) for index in dict.fromkeys((band, top)))}", flush=True)
-    near = tuning.curves([(band, estimate)] + ends, model.BAND_STEP, "cycles_bands_near")
+    middle = float(np.clip(estimate, LOCAL_SPAN - model.WINDOW, model.WINDOW - LOCAL_SPAN))
+    local = [(band, middle + offset) for offset in (-LOCAL_SPAN, LOCAL_SPAN, 0.0)]
+    ends = [(index, offset) for index in dict.fromkeys((top, band)) for offset in (model.WINDOW, -model.WINDOW)]
+    print(f"measuring the window ends of bands {' and '.join(str(index) for index in dict.fromkeys((top, band)))}, "
+          f"then band {band} at VMID{middle:+.4f} V and {LOCAL_SPAN * 1e3:.0f} mV either side", flush=True)
+    near = tuning.curves(ends + local, model.BAND_STEP, "cycles_bands_near", held={point: LOCAL_HOLD for point in local})
 
-    # Fit through the ends and VMID, then move the lock band onto its own point
+    # Fit through the ends and VMID, then replace the lock band's fit by its local one
     fits, borrowed = model.fit_bands_sparse(centres | {point: near[point] for point in ends})
-    before = model.band_frequency(fits, band, estimate)
-    fits[band] = model.fit_band_through(fits[band], estimate, near[(band, estimate)])
-    print(f"  band {band}: {near[(band, estimate)] * 1e-9:.5f} GHz at VMID{estimate:+.4f} V, "
-          f"{(near[(band, estimate)] - before) * 1e-6:+.2f} MHz from the fit through the ends, "
+    wide = fits[band]
+    fits[band] = model.fit_band_local({offset: near[(band, offset)] for _, offset in local})
+    for offset in sorted(offset for _, offset in local):
+        print(f"  band {band}: {near[(band, offset)] * 1e-9:.5f} GHz at VMID{offset:+.4f} V", flush=True)
+    slope, wide_slope = (fit[1] + 2 * fit[2] * middle for fit in (fits[band], wide))
+    print(f"  band {band} at VMID{middle:+.4f} V: local slope {slope * 1e-9:.3f} GHz/V against {wide_slope * 1e-9:.3f} GHz/V "
+          f"from the fit through the ends ({100 * (slope / wide_slope - 1):+.1f} %), frequency "
+          f"{(model.band_frequency(fits, band, middle) - model.band_frequency([wide], 0, middle)) * 1e-6:+.2f} MHz from it, "
           f"CPU so far {model.cpu_seconds():.0f} s", flush=True)
-    return fits, borrowed, estimate
+    return fits, borrowed, middle
 
 
 def fit_corner(vdd, rscale, cscale):
     """Measure the blocks on transistors at the corner and return the model's fit at N = 16."""
-    bands, borrowed, estimate = measure_bands()
+    bands, borrowed, middle = measure_bands()
 
     # Pump at the loop's own code, which the fit then holds exactly
     print(f"measuring the pump at code {N}, leakage and the clamp", flush=True)
@@ -103,7 +120,7 @@ def fit_corner(vdd, rscale, cscale):
           flush=True)
     fit = model.model_parameters(vdd, rscale, cscale, bands, pump, pfd, timing, fmax, N)
     fit["borrowed"] = borrowed
-    fit["lock_estimate"] = estimate
+    fit["local_middle"] = middle
     return fit
 
 
@@ -121,7 +138,7 @@ def behavioural(fit, band, start, lead_ps, jump, stop):
     """The model's loop with fixed codes, an XSPICE counter as divider and the loop bench's reference start."""
     vdd = fit["vdd"]
     p, s = model.codes(N)
-    lines = without(model.model_deck(fit, model.MODEL_STEP), CONTROLLER_LINES)
+    lines = without(model.model_deck(fit, MODEL_STEP), CONTROLLER_LINES)
     lines += [
         # Codes and the held inputs
         *[f"vband{bit} band{bit}_a 0 {vdd if (band >> bit) & 1 else 0}" for bit in range(4)],
@@ -141,7 +158,7 @@ def behavioural(fit, band, start, lead_ps, jump, stop):
         # Reference from the second FB edge
         *loop.reference_start(vdd, lead_ps, jump, fb="fb_a", release="div_rst_a", enable="pump_en_a"),
         ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in start.items()) + " v(ramp)=0",
-        f".tran {model.MODEL_STEP:.3e} {stop:.6e} 0 {model.MODEL_STEP:.3e}",
+        f".tran {MODEL_STEP:.3e} {stop:.6e} 0 {MODEL_STEP:.3e}",
         ".end",
         "",
     ]
@@ -155,7 +172,7 @@ def run_model(fit, band, start, lead_ps, jump, stop, stem):
     trouble = [line for line in log.splitlines() if model.FAILURES.search(line)]
     if trouble:
         raise sim.SimulationError(f"{stem}: {trouble[0].strip()}")
-    return data
+    return cycles.distinct_times(data)
 
 
 def edges_of(data, vdd, ref, fb, enable, count=None):
@@ -236,9 +253,9 @@ def main():
     band, tune, kvco = model.lock_point(fit["bands"], TARGET_HZ)
     if band in fit["borrowed"]:
         raise model.FitError(f"{TARGET_HZ * 1e-9:.1f} GHz lies in band {band}, whose slope was not measured")
-    if abs(tune - fit["lock_estimate"]) > LOCK_MISS:
-        raise model.FitError(f"the lock point VMID{tune:+.4f} V lies over {LOCK_MISS * 1e3:.0f} mV from the point "
-                             f"measured in band {band}")
+    if abs(tune - fit["local_middle"]) > LOCK_MISS:
+        raise model.FitError(f"the lock point VMID{tune:+.4f} V lies outside the points measured around "
+                             f"VMID{fit['local_middle']:+.4f} V in band {band}")
     print(f"model: {TARGET_HZ * 1e-9:.1f} GHz in band {band} at VMID{tune:+.4f} V, Kvco {kvco * 1e-9:.3f} GHz/V",
           flush=True)
 

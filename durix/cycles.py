@@ -12,6 +12,23 @@ def count_errors(clock_edges, reference_edges, n):
     return int(np.count_nonzero(counts != n))
 
 
+def distinct_times(data):
+    """A run's vectors without the repeated time points that ngspice writes while XSPICE events settle."""
+    if not data or "time" not in data:
+        raise ValueError("the run has no time vector")
+    time = measure._series(data["time"], "time")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards")
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    result = {}
+    for name, values in data.items():
+        values = np.asarray(values)
+        if values.shape != time.shape:
+            raise ValueError(f"{name} has {values.size} values against {time.size} time points")
+        result[name] = values[keep]
+    return result
+
+
 def correction_wrong(deviations, step):
     """1 when the loop does not pull a phase step back, else 0.
 

@@ -377,24 +377,27 @@ def fit_bands_sparse(table):
     return fits, borrowed
 
 
-def fit_band_through(fit, offset, hertz):
-    """A band's (centre, slope, curvature) moved by a constant so that it gives hertz at VTUNE - VMID = offset.
+def fit_band_local(points):
+    """A band's (centre, slope, curvature) as the quadratic through three points near its lock point.
 
-    The fit through the window ends and VMID can miss the ring by a few MHz between them, which moves the
-    loop's settled VTUNE. A point measured where the loop settles pins the frequency there.
+    points maps VTUNE - VMID to Hz. The loop's gain follows the ring's slope where it settles, and the
+    quadratic through the window ends and VMID can miss that slope by several percent.
     """
     try:
-        centre, slope, curve = (float(value) for value in fit)
-        offset, hertz = float(offset), float(hertz)
-    except (TypeError, ValueError):
-        raise FitError("the band fit and its point must be numbers") from None
-    if not all(np.isfinite(value) for value in (centre, slope, curve, offset, hertz)):
-        raise FitError("the band fit or its point is not finite")
-    if hertz <= 0 or slope <= 0:
-        raise FitError("the band's point and slope must be positive")
-    if abs(offset) > WINDOW:
-        raise FitError(f"VMID{offset:+.3f} V lies outside the window")
-    return centre + hertz - (centre + slope * offset + curve * offset * offset), slope, curve
+        offsets = np.array(sorted(float(offset) for offset in points))
+        hertz = np.array([float(points[offset]) for offset in sorted(points)])
+    except (TypeError, ValueError, AttributeError):
+        raise FitError("the local points must map VTUNE - VMID to Hz") from None
+    if offsets.size != 3:
+        raise FitError(f"the local fit needs three points, not {offsets.size}")
+    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(hertz)):
+        raise FitError("a local point is not finite")
+    if np.any(np.abs(offsets) > WINDOW) or np.any(np.diff(offsets) <= 0):
+        raise FitError("the local points must be distinct and inside the window")
+    if np.any(hertz <= 0) or np.any(np.diff(hertz) <= 0):
+        raise FitError("the band does not rise with VTUNE between the local points")
+    curve, slope, centre = np.polyfit(offsets, hertz, 2)
+    return float(centre), float(slope), float(curve)
 
 
 def band_frequency(fits, band, offset):

@@ -39,14 +39,23 @@ def guess_hz(band, offset):
     return slow * (CENTRE_GHZ + STEP_GHZ * band + KVCO_GHZ_PER_V * offset) * 1e9
 
 
-def schedule(points, periods=PERIODS, first_settle=FIRST_SETTLE):
-    """(band, offset, start, measure_from, stop) for each point, in the order given."""
-    if periods < 1:
-        raise ValueError(f"a window needs at least one period, not {periods}")
+def schedule(points, periods=PERIODS, first_settle=FIRST_SETTLE, held=None):
+    """(band, offset, start, measure_from, stop) for each point, in the order given.
+
+    held maps a point to its own (settle, periods), for a point that must be read to a fraction of a MHz.
+    """
+    held = held or {}
+    for count in [periods] + [count for _, count in held.values()]:
+        if count < 1:
+            raise ValueError(f"a window needs at least one period, not {count}")
     segments, start = [], 0.0
     for index, (band, offset) in enumerate(points):
-        settle = first_settle if index == 0 else SETTLE
-        length = (periods + 0.5) / (MARGIN * guess_hz(band, offset))
+        settle, count = held.get((band, offset), (first_settle if index == 0 else SETTLE, periods))
+        if index == 0:
+            settle = max(settle, first_settle)
+        if settle < 0:
+            raise ValueError(f"band {band} at VMID{offset:+.3f} V has a negative settle")
+        length = (count + 0.5) / (MARGIN * guess_hz(band, offset))
         segments.append((band, offset, start, start + settle, start + settle + length))
         start += settle + length
     return segments
@@ -102,14 +111,14 @@ def testbench(segments, step):
     return "\n".join(lines)
 
 
-def curves(points, step=STEP, stem="tuning", periods=PERIODS, short_ok=False):
+def curves(points, step=STEP, stem="tuning", periods=PERIODS, short_ok=False, held=None):
     """Frequency in Hz at each (band, VTUNE - VMID) point, from one transient of bias and ring.
 
-    Each window is sized for `periods` periods at the guessed frequency. With short_ok, a point whose
-    window holds fewer than two rising edges gives None, so the caller can measure it again in a
-    longer window; otherwise it fails.
+    Each window is sized for `periods` periods at the guessed frequency, or as held gives it for a point
+    (see schedule). With short_ok, a point whose window holds fewer than two rising edges gives None, so
+    the caller can measure it again in a longer window; otherwise it fails.
     """
-    segments = schedule(points, periods)
+    segments = schedule(points, periods, held=held)
     text = sim.deck(testbench(segments, step), "Ring tuning curves", levels=LEVELS)
     data = sim.run(text, stem, ["v(ph0)", "v(vdd)"])
     level = float(np.median(data["v(vdd)"])) / 2

@@ -160,6 +160,27 @@ def test_spur_rejects_garbled_input():
         cycles.spur_dbc(None, N)
 
 
+# Repeated time points
+
+def test_distinct_times_drops_repeated_points_from_every_vector():
+    print("a run with a time point written three times")
+    data = {"time": np.array([0.0, 1.0, 2.0, 2.0, 2.0, 3.0]), "v(fb_a)": np.array([0, 1, 2, 5, 6, 3.0])}
+    kept = cycles.distinct_times(data)
+    assert list(kept["time"]) == [0.0, 1.0, 2.0, 3.0]
+    assert list(kept["v(fb_a)"]) == [0, 1, 2, 3.0]
+
+
+def test_distinct_times_rejects_garbled_runs():
+    with pytest.raises(ValueError):
+        cycles.distinct_times({"v(fb_a)": np.zeros(3)})
+    with pytest.raises(ValueError):
+        cycles.distinct_times({"time": np.array([0.0, 2.0, 1.0]), "v(fb_a)": np.zeros(3)})
+    with pytest.raises(ValueError):
+        cycles.distinct_times({"time": np.array([0.0, 1.0, 2.0]), "v(fb_a)": np.zeros(2)})
+    with pytest.raises(ValueError):
+        cycles.distinct_times(None)
+
+
 # Lock estimate
 
 @pytest.mark.parametrize("centre, expected", [(4.06e9, -0.02), (3.97e9, 0.01)])

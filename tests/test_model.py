@@ -44,31 +44,41 @@ def test_fit_bands_fails_on_a_missing_or_falling_band():
         model.fit_bands(None)
 
 
-def test_fit_band_through_moves_the_band_onto_its_point():
-    print("moving a band fit onto a point 4 MHz below it")
-    fit = (4.06 * GHZ, 3.6 * GHZ, -2 * GHZ)
-    moved = model.fit_band_through(fit, -0.02, 4.06 * GHZ - 0.072 * GHZ - 0.0008 * GHZ - 4e6)
-    assert moved[0] == pytest.approx(4.06 * GHZ - 4e6, rel=1e-12)
-    assert moved[1:] == fit[1:]
-    assert model.band_frequency([moved], 0, -0.02) == pytest.approx(fit[0] - 0.072 * GHZ - 0.0008 * GHZ - 4e6)
+def test_fit_band_local_recovers_a_quadratic_near_the_lock():
+    print("fitting a band through three points 15 mV apart around VMID - 0.03 V")
+    centre, slope, curve = 4.13 * GHZ, 4.4 * GHZ, 0.5 * GHZ
+    points = {offset: centre + slope * offset + curve * offset * offset for offset in (-0.045, -0.03, -0.015)}
+    fit = model.fit_band_local(points)
+    assert fit == pytest.approx((centre, slope, curve), rel=1e-6)
+    assert model.lock_point([fit], 4.0 * GHZ)[2] == pytest.approx(slope + 2 * curve * model.lock_point([fit], 4.0 * GHZ)[1])
 
 
-def test_fit_band_through_moves_either_way():
-    fit = (4.0 * GHZ, 3.6 * GHZ, 0.0)
-    assert model.fit_band_through(fit, 0.01, 4.040 * GHZ)[0] == pytest.approx(4.004 * GHZ)
-    assert model.fit_band_through(fit, 0.01, 4.032 * GHZ)[0] == pytest.approx(3.996 * GHZ)
+def test_fit_band_local_takes_the_slope_where_it_is_measured():
+    print("a band with a cubic bend, 4.4 GHz/V at VMID - 0.03 V, which the fit through the ends reads as 3.64 GHz/V")
+    def ring(offset):
+        return 4.0 * GHZ + 4.4 * GHZ * (offset + 0.03) - 60 * GHZ * (offset + 0.03) ** 3
+    wide = model.fit_bands({(band, offset): ring(offset) + band * 0.4 * GHZ
+                            for band in range(model.BANDS) for offset in model.OFFSETS})[0]
+    local = model.fit_band_local({offset: ring(offset) for offset in (-0.045, -0.03, -0.015)})
+    _, _, wide_kvco = model.lock_point([wide], 4.0 * GHZ)
+    band, offset, kvco = model.lock_point([local], 4.0 * GHZ)
+    print(f"Kvco {kvco * 1e-9:.3f} GHz/V from the local points, {wide_kvco * 1e-9:.3f} GHz/V through the ends")
+    assert offset == pytest.approx(-0.03, abs=1e-5)
+    assert kvco == pytest.approx(4.4 * GHZ, rel=5e-3)
+    assert wide_kvco == pytest.approx(3.635 * GHZ, rel=5e-3)
 
 
-def test_fit_band_through_fails_on_garbled_input():
-    fit = (4.0 * GHZ, 3.6 * GHZ, 0.0)
-    with pytest.raises(model.FitError, match="outside the window"):
-        model.fit_band_through(fit, 0.2, 4.0 * GHZ)
-    with pytest.raises(model.FitError, match="positive"):
-        model.fit_band_through(fit, 0.0, -4.0 * GHZ)
-    with pytest.raises(model.FitError):
-        model.fit_band_through(fit, np.nan, 4.0 * GHZ)
-    with pytest.raises(model.FitError):
-        model.fit_band_through(None, 0.0, 4.0 * GHZ)
+def test_fit_band_local_fails_on_garbled_input():
+    good = {-0.045: 3.93 * GHZ, -0.03: 4.0 * GHZ, -0.015: 4.07 * GHZ}
+    for bad in ({-0.045: 3.93 * GHZ, -0.03: 4.0 * GHZ},
+                {-0.045: 4.07 * GHZ, -0.03: 4.0 * GHZ, -0.015: 3.93 * GHZ},
+                {0.1: 3.93 * GHZ, 0.12: 4.0 * GHZ, 0.14: 4.07 * GHZ},
+                {-0.045: 3.93 * GHZ, -0.03: np.nan, -0.015: 4.07 * GHZ},
+                {-0.045: 3.93 * GHZ, -0.03: "fast", -0.015: 4.07 * GHZ},
+                None):
+        with pytest.raises(model.FitError):
+            model.fit_band_local(bad)
+    assert model.fit_band_local(good)[1] > 0
 
 
 def test_lock_point_solves_inside_the_nearest_band():

@@ -116,6 +116,32 @@ def test_schedule_lengthens_windows_by_the_count_of_periods(typical):
         tuning.schedule([(15, 0.0)], periods=0)
 
 
+def test_schedule_gives_held_points_their_own_settle_and_window(typical):
+    print("three points, the second held for 1.5 ns and 8 periods")
+    points = [(6, 0.13), (6, -0.045), (6, -0.03)]
+    plain = tuning.schedule(points)
+    held = tuning.schedule(points, held={(6, -0.045): (1.5 * NS, 8)})
+    assert held[0] == plain[0]
+    assert held[1][3] - held[1][2] == pytest.approx(1.5 * NS)
+    assert (held[1][4] - held[1][3]) / (plain[1][4] - plain[1][3]) == pytest.approx(8.5 / 2.5)
+    assert held[2][3] - held[2][2] == pytest.approx(tuning.SETTLE)
+    assert held[2][2] == pytest.approx(held[1][4])
+
+
+def test_schedule_keeps_the_first_settle_for_a_held_first_point(typical):
+    first = tuning.schedule([(6, -0.03)], held={(6, -0.03): (1.5 * NS, 8)})[0]
+    assert first[3] - first[2] == pytest.approx(tuning.FIRST_SETTLE)
+
+
+def test_schedule_rejects_a_garbled_hold(typical):
+    with pytest.raises(ValueError):
+        tuning.schedule([(6, 0.0), (6, 0.01)], held={(6, 0.01): (1.5 * NS, 0)})
+    with pytest.raises(ValueError):
+        tuning.schedule([(6, 0.0), (6, 0.01)], held={(6, 0.01): (-1.5 * NS, 8)})
+    with pytest.raises((TypeError, ValueError)):
+        tuning.schedule([(6, 0.0), (6, 0.01)], held={(6, 0.01): None})
+
+
 def test_curves_reports_a_failed_window_as_a_simulation_error(typical, monkeypatch):
     def flat(text, stem, vectors):
         time = np.arange(0, 40 * NS, 1e-12)
