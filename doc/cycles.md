@@ -16,14 +16,18 @@ rising edge meets the third FB edge at a chosen phase. The pump is enabled a qua
 edge.
 
 1. The blocks are measured on transistors at the corner and the model is fitted. Every band is measured at
-   VMID, and the band nearest 4.0 GHz is also measured at its estimated lock point and at the window ends.
-   The lock point comes first in its run, so that it gets the run's 20 ns settle, and the band's quadratic
-   fit is moved by a constant onto it. Band 15's window ends give the top frequency for the divider's fmax
-   test. The pump is measured at code 16, the PFD's reset pulse and offset from the pfd bench's phase
-   cases, and the divider's delay at N = 16.
+   VMID. The band nearest 4.0 GHz is also measured at the window ends and at three points around its
+   estimated lock point, 15 mV apart, and its model is the quadratic through those three points, so that
+   it has the ring's frequency and slope where the loop settles. They follow the window ends in their run,
+   after VMID has recovered from the run's start, and each is read 1.5 ns after its step of VTUNE over
+   8 periods. Band 15's window ends give the top frequency for the divider's fmax test. The pump is
+   measured at code 16, the PFD's reset pulse and offset from the pfd bench's phase cases, and the
+   divider's delay at N = 16.
 2. The model settles from a 150 ps phase step for 400 ns. It has the Verilog-A oscillator and filter, the
    fitted pump, XSPICE PFD and an XSPICE counter as divider. No controller runs, so the codes are fixed and
-   the pump is enabled once. Its filter voltages are taken just before the last reference edge.
+   the pump is enabled once. Its filter voltages are taken just before the last reference edge. Every
+   model run of the bench uses a 0.5 ps step. At the model bench's 2 ps the oscillator runs 0.84 MHz slow
+   at 4 GHz and the phase errors come in steps of about 2 ps, both large enough to move the comparison.
 3. The model runs 8 reference cycles from that state, then a reference advanced by 30 ps while REFCLK is
    high, then 16 more cycles. Its halving time is printed as `model_locked_halving_ns` and judges nothing.
 4. The transistor deck (`durix_pll` with every block, as the `loop` bench builds it) runs the same cycles,
