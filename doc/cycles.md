@@ -99,6 +99,12 @@ schematic of this release, with a 2 ps maximum step on the transistors.
 | Band, settled VTUNE | | 10, 0.33967 V | 13, 0.33630 V | 6, 0.33737 V | model |
 | CPU time | | 2519 s | 2458 s | 2613 s | whole bench |
 
+The table above comes from the bench before the lock band's local fit. With that fit of the lock band and the 0.5 ps model step, one run
+at ff gave `settle_hold_ps` 0.35 ps, `cycle_errors` 0, `ref_spur_dbc` -53.64 dBc, halving times of
+13.53 ns (model from its own lock), 18.90 ns (model from the transistors' state) and 16.62 ns
+(transistors), and `agreement_pct` 13.7 %, in 2519 s of CPU. tt and ss have not been run with this bench
+yet (`doc/attempts/model_agreement_3.md`).
+
 At tt the lock band's own point read 3.99745 GHz at VMID - 0.0113 V, 1.02 MHz below the fit through the
 window ends. The model then settled at 0.33967 V, and the transistors' filter node C1 ended the run at
 0.34005 V against the model's 0.34000 V. Before this point was added, the model settled at 0.33936 V, where

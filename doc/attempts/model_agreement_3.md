@@ -47,25 +47,30 @@ The step, the cycle counts, the transistor deck and the computation of `agreemen
 
 ## Runs and figures
 
-One `signoff sim signoff/durix.toml cycles` run at each corner named, on the schematic of commit bc5b087's
-cells, with attempts 1 and 2 in place. The attempt 2 column at ff is the CI run of commit bc5b087.
+One `signoff sim signoff/durix.toml cycles` run at ff, on the schematic of commit bc5b087's cells, with
+attempts 1 and 2 in place. The attempt 2 column is the CI run of commit bc5b087. A run at tt stopped
+without output or log when its transistor cycles began, after its model side had run, and could not be
+made again in time. ss was not run with this attempt.
 
-| Figure | ff, attempt 2 | ff | tt | ss | Run |
-|---|---|---|---|---|---|
-| Lock band's slope, local points against the fit through the ends | | 4.406 against 4.267 GHz/V (+3.2 %) at VMID - 0.0373 V | | | schematic, ring alone |
-| Lock band's frequency, local fit against the fit through the ends | -5.17 MHz | -5.43 MHz | | | schematic, ring alone |
-| Lock point, Kvco | VMID - 0.0303 V, 4.265 GHz/V | VMID - 0.0305 V, 4.416 GHz/V | | | model |
-| Settled VTUNE | 0.33737 V | 0.33702 V | | | model |
-| VTUNE for 4.0 GHz in the transistor cycles | 0.33703 V | 0.33702 V | | | schematic |
-| `settle_hold_ps` | 1.18 ps | 0.35 ps | | | model |
-| Halving time, model from its own lock | 13.87 ns | 13.53 ns | | | model |
-| First phase error, transistors and model | -8.16, -8.16 ps | -7.43, -6.93 ps | | | schematic and model |
-| Halving time, model from the transistors' state | 20.62 ns | 18.90 ns | | | model |
-| Halving time | 16.90 ns | 16.62 ns | | | schematic |
-| `agreement_pct` | 22.0 % | 13.7 % | | | model and schematic |
-| `cycle_errors` | 0 | 0 | | | schematic |
-| `ref_spur_dbc` | -51.96 dBc | -53.64 dBc | | | schematic |
-| CPU time of the bench (transistor cycles) | 2409 s (1832 s) | 2519 s (1869 s) | | | |
+| Figure | ff, attempt 2 | ff | tt, model side only | Run |
+|---|---|---|---|---|
+| Lock band's slope, local points against the fit through the ends | | 4.406 against 4.267 GHz/V (+3.2 %) at VMID - 0.0373 V | 3.892 against 3.747 GHz/V (+3.9 %) at VMID - 0.0113 V | schematic, ring alone |
+| Lock band's frequency there, local fit against the fit through the ends | -5.17 MHz | -5.43 MHz | -2.17 MHz | schematic, ring alone |
+| Lock point, Kvco | VMID - 0.0303 V, 4.265 GHz/V | VMID - 0.0305 V, 4.416 GHz/V | VMID - 0.0103 V, 3.893 GHz/V (3.737 GHz/V in attempt 2) | model |
+| Settled VTUNE | 0.33737 V | 0.33702 V | 0.33973 V (0.33967 V in attempt 2) | model |
+| VTUNE for 4.0 GHz in the transistor cycles | 0.33703 V | 0.33702 V | not run | schematic |
+| `settle_hold_ps` | 1.18 ps | 0.35 ps | 0.35 ps | model |
+| Halving time, model from its own lock | 13.87 ns | 13.53 ns | 13.87 ns | model |
+| First phase error, transistors and model | -8.16, -8.16 ps | -7.43, -6.93 ps | not run | schematic and model |
+| Halving time, model from the transistors' state | 20.62 ns | 18.90 ns | not run | model |
+| Halving time | 16.90 ns | 16.62 ns | not run | schematic |
+| `agreement_pct` | 22.0 % | 13.7 % | not run | model and schematic |
+| `cycle_errors` | 0 | 0 | not run | schematic |
+| `ref_spur_dbc` | -51.96 dBc | -53.64 dBc | not run | schematic |
+| CPU time of the bench (transistor cycles) | 2409 s (1832 s) | 2519 s (1869 s) | 625 s before it stopped | |
+
+At tt the ring alone needs about 0.33969 V for 4.0 GHz (from the points above), 0.04 mV from where the
+model now settles.
 
 The CPU times were taken with 12 to 13 single-thread jobs on 8 cores.
 
@@ -79,11 +84,19 @@ At ff the errors before and after the step, in ps at each reference edge:
 After the step both fall by 3 to 4 ps a cycle. The model's errors before the step rise by about 0.7 ps a
 cycle while the transistors' stay flat, and the model then settles about 7 ps higher. The model reads its
 phase error about 6 ps later than its PFD sees it (its FB is read after a bridge with a 10 ps edge), and
-its settled offset is +6.07 ps, while the transistors' settled offset is near the PFD's own 0.19 ps. The
+its settled offset is +6.07 ps, while the transistors are read at their PFD's own inputs, whose static offset is 0.19 ps (pfd phase cases of the same run). The
 bench matches the raw first errors, so the model starts about 6 ps further below its own lock than the
-transistors do below theirs, and drifts upward through the run. This is what remains between the two
-halving times at ff. Matching the first errors less each run's settled offset would remove it, but it was
+transistors do below theirs, and drifts upward through the run. This is the largest difference between the
+two runs at ff that was found. Matching the first errors less each run's settled offset would remove it, but it was
 not tried.
 
 ## Verdict
+
+Met at ff, 13.7 % against 20 %, in one run of the bench. The row is not yet shown at tt and ss with this
+attempt: tt stopped before its transistor cycles and ss was not run, so the figures of attempt 2 (12.9 %
+and 4.4 %) still stand there, from a bench that fitted the lock band differently. The lock band's local
+slope is 3.2 % (ff) and 3.9 % (tt) above the slope of the fit through the window ends, and the fit's
+frequency at the lock misses by 2 to 5 MHz, so both corners' model loop gain and lock point moved with
+this attempt. Which of the two changes gave most of the gain at ff was not separated. The remaining
+difference at ff follows the model's reading offset described above.
 
