@@ -321,14 +321,22 @@ These come from the cycles, phases, model and standby benches, the doubled-wire 
      - The cycles bench measures the lock band at its estimated lock point and shifts the fit onto it.
        The model bench keeps the fit from the ends.
      - ``cycles`` agreement_pct; ``doc/attempts/model_agreement_2.md``.
+   * - A3
+     - The lock band's quadratic through the window ends has 3 to 4 % less slope than the ring at the
+       lock, and the model's oscillator at 2 ps runs 0.84 MHz slow with its phase errors in steps of
+       about 2 ps, so the model's loop gain and lock differ from the transistors' (22.0 % at ff).
+     - Breaks model_agreement
+     - Open. A lock band fitted through three settled points 15 mV apart around the lock, with the
+       model at 0.5 ps, gave 13.7 % at ff on a branch. It is not in the release until it has run at tt
+       and ss.
+     - ``cycles`` agreement_pct at ff; ``doc/attempts/model_agreement_3.md``.
    * - P1
      - Each stage's unequal pull-up and pull-down starving currents move the even phases against the odd
        ones, which gave about 1 ps of the sigma of a spacing with 96-fin starving devices.
      - Breaks phase_spacing
-     - Open. Starving devices of 1920 fins, with the V-to-I's references scaled to keep the 6:1 mirror,
-       met the row (2.04, 1.78, 2.48 ps) but the model then lost lock at ss and the bias's jitter grew to
-       2.86 ps, so the cells keep 96 fins.
-     - ``phases`` spacing_3sigma_ps; ``doc/attempts/phase_spacing_1.md`` and ``_2.md``.
+     - Starving devices of 1440 fins, with the V-to-I's references at 8640 to keep the 6:1 mirror.
+       1920 fins met the row too, but the model then lost lock at ss (row L1).
+     - ``phases`` spacing_3sigma_ps; ``doc/attempts/phase_spacing_1.md``, ``_2.md`` and ``_3.md``.
    * - V1
      - With the V-to-I's tuning legs stuck on, band 15 at the window's bottom gave fewer than two edges in
        its window, so the model bench stopped instead of judging the design.
@@ -370,3 +378,19 @@ These come from the cycles, phases, model and standby benches, the doubled-wire 
      - The band search starts with VMID up to 10 % low
      - Open: a start-up path for VMID, or a longer bias wait.
      - ``make bias-startup``.
+   * - L1
+     - With 1920-fin starving devices the model's logic at ss saw no REF edge for 92 to 108 ns while FB
+       stayed on the reference grid, so the FB counter wrapped, the window counted 38 and LOL rose.
+     - Makes relock read 560 ns in the model
+     - Open. The edges are lost in the d_cosim link, and what drops them is not found. The 1440-fin
+       cells show no gap at ss and ff. A check that the logged REF edges are 4 ns apart would make the
+       model bench fail instead of printing a wrong figure, and is not built.
+     - ``model`` at ss, the run's event log; ``doc/attempts/phase_spacing_3.md``.
+   * - T1
+     - The whole CI run of commit 61596be ran over CI's 120 minutes. The loop with doubled wire load is
+       queued behind every other corner's bench, and with five faults on eight workers each fault got
+       one, so the model bench's three corners ran one after the other.
+     - Nothing lands
+     - Presets at the benches' own 2 ps step, the oscillator's half-step check in its own bench, and
+       fifteen workers, so that each fault gets three.
+     - A whole ``.ci/run`` on a clean clone; ``doc/failures/ci_time.md``.

@@ -46,3 +46,12 @@ window count at 38 against 32 while VTUNE and FB stayed steady, so relock read 5
 bias's jitter share also rose from 1.80 to 2.86 ps, because the references sit in weak inversion. The
 cause of the LOL is not found. The cells went back to 96 and 576 fins, and a model bench at ss then
 relocked in 313.4 ns. The record "Phase spacing, attempt 2" gives the whole run.
+
+The model's loss of lock was later traced to the model's logic, not to the loop. In each 1920-fin model
+run at ss the controller's event log shows no REF edge for 92 to 108 ns, starting 76 to 168 ns after LOCK,
+while FB edges keep arriving within 4 ps of the reference grid. The FB counter's difference then wraps and
+reads 7 for one period, so the window counts 31 + 7 = 38 and LOL rises. The edges are lost in the d_cosim
+link between ngspice and Icarus, and what triggers it is not found. The starving devices now have 1440
+fins, with 8640-fin references, which meet 3 ps at every corner (2.16, 1.81 and 2.73 ps at tt, ss and ff,
+phases bench, schematic). The model bench on those cells showed no gap at ss (relock 300.7 ns) or ff
+(188.4 ns). The record "Phase spacing, attempt 3" gives the runs.
