@@ -40,9 +40,10 @@ build/model/durix_model.vvp: $(MODEL_LOGIC)
 test: netlists model
 	$(PYTHON) -m pytest -q tests
 
-# Fifteen workers on eight cores, because signoff splits its workers evenly among the planted faults,
-# and with three each the model bench's three corners run side by side, not in three rounds
-SIGNOFF_JOBS ?= 15
+# Twelve workers on eight cores, because signoff splits its workers evenly among the planted faults, and
+# with three each the model bench runs its three corners side by side. More workers slow the last loop,
+# which then shares its core with every other bench still running.
+SIGNOFF_JOBS ?= 12
 
 signoff: netlists model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -391,6 +391,6 @@ These come from the cycles, phases, model and standby benches, the doubled-wire 
        queued behind every other corner's bench, and with five faults on eight workers each fault got
        one, so the model bench's three corners ran one after the other.
      - Nothing lands
-     - Presets at the benches' own 2 ps step, the oscillator's half-step check in its own bench, and
-       fifteen workers, so that each fault gets three.
+     - Presets at the benches' own 2 ps step, the oscillator's half-step check in its own bench, the
+       V-to-I fault in release runs only, and twelve workers, so that each of CI's four faults gets three.
      - A whole ``.ci/run`` on a clean clone; ``doc/failures/ci_time.md``.

@@ -98,10 +98,11 @@ routed GDS (`doc/flow.md`). Five faults are planted, each a patch that signoff a
 prescaler's MUX select inverted (aimed at `prescaler_div3`), the band search keeping the band farther from
 32 counts (aimed at `logic_bench`), the pump's bit-4 legs drawn at twice their size (aimed at
 `bandwidth_high`), the controller's clock period written in ns in an SDC that is in ps (aimed at
-`flow_setup`) and the V-to-I's tuning legs left on as in band 0 (aimed at `bandwidth_high`). With the last
-the model bench measures band ends that give few edges over more periods, and a loop that never locks is
-judged by its bounds, so the bench reads 28.5, 27.6 and 26.6 MHz of bandwidth at tt, ss and ff on a
-patched copy (`signoff sim`, model fitted to the schematic).
+`flow_setup`) and the V-to-I's tuning legs left on as in band 0 (aimed at `bandwidth_high`). The last runs
+in release runs only (`release = true`), because its three model runs don't fit in CI's 120 minutes with
+the other four. With it the model bench measures band ends that give few edges over more periods, and a
+loop that never locks is judged by its bounds, so the bench read 28.5, 27.6 and 26.6 MHz of bandwidth at
+tt, ss and ff on a patched copy of the 96-fin cells (`signoff sim`, model fitted to the schematic).
 
 These rows are not met and stand in `signoff/pending` with their reasons:
 - Phase spacing at tt and ff. The ring stages' starving devices give most of the sigma of a spacing. With
@@ -150,7 +151,7 @@ everything that failed is on the open list, `signoff/pending`.
 | `make flow` | Runs `durix_ctrl` through the OpenROAD flow on the ASAP7 kit into `build/flow`. `make layout-plot` then draws `doc/plots/controller_layout.png`. |
 | `make logic` | Compiles `durix_ctrl` with Icarus. |
 | `make model` | Compiles the model's Verilog-A with OpenVAF and its logic with Icarus. |
-| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff fifteen workers on the eight cores (`SIGNOFF_JOBS`), because signoff shares its workers out evenly among the five planted faults, and with three each the model bench runs its three corners side by side instead of in three rounds. |
+| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff twelve workers on the eight cores (`SIGNOFF_JOBS`), because signoff shares its workers out evenly among the four planted faults that CI runs, and with three each the model bench runs its three corners side by side. |
 
 `.ci/run` installs the Python packages and calls `make check`.
 

@@ -52,15 +52,15 @@ folder.
 
 ## Results
 
-Every figure below is from one `signoff sim` run of the `phases` bench on the schematic, with the phase
-buffer of this release. The systematic part is the largest abs(mean) over the spacings and the sigma is
+Every figure below is from the `phases` bench on the schematic in the CI run of commit dbe972f, with
+1440-fin starving devices. The systematic part is the largest abs(mean) over the spacings and the sigma is
 the largest sigma.
 
-| Corner | Band, VTUNE | spacing_3sigma_ps | Unscaled | Systematic | Largest sigma | Period over seeds | CPU time |
-|---|---|---|---|---|---|---|---|
-| tt (0.70 V, 25 C) | 10, 0.3439 V | 3.68 ps (unmet) | 3.63 ps | 0.26 ps | 1.14 ps | 203 to 300 ps | 774 s |
-| ss (0.665 V, 125 C) | 13, 0.2882 V | 2.64 ps | 2.63 ps | 0.26 ps | 0.80 ps | 220 to 284 ps | 760 s |
-| ff (0.735 V, -40 C) | 6, 0.3674 V | 4.57 ps (unmet) | 4.48 ps | 0.29 ps | 1.43 ps | 197 to 307 ps | 859 s |
+| Corner | Band, VTUNE | spacing_3sigma_ps | Unscaled | Systematic | Largest sigma | Period over seeds |
+|---|---|---|---|---|---|---|
+| tt (0.70 V, 25 C) | 10, 0.3448 V | 2.16 ps | 2.12 ps | 0.17 ps | 0.69 ps | 232.3 to 250.5 ps |
+| ss (0.665 V, 125 C) | 12, 0.3702 V | 1.81 ps | 1.79 ps | 0.12 ps | 0.60 ps | 237.2 to 251.5 ps |
+| ff (0.735 V, -40 C) | 6, 0.3474 V | 2.73 ps | 2.67 ps | 0.22 ps | 0.85 ps | 228.3 to 250.3 ps |
 
 The limit is 3 ps at every corner. With 40 seeds the systematic part is mostly the sampling error of the
 mean (about sigma over the root of 40, or 0.18 ps at tt). The nominal run of the same bench, measured
@@ -68,8 +68,8 @@ afterwards from its data, had no spacing error above 0.03 ps at tt, 0.05 ps at s
 
 ## Convergence
 
-The `phases` bench at tt with the maximum step halved to 1 ps (`make phases-halfstep`) gave 3.677 ps
-against 3.676 ps at 2 ps, in 1288 s of CPU time. No seed's spacing error moved by more than 0.04 ps, and
+The `phases` bench at tt with the maximum step halved to 1 ps (`make phases-halfstep`), on the 96-fin
+starving devices of the first design, gave 3.677 ps against 3.676 ps at 2 ps, in 1288 s of CPU time. No seed's spacing error moved by more than 0.04 ps, and
 no period by more than 0.1 ps, so the 2 ps step is kept.
 
 A scratch run of seed 101 at tt (band 8, VTUNE 0.3252 V, the earlier phase buffer) agreed within 0.06 ps
@@ -78,12 +78,12 @@ were at most 0.04 ps after 0.75 ns.
 
 ## Larger starving devices
 
-The figures in the Results table are from the cells as they stand, whose ring stages have 96-fin
-starving devices M1 and M2. With 1920 fins on each, and the V-to-I's starving references M57, M58 and M59
-at 11520 fins so that the 6:1 mirror ratio and the stage current stay as they were, the `phases` bench on
-the schematic gave 2.04, 1.78 and 2.48 ps at tt, ss and ff in a whole signoff run, which meets the row.
-The same run lost the model's relock at ss and the jitter stretch, so the cells were returned to 96 fins.
-The records "Phase spacing, attempt 1" and "Phase spacing, attempt 2" give both attempts and that run.
+The ring stages' starving devices M1 and M2 have 1440 fins, and the V-to-I's starving references M57, M58
+and M59 have 8640, so that the 6:1 mirror ratio and the stage current are those of the first design, whose
+starving devices had 96 fins and gave 4.00, 2.96 and 4.78 ps at tt, ss and ff. The records "Phase spacing,
+attempt 1" to "attempt 3" give the three sizes that were tried (480, 1920 and 1440 fins). 1920 fins met the
+row as well, but the model then lost lock at ss, because reference edges were lost on the way into its
+logic, and the bias's jitter share grew to 2.86 ps.
 
 Most of a starving device's error takes one form. The edge that raises the even phases is pulled down in
 stages 1 and 3 and up in stages 2 and 4, and the edge that raises the odd phases the other way round, and
@@ -94,10 +94,10 @@ opposite directions. A shift common to every stage cancels, which is why the V-t
 ## What the figure needs
 
 With 96 fins the ring stages' starving devices (M1 and M2) set most of the sigma at tt. Five times their
-fins gave 2.99 ps at tt, which left no margin, and twenty times gave 2.04 ps. With 1920-fin starving
-devices, the part of the sigma that does not alternate (0.40 to 0.51 ps a spacing at tt) is the larger,
+fins gave 2.99 ps at tt, which left no margin, fifteen times 2.16 ps and twenty times 2.04 ps. From 1440
+fins on, the part of the sigma that does not alternate (0.39 to 0.51 ps a spacing at tt) is the larger,
 and the earlier scratch runs put most of it in the phase buffers and the ring's inverters. The tap
 buffers and the band banks add less than 0.02 ps each. The phase buffer's input devices have eight times
 their original fins. The scratch runs that varied one group of devices at a time are under "Phase buffers
-and starving devices over their share" in Phase spacing failures. Larger starving devices can only stay
-once the loss of lock at ss that they bring is understood.
+and starving devices over their share" in Phase spacing failures. The 0.27 ps of margin at ff would grow
+most by cutting that part, at some cost in frequency range.

@@ -21,14 +21,22 @@ signoff divides its workers evenly among the planted faults. With 8 workers and 
 got one, so the two faults aimed at bandwidth_high ran the model bench at tt, ss and ff one after the
 other, 38 minutes each, while the three short faults had long finished.
 
-The fix cuts what is queued ahead of the second loop and the time of both loops, and gives each fault
-two workers:
+The fix cuts what is queued ahead of the second loop and the time of both loops, and shortens the fault
+phase:
 - The loop bench and the phases bench measure their preset at their own 2 ps step, not 1 ps, which
   halves the two preset runs of each.
 - The oscillator bench no longer repeats its frequency at half its step in every run. That check now
   runs at the ring's fastest point in its own bench, `make oscillator-step`, which gave -0.015, -0.010
   and -0.019 % at tt, ss and ff (band 15 at VMID + 0.13 V, schematic, 635 to 702 s of CPU a corner).
-- `make check` runs signoff with fifteen workers on the eight cores, so that each of the five faults
-  gets three, and the model bench runs its three corners side by side instead of in three rounds. The
-  benches then share the cores for most of the spec phase, so the loop's, the cycles bench's and the
-  tuning runs' own time-outs were raised to allow for it.
+- The V-to-I fault runs in release runs only, so CI plants the four faults that the specification asks
+  for, and `make check` runs signoff with twelve workers, which gives each of them three. The model
+  bench then runs its three corners side by side.
+
+## More workers slow the last loop
+
+A whole run of commit dbe972f with fifteen workers on the eight cores (five faults, three workers each)
+showed the limit of that. While fifteen benches shared the cores, each ran at about half a core, and
+their CPU time grew as well (the loop at tt took 2891 s of CPU, the cycles bench 2532 to 2726 s). The
+second loop started 45 minutes into the run and shared its core for most of its own run. The noise bench,
+whose time-out is 40 minutes, stopped after 38 minutes there without printing its jitter. Twelve workers
+keep the sharing to 1.5 times, which every bench's time-out allows.
