@@ -326,9 +326,9 @@ These come from the cycles, phases, model and standby benches, the doubled-wire 
        lock, and the model's oscillator at 2 ps runs 0.84 MHz slow with its phase errors in steps of
        about 2 ps, so the model's loop gain and lock differ from the transistors' (22.0 % at ff).
      - Breaks model_agreement
-     - Open. A lock band fitted through three settled points 15 mV apart around the lock, with the
-       model at 0.5 ps, gave 13.7 % at ff on a branch. It is not in the release until it has run at tt
-       and ss.
+     - Met by 0.08 % at ff on the 1440-fin cells (11.87, 3.29, 19.92 %). A lock band fitted through
+       three settled points 15 mV apart around the lock, with the model at 0.5 ps, gave 13.7 % at ff on
+       the 96-fin cells on a branch, and is not in the release until it has run at every corner.
      - ``cycles`` agreement_pct at ff; ``doc/attempts/model_agreement_3.md``.
    * - P1
      - Each stage's unequal pull-up and pull-down starving currents move the even phases against the odd

@@ -21,13 +21,12 @@ wake from the reference clock.
 ## Results
 
 The table gives every row of the specification and the project's own rows, at tt (0.70 V, 25 °C), ss
-(0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). The cells of this release are
-those of commit 098ab64, and every figure is the one that the run of `.ci/run` on a clean clone of that
-commit printed (2026-12-21, on a machine of 8 cores), except the four rows of the cycles bench. Those come
-from `signoff sim signoff/durix.toml cycles` at each corner on the same cells with this release's cycles
-bench, which starts the model from the transistors' state (`doc/cycles.md`). The divider bench of this
-release, which releases every N in one deck, gave 0 and 0 at every corner in the same way
-(`doc/divider.md`). The analog blocks are schematics, since nothing analog is drawn on the kit, and the
+(0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). Every figure is the one that the run of
+`.ci/run` on a clean clone of commit dbe972f printed (2026-12-21, on a machine of 8 cores), except the
+two jitter rows. In that run the noise bench ran over its 40-minute time-out while fifteen benches shared
+the cores, so the jitter is from `signoff sim signoff/durix.toml noise --corner ss` on a clean clone of the
+same commit (1036 s of CPU). The commits after it change documents, time-outs, the number of signoff
+workers and which faults CI plants, not a cell, bench or model. The analog blocks are schematics, since nothing analog is drawn on the kit, and the
 source column says whether a figure comes from the schematic, from the behavioural model fitted to it at
 the same corner, or from the controller's routed layout. Jitter figures are estimates from device noise
 and simulated sensitivities, with BSIM-CMG's default flicker coefficients because the kit's model cards
@@ -35,9 +34,9 @@ carry none. A dash marks a row set at fewer corners.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| Output range, lowest frequency | at most 3.0 GHz | 0.995 GHz | 0.781 GHz | 1.50 GHz | `oscillator`, schematic |
-| Output range, highest frequency | at least 4.5 GHz | 5.80 GHz | 4.85 GHz | 7.00 GHz | `oscillator`, schematic |
-| Smallest overlap of adjacent bands | at least 30 % | 63.99 % | 40.81 % | 72.24 % | `oscillator`, schematic |
+| Output range, lowest frequency | at most 3.0 GHz | 1.21 GHz | 0.92 GHz | 1.80 GHz | `oscillator`, schematic |
+| Output range, highest frequency | at least 4.5 GHz | 5.81 GHz | 5.08 GHz | 6.91 GHz | `oscillator`, schematic |
+| Smallest overlap of adjacent bands | at least 30 % | 62.69 % | 45.02 % | 68.22 % | `oscillator`, schematic |
 | Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic |
 | Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | `prescaler`, schematic |
 | Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic |
@@ -46,24 +45,24 @@ carry none. A dash marks a row set at fewer corners.
 | Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | `prescaler`, schematic |
 | Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | `divider`, schematic |
 | Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | `divider`, schematic |
-| Transistor loop hold error at 4.0 GHz | at most 5 ps | 2.97 ps | – | – | `loop`, schematic |
-| Same, doubled wire load | at most 5 ps | 2.37 ps | – | – | `loop`, schematic |
-| Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.01 mW | – | – | `loop`, schematic |
-| Behavioural settling hold error | at most 5 ps | 1.09 ps | 0.20 ps | 1.18 ps | `cycles`, model |
+| Transistor loop hold error at 4.0 GHz | at most 5 ps | 4.27 ps | – | – | `loop`, schematic |
+| Same, doubled wire load | at most 5 ps | 3.82 ps | – | – | `loop`, schematic |
+| Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.25 mW | – | – | `loop`, schematic |
+| Behavioural settling hold error | at most 5 ps | 1.19 ps | 1.07 ps | 0.959 ps | `cycles`, model |
 | Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | `cycles`, schematic |
-| Reference spur at 4.0 GHz | at most -35 dBc | -51.29 dBc | -52.20 dBc | -51.96 dBc | `cycles`, schematic |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 12.9 % | 4.4 % | 22.0 % | `cycles`, model and schematic |
-| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.54 µs | 1.74 µs | 1.54 µs | `model`, model |
-| Relock from standby to 5 ps | at most 500 ns | 267.0 ns | 313.4 ns | 173.0 ns | `model`, model |
-| Relock (stretch) | at most 250 ns | 267.0 ns | 313.4 ns | 173.0 ns | `model`, model |
-| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 9.01 MHz | 9.04 MHz | 10.98 MHz | `model`, model |
-| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 13.26 MHz | 12.84 MHz | 12.30 MHz | `model`, model |
-| Phase margin, smallest over N = 12 to 18 | at least 50° | 61.65° | 59.37° | 60.02° | `model`, model |
-| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 2.55 % | 8.70 % | `model`, model |
-| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 3.67 ps | – | `noise`, schematic, estimate |
-| Same (stretch) | at most 4 ps | – | 3.67 ps | – | `noise`, schematic, estimate |
-| Ring's share of that jitter (project row) | at most 3.5 ps | – | 2.98 ps | – | `ring_noise`, schematic, estimate |
-| Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 4.00 ps | 2.96 ps | 4.78 ps | `phases`, schematic, 40 seeds |
+| Reference spur at 4.0 GHz | at most -35 dBc | -51.33 dBc | -51.48 dBc | -53.34 dBc | `cycles`, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 11.87 % | 3.29 % | 19.92 % | `cycles`, model and schematic |
+| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.54 µs | 1.54 µs | 1.54 µs | `model`, model |
+| Relock from standby to 5 ps | at most 500 ns | 266.8 ns | 300.7 ns | 188.4 ns | `model`, model |
+| Relock (stretch) | at most 250 ns | 266.8 ns | 300.7 ns | 188.4 ns | `model`, model |
+| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 9.08 MHz | 9.60 MHz | 10.23 MHz | `model`, model |
+| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 13.13 MHz | 13.59 MHz | 11.65 MHz | `model`, model |
+| Phase margin, smallest over N = 12 to 18 | at least 50° | 61.68° | 58.77° | 59.29° | `model`, model |
+| Loop gain apart from typical (project row) | at most 15 % | 1.22 % | 4.46 % | 13.47 % | `model`, model |
+| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.31 ps | – | `noise` (`signoff sim`), schematic, estimate |
+| Same (stretch) | at most 4 ps | – | 4.31 ps | – | `noise` (`signoff sim`), schematic, estimate |
+| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.16 ps | – | `ring_noise`, schematic, estimate |
+| Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 2.16 ps | 1.81 ps | 2.73 ps | `phases`, schematic, 40 seeds |
 | Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.744 % | 2.39 % | 1.30 % | `pump`, schematic |
 | Pump up and down apart, worst over codes (project row) | at most 5 % | 0.18 % | 0.408 % | 0.221 % | `pump`, schematic |
 | Pump leakage onto VCTRL, EN low (project row) | at most 1 nA | 0.0302 nA | 0.0336 nA | 0.0465 nA | `pump`, schematic |
@@ -104,26 +103,25 @@ the other four. With it the model bench measures band ends that give few edges o
 loop that never locks is judged by its bounds, so the bench read 28.5, 27.6 and 26.6 MHz of bandwidth at
 tt, ss and ff on a patched copy of the 96-fin cells (`signoff sim`, model fitted to the schematic).
 
-These rows are not met and stand in `signoff/pending` with their reasons:
-- Phase spacing at tt and ff. The ring stages' starving devices give most of the sigma of a spacing. With
-  1920 fins they met the row in a whole run, but the model then lost lock at ss, so they keep 96 fins
-  (`doc/phases.md`).
-- Model agreement at ff, 22.0 % against 20 %. The model now starts from the transistors' state, which
-  brought tt and ss within the row (`doc/cycles.md`).
+Every row is met. The phase spacing is met with 1440-fin starving devices in the ring stages
+(`doc/phases.md`), and the model's agreement with the transistors with those cells too, by 0.08 % at ff
+(`doc/cycles.md`). The stretch goals for relock (250 ns) and jitter (4 ps) are missed.
 
 The margins with doubled wire loads are in `doc/margins.md` and the crossings of the corners in
 `doc/crossings.md`. Their misses stand in `signoff/pending` as open cases.
 
-`signoff run signoff/durix.toml --release` was run once, on a clean clone of commit 1c590b2 after
-`make all test` (476 tests passed), from 06:15 to 08:14 on 2026-12-21. That commit carried ring stages with
-1920-fin starving devices, which this release has returned to 96 fins. Its last line was
-`SIGNOFF FAIL durix (not signed off): 1 passed; failed: spec, faults`, with lock passed, spec 35 of 37
-items passed in 4775 s and faults 5 of 6 in 2302 s. The two spec items that failed were relock at ss
-(560 ns against 500 ns, because the model set LOL in lock with those cells) and model_agreement at ff
-(22.1 % against 20 %, on the open list). Every planted fault was caught, so the fault item that failed was
-the open-list row of the V-to-I fault, which covered nothing and has since been removed. With the cells
-returned, a model bench at ss relocked in 313.4 ns. No run has been made with `--release` on the cells of
-this release, and the release bars can't pass while `signoff/pending` holds rows.
+`.ci/run` was run whole on a clean clone of commit dbe972f, with an empty HOME, from 13:14 to about
+15:20 on 2026-12-21, with fifteen signoff workers. Its spec phase took 107 minutes, and every row was met
+except the two jitter rows, which were not measured because the noise bench ran over its 40-minute
+time-out. The model_agreement row was then still on the open list and covered nothing, so that run could
+not pass. The commits after it take the row off the list, raise the time-outs, run CI with twelve workers
+and plant four faults in CI, so the landing's own CI run is the first whole run of them.
+
+`signoff run signoff/durix.toml --release` was run once, on a clean clone of commit 1c590b2, from 06:15 to
+08:14 on 2026-12-21, on ring stages with 1920-fin starving devices. Its last line was `SIGNOFF FAIL durix
+(not signed off): 1 passed; failed: spec, faults`, because the model set LOL in lock at ss with those cells
+(relock 560 ns) and model_agreement read 22.1 % at ff. No `--release` run has been made on the cells of
+this release.
 
 ## Running it
 

@@ -79,8 +79,22 @@ part of CI.
 
 ## Results
 
-Each figure below comes from one `signoff sim signoff/durix.toml cycles` run at the corner, on the
-schematic of this release, with a 2 ps maximum step on the transistors.
+The CI run of commit dbe972f, on the 1440-fin starving devices of this release, gave these figures (model
+and schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `settle_hold_ps` | 1.19 ps | 1.07 ps | 0.96 ps |
+| `cycle_errors` | 0 | 0 | 0 |
+| `ref_spur_dbc` | -51.33 dBc | -51.48 dBc | -53.34 dBc |
+| Halving time, model from its own lock | 15.19 ns | 15.91 ns | 13.59 ns |
+| Halving time, model from the transistors' state | 23.39 ns | 24.94 ns | 20.60 ns |
+| Halving time, transistors | 20.91 ns | 25.79 ns | 17.18 ns |
+| `agreement_pct` | 11.87 % | 3.29 % | 19.92 % |
+| CPU time, with fifteen benches sharing eight cores | 2660 s | 2532 s | 2726 s |
+
+The table below is from the 96-fin starving devices of the earlier release. Each figure comes from one
+`signoff sim signoff/durix.toml cycles` run at the corner, with a 2 ps maximum step on the transistors.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|

@@ -139,10 +139,9 @@ cold-start path instead.
 
 ## Performance
 
-The cells of this release are those of commit 098ab64, and every figure below is the one that the run of
-`.ci/run` on a clean clone of that commit printed (2026-12-21, on a machine of 8 cores), except the four
-rows of the cycles bench, which come from `signoff sim signoff/durix.toml cycles` at each corner with this
-release's cycles bench on the same cells (`doc/cycles.md`). The figures are at tt (0.70 V, 25 °C), ss
+Every figure below is the one that the run of `.ci/run` on a clean clone of commit dbe972f printed
+(2026-12-21, on a machine of 8 cores), except the two jitter rows, which are from `signoff sim` of the
+noise bench at ss on the same commit, because that run's noise bench ran over its time-out. The figures are at tt (0.70 V, 25 °C), ss
 (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). The margin is the distance to
 the limit at the worst corner. The analog blocks are schematics with the kit's wire load on every local
 net, since nothing analog is drawn. Figures marked model come from the behavioural model fitted at the
@@ -151,9 +150,9 @@ sensitivities, with BSIM-CMG's default flicker coefficients because the kit's mo
 
 | Row | Limit | tt | ss | ff | Margin | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output range, lowest frequency | at most 3.0 GHz | 0.995 GHz | 0.781 GHz | 1.50 GHz | 1.50 GHz | oscillator bench, schematic |
-| Output range, highest frequency | at least 4.5 GHz | 5.80 GHz | 4.85 GHz | 7.00 GHz | 0.348 GHz | oscillator bench, schematic |
-| Smallest overlap of adjacent bands | at least 30 % | 63.99 % | 40.81 % | 72.24 % | 10.81 % | oscillator bench, schematic |
+| Output range, lowest frequency | at most 3.0 GHz | 1.21 GHz | 0.92 GHz | 1.80 GHz | 1.20 GHz | oscillator bench, schematic |
+| Output range, highest frequency | at least 4.5 GHz | 5.81 GHz | 5.08 GHz | 6.91 GHz | 0.584 GHz | oscillator bench, schematic |
+| Smallest overlap of adjacent bands | at least 30 % | 62.69 % | 45.02 % | 68.22 % | 15.02 % | oscillator bench, schematic |
 | Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | exact | prescaler bench, schematic |
 | Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | exact | prescaler bench, schematic |
 | Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | exact | prescaler bench, schematic |
@@ -162,24 +161,24 @@ sensitivities, with BSIM-CMG's default flicker coefficients because the kit's mo
 | Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | 10.48 GHz | prescaler bench, schematic |
 | Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | met | divider bench, schematic |
 | Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | met | divider bench, schematic |
-| Transistor loop hold error at 4.0 GHz | at most 5 ps | 2.97 ps | – | – | 2.03 ps | loop bench, schematic |
-| Same, doubled wire load | at most 5 ps | 2.37 ps | – | – | 2.63 ps | loop bench, schematic |
-| Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.01 mW | – | – | 7.99 mW | loop bench, schematic |
-| Behavioural settling hold error | at most 5 ps | 1.09 ps | 0.20 ps | 1.18 ps | 3.82 ps | cycles bench, model |
+| Transistor loop hold error at 4.0 GHz | at most 5 ps | 4.27 ps | – | – | 0.734 ps | loop bench, schematic |
+| Same, doubled wire load | at most 5 ps | 3.82 ps | – | – | 1.18 ps | loop bench, schematic |
+| Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.25 mW | – | – | 7.75 mW | loop bench, schematic |
+| Behavioural settling hold error | at most 5 ps | 1.19 ps | 1.07 ps | 0.959 ps | 3.81 ps | cycles bench, model |
 | Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | met | cycles bench, schematic |
-| Reference spur at 4.0 GHz | at most -35 dBc | -51.29 dBc | -52.20 dBc | -51.96 dBc | 16.29 dB | cycles bench, schematic |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 12.9 % | 4.4 % | 22.0 % | unmet by 2.0 % | cycles bench, model and schematic |
-| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.54 µs | 1.74 µs | 1.54 µs | 1.26 µs | model bench, model |
-| Relock from standby to 5 ps | at most 500 ns | 267.0 ns | 313.4 ns | 173.0 ns | 186.6 ns | model bench, model |
-| Relock (stretch) | at most 250 ns | 267.0 ns | 313.4 ns | 173.0 ns | unmet by 63.43 ns | model bench, model |
-| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 9.01 MHz | 9.04 MHz | 10.98 MHz | 3.01 MHz | model bench, model |
-| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 13.26 MHz | 12.84 MHz | 12.30 MHz | 1.74 MHz | model bench, model |
-| Phase margin, smallest over N = 12 to 18 | at least 50° | 61.65° | 59.37° | 60.02° | 9.37° | model bench, model |
-| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 2.55 % | 8.70 % | 6.30 % | model bench, model |
-| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 3.67 ps | – | 1.33 ps | noise bench, schematic, estimate |
-| Same (stretch) | at most 4 ps | – | 3.67 ps | – | 0.328 ps | noise bench, schematic, estimate |
-| Ring's share of that jitter (project row) | at most 3.5 ps | – | 2.98 ps | – | 0.516 ps | ring_noise bench, schematic, estimate |
-| Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 4.00 ps | 2.96 ps | 4.78 ps | unmet by 1.78 ps | phases bench, schematic, 40 seeds |
+| Reference spur at 4.0 GHz | at most -35 dBc | -51.33 dBc | -51.48 dBc | -53.34 dBc | 16.33 dB | cycles bench, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 11.87 % | 3.29 % | 19.92 % | 0.0758 % | cycles bench, model and schematic |
+| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.54 µs | 1.54 µs | 1.54 µs | 1.46 µs | model bench, model |
+| Relock from standby to 5 ps | at most 500 ns | 266.8 ns | 300.7 ns | 188.4 ns | 199.3 ns | model bench, model |
+| Relock (stretch) | at most 250 ns | 266.8 ns | 300.7 ns | 188.4 ns | unmet by 50.67 ns | model bench, model |
+| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 9.08 MHz | 9.60 MHz | 10.23 MHz | 3.08 MHz | model bench, model |
+| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 13.13 MHz | 13.59 MHz | 11.65 MHz | 1.41 MHz | model bench, model |
+| Phase margin, smallest over N = 12 to 18 | at least 50° | 61.68° | 58.77° | 59.29° | 8.77° | model bench, model |
+| Loop gain apart from typical (project row) | at most 15 % | 1.22 % | 4.46 % | 13.47 % | 1.53 % | model bench, model |
+| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.31 ps | – | 0.687 ps | noise bench (signoff sim), schematic, estimate |
+| Same (stretch) | at most 4 ps | – | 4.31 ps | – | unmet by 0.313 ps | noise bench (signoff sim), schematic, estimate |
+| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.16 ps | – | 0.339 ps | ring_noise bench, schematic, estimate |
+| Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 2.16 ps | 1.81 ps | 2.73 ps | 0.269 ps | phases bench, schematic, 40 seeds |
 | Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.744 % | 2.39 % | 1.30 % | 2.61 % | pump bench, schematic |
 | Pump up and down apart, worst over codes (project row) | at most 5 % | 0.18 % | 0.408 % | 0.221 % | 4.59 % | pump bench, schematic |
 | Pump leakage onto VCTRL, EN low (project row) | at most 1 nA | 0.0302 nA | 0.0336 nA | 0.0465 nA | 0.954 nA | pump bench, schematic |
@@ -196,24 +195,24 @@ sensitivities, with BSIM-CMG's default flicker coefficients because the kit's mo
 ## Jitter by source
 
 The noise bench estimates the integrated jitter at ss and 4.0 GHz, from 10 kHz to 125 MHz, by shaping
-each block's noise with the fitted closed loop (12.8 MHz bandwidth and 55.1° margin at N = 16 there).
+each block's noise with the fitted closed loop (13.7 MHz bandwidth and 54.2° margin at N = 16 there).
 These are estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker
-coefficients.
+coefficients, from `signoff sim signoff/durix.toml noise --corner ss` on commit dbe972f.
 
 | Source | Jitter at ss | Budget |
 |---|---|---|
-| Ring (stages, band banks, V-to-I) | 2.75 ps | 3.5 ps |
-| Bias (1.73 ps through the V-to-I, 0.51 ps through the pump) | 1.80 ps | 1.5 ps with the pump |
-| Charge pump | 1.32 ps | (with the bias) |
-| Filter resistors R1 and R3 | 0.91 ps | 1.2 ps |
+| Ring (stages, band banks, V-to-I) | 2.93 ps | 3.5 ps |
+| Bias (2.62 ps through the V-to-I, 0.53 ps through the pump) | 2.67 ps | 1.5 ps with the pump |
+| Charge pump | 1.37 ps | (with the bias) |
+| Filter resistors R1 and R3 | 0.95 ps | 1.2 ps |
 | Reference buffer | 0.04 ps | 1.5 ps with the PFD |
-| PFD | 0.28 ps | (with the reference buffer) |
-| Divider | 0.12 ps | 1.0 ps |
-| Total | 3.67 ps | 5 ps (stretch 4 ps) |
+| PFD | 0.29 ps | (with the reference buffer) |
+| Divider | 0.13 ps | 1.0 ps |
+| Total | 4.31 ps | 5 ps (stretch 4 ps) |
 
-The bias and the pump together exceed their share of the budget, mostly through the VMID divider's
-resistors, which set the V-to-I's centre current, but the total meets both the limit and the stretch
-goal. The phase buffers and the reference source's own noise are not included.
+The bias and the pump together exceed their share of the budget, mostly through the V-to-I's 8640-fin
+starving references, which sit near weak inversion, and the VMID divider's resistors. The total meets the
+limit but not the stretch goal. The phase buffers and the reference source's own noise are not included.
 
 ![Phase noise by source](plots/phase_noise_ss.png)
 
@@ -226,7 +225,7 @@ goal. The phase buffers and the reference source's own noise are not included.
 The tuning curves are the oscillator bench at tt and the lock transient the loop bench at tt, both from
 the run above. The V-to-I's tuning current is the same in bands 6 to 15, so Kvco follows the output
 frequency and the loop gain holds over corners. With the pump code equal to N, the bandwidth then grows
-from N = 12 to N = 18 (9.0 to 13.3 MHz at tt).
+from N = 12 to N = 18 (9.1 to 13.1 MHz at tt).
 
 ## Standby
 
@@ -297,8 +296,7 @@ These come from the flow's own reports of the run in `doc/flow.md`.
 
 | Row | Figure | Reason |
 |---|---|---|
-| Adjacent phase spacing at 3 sigma | 4.00 ps at tt, 4.78 ps at ff, against 3 ps | The ring stages' starving devices give most of the sigma of a spacing. With 1920 fins they met the row (2.04, 1.78 and 2.48 ps), but the model then lost lock at ss and the bias's jitter rose to 2.86 ps, so they keep 96 fins (`doc/phases.md`). |
-| Model against transistors | 22.0 % at ff, against 20 % | The transistors fall about 15 % faster after the 30 ps step than the model at ff, which is not yet explained (`doc/cycles.md`). |
-| Relock (stretch) | 267 ns at tt, 313 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period. |
+| Jitter (stretch) | 4.31 ps at ss, against 4 ps | The bias's share grew with the 8640-fin starving references that the phase spacing needs. |
+| Relock (stretch) | 267 ns at tt, 301 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period. |
 | 4.5 GHz at ss and -40 °C | band 15 reaches 4.507 GHz at the window's top, and N = 18 ends in cal_fail | The bias's current falls with temperature and starves the ring (`doc/crossings.md`). |
 | Doubled wire load at ss | 4.143 GHz top of range, 58.94 ps PFD reset pulse | The top bands and the PFD's delays have too little margin for twice the kit's wire load (`doc/margins.md`). |

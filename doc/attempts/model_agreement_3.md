@@ -104,6 +104,8 @@ difference at ff follows the model's reading offset described above.
 ## Status in this release
 
 The bench change of this attempt (commit 84eb87a) is kept in the history but not in the release, because
-it has run at ff alone and on the 96-fin starving devices, while the release carries 1440-fin ones. The
-release's `cycles` bench is attempt 2's, so the row stays on the open list until the changed bench has run
-at every corner on the release's cells.
+it has run at ff alone and on the 96-fin starving devices. The release carries the 1440-fin starving
+devices of the third phase-spacing attempt, and on them attempt 2's bench met the row at every corner in
+the CI run of commit dbe972f: 11.87 %, 3.29 % and 19.92 % at tt, ss and ff (cycles bench, model against
+schematic). The margin at ff is 0.08 %, so this attempt's fit is the next step once it has run at every
+corner on those cells.
