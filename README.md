@@ -110,11 +110,13 @@ Every row is met. The phase spacing is met with 1440-fin starving devices in the
 The margins with doubled wire loads are in `doc/margins.md` and the crossings of the corners in
 `doc/crossings.md`. Their misses stand in `signoff/pending` as open cases.
 
-`.ci/run` was run whole on a clean clone of commit dbe972f, with an empty HOME, from 13:14 to about
-15:20 on 2026-12-21, with fifteen signoff workers. Its spec phase took 107 minutes, and every row was met
-except the two jitter rows, which were not measured because the noise bench ran over its 40-minute
-time-out. The model_agreement row was then still on the open list and covered nothing, so that run could
-not pass. The commits after it take the row off the list, raise the time-outs, run CI with twelve workers
+`.ci/run` was run whole on a clean clone of commit dbe972f, with an empty HOME, from 13:14 on 2026-12-21,
+with fifteen signoff workers. Its spec phase took 107 minutes, and every row was met except the two jitter
+rows, which were not measured because the noise bench stopped near its 40-minute time-out. The
+model_agreement row was then still on the open list and covered nothing, so that run could not pass. Its
+fault phase was still running at 15:25. By then the prescaler, band-search and SDC faults had failed
+their rows, and the model benches of the pump and V-to-I faults had read 20.0 to 24.7 MHz of bandwidth
+against at most 15 MHz. The commits after it take the row off the list, raise the time-outs, run CI with twelve workers
 and plant four faults in CI, so the landing's own CI run is the first whole run of them.
 
 `signoff run signoff/durix.toml --release` was run once, on a clean clone of commit 1c590b2, from 06:15 to
