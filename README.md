@@ -114,9 +114,9 @@ The margins with doubled wire loads are in `doc/margins.md` and the crossings of
 with fifteen signoff workers. Its spec phase took 107 minutes, and every row was met except the two jitter
 rows, which were not measured because the noise bench stopped near its 40-minute time-out. The
 model_agreement row was then still on the open list and covered nothing, so that run could not pass. Its
-fault phase was still running at 15:25. By then the prescaler, band-search and SDC faults had failed
-their rows, and the model benches of the pump and V-to-I faults had read 20.0 to 24.7 MHz of bandwidth
-against at most 15 MHz. The commits after it take the row off the list, raise the time-outs, run CI with twelve workers
+fault phase caught all five planted faults in 1564 s (the model benches of the pump and V-to-I faults read
+20.0 to 24.7 MHz of bandwidth against at most 15 MHz), and the run ended at 15:27, 133 minutes after it
+started, with `SIGNOFF FAIL durix (not signed off): 2 passed; failed: spec`. The commits after it take the row off the list, raise the time-outs, run CI with twelve workers
 and plant four faults in CI, so the landing's own CI run is the first whole run of them.
 
 `signoff run signoff/durix.toml --release` was run once, on a clean clone of commit 1c590b2, from 06:15 to

@@ -40,6 +40,6 @@ their CPU time grew as well (the loop at tt took 2891 s of CPU, the cycles bench
 second loop started 45 minutes into the run and shared its core for most of its own run. The noise bench,
 whose time-out was 40 minutes, stopped 38 minutes after it started without printing its jitter, and the
 spec table read the jitter rows as not measured. Alone on the same commit it took 1036 s of CPU. The spec
-phase of that run took 107 minutes, and its fault phase, with three workers for each of five faults, was
-still running 24 minutes later. Twelve workers
+phase of that run took 107 minutes and its fault phase, with three workers for each of five faults, 26
+minutes, so the whole run took 133 minutes. Twelve workers
 keep the sharing to 1.5 times, which every bench's time-out allows.
