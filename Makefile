@@ -40,10 +40,10 @@ build/model/durix_model.vvp: $(MODEL_LOGIC)
 test: netlists model
 	$(PYTHON) -m pytest -q tests
 
-# Twelve workers on eight cores, because signoff splits its workers evenly among the planted faults, and
-# with three each the model bench runs its three corners side by side. More workers slow the last loop,
-# which then shares its core with every other bench still running.
-SIGNOFF_JOBS ?= 12
+# One worker for every run of the spec phase (33 of them), so that every bench starts at once and the two
+# transistor loops, which set CI's length, start first. The other benches run at low priority (signoff/durix.toml)
+# and fill the cores that the loops leave. Each planted fault then gets nine workers.
+SIGNOFF_JOBS ?= 36
 
 signoff: netlists model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -150,7 +150,7 @@ def behavioural(fit, band, start, lead_ps, jump, stop):
 
 def run_model(fit, band, start, lead_ps, jump, stop, stem):
     setup = [f"pre_osdi {path}" for path in model.compiled() if path.suffix == ".osdi"]
-    data = sim.run(behavioural(fit, band, start, lead_ps, jump, stop), stem, MODEL_VECTORS, minutes=20, setup=setup)
+    data = sim.run(behavioural(fit, band, start, lead_ps, jump, stop), stem, MODEL_VECTORS, setup=setup)
     log = (sim.folder() / f"{stem}.log").read_text()
     trouble = [line for line in log.splitlines() if model.FAILURES.search(line)]
     if trouble:
@@ -269,7 +269,7 @@ def main():
     text = sim.deck(loop.bench(vdd, band, state["vtune"], stop, step, lead_ps + REF_BUFFER_PS, jump, start),
                     f"durix_pll cycles in lock, N = {N}, band {band}", LEVELS)
     text = text.replace("\n.tran ", "\n.save " + " ".join(TRANSISTOR_VECTORS) + "\n.tran ", 1)
-    data = sim.run(text, "cycles_transistors", TRANSISTOR_VECTORS, minutes=90)
+    data = sim.run(text, "cycles_transistors", TRANSISTOR_VECTORS)
     print(f"transistors: {model.cpu_seconds() - before:.0f} s of ngspice CPU time", flush=True)
     ref, errors = edges_of(data, vdd, "v(xdut.ref)", "v(fb)", "v(pump_en)", EDGES)
     halving, deviations = stepped(ref, errors)

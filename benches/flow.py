@@ -11,7 +11,7 @@ from pathlib import Path
 from durix import flow
 
 ROOT = Path(__file__).resolve().parent.parent
-MINUTES = 40
+MINUTES = 110
 
 
 def run_flow():

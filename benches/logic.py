@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = [ROOT / "tb" / "pll_model.sv", ROOT / "tb" / "durix_ctrl_tb.sv"]
 RESET = [ROOT / "tb" / "durix_ctrl_reset_tb.sv"]
-MINUTES = 10
+MINUTES = 30
 
 
 class BenchError(RuntimeError):

@@ -154,7 +154,7 @@ def run(vdd, band, vtune, stem="loop", step=MAX_STEP, settle=SETTLE):
     stop = RELEASE + 2.5 * REF_PERIOD + settle
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     data = sim.run(sim.deck(bench(vdd, band, vtune, stop, step), title, LEVELS), stem,
-                   ["v(fb)", "v(late)", "v(xdut.ref)", "v(xdut.vtune)", "v(ph0)", "v(pump_en)", "i(vsup)"], minutes=115)
+                   ["v(fb)", "v(late)", "v(xdut.ref)", "v(xdut.vtune)", "v(ph0)", "v(pump_en)", "i(vsup)"])
     ref, errors, figures = figures_of(data, vdd)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     figures["cpu_s"] = cpu

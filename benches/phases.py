@@ -51,7 +51,7 @@ def start_state(cells, band, vtune, step):
     circuit, shifts = mismatch.vary(cells, top(band, vtune), None)
     body = [circuit, ".ic v(xring.n0)=0 v(xring.n4)={vdd} v(vmid)={vdd/2}",
             f".tran {step:.3e} {START:.3e} 0 {step:.3e} uic"]
-    data = sim.run(deck("\n".join(body), "Nominal ring for the start state"), "nominal", ["all"], minutes=10)
+    data = sim.run(deck("\n".join(body), "Nominal ring for the start state"), "nominal", ["all"])
 
     # Keep the nodes of the circuit, not device internals, currents or sources
     sources = {"vdd", "tunesource"} | {f"bandsource{bit}" for bit in range(tuning.BITS)}
@@ -70,7 +70,7 @@ def seed_run(cells, band, vtune, state, seed, step, only=None):
     body = [circuit, f".ic {conditions}", f".save {' '.join(f'v(ph{phase})' for phase in range(PHASES))}",
             f".tran {step:.3e} {stop:.3e} 0 {step:.3e} uic"]
     phases = [f"v(ph{phase})" for phase in range(PHASES)]
-    data = sim.run(deck("\n".join(body), f"Ring and phase buffers, seed {seed}"), f"seed{seed}", phases, minutes=10)
+    data = sim.run(deck("\n".join(body), f"Ring and phase buffers, seed {seed}"), f"seed{seed}", phases)
 
     # Take each phase's rising edges at half the supply after the ring settles
     _, vdd, _, _ = sim.corner()

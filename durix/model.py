@@ -857,7 +857,7 @@ def model_deck(fit, step, standby=STANDBY_MODELLED):
     return "\n".join(lines)
 
 
-def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=30, standby=STANDBY_MODELLED):
+def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=sim.MINUTES, standby=STANDBY_MODELLED):
     """Run cold start and the wakes at N in folder, each after `standby` seconds of drift.
 
     Returns (events, sequence marks, CPU seconds).

@@ -146,7 +146,7 @@ def frozen_deck(band, vtune, voltages, weights):
     return sim.deck("\n".join(lines), "Ring noise at a frozen point of its cycle", levels=["ring.sp"])
 
 
-def run_noise(text, stem, minutes=10, before=()):
+def run_noise(text, stem, minutes=sim.MINUTES, before=()):
     """Run a .noise deck and return its spectral densities, every device and generator included.
 
     Control lines in `before` run ahead of the analysis, and their output stays in the log.

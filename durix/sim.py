@@ -14,6 +14,12 @@ FAILURES = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b|^
                       r"doAnalyses: .*|Could not find|unknown subckt|is not a valid", re.M | re.I)
 
 
+# Time-out of one simulation
+# CI starts every bench at once and runs all but the transistor loops at low priority, so a run can take
+# several times its CPU time on the clock. The time-out only catches a run that hangs.
+MINUTES = 110
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -60,7 +66,7 @@ def troubles(log):
     return [line for line in kept.split("\n") if FAILURES.search(line)]
 
 
-def run(text, stem, vectors, minutes=30, setup=()):
+def run(text, stem, vectors, minutes=MINUTES, setup=()):
     """Run a deck whose body holds its analysis, and return {vector: array} with 'time' (or the sweep) first.
 
     The deck must not hold a .control section: one is added that runs it and writes the vectors, after

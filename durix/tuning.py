@@ -111,7 +111,7 @@ def curves(points, step=STEP, stem="tuning", periods=PERIODS, short_ok=False):
     """
     segments = schedule(points, periods)
     text = sim.deck(testbench(segments, step), "Ring tuning curves", levels=LEVELS)
-    data = sim.run(text, stem, ["v(ph0)", "v(vdd)"], minutes=45)
+    data = sim.run(text, stem, ["v(ph0)", "v(vdd)"])
     level = float(np.median(data["v(vdd)"])) / 2
     try:
         return window_frequencies(data["time"], data["v(ph0)"], level, segments, short_ok)

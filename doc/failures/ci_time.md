@@ -43,3 +43,25 @@ spec table read the jitter rows as not measured. Alone on the same commit it too
 phase of that run took 107 minutes and its fault phase, with three workers for each of five faults, 26
 minutes, so the whole run took 133 minutes. Twelve workers
 keep the sharing to 1.5 times, which every bench's time-out allows.
+
+## Landing stopped at 120 minutes again
+
+The CI run of commit 746091b, with twelve workers and four faults, was stopped after 120 minutes during its
+fault phase. Its spec phase had finished and printed every row (jitter 4.31 ps at ss among them), so that
+phase alone took most of the two hours. Twelve workers on eight cores still left the loop with doubled wire
+load to start after fourteen other runs had ended, and while it ran it shared the cores with every bench
+still queued, so it ran at about two thirds of a core for its 48 minutes of CPU.
+
+A single loop run shows why nothing else can shorten the critical path much. The loop deck cut to 20 ns at
+tt took 375 s of CPU, 338 s of which was spent evaluating the devices (38 200 Newton iterations over 10 022
+time points of 2 ps, 1959 equations). The run is held at its maximum step throughout, so its cost follows
+its length in simulated time.
+
+The fix takes the run order out of signoff's hands:
+- `make check` gives signoff 36 workers, one for each of the 33 runs of the spec phase, so that every bench
+  starts at once and the loop with doubled wire load no longer waits.
+- Every bench except `loop` and `cycles` runs under `nice -n 10`. The five transistor loop runs then keep a
+  core each, and the other benches share what is left and fill every core once the loops end.
+- Every simulation's time-out is one figure, `sim.MINUTES` (110 minutes), and each low-priority bench's
+  signoff time-out is 110 minutes, because a run that shares three cores with twenty others can take several
+  times its CPU time on the clock.
