@@ -60,7 +60,7 @@ its length in simulated time.
 The fix takes the run order out of signoff's hands:
 - `make check` gives signoff 36 workers, one for each of the 33 runs of the spec phase, so that every bench
   starts at once and the loop with doubled wire load no longer waits.
-- Every bench except `loop` and `cycles` runs under `nice -n 10`. The five transistor loop runs then keep a
+- Every bench except `loop` and `cycles` runs under `nice -n 19`. The five transistor loop runs then keep a
   core each, and the other benches share what is left and fill every core once the loops end.
 - Every simulation's time-out is one figure, `sim.MINUTES` (110 minutes), and each low-priority bench's
   signoff time-out is 110 minutes, because a run that shares three cores with twenty others can take several
