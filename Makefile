@@ -40,9 +40,9 @@ build/model/durix_model.vvp: $(MODEL_LOGIC)
 test: netlists model
 	$(PYTHON) -m pytest -q tests
 
-# One worker for every run of the spec phase (33 of them), so that every bench starts at once and the two
-# transistor loops, which set CI's length, start first. The other benches run at low priority (signoff/durix.toml)
-# and fill the cores that the loops leave. Each planted fault then gets nine workers.
+# One worker for every run of the spec phase (32 of them), so that every bench starts at once, the loop with
+# doubled wire load among them, although it comes last in row order. The benches other than the transistor
+# loops run at low priority (signoff/durix.toml) and fill the cores that the loops leave.
 SIGNOFF_JOBS ?= 36
 
 signoff: netlists model

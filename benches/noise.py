@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import ring_noise
 from durix import edges, measure, model, noise, sensitivity, sim
 
 LEVELS = ["ring.sp", "divider.sp"]
@@ -208,6 +209,9 @@ def main():
     # Tune, kick and freeze the ring
     ring = sensitivity.ring_run(TARGET_GHZ, vdd)
     print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
+
+    # Give the ring's line of the budget from the same run
+    ring_noise.budget_jitter(ring)
 
     # Fit the loop at this corner
     pump = model.measure_pump((CODE,), stem="noise_pump_dc")

@@ -17,6 +17,23 @@ OFFSET = 1e6
 PLAN = dict(icp=N * 1.5e-6, r1=9e3, c1=10e-12, c2=0.25e-12, r3=3e3, c3=0.3e-12, n=N, delay=2e-9)
 
 
+def budget_jitter(ring):
+    """The ring's line of the jitter budget: its phase noise shaped by the plan's loop, printed as ring_jitter_ps.
+
+    Returns (the plan's loop, jitter in seconds).
+    """
+    loop = noise.Loop(kvco=ring.kvco, **PLAN)
+    bandwidth, margin = loop.figures()
+    print(f"plan's loop: Icp {PLAN['icp'] * 1e6:.0f} uA, N {N}, Kvco {ring.kvco / 1e9:.3f} GHz/V: bandwidth "
+          f"{bandwidth / 1e6:.2f} MHz, phase margin {margin:.1f} deg", flush=True)
+    s_phi = ring.psd(sensitivity.GROUPS)[0]
+    jitter = noise.shaped_jitter(ring.frequency, s_phi, loop.vco_shaping, ring.carrier_hz, LOW, HIGH)
+    print(f"ring jitter {LOW / 1e3:.0f} kHz to {HIGH / 1e6:.0f} MHz after the plan's loop: {jitter * 1e12:.3f} ps "
+          "(estimate)", flush=True)
+    sim.report("ring_jitter_ps", jitter * 1e12)
+    return loop, jitter
+
+
 def main():
     corner, vdd, temp, params = sim.corner()
     print(f"ring noise at {corner}: VDD {vdd} V, {temp} C, passives x{params.get('rscale', 1)}, "
@@ -46,16 +63,11 @@ def main():
     sim.report("ring_pn_1mhz_dbc", noise.ssb_dbc(s_phi[at]))
 
     # Shape by the loop and integrate
-    loop = noise.Loop(kvco=ring.kvco, **PLAN)
-    bandwidth, margin = loop.figures()
-    print(f"loop: Icp {PLAN['icp'] * 1e6:.0f} uA, N {N}, Kvco {ring.kvco / 1e9:.3f} GHz/V: bandwidth "
-          f"{bandwidth / 1e6:.2f} MHz, phase margin {margin:.1f} deg", flush=True)
-    sim.report("loop_bandwidth_mhz", bandwidth / 1e6)
-    jitter = noise.shaped_jitter(frequency, s_phi, loop.vco_shaping, carrier_hz, LOW, HIGH)
+    loop, jitter = budget_jitter(ring)
+    sim.report("loop_bandwidth_mhz", loop.figures()[0] / 1e6)
     free = noise.rms_jitter(frequency, s_phi, carrier_hz, LOW, HIGH)
-    print(f"ring jitter {LOW / 1e3:.0f} kHz to {HIGH / 1e6:.0f} MHz: {jitter * 1e12:.3f} ps after the loop, "
-          f"{free * 1e12:.2f} ps free-running (estimate)", flush=True)
-    sim.report("ring_jitter_ps", jitter * 1e12)
+    print(f"ring jitter {LOW / 1e3:.0f} kHz to {HIGH / 1e6:.0f} MHz: {free * 1e12:.2f} ps free-running (estimate)",
+          flush=True)
 
     # Break the jitter down by group and by device
     print("group             jitter ps after the loop (estimate)", flush=True)

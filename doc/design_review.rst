@@ -394,3 +394,11 @@ These come from the cycles, phases, model and standby benches, the doubled-wire 
      - Presets at the benches' own 2 ps step, the oscillator's half-step check in its own bench, the
        V-to-I fault in release runs only, and twelve workers, so that each of CI's four faults gets three.
      - A whole ``.ci/run`` on a clean clone; ``doc/failures/ci_time.md``.
+   * - T2
+     - The CI run of commit 746091b, with twelve workers, also ran over 120 minutes. The loop with doubled
+       wire load still waited for fourteen runs to end, then shared its core with the benches queued
+       behind it.
+     - Nothing lands
+     - Every run of the spec phase starts at once (36 workers), and every bench but the transistor loops
+       runs at nice 19, so the five loop runs keep a core each.
+     - A whole ``.ci/run`` on a clean clone; ``doc/failures/ci_time.md``.

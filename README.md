@@ -151,7 +151,7 @@ everything that failed is on the open list, `signoff/pending`.
 | `make flow` | Runs `durix_ctrl` through the OpenROAD flow on the ASAP7 kit into `build/flow`. `make layout-plot` then draws `doc/plots/controller_layout.png`. |
 | `make logic` | Compiles `durix_ctrl` with Icarus. |
 | `make model` | Compiles the model's Verilog-A with OpenVAF and its logic with Icarus. |
-| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff twelve workers on the eight cores (`SIGNOFF_JOBS`), because signoff shares its workers out evenly among the four planted faults that CI runs, and with three each the model bench runs its three corners side by side. |
+| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff 36 workers (`SIGNOFF_JOBS`), one for each run of the spec phase, so that every bench starts at once. Every bench but `loop` and `cycles` runs at nice 19, so the five transistor loop runs keep a core each and the rest fill the cores around them. |
 
 `.ci/run` installs the Python packages and calls `make check`.
 
