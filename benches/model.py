@@ -2,6 +2,7 @@
 """Behavioural model bench"""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 from durix import model, sim
 
@@ -85,10 +86,14 @@ def main():
           f"{', '.join(f'{phase:g}' for phase in model.WAKE_PHASES)} of a period before each wake", flush=True)
     step = float(os.environ.get("DURIX_MODEL_STEP", model.MODEL_STEP))
     cold, relock = {}, {}
-    for n in model.MODEL_RATIOS:
-        print(f"running the model at N = {n}: cold start, then {len(model.WAKE_PHASES)} standby and wake cycles, "
-              f"{step * 1e12:g} ps steps", flush=True)
-        (ref, fb, changes), marks, cpu = model.run_model(fit, n, sim.folder() / f"model_n{n}", step)
+
+    # Run the ratios side by side, each in its own folder
+    print(f"running the model at N = {', '.join(map(str, model.MODEL_RATIOS))} side by side: cold start, then "
+          f"{len(model.WAKE_PHASES)} standby and wake cycles, {step * 1e12:g} ps steps", flush=True)
+    with ThreadPoolExecutor(len(model.MODEL_RATIOS)) as pool:
+        runs = [pool.submit(model.run_model, fit, n, sim.folder() / f"model_n{n}", step) for n in model.MODEL_RATIOS]
+    for n, run in zip(model.MODEL_RATIOS, runs):
+        (ref, fb, changes), marks, cpu = run.result()
 
         # Judge a loop that never locks by its bounds, so that its rows fail on their figures
         timeout = model.lock_timeout(marks)

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import time
 from pathlib import Path
 
 import control
@@ -879,21 +880,36 @@ def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=sim.MI
         ".endc"]
     text = model_deck(fit, step, standby) + "\n.options interp\n" + "\n".join(control_lines) + "\n.end\n"
     (folder / "model.sp").write_text(text)
-    started = os.times()
-    try:
-        done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise sim.SimulationError(f"model run at N = {n} ran over {minutes} minutes") from None
-    ended = os.times()
-    cpu = (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
-    log = done.stdout + done.stderr
-    (folder / "model.log").write_text(log)
+    code, cpu = run_alone(["ngspice", "-b", "model.sp"], folder, folder / "model.log", minutes)
+    if code is None:
+        raise sim.SimulationError(f"model run at N = {n} ran over {minutes} minutes")
+    log = (folder / "model.log").read_text()
     trouble = [line for line in log.splitlines() if FAILURES.search(line)]
-    if done.returncode or trouble:
-        raise sim.SimulationError(f"model run at N = {n}: {trouble[0].strip() if trouble else done.returncode}; "
+    if code or trouble:
+        raise sim.SimulationError(f"model run at N = {n}: {trouble[0].strip() if trouble else code}; "
                                   f"see {folder / 'model.log'}")
     return read_events(folder / "events.txt"), read_sequence(folder / "sequence_log.txt"), cpu
+
+
+def run_alone(command, folder, log, minutes):
+    """Run command in folder with its output in log, and return (exit code, CPU seconds of that process alone).
+
+    The exit code is None when it ran over its minutes. The process is reaped here with wait4, so that its
+    CPU time stays its own while other runs go on beside it.
+    """
+    with open(log, "w") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    deadline = time.monotonic() + minutes * 60
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            process.wait()
+            return None, 0.0
+        time.sleep(0.2)
 
 
 # Failures in a model run's log; the stop at the end of the sequence prints a pause that is not one
