@@ -10,8 +10,8 @@ work="$root/build/flow"
 rm -rf "$work"
 mkdir -p "$work"
 
-# Route and report, with two threads
+# Route and report, with four threads
 echo "flow: ORFS for durix_ctrl in build/flow"
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish \
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=4 finish \
   > "$work/flow.log" 2>&1 || { tail -n 40 "$work/flow.log"; echo "flow: ORFS failed, log in build/flow/flow.log"; exit 1; }
 echo "flow: done, reports in build/flow/reports/asap7/durix_ctrl/base"

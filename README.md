@@ -61,7 +61,7 @@ carry none. A dash marks a row set at fewer corners.
 | Loop gain apart from typical (project row) | at most 15 % | 1.22 % | 4.46 % | 13.47 % | `model`, model |
 | Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.31 ps | – | `noise` (`signoff sim`), schematic, estimate |
 | Same (stretch) | at most 4 ps | – | 4.31 ps | – | `noise` (`signoff sim`), schematic, estimate |
-| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.16 ps | – | `ring_noise`, schematic, estimate |
+| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.16 ps | – | `noise`, schematic, estimate |
 | Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 2.16 ps | 1.81 ps | 2.73 ps | `phases`, schematic, 40 seeds |
 | Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.744 % | 2.39 % | 1.30 % | `pump`, schematic |
 | Pump up and down apart, worst over codes (project row) | at most 5 % | 0.18 % | 0.408 % | 0.221 % | `pump`, schematic |

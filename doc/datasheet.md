@@ -177,7 +177,7 @@ sensitivities, with BSIM-CMG's default flicker coefficients because the kit's mo
 | Loop gain apart from typical (project row) | at most 15 % | 1.22 % | 4.46 % | 13.47 % | 1.53 % | model bench, model |
 | Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.31 ps | – | 0.687 ps | noise bench (signoff sim), schematic, estimate |
 | Same (stretch) | at most 4 ps | – | 4.31 ps | – | unmet by 0.313 ps | noise bench (signoff sim), schematic, estimate |
-| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.16 ps | – | 0.339 ps | ring_noise bench, schematic, estimate |
+| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.16 ps | – | 0.339 ps | noise bench, schematic, estimate |
 | Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 2.16 ps | 1.81 ps | 2.73 ps | 0.269 ps | phases bench, schematic, 40 seeds |
 | Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.744 % | 2.39 % | 1.30 % | 2.61 % | pump bench, schematic |
 | Pump up and down apart, worst over codes (project row) | at most 5 % | 0.18 % | 0.408 % | 0.221 % | 4.59 % | pump bench, schematic |

@@ -6,7 +6,7 @@ and routes it on a small square die and writes the routed database, the GDS and 
 analog is drawn, so this block is the only layout of the project.
 
 You run it with `make flow`, which calls `flow/run.sh`. The script needs `FLOW_HOME` to point at the ORFS
-`flow` folder, empties `build/flow` and runs ORFS there with two threads, so nothing is written into
+`flow` folder, empties `build/flow` and runs ORFS there with four threads, so nothing is written into
 `FLOW_HOME`. The layout picture below is drawn from the flow's GDS by `make layout-plot`
 (`tools/layout_plot.py`, with the klayout module of `$PYTHON_EXE`).
 
@@ -73,7 +73,9 @@ the divider is held and FB is still whenever rst_n rises.
 
 The figures come from a run of `signoff sim signoff/durix.toml flow` (the `flow` bench, which signoff
 lists at tt because it has no corners of its own) on the committed RTL and constraints. An earlier run,
-whose SDC and repair script differed only in comments, gave the same slack and counts. The slack is
+whose SDC and repair script differed only in comments, gave the same slack and counts. The flow now runs
+with four threads, and `flow/run.sh` run by hand that way gave the same slack at both corners and no
+violations, as did the CI run of commit 6107ca0 with two. The slack is
 timed by the flow's own OpenSTA, with both libraries loaded, on parasitics that OpenRCX extracts from the
 routed layout.
 
@@ -89,8 +91,8 @@ routed layout.
 | Cell area | 229.5 µm² |
 | Core utilisation | 46 % of 496.2 µm² |
 | Die | 26.46 µm square (700.2 µm²) |
-| CPU time of the flow | 1272 s |
-| Wall time of the flow | 875 s, on a shared machine |
+| CPU time of the flow | 1272 s with two threads, 1360 s with four |
+| Wall time of the flow | 875 s with two threads on a shared machine, 690 s with four on an idle one |
 
 ![Routed controller](plots/controller_layout.png)
 

@@ -21,7 +21,9 @@ BSIM-CMG's default flicker coefficients because the kit's model cards carry none
 G is the open loop Icp Z(s) Kvco / (N s), with the sampling delay of half a reference period. The ring part
 is the `ring_noise` bench's method, run by the same code (Ring phase noise, How the estimate is made). Its
 frozen runs hold the bias cell too, so the bias noise that reaches the ring through the V-to-I comes from
-the same runs. The testbench's VTUNE resistor in those runs is left out, because the filter line counts R3.
+the same runs. The testbench's VTUNE resistor in those runs is left out, because the filter line counts R3. From
+the same ring run the bench also prints `ring_jitter_ps`, the ring's line of the budget shaped by the
+planned loop, which the project row ring_jitter judges.
 
 ## Edge timing
 

@@ -34,7 +34,9 @@ values (micro-amperes per root hertz) at some frozen points, so their noise is l
 and the testbench's 3 kohm VTUNE resistor are printed as two more groups, since they belong to other
 lines of the jitter budget.
 
-Run the bench with:
+The noise bench makes the same ring run at ss and prints the same `ring_jitter_ps` from it, with the
+planned loop of step 5, so CI judges the project row ring_jitter on the noise bench and leaves this bench
+out. Run this bench, with its breakdown by group and by device, with:
 
 ```
 make netlists

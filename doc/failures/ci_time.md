@@ -58,10 +58,27 @@ time points of 2 ps, 1959 equations). The run is held at its maximum step throug
 its length in simulated time.
 
 The fix takes the run order out of signoff's hands:
-- `make check` gives signoff 36 workers, one for each of the 33 runs of the spec phase, so that every bench
-  starts at once and the loop with doubled wire load no longer waits.
+- `make check` gives signoff 36 workers, one for each run of the spec phase, so that every bench starts at
+  once and the loop with doubled wire load no longer waits.
 - Every bench except `loop` and `cycles` runs under `nice -n 19`. The five transistor loop runs then keep a
-  core each, and the other benches share what is left and fill every core once the loops end.
+  core each, and the other benches share what is left and fill every core once the loops end. At nice 10
+  the scheduler still placed three low-priority runs beside each loop, which then got about 78 % of a core.
 - Every simulation's time-out is one figure, `sim.MINUTES` (110 minutes), and each low-priority bench's
   signoff time-out is 110 minutes, because a run that shares three cores with twenty others can take several
   times its CPU time on the clock.
+
+The whole `.ci/run` of commit 6107ca0 on a clean clone with an empty HOME, on an otherwise idle machine of
+8 cores, then ran from 18:07:55 to 19:45:53 on 2026-12-21, 98 minutes, and printed `SIGNOFF PASS durix`.
+Its spec phase took 4831 s and its fault phase 1024 s. The loops at tt ended 57 minutes in, after
+3022 s (kit wire load) and 2932 s (doubled) of ngspice CPU, and the cycles benches 42 to 45 minutes in.
+The spec phase then ran on for 24 minutes, last of all the three divider benches, whose 1510 to 1536 s of
+CPU had mostly waited behind the loops. In the fault phase the model bench of the pump fault took 1001 s
+and the flow of the SDC fault 1023 s.
+
+Three changes after that run cut both phases:
+- The noise bench prints the ring's line of the jitter budget (ring_jitter_ps) from its own ring run, which
+  the `ring_noise` bench repeated at ss for 1082 s of CPU. The project row ring_jitter now reads the noise
+  bench, and `ring_noise` left CI. The noise bench at ss printed the same 3.16103 ps.
+- The model bench runs its three closed-loop runs side by side, which takes about 240 s off its wall time
+  when it runs alone, as under a planted fault.
+- The flow runs OpenROAD with four threads instead of two.
