@@ -401,4 +401,4 @@ These come from the cycles, phases, model and standby benches, the doubled-wire 
      - Nothing lands
      - Every run of the spec phase starts at once (36 workers), and every bench but the transistor loops
        runs at nice 19, so the five loop runs keep a core each.
-     - A whole ``.ci/run`` on a clean clone; ``doc/failures/ci_time.md``.
+     - The whole ``.ci/run`` of commit 7f46fe1 on a clean clone, 95 minutes; ``doc/failures/ci_time.md``.

@@ -22,11 +22,7 @@ wake from the reference clock.
 
 The table gives every row of the specification and the project's own rows, at tt (0.70 V, 25 °C), ss
 (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). Every figure is the one that the run of
-`.ci/run` on a clean clone of commit dbe972f printed (2026-12-21, on a machine of 8 cores), except the
-two jitter rows. In that run the noise bench ran over its 40-minute time-out while fifteen benches shared
-the cores, so the jitter is from `signoff sim signoff/durix.toml noise --corner ss` on a clean clone of the
-same commit (1036 s of CPU). The commits after it change documents, time-outs, the number of signoff
-workers and which faults CI plants, not a cell, bench or model. The analog blocks are schematics, since nothing analog is drawn on the kit, and the
+`.ci/run` on a clean clone of commit 7f46fe1 printed (2026-12-21, on a machine of 8 cores). The analog blocks are schematics, since nothing analog is drawn on the kit, and the
 source column says whether a figure comes from the schematic, from the behavioural model fitted to it at
 the same corner, or from the controller's routed layout. Jitter figures are estimates from device noise
 and simulated sensitivities, with BSIM-CMG's default flicker coefficients because the kit's model cards
@@ -59,8 +55,8 @@ carry none. A dash marks a row set at fewer corners.
 | Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 13.13 MHz | 13.59 MHz | 11.65 MHz | `model`, model |
 | Phase margin, smallest over N = 12 to 18 | at least 50° | 61.68° | 58.77° | 59.29° | `model`, model |
 | Loop gain apart from typical (project row) | at most 15 % | 1.22 % | 4.46 % | 13.47 % | `model`, model |
-| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.31 ps | – | `noise` (`signoff sim`), schematic, estimate |
-| Same (stretch) | at most 4 ps | – | 4.31 ps | – | `noise` (`signoff sim`), schematic, estimate |
+| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.31 ps | – | `noise`, schematic, estimate |
+| Same (stretch) | at most 4 ps | – | 4.31 ps | – | `noise`, schematic, estimate |
 | Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.16 ps | – | `noise`, schematic, estimate |
 | Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 2.16 ps | 1.81 ps | 2.73 ps | `phases`, schematic, 40 seeds |
 | Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.744 % | 2.39 % | 1.30 % | `pump`, schematic |
@@ -98,8 +94,8 @@ prescaler's MUX select inverted (aimed at `prescaler_div3`), the band search kee
 32 counts (aimed at `logic_bench`), the pump's bit-4 legs drawn at twice their size (aimed at
 `bandwidth_high`), the controller's clock period written in ns in an SDC that is in ps (aimed at
 `flow_setup`) and the V-to-I's tuning legs left on as in band 0 (aimed at `bandwidth_high`). The last runs
-in release runs only (`release = true`), because its three model runs don't fit in CI's 120 minutes with
-the other four. With it the model bench measures band ends that give few edges over more periods, and a
+in release runs only (`release = true`), because its three model runs would lengthen CI's fault phase,
+which the other four fill. With it the model bench measures band ends that give few edges over more periods, and a
 loop that never locks is judged by its bounds, so the bench read 28.5, 27.6 and 26.6 MHz of bandwidth at
 tt, ss and ff on a patched copy of the 96-fin cells (`signoff sim`, model fitted to the schematic).
 
@@ -110,14 +106,15 @@ Every row is met. The phase spacing is met with 1440-fin starving devices in the
 The margins with doubled wire loads are in `doc/margins.md` and the crossings of the corners in
 `doc/crossings.md`. Their misses stand in `signoff/pending` as open cases.
 
-`.ci/run` was run whole on a clean clone of commit dbe972f, with an empty HOME, from 13:14 on 2026-12-21,
-with fifteen signoff workers. Its spec phase took 107 minutes, and every row was met except the two jitter
-rows, which were not measured because the noise bench stopped near its 40-minute time-out. The
-model_agreement row was then still on the open list and covered nothing, so that run could not pass. Its
-fault phase caught all five planted faults in 1564 s (the model benches of the pump and V-to-I faults read
-20.0 to 24.7 MHz of bandwidth against at most 15 MHz), and the run ended at 15:27, 133 minutes after it
-started, with `SIGNOFF FAIL durix (not signed off): 2 passed; failed: spec`. The commits after it take the row off the list, raise the time-outs, run CI with twelve workers
-and plant four faults in CI, so the landing's own CI run is the first whole run of them.
+`.ci/run` was run whole on a clean clone of commit 7f46fe1, with an empty HOME, on an otherwise idle
+machine of 8 cores, from 20:02 to 21:37 on 2026-12-21, 95 minutes. Its spec phase took 4905 s and its
+fault phase, which caught all four planted faults, 753 s. Its last line was `SIGNOFF PASS durix: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Every bench
+starts at once, and every bench but the transistor loops runs at low priority, so the two loops (at tt,
+with the kit's and with doubled wire load) and the three cycles benches keep a core each
+(`doc/failures/ci_time.md`).
+An earlier whole run, of commit 6107ca0, took 98 minutes and also ended in `SIGNOFF PASS durix`, with
+the same figures. It still ran the ring_noise bench beside the noise bench, the model's closed-loop runs
+one after another and the flow on two threads. The commits after 7f46fe1 change documents and plots only.
 
 `signoff run signoff/durix.toml --release` was run once, on a clean clone of commit 1c590b2, from 06:15 to
 08:14 on 2026-12-21, on ring stages with 1920-fin starving devices. Its last line was `SIGNOFF FAIL durix
@@ -134,7 +131,7 @@ everything that failed is on the open list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Netlists the cells and runs the closed transistor loop at typical (`CORNER=ss` or `ff` for another corner), with the kit's and with doubled wire loads, printing the figures. Each run takes about 40 minutes of CPU time. |
+| `make loop` | Netlists the cells and runs the closed transistor loop at typical (`CORNER=ss` or `ff` for another corner), with the kit's and with doubled wire loads, printing the figures. Each run takes about 55 minutes of CPU time, 50 of them in the 164 ns transistor run. |
 | `make loop-halfstep` | The same loop with its 2 ps maximum step halved, to show that its figures have converged. |
 | `make loop-wire2x` | The loop with doubled wire loads at ss and ff, the corners that CI leaves out, settling 250 ns (`WIRE2X_CORNERS=ff` for one corner). |
 | `make wire2x` | The oscillator and pfd benches with doubled wire loads at tt, ss and ff, into `build/signoff/wire2x` (`doc/margins.md`). It ends with an error while a row is missed there. |

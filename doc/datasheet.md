@@ -139,9 +139,8 @@ cold-start path instead.
 
 ## Performance
 
-Every figure below is the one that the run of `.ci/run` on a clean clone of commit dbe972f printed
-(2026-12-21, on a machine of 8 cores), except the two jitter rows, which are from `signoff sim` of the
-noise bench at ss on the same commit, because that run's noise bench ran over its time-out. The figures are at tt (0.70 V, 25 °C), ss
+Every figure below is the one that the run of `.ci/run` on a clean clone of commit 7f46fe1 printed
+(2026-12-21, on a machine of 8 cores). The figures are at tt (0.70 V, 25 °C), ss
 (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). The margin is the distance to
 the limit at the worst corner. The analog blocks are schematics with the kit's wire load on every local
 net, since nothing analog is drawn. Figures marked model come from the behavioural model fitted at the
@@ -175,8 +174,8 @@ sensitivities, with BSIM-CMG's default flicker coefficients because the kit's mo
 | Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 13.13 MHz | 13.59 MHz | 11.65 MHz | 1.41 MHz | model bench, model |
 | Phase margin, smallest over N = 12 to 18 | at least 50° | 61.68° | 58.77° | 59.29° | 8.77° | model bench, model |
 | Loop gain apart from typical (project row) | at most 15 % | 1.22 % | 4.46 % | 13.47 % | 1.53 % | model bench, model |
-| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.31 ps | – | 0.687 ps | noise bench (signoff sim), schematic, estimate |
-| Same (stretch) | at most 4 ps | – | 4.31 ps | – | unmet by 0.313 ps | noise bench (signoff sim), schematic, estimate |
+| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.31 ps | – | 0.687 ps | noise bench, schematic, estimate |
+| Same (stretch) | at most 4 ps | – | 4.31 ps | – | unmet by 0.313 ps | noise bench, schematic, estimate |
 | Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.16 ps | – | 0.339 ps | noise bench, schematic, estimate |
 | Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 2.16 ps | 1.81 ps | 2.73 ps | 0.269 ps | phases bench, schematic, 40 seeds |
 | Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.744 % | 2.39 % | 1.30 % | 2.61 % | pump bench, schematic |
@@ -197,7 +196,7 @@ sensitivities, with BSIM-CMG's default flicker coefficients because the kit's mo
 The noise bench estimates the integrated jitter at ss and 4.0 GHz, from 10 kHz to 125 MHz, by shaping
 each block's noise with the fitted closed loop (13.7 MHz bandwidth and 54.2° margin at N = 16 there).
 These are estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker
-coefficients, from `signoff sim signoff/durix.toml noise --corner ss` on commit dbe972f.
+coefficients, from the noise bench in the CI run of commit 7f46fe1.
 
 | Source | Jitter at ss | Budget |
 |---|---|---|

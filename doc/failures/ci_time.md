@@ -82,3 +82,27 @@ Three changes after that run cut both phases:
 - The model bench runs its three closed-loop runs side by side, which takes about 240 s off its wall time
   when it runs alone, as under a planted fault.
 - The flow runs OpenROAD with four threads instead of two.
+
+The whole `.ci/run` of commit 7f46fe1, which has all three, ran on a clean clone in the same way from
+20:01:54 to 21:36:37 on 2026-12-21, 95 minutes, and printed `SIGNOFF PASS durix` with the same figures.
+Its spec phase took 4905 s and its fault phase 753 s, in which the pump fault's model bench took 700 s and
+the SDC fault's flow 752 s. The spec phase is now set by the sum of the CPU times more than by the loops.
+The loops ended 59 minutes in (3023 s and 3004 s of ngspice CPU), and the three divider benches, at low
+priority with 1517 to 1538 s of CPU each, ended last, 82 minutes in.
+
+| Bench | CPU time in that run |
+|---|---|
+| loop, tt, kit and doubled wire load | 3023 s and 3004 s of ngspice CPU in the transistor run, plus about 300 s of preset |
+| cycles, tt, ss, ff | 2665 s, 2583 s, 2763 s |
+| divider, tt, ss, ff | 1538 s, 1517 s, 1533 s |
+| flow | 1528 s (889 s on the clock) |
+| noise, ss | 1215 s |
+| model, tt, ss, ff | 1151 s, 1159 s, 1179 s |
+| phases, tt, ss, ff | 1113 s, 1055 s, 1177 s |
+| oscillator, tt, ss, ff | 1043 s, 1120 s, 1084 s |
+| pfd, tt, ss, ff | 293 s, 302 s, 291 s |
+| pump, tt, ss, ff | 171 s, 167 s, 174 s |
+| logic | 17 s |
+
+The prescaler bench prints no CPU time. The sum of the other figures, with 300 s for each loop's preset, is
+about 33 500 s, or 70 minutes of the eight cores.
