@@ -27,6 +27,38 @@ Give every parameter its own `--at`. A comma inside one `--at` starts a sweep, s
 header reads `.param rscale=cscale=0.8`. Check the first lines of `header.spice` in each run folder
 (temperature, `vdd`, `rscale` and `cscale`) before you read its figures.
 
+## Oscillator and model on the 1440-fin cells
+
+The ring stages of this release have 1440-fin starving devices and the V-to-I 8640-fin references. The
+ring-dependent benches were run again at every crossing on commit d5f1eda (`make crossings
+CROSSING_BENCHES="oscillator model" CROSSING_CORES=8`, schematic, the model fitted to it). The sections
+further down hold the earlier runs on the 96-fin starving devices, for every bench.
+
+| Oscillator (`oscillator`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Lowest frequency (`f_low_ghz`) | at most 3.0 GHz | 0.650 GHz | 1.97 GHz | 1.44 GHz | 1.09 GHz |
+| Highest frequency (`f_high_ghz`) | at least 4.5 GHz | 4.515 GHz | 6.92 GHz | 5.81 GHz | 5.67 GHz |
+| Smallest band overlap (`overlap_min_pct`) | at least 30 % | 73.95 % | 49.56 % | 43.54 % | 65.32 % |
+| Start-up from a VDD ramp (`startup_ns`) | none | no start: 4 PH0 edges after the ramp | 2.80 ns | 2.41 ns | 5.77 ns |
+| CPU time | | bench failed at start-up | 865 s | 854 s | 779 s |
+
+| Model (`model`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Smallest bandwidth (`bw_min_mhz`) | at least 6 MHz | 9.56 MHz | 12.46 MHz | 10.35 MHz | 7.45 MHz |
+| Largest bandwidth (`bw_max_mhz`) | at most 15 MHz | 13.28 MHz | 13.29 MHz | 13.99 MHz | 10.72 MHz |
+| Smallest phase margin (`pm_min_deg`) | at least 50° | 59.0° | 61.0° | 59.4° | 60.9° |
+| Loop gain apart from typical (`loop_gain_spread_pct`) | at most 15 % | 3.43 % | 7.77 % | 1.97 % | 18.67 % (missed) |
+| Cold start (`cold_start_us`) | at most 3 µs | no lock at N = 18 (bound 3.212 µs) | 1.54 µs | 1.54 µs | 1.67 µs |
+| Relock (`relock_ns`) | at most 500 ns | no lock at N = 18 (bound 560 ns) | 187.0 ns | 196.4 ns | 311.7 ns |
+| CPU time | | 941 s | 927 s | 904 s | 892 s |
+
+Three misses stand at the crossings on these cells, each listed in `signoff/pending`. At A (ss, -40 °C)
+the ring gave only 4 PH0 edges in the oscillator bench's start-up run after a 2 ns supply ramp, so the
+bench failed there (case.crossing_cold_startup), and N = 18 still never locks, because band 15 reaches
+4.5 GHz only at the top of its window (case.crossing_cold_top). At D (ff with R and C at +20 %) the loop
+gain at N = 16 is 18.67 % from typical against the 15 % of the project row (case.crossing_loop_gain).
+None of these was mended here.
+
 ## Block benches
 
 Every figure below is from the schematic, with wire loads, at the crossing named in its column. A dash

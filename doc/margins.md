@@ -8,13 +8,18 @@ rows are the oscillator's range and band overlap, the prescaler's ratios and spe
 and LATE sampler, and the transistor loop's hold error and power.
 
 Every figure here is from the schematic at the corner given, except the lines marked as the linear loop,
-which come from the model's fitted linear loop. Each schematic figure comes from one of three runs.
+which come from the model's fitted linear loop. Each schematic figure comes from one of the runs below.
 
 | Run | Benches and loads |
 |---|---|
 | CI run of commit 098ab64 | Every bench with the kit's wire load at tt, ss and ff. The prescaler at tt, ss and ff and the loop at tt, also with doubled wire load. |
 | `make wire2x` | The oscillator and pfd benches with doubled wire load at tt, ss and ff, on the cells and benches of that commit. |
 | `make loop-wire2x` | The loop bench with doubled wire load at ss and ff, with the 150 ns of settling that the CI run also uses. |
+| CI run of commit 7f46fe1, and the oscillator at wire = 3e-16 on commit d5f1eda | The oscillator with both loads and the loop at tt with both loads, on the 1440-fin cells of this release. |
+
+The first three runs were made on the 96-fin starving devices of an earlier release. The pfd cells have
+not changed since, and the pfd bench printed the same kit-load figures in the CI run of 7f46fe1. The loop
+at ss and ff was not run again on the 1440-fin cells.
 
 The margin of a figure is its distance from the limit, positive while the row is met. The tables give
 the margin change, which is the margin with doubled wire load less the margin with the kit's load. A
@@ -23,26 +28,29 @@ negative change means that margin was lost.
 ## Oscillator
 
 The oscillator bench measures all 16 bands at VMID and at both ends of the control window (VMID ± 0.13 V).
-Kit-load figures are from the CI run and doubled-load figures from `make wire2x`.
+On the 1440-fin cells of this release, kit-load figures are from the CI run of commit 7f46fe1 and
+doubled-load figures from `signoff sim signoff/durix.toml oscillator --corner tt,ss,ff --at wire=3e-16 -j 3`
+on commit d5f1eda, the oscillator part of `make wire2x` run three corners at a time.
 
 | Row | Limit | Corner | Kit load | Doubled load | Margin change |
 |---|---|---|---|---|---|
-| Lowest frequency | at most 3.0 GHz | tt | 0.995 GHz | 0.992 GHz | +0.004 GHz |
-| | | ss | 0.781 GHz | 0.778 GHz | +0.003 GHz |
-| | | ff | 1.504 GHz | 1.498 GHz | +0.007 GHz |
-| Highest frequency | at least 4.5 GHz | tt | 5.799 GHz | 5.038 GHz | -0.761 GHz |
-| | | ss | 4.848 GHz | 4.143 GHz | -0.705 GHz |
-| | | ff | 6.997 GHz | 6.202 GHz | -0.795 GHz |
-| Smallest band overlap | at least 30 % | tt | 63.99 % | 64.95 % | +0.97 % |
-| | | ss | 40.81 % | 43.12 % | +2.31 % |
-| | | ff | 72.24 % | 72.93 % | +0.69 % |
+| Lowest frequency | at most 3.0 GHz | tt | 1.208 GHz | 1.203 GHz | +0.005 GHz |
+| | | ss | 0.920 GHz | 0.917 GHz | +0.003 GHz |
+| | | ff | 1.797 GHz | 1.790 GHz | +0.007 GHz |
+| Highest frequency | at least 4.5 GHz | tt | 5.806 GHz | 5.033 GHz | -0.773 GHz |
+| | | ss | 5.084 GHz | 4.337 GHz | -0.747 GHz |
+| | | ff | 6.906 GHz | 6.111 GHz | -0.795 GHz |
+| Smallest band overlap | at least 30 % | tt | 62.69 % | 63.57 % | +0.88 % |
+| | | ss | 45.02 % | 46.16 % | +1.14 % |
+| | | ff | 68.22 % | 69.13 % | +0.91 % |
 
 Doubled wire load slows the fast bands far more than the slow ones. At tt band 0 at VMID drops from 1.428
 to 1.423 GHz, while band 15 drops from 5.168 to 4.494 GHz (13 %). The bank adds the least capacitance in
 the fast bands, so the same wire load is a larger share of each ring node there. The lowest frequency
 barely moves and the overlap even grows, but the top of the range loses 0.7 to 0.8 GHz at every corner.
 
-At ss this costs the range. Band 15 reaches only 4.143 GHz at the top of the window, short of 4.5 GHz, so
+At ss this costs the range. Band 15 reaches only 4.337 GHz at the top of the window on these cells (4.143 GHz
+on the 96-fin cells), short of 4.5 GHz, so
 with doubled wire load N = 18 can't lock at ss, and 4.0 GHz needs band 15 at VMID + 0.070 V (loop bench
 preset of `make loop-wire2x`). The row is met with the kit's load and stays in CI there, but signoff reports it
 as missed with doubled wire load, so `make wire2x` ends with an error. The fix belongs
@@ -104,14 +112,14 @@ CI run has the loop at tt only, so the kit-load figures at ss and ff have no run
 
 | Row | Limit | Corner | Kit load | Doubled load | Margin change | Doubled-load run |
 |---|---|---|---|---|---|---|
-| Hold error | at most 5 ps | tt | 2.97 ps | 2.37 ps | +0.60 ps | CI run |
-| | | ss | not run | 5.20 ps | | `make loop-wire2x` |
-| | | ff | not run | 13.47 ps | | `make loop-wire2x` |
-| Power, all phases loaded | at most 13 mW | tt | 5.01 mW | 4.99 mW | +0.01 mW | CI run |
-| | | ss | not run | 5.02 mW | | `make loop-wire2x` |
-| | | ff | not run | 6.36 mW | | `make loop-wire2x` |
+| Hold error | at most 5 ps | tt | 4.27 ps | 3.82 ps | +0.45 ps | CI run of 7f46fe1 (1440-fin cells) |
+| | | ss | not run | 5.20 ps | | `make loop-wire2x`, 96-fin cells |
+| | | ff | not run | 13.47 ps | | `make loop-wire2x`, 96-fin cells |
+| Power, all phases loaded | at most 13 mW | tt | 5.25 mW | 5.23 mW | +0.03 mW | CI run of 7f46fe1 (1440-fin cells) |
+| | | ss | not run | 5.02 mW | | `make loop-wire2x`, 96-fin cells |
+| | | ff | not run | 6.36 mW | | `make loop-wire2x`, 96-fin cells |
 
-Power moves by 0.01 mW at tt. The hold error at ss and ff needs its own explanation, given below.
+Power moves by 0.03 mW at tt. The hold error at ss and ff needs its own explanation, given below.
 
 ### Hold error at ss and ff
 
@@ -157,7 +165,7 @@ the transistor undershoot is smaller than the linear loop's at tt and larger at 
 transistors undershoot by 39 ps against the linear loop's 27 ps, and the cause of that difference is not
 found.
 
-The hold error at tt has the same cause, so the 2.97 ps of the CI run holds less margin than it shows.
+The hold error at tt has the same cause, so the 2.97 ps of that CI run on the 96-fin cells held less margin than it showed.
 The linear loop alone reads 5.5 ps over that window, and the transistors likely read less because their
 start error partly cancels the tail.
 
