@@ -114,7 +114,7 @@ with the kit's and with doubled wire load) and the three cycles benches keep a c
 (`doc/failures/ci_time.md`).
 An earlier whole run, of commit 6107ca0, took 98 minutes and also ended in `SIGNOFF PASS durix`, with
 the same figures. It still ran the ring_noise bench beside the noise bench, the model's closed-loop runs
-one after another and the flow on two threads. The commits after 7f46fe1 change documents and plots only.
+one after another and the flow on two threads. The commits after 7f46fe1 change documents, plots and the open list only.
 
 `signoff run signoff/durix.toml --release` was run once, on a clean clone of commit 1c590b2, from 06:15 to
 08:14 on 2026-12-21, on ring stages with 1920-fin starving devices. Its last line was `SIGNOFF FAIL durix

@@ -245,19 +245,21 @@ After a longer standby, write recal with mode 1, which takes the cold-start path
 
 Nothing analog is drawn, so every analog figure carries an estimated wire load of 0.15 fF on each local
 net. Doubling it shows how much room the design leaves for real parasitics. The prescaler rows and the
-loop at tt run with doubled wire load in CI (table above). The other figures come from `make wire2x`
-(oscillator and PFD at every corner) and `make loop-wire2x` (loop at ss and ff), and `doc/margins.md` gives all of them with their runs.
+loop at tt run with doubled wire load in CI (table above). The oscillator figures come from its bench at
+wire = 3e-16 on commit d5f1eda, the PFD figures from `make wire2x` and the loop at ss and ff from
+`make loop-wire2x`, the last two on the 96-fin starving devices of an earlier release (the PFD's cells
+are unchanged since). `doc/margins.md` gives all of them with their runs.
 
 | Row | Limit | Kit load, worst corner | Doubled load, worst corner | Run |
 |---|---|---|---|---|
-| Highest frequency | at least 4.5 GHz | 4.848 GHz (ss) | 4.143 GHz (ss), missed | `make wire2x` |
-| Lowest frequency | at most 3.0 GHz | 1.504 GHz (ff) | 1.498 GHz (ff) | `make wire2x` |
-| Smallest band overlap | at least 30 % | 40.81 % (ss) | 43.12 % (ss) | `make wire2x` |
+| Highest frequency | at least 4.5 GHz | 5.084 GHz (ss) | 4.337 GHz (ss), missed | oscillator at wire = 3e-16 |
+| Lowest frequency | at most 3.0 GHz | 1.797 GHz (ff) | 1.790 GHz (ff) | oscillator at wire = 3e-16 |
+| Smallest band overlap | at least 30 % | 45.02 % (ss) | 46.16 % (ss) | oscillator at wire = 3e-16 |
 | Prescaler fmax (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz (ss) | CI |
 | PFD reset pulse | at most 50 ps | 49.12 ps (ss) | 58.94 ps (ss), missed | `make wire2x` |
 | LATE wrong at ±100 and ±400 ps | 0 | 0 | 1 (ss), missed | `make wire2x` |
-| Hold error | at most 5 ps | see Performance (tt) | 5.20 ps (ss), 13.47 ps (ff) | `make loop-wire2x`, 150 ns |
-| Power | at most 13 mW | see Performance (tt) | 6.36 mW (ff) | `make loop-wire2x` |
+| Hold error | at most 5 ps | see Performance (tt) | 5.20 ps (ss), 13.47 ps (ff) | `make loop-wire2x`, 150 ns, 96-fin cells |
+| Power | at most 13 mW | see Performance (tt) | 6.36 mW (ff) | `make loop-wire2x`, 96-fin cells |
 
 With doubled wire load you lose the top of the range at ss (N = 18 can't lock there), and the PFD's reset
 pulse and LATE delay at ss leave their windows. The hold errors at ss and ff come from runs that end
@@ -270,10 +272,13 @@ The corners pair slow devices with hot and a low supply. `make crossings` also r
 ss and -40 °C (A), ff at 125 °C and 0.665 V (B), and ss and ff with R and C moved against the process (C
 and D), and `doc/crossings.md` gives every figure with its run.
 The pump, PFD and prescaler meet every row at each crossing where they ran, and the HOLD clamp settles to
-10 mV in 355 ns at A, within the 612 ns that the band search allows. The loop gain stays within 9.0 % of
-typical at A, 6.5 % at B, 6.0 % at C and 12.5 % at D, against the 15 % of its row (model).
+10 mV in 355 ns at A, within the 612 ns that the band search allows (those runs were made on the 96-fin
+starving devices). On the 1440-fin cells of this release the oscillator and model benches were run again
+at A to D on commit d5f1eda. The loop gain is 3.4 % from typical at A, 7.8 % at B and 2.0 % at C, and
+18.7 % at D, which misses the 15 % of its row (model). At A the oscillator bench's start-up run after a
+2 ns supply ramp gave only 4 PH0 edges, so the ring did not start there in that run.
 
-At A the bias starves the ring, band 15 centres at 3.77 GHz and reaches 4.5 GHz only at the top of the
+At A the bias starves the ring, and band 15 reaches 4.5 GHz (4.515 GHz) only at the top of the
 control window, so at N = 18 the band search ends in cal_fail and LOCK never rises. At slow devices and -40 °C
 Durix therefore can't lock at 4.5 GHz. The coldest temperature at which it still can at ss has not been
 simulated. This is a known miss.
@@ -297,5 +302,7 @@ These come from the flow's own reports of the run in `doc/flow.md`.
 |---|---|---|
 | Jitter (stretch) | 4.31 ps at ss, against 4 ps | The bias's share grew with the 8640-fin starving references that the phase spacing needs. |
 | Relock (stretch) | 267 ns at tt, 301 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period. |
-| 4.5 GHz at ss and -40 °C | band 15 reaches 4.507 GHz at the window's top, and N = 18 ends in cal_fail | The bias's current falls with temperature and starves the ring (`doc/crossings.md`). |
-| Doubled wire load at ss | 4.143 GHz top of range, 58.94 ps PFD reset pulse | The top bands and the PFD's delays have too little margin for twice the kit's wire load (`doc/margins.md`). |
+| 4.5 GHz at ss and -40 °C | band 15 reaches 4.515 GHz at the window's top, and N = 18 ends in cal_fail | The bias's current falls with temperature and starves the ring (`doc/crossings.md`). |
+| Doubled wire load at ss | 4.337 GHz top of range, 58.94 ps PFD reset pulse | The top bands and the PFD's delays have too little margin for twice the kit's wire load (`doc/margins.md`). |
+| Ring start-up at ss and -40 °C | 4 PH0 edges after a 2 ns supply ramp in the oscillator bench | Not found; the bench failed at that crossing (`doc/crossings.md`). |
+| Loop gain at ff with R and C at +20 % | 18.67 % from typical, against 15 % | Not mended (`doc/crossings.md`). |
