@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-wire2x loop-wake wire2x oscillator-step model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep crossings hold-clamp clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-start150 loop-wire2x loop-wake wire2x oscillator-step model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep crossings hold-clamp clean
 
 all: netlists model logic
 
@@ -57,6 +57,11 @@ loop: netlists
 # Same loop with the maximum time step halved, to show that its figures have converged
 loop-halfstep: netlists
 	DURIX_LOOP_STEP=1e-12 signoff sim signoff/durix.toml loop --corner $(CORNER) --at wire=1.5e-16
+
+# Loop started about 150 ps off in phase, settling long enough for the tail of the filter's zero from there
+loop-start150: netlists
+	DURIX_LOOP_START=165 DURIX_LOOP_SETTLE=360e-9 signoff sim signoff/durix.toml loop --corner $(CORNER) \
+		--out build/signoff/loop-start150
 
 # Loop with doubled wire loads at the corners that CI leaves out. It settles for 250 ns, because the
 # 150 ns of the CI run ends inside the slow tail of the filter zero at ss and ff.

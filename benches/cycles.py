@@ -15,9 +15,12 @@ REF_PERIOD = loop.REF_PERIOD
 RELEASE = loop.RELEASE
 LEVELS = loop.LEVELS
 
-# Settling run of the model
-SETTLE_LEAD_PS = loop.STEP_PS
-SETTLE_TIME = 400e-9
+# Settling run of the model, long enough for the tail of the filter's zero to die away at ss, and at a
+# step fine enough that its bridges time the edges to a quarter of a picosecond
+SETTLE_LEAD_PS = 150.0
+SETTLE_TIME = 800e-9
+SETTLE_STEP = 0.25e-12
+SETTLE_PRINT = 10e-12
 HOLD_CYCLES = 16
 
 # Cycles started in lock, in both runs
@@ -87,9 +90,7 @@ def fit_corner(vdd, rscale, cscale):
     pump = model.measure_pump((N,), "cycles_pump")
     print(f"  CPU so far {model.cpu_seconds():.0f} s", flush=True)
 
-    print("measuring the PFD reset pulse and the LATE sampler's chains", flush=True)
-    pfd = model.measure_pfd_timing()
-    print(f"  reset pulse {pfd['reset_pulse'] * 1e12:.1f} ps, static offset {pfd['offset'] * 1e12:+.2f} ps", flush=True)
+    pfd = model.measure_pfd(N)
 
     print(f"measuring the divider at {model.DIVIDER_GHZ} GHz for N = {N}", flush=True)
     timing = model.measure_divider("cycles_divider", ratios=(N,))
@@ -117,11 +118,14 @@ def without(text, names):
     return kept
 
 
-def behavioural(fit, band, start, lead_ps, jump, stop):
-    """The model's loop with fixed codes, an XSPICE counter as divider and the loop bench's reference start."""
+def behavioural(fit, band, start, lead_ps, jump, stop, step=model.MODEL_STEP, print_step=None):
+    """The model's loop with fixed codes, an XSPICE counter as divider and the loop bench's reference start.
+
+    The settling run reads REF and FB at the PFD's inputs from their digital edges.
+    """
     vdd = fit["vdd"]
     p, s = model.codes(N)
-    lines = without(model.model_deck(fit, model.MODEL_STEP), CONTROLLER_LINES)
+    lines = without(model.model_deck(fit, step, comb=False), CONTROLLER_LINES)
     lines += [
         # Codes and the held inputs
         *[f"vband{bit} band{bit}_a 0 {vdd if (band >> bit) & 1 else 0}" for bit in range(4)],
@@ -133,24 +137,28 @@ def behavioural(fit, band, start, lead_ps, jump, stop):
         f"vrelease div_rst_a 0 PWL(0 {vdd} {RELEASE:.6e} {vdd} {RELEASE + loop.EDGE:.6e} 0)",
         "areleasein [div_rst_a] [div_rst] sense",
         "adivide vco fb_raw divide",
-        f".model divide d_fdiv(div_factor={4 * p - s} high_cycles={N // 2} i_count=0 rise_delay=1e-12 fall_delay=1e-12)",
+        f".model divide d_fdiv(div_factor={4 * p - s} high_cycles={N // 2} i_count=0 "
+        f"rise_delay={model.COSIM_DELAY:.3e} fall_delay={model.COSIM_DELAY:.3e})",
         "afirstlow fb_first low",
         "afbout [fb] [fb_a] drive",
         "aenable [pump_en_a] [pump_en] sense",
 
         # Reference from the second FB edge
         *loop.reference_start(vdd, lead_ps, jump, fb="fb_a", release="div_rst_a", enable="pump_en_a"),
-        ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in start.items()) + " v(ramp)=0",
-        f".tran {model.MODEL_STEP:.3e} {stop:.6e} 0 {model.MODEL_STEP:.3e}",
+        ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in start.items()) + " v(ramp)=0 v(span)=0",
+        f".tran {print_step or step:.3e} {stop:.6e} 0 {step:.3e}",
         ".end",
         "",
     ]
     return "\n".join(lines)
 
 
-def run_model(fit, band, start, lead_ps, jump, stop, stem):
+def run_model(fit, band, start, lead_ps, jump, stop, stem, step=model.MODEL_STEP, print_step=None, events=()):
+    """Run the model's cycles. With print_step the vectors are written only at that step, and events names
+    the digital nodes whose edges go to STEM.vcd."""
     setup = [f"pre_osdi {path}" for path in model.compiled() if path.suffix == ".osdi"]
-    data = sim.run(behavioural(fit, band, start, lead_ps, jump, stop), stem, MODEL_VECTORS, setup=setup)
+    data = sim.run(behavioural(fit, band, start, lead_ps, jump, stop, step, print_step), stem, MODEL_VECTORS,
+                   setup=setup, events=events, resample=print_step is not None)
     log = (sim.folder() / f"{stem}.log").read_text()
     trouble = [line for line in log.splitlines() if model.FAILURES.search(line)]
     if trouble:
@@ -179,19 +187,33 @@ def settle(fit, band, vtune):
     vdd = fit["vdd"]
     stop = RELEASE + 2.5 * REF_PERIOD + SETTLE_TIME
     print(f"model: settling from a {SETTLE_LEAD_PS:.0f} ps step at N = {N}, band {band}, VTUNE {vtune:.4f} V, "
-          f"{stop * 1e9:.0f} ns", flush=True)
-    data = run_model(fit, band, {"vctrl": vtune, "vtune": vtune}, SETTLE_LEAD_PS, None, stop, "cycles_settle")
-    ref, errors = edges_of(data, vdd, "v(refclk)", "v(fb_a)", "v(pump_en_a)")
+          f"{stop * 1e9:.0f} ns at {SETTLE_STEP * 1e12:g} ps steps", flush=True)
+    data = run_model(fit, band, {"vctrl": vtune, "vtune": vtune}, SETTLE_LEAD_PS, None, stop, "cycles_settle",
+                     SETTLE_STEP, SETTLE_PRINT, ("ref", "fb", "pump_en"))
+
+    # Read REF and FB as they enter the PFD, from their digital edges
+    events = sim.read_vcd(sim.folder() / "cycles_settle.vcd", ("ref", "fb", "pump_en"))
+    enabled = sim.rises(events["pump_en"])
+    if enabled.size != 1:
+        raise sim.SimulationError(f"the model's pump was enabled {enabled.size} times")
+    fb = sim.rises(events["fb"])
+    ref = sim.rises(events["ref"])
+    ref = ref[(ref > enabled[0]) & (ref < fb[-1] + REF_PERIOD / 2)]
+    errors = measure.phase_error(ref, fb)
     if errors.size < HOLD_CYCLES + 2:
         raise sim.SimulationError(f"the settling run gave {errors.size} reference edges")
-    offset = float(np.mean(errors[-HOLD_CYCLES:]))
+    offset = measure.static_offset(errors, HOLD_CYCLES)
     hold = measure.hold_error(errors, HOLD_CYCLES)
+
+    # Keep the settling record
+    np.savetxt(sim.folder() / "cycles_settling.csv", np.c_[ref * 1e9, errors * 1e12], delimiter=",",
+               header="ref_edge_ns,phase_error_ps", comments="")
 
     # Take the state just before the last reference edge, with the pump quiet
     moment = ref[-1] - REF_PERIOD / 8
     state = {node: float(np.interp(moment, data["time"], data[f"v({node})"])) for node in FILTER_NODES}
-    print(f"model: first phase error {errors[0] * 1e12:.1f} ps, settled offset {offset * 1e12:+.2f} ps over "
-          f"{errors.size} reference edges", flush=True)
+    print(f"model: first phase error {errors[0] * 1e12:.1f} ps, static offset {offset * 1e12:+.2f} ps over the last "
+          f"{HOLD_CYCLES} of {errors.size} reference edges", flush=True)
     print(f"model: settled VCTRL {state['vctrl']:.5f} V, VTUNE {state['vtune']:.5f} V, C1 {state['c1top']:.5f} V",
           flush=True)
     return hold, offset, SETTLE_LEAD_PS * 1e-12 - errors[0], state
@@ -206,7 +228,10 @@ def stepped(ref, errors):
 
 
 def model_step(fit, band, start, lead_ps, jump, stop, stem):
-    """The model's cycles with the reference step: (REF edges, phase errors, pump enable time)."""
+    """The model's cycles with the reference step: (REF edges, phase errors, pump enable time).
+
+    Only deviations from a baseline are compared here, so REF is read at its source, which the 2 ps step
+    times exactly, while the bridged REF is late by up to a step."""
     vdd = fit["vdd"]
     data = run_model(fit, band, start, lead_ps, jump, stop, stem)
     ref, errors = edges_of(data, vdd, "v(refclk)", "v(fb_a)", "v(pump_en_a)", EDGES)
@@ -244,8 +269,9 @@ def main():
 
     # Settle the model from a phase step
     hold, offset, latency, state = settle(fit, band, vdd / 2 + tune)
-    print(f"model: largest deviation from the mean over the last {HOLD_CYCLES} cycles {hold * 1e12:.3f} ps", flush=True)
+    print(f"model: largest absolute phase error over the last {HOLD_CYCLES} cycles {hold * 1e12:.3f} ps", flush=True)
     sim.report("settle_hold_ps", hold * 1e12)
+    sim.report("settle_offset_ps", offset * 1e12)
     print(f"  CPU so far {model.cpu_seconds():.0f} s", flush=True)
 
     # Step the model from its own settled state

@@ -46,10 +46,12 @@ def main():
     for corner, (setup, hold) in result["corners"].items():
         print(f"corner {corner}: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns", flush=True)
     print(f"routing DRC markers {result['drc']}, antenna violations {result['antenna']}", flush=True)
+    print(f"unrouted nets {result['unrouted']}, open nets {result['open']}", flush=True)
     print(f"CPU time of the flow: {cpu:.0f} s, wall time {wall:.0f} s", flush=True)
     print(f"setup_slack_ns = {result['setup_ns']:.4f}", flush=True)
     print(f"hold_slack_ns = {result['hold_ns']:.4f}", flush=True)
-    print(f"violations = {result['drc'] + result['antenna']}", flush=True)
+    violations = result["drc"] + result["antenna"] + result["unrouted"] + result["open"]
+    print(f"violations = {violations}", flush=True)
     return 0
 
 

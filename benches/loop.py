@@ -10,11 +10,14 @@ from durix import measure, sim, tuning
 
 N, P, S, CODE = 16, 4, 0, 16
 TARGET_GHZ = 4.0
-STEP_PS = 150.0
+# REFCLK leads the third FB edge by START_PS, and the reference buffer and the sensing of FB take about
+# 15 ps of that, so the loop starts over MIN_START_PS off in phase
+START_PS = 48.0
+MIN_START_PS = 30.0
 REF_PERIOD = 4e-9
 RAMP = 100e-12
 RELEASE = 4e-9
-SETTLE = 150e-9
+SETTLE = 230e-9
 MAX_STEP = 2e-12
 HOLD_CYCLES = 16
 LOAD = "6f"
@@ -26,25 +29,27 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def reference_start(vdd, lead_ps=STEP_PS, jump=None, fb="fb", release="div_rst", enable="pump_en"):
+def reference_start(vdd, lead_ps=START_PS, jump=None, fb="fb", release="div_rst", enable="pump_en"):
     """Bench circuit that starts REFCLK from the second FB edge after release, so that its first rising edge
     leads the third FB edge by about lead_ps.
 
     A clock of fixed phase would need a probe run to find where FB lands, because the ring's phase at the
-    release is not known in advance. Here a ramp of 1 V/ns starts at the second FB edge and both REFCLK and
-    the pump enable are functions of it, so the reference runs free at exactly REF_PERIOD from then on.
-    jump, as (edge, ps), advances the reference by ps a quarter period after its rising edge of that number,
-    while REFCLK is high and flat. fb, release and enable name the nets that the circuit uses.
+    release is not known in advance. Here the first FB period is timed on a ramp, and from the second FB
+    edge a second ramp of 1 V/ns, less that period, gives the node refphase. REFCLK and the pump enable are
+    functions of refphase, so the reference runs free at exactly REF_PERIOD from then on, and its first
+    rising edge comes lead_ps before the second FB edge plus the first FB period. jump, as (edge, ps),
+    advances the reference by ps a quarter period after its rising edge of that number, while REFCLK is
+    high and flat. fb, release and enable name the nets that the circuit uses.
     """
     period_ns = REF_PERIOD * 1e9
     offset_ns = lead_ps * 1e-3
     enable_ns = period_ns - offset_ns - period_ns / 4
     sharp = 2.2 * period_ns / (2 * np.pi * EDGE * 1e9)
-    phase = f"v(ramp) + {offset_ns}"
+    phase = f"v(refphase) + {offset_ns}"
     if jump:
         edge, size_ps = jump
         at_ns = edge * period_ns - offset_ns + period_ns / 4
-        phase += f" + {size_ps * 1e-3} * 0.5 * (1 + tanh((v(ramp) - {at_ns:.4f}) / {EDGE * 1e9 / 2:.4f}))"
+        phase += f" + {size_ps * 1e-3} * 0.5 * (1 + tanh((v(refphase) - {at_ns:.4f}) / {EDGE * 1e9 / 2:.4f}))"
     return [
         # Count FB edges after release
         f"afb [{fb} {release}] [fb_digital rst_digital] start_sense",
@@ -54,18 +59,24 @@ def reference_start(vdd, lead_ps=STEP_PS, jump=None, fb="fb", release="div_rst",
         "afirst start_one fb_digital null rst_digital first null edge_flop",
         "asecond first fb_digital null rst_digital second null edge_flop",
         ".model edge_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
-        "aarm [second] [arm] start_drive",
+        "aarm [first second] [timing arm] start_drive",
         ".model start_drive dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)",
 
-        # Ramp of 1 V/ns from the second FB edge
+        # Time the first FB period on a ramp of 1 V/ns, held from the second FB edge
+        "gspan 0 span timing arm 1m",
+        "cspan span 0 1p",
+        "rspan span 0 1e12",
+
+        # Ramp of 1 V/ns from the second FB edge, and the reference's phase from it
         "gramp 0 ramp arm 0 1m",
         "cramp ramp 0 1p",
         "rramp ramp 0 1e12",
+        f"brefphase refphase 0 V = v(arm) * (v(ramp) + {period_ns} - v(span))",
 
-        # Reference and pump enable as functions of the ramp
+        # Reference and pump enable as functions of the phase
         f"brefclk refsource 0 V = {vdd} * 0.5 * (1 + tanh({sharp:.4f} * sin(2 * pi * ({phase}) / {period_ns})))",
         "rref refsource refclk 100",
-        f"bpumpen pumpensource 0 V = {vdd} * 0.5 * (1 + tanh({2.2 / (EDGE * 1e9):.4f} * (v(ramp) - {enable_ns:.4f})))",
+        f"bpumpen pumpensource 0 V = {vdd} * 0.5 * (1 + tanh({2.2 / (EDGE * 1e9):.4f} * (v(refphase) - {enable_ns:.4f})))",
         f"rpumpen pumpensource {enable} 100",
     ]
 
@@ -86,7 +97,7 @@ def dut(codes):
     ]
 
 
-def bench(vdd, band, vtune, stop, step, lead_ps=STEP_PS, jump=None, start=None):
+def bench(vdd, band, vtune, stop, step, lead_ps=START_PS, jump=None, start=None):
     """The testbench around durix_pll: static codes through 1 kohm, 6 fF on every phase.
 
     VDD ramps from 0 V, because the TSPC divider has no operating point of its own, and the filter and VMID
@@ -108,7 +119,7 @@ def bench(vdd, band, vtune, stop, step, lead_ps=STEP_PS, jump=None, start=None):
     ]
     lines += dut(codes)
     lines += [
-        ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in start.items()) + f" v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0",
+        ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in start.items()) + f" v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0 v(span)=0",
         ".save v(xdut.ref) v(fb) v(late) v(xdut.vtune) v(ph0) v(pump_en) i(vsup)",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
     ]
@@ -127,6 +138,8 @@ def figures_of(data, vdd):
     if ref.size < HOLD_CYCLES + 2:
         raise sim.SimulationError(f"{ref.size} reference edges after the pump enable, fewer than {HOLD_CYCLES + 2}")
     errors = measure.phase_error(ref, fb)
+    if abs(errors[0]) < MIN_START_PS * 1e-12:
+        raise sim.SimulationError(f"the loop started {errors[0] * 1e12:+.1f} ps off in phase, under {MIN_START_PS:g} ps")
 
     # Hold window: the last HOLD_CYCLES reference periods, each with exactly N PH0 edges
     window = ref[-HOLD_CYCLES - 1:]
@@ -135,7 +148,7 @@ def figures_of(data, vdd):
     inside = ph0[(ph0 >= window[0]) & (ph0 < window[-1])]
     figures = {
         "initial_error_ps": errors[0] * 1e12,
-        "final_offset_ps": float(np.mean(errors[-HOLD_CYCLES:])) * 1e12,
+        "static_offset_ps": measure.static_offset(errors, last=HOLD_CYCLES) * 1e12,
         "hold_error_ps": measure.hold_error(errors, last=HOLD_CYCLES) * 1e12,
         "power_mw": measure.power(time, data["i(vsup)"], vdd, window[0], window[-1]) * 1e3,
         "fout_ghz": (inside.size - 1) / (inside[-1] - inside[0]) * 1e-9,
@@ -146,14 +159,14 @@ def figures_of(data, vdd):
     return ref, errors, figures
 
 
-def run(vdd, band, vtune, stem="loop", step=MAX_STEP, settle=SETTLE):
-    """Settle from a phase step for settle seconds after the reference starts; return the figures of the run."""
+def run(vdd, band, vtune, stem="loop", step=MAX_STEP, settle=SETTLE, lead_ps=START_PS):
+    """Settle from a phase error of lead_ps for settle seconds after the reference starts; return the figures."""
     title = f"durix_pll closed loop, N = {N}, band {band}"
 
     # Leave room for the reference to start on the second FB edge, then settle
     stop = RELEASE + 2.5 * REF_PERIOD + settle
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    data = sim.run(sim.deck(bench(vdd, band, vtune, stop, step), title, LEVELS), stem,
+    data = sim.run(sim.deck(bench(vdd, band, vtune, stop, step, lead_ps), title, LEVELS), stem,
                    ["v(fb)", "v(late)", "v(xdut.ref)", "v(xdut.vtune)", "v(ph0)", "v(pump_en)", "i(vsup)"])
     ref, errors, figures = figures_of(data, vdd)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
@@ -170,15 +183,20 @@ def run(vdd, band, vtune, stem="loop", step=MAX_STEP, settle=SETTLE):
 def main():
     name, vdd, temperature, params = sim.corner()
     print(f"loop bench at {name}: {vdd} V, {temperature} C, wire {params.get('wire')}", flush=True)
+
+    # Make targets change these three; print what was read
     step = float(os.environ.get("DURIX_LOOP_STEP", MAX_STEP))
+    settle = float(os.environ.get("DURIX_LOOP_SETTLE", SETTLE))
+    lead_ps = float(os.environ.get("DURIX_LOOP_START", START_PS))
+    print(f"switches: DURIX_LOOP_STEP {step:.3g} s, DURIX_LOOP_SETTLE {settle:.3g} s, DURIX_LOOP_START {lead_ps:g} ps",
+          flush=True)
 
     # Measure the preset at the loop's own time step, which the ring's frequency then matches
     band, vtune = tuning.preset(TARGET_GHZ, step=step)
     print(f"preset band {band}, VTUNE {vtune:.4f} V for {TARGET_GHZ} GHz", flush=True)
-    settle = float(os.environ.get("DURIX_LOOP_SETTLE", SETTLE))
-    print(f"transistor loop: N = {N}, {STEP_PS:.0f} ps step, {step * 1e12:.2f} ps maximum time step, "
+    print(f"transistor loop: N = {N}, started {lead_ps:.0f} ps off in phase, {step * 1e12:.2f} ps maximum time step, "
           f"{settle * 1e9:.0f} ns of settling", flush=True)
-    figures = run(vdd, band, vtune, step=step, settle=settle)
+    figures = run(vdd, band, vtune, step=step, settle=settle, lead_ps=lead_ps)
     sim.report("band", band)
     sim.report("vtune_preset", vtune)
     for key, value in figures.items():

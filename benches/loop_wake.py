@@ -31,7 +31,7 @@ CONTROL_PS = 40.0
 def switch(edge, half=False):
     """Ramp-time text of a 0-to-1 step at reference edge `edge` (a falling edge with half), after the controller delay."""
     at_ns = (edge + 0.5 * half) * REF_PERIOD * 1e9 - LEAD_PS * 1e-3 + CONTROL_PS * 1e-3
-    return f"0.5 * (1 + tanh((v(ramp) - {at_ns:.4f}) / {loop.EDGE * 1e9 / 2:.4f}))"
+    return f"0.5 * (1 + tanh((v(refphase) - {at_ns:.4f}) / {loop.EDGE * 1e9 / 2:.4f}))"
 
 
 def bench(vdd, band, vtune, stop, step):
@@ -58,7 +58,7 @@ def bench(vdd, band, vtune, stop, step):
     lines += [
         f"bdivrst divrstsource 0 V = v(first_rst) + {vdd} * ({standby} - {wake})",
         "rdivrst divrstsource div_rst 100",
-        f"bpump pumpsource 0 V = {vdd} * (0.5 * (1 + tanh((v(ramp) - {enable_ns:.4f}) / "
+        f"bpump pumpsource 0 V = {vdd} * (0.5 * (1 + tanh((v(refphase) - {enable_ns:.4f}) / "
         f"{loop.EDGE * 1e9 / 2:.4f})) - {standby} + {pump})",
         "rpump pumpsource pump_en 100",
         f"bphen phensource 0 V = {vdd} * (1 - {standby} + {align})",
@@ -66,7 +66,7 @@ def bench(vdd, band, vtune, stop, step):
     ]
     lines += loop.dut(codes)
     lines += [
-        f".ic v(xdut.vctrl)={vtune:.6f} v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0",
+        f".ic v(xdut.vctrl)={vtune:.6f} v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0 v(span)=0",
         ".save v(xdut.ref) v(fb) v(xdut.ck) v(xdut.xdiv.out) v(div_rst) v(pump_en) v(xdut.vtune)",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
     ]

@@ -8,9 +8,11 @@ from durix import model, sim
 
 LEVELS = ["ring.sp", "divider.sp"]
 
-# Icp x R1 x Kvco at N = 16 and typical: 900.429 MHz from this bench at tt with R1 at 10 kohm (model fitted
-# to the schematic), times 0.9 for R1 at 9 kohm
-TYPICAL_LOOP_GAIN_HZ = 810.386e6
+# Icp x R1 x Kvco at N = 16 and typical, from this bench at tt on the 8 kohm and 12 pF filter and the
+# 1440-fin starving devices (signoff sim of the model bench on 2026-12-22, model fitted to the schematic).
+# Retake it whenever the pump, the bias, the V-to-I, the ring or R1 changes: the loop_gain_typical row fails
+# a stale value.
+TYPICAL_LOOP_GAIN_HZ = 711.546e6
 LOOP_GAIN_RATIO = 16
 
 

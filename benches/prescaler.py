@@ -48,7 +48,10 @@ def bench(frequency, periods, step):
 
 
 def ratios(frequency, periods, step, stem):
-    """{figure: (mean ratio, count of every output period)} for both modes."""
+    """{figure: (ratio, count of every output period)} for both modes.
+
+    The ratio is the mode's own when every output period holds exactly that many clock edges, and
+    otherwise the count farthest from it."""
     deck = sim.deck(bench(frequency, periods, step), f"prescaler at {frequency * 1e-9:.3f} GHz")
     vectors = [f"v({net}{ratio})" for net in ("clk", "out") for ratio, _ in MODES.values()]
     data = sim.run(deck, stem, vectors)
@@ -71,7 +74,7 @@ def ratios(frequency, periods, step, stem):
             found[name] = (float(clock.size), np.array([], dtype=int))
             continue
         counts = measure.period_counts(clock, divided)
-        found[name] = (float(np.mean(counts)), counts)
+        found[name] = (float(measure.exact_ratio(clock, divided, ratio)), counts)
     return found
 
 

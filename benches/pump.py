@@ -11,7 +11,7 @@ from durix import measure, sim
 LEVELS = []
 CODES = (12, 15, 16, 18)
 R1_CODE = 16
-R1_OHMS = 9e3
+R1_OHMS = 8e3
 OFFSETS = (-0.13, 0.0, 0.13)
 EDGE = 20e-12
 UP_PULSE = (1e-9, 4e-9)

@@ -103,6 +103,49 @@ def antenna_nets(text):
     return markers(text, r"Net: \S+", "antenna")
 
 
+def connectivity(text):
+    """Unrouted and open signal nets in flow/connectivity.tcl's report, as (unrouted, open).
+
+    Each count line is followed by exactly that many records, and a net is listed once at most."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    position = 0
+
+    # Read a count line, and the records that follow it when a record pattern is given
+    def section(key, record=None):
+        nonlocal position
+        if position >= len(lines):
+            raise ReportError(f"the connectivity report has no {key} line")
+        match = re.fullmatch(rf"{key} (\d+)", lines[position])
+        if not match:
+            raise ReportError(f"line not understood in the connectivity report: {lines[position][:80]!r}")
+        count = int(match.group(1))
+        position += 1
+        if record is None:
+            return count, []
+        records = lines[position:position + count]
+        if len(records) < count:
+            raise ReportError(f"{key} is {count}, but the connectivity report ends after {len(records)} records")
+        for line in records:
+            if not re.fullmatch(record, line):
+                raise ReportError(f"{key} is {count}, but the connectivity report lists {line[:80]!r}")
+        position += count
+        return count, [line.split()[1] for line in records]
+
+    checked, _ = section("checked_nets")
+    if not checked:
+        raise ReportError("the connectivity report checked no net")
+    unrouted, unrouted_names = section("unrouted_nets", r"unrouted \S+")
+    opens, open_names = section("open_nets", r"open \S+( \S+)+")
+    if position < len(lines):
+        raise ReportError(f"line not understood in the connectivity report: {lines[position][:80]!r}")
+
+    # Refuse a net listed twice
+    names = unrouted_names + open_names
+    if len(set(names)) < len(names):
+        raise ReportError("the connectivity report lists a net twice")
+    return unrouted, opens
+
+
 def finish_setup(text):
     """Worst setup slack in the report's own unit, from the 'report_worst_slack' section of the final report."""
     section = re.search(r"\n=+\nfinish report_worst_slack\n-+\n(.*?)(?:\n=+\n|\Z)", "\n" + text, re.S)
@@ -115,7 +158,7 @@ def finish_setup(text):
 
 
 def read_reports(folder):
-    """Slack over the corners, and routing DRC and antenna counts, from a finished run's reports folder."""
+    """Slack over the corners, and routing DRC, antenna, unrouted and open counts, from a finished run's reports folder."""
     folder = Path(folder)
 
     # Hold the corner report to the final report's own worst setup slack, both written to 0.01 of a unit
@@ -127,10 +170,13 @@ def read_reports(folder):
         raise ReportError(f"the corner report's worst setup slack, {setup:.5f} ns, is not the final "
                           f"report's {final:.5f} ns")
 
+    unrouted, opens = connectivity(read(folder / "6_connectivity.rpt"))
     return {
         "setup_ns": setup,
         "hold_ns": hold,
         "corners": each,
         "drc": drc_markers(read(folder / "5_route_drc.rpt")),
         "antenna": antenna_nets(read(folder / "drt_antennas.log")),
+        "unrouted": unrouted,
+        "open": opens,
     }

@@ -160,9 +160,16 @@ def require_counts(clock_edges, reference_edges, expected):
     return counts
 
 
-def ratio(clock_edges, divided_edges):
-    """Mean number of clock cycles per divided period, between the first and last divided edge."""
-    return float(np.mean(period_counts(clock_edges, divided_edges)))
+def exact_ratio(clock_edges, divided_edges, expected):
+    """expected when every divided period holds exactly that many clock edges, else the count farthest from it.
+
+    A mean over periods would let a /3 that alternates 2 and 4 read 3.
+    """
+    expected = _count(expected, "expected", 1)
+    counts = period_counts(clock_edges, divided_edges)
+    if not counts.size:
+        raise ValueError("no divided period to count")
+    return int(counts[np.argmax(np.abs(counts - expected))])
 
 
 def wake_counts(clock_edges, prescaler_edges, fb_edges, release):
@@ -264,10 +271,16 @@ def phase_error(ref_edges, fb_edges):
 
 
 def hold_error(errors, last=16):
-    """Largest deviation from the mean of the last `last` phase errors."""
+    """Largest absolute phase error over the last `last` values, the static offset included."""
     last = _count(last, "last", 2)
     tail = _series(errors, "errors", last)[-last:]
-    return float(np.max(np.abs(tail - np.mean(tail))))
+    return float(np.max(np.abs(tail)))
+
+
+def static_offset(errors, last=16):
+    """Mean of the last `last` phase errors."""
+    last = _count(last, "last", 2)
+    return float(np.mean(_series(errors, "errors", last)[-last:]))
 
 
 def halving_time(ref_times, errors):

@@ -7,8 +7,8 @@ import subprocess
 import time
 from pathlib import Path
 
-import control
 import numpy as np
+from scipy.optimize import brentq
 
 from durix import measure, sim, tuning
 
@@ -22,11 +22,14 @@ WINDOW = tuning.WINDOW
 OFFSETS = (-WINDOW, 0.0, WINDOW)
 REF_HZ = 250e6
 REF_PERIOD = 1 / REF_HZ
+
+# The PFD samples once a reference period, which the linear loop takes as half a period of delay
+SAMPLING_DELAY = REF_PERIOD / 2
 RATIOS = range(12, 19)
 CODES = tuple(RATIOS)
 
 # Filter as drawn, before the corner's rscale and cscale
-R1, C1, C2, R3, C3 = 9e3, 10e-12, 0.25e-12, 3e3, 0.3e-12
+R1, C1, C2, R3, C3 = 8e3, 12e-12, 0.25e-12, 3e3, 0.3e-12
 
 # Periods of the longer windows for band ends that run far below their guessed frequency
 LONG_PERIODS = (8, 32)
@@ -47,23 +50,42 @@ FMAX_STEPS = 4
 
 # Model run
 MODEL_RATIOS = (12, 16, 18)
+REF_START = 1e-9
+REF_EDGE = 20e-12
+
+# PFD and pump phase offset: a settling cycle, then each FB offset twice
+OFFSET_CODE = 16
+OFFSET_PS = (0.0, -10.0, -10.0, 10.0, 10.0)
 PUMP_CODES = MODEL_RATIOS
 MODEL_STEP = 2e-12
+
+# Output delay of the logic in d_cosim. It must exceed the largest time step: an output produced more than
+# this delay before the end of its step makes d_cosim cut the step, and the inputs queued behind it in
+# that step are lost (a REF edge, in lock, where the ring edge that raises FB comes just before it).
+COSIM_DELAY = 5e-12
 PHASE_LIMIT = 5e-12
 SETTLE_CYCLES = 100
 STANDBY_CYCLES = 6
-WAKE_CYCLES = 140
+WAKE_CYCLES = 150
 TIMEOUT_CYCLES = 800
 
-# The sequence ends a settling or wake window early, after LEAST_CYCLES, once the last QUIET_EDGES
-# phase errors lie within QUIET_PS of each other. WAKE_CYCLES is long enough that a wake which never
-# goes quiet still reads over the relock limit.
+# The sequence ends a settling or wake window early, after LEAST_CYCLES, once the last SETTLED_EDGES
+# phase errors all lie within SETTLED_PS of zero. That only saves time: relock is judged here, from the
+# events. WAKE_CYCLES leaves room for a relock at the limit and HOLD_CYCLES after it, so a wake that never
+# settles reads over the limit.
 LEAST_CYCLES = 40
-QUIET_EDGES = 32
-QUIET_PS = 4.0
+SETTLED_EDGES = 24
+SETTLED_PS = 4.5
 STANDBY_MODELLED = 10e-6
 WAKE_PHASES = (0.0, 0.25, 0.5, 0.75)
 HOLD_CYCLES = 16
+
+# Bridges sample at the simulator's time points, so an edge read through one is late by up to a step.
+# Forced time points every COMB_STEP around each REF crossing, and around the ring edge that raises FB
+# in lock, time both edges finely wherever the phase error is small.
+COMB_STEP = 0.25e-12
+COMB_REF = 2e-12
+COMB_FB = 12e-12
 
 
 class FitError(ValueError):
@@ -318,10 +340,91 @@ def pfd_timing(figures):
     return timing
 
 
-def measure_pfd(step=1e-12):
-    """Reset pulse and static offset of the PFD, in seconds, from the pfd bench's phase cases."""
-    timing = measure_pfd_timing(step)
-    return timing["reset_pulse"], timing["offset"]
+def measure_pfd(code):
+    """PFD timing from the pfd bench's phase cases, and the phase offset of PFD and pump at one code."""
+    print("measuring the PFD reset pulse and the LATE sampler's chains", flush=True)
+    pfd = measure_pfd_timing()
+    print(f"  reset pulse {pfd['reset_pulse'] * 1e12:.1f} ps, UP less DN in phase {pfd['offset'] * 1e12:+.2f} ps, "
+          f"LATE lag chain {pfd['late_lag'] * 1e12:.1f} ps, lead chain {pfd['late_lead'] * 1e12:.1f} ps "
+          f"(schematic), {pfd['late_errors']} LATE readings wrong", flush=True)
+    print(f"measuring the phase offset of PFD and pump at code {code}", flush=True)
+    pfd["phase_offset"], gain = measure_phase_offset(code)
+    print(f"  net charge zero with FB {pfd['phase_offset'] * 1e12:+.2f} ps after REF, {gain * 1e6:.2f} uA of "
+          f"charge per cycle for each second of error (schematic), CPU so far {cpu_seconds():.0f} s", flush=True)
+    return pfd
+
+
+def phase_offset_bench(vdd, code, offsets_ps, step):
+    """PFD and pump at one code, with VCTRL held at VMID and FB moved from REF by offsets_ps, one a cycle.
+
+    REFCLK and FB reach the PFD through matching ref_buffer paths, and the pump's bias is drawn.
+    """
+    fb_edges = REF_START + REF_PERIOD * np.arange(len(offsets_ps)) + np.asarray(offsets_ps) * 1e-12
+    ref_edges = REF_START + REF_PERIOD * np.arange(len(offsets_ps) + 1)
+    stop = REF_START + (len(offsets_ps) - 0.25) * REF_PERIOD
+    nodes = " ".join(f"v(xpump.{net})={vdd / 2:.6f}" for net in ("dummy", "rep", "zrep", "zbuf"))
+    lines = [".options itl1=500",
+             f".nodeset {nodes}",
+             "vsupply vdd 0 {vdd}",
+             f"vctl vctrl 0 {vdd / 2:.6f}",
+             "xbias vdd 0 ipump ivtoi iota vmid bias",
+             "nvtoi ivtoi ivtoi vdd vdd pmos_lvt nfin=12 l=60n",
+             "ren vdd en 100",
+             *sim.clock("ref", "refclk", ref_edges, REF_PERIOD, REF_EDGE),
+             *sim.clock("fb", "fbclk", fb_edges, REF_PERIOD, REF_EDGE),
+             "xrefbuffer refclk ref vdd 0 ref_buffer",
+             "xfbbuffer fbclk fb vdd 0 ref_buffer",
+             "rrst 0 rst 100",
+             "xpfd ref fb rst up upb dn dnb vdd 0 pfd",
+             "xlate ref up dn late vdd 0 late_sampler",
+             "xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ipump iota vctrl vdd 0 charge_pump"]
+    lines += [f"ricp{bit} {'vdd' if (code >> bit) & 1 else '0'} icp{bit} 100" for bit in range(5)]
+    nets = ["refclk", "ref", "fbclk", "fb", "up", "upb", "dn", "dnb", "ipump", "ivtoi", "iota", "vmid", "late", "en"]
+    lines += [f"cwire_{net} {net} 0 {{wire}}" for net in nets]
+    lines.append(f".tran {step:.3e} {stop:.6e} 0 {step:.3e}")
+    return "\n".join(lines), ref_edges[:len(offsets_ps)]
+
+
+def zero_charge_offset(errors, charges):
+    """FB minus REF at which the pump's charge per cycle is zero, from a straight line through the cycles.
+
+    The charge must rise with the error (UP for a lagging FB), or the fit fails.
+    """
+    errors = measure._series(errors, "errors")
+    charges = measure._series(charges, "charges")
+    if errors.size != charges.size:
+        raise FitError(f"{errors.size} phase errors against {charges.size} charges")
+    if np.ptp(errors) <= 0:
+        raise FitError("the phase errors do not spread, so no line fits")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope <= 0:
+        raise FitError(f"the charge falls as FB lags more (slope {slope:.4g} A), so UP and DN are swapped")
+    return float(-intercept / slope), float(slope)
+
+
+def measure_phase_offset(code=OFFSET_CODE, stem="model_offset", step=PFD_STEP):
+    """(phase offset, pump gain) of the PFD and pump at one code: the FB minus REF at the PFD's inputs at
+    which the net charge per cycle is zero, in seconds, and the charge per second of error, in amperes.
+
+    The first cycle only sets the flip-flops, and each offset runs twice, so that only the second of
+    each pair is read.
+    """
+    _, vdd, _, _ = sim.corner()
+    body, ref_edges = phase_offset_bench(vdd, code, OFFSET_PS, step)
+    data = sim.run(sim.deck(body, f"PFD and pump phase offset at code {code}"), stem,
+                   ["i(vctl)", "v(ref)", "v(fb)"])
+    time = data["time"]
+    ref = measure.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    if ref.size < len(OFFSET_PS):
+        raise sim.SimulationError(f"{stem}: REF rose {ref.size} times in {len(OFFSET_PS)} cycles")
+    errors = measure.phase_error(ref[:len(OFFSET_PS)], fb)
+    charges = []
+    for edge in ref_edges:
+        inside = (time >= edge - REF_PERIOD / 2) & (time <= edge + REF_PERIOD / 2)
+        charges.append(np.trapezoid(data["i(vctl)"][inside], time[inside]))
+    read = np.arange(2, len(OFFSET_PS), 2)
+    return zero_charge_offset(errors[read], np.array(charges)[read])
 
 
 # Fits
@@ -500,7 +603,7 @@ def model_parameters(vdd, rscale, cscale, bands, pump, pfd, timing, fmax, ratio=
     return {"vdd": vdd, "rscale": rscale, "cscale": cscale, "bands": list(bands),
             "unit_up": unit_up, "unit_down": unit_down, "pump_leak": pump["pump_leak"],
             "hold_leak": pump["hold_leak"], "hold_ron": pump["hold_ron"],
-            "reset_pulse": pfd["reset_pulse"], "pfd_offset": pfd["offset"],
+            "reset_pulse": pfd["reset_pulse"], "phase_offset": pfd["phase_offset"],
             "late_lag": pfd["late_lag"], "late_lead": pfd["late_lead"],
             "divider_delay": delay, "first_extra": extra, "fmax": fmax}
 
@@ -509,27 +612,54 @@ def filter_values(rscale, cscale):
     return R1 * rscale, C1 * cscale, C2 * cscale, R3 * rscale, C3 * cscale
 
 
-def loop_figures(icp, kvco, n, r1, c1, c2, r3, c3):
+def open_loop(omega, icp, kvco, n, r1, c1, c2, r3, c3, delay=SAMPLING_DELAY):
+    """Open-loop gain at angular frequencies omega: Icp Z(s) Kvco / (N s), times the PFD's delay.
+
+    Z runs from the pump current to VTUNE. A capacitor of 0 leaves its branch out.
+    """
+    s = 1j * np.asarray(omega, dtype=float)
+    admittance = s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
+    impedance = 1 / admittance / (1 + s * r3 * c3)
+    return icp * kvco * impedance / (n * s) * np.exp(-s * delay)
+
+
+def loop_figures(icp, kvco, n, r1, c1, c2, r3, c3, delay=SAMPLING_DELAY):
     """Closed-loop -3 dB bandwidth in Hz and phase margin in degrees of the linear loop.
 
-    icp in A, kvco in Hz/V. The open loop is Icp Z(s) Kvco / (N s), with Z from the pump current to VTUNE.
+    icp in A, kvco in Hz/V. The open loop is Icp Z(s) Kvco / (N s) e^(-s delay), where the delay, by
+    default half a reference period, stands for the PFD's sampling.
     """
     for name, value in (("icp", icp), ("kvco", kvco), ("n", n), ("r1", r1), ("c1", c1)):
         if not np.isfinite(value) or value <= 0:
             raise FitError(f"{name} must be positive, not {value!r}")
-    s = control.tf("s")
-    admittance = c2 * s + 1 / (r1 + 1 / (c1 * s)) + 1 / (r3 + 1 / (c3 * s))
-    impedance = control.minreal(1 / admittance / (1 + r3 * c3 * s), verbose=False)
-    open_loop = icp * kvco * impedance / (n * s)
-    _, margin, _, crossover = control.margin(open_loop)
-    closed = control.feedback(open_loop, 1)
-    omega = np.logspace(np.log10(crossover) - 3, np.log10(crossover) + 3, 6000)
-    magnitude = np.abs(closed(1j * omega))
-    below = np.flatnonzero(magnitude < 1 / np.sqrt(2))
+    for name, value in (("c2", c2), ("r3", r3), ("c3", c3), ("delay", delay)):
+        if not np.isfinite(value) or value < 0:
+            raise FitError(f"{name} must not be negative, not {value!r}")
+    values = (icp, kvco, n, r1, c1, c2, r3, c3, delay)
+
+    # Find the crossover on a fine grid, then refine it
+    omega = np.logspace(3, 12, 9001)
+    gain = np.abs(open_loop(omega, *values))
+    above = np.flatnonzero(gain[:-1] >= 1)
+    if not above.size or above[-1] + 1 >= omega.size or gain[0] < 1:
+        raise FitError("the open loop does not cross unity gain once inside the grid")
+    index = above[-1]
+    crossover = brentq(lambda w: np.log(np.abs(open_loop(w, *values))), omega[index], omega[index + 1])
+
+    # Take the phase with the delay's own share added exactly, since angle() wraps
+    rational = open_loop(crossover, *values[:-1], 0.0)
+    phase = np.degrees(np.angle(rational)) - np.degrees(crossover * delay)
+    if phase > 0:
+        phase -= 360
+    margin = 180 + phase
+
+    # Walk up the closed loop to its -3 dB point
+    closed = np.abs(1 / (1 + 1 / open_loop(omega, *values)))
+    below = np.flatnonzero((closed < 1 / np.sqrt(2)) & (omega > crossover / 10))
     if not below.size:
         raise FitError("the closed loop never falls 3 dB")
     index = below[0]
-    fraction = (magnitude[index - 1] - 1 / np.sqrt(2)) / (magnitude[index - 1] - magnitude[index])
+    fraction = (closed[index - 1] - 1 / np.sqrt(2)) / (closed[index - 1] - closed[index])
     bandwidth = np.exp(np.log(omega[index - 1]) + fraction * (np.log(omega[index]) - np.log(omega[index - 1])))
     return float(bandwidth / (2 * np.pi)), float(margin)
 
@@ -577,6 +707,16 @@ def read_events(path):
     return np.array(ref), np.array(fb), changes
 
 
+def require_reference(ref, period=REF_PERIOD, tolerance=1e-12):
+    """Fail unless the REF edges that the logic saw come every period: a lost edge would make the
+    controller's windows count wrong."""
+    ref = measure._increasing(ref, "REF edges")
+    gaps = np.flatnonzero(np.abs(np.diff(ref) - period) > tolerance)
+    if gaps.size:
+        raise FitError(f"the logic saw {gaps.size} REF intervals other than {period * 1e9:g} ns, the first "
+                       f"{(ref[gaps[0] + 1] - ref[gaps[0]]) * 1e9:.4f} ns from {ref[gaps[0]] * 1e9:.3f} ns")
+
+
 def read_sequence(path):
     """[(mark, time in s)] from the register sequence's log."""
     path = Path(path)
@@ -616,17 +756,6 @@ def last_exceedance(times, errors, limit):
     level = np.sign(errors[index]) * limit
     fraction = (errors[index] - level) / (errors[index] - errors[index + 1])
     return float(times[index] + fraction * (times[index + 1] - times[index]))
-
-
-def relock_time(ref, fb, release, stop, hold=HOLD_CYCLES):
-    """(relock time from release, first phase error, settled offset) of one wake.
-
-    The phase error is FB minus REF at every REF edge from the first FB edge after release up to stop,
-    taken from its mean over the last `hold` edges.
-    """
-    edges, errors, offset, first = wake_errors(ref, fb, release, stop, hold)
-    settled = last_exceedance(edges, errors - offset, PHASE_LIMIT)
-    return settled - release, first, offset
 
 
 def wake_errors(ref, fb, release, stop, hold=HOLD_CYCLES):
@@ -669,17 +798,19 @@ def after_slip(ref, fb):
 def wake_relock(ref, fb, wake, stop, hold=HOLD_CYCLES):
     """(relock time from wake, first phase error, settled) of one wake in a model run.
 
-    The error is taken after the last cycle slip, if FB slipped. A wake whose error still exceeds the
-    limit at its last REF edge, or that slips too late to leave `hold` edges, gives the whole window,
-    a lower bound, with settled False.
+    Relock ends where the absolute phase error last exceeds the limit, and counts only when at least
+    `hold` REF edges follow inside the window. The error is taken after the last cycle slip, if FB
+    slipped. A wake that never settles so, or that slips too late, gives the whole window, a lower
+    bound, with settled False.
     """
     try:
-        edges, errors, offset, first = wake_errors(ref, fb, wake, stop, hold)
+        edges, errors, _, first = wake_errors(ref, fb, wake, stop, hold)
     except SlipError as slip:
         return float(stop - wake), slip.first, False
-    if abs(errors[-1] - offset) > PHASE_LIMIT:
+    outside = np.flatnonzero(np.abs(errors) > PHASE_LIMIT)
+    if outside.size and errors.size - 1 - outside[-1] < hold:
         return float(edges[-1] - wake), first, False
-    return last_exceedance(edges, errors - offset, PHASE_LIMIT) - wake, first, True
+    return last_exceedance(edges, errors, PHASE_LIMIT) - wake, first, True
 
 
 def cold_start_time(marks, changes):
@@ -756,6 +887,42 @@ def drift(standby=STANDBY_MODELLED):
     return standby / (STANDBY_CYCLES * REF_PERIOD)
 
 
+def comb_times(centres, half_widths, step=COMB_STEP, period=REF_PERIOD):
+    """Sorted times in [0, period] with a point every step within half_width of each centre, taken modulo
+    the period, and both ends of the period."""
+    if step <= 0 or period <= 0:
+        raise FitError("the comb needs a positive step and period")
+    points = {0.0, period}
+    for centre, half in zip(centres, half_widths, strict=True):
+        count = int(round(half / step))
+        for index in range(-count, count + 1):
+            points.add(round((centre + index * step) % period, 16))
+    return sorted(points)
+
+
+def divider_gates(fit):
+    """(fmax gate, FB delay) of the model's divider. With the ring's bridge, the logic's output delay and
+    the OR gate they make its delay from a ring edge to FB: the fitted delay, unless the fmax gate and
+    the logic's delay alone are longer."""
+    fmax_gate = 0.5 / fit["fmax"]
+    return fmax_gate, max(fit["divider_delay"] - fmax_gate - COSIM_DELAY - 2e-12, 1e-12)
+
+
+def divider_delay(fit):
+    """Delay of the model's divider from a ring edge to FB."""
+    return sum(divider_gates(fit)) + COSIM_DELAY + 2e-12
+
+
+def timing_comb(fit):
+    """A repeating source whose every corner forces a time point, around the REF crossing and around
+    the ring edge that raises FB when the error is the fitted phase offset."""
+    crossing = REF_START + REF_EDGE / 2
+    ring_edge = crossing + 1e-12 + fit["phase_offset"] - divider_delay(fit)
+    times = comb_times((crossing, ring_edge), (COMB_REF, COMB_FB))
+    values = " ".join(f"{time:.6e} {index % 2}" for index, time in enumerate(times[:-1]))
+    return [f"vcomb comb 0 PWL({values} {times[-1]:.6e} 0) r=0", "rcomb comb 0 1k"]
+
+
 def vco_parameters(fits, vdd):
     values = [f"vdd={vdd:.6g}", f"offset_gain={1 / (vdd * 1e-9):.6e}"]
     for band, (centre, slope, curve) in enumerate(fits):
@@ -763,14 +930,19 @@ def vco_parameters(fits, vdd):
     return " ".join(values)
 
 
-def model_deck(fit, step, standby=STANDBY_MODELLED):
-    """The behavioural loop at the corner, with the logic through d_cosim."""
+def model_deck(fit, step, standby=STANDBY_MODELLED, comb=True):
+    """The behavioural loop at the corner, with the logic through d_cosim.
+
+    comb adds the forced time points around the reference edges, which suit only this deck's own reference.
+    """
+    if not 0 < step < COSIM_DELAY:
+        raise FitError(f"the model's step of {step * 1e12:g} ps must be shorter than the logic's "
+                       f"{COSIM_DELAY * 1e12:g} ps output delay")
     vdd, rscale, cscale = fit["vdd"], fit["rscale"], fit["cscale"]
     r1, c1, c2, r3, c3 = filter_values(rscale, cscale)
-    fmax_gate = 0.5 / fit["fmax"]
-    fb_delay = max(fit["divider_delay"] - fmax_gate - 3e-12, 1e-12)
+    fmax_gate, fb_delay = divider_gates(fit)
     pulse = fit["reset_pulse"]
-    offset = fit["pfd_offset"]
+    offset = fit["phase_offset"]
     band = " ".join(f"band{bit}" for bit in range(3, -1, -1))
     band_analog = " ".join(f"band{bit}_a" for bit in range(3, -1, -1))
     icp = " ".join(f"icp{bit}" for bit in range(4, -1, -1))
@@ -782,14 +954,16 @@ def model_deck(fit, step, standby=STANDBY_MODELLED):
         "vmid vmid 0 {vdd/2}",
 
         # reference through 100 ohm with 20 ps edges
-        f"vref refsource 0 PULSE(0 {{vdd}} 1n 20p 20p {REF_PERIOD / 2 - 20e-12:.6e} {REF_PERIOD:.6e})",
+        f"vref refsource 0 PULSE(0 {{vdd}} {REF_START:.3e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+        f"{REF_PERIOD / 2 - REF_EDGE:.6e} {REF_PERIOD:.6e})",
         "rref refsource refclk 100",
         "aref [refclk] [ref] sense",
+        *(timing_comb(fit) if comb else []),
 
         # logic
         f"alogic [div_release_n vco fb late ref] [done shift {icp} {band} "
         "cal_fail lol lock ph_en hold pump_en div_rst fb_first fb_raw] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{BUILD / LOGIC}"] delay=1e-12',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{BUILD / LOGIC}"] delay={COSIM_DELAY:.3e}',
         f"adrive [{band} {icp} pump_en hold lock shift done] [{band_analog} {icp_analog} pump_en_a hold_a lock_a "
         "shift_a done_a] drive",
 
@@ -810,15 +984,15 @@ def model_deck(fit, step, standby=STANDBY_MODELLED):
         f".model first_gate d_buffer(rise_delay={fb_delay + max(fit['first_extra'], 0):.4e} fall_delay={fb_delay:.4e})",
         "afbor [fb_steady fb_wake] fb or_gate",
 
-        # phase detector with its fitted reset pulse and static offset
+        # phase detector with its fitted reset pulse, balanced where FB lags REF by the phase offset
         "ahigh one high",
         ".model high d_pullup(load=0)",
         "alow zero low",
         ".model low d_pulldown(load=0)",
         "arefpath ref ref_pfd ref_gate",
-        f".model ref_gate d_buffer(rise_delay={1e-12 + max(-offset, 0):.4e} fall_delay=1e-12)",
+        f".model ref_gate d_buffer(rise_delay={1e-12 + max(offset, 0):.4e} fall_delay=1e-12)",
         "afbpath fb fb_pfd fb_path_gate",
-        f".model fb_path_gate d_buffer(rise_delay={1e-12 + max(offset, 0):.4e} fall_delay=1e-12)",
+        f".model fb_path_gate d_buffer(rise_delay={1e-12 + max(-offset, 0):.4e} fall_delay=1e-12)",
         "aupflop one ref_pfd zero clear uq uqb flop",
         "adnflop one fb_pfd zero clear dq dqb flop",
         ".model flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
@@ -867,8 +1041,8 @@ def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=sim.MI
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("events.txt", "sequence_log.txt", "vtune.dat"):
         (folder / name).unlink(missing_ok=True)
-    setting = [n, SETTLE_CYCLES, len(wakes), STANDBY_CYCLES, WAKE_CYCLES, TIMEOUT_CYCLES, LEAST_CYCLES, QUIET_EDGES,
-               f"{QUIET_PS * 1e-3:.4f}"]
+    setting = [n, SETTLE_CYCLES, len(wakes), STANDBY_CYCLES, WAKE_CYCLES, TIMEOUT_CYCLES, LEAST_CYCLES, SETTLED_EDGES,
+               f"{SETTLED_PS * 1e-3:.4f}"]
     (folder / "sequence.txt").write_text(" ".join(map(str, setting)) + "\n"
                                          + " ".join(f"{phase:.4f}" for phase in wakes) + "\n")
     stop = (TIMEOUT_CYCLES + SETTLE_CYCLES + len(wakes) * (STANDBY_CYCLES + WAKE_CYCLES + 2) + 20) * REF_PERIOD
@@ -888,7 +1062,9 @@ def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=sim.MI
     if code or trouble:
         raise sim.SimulationError(f"model run at N = {n}: {trouble[0].strip() if trouble else code}; "
                                   f"see {folder / 'model.log'}")
-    return read_events(folder / "events.txt"), read_sequence(folder / "sequence_log.txt"), cpu
+    events = read_events(folder / "events.txt")
+    require_reference(events[0])
+    return events, read_sequence(folder / "sequence_log.txt"), cpu
 
 
 def run_alone(command, folder, log, minutes):
@@ -940,11 +1116,7 @@ def measure_blocks(ratio=16, targets=None):
     pump = measure_pump(PUMP_CODES)
     print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
 
-    print("measuring the PFD reset pulse and the LATE sampler's chains", flush=True)
-    pfd = measure_pfd_timing()
-    print(f"  reset pulse {pfd['reset_pulse'] * 1e12:.1f} ps, static offset {pfd['offset'] * 1e12:+.2f} ps, "
-          f"LATE lag chain {pfd['late_lag'] * 1e12:.1f} ps, lead chain {pfd['late_lead'] * 1e12:.1f} ps "
-          f"(schematic), {pfd['late_errors']} LATE readings wrong", flush=True)
+    pfd = measure_pfd(ratio)
 
     # Measure the divider at one N, whose delays the model takes for every N
     print(f"measuring the divider at {DIVIDER_GHZ} GHz for N = {ratio}", flush=True)

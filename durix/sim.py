@@ -66,17 +66,24 @@ def troubles(log):
     return [line for line in kept.split("\n") if FAILURES.search(line)]
 
 
-def run(text, stem, vectors, minutes=MINUTES, setup=()):
+def run(text, stem, vectors, minutes=MINUTES, setup=(), events=(), resample=False):
     """Run a deck whose body holds its analysis, and return {vector: array} with 'time' (or the sweep) first.
 
     The deck must not hold a .control section: one is added that runs it and writes the vectors, after
-    the setup commands (pre_osdi lines, for example).
+    the setup commands (pre_osdi lines, for example). events names digital nodes whose changes are written
+    to STEM.vcd (read it with read_vcd), and resample writes the vectors at the transient's print step
+    rather than at every time point.
     """
     where = folder()
     data = where / f"{stem}.dat"
     data.unlink(missing_ok=True)
-    control = [".control", *setup, "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
-               f"wrdata {data.name} " + " ".join(vectors), ".endc"]
+    (where / f"{stem}.vcd").unlink(missing_ok=True)
+    control = [".control", *setup, "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run"]
+    if events:
+        control.append(f"eprvcd {' '.join(events)} > {stem}.vcd")
+    if resample:
+        control.append("linearize " + " ".join(vectors))
+    control += [f"wrdata {data.name} " + " ".join(vectors), ".endc"]
     text = text.replace("\n.end\n", "\n" + "\n".join(control) + "\n.end\n")
     (where / f"{stem}.sp").write_text(text)
     try:
@@ -104,6 +111,57 @@ def read(path):
     if table.shape[0] == 0 or table.shape[1] != len(names):
         raise SimulationError(f"{path}: {table.shape[1]} columns under {len(names)} names")
     return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+
+def read_vcd(path, nodes):
+    """{node: (times in s, values 0 or 1)} of one-bit digital nodes from an ngspice VCD file.
+
+    Every node asked for must be declared, and every change must be a 0 or 1 of a declared node under a
+    time stamp. A value of x or z fails, since these nodes are clocks and strobes.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    scale, codes, changes, now = None, {}, {}, None
+    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    lines = path.read_text().splitlines()
+    for number, line in enumerate(lines, 1):
+        line = line.strip()
+        if not line or line in ("$end", "$dumpvars", "$enddefinitions $end") or line.startswith(("$date", "$version")):
+            continue
+        timescale = re.fullmatch(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", line)
+        variable = re.fullmatch(r"\$var\s+wire\s+1\s+(\S+)\s+(\S+)\s+\$end", line)
+        stamp = re.fullmatch(r"#(\d+)", line)
+        change = re.fullmatch(r"([01xzXZ])(\S+)", line)
+        if timescale:
+            scale = int(timescale.group(1)) * units[timescale.group(2)]
+        elif variable:
+            codes[variable.group(1)] = variable.group(2)
+            changes[variable.group(2)] = []
+        elif stamp:
+            if scale is None:
+                raise SimulationError(f"{path.name} line {number}: a time stamp before the timescale")
+            now = int(stamp.group(1)) * scale
+        elif change and change.group(2) in codes:
+            if change.group(1) not in "01":
+                raise SimulationError(f"{path.name} line {number}: {codes[change.group(2)]} is {change.group(1)}")
+            changes[codes[change.group(2)]].append((0.0 if now is None else now, int(change.group(1))))
+        else:
+            raise SimulationError(f"{path.name} line {number} is not understood: {line[:60]!r}")
+    found = {}
+    for node in nodes:
+        if node not in changes:
+            raise SimulationError(f"{path.name} holds no node {node}")
+        pairs = changes[node]
+        found[node] = (np.array([time for time, _ in pairs]), np.array([value for _, value in pairs], dtype=int))
+    return found
+
+
+def rises(changes):
+    """Times at which a node of read_vcd goes from 0 to 1."""
+    times, values = changes
+    index = np.flatnonzero((values[1:] == 1) & (values[:-1] == 0)) + 1
+    return times[index]
 
 
 def clock(name, node, edges, period, edge):

@@ -8,8 +8,8 @@ inout vctrl, vtune, zero;
 input vmid, hold;
 electrical vctrl, vtune, vmid, hold, zero;
 
-parameter real r1 = 9e3 from (0:inf);
-parameter real c1 = 10e-12 from (0:inf);
+parameter real r1 = 8e3 from (0:inf);
+parameter real c1 = 12e-12 from (0:inf);
 parameter real c2 = 0.25e-12 from (0:inf);
 parameter real r3 = 3e3 from (0:inf);
 parameter real c3 = 0.3e-12 from (0:inf);

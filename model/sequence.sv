@@ -6,9 +6,9 @@ module durix_sequence (input logic ref_clk, input logic fb, input logic lock, ou
                        output logic write, output logic [3:0] addr, output logic [7:0] wdata,
                        output logic shift, output logic done);
     integer setup, log, found, n, settle, wakes, standby, wake_cycles, timeout, cycle, wake;
-    integer quiet_edges, least_cycles, seen;
+    integer settled_edges, least_cycles, seen;
     real shift_ns [0:7];
-    real quiet_ns, last_ref, ref_period, error;
+    real settled_ns, last_ref, ref_period, error;
     real errors [0:63];
 
     task automatic bus_write(input logic [3:0] where, input logic [7:0] value);
@@ -38,17 +38,15 @@ module durix_sequence (input logic ref_clk, input logic fb, input logic lock, ou
         seen = seen + 1;
     end
 
-    // True when the last quiet_edges errors lie within quiet_ns of each other
-    function automatic logic quiet();
-        real low, high;
-        if (seen < quiet_edges) return 1'b0;
-        low = errors[(seen - 1) % 64];
-        high = low;
-        for (int index = 2; index <= quiet_edges; index++) begin
-            if (errors[(seen - index) % 64] < low) low = errors[(seen - index) % 64];
-            if (errors[(seen - index) % 64] > high) high = errors[(seen - index) % 64];
-        end
-        return high - low < quiet_ns;
+    // True when the last settled_edges errors all lie within settled_ns of zero
+    function automatic logic settled();
+        real worst;
+        if (seen < settled_edges) return 1'b0;
+        worst = 0.0;
+        for (int index = 1; index <= settled_edges; index++)
+            if (errors[(seen - index) % 64] > worst) worst = errors[(seen - index) % 64];
+            else if (-errors[(seen - index) % 64] > worst) worst = -errors[(seen - index) % 64];
+        return worst < settled_ns;
     endfunction
 
     initial begin
@@ -66,8 +64,8 @@ module durix_sequence (input logic ref_clk, input logic fb, input logic lock, ou
         setup = $fopen("sequence.txt", "r");
         if (setup == 0) $fatal(1, "sequence.txt is missing");
         found = $fscanf(setup, "%d %d %d %d %d %d %d %d %f", n, settle, wakes, standby, wake_cycles, timeout,
-                        least_cycles, quiet_edges, quiet_ns);
-        if (found != 9 || wakes > 8 || quiet_edges > 64 || quiet_edges < 2) $fatal(1, "sequence.txt is garbled");
+                        least_cycles, settled_edges, settled_ns);
+        if (found != 9 || wakes > 8 || settled_edges > 64 || settled_edges < 2) $fatal(1, "sequence.txt is garbled");
         for (wake = 0; wake < wakes; wake++)
             if ($fscanf(setup, "%f", shift_ns[wake]) != 1) $fatal(1, "sequence.txt lacks a phase shift");
         $fclose(setup);
@@ -91,9 +89,9 @@ module durix_sequence (input logic ref_clk, input logic fb, input logic lock, ou
 
             // Let the phase settle, up to a limit
             seen = 0;
-            for (cycle = 0; cycle < settle && (cycle < least_cycles || !quiet()); cycle++) @(negedge ref_clk);
+            for (cycle = 0; cycle < settle && (cycle < least_cycles || !settled()); cycle++) @(negedge ref_clk);
 
-            // Standby, turn the ring's phase, then wake until the phase error is quiet
+            // Standby, turn the ring's phase, then wake until the phase error has settled
             for (wake = 0; wake < wakes; wake++) begin
                 $fdisplay(log, "standby %.6f", $realtime);
                 bus_write(4'd0, 8'd3);
@@ -106,7 +104,7 @@ module durix_sequence (input logic ref_clk, input logic fb, input logic lock, ou
                 $fdisplay(log, "wake %.6f", $realtime);
                 bus_write(4'd0, 8'd1);
                 seen = 0;
-                for (cycle = 1; cycle < wake_cycles && (cycle < least_cycles || !quiet()); cycle++)
+                for (cycle = 1; cycle < wake_cycles && (cycle < least_cycles || !settled()); cycle++)
                     @(negedge ref_clk);
             end
             $fdisplay(log, "end %.6f", $realtime);

@@ -19,7 +19,7 @@ module pll_model (
   localparam real STEP = 0.125;
 
   // Loop filter, pump and hold switch (ohm, farad, ampere)
-  localparam real R1 = 9e3, C1 = 10e-12, C2 = 0.25e-12, R3 = 3e3, C3 = 0.3e-12;
+  localparam real R1 = 8e3, C1 = 12e-12, C2 = 0.25e-12, R3 = 3e3, C3 = 0.3e-12;
   localparam real UNIT = 1.5e-6;
   localparam real HOLD_ON = 2e3;
   localparam real VDD = 0.7, VMID = 0.35, WINDOW = 0.13;

@@ -21,7 +21,8 @@ def corner_report(slow, fast, unit="1ps"):
 def reports(tmp_path, **changes):
     """A reports folder made of the case files, with some files replaced by text or removed (None)."""
     names = {"6_corner_slack.rpt": "flow_corner_slack.rpt", "6_finish.rpt": "flow_finish.rpt",
-             "5_route_drc.rpt": "flow_route_drc.rpt", "drt_antennas.log": "flow_antennas.log"}
+             "5_route_drc.rpt": "flow_route_drc.rpt", "drt_antennas.log": "flow_antennas.log",
+             "6_connectivity.rpt": "flow_connectivity_faults.rpt"}
     for name, case in names.items():
         shutil.copy(CASES / case, tmp_path / name)
     for name, text in changes.items():
@@ -107,6 +108,40 @@ def test_a_garbled_drc_or_antenna_report_fails(reader, text):
         reader(text)
 
 
+# Connectivity report
+
+def connectivity_case(name):
+    return (CASES / f"flow_connectivity_{name}.rpt").read_text()
+
+
+def test_a_clean_connectivity_report_reads_zero():
+    assert flow.connectivity(connectivity_case("clean")) == (0, 0)
+
+
+def test_known_unrouted_and_open_nets():
+    assert flow.connectivity(connectivity_case("faults")) == (1, 3)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: "",
+    lambda text: text.replace("checked_nets 2113\n", ""),
+    lambda text: text.replace("checked_nets 2113", "checked_nets 0"),
+    lambda text: text.replace("unrouted_nets 1", "unrouted_nets l"),
+    lambda text: text.replace("unrouted_nets 1", "unrouted_nets 2"),
+    lambda text: text.replace("unrouted_nets 1", "unrouted_nets 0"),
+    lambda text: text.replace("open_nets 3", "open_nets 2"),
+    lambda text: text.replace("open_nets 3", "open_nets 4"),
+    lambda text: text.replace("open_nets 3", "open_nets -3"),
+    lambda text: text.replace("open_nets 3\n", ""),
+    lambda text: text.replace("open _0873_ _1325_/Y", "open _0873_"),
+    lambda text: text.replace("open _0873_", "open _0412_"),
+    lambda text: text + "Segmentation fault\n",
+])
+def test_a_damaged_connectivity_report_fails(damage):
+    with pytest.raises(flow.ReportError):
+        flow.connectivity(damage(connectivity_case("faults")))
+
+
 # Final report
 
 def test_known_final_report():
@@ -129,10 +164,16 @@ def test_a_reports_folder_gives_the_figures(tmp_path):
     result = flow.read_reports(reports(tmp_path))
     assert result["setup_ns"] == pytest.approx(0.017)
     assert result["hold_ns"] == pytest.approx(0.01207)
-    assert (result["drc"], result["antenna"]) == (2, 1)
+    assert (result["drc"], result["antenna"], result["unrouted"], result["open"]) == (2, 1, 1, 3)
 
 
-@pytest.mark.parametrize("name", ["6_corner_slack.rpt", "6_finish.rpt", "5_route_drc.rpt", "drt_antennas.log"])
+def test_a_clean_connectivity_report_adds_nothing(tmp_path):
+    result = flow.read_reports(reports(tmp_path, **{"6_connectivity__rpt": connectivity_case("clean")}))
+    assert (result["unrouted"], result["open"]) == (0, 0)
+
+
+@pytest.mark.parametrize("name", ["6_corner_slack.rpt", "6_finish.rpt", "5_route_drc.rpt", "drt_antennas.log",
+                                  "6_connectivity.rpt"])
 def test_a_missing_report_fails(tmp_path, name):
     with pytest.raises(flow.ReportError):
         flow.read_reports(reports(tmp_path, **{name.replace(".", "__"): None}))

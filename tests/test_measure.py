@@ -122,15 +122,23 @@ def divided(clock_edges, counts, delay=30 * PS):
 
 def test_ratio_of_exact_dividers():
     edges = np.arange(200) / 4.5e9
-    assert measure.ratio(edges, divided(edges, [3] * 40)) == 3.0
-    assert measure.ratio(edges, divided(edges, [4] * 40)) == 4.0
+    assert measure.exact_ratio(edges, divided(edges, [3] * 40), 3) == 3
+    assert measure.exact_ratio(edges, divided(edges, [4] * 40), 4) == 4
 
 
-def test_period_counts_flag_one_short_period():
+def test_ratio_fails_periods_that_only_average_right():
+    # 2, 4, 2, 4 averages 3 but holds no period of 3
     edges = np.arange(200) / 4.5e9
-    counts = [4, 4, 3, 4, 5, 4]
+    assert measure.exact_ratio(edges, divided(edges, [2, 4] * 10), 3) in (2, 4)
+    assert measure.exact_ratio(edges, divided(edges, [4, 2] * 10), 3) in (2, 4)
+
+
+@pytest.mark.parametrize("counts, worst", [([4, 4, 3, 4, 6, 4], 6), ([4, 6, 4, 3, 4, 4], 6),
+                                           ([4, 4, 4, 1, 4, 5], 1), ([4, 5, 4, 1, 4, 4], 1)])
+def test_ratio_picks_the_farthest_count_in_either_order(counts, worst):
+    edges = np.arange(200) / 4.5e9
     assert list(measure.period_counts(edges, divided(edges, counts))) == counts
-    assert measure.ratio(edges, divided(edges, counts)) == pytest.approx(24 / 6)
+    assert measure.exact_ratio(edges, divided(edges, counts), 4) == worst
 
 
 def test_require_counts_passes_exact_periods():
@@ -166,17 +174,19 @@ def test_ratio_of_a_pulse_swallow_divider():
     edges = np.arange(400) / 4.5e9
     prescaled = divided(edges, [3, 3, 4, 4, 4] * 10)
     feedback = prescaled[::5]
-    assert measure.ratio(edges, feedback) == 18.0
+    assert measure.exact_ratio(edges, feedback, 18) == 18
 
 
 def test_ratio_rejects_bad_input():
     edges = np.arange(20) * NS
     with pytest.raises(ValueError):
-        measure.ratio(edges, [5.5 * NS])
+        measure.exact_ratio(edges, [5.5 * NS], 4)
     with pytest.raises(ValueError):
-        measure.ratio(edges, [9.5 * NS, 5.5 * NS])
+        measure.exact_ratio(edges, [9.5 * NS, 5.5 * NS], 4)
     with pytest.raises(ValueError):
-        measure.ratio([], [1.5 * NS, 5.5 * NS])
+        measure.exact_ratio([], [1.5 * NS, 5.5 * NS], 4)
+    with pytest.raises(ValueError):
+        measure.exact_ratio(edges, [1.5 * NS, 5.5 * NS], 0)
     with pytest.raises(ValueError):
         measure.period_counts(edges, [1.5 * NS, np.nan])
 
@@ -320,21 +330,42 @@ def test_phase_error_fails_outside_the_fb_span():
         measure.phase_error(REF, REF[5:] + 20 * PS)
 
 
-@pytest.mark.parametrize("first, second, worst", [(13.0, 5.0, 4.875), (5.0, 13.0, 4.875),
-                                                  (15.0, 7.0, 4.875), (7.0, 15.0, 4.875)])
+@pytest.mark.parametrize("first, second, worst", [(13.0, -5.0, 13.0), (-5.0, 13.0, 13.0),
+                                                  (-15.0, 7.0, 15.0), (7.0, -15.0, 15.0)])
 def test_hold_error_finds_the_worst_in_either_order(first, second, worst):
     # Place a larger excursion before the last 16 values, where it must not count
-    tail = [10.0] * 14
+    tail = [1.0] * 14
     tail[3], tail[9] = first, second
-    errors = np.array([80.0] + [10.0] * 5 + tail + [10.0, 10.0]) * PS
+    errors = np.array([80.0] + [1.0] * 5 + tail + [1.0, 1.0]) * PS
     assert measure.hold_error(errors) == pytest.approx(worst * PS)
 
 
-def test_hold_error_of_a_steady_offset_is_zero():
-    assert measure.hold_error(np.full(20, -12 * PS)) == pytest.approx(0, abs=1e-6 * PS)
+def test_hold_error_includes_a_steady_offset():
+    assert measure.hold_error(np.full(20, -12 * PS)) == pytest.approx(12 * PS)
+    assert measure.static_offset(np.full(20, -12 * PS)) == pytest.approx(-12 * PS)
+
+
+def test_hold_error_fails_a_decaying_tail():
+    # A tail from -12.6 to -7.1 ps lies within 5 ps of its own mean, but not of zero
+    tail = np.linspace(-12.6, -7.1, 16) * PS
+    assert np.max(np.abs(tail - tail.mean())) < 5 * PS
+    assert measure.hold_error(np.r_[np.full(4, -30 * PS), tail]) == pytest.approx(12.6 * PS)
+    assert measure.hold_error(np.r_[np.full(4, -30 * PS), tail]) > 5 * PS
+
+
+def test_hold_error_passes_a_settled_ripple():
+    # 2 ps of offset with 1 ps of ripple either way
+    tail = (2.0 + np.where(np.arange(16) % 2, 1.0, -1.0)) * PS
+    assert measure.hold_error(np.r_[np.full(4, 40 * PS), tail]) == pytest.approx(3 * PS)
+    assert measure.hold_error(np.r_[np.full(4, 40 * PS), tail]) <= 5 * PS
+    assert measure.static_offset(np.r_[np.full(4, 40 * PS), tail]) == pytest.approx(2 * PS)
 
 
 def test_hold_error_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.static_offset(np.ones(15) * PS)
+    with pytest.raises(ValueError):
+        measure.static_offset(None)
     with pytest.raises(ValueError):
         measure.hold_error(np.ones(15) * PS)
     with pytest.raises(ValueError):

@@ -160,8 +160,8 @@ def test_divider_timing_fails_on_a_wrong_count_or_too_few_edges():
 
 def test_loop_figures_match_the_second_order_loop():
     icp, kvco, n, r1, c1 = 24e-6, 3.6e9, 16, 10e3, 10e-12
-    print("comparing the linear loop with its closed form")
-    bandwidth, margin = model.loop_figures(icp, kvco, n, r1, c1, 1e-20, 1e-6, 1e-20)
+    print("comparing the linear loop without delay with its closed form")
+    bandwidth, margin = model.loop_figures(icp, kvco, n, r1, c1, 0.0, 0.0, 0.0, delay=0.0)
 
     # Closed form of Icp Kvco (1 + s R1 C1) / (N C1 s^2)
     gain = icp * kvco / (n * c1)
@@ -171,7 +171,33 @@ def test_loop_figures_match_the_second_order_loop():
     expected = np.sqrt(gain) * np.sqrt(spread + np.sqrt(spread ** 2 + 1)) / (2 * np.pi)
     crossover = np.sqrt((gain ** 2 * tau ** 2 + np.sqrt(gain ** 4 * tau ** 4 + 4 * gain ** 2)) / 2)
     assert bandwidth == pytest.approx(expected, rel=0.01)
-    assert margin == pytest.approx(np.degrees(np.arctan(crossover * tau)), abs=0.2)
+    assert margin == pytest.approx(np.degrees(np.arctan(crossover * tau)), abs=0.05)
+
+
+def test_loop_figures_take_the_sampling_delay_off_the_margin():
+    # Place the crossover at four times the zero (6.37 MHz): the margin is atan(4) = 75.96 degrees, and
+    # half a 4 ns reference period of delay takes 4 / (R1 C1) x 2 ns = 4.58 degrees more
+    r1, c1, n = 10e3, 10e-12, 16
+    tau = r1 * c1
+    crossover = 4 / tau
+    gain = crossover ** 2 * c1 / np.sqrt(17)
+    icp, kvco = 24e-6, gain * n / 24e-6
+    print(f"crossover {crossover / 2 / np.pi * 1e-6:.3f} MHz, hand margins 75.96 and 75.96 - "
+          f"{np.degrees(crossover * 2e-9):.2f} degrees")
+    _, plain = model.loop_figures(icp, kvco, n, r1, c1, 0.0, 0.0, 0.0, delay=0.0)
+    _, delayed = model.loop_figures(icp, kvco, n, r1, c1, 0.0, 0.0, 0.0)
+    assert plain == pytest.approx(np.degrees(np.arctan(4)), abs=0.05)
+    assert delayed == pytest.approx(75.96 - 4.58, abs=0.05)
+
+    # A whole period of delay doubles the loss
+    _, whole = model.loop_figures(icp, kvco, n, r1, c1, 0.0, 0.0, 0.0, delay=4e-9)
+    assert plain - whole == pytest.approx(2 * (plain - delayed), rel=0.01)
+
+
+def test_loop_figures_widen_with_the_delay():
+    # The delay adds peaking, so the -3 dB point moves up
+    values = (24e-6, 3.6e9, 16, *model.filter_values(1.0, 1.0))
+    assert model.loop_figures(*values)[0] > model.loop_figures(*values, delay=0.0)[0]
 
 
 def test_loop_figures_of_the_drawn_filter_at_typical():
@@ -188,6 +214,8 @@ def test_loop_figures_fail_on_a_bad_gain():
         model.loop_figures(-24e-6, 3.6e9, 16, *model.filter_values(1.0, 1.0))
     with pytest.raises(model.FitError, match="kvco"):
         model.loop_figures(24e-6, float("nan"), 16, *model.filter_values(1.0, 1.0))
+    with pytest.raises(model.FitError, match="delay"):
+        model.loop_figures(24e-6, 3.6e9, 16, *model.filter_values(1.0, 1.0), delay=-1e-9)
 
 
 # spread_pct and worst
@@ -249,22 +277,6 @@ def test_last_exceedance_interpolates_and_keeps_the_sign():
     assert model.last_exceedance(times, ringing, 5 * PS) == pytest.approx(8 * NS + 0.3 * 4 * NS)
     with pytest.raises(model.FitError, match="still"):
         model.last_exceedance(times, errors[::-1], 5 * PS)
-
-
-def test_relock_time_from_a_decaying_error():
-    release = 100 * NS
-    ref = release + 4 * NS * np.arange(120)
-    settled = 3 * PS
-    error = settled + 200 * PS * np.exp(-np.arange(120) / 10.0)
-    fb = ref + error
-    relock, first, offset = model.relock_time(ref, fb, release, ref[-1] + 1 * NS)
-
-    # 200 ps decays to 5 ps after 10 ln 40 = 36.9 cycles
-    assert offset == pytest.approx(settled, abs=0.01 * PS)
-    assert first == pytest.approx(203 * PS)
-    assert relock == pytest.approx(4 * NS * 10 * np.log(40), rel=0.02)
-    with pytest.raises(model.FitError):
-        model.relock_time(ref, fb[:10], release, ref[-1])
 
 
 # bracket_bands and fit_bands_sparse
@@ -370,23 +382,24 @@ def test_pfd_timing_fails_on_missing_or_garbled_figures():
 PUMP = {"up": {code: code * 1.52e-6 for code in (12, 16, 18)}, "down": {code: code * 1.48e-6 for code in (12, 16, 18)},
         "pump_leak": -30e-12, "hold_leak": 20e-12, "hold_ron": 4e3}
 TIMING = {12: (43e-12, 5e-12, 1), 16: (44e-12, 6e-12, 1), 18: (45e-12, 7e-12, 1)}
+PFD = model.pfd_timing(PFD_FIGURES) | {"phase_offset": -1.1e-12}
 
 
 def test_model_parameters_gathers_the_fits():
     bands = model.fit_bands(quadratic_table(CENTRES))
-    fit = model.model_parameters(0.7, 1.2, 0.8, bands, PUMP, model.pfd_timing(PFD_FIGURES), TIMING, 8e9)
+    fit = model.model_parameters(0.7, 1.2, 0.8, bands, PUMP, PFD, TIMING, 8e9)
     assert fit["unit_up"] == pytest.approx(1.52e-6) and fit["unit_down"] == pytest.approx(1.48e-6)
     assert fit["pump_leak"] == -30e-12 and fit["hold_leak"] == 20e-12
     assert fit["divider_delay"] == 44e-12 and fit["first_extra"] == 6e-12
     assert fit["late_lag"] == pytest.approx(312.3 * PS) and fit["late_lead"] == pytest.approx(204.2 * PS)
     assert (fit["rscale"], fit["cscale"], fit["fmax"]) == (1.2, 0.8, 8e9)
-    assert model.model_parameters(0.7, 1, 1, bands, PUMP, model.pfd_timing(PFD_FIGURES), TIMING, 8e9,
-                                  ratio=18)["divider_delay"] == 45e-12
+    assert fit["phase_offset"] == -1.1e-12
+    assert model.model_parameters(0.7, 1, 1, bands, PUMP, PFD, TIMING, 8e9, ratio=18)["divider_delay"] == 45e-12
 
 
 def test_model_parameters_fails_on_missing_or_bad_input():
     bands = model.fit_bands(quadratic_table(CENTRES))
-    pfd = model.pfd_timing(PFD_FIGURES)
+    pfd = PFD
     with pytest.raises(model.FitError, match="N = 16"):
         model.model_parameters(0.7, 1, 1, bands, PUMP, pfd, {12: TIMING[12]}, 8e9)
     with pytest.raises(model.FitError, match="fmax"):
@@ -442,21 +455,51 @@ def test_wake_relock_known_answer_and_sign():
     wake, ref, fb = decaying_wake(203.0)
     relock, first, settled = model.wake_relock(ref, fb, wake, ref[-1] + 1 * NS)
 
-    # 200 ps decays to 5 ps after 10 ln 40 = 36.9 cycles, counted from the wake 2 ns before the first edge
+    # 3 + 200 exp(-k / 10) ps falls to 5 ps after 10 ln 100 = 46.1 cycles, counted from the wake 2 ns
+    # before the first edge
     assert settled
     assert first == pytest.approx(203 * PS)
-    assert relock == pytest.approx(2 * NS + 4 * NS * 10 * np.log(40), rel=0.02)
+    assert relock == pytest.approx(2 * NS + 4 * NS * 10 * np.log(100), rel=0.02)
 
-    # FB leading by the same amount gives the same time and a negative first error
-    wake, ref, fb = decaying_wake(-197.0)
+    # The mirror image, with FB leading, gives the same time and a negative first error
+    wake, ref, fb = decaying_wake(-203.0, settled_ps=-3.0)
     relock_lead, first_lead, _ = model.wake_relock(ref, fb, wake, ref[-1] + 1 * NS)
-    assert first_lead == pytest.approx(-197 * PS)
+    assert first_lead == pytest.approx(-203 * PS)
     assert relock_lead == pytest.approx(relock, rel=1e-6)
+
+    # The settled offset counts: with it on the other side the error reaches -5 ps sooner
+    wake, ref, fb = decaying_wake(-203.0, settled_ps=3.0)
+    assert model.wake_relock(ref, fb, wake, ref[-1] + 1 * NS)[0] == pytest.approx(2 * NS + 4 * NS * 10 * np.log(25),
+                                                                                rel=0.02)
 
     # A loop twice as slow takes about twice as long
     wake, ref, fb = decaying_wake(203.0, tau=20.0, cycles=200)
-    assert model.wake_relock(ref, fb, wake, ref[-1] + 1 * NS)[0] == pytest.approx(2 * NS + 4 * NS * 20 * np.log(40),
+    assert model.wake_relock(ref, fb, wake, ref[-1] + 1 * NS)[0] == pytest.approx(2 * NS + 4 * NS * 20 * np.log(100),
                                                                                 rel=0.02)
+
+
+def test_wake_relock_fails_a_wake_that_settles_off_zero():
+    # Onto a phase 10 ps off, drifting by under 4 ps per 32-cycle window: never within 5 ps of zero,
+    # although every window lies within 4 ps of its own mean
+    wake, ref, fb = decaying_wake(150.0, cycles=150, settled_ps=10.0)
+    fb += 3.5 * PS * np.arange(150) / 150
+    errors = fb - ref
+    assert np.ptp(errors[-32:]) < 4 * PS
+    relock, _, settled = model.wake_relock(ref, fb, wake, ref[-1] + 1 * NS)
+    assert not settled
+    assert relock == pytest.approx(ref[-1] - wake)
+
+
+def test_wake_relock_needs_the_hold_cycles_after_it():
+    # Within 5 ps only for the last 10 edges: too few to show that it stays there
+    wake, ref, fb = decaying_wake(203.0, cycles=56)
+    relock, _, settled = model.wake_relock(ref, fb, wake, ref[-1] + 1 * NS)
+    assert not settled
+    assert relock == pytest.approx(ref[-1] - wake)
+
+    # With 16 edges after it, it counts
+    wake, ref, fb = decaying_wake(203.0, cycles=64)
+    assert model.wake_relock(ref, fb, wake, ref[-1] + 1 * NS)[2]
 
 
 def test_wake_relock_unsettled_reads_the_whole_window():
@@ -489,7 +532,7 @@ def test_locked_state_and_thermometer_band():
 
 def deck_fit():
     bands = model.fit_bands(quadratic_table(CENTRES))
-    return model.model_parameters(0.7, 1.0, 1.0, bands, PUMP, model.pfd_timing(PFD_FIGURES), TIMING, 8e9)
+    return model.model_parameters(0.7, 1.0, 1.0, bands, PUMP, PFD, TIMING, 8e9)
 
 
 def test_model_deck_places_the_fitted_late_chains(monkeypatch):
@@ -517,6 +560,101 @@ def test_model_deck_places_the_fitted_late_chains(monkeypatch):
     assert len(outputs) <= 32
     assert outputs[2:11] == ["icp4", "icp3", "icp2", "icp1", "icp0", "band3", "band2", "band1", "band0"]
     assert re.search(r"^nvco vtune vmid band0_a band1_a band2_a band3_a kick shift_a ck vco_fit$", text, re.M)
+
+
+@pytest.mark.parametrize("offset, ref_gate, fb_gate", [(-1.1e-12, 1e-12, 2.1e-12), (2.5e-12, 3.5e-12, 1e-12)])
+def test_model_deck_balances_the_pfd_at_the_phase_offset(monkeypatch, offset, ref_gate, fb_gate):
+    # A negative offset settles FB ahead of REF, so FB's path inside the PFD is the longer one
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nowhere/header.spice")
+    text = model.model_deck(deck_fit() | {"phase_offset": offset}, model.MODEL_STEP)
+    ref = re.search(r"model ref_gate d_buffer\(rise_delay=(\S+) ", text)
+    fb = re.search(r"model fb_path_gate d_buffer\(rise_delay=(\S+) ", text)
+    assert float(ref[1]) == pytest.approx(ref_gate) and float(fb[1]) == pytest.approx(fb_gate)
+    assert float(ref[1]) - float(fb[1]) == pytest.approx(offset)
+
+
+@pytest.mark.parametrize("fmax", [8e9, 40e9])
+def test_model_deck_forces_time_points_around_both_edges(monkeypatch, fmax):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nowhere/header.spice")
+    fit = deck_fit() | {"fmax": fmax}
+    text = model.model_deck(fit, model.MODEL_STEP)
+    line = re.search(r"^vcomb comb 0 PWL\((.*)\) r=0$", text, re.M)[1].split()
+    times = np.array([float(value) for value in line[0::2]])
+    assert times[0] == 0 and times[-1] == pytest.approx(model.REF_PERIOD)
+    assert np.all(np.diff(times) > 0)
+
+    # Points every 0.25 ps across the REF crossing at 1.01 ns, and across the ring edge that raises FB,
+    # a divider delay earlier, or the fmax gate, the logic's delay and three 1 ps steps where that is longer
+    crossing = 1.01e-9
+    ring_edge = crossing + 1e-12 + fit["phase_offset"] - max(fit["divider_delay"], 0.5 / fit["fmax"] + 3e-12 + model.COSIM_DELAY)
+    for centre, half in ((crossing, 2e-12), (ring_edge, 12e-12)):
+        near = times[np.abs(times - centre) <= half + 1e-15]
+        assert near.size == 2 * round(half / model.COMB_STEP) + 1
+        assert np.allclose(np.diff(near), model.COMB_STEP)
+    assert "vcomb" not in model.model_deck(fit, model.MODEL_STEP, comb=False)
+
+
+def test_comb_times_wrap_into_the_period():
+    times = model.comb_times((0.1e-12,), (0.5e-12,), step=0.25e-12, period=4e-9)
+    assert times[0] == 0 and times[-1] == 4e-9
+    assert 0.35e-12 in [round(time, 16) for time in times]
+    assert any(abs(time - (4e-9 - 0.15e-12)) < 1e-18 for time in times)
+    with pytest.raises(model.FitError):
+        model.comb_times((0.0,), (1e-12,), step=0.0)
+    with pytest.raises(ValueError):
+        model.comb_times((0.0, 1e-9), (1e-12,))
+
+
+def test_zero_charge_offset_known_line():
+    # 24 uA of charge per second of error, zero at FB 1.1 ps ahead of REF
+    errors = np.array([-10.3, 9.7, -10.3, 9.7]) * PS
+    charges = 24e-6 * (errors + 1.1 * PS)
+    offset, gain = model.zero_charge_offset(errors, charges)
+    assert offset == pytest.approx(-1.1 * PS) and gain == pytest.approx(24e-6)
+    assert model.zero_charge_offset(errors[::-1], charges[::-1])[0] == pytest.approx(-1.1 * PS)
+
+    # UP and DN swapped give a falling line, which must fail
+    with pytest.raises(model.FitError, match="swapped"):
+        model.zero_charge_offset(errors, -charges)
+
+
+def test_zero_charge_offset_rejects_bad_input():
+    with pytest.raises(model.FitError):
+        model.zero_charge_offset([1 * PS, 1 * PS], [1e-16, 2e-16])
+    with pytest.raises(model.FitError):
+        model.zero_charge_offset([1 * PS, 2 * PS, 3 * PS], [1e-16, 2e-16])
+    with pytest.raises(ValueError):
+        model.zero_charge_offset([1 * PS, np.nan], [1e-16, 2e-16])
+    with pytest.raises(ValueError):
+        model.zero_charge_offset(None, [1e-16, 2e-16])
+
+
+def test_model_deck_needs_a_step_under_the_logic_delay(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nowhere/header.spice")
+    text = model.model_deck(deck_fit(), 2e-12)
+    assert float(re.search(r"d_cosim .* delay=(\S+)$", text, re.M)[1]) == pytest.approx(model.COSIM_DELAY)
+    for step in (model.COSIM_DELAY, 10e-12, 0.0):
+        with pytest.raises(model.FitError, match="step"):
+            model.model_deck(deck_fit(), step)
+
+
+def test_divider_delay_holds_the_fit_unless_the_gate_is_longer():
+    fit = deck_fit() | {"fmax": 40e9, "divider_delay": 44e-12}
+    assert model.divider_delay(fit) == pytest.approx(44e-12)
+    fit = deck_fit() | {"fmax": 8e9, "divider_delay": 44e-12}
+    assert model.divider_delay(fit) == pytest.approx(62.5e-12 + 1e-12 + model.COSIM_DELAY + 2e-12)
+
+
+def test_require_reference_finds_a_lost_edge():
+    ref = 1e-9 + 4 * NS * np.arange(50)
+    model.require_reference(ref)
+    model.require_reference(ref + 0.3e-12 * np.sin(np.arange(50)))
+    with pytest.raises(model.FitError, match="1 REF interval"):
+        model.require_reference(np.delete(ref, 20))
+    with pytest.raises(model.FitError, match="2 REF intervals"):
+        model.require_reference(np.delete(ref, [5, 30]))
+    with pytest.raises(ValueError):
+        model.require_reference(ref[::-1])
 
 
 def test_model_deck_fails_on_a_missing_fit(monkeypatch):

@@ -11,14 +11,14 @@ C {ipin.sym} -400 -290 0 0 {name=p4 lab=HOLD}
 C {iopin.sym} -400 -260 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -230 0 0 {name=p6 lab=VSS}
 T {loop_filter} -400 -450 0 0 0.4 0.4 {}
-C {res.sym} 0 0 0 0 {name=R1 value="\{9k*rscale\}" m=1}
+C {res.sym} 0 0 0 0 {name=R1 value="\{8k*rscale\}" m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=VCTRL}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=c1top}
-T {R1 9 kohm: sets the zero with C1, 10 % under the plan to keep the ff bandwidth under 15 MHz} 40 -60 0 0 0.2 0.2 {}
-C {capa.sym} 420 0 0 0 {name=C1 value="\{10p*cscale\}" m=1}
+T {R1 8 kohm: sets the zero with C1, low enough that the PFD delay leaves the widest bandwidth under 15 MHz} 40 -60 0 0 0.2 0.2 {}
+C {capa.sym} 420 0 0 0 {name=C1 value="\{12p*cscale\}" m=1}
 C {lab_pin.sym} 420 -30 0 1 {name=l3 lab=c1top}
 C {lab_pin.sym} 420 30 0 1 {name=l4 lab=VSS}
-T {C1 10 pF: integrating capacitor} 460 -60 0 0 0.2 0.2 {}
+T {C1 12 pF: integrating capacitor, zero at 1.66 MHz with R1} 460 -60 0 0 0.2 0.2 {}
 C {capa.sym} 840 0 0 0 {name=C2 value="\{0.25p*cscale\}" m=1}
 C {lab_pin.sym} 840 -30 0 1 {name=l5 lab=VCTRL}
 C {lab_pin.sym} 840 30 0 1 {name=l6 lab=VSS}

@@ -94,23 +94,49 @@ routed layout.
 | CPU time of the flow | 1272 s with two threads, 1360 s with four |
 | Wall time of the flow | 875 s with two threads on a shared machine, 690 s with four on an idle one |
 
+Unrouted and open nets were first counted on a later `make flow` run of the same design, with four
+threads. It gave the same slack at both corners, no DRC or antenna violations, and 0 unrouted and 0 open
+nets among the 2113 that were checked.
+
 ![Routed controller](plots/controller_layout.png)
 
 The picture shows metals M1 to M7 of the routed GDS. It is drawn by `make layout-plot` after `make flow`.
 
 ## Flow bench
 
-`benches/flow.py` runs `flow/run.sh` and reads three of the flow's reports in
+`benches/flow.py` runs `flow/run.sh` and reads these reports in
 `build/flow/reports/asap7/durix_ctrl/base`:
 - `6_corner_slack.rpt`, written at the end of the final report by `flow/corner_slack.tcl`, with the worst
   setup and hold slack of each corner. The bench takes the worse corner of each, and its worst setup
   slack must equal the final report's own (`6_finish.rpt`).
 - `5_route_drc.rpt`, the detailed router's DRC markers, which is empty when the routing is clean.
 - `drt_antennas.log`, the antenna check after routing, which is empty when no net breaks the rule.
+- `6_connectivity.rpt`, the unrouted and open nets of `6_final.odb`, written by `flow/connectivity.tcl`.
+
+The bench prints each of these counts, and `violations` is their sum (DRC markers, antenna nets,
+unrouted nets and open nets).
+
+`flow/run.sh` runs `flow/connectivity.tcl` in OpenROAD once ORFS has finished. It checks every signal
+net with two pins or more. A net is unrouted when it has no wire shapes, and the script stops with an
+error if OpenROAD's own `design_is_routed` does not agree on whether any net is unrouted. Note that
+the detailed routing step of ORFS already stops the flow on an unrouted net, so this count is a check
+of the final database. For the other nets, the segments
+and vias of the wire (read through `odb::dbWirePathItr`) and the pin shapes (`getGeometries` of each
+instance pin, and the port pins) are grouped wherever two shapes touch or overlap on one layer. A net is
+open when its pins fall into more than one group, and the pins outside the largest group are listed
+in the report. The router's patch rectangles are not read, because the Tcl API does not give them.
+They only add metal over existing shapes, so leaving them out can report a false open but can never
+hide a real one.
+
+| Report line | Meaning |
+|---|---|
+| `checked_nets` | Signal nets with two pins or more |
+| `unrouted_nets`, then `unrouted` and the net | Nets without wire shapes |
+| `open_nets`, then `open`, the net and its loose pins | Nets whose pins are not all joined |
 
 A report that is missing, a section that is missing or a line that can't be read fails the bench with
-no figure. The tests are in `tests/test_flow.py`, on the small reports in `tests/cases`. The flow stops
-with an error on an unrouted net, so unrouted nets also fail the bench.
+no figure, and so does a count that does not match the number of nets listed under it. The tests are
+in `tests/test_flow.py`, on the small reports in `tests/cases`.
 
 ## Layout fault
 
