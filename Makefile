@@ -58,17 +58,17 @@ loop: netlists
 loop-halfstep: netlists
 	DURIX_LOOP_STEP=1e-12 signoff sim signoff/durix.toml loop --corner $(CORNER) --at wire=1.5e-16
 
-# Loop started about 150 ps off in phase, settling long enough for the tail of the filter's zero from there
+# Loop started over 150 ps off in phase, settling long enough for the tail of the filter's zero from there
 loop-start150: netlists
-	DURIX_LOOP_START=165 DURIX_LOOP_SETTLE=360e-9 signoff sim signoff/durix.toml loop --corner $(CORNER) \
+	DURIX_LOOP_START=165 DURIX_LOOP_SETTLE=360e-9 signoff sim signoff/durix.toml loop --corner $(CORNER) --at wire=1.5e-16 \
 		--out build/signoff/loop-start150
 
-# Loop with doubled wire loads at the corners that CI leaves out. It settles for 250 ns, because the
-# 150 ns of the CI run ends inside the slow tail of the filter zero at ss and ff.
+# Loop with doubled wire loads at the corners that CI leaves out. It settles for 300 ns, because the tail
+# of the filter's zero is slowest at ss, where R and C are 20 % high and the static offset is largest.
 WIRE2X_CORNERS ?= ss,ff
 
 loop-wire2x: netlists
-	DURIX_LOOP_SETTLE=250e-9 signoff sim signoff/durix.toml loop --corner $(WIRE2X_CORNERS) --at wire=3e-16 \
+	DURIX_LOOP_SETTLE=300e-9 signoff sim signoff/durix.toml loop --corner $(WIRE2X_CORNERS) --at wire=3e-16 \
 		--out build/signoff/loop-wire2x
 
 # Oscillator and PFD with doubled wire loads at every corner, one simulation at a time

@@ -10,9 +10,10 @@ from durix import measure, sim, tuning
 
 N, P, S, CODE = 16, 4, 0, 16
 TARGET_GHZ = 4.0
-# REFCLK leads the third FB edge by START_PS, and the reference buffer and the sensing of FB take about
-# 15 ps of that, so the loop starts over MIN_START_PS off in phase
-START_PS = 48.0
+# REFCLK leads the third FB edge by START_PS, and the loop must start at least MIN_START_PS off in phase. A
+# lead of 48 ps started it 48.1 ps off at tt and 46.3 ps off with doubled wire load (loop bench at tt,
+# 2026-12-22), so 36 ps leaves room for the ring's drift over the first FB periods.
+START_PS = 36.0
 MIN_START_PS = 30.0
 REF_PERIOD = 4e-9
 RAMP = 100e-12

@@ -21,8 +21,9 @@ WAKE_EDGE = 7
 LAST_EDGE = 17
 PAIRS = 6
 
-# The loop bench at tt settled with FB about 10 ps ahead of REF, so the start leads by that much
-LEAD_PS = 10.0
+# The loop settles with FB about 1 ps ahead of REF at tt, where PFD and pump deliver no net charge with FB
+# 1.03 ps early (model bench at tt, 2026-12-22), so the start leads by that much
+LEAD_PS = -1.0
 
 # The controller's outputs follow REFCLK by the reference buffer and one clock-to-output delay
 CONTROL_PS = 40.0

@@ -402,3 +402,100 @@ These come from the cycles, phases, model and standby benches, the doubled-wire 
      - Every run of the spec phase starts at once (36 workers), and every bench but the transistor loops
        runs at nice 19, so the five loop runs keep a core each.
      - The whole ``.ci/run`` of commit 7f46fe1 on a clean clone, 95 minutes; ``doc/failures/ci_time.md``.
+
+Findings of the review of the second landing
+--------------------------------------------
+
+The landed design was read as a whole, once for faults between the blocks and once for figures that measure
+something other than their rows. S1 to S4 and S6 are mended in this release. The others stay open in
+``signoff/pending`` under the case named, and the rows at ss and -40 °C that S12 added are listed there with
+their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The lock rows printed the largest deviation of the last 16 phase errors from their own mean. A
+       150 ns transistor run ended in the tail of the R1 C1 zero, with errors from -17.6 to -9.1 ps, and
+       read 4.27 ps.
+     - Passes lock on a loop that has not settled
+     - Mended. hold_error_ps and settle_hold_ps are the largest absolute error over the last 16 cycles,
+       with the static offset printed apart. The transistor loop starts over 30 ps off, timed from the
+       first FB period, and settles for 230 ns. The model's settling run lasts 800 ns at 0.25 ps steps and
+       reads REF and FB where they enter its PFD.
+     - ``tests/test_measure.py`` (a tail from -12.6 to -7.1 ps fails, 2 ps with 1 ps ripple passes);
+       ``tests/test_reference_start.py``; ``loop`` and ``cycles``; ``make loop-start150``.
+   * - S2
+     - Relock ended at the first of 32 errors within 4 ps of their own mean, so a wake that settled 10 ps
+       off read as relocked.
+     - Passes relock early
+     - Mended. Relock ends where the absolute error last exceeds 5 ps, with 16 reference edges after it.
+       Both edges are timed within 0.25 ps near lock, and the logic no longer loses REF edges.
+     - ``tests/test_model.py`` (a wake settling 10 ps off fails); ``model`` relock_ns.
+   * - S3
+     - The typical loop gain was a typed value from older cells, so tt read 1.22 % and ff was off by a
+       point.
+     - Hides a loop-gain change
+     - Mended. The value is retaken from a tt run of these cells, which is named beside it, and the row
+       loop_gain_typical holds tt within 1 %.
+     - ``model`` at tt, loop_gain_typical.
+   * - S4
+     - The linear loop had no sampling delay, which costs about 6 degrees near 8 to 10 MHz.
+     - Overstates the margin
+     - Mended. The open loop carries e^(-sT/2). It raised the widest bandwidth to 14.84 MHz at tt and
+       14.95 MHz at ss, so R1 is now 8 kohm and C1 12 pF.
+     - ``tests/test_model.py`` (margin with and without the delay against a hand calculation); ``model``.
+   * - S5
+     - The jitter estimate leaves out the phase and tap buffers and sums correlated paths as if they were
+       uncorrelated.
+     - Understates jitter
+     - Open, with the phase buffer's redraw.
+     - ``case.jitter_all_devices``.
+   * - S6
+     - The prescaler ratio was a mean over periods, so 2, 4, 2, 4 read 3. The flow's violations left out
+       unrouted and open nets.
+     - Lets a wrong divider or an open net pass
+     - Mended. Each ratio is the mode's own only if every period holds it, and the flow counts unrouted
+       and open nets in the final database.
+     - ``tests/test_measure.py``; ``tests/test_flow.py``; ``prescaler``; ``flow``.
+   * - S7
+     - HOLD clamps VTUNE to a VMID that C1 can pull, and VMID also sets the V-to-I's fixed branch.
+     - Breaks relock after a restart
+     - Open.
+     - ``case.hold_clamp_vmid``.
+   * - S8
+     - Nothing tracks temperature after calibration.
+     - Loses lock in service
+     - Open.
+     - ``case.temperature_drift``.
+   * - S9
+     - PH_EN gates the phases with a plain AND, asynchronously to them.
+     - Runts into the lanes
+     - Open.
+     - ``case.phase_gate``.
+   * - S10
+     - If REFCLK stops, LOCK stays high and the pump stays on.
+     - Silent loss of clock
+     - Open.
+     - ``case.ref_watchdog``.
+   * - S11
+     - The memory of a first LOL is cleared only by a band search.
+     - Needless outage
+     - Open.
+     - ``case.lol_memory``.
+   * - S12
+     - At ss and -40 °C the ring stops after four edges and N = 18 ends in cal_fail.
+     - Dead part inside the specification
+     - Rows at ss and -40 °C run the oscillator and model benches there. Four of them fail and are listed.
+     - ``oscillator`` and ``model`` at ss, -40 °C.
+   * - S13
+     - CI takes about 95 minutes and 580 CPU-minutes on 8 cores.
+     - Blocks landing on a small machine
+     - Open. The honest lock runs of S1 lengthen the loop bench.
+     - ``case.bench_time``.
