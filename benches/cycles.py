@@ -15,12 +15,14 @@ REF_PERIOD = loop.REF_PERIOD
 RELEASE = loop.RELEASE
 LEVELS = loop.LEVELS
 
-# Settling run of the model, long enough for the tail of the filter's zero to die away at ss, and at a
-# step fine enough that its bridges time the edges to a quarter of a picosecond
+# Settling run of the model, long enough for the tail of the filter's zero to die away at ss. Every model
+# run takes a step fine enough that its bridges time the edges to a quarter of a picosecond, and reads
+# the digital edges at its PFD's inputs.
 SETTLE_LEAD_PS = 150.0
 SETTLE_TIME = 800e-9
 SETTLE_STEP = 0.25e-12
 SETTLE_PRINT = 10e-12
+PFD_NODES = ("ref", "fb", "pump_en")
 HOLD_CYCLES = 16
 
 # Cycles started in lock, in both runs
@@ -49,7 +51,7 @@ PHASE_RUNS = 3
 # Lines of the model's deck that serve its controller, replaced here by fixed codes and a counter
 CONTROLLER_LINES = ("vref", "rref", "alogic", ".model logic", "adrive", ".ic")
 
-MODEL_VECTORS = ["v(refclk)", "v(fb_a)", "v(pump_en_a)", "v(vctrl)", "v(vtune)", "v(c1top)"]
+MODEL_VECTORS = ["v(vctrl)", "v(vtune)", "v(c1top)"]
 FILTER_NODES = {"vctrl": "xdut.vctrl", "c1top": "xdut.xlf.c1top", "vtune": "xdut.vtune"}
 TRANSISTOR_VECTORS = ["v(xdut.ref)", "v(fb)", "v(pump_en)", "v(ph0)"] + [f"v({node})" for node in FILTER_NODES.values()]
 
@@ -144,7 +146,7 @@ def behavioural(fit, band, start, lead_ps, jump, stop, step=model.MODEL_STEP, pr
         "aenable [pump_en_a] [pump_en] sense",
 
         # Reference from the second FB edge
-        *loop.reference_start(vdd, lead_ps, jump, fb="fb_a", release="div_rst_a", enable="pump_en_a"),
+        *loop.reference_start(vdd, lead_ps, jump, fb="fb_a", release="div_rst_a", enable="pump_en_a", timed=False),
         ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in start.items()) + " v(ramp)=0 v(span)=0",
         f".tran {print_step or step:.3e} {stop:.6e} 0 {step:.3e}",
         ".end",
@@ -189,17 +191,8 @@ def settle(fit, band, vtune):
     print(f"model: settling from a {SETTLE_LEAD_PS:.0f} ps step at N = {N}, band {band}, VTUNE {vtune:.4f} V, "
           f"{stop * 1e9:.0f} ns at {SETTLE_STEP * 1e12:g} ps steps", flush=True)
     data = run_model(fit, band, {"vctrl": vtune, "vtune": vtune}, SETTLE_LEAD_PS, None, stop, "cycles_settle",
-                     SETTLE_STEP, SETTLE_PRINT, ("ref", "fb", "pump_en"))
-
-    # Read REF and FB as they enter the PFD, from their digital edges
-    events = sim.read_vcd(sim.folder() / "cycles_settle.vcd", ("ref", "fb", "pump_en"))
-    enabled = sim.rises(events["pump_en"])
-    if enabled.size != 1:
-        raise sim.SimulationError(f"the model's pump was enabled {enabled.size} times")
-    fb = sim.rises(events["fb"])
-    ref = sim.rises(events["ref"])
-    ref = ref[(ref > enabled[0]) & (ref < fb[-1] + REF_PERIOD / 2)]
-    errors = measure.phase_error(ref, fb)
+                     SETTLE_STEP, SETTLE_PRINT, PFD_NODES)
+    ref, errors, _ = pfd_edges("cycles_settle")
     if errors.size < HOLD_CYCLES + 2:
         raise sim.SimulationError(f"the settling run gave {errors.size} reference edges")
     offset = measure.static_offset(errors, HOLD_CYCLES)
@@ -230,13 +223,26 @@ def stepped(ref, errors):
 def model_step(fit, band, start, lead_ps, jump, stop, stem):
     """The model's cycles with the reference step: (REF edges, phase errors, pump enable time).
 
-    Only deviations from a baseline are compared here, so REF is read at its source, which the 2 ps step
-    times exactly, while the bridged REF is late by up to a step."""
-    vdd = fit["vdd"]
-    data = run_model(fit, band, start, lead_ps, jump, stop, stem)
-    ref, errors = edges_of(data, vdd, "v(refclk)", "v(fb_a)", "v(pump_en_a)", EDGES)
-    enabled = measure.crossings(data["time"], data["v(pump_en_a)"], vdd / 2, "rise")[0]
-    return ref, errors, enabled
+    REF and FB are read where they enter the model's PFD, as the transistors' are at theirs, so that the
+    first errors that the bench matches mean the same in both runs."""
+    run_model(fit, band, start, lead_ps, jump, stop, stem, SETTLE_STEP, SETTLE_PRINT, PFD_NODES)
+    ref, errors, enabled = pfd_edges(stem)
+    if errors.size < EDGES:
+        raise sim.SimulationError(f"{stem}: {errors.size} reference edges after the pump enable, fewer than {EDGES}")
+    return ref[:EDGES], errors[:EDGES], enabled
+
+
+def pfd_edges(stem):
+    """REF edges after the pump enable, the phase error at each, and the enable time, from the digital
+    edges of REF and FB at the model's PFD inputs that a run wrote to STEM.vcd."""
+    events = sim.read_vcd(sim.folder() / f"{stem}.vcd", PFD_NODES)
+    enabled = sim.rises(events["pump_en"])
+    if enabled.size != 1:
+        raise sim.SimulationError(f"the model's pump was enabled {enabled.size} times")
+    fb = sim.rises(events["fb"])
+    ref = sim.rises(events["ref"])
+    ref = ref[(ref > enabled[0]) & (ref < fb[-1] + REF_PERIOD / 2)]
+    return ref, measure.phase_error(ref, fb), float(enabled[0])
 
 
 def transistor_state(data, vdd):
@@ -292,7 +298,7 @@ def main():
     print(f"transistors: durix_pll from the model's settled state, band {band}, {step * 1e12:.2f} ps maximum step, "
           f"{stop * 1e9:.1f} ns", flush=True)
     before = model.cpu_seconds()
-    text = sim.deck(loop.bench(vdd, band, state["vtune"], stop, step, lead_ps + REF_BUFFER_PS, jump, start),
+    text = sim.deck(loop.bench(vdd, band, state["vtune"], stop, step, lead_ps + REF_BUFFER_PS, jump, start, timed=False),
                     f"durix_pll cycles in lock, N = {N}, band {band}", LEVELS)
     text = text.replace("\n.tran ", "\n.save " + " ".join(TRANSISTOR_VECTORS) + "\n.tran ", 1)
     data = sim.run(text, "cycles_transistors", TRANSISTOR_VECTORS)

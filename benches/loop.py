@@ -30,7 +30,7 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def reference_start(vdd, lead_ps=START_PS, jump=None, fb="fb", release="div_rst", enable="pump_en"):
+def reference_start(vdd, lead_ps=START_PS, jump=None, fb="fb", release="div_rst", enable="pump_en", timed=True):
     """Bench circuit that starts REFCLK from the second FB edge after release, so that its first rising edge
     leads the third FB edge by about lead_ps.
 
@@ -38,9 +38,10 @@ def reference_start(vdd, lead_ps=START_PS, jump=None, fb="fb", release="div_rst"
     release is not known in advance. Here the first FB period is timed on a ramp, and from the second FB
     edge a second ramp of 1 V/ns, less that period, gives the node refphase. REFCLK and the pump enable are
     functions of refphase, so the reference runs free at exactly REF_PERIOD from then on, and its first
-    rising edge comes lead_ps before the second FB edge plus the first FB period. jump, as (edge, ps),
-    advances the reference by ps a quarter period after its rising edge of that number, while REFCLK is
-    high and flat. fb, release and enable name the nets that the circuit uses.
+    rising edge comes lead_ps before the second FB edge plus the first FB period. With timed False the
+    period is taken as REF_PERIOD instead of timed. jump, as (edge, ps), advances the reference by ps a
+    quarter period after its rising edge of that number, while REFCLK is high and flat. fb, release and
+    enable name the nets that the circuit uses.
     """
     period_ns = REF_PERIOD * 1e9
     offset_ns = lead_ps * 1e-3
@@ -72,7 +73,8 @@ def reference_start(vdd, lead_ps=START_PS, jump=None, fb="fb", release="div_rst"
         "gramp 0 ramp arm 0 1m",
         "cramp ramp 0 1p",
         "rramp ramp 0 1e12",
-        f"brefphase refphase 0 V = v(arm) * (v(ramp) + {period_ns} - v(span))",
+        f"brefphase refphase 0 V = v(arm) * (v(ramp) + {period_ns} - v(span))" if timed else
+        "brefphase refphase 0 V = v(ramp)",
 
         # Reference and pump enable as functions of the phase
         f"brefclk refsource 0 V = {vdd} * 0.5 * (1 + tanh({sharp:.4f} * sin(2 * pi * ({phase}) / {period_ns})))",
@@ -98,7 +100,7 @@ def dut(codes):
     ]
 
 
-def bench(vdd, band, vtune, stop, step, lead_ps=START_PS, jump=None, start=None):
+def bench(vdd, band, vtune, stop, step, lead_ps=START_PS, jump=None, start=None, timed=True):
     """The testbench around durix_pll: static codes through 1 kohm, 6 fF on every phase.
 
     VDD ramps from 0 V, because the TSPC divider has no operating point of its own, and the filter and VMID
@@ -116,7 +118,7 @@ def bench(vdd, band, vtune, stop, step, lead_ps=START_PS, jump=None, start=None)
         "vhigh high 0 PWL(0 0 100p {vdd})",
         f"vdivrst divrstsource 0 PWL(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + EDGE:.6e} 0)",
         "rdivrst divrstsource div_rst 100",
-        *reference_start(vdd, lead_ps, jump),
+        *reference_start(vdd, lead_ps, jump, timed=timed),
     ]
     lines += dut(codes)
     lines += [

@@ -11,7 +11,7 @@ PS = 1e-12
 VDD = 0.7
 
 
-def run_start(tmp_path, monkeypatch, fb_period, lead_ps, jump=None):
+def run_start(tmp_path, monkeypatch, fb_period, lead_ps, jump=None, timed=True):
     """Edges of REFCLK and the pump enable, driven by ideal FB pulses that start after a release at 1 ns."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     first = 1.3 * NS
@@ -24,7 +24,7 @@ def run_start(tmp_path, monkeypatch, fb_period, lead_ps, jump=None):
         "* reference start",
         f"vfb fb 0 PWL({' '.join(points)})",
         f"vrelease div_rst 0 PWL(0 {VDD} 1n {VDD} 1.02n 0)",
-        *loop.reference_start(VDD, lead_ps, jump),
+        *loop.reference_start(VDD, lead_ps, jump, timed=timed),
         "rload pump_en 0 1meg",
         "rrefload refclk 0 1meg",
         ".ic v(ramp)=0 v(span)=0",
@@ -68,3 +68,12 @@ def test_reference_step_advances_one_edge(tmp_path, monkeypatch):
     assert periods[0] == pytest.approx(loop.REF_PERIOD, abs=0.5 * PS)
     assert periods[1] == pytest.approx(loop.REF_PERIOD - 30 * PS, abs=0.5 * PS)
     assert periods[2] == pytest.approx(loop.REF_PERIOD, abs=0.5 * PS)
+
+
+def test_untimed_reference_takes_the_nominal_period(tmp_path, monkeypatch):
+    # Without the timed period the lead moves with the FB period's departure from 4 ns
+    leads = []
+    for fb_period in (3.99 * NS, 4.02 * NS):
+        fb, ref, _ = run_start(tmp_path, monkeypatch, fb_period, 30.0, timed=False)
+        leads.append(fb[2] - ref[ref > fb[1]][0])
+    assert leads[1] - leads[0] == pytest.approx(30 * PS, abs=0.5 * PS)

@@ -19,9 +19,10 @@ VTUNE 0.374 V.
 | 6 | every block, with the committed ring cells | 1.5 ps | 0.44 ps | -1.6 ps | 5061 s |
 | 7 | as 6, with the late sampler and the divider's wake change, 180 ns | 2 ps | 1.15 ps | -3.8 ps | 2561 s |
 
-The hold error is the largest deviation from the mean phase error over the last 16 reference cycles. The
-behavioural runs hold about 1 to 2 ps, which is the reading resolution of their bridges and coarse steps,
-not a settling tail.
+In these runs the hold error was the largest deviation from the mean phase error over the last 16
+reference cycles, and the final offset that mean, so a run still in the filter's tail could read well. The
+bench now reads the largest absolute error (see below). The behavioural runs hold about 1 to 2 ps, which is
+the reading resolution of their bridges and coarse steps.
 
 The first attempt at step 4 released the divider 2 ns after a start from the loop's operating point. The
 counters then ran at the prescaler's rate for about seven FB edges before their state settled, and the
@@ -64,17 +65,33 @@ Step 8 is the same bench on the V-to-I scaled by 24, the larger phase buffers an
 this release it preset band 10 at VTUNE 0.3387 V, started 123.1 ps off, settled to a mean offset of
 -10.1 ps and held within 2.97 ps over the last 16 reference cycles, with exactly 16 PH0 edges in each, at
 5.01 mW for the whole loop, in 2187 s of ngspice CPU time. The wider V-to-I loads VTUNE, and the loop's
-tail now decays more slowly, which the offset shows. These are the figures of the README.
+tail now decays more slowly, which the offset shows. These were the figures of that release's README.
 
 ## Starting the reference without a probe
 
 The ring's phase when the divider is released is not known in advance, so an earlier version of the
-bench ran the first 30 ns once as a probe, found a settled FB edge and placed the reference 150 ps ahead
-of it in the main run. The bench now counts FB edges after the release with two XSPICE flip-flops and
-starts a 1 V/ns ramp on the second. REFCLK and the pump enable are functions of that ramp, so the first
-reference edge leads the third FB edge by 150 ps less the bench's own latency and the reference buffer's
-delay (about 10 ps together), and the reference then runs free at exactly 4 ns. The pump is enabled a
-quarter period ahead of that first reference edge.
+bench ran the first 30 ns once as a probe, found a settled FB edge and placed the reference ahead of it in
+the main run. The bench now counts FB edges after the release with two XSPICE flip-flops. A first ramp of
+1 V/ns times the FB period from the first FB edge to the second and then holds it, and a second ramp starts
+on the second FB edge. REFCLK and the pump enable are functions of the second ramp less the held period, so
+the first reference edge falls the lead before the second FB edge plus one FB period, which is where the
+third FB edge comes while the ring's frequency holds. The reference then runs free at exactly 4 ns, and
+the pump is enabled a quarter period ahead of that first edge. `tests/test_reference_start.py` drives the
+circuit with FB periods of 3.98 and 4.03 ns and finds the same lead for both, short by about 4 ps of FB
+sensing. A version that timed the reference from the second FB edge alone started the loop 1.9 ps off for
+a lead of 30 ps at tt, because the ring still ran fast from the supply ramp's kick on VTUNE.
+
+## The loop bench in CI
+
+The loop bench in CI leads by 36 ps and settles for 230 ns after the reference starts, with a 2 ps
+maximum step. It fails if the loop starts less than 30 ps off in phase. The hold error is the largest
+absolute phase error over the last 16 reference cycles, and the static offset, their mean, is printed
+apart. A run with a 48 ps lead at tt (`signoff sim signoff/durix.toml loop --corner tt`, 2026-12-22,
+schematic) started 48.1 ps off, undershot to -6.4 ps near 100 ns and held within 3.92 ps, with the error
+still decaying from -3.9 to -2.3 ps over the hold window. With doubled wire load it started 46.3 ps off
+and held within 3.22 ps. Each took about 1990 s of ngspice CPU time. The lead was then cut to 36 ps so that
+the tail is smaller at the same settling time. `make loop-start150` runs the same bench with a 165 ps lead
+and 360 ns of settling at `CORNER`.
 
 ## Wake from standby on transistors
 

@@ -21,9 +21,13 @@ edge.
    fit is moved by a constant onto it. Band 15's window ends give the top frequency for the divider's fmax
    test. The pump is measured at code 16, the PFD's reset pulse and offset from the pfd bench's phase
    cases, and the divider's delay at N = 16.
-2. The model settles from a 150 ps phase step for 400 ns. It has the Verilog-A oscillator and filter, the
-   fitted pump, XSPICE PFD and an XSPICE counter as divider. No controller runs, so the codes are fixed and
-   the pump is enabled once. Its filter voltages are taken just before the last reference edge.
+2. The model settles from a 150 ps phase step for 800 ns, long enough for the tail of the filter's zero to
+   die away at every corner. It has the Verilog-A oscillator and filter, the fitted pump, XSPICE PFD and an
+   XSPICE counter as divider, with the same delay from a ring edge to FB as in the model bench. No
+   controller runs, so the codes are fixed and the pump is enabled once. The run takes a 0.25 ps maximum
+   step, so that its bridges place REF and FB within 0.25 ps, and the phase error is read from the digital
+   edges of REF and FB where they enter the PFD, written by ngspice as a VCD file. The analog nodes are
+   written every 10 ps, and the filter voltages are taken from them just before the last reference edge.
 3. The model runs 8 reference cycles from that state, then a reference advanced by 30 ps while REFCLK is
    high, then 16 more cycles. Its halving time is printed as `model_locked_halving_ns` and judges nothing.
 4. The transistor deck (`durix_pll` with every block, as the `loop` bench builds it) runs the same cycles,
@@ -45,7 +49,8 @@ pull-in. `doc/attempts/model_agreement_1.md` gives the evidence.
 
 | Figure | Run | Rule |
 |---|---|---|
-| `settle_hold_ps` | model, step 2 | Largest deviation of the phase error from its mean over the last 16 reference cycles |
+| `settle_hold_ps` | model, step 2 | Largest absolute phase error over the last 16 reference cycles, static offset included |
+| `settle_offset_ps` | model, step 2 | Mean phase error over the same cycles, printed and judged by no row |
 | `cycle_errors` | transistors, step 4 | Reference periods of the 24 whose PH0 rising-edge count is not 16, plus one when the correction after the step has the wrong sign |
 | `ref_spur_dbc` | transistors, step 4 | First sideband at 250 MHz offset, from PH0's edge times over the 8 cycles before the step |
 | `agreement_pct` | model and transistors, steps 4 and 5 | Difference of the halving times, in percent of the transistors' |

@@ -107,71 +107,36 @@ a 400 ps lag is caught with room to spare.
 ## Transistor loop
 
 The loop bench starts the whole transistor loop at N = 16 from the band and VTUNE that its preset finds
-for 4.0 GHz, with the reference 150 ps ahead of FB, and judges the last 16 of 38 reference cycles. The
-CI run has the loop at tt only, so the kit-load figures at ss and ff have no run.
+for 4.0 GHz, with the reference timed to lead the third FB edge, and judges the largest absolute phase
+error over the last 16 reference cycles. The CI run has the loop at tt only, with a 36 ps lead and 230 ns
+of settling. `make loop-wire2x` runs ss and ff with doubled wire load for 300 ns, because the tail of the
+filter's zero is slowest at ss. Its runs below were made with a 48 ps lead, before the lead was cut to
+36 ps, so they start further off than the CI run.
 
 | Row | Limit | Corner | Kit load | Doubled load | Margin change | Doubled-load run |
 |---|---|---|---|---|---|---|
-| Hold error | at most 5 ps | tt | 4.27 ps | 3.82 ps | +0.45 ps | CI run of 7f46fe1 (1440-fin cells) |
-| | | ss | not run | 5.20 ps | | `make loop-wire2x`, 96-fin cells |
-| | | ff | not run | 13.47 ps | | `make loop-wire2x`, 96-fin cells |
-| Power, all phases loaded | at most 13 mW | tt | 5.25 mW | 5.23 mW | +0.03 mW | CI run of 7f46fe1 (1440-fin cells) |
-| | | ss | not run | 5.02 mW | | `make loop-wire2x`, 96-fin cells |
-| | | ff | not run | 6.36 mW | | `make loop-wire2x`, 96-fin cells |
-
-Power moves by 0.03 mW at tt. The hold error at ss and ff needs its own explanation, given below.
-
-### Hold error at ss and ff
-
-The hold error at ss and ff comes from the bench, not from a margin lost in the loop. A 150 ns run ends
-while the loop is still in the slow tail of its response to the 150 ps step, and the hold window sits
-inside that tail. The figures below are read from the saved waveforms of the runs with
-`tools/settling.py run FOLDER`, and the linear loop is taken with `tools/settling.py linear`.
+| Hold error | at most 5 ps | tt | HOLD_TT | HOLD_TT2X | CHANGE_TT | CI run |
+| | | ss | not run | 3.50 ps | | `make loop-wire2x`, 48 ps lead |
+| | | ff | not run | 0.41 ps | | `make loop-wire2x`, 48 ps lead |
+| Power, all phases loaded | at most 13 mW | tt | POWER_TT | POWER_TT2X | POWER_CHANGE | CI run |
+| | | ss | not run | 4.98 mW | | `make loop-wire2x` |
+| | | ff | not run | 6.73 mW | | `make loop-wire2x` |
 
 | Figure | tt, kit load | tt, doubled | ss, doubled | ff, doubled |
 |---|---|---|---|---|
-| Band, VTUNE - VMID | 10, -0.011 V | 12, -0.015 V | 15, +0.070 V | 6, +0.010 V |
-| First phase error | 123.1 ps | 121.9 ps | 117.7 ps | 122.4 ps |
-| Deepest undershoot | -12.7 ps at 100 ns | -10.4 ps at 104 ns | -27.6 ps at 80 ns | -39.0 ps at 80 ns |
-| Phase error over the hold window | -12.6 to -7.1 ps | -10.4 to -6.2 ps | -24.7 to -15.4 ps | -32.9 to -8.1 ps |
-| PH0 frequency in the last reference period | 3.9996 GHz | 3.9997 GHz | 3.9995 GHz | 3.9988 GHz |
-| Filter zero, R1 C1 | 90 ns | 90 ns | 130 ns | 58 ns |
-| Phase error per mV of filter offset, T_ref / (Icp R1) | 18.4 ps | 18.4 ps | 13.3 ps | 23.1 ps |
-| Linear loop, deepest undershoot | -20.4 ps | -20.2 ps | -18.1 ps | -26.7 ps |
-| Linear loop, hold error over the last 16 of 38 cycles | 5.5 ps | 5.4 ps | 4.1 ps | 9.2 ps |
-| Linear loop, hold error over the last 16 of 63 cycles | 1.5 ps | 1.5 ps | 1.5 ps | 1.2 ps |
+| Band, VTUNE preset | 10, 0.3448 V | 12, 0.3393 V | 15, 0.3424 V | 6, 0.3902 V |
+| First phase error | 36.1 ps | 34.3 ps | 39.8 ps | 49.0 ps |
+| Deepest undershoot | -4.7 ps at 104 ns | -3.4 ps at 116 ns | -4.7 ps at 124 ns | -32.6 ps at 60 ns |
+| Phase error over the hold window | -3.14 to -1.89 ps | -2.58 to -1.51 ps | -3.50 to -2.99 ps | -0.41 to +0.04 ps |
+| Static offset (mean over the window) | -2.50 ps | -2.02 ps | -3.24 ps | -0.17 ps |
+| ngspice CPU time of the transistor run | 1978 s | 1981 s | 2419 s | 2636 s |
 
-The tt runs are the CI run's and the ss and ff runs are those of `make loop-wire2x`, all from the
-schematic. The linear loop (model) is the fitted model's loop at N = 16 with the corner's filter, the pump current
-that the CI run's model bench fitted at code 16 (24.17, 27.77 and 24.07 µA at tt, ss and ff) and the gain
-of the band from the loop bench's own preset points (3.74, 3.73, 2.48 and 4.08 GHz/V), started from the
-same first error.
-
-Three things show that the loop had not settled. The PH0 frequency is still below 4.0 GHz in the last
-reference period, by 0.5 MHz at ss and 1.2 MHz at ff, and the phase error still moves by 0.6 ps (ss)
-and 1.6 ps (ff) a cycle on average over the window. The -19.5 ps final offset at ss is the mean of that moving error, not a static
-offset, because the PFD's static offset is 0.3 ps at ss (CI run, pfd bench) and the pump's up and down
-currents differ by 0.4 %. The fitted linear loop, whose phase margin is 59.7 to 61.9° at these four points, also
-reads 4.1 to 9.2 ps over the same window, and 1.2 to 1.5 ps once the run is 25 cycles longer.
-
-The preset is not the cause. It is read with the doubled wire load, since its decks include the run's
-corner header, and the VTUNE at which PH0 passes 4.000 GHz during the run lies within about 1 mV of it
-(+1.0 and +1.2 mV at tt, -0.6 mV at ss and under 0.1 mV at ff). Neither band sits at its window's edge. The ss run lands in band 15 because doubled wire load slows
-the top bands, as the oscillator figures above show. A
-millivolt still matters, though. It is worth 13 to 23 ps of phase error that leaves through the same slow
-tail, and VTUNE also sits 2.0 to 2.5 mV above the preset just before the pump is enabled, from charge
-coupled onto the filter while VDD ramps. These start errors, of either sign, are the likely reason why
-the transistor undershoot is smaller than the linear loop's at tt and larger at ss. At ff the preset is within 0.1 mV, yet the
-transistors undershoot by 39 ps against the linear loop's 27 ps, and the cause of that difference is not
-found.
-
-The hold error at tt has the same cause, so the 2.97 ps of that CI run on the 96-fin cells held less margin than it showed.
-The linear loop alone reads 5.5 ps over that window, and the transistors likely read less because their
-start error partly cancels the tail.
-
-`make loop-wire2x` now sets `DURIX_LOOP_SETTLE=250e-9`, so the loop bench settles 250 ns (63 reference
-cycles) before the hold window ends, and costs about 60 % more CPU time. The CI run keeps 150 ns and its
-rows are unchanged. The rerun with 250 ns has not been made yet.
+The tt runs are those of `signoff sim signoff/durix.toml loop --corner tt` on this release (2026-12-22),
+the same bench and cells as the CI run, and the ss and ff runs those of `make loop-wire2x`, all on the
+schematic. At ss the window still holds about 0.5 ps of tail over a static offset of about -3 ps, which
+the PFD and pump set (-2.07 ps at ss, model bench), and the hold error of 3.50 ps keeps 1.5 ps of margin.
+At ff the loop undershoots deeply, to -32.6 ps from a 49 ps start, and rings out by 150 ns. The loop then
+holds within 0.41 ps.
 
 ## Running it
 
@@ -179,7 +144,6 @@ rows are unchanged. The rerun with 250 ns has not been made yet.
 make netlists
 make wire2x
 make loop-wire2x WIRE2X_CORNERS=ff
-python3 tools/settling.py run build/signoff/loop-wire2x/spec/loop/ff_wire_3e-16
 ```
 
 `make wire2x` writes to `build/signoff/wire2x/oscillator` and `build/signoff/wire2x/pfd`, one simulation at a
@@ -190,4 +154,4 @@ ngspice times that each bench printed.
 |---|---|---|---|
 | `make wire2x`, oscillator bench | 1341 s | 1598 s | 1803 s |
 | `make wire2x`, pfd bench | 245 s | 274 s | 244 s |
-| `make loop-wire2x`, 150 ns of settling | | 1762 s | 1921 s |
+| `make loop-wire2x`, 300 ns of settling | | 2419 s | 2636 s |

@@ -12,7 +12,7 @@ uses the model. Every figure it prints is the model's, fitted to the schematic.
 | Oscillator | `model/vco.va` | Ring frequency at VMID in all 16 bands, and at both ends of the VMID ± 0.13 V window in band 15 and in the two bands around each of 3.0 to 4.5 GHz in 250 MHz steps (`durix/tuning.py`, 2 ps steps). Each band gets a quadratic in VTUNE - VMID. |
 | Loop filter and HOLD clamp | `model/filter.va` | R1, C1, C2, R3 and C3 as drawn, times the corner's rscale and cscale. Clamp resistance and gate leakage from a DC sweep of `loop_filter`. |
 | Charge pump | `model/pump.va` | Up and down currents at codes 12, 16 and 18 and VMID, from a DC sweep of bias and pump. The unit currents are a least-squares fit through the origin. Leakage with EN low is the worst over the window. |
-| PFD | XSPICE flip-flops, AND and reset delay in the deck | Reset pulse and static offset from the pfd bench's phase cases, run at 2 ps steps. |
+| PFD | XSPICE flip-flops, AND and reset delay in the deck | Reset pulse from the pfd bench's phase cases, run at 2 ps steps. The PFD is balanced at the phase offset of the drawn PFD and pump together: with VCTRL held at VMID and the pump at code 16, FB is moved 10 ps either side of REF, and the offset is the FB minus REF at which a straight line through the net charge per cycle crosses zero. |
 | LATE sampler | XSPICE flip-flops in the deck | Lag chain (REF to the clock that samples UP) and lead chain (DN into the flip-flop clocked by REF) from the same pfd run. |
 | Divider | Count in `model/durix_model.sv`, XSPICE delays in the deck | Steady delay and first-edge latency of `divider` at N = 16, clocked at 4 GHz through a tap_buffer. fmax from a run a little above band 15's top frequency. |
 | Controller | `rtl/durix_ctrl.sv` through d_cosim | Runs as written. `model/sequence.sv` writes its registers. |
@@ -37,13 +37,18 @@ locks in such a band.
 
 ## Linear loop
 
-Bandwidth and phase margin come from the open loop Icp Z(s) Kvco / (N s), with Z(s) the filter's impedance
-from the pump current to VTUNE. For each N from 12 to 18 the band is the one whose VMID frequency is nearest
-N x 250 MHz, as the search's last step keeps, and Kvco is the slope of that band's fit at the lock voltage.
-Icp is N times the mean of the fitted unit currents.
+Bandwidth and phase margin come from the open loop Icp Z(s) Kvco e^(-sT/2) / (N s), with Z(s) the filter's
+impedance from the pump current to VTUNE and T the reference period. The delay of half a period stands for
+the PFD's sampling, and costs about 5 degrees of margin at the loop's crossover. For each N from 12 to 18
+the band is the one whose VMID frequency is nearest N x 250 MHz, as the search's last step keeps, and Kvco
+is the slope of that band's fit at the lock voltage. Icp is N times the mean of the fitted unit currents.
+The margin is read at the crossover, with the delay's phase added exactly, and the bandwidth is the
+closed loop's -3 dB point on a grid of 1000 points a decade.
 
-`loop_gain_spread_pct` compares Icp x R1 x Kvco at N = 16 with its typical value of 896.123 MHz, which the
-model bench printed at tt.
+`loop_gain_spread_pct` compares Icp x R1 x Kvco at N = 16 with its typical value of 711.546 MHz, which the
+model bench printed at tt on the cells of this release (2026-12-22). The row loop_gain_typical holds that
+figure within 1 % at tt, so the constant must be taken again whenever the pump, the bias, the V-to-I, the
+ring or R1 changes.
 
 ## Closed-loop runs
 
@@ -52,7 +57,7 @@ Icarus. The register sequence releases reset, writes N and mode 1, and waits for
 itself does the bias wait, the band search and the lock detection. The cold start is the time from the
 release of reset to LOCK, and `cold_start_us` is the worst over the three runs.
 
-After LOCK the sequence waits until the phase error is quiet and then goes through four standby and wake
+After LOCK the sequence lets the phase settle and then goes through four standby and wake
 cycles. Each standby lasts 6 reference cycles. While the pump is tri-stated its model scales the leakage onto
 the filter (pump and HOLD gate, as fitted) by 416.7, so the filter drifts as far as it would in 10 µs of
 standby. The 10 µs of standby is therefore represented by that drift applied to the wake state, and not
@@ -61,15 +66,24 @@ standby write to the pump's enable after the first aligned FB edge, so the drift
 14.2 µs, which errs on the long side. During the standby a pulse on the oscillator's `offset` input turns the ring by 0, 0.25, 0.5 or
 0.75 of a period, so the four wakes start from first FB edges spread over one VCO period after t_fix.
 
-The phase error is FB minus REF at each REF edge, taken from its mean over the last 16 edges of the wake.
-The relock time runs from the wake write to the last time that error exceeds 5 ps, interpolated between REF
-edges, and `relock_ns` is the worst over the three N and four phases. A settling or wake window ends once
-the last 32 errors lie within 4 ps of each other, after at least 40 reference cycles. A wake that never goes
-quiet ends after 140 cycles and reads its whole window, over 500 ns, so it fails the row.
+The phase error is FB minus REF at each REF edge, as the logic sees both. The relock time runs from the
+wake write to the last time the absolute error exceeds 5 ps, interpolated between REF edges, and counts
+only if at least 16 REF edges follow inside the window. `relock_ns` is the worst over the three N and four
+phases. A wake window ends early, after at least 40 reference cycles, once the last 24 errors all lie within
+4.5 ps of zero. That rule only saves time, and the relock is judged from the logged edges. A wake that
+never settles so runs 150 cycles and reads its whole window, 600 ns, so it fails the row.
+
+Every edge that leaves the analog part of the model passes a bridge that sees it at the first time point
+after it. The deck therefore holds a repeating source whose corners force a time point every 0.25 ps within
+2 ps of each REF crossing and within 12 ps of the ring edge that raises FB at the settled error, so both
+edges are placed within 0.25 ps wherever the error is near the limit. The logic's output delay in d_cosim is
+5 ps, longer than any time step, because d_cosim drops the inputs that follow an output produced more than
+that delay before the end of a step (`doc/failures/model.md`). The bench also fails if the REF edges that
+the logic logged are not 4 ns apart.
 
 If FB slips a cycle during a wake, two REF edges share their nearest FB edge. The relock is then timed
 from the REF edges after the last slip, since the slip itself is an excursion. A wake that slips too late
-to leave 16 REF edges after the slip reads its whole window, unsettled, as a wake that never goes quiet
+to leave 16 REF edges after the slip reads its whole window, unsettled, as a wake that never settles
 does. The design as drawn does not slip, but a design with too much loop gain can lose lock after a wake,
 and its run still gives figures.
 
@@ -136,8 +150,10 @@ is also taken as constant over the window, as fitted, while the real leakage cha
 
 ## Time steps
 
-The model runs at a 2 ps maximum step. `make model-halfstep CORNER=tt` runs the same bench with a 1 ps
-step, on the same block measurements and fits, and gave these figures at tt:
+The model runs at a 2 ps maximum step, with the forced time points around the edges. `make model-halfstep
+CORNER=tt` runs the same bench with a 1 ps step, on the same block measurements and fits. It was last run on
+the model of an earlier release, before the forced time points, the absolute relock rule and the 8 kohm
+filter, and gave these figures at tt. It has not been run on this release.
 
 | Figure | 2 ps | 1 ps |
 |---|---|---|
@@ -176,4 +192,4 @@ at time 0 can race the flip-flops that wait on its edge, and the FB counter's Gr
 
 A model run costs about 70 µs of CPU for every time point, and taking the oscillator's edges off the
 logic's inputs did not change that, so the CPU time of a run follows its length in simulated time. This is
-why the settling and wake windows end once the phase error is quiet.
+why the settling and wake windows end once the phase error has settled.

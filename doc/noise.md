@@ -59,12 +59,12 @@ is as drawn times rscale and cscale, and Kvco is the slope of the tuning curve a
 | Item | Value |
 |---|---|
 | Icp at code 16 | 27.77 µA |
-| R1, C1 | 12.0 kohm, 12.0 pF |
+| R1, C1 | 9.6 kohm, 14.4 pF |
 | C2 | 0.300 pF |
 | R3, C3 | 3.6 kohm, 0.360 pF |
-| Band, VTUNE, Kvco | 10, 0.390 V, 1.978 GHz/V |
+| Band, VTUNE, Kvco | 12, 0.370 V, 2.822 GHz/V |
 | Sampling delay | 2 ns |
-| Bandwidth, phase margin | 10.51 MHz, 56.8° |
+| Bandwidth, phase margin | 12.18 MHz, 57.7° |
 
 ## Running it
 
@@ -81,28 +81,31 @@ draws `doc/plots/phase_noise_ss.png` from it with `tools/plots.py`. The jitter r
 ## Results
 
 The table comes from one `signoff sim` run of the `noise` bench at ss (0.665 V, 125 °C, passives +20 %) on
-the schematic of this release, with the V-to-I at its first size. Three runs of the bench gave the same
-figures and took 605 to 681 s of ngspice CPU time on a shared machine, of which the ring took 491 to 563 s.
+the schematic of this release, with the 1440-fin starving devices and the 8 kohm and 12 pF filter
+(2026-12-22). It took 486 s of ngspice CPU time.
 
 | Source | Jitter, ps rms | Budget, ps rms |
 |---|---|---|
-| Ring (stages, banks, V-to-I) | 6.37 | 3.5 |
-| Bias | 11.28 | 1.5 with the pump |
-| Pump | 1.20 | (with the bias) |
-| Filter (R1, R3) | 0.77 | 1.2 |
+| Ring (stages, banks, V-to-I) | 2.98 | 3.5 |
+| Bias | 2.71 | 1.5 with the pump |
+| Pump | 1.28 | (with the bias) |
+| Filter (R1, R3) | 0.95 | 1.2 |
 | Reference buffer | 0.03 | 1.5 with the PFD |
-| PFD | 0.25 | (with the reference buffer) |
-| Divider | 0.11 | 1.0 |
-| Total | 13.04 | 5 (stretch 4) |
+| PFD | 0.27 | (with the reference buffer) |
+| Divider | 0.12 | 1.0 |
+| Total | 4.35 | 5 (stretch 4) |
 
-The bias reaches the output almost entirely through the V-to-I (11.27 ps), which copies the bias's offset
-current into VBN, and only 0.46 ps through the pump. The total misses the 5 ps limit, and the ring alone
-misses its 3.5 ps share, as the ring noise bench found. Both wait for a V-to-I with more current and
-without the bias's offset share.
+The total meets the 5 ps limit and misses the 4 ps stretch goal. The bias reaches the output mostly through
+the V-to-I (2.67 ps), and 0.49 ps through the pump. The bias and the pump together exceed the 1.5 ps that
+the budget gives them. The ring's line of the budget, shaped by the planned loop rather than the corner's,
+is 3.16 ps against its 3.5 ps share (`ring_jitter_ps`).
 
-Of the pump's 1.20 ps, the switch drivers' edges give 0.08 ps. The rest is current noise while both
+Of the pump's 1.28 ps, the switch drivers' edges give 0.09 ps. The rest is current noise while both
 currents flow. Its largest sources are the code switches that connect the gates of the 64-fin current
-sources to their bias lines (NM57 and NM59), whose channel noise reaches those gates unfiltered.
+sources to their bias lines (NM59 and NM57), whose channel noise reaches those gates unfiltered.
+
+The estimate leaves out the phase buffers, tap buffers and dummy loads, and sums the bias's paths through
+the V-to-I and the pump as if they were uncorrelated. Both are open (`signoff/pending`, case.jitter_all_devices).
 
 ![Phase noise by source](plots/phase_noise_ss.png)
 
@@ -119,14 +122,14 @@ own, because VMID then rises too slowly after power-up:
   `bias_startup` bench ramps VDD in 2 ns with every node at 0 V, the V-to-I and the pump's mirrors as loads,
   and the filter clamped to VMID as during the bias wait. The bias currents settle within 1 ns, but VMID
   reaches 1 % of its final value only after 515, 635 and 344 ns at tt, ss and ff with C1 as drawn,
-  because it charges the filter's 10 pF through the clamp. At the end of the bias wait VMID is still 6.4,
+  because it charges the filter's C1 (10 pF then, 12 pF now) through the clamp. At the end of the bias wait VMID is still 6.4,
   10.2 and 2.5 % low. With C1 at 10 pF VMID settles after 603 and 694 ns at tt and ss, and at 20 pF after
   678 and 733 ns (the same bench on edited copies of the schematic).
 - The oscillator bench starts the ring from a supply ramp and needs it running within 15 ns. With C1 at
   20 pF the ring gave only 5 PH0 edges in that time at ss (its start-up deck, run by hand on the edited
   schematic), so the bench would fail. A longer window costs more than 10 minutes of CPU a corner.
 
-With the pump at 1.32 ps the bias must fall from 1.80 to about 0.7 ps. A hand calculation of the divider's
+In the run of an earlier release that this analysis used, with the pump at 1.32 ps, the bias had to fall from 1.80 to about 0.7 ps, and the runs of this release make the gap larger. A hand calculation of the divider's
 noise through the loop in the table above scales its share by about 0.18 with C1 at 10 pF and 0.10 at
 20 pF, which would do if the divider is most of the 1.73 ps. This was not confirmed with the noise bench,
 because neither value can stay in the design. Meeting the budget therefore takes a VMID

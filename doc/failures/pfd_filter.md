@@ -1,6 +1,6 @@
 # Phase detector and loop filter failures
 
-The PFD is built from two static master-slave flip-flops with D tied high. A NOR gate in each latch lets one reset net clear both flip-flops, and that net is driven by a NAND of the external RST and a delayed AND of the two flip-flop outputs. Each output leaves through an isolating inverter, and from there through a pass gate and a 4-fin inverter to UP (or DN), and through two inverters to UPB (or DNB). The loop filter holds R1 with C1, C2, and R3 with C3, and an RVT transmission gate clamps VCTRL to VMID while HOLD is high. The loop filter has shown no failure so far. Each note below gives the symptom, the cause, the fix and the run that showed it. Every run is a schematic simulation of the pfd bench with a 1 ps maximum step.
+The PFD is built from two static master-slave flip-flops with D tied high. A NOR gate in each latch lets one reset net clear both flip-flops, and that net is driven by a NAND of the external RST and a delayed AND of the two flip-flop outputs. Each output leaves through an isolating inverter, and from there through a pass gate and a 4-fin inverter to UP (or DN), and through two inverters to UPB (or DNB). The loop filter holds R1 with C1, C2, and R3 with C3, and an RVT transmission gate clamps VCTRL to VMID while HOLD is high. Each note below gives the symptom, the cause, the fix and the run that showed it. Every run is a schematic simulation of the pfd bench with a 1 ps maximum step.
 
 ## Late pulse cut short near zero phase error
 
@@ -29,3 +29,15 @@ With four 190 nm stages in both chains, the pfd bench at ff set LATE in the cycl
 | tt | 312.3 ps | 204.2 ps | 0 |
 | ss | 433.1 ps | 285.5 ps | 0 |
 | ff | 232.7 ps | 151.2 ps | 0 |
+
+## Bandwidth at the top of its range once the PFD's delay was counted
+
+With R1 at 9 kohm and C1 at 10 pF the linear loop gave a widest bandwidth of 13.13 MHz at tt and 13.59 MHz
+at ss. Those figures left out the PFD's sampling. With half a reference period of delay in the open loop the
+peaking grows, and the model bench read 14.84 MHz at tt, 14.95 MHz at ss and 14.61 MHz at ss and -40 °C,
+against 15 MHz, with the smallest margin 52.8 degrees at ss. R1 is now 8 kohm and C1 12 pF, which lowers
+the loop gain by 11 % and keeps the zero near 1.66 MHz. The model bench then read 8.66 to 12.97 MHz at tt,
+9.18 to 13.43 MHz at ss, 9.86 to 11.38 MHz at ff and 9.13 to 13.09 MHz at ss and -40 °C, with margins of
+58.5, 56.6, 55.6 and 56.9 degrees. These are the model's figures, fitted to the schematic by the model bench
+at each corner on 2026-12-22. A lower loop gain lengthens the tail of the zero, so the transistor loop
+settles for 230 ns.
