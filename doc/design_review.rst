@@ -497,5 +497,6 @@ their figures.
    * - S13
      - CI takes about 95 minutes and 580 CPU-minutes on 8 cores.
      - Blocks landing on a small machine
-     - Open. The honest lock runs of S1 lengthen the loop bench.
+     - Open. The lock runs of S1 lengthen the loop bench. The CI run of commit bc663a3 took 51 minutes
+       and about 285 CPU-minutes before the faults, on a host where every bench ran twice as fast.
      - ``case.bench_time``.

@@ -21,42 +21,51 @@ wake from the reference clock.
 ## Results
 
 The table gives every row of the specification and the project's own rows, at tt (0.70 V, 25 °C), ss
-(0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). Every figure is the one that the run of
-`.ci/run` on a clean clone of commit 7f46fe1 printed (2026-12-21, on a machine of 8 cores). The analog blocks are schematics, since nothing analog is drawn on the kit, and the
-source column says whether a figure comes from the schematic, from the behavioural model fitted to it at
-the same corner, or from the controller's routed layout. Jitter figures are estimates from device noise
-and simulated sensitivities, with BSIM-CMG's default flicker coefficients because the kit's model cards
-carry none. A dash marks a row set at fewer corners.
+(0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), and the rows held at ss with
+the chip at -40 °C. Every figure is the one that the run of `.ci/run` on a clean clone of commit bc663a3
+printed (2026-12-22, on a machine of 8 cores). The analog blocks are schematics, since nothing analog is drawn
+on the kit, and the source column says whether a figure comes from the schematic, from the behavioural
+model fitted to it at the same corner, or from the controller's routed layout. Jitter figures are
+estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker coefficients
+because the kit's model cards carry none. A dash marks a row set at fewer corners.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
 | Output range, lowest frequency | at most 3.0 GHz | 1.21 GHz | 0.92 GHz | 1.80 GHz | `oscillator`, schematic |
 | Output range, highest frequency | at least 4.5 GHz | 5.81 GHz | 5.08 GHz | 6.91 GHz | `oscillator`, schematic |
 | Smallest overlap of adjacent bands | at least 30 % | 62.69 % | 45.02 % | 68.22 % | `oscillator`, schematic |
-| Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic |
-| Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | `prescaler`, schematic |
-| Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic |
-| Prescaler ratio in /4, doubled wire load | 3.99 to 4.01 | 4 | 4 | 4 | `prescaler`, schematic |
+| Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic, every period |
+| Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | `prescaler`, schematic, every period |
+| Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic, every period |
+| Prescaler ratio in /4, doubled wire load | 3.99 to 4.01 | 4 | 4 | 4 | `prescaler`, schematic, every period |
 | Prescaler fmax (stretch) | at least 5.4 GHz | ≥ 20 GHz | ≥ 20 GHz | ≥ 20 GHz | `prescaler`, schematic; 20 GHz is the top of its search |
 | Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | `prescaler`, schematic |
 | Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | `divider`, schematic |
 | Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | `divider`, schematic |
-| Transistor loop hold error at 4.0 GHz | at most 5 ps | 4.27 ps | – | – | `loop`, schematic |
-| Same, doubled wire load | at most 5 ps | 3.82 ps | – | – | `loop`, schematic |
+| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 3.14 ps | – | – | `loop`, schematic |
+| Same, doubled wire load | at most 5 ps | 2.58 ps | – | – | `loop`, schematic |
 | Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.25 mW | – | – | `loop`, schematic |
-| Behavioural settling hold error | at most 5 ps | 1.19 ps | 1.07 ps | 0.959 ps | `cycles`, model |
+| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.03 ps | 2.38 ps | 0.272 ps | `cycles`, model |
 | Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | `cycles`, schematic |
-| Reference spur at 4.0 GHz | at most -35 dBc | -51.33 dBc | -51.48 dBc | -53.34 dBc | `cycles`, schematic |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 11.87 % | 3.29 % | 19.92 % | `cycles`, model and schematic |
-| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.54 µs | 1.54 µs | 1.54 µs | `model`, model |
-| Relock from standby to 5 ps | at most 500 ns | 266.8 ns | 300.7 ns | 188.4 ns | `model`, model |
-| Relock (stretch) | at most 250 ns | 266.8 ns | 300.7 ns | 188.4 ns | `model`, model |
-| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 9.08 MHz | 9.60 MHz | 10.23 MHz | `model`, model |
-| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 13.13 MHz | 13.59 MHz | 11.65 MHz | `model`, model |
-| Phase margin, smallest over N = 12 to 18 | at least 50° | 61.68° | 58.77° | 59.29° | `model`, model |
-| Loop gain apart from typical (project row) | at most 15 % | 1.22 % | 4.46 % | 13.47 % | `model`, model |
-| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.31 ps | – | `noise`, schematic, estimate |
-| Same (stretch) | at most 4 ps | – | 4.31 ps | – | `noise`, schematic, estimate |
+| Reference spur at 4.0 GHz | at most -35 dBc | -53.55 dBc | -52.06 dBc | -55.84 dBc | `cycles`, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 5.66 % | 13.29 % | 6.59 % | `cycles`, model and schematic |
+| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.538 µs | 1.538 µs | 1.538 µs | `model`, model |
+| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 304.8 ns | 424.5 ns | 209.5 ns | `model`, model |
+| Relock (stretch) | at most 250 ns | 304.8 ns | 424.5 ns | 209.5 ns | `model`, model |
+| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 8.66 MHz | 9.18 MHz | 9.86 MHz | `model`, model |
+| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 12.97 MHz | 13.43 MHz | 11.38 MHz | `model`, model |
+| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.55° | 56.60° | 55.61° | `model`, model |
+| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 5.75 % | 12.40 % | `model`, model |
+| Loop gain apart from its typical constant at tt (project row) | at most 1 % | 0.00 % | – | – | `model`, model |
+| Highest frequency, ss at -40 °C | at least 4.5 GHz | – | no figure, missed (ring stops at start-up) | – | `oscillator`, schematic |
+| Smallest band overlap, ss at -40 °C | at least 30 % | – | no figure, missed (ring stops at start-up) | – | `oscillator`, schematic |
+| Cold start, ss at -40 °C | at most 3 µs | – | ≥ 3.212 µs, missed (N = 18 never locks) | – | `model`, model |
+| Relock, ss at -40 °C | at most 500 ns | – | ≥ 600 ns, missed (N = 18 never locks) | – | `model`, model |
+| Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 9.13 MHz | – | `model`, model |
+| Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 13.09 MHz | – | `model`, model |
+| Phase margin, smallest, ss at -40 °C | at least 50° | – | 56.91° | – | `model`, model |
+| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.35 ps | – | `noise`, schematic, estimate |
+| Same (stretch) | at most 4 ps | – | 4.35 ps | – | `noise`, schematic, estimate |
 | Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.16 ps | – | `noise`, schematic, estimate |
 | Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 2.16 ps | 1.81 ps | 2.73 ps | `phases`, schematic, 40 seeds |
 | Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.744 % | 2.39 % | 1.30 % | `pump`, schematic |
@@ -70,14 +79,19 @@ carry none. A dash marks a row set at fewer corners.
 | Outputs unknown after reset | 0 | 0 | – | – | `logic`, Icarus reset test |
 | Controller setup slack, slow and fast, 5 % derate | at least 0 ns | 0.0377 ns | – | – | `flow`, routed layout |
 | Controller hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0252 ns | – | – | `flow`, routed layout |
-| Routing DRC and antenna violations | 0 | 0 | – | – | `flow`, routed layout |
+| Routing DRC markers, antenna nets, unrouted and open nets | 0 | 0 | – | – | `flow`, routed layout |
 
-The ring, bias, V-to-I and every other analog block run as transistors in the loop bench. It measures
-the band and VTUNE for 4.0 GHz at the corner, ramps the supply from 0 V, starts the reference 150 ps ahead
-of the third FB edge after the divider's release, and judges the last 16 reference cycles, each of which
-must hold exactly 16 PH0 edges (`doc/bringup.md`). The cycles bench does the same at every corner from
-the model's settled state, with a 30 ps reference step (`doc/cycles.md`). The model runs `durix_ctrl`
-itself through d_cosim and Icarus for the cold start and the wakes (`doc/model.md`).
+The ring, bias, V-to-I and every other analog block run as transistors in the loop bench. It measures the
+band and VTUNE for 4.0 GHz at the corner, ramps the supply from 0 V, times the first FB period after the
+divider's release and starts the reference 36 ps ahead of the third FB edge, so the loop starts at least
+30 ps off in phase, or the bench fails. It settles for 230 ns and judges the last 16 reference cycles by
+their largest absolute phase error, the static offset included, and each of them must hold exactly 16
+PH0 edges (`doc/bringup.md`). The cycles bench settles the model at every corner from a 150 ps step for
+800 ns and judges it the same way, then runs the transistors from the model's settled state with a 30 ps
+reference step (`doc/cycles.md`). Both read the phase error where REF and FB enter the PFD. The model runs
+`durix_ctrl` itself through d_cosim and Icarus for the cold start and the wakes, and times relock to the
+last time the absolute phase error exceeds 5 ps (`doc/model.md`). Its bandwidth and margin include the
+PFD's sampling delay of half a reference period.
 
 ![Lock transient](doc/plots/lock_transient_tt.png)
 
@@ -95,32 +109,26 @@ prescaler's MUX select inverted (aimed at `prescaler_div3`), the band search kee
 `bandwidth_high`), the controller's clock period written in ns in an SDC that is in ps (aimed at
 `flow_setup`) and the V-to-I's tuning legs left on as in band 0 (aimed at `bandwidth_high`). The last runs
 in release runs only (`release = true`), because its three model runs would lengthen CI's fault phase,
-which the other four fill. With it the model bench measures band ends that give few edges over more periods, and a
-loop that never locks is judged by its bounds, so the bench read 28.5, 27.6 and 26.6 MHz of bandwidth at
-tt, ss and ff on a patched copy of the 96-fin cells (`signoff sim`, model fitted to the schematic).
+which the other four fill. It has not been run on the model of this release.
 
-Every row is met. The phase spacing is met with 1440-fin starving devices in the ring stages
-(`doc/phases.md`), and the model's agreement with the transistors with those cells too, by 0.08 % at ff
-(`doc/cycles.md`). The stretch goals for relock (250 ns) and jitter (4 ps) are missed.
+Every row at tt, ss and ff is met. Four rows at ss and -40 °C are missed and stand in `signoff/pending`
+with their figures, so `signoff run` ends in `SIGNOFF OPEN`, which is not a sign-off. At that point the
+ring stops after four edges in the oscillator bench's start-up run, so the bench prints no range or
+overlap, and band 15 reaches 4.5 GHz only at the top of its window, so N = 18 ends its band search in
+cal_fail. The stretch goals for relock (250 ns) and jitter (4 ps) are missed.
 
 The margins with doubled wire loads are in `doc/margins.md` and the crossings of the corners in
-`doc/crossings.md`. Their misses stand in `signoff/pending` as open cases.
+`doc/crossings.md`. Their misses stand in `signoff/pending` as open cases, with the findings of the
+design review that are not mended yet.
 
-`.ci/run` was run whole on a clean clone of commit 7f46fe1, with an empty HOME, on an otherwise idle
-machine of 8 cores, from 20:02 to 21:37 on 2026-12-21, 95 minutes. Its spec phase took 4905 s and its
-fault phase, which caught all four planted faults, 753 s. Its last line was `SIGNOFF PASS durix: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Every bench
-starts at once, and every bench but the transistor loops runs at low priority, so the two loops (at tt,
-with the kit's and with doubled wire load) and the three cycles benches keep a core each
-(`doc/failures/ci_time.md`).
-An earlier whole run, of commit 6107ca0, took 98 minutes and also ended in `SIGNOFF PASS durix`, with
-the same figures. It still ran the ring_noise bench beside the noise bench, the model's closed-loop runs
-one after another and the flow on two threads. The commits after 7f46fe1 change documents, plots and the open list only.
-
-`signoff run signoff/durix.toml --release` was run once, on a clean clone of commit 1c590b2, from 06:15 to
-08:14 on 2026-12-21, on ring stages with 1920-fin starving devices. Its last line was `SIGNOFF FAIL durix
-(not signed off): 1 passed; failed: spec, faults`, because the model set LOL in lock at ss with those cells
-(relock 560 ns) and model_agreement read 22.1 % at ff. No `--release` run has been made on the cells of
-this release.
+`.ci/run` was run whole on a clean clone of commit bc663a3, with an empty HOME, on a machine of 8 cores,
+from 05:22:48 to 06:13:31 on 2026-12-22, 51 minutes. One of its eight cores ran the recorded `make
+loop-start150` at nice 19 throughout. Its spec phase took 2557 s and its fault phase, which caught all four
+planted faults, 466 s. Its last line was `SIGNOFF OPEN durix (not signed off): 1 passed; open: spec; not
+applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, with the four rows at ss and -40 °C as
+the only failures, each on the open list. In a clone with nothing beside it there is no `../shared/lock` to
+compare, so its lock check is not applicable; `signoff lock` in the working tree passes. No `--release`
+run has been made on this release.
 
 ## Running it
 
@@ -131,9 +139,10 @@ everything that failed is on the open list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Netlists the cells and runs the closed transistor loop at typical (`CORNER=ss` or `ff` for another corner), with the kit's and with doubled wire loads, printing the figures. Each run takes about 55 minutes of CPU time, 50 of them in the 164 ns transistor run. |
+| `make loop` | Netlists the cells and runs the closed transistor loop at typical (`CORNER=ss` or `ff` for another corner), with the kit's and with doubled wire loads, printing the figures. Each run takes about 35 minutes of CPU time on an idle machine, most of it in the 244 ns transistor run. |
 | `make loop-halfstep` | The same loop with its 2 ps maximum step halved, to show that its figures have converged. |
-| `make loop-wire2x` | The loop with doubled wire loads at ss and ff, the corners that CI leaves out, settling 250 ns (`WIRE2X_CORNERS=ff` for one corner). |
+| `make loop-start150` | The loop started 165 ps off in phase, settling for 360 ns, at `CORNER`. |
+| `make loop-wire2x` | The loop with doubled wire loads at ss and ff, the corners that CI leaves out, settling 300 ns (`WIRE2X_CORNERS=ff` for one corner). |
 | `make wire2x` | The oscillator and pfd benches with doubled wire loads at tt, ss and ff, into `build/signoff/wire2x` (`doc/margins.md`). It ends with an error while a row is missed there. |
 | `make oscillator-step` | The ring's frequency at its fastest point, band 15 at VMID + 0.13 V, at the 1 ps step of the oscillator bench and at 0.5 ps, at tt, ss and ff, to show that the tuning curves have converged. CI leaves it out. |
 | `make loop-wake` | The whole transistor loop at `CORNER` from lock through standby and wake, with the controller's release sequence. It prints the first FB edge after the release and the phase error of the first pairs (`doc/bringup.md`). |

@@ -90,8 +90,17 @@ apart. A run with a 48 ps lead at tt (`signoff sim signoff/durix.toml loop --cor
 schematic) started 48.1 ps off, undershot to -6.4 ps near 100 ns and held within 3.92 ps, with the error
 still decaying from -3.9 to -2.3 ps over the hold window. With doubled wire load it started 46.3 ps off
 and held within 3.22 ps. Each took about 1990 s of ngspice CPU time. The lead was then cut to 36 ps so that
-the tail is smaller at the same settling time. `make loop-start150` runs the same bench with a 165 ps lead
-and 360 ns of settling at `CORNER`.
+the tail is smaller at the same settling time. In the CI run of commit bc663a3 the loop started 36.1 ps
+off, undershot to -4.7 ps near 104 ns and held within 3.14 ps, with a mean of -2.50 ps over the window and
+the error still easing from -3.1 to -1.9 ps, with exactly 16 PH0 edges in every period of the window and
+LATE low. With doubled wire load it started 34.3 ps off and held within 2.58 ps. The transistor runs took
+1995 and 1980 s of ngspice CPU time.
+
+`make loop-start150` runs the same bench with a 165 ps lead and 360 ns of settling at `CORNER`. Its run at
+tt on commit bc663a3 (schematic, 2026-12-22) started 165.0 ps off, undershot to -23.5 ps at 88 ns, stayed
+within 5 ps from 228 ns on and held within 2.26 ps over the last 16 reference cycles, with a mean of
+-1.87 ps, exactly 16 PH0 edges in every period of the window and 5.25 mW. Its transistor run took 3055 s
+of ngspice CPU time at low priority beside a CI run.
 
 ## Wake from standby on transistors
 

@@ -14,6 +14,12 @@ corners never show. Each block's shortest bench is meant to run once at every cr
 | C | ss | 125 °C | 0.665 V | 0.8 | `--corner ss --at rscale=0.8 --at cscale=0.8` |
 | D | ff | -40 °C | 0.735 V | 1.2 | `--corner ff --at rscale=1.2 --at cscale=1.2` |
 
+Crossing A now also has rows of its own, which `signoff run` judges in CI: the oscillator bench's range
+and overlap, and the model bench's cold start, relock, bandwidth and margin, at ss and -40 °C. Four of them
+fail and stand in `signoff/pending` with their figures (README, Results). The runs below were made before
+the model's relock rule, forced time points and the 8 kohm and 12 pF filter of this release, and the loop
+figures among them were not made again on that model.
+
 ## Running the crossings
 
 `make crossings` runs the pump, pfd, prescaler, oscillator and model benches at A to D, one simulation

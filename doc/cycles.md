@@ -12,8 +12,10 @@ compared. The bench judges four rows: `lock_corners` from the model, and `lock_c
 
 Every run is at N = 16 and 4.0 GHz. The divider is released 4 ns after VDD ramps from 0 V, and the
 reference starts from the second FB edge after the release, as in the `loop` bench, so that its first
-rising edge meets the third FB edge at a chosen phase. The pump is enabled a quarter period before that
-edge.
+rising edge comes a chosen lead before the second FB edge plus one reference period. Unlike the loop bench
+it does not time the first FB period, because on transistors that period runs fast from the supply
+ramp's kick on VTUNE, and a start timed from it lands 10 to 20 ps further from lock. The pump is enabled a
+quarter period before that edge.
 
 1. The blocks are measured on transistors at the corner and the model is fitted. Every band is measured at
    VMID, and the band nearest 4.0 GHz is also measured at its estimated lock point and at the window ends.
@@ -30,6 +32,8 @@ edge.
    written every 10 ps, and the filter voltages are taken from them just before the last reference edge.
 3. The model runs 8 reference cycles from that state, then a reference advanced by 30 ps while REFCLK is
    high, then 16 more cycles. Its halving time is printed as `model_locked_halving_ns` and judges nothing.
+   This and every later model run also read REF and FB at the PFD's inputs at 0.25 ps steps, so that the
+   model's phase error means what the transistors' does (`doc/attempts/model_agreement_4.md`).
 4. The transistor deck (`durix_pll` with every block, as the `loop` bench builds it) runs the same cycles,
    with the filter's three nodes set by `.ic` to the model's settled state and a 2 ps maximum step. Its
    REFCLK starts 10 ps earlier than the model's, because the transistors' REF is taken after the reference
@@ -84,8 +88,31 @@ part of CI.
 
 ## Results
 
-The CI run of commit dbe972f, on the 1440-fin starving devices of this release, gave these figures (model
-and schematic):
+The CI run of commit bc663a3, on the 1440-fin starving devices and the 8 kohm and 12 pF filter of this
+release, gave these figures (model and schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lock band, lock point, Kvco | 10, VMID - 0.0049 V, 3.724 GHz/V | 12, VMID + 0.0369 V, 2.830 GHz/V | 6, VMID - 0.0195 V, 4.045 GHz/V |
+| `settle_hold_ps` | 1.03 ps | 2.38 ps | 0.27 ps |
+| `settle_offset_ps` | -1.01 ps | -2.16 ps | -0.23 ps |
+| `cycle_errors` | 0 | 0 | 0 |
+| `ref_spur_dbc` | -53.55 dBc | -52.06 dBc | -55.84 dBc |
+| Halving time, model from its own lock | 15.53 ns | 17.02 ns | 15.73 ns |
+| First phase error, transistors | -8.76 ps | -12.16 ps | -5.40 ps |
+| Halving time, model from the transistors' state | 19.77 ns | 23.76 ns | 18.46 ns |
+| Halving time, transistors | 20.96 ns | 27.40 ns | 17.32 ns |
+| `agreement_pct` | 5.66 % | 13.29 % | 6.59 % |
+| CPU time of the bench (transistor cycles) | 1356 s (990 s) | 1304 s (905 s) | 1380 s (993 s) |
+
+The settled offsets are the model's phase offset of PFD and pump (-1.03, -2.07 and -0.23 ps from the
+blocks at tt, ss and ff) with at most 0.1 ps of tail left over the hold window. The transistors start a few
+picoseconds off their lock, because the supply ramp's kick on VTUNE leaves C1 a little high, and the
+model is started from the transistors' own state at their pump enable for the comparison.
+
+The tables below are from earlier releases. The first is the CI run of commit dbe972f on the 1440-fin
+starving devices and the 9 kohm and 10 pF filter, whose `settle_hold_ps` was a deviation from the mean and
+whose model step runs were read at REFCLK's source.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

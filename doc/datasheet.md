@@ -28,7 +28,7 @@ Dual-Mode Frequency Synthesizer for GSM and Wideband CDMA in 0.5 µm CMOS", Sect
 | pfd | Tri-state phase-frequency detector with a delayed reset, held clear while the pump is off |
 | late_sampler | Flip-flop that samples UP or DN about 200 ps after REF and raises LATE on a phase error past the lock window |
 | charge_pump | Current-steering pump, ICP x 1.5 µA, with a dummy branch held at VCTRL by a unity-gain amplifier |
-| loop_filter | R1 9 kΩ with C1 10 pF, C2 0.25 pF, R3 3 kΩ with C3 0.3 pF, and a clamp of VTUNE to VMID while HOLD |
+| loop_filter | R1 8 kΩ with C1 12 pF, C2 0.25 pF, R3 3 kΩ with C3 0.3 pF, and a clamp of VTUNE to VMID while HOLD |
 | vtoi | Differential V-to-I around VMID whose tuning legs follow the band, so that Kvco is similar in every band |
 | ring | Four current-starved pseudo-differential stages with a 15-step thermometer capacitor bank on each node |
 | phase_buffer | Gated inverter chain per phase, held low while PH_EN is low |
@@ -139,9 +139,10 @@ cold-start path instead.
 
 ## Performance
 
-Every figure below is the one that the run of `.ci/run` on a clean clone of commit 7f46fe1 printed
-(2026-12-21, on a machine of 8 cores). The figures are at tt (0.70 V, 25 °C), ss
-(0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %). The margin is the distance to
+Every figure below is the one that the run of `.ci/run` on a clean clone of commit bc663a3 printed
+(2026-12-22, on a machine of 8 cores). The figures are at tt (0.70 V, 25 °C), ss
+(0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), and at ss with the chip at
+-40 °C where the row says so. The margin is the distance to
 the limit at the worst corner. The analog blocks are schematics with the kit's wire load on every local
 net, since nothing analog is drawn. Figures marked model come from the behavioural model fitted at the
 same corner to the blocks' own benches, and jitter figures are estimates from device noise and simulated
@@ -152,30 +153,38 @@ sensitivities, with BSIM-CMG's default flicker coefficients because the kit's mo
 | Output range, lowest frequency | at most 3.0 GHz | 1.21 GHz | 0.92 GHz | 1.80 GHz | 1.20 GHz | oscillator bench, schematic |
 | Output range, highest frequency | at least 4.5 GHz | 5.81 GHz | 5.08 GHz | 6.91 GHz | 0.584 GHz | oscillator bench, schematic |
 | Smallest overlap of adjacent bands | at least 30 % | 62.69 % | 45.02 % | 68.22 % | 15.02 % | oscillator bench, schematic |
-| Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | exact | prescaler bench, schematic |
-| Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | exact | prescaler bench, schematic |
-| Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | exact | prescaler bench, schematic |
-| Prescaler ratio in /4, doubled wire load | 3.99 to 4.01 | 4 | 4 | 4 | exact | prescaler bench, schematic |
-| Prescaler fmax (stretch) | at least 5.4 GHz | ≥ 20 GHz | ≥ 20 GHz | ≥ 20 GHz | ≥ 14.6 GHz | prescaler bench, schematic |
+| Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | exact | prescaler bench, schematic, every period |
+| Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | exact | prescaler bench, schematic, every period |
+| Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | exact | prescaler bench, schematic, every period |
+| Prescaler ratio in /4, doubled wire load | 3.99 to 4.01 | 4 | 4 | 4 | exact | prescaler bench, schematic, every period |
+| Prescaler fmax (stretch) | at least 5.4 GHz | ≥ 20 GHz | ≥ 20 GHz | ≥ 20 GHz | ≥ 14.6 GHz | prescaler bench, schematic; 20 GHz is the top of its search |
 | Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | 10.48 GHz | prescaler bench, schematic |
 | Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | met | divider bench, schematic |
 | Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | met | divider bench, schematic |
-| Transistor loop hold error at 4.0 GHz | at most 5 ps | 4.27 ps | – | – | 0.734 ps | loop bench, schematic |
-| Same, doubled wire load | at most 5 ps | 3.82 ps | – | – | 1.18 ps | loop bench, schematic |
+| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 3.14 ps | – | – | 1.86 ps | loop bench, schematic |
+| Same, doubled wire load | at most 5 ps | 2.58 ps | – | – | 2.42 ps | loop bench, schematic |
 | Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.25 mW | – | – | 7.75 mW | loop bench, schematic |
-| Behavioural settling hold error | at most 5 ps | 1.19 ps | 1.07 ps | 0.959 ps | 3.81 ps | cycles bench, model |
+| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.03 ps | 2.38 ps | 0.272 ps | 2.63 ps | cycles bench, model |
 | Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | met | cycles bench, schematic |
-| Reference spur at 4.0 GHz | at most -35 dBc | -51.33 dBc | -51.48 dBc | -53.34 dBc | 16.33 dB | cycles bench, schematic |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 11.87 % | 3.29 % | 19.92 % | 0.0758 % | cycles bench, model and schematic |
-| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.54 µs | 1.54 µs | 1.54 µs | 1.46 µs | model bench, model |
-| Relock from standby to 5 ps | at most 500 ns | 266.8 ns | 300.7 ns | 188.4 ns | 199.3 ns | model bench, model |
-| Relock (stretch) | at most 250 ns | 266.8 ns | 300.7 ns | 188.4 ns | unmet by 50.67 ns | model bench, model |
-| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 9.08 MHz | 9.60 MHz | 10.23 MHz | 3.08 MHz | model bench, model |
-| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 13.13 MHz | 13.59 MHz | 11.65 MHz | 1.41 MHz | model bench, model |
-| Phase margin, smallest over N = 12 to 18 | at least 50° | 61.68° | 58.77° | 59.29° | 8.77° | model bench, model |
-| Loop gain apart from typical (project row) | at most 15 % | 1.22 % | 4.46 % | 13.47 % | 1.53 % | model bench, model |
-| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.31 ps | – | 0.687 ps | noise bench, schematic, estimate |
-| Same (stretch) | at most 4 ps | – | 4.31 ps | – | unmet by 0.313 ps | noise bench, schematic, estimate |
+| Reference spur at 4.0 GHz | at most -35 dBc | -53.55 dBc | -52.06 dBc | -55.84 dBc | 17.06 dB | cycles bench, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 5.66 % | 13.29 % | 6.59 % | 6.71 % | cycles bench, model and schematic |
+| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.538 µs | 1.538 µs | 1.538 µs | 1.46 µs | model bench, model |
+| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 304.8 ns | 424.5 ns | 209.5 ns | 75.5 ns | model bench, model |
+| Relock (stretch) | at most 250 ns | 304.8 ns | 424.5 ns | 209.5 ns | unmet by 174.5 ns | model bench, model |
+| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 8.66 MHz | 9.18 MHz | 9.86 MHz | 2.66 MHz | model bench, model |
+| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 12.97 MHz | 13.43 MHz | 11.38 MHz | 1.57 MHz | model bench, model |
+| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.55° | 56.60° | 55.61° | 5.61° | model bench, model |
+| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 5.75 % | 12.40 % | 2.60 % | model bench, model |
+| Loop gain apart from its typical constant at tt (project row) | at most 1 % | 0.00 % | – | – | 1.00 % | model bench, model |
+| Highest frequency, ss at -40 °C | at least 4.5 GHz | – | no figure, missed (ring stops at start-up) | – | missed | oscillator bench, schematic |
+| Smallest band overlap, ss at -40 °C | at least 30 % | – | no figure, missed (ring stops at start-up) | – | missed | oscillator bench, schematic |
+| Cold start, ss at -40 °C | at most 3 µs | – | ≥ 3.212 µs, missed (N = 18 never locks) | – | missed | model bench, model |
+| Relock, ss at -40 °C | at most 500 ns | – | ≥ 600 ns, missed (N = 18 never locks) | – | missed | model bench, model |
+| Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 9.13 MHz | – | 3.13 MHz | model bench, model |
+| Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 13.09 MHz | – | 1.91 MHz | model bench, model |
+| Phase margin, smallest, ss at -40 °C | at least 50° | – | 56.91° | – | 6.91° | model bench, model |
+| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.35 ps | – | 0.653 ps | noise bench, schematic, estimate |
+| Same (stretch) | at most 4 ps | – | 4.35 ps | – | unmet by 0.347 ps | noise bench, schematic, estimate |
 | Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.16 ps | – | 0.339 ps | noise bench, schematic, estimate |
 | Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 2.16 ps | 1.81 ps | 2.73 ps | 0.269 ps | phases bench, schematic, 40 seeds |
 | Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.744 % | 2.39 % | 1.30 % | 2.61 % | pump bench, schematic |
@@ -189,29 +198,30 @@ sensitivities, with BSIM-CMG's default flicker coefficients because the kit's mo
 | Outputs unknown after reset | 0 | 0 | – | – | met | logic bench, Icarus reset test |
 | Controller setup slack, slow and fast, 5 % derate | at least 0 ns | 0.0377 ns | – | – | 0.0377 ns | flow bench, routed layout |
 | Controller hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0252 ns | – | – | 0.0252 ns | flow bench, routed layout |
-| Routing DRC and antenna violations | 0 | 0 | – | – | met | flow bench, routed layout |
+| Routing DRC markers, antenna nets, unrouted and open nets | 0 | 0 | – | – | met | flow bench, routed layout |
 
 ## Jitter by source
 
 The noise bench estimates the integrated jitter at ss and 4.0 GHz, from 10 kHz to 125 MHz, by shaping
-each block's noise with the fitted closed loop (13.7 MHz bandwidth and 54.2° margin at N = 16 there).
+each block's noise with the fitted closed loop (12.2 MHz bandwidth and 57.7° margin at N = 16 there).
 These are estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker
-coefficients, from the noise bench in the CI run of commit 7f46fe1.
+coefficients, from the noise bench in the CI run of commit bc663a3.
 
 | Source | Jitter at ss | Budget |
 |---|---|---|
-| Ring (stages, band banks, V-to-I) | 2.93 ps | 3.5 ps |
-| Bias (2.62 ps through the V-to-I, 0.53 ps through the pump) | 2.67 ps | 1.5 ps with the pump |
-| Charge pump | 1.37 ps | (with the bias) |
+| Ring (stages, band banks, V-to-I) | 2.98 ps | 3.5 ps |
+| Bias (2.67 ps through the V-to-I, 0.49 ps through the pump) | 2.71 ps | 1.5 ps with the pump |
+| Charge pump | 1.28 ps | (with the bias) |
 | Filter resistors R1 and R3 | 0.95 ps | 1.2 ps |
-| Reference buffer | 0.04 ps | 1.5 ps with the PFD |
-| PFD | 0.29 ps | (with the reference buffer) |
-| Divider | 0.13 ps | 1.0 ps |
-| Total | 4.31 ps | 5 ps (stretch 4 ps) |
+| Reference buffer | 0.03 ps | 1.5 ps with the PFD |
+| PFD | 0.27 ps | (with the reference buffer) |
+| Divider | 0.12 ps | 1.0 ps |
+| Total | 4.35 ps | 5 ps (stretch 4 ps) |
 
 The bias and the pump together exceed their share of the budget, mostly through the V-to-I's 8640-fin
 starving references, which sit near weak inversion, and the VMID divider's resistors. The total meets the
-limit but not the stretch goal. The phase buffers and the reference source's own noise are not included.
+limit but not the stretch goal. The phase buffers, the tap buffers and the reference source's own noise
+are not included, and the bias's two paths are summed as if they were uncorrelated.
 
 ![Phase noise by source](plots/phase_noise_ss.png)
 
@@ -224,15 +234,18 @@ limit but not the stretch goal. The phase buffers and the reference source's own
 The tuning curves are the oscillator bench at tt and the lock transient the loop bench at tt, both from
 the run above. The V-to-I's tuning current is the same in bands 6 to 15, so Kvco follows the output
 frequency and the loop gain holds over corners. With the pump code equal to N, the bandwidth then grows
-from N = 12 to N = 18 (9.1 to 13.1 MHz at tt).
+from N = 12 to N = 18 (8.7 to 13.0 MHz at tt), with the PFD's sampling delay counted.
 
 ## Standby
 
 In standby the filter keeps its charge, and only the pump's and the HOLD gate's leakage move it. The
-controller does not refresh the filter, so relock holds only up to a certain standby. The table gives the
-longest standby after which the model relocked within each limit at N = 12, from the leakage that the
-model fitted at each corner (`standby` and `model` benches, model). Standbys were tried in steps of about
-three, so the true limit lies between the figure and the next step, which is given too.
+controller does not refresh the filter, so relock holds only up to a certain standby. After the model
+bench's 10 µs of standby the worst relock was 304.8 ns at tt, 424.5 ns at ss and 209.5 ns at ff (CI run
+above, model). The table gives the longest standby after which the model relocked within each limit at
+N = 12, from the leakage that the model fitted at each corner (`standby` bench, model). It comes from runs
+of an earlier release, before the 8 kohm and 12 pF filter, the absolute relock rule and the model's
+forced time points, and the `standby` bench has not been run on this release. Standbys were tried in steps
+of about three, so the true limit lies between the figure and the next step, which is given too.
 
 | Standby, relock within | tt | ss | ff |
 |---|---|---|---|
@@ -246,9 +259,9 @@ After a longer standby, write recal with mode 1, which takes the cold-start path
 Nothing analog is drawn, so every analog figure carries an estimated wire load of 0.15 fF on each local
 net. Doubling it shows how much room the design leaves for real parasitics. The prescaler rows and the
 loop at tt run with doubled wire load in CI (table above). The oscillator figures come from its bench at
-wire = 3e-16 on commit d5f1eda, the PFD figures from `make wire2x` and the loop at ss and ff from
-`make loop-wire2x`, the last two on the 96-fin starving devices of an earlier release (the PFD's cells
-are unchanged since). `doc/margins.md` gives all of them with their runs.
+wire = 3e-16 on commit d5f1eda, the PFD figures from `make wire2x` on the 96-fin starving devices of an
+earlier release (the PFD's cells are unchanged since), and the loop at ss and ff from `make loop-wire2x` on
+this release, with a 48 ps lead and 300 ns of settling. `doc/margins.md` gives all of them with their runs.
 
 | Row | Limit | Kit load, worst corner | Doubled load, worst corner | Run |
 |---|---|---|---|---|
@@ -258,17 +271,16 @@ are unchanged since). `doc/margins.md` gives all of them with their runs.
 | Prescaler fmax (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz (ss) | CI |
 | PFD reset pulse | at most 50 ps | 49.12 ps (ss) | 58.94 ps (ss), missed | `make wire2x` |
 | LATE wrong at ±100 and ±400 ps | 0 | 0 | 1 (ss), missed | `make wire2x` |
-| Hold error | at most 5 ps | see Performance (tt) | 5.20 ps (ss), 13.47 ps (ff) | `make loop-wire2x`, 150 ns, 96-fin cells |
-| Power | at most 13 mW | see Performance (tt) | 6.36 mW (ff) | `make loop-wire2x`, 96-fin cells |
+| Hold error | at most 5 ps | 3.14 ps (tt) | 3.50 ps (ss), 0.41 ps (ff), 2.58 ps (tt) | `make loop-wire2x`, CI at tt |
+| Power | at most 13 mW | 5.25 mW (tt) | 6.73 mW (ff) | `make loop-wire2x` |
 
 With doubled wire load you lose the top of the range at ss (N = 18 can't lock there), and the PFD's reset
-pulse and LATE delay at ss leave their windows. The hold errors at ss and ff come from runs that end
-inside the slow tail of the filter zero, and the fitted linear loop reads 4.1 and 9.2 ps over the same
-windows, so they measure the bench's window more than a lost margin.
+pulse and LATE delay at ss leave their windows. The loop still holds within 5 ps at every corner.
 
 ## Crossings
 
-The corners pair slow devices with hot and a low supply. `make crossings` also runs the block benches at
+The corners pair slow devices with hot and a low supply. The rows at ss and -40 °C (crossing A below) now
+run in CI, and four of them are missed (table above). `make crossings` also runs the block benches at
 ss and -40 °C (A), ff at 125 °C and 0.665 V (B), and ss and ff with R and C moved against the process (C
 and D), and `doc/crossings.md` gives every figure with its run.
 The pump, PFD and prescaler meet every row at each crossing where they ran, and the HOLD clamp settles to
@@ -300,9 +312,9 @@ These come from the flow's own reports of the run in `doc/flow.md`.
 
 | Row | Figure | Reason |
 |---|---|---|
-| Jitter (stretch) | 4.31 ps at ss, against 4 ps | The bias's share grew with the 8640-fin starving references that the phase spacing needs. |
-| Relock (stretch) | 267 ns at tt, 301 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period. |
-| 4.5 GHz at ss and -40 °C | band 15 reaches 4.515 GHz at the window's top, and N = 18 ends in cal_fail | The bias's current falls with temperature and starves the ring (`doc/crossings.md`). |
+| Jitter (stretch) | 4.35 ps at ss, against 4 ps | The bias's share grew with the 8640-fin starving references that the phase spacing needs. |
+| Relock (stretch) | 305 ns at tt, 424 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period, and relock is timed to the last time the absolute phase error exceeds 5 ps. |
+| Range and overlap at ss and -40 °C | no figure: the ring stops after 4 PH0 edges of a 2 ns supply ramp in the oscillator bench | Not found; the bias's start-up over temperature is open. |
+| Cold start and relock at ss and -40 °C | at least 3.212 µs and 600 ns, because N = 18 ends its band search in cal_fail | The bias's current falls with temperature and starves the ring, so band 15 reaches 4.5 GHz only at the top of its window (`doc/crossings.md`). |
 | Doubled wire load at ss | 4.337 GHz top of range, 58.94 ps PFD reset pulse | The top bands and the PFD's delays have too little margin for twice the kit's wire load (`doc/margins.md`). |
-| Ring start-up at ss and -40 °C | 4 PH0 edges after a 2 ns supply ramp in the oscillator bench | Not found; the bench failed at that crossing (`doc/crossings.md`). |
-| Loop gain at ff with R and C at +20 % | 18.67 % from typical, against 15 % | Not mended (`doc/crossings.md`). |
+| Loop gain at ff with R and C at +20 % | 18.67 % from typical, against 15 %, on the 9 kohm and 10 pF filter | Not mended and not run again on this release (`doc/crossings.md`). |

@@ -91,25 +91,28 @@ The bench also checks that the controller set pump code N at LOCK.
 
 ## Results
 
-Every figure below is the model's, fitted to the schematic by the model bench at that corner
-(`signoff sim signoff/durix.toml model --corner CORNER`). CPU time is that of every simulation the bench ran.
+Every figure below is the model's, fitted to the schematic by the model bench in the CI run of commit
+bc663a3 at that corner. CPU time is that of every simulation the bench ran.
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Cold start, worst of N = 12, 16, 18 | at most 3 µs | 1.666 µs (N = 12) | 1.538 µs | 1.698 µs (N = 16) |
-| Relock, worst of N = 12, 16, 18 and four phases | at most 500 ns | 235.2 ns | 317.6 ns | 156.3 ns |
-| Worst relock at | | N = 12, turned 0.25 | N = 12, turned 0 | N = 12, turned 0.25 |
-| Bandwidth, smallest | at least 6 MHz | 12.67 MHz | 9.06 MHz | 16.47 MHz |
-| Bandwidth, largest | at most 15 MHz | 13.39 MHz | 9.92 MHz | 19.06 MHz (unmet) |
-| Phase margin, smallest | at least 50° | 61.35° | 60.94° | 61.81° |
-| Loop gain apart from typical | at most 15 % | 0.13 % | 24.0 % (unmet) | 38.0 % (unmet) |
-| LATE lag and lead chains (schematic) | | 312.3, 204.2 ps | 433.1, 285.4 ps | 232.7, 151.2 ps |
-| Oscillator points | | 32 | 30 | 30 |
-| Bench CPU time | | 699 s | 754 s | 747 s |
+| Figure | Limit | tt | ss | ff | ss, -40 °C |
+|---|---|---|---|---|---|
+| Cold start, worst of N = 12, 16, 18 | at most 3 µs | 1.538 µs | 1.538 µs | 1.538 µs | at least 3.212 µs (N = 18 never locks) |
+| Relock, worst of N = 12, 16, 18 and four phases | at most 500 ns | 304.8 ns | 424.5 ns | 209.5 ns | at least 600 ns (N = 18) |
+| Worst relock at | | N = 12, turned 0 | N = 12, turned 0 | N = 12, turned 0 | N = 18 |
+| Bandwidth, smallest | at least 6 MHz | 8.66 MHz | 9.18 MHz | 9.86 MHz | 9.13 MHz |
+| Bandwidth, largest | at most 15 MHz | 12.97 MHz | 13.43 MHz | 11.38 MHz | 13.09 MHz |
+| Phase margin, smallest | at least 50° | 58.55° | 56.60° | 55.61° | 56.91° |
+| Loop gain, Icp x R1 x Kvco at N = 16 | | 711.55 MHz | 752.49 MHz | 623.34 MHz | 745.02 MHz |
+| Loop gain apart from typical | at most 15 % | 0.00 % | 5.75 % | 12.40 % | |
+| Phase offset of PFD and pump (schematic) | | -1.03 ps | -2.07 ps | -0.23 ps | -2.91 ps |
+| Oscillator points | | 36 | 32 | 32 | 26 |
+| Bench CPU time | | 614 s | 639 s | 614 s | 684 s |
 
-The cold starts at ss took 1.538 µs at every N. The relock stretch goal of 250 ns is met at tt and ff and
-missed at ss. Of each bench's CPU time, the three closed-loop runs took 340 s at tt, 376 s at ss and 308 s
-at ff, and the oscillator points 217, 228 and 263 s.
+Turning the ring by 0 of a period now puts its first FB edge nearly a whole VCO period late (338.9 ps at
+N = 12 and tt), since the logic's longer output delay moves the release past a ring edge, so the four
+wakes span from about a quarter of a period to a whole one. The worst relock is that from a whole period at
+every corner. At ss and -40 °C N = 12 and 16 lock in 1.666 and 1.518 µs and relock within 456.0 and
+404.0 ns. The relock stretch goal of 250 ns is met at ff and missed at tt and ss.
 
 ## Longest standby
 

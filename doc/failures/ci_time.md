@@ -106,3 +106,34 @@ priority with 1517 to 1538 s of CPU each, ended last, 82 minutes in.
 
 The prescaler bench prints no CPU time. The sum of the other figures, with 300 s for each loop's preset, is
 about 33 500 s, or 70 minutes of the eight cores.
+
+## The run of commit bc663a3
+
+The loop bench now settles for 230 ns after the reference starts (244 ns of transistor time against
+164 ns), so that its hold window lies past the tail of the filter's zero, and the model bench adds forced
+time points around the reference edges. The whole `.ci/run` of commit bc663a3 ran on a clean clone with an
+empty HOME on a machine of 8 cores from 05:22:48 to 06:13:31 on 2026-12-22, 51 minutes, and printed
+`SIGNOFF OPEN durix (not signed off)`, with the four rows at ss and -40 °C on the open list as its only
+failures. One core also ran `make loop-start150` at nice 19 for the whole run. Its spec phase took 2557 s
+and its fault phase 466 s. The loops ended 36 minutes in and the divider benches, last again, 42 minutes
+in. Every bench's CPU time was about half of that in the run of commit 7f46fe1, the loops' too, although
+the loop now simulates 49 % more time. Both ran on machines of 8 cores, and what made the difference was
+not traced, so a run on another host can take twice as long.
+
+| Bench | CPU time in that run |
+|---|---|
+| loop, tt, kit and doubled wire load | 1995 s and 1980 s of ngspice CPU in the transistor run, plus the preset |
+| cycles, tt, ss, ff | 1356 s, 1304 s, 1380 s |
+| divider, tt, ss, ff | 676 s, 681 s, 649 s |
+| model, tt, ss, ff, ss at -40 °C | 614 s, 639 s, 614 s, 684 s |
+| flow | 612 s (346 s on the clock) |
+| noise, ss | 518 s |
+| phases, tt, ss, ff | 481 s, 449 s, 496 s |
+| oscillator, tt, ss, ff | 456 s, 483 s, 475 s, and the run at ss and -40 °C, which stops |
+| pfd, tt, ss, ff | 124 s, 127 s, 123 s |
+| pump, tt, ss, ff | 72 s, 70 s, 72 s |
+| logic | 7 s |
+
+The prescaler benches, the loop's preset and the failing oscillator run at ss and -40 °C print no CPU
+time. The sum of the others is about 17 100 s (285 CPU-minutes) before the faults, over the 240
+CPU-minutes that CI aims at with them. The longest bench is the loop at tt, about 35 minutes of CPU.
