@@ -169,13 +169,19 @@ def run_model(fit, band, start, lead_ps, jump, stop, stem, step=model.MODEL_STEP
 
 
 def edges_of(data, vdd, ref, fb, enable, count=None):
-    """REF edges after the pump enable (the first count of them), and the phase error at each."""
+    """REF edges after the pump enable (the first count of them), and the phase error at each, from the
+    mid-supply crossings of the named vectors."""
     time = data["time"]
-    enabled = measure.crossings(time, data[enable], vdd / 2, "rise")
+    return after_enable(measure.crossings(time, data[ref], vdd / 2, "rise"),
+                        measure.crossings(time, data[fb], vdd / 2, "rise"),
+                        measure.crossings(time, data[enable], vdd / 2, "rise"), count)
+
+
+def after_enable(ref_edges, fb_edges, enabled, count=None):
+    """REF edges after the single pump enable and within FB's span (the first count of them), and the
+    phase error at each."""
     if enabled.size != 1:
         raise sim.SimulationError(f"the pump was enabled {enabled.size} times")
-    ref_edges = measure.crossings(time, data[ref], vdd / 2, "rise")
-    fb_edges = measure.crossings(time, data[fb], vdd / 2, "rise")
     ref_edges = ref_edges[(ref_edges > enabled[0]) & (ref_edges < fb_edges[-1] + REF_PERIOD / 2)]
     if count is not None:
         if ref_edges.size < count:
@@ -226,23 +232,16 @@ def model_step(fit, band, start, lead_ps, jump, stop, stem):
     REF and FB are read where they enter the model's PFD, as the transistors' are at theirs, so that the
     first errors that the bench matches mean the same in both runs."""
     run_model(fit, band, start, lead_ps, jump, stop, stem, SETTLE_STEP, SETTLE_PRINT, PFD_NODES)
-    ref, errors, enabled = pfd_edges(stem)
-    if errors.size < EDGES:
-        raise sim.SimulationError(f"{stem}: {errors.size} reference edges after the pump enable, fewer than {EDGES}")
-    return ref[:EDGES], errors[:EDGES], enabled
+    return pfd_edges(stem, EDGES)
 
 
-def pfd_edges(stem):
-    """REF edges after the pump enable, the phase error at each, and the enable time, from the digital
-    edges of REF and FB at the model's PFD inputs that a run wrote to STEM.vcd."""
+def pfd_edges(stem, count=None):
+    """REF edges after the pump enable (the first count of them), the phase error at each, and the enable
+    time, from the digital edges of REF and FB at the model's PFD inputs that a run wrote to STEM.vcd."""
     events = sim.read_vcd(sim.folder() / f"{stem}.vcd", PFD_NODES)
     enabled = sim.rises(events["pump_en"])
-    if enabled.size != 1:
-        raise sim.SimulationError(f"the model's pump was enabled {enabled.size} times")
-    fb = sim.rises(events["fb"])
-    ref = sim.rises(events["ref"])
-    ref = ref[(ref > enabled[0]) & (ref < fb[-1] + REF_PERIOD / 2)]
-    return ref, measure.phase_error(ref, fb), float(enabled[0])
+    ref, errors = after_enable(sim.rises(events["ref"]), sim.rises(events["fb"]), enabled, count)
+    return ref, errors, float(enabled[0])
 
 
 def transistor_state(data, vdd):

@@ -759,7 +759,7 @@ def last_exceedance(times, errors, limit):
 
 
 def wake_errors(ref, fb, release, stop, hold=HOLD_CYCLES):
-    """(REF edges, phase errors, settled offset, first phase error) from the first FB edge after release up to stop.
+    """(REF edges, phase errors, first phase error) from the first FB edge after release up to stop.
 
     The edges and errors start after the last cycle slip, and the first phase error is that of the first
     REF edge, slip or not.
@@ -776,7 +776,7 @@ def wake_errors(ref, fb, release, stop, hold=HOLD_CYCLES):
     if edges.size < hold:
         raise SlipError(f"{edges.size} REF edges after the last cycle slip, fewer than {hold}", first)
     errors = measure.phase_error(edges, fb)
-    return edges, errors, float(np.mean(errors[-hold:])), first
+    return edges, errors, first
 
 
 class SlipError(FitError):
@@ -804,7 +804,7 @@ def wake_relock(ref, fb, wake, stop, hold=HOLD_CYCLES):
     bound, with settled False.
     """
     try:
-        edges, errors, _, first = wake_errors(ref, fb, wake, stop, hold)
+        edges, errors, first = wake_errors(ref, fb, wake, stop, hold)
     except SlipError as slip:
         return float(stop - wake), slip.first, False
     outside = np.flatnonzero(np.abs(errors) > PHASE_LIMIT)
