@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-start150 loop-wire2x loop-wake wire2x oscillator-step model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep crossings hold-clamp clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-start150 loop-wire2x loop-wake wire2x oscillator-step oscillator-halfstep model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep crossings divider-halfstep prescaler-halfstep noise-halfstep pfd-halfstep pump-halfstep hold-clamp clean
 
 all: netlists model logic
 
@@ -85,13 +85,33 @@ wire2x: netlists
 oscillator-step: netlists
 	signoff sim signoff/durix.toml oscillator_step --corner tt,ss,ff -j 1 --out build/signoff/oscillator-step
 
+# Oscillator bench at half its 2 ps maximum time step, at every corner (not in CI)
+oscillator-halfstep: netlists
+	DURIX_OSCILLATOR_STEP=1e-12 signoff sim signoff/durix.toml oscillator --corner tt,ss,ff -j 1 --out build/signoff/oscillator-halfstep
+
 # Whole loop from lock through standby and wake, with the controller's release sequence
 loop-wake: netlists
 	signoff sim signoff/durix.toml loop_wake --corner $(CORNER)
 
-# Model bench with the model's maximum time step halved
+# Model bench with the closed-loop model's maximum time step halved
 model-halfstep: netlists model
-	DURIX_MODEL_STEP=1e-12 signoff sim signoff/durix.toml model --corner $(CORNER)
+	DURIX_MODEL_STEP=2e-12 signoff sim signoff/durix.toml model --corner $(CORNER)
+
+# Divider runs at half the maximum time step (the survey keeps 2 ps)
+divider-halfstep: netlists
+	DURIX_DIVIDER_STEP=1e-12 signoff sim signoff/durix.toml divider --corner $(CORNER) --out build/signoff/divider-halfstep
+
+prescaler-halfstep: netlists
+	DURIX_PRESCALER_STEP=0.5e-12 signoff sim signoff/durix.toml prescaler --corner $(CORNER) --out build/signoff/prescaler-halfstep
+
+noise-halfstep: netlists
+	DURIX_NOISE_STEP=1e-12 signoff sim signoff/durix.toml noise --corner ss --out build/signoff/noise-halfstep
+
+pfd-halfstep: netlists
+	DURIX_PFD_STEP=0.75e-12 signoff sim signoff/durix.toml pfd --corner tt,ss,ff -j 1 --out build/signoff/pfd-halfstep
+
+pump-halfstep: netlists
+	DURIX_PUMP_STEP=2.5e-12 signoff sim signoff/durix.toml pump --corner tt,ss,ff -j 1 --out build/signoff/pump-halfstep
 
 # Bias settling from a supply ramp against the controller's bias wait (not in CI)
 bias-startup: netlists

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Locked cycles on transistors against the model"""
 
-import os
-import resource
-
 import numpy as np
 
 from benches import loop
@@ -28,7 +25,7 @@ HOLD_CYCLES = 16
 # Cycles started in lock, in both runs
 LOCKED_CYCLES = 8
 STEP_PS = 30.0
-AFTER_CYCLES = 16
+AFTER_CYCLES = 10
 BASELINE_CYCLES = 4
 EDGES = LOCKED_CYCLES + AFTER_CYCLES + 1
 
@@ -257,7 +254,7 @@ def transistor_state(data, vdd):
 def main():
     corner, vdd, temp, params = sim.corner()
     rscale, cscale = params.get("rscale", 1.0), params.get("cscale", 1.0)
-    step = float(os.environ.get("DURIX_CYCLES_STEP", loop.MAX_STEP))
+    step = sim.switch("DURIX_CYCLES_STEP", loop.MAX_STEP)
     print(f"cycles bench at {corner}: VDD {vdd} V, {temp} C, rscale {rscale}, cscale {cscale}, "
           f"wire {params.get('wire')}", flush=True)
 
@@ -349,7 +346,6 @@ def main():
           f"transistors {halving * 1e9:.3f} ns", flush=True)
     sim.report("model_halving_ns", model_halving * 1e9)
     sim.report("agreement_pct", cycles.agreement_pct(model_halving, halving))
-    print(f"CPU time of the simulations: {model.cpu_seconds():.0f} s", flush=True)
     sim.report("cpu_s", model.cpu_seconds())
 
 

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Divider fed by the ring"""
 
-import resource
-
 import numpy as np
 
 from durix import measure, sim, tuning
@@ -17,15 +15,19 @@ EDGE = 20e-12
 RAMP = 100e-12
 LOAD = "6f"
 
-# Release timing
-SETTLE = 1e-9
+# Release timing. Each divider first runs from RUN_FROM, then RST is asserted again for at least one /4
+# prescaler cycle (HOLD_CYCLES input periods, and no less than HOLD), so that the judged release starts from
+# a divider stopped while it counted, as the controller's search and align states stop it. SETTLE leaves
+# at least five input periods of running at 4 GHz between RUN_FROM and that reset, since the ring's first
+# edge can come a period after the supply ramp (at 0.07 ns at tt, divider bench on commit 6163e82).
+SURVEY_SETTLE = 1e-9
+RUN_FROM = 0.2e-9
+HOLD_CYCLES = 4
+HOLD = 0.4e-9
+SETTLE = 2.4e-9
 LATENCY = 0.15e-9
 SLOW = 0.97
 HELD_FROM = 0.5e-9
-
-# Hold RST for at least one /4 prescaler cycle, so that the prescaler parks and the held counters see it run
-HOLD_CYCLES = 4
-HOLD = 0.4e-9
 
 
 def codes(n):
@@ -45,11 +47,12 @@ def logic(bit_levels):
     return [(time, "{vdd}" if level else "0") for time, level in bit_levels]
 
 
-def testbench(stop, step, reset, ratios, bands, vtune):
-    """Bias, ring and divider, with RST, P, S, BANDT and VTUNE from sources through a resistor.
+def testbench(stop, step, resets, bands, vtune):
+    """Bias, ring and one divider for each N, with BANDT and VTUNE from sources through a resistor.
 
-    reset, ratios and bands are lists of (time, value) with the first at 0: RST high or low, N, and the
-    band. vtune is a list of (time, volts), or None for the top of the window above VMID.
+    resets maps each N to the (time, level) changes of its RST after the first, which is high from the
+    supply ramp; an empty list holds it in reset. bands is a list of (time, band) with the first at 0, and
+    vtune a list of (time, volts), or None for the top of the window above VMID.
     """
     phases = " ".join(f"ph{bit}" for bit in range(8))
     bandt = " ".join(f"bandt{bit}" for bit in range(15))
@@ -69,27 +72,31 @@ def testbench(stop, step, reset, ratios, bands, vtune):
         lines.append(f"vvtune vtune_source 0 {pwl([(time, f'{volts:.6f}') for time, volts in vtune])}")
     lines += ["rvtune vtune_source vtune 1k",
               f"xring vtune vmid {bandt} ivtoi ph_en {phases} ck vdd 0 ring",
-              "xdiv ck p0 p1 p2 s0 s1 s2 rst fb vdd 0 divider",
-              f"vrst rst_source 0 {pwl(logic(reset))}",
-              "rrst rst_source rst 100",
-              # phase detector input as the load on FB
-              "nfbp fbload fb vdd vdd pmos_lvt nfin=2 l=20n",
-              "nfbn fbload fb 0 0 nmos_lvt nfin=2 l=20n",
               "rph_en vdd ph_en 1k"]
-
-    # Set P, S and the band bits
-    pins = {}
-    for bit in range(3):
-        pins[f"p{bit}"] = [(time, (codes(n)[0] >> bit) & 1) for time, n in ratios]
-        pins[f"s{bit}"] = [(time, (codes(n)[1] >> bit) & 1) for time, n in ratios]
     for bit in range(15):
-        pins[f"bandt{bit}"] = [(time, int(bit < band)) for time, band in bands]
-    for pin, levels in pins.items():
-        lines += [f"v{pin} {pin}_source 0 {pwl(logic(levels))}", f"r{pin} {pin}_source {pin} 1k"]
+        levels = logic([(time, int(bit < band)) for time, band in bands])
+        lines += [f"vbandt{bit} bandt{bit}_source 0 {pwl(levels)}", f"rbandt{bit} bandt{bit}_source bandt{bit} 1k"]
+
+    # Clock the first divider from CK and the others from ideal copies of it, so that the ring carries the
+    # load of one divider, as in the PLL, and every divider sees the same clock
+    nets = ["ipump", "iota", "ivtoi", "vmid", "vtune", "ck"]
+    for index, (n, changes) in enumerate(resets.items()):
+        clock = "ck" if index == 0 else f"ck{n}"
+        if index:
+            lines.append(f"eck{n} ck{n} 0 ck 0 1")
+        p, s = codes(n)
+        pins = " ".join("vdd" if (code >> bit) & 1 else "0" for code in (p, s) for bit in range(3))
+        reset = [(0.0, 1), *changes]
+        lines += [f"xdiv{n} {clock} {pins} rst{n} fb{n} vdd 0 divider",
+                  f"vrst{n} rst{n}_source 0 {pwl(logic(reset))}",
+                  f"rrst{n} rst{n}_source rst{n} 100",
+                  # phase detector input as the load on FB
+                  f"nfbp{n} fbload{n} fb{n} vdd vdd pmos_lvt nfin=2 l=20n",
+                  f"nfbn{n} fbload{n} fb{n} 0 0 nmos_lvt nfin=2 l=20n"]
+        nets += [f"rst{n}", f"fb{n}", f"fbload{n}"]
 
     # Load the phases and the local nets
     lines += [f"cload{bit} ph{bit} 0 {LOAD}" for bit in range(8)]
-    nets = ["ipump", "iota", "ivtoi", "vmid", "vtune", "ck", "rst", "fb", "fbload"]
     lines += [f"cwire_{net} {net} 0 {{wire}}" for net in nets]
 
     # Start VMID at VDD/2, because its 1 pF settles over 5 ns and left the ring 13 % slow at the release
@@ -98,17 +105,20 @@ def testbench(stop, step, reset, ratios, bands, vtune):
     return "\n".join(lines)
 
 
-def edges(stem, deck):
-    """Rising edges of CK, FB and the prescaler output, and the rises and falls of RST."""
-    data = sim.run(sim.deck(deck, stem, LEVELS), stem, ["v(ck)", "v(fb)", "v(rst)", "v(xdiv.out)"])
+def edges(stem, deck, ratios):
+    """Rising edges of CK and, for each N, of FB and the prescaler output, and the rises and falls of RST."""
+    nodes = ["ck"] + [f"{name}{n}" for n in ratios for name in ("fb", "rst", "xdiv")]
+    vectors = [f"v({node}.out)" if node.startswith("xdiv") else f"v({node})" for node in nodes]
+    data = sim.run(sim.deck(deck, stem, LEVELS), stem, vectors)
     vdd = sim.corner()[1]
 
     # Drop repeated time points, which ngspice writes when it cuts the step below the printed digits
     keep = np.concatenate(([True], np.diff(data["time"]) > 0))
     time = data["time"][keep]
-    waves = {name: data[f"v({name})"][keep] for name in ("ck", "fb", "rst", "xdiv.out")}
-    found = {name: measure.crossings(time, wave, vdd / 2, "rise") for name, wave in waves.items()}
-    found["rst_fall"] = measure.crossings(time, waves["rst"], vdd / 2, "fall")
+    waves = {node: data[vector][keep] for node, vector in zip(nodes, vectors)}
+    found = {node: measure.crossings(time, wave, vdd / 2, "rise") for node, wave in waves.items()}
+    for n in ratios:
+        found[f"rst{n}_fall"] = measure.crossings(time, waves[f"rst{n}"], vdd / 2, "fall")
     found["ck_low"] = measure.crossings(time, waves["ck"], 0.2 * vdd, "rise")
     found["ck_high"] = measure.crossings(time, waves["ck"], 0.8 * vdd, "rise")
     found["stop"] = time[-1]
@@ -120,7 +130,7 @@ surveyed = {}
 
 
 def survey(points, stem):
-    """Ring frequency in Hz at each (band, VTUNE - VMID) point, from one transient with the divider held.
+    """Ring frequency in Hz at each (band, VTUNE - VMID) point, from one transient with a divider held.
 
     Band 15 at the top of the window joins the first survey, which saves a deck for planning its run.
     """
@@ -130,13 +140,14 @@ def survey(points, stem):
         wanted.append((FASTEST_BAND, tuning.WINDOW))
 
     # Give each point a short settle and about two and a half periods
-    windows = tuning.schedule(wanted, first_settle=SETTLE)
+    windows = tuning.schedule(wanted, first_settle=SURVEY_SETTLE)
     stop = windows[-1][4]
 
     bands = [(start, band) for band, _, start, _, _ in windows]
     vtune = [(start, vdd / 2 + offset) for _, offset, start, _, _ in windows]
-    deck = testbench(stop, MAX_STEP, [(0.0, 1)], [(0.0, 16)], bands, vtune)
-    found = edges(stem, deck)
+    held = max(RATIOS)
+    deck = testbench(stop, MAX_STEP, {held: []}, bands, vtune)
+    found = edges(stem, deck, [held])
     for band, offset, _, begin, end in windows:
         inside = found["ck"][(found["ck"] >= begin) & (found["ck"] <= end)]
         if inside.size < 2:
@@ -146,53 +157,79 @@ def survey(points, stem):
 
 
 def schedule(hertz, ratios=RATIOS):
-    """(N, release, end) for each release, planned for a ring SLOW times as fast as hertz."""
+    """(N, reset, release, end) for each divider, planned for a ring SLOW times as fast as hertz.
+
+    Each divider runs from RUN_FROM, RST rises again at `reset` and falls at `release`. The longest count
+    is released first, and the releases are spread over one input period, so that they meet the clock at
+    different phases and stop the running dividers at different points of their counts.
+    """
     period = 1 / (SLOW * hertz)
-    segments, release = [], SETTLE
-    for n in ratios:
-        end = release + (PERIODS * n + 1) * period + LATENCY
-        segments.append((n, release, end))
-        release = end + max(HOLD, HOLD_CYCLES * period)
+    hold = max(HOLD, HOLD_CYCLES * period)
+    order = sorted(ratios, reverse=True)
+    segments = []
+    for index, n in enumerate(order):
+        release = SETTLE + index * period / len(order)
+        segments.append((n, release - hold, release, release + (PERIODS * n + 1) * period + LATENCY))
+    if min(reset for _, reset, _, _ in segments) <= RUN_FROM:
+        raise ValueError(f"a reset of {hold * 1e9:.2f} ns leaves no running time before the releases")
     return segments
 
 
 def divide(segments, band, vtune, stem, step=MAX_STEP):
-    """For each release: N, input cycles of each FB period, input frequency, (skipped, count) of the wake,
-    and FB edges while RST was high before it."""
-    reset = [(0.0, 1)]
-    ratios = [(0.0, segments[0][0])]
-    for (_, release, end), (n, following, _) in zip(segments, segments[1:]):
-        reset += [(release, 0), (end, 1)]
-        ratios.append(((end + following) / 2, n))
-    reset.append((segments[-1][1], 0))
-    stop = segments[-1][2]
-    found = edges(stem, testbench(stop, step, reset, ratios, [(0.0, band)],
-                                  None if vtune is None else [(0.0, vtune)]))
+    """For each divider: N, input cycles of each FB period, input frequency, (skipped, count) of the wake,
+    and FB edges while RST was high."""
+    ratios = [n for n, *_ in segments]
+    stop = max(end for *_, end in segments)
+    resets = {n: [(RUN_FROM, 0), (reset, 1), (release, 0)] for n, reset, release, _ in segments}
+    deck = testbench(stop, step, resets, [(0.0, band)], None if vtune is None else [(0.0, vtune)])
+    found = edges(stem, deck, ratios)
+    clock = found["ck"]
 
-    clock, feedback, prescaler = found["ck"], found["fb"], found["xdiv.out"]
-    windows = measure.release_windows(found["rst"], found["rst_fall"], found["stop"])
-    if len(windows) != len(segments):
-        raise sim.SimulationError(f"{stem}: RST fell {len(windows)} times, not {len(segments)}")
-    held = measure.edges_in_reset(feedback, found["rst"], found["rst_fall"], HELD_FROM, found["stop"])
+    try:
+        check_running(clock, segments)
+    except ValueError as error:
+        raise sim.SimulationError(f"{stem}: {error}") from None
 
     # Check that CK swings from rail to rail after the first release, so that no edge is noise at VDD/2
-    counted = [np.count_nonzero(found[name] > windows[0][0]) for name in ("ck", "ck_low", "ck_high")]
+    first = min(release for _, _, release, _ in segments)
+    counted = [np.count_nonzero(found[name] > first) for name in ("ck", "ck_low", "ck_high")]
     if max(counted) - min(counted) > 1:
         raise sim.SimulationError(f"{stem}: CK does not swing from rail to rail after the release of RST")
 
-    # Count the input edges in each FB period of each release
-    results = []
-    for (n, _, _), (release, end), before in zip(segments, windows, held):
-        after = feedback[(feedback > release) & (feedback < end)]
-        if after.size < 2:
-            ticks = clock[(clock > release) & (clock < end)]
-            results.append((n, np.array([], dtype=int), 1 / np.mean(measure.periods(ticks)), None, int(before)))
-            continue
-        counts = measure.period_counts(clock, after)
-        wake = measure.wake_counts(clock, prescaler, after, release)
-        inside = clock[(clock > after[0]) & (clock < after[-1])]
-        results.append((n, counts, 1 / np.mean(measure.periods(inside)), wake, int(before)))
-    return results
+    try:
+        return sorted((judge(n, found) for n, *_ in segments), key=lambda result: result[0])
+    except ValueError as error:
+        raise sim.SimulationError(f"{stem}: {error}") from None
+
+
+def check_running(clock, segments):
+    """Fail unless the ring clocked every divider for a prescaler cycle between RUN_FROM and its reset."""
+    for n, reset, _, _ in segments:
+        running = np.count_nonzero((clock > RUN_FROM) & (clock < reset))
+        if running < HOLD_CYCLES:
+            raise ValueError(f"N = {n} saw {running} input edges before its reset, not {HOLD_CYCLES}")
+
+
+def judge(n, found):
+    """N, input cycles of each FB period after its last release, input frequency, (skipped, count) of the
+    wake, and FB edges while RST was high (from HELD_FROM on), from the edges of divider N."""
+    clock, feedback, prescaler = found["ck"], found[f"fb{n}"], found[f"xdiv{n}"]
+    rises, falls, stop = found[f"rst{n}"], found[f"rst{n}_fall"], found["stop"]
+    windows = measure.release_windows(rises, falls, stop)
+    if len(windows) != 2:
+        raise ValueError(f"RST of N = {n} fell {len(windows)} times, not twice")
+    release, end = windows[-1]
+    held = measure.edges_in_reset(feedback, rises, falls, HELD_FROM, stop).sum()
+
+    # Count the input edges in each FB period after the release
+    after = feedback[(feedback > release) & (feedback < end)]
+    if after.size < 2:
+        ticks = clock[(clock > release) & (clock < end)]
+        return n, np.array([], dtype=int), 1 / np.mean(measure.periods(ticks)), None, int(held)
+    counts = measure.period_counts(clock, after)
+    wake = measure.wake_counts(clock, prescaler, after, release)
+    inside = clock[(clock > after[0]) & (clock < after[-1])]
+    return n, counts, 1 / np.mean(measure.periods(inside)), wake, int(held)
 
 
 def describe(wake):
@@ -204,27 +241,23 @@ def describe(wake):
     return f"on prescaler edge {skipped + 1}, second FB {count} input edges later"
 
 
-def cpu():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
 def main():
     corner, vdd, temperature, params = sim.corner()
-    print(f"divider bench at {corner}: {vdd} V, {temperature} C, wire {params.get('wire')}", flush=True)
+    step = sim.switch("DURIX_DIVIDER_STEP", MAX_STEP)
+    print(f"divider bench at {corner}: {vdd} V, {temperature} C, wire {params.get('wire')}, "
+          f"{step * 1e12:.2f} ps maximum step", flush=True)
 
     # Find the preset and the fastest point from the ring in this deck
-    started = cpu()
     band, vtune = tuning.preset(TARGET_GHZ, survey)
     fastest = surveyed[FASTEST_BAND, tuning.WINDOW]
     print(f"preset band {band}, VTUNE {vtune:.4f} V for {TARGET_GHZ} GHz; band {FASTEST_BAND} at the top of the "
-          f"window about {fastest * 1e-9:.3f} GHz ({cpu() - started:.0f} s)", flush=True)
+          f"window about {fastest * 1e-9:.3f} GHz ({sim.cpu_total():.0f} s)", flush=True)
     points = {"preset": (band, vtune, TARGET_GHZ * 1e9), "band15_top": (FASTEST_BAND, None, fastest)}
 
-    # Release the divider once for every N at both points
+    # Release one divider for every N at both points
     errors, late_wakes, measured = 0, set(), {}
     for point, (band, vtune, hertz) in points.items():
-        started = cpu()
-        for n, counts, frequency, wake, held in divide(schedule(hertz), band, vtune, point):
+        for n, counts, frequency, wake, held in divide(schedule(hertz), band, vtune, point, step):
             ghz = measured[point, n] = frequency * 1e-9
             good = counts.size >= PERIODS and bool(np.all(counts == n)) and not held
             errors += not good
@@ -234,23 +267,10 @@ def main():
             print(f"  {point} N = {n}: {ghz:.3f} GHz, periods {list(map(int, counts))}, {held} FB edges in reset, "
                   f"{'divides' if good else 'WRONG'}; wake {describe(wake)}, {'aligned' if aligned else 'NOT ALIGNED'}",
                   flush=True)
-        print(f"  {point}: {cpu() - started:.0f} s", flush=True)
-
-    # Repeat the shortest N at the fastest point with half the step
-    started = cpu()
-    shortest = min(RATIOS)
-    (_, counts, frequency, wake, _), = divide(schedule(fastest, [shortest]), FASTEST_BAND, None, "step_check",
-                                              MAX_STEP / 2)
-    change = 100 * abs(frequency * 1e-9 / measured["band15_top", shortest] - 1)
-    same = counts.size >= PERIODS and bool(np.all(counts == shortest))
-    print(f"  half step: {frequency * 1e-9:.3f} GHz, periods {list(map(int, counts))}, wake {describe(wake)} "
-          f"({cpu() - started:.0f} s)", flush=True)
-    print(f"ngspice CPU time {cpu():.0f} s", flush=True)
+    print(f"ngspice CPU time {sim.cpu_total():.0f} s", flush=True)
     sim.report("ratio_errors", errors)
     sim.report("wake_count_errors", len(late_wakes))
     sim.report("ring_fmax_ghz", max(measured.values()))
-    sim.report("step_check_pct", change)
-    sim.report("step_check_ok", int(same))
 
 
 if __name__ == "__main__":

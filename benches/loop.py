@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Closed loop on transistors"""
 
-import os
 import resource
 
 import numpy as np
@@ -184,15 +183,15 @@ def run(vdd, band, vtune, stem="loop", step=MAX_STEP, settle=SETTLE, lead_ps=STA
 
 
 def main():
+    # The two transistor loops are the longest runs of the sign-off, so they keep a core each, outside the slots
+    sim.SLOTTED = False
     name, vdd, temperature, params = sim.corner()
     print(f"loop bench at {name}: {vdd} V, {temperature} C, wire {params.get('wire')}", flush=True)
 
-    # Make targets change these three; print what was read
-    step = float(os.environ.get("DURIX_LOOP_STEP", MAX_STEP))
-    settle = float(os.environ.get("DURIX_LOOP_SETTLE", SETTLE))
-    lead_ps = float(os.environ.get("DURIX_LOOP_START", START_PS))
-    print(f"switches: DURIX_LOOP_STEP {step:.3g} s, DURIX_LOOP_SETTLE {settle:.3g} s, DURIX_LOOP_START {lead_ps:g} ps",
-          flush=True)
+    # Read the make targets' switches
+    step = sim.switch("DURIX_LOOP_STEP", MAX_STEP)
+    settle = sim.switch("DURIX_LOOP_SETTLE", SETTLE)
+    lead_ps = sim.switch("DURIX_LOOP_START", START_PS)
 
     # Measure the preset at the loop's own time step, which the ring's frequency then matches
     band, vtune = tuning.preset(TARGET_GHZ, step=step)

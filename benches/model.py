@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Behavioural model bench"""
 
-import os
 from concurrent.futures import ThreadPoolExecutor
 
 from durix import model, sim
@@ -9,17 +8,25 @@ from durix import model, sim
 LEVELS = ["ring.sp", "divider.sp"]
 
 # Icp x R1 x Kvco at N = 16 and typical, from this bench at tt on the 8 kohm and 12 pF filter and the
-# 1440-fin starving devices (signoff sim of the model bench on 2026-12-22, model fitted to the schematic).
-# Retake it whenever the pump, the bias, the V-to-I, the ring or R1 changes: the loop_gain_typical row fails
-# a stale value.
-TYPICAL_LOOP_GAIN_HZ = 711.546e6
+# 1440-fin starving devices (signoff sim of the model bench at tt on 2026-12-22, on the tree of commit 891f46b
+# with the band centres back at 2 ps, tuning runs started from the operating point). Retake it whenever the
+# pump, the bias, the V-to-I, the ring, R1 or the band measurement changes: the loop_gain_typical row fails a
+# stale value.
+TYPICAL_LOOP_GAIN_HZ = 721.126e6
 LOOP_GAIN_RATIO = 16
+
+# Closed-loop step, under the logic's 5 ps output delay, with the comb's points an eighth of it apart.
+# make model-halfstep halves it. The band centres stay at the 2 ps of the band runs: at 4 ps the centre run
+# at ff stopped 49 ps in with "Timestep too small" on xbias.vbp (.ci/run of commit 891f46b on a clean clone,
+# 2026-12-22), the bias start-up that the bias over temperature must mend.
+STEP = 4e-12
 
 
 def main():
     corner, vdd, temp, params = sim.corner()
     rscale, cscale = params.get("rscale", 1.0), params.get("cscale", 1.0)
     print(f"model bench at {corner}: VDD {vdd} V, {temp} C, rscale {rscale}, cscale {cscale}", flush=True)
+    step = sim.switch("DURIX_MODEL_STEP", STEP)
     table, pump, pfd, timing = model.measure_blocks(LOOP_GAIN_RATIO)
 
     # Fit the bands
@@ -86,7 +93,6 @@ def main():
           f"(pump and HOLD gate) scaled by {model.drift():.1f}, so the filter drifts as in "
           f"{model.STANDBY_MODELLED * 1e6:.0f} us of standby; the ring's phase is then turned by "
           f"{', '.join(f'{phase:g}' for phase in model.WAKE_PHASES)} of a period before each wake", flush=True)
-    step = float(os.environ.get("DURIX_MODEL_STEP", model.MODEL_STEP))
     cold, relock = {}, {}
 
     # Run the ratios side by side, each in its own folder
@@ -132,7 +138,6 @@ def main():
     longest = model.worst(relock, max)
     print(f"model: longest relock at N = {longest[0][0]} with the ring turned {longest[0][1]:g} period", flush=True)
     sim.report("relock_ns", longest[1] * 1e9)
-    print(f"CPU time of the simulations: {model.cpu_seconds():.0f} s", flush=True)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 """Loop jitter estimate"""
 
 import re
-import resource
 from pathlib import Path
 
 import numpy as np
@@ -21,10 +20,15 @@ DELAY = PERIOD / 2
 WHITE_HZ = 1e9
 SWEEP = "dec 5 1k 10g"
 
-# Front end run with REF and FB in phase, measured on its second edge
+# Front end run with REF and FB in phase, measured on its second edge, whose reset ends within 150 ps
 FIRST = 1e-9
 EDGE = 20e-12
-STEP = 1e-12
+TAIL = 0.5e-9
+
+# The ring's tuning runs and the front end run take 2 ps. Halving it (make noise-halfstep at ss) moved
+# jitter_ps by 0.012 ps, ring_jitter_ps by 0.019 ps and each share by under 2 %. The kicks read phase and
+# keep 1 ps, and the divider, whose prescaler holds dynamic nodes, keeps 1.5 ps.
+STEP = 2e-12
 DIVIDER_STEP = 1.5e-12
 
 # Blocks by the top instance of a device, all else being the testbench
@@ -32,11 +36,6 @@ BLOCKS = {"ref_buffer": ("xref",), "pfd": ("xpfd", "xlate"), "pump": ("xpump",),
           "filter": ("xfilter",), "divider": ("xtap", "xdiv")}
 SHARES = ("ring", "bias", "pump", "filter", "ref_buffer", "pfd", "divider")
 CODE = N
-
-
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 def block(device):
@@ -127,8 +126,11 @@ def front_sources():
 
 
 def divider_circuit():
-    """One divider at N fed through its tap buffer, as the model bench measures it, and its clock source."""
-    stop = model.DIVIDER_RELEASE + (4 * model.codes(N)[0] + 2 * N + 4) / (TARGET_GHZ * 1e9)
+    """One divider at N fed through its tap buffer, as the model bench measures it, and its clock source.
+
+    The run ends after the second FB edge, which comes one division after the first.
+    """
+    stop = model.DIVIDER_RELEASE + model.divider_cycles((N,), 1) / (TARGET_GHZ * 1e9)
     text = model.divider_bench(TARGET_GHZ * 1e9, (N,), model.DIVIDER_RELEASE, stop, DIVIDER_STEP)
     lines = [line for line in text.split("\n") if not line.startswith(".tran")]
     sources = [line for line in lines if line.lower().startswith(("vclk", "vrst", "rclk", "rrst"))]
@@ -207,8 +209,9 @@ def main():
           "BSIM-CMG's default flicker coefficients because the kit's model cards carry none", flush=True)
 
     # Tune, kick and freeze the ring
-    ring = sensitivity.ring_run(TARGET_GHZ, vdd)
-    print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
+    step = sim.switch("DURIX_NOISE_STEP", STEP)
+    ring = sensitivity.ring_run(TARGET_GHZ, vdd, step)
+    print(f"  CPU so far {sim.cpu_total():.0f} s", flush=True)
 
     # Give the ring's line of the budget from the same run
     ring_noise.budget_jitter(ring)
@@ -232,7 +235,7 @@ def main():
     circuit = front_circuit()
     devices, nets = edges.flatten("\n".join(circuit + front_sources()), cells)
     print(f"front end run: {len(nets)} nets, REF and FB in phase at {REF_HZ / 1e6:.0f} MHz", flush=True)
-    time, volts, crossings = transient(circuit, front_sources(), nets, FIRST + PERIOD + 1e-9, STEP, "noise_front",
+    time, volts, crossings = transient(circuit, front_sources(), nets, FIRST + PERIOD + TAIL, step, "noise_front",
                                        "Reference buffer, PFD and pump in phase")
     start = FIRST + PERIOD - EDGE
     up_on = crossing_after(crossings, volts, time, "xpump.upon", start, "fall")
@@ -255,7 +258,7 @@ def main():
     chains += [[item for item in chain if item not in shared] for chain in releases]
     for label, chain in zip(("UP on", "DN on", "UP off", "DN off"), chains):
         print(f"  {label}: {chain_text(chain)}", flush=True)
-    print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
+    print(f"  CPU so far {sim.cpu_total():.0f} s", flush=True)
     print("front end edges, frozen at each crossing:", flush=True)
     grid, front = edge_noise(circuit, time, volts, chains, "noise_edge")
 
@@ -273,7 +276,7 @@ def main():
     print(f"  FB: {chain_text(chain)}", flush=True)
     print("divider edges, frozen at each crossing:", flush=True)
     _, divider = edge_noise(circuit, time, volts, [chain], "noise_fb", ["divider.sp"])
-    print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
+    print(f"  CPU so far {sim.cpu_total():.0f} s", flush=True)
 
     # Run the pump and filter at their operating points
     states = {}
@@ -347,7 +350,7 @@ def main():
     np.savetxt(record, np.column_stack(columns), delimiter=",", fmt="%.6g",
                header=",".join(["offset_hz", "total"] + list(SHARES)), comments="")
     print(f"phase noise by source written to {record}", flush=True)
-    print(f"CPU time of the simulations: {cpu_seconds():.0f} s", flush=True)
+    print(f"CPU time of the simulations: {sim.cpu_total():.0f} s", flush=True)
 
 
 if __name__ == "__main__":

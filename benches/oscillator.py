@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Oscillator bench"""
 
-import resource
-
 import numpy as np
 
 from durix import measure, sim, tuning
@@ -16,9 +14,12 @@ RAMP = 2e-9
 # VMID charges through the bias divider's 1 pF over about 7 ns at ss, and the centre current follows it
 STARTUP_STOP = 15e-9
 STARTUP_CYCLES = 5
+# The rows read only frequencies, so the bench runs at 2 ps, 50 steps a cycle at 10 GHz and 72 at the
+# fastest band's 6.9 GHz; make oscillator-halfstep reruns it at 1 ps
+STEP = 2e-12
 
 
-def startup_testbench(band):
+def startup_testbench(band, step):
     """Supply ramp from 0 V with every node at 0 V, VTUNE held to VMID as the filter clamp does."""
     bandt = " ".join(f"bandt{bit}" for bit in range(tuning.BITS))
     phases = " ".join(f"ph{phase}" for phase in range(8))
@@ -35,7 +36,7 @@ def startup_testbench(band):
         "nckp ckload ck vdd vdd pmos_lvt l=20n nfin=2",
         "nckn ckload ck 0 0 nmos_lvt l=20n nfin=2",
         "cwire_ckload ckload 0 {wire}",
-        f".tran {tuning.STEP:.3e} {STARTUP_STOP:.3e} 0 {tuning.STEP:.3e} uic",
+        f".tran {step:.3e} {STARTUP_STOP:.3e} 0 {step:.3e} uic",
     ]
     return "\n".join(lines)
 
@@ -59,12 +60,14 @@ def startup_time(time, ph0, vdd):
 
 def main():
     corner, vdd, temp, _ = sim.corner()
-    print(f"oscillator bench at {corner}: VDD {vdd} V, {temp} C, window VMID +-{WINDOW} V", flush=True)
+    step = sim.switch("DURIX_OSCILLATOR_STEP", STEP)
+    print(f"oscillator bench at {corner}: VDD {vdd} V, {temp} C, window VMID +-{WINDOW} V, "
+          f"{step * 1e12:.2f} ps maximum step", flush=True)
 
     # Measure all bands at both ends of the window and at VMID
     points = [(band, offset) for band in range(tuning.BITS, -1, -1) for offset in OFFSETS]
     print(f"simulating {len(points)} band and VTUNE points in one transient", flush=True)
-    table = tuning.curves(points, stem="bands")
+    table = tuning.curves(points, step=step, stem="bands")
     print("band  f(VMID-0.13)  f(VMID)  f(VMID+0.13) GHz  Kvco GHz/V", flush=True)
     for band in range(tuning.BITS + 1):
         low, mid, high = (table[(band, offset)] / 1e9 for offset in OFFSETS)
@@ -88,12 +91,9 @@ def main():
 
     # Start from a supply ramp with every node at 0 V
     print(f"startup: band {STARTUP_BAND}, VDD ramp of {RAMP * 1e9:.0f} ns from 0 V, all nodes at 0 V", flush=True)
-    text = sim.deck(startup_testbench(STARTUP_BAND), "Ring start from a supply ramp", levels=LEVELS)
+    text = sim.deck(startup_testbench(STARTUP_BAND, step), "Ring start from a supply ramp", levels=LEVELS)
     data = sim.run(text, "startup", ["v(ph0)"])
     sim.report("startup_ns", startup_time(data["time"], data["v(ph0)"], vdd) * 1e9)
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"CPU time of the simulations: {used.ru_utime + used.ru_stime:.0f} s", flush=True)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Oscillator time-step check"""
 
-import resource
-
+from benches import oscillator
 from durix import sim, tuning
 
 LEVELS = tuning.LEVELS
@@ -18,16 +17,13 @@ def main():
 
     # Measure the same point at the bench's step and at half of it
     point = (BAND, OFFSET)
-    full = tuning.curves([point], stem="step_full")[point]
-    half = tuning.curves([point], step=tuning.STEP / 2, stem="step_half")[point]
-    print(f"{full / 1e9:.4f} GHz at {tuning.STEP * 1e12:.1f} ps, {half / 1e9:.4f} GHz at {tuning.STEP * 5e11:.2f} ps",
-          flush=True)
+    full = tuning.curves([point], step=oscillator.STEP, stem="step_full")[point]
+    half = tuning.curves([point], step=oscillator.STEP / 2, stem="step_half")[point]
+    print(f"{full / 1e9:.4f} GHz at {oscillator.STEP * 1e12:.1f} ps, {half / 1e9:.4f} GHz at "
+          f"{oscillator.STEP * 5e11:.2f} ps", flush=True)
     sim.report("f_full_ghz", full / 1e9)
     sim.report("f_half_ghz", half / 1e9)
     sim.report("step_check_pct", 100 * (full - half) / half)
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"CPU time of the simulations: {used.ru_utime + used.ru_stime:.0f} s", flush=True)
 
 
 if __name__ == "__main__":

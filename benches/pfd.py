@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Phase detector bench"""
 
-import resource
-import sys
-
 import numpy as np
 
 from durix import measure, sim
@@ -12,7 +9,12 @@ LEVELS = []
 PERIOD = 4e-9
 EDGE = 20e-12
 FIRST = 1e-9
-STEP = 1e-12
+
+# The reset pulse at ss sits under 1 ps from its limit, so the phase run keeps a step at which halving
+# it (make pfd-halfstep) moves the pulse by a few hundredths of a ps. The reset run stays at 2 ps,
+# because at 4 ps the stiff REFCLK node stopped ngspice with a time step too small at ff.
+STEP = 1.5e-12
+RESET_STEP = 2e-12
 
 # FB offset from REF in each reference cycle, positive when FB lags
 OFFSETS_PS = [0, 0, 100, -100, 20, -20, 0, 400, -400]
@@ -31,8 +33,11 @@ RST_STOP = RST_OFF + PERIOD
 OUTPUTS = ["up", "upb", "dn", "dnb"]
 
 
-def body(fb_edges, rst, stop, step):
-    """REFCLK and FB through matching ref_buffer paths into the pfd, each output loaded like a pump input."""
+def body(fb_edges, rst, stop, step, sampler=True):
+    """REFCLK and FB through matching ref_buffer paths into the pfd, each output loaded like a pump input.
+
+    Without sampler, the LATE sampler is left out and only its input inverters load REF, UP and DN.
+    """
     ref_edges = FIRST + PERIOD * np.arange(int((stop - FIRST) / PERIOD) + 1)
     lines = ["vsupply vdd 0 {vdd}"]
     lines += sim.clock("ref", "refclk", ref_edges, PERIOD, EDGE)
@@ -46,21 +51,34 @@ def body(fb_edges, rst, stop, step):
         "xrefbuffer refclk ref vdd 0 ref_buffer",
         "xfbbuffer fbclk fb vdd 0 ref_buffer",
         "xdut ref fb rst up upb dn dnb vdd 0 pfd",
-        "xlate ref up dn late vdd 0 late_sampler",
+    ]
+    if sampler:
+        lines.append("xlate ref up dn late vdd 0 late_sampler")
+    lines += [
         # equal load on FB, so that the two paths stay matched
         "nfbloadp fb_load fb vdd vdd pmos_lvt nfin=1 l=20n",
         "nfbloadn fb_load fb 0 0 nmos_lvt nfin=1 l=20n",
-        # the controller's input on LATE
-        "nlatep late_load late vdd vdd pmos_lvt nfin=2 l=20n",
-        "nlaten late_load late 0 0 nmos_lvt nfin=2 l=20n",
     ]
+    if sampler:
+        lines += [
+            # the controller's input on LATE
+            "nlatep late_load late vdd vdd pmos_lvt nfin=2 l=20n",
+            "nlaten late_load late 0 0 nmos_lvt nfin=2 l=20n",
+        ]
+    else:
+        for net in ("ref", "up", "dn"):
+            lines += [f"nsample{net}p {net}_sample {net} vdd vdd pmos_lvt nfin=1 l=20n",
+                      f"nsample{net}n {net}_sample {net} 0 0 nmos_lvt nfin=1 l=20n"]
 
     # Load each output like one pump input
     for net in OUTPUTS:
         lines += [f"nload{net}p {net}_load {net} vdd vdd pmos_lvt nfin=2 l=20n",
                   f"nload{net}n {net}_load {net} 0 0 nmos_lvt nfin=2 l=20n"]
-    for net in ["refclk", "ref", "fbclk", "fb", "rst", "fb_load", "late", "late_load"] + OUTPUTS + [f"{net}_load" for net in OUTPUTS]:
-        lines.append(f"cwire_{net} {net} 0 {{wire}}")
+    late = ["late", "late_load"] if sampler else []
+    nets = ["refclk", "ref", "fbclk", "fb", "rst", "fb_load"] + late + OUTPUTS + [f"{net}_load" for net in OUTPUTS]
+    if not sampler:
+        nets += [f"{net}_sample" for net in ("ref", "up", "dn")]
+    lines += [f"cwire_{net} {net} 0 {{wire}}" for net in nets]
 
     lines.append(f".tran {step:.3e} {stop:.6e} 0 {step:.3e}")
     return "\n".join(lines)
@@ -169,7 +187,9 @@ def late_figures(data, ref, level):
 
 def reset_case(vdd, step):
     fb_edges = FIRST + PERIOD * np.arange(FB_PULSES)
-    deck = sim.deck(body(fb_edges, True, RST_STOP, step), "pfd held in reset")
+
+    # Leave the LATE sampler out, since the run reads only UP and DN
+    deck = sim.deck(body(fb_edges, True, RST_STOP, step, sampler=False), "pfd held in reset")
     print(f"running RST high for {RST_CYCLES} REF cycles with FB stopped", flush=True)
     data = sim.run(deck, "pfd_reset", ["v(up)", "v(dn)", "v(rst)"])
     level = vdd / 2
@@ -193,18 +213,15 @@ def reset_case(vdd, step):
 
 
 def main():
-    step = float(sys.argv[1]) * 1e-12 if len(sys.argv) > 1 else STEP
+    step = sim.switch("DURIX_PFD_STEP", STEP)
     name, vdd, temperature, _ = sim.corner()
-    print(f"pfd bench at {name}: {vdd} V, {temperature} C, {step * 1e12:g} ps maximum step", flush=True)
+    print(f"pfd bench at {name}: {vdd} V, {temperature} C, {step * 1e12:g} ps maximum step, "
+          f"{RESET_STEP * 1e12:g} ps in the reset run", flush=True)
     figures = phase_cases(vdd, step)
-
-    # Run the reset case at twice the step, because it only counts pulses
-    figures |= reset_case(vdd, 2 * step)
+    figures |= reset_case(vdd, RESET_STEP)
     for key, value in figures.items():
         sim.report(key, value)
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"CPU time of the simulations: {used.ru_utime + used.ru_stime:.0f} s", flush=True)
+    print(f"CPU time of the simulations: {sim.cpu_total():.0f} s", flush=True)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Phase spacing bench"""
 
-import os
 import resource
 from pathlib import Path
 
@@ -91,8 +90,8 @@ def seed_run(cells, band, vtune, state, seed, step, only=None):
 
 def main():
     corner, vdd, temp, params = sim.corner()
-    step = float(os.environ.get("DURIX_PHASES_STEP", MAX_STEP))
-    only = os.environ.get("DURIX_PHASES_ONLY") or None
+    step = sim.switch("DURIX_PHASES_STEP", MAX_STEP)
+    only = sim.switch("DURIX_PHASES_ONLY", None, str)
     print(f"phases bench at {corner}: VDD {vdd} V, {temp} C, wire {params.get('wire')}, "
           f"{len(SEEDS)} seeds, {step * 1e12:.2f} ps maximum step", flush=True)
 

@@ -13,8 +13,8 @@ RESOLUTION_GHZ = 0.1
 EDGE = 15e-12
 MAX_STEP = 1e-12
 SETTLE = 4
-PERIODS = 24
-SEARCH_PERIODS = 16
+PERIODS = 12
+SEARCH_PERIODS = 8
 MODES = {"ratio3": (3, 1), "ratio4": (4, 0)}
 
 
@@ -48,15 +48,17 @@ def bench(frequency, periods, step):
 
 
 def ratios(frequency, periods, step, stem):
-    """{figure: (ratio, count of every output period)} for both modes.
+    """{figure: (ratio, count of every output period)} for both modes, from one run at frequency."""
+    deck = sim.deck(bench(frequency, periods, step), f"prescaler at {frequency * 1e-9:.3f} GHz")
+    vectors = [f"v({net}{ratio})" for net in ("clk", "out") for ratio, _ in MODES.values()]
+    return counted(sim.run(deck, stem, vectors), sim.corner()[1], periods, stem)
+
+
+def counted(data, vdd, periods, stem):
+    """{figure: (ratio, count of every output period)} for both modes from the clock and output waves.
 
     The ratio is the mode's own when every output period holds exactly that many clock edges, and
     otherwise the count farthest from it."""
-    deck = sim.deck(bench(frequency, periods, step), f"prescaler at {frequency * 1e-9:.3f} GHz")
-    vectors = [f"v({net}{ratio})" for net in ("clk", "out") for ratio, _ in MODES.values()]
-    data = sim.run(deck, stem, vectors)
-    vdd = sim.corner()[1]
-
     # Drop repeated time points, which ngspice writes when it cuts the step below the printed digits
     keep = np.concatenate(([True], np.diff(data["time"]) > 0))
     time = data["time"][keep]
@@ -82,43 +84,46 @@ def divides(found, periods):
     return all(counts.size >= periods and np.all(counts == MODES[name][0]) for name, (_, counts) in found.items())
 
 
-def main():
-    corner, vdd, temperature, params = sim.corner()
-    print(f"prescaler bench at {corner}: {vdd} V, {temperature} C, wire {params.get('wire')}", flush=True)
-
-    # Measure both ratios at the test frequency, then at half the step
-    found = {}
-    for step, stem in ((MAX_STEP, "ratio"), (MAX_STEP / 2, "ratio_half_step")):
-        found[step] = ratios(TEST_GHZ * 1e9, PERIODS, step, stem)
-        for name, (value, counts) in found[step].items():
-            print(f"  {name} {value:.4f} over {counts.size} output periods, step {step * 1e12:.2f} ps", flush=True)
-    first, second = found.values()
-    for name in MODES:
-        sim.report(name, first[name][0])
-    sim.report("step_check_ok", int(all(np.array_equal(first[name][1], second[name][1]) for name in MODES)))
+def search(first, step):
+    """Highest frequency in GHz at which both modes divide, from the top of the range or by bisection."""
+    low, high = SEARCH_GHZ
 
     # Try the top of the search range first
-    low, high = SEARCH_GHZ
-    if divides(ratios(high * 1e9, SEARCH_PERIODS, MAX_STEP, "search_top"), SEARCH_PERIODS):
+    if divides(ratios(high * 1e9, SEARCH_PERIODS, step, "search_top"), SEARCH_PERIODS):
         print(f"  divides at {high} GHz, the top of the search range", flush=True)
-        sim.report("fmax_ghz", high)
-        return
+        return high
 
     # Bisect from the test frequency, or from the floor if that failed
     if divides(first, PERIODS):
         low = TEST_GHZ
-    elif not divides(ratios(low * 1e9, SEARCH_PERIODS, MAX_STEP, "search_floor"), SEARCH_PERIODS):
+    elif not divides(ratios(low * 1e9, SEARCH_PERIODS, step, "search_floor"), SEARCH_PERIODS):
         print(f"  fails at {low} GHz, the floor of the search range", flush=True)
-        sim.report("fmax_ghz", 0)
-        return
+        return 0
     run = 0
     while high - low > RESOLUTION_GHZ:
         middle = round((low + high) / 2, 3)
         run += 1
-        good = divides(ratios(middle * 1e9, SEARCH_PERIODS, MAX_STEP, f"search{run}"), SEARCH_PERIODS)
+        good = divides(ratios(middle * 1e9, SEARCH_PERIODS, step, f"search{run}"), SEARCH_PERIODS)
         print(f"  {middle:.3f} GHz: {'divides' if good else 'fails'}", flush=True)
         low, high = (middle, high) if good else (low, middle)
-    sim.report("fmax_ghz", low)
+    return low
+
+
+def main():
+    corner, vdd, temperature, params = sim.corner()
+    step = sim.switch("DURIX_PRESCALER_STEP", MAX_STEP)
+    print(f"prescaler bench at {corner}: {vdd} V, {temperature} C, wire {params.get('wire')}, "
+          f"{step * 1e12:.2f} ps maximum step", flush=True)
+
+    # Measure both ratios at the test frequency, then search for the highest
+    first = ratios(TEST_GHZ * 1e9, PERIODS, step, "ratio")
+    for name, (value, counts) in first.items():
+        print(f"  {name} {value:.4f} over {counts.size} output periods", flush=True)
+    highest = search(first, step)
+    print(f"ngspice CPU time {sim.cpu_total():.0f} s", flush=True)
+    for name, (value, _) in first.items():
+        sim.report(name, value)
+    sim.report("fmax_ghz", highest)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Charge pump bench"""
 
-import resource
-import sys
-
 import numpy as np
 
 from durix import measure, sim
@@ -17,7 +14,10 @@ EDGE = 20e-12
 UP_PULSE = (1e-9, 4e-9)
 DN_PULSE = (6e-9, 9e-9)
 STOP = 10e-9
-STEP = 2e-12
+
+# The figures read only mean currents over windows of 1.5 ns and more, so the step can be long; make
+# pump-halfstep checks them at half of it
+STEP = 5e-12
 
 # Average the current from 1.5 ns after each rising edge to the falling edge, so that the
 # switched nodes have settled.
@@ -126,7 +126,7 @@ def leakage(vdd):
 
 
 def main():
-    step = float(sys.argv[1]) * 1e-12 if len(sys.argv) > 1 else STEP
+    step = sim.switch("DURIX_PUMP_STEP", STEP)
     name, vdd, temperature, params = sim.corner()
     if "rscale" not in params:
         raise sim.SimulationError("SIGNOFF_RSCALE is not set, so R1 is unknown")
@@ -151,8 +151,7 @@ def main():
     # Measure the leakage with the pump tri-stated
     print("running the DC sweep with EN low", flush=True)
     leak = leakage(vdd)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"ngspice CPU time {cpu:.0f} s", flush=True)
+    print(f"ngspice CPU time {sim.cpu_total():.0f} s", flush=True)
 
     sim.report("up_ua", up)
     sim.report("down_ua", down)

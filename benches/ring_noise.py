@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Ring phase-noise estimate"""
 
-import resource
-
 import numpy as np
 
 from durix import noise, sensitivity, sim
@@ -82,9 +80,6 @@ def main():
     print("largest devices, jitter ps after the loop (estimate):", flush=True)
     for value, device in sorted(shares, reverse=True)[:12]:
         print(f"  {device:32s} {value * 1e12:.3f}", flush=True)
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"CPU time of the simulations: {used.ru_utime + used.ru_stime:.0f} s", flush=True)
 
 
 if __name__ == "__main__":

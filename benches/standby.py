@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Longest standby bench"""
 
-import os
 
 from durix import model, sim, standby
 
@@ -16,7 +15,7 @@ RATIO = 12
 def main():
     corner, vdd, temp, params = sim.corner()
     rscale, cscale = params.get("rscale", 1.0), params.get("cscale", 1.0)
-    lengths = standby.lengths(os.environ.get("DURIX_STANDBY_US"))
+    lengths = standby.lengths(sim.switch("DURIX_STANDBY_US", None, str))
     print(f"standby bench at {corner}: VDD {vdd} V, {temp} C, rscale {rscale}, cscale {cscale}", flush=True)
 
     # Measure the blocks as the model bench does, with window ends only around N = 12
@@ -35,7 +34,7 @@ def main():
           f"{(c1 + c2 + c3) * 1e12:.2f} pF", flush=True)
 
     # Wake after each standby length until relock passes the limit
-    step = float(os.environ.get("DURIX_MODEL_STEP", model.MODEL_STEP))
+    step = sim.switch("DURIX_MODEL_STEP", model.MODEL_STEP)
     relocks = {}
     for length in lengths:
         print(f"running the model at N = {RATIO}: {length * 1e6:g} us of standby as {model.STANDBY_CYCLES} "
@@ -73,7 +72,6 @@ def main():
         bound = f", and not after {min(failed) * 1e6:g} us" if failed else ", the longest tried"
         print(f"model: relock within {limit * 1e9:.0f} ns up to {best * 1e6:g} us of standby{bound}", flush=True)
         sim.report(name, best * 1e6)
-    print(f"CPU time of the simulations: {model.cpu_seconds():.0f} s", flush=True)
 
 
 if __name__ == "__main__":

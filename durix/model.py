@@ -38,6 +38,10 @@ LONG_PERIODS = (8, 32)
 BAND_STEP = 2e-12
 PFD_STEP = 2e-12
 
+# FB offsets of the PFD timing run: a settling cycle, the reset pulse in phase, then FB far enough ahead to
+# set LATE through the lead chain
+PFD_OFFSETS_PS = (0, 0, -400)
+
 # Divider measurement
 DIVIDER_GHZ = 4.0
 DIVIDER_RATIOS = (12, 16, 18)
@@ -81,9 +85,11 @@ WAKE_PHASES = (0.0, 0.25, 0.5, 0.75)
 HOLD_CYCLES = 16
 
 # Bridges sample at the simulator's time points, so an edge read through one is late by up to a step.
-# Forced time points every COMB_STEP around each REF crossing, and around the ring edge that raises FB
-# in lock, time both edges finely wherever the phase error is small.
-COMB_STEP = 0.25e-12
+# Forced time points an eighth of the maximum step apart around each REF crossing, and around the ring
+# edge that raises FB in lock, time both edges finely wherever the phase error is small. Halving the step
+# halves their spacing too.
+COMB_DIVISOR = 8
+COMB_STEP = MODEL_STEP / COMB_DIVISOR
 COMB_REF = 2e-12
 COMB_FB = 12e-12
 
@@ -305,7 +311,7 @@ def measure_fmax(top_hz, stem="model_fmax"):
 
 
 def measure_pfd_timing(step=PFD_STEP):
-    """PFD and LATE sampler timing from the pfd bench's phase cases, in seconds.
+    """PFD and LATE sampler timing in the pfd bench's deck, over the cycles that the model reads, in seconds.
 
     Returns {"reset_pulse", "offset", "late_lag", "late_lead", "late_errors"}: the lag chain runs from
     REF to the clock that samples UP, the lead chain delays DN into a flip-flop clocked by REF.
@@ -315,7 +321,55 @@ def measure_pfd_timing(step=PFD_STEP):
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     _, vdd, _, _ = sim.corner()
-    return pfd_timing(bench.phase_cases(vdd, step))
+
+    # Run the pfd bench's deck over a settling cycle, an in-phase cycle and a LATE lead
+    offsets = np.array(PFD_OFFSETS_PS) * 1e-12
+    fb_edges = bench.FIRST + bench.PERIOD * np.arange(offsets.size) + offsets
+    stop = bench.FIRST + (offsets.size - 0.5) * bench.PERIOD
+    print(f"running {offsets.size} reference cycles of the pfd bench with FB offsets {PFD_OFFSETS_PS} ps", flush=True)
+    data = sim.run(sim.deck(bench.body(fb_edges, False, stop, step), "pfd timing cases"), "pfd_timing",
+                   ["v(up)", "v(dn)", "v(ref)", "v(late)", "v(xlate.dck)", "v(xlate.e4)"])
+    edges = bench.FIRST + bench.PERIOD * np.arange(offsets.size)
+    return pfd_timing(pfd_cycle_figures(data, vdd / 2, edges, bench.PERIOD, bench.LATE_PS))
+
+
+def pfd_cycle_figures(data, level, edges, period, late_ps):
+    """The pfd bench's figures in ps from a run of PFD_OFFSETS_PS, whose REFCLK edges are `edges`.
+
+    The reset pulse is the narrower of UP and DN in the in-phase cycle, the lag chain the mean delay
+    from REF to the lag flip-flop's clock, and the lead chain the delay from DN to the lead flip-flop's
+    input in the cycle with FB ahead. LATE is read 0.4 of a period after each REF edge.
+    """
+    time = data["time"]
+    edges = measure._increasing(edges, "REF edges", len(PFD_OFFSETS_PS))
+    ref = measure.crossings(time, data["v(ref)"], level, "rise")
+    if ref.size < edges.size:
+        raise FitError(f"REF rose {ref.size} times in {edges.size} cycles")
+    ref = ref[:edges.size]
+
+    # Reset pulse in phase
+    settled, lead = PFD_OFFSETS_PS.index(0, 1), PFD_OFFSETS_PS.index(-late_ps)
+    window = (edges[settled] - period / 4, edges[settled] + period / 4)
+    up = measure.pulse_width(time, data["v(up)"], level, *window)
+    down = measure.pulse_width(time, data["v(dn)"], level, *window)
+
+    # Lag chain in every cycle, lead chain on the wide DN pulse
+    lag = float(np.mean(measure.phase_error(ref, measure.crossings(time, data["v(xlate.dck)"], level, "rise"))))
+    rises = measure.crossings(time, data["v(dn)"], level, "rise")
+    rises = rises[(rises > edges[lead] - period / 4) & (rises < edges[lead])]
+    delayed = measure.crossings(time, data["v(xlate.e4)"], level, "fall")
+    if rises.size != 1 or not np.any(delayed > rises[0]):
+        raise FitError(f"no single DN edge and delayed DN edge in the cycle with FB {late_ps} ps ahead")
+    lead_delay = float(delayed[delayed > rises[0]][0] - rises[0])
+
+    # LATE only where the error reaches the sampler's threshold
+    readings = measure.levels_at(time, data["v(late)"], level, ref + 0.4 * period)
+    expected = np.abs(PFD_OFFSETS_PS) >= late_ps
+    print(f"  in phase: UP {up * 1e12:.1f} ps, DN {down * 1e12:.1f} ps; LATE "
+          + " ".join("high" if late else "low" for late in readings), flush=True)
+    return {"reset_pulse_ps": min(up, down) * 1e12, "static_offset_ps": (up - down) * 1e12,
+            "late_lag_delay_ps": lag * 1e12, "late_lead_delay_ps": lead_delay * 1e12,
+            "late_errors": int(np.count_nonzero(readings != expected))}
 
 
 def pfd_timing(figures):
@@ -913,12 +967,12 @@ def divider_delay(fit):
     return sum(divider_gates(fit)) + COSIM_DELAY + 2e-12
 
 
-def timing_comb(fit):
+def timing_comb(fit, step=MODEL_STEP):
     """A repeating source whose every corner forces a time point, around the REF crossing and around
-    the ring edge that raises FB when the error is the fitted phase offset."""
+    the ring edge that raises FB when the error is the fitted phase offset, for a maximum step of step."""
     crossing = REF_START + REF_EDGE / 2
     ring_edge = crossing + 1e-12 + fit["phase_offset"] - divider_delay(fit)
-    times = comb_times((crossing, ring_edge), (COMB_REF, COMB_FB))
+    times = comb_times((crossing, ring_edge), (COMB_REF, COMB_FB), step / COMB_DIVISOR)
     values = " ".join(f"{time:.6e} {index % 2}" for index, time in enumerate(times[:-1]))
     return [f"vcomb comb 0 PWL({values} {times[-1]:.6e} 0) r=0", "rcomb comb 0 1k"]
 
@@ -958,7 +1012,7 @@ def model_deck(fit, step, standby=STANDBY_MODELLED, comb=True):
         f"{REF_PERIOD / 2 - REF_EDGE:.6e} {REF_PERIOD:.6e})",
         "rref refsource refclk 100",
         "aref [refclk] [ref] sense",
-        *(timing_comb(fit) if comb else []),
+        *(timing_comb(fit, step) if comb else []),
 
         # logic
         f"alogic [div_release_n vco fb late ref] [done shift {icp} {band} "
@@ -1070,22 +1124,25 @@ def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=sim.MI
 def run_alone(command, folder, log, minutes):
     """Run command in folder with its output in log, and return (exit code, CPU seconds of that process alone).
 
+    The run holds a core slot (sim.core_slot) while it runs.
+
     The exit code is None when it ran over its minutes. The process is reaped here with wait4, so that its
     CPU time stays its own while other runs go on beside it.
     """
-    with open(log, "w") as output:
-        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    deadline = time.monotonic() + minutes * 60
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            process.returncode = os.waitstatus_to_exitcode(status)
-            return process.returncode, usage.ru_utime + usage.ru_stime
-        if time.monotonic() > deadline:
-            process.kill()
-            process.wait()
-            return None, 0.0
-        time.sleep(0.2)
+    with sim.core_slot():
+        with open(log, "w") as output:
+            process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        deadline = time.monotonic() + minutes * 60
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                process.returncode = os.waitstatus_to_exitcode(status)
+                return process.returncode, usage.ru_utime + usage.ru_stime
+            if time.monotonic() > deadline:
+                process.kill()
+                process.wait()
+                return None, 0.0
+            time.sleep(0.2)
 
 
 # Failures in a model run's log; the stop at the end of the sequence prints a pause that is not one

@@ -1,6 +1,5 @@
 """Ring impulse sensitivity and cycle noise runs"""
 
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +15,7 @@ SPACING = 3.618
 QUIET = 3
 SETTLE = 6e-9
 STEP = 1e-12
+PRESET_STEP = 2e-12
 RECOVERY = 1.5
 POINTS = 32
 SCALE = 1e15
@@ -158,18 +158,17 @@ def run_noise(text, stem, minutes=sim.MINUTES, before=()):
                "setplot noise1", f"wrdata {data.name} all", ".endc"]
     text = text.replace("\n.end\n", "\n" + "\n".join(control) + "\n.end\n")
     (where / f"{stem}.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=where, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise sim.SimulationError(f"{stem}: ngspice ran over {minutes} minutes") from None
-    log = done.stdout + done.stderr
+    log, code, cpu = sim.ngspice(where, stem, minutes)
     (where / f"{stem}.log").write_text(log)
+    sim.CPU[stem] = sim.CPU.get(stem, 0.0) + cpu
+    if code is None:
+        raise sim.SimulationError(f"{stem}: ngspice ran over {minutes} minutes")
+
     # Pass a singular matrix only where gmin stepping went on to solve the operating point
     trouble = [line for line in log.split("\n") if sim.FAILURES.search(line)
                and not ("singular matrix" in line and "stepping completed" in log)]
-    if done.returncode or trouble or not data.is_file():
-        reason = trouble[0].strip() if trouble else f"exit {done.returncode}"
+    if code or trouble or not data.is_file():
+        reason = trouble[0].strip() if trouble else f"exit {code}"
         raise sim.SimulationError(f"{stem}: {reason}; see {where / stem}.log")
     return read_columns(data)
 
@@ -301,11 +300,14 @@ class RingRun:
         return noise.oscillator_psd(self.frequency, self.baseband[:, chosen], self.carrier[:, chosen])
 
 
-def ring_run(target_ghz, vdd):
-    """Tune the ring to target_ghz, kick it for its impulse sensitivity and run .noise over its cycle."""
+def ring_run(target_ghz, vdd, preset_step=PRESET_STEP):
+    """Tune the ring to target_ghz, kick it for its impulse sensitivity and run .noise over its cycle.
+
+    preset_step is the maximum time step of the tuning runs, which read only frequencies.
+    """
 
     # Find the band and VTUNE for the target and the gain there
-    band, vtune, kvco = tuning.operating_point(target_ghz)
+    band, vtune, kvco = tuning.operating_point(target_ghz, step=preset_step)
     print(f"band {band}, VTUNE {vtune:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V at the operating point", flush=True)
 
     # Kick n0 and fit the impulse sensitivity

@@ -1,9 +1,15 @@
 """ngspice runs for the command benches."""
 
+import contextlib
+import fcntl
 import os
 import re
+import resource
 import subprocess
 import sys
+import tempfile
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,10 +20,19 @@ FAILURES = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b|^
                       r"doAnalyses: .*|Could not find|unknown subckt|is not a valid", re.M | re.I)
 
 
-# Time-out of one simulation
-# CI starts every bench at once and runs all but the transistor loops at low priority, so a run can take
-# several times its CPU time on the clock. The time-out only catches a run that hangs.
+# Time-out of one simulation, counted from its start once it holds a core slot. The time-out only catches
+# a run that hangs.
 MINUTES = 110
+
+# Core slots. CI starts every bench at once. Each simulation waits for one of the machine's cores less
+# LOOP_CORES, held by a lock on a file in SLOTS, so that the machine never runs more simulations than it
+# has cores. With every bench's runs side by side on eight cores, runs took about twice the CPU time that
+# they took with a few beside them: the pfd bench 134 to 140 s a corner in the clean-clone .ci/run of commit
+# 891f46b against 59 to 64 s, the cycles bench 1626 to 1791 s against 750 s at tt. The transistor loop
+# bench takes no slot (SLOTTED is False there), because its two runs are the longest and keep a core each.
+LOOP_CORES = 2
+SLOTS = Path(tempfile.gettempdir()) / f"durix-slots-{os.getuid()}"
+SLOTTED = True
 
 
 class SimulationError(RuntimeError):
@@ -28,6 +43,20 @@ def environment(name):
     value = os.environ.get(name)
     if not value:
         raise SimulationError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def switch(name, default, parse=float):
+    """The value of make target switch NAME (an environment variable DURIX_...), or default; print which.
+
+    CI clears every DURIX_ variable, so a signed-off figure always comes from the defaults. The line printed
+    says what the bench read, so that a figure taken with a switch set shows it in its log.
+    """
+    if not name.startswith("DURIX_"):
+        raise ValueError(f"{name} is not a DURIX_ switch")
+    text = os.environ.get(name)
+    value = default if text in (None, "") else parse(text)
+    print(f"switch {name} = {value} ({'default' if text in (None, '') else 'set'})", flush=True)
     return value
 
 
@@ -66,6 +95,80 @@ def troubles(log):
     return [line for line in kept.split("\n") if FAILURES.search(line)]
 
 
+# CPU seconds of each run of this bench, by stem
+CPU = {}
+
+
+def slot_count():
+    """Core slots: the cores that this process may run on (as taskset or nproc gives them) less those of
+    the transistor loops, and at least one."""
+    return max(1, len(os.sched_getaffinity(0)) - LOOP_CORES)
+
+
+@contextlib.contextmanager
+def core_slot(count=None, folder=None, poll=0.5):
+    """Hold one of `count` core slots (default slot_count()) for the body, waiting until one is free.
+
+    A slot is an exclusive flock on the file slotK in `folder` (default SLOTS), which the system frees when
+    the holder exits for any reason. Yields the slot's index, or None where SLOTTED is False.
+    """
+    if not SLOTTED:
+        yield None
+        return
+    count = slot_count() if count is None else count
+    if count < 1:
+        raise ValueError(f"{count} core slots")
+    folder = Path(folder or SLOTS)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(poll)
+
+
+def ngspice(where, stem, minutes):
+    """Run STEM.sp in batch mode; return its output, its exit code (None after a time-out) and its CPU seconds.
+
+    The run is reaped with wait4 to read its own CPU time, because benches run simulations side by side in
+    threads, where the process's total over its children would mix them.
+    """
+    with core_slot():
+        process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=where, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, stop)
+        timer.start()
+        try:
+            log = process.stdout.read()
+            process.stdout.close()
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return log, None if expired.is_set() else process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def cpu_total():
+    """CPU seconds of every ngspice run of this bench so far."""
+    return sum(CPU.values())
+
+
 def run(text, stem, vectors, minutes=MINUTES, setup=(), events=(), resample=False):
     """Run a deck whose body holds its analysis, and return {vector: array} with 'time' (or the sweep) first.
 
@@ -86,14 +189,14 @@ def run(text, stem, vectors, minutes=MINUTES, setup=(), events=(), resample=Fals
     control += [f"wrdata {data.name} " + " ".join(vectors), ".endc"]
     text = text.replace("\n.end\n", "\n" + "\n".join(control) + "\n.end\n")
     (where / f"{stem}.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=where, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{stem}: ngspice ran over {minutes} minutes") from None
-    log = done.stdout + done.stderr
+    log, code, cpu = ngspice(where, stem, minutes)
     (where / f"{stem}.log").write_text(log)
-    if done.returncode:
-        raise SimulationError(f"{stem}: ngspice exited with {done.returncode}; see {where / stem}.log")
+    CPU[stem] = CPU.get(stem, 0.0) + cpu
+    print(f"  {stem}: {cpu:.0f} s of ngspice CPU", flush=True)
+    if code is None:
+        raise SimulationError(f"{stem}: ngspice ran over {minutes} minutes")
+    if code:
+        raise SimulationError(f"{stem}: ngspice exited with {code}; see {where / stem}.log")
     trouble = troubles(log)
     if trouble:
         raise SimulationError(f"{stem}: {trouble[0].strip()}; see {where / stem}.log")
@@ -178,10 +281,24 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def bench_cpu():
+    """(CPU seconds of this process and every child it has reaped, those of the children alone)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = children.ru_utime + children.ru_stime
+    return own.ru_utime + own.ru_stime + spent, spent
+
+
 def serve(main, name):
-    """Run a bench's main, and exit non-zero with the reason when a simulation or a measurement fails."""
+    """Run a bench's main, and exit non-zero with the reason when a simulation or a measurement fails.
+
+    Either way the last line printed gives the bench's CPU time, its own and its simulations'.
+    """
     try:
         main()
     except (SimulationError, ValueError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        total, children = bench_cpu()
+        print(f"{name} bench CPU time: {total:.1f} s, {children:.1f} s of it in simulations", flush=True)

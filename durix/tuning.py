@@ -11,9 +11,11 @@ LEVELS = ["ring.sp"]
 WINDOW = 0.13
 STEP = 1e-12
 EDGE = 10e-12
-# The uic start kicks VMID through the V-to-I's large VMID device, and VMID recovers through the bias
-# divider in about 5 ns (7 ns at ss). Measuring sooner read the ring up to 1 % fast.
-FIRST_SETTLE = 20e-9
+# The run starts from the operating point with two ring nodes held apart, so the bias and VMID start settled.
+# A uic start kicked VMID through the V-to-I's large VMID device and needed 20 ns to recover. From the
+# operating point the first window read band 10 at VMID 0.04 % fast after 0.5 ns and 0.01 % after 2 ns
+# against 20 ns (scratch runs at tt on the cells of commit 26cb5aa, 2026-12-22).
+FIRST_SETTLE = 2e-9
 SETTLE = 0.25e-9
 PERIODS = 2
 MARGIN = 0.9
@@ -97,7 +99,7 @@ def testbench(segments, step):
     bands = [staircase(["{vdd}" if bit < band else "0" for band, *_ in segments], segments) for bit in range(BITS)]
     lines = fixture(tune, bands) + [
         ".ic v(xring.n0)=0 v(xring.n4)={vdd} v(vmid)={vdd/2}",
-        f".tran {step:.3e} {segments[-1][4]:.6e} 0 {step:.3e} uic",
+        f".tran {step:.3e} {segments[-1][4]:.6e} 0 {step:.3e}",
     ]
     return "\n".join(lines)
 

@@ -379,6 +379,64 @@ def test_pfd_timing_fails_on_missing_or_garbled_figures():
         model.pfd_timing(PFD_FIGURES | {"late_lead_delay_ps": 30.0})
 
 
+def pulses(time, spans, vdd=0.7, edge=2 * PS):
+    """A waveform high over each (rise, fall) span, with linear edges."""
+    volts = np.zeros_like(time)
+    for rise, fall in spans:
+        volts = np.maximum(volts, vdd * np.clip(np.minimum(time - rise, fall - time) / edge + 0.5, 0, 1))
+    return volts
+
+
+def pfd_run(up_width=36 * PS, down_width=38 * PS, lag=312 * PS, lead=204 * PS, late_high=True):
+    """Waveforms of the PFD timing run: REF 10 ps after each REFCLK edge, FB 400 ps ahead in the last cycle."""
+    period, first = 4 * NS, 1 * NS
+    edges = first + period * np.arange(3)
+    time = np.arange(0, first + 2.5 * period, 0.5 * PS)
+    ref = edges + 10 * PS
+    down_rise = ref[2] - 400 * PS
+    data = {"time": time,
+            "v(ref)": pulses(time, [(edge, edge + period / 2) for edge in ref]),
+            "v(up)": pulses(time, [(edge, edge + up_width) for edge in ref]),
+            "v(dn)": pulses(time, [(ref[0], ref[0] + down_width), (ref[1], ref[1] + down_width),
+                                   (down_rise, ref[2] + up_width)]),
+            "v(xlate.dck)": pulses(time, [(edge + lag, edge + lag + period / 2) for edge in ref]),
+            "v(xlate.e4)": 0.7 - pulses(time, [(down_rise + lead, ref[2] + up_width + lead)]),
+            "v(late)": pulses(time, [(ref[2] + 0.3 * period, time[-1] + NS)] if late_high else [])}
+    return data, edges
+
+
+def test_pfd_cycle_figures_known_answer():
+    data, edges = pfd_run()
+    figures = model.pfd_cycle_figures(data, 0.35, edges, 4 * NS, 400)
+    assert figures["reset_pulse_ps"] == pytest.approx(36, abs=0.05)
+    assert figures["static_offset_ps"] == pytest.approx(-2, abs=0.05)
+    assert figures["late_lag_delay_ps"] == pytest.approx(312, abs=0.05)
+    assert figures["late_lead_delay_ps"] == pytest.approx(204, abs=0.05)
+    assert figures["late_errors"] == 0
+
+
+def test_pfd_cycle_figures_take_the_narrower_pulse_either_way():
+    data, edges = pfd_run(up_width=40 * PS, down_width=35 * PS)
+    figures = model.pfd_cycle_figures(data, 0.35, edges, 4 * NS, 400)
+    assert figures["reset_pulse_ps"] == pytest.approx(35, abs=0.05)
+    assert figures["static_offset_ps"] == pytest.approx(5, abs=0.05)
+
+
+def test_pfd_cycle_figures_count_a_wrong_late_reading():
+    data, edges = pfd_run(late_high=False)
+    assert model.pfd_cycle_figures(data, 0.35, edges, 4 * NS, 400)["late_errors"] == 1
+
+
+def test_pfd_cycle_figures_fail_on_missing_edges():
+    data, edges = pfd_run()
+    with pytest.raises(model.FitError, match="delayed DN"):
+        model.pfd_cycle_figures(data | {"v(xlate.e4)": np.full_like(data["time"], 0.7)}, 0.35, edges, 4 * NS, 400)
+    with pytest.raises(model.FitError, match="REF rose"):
+        model.pfd_cycle_figures(data, 0.35, np.append(edges, 13 * NS), 4 * NS, 400)
+    with pytest.raises(KeyError):
+        model.pfd_cycle_figures({key: value for key, value in data.items() if key != "v(up)"}, 0.35, edges, 4 * NS, 400)
+
+
 PUMP = {"up": {code: code * 1.52e-6 for code in (12, 16, 18)}, "down": {code: code * 1.48e-6 for code in (12, 16, 18)},
         "pump_leak": -30e-12, "hold_leak": 20e-12, "hold_ron": 4e3}
 TIMING = {12: (43e-12, 5e-12, 1), 16: (44e-12, 6e-12, 1), 18: (45e-12, 7e-12, 1)}
@@ -592,6 +650,15 @@ def test_model_deck_forces_time_points_around_both_edges(monkeypatch, fmax):
         assert near.size == 2 * round(half / model.COMB_STEP) + 1
         assert np.allclose(np.diff(near), model.COMB_STEP)
     assert "vcomb" not in model.model_deck(fit, model.MODEL_STEP, comb=False)
+
+
+def test_model_deck_spaces_the_comb_by_its_step(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nowhere/header.spice")
+    for step in (2e-12, 4e-12):
+        line = re.search(r"^vcomb comb 0 PWL\((.*)\) r=0$", model.model_deck(deck_fit(), step), re.M)[1].split()
+        times = np.array([float(value) for value in line[0::2]])
+        near = times[np.abs(times - 1.01e-9) <= 2e-12 + 1e-15]
+        assert np.allclose(np.diff(near), step / 8)
 
 
 def test_comb_times_wrap_into_the_period():

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from durix import sim
+from durix import model, sim
 
 PATH = Path(__file__).resolve().parent.parent / "benches" / "noise.py"
 SPEC = importlib.util.spec_from_file_location("noise_bench", PATH)
@@ -61,6 +61,17 @@ def test_crossing_after_tells_rising_from_falling():
         BENCH.crossing_after(crossings, volts, time, "node", 0.3e-9, "rise")
     with pytest.raises(sim.SimulationError, match="never switches"):
         BENCH.crossing_after(crossings, volts, time, "other", 0.0, "rise")
+
+
+def test_divider_run_ends_between_the_second_and_third_fb_edges():
+    circuit, sources, stop = BENCH.divider_circuit()
+    period = 1 / (BENCH.TARGET_GHZ * 1e9)
+
+    # The first FB edge comes within five input edges of release and the second N edges later
+    assert stop >= model.DIVIDER_RELEASE + (5 + BENCH.N + 2) * period
+    assert stop < model.DIVIDER_RELEASE + 2 * BENCH.N * period
+    assert any(line.startswith("vclk") for line in sources)
+    assert not any(line.startswith(".tran") for line in circuit + sources)
 
 
 def test_pump_deck_sets_both_currents_together(monkeypatch):

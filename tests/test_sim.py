@@ -1,5 +1,7 @@
 """ngspice log checks"""
 
+import re
+
 import pytest
 
 from durix import sim
@@ -92,3 +94,127 @@ def test_read_vcd_fails_on_a_missing_file_or_timescale(tmp_path):
     path.write_text(VCD.replace("$timescale 1 fs $end\n", ""))
     with pytest.raises(sim.SimulationError, match="timescale"):
         sim.read_vcd(path, ["ref"])
+
+
+RC_DECK = """* RC step
+v1 a 0 pwl(0 0 1n 1)
+r1 a b 1k
+c1 b 0 1p
+.tran {step} {stop}
+.end
+"""
+CONTROL = ".control\nrun\n.endc\n.end\n"
+
+
+def test_ngspice_reports_its_own_cpu_time(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_DECK.format(step="1p", stop="20n").replace(".end\n", CONTROL))
+    log, code, cpu = sim.ngspice(tmp_path, "rc", minutes=1)
+    assert code == 0
+    assert "Transient" in log or "tran" in log.lower()
+    assert 0 <= cpu < 30
+
+
+def test_ngspice_time_out_gives_no_exit_code(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_DECK.format(step="1f", stop="1").replace(".end\n", CONTROL))
+    _, code, _ = sim.ngspice(tmp_path, "rc", minutes=0.02)
+    assert code is None
+
+
+def test_run_fails_on_a_time_out(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(sim.SimulationError, match="ran over"):
+        sim.run(RC_DECK.format(step="1f", stop="1"), "slow", ["v(b)"], minutes=0.02)
+
+
+def test_run_keeps_the_cpu_time_of_each_stem(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sim, "CPU", {})
+    data = sim.run(RC_DECK.format(step="10p", stop="5n"), "rc", ["v(b)"])
+    assert data["v(b)"][-1] == pytest.approx(1 - 2.718281828 ** -4, abs=0.02)
+    assert list(sim.CPU) == ["rc"]
+
+
+def test_switch_reads_and_prints_its_value(monkeypatch, capsys):
+    monkeypatch.delenv("DURIX_TEST_STEP", raising=False)
+    assert sim.switch("DURIX_TEST_STEP", 2e-12) == 2e-12
+    monkeypatch.setenv("DURIX_TEST_STEP", "1e-12")
+    assert sim.switch("DURIX_TEST_STEP", 2e-12) == 1e-12
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["switch DURIX_TEST_STEP = 2e-12 (default)", "switch DURIX_TEST_STEP = 1e-12 (set)"]
+
+
+def test_switch_fails_on_a_garbled_value_or_name(monkeypatch):
+    monkeypatch.setenv("DURIX_TEST_STEP", "2 ps")
+    with pytest.raises(ValueError):
+        sim.switch("DURIX_TEST_STEP", 2e-12)
+    with pytest.raises(ValueError):
+        sim.switch("LOOP_STEP", 2e-12)
+
+
+def test_core_slots_hold_each_run_apart_and_free_on_exit(tmp_path):
+    print("taking both of two core slots, then waiting in a thread for one")
+    import threading
+    import time
+
+    with sim.core_slot(2, tmp_path, poll=0.01) as first:
+        with sim.core_slot(2, tmp_path, poll=0.01) as second:
+            assert {first, second} == {0, 1}
+            got, started = [], time.monotonic()
+
+            def third():
+                with sim.core_slot(2, tmp_path, poll=0.01) as index:
+                    got.append((index, time.monotonic() - started))
+
+            waiter = threading.Thread(target=third)
+            waiter.start()
+            time.sleep(0.3)
+            assert got == []
+        waiter.join(5)
+    # The third run waited for the second slot to be freed, and took it
+    assert len(got) == 1 and got[0][0] == second and got[0][1] >= 0.3
+
+
+def test_core_slot_is_freed_when_its_body_fails(tmp_path):
+    print("failing inside the only slot, then taking it again")
+    with pytest.raises(RuntimeError):
+        with sim.core_slot(1, tmp_path, poll=0.01):
+            raise RuntimeError("a run failed")
+    with sim.core_slot(1, tmp_path, poll=0.01) as index:
+        assert index == 0
+
+
+def test_core_slots_count_the_cores_less_the_loops(monkeypatch, tmp_path):
+    print("counting slots on 8, 3 and 1 cores, and skipping them where the bench takes none")
+    for cores, slots in ((8, 6), (3, 1), (1, 1)):
+        monkeypatch.setattr(sim.os, "sched_getaffinity", lambda pid, cores=cores: set(range(cores)))
+        assert sim.slot_count() == slots
+    with pytest.raises(ValueError):
+        with sim.core_slot(0, tmp_path):
+            pass
+    monkeypatch.setattr(sim, "SLOTTED", False)
+    with sim.core_slot(1, tmp_path) as index:
+        assert index is None
+
+
+def test_serve_prints_the_bench_cpu_time_last_and_fails_on_an_error(capsys):
+    print("serving a bench that burns CPU in a child, and one that fails")
+    import subprocess
+
+    def bench():
+        subprocess.run(["python3", "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
+                       check=True)
+
+    sim.serve(bench, "busy")
+    last = capsys.readouterr().out.splitlines()[-1]
+    total, children = (float(word) for word in re.findall(r"([\d.]+) s", last))
+    assert last.startswith("busy bench CPU time: ") and 0.25 <= children <= total
+
+    def broken():
+        raise sim.SimulationError("no data")
+
+    with pytest.raises(SystemExit) as stop:
+        sim.serve(broken, "broken")
+    assert stop.value.code == 1
+    captured = capsys.readouterr()
+    assert "broken bench failed: no data" in captured.err
+    assert captured.out.splitlines()[-1].startswith("broken bench CPU time: ")
