@@ -22,7 +22,7 @@ wake from the reference clock.
 
 The table gives every row of the specification and the project's own rows, at tt (0.70 V, 25 °C), ss
 (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), and the rows held at ss with
-the chip at -40 °C. Every figure is the one that the run of `.ci/run` on a clean clone of commit bc663a3
+the chip at -40 °C. Every figure is the one that the run of `.ci/run` on a clean clone of commit 1ba052b
 printed (2026-12-22, on a machine of 8 cores). The analog blocks are schematics, since nothing analog is drawn
 on the kit, and the source column says whether a figure comes from the schematic, from the behavioural
 model fitted to it at the same corner, or from the controller's routed layout. Jitter figures are
@@ -32,8 +32,8 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
 | Output range, lowest frequency | at most 3.0 GHz | 1.21 GHz | 0.92 GHz | 1.80 GHz | `oscillator`, schematic |
-| Output range, highest frequency | at least 4.5 GHz | 5.81 GHz | 5.08 GHz | 6.91 GHz | `oscillator`, schematic |
-| Smallest overlap of adjacent bands | at least 30 % | 62.69 % | 45.02 % | 68.22 % | `oscillator`, schematic |
+| Output range, highest frequency | at least 4.5 GHz | 5.80 GHz | 5.08 GHz | 6.90 GHz | `oscillator`, schematic |
+| Smallest overlap of adjacent bands | at least 30 % | 62.66 % | 45.02 % | 68.22 % | `oscillator`, schematic |
 | Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic, every period |
 | Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | `prescaler`, schematic, every period |
 | Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic, every period |
@@ -42,37 +42,37 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 | Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | `prescaler`, schematic |
 | Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | `divider`, schematic |
 | Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | `divider`, schematic |
-| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 3.14 ps | – | – | `loop`, schematic |
-| Same, doubled wire load | at most 5 ps | 2.58 ps | – | – | `loop`, schematic |
+| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 4.37 ps | – | – | `loop`, schematic |
+| Same, doubled wire load | at most 5 ps | 2.51 ps | – | – | `loop`, schematic |
 | Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.25 mW | – | – | `loop`, schematic |
-| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.03 ps | 2.38 ps | 0.272 ps | `cycles`, model |
+| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.18 ps | 2.38 ps | 0.275 ps | `cycles`, model |
 | Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | `cycles`, schematic |
-| Reference spur at 4.0 GHz | at most -35 dBc | -53.55 dBc | -52.06 dBc | -55.84 dBc | `cycles`, schematic |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 5.66 % | 13.29 % | 6.59 % | `cycles`, model and schematic |
+| Reference spur at 4.0 GHz | at most -35 dBc | -53.82 dBc | -52.04 dBc | -55.66 dBc | `cycles`, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 8.28 % | 13.42 % | 8.26 % | `cycles`, model and schematic |
 | Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.538 µs | 1.538 µs | 1.538 µs | `model`, model |
-| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 304.8 ns | 424.5 ns | 209.5 ns | `model`, model |
-| Relock (stretch) | at most 250 ns | 304.8 ns | 424.5 ns | 209.5 ns | `model`, model |
+| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 303.9 ns | 419.7 ns | 209.3 ns | `model`, model |
+| Relock (stretch) | at most 250 ns | 303.9 ns | 419.7 ns | 209.3 ns | `model`, model |
 | Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 8.66 MHz | 9.18 MHz | 9.86 MHz | `model`, model |
-| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 12.97 MHz | 13.43 MHz | 11.38 MHz | `model`, model |
-| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.55° | 56.60° | 55.61° | `model`, model |
-| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 5.75 % | 12.40 % | `model`, model |
+| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 12.91 MHz | 13.46 MHz | 11.38 MHz | `model`, model |
+| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.57° | 56.57° | 55.61° | `model`, model |
+| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 4.80 % | 13.58 % | `model`, model |
 | Loop gain apart from its typical constant at tt (project row) | at most 1 % | 0.00 % | – | – | `model`, model |
 | Highest frequency, ss at -40 °C | at least 4.5 GHz | – | no figure, missed (ring stops at start-up) | – | `oscillator`, schematic |
 | Smallest band overlap, ss at -40 °C | at least 30 % | – | no figure, missed (ring stops at start-up) | – | `oscillator`, schematic |
 | Cold start, ss at -40 °C | at most 3 µs | – | ≥ 3.212 µs, missed (N = 18 never locks) | – | `model`, model |
 | Relock, ss at -40 °C | at most 500 ns | – | ≥ 600 ns, missed (N = 18 never locks) | – | `model`, model |
-| Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 9.13 MHz | – | `model`, model |
-| Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 13.09 MHz | – | `model`, model |
+| Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 9.17 MHz | – | `model`, model |
+| Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 13.10 MHz | – | `model`, model |
 | Phase margin, smallest, ss at -40 °C | at least 50° | – | 56.91° | – | `model`, model |
-| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.35 ps | – | `noise`, schematic, estimate |
-| Same (stretch) | at most 4 ps | – | 4.35 ps | – | `noise`, schematic, estimate |
-| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.16 ps | – | `noise`, schematic, estimate |
+| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.37 ps | – | `noise`, schematic, estimate |
+| Same (stretch) | at most 4 ps | – | 4.37 ps | – | `noise`, schematic, estimate |
+| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.21 ps | – | `noise`, schematic, estimate |
 | Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 2.16 ps | 1.81 ps | 2.73 ps | `phases`, schematic, 40 seeds |
-| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.744 % | 2.39 % | 1.30 % | `pump`, schematic |
-| Pump up and down apart, worst over codes (project row) | at most 5 % | 0.18 % | 0.408 % | 0.221 % | `pump`, schematic |
+| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.747 % | 2.39 % | 1.30 % | `pump`, schematic |
+| Pump up and down apart, worst over codes (project row) | at most 5 % | 0.167 % | 0.431 % | 0.228 % | `pump`, schematic |
 | Pump leakage onto VCTRL, EN low (project row) | at most 1 nA | 0.0302 nA | 0.0336 nA | 0.0465 nA | `pump`, schematic |
 | PFD pulses while RST is high (project row) | 0 | 0 | 0 | 0 | `pfd`, schematic |
-| PFD reset pulse (project row) | at most 50 ps | 36.65 ps | 49.12 ps | 29.23 ps | `pfd`, schematic |
+| PFD reset pulse (project row) | at most 50 ps | 36.71 ps | 49.16 ps | 29.32 ps | `pfd`, schematic |
 | LATE wrong at ±100 and ±400 ps (project row) | 0 | 0 | 0 | 0 | `pfd`, schematic |
 | Logic bench failures | 0 | 0 | – | – | `logic`, RTL around a real-number loop |
 | Logic bench cases passed | at least 6 | 14 | – | – | `logic`, RTL around a real-number loop |
@@ -106,7 +106,7 @@ noise the noise bench at ss, each from the run named above. The controller's lay
 routed GDS (`doc/flow.md`). Five faults are planted, each a patch that signoff applies to a copy: the
 prescaler's MUX select inverted (aimed at `prescaler_div3`), the band search keeping the band farther from
 32 counts (aimed at `logic_bench`), the pump's bit-4 legs drawn at twice their size (aimed at
-`bandwidth_high`), the controller's clock period written in ns in an SDC that is in ps (aimed at
+`pump_current`), the controller's clock period written in ns in an SDC that is in ps (aimed at
 `flow_setup`) and the V-to-I's tuning legs left on as in band 0 (aimed at `bandwidth_high`). The last runs
 in release runs only (`release = true`), because its three model runs would lengthen CI's fault phase,
 which the other four fill. It has not been run on the model of this release.
@@ -121,14 +121,15 @@ The margins with doubled wire loads are in `doc/margins.md` and the crossings of
 `doc/crossings.md`. Their misses stand in `signoff/pending` as open cases, with the findings of the
 design review that are not mended yet.
 
-`.ci/run` was run whole on a clean clone of commit bc663a3, with an empty HOME, on a machine of 8 cores,
-from 05:22:48 to 06:13:31 on 2026-12-22, 51 minutes. One of its eight cores ran the recorded `make
-loop-start150` at nice 19 throughout. Its spec phase took 2557 s and its fault phase, which caught all four
-planted faults, 466 s. Its last line was `SIGNOFF OPEN durix (not signed off): 1 passed; open: spec; not
-applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, with the four rows at ss and -40 °C as
-the only failures, each on the open list. In a clone with nothing beside it there is no `../shared/lock` to
-compare, so its lock check is not applicable; `signoff lock` in the working tree passes. No `--release`
-run has been made on this release.
+`.ci/run` was run whole on a clean clone of commit 1ba052b, with an empty HOME, alone on a machine of 8
+cores, from 16:38:39 to 17:43:01 on 2026-12-22, 64 minutes, with 397 CPU-minutes in all. Its spec phase
+took 3189 s, most of it the two transistor loops (3128 and 3084 s of ngspice CPU), and its fault phase,
+which caught all four planted faults, 640 s. Its last line was `SIGNOFF OPEN durix (not signed off): 2
+passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with the four rows at
+ss and -40 °C as the only failures, each on the open list. The run of commit ffe466e after it, with the same figures, took
+61 minutes and 376 CPU-minutes. That misses the 45 minutes and 240 CPU-minutes aimed at; `doc/failures/ci_time.md` gives every bench's CPU time, the machine's speed against the run
+before and what holds the time, and `case.bench_time` stays open. No `--release` run has been made on this
+release.
 
 ## Running it
 
@@ -144,10 +145,12 @@ everything that failed is on the open list, `signoff/pending`.
 | `make loop-start150` | The loop started 165 ps off in phase, settling for 360 ns, at `CORNER`. |
 | `make loop-wire2x` | The loop with doubled wire loads at ss and ff, the corners that CI leaves out, settling 300 ns (`WIRE2X_CORNERS=ff` for one corner). |
 | `make wire2x` | The oscillator and pfd benches with doubled wire loads at tt, ss and ff, into `build/signoff/wire2x` (`doc/margins.md`). It ends with an error while a row is missed there. |
-| `make oscillator-step` | The ring's frequency at its fastest point, band 15 at VMID + 0.13 V, at the 1 ps step of the oscillator bench and at 0.5 ps, at tt, ss and ff, to show that the tuning curves have converged. CI leaves it out. |
+| `make oscillator-step` | The ring's frequency at its fastest point, band 15 at VMID + 0.13 V, at the 2 ps step of the oscillator bench and at 1 ps, at tt, ss and ff, to show that the tuning curves have converged. CI leaves it out. |
+| `make oscillator-halfstep` | The whole oscillator bench at 1 ps, half its step, at tt, ss and ff. |
 | `make loop-wake` | The whole transistor loop at `CORNER` from lock through standby and wake, with the controller's release sequence. It prints the first FB edge after the release and the phase error of the first pairs (`doc/bringup.md`). |
 | `make cycles` | The cycles bench at `CORNER`: the model's settling run and the transistor cycles started in lock. `make cycles-halfstep` repeats it with a 1 ps transistor step. |
-| `make model-halfstep` | The model bench with a 1 ps model step, to show that its figures have converged. |
+| `make model-halfstep` | The model bench with its closed-loop runs at 2 ps, half their step, at `CORNER`, to show that its figures have converged. |
+| `make divider-halfstep`, `make prescaler-halfstep`, `make noise-halfstep`, `make pfd-halfstep`, `make pump-halfstep` | Each of those benches with its maximum time step halved (at `CORNER`, at ss for noise, and at tt, ss and ff for pfd and pump), to show that its figures have converged (`doc/failures/ci_time.md`). |
 | `make phases` | The 40 mismatch seeds of the phases bench at `CORNER`. `make phases-halfstep` repeats them with a 1 ps step. |
 | `make ring-noise` | The ring's phase-noise and jitter estimate at the corner. |
 | `make standby` | The model's wake after standbys of 10 µs to 30 ms at tt, ss and ff, for the longest standby after which relock holds (`doc/model.md`). |
@@ -157,7 +160,7 @@ everything that failed is on the open list, `signoff/pending`.
 | `make flow` | Runs `durix_ctrl` through the OpenROAD flow on the ASAP7 kit into `build/flow`. `make layout-plot` then draws `doc/plots/controller_layout.png`. |
 | `make logic` | Compiles `durix_ctrl` with Icarus. |
 | `make model` | Compiles the model's Verilog-A with OpenVAF and its logic with Icarus. |
-| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff 36 workers (`SIGNOFF_JOBS`), one for each run of the spec phase, so that every bench starts at once. Every bench but `loop` and `cycles` runs at nice 19, so the five transistor loop runs keep a core each and the rest fill the cores around them. |
+| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff 36 workers (`SIGNOFF_JOBS`), one for each run of the spec phase, so that every bench starts at once. The two transistor loops keep a core each, and every other simulation waits for one of the remaining cores (`durix/sim.py`, core slots), so that the machine never runs more simulations than it has cores. Every bench but `loop` and `cycles` also runs at nice 19. |
 
 `.ci/run` installs the Python packages and calls `make check`.
 

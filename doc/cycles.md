@@ -2,7 +2,7 @@
 
 The whole transistor loop takes about 40 minutes of CPU a corner, so at every corner the `cycles` bench
 stands in for it with two shorter runs. The behavioural model settles the loop from a phase step, and the
-transistors then run 24 reference cycles from the model's settled state, with a 30 ps reference step after
+transistors then run 18 reference cycles from the model's settled state, with a 30 ps reference step after
 the first 8. The model runs the same cycles again from the transistors' own state, and the two runs are
 compared. The bench judges four rows: `lock_corners` from the model, and `lock_cycles`, `ref_spur` and
 `model_agreement` from the transistors. `benches/cycles.py` runs it, with its measurements in
@@ -31,7 +31,7 @@ quarter period before that edge.
    edges of REF and FB where they enter the PFD, written by ngspice as a VCD file. The analog nodes are
    written every 10 ps, and the filter voltages are taken from them just before the last reference edge.
 3. The model runs 8 reference cycles from that state, then a reference advanced by 30 ps while REFCLK is
-   high, then 16 more cycles. Its halving time is printed as `model_locked_halving_ns` and judges nothing.
+   high, then 10 more cycles. Its halving time is printed as `model_locked_halving_ns` and judges nothing.
    This and every later model run also read REF and FB at the PFD's inputs at 0.25 ps steps, so that the
    model's phase error means what the transistors' does (`doc/attempts/model_agreement_4.md`).
 4. The transistor deck (`durix_pll` with every block, as the `loop` bench builds it) runs the same cycles,
@@ -55,13 +55,13 @@ pull-in. `doc/attempts/model_agreement_1.md` gives the evidence.
 |---|---|---|
 | `settle_hold_ps` | model, step 2 | Largest absolute phase error over the last 16 reference cycles, static offset included |
 | `settle_offset_ps` | model, step 2 | Mean phase error over the same cycles, printed and judged by no row |
-| `cycle_errors` | transistors, step 4 | Reference periods of the 24 whose PH0 rising-edge count is not 16, plus one when the correction after the step has the wrong sign |
+| `cycle_errors` | transistors, step 4 | Reference periods of the 18 whose PH0 rising-edge count is not 16, plus one when the correction after the step has the wrong sign |
 | `ref_spur_dbc` | transistors, step 4 | First sideband at 250 MHz offset, from PH0's edge times over the 8 cycles before the step |
 | `agreement_pct` | model and transistors, steps 4 and 5 | Difference of the halving times, in percent of the transistors' |
 
 The phase error is FB minus REF at each reference edge. The correction has the right sign when the first
 error after the step carries the step's sign (FB lags, because REF comes early) and the mean over the
-last 8 cycles lies nearer the settled error. The halving time runs from the first reference edge after
+last 5 cycles lies nearer the settled error. The halving time runs from the first reference edge after
 the step to the point at which the error, less its mean over the 4 cycles before the step, falls to half
 its first value. The error is interpolated linearly between reference edges, so the time is not quantised
 to a reference cycle. Note that in both runs of the comparison the halving time holds the step together
@@ -88,8 +88,33 @@ part of CI.
 
 ## Results
 
-The CI run of commit bc663a3, on the 1440-fin starving devices and the 8 kohm and 12 pF filter of this
-release, gave these figures (model and schematic):
+The CI run of commit 1ba052b, on the 1440-fin starving devices and the 8 kohm and 12 pF filter, gave these
+figures (model and schematic), with 10 reference cycles after the step:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lock band, lock point, Kvco | 10, VMID - 0.0048 V, 3.737 GHz/V | 12, VMID + 0.0372 V, 2.827 GHz/V | 6, VMID - 0.0195 V, 4.046 GHz/V |
+| `settle_hold_ps` | 1.18 ps | 2.38 ps | 0.28 ps |
+| `settle_offset_ps` | -1.02 ps | -2.14 ps | -0.23 ps |
+| `cycle_errors` | 0 | 0 | 0 |
+| `ref_spur_dbc` | -53.82 dBc | -52.04 dBc | -55.66 dBc |
+| Halving time, model from its own lock | 15.63 ns | 16.94 ns | 15.47 ns |
+| First phase error, transistors | -10.95 ps | -12.80 ps | -5.56 ps |
+| Halving time, model from the transistors' state | 19.79 ns | 23.77 ns | 18.69 ns |
+| Halving time, transistors | 21.58 ns | 27.46 ns | 17.26 ns |
+| `agreement_pct` | 8.28 % | 13.42 % | 8.26 % |
+| CPU time of the bench (transistor cycles) | 1692 s (1262 s) | 1489 s (1080 s) | 1705 s (1268 s) |
+
+The CPU times are from a machine that gave the flow and the transistor loop 1.6 to 1.7 times the CPU time
+of the run of commit bc663a3 below (`doc/failures/ci_time.md`). Against that run, `agreement_pct` rose by
+2.6 points at tt and 1.7 at ff. At tt the transistors started further from their lock (first phase error
+-10.95 against -8.76 ps) and halved in 21.58 against 20.96 ns, while the model from their state kept
+19.8 ns; at ff the model from the transistors' state halved in 18.69 against 18.46 ns. Both follow the
+model fit, whose band runs now start from the operating point: the transistors start from the model's
+settled filter. A run of this bench before its cut to 10 cycles, on commit 1cf1c06, gave the same 8.284 %
+at tt. The halving times, about five reference cycles, lie well inside the 10 cycles after the step.
+
+The run of commit bc663a3, with 16 cycles after the step, gave these:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -139,7 +139,7 @@ cold-start path instead.
 
 ## Performance
 
-Every figure below is the one that the run of `.ci/run` on a clean clone of commit bc663a3 printed
+Every figure below is the one that the run of `.ci/run` on a clean clone of commit 1ba052b printed
 (2026-12-22, on a machine of 8 cores). The figures are at tt (0.70 V, 25 °C), ss
 (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), and at ss with the chip at
 -40 °C where the row says so. The margin is the distance to
@@ -151,8 +151,8 @@ sensitivities, with BSIM-CMG's default flicker coefficients because the kit's mo
 | Row | Limit | tt | ss | ff | Margin | Source |
 | --- | --- | --- | --- | --- | --- | --- |
 | Output range, lowest frequency | at most 3.0 GHz | 1.21 GHz | 0.92 GHz | 1.80 GHz | 1.20 GHz | oscillator bench, schematic |
-| Output range, highest frequency | at least 4.5 GHz | 5.81 GHz | 5.08 GHz | 6.91 GHz | 0.584 GHz | oscillator bench, schematic |
-| Smallest overlap of adjacent bands | at least 30 % | 62.69 % | 45.02 % | 68.22 % | 15.02 % | oscillator bench, schematic |
+| Output range, highest frequency | at least 4.5 GHz | 5.80 GHz | 5.08 GHz | 6.90 GHz | 0.580 GHz | oscillator bench, schematic |
+| Smallest overlap of adjacent bands | at least 30 % | 62.66 % | 45.02 % | 68.22 % | 15.02 % | oscillator bench, schematic |
 | Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | exact | prescaler bench, schematic, every period |
 | Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | exact | prescaler bench, schematic, every period |
 | Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | exact | prescaler bench, schematic, every period |
@@ -161,37 +161,37 @@ sensitivities, with BSIM-CMG's default flicker coefficients because the kit's mo
 | Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | 10.48 GHz | prescaler bench, schematic |
 | Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | met | divider bench, schematic |
 | Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | met | divider bench, schematic |
-| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 3.14 ps | – | – | 1.86 ps | loop bench, schematic |
-| Same, doubled wire load | at most 5 ps | 2.58 ps | – | – | 2.42 ps | loop bench, schematic |
+| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 4.37 ps | – | – | 0.63 ps | loop bench, schematic |
+| Same, doubled wire load | at most 5 ps | 2.51 ps | – | – | 2.49 ps | loop bench, schematic |
 | Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.25 mW | – | – | 7.75 mW | loop bench, schematic |
-| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.03 ps | 2.38 ps | 0.272 ps | 2.63 ps | cycles bench, model |
+| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.18 ps | 2.38 ps | 0.275 ps | 2.63 ps | cycles bench, model |
 | Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | met | cycles bench, schematic |
-| Reference spur at 4.0 GHz | at most -35 dBc | -53.55 dBc | -52.06 dBc | -55.84 dBc | 17.06 dB | cycles bench, schematic |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 5.66 % | 13.29 % | 6.59 % | 6.71 % | cycles bench, model and schematic |
+| Reference spur at 4.0 GHz | at most -35 dBc | -53.82 dBc | -52.04 dBc | -55.66 dBc | 17.04 dB | cycles bench, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 8.28 % | 13.42 % | 8.26 % | 6.58 % | cycles bench, model and schematic |
 | Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.538 µs | 1.538 µs | 1.538 µs | 1.46 µs | model bench, model |
-| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 304.8 ns | 424.5 ns | 209.5 ns | 75.5 ns | model bench, model |
-| Relock (stretch) | at most 250 ns | 304.8 ns | 424.5 ns | 209.5 ns | unmet by 174.5 ns | model bench, model |
+| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 303.9 ns | 419.7 ns | 209.3 ns | 80.3 ns | model bench, model |
+| Relock (stretch) | at most 250 ns | 303.9 ns | 419.7 ns | 209.3 ns | unmet by 169.7 ns | model bench, model |
 | Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 8.66 MHz | 9.18 MHz | 9.86 MHz | 2.66 MHz | model bench, model |
-| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 12.97 MHz | 13.43 MHz | 11.38 MHz | 1.57 MHz | model bench, model |
-| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.55° | 56.60° | 55.61° | 5.61° | model bench, model |
-| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 5.75 % | 12.40 % | 2.60 % | model bench, model |
+| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 12.91 MHz | 13.46 MHz | 11.38 MHz | 1.54 MHz | model bench, model |
+| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.57° | 56.57° | 55.61° | 5.61° | model bench, model |
+| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 4.80 % | 13.58 % | 1.42 % | model bench, model |
 | Loop gain apart from its typical constant at tt (project row) | at most 1 % | 0.00 % | – | – | 1.00 % | model bench, model |
 | Highest frequency, ss at -40 °C | at least 4.5 GHz | – | no figure, missed (ring stops at start-up) | – | missed | oscillator bench, schematic |
 | Smallest band overlap, ss at -40 °C | at least 30 % | – | no figure, missed (ring stops at start-up) | – | missed | oscillator bench, schematic |
 | Cold start, ss at -40 °C | at most 3 µs | – | ≥ 3.212 µs, missed (N = 18 never locks) | – | missed | model bench, model |
 | Relock, ss at -40 °C | at most 500 ns | – | ≥ 600 ns, missed (N = 18 never locks) | – | missed | model bench, model |
-| Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 9.13 MHz | – | 3.13 MHz | model bench, model |
-| Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 13.09 MHz | – | 1.91 MHz | model bench, model |
+| Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 9.17 MHz | – | 3.17 MHz | model bench, model |
+| Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 13.10 MHz | – | 1.90 MHz | model bench, model |
 | Phase margin, smallest, ss at -40 °C | at least 50° | – | 56.91° | – | 6.91° | model bench, model |
-| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.35 ps | – | 0.653 ps | noise bench, schematic, estimate |
-| Same (stretch) | at most 4 ps | – | 4.35 ps | – | unmet by 0.347 ps | noise bench, schematic, estimate |
-| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.16 ps | – | 0.339 ps | noise bench, schematic, estimate |
+| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.37 ps | – | 0.628 ps | noise bench, schematic, estimate |
+| Same (stretch) | at most 4 ps | – | 4.37 ps | – | unmet by 0.372 ps | noise bench, schematic, estimate |
+| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.21 ps | – | 0.289 ps | noise bench, schematic, estimate |
 | Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 2.16 ps | 1.81 ps | 2.73 ps | 0.269 ps | phases bench, schematic, 40 seeds |
-| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.744 % | 2.39 % | 1.30 % | 2.61 % | pump bench, schematic |
-| Pump up and down apart, worst over codes (project row) | at most 5 % | 0.18 % | 0.408 % | 0.221 % | 4.59 % | pump bench, schematic |
+| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.747 % | 2.39 % | 1.30 % | 2.61 % | pump bench, schematic |
+| Pump up and down apart, worst over codes (project row) | at most 5 % | 0.167 % | 0.431 % | 0.228 % | 4.57 % | pump bench, schematic |
 | Pump leakage onto VCTRL, EN low (project row) | at most 1 nA | 0.0302 nA | 0.0336 nA | 0.0465 nA | 0.954 nA | pump bench, schematic |
 | PFD pulses while RST is high (project row) | 0 | 0 | 0 | 0 | met | pfd bench, schematic |
-| PFD reset pulse (project row) | at most 50 ps | 36.65 ps | 49.12 ps | 29.23 ps | 0.877 ps | pfd bench, schematic |
+| PFD reset pulse (project row) | at most 50 ps | 36.71 ps | 49.16 ps | 29.32 ps | 0.840 ps | pfd bench, schematic |
 | LATE wrong at ±100 and ±400 ps (project row) | 0 | 0 | 0 | 0 | met | pfd bench, schematic |
 | Logic bench failures | 0 | 0 | – | – | met | logic bench, RTL around a real-number loop |
 | Logic bench cases passed | at least 6 | 14 | – | – | 8 | logic bench, RTL around a real-number loop |
@@ -205,18 +205,18 @@ sensitivities, with BSIM-CMG's default flicker coefficients because the kit's mo
 The noise bench estimates the integrated jitter at ss and 4.0 GHz, from 10 kHz to 125 MHz, by shaping
 each block's noise with the fitted closed loop (12.2 MHz bandwidth and 57.7° margin at N = 16 there).
 These are estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker
-coefficients, from the noise bench in the CI run of commit bc663a3.
+coefficients, from the noise bench in the CI run of commit 1ba052b.
 
 | Source | Jitter at ss | Budget |
 |---|---|---|
-| Ring (stages, band banks, V-to-I) | 2.98 ps | 3.5 ps |
-| Bias (2.67 ps through the V-to-I, 0.49 ps through the pump) | 2.71 ps | 1.5 ps with the pump |
+| Ring (stages, band banks, V-to-I) | 3.03 ps | 3.5 ps |
+| Bias (2.65 ps through the V-to-I, 0.49 ps through the pump) | 2.70 ps | 1.5 ps with the pump |
 | Charge pump | 1.28 ps | (with the bias) |
 | Filter resistors R1 and R3 | 0.95 ps | 1.2 ps |
-| Reference buffer | 0.03 ps | 1.5 ps with the PFD |
+| Reference buffer | 0.04 ps | 1.5 ps with the PFD |
 | PFD | 0.27 ps | (with the reference buffer) |
 | Divider | 0.12 ps | 1.0 ps |
-| Total | 4.35 ps | 5 ps (stretch 4 ps) |
+| Total | 4.37 ps | 5 ps (stretch 4 ps) |
 
 The bias and the pump together exceed their share of the budget, mostly through the V-to-I's 8640-fin
 starving references, which sit near weak inversion, and the VMID divider's resistors. The total meets the
@@ -240,7 +240,7 @@ from N = 12 to N = 18 (8.7 to 13.0 MHz at tt), with the PFD's sampling delay cou
 
 In standby the filter keeps its charge, and only the pump's and the HOLD gate's leakage move it. The
 controller does not refresh the filter, so relock holds only up to a certain standby. After the model
-bench's 10 µs of standby the worst relock was 304.8 ns at tt, 424.5 ns at ss and 209.5 ns at ff (CI run
+bench's 10 µs of standby the worst relock was 303.9 ns at tt, 419.7 ns at ss and 209.3 ns at ff (CI run
 above, model). The table gives the longest standby after which the model relocked within each limit at
 N = 12, from the leakage that the model fitted at each corner (`standby` bench, model). It comes from runs
 of an earlier release, before the 8 kohm and 12 pF filter, the absolute relock rule and the model's
@@ -271,7 +271,7 @@ this release, with a 48 ps lead and 300 ns of settling. `doc/margins.md` gives a
 | Prescaler fmax (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz (ss) | CI |
 | PFD reset pulse | at most 50 ps | 49.12 ps (ss) | 58.94 ps (ss), missed | `make wire2x` |
 | LATE wrong at ±100 and ±400 ps | 0 | 0 | 1 (ss), missed | `make wire2x` |
-| Hold error | at most 5 ps | 3.14 ps (tt) | 3.50 ps (ss), 0.41 ps (ff), 2.58 ps (tt) | `make loop-wire2x`, CI at tt |
+| Hold error | at most 5 ps | 4.37 ps (tt) | 3.50 ps (ss), 0.41 ps (ff), 2.51 ps (tt) | `make loop-wire2x`, CI at tt |
 | Power | at most 13 mW | 5.25 mW (tt) | 6.73 mW (ff) | `make loop-wire2x` |
 
 With doubled wire load you lose the top of the range at ss (N = 18 can't lock there), and the PFD's reset
@@ -312,7 +312,7 @@ These come from the flow's own reports of the run in `doc/flow.md`.
 
 | Row | Figure | Reason |
 |---|---|---|
-| Jitter (stretch) | 4.35 ps at ss, against 4 ps | The bias's share grew with the 8640-fin starving references that the phase spacing needs. |
+| Jitter (stretch) | 4.37 ps at ss, against 4 ps | The bias's share grew with the 8640-fin starving references that the phase spacing needs. |
 | Relock (stretch) | 305 ns at tt, 424 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period, and relock is timed to the last time the absolute phase error exceeds 5 ps. |
 | Range and overlap at ss and -40 °C | no figure: the ring stops after 4 PH0 edges of a 2 ns supply ramp in the oscillator bench | Not found; the bias's start-up over temperature is open. |
 | Cold start and relock at ss and -40 °C | at least 3.212 µs and 600 ns, because N = 18 ends its band search in cal_fail | The bias's current falls with temperature and starves the ring, so band 15 reaches 4.5 GHz only at the top of its window (`doc/crossings.md`). |

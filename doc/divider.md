@@ -8,62 +8,66 @@ windows are measured by `durix/measure.py`.
 
 ## Runs
 
-Every deck ramps VDD from 0 V in 100 ps and starts VMID at VDD/2 with `.ic`. RST, P, S, the band bits and
-VTUNE come from sources through a resistor, and each rises with the supply. FB drives an inverter as the
-phase detector's input. The maximum time step is 2 ps.
+Every deck ramps VDD from 0 V in 100 ps and starts VMID at VDD/2 with `.ic`. RST, the band bits and
+VTUNE come from sources through a resistor, and each rises with the supply. The maximum time step is 2 ps.
 
 1. The preset is chosen by the rule of `tuning.preset` (three probe bands, then the nearest band and its
    neighbours, solved for VTUNE in the chosen band), but the ring is measured on CK in short decks of this
-   bench, with the divider held in reset. Each deck settles for 1 ns and gives every point 0.25 ns and
+   bench, with a divider held in reset. Each deck settles for 1 ns and gives every point 0.25 ns and
    about two and a half periods. Band 15 at the top of the window joins the first deck, and its frequency
    sets the release plan at that point.
-2. One deck at each point releases RST once for every N. Each release is planned for a ring 3 % slower
-   than the measured frequency. It lasts 2N + 1 input periods and 150 ps, which reaches the third FB edge,
-   and RST is then held for four input periods (at least 400 ps) before the next release. P and S change
-   halfway through that interval. The first release comes at 1 ns.
-3. The half-step check repeats N = 12 at band 15 with a 1 ps step, alone in its deck.
+2. One deck at each point holds seven dividers, one for each N from 12 to 18, with P and S tied to their
+   codes. The ring's CK clocks the first and ideal copies of CK clock the others, so the ring carries the
+   load of one divider, as in the PLL, and every divider sees the same clock. Each FB drives an inverter
+   as the phase detector's input. Every divider is released at 0.2 ns and runs for at least five input
+   periods (the bench fails if fewer than four CK edges come in that time), then RST is asserted again on the running divider for four input periods (at least 0.4 ns), so
+   that the prescaler parks, and released. This is the reset that the controller's search and align states
+   give a divider that was counting. The judged releases are planned for a ring 3 % slower than the
+   measured frequency. They start at 2.4 ns, longest count first, spread over one input period so that
+   they meet the clock, and stop the running counts, at different phases. Each lasts 2N + 1 input periods
+   and 150 ps, which reaches the third FB edge.
+
+`make divider-halfstep CORNER=tt` repeats the bench with a 1 ps maximum step.
 
 Each release is judged as follows. A release that reaches fewer than three FB edges counts as a miss, so a
 ring slower than planned fails the row and never shortens the check.
 
 | Figure | Passes when |
 |---|---|
-| Ratio (`ratio_errors`) | both FB periods after the release hold exactly N input edges, and no FB edge rises while RST is high (from 0.5 ns on) |
-| Wake (`wake_count_errors`) | the first FB edge after the release comes on the first prescaler edge, and the second N input edges later |
-| Half step (`step_check_ok`, `step_check_pct`) | N = 12 at band 15 divides the same at 1 ps, and its frequency is given against the 2 ps run |
+| Ratio (`ratio_errors`) | both FB periods after the second release hold exactly N input edges, and no FB edge rises while RST is high (from 0.5 ns on) |
+| Wake (`wake_count_errors`) | the first FB edge after the second release comes on the first prescaler edge, and the second N input edges later |
 
 ## Results
 
-Every figure below is from the divider bench on the schematic, run through `signoff sim` on this
-release, one corner at a time. The CPU times are ngspice's own, taken on a machine shared with other
-simulations.
+Every figure below is from the divider bench on the schematic in the CI run of commit 1ba052b, with every
+divider reset while it ran before its judged release. The CPU times are the bench's, on a machine that
+gave unchanged benches 1.6 to 1.7 times the CPU time of the run of commit bc663a3 (`doc/failures/ci_time.md`).
 
-| Corner | Preset for 4.5 GHz | Preset point | Band 15, top of the window | ratio_errors | wake_count_errors | Half step |
-|---|---|---|---|---|---|---|
-| tt | band 12, VTUNE 0.3420 V | 4.475 to 4.492 GHz | 5.794 to 5.821 GHz | 0 | 0 | same periods, 0.064 % |
-| ss | band 15, VTUNE 0.3371 V | 4.487 to 4.498 GHz | 4.845 to 4.858 GHz | 0 | 0 | same periods, 0.047 % |
-| ff | band 7, VTUNE 0.3814 V | 4.474 to 4.493 GHz | 6.992 to 7.037 GHz | 0 | 0 | same periods, 0.079 % |
-
-Every release at both points and every corner had its first FB edge on the first prescaler edge, periods
-of exactly N, and no FB edge while RST was high. The ring runs about 0.4 % faster for the first 10 ns,
-while the bias settles from its `.ic`, and the survey reads it in that time, so the preset point settles
-up to 0.6 % below 4.5 GHz.
-
-| Corner | Survey | Preset point | Band 15 point | Half step | Whole bench |
+| Corner | Preset for 4.5 GHz | Preset point | Band 15, top of the window | ratio_errors | wake_count_errors |
 |---|---|---|---|---|---|
-| tt | 104 s | 612 s | 549 s | 133 s | 1397 s |
-| ss | 114 s | 693 s | 673 s | 130 s | 1610 s |
-| ff | 136 s | 753 s | 487 s | 119 s | 1494 s |
+| tt | band 12, VTUNE 0.3462 V | 4.487 GHz | 5.820 GHz | 0 | 0 |
+| ss | band 14, VTUNE 0.3613 V | 4.497 GHz | 5.092 GHz | 0 | 0 |
+| ff | band 7, VTUNE 0.3960 V | 4.486 GHz | 6.925 GHz | 0 | 0 |
+
+Every divider at both points and every corner had its first FB edge after the second release on the first
+prescaler edge, periods of exactly N, and no FB edge while RST was high. The presets now come from runs
+started at the operating point, so the preset point lies within 0.35 % below 4.5 GHz.
+
+| Corner | Preset search | Preset point | Band 15 point | Whole bench |
+|---|---|---|---|---|
+| tt | 73 s | 398 s | 299 s | 775 s |
+| ss | 78 s | 370 s | 373 s | 824 s |
+| ff | 92 s | 443 s | 337 s | 875 s |
+
+`make divider-halfstep CORNER=tt`, run once on commit 891f46b (before the divider was reset while running),
+gave the same counts and wakes at 1 ps, and the ring's fastest frequency 0.04 % apart.
 
 ## Bench time
 
-Until this release the bench ran each N at each point as its own deck, with 3 ns before the release and
-1.1 x (2N + 6) input periods after it, and chose the preset with `tuning.preset` itself. That function
-measures the ring alone at a 1 ps step, and each of its two or three decks starts with 20 ns of settling,
-so it took 369 s at tt in a scratch run on the same shared machine. The last CI run gave that bench 1682
-to 1774 s of ngspice CPU time a corner.
-
-The counted cycles now set the bench time. Each N at each point needs its release, two FB periods and a
-short reset, about 2N + 5 input periods in all. At tt the preset point simulated 57.3 ns in 612 s at a
-2 ps step. A shorter bench would have to judge an N on fewer than two FB periods, which this bench never
-does.
+Until commit 891f46b the bench released one divider after another, each after a reset of four input
+periods with P and S changed in it, and repeated N = 12 at band 15 at 1 ps in every run; the CI run of
+commit bc663a3 gave it 649 to 681 s a corner. It now runs the seven values of N as seven dividers in one
+deck at each point, so the ring's settling and the resets are simulated once, and the half-step run is the
+make target. Each divider runs, is reset for a prescaler cycle and is released, so the deck lasts 2.4 ns
+plus two FB periods of N = 18 and its third edge. Judging an N on fewer than two FB periods is what a
+shorter bench would need, and this bench never does that.

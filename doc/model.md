@@ -45,8 +45,12 @@ is the slope of that band's fit at the lock voltage. Icp is N times the mean of 
 The margin is read at the crossover, with the delay's phase added exactly, and the bandwidth is the
 closed loop's -3 dB point on a grid of 1000 points a decade.
 
-`loop_gain_spread_pct` compares Icp x R1 x Kvco at N = 16 with its typical value of 711.546 MHz, which the
-model bench printed at tt on the cells of this release (2026-12-22). The row loop_gain_typical holds that
+`loop_gain_spread_pct` compares Icp x R1 x Kvco at N = 16 with its typical value of 721.126 MHz, which the
+model bench printed at tt on the cells of this release (2026-12-22, band centres at 2 ps). The value taken
+before, 711.546 MHz, was 1.35 % lower. A scratch run at tt of the model's band runs started with `uic` and
+a 20 ns settle, as before commit 1cf1c06, read band 10 at VMID - 0.13 V at 3.5530 GHz against 3.5392 GHz
+from the operating point, 0.39 % fast, while its centre and top agreed within 0.05 %. That window's error
+cut the fitted slope at the lock point from 3.729 to 3.679 GHz/V, which is the 1.35 %. The row loop_gain_typical holds that
 figure within 1 % at tt, so the constant must be taken again whenever the pump, the bias, the V-to-I, the
 ring or R1 changes.
 
@@ -92,21 +96,22 @@ The bench also checks that the controller set pump code N at LOCK.
 ## Results
 
 Every figure below is the model's, fitted to the schematic by the model bench in the CI run of commit
-bc663a3 at that corner. CPU time is that of every simulation the bench ran.
+1ba052b at that corner. CPU time is that of the whole bench, on a machine that gave unchanged benches 1.6
+to 1.7 times the CPU time of the run of commit bc663a3 (`doc/failures/ci_time.md`).
 
 | Figure | Limit | tt | ss | ff | ss, -40 °C |
 |---|---|---|---|---|---|
 | Cold start, worst of N = 12, 16, 18 | at most 3 µs | 1.538 µs | 1.538 µs | 1.538 µs | at least 3.212 µs (N = 18 never locks) |
-| Relock, worst of N = 12, 16, 18 and four phases | at most 500 ns | 304.8 ns | 424.5 ns | 209.5 ns | at least 600 ns (N = 18) |
+| Relock, worst of N = 12, 16, 18 and four phases | at most 500 ns | 303.9 ns | 419.7 ns | 209.3 ns | at least 600 ns (N = 18) |
 | Worst relock at | | N = 12, turned 0 | N = 12, turned 0 | N = 12, turned 0 | N = 18 |
-| Bandwidth, smallest | at least 6 MHz | 8.66 MHz | 9.18 MHz | 9.86 MHz | 9.13 MHz |
-| Bandwidth, largest | at most 15 MHz | 12.97 MHz | 13.43 MHz | 11.38 MHz | 13.09 MHz |
-| Phase margin, smallest | at least 50° | 58.55° | 56.60° | 55.61° | 56.91° |
-| Loop gain, Icp x R1 x Kvco at N = 16 | | 711.55 MHz | 752.49 MHz | 623.34 MHz | 745.02 MHz |
-| Loop gain apart from typical | at most 15 % | 0.00 % | 5.75 % | 12.40 % | |
+| Bandwidth, smallest | at least 6 MHz | 8.66 MHz | 9.18 MHz | 9.86 MHz | 9.17 MHz |
+| Bandwidth, largest | at most 15 MHz | 12.91 MHz | 13.46 MHz | 11.38 MHz | 13.10 MHz |
+| Phase margin, smallest | at least 50° | 58.57° | 56.57° | 55.61° | 56.91° |
+| Loop gain, Icp x R1 x Kvco at N = 16 | | 721.13 MHz | 755.77 MHz | 623.20 MHz | 746.36 MHz |
+| Loop gain apart from typical | at most 15 % | 0.00 % | 4.80 % | 13.58 % | |
 | Phase offset of PFD and pump (schematic) | | -1.03 ps | -2.07 ps | -0.23 ps | -2.91 ps |
 | Oscillator points | | 36 | 32 | 32 | 26 |
-| Bench CPU time | | 614 s | 639 s | 614 s | 684 s |
+| Bench CPU time | | 527 s | 559 s | 573 s | 577 s |
 
 Turning the ring by 0 of a period now puts its first FB edge nearly a whole VCO period late (338.9 ps at
 N = 12 and tt), since the logic's longer output delay moves the release past a ring edge, so the four
@@ -153,31 +158,19 @@ is also taken as constant over the window, as fitted, while the real leakage cha
 
 ## Time steps
 
-The model runs at a 2 ps maximum step, with the forced time points around the edges. `make model-halfstep
-CORNER=tt` runs the same bench with a 1 ps step, on the same block measurements and fits. It was last run on
-the model of an earlier release, before the forced time points, the absolute relock rule and the 8 kohm
-filter, and gave these figures at tt. It has not been run on this release.
+The model's closed-loop runs take a 4 ps maximum step, with forced time points an eighth of it, 0.5 ps,
+apart within 2 ps of each REF crossing and within 12 ps of the ring edge that raises FB at the settled
+error. The logic's 5 ps output delay in d_cosim stays longer than the step. `make model-halfstep
+CORNER=tt` runs the same bench with a 2 ps step and 0.25 ps between the forced points. Its one run, at tt on
+the bench of commit 891f46b with the band centres at 2 ps (2026-12-22), gave a worst relock of 305.04 ns
+against 303.89 ns at 4 ps in a `signoff sim` of the same bench at tt, 1.15 ns apart, under a tenth of the
+row's 196 ns margin, and the same cold start of 1.538 us. The bandwidths and margins come from the linear
+loop on the fitted blocks, which the model's step does not touch. The whole bench took 432 s of CPU in that
+run.
 
-| Figure | 2 ps | 1 ps |
-|---|---|---|
-| Cold start, N = 12 | 1.666 µs | 1.666 µs |
-| Cold start, N = 16 | 1.542 µs | 1.538 µs |
-| Cold start, N = 18 | 1.542 µs | 1.538 µs |
-| Relock, N = 12, turned 0.25 | 235.2 ns | 226.2 ns |
-| Relock, N = 16, turned 0 | 231.7 ns | 230.2 ns |
-| Relock, worst | 235.2 ns | 230.2 ns |
-| CPU of the three model runs | 340 s | 657 s |
-
-The cold starts differ by one reference cycle at most, and the worst relock by 5 ns (2 %). Single wakes at
-N = 12 and 16 differ by up to 17 ns (at N = 12 turned 0.75, 151.4 against 134.0 ns), and their first phase
-errors by 2 ps at most. The adc_bridge places an edge up to one step late, which moves the last crossing of
-a slowly decaying error through 5 ps by several reference cycles. At N = 18 the ring's phase at the first wake fell on
-the other side of a VCO period in the two runs, so those wakes are not compared. A 4 ps step stopped with a
-time reversal in the Icarus bridge, because ngspice rejected a step after d_cosim had advanced.
-
-The oscillator and PFD measurements run at 2 ps, twice the step of their own benches. Against an earlier
-run of this bench at tt with 1 ps steps for both, band centres agreed within 0.2 %, slopes within 0.5 %, and the reset pulse and both LATE chains
-within 0.1 ps.
+The oscillator points run at 2 ps, the band centres too: at 4 ps the centre run at ff stopped in the bias's
+start (`doc/failures/model.md`). The PFD's reset pulse and LATE chains come from a run of three reference
+cycles of the pfd bench's deck (a settling cycle, REF and FB in phase, and FB 400 ps ahead), at 2 ps.
 
 ## Building
 

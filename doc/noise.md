@@ -80,25 +80,29 @@ draws `doc/plots/phase_noise_ss.png` from it with `tools/plots.py`. The jitter r
 
 ## Results
 
-The table comes from one `signoff sim` run of the `noise` bench at ss (0.665 V, 125 °C, passives +20 %) on
-the schematic of this release, with the 1440-fin starving devices and the 8 kohm and 12 pF filter
-(2026-12-22). It took 486 s of ngspice CPU time.
+The table comes from the `noise` bench at ss (0.665 V, 125 °C, passives +20 %) in the CI run of commit
+1ba052b, on the schematic with the 1440-fin starving devices and the 8 kohm and 12 pF filter
+(2026-12-22). The ring's tuning run and the front end ran at 2 ps and the kicks at 1 ps. It took 517 s of
+CPU time on a machine that gave unchanged benches 1.6 to 1.7 times the CPU time of the run before.
+`make noise-halfstep`, run once on commit 891f46b, gave 4.3846 ps in all and 3.1922 ps for the ring's line
+at 1 ps, against 4.3723 and 3.2107 ps at 2 ps.
 
 | Source | Jitter, ps rms | Budget, ps rms |
 |---|---|---|
-| Ring (stages, banks, V-to-I) | 2.98 | 3.5 |
-| Bias | 2.71 | 1.5 with the pump |
+| Ring (stages, banks, V-to-I) | 3.03 | 3.5 |
+| Bias | 2.70 | 1.5 with the pump |
 | Pump | 1.28 | (with the bias) |
 | Filter (R1, R3) | 0.95 | 1.2 |
-| Reference buffer | 0.03 | 1.5 with the PFD |
+| Reference buffer | 0.04 | 1.5 with the PFD |
 | PFD | 0.27 | (with the reference buffer) |
 | Divider | 0.12 | 1.0 |
-| Total | 4.35 | 5 (stretch 4) |
+| Total | 4.37 | 5 (stretch 4) |
 
 The total meets the 5 ps limit and misses the 4 ps stretch goal. The bias reaches the output mostly through
-the V-to-I (2.67 ps), and 0.49 ps through the pump. The bias and the pump together exceed the 1.5 ps that
+the V-to-I (2.65 ps), and 0.49 ps through the pump. The bias and the pump together exceed the 1.5 ps that
 the budget gives them. The ring's line of the budget, shaped by the planned loop rather than the corner's,
-is 3.16 ps against its 3.5 ps share (`ring_jitter_ps`).
+is 3.21 ps against its 3.5 ps share (`ring_jitter_ps`), against 3.16 ps in the run of commit bc663a3: the
+2 ps step gives 0.02 ps of that, and the rest came with the ring run's start from the operating point.
 
 Of the pump's 1.28 ps, the switch drivers' edges give 0.09 ps. The rest is current noise while both
 currents flow. Its largest sources are the code switches that connect the gates of the 64-fin current

@@ -137,3 +137,150 @@ not traced, so a run on another host can take twice as long.
 The prescaler benches, the loop's preset and the failing oscillator run at ss and -40 °C print no CPU
 time. The sum of the others is about 17 100 s (285 CPU-minutes) before the faults, over the 240
 CPU-minutes that CI aims at with them. The longest bench is the loop at tt, about 35 minutes of CPU.
+## Cutting the sign-off to 240 CPU-minutes
+
+The whole sign-off cost about 285 CPU-minutes before the faults in the run of commit bc663a3 above, and
+up to 580 in earlier runs on another host. The plan's budget is 240 CPU-minutes with the faults and
+45 minutes on 8 cores (aim: 30), with no bench over 20 CPU-minutes at a corner and each transistor loop
+under 40. These changes were made, each keeping every row, figure and fault:
+
+- Every tuning run (oscillator, the presets of the loop, phases and divider benches, the model's and the
+  cycles bench's band runs, the noise bench's ring run) starts from the operating point with two ring
+  nodes held apart, and settles its first window for 2 ns instead of 20 ns (`durix/tuning.py`).
+- The oscillator bench runs at 2 ps instead of 1 ps: its rows read only frequencies, and 2 ps is 72 steps
+  a cycle at the fastest band's 6.9 GHz.
+- The model bench runs its closed loops at 4 ps instead of 2 ps, with forced time points 0.5 ps apart
+  around the edges, and reads the PFD's timing from a run of three reference cycles instead of nine. Its
+  band centres stay at 2 ps (`doc/failures/model.md`).
+- The cycles bench runs 10 reference cycles after the 30 ps step instead of 16, so its transistor run
+  simulates 85.5 ns instead of 109.5 ns. The halving time, about five reference cycles, lies well inside.
+- The divider bench runs the seven values of N as seven dividers in one deck at each of its two ring
+  points, one driven by the ring and six by ideal copies of its clock, instead of one release after
+  another, and its half-step rerun became `make divider-halfstep`. Each divider first runs and is reset
+  while it counts, as the controller's search and align states reset it, before its judged release, which
+  the bench of commit 891f46b had left out (`doc/divider.md`).
+- The prescaler bench judges 12 periods instead of 24 and searches fmax over 8 instead of 16, and its
+  half-step rerun became `make prescaler-halfstep`.
+- The noise bench runs its ring and front end at 2 ps instead of 1 ps, and ends its divider run after the
+  second FB edge; the kicks keep 1 ps.
+- The pfd bench runs its phase cases at 1.5 ps instead of 1 ps and its reset run at 2 ps without the LATE
+  sampler; the pump bench runs at 5 ps instead of 2 ps.
+- The pump fault is aimed at the pump bench's `pump_current` instead of the model bench.
+- Every simulation except the two transistor loops' waits for one of the machine's cores less two (core
+  slots in `durix/sim.py`), so that the machine never runs more simulations than it has cores.
+- Every bench prints its CPU time as its last line, and each ngspice run its own.
+
+Every lengthened step was run once at half its length as a make target, and each figure moved by less
+than a tenth of its row's margin:
+
+| Bench, step | Make target, run | Figure at the new step | At half the step |
+|---|---|---|---|
+| model, closed loop 4 ps | `make model-halfstep CORNER=tt` on the bench of commit 891f46b with the band centres at 2 ps | relock 303.89 ns, cold start 1.538 us | 305.04 ns, 1.538 us |
+| divider, 2 ps kept, its in-run rerun at 1 ps dropped | `make divider-halfstep CORNER=tt` on commit 891f46b | every count and wake right, band 15 at the top of the window | the same counts, the ring's fastest frequency +0.04 % |
+| noise, 2 ps | `make noise-halfstep` (ss) on commit 891f46b | jitter 4.3723 ps, ring's line 3.2107 ps | 4.3846 ps, 3.1922 ps |
+| pfd phase cases, 1.5 ps | `make pfd-halfstep` (tt, ss, ff) on commit 891f46b | reset pulse 36.71, 49.16, 29.32 ps | 36.64, 49.11, 29.20 ps |
+| pump, 5 ps | `make pump-halfstep` (tt, ss, ff) on commit 891f46b | currents and mismatch | within 0.02 % |
+| oscillator, 2 ps | `make oscillator-halfstep` (tt, ss, ff) on commit 1ba052b | highest 5.802, 5.080, 6.903 GHz; lowest 1.2075, 0.9196, 1.7972 GHz; overlap 62.663, 45.023, 68.220 % | 5.805, 5.083, 6.907 GHz; 1.2076, 0.9196, 1.7973 GHz; 62.666, 45.024, 68.228 % |
+
+The pfd bench's reset run went from 1 ps to 2 ps with no switch of its own; it counts UP or DN pulses while
+RST is high, and read 0 at every corner both at 1 ps (the run of commit bc663a3) and at 2 ps. The
+prescaler and cycles benches keep their steps and judge fewer periods, and `make prescaler-halfstep` runs
+the prescaler at 0.5 ps: on commit 1ba052b at tt it gave the same ratios 3 and 4 and fmax at the top of
+its search, 20 GHz, with the kit's and with doubled wire load.
+
+### The run of commit 1ba052b
+
+The whole `.ci/run` of commit 1ba052b ran on a clean clone with an empty HOME, alone on this session's
+machine of 8 cores, from 16:38:39 to 17:43:01 on 2026-12-22: 64 minutes 22 seconds, 390.5 minutes of user
+and 8.2 minutes of system CPU time in all, and `SIGNOFF OPEN durix (not signed off)` with exit code 0. The
+spec phase took 3189 s, and 41 of its 45 items passed; the four that failed are the rows at ss and -40 °C
+on the open list. The fault phase caught all four faults in 640 s, the time of the SDC fault's flow. The
+two transistor loops started about a minute in and ended 58 minutes in, after every other bench; they set
+the length of the spec phase.
+
+Each bench now prints its CPU time, its own and its simulations', as its last line. The table gives
+those figures, and the flow's and logic bench's own, in seconds. The run of commit bc663a3 was on another
+machine, so its column is set beside two benches that did not change between the runs: the flow took 612 s
+there and 1054 s here, and the loop's 244 ns transistor run 1995 s there and 3128 s here. This machine
+therefore gives each bench 1.6 to 1.7 times the CPU time of that one, and the last column divides this
+run's figure by 1.65 to compare like with like. That column is an estimate.
+
+| Bench, corner | Commit bc663a3, other machine | Commit 1ba052b, this machine | Divided by 1.65 |
+|---|---|---|---|
+| loop, tt | 1995 (transistor run) + preset | 3183 (3128 in the transistor run, 53 in the preset) | 1929 |
+| loop, tt, doubled wire | 1980 (transistor run) + preset | 3137 (3084, 50) | 1901 |
+| cycles, tt, ss, ff | 1356, 1304, 1380 | 1692, 1489, 1705 | 1025, 902, 1033 |
+| divider, tt, ss, ff | 676, 681, 649 | 775, 824, 875 | 470, 499, 530 |
+| model, tt, ss, ff, ss at -40 °C | 614, 639, 614, 684 | 527, 559, 573, 577 | 319, 339, 347, 350 |
+| flow | 612 | 1054 | 639 |
+| noise, ss | 518 | 517 | 313 |
+| phases, tt, ss, ff | 481, 449, 496 | 599, 634, 715 | 363, 384, 433 |
+| oscillator, tt, ss, ff, ss at -40 °C | 456, 483, 475, not printed | 350, 397, 355, 539 | 212, 241, 215, 327 |
+| pfd, tt, ss, ff | 124, 127, 123 | 130, 120, 123 | 79, 73, 75 |
+| pump, tt, ss, ff | 72, 70, 72 | 61, 50, 60 | 37, 30, 36 |
+| prescaler, tt, ss, ff and each with doubled wire | not printed | 52, 52, 54, 54, 142, 52 | 31, 31, 33, 33, 86, 31 |
+| logic | 7 | 17 | 10 |
+| Spec phase in all | about 17 100, without the loops' presets and the prescaler | 22 043 (367 minutes) | 13 360 (223 minutes) |
+| Fault phase: flow, prescaler x 3, pump x 3, logic | not recorded | 1 330 + 254 + 164 + 18 = 1 766 | 1 070 |
+| Whole run | | 23 809 (397 minutes) | 14 430 (240 minutes) |
+
+The longest bench is the loop at tt, 53 minutes of CPU here. On two cores the run would take at least half
+the sum, about 199 minutes, which is computed from this table and was not run: a run under `taskset -c
+0,1` of that length did not fit in the session beside the work above. It is over CI's 120 minutes, so CI
+on a machine of two cores like this one would stop this sign-off. Under `taskset` the core slots count
+the cores that the process may use, so such a run holds one slot beside the two loops.
+
+After the review of the change, which only dropped the benches' own closing CPU prints and moved the
+divider's run check into a tested function, the whole `.ci/run` of commit ffe466e ran the same way from
+18:46:04 to 19:47:05: 61 minutes, 368.7 user and 7.5 system CPU-minutes, spec phase 3075 s and fault
+phase 557 s, the same last line and the same figures of every row shown above. That is the best run.
+
+So on this machine the run misses the 45 minutes and the 240 CPU-minutes, and each transistor loop misses
+its 40 minutes of CPU. Divided by 1.65, an estimate for the machine of the run of commit bc663a3, the sum
+comes to about 240 CPU-minutes and each loop to 32 minutes.
+The attempts so far:
+1. CI of commit 891f46b, on the session machine of that stop: 1847 s, failed, because the model bench's
+   band centres at 4 ps stopped at ff (`doc/failures/model.md`).
+2. `.ci/run` of commit 891f46b on a clean clone here, with other runs beside it: the same failure; the
+   loops took 3455 s and 3255 s of ngspice CPU.
+3. `.ci/run` of commit 1ba052b, above: green (SIGNOFF OPEN), 64 minutes, 397 CPU-minutes with the faults.
+
+What holds the time: the two loops, each 244 ns of the whole transistor PLL at a 2 ps step, about 12.8 s
+of CPU a simulated nanosecond here; and behind them the fault phase, 640 s of flow on the clock. The loop
+could drop nothing without changing its row: the supply ramp, the divider's release and the first FB
+period time its reference start (14 ns); the 230 ns of settling put its hold window past the tail of the
+filter's zero (R1 C1 = 96 ns), which a shorter run would read as error; and a longer step moves the phase
+error (about 25 ps at 5 ps). Its preset is already the short search (53 s). The fault phase could drop the
+SDC fault's 10 minutes of flow only by aiming that fault at a bench other than the flow, and no other bench
+reads the SDC.
+
+### Figures against the run of commit bc663a3
+
+Every figure of a row was compared with the run of commit bc663a3. These moved by more than a tenth of
+their margin:
+
+- `lock_typical`, loop at tt: 3.14 ps to 4.37 ps (margin 1.86 ps before, 0.63 ps now). The loop bench's
+  preset, now measured from the operating point, is 0.3451 V against 0.3448 V, 0.2 mV below the settled
+  0.34533 V instead of 0.5 mV. The loop started 36.6 ps off as before, but undershot to -8.2 ps at 96 ns
+  instead of -4.7 ps at 104 ns, and the hold window reads -4.37 to -2.46 ps. A ring started slow keeps
+  adding FB lag during the pull-in, which works against the type-2 loop's overshoot; started nearer lock,
+  the loop overshoots further. The loop with doubled wire load, whose preset did not move (0.3393 V), held
+  within 2.51 ps against 2.58 ps.
+- `model_agreement`: 5.66 to 8.28 % at tt and 6.59 to 8.26 % at ff (margin 14.3 and 13.4 points). The
+  transistors' halving time rose from 20.96 to 21.58 ns at tt and their first phase error went from
+  -8.76 to -10.95 ps, while the model's from their state stayed at 19.8 ns; at ff the model's from the
+  transistors' state rose from 18.46 to 18.69 ns. The transistors start from the model's settled filter,
+  fitted to band runs that now start from the operating point, and the halving time holds what is left of
+  their pull-in (`doc/cycles.md`). A run of the bench before the cycles were cut, on commit 1cf1c06, gave
+  the same 8.284 % at tt, so the cut of 16 to 10 cycles did not move it there.
+- `loop_gain_spread`: 5.75 to 4.80 % at ss and 12.40 to 13.58 % at ff (margin 9.25 and 2.60 points). The
+  typical constant was retaken at tt, 721.126 MHz against 711.546 MHz, while ss and ff read 755.77 and
+  623.20 MHz against 752.49 and 623.34 MHz. A scratch run at tt of the model's band runs started with
+  `uic` and a 20 ns settle, as before, read band 10 at VMID - 0.13 V 0.39 % fast against the start from
+  the operating point, with its centre and top within 0.05 %, and so gave a slope at the lock point of
+  3.679 GHz/V against 3.729 GHz/V: the 1.35 % by which the typical gain rose (`doc/model.md`).
+- `ring_jitter`, noise at ss: 3.161 to 3.211 ps (margin 0.34 ps before). Halving the noise bench's new
+  2 ps step moves it by 0.019 ps; the rest came with the ring run's start from the operating point, which
+  was not run apart.
+
+All other figures of the rows moved by less than a tenth of their margin.

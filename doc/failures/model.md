@@ -39,3 +39,16 @@ delay is now 5 ps, more than the largest time step, so d_cosim never cuts a step
 whenever the REF edges that the logic logged are not 4 ns apart. The same run at ss with the 5 ps delay
 logged every REF edge and relocked every wake. The 1920-fin starving devices of an earlier release showed
 the same symptom at ss, with gaps of 92 to 108 ns.
+
+## Band centre run stopped at ff with a 4 ps step
+
+To cut the model bench's CPU time, its run of the sixteen band centres at VMID was given a 4 ps maximum
+step in place of the 2 ps of its window-end run, since the centres give no slope. At tt it read the same
+bands and a typical loop gain 0.006 % away. In the whole `.ci/run` of commit 891f46b on a clean clone
+(2026-12-22) the run at ff, with R and C at -20 %, stopped 49 ps after its start with "Timestep too small;
+... trouble with node xbias.vbp", so the bench printed no figure there and the spec failed. The same deck
+with a 2 ps step ran to its end (scratch run, 130 s of CPU). The cause is the bias's start from its
+operating point, which needs short steps in its first tens of picoseconds; the loop bench's preset showed
+the same at 5 ps. The fix puts the centres back at the 2 ps of the band runs, and the typical loop gain
+was retaken from a tt run with them (721.126 MHz against 721.086 MHz at 4 ps). A start-up of the bias that
+tolerates the longer step belongs to the bias over temperature, which is still open.
