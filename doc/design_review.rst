@@ -498,7 +498,7 @@ their figures.
      - CI takes about 95 minutes and 580 CPU-minutes on 8 cores.
      - Blocks landing on a small machine
      - Open. The benches were cut (``doc/failures/ci_time.md``) and simulations share the cores in slots.
-       The CI run of commit 1ba052b took 64 minutes and 397 CPU-minutes with the faults on a machine that
-       gives unchanged benches 1.6 to 1.7 times the CPU time of the one before, about 240 CPU-minutes
-       there by that ratio; the two transistor loops, 52 minutes of CPU each here, hold the time.
+       The CI run of commit 6235455 took 59 minutes and 355 CPU-minutes with the faults on a machine that
+       gives unchanged benches 1.42 to 1.52 times the CPU time of the one before, about 243 CPU-minutes
+       there by that ratio; the two transistor loops, 48 minutes of CPU each here, hold the time.
      - ``case.bench_time``.

@@ -22,7 +22,7 @@ wake from the reference clock.
 
 The table gives every row of the specification and the project's own rows, at tt (0.70 V, 25 °C), ss
 (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), and the rows held at ss with
-the chip at -40 °C. Every figure is the one that the run of `.ci/run` on a clean clone of commit 1ba052b
+the chip at -40 °C. Every figure is the one that the run of `.ci/run` on a clean clone of commit 6235455
 printed (2026-12-22, on a machine of 8 cores). The analog blocks are schematics, since nothing analog is drawn
 on the kit, and the source column says whether a figure comes from the schematic, from the behavioural
 model fitted to it at the same corner, or from the controller's routed layout. Jitter figures are
@@ -121,13 +121,13 @@ The margins with doubled wire loads are in `doc/margins.md` and the crossings of
 `doc/crossings.md`. Their misses stand in `signoff/pending` as open cases, with the findings of the
 design review that are not mended yet.
 
-`.ci/run` was run whole on a clean clone of commit 1ba052b, with an empty HOME, alone on a machine of 8
-cores, from 16:38:39 to 17:43:01 on 2026-12-22, 64 minutes, with 397 CPU-minutes in all. Its spec phase
-took 3189 s, most of it the two transistor loops (3128 and 3084 s of ngspice CPU), and its fault phase,
-which caught all four planted faults, 640 s. Its last line was `SIGNOFF OPEN durix (not signed off): 2
+`.ci/run` was run whole on a clean clone of commit 6235455, with an empty HOME, alone on a machine of 8
+cores, from 21:40:47 to 22:39:45 on 2026-12-22, 59 minutes, with 355 CPU-minutes in all. Its spec phase
+took 2900 s, most of it the two transistor loops (2842 and 2826 s of ngspice CPU), and its fault phase,
+which caught all four planted faults, 598 s. Its last line was `SIGNOFF OPEN durix (not signed off): 2
 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with the four rows at
-ss and -40 °C as the only failures, each on the open list. The run of commit ffe466e after it, with the same figures, took
-61 minutes and 376 CPU-minutes. That misses the 45 minutes and 240 CPU-minutes aimed at; `doc/failures/ci_time.md` gives every bench's CPU time, the machine's speed against the run
+ss and -40 °C as the only failures, each on the open list. That misses the 45 minutes and 240 CPU-minutes
+aimed at; `doc/failures/ci_time.md` gives every bench's CPU time, the machine's speed against the run
 before and what holds the time, and `case.bench_time` stays open. No `--release` run has been made on this
 release.
 

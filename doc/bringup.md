@@ -98,14 +98,14 @@ LATE low. With doubled wire load it started 34.3 ps off and held within 2.58 ps.
 
 The tuning runs then began to start from the operating point (commit 1cf1c06), and the preset moved from
 0.3448 V to 0.3451 V, 0.2 mV below the 0.34533 V at which the loop settles instead of 0.5 mV. In the CI
-run of commit 1ba052b the loop started 36.6 ps off as before, but undershot to -8.2 ps at 96 ns and held
+run of commit 6235455 the loop started 36.6 ps off as before, but undershot to -8.2 ps at 96 ns and held
 within 4.37 ps, with a mean of -3.27 ps over the window and the error still easing from -4.4 to -2.5 ps,
 16 PH0 edges in every period of the window and LATE low. A ring that starts slow keeps adding FB lag while
 the loop pulls in, which works against the type-2 loop's overshoot, so the preset nearer lock gives the
 deeper undershoot. With doubled wire load the preset stayed at 0.3393 V, and the loop started 34.7 ps off,
 undershot to -3.2 ps at 128 ns and held within 2.51 ps. The row still holds at tt, with 0.63 ps of margin.
-The transistor runs took 3128 and 3084 s of ngspice CPU time on a machine that gave unchanged benches 1.6
-to 1.7 times the CPU time of the run before (`doc/failures/ci_time.md`).
+The transistor runs took 2842 and 2826 s of ngspice CPU time on a machine that gave unchanged benches 1.42
+to 1.52 times the CPU time of the run before (`doc/failures/ci_time.md`).
 
 `make loop-start150` runs the same bench with a 165 ps lead and 360 ns of settling at `CORNER`. Its run at
 tt on commit bc663a3 (schematic, 2026-12-22) started 165.0 ps off, undershot to -23.5 ps at 88 ns, stayed

@@ -88,7 +88,7 @@ part of CI.
 
 ## Results
 
-The CI run of commit 1ba052b, on the 1440-fin starving devices and the 8 kohm and 12 pF filter, gave these
+The CI run of commit 6235455, on the 1440-fin starving devices and the 8 kohm and 12 pF filter, gave these
 figures (model and schematic), with 10 reference cycles after the step:
 
 | Figure | tt | ss | ff |
@@ -103,9 +103,9 @@ figures (model and schematic), with 10 reference cycles after the step:
 | Halving time, model from the transistors' state | 19.79 ns | 23.77 ns | 18.69 ns |
 | Halving time, transistors | 21.58 ns | 27.46 ns | 17.26 ns |
 | `agreement_pct` | 8.28 % | 13.42 % | 8.26 % |
-| CPU time of the bench (transistor cycles) | 1692 s (1262 s) | 1489 s (1080 s) | 1705 s (1268 s) |
+| CPU time of the bench (transistor cycles) | 1504 s (1143 s) | 1414 s (1028 s) | 1519 s (1146 s) |
 
-The CPU times are from a machine that gave the flow and the transistor loop 1.6 to 1.7 times the CPU time
+The CPU times are from a machine that gave the flow and the transistor loop 1.42 to 1.52 times the CPU time
 of the run of commit bc663a3 below (`doc/failures/ci_time.md`). Against that run, `agreement_pct` rose by
 2.6 points at tt and 1.7 at ff. At tt the transistors started further from their lock (first phase error
 -10.95 against -8.76 ps) and halved in 21.58 against 20.96 ns, while the model from their state kept

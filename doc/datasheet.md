@@ -139,7 +139,7 @@ cold-start path instead.
 
 ## Performance
 
-Every figure below is the one that the run of `.ci/run` on a clean clone of commit 1ba052b printed
+Every figure below is the one that the run of `.ci/run` on a clean clone of commit 6235455 printed
 (2026-12-22, on a machine of 8 cores). The figures are at tt (0.70 V, 25 °C), ss
 (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), and at ss with the chip at
 -40 °C where the row says so. The margin is the distance to
@@ -205,7 +205,7 @@ sensitivities, with BSIM-CMG's default flicker coefficients because the kit's mo
 The noise bench estimates the integrated jitter at ss and 4.0 GHz, from 10 kHz to 125 MHz, by shaping
 each block's noise with the fitted closed loop (12.2 MHz bandwidth and 57.7° margin at N = 16 there).
 These are estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker
-coefficients, from the noise bench in the CI run of commit 1ba052b.
+coefficients, from the noise bench in the CI run of commit 6235455.
 
 | Source | Jitter at ss | Budget |
 |---|---|---|

@@ -39,9 +39,9 @@ ring slower than planned fails the row and never shortens the check.
 
 ## Results
 
-Every figure below is from the divider bench on the schematic in the CI run of commit 1ba052b, with every
+Every figure below is from the divider bench on the schematic in the CI run of commit 6235455, with every
 divider reset while it ran before its judged release. The CPU times are the bench's, on a machine that
-gave unchanged benches 1.6 to 1.7 times the CPU time of the run of commit bc663a3 (`doc/failures/ci_time.md`).
+gave unchanged benches 1.42 to 1.52 times the CPU time of the run of commit bc663a3 (`doc/failures/ci_time.md`).
 
 | Corner | Preset for 4.5 GHz | Preset point | Band 15, top of the window | ratio_errors | wake_count_errors |
 |---|---|---|---|---|---|
@@ -55,9 +55,9 @@ started at the operating point, so the preset point lies within 0.35 % below 4.5
 
 | Corner | Preset search | Preset point | Band 15 point | Whole bench |
 |---|---|---|---|---|
-| tt | 73 s | 398 s | 299 s | 775 s |
-| ss | 78 s | 370 s | 373 s | 824 s |
-| ff | 92 s | 443 s | 337 s | 875 s |
+| tt | 80 s | 399 s | 319 s | 800 s |
+| ss | 71 s | 327 s | 360 s | 761 s |
+| ff | 75 s | 355 s | 285 s | 718 s |
 
 `make divider-halfstep CORNER=tt`, run once on commit 891f46b (before the divider was reset while running),
 gave the same counts and wakes at 1 ps, and the ring's fastest frequency 0.04 % apart.

@@ -96,8 +96,7 @@ The bench also checks that the controller set pump code N at LOCK.
 ## Results
 
 Every figure below is the model's, fitted to the schematic by the model bench in the CI run of commit
-1ba052b at that corner. CPU time is that of the whole bench, on a machine that gave unchanged benches 1.6
-to 1.7 times the CPU time of the run of commit bc663a3 (`doc/failures/ci_time.md`).
+6235455 at that corner. CPU time is that of the whole bench, on a machine that gave unchanged benches 1.42 to 1.52 times the CPU time of the run of commit bc663a3 (`doc/failures/ci_time.md`).
 
 | Figure | Limit | tt | ss | ff | ss, -40 °C |
 |---|---|---|---|---|---|
@@ -111,7 +110,7 @@ to 1.7 times the CPU time of the run of commit bc663a3 (`doc/failures/ci_time.md
 | Loop gain apart from typical | at most 15 % | 0.00 % | 4.80 % | 13.58 % | |
 | Phase offset of PFD and pump (schematic) | | -1.03 ps | -2.07 ps | -0.23 ps | -2.91 ps |
 | Oscillator points | | 36 | 32 | 32 | 26 |
-| Bench CPU time | | 527 s | 559 s | 573 s | 577 s |
+| Bench CPU time | | 464 s | 433 s | 462 s | 543 s |
 
 Turning the ring by 0 of a period now puts its first FB edge nearly a whole VCO period late (338.9 ps at
 N = 12 and tt), since the logic's longer output delay moves the release past a ring edge, so the four

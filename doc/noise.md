@@ -81,9 +81,9 @@ draws `doc/plots/phase_noise_ss.png` from it with `tools/plots.py`. The jitter r
 ## Results
 
 The table comes from the `noise` bench at ss (0.665 V, 125 °C, passives +20 %) in the CI run of commit
-1ba052b, on the schematic with the 1440-fin starving devices and the 8 kohm and 12 pF filter
-(2026-12-22). The ring's tuning run and the front end ran at 2 ps and the kicks at 1 ps. It took 517 s of
-CPU time on a machine that gave unchanged benches 1.6 to 1.7 times the CPU time of the run before.
+6235455, on the schematic with the 1440-fin starving devices and the 8 kohm and 12 pF filter
+(2026-12-22). The ring's tuning run and the front end ran at 2 ps and the kicks at 1 ps. It took 429 s of
+CPU time on a machine that gave unchanged benches 1.42 to 1.52 times the CPU time of the run before.
 `make noise-halfstep`, run once on commit 891f46b, gave 4.3846 ps in all and 3.1922 ps for the ring's line
 at 1 ps, against 4.3723 and 3.2107 ps at 2 ps.
 

@@ -188,69 +188,75 @@ prescaler and cycles benches keep their steps and judge fewer periods, and `make
 the prescaler at 0.5 ps: on commit 1ba052b at tt it gave the same ratios 3 and 4 and fmax at the top of
 its search, 20 GHz, with the kit's and with doubled wire load.
 
-### The run of commit 1ba052b
+### The runs of this change
 
-The whole `.ci/run` of commit 1ba052b ran on a clean clone with an empty HOME, alone on this session's
-machine of 8 cores, from 16:38:39 to 17:43:01 on 2026-12-22: 64 minutes 22 seconds, 390.5 minutes of user
-and 8.2 minutes of system CPU time in all, and `SIGNOFF OPEN durix (not signed off)` with exit code 0. The
-spec phase took 3189 s, and 41 of its 45 items passed; the four that failed are the rows at ss and -40 °C
-on the open list. The fault phase caught all four faults in 640 s, the time of the SDC fault's flow. The
-two transistor loops started about a minute in and ended 58 minutes in, after every other bench; they set
-the length of the spec phase.
+Commits 1ba052b and ffe466e, named in this note, were made in a session that was cut off before its work landed, so they
+are not in the history. Their changes landed unchanged as commits 57483c0 (code, benches and tests, the
+content of ffe466e) and 6235455 (the notes and plots of those runs). Commit ffe466e differed from 1ba052b only in
+dropping the benches' own closing CPU prints and moving the divider's run check into a tested function.
 
-Each bench now prints its CPU time, its own and its simulations', as its last line. The table gives
-those figures, and the flow's and logic bench's own, in seconds. The run of commit bc663a3 was on another
-machine, so its column is set beside two benches that did not change between the runs: the flow took 612 s
-there and 1054 s here, and the loop's 244 ns transistor run 1995 s there and 3128 s here. This machine
-therefore gives each bench 1.6 to 1.7 times the CPU time of that one, and the last column divides this
-run's figure by 1.65 to compare like with like. That column is an estimate.
+The whole `.ci/run` of commit 6235455 ran on a clean clone with an empty HOME, alone on this session's
+machine of 8 cores, from 21:40:47 to 22:39:45 on 2026-12-22: 58 minutes 58 seconds, 349.2 minutes of user
+and 7.7 minutes of system CPU time in all, and `SIGNOFF OPEN durix (not signed off)` with exit code 0. The
+spec phase took 2900 s, and 41 of its 45 items passed; the four that failed are the rows at ss and -40 °C
+on the open list. The fault phase caught all four faults in 598 s, the time of the SDC fault's flow. Every
+figure of every row was the same, at the precision that the README prints, as in the runs of commits
+1ba052b and ffe466e before it. The two transistor loops set the length of the spec phase.
 
-| Bench, corner | Commit bc663a3, other machine | Commit 1ba052b, this machine | Divided by 1.65 |
-|---|---|---|---|
-| loop, tt | 1995 (transistor run) + preset | 3183 (3128 in the transistor run, 53 in the preset) | 1929 |
-| loop, tt, doubled wire | 1980 (transistor run) + preset | 3137 (3084, 50) | 1901 |
-| cycles, tt, ss, ff | 1356, 1304, 1380 | 1692, 1489, 1705 | 1025, 902, 1033 |
-| divider, tt, ss, ff | 676, 681, 649 | 775, 824, 875 | 470, 499, 530 |
-| model, tt, ss, ff, ss at -40 °C | 614, 639, 614, 684 | 527, 559, 573, 577 | 319, 339, 347, 350 |
-| flow | 612 | 1054 | 639 |
-| noise, ss | 518 | 517 | 313 |
-| phases, tt, ss, ff | 481, 449, 496 | 599, 634, 715 | 363, 384, 433 |
-| oscillator, tt, ss, ff, ss at -40 °C | 456, 483, 475, not printed | 350, 397, 355, 539 | 212, 241, 215, 327 |
-| pfd, tt, ss, ff | 124, 127, 123 | 130, 120, 123 | 79, 73, 75 |
-| pump, tt, ss, ff | 72, 70, 72 | 61, 50, 60 | 37, 30, 36 |
-| prescaler, tt, ss, ff and each with doubled wire | not printed | 52, 52, 54, 54, 142, 52 | 31, 31, 33, 33, 86, 31 |
-| logic | 7 | 17 | 10 |
-| Spec phase in all | about 17 100, without the loops' presets and the prescaler | 22 043 (367 minutes) | 13 360 (223 minutes) |
-| Fault phase: flow, prescaler x 3, pump x 3, logic | not recorded | 1 330 + 254 + 164 + 18 = 1 766 | 1 070 |
-| Whole run | | 23 809 (397 minutes) | 14 430 (240 minutes) |
+Each bench prints its CPU time, its own and its simulations', as its last line. The table gives those
+figures, and the flow's and logic bench's own, in seconds. The runs of commits bc663a3 and 1ba052b were on
+other machines (1ba052b on the machine of an earlier session here), so the bc663a3 column is set beside
+two benches that did not change between the runs: the flow took 612 s there and 931 s in the run of
+6235455, and the loop's 244 ns transistor runs 1995 and 1980 s there and 2842 and 2826 s here. This
+machine therefore gave each bench 1.42 to 1.52 times the CPU time of that one, and the last column divides
+the run of 6235455 by 1.46, the mean of those three ratios, to compare like with like. That column is an
+estimate.
 
-The longest bench is the loop at tt, 53 minutes of CPU here. On two cores the run would take at least half
-the sum, about 199 minutes, which is computed from this table and was not run: a run under `taskset -c
+| Bench, corner | Commit bc663a3, other machine | Commit 1ba052b | Commit 6235455, this machine | Divided by 1.46 |
+|---|---|---|---|---|
+| loop, tt | 1995 (transistor run) + preset | 3183 (3128 in the transistor run, 53 in the preset) | 2894 (2842, 50) | 1982 |
+| loop, tt, doubled wire | 1980 (transistor run) + preset | 3137 (3084, 50) | 2884 (2826, 56) | 1975 |
+| cycles, tt, ss, ff | 1356, 1304, 1380 | 1692, 1489, 1705 | 1504, 1414, 1519 | 1030, 969, 1040 |
+| divider, tt, ss, ff | 676, 681, 649 | 775, 824, 875 | 800, 761, 718 | 548, 521, 492 |
+| model, tt, ss, ff, ss at -40 °C | 614, 639, 614, 684 | 527, 559, 573, 577 | 464, 433, 462, 543 | 318, 296, 317, 372 |
+| flow | 612 | 1054 | 931 | 638 |
+| noise, ss | 518 | 517 | 429 | 294 |
+| phases, tt, ss, ff | 481, 449, 496 | 599, 634, 715 | 570, 553, 607 | 390, 379, 415 |
+| oscillator, tt, ss, ff, ss at -40 °C | 456, 483, 475, not printed | 350, 397, 355, 539 | 274, 289, 304, 503 | 188, 198, 208, 345 |
+| pfd, tt, ss, ff | 124, 127, 123 | 130, 120, 123 | 97, 104, 105 | 66, 72, 72 |
+| pump, tt, ss, ff | 72, 70, 72 | 61, 50, 60 | 47, 40, 41 | 32, 27, 28 |
+| prescaler, tt, ss, ff and each with doubled wire | not printed | 52, 52, 54, 54, 142, 52 | 43, 39, 40, 44, 136, 53 | 29, 27, 27, 30, 93, 36 |
+| logic | 7 | 17 | 16 | 11 |
+| Spec phase in all | about 17 100, without the loops' presets and the prescaler | 22 043 (367 minutes) | 19 659 (328 minutes) | 13 465 (224 minutes) |
+| Fault phase: flow, prescaler x 3, pump x 3, logic | not recorded | 1 330 + 254 + 164 + 18 = 1 766 | 1 203 + 248 + 170 + 21 = 1 642 | 1 125 |
+| Whole run | | 23 809 (397 minutes) | 21 301 (355 minutes) | 14 590 (243 minutes) |
+
+The longest bench is the loop at tt, 48 minutes of CPU here. On two cores the run would take at least half
+the sum, about 178 minutes, which is computed from this table and was not run: a run under `taskset -c
 0,1` of that length did not fit in the session beside the work above. It is over CI's 120 minutes, so CI
 on a machine of two cores like this one would stop this sign-off. Under `taskset` the core slots count
 the cores that the process may use, so such a run holds one slot beside the two loops.
 
-After the review of the change, which only dropped the benches' own closing CPU prints and moved the
-divider's run check into a tested function, the whole `.ci/run` of commit ffe466e ran the same way from
-18:46:04 to 19:47:05: 61 minutes, 368.7 user and 7.5 system CPU-minutes, spec phase 3075 s and fault
-phase 557 s, the same last line and the same figures of every row shown above. That is the best run.
-
 So on this machine the run misses the 45 minutes and the 240 CPU-minutes, and each transistor loop misses
-its 40 minutes of CPU. Divided by 1.65, an estimate for the machine of the run of commit bc663a3, the sum
-comes to about 240 CPU-minutes and each loop to 32 minutes.
+its 40 minutes of CPU. Divided by 1.46, an estimate for the machine of the run of commit bc663a3, the sum
+comes to about 243 CPU-minutes and each loop to 33 minutes.
 The attempts so far:
 1. CI of commit 891f46b, on the session machine of that stop: 1847 s, failed, because the model bench's
    band centres at 4 ps stopped at ff (`doc/failures/model.md`).
 2. `.ci/run` of commit 891f46b on a clean clone here, with other runs beside it: the same failure; the
    loops took 3455 s and 3255 s of ngspice CPU.
-3. `.ci/run` of commit 1ba052b, above: green (SIGNOFF OPEN), 64 minutes, 397 CPU-minutes with the faults.
+3. `.ci/run` of commit 1ba052b on a clean clone, alone on the machine of an earlier session: green
+   (SIGNOFF OPEN), 64 minutes, 397 CPU-minutes with the faults. The run of commit ffe466e after it, with
+   the same figures, took 61 minutes and 376 CPU-minutes.
+4. `.ci/run` of commit 6235455, above, the same code: green (SIGNOFF OPEN), 59 minutes, 355 CPU-minutes
+   with the faults. It is the best run; the machine, not the code, made it shorter.
 
-What holds the time: the two loops, each 244 ns of the whole transistor PLL at a 2 ps step, about 12.8 s
-of CPU a simulated nanosecond here; and behind them the fault phase, 640 s of flow on the clock. The loop
+What holds the time: the two loops, each 244 ns of the whole transistor PLL at a 2 ps step, about 11.6 s
+of CPU a simulated nanosecond here; and behind them the fault phase, 598 s of flow on the clock. The loop
 could drop nothing without changing its row: the supply ramp, the divider's release and the first FB
 period time its reference start (14 ns); the 230 ns of settling put its hold window past the tail of the
 filter's zero (R1 C1 = 96 ns), which a shorter run would read as error; and a longer step moves the phase
-error (about 25 ps at 5 ps). Its preset is already the short search (53 s). The fault phase could drop the
+error (about 25 ps at 5 ps). Its preset is already the short search (50 s). The fault phase could drop the
 SDC fault's 10 minutes of flow only by aiming that fault at a bench other than the flow, and no other bench
 reads the SDC.
 
