@@ -1,10 +1,7 @@
 """Behavioural model: block measurements, fits and runs"""
 
-import os
 import re
 import resource
-import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
@@ -1108,7 +1105,7 @@ def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=sim.MI
         ".endc"]
     text = model_deck(fit, step, standby) + "\n.options interp\n" + "\n".join(control_lines) + "\n.end\n"
     (folder / "model.sp").write_text(text)
-    code, cpu = run_alone(["ngspice", "-b", "model.sp"], folder, folder / "model.log", minutes)
+    code, cpu = sim.run_alone(["ngspice", "-b", "model.sp"], folder, folder / "model.log", minutes)
     if code is None:
         raise sim.SimulationError(f"model run at N = {n} ran over {minutes} minutes")
     log = (folder / "model.log").read_text()
@@ -1119,30 +1116,6 @@ def run_model(fit, n, folder, step=MODEL_STEP, wakes=WAKE_PHASES, minutes=sim.MI
     events = read_events(folder / "events.txt")
     require_reference(events[0])
     return events, read_sequence(folder / "sequence_log.txt"), cpu
-
-
-def run_alone(command, folder, log, minutes):
-    """Run command in folder with its output in log, and return (exit code, CPU seconds of that process alone).
-
-    The run holds a core slot (sim.core_slot) while it runs.
-
-    The exit code is None when it ran over its minutes. The process is reaped here with wait4, so that its
-    CPU time stays its own while other runs go on beside it.
-    """
-    with sim.core_slot():
-        with open(log, "w") as output:
-            process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-        deadline = time.monotonic() + minutes * 60
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                process.returncode = os.waitstatus_to_exitcode(status)
-                return process.returncode, usage.ru_utime + usage.ru_stime
-            if time.monotonic() > deadline:
-                process.kill()
-                process.wait()
-                return None, 0.0
-            time.sleep(0.2)
 
 
 # Failures in a model run's log; the stop at the end of the sequence prints a pause that is not one

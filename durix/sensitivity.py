@@ -159,7 +159,6 @@ def run_noise(text, stem, minutes=sim.MINUTES, before=()):
     text = text.replace("\n.end\n", "\n" + "\n".join(control) + "\n.end\n")
     (where / f"{stem}.sp").write_text(text)
     log, code, cpu = sim.ngspice(where, stem, minutes)
-    (where / f"{stem}.log").write_text(log)
     sim.CPU[stem] = sim.CPU.get(stem, 0.0) + cpu
     if code is None:
         raise sim.SimulationError(f"{stem}: ngspice ran over {minutes} minutes")

@@ -137,15 +137,16 @@ def core_slot(count=None, folder=None, poll=0.5):
         time.sleep(poll)
 
 
-def ngspice(where, stem, minutes):
-    """Run STEM.sp in batch mode; return its output, its exit code (None after a time-out) and its CPU seconds.
+def run_alone(command, folder, log, minutes):
+    """Run command in folder with its output in log, holding a core slot; return (exit code, CPU seconds).
 
-    The run is reaped with wait4 to read its own CPU time, because benches run simulations side by side in
-    threads, where the process's total over its children would mix them.
+    The exit code is None when it ran over its minutes, and is then killed. The process is reaped here with
+    wait4 to read its own CPU time, because benches run simulations side by side in threads, where the
+    process's total over its children would mix them.
     """
     with core_slot():
-        process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=where, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
+        with open(log, "w") as output:
+            process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
         expired = threading.Event()
 
         def stop():
@@ -155,13 +156,19 @@ def ngspice(where, stem, minutes):
         timer = threading.Timer(minutes * 60, stop)
         timer.start()
         try:
-            log = process.stdout.read()
-            process.stdout.close()
             _, status, usage = os.wait4(process.pid, 0)
         finally:
             timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
-    return log, None if expired.is_set() else process.returncode, usage.ru_utime + usage.ru_stime
+    return None if expired.is_set() else process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def ngspice(where, stem, minutes):
+    """Run STEM.sp in batch mode with its output in STEM.log; return that output, its exit code (None after
+    a time-out) and its CPU seconds."""
+    log = Path(where) / f"{stem}.log"
+    code, cpu = run_alone(["ngspice", "-b", f"{stem}.sp"], where, log, minutes)
+    return log.read_text(), code, cpu
 
 
 def cpu_total():
@@ -190,7 +197,6 @@ def run(text, stem, vectors, minutes=MINUTES, setup=(), events=(), resample=Fals
     text = text.replace("\n.end\n", "\n" + "\n".join(control) + "\n.end\n")
     (where / f"{stem}.sp").write_text(text)
     log, code, cpu = ngspice(where, stem, minutes)
-    (where / f"{stem}.log").write_text(log)
     CPU[stem] = CPU.get(stem, 0.0) + cpu
     print(f"  {stem}: {cpu:.0f} s of ngspice CPU", flush=True)
     if code is None:

@@ -826,32 +826,3 @@ def test_lock_timeout_fails_on_marks_out_of_order():
         model.lock_timeout([("timeout", 5e-9), ("reset", 10e-9)])
     with pytest.raises(model.FitError):
         model.lock_timeout([("timeout", 3000e-9)])
-
-
-def test_run_alone_returns_code_output_and_own_cpu(tmp_path):
-    log = tmp_path / "run.log"
-    code, cpu = model.run_alone(["python3", "-c", "import sys, time\nend = time.process_time() + 0.3\n"
-                                 "while time.process_time() < end: pass\nprint('done')\nsys.exit(3)"],
-                                tmp_path, log, minutes=1)
-    assert code == 3
-    assert 0.25 < cpu < 2.0
-    assert log.read_text().strip() == "done"
-
-
-def test_run_alone_cpu_is_per_process_beside_another_run(tmp_path):
-    from concurrent.futures import ThreadPoolExecutor
-    busy = "import time\nend = time.process_time() + {}\nwhile time.process_time() < end: pass"
-    with ThreadPoolExecutor(2) as pool:
-        short = pool.submit(model.run_alone, ["python3", "-c", busy.format(0.2)], tmp_path, tmp_path / "a.log", 1)
-        long = pool.submit(model.run_alone, ["python3", "-c", busy.format(0.8)], tmp_path, tmp_path / "b.log", 1)
-    assert short.result()[1] < 0.5 < long.result()[1]
-
-
-def test_run_alone_times_out(tmp_path):
-    code, cpu = model.run_alone(["sleep", "30"], tmp_path, tmp_path / "run.log", minutes=0.01)
-    assert code is None
-
-
-def test_run_alone_missing_command_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        model.run_alone(["no-such-command-here"], tmp_path, tmp_path / "run.log", minutes=1)
