@@ -30,7 +30,7 @@ def testbench():
 
         # filter clamped to VMID, as during the bias wait
         "rhold vdd hold 1k",
-        "xfilter vctrl vtune vmid hold vdd 0 loop_filter",
+        "xfilter vctrl vtune hold vdd 0 loop_filter",
         f".tran {STEP:.3e} {STOP:.3e} 0 {STEP:.3e} uic",
     ]
     return "\n".join(lines)

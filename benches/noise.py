@@ -87,7 +87,7 @@ def filter_deck():
     lines = ["vsupply vdd 0 dc {vdd} ac 1",
              "vmid vmid 0 dc {vdd/2}",
              "rhold 0 hold 1k",
-             "xfilter vctrl vtune vmid hold vdd 0 loop_filter",
+             "xfilter vctrl vtune hold vdd 0 loop_filter",
              # Give VCTRL a DC path without noise, since the pump's own output carries almost no current
              "rkeep vctrl vmid 1e12 noisy=0",
              f".noise v(vtune) vsupply {SWEEP} 1"]

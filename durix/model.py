@@ -168,7 +168,6 @@ def _dc_blocks(vdd, fit_codes):
     lines = [".options itl1=500 itl2=200",
              "vsupply vdd 0 {vdd}",
              f"vsweep sweep 0 {vdd / 2:.6f}",
-             f"vmidsource vmidref 0 {vdd / 2:.6f}",
              "vhigh high 0 {vdd}"]
     instances = [(f"up{code}", code, "up", 1) for code in fit_codes]
     instances += [(f"dn{code}", code, "dn", 1) for code in fit_codes]
@@ -188,7 +187,7 @@ def _dc_blocks(vdd, fit_codes):
     # Filter clamp on and off, VTUNE from the sweep
     for name, hold in (("held", "high"), ("free", "0")):
         lines += [f"vtmeas_{name} sweep vtune_{name} 0",
-                  f"xfilter_{name} vctrl_{name} vtune_{name} vmidref {hold} vdd 0 loop_filter"]
+                  f"xfilter_{name} vctrl_{name} vtune_{name} {hold} vdd 0 loop_filter"]
     low = vdd / 2 - WINDOW
     lines.append(f".dc vsweep {low:.6f} {vdd / 2 + 1.5 * WINDOW:.6f} {WINDOW:.6f}")
     return lines, instances

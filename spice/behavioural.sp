@@ -62,7 +62,7 @@ bpump VSS VCTRL I = 1.5e-6*v(code)*(v(EN)>0.35)*((v(UP)>0.35) - (v(DN)>0.35))
 .ends charge_pump
 
 * filter as planned, without the hold gate
-.subckt loop_filter VCTRL VTUNE VMID HOLD VDD VSS
+.subckt loop_filter VCTRL VTUNE HOLD VDD VSS
 r1 VCTRL n1 {10k*rscale}
 c1 n1 VSS {10p*cscale}
 c2 VCTRL VSS {0.25p*cscale}
