@@ -86,9 +86,8 @@ def fixture(tune, bands, supply="vdd"):
     lines += [
         f"xring vtune vmid {bandt} ivtoi ph_en {phases} ck {supply} 0 ring",
         *[f"cload{phase} ph{phase} 0 {LOAD}" for phase in range(8)],
-        "nckp ckload ck vdd vdd pmos_lvt l=20n nfin=2",
-        "nckn ckload ck 0 0 nmos_lvt l=20n nfin=2",
-        "cwire_ckload ckload 0 {wire}",
+        "nckp vdd ck vdd vdd pmos_lvt l=20n nfin=2",
+        "nckn 0 ck 0 0 nmos_lvt l=20n nfin=2",
     ]
     return lines
 

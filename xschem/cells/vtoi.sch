@@ -33,12 +33,12 @@ C {lab_pin.sym} 20 130 0 1 {name=l2 lab=IVTOI}
 C {lab_pin.sym} 20 70 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=VDD}
 T {4 fins: diode for the 10 uA of the bias} 40 30 0 0 0.2 0.2 {}
-C {pfet.sym} 420 100 0 0 {name=M2 model=pmos_lvt nfin=5736 l=40n}
-C {lab_pin.sym} 400 100 0 0 {name=l5 lab=d2}
+C {pfet.sym} 420 100 0 0 {name=M2 model=pmos_lvt nfin=500 l=40n}
+C {lab_pin.sym} 400 100 0 0 {name=l5 lab=fixg}
 C {lab_pin.sym} 440 130 0 1 {name=l6 lab=VBN}
 C {lab_pin.sym} 440 70 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 440 100 0 1 {name=l8 lab=VDD}
-T {5736 fins: fixed starving current, a copy of the VMID branch, sized at tt to carry the offset share that M60 removes from M11} 460 30 0 0 0.2 0.2 {}
+T {500 fins: fixed starving current, 125 times the bias's flat IVTOI, so the band centres hold over temperature and supply} 460 30 0 0 0.2 0.2 {}
 C {pfet.sym} 840 100 0 0 {name=M3 model=pmos_lvt nfin=288 l=40n}
 C {lab_pin.sym} 820 100 0 0 {name=l9 lab=IVTOI}
 C {lab_pin.sym} 860 130 0 1 {name=l10 lab=off}
@@ -233,3 +233,11 @@ C {lab_pin.sym} 20 6370 0 1 {name=l242 lab=VBN}
 C {lab_pin.sym} 20 6430 0 1 {name=l243 lab=VSS}
 C {lab_pin.sym} 20 6400 0 1 {name=l244 lab=VSS}
 T {matches M11: removes the offset share that M11 carries} 40 6330 0 0 0.2 0.2 {}
+C {res.sym} 0 1600 0 0 {name=R3 value="\{10k*rscale\}" m=1}
+C {lab_pin.sym} 0 1570 0 1 {name=l245 lab=IVTOI}
+C {lab_pin.sym} 0 1630 0 1 {name=l246 lab=fixg}
+T {10k with C1: filters the bias's noise above about 10 MHz, ready within the bias wait} 40 1540 0 0 0.2 0.2 {}
+C {capa.sym} 420 1600 0 0 {name=C1 value="\{1p*cscale\}" m=1}
+C {lab_pin.sym} 420 1570 0 1 {name=l247 lab=fixg}
+C {lab_pin.sym} 420 1630 0 1 {name=l248 lab=VDD}
+T {1 pF to VDD: holds M2's gate to the supply} 460 1540 0 0 0.2 0.2 {}
