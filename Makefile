@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-start150 loop-wire2x loop-wake wire2x oscillator-step oscillator-halfstep model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep crossings divider-halfstep prescaler-halfstep noise-halfstep pfd-halfstep pump-halfstep hold-clamp clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-start150 loop-wire2x loop-wake wire2x oscillator-step oscillator-halfstep model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep drift crossings divider-halfstep prescaler-halfstep noise-halfstep pfd-halfstep pump-halfstep hold-clamp clean
 
 all: netlists model logic
 
@@ -127,6 +127,10 @@ phases: netlists
 # Same seeds with the maximum time step halved, to show that the spacing figure has converged
 phases-halfstep: netlists
 	DURIX_PHASES_STEP=1e-12 signoff sim signoff/durix.toml phases --corner $(CORNER)
+
+# Temperature span held by a calibrated band
+drift: netlists
+	signoff sim signoff/durix.toml drift --corner $(CORNER)
 
 cycles: netlists model
 	signoff sim signoff/durix.toml cycles --corner $(CORNER)

@@ -140,12 +140,13 @@ def measure_bands(targets, stem="model_bands", step=BAND_STEP):
     return table
 
 
-def remeasure_short(found, step, stem, periods=LONG_PERIODS):
+def remeasure_short(found, step, stem, periods=LONG_PERIODS, temp=None):
     """Fill the points of {(band, offset): Hz or None} that gave too few edges, in longer windows.
 
     A design far off the guessed tuning curve can run a band's window end well below the guess, so the
     first window holds under two periods there. Each pass lengthens the windows of the points still
-    short to the next count of periods, and the last pass must measure them all.
+    short to the next count of periods, and the last pass must measure them all. temp is the runs'
+    temperature in C, where it is not the corner's.
     """
     table = dict(found)
     for attempt, count in enumerate(periods):
@@ -154,7 +155,7 @@ def remeasure_short(found, step, stem, periods=LONG_PERIODS):
             break
         names = ", ".join(f"band {band} at VMID{offset:+.3f} V" for band, offset in short)
         print(f"  too few edges at {names}, measuring again over {count} periods", flush=True)
-        table |= tuning.curves(short, step, f"{stem}_long{attempt}", periods=count, short_ok=True)
+        table |= tuning.curves(short, step, f"{stem}_long{attempt}", periods=count, short_ok=True, temp=temp)
     short = [point for point, hertz in table.items() if hertz is None]
     if short:
         band, offset = short[0]

@@ -95,6 +95,22 @@ def troubles(log):
     return [line for line in kept.split("\n") if FAILURES.search(line)]
 
 
+ANALYSIS_TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM", re.M)
+
+
+def check_temperature(log, temp):
+    """Fail unless every analysis in ngspice log file `log` ran at temp C."""
+    path = Path(log)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    found = [float(value) for value in ANALYSIS_TEMPERATURE.findall(path.read_text())]
+    if not found:
+        raise SimulationError(f"{path.name} names no analysis temperature")
+    wrong = [value for value in found if abs(value - temp) > 1e-6]
+    if wrong:
+        raise SimulationError(f"{path.name}: an analysis ran at {wrong[0]:g} C, not {temp:g} C")
+
+
 # CPU seconds of each run of this bench, by stem
 CPU = {}
 

@@ -28,9 +28,13 @@ KVCO_GHZ_PER_V = 3.6
 COLD_SLOW = 0.45
 
 
-def guess_hz(band, offset):
-    """A rough frequency for sizing a window; slow corners run about 0.8 of typical."""
-    _, _, temp, _ = sim.corner()
+def guess_hz(band, offset, temp=None):
+    """A rough frequency for sizing a window; slow corners run about 0.8 of typical.
+
+    temp is the run's temperature in C, where a bench runs away from the corner's own.
+    """
+    _, _, corner_temp, _ = sim.corner()
+    temp = corner_temp if temp is None else temp
     slow_process = sim.environment("SIGNOFF_PROCESS") == "ss"
     slow = 0.8 if slow_process or temp > 100 else 1.0
 
@@ -41,14 +45,14 @@ def guess_hz(band, offset):
     return slow * (CENTRE_GHZ + STEP_GHZ * band + KVCO_GHZ_PER_V * offset) * 1e9
 
 
-def schedule(points, periods=PERIODS, first_settle=FIRST_SETTLE):
+def schedule(points, periods=PERIODS, first_settle=FIRST_SETTLE, temp=None):
     """(band, offset, start, measure_from, stop) for each point, in the order given."""
     if periods < 1:
         raise ValueError(f"a window needs at least one period, not {periods}")
     segments, start = [], 0.0
     for index, (band, offset) in enumerate(points):
         settle = first_settle if index == 0 else SETTLE
-        length = (periods + 0.5) / (MARGIN * guess_hz(band, offset))
+        length = (periods + 0.5) / (MARGIN * guess_hz(band, offset, temp))
         segments.append((band, offset, start, start + settle, start + settle + length))
         start += settle + length
     return segments
@@ -93,27 +97,35 @@ def fixture(tune, bands, supply="vdd"):
     return lines
 
 
-def testbench(segments, step):
-    """The fixture with VTUNE and the band bits stepped through the segments."""
+def testbench(segments, step, temp=None):
+    """The fixture with VTUNE and the band bits stepped through the segments, at temp C if given."""
     tune = staircase([f"{{vdd/2{offset:+.4f}}}" for _, offset, *_ in segments], segments)
     bands = [staircase(["{vdd}" if bit < band else "0" for band, *_ in segments], segments) for bit in range(BITS)]
     lines = fixture(tune, bands) + [
         ".ic v(xring.n0)=0 v(xring.n4)={vdd} v(vmid)={vdd/2}",
         f".tran {step:.3e} {segments[-1][4]:.6e} 0 {step:.3e}",
     ]
+
+    # Override the header's temperature with a second .temp card, which ngspice-45 takes in its place. A
+    # later .options temp= is dropped without a warning, so it must not be used here.
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
     return "\n".join(lines)
 
 
-def curves(points, step=STEP, stem="tuning", periods=PERIODS, short_ok=False):
+def curves(points, step=STEP, stem="tuning", periods=PERIODS, short_ok=False, temp=None):
     """Frequency in Hz at each (band, VTUNE - VMID) point, from one transient of bias and ring.
 
     Each window is sized for `periods` periods at the guessed frequency. With short_ok, a point whose
     window holds fewer than two rising edges gives None, so the caller can measure it again in a
-    longer window; otherwise it fails.
+    longer window; otherwise it fails. temp runs the transient at that temperature in C instead of the
+    corner's, and the run fails unless ngspice's log shows it.
     """
-    segments = schedule(points, periods)
-    text = sim.deck(testbench(segments, step), "Ring tuning curves", levels=LEVELS)
+    segments = schedule(points, periods, temp=temp)
+    text = sim.deck(testbench(segments, step, temp), "Ring tuning curves", levels=LEVELS)
     data = sim.run(text, stem, ["v(ph0)", "v(vdd)"])
+    if temp is not None:
+        sim.check_temperature(sim.folder() / f"{stem}.log", temp)
     level = float(np.median(data["v(vdd)"])) / 2
     try:
         return window_frequencies(data["time"], data["v(ph0)"], level, segments, short_ok)

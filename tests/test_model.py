@@ -748,14 +748,19 @@ def test_divider_cycles_follow_the_largest_ratio():
 def test_remeasure_short_lengthens_only_the_short_points(monkeypatch):
     calls = []
 
-    def fake(points, step, stem, periods, short_ok):
-        calls.append((list(points), periods))
+    def fake(points, step, stem, periods, short_ok, temp):
+        calls.append((list(points), periods, temp))
         return {point: (None if periods < 32 and point == (15, -0.13) else 3.5 * GHZ) for point in points}
     monkeypatch.setattr(model.tuning, "curves", fake)
     found = {(15, 0.13): 7.0 * GHZ, (15, -0.13): None, (14, -0.13): None}
     table = model.remeasure_short(found, 2e-12, "ends")
     assert table == {(15, 0.13): 7.0 * GHZ, (15, -0.13): 3.5 * GHZ, (14, -0.13): 3.5 * GHZ}
-    assert calls == [([(15, -0.13), (14, -0.13)], 8), ([(15, -0.13)], 32)]
+    assert calls == [([(15, -0.13), (14, -0.13)], 8, None), ([(15, -0.13)], 32, None)]
+
+    # Keep the runs' own temperature
+    calls.clear()
+    model.remeasure_short({(15, -0.13): None}, 2e-12, "ends", temp=-40.0)
+    assert [call[2] for call in calls] == [-40.0, -40.0]
 
 
 def test_remeasure_short_leaves_a_full_table_alone(monkeypatch):

@@ -152,6 +152,7 @@ everything that failed is on the open list, `signoff/pending`.
 | `make model-halfstep` | The model bench with its closed-loop runs at 2 ps, half their step, at `CORNER`, to show that its figures have converged. |
 | `make divider-halfstep`, `make prescaler-halfstep`, `make noise-halfstep`, `make pfd-halfstep`, `make pump-halfstep` | Each of those benches with its maximum time step halved (at `CORNER`, at ss for noise, and at tt, ss and ff for pfd and pump), to show that its figures have converged (`doc/failures/ci_time.md`). |
 | `make phases` | The 40 mismatch seeds of the phases bench at `CORNER`. `make phases-halfstep` repeats them with a 1 ps step. |
+| `make drift` | The temperature span over which the band picked at -40 or 125 °C still reaches 3.0, 4.0 and 4.5 GHz, at `CORNER` (`doc/drift.md`). |
 | `make ring-noise` | The ring's phase-noise and jitter estimate at the corner. |
 | `make standby` | The model's wake after standbys of 10 µs to 30 ms at tt, ss and ff, for the longest standby after which relock holds (`doc/model.md`). |
 | `make bias-startup` | The time for VMID and the bias currents to settle after a supply ramp. |
