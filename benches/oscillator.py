@@ -33,8 +33,10 @@ def startup_testbench(band, step):
         *[f"rband{bit} {'vdd' if bit < band else '0'} bandt{bit} 1k" for bit in range(tuning.BITS)],
         f"xring vtune vmid {bandt} ivtoi ph_en {phases} ck vdd 0 ring",
         *[f"cload{phase} ph{phase} 0 {tuning.LOAD}" for phase in range(8)],
-        "nckp vdd ck vdd vdd pmos_lvt l=20n nfin=2",
-        "nckn 0 ck 0 0 nmos_lvt l=20n nfin=2",
+        "nckp ckload ck vdd vdd pmos_lvt l=20n nfin=2",
+        "nckn ckload ck 0 0 nmos_lvt l=20n nfin=2",
+        "cckload ckload 0 {1f*cscale}",
+        "cwire_ckload ckload 0 {wire}",
         f".tran {step:.3e} {STARTUP_STOP:.3e} 0 {step:.3e} uic",
     ]
     return "\n".join(lines)

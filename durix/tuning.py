@@ -90,8 +90,10 @@ def fixture(tune, bands, supply="vdd"):
     lines += [
         f"xring vtune vmid {bandt} ivtoi ph_en {phases} ck {supply} 0 ring",
         *[f"cload{phase} ph{phase} 0 {LOAD}" for phase in range(8)],
-        "nckp vdd ck vdd vdd pmos_lvt l=20n nfin=2",
-        "nckn 0 ck 0 0 nmos_lvt l=20n nfin=2",
+        "nckp ckload ck vdd vdd pmos_lvt l=20n nfin=2",
+        "nckn ckload ck 0 0 nmos_lvt l=20n nfin=2",
+        "cckload ckload 0 {1f*cscale}",
+        "cwire_ckload ckload 0 {wire}",
     ]
     return lines
 

@@ -35,21 +35,28 @@ xtap6 n6 tap6 VDD VSS tap_buffer
 xtap7 n7 tap7 VDD VSS tap_buffer
 
 * dummy clock loads, one prescaler input each
-* Gates only: a free inverter output here let Newton run to NaN at 2 and 5 ps steps.
-nloadp1 VDD tap1 VDD VDD pmos_lvt l=20n nfin=2
-nloadn1 VSS tap1 VSS VSS nmos_lvt l=20n nfin=2
-nloadp2 VDD tap2 VDD VDD pmos_lvt l=20n nfin=2
-nloadn2 VSS tap2 VSS VSS nmos_lvt l=20n nfin=2
-nloadp3 VDD tap3 VDD VDD pmos_lvt l=20n nfin=2
-nloadn3 VSS tap3 VSS VSS nmos_lvt l=20n nfin=2
-nloadp4 VDD tap4 VDD VDD pmos_lvt l=20n nfin=2
-nloadn4 VSS tap4 VSS VSS nmos_lvt l=20n nfin=2
-nloadp5 VDD tap5 VDD VDD pmos_lvt l=20n nfin=2
-nloadn5 VSS tap5 VSS VSS nmos_lvt l=20n nfin=2
-nloadp6 VDD tap6 VDD VDD pmos_lvt l=20n nfin=2
-nloadn6 VSS tap6 VSS VSS nmos_lvt l=20n nfin=2
-nloadp7 VDD tap7 VDD VDD pmos_lvt l=20n nfin=2
-nloadn7 VSS tap7 VSS VSS nmos_lvt l=20n nfin=2
+* Each output drives 1 fF, the next stage's gate: with only its wire load, Newton ran it to NaN at 2 and 5 ps.
+nloadp1 load1 tap1 VDD VDD pmos_lvt l=20n nfin=2
+nloadn1 load1 tap1 VSS VSS nmos_lvt l=20n nfin=2
+cload1 load1 VSS {1f*cscale}
+nloadp2 load2 tap2 VDD VDD pmos_lvt l=20n nfin=2
+nloadn2 load2 tap2 VSS VSS nmos_lvt l=20n nfin=2
+cload2 load2 VSS {1f*cscale}
+nloadp3 load3 tap3 VDD VDD pmos_lvt l=20n nfin=2
+nloadn3 load3 tap3 VSS VSS nmos_lvt l=20n nfin=2
+cload3 load3 VSS {1f*cscale}
+nloadp4 load4 tap4 VDD VDD pmos_lvt l=20n nfin=2
+nloadn4 load4 tap4 VSS VSS nmos_lvt l=20n nfin=2
+cload4 load4 VSS {1f*cscale}
+nloadp5 load5 tap5 VDD VDD pmos_lvt l=20n nfin=2
+nloadn5 load5 tap5 VSS VSS nmos_lvt l=20n nfin=2
+cload5 load5 VSS {1f*cscale}
+nloadp6 load6 tap6 VDD VDD pmos_lvt l=20n nfin=2
+nloadn6 load6 tap6 VSS VSS nmos_lvt l=20n nfin=2
+cload6 load6 VSS {1f*cscale}
+nloadp7 load7 tap7 VDD VDD pmos_lvt l=20n nfin=2
+nloadn7 load7 tap7 VSS VSS nmos_lvt l=20n nfin=2
+cload7 load7 VSS {1f*cscale}
 
 * phase buffers
 xph0 n0 PH_EN PH0 VDD VSS phase_buffer
@@ -79,4 +86,11 @@ cwire_tap4 tap4 VSS {wire}
 cwire_tap5 tap5 VSS {wire}
 cwire_tap6 tap6 VSS {wire}
 cwire_tap7 tap7 VSS {wire}
+cwire_load1 load1 VSS {wire}
+cwire_load2 load2 VSS {wire}
+cwire_load3 load3 VSS {wire}
+cwire_load4 load4 VSS {wire}
+cwire_load5 load5 VSS {wire}
+cwire_load6 load6 VSS {wire}
+cwire_load7 load7 VSS {wire}
 .ends ring

@@ -49,3 +49,47 @@ Icp x R1 at tt, ss and ff is the pump bench's icp_r1_mv (schematic). At the cros
 The ring's tuning gain spans 1.99 to 6.28 GHz/V over the three corners, a ratio of 3.2. At 125 C and 0.665 V, ss devices give 1.99 GHz/V and ff devices 3.23 GHz/V, so a reference that follows only temperature, supply and the passive spread cannot serve both. Each candidate reference measured here changed its Icp x R1 by 12 % or less between those two conditions: the beta multiplier, a weak-inversion RVT device on the multiplier's gate (which rises faster with temperature), and SLVT and LVT followers of VMID into a resistor (which follow the V-to-I's own VMID branch), each from a scratch .op at all seven conditions. A minimax search over non-negative mixes of the first three found none better than ±32 % in the worst case, against ±38 % for the beta multiplier alone. The pump's reference is therefore left unchanged. The spread must be taken out where it arises, in the ring's tuning gain, or by a pump code that the controller sets from a Kvco measured during calibration. Until then the row that holds the product stays open.
 
 The spread was then taken out in the V-to-I, whose tuning current is now the same in every band that the loop uses at 4.0 GHz, so that Kvco at the lock point follows frequency and not the band that the search picks. `doc/failures/oscillator.md` ("Loop gain followed the band search") has the analysis and the figures. The pump's reference is unchanged.
+
+## Ring centre moved three bands over temperature
+
+At ss the ring locked 4.0 GHz in band 12 at 125 °C and needed band 15 at -40 °C, where band 15 reached
+4.5 GHz only at the top of its window, so N = 18 ended in cal_fail. The V-to-I's fixed starving current
+was a copy of the VMID branch, (VMID - Vgs) over 208 ohm, and the offset that its legs cancel came from
+the beta multiplier, whose current follows absolute temperature. A bias and V-to-I operating point over
+temperature at ss gave 754 µA into VBN at -40 °C and 1140 µA at 125 °C in band 15 (scratch runs on the
+cells of commit 08156c3). The same runs with the fixed branch replaced by an ideal current showed that
+the ring itself, at a fixed current, moves by only 6 % (band 15) to 18 % (band 0) over the range.
+
+The fixed branch now mirrors IVTOI 125 times, and IVTOI comes from a Vgs-over-R reference in the bias
+(M11 to M15, R4), whose current falls slightly with temperature, with 2 fins of the core's PTAT current
+added. Band 15 at VMID then reads 5.20 GHz at -40 °C and 4.99 GHz at 125 °C at ss, against 3.80 and
+4.65 GHz before (scratch runs at 1 ps on the cells of commit e210511 before M2 went from 520 to 500
+fins). The fixed branch no longer follows VDD/2, which also cut supply pushing (`doc/attempts`).
+
+## Reference follower in triode at ss and -40 °C
+
+The first Vgs-over-R reference used an LVT follower of 16 fins (M12), which put M11's drain 0.59 V above
+VSS at ss and -40 °C with a 0.665 V supply and left the mirror device M14 in triode. Its current then moved
+2.6 % for 10 mV of supply there, against 0.6 % at tt. An SLVT follower of 32 fins drops 0.08 V less and
+holds M14 in saturation at every corner (0.56 % for 10 mV at ss and -40 °C). Scratch operating points at
+VDD and VDD + 10 mV showed both.
+
+## Reference nodes ran to NaN at ss and -40 °C
+
+The bias_startup bench stopped at 1.8 ns with "Timestep too small" at xbias.vbp, with the new reference.
+Newton overshot the reference's internal nodes, which carried only their wire load, to NaN, and ngspice
+names the first NaN node it meets, which is vbp. The old bias in the same deck ran through. C2 and C3 (50 fF
+on M11's drain and the mirror gate) make the deck converge at ss and -40 °C and cost 15 ns of start-up.
+
+## Dummy loads ran Newton to NaN at 2 and 5 ps
+
+Ring runs with the new bias stopped with "Timestep too small" at xbias.vbp, with the bias static, at a
+2 ps maximum step, and the loop bench's preset had stopped the same way at 5 ps. With ngspice's debug
+output every retry reported "node xbias.vbp is nan". Tracing the Newton iterates showed the free outputs
+of the dummy clock loads (the inverters on tap1 to tap7 in `ring.sp` and on CK in the oscillator
+fixtures), which carried almost no capacitance, swinging to thousands of volts and then to NaN, after
+which every smaller step started from NaN. Each dummy load's output now drives 1 fF, the gate of the
+stage it stands for, on top of its wire load. Gates alone, with drain and source on their own rail, also
+converged, but the model bench's operating point then stopped on a singular matrix at the dummy device's
+internal drain node. With the 1 fF loads the scratch ring runs converged at 2 and 5 ps with the bias
+currents unchanged and the ring frequency within 0.2 %.
