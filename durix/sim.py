@@ -85,13 +85,18 @@ STEPPING = re.compile(r"^Note: Starting (dynamic gmin|source|true gmin) stepping
                       re.M | re.S)
 
 
+# A `stop when` breakpoint that was met ends the run early on purpose
+BREAKPOINT = re.compile(r"^\d+ : condition met: stop\s+when .*\n\s*^doAnalyses: pause requested$", re.M)
+
+
 def troubles(log):
     """Lines of an ngspice log that void its run.
 
     A singular matrix met inside a gmin or source stepping that then completed is left out, because the
-    stepping is how ngspice resolves it (the loop deck's supply starts at 0 V).
+    stepping is how ngspice resolves it (the loop deck's supply starts at 0 V). So is the pause of a
+    breakpoint that a deck's setup set.
     """
-    kept = STEPPING.sub("", log)
+    kept = BREAKPOINT.sub("", STEPPING.sub("", log))
     return [line for line in kept.split("\n") if FAILURES.search(line)]
 
 

@@ -21,24 +21,52 @@ PERIODS = 2
 MARGIN = 0.9
 LOAD = "6f"
 
-# Band centres and gain at typical, used only to size the measuring windows
-CENTRE_GHZ = 1.5
-STEP_GHZ = 0.32
-KVCO_GHZ_PER_V = 3.6
-COLD_SLOW = 0.45
+# Band centres and gain at typical, used only to size the measuring windows. The line is at most 5 % above
+# and 14 % below each point of the oscillator bench's table at tt.
+CENTRE_GHZ = 1.45
+STEP_GHZ = 0.25
+KVCO_GHZ_PER_V = 3.0
+
+# Ring speed against typical at each process's own sign-off corner, with that corner's temperature in C,
+# passive scale and supply
+ANCHORS = {"tt": (1.0, 25.0, 1.0, 0.700), "ss": (0.8, 125.0, 1.2, 0.665), "ff": (1.0, -40.0, 0.8, 0.735)}
+HOT_C = 100.0
+HOT_SLOW = 0.8
+
+# Windows whose ring runs slower than the guess are measured again over these counts of periods
+LONG_PERIODS = (8, 32)
+
+
+def speed():
+    """A lower bound on the ring's speed against typical at the simulated point, for sizing windows only.
+
+    Every step away from the process's own corner that can slow the ring scales the anchor down, and
+    none that can speed it up scales it up, so a guess errs towards longer windows.
+    """
+    process = sim.environment("SIGNOFF_PROCESS")
+    if process not in ANCHORS:
+        raise sim.SimulationError(f"no ring speed is known for process {process!r}")
+    base, anchor_temp, anchor_passive, anchor_vdd = ANCHORS[process]
+    _, vdd, temp, _ = sim.corner()
+    rscale = float(sim.environment("SIGNOFF_RSCALE"))
+    cscale = float(sim.environment("SIGNOFF_CSCALE"))
+
+    # The bias current goes as absolute temperature, so a colder chip starves the ring
+    thermal = min(1.0, (temp + 273.15) / (anchor_temp + 273.15))
+
+    # Hot is slow for the unstarved devices, which the cold anchors leave out
+    if temp > HOT_C >= anchor_temp:
+        thermal *= HOT_SLOW
+
+    # Higher R cuts the bias current and higher C loads the ring, and a lower supply slows both
+    passive = min(1.0, anchor_passive / rscale) * min(1.0, anchor_passive / cscale)
+    supply = min(1.0, vdd / anchor_vdd)
+    return base * thermal * passive * supply
 
 
 def guess_hz(band, offset):
-    """A rough frequency for sizing a window; slow corners run about 0.8 of typical."""
-    _, _, temp, _ = sim.corner()
-    slow_process = sim.environment("SIGNOFF_PROCESS") == "ss"
-    slow = 0.8 if slow_process or temp > 100 else 1.0
-
-    # Size for half of typical at ss below 0 C, because the bias current goes as absolute temperature
-    # and starves the ring there (0.47 of typical in band 8 at the window's bottom, at ss and -40 C)
-    if slow_process and temp < 0:
-        slow = COLD_SLOW
-    return slow * (CENTRE_GHZ + STEP_GHZ * band + KVCO_GHZ_PER_V * offset) * 1e9
+    """A rough frequency for sizing a window, below the ring's own at any point of the specification."""
+    return speed() * (CENTRE_GHZ + STEP_GHZ * band + KVCO_GHZ_PER_V * offset) * 1e9
 
 
 def schedule(points, periods=PERIODS, first_settle=FIRST_SETTLE):
@@ -93,30 +121,60 @@ def fixture(tune, bands, supply="vdd"):
     return lines
 
 
-def testbench(segments, step):
-    """The fixture with VTUNE and the band bits stepped through the segments."""
+def testbench(segments, step, vdd=None):
+    """The fixture with VTUNE and the band bits stepped through the segments.
+
+    A vdd in volts takes the place of the corner's supply, and VTUNE, VMID's start and the band bits
+    follow it.
+    """
+    supply = [] if vdd is None else [f".param vdd={vdd:.6f}"]
     tune = staircase([f"{{vdd/2{offset:+.4f}}}" for _, offset, *_ in segments], segments)
     bands = [staircase(["{vdd}" if bit < band else "0" for band, *_ in segments], segments) for bit in range(BITS)]
-    lines = fixture(tune, bands) + [
+    lines = supply + fixture(tune, bands) + [
         ".ic v(xring.n0)=0 v(xring.n4)={vdd} v(vmid)={vdd/2}",
         f".tran {step:.3e} {segments[-1][4]:.6e} 0 {step:.3e}",
     ]
     return "\n".join(lines)
 
 
-def curves(points, step=STEP, stem="tuning", periods=PERIODS, short_ok=False):
+def curves(points, step=STEP, stem="tuning", periods=PERIODS, short_ok=False, vdd=None):
     """Frequency in Hz at each (band, VTUNE - VMID) point, from one transient of bias and ring.
 
+    vdd, in volts, runs the transient at another supply than the corner's.
+
     Each window is sized for `periods` periods at the guessed frequency. With short_ok, a point whose
-    window holds fewer than two rising edges gives None, so the caller can measure it again in a
-    longer window; otherwise it fails.
+    window holds fewer than two rising edges gives None, so the caller can decide what to do. Without it,
+    such points are measured again over each count of LONG_PERIODS in turn, and fail if still short.
     """
+    table = windows(points, step, stem, periods, vdd)
+    if short_ok:
+        return table
+
+    # Lengthen the windows of the points that the guess overestimated
+    for attempt, count in enumerate(count for count in LONG_PERIODS if count > periods):
+        short = [point for point, hertz in table.items() if hertz is None]
+        if not short:
+            break
+        names = ", ".join(f"band {band} at VMID{offset:+.3f} V" for band, offset in short)
+        print(f"  too few edges at {names}, measuring again over {count} periods", flush=True)
+        table |= windows(short, step, f"{stem}_long{attempt}", count, vdd)
+
+    short = [point for point, hertz in table.items() if hertz is None]
+    if short:
+        band, offset = short[0]
+        longest = max((periods, *LONG_PERIODS))
+        raise sim.SimulationError(f"{stem}: band {band} at VMID{offset:+.3f} V gave too few edges over {longest} periods")
+    return table
+
+
+def windows(points, step, stem, periods, vdd=None):
+    """{point: Hz or None} from one transient, None where a window holds fewer than two rising edges."""
     segments = schedule(points, periods)
-    text = sim.deck(testbench(segments, step), "Ring tuning curves", levels=LEVELS)
+    text = sim.deck(testbench(segments, step, vdd), "Ring tuning curves", levels=LEVELS)
     data = sim.run(text, stem, ["v(ph0)", "v(vdd)"])
     level = float(np.median(data["v(vdd)"])) / 2
     try:
-        return window_frequencies(data["time"], data["v(ph0)"], level, segments, short_ok)
+        return window_frequencies(data["time"], data["v(ph0)"], level, segments, short_ok=True)
     except ValueError as error:
         raise sim.SimulationError(f"{stem}: {error}") from None
 
@@ -179,11 +237,27 @@ def operating_point(target_ghz, measure_curves=None, step=STEP):
         table |= measure_curves([(band, -WINDOW), (band, WINDOW)], stem="preset_ends")
 
     # Fit the chosen band through both ends and its centre, then solve for the target
+    offset, gain = window_offset([table[(band, end)] for end in (-WINDOW, 0.0, WINDOW)], target)
+    if offset is None:
+        raise sim.SimulationError(f"band {band} does not reach {target_ghz} GHz near its window")
+    return band, vdd / 2 + offset, gain
+
+
+def window_offset(hertz, target):
+    """(VTUNE - VMID, gain in Hz/V there) at which one band runs at target Hz, from its frequencies at the
+    window's bottom, VMID and top.
+
+    The offset is clipped to the window. Both are None when the band's curve does not reach the target
+    within twice the window.
+    """
+    hertz = measure._series(hertz, "band frequencies", 3)
+    if hertz.size != 3:
+        raise ValueError(f"a band needs its frequencies at three offsets, not {hertz.size}")
+    target = measure._number(target, "target")
     offsets = np.array([-WINDOW, 0.0, WINDOW])
-    hertz = np.array([table[(band, offset)] for offset in offsets])
     fit = np.polyfit(offsets, hertz - target, 2)
     roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-12 and abs(root.real) <= 2 * WINDOW]
     if not roots:
-        raise sim.SimulationError(f"band {band} does not reach {target_ghz} GHz near its window")
+        return None, None
     offset = float(np.clip(min(roots, key=abs), -WINDOW, WINDOW))
-    return band, vdd / 2 + offset, float(np.polyval(np.polyder(fit), offset))
+    return offset, float(np.polyval(np.polyder(fit), offset))

@@ -33,6 +33,28 @@ def test_timestep_too_small_fails():
     assert len(sim.troubles(log)) == 1
 
 
+BREAKPOINT = """Initial Transient Solution
+1 : condition met: stop  when v(swings) > 6.5
+doAnalyses: pause requested
+
+run simulation interrupted
+"""
+
+
+def test_a_met_breakpoint_passes():
+    assert sim.troubles(BREAKPOINT) == []
+
+
+def test_a_pause_without_its_breakpoint_fails():
+    log = BREAKPOINT.replace("1 : condition met: stop  when v(swings) > 6.5\n", "")
+    assert sim.troubles(log) == ["doAnalyses: pause requested"]
+
+
+def test_a_breakpoint_does_not_hide_a_later_failure():
+    log = BREAKPOINT + "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n"
+    assert sim.troubles(log) == ["doAnalyses: TRAN:  Timestep too small; time = 1e-09"]
+
+
 # VCD of digital nodes
 
 VCD = """$date December 22, 2026 $end

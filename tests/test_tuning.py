@@ -5,39 +5,89 @@ import pytest
 
 from durix import sim, tuning
 
-CORNERS = {"tt": ("tt", 25), "ss": ("ss", 125), "ff": ("ff", -40), "ss_cold": ("ss", -40), "ff_hot": ("ff", 125)}
+# process, temperature, supply, rscale and cscale
+POINTS = {"tt": ("tt", 25, 0.7, 1.0), "ss": ("ss", 125, 0.665, 1.2), "ff": ("ff", -40, 0.735, 0.8),
+          "ss_cold": ("ss", -40, 0.665, 1.2), "ff_hot": ("ff", 125, 0.665, 0.8), "tt_cold": ("tt", -40, 0.7, 1.0),
+          "tt_slow_passives": ("tt", 25, 0.7, 1.2), "tt_low": ("tt", 25, 0.665, 1.0), "ss_warm": ("ss", 25, 0.665, 1.2),
+          "ff_fast": ("ff", -40, 0.735, 0.8)}
 
 
 def at(monkeypatch, name):
-    process, temp = CORNERS[name]
-    for key, value in {"SIGNOFF_CORNER": name, "SIGNOFF_PROCESS": process, "SIGNOFF_VDD": "0.7",
-                       "SIGNOFF_TEMP": str(temp)}.items():
+    process, temp, vdd, scale = POINTS[name]
+    for key, value in {"SIGNOFF_CORNER": name, "SIGNOFF_PROCESS": process, "SIGNOFF_VDD": str(vdd),
+                       "SIGNOFF_TEMP": str(temp), "SIGNOFF_RSCALE": str(scale), "SIGNOFF_CSCALE": str(scale)}.items():
         monkeypatch.setenv(key, value)
 
 
-@pytest.mark.parametrize("name, slow", [("tt", 1.0), ("ss", 0.8), ("ff", 1.0), ("ff_hot", 0.8), ("ss_cold", 0.45)])
+KELVIN = 273.15
+
+
+@pytest.mark.parametrize("name, slow", [
+    ("tt", 1.0), ("ss", 0.8), ("ff", 1.0),
+    ("ff_hot", 0.8 * 0.665 / 0.735),
+    ("ss_cold", 0.8 * (KELVIN - 40) / (KELVIN + 125)),
+    ("tt_cold", (KELVIN - 40) / (KELVIN + 25)),
+    ("tt_slow_passives", 1 / 1.2 ** 2),
+    ("tt_low", 0.665 / 0.7),
+    ("ss_warm", 0.8 * (KELVIN + 25) / (KELVIN + 125)),
+])
 def test_guess_scales_the_typical_band_line(monkeypatch, name, slow):
+    print(f"guessing band 8 at the window's bottom at {name}")
     at(monkeypatch, name)
-    typical = (1.5 + 0.32 * 8 - 3.6 * 0.13) * 1e9
+    typical = (1.45 + 0.25 * 8 - 3.0 * 0.13) * 1e9
     assert tuning.guess_hz(8, -0.13) == pytest.approx(slow * typical)
 
 
+def test_the_guess_lies_below_each_band_read_at_the_corners():
+    print("comparing the guess with the oscillator bench's tables at tt, 25 and -40 C")
+    # band 0, 8 and 15 at the window's bottom, VMID and top, in GHz (oscillator bench, schematic)
+    read = {"tt": {0: (1.208, 1.486, 1.882), 8: (3.110, 3.527, 3.973), 15: (4.592, 5.177, 5.802)},
+            "tt_cold": {0: (1.085, 1.360, 1.850), 8: (2.812, 3.284, 3.807), 15: (4.196, 4.881, 5.625)}}
+    for name, bands in read.items():
+        speed = 1.0 if name == "tt" else (KELVIN - 40) / (KELVIN + 25)
+        for band, hertz in bands.items():
+            for offset, ghz in zip((-0.13, 0.0, 0.13), hertz):
+                guess = speed * (1.45 + 0.25 * band + 3.0 * offset)
+                # A window holds two periods of the ring while it runs above 0.72 of the guess
+                assert ghz > 0.72 * guess, (name, band, offset)
+
+
 def test_cold_ss_windows_are_longer_in_every_segment(monkeypatch):
+    print("scheduling the same points at ss hot and cold")
     points = [(band, offset) for band in (15, 8, 0) for offset in (-0.13, 0.0, 0.13)]
     at(monkeypatch, "ss")
     hot = tuning.schedule(points)
     at(monkeypatch, "ss_cold")
     cold = tuning.schedule(points)
+    ratio = (KELVIN + 125) / (KELVIN - 40)
     for (_, _, _, begin_hot, end_hot), (_, _, _, begin_cold, end_cold) in zip(hot, cold):
-        assert end_cold - begin_cold == pytest.approx((end_hot - begin_hot) * 0.8 / 0.45)
+        assert end_cold - begin_cold == pytest.approx((end_hot - begin_hot) * ratio)
 
 
-def test_guess_needs_the_corner(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    with pytest.raises(Exception):
+def test_a_faster_point_never_shortens_the_windows(monkeypatch):
+    print("fast devices, cold chip, high supply and small passives at ff")
+    at(monkeypatch, "ff_fast")
+    monkeypatch.setenv("SIGNOFF_RSCALE", "0.8")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "0.8")
+    assert tuning.speed() == pytest.approx(1.0)
+    monkeypatch.setenv("SIGNOFF_VDD", "0.8")
+    assert tuning.speed() == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_PROCESS", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_TEMP"])
+def test_guess_needs_the_point(monkeypatch, missing):
+    print(f"guessing without {missing}")
+    at(monkeypatch, "tt")
+    monkeypatch.delenv(missing)
+    with pytest.raises(sim.SimulationError):
+        tuning.guess_hz(8, 0.0)
+
+
+def test_guess_refuses_an_unknown_process(monkeypatch):
+    print("guessing at process sf")
+    at(monkeypatch, "tt")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "sf")
+    with pytest.raises(sim.SimulationError, match="sf"):
         tuning.guess_hz(8, 0.0)
 
 
@@ -55,10 +105,7 @@ def segments(*windows):
 
 @pytest.fixture
 def typical(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    at(monkeypatch, "tt")
 
 
 # window_frequencies
@@ -125,3 +172,92 @@ def test_curves_reports_a_failed_window_as_a_simulation_error(typical, monkeypat
     with pytest.raises(sim.SimulationError, match="band 15 at VMID"):
         tuning.curves([(15, 0.0)])
     assert tuning.curves([(15, 0.0)], short_ok=True) == {(15, 0.0): None}
+
+
+# retry of short windows
+
+def test_curves_measures_short_points_again_over_more_periods(typical, monkeypatch):
+    calls = []
+
+    def slow(points, step, stem, periods, vdd=None):
+        calls.append((list(points), periods, stem))
+        return {point: (None if periods < 32 and point[0] == 0 or periods < 8 and point[0] == 1 else 1.5 * GHZ)
+                for point in points}
+    monkeypatch.setattr(tuning, "windows", slow)
+    print("two points short in the first run, one of them still short over 8 periods")
+    table = tuning.curves([(0, -0.13), (1, -0.13), (15, 0.13)], stem="bands")
+    assert table == {(0, -0.13): 1.5 * GHZ, (1, -0.13): 1.5 * GHZ, (15, 0.13): 1.5 * GHZ}
+    assert calls == [([(0, -0.13), (1, -0.13), (15, 0.13)], 2, "bands"), ([(0, -0.13), (1, -0.13)], 8, "bands_long0"),
+                     ([(0, -0.13)], 32, "bands_long1")]
+
+
+def test_curves_fails_on_a_point_short_over_the_longest_windows(typical, monkeypatch):
+    print("a point that stays short over 32 periods")
+    monkeypatch.setattr(tuning, "windows", lambda points, step, stem, periods, vdd=None:
+                        {point: (None if point == (0, -0.13) else GHZ) for point in points})
+    with pytest.raises(sim.SimulationError, match="band 0 at VMID-0.130 V gave too few edges over 32 periods"):
+        tuning.curves([(0, -0.13), (8, 0.0)])
+
+
+def test_curves_with_short_ok_returns_the_short_points_without_a_retry(typical, monkeypatch):
+    print("a short point under short_ok")
+    monkeypatch.setattr(tuning, "windows", lambda points, *args: {point: None for point in points})
+    assert tuning.curves([(0, -0.13)], short_ok=True) == {(0, -0.13): None}
+
+
+def test_curves_keeps_the_supply_in_each_retry(typical, monkeypatch):
+    supplies = []
+
+    def fake(points, step, stem, periods, vdd=None):
+        supplies.append(vdd)
+        return {point: (GHZ if periods > 2 else None) for point in points}
+    monkeypatch.setattr(tuning, "windows", fake)
+    print("a short point at 0.71 V")
+    tuning.curves([(10, 0.0)], vdd=0.71)
+    assert supplies == [0.71, 0.71]
+
+
+# supply override
+
+def test_testbench_sets_the_supply_before_the_fixture(typical):
+    print("a tuning deck at 0.69 V and one at the corner's supply")
+    segments = tuning.schedule([(10, 0.0)])
+    lines = tuning.testbench(segments, 2e-12, vdd=0.69).splitlines()
+    assert lines[0] == ".param vdd=0.690000"
+    assert lines.index(".param vdd=0.690000") < lines.index("vsup vdd 0 {vdd}")
+    assert ".param" not in tuning.testbench(segments, 2e-12)
+
+
+# window_offset
+
+@pytest.mark.parametrize("target, offset", [(4.12e9, 0.04), (3.94e9, -0.02), (4.0e9, 0.0)])
+def test_window_offset_solves_a_straight_band(target, offset):
+    print(f"a 3 GHz/V band centred on 4.0 GHz, aimed at {target / 1e9} GHz")
+    hertz = [4.0e9 + 3.0e9 * end for end in (-0.13, 0.0, 0.13)]
+    found, gain = tuning.window_offset(hertz, target)
+    assert found == pytest.approx(offset, abs=1e-9)
+    assert gain == pytest.approx(3.0e9)
+
+
+def test_window_offset_follows_a_bent_band():
+    print("a band whose gain doubles across the window")
+    ends = np.array([-0.13, 0.0, 0.13])
+    hertz = 4.0e9 + 3.0e9 * ends + 5.0e9 * ends ** 2
+    found, gain = tuning.window_offset(hertz, 4.2e9)
+    assert 4.0e9 + 3.0e9 * found + 5.0e9 * found ** 2 == pytest.approx(4.2e9)
+    assert gain == pytest.approx(3.0e9 + 10.0e9 * found)
+
+
+def test_window_offset_clips_to_the_window_and_gives_up_beyond_twice_it():
+    print("targets just beyond the window and far beyond it")
+    hertz = [4.0e9 + 3.0e9 * end for end in (-0.13, 0.0, 0.13)]
+    assert tuning.window_offset(hertz, 4.0e9 + 3.0e9 * 0.2)[0] == pytest.approx(0.13)
+    assert tuning.window_offset(hertz, 4.0e9 - 3.0e9 * 0.2)[0] == pytest.approx(-0.13)
+    assert tuning.window_offset(hertz, 6.0e9) == (None, None)
+
+
+@pytest.mark.parametrize("hertz", [None, [4.0e9, 4.1e9], [4.0e9, float("nan"), 4.2e9], [4e9, 4.1e9, 4.2e9, 4.3e9]])
+def test_window_offset_fails_on_missing_or_garbled_input(hertz):
+    print(f"band frequencies {hertz}")
+    with pytest.raises(ValueError):
+        tuning.window_offset(hertz, 4.0e9)
