@@ -21,11 +21,12 @@ PERIODS = 2
 MARGIN = 0.9
 LOAD = "6f"
 
-# Band centres and gain at typical, used only to size the measuring windows. The line is at most 5 % above
-# and 14 % below each point of the oscillator bench's table at tt.
-CENTRE_GHZ = 1.45
-STEP_GHZ = 0.25
-KVCO_GHZ_PER_V = 3.0
+# Band centres and gain at typical, used only to size the measuring windows. The line is up to 27 % above
+# the oscillator bench's table at tt (band 15 at the window's bottom), and a window holds two periods of
+# a ring that runs down to 0.72 of its guess.
+CENTRE_GHZ = 1.5
+STEP_GHZ = 0.32
+KVCO_GHZ_PER_V = 3.6
 
 # Ring speed against typical at each process's own sign-off corner, with that corner's temperature in C,
 # passive scale and supply
@@ -130,8 +131,10 @@ def testbench(segments, step, vdd=None):
     supply = [] if vdd is None else [f".param vdd={vdd:.6f}"]
     tune = staircase([f"{{vdd/2{offset:+.4f}}}" for _, offset, *_ in segments], segments)
     bands = [staircase(["{vdd}" if bit < band else "0" for band, *_ in segments], segments) for bit in range(BITS)]
+    # Hold only the ring apart. VMID is the divider's own value at the operating point anyway, and with it
+    # held as well the operating point failed at tt, -40 C and 0.69 V.
     lines = supply + fixture(tune, bands) + [
-        ".ic v(xring.n0)=0 v(xring.n4)={vdd} v(vmid)={vdd/2}",
+        ".ic v(xring.n0)=0 v(xring.n4)={vdd}",
         f".tran {step:.3e} {segments[-1][4]:.6e} 0 {step:.3e}",
     ]
     return "\n".join(lines)

@@ -34,7 +34,7 @@ KELVIN = 273.15
 def test_guess_scales_the_typical_band_line(monkeypatch, name, slow):
     print(f"guessing band 8 at the window's bottom at {name}")
     at(monkeypatch, name)
-    typical = (1.45 + 0.25 * 8 - 3.0 * 0.13) * 1e9
+    typical = (1.5 + 0.32 * 8 - 3.6 * 0.13) * 1e9
     assert tuning.guess_hz(8, -0.13) == pytest.approx(slow * typical)
 
 
@@ -47,7 +47,7 @@ def test_the_guess_lies_below_each_band_read_at_the_corners():
         speed = 1.0 if name == "tt" else (KELVIN - 40) / (KELVIN + 25)
         for band, hertz in bands.items():
             for offset, ghz in zip((-0.13, 0.0, 0.13), hertz):
-                guess = speed * (1.45 + 0.25 * band + 3.0 * offset)
+                guess = speed * (1.5 + 0.32 * band + 3.6 * offset)
                 # A window holds two periods of the ring while it runs above 0.72 of the guess
                 assert ghz > 0.72 * guess, (name, band, offset)
 
