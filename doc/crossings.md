@@ -119,9 +119,11 @@ The first run of the bench at A stopped with no figure, because the window for b
 held only one rising edge of PH0. `durix.tuning` sizes each window from a typical band line
 (1.5 GHz + 0.32 GHz a band + 3.6 GHz/V) times 0.8 for every slow case. At A the band centres that the
 model bench measured are 0.54 to 0.60 of that line, and lower still at the window's bottom, where the
-waveform of that first run held a slow but regular oscillation in every band. The windows are now sized for 0.45 of typical at ss below 0 °C
-(`COLD_SLOW`). The decks that the change produces at tt, ss and ff are byte for byte those of the
-previous commit, which was checked for the oscillator bench's band deck, so no CI figure can move.
+waveform of that first run held a slow but regular oscillation in every band. The windows were then sized for 0.45 of typical at ss below 0 °C.
+They now take the line times `durix.tuning.speed`, a lower bound that scales the process's own corner
+down for every step that can slow the ring (a colder chip, over 100 °C, a lower supply, larger R or C),
+which gives 0.47 at A. A window that still holds fewer than two rising edges is measured again over 8
+and then 32 periods.
 
 ## HOLD clamp
 

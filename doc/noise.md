@@ -129,9 +129,11 @@ own, because VMID then rises too slowly after power-up:
   because it charges the filter's C1 (10 pF then, 12 pF now) through the clamp. At the end of the bias wait VMID is still 6.4,
   10.2 and 2.5 % low. With C1 at 10 pF VMID settles after 603 and 694 ns at tt and ss, and at 20 pF after
   678 and 733 ns (the same bench on edited copies of the schematic).
-- The oscillator bench starts the ring from a supply ramp and needs it running within 15 ns. With C1 at
-  20 pF the ring gave only 5 PH0 edges in that time at ss (its start-up deck, run by hand on the edited
-  schematic), so the bench would fail. A longer window costs more than 10 minutes of CPU a corner.
+- The oscillator bench started the ring from a supply ramp and needed it running within 15 ns. With C1
+  at 20 pF the ring gave only 5 PH0 edges in that time at ss (its start-up deck, run by hand on the edited
+  schematic), so the bench would have failed. The start-up run now ends after seven full swings of PH0,
+  at the latest 60 ns after the ramp plus eight periods of band 0, so a slow start costs only its own
+  length. The 20 pF case was not run again.
 
 In the run of an earlier release that this analysis used, with the pump at 1.32 ps, the bias had to fall from 1.80 to about 0.7 ps, and the runs of this release make the gap larger. A hand calculation of the divider's
 noise through the loop in the table above scales its share by about 0.18 with C1 at 10 pF and 0.10 at

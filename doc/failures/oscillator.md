@@ -89,3 +89,56 @@ falls with temperature and the ring ran at 0.47 of typical there. The windows ar
 typical at ss below 0 C, and the decks at tt, ss and ff are unchanged (`make crossing-A-oscillator`,
 schematic). At the same crossing band 15 reaches 4.507 GHz only at the window's top, so N = 18 ends the
 band search in cal_fail. That miss is open (`doc/crossings.md`).
+
+## Start-up cut short at ss and -40 °C
+
+The start-up run used to stop at 15 ns. At ss and -40 °C the ring gave four PH0 edges after the ramp in
+that time, and the bench stopped without a figure, although the ring was only slow. In the longer run
+described below, it swings fully from 8.70 ns, with periods of 2.44, 1.91, 1.68, 1.55 and 1.46 ns while
+VMID comes up (71 % of its final value at 10 ns), and it reaches its settled period of 1.185 ns only
+about 50 ns after the ramp.
+
+The run now lasts at most the ramp, a 60 ns allowance for the bias and VMID, and eight periods of band 0
+at its slowest in the bench's own tuning table, with the windows' 0.9 margin (75.7 ns at ss and -40 °C).
+A three-bit counter of XSPICE gates counts PH0's swings from below 10 % to above 90 % of VDD after the
+ramp, and a `stop when` ends the run at the seventh. The counter only ends the run early. The bench still
+judges `startup_ns` from the waveform, and a ring that never starts runs to the end and fails there.
+ngspice cuts trtol to 1 when a deck holds XSPICE devices and says so in the log. With the step held at
+2 ps this added under 1 % of time points at tt.
+
+| Corner | Run ended at | `startup_ns` | Start-up CPU |
+|---|---|---|---|
+| tt | 10.62 ns | 4.386 ns (4.386 ns in the 15 ns run) | 31 s (66 s for 15 ns) |
+| tt at -40 °C | 12.37 ns | 5.759 ns (5.760 ns) | 37 s (68 s) |
+| ss at -40 °C | 19.14 ns | 8.696 ns | 52 s |
+
+## Tuning windows at any point of the specification
+
+`durix.tuning` sizes each window from a typical band line times a lower bound on the ring's speed at the
+simulated point (`durix.tuning.speed`). The bound starts from the process's own sign-off corner and
+scales it down for a colder chip (the bias current goes as absolute temperature), a chip over 100 °C, a
+lower supply and larger R or C, and never up. At tt and -40 °C the line had been used unscaled and the
+slowest window held a ring at 0.72 of its guess, which is the least for which a window of 2.5 guessed
+periods and the 0.9 margin still holds two rising edges. It now gets 0.78. When a window still holds
+fewer than two rising edges, `durix.tuning.curves` measures that point again over 8 and then 32 periods
+in a second transient, and it fails only if the point stays short.
+
+Every tuning run starts from the operating point with two ring nodes held apart. VMID was held to VDD/2
+there as well, and with it the operating point failed at tt, -40 °C and 0.69 V (gmin and source
+stepping both failed on the bias's VBP). VMID is now left to the divider, which gives the same value. The
+figures at tt did not move, and those at tt with -40 °C, whose windows are now longer, moved by under
+1 %.
+
+## Supply pushing
+
+The V-to-I's fixed branch follows VMID, which is VDD/2, so the ring's frequency follows the supply. The
+bench measures this in the band centred nearest 4.0 GHz at VMID, at the VTUNE - VMID that gives 4.0 GHz
+at the corner's supply, from two runs of the tuning fixture at VDD - 10 mV and VDD + 10 mV. Each run
+replaces the corner's `vdd` parameter, so VTUNE follows VDD/2 with the offset held, and measures eight
+periods after its 2 ns settle. The project row `supply_pushing` judges the figure against ±1.0 MHz/mV.
+
+| Corner | Band, VTUNE - VMID | Low and high supply | `pushing_mhz_per_mv` |
+|---|---|---|---|
+| tt | 10, -1.9 mV | 3.94199 and 4.07882 GHz | +6.84 |
+| tt at -40 °C | 11, +5.3 mV | 3.92632 and 4.09629 GHz | +8.50 |
+| ss at -40 °C | 15, +38.2 mV | 3.92661 and 4.11171 GHz | +9.26 |
