@@ -169,7 +169,7 @@ def test_smallest_of_no_span_fails():
 
 def test_testbench_sets_the_temperature_after_the_header_only_when_asked(monkeypatch):
     for key, value in {"SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665",
-                       "SIGNOFF_TEMP": "125"}.items():
+                       "SIGNOFF_TEMP": "125", "SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "1.2"}.items():
         monkeypatch.setenv(key, value)
     segments = tuning.schedule([(8, 0.0)])
     assert ".temp" not in tuning.testbench(segments, 2e-12)
@@ -179,9 +179,9 @@ def test_testbench_sets_the_temperature_after_the_header_only_when_asked(monkeyp
 
 def test_windows_are_sized_for_the_run_temperature(monkeypatch):
     for key, value in {"SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665",
-                       "SIGNOFF_TEMP": "125"}.items():
+                       "SIGNOFF_TEMP": "125", "SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "1.2"}.items():
         monkeypatch.setenv(key, value)
-    assert tuning.guess_hz(8, 0.0, -40.0) == pytest.approx(tuning.guess_hz(8, 0.0) * 0.45 / 0.8)
+    assert tuning.guess_hz(8, 0.0, -40.0) == pytest.approx(tuning.guess_hz(8, 0.0) * 233.15 / 398.15)
     assert tuning.guess_hz(8, 0.0, 125.0) == pytest.approx(tuning.guess_hz(8, 0.0))
 
 
