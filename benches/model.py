@@ -46,8 +46,8 @@ def main():
     # Fit the pump
     unit_up, unit_down, mismatch = model.fit_pump(pump["up"], pump["down"])
     print(f"  unit current up {unit_up * 1e6:.4f} uA, down {unit_down * 1e6:.4f} uA, apart {mismatch:+.3f} %", flush=True)
-    print(f"  leakage into the filter: pump {pump['pump_leak'] * 1e9:+.4f} nA, HOLD gate {pump['hold_leak'] * 1e9:+.4f} nA, "
-          f"clamp {pump['hold_ron'] * 1e-3:.3f} kohm", flush=True)
+    print(f"  leakage into the filter: pump {pump['pump_leak'] * 1e9:+.4f} nA, HOLD gate {pump['hold_leak'] * 1e9:+.4f} nA",
+          flush=True)
 
     # Fit the linear loop at every N
     filter_values = model.filter_values(rscale, cscale)

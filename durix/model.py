@@ -28,6 +28,10 @@ CODES = tuple(RATIOS)
 # Filter as drawn, before the corner's rscale and cscale
 R1, C1, C2, R3, C3 = 8e3, 12e-12, 0.25e-12, 3e3, 0.3e-12
 
+# HOLD clamp: the divider's node and C1's top inside loop_filter, and the fitted values
+CLAMP_NODES = ("vhold", "c1top")
+CLAMP_KEYS = ("ctrl", "zero", "source", "volts")
+
 # Periods of the longer windows for band ends that run far below their guessed frequency
 LONG_PERIODS = (8, 32)
 
@@ -184,10 +188,11 @@ def _dc_blocks(vdd, fit_codes):
         pins += " " + " ".join(f"icp{bit}_{name}" for bit in range(5))
         lines.append(f"xpump_{name} {pins} ipump_{name} iota_{name} vctrl_{name} vdd 0 charge_pump")
 
-    # Filter clamp on and off, VTUNE from the sweep
-    for name, hold in (("held", "high"), ("free", "0")):
-        lines += [f"vtmeas_{name} sweep vtune_{name} 0",
-                  f"xfilter_{name} vctrl_{name} vtune_{name} {hold} vdd 0 loop_filter"]
+    # Filter clamp on with VCTRL from the sweep, and off with VTUNE from it
+    lines += ["vtmeas_held sweep vctrl_held 0",
+              "xfilter_held vctrl_held vtune_held high vdd 0 loop_filter",
+              "vtmeas_free sweep vtune_free 0",
+              "xfilter_free vctrl_free vtune_free 0 vdd 0 loop_filter"]
     low = vdd / 2 - WINDOW
     lines.append(f".dc vsweep {low:.6f} {vdd / 2 + 1.5 * WINDOW:.6f} {WINDOW:.6f}")
     return lines, instances
@@ -196,12 +201,14 @@ def _dc_blocks(vdd, fit_codes):
 def measure_pump(fit_codes=CODES, stem="model_pump"):
     """Pump currents at every code, leakage, and the HOLD clamp, from one DC sweep over the window.
 
-    Returns {"up": {code: A}, "down": {code: A}, "pump_leak": A, "hold_leak": A, "hold_ron": ohm},
-    with currents positive in their own direction and leakage positive into the filter.
+    Returns {"up": {code: A}, "down": {code: A}, "pump_leak": A, "hold_leak": A, "clamp": {...}} with
+    currents positive in their own direction, leakage positive into the filter, and the clamp as
+    clamp_network gives it.
     """
-    _, vdd, _, _ = sim.corner()
+    _, vdd, _, params = sim.corner()
     lines, instances = _dc_blocks(vdd, fit_codes)
     vectors = [f"i(vmeas_{name})" for name, *_ in instances] + ["i(vtmeas_held)", "i(vtmeas_free)"]
+    vectors += [f"v(xfilter_held.{node})" for node in CLAMP_NODES]
     data = sim.run(sim.deck("\n".join(lines), "Pump and filter at DC over the window"), stem, vectors)
     sweep = next(iter(data.values()))
     if sweep.size != len(OFFSETS):
@@ -217,8 +224,8 @@ def measure_pump(fit_codes=CODES, stem="model_pump"):
     found["pump_leak"] = float(leak[np.argmax(np.abs(leak))])
     free = -data["i(vtmeas_free)"]
     found["hold_leak"] = float(free[np.argmax(np.abs(free))])
-    held = data["i(vtmeas_held)"]
-    found["hold_ron"] = clamp_resistance(sweep, held)
+    inside = [data[f"v(xfilter_held.{node})"] for node in CLAMP_NODES]
+    found["clamp"] = clamp_network(sweep, data["i(vtmeas_held)"], *inside, R1 * params.get("rscale", 1.0))
     return found
 
 
@@ -594,16 +601,46 @@ def fit_pump(up, down):
     return unit_up, unit_down, 200 * (unit_up - unit_down) / (unit_up + unit_down)
 
 
-def clamp_resistance(volts, current):
-    """On-resistance of the HOLD clamp from its current at the two ends of a sweep."""
-    volts = measure._series(volts, "volts")
-    current = measure._series(current, "current")
-    if volts.size != current.size:
-        raise FitError("the clamp sweep and its currents differ in length")
-    slope = (current[-1] - current[0]) / (volts[-1] - volts[0])
-    if slope <= 0:
-        raise FitError("the HOLD clamp does not conduct")
-    return float(1 / slope)
+def clamp_network(volts, current, divider, zero, r1):
+    """The HOLD clamp of loop_filter from a sweep of VCTRL with HOLD high.
+
+    current is what the sweep pushes into VCTRL, divider and zero the voltages of the clamp's divider
+    node and of C1's top, and r1 the corner's R1. C1 and VTUNE take no current at DC, so all of it leaves
+    through the divider, and R1 carries the share of C1's gate. Each resistance is the chord between
+    the sweep's ends. Returns {"ctrl", "zero", "source": ohm, "volts": V}: the VCTRL gate, the C1 gate,
+    the divider's source resistance and its voltage with no load.
+    """
+    volts = measure._series(volts, "volts", 2)
+    arrays = [measure._series(values, name, 2) for values, name in ((current, "current"), (divider, "divider"),
+                                                                       (zero, "zero"))]
+    if any(values.size != volts.size for values in arrays):
+        raise FitError("the clamp sweep and its readings differ in length")
+    current, divider, zero = arrays
+    r1 = measure._number(r1, "R1")
+    if r1 <= 0:
+        raise FitError(f"R1 must be positive, not {r1!r}")
+
+    # Split the current between the two gates
+    through_zero = (volts - zero) / r1
+    through_ctrl = current - through_zero
+
+    def chord(across, through, name):
+        if through[-1] == through[0] or (across[-1] - across[0]) / (through[-1] - through[0]) <= 0:
+            raise FitError(f"the HOLD clamp's {name} does not conduct")
+        return float((across[-1] - across[0]) / (through[-1] - through[0]))
+
+    found = {"ctrl": chord(volts - divider, through_ctrl, "VCTRL gate"),
+             "zero": chord(zero - divider, through_zero, "C1 gate"),
+             "source": chord(divider, current, "divider")}
+    least = int(np.argmin(np.abs(current)))
+    found["volts"] = float(divider[least] - found["source"] * current[least])
+    return found
+
+
+def clamp_resistance(clamp, r1):
+    """Resistance from VCTRL to the clamp's source, with C1's branch through R1 beside the VCTRL gate."""
+    zero_branch = r1 + clamp["zero"]
+    return clamp["ctrl"] * zero_branch / (clamp["ctrl"] + zero_branch) + clamp["source"]
 
 
 def divider_timing(clock, feedback, release, n):
@@ -644,15 +681,21 @@ def model_parameters(vdd, rscale, cscale, bands, pump, pfd, timing, fmax, ratio=
     if ratio not in timing:
         raise FitError(f"the divider was not measured at N = {ratio}")
     delay, extra, _ = timing[ratio]
+    try:
+        clamp = {key: float(pump["clamp"][key]) for key in CLAMP_KEYS}
+    except (KeyError, TypeError, ValueError):
+        raise FitError("the HOLD clamp's fit is missing or garbled") from None
     for name, value in (("vdd", vdd), ("rscale", rscale), ("cscale", cscale), ("fmax", fmax),
-                        ("divider delay", delay), ("clamp resistance", pump["hold_ron"])):
+                        ("divider delay", delay), *((f"clamp's {key}", clamp[key]) for key in CLAMP_KEYS)):
         if not np.isfinite(value) or value <= 0:
             raise FitError(f"the {name} must be positive, not {value!r}")
+    if clamp["volts"] >= vdd:
+        raise FitError(f"the clamp's divider gives {clamp['volts']:.4f} V, not below VDD")
     if len(bands) != BANDS:
         raise FitError(f"{len(bands)} band fits, not {BANDS}")
     return {"vdd": vdd, "rscale": rscale, "cscale": cscale, "bands": list(bands),
             "unit_up": unit_up, "unit_down": unit_down, "pump_leak": pump["pump_leak"],
-            "hold_leak": pump["hold_leak"], "hold_ron": pump["hold_ron"],
+            "hold_leak": pump["hold_leak"], "clamp": clamp,
             "reset_pulse": pfd["reset_pulse"], "phase_offset": pfd["phase_offset"],
             "late_lag": pfd["late_lag"], "late_lead": pfd["late_lead"],
             "divider_delay": delay, "first_extra": extra, "fmax": fmax}
@@ -990,6 +1033,7 @@ def model_deck(fit, step, standby=STANDBY_MODELLED, comb=True):
                        f"{COSIM_DELAY * 1e12:g} ps output delay")
     vdd, rscale, cscale = fit["vdd"], fit["rscale"], fit["cscale"]
     r1, c1, c2, r3, c3 = filter_values(rscale, cscale)
+    clamp = fit["clamp"]
     fmax_gate, fb_delay = divider_gates(fit)
     pulse = fit["reset_pulse"]
     offset = fit["phase_offset"]
@@ -1070,9 +1114,10 @@ def model_deck(fit, step, standby=STANDBY_MODELLED, comb=True):
         f"npump up dn pump_en_a {' '.join(f'icp{bit}_a' for bit in range(5))} vctrl pump_fit",
         f".model pump_fit durix_pump unit_up={fit['unit_up']:.6e} unit_down={fit['unit_down']:.6e} "
         f"leak={fit['pump_leak']:.4e} gate_leak={fit['hold_leak']:.4e} drift={drift(standby):.6g} vdd={vdd:.6g}",
-        "nfilter vctrl vtune vmid hold_a c1top filter_fit",
+        "nfilter vctrl vtune hold_a c1top filter_fit",
         f".model filter_fit durix_filter r1={r1:.6e} c1={c1:.6e} c2={c2:.6e} r3={r3:.6e} c3={c3:.6e} "
-        f"ron={fit['hold_ron']:.6e} leak={fit['hold_leak']:.4e} vdd={vdd:.6g}",
+        f"ron_ctrl={clamp['ctrl']:.6e} ron_zero={clamp['zero']:.6e} rsource={clamp['source']:.6e} "
+        f"vsource={clamp['volts']:.6f} leak={fit['hold_leak']:.4e} vdd={vdd:.6g}",
         f".ic v(vctrl)={vdd / 2:.6f} v(vtune)={vdd / 2:.6f}",
 
         # bridges
@@ -1143,6 +1188,11 @@ def measure_blocks(ratio=16, targets=None):
 
     print(f"measuring the pump at codes {PUMP_CODES}, leakage and the clamp", flush=True)
     pump = measure_pump(PUMP_CODES)
+    _, vdd, _, params = sim.corner()
+    clamp = pump["clamp"]
+    print(f"  HOLD clamp: VCTRL gate {clamp['ctrl']:.1f} ohm, C1 gate {clamp['zero']:.1f} ohm, divider {clamp['source']:.1f} "
+          f"ohm at {clamp['volts']:.4f} V ({(clamp['volts'] - vdd / 2) * 1e3:+.2f} mV from VDD/2), "
+          f"{clamp_resistance(clamp, R1 * params.get('rscale', 1.0)) * 1e-3:.3f} kohm from VCTRL (schematic)", flush=True)
     print(f"  CPU so far {cpu_seconds():.0f} s", flush=True)
 
     pfd = measure_pfd(ratio)

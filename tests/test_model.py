@@ -88,7 +88,7 @@ def test_lock_point_fails_outside_the_window():
         model.lock_point(fits, 12 * GHZ)
 
 
-# fit_pump and clamp_resistance
+# fit_pump and the HOLD clamp
 
 def test_fit_pump_gives_unit_currents_and_signed_mismatch():
     up = {code: code * 1.52e-6 for code in model.CODES}
@@ -113,13 +113,61 @@ def test_fit_pump_fails_on_a_wrong_sign_or_missing_code():
         model.fit_pump(up, down)
 
 
-def test_clamp_resistance_from_the_sweep_ends():
-    volts = np.array([0.22, 0.35, 0.48])
-    assert model.clamp_resistance(volts, (volts - 0.35) / 4e3) == pytest.approx(4e3)
+CLAMP = {"ctrl": 800.0, "zero": 300.0, "source": 550.0, "volts": 0.356}
+
+
+def clamp_sweep(clamp=CLAMP, r1=8e3, volts=(0.22, 0.35, 0.48)):
+    """(volts, current, divider node, C1's top) of a linear clamp network driven at VCTRL."""
+    volts = np.array(volts)
+    zero_branch = r1 + clamp["zero"]
+    parallel = clamp["ctrl"] * zero_branch / (clamp["ctrl"] + zero_branch)
+    current = (volts - clamp["volts"]) / (parallel + clamp["source"])
+    divider = clamp["volts"] + clamp["source"] * current
+    zero = divider + clamp["zero"] * (volts - divider) / zero_branch
+    return volts, current, divider, zero
+
+
+def test_clamp_network_recovers_each_resistance():
+    print("fitting the clamp of a known network")
+    found = model.clamp_network(*clamp_sweep(), 8e3)
+    for key, value in CLAMP.items():
+        assert found[key] == pytest.approx(value, rel=1e-9)
+    assert model.clamp_resistance(found, 8e3) == pytest.approx(800 * 8300 / 9100 + 550)
+
+    # Gates the other way round, and R1 at a corner's rscale
+    other = {"ctrl": 300.0, "zero": 800.0, "source": 700.0, "volts": 0.344}
+    found = model.clamp_network(*clamp_sweep(other, 9.6e3), 9.6e3)
+    for key, value in other.items():
+        assert found[key] == pytest.approx(value, rel=1e-9)
+
+
+def test_clamp_network_needs_the_corner_r1():
+    found = model.clamp_network(*clamp_sweep(), 16e3)
+    assert found["source"] == pytest.approx(550.0) and found["volts"] == pytest.approx(0.356)
+    assert found["zero"] > 1.9 * CLAMP["zero"]
+    assert found["ctrl"] < 0.97 * CLAMP["ctrl"]
+
+
+def test_clamp_network_fails_on_swapped_or_bad_readings():
+    volts, current, divider, zero = clamp_sweep()
+    with pytest.raises(model.FitError, match="C1 gate does not conduct"):
+        model.clamp_network(volts, current, zero, divider, 8e3)
     with pytest.raises(model.FitError, match="does not conduct"):
-        model.clamp_resistance(volts, -(volts - 0.35) / 4e3)
+        model.clamp_network(volts, -current, divider, zero, 8e3)
+    with pytest.raises(model.FitError, match="differ in length"):
+        model.clamp_network(volts, current[:2], divider, zero, 8e3)
     with pytest.raises(ValueError):
-        model.clamp_resistance(volts, [0.0, np.nan, 1e-6])
+        model.clamp_network(volts, current, [0.3, np.nan, 0.4], zero, 8e3)
+    with pytest.raises(ValueError):
+        model.clamp_network(volts, current, divider, None, 8e3)
+    with pytest.raises(model.FitError, match="R1"):
+        model.clamp_network(volts, current, divider, zero, 0.0)
+
+
+def test_loop_filter_has_the_clamp_nodes():
+    netlist = (model.ROOT / "build" / "netlist" / "loop_filter.spice").read_text()
+    nets = {field.lower() for line in netlist.splitlines() if line[:1] in "RrMmCc" for field in line.split()[1:3]}
+    assert set(model.CLAMP_NODES) <= nets
 
 
 # divider_timing
@@ -438,7 +486,7 @@ def test_pfd_cycle_figures_fail_on_missing_edges():
 
 
 PUMP = {"up": {code: code * 1.52e-6 for code in (12, 16, 18)}, "down": {code: code * 1.48e-6 for code in (12, 16, 18)},
-        "pump_leak": -30e-12, "hold_leak": 20e-12, "hold_ron": 4e3}
+        "pump_leak": -30e-12, "hold_leak": 20e-12, "clamp": CLAMP}
 TIMING = {12: (43e-12, 5e-12, 1), 16: (44e-12, 6e-12, 1), 18: (45e-12, 7e-12, 1)}
 PFD = model.pfd_timing(PFD_FIGURES) | {"phase_offset": -1.1e-12}
 
@@ -466,6 +514,21 @@ def test_model_parameters_fails_on_missing_or_bad_input():
         model.model_parameters(0.7, 1, 1, bands[:-1], PUMP, pfd, TIMING, 8e9)
     with pytest.raises(model.FitError, match="wrong sign"):
         model.model_parameters(0.7, 1, 1, bands, PUMP | {"down": {12: -1e-6, 16: 1e-6, 18: 1e-6}}, pfd, TIMING, 8e9)
+
+
+def test_model_parameters_takes_the_clamp_whole():
+    bands = model.fit_bands(quadratic_table(CENTRES))
+    assert model.model_parameters(0.7, 1, 1, bands, PUMP, PFD, TIMING, 8e9)["clamp"] == CLAMP
+    without = {key: value for key, value in CLAMP.items() if key != "source"}
+    with pytest.raises(model.FitError, match="missing or garbled"):
+        model.model_parameters(0.7, 1, 1, bands, PUMP | {"clamp": without}, PFD, TIMING, 8e9)
+    with pytest.raises(model.FitError, match="clamp's zero"):
+        model.model_parameters(0.7, 1, 1, bands, PUMP | {"clamp": CLAMP | {"zero": -300.0}}, PFD, TIMING, 8e9)
+    with pytest.raises(model.FitError, match="not below VDD"):
+        model.model_parameters(0.7, 1, 1, bands, PUMP | {"clamp": CLAMP | {"volts": 0.7}}, PFD, TIMING, 8e9)
+    with pytest.raises(model.FitError, match="missing or garbled"):
+        model.model_parameters(0.7, 1, 1, bands, {key: value for key, value in PUMP.items() if key != "clamp"},
+                               PFD, TIMING, 8e9)
 
 
 def test_drift_stretches_standby_to_ten_microseconds():
@@ -591,6 +654,57 @@ def test_locked_state_and_thermometer_band():
 def deck_fit():
     bands = model.fit_bands(quadratic_table(CENTRES))
     return model.model_parameters(0.7, 1.0, 1.0, bands, PUMP, PFD, TIMING, 8e9)
+
+
+def filter_lines(text):
+    return [line for line in text.splitlines() if line.startswith(("nfilter ", ".model filter_fit "))]
+
+
+def test_model_deck_gives_the_filter_each_clamp_value(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nowhere/header.spice")
+    instance, card = filter_lines(model.model_deck(deck_fit(), model.MODEL_STEP))
+    assert instance.split()[1:] == ["vctrl", "vtune", "hold_a", "c1top", "filter_fit"]
+    values = dict(field.split("=") for field in card.split()[3:])
+    assert float(values["ron_ctrl"]) == 800.0 and float(values["ron_zero"]) == 300.0
+    assert float(values["rsource"]) == 550.0 and float(values["vsource"]) == 0.356
+    assert float(values["r1"]) == 8e3 and float(values["leak"]) == 20e-12
+
+
+def filter_run(tmp_path, hold, fit):
+    """Current into VCTRL from 0.48 V and C1's top at DC, from the compiled filter with the deck's card."""
+    from durix import sim
+    osdi = model.BUILD / model.OSDI["durix_filter"]
+    assert osdi.is_file(), "run make model"
+    deck = ["* filter clamp", "vctl vctrl 0 0.48", f"vhold hold_a 0 {hold}",
+            *filter_lines(model.model_deck(fit, model.MODEL_STEP)),
+            ".control", f"pre_osdi {osdi}", "set num_threads=1", "op", "print i(vctl) v(c1top)", ".endc", ".end", ""]
+    (tmp_path / "clamp.sp").write_text("\n".join(deck))
+    log, code, _ = sim.ngspice(tmp_path, "clamp", minutes=1)
+    assert code == 0 and not sim.troubles(log), log
+    current = re.search(r"^i\(vctl\) = (\S+)$", log, re.M)
+    zero = re.search(r"^v\(c1top\) = (\S+)$", log, re.M)
+    assert current and zero, log
+    return -float(current[1]), float(zero[1])
+
+
+def test_filter_model_clamps_through_both_gates(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nowhere/header.spice")
+    print("running the compiled filter at DC with HOLD high and low")
+    _, expected, divider, zero = clamp_sweep(volts=(0.48,))
+    current, top = filter_run(tmp_path, 0.7, deck_fit())
+    assert current == pytest.approx(expected[0], rel=1e-4)
+    assert top == pytest.approx(zero[0], abs=1e-6)
+
+    # Open, only the gate leakage flows, out of VTUNE into the source
+    current, top = filter_run(tmp_path, 0.0, deck_fit())
+    assert current == pytest.approx(-20e-12, rel=0.05)
+    assert top == pytest.approx(0.48, abs=1e-6)
+
+    # Gates the other way round move C1's top and the current
+    swapped = deck_fit() | {"clamp": CLAMP | {"ctrl": 300.0, "zero": 800.0}}
+    current, top = filter_run(tmp_path, 0.7, swapped)
+    _, expected, _, zero = clamp_sweep(swapped["clamp"], volts=(0.48,))
+    assert current == pytest.approx(expected[0], rel=1e-4) and top == pytest.approx(zero[0], abs=1e-6)
 
 
 def test_model_deck_places_the_fitted_late_chains(monkeypatch):
