@@ -10,7 +10,7 @@ uses the model. Every figure it prints is the model's, fitted to the schematic.
 | Part | File | Fitted from |
 |---|---|---|
 | Oscillator | `model/vco.va` | Ring frequency at VMID in all 16 bands, and at both ends of the VMID ± 0.13 V window in band 15 and in the two bands around each of 3.0 to 4.5 GHz in 250 MHz steps (`durix/tuning.py`, 2 ps steps). Each band gets a quadratic in VTUNE - VMID. |
-| Loop filter and HOLD clamp | `model/filter.va` | R1, C1, C2, R3 and C3 as drawn, times the corner's rscale and cscale. Clamp resistance and gate leakage from a DC sweep of `loop_filter`. |
+| Loop filter and HOLD clamp | `model/filter.va` | R1, C1, C2, R3 and C3 as drawn, times the corner's rscale and cscale. The clamp's two gates, its divider and the gate leakage from a DC sweep of `loop_filter` (see below). |
 | Charge pump | `model/pump.va` | Up and down currents at codes 12, 16 and 18 and VMID, from a DC sweep of bias and pump. The unit currents are a least-squares fit through the origin. Leakage with EN low is the worst over the window. |
 | PFD | XSPICE flip-flops, AND and reset delay in the deck | Reset pulse from the pfd bench's phase cases, run at 2 ps steps. The PFD is balanced at the phase offset of the drawn PFD and pump together: with VCTRL held at VMID and the pump at code 16, FB is moved 10 ps either side of REF, and the offset is the FB minus REF at which a straight line through the net charge per cycle crosses zero. |
 | LATE sampler | XSPICE flip-flops in the deck | Lag chain (REF to the clock that samples UP) and lead chain (DN into the flip-flop clocked by REF) from the same pfd run. |
@@ -34,6 +34,36 @@ The search holds VTUNE at VMID, so a band needs its slope only if the loop can l
 measured window ends keeps its own centre and takes the slope and curvature of the nearest band that has
 them, and the bench prints which. The bench stops with an error if the linear loop or a closed-loop run
 locks in such a band.
+
+## HOLD clamp
+
+The clamp is modelled as drawn. While HOLD is high, VCTRL and the top of C1 each connect through their own
+transmission gate to the node of the clamp's divider, and that node has the divider's source resistance to
+its open-circuit voltage. With HOLD low the divider is off, so the model leaves its node floating between
+the open gates, and only the gate leakage, fitted as before, reaches the filter.
+
+The pump's DC sweep holds one `loop_filter` with HOLD high and VCTRL driven over the window, and reads the
+current into VCTRL and the voltages of the filter's inner nodes `vhold` and `c1top`. C1 and VTUNE carry no
+current at DC, so all of it leaves through the divider, and the corner's R1 gives the share that passes
+the C1 gate. Each resistance is the chord between the sweep's ends, and the divider's voltage is read at
+the point of least current. A second filter, with HOLD low and VTUNE driven, gives the leakage.
+
+| Figure | tt |
+|---|---|
+| VCTRL gate (16 fins) | 840.8 Ω |
+| C1 gate (48 fins) | 320.0 Ω |
+| Divider source resistance | 547.7 Ω |
+| Divider voltage, from VDD/2 | +5.85 mV |
+| Resistance from VCTRL to the divider's voltage | 1.311 kΩ |
+| Gate leakage into the filter, HOLD low | +0.112 nA |
+
+These values are the fit to the schematic that `signoff sim signoff/durix.toml model --corner tt --at
+temp=25` printed on the tree of commit 0257c05. The same run gave a cold start of 1.666 µs at N = 12,
+against 1.538 µs in the CI run of commit 6235455, whose filter clamped VTUNE to VMID. The band search
+ended at the same time in both, but the divider's offset starts the loop 5.85 mV further from its lock
+point, and LOCK rose one count window (128 ns) later. The relock was 302.2 ns, and the linear loop's
+figures did not change. The standby results below were taken with the earlier clamp, whose gate
+leakage was -0.030 nA at tt.
 
 ## Linear loop
 
@@ -149,8 +179,8 @@ controller sets LOL and restarts the band search, and relock takes the cold-star
 The 250 ns stretch goal is already missed at the standard 10 µs at tt and ss. The ff row comes from one run of the bench at ff alone (`signoff sim signoff/durix.toml standby --corner ff`), whose 14.2 ms run stopped as the tt one did, with the search in band 4, whose slope was not measured.
 
 The pump model scales its leakage whenever the pump is tri-stated, so the scaling also acts during the
-bias wait and the band search of the cold start, where HOLD clamps the filter to VMID through about
-4 kohm. At the model bench's factor of 416.7 this moves VTUNE by about 0.1 mV, but at the factor for
+bias wait and the band search of the cold start, where HOLD clamps the filter to its own divider through
+about 1.3 kohm. At the model bench's factor of 416.7 this moves VTUNE by about 0.1 mV, but at the factor for
 14.2 ms it moved the search at tt into band 7, whose slope was not measured, and that run stopped. A
 longer standby can therefore be judged only once the leakage is scaled during standby alone. The leakage
 is also taken as constant over the window, as fitted, while the real leakage changes as VTUNE drifts.
