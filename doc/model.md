@@ -48,22 +48,23 @@ current at DC, so all of it leaves through the divider, and the corner's R1 give
 the C1 gate. Each resistance is the chord between the sweep's ends, and the divider's voltage is read at
 the point of least current. A second filter, with HOLD low and VTUNE driven, gives the leakage.
 
-| Figure | tt |
-|---|---|
-| VCTRL gate (16 fins) | 840.8 Ω |
-| C1 gate (48 fins) | 320.0 Ω |
-| Divider source resistance | 547.7 Ω |
-| Divider voltage, from VDD/2 | +5.85 mV |
-| Resistance from VCTRL to the divider's voltage | 1.311 kΩ |
-| Gate leakage into the filter, HOLD low | +0.112 nA |
+| Figure | tt | ss, -40 °C |
+|---|---|---|
+| VCTRL gate (16 fins) | 840.8 Ω | 1299.8 Ω |
+| C1 gate (48 fins) | 320.0 Ω | 642.4 Ω |
+| Divider source resistance | 547.7 Ω | 653.6 Ω |
+| Divider voltage, from VDD/2 | +5.85 mV | +5.08 mV |
+| Resistance from VCTRL to the divider's voltage | 1.311 kΩ | 1.807 kΩ |
+| Gate leakage into the filter, HOLD low | +0.112 nA | -0.073 nA |
 
 These values are the fit to the schematic that `signoff sim signoff/durix.toml model --corner tt --at
-temp=25` printed on the tree of commit 0257c05. The same run gave a cold start of 1.666 µs at N = 12,
-against 1.538 µs in the CI run of commit 6235455, whose filter clamped VTUNE to VMID. The band search
-ended at the same time in both, but the divider's offset starts the loop 5.85 mV further from its lock
-point, and LOCK rose one count window (128 ns) later. The relock was 302.2 ns, and the linear loop's
-figures did not change. The standby results below were taken with the earlier clamp, whose gate
-leakage was -0.030 nA at tt.
+temp=25` and `--corner ss --at temp=-40` printed on the tree of commit 0257c05. At ss and -40 °C the cold
+start, the bandwidths and the margin were those of the results below, and the relocks at N = 12 and 16 were
+424.5 and 368.5 ns. The tt run gave a cold start of 1.666 µs at N = 12, against 1.538 µs in the CI run of
+commit 6235455, whose filter clamped VTUNE to VMID. The band search ended at the same time in both, but the
+divider's offset starts the loop 5.85 mV further from its lock point, and LOCK rose one count window (128
+ns) later. The relock was 302.2 ns, and the linear loop's figures did not change. The standby results below
+were taken with the earlier clamp, whose gate leakage was -0.030 nA at tt.
 
 ## Linear loop
 
