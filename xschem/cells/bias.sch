@@ -39,12 +39,12 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l16 lab=vbp}
 C {lab_pin.sym} 1620 30 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l18 lab=VSS}
 T {RVT: pulls vbp down at power-up, leaks little at 125 C} 1640 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 0 300 0 0 {name=M8 model=nmos_lvt nfin=3 l=100n}
-C {lab_pin.sym} -20 300 0 0 {name=l19 lab=vbn}
+C {nfet.sym} 0 300 0 0 {name=M8 model=nmos_lvt nfin=7 l=100n}
+C {lab_pin.sym} -20 300 0 0 {name=l19 lab=ctat}
 C {lab_pin.sym} 20 270 0 1 {name=l20 lab=IPUMP}
 C {lab_pin.sym} 20 330 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l22 lab=VSS}
-T {3 fins: 1.5 uA pump unit} 40 240 0 0 0.2 0.2 {}
+T {7 fins of the flat current: 1.5 uA pump unit, so Icp x R1 holds over temperature and R} 40 240 0 0 0.2 0.2 {}
 C {nfet.sym} 400 300 0 0 {name=M9 model=nmos_lvt nfin=50 l=100n}
 C {lab_pin.sym} 380 300 0 0 {name=l23 lab=ctat}
 C {lab_pin.sym} 420 270 0 1 {name=l24 lab=IVTOI}
