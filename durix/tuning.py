@@ -140,6 +140,10 @@ def testbench(segments, step, temp=None, vdd=None):
     # held as well the operating point failed at tt, -40 C and 0.69 V.
     lines = supply + fixture(tune, bands) + [
         ".ic v(xring.n0)=0 v(xring.n4)={vdd}",
+
+        # Guide the operating point to the bias's running state: without it the band-end run at ss and
+        # -40 C lost the reference loop and stopped on a singular matrix.
+        ".nodeset v(xbias.ctat)={0.4*vdd} v(xbias.cdrain)={0.7*vdd} v(xbias.cpmos)={0.55*vdd}",
         f".tran {step:.3e} {segments[-1][4]:.6e} 0 {step:.3e}",
     ]
 
