@@ -236,8 +236,8 @@ T {matches M11: removes the offset share that M11 carries} 40 6330 0 0 0.2 0.2 {
 C {res.sym} 0 1600 0 0 {name=R3 value="\{10k*rscale\}" m=1}
 C {lab_pin.sym} 0 1570 0 1 {name=l245 lab=IVTOI}
 C {lab_pin.sym} 0 1630 0 1 {name=l246 lab=fixg}
-T {10k with C1: filters the bias's noise above about 10 MHz, ready within the bias wait} 40 1540 0 0 0.2 0.2 {}
-C {capa.sym} 420 1600 0 0 {name=C1 value="\{1p*cscale\}" m=1}
+T {10k with C1: filters the reference's noise above about 1 MHz, well inside the loop bandwidth; settles within the 1 us bias wait} 40 1540 0 0 0.2 0.2 {}
+C {capa.sym} 420 1600 0 0 {name=C1 value="\{10p*cscale\}" m=1}
 C {lab_pin.sym} 420 1570 0 1 {name=l247 lab=fixg}
-C {lab_pin.sym} 420 1630 0 1 {name=l248 lab=VDD}
-T {1 pF to VDD: holds M2's gate to the supply} 460 1540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1630 0 1 {name=l248 lab=VSS}
+T {10 pF: to VSS, so M1 charges it quickly at power-up instead of IVTOI slewing it down} 460 1540 0 0 0.2 0.2 {}
