@@ -192,7 +192,8 @@ def main():
           f"cscale {params.get('cscale')}, band {BAND}, counts at N = {RATIO}, {STEP * 1e12:g} ps maximum step",
           flush=True)
     print(f"HOLD rises at {HOLD_AT * 1e9:g} ns, search steps {', '.join(map(str, SEARCH_STEPS))} counted, "
-          f"{stop * 1e9:.0f} ns of transient from each rail and {IDEAL_STOP * 1e9:.0f} ns at the ideal VTUNE", flush=True)
+          f"{stop * 1e9:.0f} ns of transient from each rail and {IDEAL_STOP * 1e9:.0f} ns at the ideal VTUNE",
+          flush=True)
 
     # Run the reference and both rails, two at a time
     lengths = {REFERENCE: IDEAL_STOP, **dict.fromkeys(RAILS, stop)}
@@ -207,8 +208,8 @@ def main():
         expected = ideal_count(ideal["time"], ideal["v(ph0)"], level, IDEAL_FROM)
     except ValueError as error:
         raise sim.SimulationError(f"{REFERENCE}: {error}") from None
-    print(f"ideal VTUNE: {expected:.3f} counts a window, {expected * RATIO / (WINDOW_CYCLES * REF_PERIOD) / 1e9:.4f} GHz",
-          flush=True)
+    hertz = expected * RATIO / (WINDOW_CYCLES * REF_PERIOD)
+    print(f"ideal VTUNE: {expected:.3f} counts a window, {hertz / 1e9:.4f} GHz", flush=True)
 
     # Count each rail's windows
     counts, tune = {}, {}

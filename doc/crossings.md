@@ -160,6 +160,36 @@ error appears on VMID itself, which the divider's 5 kohm lets the filter pull by
 The V-to-I converts VTUNE less VMID, so the table judges that difference, and a VMID that moves also
 moves the V-to-I's fixed starving current, which this bench does not measure.
 
+## HOLD restart
+
+The `hold_restart` bench judges a restart by what the band search reads rather than by the filter's
+voltage. It runs at every corner in CI, under the project row `hold_restart`. Each of its decks holds
+bias, tri-stated pump (code 12), filter and the ring with its V-to-I, taps and loaded phases, in band 8.
+The filter's C1, VCTRL and VTUNE start at 0 V in one deck and at VDD in the other, held there only while
+ngspice finds the operating point, and HOLD rises through an inverter 4 ns into the run.
+
+PH0's rising edges are counted in the windows of the first two search steps, 20 to 148 ns and 168 to
+296 ns after HOLD, and divided by N = 12, the smallest N and so the largest count for a given frequency
+error. A third deck holds the same ring with VTUNE at an ideal VDD/2. That ring is steady, so its count is
+taken from its mean frequency from 8 to 48 ns, and the bench fails if the two halves of that span differ
+by more than 0.05 counts. The figure `count_miss` is the largest miss over both rails and both windows,
+as a fraction of a count, and the row allows one count. The later steps open 79 to 190 cycles after HOLD,
+when VTUNE has long settled, so the run stops after the second window (301 ns at a 2 ps maximum step).
+
+| Figure (schematic, `hold_restart`) | tt | ss |
+|---|---|---|
+| Count at the ideal VDD/2 | 37.71 (3.535 GHz) | 31.16 (2.921 GHz) |
+| Miss from 0 V, steps 0 and 1 | +0.044, +0.294 | -0.074, +0.176 |
+| Miss from VDD, steps 0 and 1 | +0.294, +0.211 | +0.343, +0.176 |
+| Mean VTUNE - VDD/2 in step 0, from 0 V and from VDD | +3.07, +9.15 mV | -2.72, +14.03 mV |
+| Same in step 1 | +5.85 mV | +5.00 mV |
+| Largest miss (`count_miss`) | 0.294 | 0.343 |
+| ngspice CPU time | 3704 s | 3367 s |
+
+Most of the miss is not the restart. The clamp's own divider holds VTUNE 5 to 6 mV above VDD/2, which is
+about 0.2 counts at N = 12, and each count of the rail runs is a whole number of PH0 edges over 12. The
+restart itself shows only in step 0 from VDD at ss, where VTUNE is still 14 mV high on average.
+
 ## Loop gain and band
 
 The model bench measures the ring, pump, PFD and divider at the crossing, fits the model to them and
