@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-start150 loop-wire2x loop-wake wire2x oscillator-step oscillator-halfstep model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep drift crossings divider-halfstep prescaler-halfstep noise-halfstep pfd-halfstep pump-halfstep hold-clamp clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-start150 loop-wire2x loop-wake wire2x oscillator-step oscillator-halfstep model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep drift crossings divider-halfstep prescaler-halfstep noise-halfstep pfd-halfstep pump-halfstep hold-clamp hold-restart clean
 
 all: netlists model logic
 
@@ -184,6 +184,9 @@ crossing-%:
 	@echo "crossing $*: done"; tail -n 3 build/signoff/crossings/$*.log
 
 # HOLD clamp settling at slow and cold, and at ss
+hold-restart: netlists
+	signoff sim signoff/durix.toml hold_restart --corner tt,ss,ff -j 1 --out build/signoff/hold-restart
+
 hold-clamp: netlists
 	$(MAKE) -k -j $(CROSSING_CORES) crossing-A-hold_clamp crossing-ss-hold_clamp
 

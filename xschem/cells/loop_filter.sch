@@ -80,9 +80,9 @@ C {lab_pin.sym} 860 410 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 860 440 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 860 470 0 1 {name=l42 lab=divtop}
 T {96 fins: divider on only while HOLD, under 1 % of R4} 880 380 0 0 0.2 0.2 {}
-C {nfet.sym} 1260 440 0 0 {name=M8 model=nmos_lvt nfin=48 l=20n}
+C {nfet.sym} 1260 440 0 0 {name=M8 model=nmos_lvt nfin=72 l=20n}
 C {lab_pin.sym} 1240 440 0 0 {name=l43 lab=HOLD}
 C {lab_pin.sym} 1280 410 0 1 {name=l44 lab=divbot}
 C {lab_pin.sym} 1280 440 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 1280 470 0 1 {name=l46 lab=VSS}
-T {48 fins: matches M7 in on-resistance} 1300 380 0 0 0.2 0.2 {}
+T {72 fins: matches M7 in on-resistance, so the divider sits within 2 mV of VDD/2 at every corner} 1300 380 0 0 0.2 0.2 {}

@@ -41,3 +41,11 @@ the loop gain by 11 % and keeps the zero near 1.66 MHz. The model bench then rea
 58.5, 56.6, 55.6 and 56.9 degrees. These are the model's figures, fitted to the schematic by the model bench
 at each corner on 2026-12-22. A lower loop gain lengthens the tail of the zero, so the transistor loop
 settles for 230 ns.
+
+## Clamp divider 6 mV above VDD/2
+
+The HOLD clamp's own divider (R4 and R5, switched by M7 and M8) sat 5.85 mV above VDD/2 at tt, 5.00 mV at
+ss and 6.70 mV at ff with M8 at 48 fins, because M8 had more on-resistance than the 96-fin PMOS M7. That is
+about 0.2 of a band search count at N = 12, and most of the miss that the hold_restart bench read at tt and
+ss. Scratch operating points of the filter alone with HOLD high gave -0.22, -1.73 and +0.70 mV with 72 fins
+and -3.28, -5.13 and -2.35 mV with 96, so M8 now has 72 fins.
