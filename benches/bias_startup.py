@@ -5,11 +5,11 @@ from durix import measure, sim
 
 LEVELS = []
 RAMP = 2e-9
-STOP = 2e-6
+STOP = 800e-9
 STEP = 0.1e-9
 TOLERANCE = 0.01
-# durix_ctrl waits 256 reference cycles for the bias after reset
-BIAS_WAIT = 256 / 250e6
+# durix_ctrl waits 64 reference cycles for the bias after reset
+BIAS_WAIT = 64 / 250e6
 
 
 def testbench():

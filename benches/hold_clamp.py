@@ -21,10 +21,10 @@ BAND = 8
 PUMP_CODE = 16
 
 # Controller timing: the first count window opens 5 reference cycles after HOLD rises on a restart,
-# and 256 cycles later on a cold start, where HOLD rises with the supply. It lasts 32 cycles.
+# and 64 cycles later on a cold start, where HOLD rises with the supply. It lasts 32 cycles.
 REF_PERIOD = 4e-9
 RESTART_OPEN = 5 * REF_PERIOD
-COLD_OPEN = (256 + 5) * REF_PERIOD
+COLD_OPEN = (64 + 5) * REF_PERIOD
 WINDOW = 32 * REF_PERIOD
 
 # One count over 32 cycles is 3 GHz/V x 128 ns / N of VTUNE error, 31 mV at N = 12. Settling is taken

@@ -34,8 +34,7 @@ module durix_ctrl (
   } state_t;
 
   // Timing in reference cycles
-  // The bias wait covers the V-to-I's 1 MHz noise filter, which settles to 1 % in about 0.8 us
-  localparam int BIAS_CYCLES = 256;
+  localparam int BIAS_CYCLES = 64;
   localparam int SETTLE_CYCLES = 4;
   localparam int WINDOW_CYCLES = 32;
   localparam int STEP_CYCLES = 1 + SETTLE_CYCLES + WINDOW_CYCLES;
@@ -62,7 +61,7 @@ module durix_ctrl (
 
   // Sequencer registers
   state_t     state;
-  logic [7:0] timer;
+  logic [6:0] timer;
   logic [2:0] step;
   logic [3:0] band_search, band_found, band_last;
   logic [7:0] count_low, count_high, window_count;
@@ -97,7 +96,7 @@ module durix_ctrl (
 
   // Next state
   state_t     state_next;
-  logic [7:0] timer_next;
+  logic [6:0] timer_next;
   logic [2:0] step_next;
   logic [3:0] band_search_next, band_found_next, band_last_next;
   logic [7:0] count_low_next, count_high_next, window_count_next, count_last_next;
@@ -116,7 +115,7 @@ module durix_ctrl (
 
   always_comb begin
     state_next = state;
-    timer_next = timer + 8'd1;
+    timer_next = timer + 7'd1;
     step_next = step;
     band_search_next = band_search;
     band_found_next = band_found;
@@ -158,14 +157,14 @@ module durix_ctrl (
       OFF: ;
 
       BIAS:
-        if (timer == 8'(BIAS_CYCLES - 1)) begin
+        if (timer == 7'(BIAS_CYCLES - 1)) begin
           if (manual) start_align = 1'b1;
           else start_search = 1'b1;
         end
 
       SEARCH: begin
-        if (timer > 8'(SETTLE_CYCLES)) window_count_next = total;
-        if (timer == 8'(STEP_CYCLES - 1)) begin
+        if (timer > 7'(SETTLE_CYCLES)) window_count_next = total;
+        if (timer == 7'(STEP_CYCLES - 1)) begin
           timer_next = '0;
           window_count_next = '0;
           step_next = step + 3'd1;
@@ -207,7 +206,7 @@ module durix_ctrl (
       end
 
       ALIGN:
-        if (timer == 8'(ALIGN_CYCLES - 1)) start_acquire = 1'b1;
+        if (timer == 7'(ALIGN_CYCLES - 1)) start_acquire = 1'b1;
 
       ACQUIRE, LOCKED: begin
         window_end = window_timer == 5'(WINDOW_CYCLES - 1);

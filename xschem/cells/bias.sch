@@ -45,12 +45,12 @@ C {lab_pin.sym} 20 270 0 1 {name=l20 lab=IPUMP}
 C {lab_pin.sym} 20 330 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l22 lab=VSS}
 T {4 fins of the flat current: with M16, 1.9 uA pump unit whose mix of flat and PTAT current offsets the fall of Kvco from ff to ss} 40 240 0 0 0.2 0.2 {}
-C {nfet.sym} 400 300 0 0 {name=M9 model=nmos_lvt nfin=50 l=100n}
+C {nfet.sym} 400 300 0 0 {name=M9 model=nmos_lvt nfin=3840 l=100n}
 C {lab_pin.sym} 380 300 0 0 {name=l23 lab=ctat}
 C {lab_pin.sym} 420 270 0 1 {name=l24 lab=IVTOI}
 C {lab_pin.sym} 420 330 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l26 lab=VSS}
-T {50 fins: about 10 uA of the flat current, 1.56 times M11} 440 240 0 0 0.2 0.2 {}
+T {3840 fins: about 0.8 mA of the flat current, the V-to-I's fixed branch itself} 440 240 0 0 0.2 0.2 {}
 C {nfet.sym} 800 300 0 0 {name=M10 model=nmos_lvt nfin=10 l=100n}
 C {lab_pin.sym} 780 300 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 820 270 0 1 {name=l28 lab=IOTA}
@@ -87,45 +87,45 @@ C {capa.sym} 1200 600 0 0 {name=C1 value="\{1p*cscale\}" m=1 footprint=1206 devi
 C {lab_pin.sym} 1200 570 0 0 {name=l47 lab=VMID}
 C {lab_pin.sym} 1200 630 0 0 {name=l48 lab=VSS}
 T {1p: holds VMID against gate kicks} 1240 540 0 0 0.2 0.2 {}
-C {nfet.sym} 0 900 0 0 {name=M11 model=nmos_lvt nfin=32 l=100n}
+C {nfet.sym} 0 900 0 0 {name=M11 model=nmos_lvt nfin=2048 l=100n}
 C {lab_pin.sym} -20 900 0 0 {name=l49 lab=ctat}
 C {lab_pin.sym} 20 870 0 1 {name=l50 lab=cdrain}
 C {lab_pin.sym} 20 900 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 930 0 1 {name=l52 lab=VSS}
-T {32 fins: senses its own Vgs across R4, so the current falls as Vth does} 40 840 0 0 0.2 0.2 {}
-C {nfet.sym} 400 900 0 0 {name=M12 model=nmos_slvt nfin=32 l=100n}
+T {2048 fins: senses its own Vgs across R4, so the current falls as Vth does; large, so its noise is small against 0.4 mA} 40 840 0 0 0.2 0.2 {}
+C {nfet.sym} 400 900 0 0 {name=M12 model=nmos_slvt nfin=2048 l=100n}
 C {lab_pin.sym} 380 900 0 0 {name=l53 lab=cdrain}
 C {lab_pin.sym} 420 870 0 1 {name=l54 lab=cpmos}
 C {lab_pin.sym} 420 900 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 420 930 0 1 {name=l56 lab=ctat}
 T {SLVT, 32 fins: follower that keeps M14 out of triode at ss and -40 C} 440 840 0 0 0.2 0.2 {}
-C {res.sym} 800 900 0 0 {name=R4 value="\{40k*rscale\}" m=1}
+C {res.sym} 800 900 0 0 {name=R4 value="\{625*rscale\}" m=1}
 C {lab_pin.sym} 800 870 0 1 {name=l57 lab=ctat}
 C {lab_pin.sym} 800 930 0 1 {name=l58 lab=VSS}
-T {40k: Vgs of M11 over R4 sets about 6 uA} 840 840 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 900 0 0 {name=M13 model=pmos_lvt nfin=32 l=100n}
+T {625 ohm: Vgs of M11 over R4 sets about 0.4 mA} 840 840 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 900 0 0 {name=M13 model=pmos_lvt nfin=2048 l=100n}
 C {lab_pin.sym} 1180 900 0 0 {name=l59 lab=cpmos}
 C {lab_pin.sym} 1220 870 0 1 {name=l60 lab=VDD}
 C {lab_pin.sym} 1220 900 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1220 930 0 1 {name=l62 lab=cpmos}
-T {32 fins: mirror diode} 1240 840 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 900 0 0 {name=M14 model=pmos_lvt nfin=32 l=100n}
+T {2048 fins: mirror diode} 1240 840 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 900 0 0 {name=M14 model=pmos_lvt nfin=2048 l=100n}
 C {lab_pin.sym} 1580 900 0 0 {name=l63 lab=cpmos}
 C {lab_pin.sym} 1620 870 0 1 {name=l64 lab=VDD}
 C {lab_pin.sym} 1620 900 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1620 930 0 1 {name=l66 lab=cdrain}
 T {matches M13} 1640 840 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1200 0 0 {name=M15 model=pmos_lvt nfin=2 l=100n}
+C {pfet.sym} 0 1200 0 0 {name=M15 model=pmos_lvt nfin=16 l=100n}
 C {lab_pin.sym} -20 1200 0 0 {name=l67 lab=vbp}
 C {lab_pin.sym} 20 1170 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} 20 1200 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 20 1230 0 1 {name=l70 lab=cdrain}
-T {2 fins of the core current: starts the loop and adds enough PTAT to flatten the ring} 40 1140 0 0 0.2 0.2 {}
-C {capa.sym} 400 1200 0 0 {name=C2 value="\{50f*cscale\}" m=1}
+T {16 fins of the core current: starts the loop; kept small, since the core's 4-fin devices are noisy} 40 1140 0 0 0.2 0.2 {}
+C {capa.sym} 400 1200 0 0 {name=C2 value="\{3.2p*cscale\}" m=1}
 C {lab_pin.sym} 400 1170 0 1 {name=l71 lab=cdrain}
 C {lab_pin.sym} 400 1230 0 1 {name=l72 lab=VSS}
-T {50 fF: without it Newton overshoots this node to NaN at ss and -40 C} 440 1140 0 0 0.2 0.2 {}
-C {capa.sym} 800 1200 0 0 {name=C3 value="\{50f*cscale\}" m=1}
+T {3.2 pF: without it Newton overshoots this node to NaN at ss and -40 C} 440 1140 0 0 0.2 0.2 {}
+C {capa.sym} 800 1200 0 0 {name=C3 value="\{3.2p*cscale\}" m=1}
 C {lab_pin.sym} 800 1170 0 1 {name=l73 lab=cpmos}
 C {lab_pin.sym} 800 1230 0 1 {name=l74 lab=VDD}
 T {50 fF: the same for the mirror gate} 840 1140 0 0 0.2 0.2 {}

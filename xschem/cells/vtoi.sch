@@ -27,24 +27,24 @@ C {opin.sym} -300 -490 0 0 {name=p20 lab=VBN}
 C {iopin.sym} -300 -460 0 0 {name=p21 lab=VDD}
 C {iopin.sym} -300 -430 0 0 {name=p22 lab=VSS}
 T {vtoi} -320 -1100 0 0 0.4 0.4 {}
-C {pfet.sym} 0 100 0 0 {name=M1 model=pmos_lvt nfin=4 l=40n}
+C {pfet.sym} 0 100 0 0 {name=M1 model=pmos_lvt nfin=256 l=40n}
 C {lab_pin.sym} -20 100 0 0 {name=l1 lab=IVTOI}
 C {lab_pin.sym} 20 130 0 1 {name=l2 lab=IVTOI}
 C {lab_pin.sym} 20 70 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=VDD}
-T {4 fins: diode for the 10 uA of the bias} 40 30 0 0 0.2 0.2 {}
+T {256 fins: diode for the bias's 0.8 mA flat current} 40 30 0 0 0.2 0.2 {}
 C {pfet.sym} 420 100 0 0 {name=M2 model=pmos_lvt nfin=500 l=40n}
-C {lab_pin.sym} 400 100 0 0 {name=l5 lab=fixg}
+C {lab_pin.sym} 400 100 0 0 {name=l5 lab=IVTOI}
 C {lab_pin.sym} 440 130 0 1 {name=l6 lab=VBN}
 C {lab_pin.sym} 440 70 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 440 100 0 1 {name=l8 lab=VDD}
-T {500 fins: fixed starving current, 125 times the bias's flat IVTOI, so the band centres hold over temperature and supply} 460 30 0 0 0.2 0.2 {}
+T {500 fins: fixed starving current, about twice the bias's flat IVTOI, so the band centres hold over temperature and supply} 460 30 0 0 0.2 0.2 {}
 C {pfet.sym} 840 100 0 0 {name=M3 model=pmos_lvt nfin=288 l=40n}
 C {lab_pin.sym} 820 100 0 0 {name=l9 lab=IVTOI}
 C {lab_pin.sym} 860 130 0 1 {name=l10 lab=off}
 C {lab_pin.sym} 860 70 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 860 100 0 1 {name=l12 lab=VDD}
-T {288 fins: 720 uA offset} 880 30 0 0 0.2 0.2 {}
+T {288 fins: about 0.8 mA offset} 880 30 0 0 0.2 0.2 {}
 C {nfet.sym} 0 400 0 0 {name=M4 model=nmos_lvt nfin=3072 l=40n}
 C {lab_pin.sym} -20 400 0 0 {name=l13 lab=off}
 C {lab_pin.sym} 20 370 0 1 {name=l14 lab=off}
@@ -233,11 +233,3 @@ C {lab_pin.sym} 20 6370 0 1 {name=l242 lab=VBN}
 C {lab_pin.sym} 20 6430 0 1 {name=l243 lab=VSS}
 C {lab_pin.sym} 20 6400 0 1 {name=l244 lab=VSS}
 T {matches M11: removes the offset share that M11 carries} 40 6330 0 0 0.2 0.2 {}
-C {res.sym} 0 1600 0 0 {name=R3 value="\{10k*rscale\}" m=1}
-C {lab_pin.sym} 0 1570 0 1 {name=l245 lab=IVTOI}
-C {lab_pin.sym} 0 1630 0 1 {name=l246 lab=fixg}
-T {10k with C1: filters the reference's noise above about 1 MHz, well inside the loop bandwidth; settles within the 1 us bias wait} 40 1540 0 0 0.2 0.2 {}
-C {capa.sym} 420 1600 0 0 {name=C1 value="\{10p*cscale\}" m=1}
-C {lab_pin.sym} 420 1570 0 1 {name=l247 lab=fixg}
-C {lab_pin.sym} 420 1630 0 1 {name=l248 lab=VSS}
-T {10 pF: to VSS, so M1 charges it quickly at power-up instead of IVTOI slewing it down} 460 1540 0 0 0.2 0.2 {}

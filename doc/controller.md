@@ -49,7 +49,7 @@ of a rising-edge and a falling-edge flip-flop, and LOCK is decoded from the stat
 ## Cold start
 
 Reset leaves the controller in mode 1 at N = 16, so the loop starts without a bus write. You can write
-DIV during the 256-cycle bias wait to start at another N. The band search then runs four binary steps
+DIV during the 64-cycle bias wait to start at another N. The band search then runs four binary steps
 and two counting steps of 37 cycles each: DIV_RST for one cycle, 4 cycles for the divider to start and
 32 cycles of counting. A binary step keeps its bit when the count is 32 or less. The last two steps count
 the band found and the next one up (band 15 alone when the search ends there), and the band whose count

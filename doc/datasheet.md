@@ -97,7 +97,7 @@ another N, write DIV during the bias wait. The sequence is as follows.
 
 | Step | What happens | Time |
 |---|---|---|
-| Reset and bias wait | HOLD clamps VTUNE to VDD/2, the pump is off and the PFD is held clear while the bias and the V-to-I's noise filter settle | 256 cycles, 1.024 µs |
+| Reset and bias wait | HOLD clamps VTUNE to VDD/2, the pump is off and the PFD is held clear while the bias settles | 64 cycles, 0.256 µs |
 | Band search | Four binary steps and two counting steps, each of one cycle of DIV_RST, 4 cycles of settling and 32 cycles of counting FB | 6 x 37 cycles, 0.888 µs |
 | Divider alignment | DIV_RST held for two cycles, then released with HOLD on a rising edge of REF; PUMP_EN follows on the next falling edge | 2 to 3 cycles |
 | Acquisition | The loop pulls in; windows of 32 cycles are counted | see the cold-start figure |
