@@ -14,8 +14,7 @@ RAMP = 2e-9
 STARTUP_CYCLES = 5
 # Time after the ramp for the bias and the ring's starving current to come up, on top of the cycles at band
 # 0's slowest frequency: the controller's 64-cycle bias wait, which the bias_ready row holds the bias to.
-# The ring swings fully well before that (ss and -40 C, 5 ps scratch run on the cells of commit e210511:
-# first PH0 edge 34 ns after the start), and the swing counter ends the run there.
+# The ring usually swings fully well before that, and the swing counter then ends the run.
 STARTUP_ALLOWANCE = 64 / 250e6
 # The run stops once PH0 has swung from below 10 % to above 90 % of VDD this many times after the ramp,
 # one more than STARTUP_CYCLES whole cycles need, so a quick start does not pay for the allowance

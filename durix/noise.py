@@ -39,8 +39,19 @@ def isf_from_edges(edges, kicks, charge, settle=1.5, guard=0.05):
     if kicks[0] <= edges[1] or kicks[-1] >= edges[-1]:
         raise ValueError("every kick must fall after the second edge and before the last")
 
-    # Keep the edges that are clear of every kick's recovery
+    # Drop a crossing that follows the one before by under three quarters of a period: a kick that lands
+    # on a falling edge near VDD/2 can make n0 rise through it for a moment, and the extra count would read
+    # as a whole period of advance
     guess = float(np.median(np.diff(edges)))
+    single = [edges[0]]
+    for edge in edges[1:]:
+        if edge - single[-1] > 0.75 * guess:
+            single.append(edge)
+    edges = np.array(single)
+    if edges.size < 4:
+        raise ValueError(f"{edges.size} edges are left once double crossings are dropped")
+
+    # Keep the edges that are clear of every kick's recovery
     before = np.searchsorted(kicks, edges)
     since = edges - np.where(before > 0, kicks[np.maximum(before - 1, 0)], -np.inf)
     ahead = np.where(before < kicks.size, kicks[np.minimum(before, kicks.size - 1)], np.inf) - edges

@@ -81,6 +81,23 @@ def test_isf_ignores_an_edge_that_a_kick_overlaps():
     assert noise.isf_from_edges(edges, kicks, 0.2 * FC, guard=0.0).residual > 1e-16
 
 
+def test_isf_drops_a_double_crossing_from_a_kick_on_the_edge():
+    phases = (np.arange(12) * 0.618) % 1
+    edges, kicks = kicked_edges(phases)
+    clean = noise.isf_from_edges(edges, kicks, 0.2 * FC)
+
+    # A kick on an edge makes the node cross twice, 3 ps apart, which shifts every later count by one
+    index = np.searchsorted(edges, kicks[5])
+    doubled = np.sort(np.append(edges, edges[index] + 3 * PS))
+    result = noise.isf_from_edges(doubled, kicks, 0.2 * FC)
+    assert np.allclose(result.value, clean.value, rtol=1e-6, atol=1e6)
+    assert np.max(np.abs(result.value)) < 3e14
+
+    # The same from a rising blip on the falling edge, half a period after the edge before it
+    blip = np.sort(np.append(edges, edges[index] + 0.501 * PERIOD))
+    assert np.allclose(noise.isf_from_edges(blip, kicks, 0.2 * FC).value, clean.value, rtol=1e-6, atol=1e6)
+
+
 def test_isf_refuses_bad_inputs():
     edges, kicks = kicked_edges(np.array([0.2, 0.7]))
     with pytest.raises(ValueError, match="charge is zero"):

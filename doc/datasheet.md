@@ -16,7 +16,7 @@ Dual-Mode Frequency Synthesizer for GSM and Wideband CDMA in 0.5 µm CMOS", Sect
 
 ```
  REFCLK ─ ref_buffer ─ REF ─► pfd ─UP/DN─► charge_pump ─VCTRL─► loop_filter ─VTUNE─► vtoi ─► ring ─► phase_buffer x8 ─► PH0..PH7
-                              ▲  (RST)  │   (dummy OTA)           (HOLD to VMID)       ▲     │ 8 band_bank
+                              ▲  (RST)  │   (dummy OTA)           (HOLD to VDD/2)      ▲     │ 8 band_bank
                               │         └► late_sampler ─► LATE                        │     └► tap_buffer x8 (PH0 feeds the divider)
                               └────────── FB ◄── counters P, S ◄── prescaler /3 /4 ◄───┘
  bias ─► pump unit current, vtoi current, OTA bias, VMID      durix_ctrl (REF domain) ─► P, S, BANDT[14:0], ICP, PUMP_EN, HOLD, PH_EN, DIV_RST
@@ -28,12 +28,12 @@ Dual-Mode Frequency Synthesizer for GSM and Wideband CDMA in 0.5 µm CMOS", Sect
 | pfd | Tri-state phase-frequency detector with a delayed reset, held clear while the pump is off |
 | late_sampler | Flip-flop that samples UP or DN about 200 ps after REF and raises LATE on a phase error past the lock window |
 | charge_pump | Current-steering pump, ICP x 1.5 µA, with a dummy branch held at VCTRL by a unity-gain amplifier |
-| loop_filter | R1 8 kΩ with C1 12 pF, C2 0.25 pF, R3 3 kΩ with C3 0.3 pF, and a clamp of VTUNE to VMID while HOLD |
-| vtoi | Differential V-to-I around VMID whose tuning legs follow the band, so that Kvco is similar in every band |
+| loop_filter | R1 8 kΩ with C1 12 pF, C2 0.25 pF, R3 3 kΩ with C3 0.3 pF, and a clamp of VCTRL and C1 to a 1 kΩ / 1 kΩ divider of its own, switched on only while HOLD |
+| vtoi | A fixed starving current copied from the bias's flat reference, and a differential V-to-I of VTUNE - VMID whose tuning legs follow the band |
 | ring | Four current-starved pseudo-differential stages with a 15-step thermometer capacitor bank on each node |
 | phase_buffer | Gated inverter chain per phase, held low while PH_EN is low |
 | prescaler, counters | Divide by N = 4P - S, with P = ceil(N/4) and S = 4P - N |
-| bias | Beta multiplier that sets the pump unit, the V-to-I current, the amplifier bias and VMID = VDD/2 |
+| bias | A Vgs-over-R reference of 0.4 mA, flat in temperature and supply within a few percent, for the V-to-I's fixed current and half the pump unit; a beta multiplier for the other half, the amplifier bias and the reference's start; VMID = VDD/2 for the V-to-I's tuning branch |
 
 ## Pins
 
@@ -50,7 +50,7 @@ Dual-Mode Frequency Synthesizer for GSM and Wideband CDMA in 0.5 µm CMOS", Sect
 | BANDT[14:0] | in | Thermometer code of the oscillator band |
 | ICP[4:0] | in | Pump code |
 | PUMP_EN | in | Pump enabled and PFD released |
-| HOLD | in | VTUNE clamped to VMID |
+| HOLD | in | VCTRL and C1 clamped to VDD/2 |
 | PH_EN | in | Phase buffers enabled |
 | DIV_RST | in | Divider held in reset |
 
