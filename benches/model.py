@@ -7,12 +7,11 @@ from durix import model, sim
 
 LEVELS = ["ring.sp", "divider.sp"]
 
-# Icp x R1 x Kvco at N = 16 and typical, from this bench at tt on the 8 kohm and 12 pF filter and the
-# 1440-fin starving devices (signoff sim of the model bench at tt on 2026-12-22, on the tree of commit 891f46b
-# with the band centres back at 2 ps, tuning runs started from the operating point). Retake it whenever the
-# pump, the bias, the V-to-I, the ring, R1 or the band measurement changes: the loop_gain_typical row fails a
-# stale value.
-TYPICAL_LOOP_GAIN_HZ = 721.126e6
+# Icp x R1 x Kvco at N = 16 and typical, from this bench at tt (signoff sim of the model bench at tt on
+# 2026-12-23, on the tree of commit 960e0c5: the 0.4 mA flat reference, the V-to-I's fixed branch fed from
+# it and the pump unit mixed from it and the beta multiplier). Retake it whenever the pump, the bias, the
+# V-to-I, the ring, R1 or the band measurement changes: the loop_gain_typical row fails a stale value.
+TYPICAL_LOOP_GAIN_HZ = 661.93e6
 LOOP_GAIN_RATIO = 16
 
 # Closed-loop step, under the logic's 5 ps output delay, with the comb's points an eighth of it apart.

@@ -170,8 +170,8 @@ def remeasure_short(found, step, stem, periods=LONG_PERIODS, temp=None):
 
 def _dc_blocks(vdd, fit_codes):
     """Pump and filter instances for one DC sweep of the control voltage over the window."""
-    # The open clamp leaves its divider node floating, which the DC sweep at tt found singular, so every
-    # node gets 1 Tohm to ground, 0.35 pA at VDD/2 against the clamp's 0.1 nA of leakage
+    # Give every node 1 Tohm to ground, 0.35 pA at VDD/2, since a node that only off devices reach made the
+    # sweep singular at tt while the clamp's divider was switched
     lines = [".options itl1=500 itl2=200 rshunt=1e12",
              "vsupply vdd 0 {vdd}",
              f"vsweep sweep 0 {vdd / 2:.6f}",

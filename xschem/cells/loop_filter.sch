@@ -35,13 +35,13 @@ C {lab_pin.sym} 2080 0 0 0 {name=l11 lab=HOLD}
 C {lab_pin.sym} 2120 -30 0 1 {name=l12 lab=VDD}
 C {lab_pin.sym} 2120 0 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 2120 30 0 1 {name=l14 lab=holdb}
-T {6 fins: drives the clamp and divider gates} 2140 -60 0 0 0.2 0.2 {}
+T {6 fins: drives the clamp's gates} 2140 -60 0 0 0.2 0.2 {}
 C {nfet.sym} 0 220 0 0 {name=M2 model=nmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} -20 220 0 0 {name=l15 lab=HOLD}
 C {lab_pin.sym} 20 190 0 1 {name=l16 lab=holdb}
 C {lab_pin.sym} 20 220 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 20 250 0 1 {name=l18 lab=VSS}
-T {6 fins: drives the clamp and divider gates} 40 160 0 0 0.2 0.2 {}
+T {6 fins: drives the clamp's gates} 40 160 0 0 0.2 0.2 {}
 C {nfet.sym} 420 220 0 0 {name=M3 model=nmos_rvt nfin=16 l=20n}
 C {lab_pin.sym} 400 220 0 0 {name=l19 lab=HOLD}
 C {lab_pin.sym} 440 190 0 1 {name=l20 lab=VCTRL}
@@ -67,22 +67,10 @@ C {lab_pin.sym} 1700 220 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1700 250 0 1 {name=l34 lab=c1top}
 T {48 fins rvt: presets C1 itself, about 0.45 kohm hot} 1720 160 0 0 0.2 0.2 {}
 C {res.sym} 0 440 0 0 {name=R4 value="\{1k*rscale\}" m=1}
-C {lab_pin.sym} 0 410 0 1 {name=l35 lab=divtop}
+C {lab_pin.sym} 0 410 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 0 470 0 1 {name=l36 lab=vhold}
-T {1 kohm: 0.5 kohm clamp source, divides VDD exactly as the bias} 40 380 0 0 0.2 0.2 {}
+T {1 kohm: 0.5 kohm clamp source, divides VDD exactly as the bias; always on, since switching it left vhold floating and let the switches leak 29 nA into C1 at ss} 40 380 0 0 0.2 0.2 {}
 C {res.sym} 420 440 0 0 {name=R5 value="\{1k*rscale\}" m=1}
 C {lab_pin.sym} 420 410 0 1 {name=l37 lab=vhold}
-C {lab_pin.sym} 420 470 0 1 {name=l38 lab=divbot}
+C {lab_pin.sym} 420 470 0 1 {name=l38 lab=VSS}
 T {matches R4} 460 380 0 0 0.2 0.2 {}
-C {pfet.sym} 840 440 0 0 {name=M7 model=pmos_lvt nfin=96 l=20n}
-C {lab_pin.sym} 820 440 0 0 {name=l39 lab=holdb}
-C {lab_pin.sym} 860 410 0 1 {name=l40 lab=VDD}
-C {lab_pin.sym} 860 440 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} 860 470 0 1 {name=l42 lab=divtop}
-T {96 fins: divider on only while HOLD, under 1 % of R4} 880 380 0 0 0.2 0.2 {}
-C {nfet.sym} 1260 440 0 0 {name=M8 model=nmos_lvt nfin=72 l=20n}
-C {lab_pin.sym} 1240 440 0 0 {name=l43 lab=HOLD}
-C {lab_pin.sym} 1280 410 0 1 {name=l44 lab=divbot}
-C {lab_pin.sym} 1280 440 0 1 {name=l45 lab=VSS}
-C {lab_pin.sym} 1280 470 0 1 {name=l46 lab=VSS}
-T {72 fins: matches M7 in on-resistance, so the divider sits within 2 mV of VDD/2 at every corner} 1300 380 0 0 0.2 0.2 {}

@@ -42,10 +42,11 @@ the loop gain by 11 % and keeps the zero near 1.66 MHz. The model bench then rea
 at each corner on 2026-12-22. A lower loop gain lengthens the tail of the zero, so the transistor loop
 settles for 230 ns.
 
-## Clamp divider 6 mV above VDD/2
+## Clamp divider leaked into C1
 
-The HOLD clamp's own divider (R4 and R5, switched by M7 and M8) sat 5.85 mV above VDD/2 at tt, 5.00 mV at
-ss and 6.70 mV at ff with M8 at 48 fins, because M8 had more on-resistance than the 96-fin PMOS M7. That is
-about 0.2 of a band search count at N = 12, and most of the miss that the hold_restart bench read at tt and
-ss. Scratch operating points of the filter alone with HOLD high gave -0.22, -1.73 and +0.70 mV with 72 fins
-and -3.28, -5.13 and -2.35 mV with 96, so M8 now has 72 fins.
+The HOLD clamp first had its own 1 kohm / 1 kohm divider switched on only while HOLD was high (M7 and M8,
+LVT). With HOLD low the divider's node floated, the switches' leakage set its voltage, and the difference
+flowed through the open gates into VCTRL and C1: the model bench at ss read 28.8 nA of HOLD-gate leakage,
+against 0.03 nA with the clamp of VMID, and no relock settled within 600 ns. The switched divider also sat
+5.85 mV above VDD/2 at tt, because M8 had more on-resistance than M7. The divider is now always on, which
+costs 0.35 mA at tt and gives exactly VDD/2 with the gates' off leakage back to the old clamp's order.
