@@ -99,8 +99,9 @@ def testbench(stop, step, resets, bands, vtune):
     lines += [f"cload{bit} ph{bit} 0 {LOAD}" for bit in range(8)]
     lines += [f"cwire_{net} {net} 0 {{wire}}" for net in nets]
 
-    # Start VMID at VDD/2, because its 1 pF settles over 5 ns and left the ring 13 % slow at the release
-    lines.append(".ic v(vmid)={vdd/2}")
+    # Start VMID at VDD/2, because its 1 pF settles over 5 ns and left the ring 13 % slow at the release, and
+    # the bias's reference at its operating point, which it reaches only about 60 ns after a supply ramp
+    lines.append(".ic v(vmid)={vdd/2} " + " ".join(f"v({node})={volts:.6f}" for node, volts in tuning.bias_state().items()))
     lines.append(f".tran {step:.3e} {stop:.6e} 0 {step:.3e}")
     return "\n".join(lines)
 

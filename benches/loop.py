@@ -102,8 +102,8 @@ def dut(codes):
 def bench(vdd, band, vtune, stop, step, lead_ps=START_PS, jump=None, start=None, timed=True):
     """The testbench around durix_pll: static codes through 1 kohm, 6 fF on every phase.
 
-    VDD ramps from 0 V, because the TSPC divider has no operating point of its own, and the filter and VMID
-    start at their preset voltages. start, as {node: volts}, replaces the filter's preset.
+    VDD ramps from 0 V, because the TSPC divider has no operating point of its own, and the filter, VMID and
+    the bias's reference start at their preset voltages. start, as {node: volts}, replaces the filter's preset.
     """
     start = start or {"xdut.vctrl": vtune}
     codes = {f"p{i}": bit for i, bit in enumerate(bits(P, 3))}
@@ -121,7 +121,8 @@ def bench(vdd, band, vtune, stop, step, lead_ps=START_PS, jump=None, start=None,
     ]
     lines += dut(codes)
     lines += [
-        ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in start.items()) + f" v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0 v(span)=0",
+        ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in (start | tuning.bias_state("xdut.")).items())
+        + f" v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0 v(span)=0",
         ".save v(xdut.ref) v(fb) v(late) v(xdut.vtune) v(ph0) v(pump_en) i(vsup)",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
     ]

@@ -46,10 +46,15 @@ def deck(circuit, title):
 
 
 def start_state(cells, band, vtune, step):
-    """Node voltages of the nominal ring after START, from a start with VMID and one ring pair set."""
+    """Node voltages of the nominal ring after START, from the operating point with one ring pair held apart.
+
+    The bias's reference starts from its operating point, since from uic its starving current needs
+    about 60 ns to come up.
+    """
     circuit, shifts = mismatch.vary(cells, top(band, vtune), None)
-    body = [circuit, ".ic v(xring.n0)=0 v(xring.n4)={vdd} v(vmid)={vdd/2}",
-            f".tran {step:.3e} {START:.3e} 0 {step:.3e} uic"]
+    body = [circuit, ".ic v(xring.n0)=0 v(xring.n4)={vdd}",
+            tuning.NODESET,
+            f".tran {step:.3e} {START:.3e} 0 {step:.3e}"]
     data = sim.run(deck("\n".join(body), "Nominal ring for the start state"), "nominal", ["all"])
 
     # Keep the nodes of the circuit, not device internals, currents or sources

@@ -20,6 +20,7 @@ SETTLE = 0.25e-9
 PERIODS = 2
 MARGIN = 0.9
 LOAD = "6f"
+NODESET = ".nodeset v(xbias.ctat)={0.4*vdd} v(xbias.cdrain)={0.7*vdd} v(xbias.cpmos)={0.55*vdd}"
 
 # Band centres and gain at typical, used only to size the measuring windows. The line is up to 27 % above
 # the oscillator bench's table at tt (band 15 at the window's bottom), and a window holds two periods of
@@ -143,7 +144,7 @@ def testbench(segments, step, temp=None, vdd=None):
 
         # Guide the operating point to the bias's running state: without it the band-end run at ss and
         # -40 C lost the reference loop and stopped on a singular matrix.
-        ".nodeset v(xbias.ctat)={0.4*vdd} v(xbias.cdrain)={0.7*vdd} v(xbias.cpmos)={0.55*vdd}",
+        NODESET,
         f".tran {step:.3e} {segments[-1][4]:.6e} 0 {step:.3e}",
     ]
 
@@ -225,6 +226,27 @@ def window_frequencies(time, ph0, level, segments, short_ok=False):
         except ValueError as error:
             raise ValueError(f"band {band} at VMID{offset:+.3f} V: {error}") from None
     return result
+
+
+@functools.lru_cache(maxsize=None)
+def bias_state(prefix=""):
+    """{node: volts} of the bias's reference at its operating point, for the .ic of a deck whose supply ramps.
+
+    The reference holds its state on 3.2 pF and comes up in about 60 ns from 0 V, which a deck that starts
+    its ring from a supply ramp can't wait for. prefix is the path of the bias instance's parent, such as
+    "xdut.".
+    """
+    nodes = ("ctat", "cdrain", "cpmos")
+    lines = ["vsup vdd 0 {vdd}",
+             "xbias vdd 0 ipump ivtoi iota vmid bias",
+             "npump ipump ipump vdd vdd pmos_lvt l=100n nfin=4",
+             "nota iota iota vdd vdd pmos_lvt l=100n nfin=4",
+             "nvtoi ivtoi ivtoi vdd vdd pmos_lvt l=40n nfin=256",
+             NODESET,
+             ".tran 1e-10 1e-9 0 1e-10"]
+    data = sim.run(sim.deck("\n".join(lines), "Bias at its operating point"), "bias_state",
+                   [f"v(xbias.{node})" for node in nodes])
+    return {f"{prefix}xbias.{node}": float(data[f"v(xbias.{node})"][0]) for node in nodes}
 
 
 def preset(target_ghz, measure_curves=None, step=STEP):

@@ -64,8 +64,9 @@ def test_sources_rise_with_the_supply_and_step_later():
     assert text.endswith("5.000000e-09 0 5.020000e-09 {vdd})")
 
 
-def test_the_ring_drives_one_divider_and_copies_clock_the_rest():
+def test_the_ring_drives_one_divider_and_copies_clock_the_rest(monkeypatch):
     print("writing a deck of three dividers, one held")
+    monkeypatch.setattr(divider.tuning, "bias_state", lambda prefix="": {f"{prefix}xbias.ctat": 0.25})
     resets = {12: [(1 * NS, 0)], 13: [(0.2 * NS, 0), (0.6 * NS, 1), (1.1 * NS, 0)], 18: []}
     text = divider.testbench(5 * NS, 2e-12, resets, [(0.0, 15)], None)
     instances = re.findall(r"(?m)^xdiv(\d+) (\S+) (.*) rst\1 fb\1 vdd 0 divider$", text)
@@ -77,6 +78,7 @@ def test_the_ring_drives_one_divider_and_copies_clock_the_rest():
     assert re.search(r"(?m)^vrst13 rst13_source 0 PWL\(0 0 1\.000000e-10 \{vdd\} 2\.000000e-10 \{vdd\} 2\.200000e-10 0 "
                      r"6\.000000e-10 0 6\.200000e-10 \{vdd\} 1\.100000e-09 \{vdd\} 1\.120000e-09 0\)$", text)
     assert re.search(r"(?m)^vrst18 rst18_source 0 PWL\(0 0 1\.000000e-10 \{vdd\}\)$", text)
+    assert re.search(r"(?m)^\.ic v\(vmid\)=\{vdd/2\} v\(xbias\.ctat\)=0\.250000$", text)
     assert text.count(" ck vdd 0 ring") == 1 and "cwire_ck ck 0 {wire}" in text
 
 

@@ -124,11 +124,11 @@ T {16 fins of the core current: starts the loop; kept small, since the core's 4-
 C {capa.sym} 400 1200 0 0 {name=C2 value="\{3.2p*cscale\}" m=1}
 C {lab_pin.sym} 400 1170 0 1 {name=l71 lab=cdrain}
 C {lab_pin.sym} 400 1230 0 1 {name=l72 lab=VSS}
-T {3.2 pF: without it Newton overshoots this node to NaN at ss and -40 C} 440 1140 0 0 0.2 0.2 {}
+T {3.2 pF: compensates the reference loop, which rings with 0.2 pF, and keeps Newton from running this node to NaN} 440 1140 0 0 0.2 0.2 {}
 C {capa.sym} 800 1200 0 0 {name=C3 value="\{3.2p*cscale\}" m=1}
 C {lab_pin.sym} 800 1170 0 1 {name=l73 lab=cpmos}
-C {lab_pin.sym} 800 1230 0 1 {name=l74 lab=VDD}
-T {50 fF: the same for the mirror gate} 840 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 1230 0 1 {name=l74 lab=VSS}
+T {3.2 pF: the same for the mirror gate, to VSS so a bench can start it at its operating point under a supply ramp} 840 1140 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 1200 0 0 {name=M16 model=nmos_lvt nfin=2 l=100n}
 C {lab_pin.sym} 1180 1200 0 0 {name=l75 lab=vbn}
 C {lab_pin.sym} 1220 1170 0 1 {name=l76 lab=IPUMP}

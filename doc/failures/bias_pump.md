@@ -60,11 +60,11 @@ temperature at ss gave 754 µA into VBN at -40 °C and 1140 µA at 125 °C in ba
 cells of commit 08156c3). The same runs with the fixed branch replaced by an ideal current showed that
 the ring itself, at a fixed current, moves by only 6 % (band 15) to 18 % (band 0) over the range.
 
-The fixed branch now mirrors IVTOI 125 times, and IVTOI comes from a Vgs-over-R reference in the bias
-(M11 to M15, R4), whose current falls slightly with temperature, with 2 fins of the core's PTAT current
-added. Band 15 at VMID then reads 5.20 GHz at -40 °C and 4.99 GHz at 125 °C at ss, against 3.80 and
-4.65 GHz before (scratch runs at 1 ps on the cells of commit e210511 before M2 went from 520 to 500
-fins). The fixed branch no longer follows VDD/2, which also cut supply pushing (`doc/attempts`).
+The fixed branch now copies IVTOI, about 0.8 mA from a Vgs-over-R reference in the bias (M11 to M15,
+R4) whose current falls slightly with temperature, with 16 fins of the core's PTAT current added to start
+it. The ring's band centres then move by a few percent over the range instead of 22 % (doc/drift.md gives
+the runs), and the fixed branch no longer follows VDD/2, which also cut supply pushing
+(`doc/attempts`).
 
 ## Reference follower in triode at ss and -40 °C
 
@@ -93,3 +93,17 @@ stage it stands for, on top of its wire load. Gates alone, with drain and source
 converged, but the model bench's operating point then stopped on a singular matrix at the dummy device's
 internal drain node. With the 1 fF loads the scratch ring runs converged at 2 and 5 ps with the bias
 currents unchanged and the ring frequency within 0.2 %.
+
+## Reference noise through a 125:1 mirror
+
+The first flat reference ran at 7 µA with 32-fin devices, and the V-to-I mirrored IVTOI (11 µA) 125
+times into the ring's fixed current through 10 kohm and 1 pF. The noise bench at ss then read 17.8 ps of
+jitter, 16.0 ps of it from the bias through the V-to-I, against 4.37 ps with the VMID branch (signoff sim
+of the noise bench at ss on the cells of commit 1f09796, estimate). Weak-inversion devices at a few
+microamperes carry a relative current noise near the root of 2q/I, and the mirror passes it whole to
+the ring. A 10 pF filter (1 MHz) cut the noise at the V-to-I's output about fourfold between 2.5 and 10 MHz
+(scratch .noise of the bias and V-to-I), but it settled only 0.77 µs after a supply ramp, which needed a
+1 µs bias wait and broke every bench that starts its ring from a ramp. The reference now runs at 0.4 mA
+with 2048-fin devices and gives IVTOI 0.8 mA directly, so the V-to-I copies it about twice with no filter,
+and the start kick is kept at 16 fins, since the core's 4-fin devices were then the largest noise. The
+same scratch .noise gave 3.4 nV/sqrt(Hz) at VBN from 2.5 to 10 MHz, against 16.6 and 9.0 nV/sqrt(Hz) before.
