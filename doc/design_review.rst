@@ -407,9 +407,8 @@ Findings of the review of the second landing
 --------------------------------------------
 
 The landed design was read as a whole, once for faults between the blocks and once for figures that measure
-something other than their rows. S1 to S4 and S6 are mended in this release. The others stay open in
-``signoff/pending`` under the case named, and the rows at ss and -40 °C that S12 added are listed there with
-their figures.
+something other than their rows. S1 to S4, S6, S7, S8 and S12 are mended. The others stay open in
+``signoff/pending`` under the case named.
 
 .. list-table::
    :header-rows: 1
@@ -467,13 +466,17 @@ their figures.
    * - S7
      - HOLD clamps VTUNE to a VMID that C1 can pull, and VMID also sets the V-to-I's fixed branch.
      - Breaks relock after a restart
-     - Open.
-     - ``case.hold_clamp_vmid``.
+     - Mended. The clamp ties VCTRL and C1 itself to a 1 kohm / 1 kohm divider of its own, and the V-to-I
+       takes VMID from the bias's divider, which nothing pulls. The V-to-I's fixed branch no longer
+       follows VMID.
+     - ``hold_restart`` row (transistors, ss in CI, ``make hold-restart`` at tt, ss and ff);
+       ``bias_ready`` row.
    * - S8
      - Nothing tracks temperature after calibration.
      - Loses lock in service
-     - Open.
-     - ``case.temperature_drift``.
+     - Mended by a starving current flat in temperature: the V-to-I's fixed branch copies a 0.4 mA
+       Vgs-over-R reference. A project row holds the temperature span that a calibrated band keeps.
+     - ``drift`` bench, ``temperature_span`` row at tt, ss and ff.
    * - S9
      - PH_EN gates the phases with a plain AND, asynchronously to them.
      - Runts into the lanes
@@ -492,8 +495,10 @@ their figures.
    * - S12
      - At ss and -40 °C the ring stops after four edges and N = 18 ends in cal_fail.
      - Dead part inside the specification
-     - Rows at ss and -40 °C run the oscillator and model benches there. Four of them fail and are listed.
-     - ``oscillator`` and ``model`` at ss, -40 °C.
+     - Rows at ss and -40 °C run the oscillator and model benches there. The flat starving current of
+       S8 puts band 15 well above 4.5 GHz there, and the oscillator bench sizes its start-up run from its
+       own table and the controller's bias wait, so it runs at any legal point.
+     - ``oscillator`` and ``model`` at ss, -40 °C; ``doc/crossings.md``.
    * - S13
      - CI takes about 95 minutes and 580 CPU-minutes on 8 cores.
      - Blocks landing on a small machine

@@ -12,7 +12,7 @@ wake from the reference clock.
 
 ```
  REFCLK ─ ref_buffer ─ REF ─► pfd ─UP/DN─► charge_pump ─VCTRL─► loop_filter ─VTUNE─► vtoi ─► ring ─► phase_buffer x8 ─► PH0..PH7
-                              ▲  (RST)  │   (dummy OTA)           (HOLD to VMID)       ▲     │ 8 band_bank
+                              ▲  (RST)  │   (dummy OTA)           (HOLD to VDD/2)      ▲     │ 8 band_bank
                               │         └► late_sampler ─► LATE                        │     └► tap_buffer x8 (PH0 feeds the divider)
                               └────────── FB ◄── counters P, S ◄── prescaler /3 /4 ◄───┘
  bias ─► pump unit current, vtoi current, OTA bias, VMID      durix_ctrl (REF domain) ─► P, S, BANDT[14:0], ICP, PUMP_EN, HOLD, PH_EN, DIV_RST
@@ -155,7 +155,8 @@ everything that failed is on the open list, `signoff/pending`.
 | `make drift` | The temperature span over which the band picked at -40 or 125 °C still reaches 3.0, 4.0 and 4.5 GHz, at `CORNER` (`doc/drift.md`). |
 | `make ring-noise` | The ring's phase-noise and jitter estimate at the corner. |
 | `make standby` | The model's wake after standbys of 10 µs to 30 ms at tt, ss and ff, for the longest standby after which relock holds (`doc/model.md`). |
-| `make bias-startup` | The time for VMID and the bias currents to settle after a supply ramp. |
+| `make bias-startup` | The time for VMID, the bias currents and a ring stage's starving current to settle after a supply ramp, at every corner. CI runs it for the `bias_ready` row. |
+| `make hold-restart` | The band search's counts after HOLD restarts the filter from either rail, at tt, ss and ff. CI runs it at ss only, since a run takes about an hour of CPU. |
 | `make crossings` | The pump, pfd, prescaler, oscillator and model benches at the four crossings of the corners, into `build/signoff/crossings` (`doc/crossings.md`). `make hold-clamp` gives the HOLD clamp's settling at ss and at ss and -40 °C. |
 | `make noise` | The jitter estimate at ss by source, and its plot `doc/plots/phase_noise_ss.png`. |
 | `make flow` | Runs `durix_ctrl` through the OpenROAD flow on the ASAP7 kit into `build/flow`. `make layout-plot` then draws `doc/plots/controller_layout.png`. |
