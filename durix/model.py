@@ -170,9 +170,7 @@ def remeasure_short(found, step, stem, periods=LONG_PERIODS, temp=None):
 
 def _dc_blocks(vdd, fit_codes):
     """Pump and filter instances for one DC sweep of the control voltage over the window."""
-    # Give every node 1 Tohm to ground, 0.35 pA at VDD/2, since a node that only off devices reach made the
-    # sweep singular at tt while the clamp's divider was switched
-    lines = [".options itl1=500 itl2=200 rshunt=1e12",
+    lines = [".options itl1=500 itl2=200",
              "vsupply vdd 0 {vdd}",
              f"vsweep sweep 0 {vdd / 2:.6f}",
              "vhigh high 0 {vdd}"]
