@@ -254,6 +254,18 @@ of about three, so the true limit lies between the figure and the next step, whi
 
 After a longer standby, write recal with mode 1, which takes the cold-start path.
 
+### Temperature drift
+
+The ring's starving current comes from a flat reference, so the band that the search picks holds its
+target while the chip's temperature moves, up to the span that the `drift` bench gives: 98.58 °C at tt,
+122.4 °C at ss and 115.0 °C at ff (drift bench on the trees of commits 9d19d05 and c73e94a, schematic),
+against the 165 °C of the specified range. A chip calibrated at one end of the range can therefore drift about 100 °C before the
+loop runs out of window, and should be recalibrated (recal with mode 1) if its temperature may move
+further. In band 7 at tt the ring falls by 1.9 MHz for each °C of rise at VMID, so a change of
+temperature during standby adds that slope times the change to the frequency error that the wake
+starts from. The model's relock runs hold the temperature constant, so relock after a standby with a
+change of temperature has not been simulated.
+
 ## Margins with doubled wire loads
 
 Nothing analog is drawn, so every analog figure carries an estimated wire load of 0.15 fF on each local
@@ -314,7 +326,8 @@ These come from the flow's own reports of the run in `doc/flow.md`.
 |---|---|---|
 | Jitter (stretch) | 4.37 ps at ss, against 4 ps | The bias's share grew with the 8640-fin starving references that the phase spacing needs. |
 | Relock (stretch) | 305 ns at tt, 424 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period, and relock is timed to the last time the absolute phase error exceeds 5 ps. |
-| Range and overlap at ss and -40 °C | no figure: the ring stops after 4 PH0 edges of a 2 ns supply ramp in the oscillator bench | Not found; the bias's start-up over temperature is open. |
-| Cold start and relock at ss and -40 °C | at least 3.212 µs and 600 ns, because N = 18 ends its band search in cal_fail | The bias's current falls with temperature and starves the ring, so band 15 reaches 4.5 GHz only at the top of its window (`doc/crossings.md`). |
+| Temperature span of a calibrated band | 98.58 °C at tt, 122.4 °C at ss and 115.0 °C at ff, against 165 °C | The flat reference falls about 8 % in frequency from -40 to 125 °C once the noisy PTAT share was cut (`doc/attempts/temperature_span_3.md`). |
+| Supply pushing at 4.0 GHz | +1.31 to +1.70 MHz/mV at tt, ss and ff, +2.14 MHz/mV at ss and -40 °C, against 1.0 | The reference and the drains of its output devices follow the supply (`doc/attempts/supply_pushing_3.md`). |
+| Band overlap at ss with R and C at -20 % | 14.14 %, against 30 % | The flat reference's current follows 1/R and widens the band steps, while the tuning range does not grow with it (`doc/crossings.md`). |
 | Doubled wire load at ss | 4.337 GHz top of range, 58.94 ps PFD reset pulse | The top bands and the PFD's delays have too little margin for twice the kit's wire load (`doc/margins.md`). |
-| Loop gain at ff with R and C at +20 % | 18.67 % from typical, against 15 %, on the 9 kohm and 10 pF filter | Not mended and not run again on this release (`doc/crossings.md`). |
+| Loop gain at ff, 125 °C and 0.665 V | 22.79 % from typical, against 15 % | The pump unit's PTAT half is largest there while Kvco is high (`doc/crossings.md`). |

@@ -59,24 +59,28 @@ make drift CORNER=ss
 
 ## Results
 
+The V-to-I's fixed starving current copies a 0.4 mA reference whose current falls slightly with
+temperature, so the ring's band centres fall by about 8 % from -40 to 125 °C (band 7 at tt: 3.858, 3.679
+and 3.548 GHz at VMID at -40, 42.5 and 125 °C), against a rise of 20 % with the earlier VMID branch. The
+window reaches about 0.4 GHz either side of the centre, so a band picked at -40 °C for the top of its
+window loses the target first.
+
 | Corner | Span | Smallest case | Bench CPU time |
 |---|---|---|---|
-| tt | 55.4 °C | 3.0 GHz, band 4 picked at 125 °C, held from 69.6 °C up | 491 s |
-| ss | 66.2 °C | 3.0 GHz, band 8 picked at 125 °C, held from 58.8 °C up | 567 s |
+| tt | 98.58 °C | 4.0 GHz, band 7 picked at -40 °C, held to 58.6 °C | 446 s |
+| ss | 122.4 °C | 4.5 GHz, band 12 picked at -40 °C, held to 82.4 °C | 478 s |
+| ff | 115.0 °C | 4.5 GHz, band 5 picked at -40 °C, held to 75.0 °C | 490 s |
 
-The ring runs faster hot on the present cells, because the starving current follows absolute
-temperature: at tt, band 8 is 3.295 GHz at VMID at -40 °C, 3.595 GHz at 42.5 °C and 3.953 GHz at
-125 °C, a rise of 20 %, while the window reaches about 0.5 GHz either side of the centre. At ss, band 12
-rises from 3.118 to 3.892 GHz. A starving current flat in temperature is the intended fix.
-
-| Target | Calibrated at | Band, tt | Held, tt | Span, tt | Band, ss | Held, ss | Span, ss |
+| Target | Calibrated at | Band, tt | Span, tt | Band, ss | Span, ss | Band, ff | Span, ff |
 |---|---|---|---|---|---|---|---|
-| 3.0 GHz | -40 °C | 7 | -40.0 to 48.1 °C | 88.1 °C | 11 | -40.0 to 73.7 °C | 113.7 °C |
-| 4.0 GHz | -40 °C | 11 | -40.0 to 67.9 °C | 107.9 °C | 15 | -40.0 to 90.6 °C | 130.6 °C |
-| 4.5 GHz | -40 °C | 13 | -40.0 to 78.0 °C | 118.0 °C | 15 | -40.0 to 125.0 °C | 165.0 °C |
-| 3.0 GHz | 125 °C | 4 | 69.6 to 125.0 °C | 55.4 °C | 8 | 58.8 to 125.0 °C | 66.2 °C |
-| 4.0 GHz | 125 °C | 8 | 35.0 to 125.0 °C | 90.0 °C | 12 | 54.4 to 125.0 °C | 70.6 °C |
-| 4.5 GHz | 125 °C | 10 | 21.7 to 125.0 °C | 103.3 °C | 14 | 44.9 to 125.0 °C | 80.1 °C |
+| 3.0 GHz | -40 °C | 4 | 165.0 °C | 7 | 165.0 °C | 1 | 165.0 °C |
+| 4.0 GHz | -40 °C | 7 | 98.6 °C | 11 | 165.0 °C | 4 | 165.0 °C |
+| 4.5 GHz | -40 °C | 9 | 132.6 °C | 12 | 122.4 °C | 5 | 115.0 °C |
+| 3.0 GHz | 125 °C | 5 | 165.0 °C | 8 | 165.0 °C | 2 | 165.0 °C |
+| 4.0 GHz | 125 °C | 9 | 158.9 °C | 12 | 150.2 °C | 5 | 165.0 °C |
+| 4.5 GHz | 125 °C | 11 | 153.5 °C | 14 | 130.3 °C | 7 | 164.8 °C |
 
-At ss and -40 °C the top band, band 15, is centred at 3.810 GHz, so both 4.0 and 4.5 GHz take it, and its
-window reaches 4.513 GHz, just over 4.5 GHz.
+The runs are the drift bench at tt and ff on the tree of commit 9d19d05 and at ss on that of commit
+c73e94a, which changed no cell (schematic). The row is missed at every corner and stands in
+`signoff/pending`; the first figures, on the VMID branch, were 55.4 °C at tt and 66.2 °C at ss
+(`doc/attempts`).
