@@ -32,7 +32,7 @@ C {lab_pin.sym} -20 100 0 0 {name=l1 lab=IVTOI}
 C {lab_pin.sym} 20 130 0 1 {name=l2 lab=IVTOI}
 C {lab_pin.sym} 20 70 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=VDD}
-T {256 fins: diode for the bias's 0.8 mA flat current} 40 30 0 0 0.2 0.2 {}
+T {256 fins: diode for the bias's 0.75 mA flat current} 40 30 0 0 0.2 0.2 {}
 C {pfet.sym} 420 100 0 0 {name=M2 model=pmos_lvt nfin=500 l=40n}
 C {lab_pin.sym} 400 100 0 0 {name=l5 lab=IVTOI}
 C {lab_pin.sym} 440 130 0 1 {name=l6 lab=VBN}

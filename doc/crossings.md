@@ -3,9 +3,10 @@
 The three sign-off corners pair slow devices with a hot chip and a low supply (ss), fast devices with a
 cold chip and a high supply (ff), and move the resistors and capacitors with the process. The
 specification's ranges (supply 0.7 V ± 5 %, -40 to 125 °C, passives ± 20 %) also allow the crossings
-below. Hot is slow on this kit, but the beta multiplier's current goes as T/R, so a cold chip starves the
-ring and the pump, and R and C that move against the devices change the loop gain in ways that the
-corners never show. Each block's shortest bench is meant to run once at every crossing, outside CI.
+below. Hot is slow on this kit. The ring's starving current now comes from a flat reference that goes as
+1/R, while half the pump unit still comes from the beta multiplier, whose current goes as T/R, so R and C
+that move against the devices change the band steps and the loop gain in ways that the corners never
+show. Each block's shortest bench is meant to run once at every crossing, outside CI.
 
 | Crossing | Process | Temperature | Supply | rscale, cscale | `signoff sim` options |
 |---|---|---|---|---|---|
@@ -14,11 +15,9 @@ corners never show. Each block's shortest bench is meant to run once at every cr
 | C | ss | 125 °C | 0.665 V | 0.8 | `--corner ss --at rscale=0.8 --at cscale=0.8` |
 | D | ff | -40 °C | 0.735 V | 1.2 | `--corner ff --at rscale=1.2 --at cscale=1.2` |
 
-Crossing A now also has rows of its own, which `signoff run` judges in CI: the oscillator bench's range
-and overlap, and the model bench's cold start, relock, bandwidth and margin, at ss and -40 °C. Four of them
-fail and stand in `signoff/pending` with their figures (README, Results). The runs below were made before
-the model's relock rule, forced time points and the 8 kohm and 12 pF filter of this release, and the loop
-figures among them were not made again on that model.
+Crossing A also has rows of its own, which `signoff run` judges in CI: the oscillator bench's range
+and overlap, and the model bench's cold start, relock, bandwidth and margin, at ss and -40 °C. The block
+bench sections further down were made on earlier cells, before the flat reference, and were not made again.
 
 ## Running the crossings
 
@@ -32,6 +31,45 @@ Give every parameter its own `--at`. A comma inside one `--at` starts a sweep, s
 `--at rscale=0.8,cscale=0.8` runs rscale = 0.8 with the corner's cscale, and then a second run whose
 header reads `.param rscale=cscale=0.8`. Check the first lines of `header.spice` in each run folder
 (temperature, `vdd`, `rscale` and `cscale`) before you read its figures.
+
+## Oscillator, model and phases on the flat reference
+
+The ring-dependent benches were run again at every crossing on the tree of commit 9d19d05 (`make
+crossings CROSSING_BENCHES="oscillator model phases" CROSSING_CORES=6`, schematic, the model fitted to
+it). The model at A ran again on the tree of commit b5e7e96, whose DC sweep no longer has the shunt that
+stopped it there, and gave the figures below.
+
+| Oscillator (`oscillator`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Lowest frequency (`f_low_ghz`) | at most 3.0 GHz | 1.03 GHz | 1.90 GHz | 1.65 GHz | 1.20 GHz |
+| Highest frequency (`f_high_ghz`) | at least 4.5 GHz | 5.86 GHz | 6.77 GHz | 6.26 GHz | 6.01 GHz |
+| Smallest band overlap (`overlap_min_pct`) | at least 30 % | 45.95 % | 53.53 % | 14.14 % (missed) | 60.20 % |
+| Supply pushing at 4.0 GHz (`pushing_mhz_per_mv`) | at most 1.0 MHz/mV | +2.14 | +1.40 | +2.27 | +1.53 |
+| Start-up from a VDD ramp (`startup_ns`) | none | 4.66 ns | 2.16 ns | 2.16 ns | 2.76 ns |
+
+| Model (`model`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Smallest bandwidth (`bw_min_mhz`) | at least 6 MHz | 6.70 MHz | 12.77 MHz | 7.84 MHz | 8.36 MHz |
+| Largest bandwidth (`bw_max_mhz`) | at most 15 MHz | 10.16 MHz | 13.83 MHz | 9.83 MHz | 12.85 MHz |
+| Smallest phase margin (`pm_min_deg`) | at least 50° | 59.3° | 56.9° | 53.2° | 57.1° |
+| Loop gain apart from typical (`loop_gain_spread_pct`) | at most 15 % | 15.51 % | 22.79 % | 19.01 % | 7.28 % |
+| Cold start (`cold_start_us`) | at most 3 µs | 1.666 µs | 1.538 µs | 1.538 µs | 1.666 µs |
+| Relock (`relock_ns`) | at most 500 ns | 466.0 ns | 193.3 ns | 239.1 ns | 358.1 ns |
+
+| Phases (`phases`) | Limit | A | B | C | D |
+|---|---|---|---|---|---|
+| Adjacent spacing at 3 sigma (`spacing_3sigma_ps`) | at most 3 ps | 2.18 ps | not run | 1.47 ps | not run |
+
+The phases bench at B was stopped after 29 of its 40 seeds, and at D it was not started, to leave the
+machine to CI, so neither has a figure on these cells.
+
+Every row held at A in CI is met there: the ring starts, band 15 reaches 5.86 GHz, and N = 18 locks. The
+flat reference follows 1/R, so at C, where R and C are 20 % low on slow devices, the starving current and
+so the band steps grow while the tuning range does not, and the smallest overlap falls to 14.14 %
+(case.crossing_overlap). Half the pump unit still follows T/R, so the loop gain is 22.79 % from typical at
+B, 19.01 % at C and 15.51 % at A, against the 15 % that the project row asks at the corners
+(case.crossing_loop_gain). The loop gain row is judged at tt, ss and ff only. Supply pushing misses at
+every crossing, as at the corners.
 
 ## Oscillator and model on the 1440-fin cells
 
@@ -165,7 +203,9 @@ moves the V-to-I's fixed starving current, which this bench does not measure.
 ## HOLD restart
 
 The `hold_restart` bench judges a restart by what the band search reads rather than by the filter's
-voltage. It runs at every corner in CI, under the project row `hold_restart`. Each of its decks holds
+voltage. CI runs it at ss under the project row `hold_restart`, and `make hold-restart` runs it at tt,
+ss and ff. The figures below come from the cells before the flat reference (signoff sim on commit
+2c29956). Each of its decks holds
 bias, tri-stated pump (code 12), filter and the ring with its V-to-I, taps and loaded phases, in band 8.
 The filter's C1, VCTRL and VTUNE start at 0 V in one deck and at VDD in the other, held there only while
 ngspice finds the operating point, and HOLD rises through an inverter 4 ns into the run.

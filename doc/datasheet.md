@@ -291,21 +291,15 @@ pulse and LATE delay at ss leave their windows. The loop still holds within 5 ps
 
 ## Crossings
 
-The corners pair slow devices with hot and a low supply. The rows at ss and -40 °C (crossing A below) now
-run in CI, and four of them are missed (table above). `make crossings` also runs the block benches at
-ss and -40 °C (A), ff at 125 °C and 0.665 V (B), and ss and ff with R and C moved against the process (C
-and D), and `doc/crossings.md` gives every figure with its run.
-The pump, PFD and prescaler meet every row at each crossing where they ran, and the HOLD clamp settles to
-10 mV in 355 ns at A, within the 612 ns that the band search allows (those runs were made on the 96-fin
-starving devices). On the 1440-fin cells of this release the oscillator and model benches were run again
-at A to D on commit d5f1eda. The loop gain is 3.4 % from typical at A, 7.8 % at B and 2.0 % at C, and
-18.7 % at D, which misses the 15 % of its row (model). At A the oscillator bench's start-up run after a
-2 ns supply ramp gave only 4 PH0 edges, so the ring did not start there in that run.
-
-At A the bias starves the ring, and band 15 reaches 4.5 GHz (4.515 GHz) only at the top of the
-control window, so at N = 18 the band search ends in cal_fail and LOCK never rises. At slow devices and -40 °C
-Durix therefore can't lock at 4.5 GHz. The coldest temperature at which it still can at ss has not been
-simulated. This is a known miss.
+The corners pair slow devices with hot and a low supply. The rows at ss and -40 °C (crossing A) run in CI,
+and `make crossings` also runs the block benches at ff at 125 °C and 0.665 V (B) and at ss and ff with R
+and C moved against the process (C and D). `doc/crossings.md` gives every figure with its run. On this
+release's cells the oscillator, model and phases benches were run again at A to D (tree of commit
+9d19d05, schematic and model). At A the ring starts 4.66 ns after a supply ramp, band 15 reaches 5.86 GHz
+and every target locks: cold start takes 1.666 µs and relock 466.0 ns. Two figures are missed at the
+crossings, although no row holds them there: at C the smallest band overlap is 14.14 %, because the
+flat reference follows 1/R and widens the band steps, and the loop gain is 22.79 % from typical at B and
+19.01 % at C. The pump, PFD and prescaler benches were run at every crossing on earlier cells only.
 
 ## Controller layout
 

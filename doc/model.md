@@ -39,8 +39,8 @@ locks in such a band.
 
 The clamp is modelled as drawn. While HOLD is high, VCTRL and the top of C1 each connect through their own
 transmission gate to the node of the clamp's divider, and that node has the divider's source resistance to
-its open-circuit voltage. With HOLD low the divider is off, so the model leaves its node floating between
-the open gates, and only the gate leakage, fitted as before, reaches the filter.
+its open-circuit voltage. The divider is always on, and with HOLD low only the gate leakage, fitted as
+before, reaches the filter.
 
 The pump's DC sweep holds one `loop_filter` with HOLD high and VCTRL driven over the window, and reads the
 current into VCTRL and the voltages of the filter's inner nodes `vhold` and `c1top`. C1 and VTUNE carry no
@@ -50,21 +50,18 @@ the point of least current. A second filter, with HOLD low and VTUNE driven, giv
 
 | Figure | tt | ss, -40 °C |
 |---|---|---|
-| VCTRL gate (16 fins) | 840.8 Ω | 1299.8 Ω |
-| C1 gate (48 fins) | 320.0 Ω | 642.4 Ω |
-| Divider source resistance | 547.7 Ω | 653.6 Ω |
-| Divider voltage, from VDD/2 | +5.85 mV | +5.08 mV |
-| Resistance from VCTRL to the divider's voltage | 1.311 kΩ | 1.807 kΩ |
-| Gate leakage into the filter, HOLD low | +0.112 nA | -0.073 nA |
+| VCTRL gate (16 fins) | 851.1 Ω | 1324.1 Ω |
+| C1 gate (48 fins) | 322.2 Ω | 668.7 Ω |
+| Divider source resistance | 500.0 Ω | 600.0 Ω |
+| Divider voltage, from VDD/2 | 0.00 mV | 0.00 mV |
+| Resistance from VCTRL to the divider's voltage | 1.272 kΩ | 1.773 kΩ |
+| Gate leakage into the filter, HOLD low | -0.124 nA | -0.073 nA |
 
 These values are the fit to the schematic that `signoff sim signoff/durix.toml model --corner tt --at
-temp=25` and `--corner ss --at temp=-40` printed on the tree of commit 0257c05. At ss and -40 °C the cold
-start, the bandwidths and the margin were those of the results below, and the relocks at N = 12 and 16 were
-424.5 and 368.5 ns. The tt run gave a cold start of 1.666 µs at N = 12, against 1.538 µs in the CI run of
-commit 6235455, whose filter clamped VTUNE to VMID. The band search ended at the same time in both, but the
-divider's offset starts the loop 5.85 mV further from its lock point, and LOCK rose one count window (128
-ns) later. The relock was 302.2 ns, and the linear loop's figures did not change. The standby results below
-were taken with the earlier clamp, whose gate leakage was -0.030 nA at tt.
+temp=25` printed on the tree of commit c4755a5 and `--corner ss --at temp=-40` on that of commit b5e7e96.
+A first clamp switched its divider off while HOLD was low, which left the divider's node floating and let
+the switches leak 28.8 nA into the filter at ss (`doc/failures/pfd_filter.md`). The standby results below
+were taken with the clamp of VTUNE to VMID, whose gate leakage was -0.030 nA at tt.
 
 ## Linear loop
 

@@ -60,7 +60,7 @@ temperature at ss gave 754 µA into VBN at -40 °C and 1140 µA at 125 °C in ba
 cells of commit 08156c3). The same runs with the fixed branch replaced by an ideal current showed that
 the ring itself, at a fixed current, moves by only 6 % (band 15) to 18 % (band 0) over the range.
 
-The fixed branch now copies IVTOI, about 0.8 mA from a Vgs-over-R reference in the bias (M11 to M15,
+The fixed branch now copies IVTOI, about 0.75 mA at tt from a Vgs-over-R reference in the bias (M11 to M15,
 R4) whose current falls slightly with temperature, with 16 fins of the core's PTAT current added to start
 it. The ring's band centres then move by a few percent over the range instead of 22 % (doc/drift.md gives
 the runs), and the fixed branch no longer follows VDD/2, which also cut supply pushing
@@ -104,6 +104,6 @@ microamperes carry a relative current noise near the root of 2q/I, and the mirro
 the ring. A 10 pF filter (1 MHz) cut the noise at the V-to-I's output about fourfold between 2.5 and 10 MHz
 (scratch .noise of the bias and V-to-I), but it settled only 0.77 µs after a supply ramp, which needed a
 1 µs bias wait and broke every bench that starts its ring from a ramp. The reference now runs at 0.4 mA
-with 2048-fin devices and gives IVTOI 0.8 mA directly, so the V-to-I copies it about twice with no filter,
+with 2048-fin devices and gives IVTOI 0.75 mA directly, so the V-to-I copies it about twice with no filter,
 and the start kick is kept at 16 fins, since the core's 4-fin devices were then the largest noise. The
 same scratch .noise gave 3.4 nV/sqrt(Hz) at VBN from 2.5 to 10 MHz, against 16.6 and 9.0 nV/sqrt(Hz) before.
