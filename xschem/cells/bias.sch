@@ -26,7 +26,7 @@ T {4 fins at 2 uA: weak inversion, 0.5 uA a fin} 440 -60 0 0 0.2 0.2 {}
 C {res.sym} 800 0 0 0 {name=R1 value="\{26.2k*rscale\}" m=1 footprint=1206 device=resistor}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=rs}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=VSS}
-T {26.2k: IPUMP = 1.5 uA at tt} 840 -60 0 0 0.2 0.2 {}
+T {26.2k: 0.5 uA a fin of the core mirrors at tt} 840 -60 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 0 0 0 {name=M6 model=nmos_lvt nfin=8 l=100n}
 C {lab_pin.sym} 1180 0 0 0 {name=l11 lab=vbn}
 C {lab_pin.sym} 1220 -30 0 1 {name=l12 lab=start}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 380 900 0 0 {name=l53 lab=cdrain}
 C {lab_pin.sym} 420 870 0 1 {name=l54 lab=cpmos}
 C {lab_pin.sym} 420 900 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 420 930 0 1 {name=l56 lab=ctat}
-T {SLVT, 32 fins: follower that keeps M14 out of triode at ss and -40 C} 440 840 0 0 0.2 0.2 {}
+T {SLVT, 2048 fins: follower that keeps M14 out of triode at ss and -40 C} 440 840 0 0 0.2 0.2 {}
 C {res.sym} 800 900 0 0 {name=R4 value="\{625*rscale\}" m=1}
 C {lab_pin.sym} 800 870 0 1 {name=l57 lab=ctat}
 C {lab_pin.sym} 800 930 0 1 {name=l58 lab=VSS}
