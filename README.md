@@ -22,8 +22,8 @@ wake from the reference clock.
 
 The table gives every row of the specification and the project's own rows, at tt (0.70 V, 25 °C), ss
 (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), and the rows held at ss with
-the chip at -40 °C. Every figure is the one that the run of `.ci/run` on a clean clone of commit 6235455
-printed (2026-12-22, on a machine of 8 cores). The analog blocks are schematics, since nothing analog is drawn
+the chip at -40 °C. Every figure is the one that the run of `.ci/run` on a clean clone of commit f34ee04
+printed (2026-12-23, on a machine of 8 cores). The analog blocks are schematics, since nothing analog is drawn
 on the kit, and the source column says whether a figure comes from the schematic, from the behavioural
 model fitted to it at the same corner, or from the controller's routed layout. Jitter figures are
 estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker coefficients
@@ -31,9 +31,9 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| Output range, lowest frequency | at most 3.0 GHz | 1.21 GHz | 0.92 GHz | 1.80 GHz | `oscillator`, schematic |
-| Output range, highest frequency | at least 4.5 GHz | 5.80 GHz | 5.08 GHz | 6.90 GHz | `oscillator`, schematic |
-| Smallest overlap of adjacent bands | at least 30 % | 62.66 % | 45.02 % | 68.22 % | `oscillator`, schematic |
+| Output range, lowest frequency | at most 3.0 GHz | 1.41 GHz | 0.97 GHz | 2.14 GHz | `oscillator`, schematic |
+| Output range, highest frequency | at least 4.5 GHz | 6.36 GHz | 5.24 GHz | 7.66 GHz | `oscillator`, schematic |
+| Smallest overlap of adjacent bands | at least 30 % | 50.39 % | 38.27 % | 57.53 % | `oscillator`, schematic |
 | Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic, every period |
 | Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | `prescaler`, schematic, every period |
 | Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic, every period |
@@ -42,35 +42,35 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 | Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | `prescaler`, schematic |
 | Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | `divider`, schematic |
 | Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | `divider`, schematic |
-| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 4.37 ps | – | – | `loop`, schematic |
-| Same, doubled wire load | at most 5 ps | 2.51 ps | – | – | `loop`, schematic |
-| Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.25 mW | – | – | `loop`, schematic |
-| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.18 ps | 2.38 ps | 0.275 ps | `cycles`, model |
+| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | no figure: the bench refused a start 25.8 ps off, under its 30 ps floor | – | – | `loop`, schematic |
+| Same, doubled wire load | at most 5 ps | no figure: started 24.9 ps off | – | – | `loop`, schematic |
+| Power at 4.0 GHz, all phases loaded | at most 13 mW | no figure: same run | – | – | `loop`, schematic |
+| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.18 ps | 2.12 ps | 0.473 ps | `cycles`, model |
 | Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | `cycles`, schematic |
-| Reference spur at 4.0 GHz | at most -35 dBc | -53.82 dBc | -52.04 dBc | -55.66 dBc | `cycles`, schematic |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 8.28 % | 13.42 % | 8.26 % | `cycles`, model and schematic |
-| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.538 µs | 1.538 µs | 1.538 µs | `model`, model |
-| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 303.9 ns | 419.7 ns | 209.3 ns | `model`, model |
-| Relock (stretch) | at most 250 ns | 303.9 ns | 419.7 ns | 209.3 ns | `model`, model |
-| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 8.66 MHz | 9.18 MHz | 9.86 MHz | `model`, model |
-| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 12.91 MHz | 13.46 MHz | 11.38 MHz | `model`, model |
-| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.57° | 56.57° | 55.61° | `model`, model |
-| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 4.80 % | 13.58 % | `model`, model |
+| Reference spur at 4.0 GHz | at most -35 dBc | -64.90 dBc | -61.59 dBc | -70.29 dBc | `cycles`, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 1.05 % | 7.29 % | 3.06 % | `cycles`, model and schematic |
+| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.666 µs | 1.666 µs | 1.538 µs | `model`, model |
+| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 302.5 ns | 425.9 ns | 193.2 ns | `model`, model |
+| Relock (stretch) | at most 250 ns | 302.5 ns | 425.9 ns | 193.2 ns | `model`, model |
+| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 8.91 MHz | 8.62 MHz | 11.65 MHz | `model`, model |
+| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 11.91 MHz | 12.65 MHz | 13.26 MHz | `model`, model |
+| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.94° | 57.32° | 56.62° | `model`, model |
+| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 7.82 % | 8.08 % | `model`, model |
 | Loop gain apart from its typical constant at tt (project row) | at most 1 % | 0.00 % | – | – | `model`, model |
-| Highest frequency, ss at -40 °C | at least 4.5 GHz | – | no figure, missed (ring stops at start-up) | – | `oscillator`, schematic |
-| Smallest band overlap, ss at -40 °C | at least 30 % | – | no figure, missed (ring stops at start-up) | – | `oscillator`, schematic |
-| Cold start, ss at -40 °C | at most 3 µs | – | ≥ 3.212 µs, missed (N = 18 never locks) | – | `model`, model |
-| Relock, ss at -40 °C | at most 500 ns | – | ≥ 600 ns, missed (N = 18 never locks) | – | `model`, model |
-| Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 9.17 MHz | – | `model`, model |
-| Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 13.10 MHz | – | `model`, model |
-| Phase margin, smallest, ss at -40 °C | at least 50° | – | 56.91° | – | `model`, model |
-| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.37 ps | – | `noise`, schematic, estimate |
-| Same (stretch) | at most 4 ps | – | 4.37 ps | – | `noise`, schematic, estimate |
-| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.21 ps | – | `noise`, schematic, estimate |
-| Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 2.16 ps | 1.81 ps | 2.73 ps | `phases`, schematic, 40 seeds |
-| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.747 % | 2.39 % | 1.30 % | `pump`, schematic |
-| Pump up and down apart, worst over codes (project row) | at most 5 % | 0.167 % | 0.431 % | 0.228 % | `pump`, schematic |
-| Pump leakage onto VCTRL, EN low (project row) | at most 1 nA | 0.0302 nA | 0.0336 nA | 0.0465 nA | `pump`, schematic |
+| Highest frequency, ss at -40 °C | at least 4.5 GHz | – | 5.857 GHz | – | `oscillator`, schematic |
+| Smallest band overlap, ss at -40 °C | at least 30 % | – | 45.95 % | – | `oscillator`, schematic |
+| Cold start, ss at -40 °C | at most 3 µs | – | 1.666 µs | – | `model`, model |
+| Relock, ss at -40 °C | at most 500 ns | – | 466 ns | – | `model`, model |
+| Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 6.70 MHz | – | `model`, model |
+| Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 10.16 MHz | – | `model`, model |
+| Phase margin, smallest, ss at -40 °C | at least 50° | – | 59.33° | – | `model`, model |
+| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.56 ps | – | `noise`, schematic, estimate |
+| Same (stretch) | at most 4 ps | – | 4.56 ps | – | `noise`, schematic, estimate |
+| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.22 ps | – | `noise`, schematic, estimate |
+| Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 1.80 ps | 1.66 ps | 2.11 ps | `phases`, schematic, 40 seeds |
+| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.213 % | 2.29 % | 0.29 % | `pump`, schematic |
+| Pump up and down apart, worst over codes (project row) | at most 5 % | 0.148 % | 0.437 % | 0.209 % | `pump`, schematic |
+| Pump leakage onto VCTRL, EN low (project row) | at most 1 nA | 0.0301 nA | 0.0353 nA | 0.0466 nA | `pump`, schematic |
 | PFD pulses while RST is high (project row) | 0 | 0 | 0 | 0 | `pfd`, schematic |
 | PFD reset pulse (project row) | at most 50 ps | 36.71 ps | 49.16 ps | 29.32 ps | `pfd`, schematic |
 | LATE wrong at ±100 and ±400 ps (project row) | 0 | 0 | 0 | 0 | `pfd`, schematic |
@@ -80,6 +80,10 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 | Controller setup slack, slow and fast, 5 % derate | at least 0 ns | 0.0377 ns | – | – | `flow`, routed layout |
 | Controller hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0252 ns | – | – | `flow`, routed layout |
 | Routing DRC markers, antenna nets, unrouted and open nets | 0 | 0 | – | – | `flow`, routed layout |
+| Bias, VMID and starving current ready after a supply ramp (project row) | at most 256 ns | 40.4 ns | 59.5 ns | 24.9 ns | `bias_startup`, schematic |
+| Band search counts after a restart from a rail, N = 12 (project row) | at most 1 count | – | 0.153 counts | – | `hold_restart`, schematic |
+| Temperature span that a calibrated band holds (project row) | at least 165 °C | 98.58 °C, missed | 122.4 °C, missed | 115.0 °C, missed | `drift`, schematic |
+| Supply pushing at 4.0 GHz, VTUNE - VMID held (project row) | at most 1.0 MHz/mV | +1.31 MHz/mV, missed | +1.36 MHz/mV, missed | +1.70 MHz/mV, missed | `oscillator`, schematic |
 
 The ring, bias, V-to-I and every other analog block run as transistors in the loop bench. It measures the
 band and VTUNE for 4.0 GHz at the corner, ramps the supply from 0 V, times the first FB period after the
@@ -111,11 +115,13 @@ prescaler's MUX select inverted (aimed at `prescaler_div3`), the band search kee
 in release runs only (`release = true`), because its three model runs would lengthen CI's fault phase,
 which the other four fill. It has not been run on the model of this release.
 
-Every row at tt, ss and ff is met. Four rows at ss and -40 °C are missed and stand in `signoff/pending`
-with their figures, so `signoff run` ends in `SIGNOFF OPEN`, which is not a sign-off. At that point the
-ring stops after four edges in the oscillator bench's start-up run, so the bench prints no range or
-overlap, and band 15 reaches 4.5 GHz only at the top of its window, so N = 18 ends its band search in
-cal_fail. The stretch goals for relock (250 ns) and jitter (4 ps) are missed.
+This release draws the ring's starving current from a flat reference, so every row at ss and -40 °C is
+met: the ring starts there, band 15 reaches 5.86 GHz and N = 18 locks. The transistor loop bench gave no
+figure in the CI run of commit f34ee04, because its loop started 25.8 ps off in phase (24.9 ps with
+doubled wire load), under the bench's own 30 ps floor, so lock_typical, lock_wire2x and power stand in
+`signoff/pending` with what that run showed. The project rows for the temperature span of a calibrated
+band and for supply pushing are missed after three recorded attempts and stand there too. The stretch
+goals for relock (250 ns) and jitter (4 ps) are missed.
 
 The margins with doubled wire loads are in `doc/margins.md` and the crossings of the corners in
 `doc/crossings.md`. Their misses stand in `signoff/pending` as open cases, with the findings of the

@@ -140,7 +140,9 @@ cold-start path instead.
 ## Performance
 
 Every figure below is the one that the run of `.ci/run` on a clean clone of commit 6235455 printed
-(2026-12-22, on a machine of 8 cores). The figures are at tt (0.70 V, 25 °C), ss
+(2026-12-22, on a machine of 8 cores), on the cells before the flat reference. The README's results table
+gives this release's figures, from the CI run of commit f34ee04, and the sections after this table use
+that run. The figures are at tt (0.70 V, 25 °C), ss
 (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), and at ss with the chip at
 -40 °C where the row says so. The margin is the distance to
 the limit at the worst corner. The analog blocks are schematics with the kit's wire load on every local
@@ -203,25 +205,25 @@ sensitivities, with BSIM-CMG's default flicker coefficients because the kit's mo
 ## Jitter by source
 
 The noise bench estimates the integrated jitter at ss and 4.0 GHz, from 10 kHz to 125 MHz, by shaping
-each block's noise with the fitted closed loop (12.2 MHz bandwidth and 57.7° margin at N = 16 there).
+each block's noise with the fitted closed loop (11.5 MHz bandwidth and 58.3° margin at N = 16 there).
 These are estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker
-coefficients, from the noise bench in the CI run of commit 6235455.
+coefficients, from the noise bench in the CI run of commit f34ee04.
 
 | Source | Jitter at ss | Budget |
 |---|---|---|
-| Ring (stages, band banks, V-to-I) | 3.03 ps | 3.5 ps |
-| Bias (2.65 ps through the V-to-I, 0.49 ps through the pump) | 2.70 ps | 1.5 ps with the pump |
-| Charge pump | 1.28 ps | (with the bias) |
-| Filter resistors R1 and R3 | 0.95 ps | 1.2 ps |
-| Reference buffer | 0.04 ps | 1.5 ps with the PFD |
+| Ring (stages, band banks, V-to-I) | 3.00 ps | 3.5 ps |
+| Bias (3.03 ps through the V-to-I, 0.38 ps through the pump) | 3.06 ps | 1.5 ps with the pump |
+| Charge pump | 1.24 ps | (with the bias) |
+| Filter resistors R1 and R3 | 0.91 ps | 1.2 ps |
+| Reference buffer | 0.03 ps | 1.5 ps with the PFD |
 | PFD | 0.27 ps | (with the reference buffer) |
 | Divider | 0.12 ps | 1.0 ps |
-| Total | 4.37 ps | 5 ps (stretch 4 ps) |
+| Total | 4.56 ps | 5 ps (stretch 4 ps) |
 
-The bias and the pump together exceed their share of the budget, mostly through the V-to-I's 8640-fin
-starving references, which sit near weak inversion, and the VMID divider's resistors. The total meets the
-limit but not the stretch goal. The phase buffers, the tap buffers and the reference source's own noise
-are not included, and the bias's two paths are summed as if they were uncorrelated.
+The bias and the pump together exceed their share of the budget, mostly through the flat reference that
+sets the ring's fixed starving current, whose devices sit near weak inversion. The total meets the limit
+but not the stretch goal. The phase buffers, the tap buffers and the reference source's own noise are not
+included, and the bias's two paths are summed as if they were uncorrelated.
 
 ![Phase noise by source](plots/phase_noise_ss.png)
 
@@ -234,13 +236,13 @@ are not included, and the bias's two paths are summed as if they were uncorrelat
 The tuning curves are the oscillator bench at tt and the lock transient the loop bench at tt, both from
 the run above. The V-to-I's tuning current is the same in bands 6 to 15, so Kvco follows the output
 frequency and the loop gain holds over corners. With the pump code equal to N, the bandwidth then grows
-from N = 12 to N = 18 (8.7 to 13.0 MHz at tt), with the PFD's sampling delay counted.
+from N = 12 to N = 18 (8.9 to 11.9 MHz at tt), with the PFD's sampling delay counted.
 
 ## Standby
 
 In standby the filter keeps its charge, and only the pump's and the HOLD gate's leakage move it. The
 controller does not refresh the filter, so relock holds only up to a certain standby. After the model
-bench's 10 µs of standby the worst relock was 303.9 ns at tt, 419.7 ns at ss and 209.3 ns at ff (CI run
+bench's 10 µs of standby the worst relock was 302.5 ns at tt, 425.9 ns at ss and 193.2 ns at ff (CI run
 above, model). The table gives the longest standby after which the model relocked within each limit at
 N = 12, from the leakage that the model fitted at each corner (`standby` bench, model). It comes from runs
 of an earlier release, before the 8 kohm and 12 pF filter, the absolute relock rule and the model's
@@ -318,8 +320,8 @@ These come from the flow's own reports of the run in `doc/flow.md`.
 
 | Row | Figure | Reason |
 |---|---|---|
-| Jitter (stretch) | 4.37 ps at ss, against 4 ps | The bias's share grew with the 8640-fin starving references that the phase spacing needs. |
-| Relock (stretch) | 305 ns at tt, 424 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period, and relock is timed to the last time the absolute phase error exceeds 5 ps. |
+| Jitter (stretch) | 4.56 ps at ss, against 4 ps | The flat reference that sets the ring's fixed starving current carries 3.06 ps. |
+| Relock (stretch) | 302.5 ns at tt, 425.9 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period, and relock is timed to the last time the absolute phase error exceeds 5 ps. |
 | Temperature span of a calibrated band | 98.58 °C at tt, 122.4 °C at ss and 115.0 °C at ff, against 165 °C | The flat reference falls about 8 % in frequency from -40 to 125 °C once the noisy PTAT share was cut (`doc/attempts/temperature_span_3.md`). |
 | Supply pushing at 4.0 GHz | +1.31 to +1.70 MHz/mV at tt, ss and ff, +2.14 MHz/mV at ss and -40 °C, against 1.0 | The reference and the drains of its output devices follow the supply (`doc/attempts/supply_pushing_3.md`). |
 | Band overlap at ss with R and C at -20 % | 14.14 %, against 30 % | The flat reference's current follows 1/R and widens the band steps, while the tuning range does not grow with it (`doc/crossings.md`). |
