@@ -105,8 +105,10 @@ PFD's sampling delay of half a reference period.
 
 ![Controller layout](doc/plots/controller_layout.png)
 
-The lock transient is the loop bench at tt, the tuning curves the oscillator bench at tt and the phase
-noise the noise bench at ss, each from the run named above. The controller's layout is the flow bench's
+The lock transient is the loop bench at tt in the CI run of commit 6235455, on the cells before the flat
+reference, since the run named above gave no loop figure. The tuning curves are the oscillator bench at tt
+(signoff sim on the tree of commit 9d19d05) and the phase noise the noise bench at ss of the run named
+above. The controller's layout is the flow bench's
 routed GDS (`doc/flow.md`). Five faults are planted, each a patch that signoff applies to a copy: the
 prescaler's MUX select inverted (aimed at `prescaler_div3`), the band search keeping the band farther from
 32 counts (aimed at `logic_bench`), the pump's bit-4 legs drawn at twice their size (aimed at
@@ -127,15 +129,13 @@ The margins with doubled wire loads are in `doc/margins.md` and the crossings of
 `doc/crossings.md`. Their misses stand in `signoff/pending` as open cases, with the findings of the
 design review that are not mended yet.
 
-`.ci/run` was run whole on a clean clone of commit 6235455, with an empty HOME, alone on a machine of 8
-cores, from 21:40:47 to 22:39:45 on 2026-12-22, 59 minutes, with 355 CPU-minutes in all. Its spec phase
-took 2900 s, most of it the two transistor loops (2842 and 2826 s of ngspice CPU), and its fault phase,
-which caught all four planted faults, 598 s. Its last line was `SIGNOFF OPEN durix (not signed off): 2
-passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with the four rows at
-ss and -40 °C as the only failures, each on the open list. That misses the 45 minutes and 240 CPU-minutes
-aimed at; `doc/failures/ci_time.md` gives every bench's CPU time, the machine's speed against the run
-before and what holds the time, and `case.bench_time` stays open. No `--release` run has been made on this
-release.
+`.ci/run` was run whole on a clean clone of commit f34ee04, with an empty HOME, on a machine of 8 cores
+from 05:38 on 2026-12-23, with scratch and crossing runs beside it for its first 55 minutes. Its spec
+phase took 3882 s and about 434 CPU-minutes, the longest bench the loop at tt (3171 s), and passed 44 of
+its 49 items. The five failures are the three loop rows whose bench refused its start and the
+temperature-span and supply-pushing rows, all now in `signoff/pending`; the loop rows were added there
+after that run, so it ended in SIGNOFF FAIL (exit 2). Its fault phase caught all four planted faults in 551 s, and the whole run took 83 minutes 49 s and 461 CPU-minutes. `doc/failures/ci_time.md` gives the earlier
+runs' benches, and `case.bench_time` stays open. No `--release` run has been made on this release.
 
 ## Running it
 

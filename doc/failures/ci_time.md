@@ -290,3 +290,13 @@ their margin:
   was not run apart.
 
 All other figures of the rows moved by less than a tenth of their margin.
+
+## The run of commit f34ee04
+
+The CI run of commit f34ee04 on a clean clone, with an empty HOME, took 83 minutes 49 s (05:38:20 to
+07:02:09 on 2026-12-23) and 452.5 CPU-minutes of user and 8.2 of system time. Scratch and crossing runs
+shared the machine for its first 55 minutes, so these times are not clean. Its spec phase took 3882 s
+and its fault phase 551 s. The benches that the flat reference brought add about 83 CPU-minutes: drift
+447, 507 and 500 s, hold_restart at ss 3489 s and bias_startup 8 to 10 s a corner. The loop at tt stays the
+longest bench (3171 s, 3059 s with doubled wire load). The run ended in SIGNOFF FAIL, because the loop
+bench refused both transistor runs for a start under its 30 ps floor (`signoff/pending`).
