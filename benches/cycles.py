@@ -144,8 +144,7 @@ def behavioural(fit, band, start, lead_ps, jump, stop, step=model.MODEL_STEP, pr
 
         # Reference from the second FB edge
         *loop.reference_start(vdd, lead_ps, jump, fb="fb_a", release="div_rst_a", enable="pump_en_a", timed=False),
-        ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in (start | tuning.bias_state("xdut.")).items())
-        + f" v(xdut.xlf.vhold)={vdd / 2:.6f} v(ramp)=0 v(span)=0",
+        ".ic " + loop.preset_nodes(start, vdd) + " v(ramp)=0 v(span)=0",
         f".tran {print_step or step:.3e} {stop:.6e} 0 {step:.3e}",
         ".end",
         "",

@@ -99,12 +99,19 @@ def dut(codes):
     ]
 
 
+def preset_nodes(start, vdd):
+    """.ic text for durix_pll under a supply ramp: start's nodes, the bias's reference and the clamp's divider."""
+    nodes = start | tuning.bias_state("xdut.") | {"xdut.xlf.vhold": vdd / 2}
+    return " ".join(f"v({node})={volts:.6f}" for node, volts in nodes.items())
+
+
 def bench(vdd, band, vtune, stop, step, lead_ps=START_PS, jump=None, start=None, timed=True):
     """The testbench around durix_pll: static codes through 1 kohm, 6 fF on every phase.
 
     VDD ramps from 0 V, because the TSPC divider has no operating point of its own, and the filter, VMID, the
     clamp's divider and the bias's reference start at their preset voltages. At the operating point, with
-    VDD at 0 V, the open clamp's PMOS gates conduct, so C1's top and the clamp's divider are held as well. start, as {node: volts}, replaces the filter's preset.
+    VDD at 0 V, the open clamp's PMOS gates conduct, so C1's top and the clamp's divider are held as well.
+    start, as {node: volts}, replaces the filter's preset.
     """
     start = start or {"xdut.vctrl": vtune, "xdut.xlf.c1top": vtune}
     codes = {f"p{i}": bit for i, bit in enumerate(bits(P, 3))}
@@ -122,8 +129,7 @@ def bench(vdd, band, vtune, stop, step, lead_ps=START_PS, jump=None, start=None,
     ]
     lines += dut(codes)
     lines += [
-        ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in (start | tuning.bias_state("xdut.")).items())
-        + f" v(xdut.vmid)={vdd / 2:.6f} v(xdut.xlf.vhold)={vdd / 2:.6f} v(ramp)=0 v(span)=0",
+        ".ic " + preset_nodes(start, vdd) + f" v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0 v(span)=0",
         ".save v(xdut.ref) v(fb) v(late) v(xdut.vtune) v(ph0) v(pump_en) i(vsup)",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
     ]
