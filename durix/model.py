@@ -152,20 +152,9 @@ def remeasure_short(found, step, stem, periods=LONG_PERIODS, temp=None):
     short to the next count of periods, and the last pass must measure them all. temp is the runs'
     temperature in C, where it is not the corner's.
     """
-    table = dict(found)
-    for attempt, count in enumerate(periods):
-        short = [point for point, hertz in table.items() if hertz is None]
-        if not short:
-            break
-        names = ", ".join(f"band {band} at VMID{offset:+.3f} V" for band, offset in short)
-        print(f"  too few edges at {names}, measuring again over {count} periods", flush=True)
-        table |= tuning.curves(short, step, f"{stem}_long{attempt}", periods=count, short_ok=True, temp=temp)
-    short = [point for point, hertz in table.items() if hertz is None]
-    if short:
-        band, offset = short[0]
-        raise sim.SimulationError(f"{stem}: band {band} at VMID{offset:+.3f} V gave too few edges over "
-                                  f"{periods[-1] if periods else tuning.PERIODS} periods")
-    return table
+    return tuning.lengthen(found, lambda short, name, count: tuning.curves(short, step, name, periods=count,
+                                                                            short_ok=True, temp=temp),
+                           stem, periods, periods[-1] if periods else tuning.PERIODS)
 
 
 def _dc_blocks(vdd, fit_codes):

@@ -54,7 +54,8 @@ def speed(temp=None):
     rscale = float(sim.environment("SIGNOFF_RSCALE"))
     cscale = float(sim.environment("SIGNOFF_CSCALE"))
 
-    # The bias current goes as absolute temperature, so a colder chip starves the ring
+    # Scale down for a chip colder than the anchor: the starving current once followed absolute
+    # temperature, and a guess that is too slow only lengthens the windows
     thermal = min(1.0, (temp + 273.15) / (anchor_temp + 273.15))
 
     # Hot is slow for the unstarved devices, which the cold anchors leave out
@@ -169,20 +170,28 @@ def curves(points, step=STEP, stem="tuning", periods=PERIODS, short_ok=False, te
     table = windows(points, step, stem, periods, temp=temp, vdd=vdd)
     if short_ok:
         return table
+    return lengthen(table, lambda short, name, count: windows(short, step, name, count, temp=temp, vdd=vdd),
+                    stem, [count for count in LONG_PERIODS if count > periods], max((periods, *LONG_PERIODS)))
 
-    # Lengthen the windows of the points that the guess overestimated
-    for attempt, count in enumerate(count for count in LONG_PERIODS if count > periods):
+
+def lengthen(table, measure, stem, counts, longest):
+    """Measure the points of {point: Hz or None} that gave too few edges again, over each count in turn.
+
+    measure(points, stem, count) returns {point: Hz or None} for points in windows of count periods. The
+    points still short after the last count fail, named against `longest` periods.
+    """
+    table = dict(table)
+    for attempt, count in enumerate(counts):
         short = [point for point, hertz in table.items() if hertz is None]
         if not short:
             break
         names = ", ".join(f"band {band} at VMID{offset:+.3f} V" for band, offset in short)
         print(f"  too few edges at {names}, measuring again over {count} periods", flush=True)
-        table |= windows(short, step, f"{stem}_long{attempt}", count, temp=temp, vdd=vdd)
+        table |= measure(short, f"{stem}_long{attempt}", count)
 
     short = [point for point, hertz in table.items() if hertz is None]
     if short:
         band, offset = short[0]
-        longest = max((periods, *LONG_PERIODS))
         raise sim.SimulationError(f"{stem}: band {band} at VMID{offset:+.3f} V gave too few edges over {longest} periods")
     return table
 
