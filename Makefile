@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-start150 loop-wire2x loop-wake wire2x oscillator-step oscillator-halfstep model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep drift crossings divider-halfstep prescaler-halfstep noise-halfstep pfd-halfstep pump-halfstep hold-clamp hold-restart clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-start150 loop-wire2x loop-wake wire2x oscillator-step oscillator-halfstep model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep drift crossings divider-halfstep prescaler-halfstep noise-halfstep pfd-halfstep pump-halfstep hold-clamp hold-restart hold-restart-long hold-restart-halfstep clean
 
 all: netlists model logic
 
@@ -186,6 +186,16 @@ crossing-%:
 # HOLD clamp settling at slow and cold, and at ss
 hold-restart: netlists
 	signoff sim signoff/durix.toml hold_restart --corner tt,ss,ff -j 1 --out build/signoff/hold-restart
+
+# First search window at half the 4 ps step, to show that the count has converged
+hold-restart-halfstep: netlists
+	DURIX_HOLD_RESTART_STEP=2e-12 signoff sim signoff/durix.toml hold_restart --corner $(CORNER) \
+		--out build/signoff/hold-restart-halfstep
+
+# First two search windows at 2 ps from each rail, about an hour of CPU a corner
+hold-restart-long: netlists
+	DURIX_HOLD_RESTART_STEP=2e-12 DURIX_HOLD_RESTART_WINDOWS=2 signoff sim signoff/durix.toml hold_restart \
+		--corner tt,ss,ff -j 1 --out build/signoff/hold-restart-long
 
 hold-clamp: netlists
 	$(MAKE) -k -j $(CROSSING_CORES) crossing-A-hold_clamp crossing-ss-hold_clamp

@@ -29,9 +29,6 @@ AFTER_CYCLES = 10
 BASELINE_CYCLES = 4
 EDGES = LOCKED_CYCLES + AFTER_CYCLES + 1
 
-# The transistor deck sees REF after the reference buffer, about 10 ps later than the model does
-REF_BUFFER_PS = 10.0
-
 # The transistor run ends this long after its last reference edge is due
 TAIL = 1e-9
 
@@ -293,8 +290,11 @@ def main():
     stop = ref[-1] + TAIL
     print(f"transistors: durix_pll from the model's settled state, band {band}, {step * 1e12:.2f} ps maximum step, "
           f"{stop * 1e9:.1f} ns", flush=True)
+    # The transistors see REF after the reference buffer, later than the model does by its delay
+    delay = loop.buffer_delay(vdd, step)
+    print(f"transistors: REF follows REFCLK by {delay * 1e12:.2f} ps in the reference buffer", flush=True)
     before = model.cpu_seconds()
-    text = sim.deck(loop.bench(vdd, band, state["vtune"], stop, step, lead_ps + REF_BUFFER_PS, jump, start, timed=False),
+    text = sim.deck(loop.bench(vdd, band, state["vtune"], stop, step, lead_ps + delay * 1e12, jump, start, timed=False),
                     f"durix_pll cycles in lock, N = {N}, band {band}", LEVELS)
     text = text.replace("\n.tran ", "\n.save " + " ".join(TRANSISTOR_VECTORS) + "\n.tran ", 1)
     data = sim.run(text, "cycles_transistors", TRANSISTOR_VECTORS)

@@ -10,8 +10,12 @@ from durix import measure, sim, tuning
 LEVELS = ["ring.sp"]
 BAND = 8
 RATIO = 12
-STEP = 2e-12
 EDGE = 20e-12
+
+# CI counts the first search window from each rail at 4 ps, about a tenth of a ring stage's delay in band 8,
+# which still times every PH0 edge; make hold-restart-long counts the first two windows at 2 ps
+STEP = 4e-12
+WINDOWS = 1
 
 # The ring starts from the operating point with two of its nodes held apart, and runs for one reference
 # cycle before HOLD rises
@@ -23,7 +27,7 @@ REF_PERIOD = 4e-9
 SETTLE_CYCLES = 4
 WINDOW_CYCLES = 32
 STEP_CYCLES = 1 + SETTLE_CYCLES + WINDOW_CYCLES
-SEARCH_STEPS = (0, 1)
+SEARCH_STEPS = tuple(range(WINDOWS))
 
 # Starting points of VCTRL, C1 and VTUNE
 RAILS = {"rail_low": lambda vdd: 0.0, "rail_high": lambda vdd: vdd}
@@ -127,7 +131,7 @@ def worst_miss(counts, reference):
     return misses[key], key
 
 
-def testbench(start, stop):
+def testbench(start, stop, step=STEP):
     """Bias, tri-stated pump, filter and ring in band 8, with the filter started at `start` volts.
 
     With start None, VTUNE and the pump's output are held at an ideal VDD/2 instead of the filter.
@@ -168,16 +172,16 @@ def testbench(start, stop):
         # pump off, C1 then keeps that charge until HOLD rises
         kick += f" v(vctrl)={start:.4f} v(xfilter.c1top)={start:.4f} v(vtune)={start:.4f}"
     lines += [f"cwire_{net} {net} 0 {{wire}}" for net in nets]
-    lines += [kick, f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}"]
+    lines += [kick, f".tran {step:.3e} {stop:.6e} 0 {step:.3e}"]
     return "\n".join(lines)
 
 
-def simulate(name, vdd, stop):
+def simulate(name, vdd, stop, step=STEP):
     """Run one deck and return its waveforms."""
     start = None if name == REFERENCE else RAILS[name](vdd)
     title = "Ring at an ideal VDD/2" if start is None else f"HOLD restart from {start:g} V"
     vectors = ["v(ph0)", "v(vtune)"] + ([] if start is None else ["v(hold)"])
-    data = sim.run(sim.deck(testbench(start, stop), title, levels=LEVELS), f"restart_{name}", vectors)
+    data = sim.run(sim.deck(testbench(start, stop, step), title, levels=LEVELS), f"restart_{name}", vectors)
 
     # Drop the repeated time points that ngspice writes at source breakpoints
     kept = np.concatenate([[True], np.diff(data["time"]) > 0])
@@ -187,11 +191,13 @@ def simulate(name, vdd, stop):
 def main():
     corner, vdd, temp, params = sim.corner()
     level = vdd / 2
-    stop = search_windows(HOLD_AT)[-1][2] + REF_PERIOD / 4
+    time_step = sim.switch("DURIX_HOLD_RESTART_STEP", STEP)
+    steps = tuple(range(sim.switch("DURIX_HOLD_RESTART_WINDOWS", WINDOWS, int)))
+    stop = search_windows(HOLD_AT, steps)[-1][2] + REF_PERIOD / 4
     print(f"hold_restart bench at {corner}: VDD {vdd} V, {temp} C, rscale {params.get('rscale')}, "
-          f"cscale {params.get('cscale')}, band {BAND}, counts at N = {RATIO}, {STEP * 1e12:g} ps maximum step",
+          f"cscale {params.get('cscale')}, band {BAND}, counts at N = {RATIO}, {time_step * 1e12:g} ps maximum step",
           flush=True)
-    print(f"HOLD rises at {HOLD_AT * 1e9:g} ns, search steps {', '.join(map(str, SEARCH_STEPS))} counted, "
+    print(f"HOLD rises at {HOLD_AT * 1e9:g} ns, search steps {', '.join(map(str, steps))} counted, "
           f"{stop * 1e9:.0f} ns of transient from each rail and {IDEAL_STOP * 1e9:.0f} ns at the ideal VTUNE",
           flush=True)
 
@@ -199,7 +205,7 @@ def main():
     lengths = {REFERENCE: IDEAL_STOP, **dict.fromkeys(RAILS, stop)}
     print(f"running {', '.join(lengths)}", flush=True)
     with ThreadPoolExecutor(2) as pool:
-        runs = {name: pool.submit(simulate, name, vdd, length) for name, length in lengths.items()}
+        runs = {name: pool.submit(simulate, name, vdd, length, time_step) for name, length in lengths.items()}
     data = {name: run.result() for name, run in runs.items()}
 
     # Count the reference ring from its steady frequency
@@ -215,7 +221,7 @@ def main():
     counts, tune = {}, {}
     for name in RAILS:
         one = data[name]
-        windows = search_windows(hold_edge(one["time"], one["v(hold)"], level))
+        windows = search_windows(hold_edge(one["time"], one["v(hold)"], level), steps)
         try:
             found = window_counts(one["time"], one["v(ph0)"], level, windows)
         except ValueError as error:

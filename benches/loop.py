@@ -9,11 +9,19 @@ from durix import measure, sim, tuning
 
 N, P, S, CODE = 16, 4, 0, 16
 TARGET_GHZ = 4.0
-# REFCLK leads the third FB edge by START_PS, and the loop must start at least MIN_START_PS off in phase. A
-# lead of 48 ps started it 48.1 ps off at tt and 46.3 ps off with doubled wire load (loop bench at tt,
-# 2026-12-22), so 36 ps leaves room for the ring's drift over the first FB periods.
-START_PS = 36.0
+# REF leads the third FB edge at the PFD by START_PS, and the loop must start at least MIN_START_PS off in
+# phase there. REFCLK is placed earlier by the reference buffer's delay, measured at the corner before the
+# loop runs, because a lead placed at REFCLK alone started the loop 25.8 ps off at tt (CI run of commit
+# f34ee04, 36 ps at REFCLK with 10.4 ps in the buffer).
+START_PS = 40.0
 MIN_START_PS = 30.0
+BUFFER_EDGES = 2
+
+# The start circuit senses FB through an ADC bridge and a flop's clock and output delays, and its ramp starts
+# at the middle of a DAC bridge's rise, so the ramp starts SENSE_DELAY after FB's edge and the reference is
+# placed that much earlier
+BRIDGE_DELAY = 1e-12
+SENSE_DELAY = 3.5 * BRIDGE_DELAY
 REF_PERIOD = 4e-9
 RAMP = 100e-12
 RELEASE = 4e-9
@@ -23,6 +31,12 @@ HOLD_CYCLES = 16
 LOAD = "6f"
 EDGE = 20e-12
 LEVELS = ["ring.sp", "divider.sp", "durix_pll.sp"]
+
+
+def sharpness():
+    """Factor of the tanh that shapes REFCLK from a sine, for a 10-90 % edge of about EDGE."""
+    period_ns = REF_PERIOD * 1e9
+    return 2.2 * period_ns / (2 * np.pi * EDGE * 1e9)
 
 
 def bits(value, width):
@@ -43,25 +57,28 @@ def reference_start(vdd, lead_ps=START_PS, jump=None, fb="fb", release="div_rst"
     enable name the nets that the circuit uses.
     """
     period_ns = REF_PERIOD * 1e9
-    offset_ns = lead_ps * 1e-3
+    offset_ns = lead_ps * 1e-3 + SENSE_DELAY * 1e9
     enable_ns = period_ns - offset_ns - period_ns / 4
-    sharp = 2.2 * period_ns / (2 * np.pi * EDGE * 1e9)
+    sharp = sharpness()
     phase = f"v(refphase) + {offset_ns}"
     if jump:
         edge, size_ps = jump
         at_ns = edge * period_ns - offset_ns + period_ns / 4
         phase += f" + {size_ps * 1e-3} * 0.5 * (1 + tanh((v(refphase) - {at_ns:.4f}) / {EDGE * 1e9 / 2:.4f}))"
+    delay = f"{BRIDGE_DELAY:.0e}"
     return [
         # Count FB edges after release
         f"afb [{fb} {release}] [fb_digital rst_digital] start_sense",
-        f".model start_sense adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model start_sense adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay={delay} "
+        f"fall_delay={delay})",
         "aone start_one pullup",
         ".model pullup d_pullup(load=1e-15)",
         "afirst start_one fb_digital null rst_digital first null edge_flop",
         "asecond first fb_digital null rst_digital second null edge_flop",
-        ".model edge_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
+        f".model edge_flop d_dff(clk_delay={delay} set_delay={delay} reset_delay={delay} rise_delay={delay} "
+        f"fall_delay={delay})",
         "aarm [first second] [timing arm] start_drive",
-        ".model start_drive dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)",
+        f".model start_drive dac_bridge(out_low=0 out_high=1 t_rise={delay} t_fall={delay})",
 
         # Time the first FB period on a ramp of 1 V/ns, held from the second FB edge
         "gspan 0 span timing arm 1m",
@@ -81,6 +98,46 @@ def reference_start(vdd, lead_ps=START_PS, jump=None, fb="fb", release="div_rst"
         f"bpumpen pumpensource 0 V = {vdd} * 0.5 * (1 + tanh({2.2 / (EDGE * 1e9):.4f} * (v(refphase) - {enable_ns:.4f})))",
         f"rpumpen pumpensource {enable} 100",
     ]
+
+
+# REF's path inside durix_pll: the buffer, the PFD and the LATE sampler on REF, and its wire
+REF_PATH = ["xref refclk ref vdd 0 ref_buffer", "xpfd ref 0 0 up upb dn dnb vdd 0 pfd",
+            "xlate ref up dn late vdd 0 late_sampler", "cwire_ref ref 0 {wire}"]
+
+
+def buffer_testbench(vdd, step):
+    """REFCLK shaped and driven through 100 ohm as reference_start drives it, into REF's path."""
+    period_ns = REF_PERIOD * 1e9
+    return "\n".join([
+        "vsup vdd 0 {vdd}",
+        f"brefclk refsource 0 V = {vdd} * 0.5 * (1 + tanh({sharpness():.4f} * sin(2 * pi * time * 1e9 / {period_ns})))",
+        "rref refsource refclk 100",
+        *REF_PATH,
+        f".tran {step:.3e} {(BUFFER_EDGES + 0.5) * REF_PERIOD:.6e} 0 {step:.3e}",
+    ])
+
+
+def edge_delay(time, source, delayed, level):
+    """Mean delay from each rising crossing of source to the next one of delayed, each under a quarter of the
+    reference period."""
+    first = measure.crossings(time, source, level, "rise")
+    later = measure.crossings(time, delayed, level, "rise")
+    if first.size < 1:
+        raise sim.SimulationError("the buffer run has no rising REFCLK edge")
+    delays = []
+    for edge in first:
+        after = later[later > edge]
+        if after.size == 0 or after[0] - edge > REF_PERIOD / 4:
+            raise sim.SimulationError(f"REF does not follow the REFCLK edge at {edge * 1e9:.3f} ns")
+        delays.append(after[0] - edge)
+    return float(np.mean(delays))
+
+
+def buffer_delay(vdd, step=MAX_STEP):
+    """Delay in seconds from REFCLK to REF at mid-supply, from a short run of REF's path at the corner."""
+    data = sim.run(sim.deck(buffer_testbench(vdd, step), "Reference buffer delay"), "buffer_delay",
+                   ["v(refclk)", "v(ref)"])
+    return edge_delay(data["time"], data["v(refclk)"], data["v(ref)"], vdd / 2)
 
 
 def dut(codes):
@@ -170,7 +227,10 @@ def figures_of(data, vdd):
 
 
 def run(vdd, band, vtune, stem="loop", step=MAX_STEP, settle=SETTLE, lead_ps=START_PS):
-    """Settle from a phase error of lead_ps for settle seconds after the reference starts; return the figures."""
+    """Settle from a phase error of lead_ps for settle seconds after the reference starts; return the figures.
+
+    lead_ps is the lead of REFCLK at the durix_pll pin, so it includes the reference buffer's delay.
+    """
     title = f"durix_pll closed loop, N = {N}, band {band}"
 
     # Leave room for the reference to start on the second FB edge, then settle
@@ -204,9 +264,15 @@ def main():
     # Measure the preset at the loop's own time step, which the ring's frequency then matches
     band, vtune = tuning.preset(TARGET_GHZ, step=step)
     print(f"preset band {band}, VTUNE {vtune:.4f} V for {TARGET_GHZ} GHz", flush=True)
-    print(f"transistor loop: N = {N}, started {lead_ps:.0f} ps off in phase, {step * 1e12:.2f} ps maximum time step, "
-          f"{settle * 1e9:.0f} ns of settling", flush=True)
-    figures = run(vdd, band, vtune, step=step, settle=settle, lead_ps=lead_ps)
+
+    # Place REFCLK earlier by the buffer's delay, so that the lead holds at the PFD
+    delay = buffer_delay(vdd, step)
+    print(f"reference buffer: REF follows REFCLK by {delay * 1e12:.2f} ps, so REFCLK leads by "
+          f"{lead_ps + delay * 1e12:.2f} ps", flush=True)
+    print(f"transistor loop: N = {N}, started {lead_ps:.0f} ps off in phase at the PFD, {step * 1e12:.2f} ps maximum "
+          f"time step, {settle * 1e9:.0f} ns of settling", flush=True)
+    figures = run(vdd, band, vtune, step=step, settle=settle, lead_ps=lead_ps + delay * 1e12)
+    sim.report("buffer_delay_ps", delay * 1e12)
     sim.report("band", band)
     sim.report("vtune_preset", vtune)
     for key, value in figures.items():

@@ -474,8 +474,9 @@ something other than their rows. S1 to S4, S6, S7, S8 and S12 are mended. The ot
    * - S8
      - Nothing tracks temperature after calibration.
      - Loses lock in service
-     - Mended by a starving current flat in temperature: the V-to-I's fixed branch copies a 0.4 mA
-       Vgs-over-R reference. A project row holds the temperature span that a calibrated band keeps.
+     - Partly mended. The V-to-I's fixed branch copies a 0.4 mA Vgs-over-R reference, which falls by
+       about 16 % from -40 to 125 °C (T2 below), so a calibrated band holds its target over 98.6 to
+       122.4 °C of the 165. The project row for that span stands in ``signoff/pending``.
      - ``drift`` bench, ``temperature_span`` row at tt, ss and ff.
    * - S9
      - PH_EN gates the phases with a plain AND, asynchronously to them.
@@ -507,3 +508,64 @@ something other than their rows. S1 to S4, S6, S7, S8 and S12 are mended. The ot
        gives unchanged benches 1.42 to 1.52 times the CPU time of the one before, about 243 CPU-minutes
        there by that ratio; the two transistor loops, 48 minutes of CPU each here, hold the time.
      - ``case.bench_time``.
+
+Findings of the review of the third landing
+-------------------------------------------
+
+The landing with absolute lock, the first CPU cut and the flat reference was read for faults across the loop,
+with short runs of the bias and V-to-I alone. T1 is mended and T5 is cut in part. The others stay open in
+``signoff/pending`` under the row or case named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The loop bench placed REFCLK 36 ps ahead of the third FB edge but judged the error at the PFD, after
+       the reference buffer's 10.4 ps at tt, so the loop started 25.8 ps off, under the bench's 30 ps
+       floor, and lock_typical, lock_wire2x and power had no figure.
+     - Leaves three binding rows unmeasured
+     - Mended. The loop and cycles benches measure REF's path (buffer, PFD and LATE sampler loads) at the
+       corner and place REFCLK earlier by its delay, and the start circuit takes out its own 3.5 ps of
+       bridge delay, so the loop starts 40 ps off at the PFD. The 30 ps floor stays.
+     - ``tests/test_reference_start.py`` (a 12 ps stand-in path puts REF 39.75 ps ahead of the asked
+       40 ps); ``loop`` at tt with both wire loads.
+   * - T2
+     - The Vgs-over-R reference falls 16 % from -40 to 125 °C while the ring at a fixed current speeds up
+       by about 7 %, so a band picked at -40 °C for 4.0 GHz at tt holds only to 58.6 °C.
+     - Loses lock in service
+     - Open. A PTAT share from the beta multiplier, behind the filter of T3.
+     - ``temperature_span`` row in ``signoff/pending``.
+   * - T3
+     - The bias gives 3.06 ps of the 4.56 ps jitter at ss. Its reference runs in weak inversion, where
+       white current noise is 2qI whatever the fin count.
+     - Eats the jitter margin
+     - Open. A low-pass of a few hundred kHz before the V-to-I's mirror, bypassed during the bias wait
+       and HOLD.
+     - ``case.vmid_noise``.
+   * - T4
+     - The reference follows 1/R while the band steps follow C, so at ss with R and C at -20 % the
+       smallest band overlap is 14.14 % against 30 %.
+     - Breaks band_overlap inside the specification
+     - Open. The locked rows range_high_rc_low, band_overlap_rc_low and band_overlap_rc_high now hold
+       the oscillator there. The first and third are met.
+     - ``band_overlap_rc_low`` row in ``signoff/pending``.
+   * - T5
+     - The sign-off took 523 CPU-minutes of spec benches and 97 minutes on 8 cores, and could not finish
+       on 2 cores within CI's 120 minutes.
+     - Blocks every landing on a small machine
+     - In part. hold_restart counts the first search window from each rail at 4 ps, with the two-window
+       2 ps form as ``make hold-restart-long``. The remaining cuts and the two-core run are in
+       ``doc/failures/ci_time.md``.
+     - ``case.bench_time``; CPU table of the whole ``.ci/run``.
+   * - T6
+     - The pump unit is a 4-fin and a 2-fin copy of weak-inversion devices, about 24 % sigma in Icp with
+       15 mV at one fin, while the smallest bandwidth is 6.70 MHz at ss and -40 °C.
+     - Breaks bandwidth at 3 sigma
+     - Open. Size the unit's mirrors for a 3-sigma Icp spread under 10 %.
+     - ``case.pump_unit_mismatch``.

@@ -40,7 +40,7 @@ def test_windows_refuse_a_bad_step(steps):
 
 def test_count_of_a_known_ring_at_n12():
     time, ph0 = sine(4e9, phase=0.3)
-    windows = BENCH.search_windows(2 * NS)
+    windows = BENCH.search_windows(2 * NS, (0, 1))
     counts = BENCH.window_counts(time, ph0, VDD / 2, windows)
     assert counts == {0: pytest.approx(512 / 12), 1: pytest.approx(512 / 12)}
 
