@@ -12,8 +12,10 @@ TARGET_GHZ = 4.0
 # REF leads the third FB edge at the PFD by START_PS, and the loop must start at least MIN_START_PS off in
 # phase there. REFCLK is placed earlier by the reference buffer's delay, measured at the corner before the
 # loop runs, because a lead placed at REFCLK alone started the loop 25.8 ps off at tt (CI run of commit
-# f34ee04, 36 ps at REFCLK with 10.4 ps in the buffer).
-START_PS = 40.0
+# f34ee04, 36 ps at REFCLK with 10.4 ps in the buffer). The ring's first FB period after the supply ramp
+# runs short, so the loop starts about 4 ps further off than asked: 40.2 ps at tt and 41.0 ps with doubled
+# wire load (signoff sim of the loop bench at tt on the tree of commit 8b45b07).
+START_PS = 36.5
 MIN_START_PS = 30.0
 BUFFER_EDGES = 2
 

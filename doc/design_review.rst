@@ -532,9 +532,10 @@ with short runs of the bias and V-to-I alone. T1 is mended and T5 is cut in part
      - Leaves three binding rows unmeasured
      - Mended. The loop and cycles benches measure REF's path (buffer, PFD and LATE sampler loads) at the
        corner and place REFCLK earlier by its delay, and the start circuit takes out its own 3.5 ps of
-       bridge delay, so the loop starts 40 ps off at the PFD. The 30 ps floor stays.
-     - ``tests/test_reference_start.py`` (a 12 ps stand-in path puts REF 39.75 ps ahead of the asked
-       40 ps); ``loop`` at tt with both wire loads.
+       bridge delay. The loop started 40.2 ps off at tt and 41.0 ps with doubled wire load, and held
+       3.32 ps and 4.57 ps (signoff sim on the tree of commit 8b45b07). The 30 ps floor stays.
+     - ``tests/test_reference_start.py`` (a 12 ps stand-in path puts REF within 0.25 ps of the asked
+       lead); ``loop`` at tt with both wire loads.
    * - T2
      - The Vgs-over-R reference falls 16 % from -40 to 125 °C while the ring at a fixed current speeds up
        by about 7 %, so a band picked at -40 °C for 4.0 GHz at tt holds only to 58.6 °C.
@@ -559,7 +560,7 @@ with short runs of the bias and V-to-I alone. T1 is mended and T5 is cut in part
      - The sign-off took 523 CPU-minutes of spec benches and 97 minutes on 8 cores, and could not finish
        on 2 cores within CI's 120 minutes.
      - Blocks every landing on a small machine
-     - In part. hold_restart counts the first search window from each rail at 4 ps, with the two-window
+     - In part. hold_restart counts the first search window from each rail at 3 ps, with the two-window
        2 ps form as ``make hold-restart-long``. The remaining cuts and the two-core run are in
        ``doc/failures/ci_time.md``.
      - ``case.bench_time``; CPU table of the whole ``.ci/run``.
