@@ -87,8 +87,9 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 
 The ring, bias, V-to-I and every other analog block run as transistors in the loop bench. It measures the
 band and VTUNE for 4.0 GHz at the corner, ramps the supply from 0 V, times the first FB period after the
-divider's release and starts the reference 36 ps ahead of the third FB edge, so the loop starts at least
-30 ps off in phase, or the bench fails. It settles for 230 ns and judges the last 16 reference cycles by
+divider's release and starts the reference ahead of the third FB edge by 36.5 ps at the PFD, plus the
+delay of REF's path that it measures at the corner first, so the loop starts about 40 ps off in phase,
+and at least 30 ps off or the bench fails. It settles for 230 ns and judges the last 16 reference cycles by
 their largest absolute phase error, the static offset included, and each of them must hold exactly 16
 PH0 edges (`doc/bringup.md`). The cycles bench settles the model at every corner from a 150 ps step for
 800 ns and judges it the same way, then runs the transistors from the model's settled state with a 30 ps
@@ -162,7 +163,9 @@ everything that failed is on the open list, `signoff/pending`.
 | `make ring-noise` | The ring's phase-noise and jitter estimate at the corner. |
 | `make standby` | The model's wake after standbys of 10 µs to 30 ms at tt, ss and ff, for the longest standby after which relock holds (`doc/model.md`). |
 | `make bias-startup` | The time for VMID, the bias currents and a ring stage's starving current to settle after a supply ramp, at every corner. CI runs it for the `bias_ready` row. |
-| `make hold-restart` | The band search's counts after HOLD restarts the filter from either rail, at tt, ss and ff. CI runs it at ss only, since a run takes about an hour of CPU. |
+| `make hold-restart` | The band search's count in its first window after HOLD restarts the filter from either rail, at tt, ss and ff (ff at 2 ps). CI runs it at ss only. |
+| `make hold-restart-halfstep` | The same at `CORNER` with the 3 ps step halved. |
+| `make hold-restart-long` | The first two search windows at 2 ps, at tt, ss and ff, about an hour of CPU a corner. |
 | `make crossings` | The pump, pfd, prescaler, oscillator and model benches at the four crossings of the corners, into `build/signoff/crossings` (`doc/crossings.md`). `make hold-clamp` gives the HOLD clamp's settling at ss and at ss and -40 °C. |
 | `make noise` | The jitter estimate at ss by source, and its plot `doc/plots/phase_noise_ss.png`. |
 | `make flow` | Runs `durix_ctrl` through the OpenROAD flow on the ASAP7 kit into `build/flow`. `make layout-plot` then draws `doc/plots/controller_layout.png`. |

@@ -83,7 +83,17 @@ a lead of 30 ps at tt, because the ring still ran fast from the supply ramp's ki
 
 ## The loop bench in CI
 
-The loop bench in CI leads by 36 ps and settles for 230 ns after the reference starts, with a 2 ps
+The loop bench first runs REF's path inside durix_pll alone at the corner (the reference buffer, with the
+PFD, the LATE sampler and the wire on REF) from the same REFCLK source, and places REFCLK earlier by that
+delay, 10.4 ps at tt and 12.1 ps with doubled wire load. The start circuit also takes out its own 3.5 ps of
+bridge delay. It asks for 36.5 ps at the PFD, and the ring's short first FB period after the supply ramp
+adds about 4 ps, so the loop started 40.2 ps off at tt and 41.0 ps with doubled wire load. It held within
+3.32 ps and 4.57 ps (static offsets -2.75 and -3.53 ps), at 7.43 and 7.50 mW, with 1470 and 1491 s of
+ngspice CPU (signoff sim of the loop bench at tt on the tree of commit 8b45b07, schematic). Before this the
+lead was placed at REFCLK, and the CI run of commit f34ee04 started 25.8 ps off at the PFD, under the
+bench's floor, and gave no figure.
+
+The loop bench in earlier releases led by 36 ps at REFCLK and settled for 230 ns after the reference starts, with a 2 ps
 maximum step. It fails if the loop starts less than 30 ps off in phase. The hold error is the largest
 absolute phase error over the last 16 reference cycles, and the static offset, their mean, is printed
 apart. A run with a 48 ps lead at tt (`signoff sim signoff/durix.toml loop --corner tt`, 2026-12-22,

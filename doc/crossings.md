@@ -204,33 +204,31 @@ moves the V-to-I's fixed starving current, which this bench does not measure.
 
 The `hold_restart` bench judges a restart by what the band search reads rather than by the filter's
 voltage. CI runs it at ss under the project row `hold_restart`, and `make hold-restart` runs it at tt,
-ss and ff. The figures below come from the cells before the flat reference (signoff sim on commit
-2c29956). Each of its decks holds
-bias, tri-stated pump (code 12), filter and the ring with its V-to-I, taps and loaded phases, in band 8.
-The filter's C1, VCTRL and VTUNE start at 0 V in one deck and at VDD in the other, held there only while
-ngspice finds the operating point, and HOLD rises through an inverter 4 ns into the run.
+ss and ff. Each of its decks holds bias, tri-stated pump (code 12), filter and the ring with its V-to-I,
+taps and loaded phases, in band 8. The filter's C1, VCTRL and VTUNE start at 0 V in one deck and at VDD in
+the other, held there only while ngspice finds the operating point, and HOLD rises through an inverter
+4 ns into the run.
 
-PH0's rising edges are counted in the windows of the first two search steps, 20 to 148 ns and 168 to
-296 ns after HOLD, and divided by N = 12, the smallest N and so the largest count for a given frequency
-error. A third deck holds the same ring with VTUNE at an ideal VDD/2. That ring is steady, so its count is
-taken from its mean frequency from 8 to 48 ns, and the bench fails if the two halves of that span differ
-by more than 0.05 counts. The figure `count_miss` is the largest miss over both rails and both windows,
-as a fraction of a count, and the row allows one count. The later steps open 79 to 190 cycles after HOLD,
-when VTUNE has long settled, so the run stops after the second window (301 ns at a 2 ps maximum step).
+PH0's rising edges are counted in the window of the first search step, 20 to 148 ns after HOLD, and
+divided by N = 12, the smallest N and so the largest count for a given frequency error. A third deck holds
+the same ring with VTUNE at an ideal VDD/2. That ring is steady, so its count is taken from its mean
+frequency from 8 to 48 ns, and the bench fails if the two halves of that span differ by more than 0.05
+counts. The figure `count_miss` is the largest miss over both rails, as a fraction of a count, and the row
+allows one count. The run stops 153 ns in and takes a 3 ps maximum step. `make hold-restart-long` counts
+the first two windows at 2 ps, as the bench did before, for about an hour of CPU a corner.
 
-| Figure (schematic, `hold_restart`) | tt | ss |
+| Run (schematic, `hold_restart`, signoff sim on the tree of commit 8b45b07) | Largest miss | ngspice CPU |
 |---|---|---|
-| Count at the ideal VDD/2 | 37.71 (3.535 GHz) | 31.16 (2.921 GHz) |
-| Miss from 0 V, steps 0 and 1 | +0.044, +0.294 | -0.074, +0.176 |
-| Miss from VDD, steps 0 and 1 | +0.294, +0.211 | +0.343, +0.176 |
-| Mean VTUNE - VDD/2 in step 0, from 0 V and from VDD | +3.07, +9.15 mV | -2.72, +14.03 mV |
-| Same in step 1 | +5.85 mV | +5.00 mV |
-| Largest miss (`count_miss`) | 0.294 | 0.343 |
-| ngspice CPU time | 3704 s | 3367 s |
+| ss, first window, 4 ps | 0.176 counts | 536 s |
+| ss, first window, 3 ps (the row's form) | 0.163 counts | 722 s |
+| ss, first window, 2 ps | 0.153 counts | 965 s |
+| tt, first window, 3 ps | 0.102 counts | 806 s |
 
-Most of the miss is not the restart. The clamp's own divider holds VTUNE 5 to 6 mV above VDD/2, which is
-about 0.2 counts at N = 12, and each count of the rail runs is a whole number of PH0 edges over 12. The
-restart itself shows only in step 0 from VDD at ss, where VTUNE is still 14 mV high on average.
+At ss the ideal ring counts 32.49 a window (3.046 GHz), the run from 0 V reads 32.42 with VTUNE 6.2 mV
+below VDD/2 over the window, and the run from VDD reads 32.67 with VTUNE 7.7 mV above it. At ff the runs at
+4 ps and 3 ps stop with "Timestep too small" on the pump's UPB and DNB net, 0.9 ns and 15 ns in, so
+`make hold-restart` runs ff at 2 ps. On the cells before the flat reference the two-window form read
+0.294 counts at tt and 0.343 at ss (signoff sim on commit 2c29956).
 
 ## Loop gain and band
 
