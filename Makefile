@@ -184,11 +184,8 @@ crossing-%:
 	@echo "crossing $*: done"; tail -n 3 build/signoff/crossings/$*.log
 
 # HOLD clamp settling at slow and cold, and at ss
-# ff at 2 ps, because its runs at 3 ps stop with "Timestep too small"
 hold-restart: netlists
-	signoff sim signoff/durix.toml hold_restart --corner tt,ss -j 1 --out build/signoff/hold-restart
-	DURIX_HOLD_RESTART_STEP=2e-12 signoff sim signoff/durix.toml hold_restart --corner ff -j 1 \
-		--out build/signoff/hold-restart-ff
+	signoff sim signoff/durix.toml hold_restart --corner tt,ss,ff -j 1 --out build/signoff/hold-restart
 
 # First search window at half the 3 ps step, to show that the count has converged
 hold-restart-halfstep: netlists

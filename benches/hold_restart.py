@@ -13,9 +13,7 @@ RATIO = 12
 EDGE = 20e-12
 
 # CI counts the first search window from each rail at 3 ps, about a tenth of a ring stage's delay in band 8,
-# which still times every PH0 edge. At ff the 4 ps and 3 ps runs stopped with "Timestep too small" on the
-# pump's UPB and DNB net, so make hold-restart runs ff at 2 ps. make hold-restart-long counts the first two
-# windows at 2 ps.
+# which still times every PH0 edge. make hold-restart-long counts the first two windows at 2 ps.
 STEP = 3e-12
 WINDOWS = 1
 

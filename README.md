@@ -22,8 +22,10 @@ wake from the reference clock.
 
 The table gives every row of the specification and the project's own rows, at tt (0.70 V, 25 °C), ss
 (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), and the rows held at ss with
-the chip at -40 °C. Every figure is the one that the run of `.ci/run` on a clean clone of commit f34ee04
-printed (2026-12-23, on a machine of 8 cores). The analog blocks are schematics, since nothing analog is drawn
+the chip at -40 °C. The rows of the loop, cycles and hold_restart benches and the rows with R and C
+against the process are from the run of `.ci/run` on a clean clone of commit 5309d0f, as their source
+column says, and every other figure is the one that the run of commit f34ee04 printed (both on
+2026-12-23, on machines of 8 cores). The analog blocks are schematics, since nothing analog is drawn
 on the kit, and the source column says whether a figure comes from the schematic, from the behavioural
 model fitted to it at the same corner, or from the controller's routed layout. Jitter figures are
 estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker coefficients
@@ -42,13 +44,13 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 | Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | `prescaler`, schematic |
 | Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | `divider`, schematic |
 | Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | `divider`, schematic |
-| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | no figure: the bench refused a start 25.8 ps off, under its 30 ps floor | – | – | `loop`, schematic |
-| Same, doubled wire load | at most 5 ps | no figure: started 24.9 ps off | – | – | `loop`, schematic |
-| Power at 4.0 GHz, all phases loaded | at most 13 mW | no figure: same run | – | – | `loop`, schematic |
-| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.18 ps | 2.12 ps | 0.473 ps | `cycles`, model |
-| Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | `cycles`, schematic |
-| Reference spur at 4.0 GHz | at most -35 dBc | -64.90 dBc | -61.59 dBc | -70.29 dBc | `cycles`, schematic |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 1.05 % | 7.29 % | 3.06 % | `cycles`, model and schematic |
+| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 3.32 ps (started 40.2 ps off) | – | – | `loop`, schematic, CI run of 5309d0f |
+| Same, doubled wire load | at most 5 ps | 4.57 ps (started 41.0 ps off) | – | – | `loop`, schematic, CI run of 5309d0f |
+| Power at 4.0 GHz, all phases loaded | at most 13 mW | 7.43 mW | – | – | `loop`, schematic, CI run of 5309d0f |
+| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.18 ps | 2.38 ps | 0.473 ps | `cycles`, model, CI run of 5309d0f |
+| Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | `cycles`, schematic, CI run of 5309d0f |
+| Reference spur at 4.0 GHz | at most -35 dBc | -65.02 dBc | -61.34 dBc | -72.45 dBc | `cycles`, schematic, CI run of 5309d0f |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 1.73 % | 7.04 % | 0.49 % | `cycles`, model and schematic, CI run of 5309d0f |
 | Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.666 µs | 1.666 µs | 1.538 µs | `model`, model |
 | Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 302.5 ns | 425.9 ns | 193.2 ns | `model`, model |
 | Relock (stretch) | at most 250 ns | 302.5 ns | 425.9 ns | 193.2 ns | `model`, model |
@@ -59,6 +61,9 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 | Loop gain apart from its typical constant at tt (project row) | at most 1 % | 0.00 % | – | – | `model`, model |
 | Highest frequency, ss at -40 °C | at least 4.5 GHz | – | 5.857 GHz | – | `oscillator`, schematic |
 | Smallest band overlap, ss at -40 °C | at least 30 % | – | 45.95 % | – | `oscillator`, schematic |
+| Highest frequency, ss with R and C at -20 % | at least 4.5 GHz | – | 6.257 GHz | – | `oscillator`, schematic, CI run of 5309d0f |
+| Smallest band overlap, ss with R and C at -20 % | at least 30 % | – | 14.14 %, missed | – | `oscillator`, schematic, CI run of 5309d0f |
+| Smallest band overlap, ff with R and C at +20 % | at least 30 % | – | – | 60.20 % | `oscillator`, schematic, CI run of 5309d0f |
 | Cold start, ss at -40 °C | at most 3 µs | – | 1.666 µs | – | `model`, model |
 | Relock, ss at -40 °C | at most 500 ns | – | 466 ns | – | `model`, model |
 | Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 6.70 MHz | – | `model`, model |
@@ -81,7 +86,7 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 | Controller hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0252 ns | – | – | `flow`, routed layout |
 | Routing DRC markers, antenna nets, unrouted and open nets | 0 | 0 | – | – | `flow`, routed layout |
 | Bias, VMID and starving current ready after a supply ramp (project row) | at most 256 ns | 40.4 ns | 59.5 ns | 24.9 ns | `bias_startup`, schematic |
-| Band search counts after a restart from a rail, N = 12 (project row) | at most 1 count | – | 0.153 counts | – | `hold_restart`, schematic |
+| Band search count after a restart from a rail, first window, N = 12 (project row) | at most 1 count | – | 0.163 counts | – | `hold_restart`, schematic, CI run of 5309d0f |
 | Temperature span that a calibrated band holds (project row) | at least 165 °C | 98.58 °C, missed | 122.4 °C, missed | 115.0 °C, missed | `drift`, schematic |
 | Supply pushing at 4.0 GHz, VTUNE - VMID held (project row) | at most 1.0 MHz/mV | +1.31 MHz/mV, missed | +1.36 MHz/mV, missed | +1.70 MHz/mV, missed | `oscillator`, schematic |
 
@@ -106,8 +111,7 @@ PFD's sampling delay of half a reference period.
 
 ![Controller layout](doc/plots/controller_layout.png)
 
-The lock transient is the loop bench at tt in the CI run of commit 6235455, on the cells before the flat
-reference, since the run named above gave no loop figure. The tuning curves are the oscillator bench at tt
+The lock transient is the loop bench at tt in the CI run of commit 5309d0f. The tuning curves are the oscillator bench at tt
 (signoff sim on the tree of commit 9d19d05) and the phase noise the noise bench at ss of the run named
 above. The controller's layout is the flow bench's
 routed GDS (`doc/flow.md`). Five faults are planted, each a patch that signoff applies to a copy: the
@@ -119,10 +123,11 @@ in release runs only (`release = true`), because its three model runs would leng
 which the other four fill. It has not been run on the model of this release.
 
 This release draws the ring's starving current from a flat reference, so every row at ss and -40 °C is
-met: the ring starts there, band 15 reaches 5.86 GHz and N = 18 locks. The transistor loop bench gave no
-figure in the CI run of commit f34ee04, because its loop started 25.8 ps off in phase (24.9 ps with
-doubled wire load), under the bench's own 30 ps floor, so lock_typical, lock_wire2x and power stand in
-`signoff/pending` with what that run showed. The project rows for the temperature span of a calibrated
+met: the ring starts there, band 15 reaches 5.86 GHz and N = 18 locks. The transistor loop bench places
+its reference from the delay of REF's path, measured at the corner, and its three rows are met. With R and
+C at -20 % against slow devices the smallest band overlap is 14.14 %, against 30 %, because the ring's
+fixed current follows 1/R while the band steps follow C, and that row stands in `signoff/pending`. The
+project rows for the temperature span of a calibrated
 band and for supply pushing are missed after three recorded attempts and stand there too. The stretch
 goals for relock (250 ns) and jitter (4 ps) are missed.
 
@@ -130,13 +135,14 @@ The margins with doubled wire loads are in `doc/margins.md` and the crossings of
 `doc/crossings.md`. Their misses stand in `signoff/pending` as open cases, with the findings of the
 design review that are not mended yet.
 
-`.ci/run` was run whole on a clean clone of commit f34ee04, with an empty HOME, on a machine of 8 cores
-from 05:38 on 2026-12-23, with scratch and crossing runs beside it for its first 55 minutes. Its spec
-phase took 3882 s and about 434 CPU-minutes, the longest bench the loop at tt (3171 s), and passed 44 of
-its 49 items. The five failures are the three loop rows whose bench refused its start and the
-temperature-span and supply-pushing rows, all now in `signoff/pending`; the loop rows were added there
-after that run, so it ended in SIGNOFF FAIL (exit 2). Its fault phase caught all four planted faults in 551 s, and the whole run took 83 minutes 49 s and 461 CPU-minutes. `doc/failures/ci_time.md` gives the earlier
-runs' benches, and `case.bench_time` stays open. No `--release` run has been made on this release.
+`.ci/run` was run whole on a clean clone of commit 5309d0f, with an empty HOME, on a machine of 8 cores
+from 15:08 on 2026-12-23, with scratch runs beside it for its first 15 minutes. It took 40 minutes 54 s and
+244 CPU-minutes of benches with the faults. The spec phase passed 49 of its 52 items in 2087 s, and the
+three that failed (band_overlap_rc_low, temperature_span and supply_pushing) are in `signoff/pending`. The
+fault phase caught all four planted faults in 339 s, and the run ended in `SIGNOFF OPEN` with exit 0. The
+longest bench was the loop with doubled wire load, 1719 s of CPU. `doc/failures/ci_time.md` gives every
+bench's CPU time, and `case.bench_time` stays open, since the sum is over the 220 CPU-minutes aimed at and
+no run on two cores was made.
 
 ## Running it
 
@@ -147,7 +153,7 @@ everything that failed is on the open list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Netlists the cells and runs the closed transistor loop at typical (`CORNER=ss` or `ff` for another corner), with the kit's and with doubled wire loads, printing the figures. Each run takes about 35 minutes of CPU time on an idle machine, most of it in the 244 ns transistor run. |
+| `make loop` | Netlists the cells and runs the closed transistor loop at typical (`CORNER=ss` or `ff` for another corner), with the kit's and with doubled wire loads, printing the figures. Each run took about 28 minutes of CPU in the CI run of commit 5309d0f, most of it in the 244 ns transistor run. |
 | `make loop-halfstep` | The same loop with its 2 ps maximum step halved, to show that its figures have converged. |
 | `make loop-start150` | The loop started 165 ps off in phase, settling for 360 ns, at `CORNER`. |
 | `make loop-wire2x` | The loop with doubled wire loads at ss and ff, the corners that CI leaves out, settling 300 ns (`WIRE2X_CORNERS=ff` for one corner). |
@@ -163,7 +169,7 @@ everything that failed is on the open list, `signoff/pending`.
 | `make ring-noise` | The ring's phase-noise and jitter estimate at the corner. |
 | `make standby` | The model's wake after standbys of 10 µs to 30 ms at tt, ss and ff, for the longest standby after which relock holds (`doc/model.md`). |
 | `make bias-startup` | The time for VMID, the bias currents and a ring stage's starving current to settle after a supply ramp, at every corner. CI runs it for the `bias_ready` row. |
-| `make hold-restart` | The band search's count in its first window after HOLD restarts the filter from either rail, at tt, ss and ff (ff at 2 ps). CI runs it at ss only. |
+| `make hold-restart` | The band search's count in its first window after HOLD restarts the filter from either rail, at tt, ss and ff. CI runs it at ss only, and at ff it does not run yet (`doc/crossings.md`). |
 | `make hold-restart-halfstep` | The same at `CORNER` with the 3 ps step halved. |
 | `make hold-restart-long` | The first two search windows at 2 ps, at tt, ss and ff, about an hour of CPU a corner. |
 | `make crossings` | The pump, pfd, prescaler, oscillator and model benches at the four crossings of the corners, into `build/signoff/crossings` (`doc/crossings.md`). `make hold-clamp` gives the HOLD clamp's settling at ss and at ss and -40 °C. |

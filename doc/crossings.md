@@ -222,12 +222,13 @@ the first two windows at 2 ps, as the bench did before, for about an hour of CPU
 | ss, first window, 4 ps | 0.176 counts | 536 s |
 | ss, first window, 3 ps (the row's form) | 0.163 counts | 722 s |
 | ss, first window, 2 ps | 0.153 counts | 965 s |
+| ss, first window, 1.5 ps | 0.150 counts | 1284 s |
 | tt, first window, 3 ps | 0.102 counts | 806 s |
 
 At ss the ideal ring counts 32.49 a window (3.046 GHz), the run from 0 V reads 32.42 with VTUNE 6.2 mV
-below VDD/2 over the window, and the run from VDD reads 32.67 with VTUNE 7.7 mV above it. At ff the runs at
-4 ps and 3 ps stop with "Timestep too small" on the pump's UPB and DNB net, 0.9 ns and 15 ns in, so
-`make hold-restart` runs ff at 2 ps. On the cells before the flat reference the two-window form read
+below VDD/2 over the window, and the run from VDD reads 32.67 with VTUNE 7.7 mV above it. At ff the bench does
+not run yet. Its runs stop with "Timestep too small" on the pump's UPB and DNB net, 0.9 ns in at 4 ps,
+15 ns in at 3 ps, and at the operating point of the start from 0 V at 2 ps. The cause has not been traced. On the cells before the flat reference the two-window form read
 0.294 counts at tt and 0.343 at ss (signoff sim on commit 2c29956).
 
 ## Loop gain and band

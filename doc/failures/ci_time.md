@@ -300,3 +300,54 @@ and its fault phase 551 s. The benches that the flat reference brought add about
 447, 507 and 500 s, hold_restart at ss 3489 s and bias_startup 8 to 10 s a corner. The loop at tt stays the
 longest bench (3171 s, 3059 s with doubled wire load). The run ended in SIGNOFF FAIL, because the loop
 bench refused both transistor runs for a start under its 30 ps floor (`signoff/pending`).
+
+## Attempt 5: the first search window, and the run of commit 5309d0f
+
+The hold_restart bench was the largest single cut left. It counted the first two search windows from each
+rail at 2 ps (3489 s of CPU at ss in the run of commit f34ee04). It now counts the first window at 3 ps,
+which still times every PH0 edge, and stops 153 ns in. At ss the count missed by 0.176 counts at 4 ps, 0.163
+at 3 ps, 0.153 at 2 ps and 0.150 at 1.5 ps, against the row's one count (signoff sim on the tree of commit
+8b45b07, `doc/crossings.md`). The 4 ps step was not taken, because the run at ff stopped with "Timestep too
+small". The two-window form is `make hold-restart-long`.
+
+Two other cuts were weighed and not made. The flow with one OpenROAD thread took 486 s of CPU against 531 s
+with four, but 488 s on the clock against 301 s (signoff sim, both beside other runs). Taking the cycles
+bench's spur, counts and step response at tt from the loop bench's run is not possible, because signoff
+judges each figure from the bench of its own name and benches share no results.
+
+The whole `.ci/run` of commit 5309d0f ran on a clean clone with an empty HOME on a machine of 8 cores from
+15:08:46 to 15:49:40 on 2026-12-23, 40 minutes 54 s, with 14 222 s of user and 457 s of system CPU (245
+CPU-minutes). Scratch runs of the cycles and hold_restart benches shared the machine for its first 15
+minutes. It printed `SIGNOFF OPEN durix (not signed off)` and exited 0. The spec phase passed 49 of its 52
+items in 2087 s, and the three that failed are in `signoff/pending` (band_overlap_rc_low, temperature_span,
+supply_pushing). The fault phase caught all four faults in 339 s. This machine gives unchanged benches
+about 0.45 to 0.5 times the CPU time of the machine of the run of commit f34ee04 (pump 28 to 30 s against
+52 to 60 s, oscillator at tt 180 s against 359 s).
+
+| Bench, corner | CPU time (s) |
+|---|---|
+| loop tt, kit and doubled wire load | 1681, 1719 |
+| cycles tt, ss, ff | 894, 769, 865 |
+| hold_restart ss | 780 |
+| divider tt, ss, ff | 460, 451, 488 |
+| model tt, ss, ff, ss at -40 °C | 304, 315, 299, 415 |
+| phases tt, ss, ff | 283, 280, 300 |
+| oscillator tt, ss, ff | 180, 194, 179 |
+| oscillator ss at -40 °C, ss with R and C at -20 %, ff with R and C at +20 % | 291, 207, 298 |
+| drift tt, ss, ff | 226, 249, 270 |
+| noise ss | 239 |
+| pfd tt, ss, ff | 59, 73, 65 |
+| pump tt, ss, ff | 30, 28, 30 |
+| prescaler tt, ss, ff, then each with doubled wire load | 34, 28, 25, 33, 75, 31 |
+| bias_startup tt, ss, ff | 5, 5, 5 |
+| flow | 516 |
+| logic | about 16 |
+| spec phase | 13 692 |
+| fault phase (flow 681, prescaler 138, pump 91, logic about 16) | 926 |
+| whole run, benches | 14 618 s = 244 CPU-minutes |
+
+The longest bench is the loop with doubled wire load, 1719 s (29 CPU-minutes), under the 50 allowed. The
+sum, 244 CPU-minutes, is over the 220 aimed at, so `case.bench_time` stays open. The run on two cores
+(`taskset -c 0,1`) was not made in this session. Half the whole run's CPU is about 122 minutes, computed,
+which is over the 110 minutes aimed at. The two loops are 56 of the 244 CPU-minutes, and the cycles,
+divider and model benches at every corner are another 85.
