@@ -139,68 +139,75 @@ cold-start path instead.
 
 ## Performance
 
-Every figure below is the one that the run of `.ci/run` on a clean clone of commit 6235455 printed
-(2026-12-22, on a machine of 8 cores), on the cells before the flat reference. The README's results table
-gives this release's figures, from the CI run of commit f34ee04, and the sections after this table use
-that run. The figures are at tt (0.70 V, 25 °C), ss
-(0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), and at ss with the chip at
--40 °C where the row says so. The margin is the distance to
-the limit at the worst corner. The analog blocks are schematics with the kit's wire load on every local
-net, since nothing analog is drawn. Figures marked model come from the behavioural model fitted at the
-same corner to the blocks' own benches, and jitter figures are estimates from device noise and simulated
-sensitivities, with BSIM-CMG's default flicker coefficients because the kit's model cards carry none.
+The table below is the spec table that `signoff run` wrote in the run of `.ci/run` on a clean clone of
+commit 5309d0f (2026-12-23, on a machine of 8 cores), with each row's worst figure, the corner where it
+fell, and the least and greatest figure over the corners that the row holds. The README's results table
+gives the same run's figures at each corner. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C,
+passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), with some rows at ss with the chip at -40 °C or
+with R and C against the process. The analog blocks are schematics with the kit's wire load on every local
+net, since nothing analog is drawn. Rows of the model bench and the settling row of the cycles bench come
+from the behavioural model fitted at the same corner, and jitter figures are estimates from device noise
+and simulated sensitivities, with BSIM-CMG's default flicker coefficients because the kit's model cards
+carry none. The rows marked missed that are not stretch rows stand in `signoff/pending` with their reasons.
 
-| Row | Limit | tt | ss | ff | Margin | Source |
-| --- | --- | --- | --- | --- | --- | --- |
-| Output range, lowest frequency | at most 3.0 GHz | 1.21 GHz | 0.92 GHz | 1.80 GHz | 1.20 GHz | oscillator bench, schematic |
-| Output range, highest frequency | at least 4.5 GHz | 5.80 GHz | 5.08 GHz | 6.90 GHz | 0.580 GHz | oscillator bench, schematic |
-| Smallest overlap of adjacent bands | at least 30 % | 62.66 % | 45.02 % | 68.22 % | 15.02 % | oscillator bench, schematic |
-| Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | exact | prescaler bench, schematic, every period |
-| Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | exact | prescaler bench, schematic, every period |
-| Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | exact | prescaler bench, schematic, every period |
-| Prescaler ratio in /4, doubled wire load | 3.99 to 4.01 | 4 | 4 | 4 | exact | prescaler bench, schematic, every period |
-| Prescaler fmax (stretch) | at least 5.4 GHz | ≥ 20 GHz | ≥ 20 GHz | ≥ 20 GHz | ≥ 14.6 GHz | prescaler bench, schematic; 20 GHz is the top of its search |
-| Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | 10.48 GHz | prescaler bench, schematic |
-| Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | met | divider bench, schematic |
-| Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | met | divider bench, schematic |
-| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 4.37 ps | – | – | 0.63 ps | loop bench, schematic |
-| Same, doubled wire load | at most 5 ps | 2.51 ps | – | – | 2.49 ps | loop bench, schematic |
-| Power at 4.0 GHz, all phases loaded | at most 13 mW | 5.25 mW | – | – | 7.75 mW | loop bench, schematic |
-| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.18 ps | 2.38 ps | 0.275 ps | 2.63 ps | cycles bench, model |
-| Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | met | cycles bench, schematic |
-| Reference spur at 4.0 GHz | at most -35 dBc | -53.82 dBc | -52.04 dBc | -55.66 dBc | 17.04 dB | cycles bench, schematic |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 8.28 % | 13.42 % | 8.26 % | 6.58 % | cycles bench, model and schematic |
-| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.538 µs | 1.538 µs | 1.538 µs | 1.46 µs | model bench, model |
-| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 303.9 ns | 419.7 ns | 209.3 ns | 80.3 ns | model bench, model |
-| Relock (stretch) | at most 250 ns | 303.9 ns | 419.7 ns | 209.3 ns | unmet by 169.7 ns | model bench, model |
-| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 8.66 MHz | 9.18 MHz | 9.86 MHz | 2.66 MHz | model bench, model |
-| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 12.91 MHz | 13.46 MHz | 11.38 MHz | 1.54 MHz | model bench, model |
-| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.57° | 56.57° | 55.61° | 5.61° | model bench, model |
-| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 4.80 % | 13.58 % | 1.42 % | model bench, model |
-| Loop gain apart from its typical constant at tt (project row) | at most 1 % | 0.00 % | – | – | 1.00 % | model bench, model |
-| Highest frequency, ss at -40 °C | at least 4.5 GHz | – | no figure, missed (ring stops at start-up) | – | missed | oscillator bench, schematic |
-| Smallest band overlap, ss at -40 °C | at least 30 % | – | no figure, missed (ring stops at start-up) | – | missed | oscillator bench, schematic |
-| Cold start, ss at -40 °C | at most 3 µs | – | ≥ 3.212 µs, missed (N = 18 never locks) | – | missed | model bench, model |
-| Relock, ss at -40 °C | at most 500 ns | – | ≥ 600 ns, missed (N = 18 never locks) | – | missed | model bench, model |
-| Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 9.17 MHz | – | 3.17 MHz | model bench, model |
-| Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 13.10 MHz | – | 1.90 MHz | model bench, model |
-| Phase margin, smallest, ss at -40 °C | at least 50° | – | 56.91° | – | 6.91° | model bench, model |
-| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.37 ps | – | 0.628 ps | noise bench, schematic, estimate |
-| Same (stretch) | at most 4 ps | – | 4.37 ps | – | unmet by 0.372 ps | noise bench, schematic, estimate |
-| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.21 ps | – | 0.289 ps | noise bench, schematic, estimate |
-| Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 2.16 ps | 1.81 ps | 2.73 ps | 0.269 ps | phases bench, schematic, 40 seeds |
-| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.747 % | 2.39 % | 1.30 % | 2.61 % | pump bench, schematic |
-| Pump up and down apart, worst over codes (project row) | at most 5 % | 0.167 % | 0.431 % | 0.228 % | 4.57 % | pump bench, schematic |
-| Pump leakage onto VCTRL, EN low (project row) | at most 1 nA | 0.0302 nA | 0.0336 nA | 0.0465 nA | 0.954 nA | pump bench, schematic |
-| PFD pulses while RST is high (project row) | 0 | 0 | 0 | 0 | met | pfd bench, schematic |
-| PFD reset pulse (project row) | at most 50 ps | 36.71 ps | 49.16 ps | 29.32 ps | 0.840 ps | pfd bench, schematic |
-| LATE wrong at ±100 and ±400 ps (project row) | 0 | 0 | 0 | 0 | met | pfd bench, schematic |
-| Logic bench failures | 0 | 0 | – | – | met | logic bench, RTL around a real-number loop |
-| Logic bench cases passed | at least 6 | 14 | – | – | 8 | logic bench, RTL around a real-number loop |
-| Outputs unknown after reset | 0 | 0 | – | – | met | logic bench, Icarus reset test |
-| Controller setup slack, slow and fast, 5 % derate | at least 0 ns | 0.0377 ns | – | – | 0.0377 ns | flow bench, routed layout |
-| Controller hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0252 ns | – | – | 0.0252 ns | flow bench, routed layout |
-| Routing DRC markers, antenna nets, unrouted and open nets | 0 | 0 | – | – | met | flow bench, routed layout |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency of the slowest band over the control window | at most 3 | 2.1438 | GHz | ff | 0.96597 | 2.1438 | met on the schematic |
+| Highest frequency of the fastest band over the control window | at least 4.5 | 5.2429 | GHz | ss | 5.2429 | 7.6574 | met on the schematic |
+| Smallest overlap of adjacent bands, as a share of the narrower band | at least 30 | 38.267 | % | ss | 38.267 | 57.527 | met on the schematic |
+| Prescaler ratio in /3 at 4.5 GHz input | at least 2.99, at most 3.01 | 3 |  | tt | 3 | 3 | met on the schematic |
+| Prescaler ratio in /4 at 4.5 GHz input | at least 3.99, at most 4.01 | 4 |  | tt | 4 | 4 | met on the schematic |
+| Highest input frequency at which /3 and /4 both hold | at least 5.4 | 20 | GHz | tt | 20 | 20 | met on the schematic (stretch) |
+| Values of N from 12 to 18 that the divider misses, fed by the ring at 4.5 GHz and at its fastest band and control voltage | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Largest absolute phase error, static offset included, over the last 16 reference cycles of the transistor loop | at most 5 | 3.32 | ps | tt | 3.32 | 3.32 | met on the schematic |
+| Largest absolute phase error, static offset included, over the last 16 cycles of the behavioural settling run (model) | at most 5 | 2.375 | ps | ss | 0.473 | 2.375 | met on the schematic |
+| Transistor reference cycles with a wrong divider count or a correction of the wrong sign | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Reference spur at 4.0 GHz from the transistor cycles started in lock | at most -35 | -61.338 | dBc | ss | -72.447 | -61.338 | met on the schematic |
+| Supply power at 4.0 GHz with all eight phases loaded | at most 13 | 7.4279 | mW | tt | 7.4279 | 7.4279 | met on the schematic |
+| Model against transistors on the time to halve a phase step, interpolated between reference edges | at most 20 | 7.0389 | % | ss | 0.49185 | 7.0389 | met on the schematic |
+| Cold start with band search to the lock flag, worst of N = 12, 16, 18 | at most 3 | 1.666 | us | tt | 1.538 | 1.666 | met on the schematic |
+| Relock from standby until the absolute phase error stays within 5 ps, worst of N = 12, 16, 18 | at most 500 | 425.88 | ns | ss | 193.23 | 425.88 | met on the schematic |
+| relock_stretch | at most 250 | 425.88 | ns | ss | 193.23 | 425.88 | missed on the schematic (stretch) |
+| Smallest closed-loop bandwidth over N = 12 to 18 | at least 6 | 8.6217 | MHz | ss | 8.6217 | 11.65 | met on the schematic |
+| Largest closed-loop bandwidth over N = 12 to 18 | at most 15 | 13.264 | MHz | ff | 11.91 | 13.264 | met on the schematic |
+| Smallest phase margin over N = 12 to 18 | at least 50 | 56.616 | deg | ff | 56.616 | 58.942 | met on the schematic |
+| Highest frequency of the fastest band over the control window, ss at -40 C | at least 4.5 | 5.8568 | GHz | ss temp=-40 | 5.8568 | 5.8568 | met on the schematic |
+| Smallest overlap of adjacent bands, ss at -40 C | at least 30 | 45.946 | % | ss temp=-40 | 45.946 | 45.946 | met on the schematic |
+| Highest frequency of the fastest band over the control window, ss with R and C at -20 % | at least 4.5 | 6.2568 | GHz | ss cscale=0.8 rscale=0.8 | 6.2568 | 6.2568 | met on the schematic |
+| Smallest overlap of adjacent bands, ss with R and C at -20 % | at least 30 | 14.136 | % | ss cscale=0.8 rscale=0.8 | 14.136 | 14.136 | missed on the schematic |
+| Smallest overlap of adjacent bands, ff with R and C at +20 % | at least 30 | 60.2 | % | ff cscale=1.2 rscale=1.2 | 60.2 | 60.2 | met on the schematic |
+| Cold start with band search to the lock flag, worst of N = 12, 16, 18, ss at -40 C | at most 3 | 1.666 | us | ss temp=-40 | 1.666 | 1.666 | met on the schematic |
+| Relock from standby until the absolute phase error stays within 5 ps, ss at -40 C | at most 500 | 466.02 | ns | ss temp=-40 | 466.02 | 466.02 | met on the schematic |
+| Smallest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at least 6 | 6.7011 | MHz | ss temp=-40 | 6.7011 | 6.7011 | met on the schematic |
+| Largest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at most 15 | 10.161 | MHz | ss temp=-40 | 10.161 | 10.161 | met on the schematic |
+| Smallest phase margin over N = 12 to 18, ss at -40 C | at least 50 | 59.327 | deg | ss temp=-40 | 59.327 | 59.327 | met on the schematic |
+| Integrated jitter, 10 kHz to 125 MHz, at 4.0 GHz (estimate) | at most 5 | 4.562 | ps | ss | 4.562 | 4.562 | met on the schematic |
+| jitter_stretch | at most 4 | 4.562 | ps | ss | 4.562 | 4.562 | missed on the schematic (stretch) |
+| Worst adjacent phase-spacing error at 3 sigma, 4.0 GHz | at most 3 | 2.1109 | ps | ff | 1.6621 | 2.1109 | met on the schematic |
+| prescaler_div3_wire2x | at least 2.99, at most 3.01 | 3 |  | tt wire=3e-16 | 3 | 3 | met on the schematic |
+| prescaler_div4_wire2x | at least 3.99, at most 4.01 | 4 |  | tt wire=3e-16 | 4 | 4 | met on the schematic |
+| prescaler_margin_wire2x | at least 5.4 | 15.883 | GHz | ss wire=3e-16 | 15.883 | 20 | met on the schematic (stretch) |
+| lock_wire2x | at most 5 | 4.5661 | ps | tt wire=3e-16 | 4.5661 | 4.5661 | met on the schematic |
+| Failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Bench scenarios that ran to their end and passed | at least 6 | 14 |  | tt | 14 | 14 | met |
+| Outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast libraries, 5 % derate | at least 0 | 0.0377 | ns | tt | 0.0377 | 0.0377 | met |
+| Worst hold slack, slow and fast libraries, 5 % derate | at least 0 | 0.0252 | ns | tt | 0.0252 | 0.0252 | met |
+| Routing DRC markers and unrouted nets after the flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Smallest span of temperature within -40 to 125 C, containing the calibration temperature (-40 or 125 C), over which the band whose VMID frequency is nearest the target at calibration still reaches the target within VMID +-0.13 V, over targets 3.0, 4.0 and 4.5 GHz (window ends quadratic in temperature through -40, 42.5 and 125 C, schematic) | at least 165 | 98.578 | C | tt | 98.578 | 122.39 | missed on the schematic |
+| Ring frequency change per mV of VDD at VDD -10 mV and +10 mV of the corner, in the band centred nearest 4.0 GHz at VMID, at the VTUNE - VMID that gives 4.0 GHz at the corner's VDD, held as VTUNE follows VDD/2 | at least -1, at most 1 | 1.6996 | MHz/mV | ff | 1.3057 | 1.6996 | missed on the schematic |
+| Ring's share of integrated jitter, 10 kHz to 125 MHz, at 4.0 GHz after the plan's loop (estimate) | at most 3.5 | 3.2183 | ps | ss | 3.2183 | 3.2183 | met on the schematic |
+| Values of N from 12 to 18 whose first FB edge after DIV_RST is not on the first prescaler edge, or whose second is not N input edges later | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Up and down pump currents apart, worst over the control window and codes 12, 15, 16 and 18 | at most 5 | 0.43718 | % | ss | 0.14814 | 0.43718 | met on the schematic |
+| Up or down pump current against code x unit at VMID, worst over codes 12, 15, 16 and 18 | at most 5 | 2.2856 | % | ss | 0.21309 | 2.2856 | met on the schematic |
+| Pump leakage onto VCTRL with EN low, worst over the control window | at most 1 | 0.046555 | nA | ff | 0.03007 | 0.046555 | met on the schematic |
+| Largest miss of the band search's count (PH0 rising edges over N = 12) in the first search window after HOLD rises, band 8, filter started at 0 V and at VDD, against the ring with VTUNE at an ideal VDD/2 (3 ps maximum step) | at most 1 | 0.16268 | counts | ss | 0.16268 | 0.16268 | met on the schematic |
+| UP or DN pulses while RST is held high with FB stopped | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Common minimum width of UP and DN in phase | at most 50 | 49.16 | ps | ss | 29.317 | 49.16 | met on the schematic |
+| Cycles in which LATE is set by a phase error of 100 ps or less, or clear at 400 ps, either sign | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Icp x R1 x Kvco at N = 16 apart from the typical value that the model bench divides by, at tt | at most 1 | 8.7379e-05 | % | tt | 8.7379e-05 | 8.7379e-05 | met on the schematic |
+| Icp x R1 x Kvco at N = 16 apart from its typical value (model fitted at the corner) | at most 15 | 8.0823 | % | ff | 8.7379e-05 | 8.0823 | met on the schematic |
+| Latest time after a 2 ns supply ramp at which VMID, IPUMP, IOTA, IVTOI or a ring stage's starving current last leaves 1 % of its final value, against the controller's 64-cycle bias wait | at most 256 | 59.504 | ns | ss | 24.933 | 59.504 | met on the schematic |
 
 ## Jitter by source
 
@@ -275,7 +282,7 @@ net. Doubling it shows how much room the design leaves for real parasitics. The 
 loop at tt run with doubled wire load in CI (table above). The oscillator figures come from its bench at
 wire = 3e-16 on commit d5f1eda, the PFD figures from `make wire2x` on the 96-fin starving devices of an
 earlier release (the PFD's cells are unchanged since), and the loop at ss and ff from `make loop-wire2x` on
-this release, with a 48 ps lead and 300 ns of settling. `doc/margins.md` gives all of them with their runs.
+the cells before the flat reference, with a 48 ps lead and 300 ns of settling, and the loop at tt from the CI run of commit 5309d0f. `doc/margins.md` gives all of them with their runs.
 
 | Row | Limit | Kit load, worst corner | Doubled load, worst corner | Run |
 |---|---|---|---|---|
@@ -285,8 +292,8 @@ this release, with a 48 ps lead and 300 ns of settling. `doc/margins.md` gives a
 | Prescaler fmax (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz (ss) | CI |
 | PFD reset pulse | at most 50 ps | 49.12 ps (ss) | 58.94 ps (ss), missed | `make wire2x` |
 | LATE wrong at ±100 and ±400 ps | 0 | 0 | 1 (ss), missed | `make wire2x` |
-| Hold error | at most 5 ps | 4.37 ps (tt) | 3.50 ps (ss), 0.41 ps (ff), 2.51 ps (tt) | `make loop-wire2x`, CI at tt |
-| Power | at most 13 mW | 5.25 mW (tt) | 6.73 mW (ff) | `make loop-wire2x` |
+| Hold error | at most 5 ps | 3.32 ps (tt) | 3.50 ps (ss), 0.41 ps (ff), 4.57 ps (tt) | `make loop-wire2x`, CI at tt |
+| Power | at most 13 mW | 7.43 mW (tt) | 6.73 mW (ff), 7.50 mW (tt) | `make loop-wire2x`, CI at tt |
 
 With doubled wire load you lose the top of the range at ss (N = 18 can't lock there), and the PFD's reset
 pulse and LATE delay at ss leave their windows. The loop still holds within 5 ps at every corner.
