@@ -271,7 +271,7 @@ def main():
     delay = buffer_delay(vdd, step)
     print(f"reference buffer: REF follows REFCLK by {delay * 1e12:.2f} ps, so REFCLK leads by "
           f"{lead_ps + delay * 1e12:.2f} ps", flush=True)
-    print(f"transistor loop: N = {N}, started {lead_ps:.0f} ps off in phase at the PFD, {step * 1e12:.2f} ps maximum "
+    print(f"transistor loop: N = {N}, REF placed {lead_ps:.1f} ps ahead at the PFD, {step * 1e12:.2f} ps maximum "
           f"time step, {settle * 1e9:.0f} ns of settling", flush=True)
     figures = run(vdd, band, vtune, step=step, settle=settle, lead_ps=lead_ps + delay * 1e12)
     sim.report("buffer_delay_ps", delay * 1e12)

@@ -11,19 +11,22 @@ PS = 1e-12
 VDD = 0.7
 
 
+def fb_after_release(fb_period):
+    """Ideal FB pulses from 1.3 ns, after a release of DIV_RST at 1 ns."""
+    points = ["0 0"]
+    for index in range(6):
+        rise = 1.3 * NS + index * fb_period
+        points += [f"{rise:.6e} 0", f"{rise + 10 * PS:.6e} {VDD}", f"{rise + fb_period / 2:.6e} {VDD}",
+                   f"{rise + fb_period / 2 + 10 * PS:.6e} 0"]
+    return [f"vfb fb 0 PWL({' '.join(points)})", f"vrelease div_rst 0 PWL(0 {VDD} 1n {VDD} 1.02n 0)"]
+
+
 def run_start(tmp_path, monkeypatch, fb_period, lead_ps, jump=None, timed=True):
     """Edges of REFCLK and the pump enable, driven by ideal FB pulses that start after a release at 1 ns."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    first = 1.3 * NS
-    points = ["0 0"]
-    for index in range(6):
-        rise = first + index * fb_period
-        points += [f"{rise:.6e} 0", f"{rise + 10 * PS:.6e} {VDD}", f"{rise + fb_period / 2:.6e} {VDD}",
-                   f"{rise + fb_period / 2 + 10 * PS:.6e} 0"]
     deck = "\n".join([
         "* reference start",
-        f"vfb fb 0 PWL({' '.join(points)})",
-        f"vrelease div_rst 0 PWL(0 {VDD} 1n {VDD} 1.02n 0)",
+        *fb_after_release(fb_period),
         *loop.reference_start(VDD, lead_ps, jump, timed=timed),
         "rload pump_en 0 1meg",
         "rrefload refclk 0 1meg",
@@ -114,15 +117,8 @@ def test_buffer_delay_of_a_known_path(tmp_path, monkeypatch):
 def test_lead_holds_at_ref_behind_a_known_buffer(tmp_path, monkeypatch):
     stand_in_corner(tmp_path, monkeypatch)
     delay = loop.buffer_delay(VDD, 0.5 * PS)
-    fb_period = 4.01 * NS
-    points = ["0 0"]
-    for index in range(6):
-        rise = 1.3 * NS + index * fb_period
-        points += [f"{rise:.6e} 0", f"{rise + 10 * PS:.6e} {VDD}", f"{rise + fb_period / 2:.6e} {VDD}",
-                   f"{rise + fb_period / 2 + 10 * PS:.6e} 0"]
     deck = "\n".join([
-        f"vfb fb 0 PWL({' '.join(points)})",
-        f"vrelease div_rst 0 PWL(0 {VDD} 1n {VDD} 1.02n 0)",
+        *fb_after_release(4.01 * NS),
         *loop.reference_start(VDD, loop.START_PS + delay / PS),
         "xref refclk ref 0 0 ref_buffer",
         "rload pump_en 0 1meg",

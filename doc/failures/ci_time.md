@@ -307,8 +307,10 @@ The hold_restart bench was the largest single cut left. It counted the first two
 rail at 2 ps (3489 s of CPU at ss in the run of commit f34ee04). It now counts the first window at 3 ps,
 which still times every PH0 edge, and stops 153 ns in. At ss the count missed by 0.176 counts at 4 ps, 0.163
 at 3 ps, 0.153 at 2 ps and 0.150 at 1.5 ps, against the row's one count (signoff sim on the tree of commit
-8b45b07, `doc/crossings.md`). The 4 ps step was not taken, because the run at ff stopped with "Timestep too
-small". The two-window form is `make hold-restart-long`.
+8b45b07, `doc/crossings.md`). The two-window form is `make hold-restart-long`. At ff every run stops with
+"Timestep too small" on the pump's UPB and DNB net (0.9 ns in at 4 ps, 15 ns in at 3 ps, at the operating
+point of the start from 0 V at 2 ps), so the 4 ps step was not taken. The cause is not traced, and the case
+stays open (`case.hold_restart_corners`).
 
 Two other cuts were weighed and not made. The flow with one OpenROAD thread took 486 s of CPU against 531 s
 with four, but 488 s on the clock against 301 s (signoff sim, both beside other runs). Taking the cycles

@@ -37,3 +37,12 @@ With its reference timed from the second FB edge alone, the loop bench with a 30
 at tt, because the ring still ran fast from the supply ramp's kick on VTUNE, and its settling said nothing
 about a phase step. The reference is now timed from the first FB period, and the bench fails if the loop
 starts less than 30 ps off (`doc/bringup.md`).
+
+## Loop start placed at REFCLK
+
+The loop bench placed REFCLK 36 ps ahead of the third FB edge but read the phase error at the PFD, after
+the reference buffer. Once the flat reference stopped the ring drifting in its first FB period, the loop
+started 25.8 ps off (24.9 ps with doubled wire load), under the bench's 30 ps floor, and gave no figure
+(CI run of commit f34ee04). The bench now measures REF's path at the corner and places REFCLK earlier by
+its delay, and the start circuit takes out its own bridge delay. `test_reference_start.py` places REF
+behind a 12 ps stand-in path, which must land within 2 ps of the asked lead.
