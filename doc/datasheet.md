@@ -33,7 +33,7 @@ Dual-Mode Frequency Synthesizer for GSM and Wideband CDMA in 0.5 µm CMOS", Sect
 | ring | Four current-starved pseudo-differential stages with a 15-step thermometer capacitor bank on each node |
 | phase_buffer | Gated inverter chain per phase, held low while PH_EN is low |
 | prescaler, counters | Divide by N = 4P - S, with P = ceil(N/4) and S = 4P - N |
-| bias | A Vgs-over-R reference of 0.4 mA, flat in temperature and supply within a few percent, for the V-to-I's fixed current and half the pump unit; a beta multiplier for the other half, the amplifier bias and the reference's start; VMID = VDD/2 for the V-to-I's tuning branch |
+| bias | A Vgs-over-R reference of 0.4 mA, which falls about 16 % from -40 to 125 °C and follows 1/R (design review T2 and T4), for the V-to-I's fixed current and half the pump unit; a beta multiplier for the other half, the amplifier bias and the reference's start; VMID = VDD/2 for the V-to-I's tuning branch |
 
 ## Pins
 
