@@ -97,9 +97,9 @@ loop-wake: netlists
 model-halfstep: netlists model
 	DURIX_MODEL_STEP=2e-12 signoff sim signoff/durix.toml model --corner $(CORNER)
 
-# Divider runs at half the maximum time step (the survey keeps 2 ps)
+# Divider releases at half their maximum time step (the survey keeps 2 ps)
 divider-halfstep: netlists
-	DURIX_DIVIDER_STEP=1e-12 signoff sim signoff/durix.toml divider --corner $(CORNER) --out build/signoff/divider-halfstep
+	DURIX_DIVIDER_STEP=1.5e-12 signoff sim signoff/durix.toml divider --corner $(CORNER) --out build/signoff/divider-halfstep
 
 prescaler-halfstep: netlists
 	DURIX_PRESCALER_STEP=0.5e-12 signoff sim signoff/durix.toml prescaler --corner $(CORNER) --out build/signoff/prescaler-halfstep

@@ -50,55 +50,34 @@ FILTER_NODES = {"vctrl": "xdut.vctrl", "c1top": "xdut.xlf.c1top", "vtune": "xdut
 TRANSISTOR_VECTORS = ["v(xdut.ref)", "v(fb)", "v(pump_en)", "v(ph0)"] + [f"v({node})" for node in FILTER_NODES.values()]
 
 
-def measure_bands():
-    """Every band at VMID, and the window ends of the lock band and of band 15, which the divider test needs.
-
-    Returns (band fits, bands whose slope is borrowed, VTUNE - VMID of the lock band's own point). The lock
-    band is also measured at its estimated lock point, first in its run so that it has the run's long settle,
-    and its fit is moved onto that point.
-    """
-    top = model.BANDS - 1
-    print(f"measuring {model.BANDS} bands at VMID", flush=True)
-    centres = tuning.curves([(band, 0.0) for band in range(top, -1, -1)], model.BAND_STEP, "cycles_bands_centre")
-    band = min(range(model.BANDS), key=lambda index: abs(centres[(index, 0.0)] - TARGET_HZ))
-    estimate = cycles.lock_estimate(centres[(band, 0.0)], TARGET_HZ, tuning.KVCO_GHZ_PER_V * 1e9, model.WINDOW)
-    ends = [(index, offset) for index in dict.fromkeys((band, top)) for offset in (model.WINDOW, -model.WINDOW)]
-    print(f"measuring band {band} at VMID{estimate:+.4f} V, then the window ends of bands "
-          f"{' and '.join(str(index) for index in dict.fromkeys((band, top)))}", flush=True)
-    near = tuning.curves([(band, estimate)] + ends, model.BAND_STEP, "cycles_bands_near")
-
-    # Fit through the ends and VMID, then move the lock band onto its own point
-    fits, borrowed = model.fit_bands_sparse(centres | {point: near[point] for point in ends})
-    before = model.band_frequency(fits, band, estimate)
-    fits[band] = model.fit_band_through(fits[band], estimate, near[(band, estimate)])
-    print(f"  band {band}: {near[(band, estimate)] * 1e-9:.5f} GHz at VMID{estimate:+.4f} V, "
-          f"{(near[(band, estimate)] - before) * 1e-6:+.2f} MHz from the fit through the ends, "
-          f"CPU so far {model.cpu_seconds():.0f} s", flush=True)
-    return fits, borrowed, estimate
-
-
 def fit_corner(vdd, rscale, cscale):
-    """Measure the blocks on transistors at the corner and return the model's fit at N = 16."""
-    bands, borrowed, estimate = measure_bands()
+    """Measure the blocks on transistors at the corner and return the model's fit at N = 16.
 
-    # Pump at the loop's own code, which the fit then holds exactly
-    print(f"measuring the pump at code {N}, leakage and the clamp", flush=True)
-    pump = model.measure_pump((N,), "cycles_pump")
-    print(f"  CPU so far {model.cpu_seconds():.0f} s", flush=True)
-
-    pfd = model.measure_pfd(N)
-
-    print(f"measuring the divider at {model.DIVIDER_GHZ} GHz for N = {N}", flush=True)
-    timing = model.measure_divider("cycles_divider", ratios=(N,))
-    delay, extra, _ = timing[N]
-    print(f"  steady delay {delay * 1e12:.1f} ps, first edge {extra * 1e12:+.1f} ps later, CPU so far "
-          f"{model.cpu_seconds():.0f} s", flush=True)
-
+    The blocks are measured as the model bench measures them at the corner (bands at VMID and the window
+    ends around every N's target and of band 15, the pump at codes 12, 16 and 18, the PFD, the divider at
+    N = 16 and its fmax), so that those decks run once for both benches (sim.SHARED). The lock band is then
+    measured at its estimated lock point, in a run of its own, and its fit moved onto that point; the pump's
+    fit takes code N alone, which it then holds exactly.
+    """
+    table, pump, pfd, timing = model.measure_blocks(N)
+    bands, borrowed = model.fit_bands_sparse(table)
     top = max(model.band_frequency(bands, model.BANDS - 1, offset) for offset in model.OFFSETS)
-    fmax, bound = model.measure_fmax(top, "cycles_fmax")
+    fmax, bound = model.measure_fmax(top)
     print(f"  divider fmax {'at least ' if bound else ''}{fmax * 1e-9:.3f} GHz, CPU so far {model.cpu_seconds():.0f} s",
           flush=True)
-    fit = model.model_parameters(vdd, rscale, cscale, bands, pump, pfd, timing, fmax, N)
+
+    # The lock band at its own point
+    band = min(range(model.BANDS), key=lambda index: abs(table[(index, 0.0)] - TARGET_HZ))
+    estimate = cycles.lock_estimate(table[(band, 0.0)], TARGET_HZ, tuning.KVCO_GHZ_PER_V * 1e9, model.WINDOW)
+    print(f"measuring band {band} at VMID{estimate:+.4f} V", flush=True)
+    hertz = tuning.curves([(band, estimate)], model.BAND_STEP, "cycles_lock_point")[(band, estimate)]
+    before = model.band_frequency(bands, band, estimate)
+    bands[band] = model.fit_band_through(bands[band], estimate, hertz)
+    print(f"  band {band}: {hertz * 1e-9:.5f} GHz at VMID{estimate:+.4f} V, {(hertz - before) * 1e-6:+.2f} MHz from "
+          f"the fit through the ends, CPU so far {model.cpu_seconds():.0f} s", flush=True)
+
+    at_code = dict(pump, up={N: pump["up"][N]}, down={N: pump["down"][N]})
+    fit = model.model_parameters(vdd, rscale, cscale, bands, at_code, pfd, timing, fmax, N)
     fit["borrowed"] = borrowed
     fit["lock_estimate"] = estimate
     return fit

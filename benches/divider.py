@@ -10,7 +10,12 @@ RATIOS = range(12, 19)
 TARGET_GHZ = 4.5
 FASTEST_BAND = 15
 PERIODS = 2
-MAX_STEP = 2e-12
+# The survey reads frequencies at 2 ps. The releases read only counts, at 3 ps: with that step every N
+# divided and woke aligned at ss and ff, as at 2 ps in the CI run of commit 5309d0f (signoff sim of the
+# divider bench at ss and ff with DURIX_DIVIDER_STEP=3e-12 on the tree of commit efd4cb0, 15 to 20 % less CPU).
+# make divider-halfstep runs the releases at 1.5 ps.
+SURVEY_STEP = 2e-12
+MAX_STEP = 3e-12
 EDGE = 20e-12
 RAMP = 100e-12
 LOAD = "6f"
@@ -147,7 +152,7 @@ def survey(points, stem):
     bands = [(start, band) for band, _, start, _, _ in windows]
     vtune = [(start, vdd / 2 + offset) for _, offset, start, _, _ in windows]
     held = max(RATIOS)
-    deck = testbench(stop, MAX_STEP, {held: []}, bands, vtune)
+    deck = testbench(stop, SURVEY_STEP, {held: []}, bands, vtune)
     found = edges(stem, deck, [held])
     for band, offset, _, begin, end in windows:
         inside = found["ck"][(found["ck"] >= begin) & (found["ck"] <= end)]

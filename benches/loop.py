@@ -253,8 +253,14 @@ def run(vdd, band, vtune, stem="loop", step=MAX_STEP, settle=SETTLE, lead_ps=STA
 
 
 def main():
-    # The two transistor loops are the longest runs of the sign-off, so they keep a core each, outside the slots
+    # The two transistor loops are the longest runs of the sign-off, so they keep a core each, outside the
+    # slots, and hold a loop file while they run so that the slotted simulations leave them that core
     sim.SLOTTED = False
+    with sim.loop_core():
+        run_bench()
+
+
+def run_bench():
     name, vdd, temperature, params = sim.corner()
     print(f"loop bench at {name}: {vdd} V, {temperature} C, wire {params.get('wire')}", flush=True)
 

@@ -15,7 +15,7 @@ TYPICAL_LOOP_GAIN_HZ = 661.93e6
 LOOP_GAIN_RATIO = 16
 
 # Closed-loop step, under the logic's 5 ps output delay, with the comb's points an eighth of it apart.
-# make model-halfstep halves it. The band centres stay at the 2 ps of the band runs: at 4 ps the centre run
+# make model-halfstep halves it. The band run stays at the oscillator bench's 2 ps: at 4 ps the centre run
 # at ff stopped 49 ps in with "Timestep too small" on xbias.vbp (.ci/run of commit 891f46b on a clean clone,
 # 2026-12-22), the bias start-up that the bias over temperature must mend.
 STEP = 4e-12

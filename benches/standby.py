@@ -19,7 +19,7 @@ def main():
     print(f"standby bench at {corner}: VDD {vdd} V, {temp} C, rscale {rscale}, cscale {cscale}", flush=True)
 
     # Measure the blocks as the model bench does, with window ends only around N = 12
-    table, pump, pfd, timing = model.measure_blocks(LOOP_GAIN_RATIO, [RATIO * model.REF_HZ])
+    table, pump, pfd, timing = model.measure_blocks(LOOP_GAIN_RATIO)
 
     # Fit the model as the model bench does
     bands, borrowed = model.fit_bands_sparse(table)

@@ -107,41 +107,16 @@ def codes(n):
 
 # Measurement
 
-def measure_oscillator(stem="model_bands"):
-    """Ring frequency at both window ends and VMID for every band, from one transient."""
-    points = [(band, offset) for band in range(BANDS - 1, -1, -1) for offset in OFFSETS]
-    return tuning.curves(points, stem=stem)
+def measure_bands(stem="model_bands", step=BAND_STEP):
+    """Ring frequency in every band at both window ends and VMID, from one transient.
 
-
-def bracket_bands(centres, targets):
-    """Bands whose VMID frequencies lie nearest below and above each target, from {(band, 0.0): Hz}."""
-    try:
-        hertz = np.array([float(centres[(band, 0.0)]) for band in range(BANDS)])
-    except (KeyError, TypeError):
-        raise FitError("the band centres need every band at VMID") from None
-    if not np.all(np.isfinite(hertz)) or np.any(hertz <= 0) or np.any(np.diff(hertz) <= 0):
-        raise FitError("the band centres must be positive and rise with the band")
-    if not targets:
-        raise FitError("there is no target frequency")
-    chosen = set()
-    for target in targets:
-        above = int(np.searchsorted(hertz, target))
-        chosen |= {min(max(above - 1, 0), BANDS - 1), min(above, BANDS - 1)}
-    return sorted(chosen)
-
-
-def measure_bands(targets, stem="model_bands", step=BAND_STEP):
-    """Ring frequency at VMID in every band, and at both window ends in the bands around each target.
-
-    The search holds VTUNE at VMID, so only the bands that can end up locked need their slope. Band 15
-    gets its ends as well, because the divider's fmax test starts from its top frequency.
+    This is the oscillator bench's own band run at its 2 ps step, point for point, so that the deck runs once
+    at a corner for the oscillator, model and cycles benches (sim.SHARED). Measuring only the centres and
+    the ends of the bands around each target took two runs of the model's own, 173 to 217 s of CPU at tt
+    (signoff sim of the model bench at tt on the tree of commit efd4cb0).
     """
-    centres = tuning.curves([(band, 0.0) for band in range(BANDS - 1, -1, -1)], step, f"{stem}_centre")
-    ends = sorted(set(bracket_bands(centres, targets)) | {BANDS - 1})
-    table = dict(centres)
-    points = [(band, offset) for band in reversed(ends) for offset in (WINDOW, -WINDOW)]
-    table |= remeasure_short(tuning.curves(points, step, f"{stem}_ends", short_ok=True), step, f"{stem}_ends")
-    return table
+    points = [(band, offset) for band in range(BANDS - 1, -1, -1) for offset in OFFSETS]
+    return tuning.curves(points, step, stem)
 
 
 def remeasure_short(found, step, stem, periods=LONG_PERIODS, temp=None):
@@ -1164,16 +1139,10 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def measure_blocks(ratio=16, targets=None):
-    """Block measurements on the schematic at this corner, with the divider at N = ratio alone.
-
-    The window ends are measured for the bands around each target frequency, by default every N's.
-    """
-    targets = targets or [n * REF_HZ for n in RATIOS]
-    print(f"measuring {BANDS} bands at VMID, then the window ends of the bands around "
-          f"{min(targets) * 1e-9:.2f} to {max(targets) * 1e-9:.2f} GHz and band 15",
-          flush=True)
-    table = measure_bands(targets)
+def measure_blocks(ratio=16):
+    """Block measurements on the schematic at this corner, with the divider at N = ratio alone."""
+    print(f"measuring {BANDS} bands at both window ends and VMID", flush=True)
+    table = measure_bands()
     print(f"  {len(table)} oscillator points, CPU so far {cpu_seconds():.0f} s", flush=True)
 
     print(f"measuring the pump at codes {PUMP_CODES}, leakage and the clamp", flush=True)

@@ -328,30 +328,10 @@ def test_last_exceedance_interpolates_and_keeps_the_sign():
         model.last_exceedance(times, errors[::-1], 5 * PS)
 
 
-# bracket_bands and fit_bands_sparse
+# fit_bands_sparse
 
 def centre_table(centres):
     return {(band, 0.0): hertz for band, hertz in enumerate(centres)}
-
-
-def test_bracket_bands_takes_the_bands_either_side():
-    print("bracketing 3.0, 4.0 and 4.5 GHz among 16 band centres")
-    # Band 4 sits at 2.78 GHz and band 5 at 3.10 GHz, band 15 at 6.30 GHz
-    assert model.bracket_bands(centre_table(CENTRES), [3.0 * GHZ]) == [4, 5]
-    assert model.bracket_bands(centre_table(CENTRES), [4.5 * GHZ, 3.0 * GHZ]) == [4, 5, 9, 10]
-    assert model.bracket_bands(centre_table(CENTRES), [9 * GHZ]) == [15]
-    assert model.bracket_bands(centre_table(CENTRES), [1 * GHZ]) == [0]
-
-
-def test_bracket_bands_fails_on_missing_or_falling_centres():
-    table = centre_table(CENTRES)
-    del table[(3, 0.0)]
-    with pytest.raises(model.FitError, match="every band"):
-        model.bracket_bands(table, [3 * GHZ])
-    with pytest.raises(model.FitError, match="rise"):
-        model.bracket_bands(centre_table(CENTRES[::-1]), [3 * GHZ])
-    with pytest.raises(model.FitError, match="target"):
-        model.bracket_bands(centre_table(CENTRES), [])
 
 
 def sparse_table(ends):
@@ -949,3 +929,14 @@ def test_lock_timeout_fails_on_marks_out_of_order():
         model.lock_timeout([("timeout", 5e-9), ("reset", 10e-9)])
     with pytest.raises(model.FitError):
         model.lock_timeout([("timeout", 3000e-9)])
+
+
+def test_model_bands_are_the_oscillator_bench_run_point_for_point(monkeypatch):
+    print("the model's band run asks tuning.curves for the oscillator bench's points at its step")
+    from benches import oscillator
+
+    asked = []
+    monkeypatch.setattr(model.tuning, "curves", lambda points, step, stem: asked.append((list(points), step)) or {})
+    model.measure_bands()
+    points = [(band, offset) for band in range(oscillator.tuning.BITS, -1, -1) for offset in oscillator.OFFSETS]
+    assert asked == [(points, oscillator.STEP)]

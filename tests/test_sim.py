@@ -1,6 +1,7 @@
 """ngspice log checks"""
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -234,11 +235,37 @@ def test_core_slot_is_freed_when_its_body_fails(tmp_path):
         assert index == 0
 
 
-def test_core_slots_count_the_cores_less_the_loops(monkeypatch, tmp_path):
-    print("counting slots on 8, 3 and 1 cores, and skipping them where the bench takes none")
-    for cores, slots in ((8, 6), (3, 1), (1, 1)):
+def test_core_slots_count_the_cores_less_the_running_loops(monkeypatch, tmp_path):
+    print("counting slots on 8 and 2 cores with no loop, one and two loops running, and skipping them where the "
+          "bench takes none")
+    import threading
+    import time
+
+    for cores, counts in ((8, (8, 7, 6)), (2, (2, 1, 0))):
         monkeypatch.setattr(sim.os, "sched_getaffinity", lambda pid, cores=cores: set(range(cores)))
-        assert sim.slot_count() == slots
+        assert sim.slot_count(tmp_path) == counts[0]
+        with sim.loop_core(tmp_path, poll=0.01) as first:
+            assert sim.slot_count(tmp_path) == counts[1]
+            with sim.loop_core(tmp_path, poll=0.01) as second:
+                assert {first, second} == {0, 1}
+                assert sim.slot_count(tmp_path) == counts[2]
+        assert sim.slot_count(tmp_path) == counts[0]
+
+    # On two cores with both loops running a simulation waits, and takes a slot once a loop has ended
+    got, started = [], time.monotonic()
+    with sim.loop_core(tmp_path, poll=0.01):
+        with sim.loop_core(tmp_path, poll=0.01):
+            def simulation():
+                with sim.core_slot(None, tmp_path, poll=0.01) as index:
+                    got.append((index, time.monotonic() - started))
+
+            waiter = threading.Thread(target=simulation)
+            waiter.start()
+            time.sleep(0.3)
+            assert got == []
+        waiter.join(5)
+    assert len(got) == 1 and got[0][0] == 0 and got[0][1] >= 0.3
+
     with pytest.raises(ValueError):
         with sim.core_slot(0, tmp_path):
             pass
@@ -269,3 +296,131 @@ def test_serve_prints_the_bench_cpu_time_last_and_fails_on_an_error(capsys):
     captured = capsys.readouterr()
     assert "broken bench failed: no data" in captured.err
     assert captured.out.splitlines()[-1].startswith("broken bench CPU time: ")
+
+
+def shared_setup(monkeypatch, tmp_path, code=0, log="done\n"):
+    """A store in tmp_path, a header and a cell file, and a stand-in ngspice that counts its runs and writes
+    a data file whose value is the count, so that a run read from the store shows the first run's value."""
+    store, work = tmp_path / "store", tmp_path / "work"
+    work.mkdir()
+    monkeypatch.setattr(sim, "SHARED", store)
+    monkeypatch.setenv("SIGNOFF_DIR", str(work))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    calls = []
+
+    def ngspice(where, stem, minutes):
+        calls.append(stem)
+        if code == 0:
+            (Path(where) / f"{stem}.dat").write_text(f"time v(a)\n0 {len(calls)}\n1e-9 {len(calls)}\n")
+        (Path(where) / f"{stem}.log").write_text(log)
+        return log, code, 7.0
+
+    monkeypatch.setattr(sim, "ngspice", ngspice)
+    return store, calls
+
+
+def shared_deck(tmp_path, cell_text, header_name="header.spice", title="a"):
+    """A deck as sim.deck writes it, whose header and cells lie at paths named after header_name."""
+    header = tmp_path / header_name
+    header.write_text("* corner tt\n.temp 25\n")
+    cell = tmp_path / f"cells_{header_name}"
+    cell.write_text(cell_text)
+    return f'* {title}\n.include "{header}"\n.include "{cell}"\nr1 a 0 1k\nx1 a x\n.tran 1p 1n\n.end\n'
+
+
+def test_shared_runs_run_a_deck_once_and_read_it_after(monkeypatch, tmp_path, capsys):
+    print("running one deck under two stems, titles and header paths, then a deck whose cell differs")
+    store, calls = shared_setup(monkeypatch, tmp_path)
+    sim.CPU.clear()
+    first = sim.run(shared_deck(tmp_path, ".subckt x a\n.ends\n", "h1.spice", "first bench"), "one", ["v(a)"])
+    second = sim.run(shared_deck(tmp_path, ".subckt x a\n.ends\n", "h2.spice", "second bench"), "two", ["v(a)"])
+    assert calls == ["one"]
+    assert first["v(a)"][0] == 1 and second["v(a)"][0] == 1
+    assert sim.CPU == {"one": 7.0, "two": 0.0}
+    assert "the same deck as" in capsys.readouterr().out
+    # A cell whose content differs is another deck, though its path is the same
+    third = sim.run(shared_deck(tmp_path, ".subckt x a b\n.ends\n", "h2.spice", "second bench"), "three", ["v(a)"])
+    assert calls == ["one", "three"] and third["v(a)"][0] == 2
+    # A subcircuit that nothing calls, as another bench's list of cells adds, leaves the deck the same
+    sim.run(shared_deck(tmp_path, ".subckt x a b\n.ends\n.subckt unused a\nr1 a 0 1\n.ends\n", "h3.spice"), "five",
+            ["v(a)"])
+    assert calls == ["one", "three"]
+    # Other vectors are another run too
+    sim.run(shared_deck(tmp_path, ".subckt x a\n.ends\n", "h2.spice"), "four", ["v(b)"])
+    assert calls[-1] == "four"
+
+
+def test_key_text_keeps_the_called_subcircuits_and_fails_on_a_broken_one(tmp_path):
+    print("a deck's key keeps what its top level calls through two levels, drops the rest, and fails on an "
+          "unclosed subcircuit")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt outer a\nXinner a\n+ inner w=2\n.ends\n.subckt inner a\nr1 a 0 1\n.ends\n"
+                     ".subckt spare a\nr1 a 0 2\n.ends\n")
+    text = sim.key_text(f'* title\n.include "{cells}"\nx1 a outer params: k=1\n.end\n')
+    assert ".subckt outer a" in text and ".subckt inner a" in text and "spare" not in text
+    assert "xinner a inner w=2" in text and "title" not in text
+    # The same cells listed in another order read the same
+    cells.write_text(".subckt spare a\nr1 a 0 2\n.ends\n.subckt inner a\nr1 a 0 1\n.ends\n"
+                     ".subckt outer a\nXinner a\n+ inner w=2\n.ends\n")
+    assert sim.key_text(f'* other title\n.include "{cells}"\nx1 a outer params: k=1\n.end\n') == text
+    cells.write_text(".subckt outer a\nr1 a 0 1\n")
+    with pytest.raises(sim.SimulationError, match="no .ends"):
+        sim.key_text(f'* title\n.include "{cells}"\nx1 a outer\n.end\n')
+
+
+def test_shared_runs_keep_no_failed_run(monkeypatch, tmp_path):
+    print("a run that fails is not kept, so the next bench runs it again and fails on its own")
+    store, calls = shared_setup(monkeypatch, tmp_path, log="Error: Timestep too small\n")
+    deck = shared_deck(tmp_path, ".subckt x a\n.ends\n")
+    for stem in ("one", "two"):
+        with pytest.raises(sim.SimulationError):
+            sim.run(deck, stem, ["v(a)"])
+    assert calls == ["one", "two"]
+    assert not [path for path in store.iterdir() if path.is_dir()]
+
+
+def test_shared_runs_fail_on_a_missing_include_and_ignore_an_unfinished_entry(monkeypatch, tmp_path):
+    print("a deck that includes a missing file fails before running; a kept folder without its source line is "
+          "run again")
+    store, calls = shared_setup(monkeypatch, tmp_path)
+    with pytest.raises(sim.SimulationError, match="missing"):
+        sim.run('* t\n.include "/nonexistent/header.spice"\nr1 a 0 1k\n.end\n', "gone", ["v(a)"])
+    assert calls == []
+    deck = shared_deck(tmp_path, ".subckt x a\n.ends\n")
+    sim.run(deck, "one", ["v(a)"])
+    kept = [path for path in store.iterdir() if path.is_dir()]
+    assert len(kept) == 1
+    (kept[0] / "source").unlink()
+    assert sim.run(deck, "two", ["v(a)"])["v(a)"][0] == 2
+    assert calls == ["one", "two"]
+
+
+def test_shared_run_waits_for_the_run_that_holds_its_key(tmp_path):
+    print("a second bench asking for a key that another holds waits until it is released")
+    import threading
+    import time
+
+    got, started = [], time.monotonic()
+    with sim.shared_run("k", tmp_path) as kept:
+        assert kept is None
+
+        def other():
+            with sim.shared_run("k", tmp_path) as found:
+                got.append((found, time.monotonic() - started))
+
+        waiter = threading.Thread(target=other)
+        waiter.start()
+        time.sleep(0.3)
+        assert got == []
+    waiter.join(5)
+    assert len(got) == 1 and got[0][0] is None and got[0][1] >= 0.3
+
+
+def test_shared_runs_are_off_outside_signoff(monkeypatch, tmp_path):
+    print("with no store every run goes to ngspice")
+    store, calls = shared_setup(monkeypatch, tmp_path)
+    monkeypatch.setattr(sim, "SHARED", None)
+    deck = shared_deck(tmp_path, ".subckt x a\n.ends\n")
+    sim.run(deck, "one", ["v(a)"])
+    sim.run(deck, "two", ["v(a)"])
+    assert calls == ["one", "two"] and not store.exists()
