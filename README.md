@@ -177,7 +177,7 @@ everything that failed is on the open list, `signoff/pending`.
 | `make flow` | Runs `durix_ctrl` through the OpenROAD flow on the ASAP7 kit into `build/flow`. `make layout-plot` then draws `doc/plots/controller_layout.png`. |
 | `make logic` | Compiles `durix_ctrl` with Icarus. |
 | `make model` | Compiles the model's Verilog-A with OpenVAF and its logic with Icarus. |
-| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff 36 workers (`SIGNOFF_JOBS`), one for each run of the spec phase, so that every bench starts at once. The two transistor loops keep a core each, and every other simulation waits for one of the remaining cores (`durix/sim.py`, core slots), so that the machine never runs more simulations than it has cores. Every bench but `loop` and `cycles` also runs at nice 19. |
+| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff 36 workers (`SIGNOFF_JOBS`), one for each run of the spec phase, so that every bench starts at once. The two transistor loops keep a core each while they run, and every other simulation waits for one of the cores that the running loops leave (`durix/sim.py`, core slots), so that the machine never runs more simulations than it has cores and no core idles once the loops have ended. A deck that several benches run at one corner, the same once its includes are read and its uncalled subcircuits left out, runs once: the other benches wait for it and read its data and log (`durix/sim.py`, shared runs). The oscillator, model and cycles benches share the 48-point band run this way, the model and cycles benches the pump, PFD, divider and fmax runs, and the loop, phases and noise benches the preset's runs. Every bench but `loop` and `cycles` also runs at nice 19. |
 
 `.ci/run` installs the Python packages and calls `make check`.
 

@@ -17,12 +17,13 @@ it does not time the first FB period, because on transistors that period runs fa
 ramp's kick on VTUNE, and a start timed from it lands 10 to 20 ps further from lock. The pump is enabled a
 quarter period before that edge.
 
-1. The blocks are measured on transistors at the corner and the model is fitted. Every band is measured at
-   VMID, and the band nearest 4.0 GHz is also measured at its estimated lock point and at the window ends.
-   The lock point comes first in its run, so that it gets the run's 20 ns settle, and the band's quadratic
-   fit is moved by a constant onto it. Band 15's window ends give the top frequency for the divider's fmax
-   test. The pump is measured at code 16, the PFD's reset pulse and offset from the pfd bench's phase
-   cases, and the divider's delay at N = 16.
+1. The blocks are measured on transistors at the corner and the model is fitted, in the model bench's own
+   runs: every band at both window ends and VMID in the oscillator bench's 48-point run, the pump at codes
+   12, 16 and 18, the PFD's reset pulse and offset from the pfd bench's phase cases, the divider's delay at
+   N = 16 and its fmax above band 15's top. These decks are the same as the model bench's at the corner, so
+   CI runs each once for both benches (`durix/sim.py`, shared runs). The band nearest 4.0 GHz is then
+   measured at its estimated lock point in a run of its own, and the band's quadratic fit is moved by a
+   constant onto it. The pump's fit takes code 16 alone, which it then holds exactly.
 2. The model settles from a 150 ps phase step for 800 ns, long enough for the tail of the filter's zero to
    die away at every corner. It has the Verilog-A oscillator and filter, the fitted pump, XSPICE PFD and an
    XSPICE counter as divider, with the same delay from a ring edge to FB as in the model bench. No

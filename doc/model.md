@@ -23,6 +23,14 @@ is a DC solution, so a 30 ps pulse on its `kick` input starts it. Its `offset` i
 1 GHz per (VDD x 1 ns), which lets a pulse of a few hundred picoseconds turn the ring's phase by a known
 fraction of a cycle during standby.
 
+Every band is measured at both window ends and VMID in one transient, the oscillator bench's own band run
+point for point at its 2 ps step, so that at a corner the deck runs once for the oscillator, model and
+cycles benches (`durix/sim.py`, shared runs). Until commit 2ed475f the bench measured the 16 centres and
+the window ends of the bands around each target in two runs of its own; at tt the fit from the 48 points
+moved the typical loop gain from 661.93 to 665.85 MHz, the bandwidths from 8.908 and 11.910 MHz to 8.981
+and 12.024 MHz and the worst relock from 302.54 to 302.42 ns, with the same cold start of 1.666 µs
+(signoff sim of the model bench at tt on the trees before and after that commit).
+
 Each oscillator point is measured over two periods of a frequency guessed from typical band spacing and
 gain. A window end that gives fewer than two rising edges there is measured again in its own transient,
 over 8 and then 32 periods of the guess, and the bench fails only if it is still short after that. The
@@ -30,10 +38,9 @@ design as drawn never needs the longer windows, so its figures are unchanged by 
 the guess does, for example a V-to-I whose tuning legs stay on in every band, which puts band 15 at the
 bottom of the window well below the guessed frequency.
 
-The search holds VTUNE at VMID, so a band needs its slope only if the loop can lock in it. A band without
-measured window ends keeps its own centre and takes the slope and curvature of the nearest band that has
-them, and the bench prints which. The bench stops with an error if the linear loop or a closed-loop run
-locks in such a band.
+A band without measured window ends would keep its own centre and take the slope and curvature of the
+nearest band that has them (the fit still allows a sparse table, and the bench prints which band lent its
+slope). The bench stops with an error if the linear loop or a closed-loop run locks in such a band.
 
 ## HOLD clamp
 
@@ -150,7 +157,7 @@ every corner. At ss and -40 °C N = 12 and 16 lock in 1.666 and 1.518 µs and re
 
 The controller has no refresh of the filter in standby, so relock after a long standby depends on the
 drift that the leakage causes. `make standby` runs the `standby` bench at tt, ss and ff. It fits the model
-as the model bench does, measuring the window ends only of the bands around 3.0 GHz and band 15, and runs
+as the model bench does, from every band at both window ends and VMID, and runs
 the cold start and four wakes at N = 12 after standbys of 10 µs and 1, 3, 10 and 30 ms, until the worst
 relock of a run exceeds 500 ns. N = 12 had the longest relock at every corner, and the frequency error that a drift of
 VTUNE gives at FB is largest there. Each standby is modelled as in the model bench, with the leakage
@@ -195,7 +202,7 @@ row's 196 ns margin, and the same cold start of 1.538 us. The bandwidths and mar
 loop on the fitted blocks, which the model's step does not touch. The whole bench took 432 s of CPU in that
 run.
 
-The oscillator points run at 2 ps, the band centres too: at 4 ps the centre run at ff stopped in the bias's
+The oscillator points run at 2 ps: at 4 ps the band centre run of the time before stopped at ff in the bias's
 start (`doc/failures/model.md`). The PFD's reset pulse and LATE chains come from a run of three reference
 cycles of the pfd bench's deck (a settling cycle, REF and FB in phase, and FB 400 ps ahead), at 2 ps.
 
