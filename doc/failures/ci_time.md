@@ -353,3 +353,65 @@ sum, 244 CPU-minutes, is over the 220 aimed at, so `case.bench_time` stays open.
 (`taskset -c 0,1`) was not made in this session. Half the whole run's CPU is about 122 minutes, computed,
 which is over the 110 minutes aimed at. The two loops are 56 of the 244 CPU-minutes, and the cycles,
 divider and model benches at every corner are another 85.
+
+## Attempt 6: shared runs, cores by the running loops, and the run on two cores
+
+### What a machine of two cores did with the slots
+
+The core slots counted the cores less two for the loops, and at least one. Under `taskset -c 0,1` that left
+one slot, so three simulations ran on two cores while the loops ran, and one core stood idle once they had
+ended, for most of the spec phase. The loop bench now holds one of two loop files while it runs, and the
+other simulations count the cores less the loops running now (`durix/sim.py`, `loop_core` and
+`slot_count`). On two cores the loops take both cores first and everything else waits, then every
+simulation has both. The benches that CI runs had 110 minutes of time-out each; on two cores a bench waits
+for the loops and its slots and can spend most of the spec phase on the clock, so they take CI's own 120.
+
+### Runs that several benches repeated
+
+Signoff judges each figure from the bench of its own name, so the benches stay apart, but several of them
+ran decks that are the same at a corner. `sim.run` now keys a deck by a hash of its text with every include
+read in place, comments out and only the subcircuits that the deck calls (each bench's netlist holds its own
+list of cells, in its own order), with its control lines, the `.spiceinit` and the ngspice binary. The first
+bench to ask for a key holds its lock while ngspice runs, keeps the data, events and log in
+`build/shared_runs/`, and the next bench that asks waits on the lock and reads them (0 s of its own CPU,
+and its log names the run it read). A run that failed any check is not kept. Tests: one deck under two
+stems, titles and header paths runs once; a called cell whose content differs runs again; an uncalled cell
+does not; a failed run is not kept; a missing include fails; an unfinished entry is run again; a second
+asker waits for the lock; outside signoff nothing is shared.
+
+To make the decks the same, the model bench now measures every band at both window ends and VMID in the
+oscillator bench's own 48-point run at 2 ps, where it had run the 16 centres and then the window ends of the
+bands around each target (173 to 217 s of CPU at tt in its own two runs, signoff sim on the tree of commit
+efd4cb0). The cycles bench fits the model from the model bench's own block runs (bands, pump at codes 12, 16
+and 18, PFD, divider at N = 16 and fmax) and then measures only its lock band at the lock point, in a run of
+its own (21 s at tt); before, it ran its own bands, pump, PFD, divider and fmax, 273 s of CPU at tt in a
+signoff sim beside other runs. The loop, phases and noise benches share the preset's probe runs, and the
+loop and cycles benches at tt the reference buffer's delay run. With the 48-point bands the model's typical
+loop gain was retaken (665.85 MHz against 661.93 MHz), and at tt its bandwidths moved from 8.908 and 11.910
+MHz to 8.981 and 12.024 MHz, its worst relock from 302.54 to 302.42 ns and its cold start not at all. The
+cycles bench at tt read 0.61 % of model agreement against 1.73 % in the CI run of commit 5309d0f, and at ss
+7.69 % against 7.04 %, with the spur at -61.39 against -61.34 dBc and the settled hold error at 2.125
+against 2.38 ps (signoff sim on the tree of commit 2ed475f).
+
+### Steps and lengths weighed
+
+- Divider releases at 3 ps: taken. Every N divided and woke aligned at ss and ff (`ratio_errors` and
+  `wake_count_errors` 0, signoff sim with DURIX_DIVIDER_STEP=3e-12 on the tree of commit efd4cb0), as at 2 ps
+  in the CI run of commit 5309d0f. The survey keeps 2 ps, and `make divider-halfstep` runs the releases at
+  1.5 ps. The bench took 695 and 756 s of CPU at ff and ss there, beside other runs, against 887 s at tt at
+  2 ps beside the same runs.
+- Transistor loop at 3 ps: not taken. At tt the hold error read 2.78 ps against 3.32 ps at 2 ps, 0.54 ps
+  apart against a tenth of the row's 1.68 ps margin, and the start 35.9 ps against 40.2 ps (signoff sim
+  with DURIX_LOOP_STEP=3e-12 on the tree of commit efd4cb0, 2766 s of CPU beside other runs). At 4 ps the
+  reference buffer's delay run stopped with "Timestep too small" on REFCLK.
+- Transistor cycles at 3 ps: not taken. At ss two reference cycles had a wrong count (`cycle_errors` 2) and
+  the model agreement read 10.69 % against 7.69 % at 2 ps; at tt 4.19 % against 0.61 % (signoff sim with
+  DURIX_CYCLES_STEP=3e-12 on the tree of commit 2ed475f).
+- Five cycles in lock before the cycles bench's step, where it has eight: not taken. The transistors' pull-in
+  from their supply ramp is then not over at the step, and the model agreement read 34.77 % at ss and
+  11.83 % at tt, against the row's 20 % (signoff sim on a copy of the tree of commit 2ed475f with
+  LOCKED_CYCLES = 5).
+
+What is left to cut is the transistor runs: the two loops and the cycles bench's three corners are about 55
+% of the CPU. The cycles bench's run at tt could be the loop bench's own, extended by the step, only if the
+loop's hold window were no longer the last 16 cycles of its run, which its row's text names.
