@@ -169,6 +169,31 @@ def shared_run(key, store=None):
             fcntl.flock(handle, fcntl.LOCK_UN)
 
 
+@contextlib.contextmanager
+def try_shared_run(key, store=None):
+    """Take the lock of run `key` in `store` (default SHARED) for the body if no other holder has it.
+
+    Yields (held, kept): held is False while another bench holds the key, and kept is the folder of the kept
+    run or None. With no store set it yields (True, None)."""
+    store = store or SHARED
+    if store is None:
+        yield True, None
+        return
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / f"{key}.lock", "a") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            yield False, None
+            return
+        try:
+            kept = store / key
+            yield True, kept if (kept / "source").is_file() else None
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
 def keep_run(key, where, stem, cpu, store=None):
     """Keep the data, events and log of run STEM in folder `where` under `key`, with where it came from."""
     store = Path(store or SHARED)
@@ -352,14 +377,15 @@ def core_slot(count=None, folder=None, poll=0.5):
         time.sleep(poll)
 
 
-def run_alone(command, folder, log, minutes):
-    """Run command in folder with its output in log, holding a core slot; return (exit code, CPU seconds).
+def run_alone(command, folder, log, minutes, slot=True):
+    """Run command in folder with its output in log, holding a core slot (unless the caller holds one, with
+    slot False); return (exit code, CPU seconds).
 
     The exit code is None when it ran over its minutes, and is then killed. The process is reaped here with
     wait4 to read its own CPU time, because benches run simulations side by side in threads, where the
     process's total over its children would mix them.
     """
-    with core_slot():
+    with core_slot() if slot else contextlib.nullcontext():
         with open(log, "w") as output:
             process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
         expired = threading.Event()
@@ -378,11 +404,11 @@ def run_alone(command, folder, log, minutes):
     return None if expired.is_set() else process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def ngspice(where, stem, minutes):
+def ngspice(where, stem, minutes, slot=True):
     """Run STEM.sp in batch mode with its output in STEM.log; return that output, its exit code (None after
-    a time-out) and its CPU seconds."""
+    a time-out) and its CPU seconds. slot False runs it in a core slot that the caller holds."""
     log = Path(where) / f"{stem}.log"
-    code, cpu = run_alone(["ngspice", "-b", f"{stem}.sp"], where, log, minutes)
+    code, cpu = run_alone(["ngspice", "-b", f"{stem}.sp"], where, log, minutes, slot)
     return log.read_text(), code, cpu
 
 
@@ -414,20 +440,28 @@ def run(text, stem, vectors, minutes=MINUTES, setup=(), events=(), resample=Fals
     key = run_key(text, [line.replace(f"{stem}.vcd", "STEM.vcd").replace(data.name, "STEM.dat") for line in control])
     text = text.replace("\n.end\n", "\n" + "\n".join(control) + "\n.end\n")
     (where / f"{stem}.sp").write_text(text)
-    with shared_run(key) as kept:
-        if kept is not None:
-            origin, first_cpu = take_run(kept, where, stem)
-            CPU[stem] = CPU.get(stem, 0.0)
-            print(f"  {stem}: the same deck as {origin}, which ran once in {first_cpu:.0f} s of ngspice CPU; "
-                  "its results are read here (0 s)", flush=True)
-            return checked(where, stem, (where / f"{stem}.log").read_text(), 0, minutes)
-        log, code, cpu = ngspice(where, stem, minutes)
-        CPU[stem] = CPU.get(stem, 0.0) + cpu
-        print(f"  {stem}: {cpu:.0f} s of ngspice CPU", flush=True)
-        found = checked(where, stem, log, code, minutes)
-        if SHARED is not None:
-            keep_run(key, where, stem, cpu)
-        return found
+    # A bench takes a deck's key only while it holds a core slot, so that a holder is always running: one
+    # that waited for a slot with the key held kept an unslotted loop waiting behind it on two cores
+    while True:
+        with core_slot():
+            with try_shared_run(key) as (held, kept):
+                if held and kept is not None:
+                    origin, first_cpu = take_run(kept, where, stem)
+                    CPU[stem] = CPU.get(stem, 0.0)
+                    print(f"  {stem}: the same deck as {origin}, which ran once in {first_cpu:.0f} s of ngspice "
+                          "CPU; its results are read here (0 s)", flush=True)
+                    return checked(where, stem, (where / f"{stem}.log").read_text(), 0, minutes)
+                if held:
+                    log, code, cpu = ngspice(where, stem, minutes, slot=False)
+                    CPU[stem] = CPU.get(stem, 0.0) + cpu
+                    print(f"  {stem}: {cpu:.0f} s of ngspice CPU", flush=True)
+                    found = checked(where, stem, log, code, minutes)
+                    if SHARED is not None:
+                        keep_run(key, where, stem, cpu)
+                    return found
+        # Another bench is running this deck: wait for it without a slot, then read what it kept
+        with shared_run(key):
+            pass
 
 
 def checked(where, stem, log, code, minutes):

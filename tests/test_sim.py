@@ -308,7 +308,7 @@ def shared_setup(monkeypatch, tmp_path, code=0, log="done\n"):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     calls = []
 
-    def ngspice(where, stem, minutes):
+    def ngspice(where, stem, minutes, slot=True):
         calls.append(stem)
         if code == 0:
             (Path(where) / f"{stem}.dat").write_text(f"time v(a)\n0 {len(calls)}\n1e-9 {len(calls)}\n")
@@ -424,3 +424,52 @@ def test_shared_runs_are_off_outside_signoff(monkeypatch, tmp_path):
     sim.run(deck, "one", ["v(a)"])
     sim.run(deck, "two", ["v(a)"])
     assert calls == ["one", "two"] and not store.exists()
+
+
+def test_a_run_takes_its_key_only_inside_a_core_slot(monkeypatch, tmp_path):
+    print("a run waiting for a core slot holds no key, so an unslotted loop can take that deck meanwhile; once "
+          "the slot is free the run reads what the loop kept")
+    import threading
+    import time
+
+    store, calls = shared_setup(monkeypatch, tmp_path)
+    slots = tmp_path / "slots"
+    monkeypatch.setattr(sim, "SLOTS", slots)
+    monkeypatch.setattr(sim, "slot_count", lambda folder=None: 1)
+    deck = shared_deck(tmp_path, ".subckt x a\n.ends\n")
+    got = []
+    with sim.core_slot(1, slots, poll=0.01):
+        waiter = threading.Thread(target=lambda: got.append(sim.run(deck, "slotted", ["v(a)"])))
+        waiter.start()
+        time.sleep(0.3)
+        assert got == [] and calls == []
+        for lock in store.glob("*.lock"):
+            with open(lock, "a") as handle:
+                sim.fcntl.flock(handle, sim.fcntl.LOCK_EX | sim.fcntl.LOCK_NB)
+                sim.fcntl.flock(handle, sim.fcntl.LOCK_UN)
+        # The loop bench takes no slot and runs the deck itself
+        monkeypatch.setattr(sim, "SLOTTED", False)
+        sim.run(deck, "loop", ["v(a)"])
+        monkeypatch.setattr(sim, "SLOTTED", True)
+    waiter.join(5)
+    assert calls == ["loop"] and got[0]["v(a)"][0] == 1
+
+
+def test_a_run_waits_for_the_bench_that_runs_its_deck_and_reads_it(monkeypatch, tmp_path):
+    print("while another bench holds a deck's key the run waits without a slot, then reads the kept run")
+    import threading
+    import time
+
+    store, calls = shared_setup(monkeypatch, tmp_path)
+    monkeypatch.setattr(sim, "SLOTS", tmp_path / "slots")
+    deck = shared_deck(tmp_path, ".subckt x a\n.ends\n")
+    sim.run(deck, "first", ["v(a)"])
+    key = next(path.stem for path in store.glob("*.lock"))
+    got = []
+    with sim.shared_run(key, store):
+        waiter = threading.Thread(target=lambda: got.append(sim.run(deck, "second", ["v(a)"])))
+        waiter.start()
+        time.sleep(0.3)
+        assert got == []
+    waiter.join(5)
+    assert calls == ["first"] and got[0]["v(a)"][0] == 1
