@@ -379,6 +379,14 @@ stems, titles and header paths runs once; a called cell whose content differs ru
 does not; a failed run is not kept; a missing include fails; an unfinished entry is run again; a second
 asker waits for the lock; outside signoff nothing is shared.
 
+The first run on two cores (commit fbab335, started 18:14 on 2026-12-23) showed one loop bench waiting on a
+preset deck's key that the phases bench held while it waited for a slot, which the two running loops left at
+none: the second loop could start only once the first had ended, with one core idle meanwhile. It was
+stopped after ten minutes. Since commit fa776b4 a bench takes a deck's key only while it holds a core slot,
+so that every holder is running; a bench that finds the key held waits on it without a slot, then reads the
+kept run (tests: a run waiting for its slot holds no key, and an unslotted loop runs the deck meanwhile; a
+run waits for the holder and reads its kept run).
+
 To make the decks the same, the model bench now measures every band at both window ends and VMID in the
 oscillator bench's own 48-point run at 2 ps, where it had run the 16 centres and then the window ends of the
 bands around each target (173 to 217 s of CPU at tt in its own two runs, signoff sim on the tree of commit
