@@ -423,3 +423,27 @@ against 2.38 ps (signoff sim on the tree of commit 2ed475f).
 What is left to cut is the transistor runs: the two loops and the cycles bench's three corners are about 55
 % of the CPU. The cycles bench's run at tt could be the loop bench's own, extended by the step, only if the
 loop's hold window were no longer the last 16 cycles of its run, which its row's text names.
+
+### The run on two cores, stopped at 70 minutes
+
+`.ci/run` of commit fa776b4 ran on a clean clone with an empty HOME under `taskset -c 0,1` from 18:28:58 on
+2026-12-23, alone on the machine. Its pytest suite passed (711 tests in 36 s), and the spec phase started
+with both transistor loops side by side, one a core, while every slotted simulation waited, as designed. The
+loops read the same figures as in the run of commit 5309d0f: 3.32 ps of hold error started 40.22 ps off
+(static offset unchanged), 4.57 ps with doubled wire load started 41.03 ps off, 7.43 mW. The phases bench at
+tt read the loop's preset runs from the shared store. But the benches took far more CPU on this session's
+machine than on the machine of the run of commit 5309d0f, with nothing else running:
+
+| Bench, corner | CPU time (s), two cores here | CPU time (s), run of commit 5309d0f |
+|---|---|---|
+| loop tt, kit and doubled wire load | 2789, 2855 | 1681, 1719 |
+| oscillator ss with R and C at -20 % | 397 | 207 |
+| pfd ff | 106 | 65 |
+| prescaler ff, and with doubled wire load | 59, 60 | 25, 31 |
+
+That is 1.6 to 2.4 times the CPU for the same decks (the pump bench at tt, run alone on this machine at 17:59,
+took 41 s against 30 s). The two loops alone held both cores for about 50 minutes, so at these rates the
+whole run would need about three hours on two cores. The run was stopped at 19:39:26, after 70 minutes,
+with the loops and six other runs done, because it could not finish inside CI's 120 minutes or this
+session, and the cores were wanted for the run on eight cores below. It is the only two-core run so far,
+and it has no whole CPU table.
