@@ -561,8 +561,12 @@ with short runs of the bias and V-to-I alone. T1 is mended and T5 is cut in part
        on 2 cores within CI's 120 minutes.
      - Blocks every landing on a small machine
      - In part. hold_restart counts the first search window from each rail at 3 ps, with the two-window
-       2 ps form as ``make hold-restart-long``. The remaining cuts and the two-core run are in
-       ``doc/failures/ci_time.md``.
+       2 ps form as ``make hold-restart-long``. Decks that several benches run at a corner run once
+       (``durix/sim.py``, shared runs: the 48-point band run, the model's block runs, the presets), the
+       divider's releases run at 3 ps, and the core slots count the cores less the loops running now, so
+       that two cores never idle. The loop and cycles benches at 3 ps and five locked cycles were run and
+       not taken. The run on two cores was stopped at 70 minutes on a machine that gives the same decks
+       1.6 to 2.4 times the CPU (``doc/failures/ci_time.md``, attempt 6).
      - ``case.bench_time``; CPU table of the whole ``.ci/run``.
    * - T6
      - The pump unit is a 4-fin and a 2-fin copy of weak-inversion devices, about 24 % sigma in Icp with
