@@ -22,10 +22,8 @@ wake from the reference clock.
 
 The table gives every row of the specification and the project's own rows, at tt (0.70 V, 25 °C), ss
 (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), and the rows held at ss with
-the chip at -40 °C. The rows of the loop, cycles and hold_restart benches and the rows with R and C
-against the process are from the run of `.ci/run` on a clean clone of commit 5309d0f, as their source
-column says, and every other figure is the one that the run of commit f34ee04 printed (both on
-2026-12-23, on machines of 8 cores). The analog blocks are schematics, since nothing analog is drawn
+the chip at -40 °C. Every figure is the one that the run of `.ci/run` on a clean clone of commit e090169
+printed (2026-12-23, on a machine of 8 cores). The analog blocks are schematics, since nothing analog is drawn
 on the kit, and the source column says whether a figure comes from the schematic, from the behavioural
 model fitted to it at the same corner, or from the controller's routed layout. Jitter figures are
 estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker coefficients
@@ -44,31 +42,31 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 | Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | `prescaler`, schematic |
 | Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | `divider`, schematic |
 | Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | `divider`, schematic |
-| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 3.32 ps (started 40.2 ps off) | – | – | `loop`, schematic, CI run of 5309d0f |
-| Same, doubled wire load | at most 5 ps | 4.57 ps (started 41.0 ps off) | – | – | `loop`, schematic, CI run of 5309d0f |
-| Power at 4.0 GHz, all phases loaded | at most 13 mW | 7.43 mW | – | – | `loop`, schematic, CI run of 5309d0f |
-| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.18 ps | 2.38 ps | 0.473 ps | `cycles`, model, CI run of 5309d0f |
-| Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | `cycles`, schematic, CI run of 5309d0f |
-| Reference spur at 4.0 GHz | at most -35 dBc | -65.02 dBc | -61.34 dBc | -72.45 dBc | `cycles`, schematic, CI run of 5309d0f |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 1.73 % | 7.04 % | 0.49 % | `cycles`, model and schematic, CI run of 5309d0f |
-| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.666 µs | 1.666 µs | 1.538 µs | `model`, model |
-| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 302.5 ns | 425.9 ns | 193.2 ns | `model`, model |
-| Relock (stretch) | at most 250 ns | 302.5 ns | 425.9 ns | 193.2 ns | `model`, model |
-| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 8.91 MHz | 8.62 MHz | 11.65 MHz | `model`, model |
-| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 11.91 MHz | 12.65 MHz | 13.26 MHz | `model`, model |
-| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.94° | 57.32° | 56.62° | `model`, model |
-| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 7.82 % | 8.08 % | `model`, model |
+| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 3.32 ps (started 40.2 ps off) | – | – | `loop`, schematic |
+| Same, doubled wire load | at most 5 ps | 4.57 ps (started 41.0 ps off) | – | – | `loop`, schematic |
+| Power at 4.0 GHz, all phases loaded | at most 13 mW | 7.43 mW | – | – | `loop`, schematic |
+| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.18 ps | 2.13 ps | 0.471 ps | `cycles`, model |
+| Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | `cycles`, schematic |
+| Reference spur at 4.0 GHz | at most -35 dBc | -64.81 dBc | -61.39 dBc | -71.29 dBc | `cycles`, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 0.61 % | 7.69 % | 1.29 % | `cycles`, model and schematic |
+| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.666 µs | 1.538 µs | 1.538 µs | `model`, model |
+| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 302.4 ns | 426.5 ns | 193.3 ns | `model`, model |
+| Relock (stretch) | at most 250 ns | 302.4 ns | 426.5 ns | 193.3 ns | `model`, model |
+| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 8.98 MHz | 8.43 MHz | 11.65 MHz | `model`, model |
+| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 12.02 MHz | 12.60 MHz | 13.32 MHz | `model`, model |
+| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.90° | 57.36° | 56.62° | `model`, model |
+| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 6.40 % | 7.50 % | `model`, model |
 | Loop gain apart from its typical constant at tt (project row) | at most 1 % | 0.00 % | – | – | `model`, model |
 | Highest frequency, ss at -40 °C | at least 4.5 GHz | – | 5.857 GHz | – | `oscillator`, schematic |
 | Smallest band overlap, ss at -40 °C | at least 30 % | – | 45.95 % | – | `oscillator`, schematic |
-| Highest frequency, ss with R and C at -20 % | at least 4.5 GHz | – | 6.257 GHz | – | `oscillator`, schematic, CI run of 5309d0f |
-| Smallest band overlap, ss with R and C at -20 % | at least 30 % | – | 14.14 %, missed | – | `oscillator`, schematic, CI run of 5309d0f |
-| Smallest band overlap, ff with R and C at +20 % | at least 30 % | – | – | 60.20 % | `oscillator`, schematic, CI run of 5309d0f |
+| Highest frequency, ss with R and C at -20 % | at least 4.5 GHz | – | 6.257 GHz | – | `oscillator`, schematic |
+| Smallest band overlap, ss with R and C at -20 % | at least 30 % | – | 14.14 %, missed | – | `oscillator`, schematic |
+| Smallest band overlap, ff with R and C at +20 % | at least 30 % | – | – | 60.20 % | `oscillator`, schematic |
 | Cold start, ss at -40 °C | at most 3 µs | – | 1.666 µs | – | `model`, model |
-| Relock, ss at -40 °C | at most 500 ns | – | 466 ns | – | `model`, model |
-| Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 6.70 MHz | – | `model`, model |
-| Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 10.16 MHz | – | `model`, model |
-| Phase margin, smallest, ss at -40 °C | at least 50° | – | 59.33° | – | `model`, model |
+| Relock, ss at -40 °C | at most 500 ns | – | 467 ns | – | `model`, model |
+| Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 6.71 MHz | – | `model`, model |
+| Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 10.22 MHz | – | `model`, model |
+| Phase margin, smallest, ss at -40 °C | at least 50° | – | 59.28° | – | `model`, model |
 | Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.56 ps | – | `noise`, schematic, estimate |
 | Same (stretch) | at most 4 ps | – | 4.56 ps | – | `noise`, schematic, estimate |
 | Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.22 ps | – | `noise`, schematic, estimate |
@@ -86,7 +84,7 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 | Controller hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0252 ns | – | – | `flow`, routed layout |
 | Routing DRC markers, antenna nets, unrouted and open nets | 0 | 0 | – | – | `flow`, routed layout |
 | Bias, VMID and starving current ready after a supply ramp (project row) | at most 256 ns | 40.4 ns | 59.5 ns | 24.9 ns | `bias_startup`, schematic |
-| Band search count after a restart from a rail, first window, N = 12 (project row) | at most 1 count | – | 0.163 counts | – | `hold_restart`, schematic, CI run of 5309d0f |
+| Band search count after a restart from a rail, first window, N = 12 (project row) | at most 1 count | – | 0.163 counts | – | `hold_restart`, schematic |
 | Temperature span that a calibrated band holds (project row) | at least 165 °C | 98.58 °C, missed | 122.4 °C, missed | 115.0 °C, missed | `drift`, schematic |
 | Supply pushing at 4.0 GHz, VTUNE - VMID held (project row) | at most 1.0 MHz/mV | +1.31 MHz/mV, missed | +1.36 MHz/mV, missed | +1.70 MHz/mV, missed | `oscillator`, schematic |
 

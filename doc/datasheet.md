@@ -140,7 +140,7 @@ cold-start path instead.
 ## Performance
 
 The table below is the spec table that `signoff run` wrote in the run of `.ci/run` on a clean clone of
-commit 5309d0f (2026-12-23, on a machine of 8 cores), with each row's worst figure, the corner where it
+commit e090169 (2026-12-23, on a machine of 8 cores), with each row's worst figure, the corner where it
 fell, and the least and greatest figure over the corners that the row holds. The README's results table
 gives the same run's figures at each corner. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C,
 passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), with some rows at ss with the chip at -40 °C or
@@ -160,27 +160,27 @@ carry none. The rows marked missed that are not stretch rows stand in `signoff/p
 | Highest input frequency at which /3 and /4 both hold | at least 5.4 | 20 | GHz | tt | 20 | 20 | met on the schematic (stretch) |
 | Values of N from 12 to 18 that the divider misses, fed by the ring at 4.5 GHz and at its fastest band and control voltage | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Largest absolute phase error, static offset included, over the last 16 reference cycles of the transistor loop | at most 5 | 3.32 | ps | tt | 3.32 | 3.32 | met on the schematic |
-| Largest absolute phase error, static offset included, over the last 16 cycles of the behavioural settling run (model) | at most 5 | 2.375 | ps | ss | 0.473 | 2.375 | met on the schematic |
+| Largest absolute phase error, static offset included, over the last 16 cycles of the behavioural settling run (model) | at most 5 | 2.125 | ps | ss | 0.471 | 2.125 | met on the schematic |
 | Transistor reference cycles with a wrong divider count or a correction of the wrong sign | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Reference spur at 4.0 GHz from the transistor cycles started in lock | at most -35 | -61.338 | dBc | ss | -72.447 | -61.338 | met on the schematic |
+| Reference spur at 4.0 GHz from the transistor cycles started in lock | at most -35 | -61.388 | dBc | ss | -71.295 | -61.388 | met on the schematic |
 | Supply power at 4.0 GHz with all eight phases loaded | at most 13 | 7.4279 | mW | tt | 7.4279 | 7.4279 | met on the schematic |
-| Model against transistors on the time to halve a phase step, interpolated between reference edges | at most 20 | 7.0389 | % | ss | 0.49185 | 7.0389 | met on the schematic |
+| Model against transistors on the time to halve a phase step, interpolated between reference edges | at most 20 | 7.6895 | % | ss | 0.60706 | 7.6895 | met on the schematic |
 | Cold start with band search to the lock flag, worst of N = 12, 16, 18 | at most 3 | 1.666 | us | tt | 1.538 | 1.666 | met on the schematic |
-| Relock from standby until the absolute phase error stays within 5 ps, worst of N = 12, 16, 18 | at most 500 | 425.88 | ns | ss | 193.23 | 425.88 | met on the schematic |
-| relock_stretch | at most 250 | 425.88 | ns | ss | 193.23 | 425.88 | missed on the schematic (stretch) |
-| Smallest closed-loop bandwidth over N = 12 to 18 | at least 6 | 8.6217 | MHz | ss | 8.6217 | 11.65 | met on the schematic |
-| Largest closed-loop bandwidth over N = 12 to 18 | at most 15 | 13.264 | MHz | ff | 11.91 | 13.264 | met on the schematic |
-| Smallest phase margin over N = 12 to 18 | at least 50 | 56.616 | deg | ff | 56.616 | 58.942 | met on the schematic |
+| Relock from standby until the absolute phase error stays within 5 ps, worst of N = 12, 16, 18 | at most 500 | 426.46 | ns | ss | 193.3 | 426.46 | met on the schematic |
+| relock_stretch | at most 250 | 426.46 | ns | ss | 193.3 | 426.46 | missed on the schematic (stretch) |
+| Smallest closed-loop bandwidth over N = 12 to 18 | at least 6 | 8.4294 | MHz | ss | 8.4294 | 11.648 | met on the schematic |
+| Largest closed-loop bandwidth over N = 12 to 18 | at most 15 | 13.319 | MHz | ff | 12.024 | 13.319 | met on the schematic |
+| Smallest phase margin over N = 12 to 18 | at least 50 | 56.616 | deg | ff | 56.616 | 58.904 | met on the schematic |
 | Highest frequency of the fastest band over the control window, ss at -40 C | at least 4.5 | 5.8568 | GHz | ss temp=-40 | 5.8568 | 5.8568 | met on the schematic |
 | Smallest overlap of adjacent bands, ss at -40 C | at least 30 | 45.946 | % | ss temp=-40 | 45.946 | 45.946 | met on the schematic |
 | Highest frequency of the fastest band over the control window, ss with R and C at -20 % | at least 4.5 | 6.2568 | GHz | ss cscale=0.8 rscale=0.8 | 6.2568 | 6.2568 | met on the schematic |
 | Smallest overlap of adjacent bands, ss with R and C at -20 % | at least 30 | 14.136 | % | ss cscale=0.8 rscale=0.8 | 14.136 | 14.136 | missed on the schematic |
 | Smallest overlap of adjacent bands, ff with R and C at +20 % | at least 30 | 60.2 | % | ff cscale=1.2 rscale=1.2 | 60.2 | 60.2 | met on the schematic |
 | Cold start with band search to the lock flag, worst of N = 12, 16, 18, ss at -40 C | at most 3 | 1.666 | us | ss temp=-40 | 1.666 | 1.666 | met on the schematic |
-| Relock from standby until the absolute phase error stays within 5 ps, ss at -40 C | at most 500 | 466.02 | ns | ss temp=-40 | 466.02 | 466.02 | met on the schematic |
-| Smallest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at least 6 | 6.7011 | MHz | ss temp=-40 | 6.7011 | 6.7011 | met on the schematic |
-| Largest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at most 15 | 10.161 | MHz | ss temp=-40 | 10.161 | 10.161 | met on the schematic |
-| Smallest phase margin over N = 12 to 18, ss at -40 C | at least 50 | 59.327 | deg | ss temp=-40 | 59.327 | 59.327 | met on the schematic |
+| Relock from standby until the absolute phase error stays within 5 ps, ss at -40 C | at most 500 | 467.2 | ns | ss temp=-40 | 467.2 | 467.2 | met on the schematic |
+| Smallest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at least 6 | 6.7137 | MHz | ss temp=-40 | 6.7137 | 6.7137 | met on the schematic |
+| Largest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at most 15 | 10.222 | MHz | ss temp=-40 | 10.222 | 10.222 | met on the schematic |
+| Smallest phase margin over N = 12 to 18, ss at -40 C | at least 50 | 59.285 | deg | ss temp=-40 | 59.285 | 59.285 | met on the schematic |
 | Integrated jitter, 10 kHz to 125 MHz, at 4.0 GHz (estimate) | at most 5 | 4.562 | ps | ss | 4.562 | 4.562 | met on the schematic |
 | jitter_stretch | at most 4 | 4.562 | ps | ss | 4.562 | 4.562 | missed on the schematic (stretch) |
 | Worst adjacent phase-spacing error at 3 sigma, 4.0 GHz | at most 3 | 2.1109 | ps | ff | 1.6621 | 2.1109 | met on the schematic |
@@ -205,8 +205,8 @@ carry none. The rows marked missed that are not stretch rows stand in `signoff/p
 | UP or DN pulses while RST is held high with FB stopped | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Common minimum width of UP and DN in phase | at most 50 | 49.16 | ps | ss | 29.317 | 49.16 | met on the schematic |
 | Cycles in which LATE is set by a phase error of 100 ps or less, or clear at 400 ps, either sign | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Icp x R1 x Kvco at N = 16 apart from the typical value that the model bench divides by, at tt | at most 1 | 8.7379e-05 | % | tt | 8.7379e-05 | 8.7379e-05 | met on the schematic |
-| Icp x R1 x Kvco at N = 16 apart from its typical value (model fitted at the corner) | at most 15 | 8.0823 | % | ff | 8.7379e-05 | 8.0823 | met on the schematic |
+| Icp x R1 x Kvco at N = 16 apart from the typical value that the model bench divides by, at tt | at most 1 | 4.0802e-05 | % | tt | 4.0802e-05 | 4.0802e-05 | met on the schematic |
+| Icp x R1 x Kvco at N = 16 apart from its typical value (model fitted at the corner) | at most 15 | 7.5007 | % | ff | 4.0802e-05 | 7.5007 | met on the schematic |
 | Latest time after a 2 ns supply ramp at which VMID, IPUMP, IOTA, IVTOI or a ring stage's starving current last leaves 1 % of its final value, against the controller's 64-cycle bias wait | at most 256 | 59.504 | ns | ss | 24.933 | 59.504 | met on the schematic |
 
 ## Jitter by source

@@ -447,3 +447,57 @@ whole run would need about three hours on two cores. The run was stopped at 19:3
 with the loops and six other runs done, because it could not finish inside CI's 120 minutes or this
 session, and the cores were wanted for the run on eight cores below. It is the only two-core run so far,
 and it has no whole CPU table.
+
+### The run of commit e090169 on eight cores
+
+`.ci/run` of commit e090169 (the tree of attempt 6, with the text of the design review's T5 row) ran on a
+clean clone with an empty HOME on a machine of 8 cores, alone, from 20:41:25 to 21:28:45 on 2026-12-23:
+47 minutes 20 s. Its pytest suite passed (711 tests in 19 s). The spec phase passed 49 of its 52 items in
+2386 s, and the three that failed (band_overlap_rc_low, temperature_span and supply_pushing) are in
+`signoff/pending`; the fault phase caught all four faults in 414 s, and the run printed `SIGNOFF OPEN
+durix (not signed off)` and exited 0. Each figure below is the bench's own "bench CPU time" line (the
+flow's "CPU time of the flow", the logic bench's "CPU time of the simulations"). A shared run's CPU
+counts in the bench that ran it, so the cycles benches carry the model's block runs at tt and ss and the
+48-point band runs, and the model and oscillator benches at those corners read them at no CPU of their own.
+
+| Bench, corner | CPU time (s) |
+|---|---|
+| loop tt, kit and doubled wire load | 2320, 2381 |
+| cycles tt, ss, ff | 1229, 1289, 1192 |
+| hold_restart ss | 1026 |
+| divider tt, ss, ff | 454, 468, 543 |
+| model tt, ss, ff, ss at -40 °C | 135, 158, 228, 571 |
+| phases tt, ss, ff | 390, 378, 426 |
+| oscillator tt, ss, ff | 42, 49, 52 |
+| oscillator ss at -40 °C, ss with R and C at -20 %, ff with R and C at +20 % | 95, 282, 527 |
+| drift tt, ss, ff | 280, 357, 336 |
+| noise ss | 388 |
+| pfd tt, ss, ff | 121, 115, 102 |
+| pump tt, ss, ff | 41, 38, 36 |
+| prescaler tt, ss, ff, then each with doubled wire load | 28, 31, 36, 31, 109, 42 |
+| bias_startup tt, ss, ff | 8, 8, 8 |
+| flow | 546 |
+| logic | 7 |
+| spec phase | 17 610 |
+| fault phase (flow 842, prescaler 169, pump 123, logic 10) | 1 143 |
+| whole run, benches | 18 754 s = 313 CPU-minutes |
+
+The same decks took about 1.38 times the CPU of the run of commit 5309d0f here (the loop with the kit's
+wire load 2320 s against 1681 s, unchanged in its deck; the pump 36 to 41 s against 28 to 30 s; the
+prescaler at ss with doubled wire load 109 s against 75 s). At that ratio the 313 CPU-minutes are about
+227 of the machine of the run of commit 5309d0f, against 244 there: the shared runs and the divider's
+3 ps releases cut about 7 %. The longest bench is the loop with doubled wire load, 2381 s (40
+CPU-minutes), under the 50 allowed. The sum is over the 220 aimed at on either machine, so
+`case.bench_time` stays open.
+
+Every figure of the results table in the README moved by less than a tenth of its margin from the runs
+that it named before (commits 5309d0f and f34ee04), except one: the model's loop gain at ss read 6.40 %
+from typical against 7.82 % (margin 7.18 %, so 1.42 % is two tenths). Its two ends moved: the typical
+constant was retaken with the 48-point bands (665.85 MHz against 661.93 MHz), and the loop gain at ss
+fell from about 713.7 MHz to 708.5 MHz, since Kvco at the lock point is the slope of the lock band's fit
+through its window ends and VMID, and those points now come from the oscillator's 48-point run at 2 ps,
+where the model had run the 16 centres and then the window ends of the bands around each target in runs
+of its own. The rest, for
+the record: the cold start at ss 1.538 µs against 1.666 µs, the settled hold error at ss 2.125 ps against
+2.375 ps, the smallest bandwidth at ss 8.43 MHz against 8.62 MHz, the model agreement 0.61, 7.69 and
+1.29 % against 1.73, 7.04 and 0.49 %, the spur at ff -71.29 dBc against -72.45 dBc.
