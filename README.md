@@ -133,14 +133,14 @@ The margins with doubled wire loads are in `doc/margins.md` and the crossings of
 `doc/crossings.md`. Their misses stand in `signoff/pending` as open cases, with the findings of the
 design review that are not mended yet.
 
-`.ci/run` was run whole on a clean clone of commit 5309d0f, with an empty HOME, on a machine of 8 cores
-from 15:08 on 2026-12-23, with scratch runs beside it for its first 15 minutes. It took 40 minutes 54 s and
-244 CPU-minutes of benches with the faults. The spec phase passed 49 of its 52 items in 2087 s, and the
-three that failed (band_overlap_rc_low, temperature_span and supply_pushing) are in `signoff/pending`. The
-fault phase caught all four planted faults in 339 s, and the run ended in `SIGNOFF OPEN` with exit 0. The
-longest bench was the loop with doubled wire load, 1719 s of CPU. `doc/failures/ci_time.md` gives every
-bench's CPU time, and `case.bench_time` stays open, since the sum is over the 220 CPU-minutes aimed at and
-no run on two cores was made.
+`.ci/run` was run whole on a clean clone of commit e090169, with an empty HOME, on a machine of 8 cores
+from 20:41 on 2026-12-23, alone. It took 47 minutes 20 s and 313 CPU-minutes of benches with the faults.
+The spec phase passed 49 of its 52 items in 2386 s, and the three that failed (band_overlap_rc_low,
+temperature_span and supply_pushing) are in `signoff/pending`. The fault phase caught all four planted
+faults in 414 s, and the run ended in `SIGNOFF OPEN` with exit 0. The longest bench was the loop with
+doubled wire load, 2381 s of CPU. This machine gives the same decks about 1.38 times the CPU of the
+machine of the run before (commit 5309d0f, 244 CPU-minutes). `doc/failures/ci_time.md` gives every
+bench's CPU time, and `case.bench_time` stays open, since the sum is over the 220 CPU-minutes aimed at.
 
 ## Running it
 
