@@ -501,3 +501,15 @@ of its own. The rest, for
 the record: the cold start at ss 1.538 µs against 1.666 µs, the settled hold error at ss 2.125 ps against
 2.375 ps, the smallest bandwidth at ss 8.43 MHz against 8.62 MHz, the model agreement 0.61, 7.69 and
 1.29 % against 1.73, 7.04 and 0.49 %, the spur at ff -71.29 dBc against -72.45 dBc.
+
+### The run of commit e090169 on two cores, cut off by the machine's stop
+
+`.ci/run` of commit e090169 ran on a clean clone with an empty HOME under `taskset -c 0,1` from 21:34:58 on
+2026-12-23. The two transistor loops ran side by side, one a core, and ended at about 22:20 with 2173 and
+2241 s of CPU (less than the 2320 and 2381 s of the run on eight cores, where six other simulations shared
+the machine with them); the flow ran beside them with 618 s. At 23:25, 111 minutes in, 35 benches had ended
+with 11 468 s of CPU summed, and the cycles bench at ff and ss, the model at ss and -40 °C, the noise bench,
+the phases bench at ff and ss and bias_startup at ff and ss were still to run, and then the fault phase.
+The session's machine was shut down at about 23:35, so the run has no end, no wall time and no whole table,
+and its build folder was lost with the machine; the figures above were read from its bench logs while it
+ran. CI would have stopped it at 120 minutes, at 23:35, with ten spec benches and the fault phase left.
