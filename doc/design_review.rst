@@ -566,7 +566,9 @@ with short runs of the bias and V-to-I alone. T1 is mended and T5 is cut in part
        divider's releases run at 3 ps, and the core slots count the cores less the loops running now, so
        that two cores never idle. The loop and cycles benches at 3 ps and five locked cycles were run and
        not taken. The run on two cores was stopped at 70 minutes on a machine that gives the same decks
-       1.6 to 2.4 times the CPU (``doc/failures/ci_time.md``, attempt 6).
+       1.6 to 2.4 times the CPU (``doc/failures/ci_time.md``, attempt 6). The run of commit e090169 took
+       47 minutes and 313 CPU-minutes with the faults on 8 cores, and on two cores it had ten spec
+       benches and the fault phase left at 111 minutes when the machine's stop cut it off.
      - ``case.bench_time``; CPU table of the whole ``.ci/run``.
    * - T6
      - The pump unit is a 4-fin and a 2-fin copy of weak-inversion devices, about 24 % sigma in Icp with

@@ -140,7 +140,10 @@ temperature_span and supply_pushing) are in `signoff/pending`. The fault phase c
 faults in 414 s, and the run ended in `SIGNOFF OPEN` with exit 0. The longest bench was the loop with
 doubled wire load, 2381 s of CPU. This machine gives the same decks about 1.38 times the CPU of the
 machine of the run before (commit 5309d0f, 244 CPU-minutes). `doc/failures/ci_time.md` gives every
-bench's CPU time, and `case.bench_time` stays open, since the sum is over the 220 CPU-minutes aimed at.
+bench's CPU time. On two cores (`taskset -c 0,1`) the run of the same commit had ten spec benches and the
+fault phase left at 111 minutes, when the machine's stop cut it off, so it would not have finished inside
+CI's 120 minutes. `case.bench_time` stays open, since the sum is over the 220 CPU-minutes aimed at and the
+run on two cores over the 110 minutes.
 
 ## Running it
 
