@@ -567,8 +567,10 @@ with short runs of the bias and V-to-I alone. T1 is mended and T5 is cut in part
        that two cores never idle. The loop and cycles benches at 3 ps and five locked cycles were run and
        not taken. The run on two cores was stopped at 70 minutes on a machine that gives the same decks
        1.6 to 2.4 times the CPU (``doc/failures/ci_time.md``, attempt 6). The run of commit e090169 took
-       47 minutes and 313 CPU-minutes with the faults on 8 cores, and on two cores it had ten spec
-       benches and the fault phase left at 111 minutes when the machine's stop cut it off.
+       47 minutes and 313 CPU-minutes with the faults on 8 cores. On two cores, on a machine that gives
+       the same decks about 0.7 times that CPU, commit f6a6006 took 115 minutes and 225 CPU-minutes, and
+       was red only because bias_startup at ss waited past its 30-minute time-out for a core slot (now
+       120 minutes).
      - ``case.bench_time``; CPU table of the whole ``.ci/run``.
    * - T6
      - The pump unit is a 4-fin and a 2-fin copy of weak-inversion devices, about 24 % sigma in Icp with

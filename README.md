@@ -140,10 +140,12 @@ temperature_span and supply_pushing) are in `signoff/pending`. The fault phase c
 faults in 414 s, and the run ended in `SIGNOFF OPEN` with exit 0. The longest bench was the loop with
 doubled wire load, 2381 s of CPU. This machine gives the same decks about 1.38 times the CPU of the
 machine of the run before (commit 5309d0f, 244 CPU-minutes). `doc/failures/ci_time.md` gives every
-bench's CPU time. On two cores (`taskset -c 0,1`) the run of the same commit had ten spec benches and the
-fault phase left at 111 minutes, when the machine's stop cut it off, so it would not have finished inside
-CI's 120 minutes. `case.bench_time` stays open, since the sum is over the 220 CPU-minutes aimed at and the
-run on two cores over the 110 minutes.
+bench's CPU time. On two cores (`taskset -c 0,1`) `.ci/run` of commit f6a6006 (the same tree, with text
+changes) took 114 minutes 57 s and 225 CPU-minutes of benches with the faults on a machine that gives these
+decks about 0.7 times the CPU of the one above, longest the loop with doubled wire load (1583 s). It was red
+only because the bias_startup bench at ss waited past its 30-minute time-out for a core slot; it now has
+CI's 120 minutes, as the other benches have. `case.bench_time` stays open, since 225 CPU-minutes are over
+the 220 aimed at and 115 minutes over the 110.
 
 ## Running it
 

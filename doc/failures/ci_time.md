@@ -513,3 +513,54 @@ the phases bench at ff and ss and bias_startup at ff and ss were still to run, a
 The session's machine was shut down at about 23:35, so the run has no end, no wall time and no whole table,
 and its build folder was lost with the machine; the figures above were read from its bench logs while it
 ran. CI would have stopped it at 120 minutes, at 23:35, with ten spec benches and the fault phase left.
+
+### The run of commit f6a6006 on two cores: 115 minutes, and bias_startup timed out
+
+`.ci/run` of commit f6a6006 (the tree of the run of commit e090169 above, with text changes only) ran on a
+clean clone with an empty HOME under `taskset -c 0,1` on a machine of 8 cores, alone, from 23:48:47 on
+2026-12-23 to 01:43:44 on 2026-12-24: **114 minutes 57 s**, with 13 177 s of user and 416 s of system CPU
+(`/usr/bin/time -v`). Its pytest suite passed (711 tests in 18 s). The spec phase took 6372 s and passed 48
+of its 52 items; the fault phase caught all four faults in 490 s. The run ended in `SIGNOFF FAIL` with exit
+2, because one spec item gave no value: the bias_startup bench at ss had not finished after its 30 minutes.
+Its log holds only its first line: it waited that long for a core slot behind the loops and the other
+benches, and signoff stopped it before its three 8 s runs began. Every other bench that CI runs had CI's
+own 120 minutes as its time-out since attempt 6, and bias_startup had been left at 30. It now has 120 too
+(`signoff/durix.toml`). The three other failed items are the rows in `signoff/pending`
+(band_overlap_rc_low 14.14 %, temperature_span 98.58 °C at tt, supply_pushing 1.70 MHz/mV at ff), the same
+figures as the run on eight cores.
+
+| Bench, corner | CPU time (s) |
+|---|---|
+| loop tt, kit and doubled wire load | 1537, 1583 |
+| cycles tt, ss, ff | 916, 952, 800 |
+| hold_restart ss | 780 |
+| divider tt, ss, ff | 393, 404, 386 |
+| model tt, ss, ff, ss at -40 °C | 117, 150, 326, 244 |
+| phases tt, ss, ff | 305, 307, 344 |
+| oscillator tt, ss, ff | 34, 38, 40 |
+| oscillator ss at -40 °C, ss with R and C at -20 %, ff with R and C at +20 % | 304, 228, 319 |
+| drift tt, ss, ff | 261, 276, 269 |
+| noise ss | 228 |
+| pfd tt, ss, ff | 65, 68, 65 |
+| pump tt, ss, ff | 32, 31, 32 |
+| prescaler tt, ss, ff, then each with doubled wire load | 29, 28, 28, 30, 76, 28 |
+| bias_startup tt, ss, ff | 6, not run, 6 |
+| flow | 518 |
+| logic | 6 |
+| spec phase | 12 589 |
+| fault phase (flow 634, prescaler 153, pump 94, logic 6) | 887 |
+| whole run, benches | 13 476 s = 225 CPU-minutes |
+
+The longest bench was the loop with doubled wire load, 1583 s (26 CPU-minutes). This machine ran the same
+loop deck in 1537 s on two cores, where the machine of the run of commit e090169 took 2173 s on two cores
+and 2320 s on eight: it gives these decks about 0.7 times that machine's CPU, so the 313 CPU-minutes of that
+run and the 225 of this one are the same work on two machines. The shared runs fell to other benches than
+on eight cores (the model at ff read none of the cycles bench's runs, the oscillator at tt, ss and ff read
+the 48-point band runs), which moves CPU between rows of the table but not its sum.
+
+Against the aims: 225 CPU-minutes is over the 220, and 115 minutes over the 110, though under CI's 120. On
+two cores the spec phase is the CPU of its benches over two: the loops held both cores for their first 26
+minutes with the flow beside them, and from then until 106 minutes both cores ran the other benches in
+turn, with none idle. The two aims are 5 CPU-minutes and 5 minutes away on this machine, and nothing of the
+run's order is left to cut: only the transistor runs' CPU is (the loops and cycles are 47 % of it).
+`case.bench_time` stays open with this run as the best on two cores.
