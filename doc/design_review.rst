@@ -570,7 +570,8 @@ with short runs of the bias and V-to-I alone. T1 is mended and T5 is cut in part
        47 minutes and 313 CPU-minutes with the faults on 8 cores. On two cores, on a machine that gives
        the same decks about 0.7 times that CPU, commit f6a6006 took 115 minutes and 225 CPU-minutes, and
        was red only because bias_startup at ss waited past its 30-minute time-out for a core slot (now
-       120 minutes).
+       120 minutes); commit 4548e5e then ran green on two cores in 121 minutes and 237 CPU-minutes, over
+       CI's 120.
      - ``case.bench_time``; CPU table of the whole ``.ci/run``.
    * - T6
      - The pump unit is a 4-fin and a 2-fin copy of weak-inversion devices, about 24 % sigma in Icp with

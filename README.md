@@ -144,8 +144,9 @@ bench's CPU time. On two cores (`taskset -c 0,1`) `.ci/run` of commit f6a6006 (t
 changes) took 114 minutes 57 s and 225 CPU-minutes of benches with the faults on a machine that gives these
 decks about 0.7 times the CPU of the one above, longest the loop with doubled wire load (1583 s). It was red
 only because the bias_startup bench at ss waited past its 30-minute time-out for a core slot; it now has
-CI's 120 minutes, as the other benches have. `case.bench_time` stays open, since 225 CPU-minutes are over
-the 220 aimed at and 115 minutes over the 110.
+CI's 120 minutes, as the other benches have. With that, commit 4548e5e ran green on two cores of the same
+machine in 121 minutes 23 s and 237 CPU-minutes, over CI's 120 minutes. `case.bench_time` stays open,
+since the sign-off needs about 10 % less CPU to finish inside the 110 minutes aimed at on two cores.
 
 ## Running it
 

@@ -564,3 +564,43 @@ minutes with the flow beside them, and from then until 106 minutes both cores ra
 turn, with none idle. The two aims are 5 CPU-minutes and 5 minutes away on this machine, and nothing of the
 run's order is left to cut: only the transistor runs' CPU is (the loops and cycles are 47 % of it).
 `case.bench_time` stays open with this run as the best on two cores.
+
+### The run of commit 4548e5e on two cores: green, in 121 minutes
+
+`.ci/run` of commit 4548e5e (the tree above with bias_startup's time-out at 120 minutes) ran on a clean clone
+with an empty HOME under `taskset -c 0,1` on the same machine, alone, from 01:48:07 to 03:49:30 on
+2026-12-24: **121 minutes 23 s**, with 13 847 s of user and 467 s of system CPU. Its pytest suite passed (711
+tests in 20 s). The spec phase passed 49 of its 52 items in 6690 s, the three failed items being the rows in
+`signoff/pending` (the same figures as above), and bias_ready read 59.5 ns at ss. The fault phase caught all
+four faults in 565 s. The run printed `SIGNOFF OPEN durix (not signed off)` and exited 0: green, but a
+minute and 23 s over CI's 120 minutes, so on a machine of two cores CI would have stopped it.
+
+| Bench, corner | CPU time (s) |
+|---|---|
+| loop tt, kit and doubled wire load | 1732, 1762 |
+| cycles tt, ss, ff | 761, 763, 840 |
+| hold_restart ss | 795 |
+| divider tt, ss, ff | 376, 374, 407 |
+| model tt, ss, ff, ss at -40 °C | 327, 256, 112, 539 |
+| phases tt, ss, ff | 280, 288, 336 |
+| oscillator tt, ss, ff | 48, 187, 204 |
+| oscillator ss at -40 °C, ss with R and C at -20 %, ff with R and C at +20 % | 65, 208, 322 |
+| drift tt, ss, ff | 254, 273, 270 |
+| noise ss | 255 |
+| pfd tt, ss, ff | 73, 76, 77 |
+| pump tt, ss, ff | 41, 34, 40 |
+| prescaler tt, ss, ff, then each with doubled wire load | 33, 38, 29, 29, 85, 35 |
+| bias_startup tt, ss, ff | 5, 7, 7 |
+| flow | 536 |
+| logic | 7 |
+| spec phase | 13 184 |
+| fault phase (flow 739, prescaler 170, pump 96, logic 6) | 1 011 |
+| whole run, benches | 14 195 s = 237 CPU-minutes |
+
+The same decks took 5 % more CPU than in the run of commit f6a6006 two hours before on the same machine
+(the loops 1732 and 1762 s against 1537 and 1583 s, the flow in the fault phase 739 against 634 s), and the
+shared runs fell to other benches (the model at ss and -40 °C ran the band runs that the oscillator there
+read, where in the run before the oscillator ran them). The longest bench was the loop with doubled wire
+load, 1762 s (29 CPU-minutes). The two runs of the same decks on one machine, 225 and 237 CPU-minutes and
+115 and 121 minutes on two cores, show that the sign-off sits at CI's limit on two cores: it needs about
+10 % less CPU to finish inside 110 minutes on a machine like this one. `case.bench_time` stays open.
