@@ -523,7 +523,7 @@ clean clone with an empty HOME under `taskset -c 0,1` on a machine of 8 cores, a
 of its 52 items; the fault phase caught all four faults in 490 s. The run ended in `SIGNOFF FAIL` with exit
 2, because one spec item gave no value: the bias_startup bench at ss had not finished after its 30 minutes.
 Its log holds only its first line: it waited that long for a core slot behind the loops and the other
-benches, and signoff stopped it before its three 8 s runs began. Every other bench that CI runs had CI's
+benches, and signoff stopped it before its one run (about 4 s of ngspice CPU at each corner) began. Every other bench that CI runs had CI's
 own 120 minutes as its time-out since attempt 6, and bias_startup had been left at 30. It now has 120 too
 (`signoff/durix.toml`). The three other failed items are the rows in `signoff/pending`
 (band_overlap_rc_low 14.14 %, temperature_span 98.58 °C at tt, supply_pushing 1.70 MHz/mV at ff), the same
