@@ -29,7 +29,7 @@ def testbench():
         "nota iotaload iotaload vdd vdd pmos_lvt l=100n nfin=4",
         "vmvtoi ivtoi ivtoiload 0",
         *[f"rband{bit} 0 bandt{bit} 1k" for bit in range(15)],
-        f"xvtoi vtune vmid {bandt} ivtoiload vbp vbn vdd 0 vtoi",
+        f"xvtoi vtune vmid {bandt} ivtoiload hold vbp vbn vdd 0 vtoi",
 
         # one ring stage's starving device, metered
         "vmstarve vdd starve 0",

@@ -76,8 +76,9 @@ def testbench(stop, step, resets, bands, vtune):
     else:
         lines.append(f"vvtune vtune_source 0 {pwl([(time, f'{volts:.6f}') for time, volts in vtune])}")
     lines += ["rvtune vtune_source vtune 1k",
-              f"xring vtune vmid {bandt} ivtoi ph_en {phases} ck vdd 0 ring",
-              "rph_en vdd ph_en 1k"]
+              f"xring vtune vmid {bandt} ivtoi hold ph_en {phases} ck vdd 0 ring",
+              "rph_en vdd ph_en 1k",
+              "rhold 0 hold 1k"]
     for bit in range(15):
         levels = logic([(time, int(bit < band)) for time, band in bands])
         lines += [f"vbandt{bit} bandt{bit}_source 0 {pwl(levels)}", f"rbandt{bit} bandt{bit}_source bandt{bit} 1k"]

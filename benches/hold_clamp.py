@@ -45,7 +45,7 @@ def instance(name, vdd, start):
         f"xbias_{name} vdd 0 ipump_{name} ivtoi_{name} iota_{name} vmid_{name} bias",
         f"xpump_{name} 0 hi_{name} 0 hi_{name} 0 {' '.join(icp)} ipump_{name} iota_{name} vctrl_{name} vdd 0 charge_pump",
         f"xfilter_{name} vctrl_{name} vtune_{name} hold_{name} vdd 0 loop_filter",
-        f"xvtoi_{name} vtune_{name} vmid_{name} {' '.join(thermometer)} ivtoi_{name} vbp_{name} vbn_{name} vdd 0 vtoi",
+        f"xvtoi_{name} vtune_{name} vmid_{name} {' '.join(thermometer)} ivtoi_{name} hold_{name} vbp_{name} vbn_{name} vdd 0 vtoi",
         f"vhold_{name} holdsrc_{name} 0 PWL({wave})",
         f"rhold_{name} holdsrc_{name} holddrive_{name} 100",
         f"nholdp_{name} hold_{name} holddrive_{name} vdd vdd pmos_lvt nfin=2 l=20n",

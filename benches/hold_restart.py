@@ -146,7 +146,7 @@ def testbench(start, stop, step=STEP):
         f"xpump 0 hi 0 hi 0 {' '.join(icp)} ipump iota vctrl vdd 0 charge_pump",
         "ren vdd ph_en 1k",
         *[f"rband{bit} {'vdd' if bit < BAND else '0'} bandt{bit} 1k" for bit in range(tuning.BITS)],
-        f"xring vtune vmid {bandt} ivtoi ph_en {phases} ck vdd 0 ring",
+        f"xring vtune vmid {bandt} ivtoi hold ph_en {phases} ck vdd 0 ring",
         *[f"cload{phase} ph{phase} 0 {tuning.LOAD}" for phase in range(8)],
         "nckp ckload ck vdd vdd pmos_lvt l=20n nfin=2",
         "nckn ckload ck 0 0 nmos_lvt l=20n nfin=2",
@@ -155,7 +155,7 @@ def testbench(start, stop, step=STEP):
     kick = ".ic v(xring.n0)=0 v(xring.n4)={vdd}"
 
     if start is None:
-        lines += ["videal vtune 0 {vdd/2}", "rideal vtune vctrl 1"]
+        lines += ["videal vtune 0 {vdd/2}", "rideal vtune vctrl 1", "rhold 0 hold 1k"]
     else:
         # Drive HOLD through an inverter, as the controller's flip-flop would
         wave = f"0 {{vdd}} {HOLD_AT:.4e} {{vdd}} {HOLD_AT + EDGE:.4e} 0"

@@ -159,7 +159,8 @@ def dut(codes):
 
 
 def preset_nodes(start, vdd):
-    """.ic text for durix_pll under a supply ramp: start's nodes, the bias's reference and the clamp's divider."""
+    """.ic text for durix_pll under a supply ramp: start's nodes, the bias's reference, the V-to-I's filtered gate
+    and the clamp's divider."""
     nodes = start | tuning.bias_state("xdut.") | {"xdut.xlf.vhold": vdd / 2}
     return " ".join(f"v({node})={volts:.6f}" for node, volts in nodes.items())
 
@@ -168,7 +169,7 @@ def bench(vdd, band, vtune, stop, step, lead_ps=START_PS, jump=None, start=None,
     """The testbench around durix_pll: static codes through 1 kohm, 6 fF on every phase.
 
     VDD ramps from 0 V, because the TSPC divider has no operating point of its own, and the filter, VMID, the
-    clamp's divider and the bias's reference start at their preset voltages. At the operating point, with
+    clamp's divider, the bias's reference and the V-to-I's filtered gate start at their preset voltages. At the operating point, with
     VDD at 0 V, the open clamp's PMOS gates conduct, so C1's top and the clamp's divider are held as well.
     start, as {node: volts}, replaces the filter's preset.
     """

@@ -302,6 +302,8 @@ def main():
     phase["ring"] = noise.output_phase("oscillator", band, noise.on_grid(ring.frequency, ring_part, band), loop, CARRIER)
     bias_ring = noise.output_phase("oscillator", band, noise.on_grid(ring.frequency, ring.psd(["bias"])[0], band), loop,
                                    CARRIER)
+    groups = {name: noise.output_phase("oscillator", band, noise.on_grid(ring.frequency, ring.psd([name])[0], band), loop,
+                                       CARRIER) for name in sensitivity.GROUPS}
     pump_sources = {}
     for name in ("pump", "bias"):
         on, off = states["on"][name], states["off"][name]
@@ -340,6 +342,8 @@ def main():
     print(f"  bias through the V-to-I {noise.rms_jitter(band, bias_ring, CARRIER, LOW, HIGH) * 1e12:.3f} ps, through the "
           f"pump {noise.rms_jitter(band, pump_sources['bias'], CARRIER, LOW, HIGH) * 1e12:.3f} ps; pump switch edges "
           f"{pump_edges * 1e12:.3f} ps of the pump's share", flush=True)
+    print("  ring by group: " + ", ".join(f"{name} {noise.rms_jitter(band, part, CARRIER, LOW, HIGH) * 1e12:.3f} ps"
+                                          for name, part in groups.items()), flush=True)
     at = int(np.argmin(np.abs(np.log(band / 1e6))))
     print(f"phase noise after the loop at {band[at] / 1e6:.2f} MHz: {noise.ssb_dbc(total[at]):.1f} dBc/Hz", flush=True)
 

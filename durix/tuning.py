@@ -99,10 +99,11 @@ def staircase(levels, segments):
     return "pwl(" + " ".join(points) + ")"
 
 
-def fixture(tune, bands, supply="vdd"):
+def fixture(tune, bands, supply="vdd", hold=False):
     """Bias, ring, taps and loaded phases, with VTUNE and each band bit driven by the source texts given.
 
-    The ring takes its supply from node `supply`, so that a bench can put a meter in series.
+    The ring takes its supply from node `supply`, so that a bench can put a meter in series. HOLD is low,
+    as in lock, so the V-to-I's reference filter is in, unless `hold` closes its bypass.
     """
     bandt = " ".join(f"bandt{bit}" for bit in range(BITS))
     phases = " ".join(f"ph{phase}" for phase in range(8))
@@ -114,12 +115,13 @@ def fixture(tune, bands, supply="vdd"):
         f"vtune tunesource 0 {tune}",
         "rtune tunesource vtune 3k",
         "ren vdd ph_en 1k",
+        f"rhold {'vdd' if hold else '0'} hold 1k",
     ]
     for bit in range(BITS):
         lines.append(f"vband{bit} bandsource{bit} 0 {bands[bit]}")
         lines.append(f"rband{bit} bandsource{bit} bandt{bit} 1k")
     lines += [
-        f"xring vtune vmid {bandt} ivtoi ph_en {phases} ck {supply} 0 ring",
+        f"xring vtune vmid {bandt} ivtoi hold ph_en {phases} ck {supply} 0 ring",
         *[f"cload{phase} ph{phase} 0 {LOAD}" for phase in range(8)],
         "nckp ckload ck vdd vdd pmos_lvt l=20n nfin=2",
         "nckn ckload ck 0 0 nmos_lvt l=20n nfin=2",
@@ -242,9 +244,11 @@ def bias_state(prefix=""):
     """{node: volts} of the bias's reference at its operating point, for the .ic of a deck whose supply ramps.
 
     The reference holds its state on 3.2 pF and comes up in about 60 ns from 0 V, which a deck that starts
-    its ring from a supply ramp can't wait for. prefix is the path of the bias instance's parent, such as
-    "xdut.".
+    its ring from a supply ramp can't wait for. The V-to-I's filtered gate (quiet) takes some microseconds
+    with HOLD low, and its capacitor goes to VDD, so it is given against VDD: the ramp then lifts it to the
+    voltage of the V-to-I's diode. prefix is the path of the bias instance's parent, such as "xdut.".
     """
+    _, vdd, _, _ = sim.corner()
     nodes = ("ctat", "cdrain", "cpmos")
     lines = ["vsup vdd 0 {vdd}",
              "xbias vdd 0 ipump ivtoi iota vmid bias",
@@ -254,8 +258,10 @@ def bias_state(prefix=""):
              NODESET,
              ".tran 1e-10 1e-9 0 1e-10"]
     data = sim.run(sim.deck("\n".join(lines), "Bias at its operating point"), "bias_state",
-                   [f"v(xbias.{node})" for node in nodes])
-    return {f"{prefix}xbias.{node}": float(data[f"v(xbias.{node})"][0]) for node in nodes}
+                   [f"v(xbias.{node})" for node in nodes] + ["v(ivtoi)"])
+    state = {f"{prefix}xbias.{node}": float(data[f"v(xbias.{node})"][0]) for node in nodes}
+    state[f"{prefix}xring.xvtoi.quiet"] = float(data["v(ivtoi)"][0]) - vdd
+    return state
 
 
 def preset(target_ghz, measure_curves=None, step=STEP):

@@ -2,7 +2,7 @@
 
 * oscillator: quadrature pair with amplitude control
 .subckt ring VTUNE VMID BANDT0 BANDT1 BANDT2 BANDT3 BANDT4 BANDT5 BANDT6 BANDT7 BANDT8 BANDT9 BANDT10
-+ BANDT11 BANDT12 BANDT13 BANDT14 IVTOI PH_EN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 CK VDD VSS
++ BANDT11 BANDT12 BANDT13 BANDT14 IVTOI HOLD PH_EN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 CK VDD VSS
 + params: fbase=1.5e9 fstep=0.347e9 kvco=3e9
 bband band 0 V = (v(BANDT0)>0.35) + (v(BANDT1)>0.35) + (v(BANDT2)>0.35) + (v(BANDT3)>0.35) + (v(BANDT4)>0.35)
 + + (v(BANDT5)>0.35) + (v(BANDT6)>0.35) + (v(BANDT7)>0.35) + (v(BANDT8)>0.35) + (v(BANDT9)>0.35)

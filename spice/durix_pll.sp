@@ -20,7 +20,7 @@ xcp up upb dn dnb PUMP_EN ICP0 ICP1 ICP2 ICP3 ICP4 ipump iota vctrl VDD VSS char
 xlf vctrl vtune HOLD VDD VSS loop_filter
 
 * oscillator and phases
-xring vtune vmid BANDT0 BANDT1 BANDT2 BANDT3 BANDT4 BANDT5 BANDT6 BANDT7 BANDT8 BANDT9 BANDT10 BANDT11 BANDT12 BANDT13 BANDT14 ivtoi PH_EN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 ck VDD VSS ring
+xring vtune vmid BANDT0 BANDT1 BANDT2 BANDT3 BANDT4 BANDT5 BANDT6 BANDT7 BANDT8 BANDT9 BANDT10 BANDT11 BANDT12 BANDT13 BANDT14 ivtoi HOLD PH_EN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 ck VDD VSS ring
 
 * feedback divider
 xdiv ck P0 P1 P2 S0 S1 S2 DIV_RST FB VDD VSS divider

@@ -1,11 +1,11 @@
 * Durix ring oscillator
 
 .subckt ring VTUNE VMID BANDT0 BANDT1 BANDT2 BANDT3 BANDT4 BANDT5 BANDT6 BANDT7 BANDT8 BANDT9 BANDT10 BANDT11 BANDT12 BANDT13 BANDT14
-+ IVTOI PH_EN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 CK VDD VSS
++ IVTOI HOLD PH_EN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 CK VDD VSS
 
 * V-to-I
 xvtoi VTUNE VMID BANDT0 BANDT1 BANDT2 BANDT3 BANDT4 BANDT5 BANDT6 BANDT7 BANDT8 BANDT9 BANDT10 BANDT11 BANDT12 BANDT13 BANDT14
-+ IVTOI vbp vbn VDD VSS vtoi
++ IVTOI HOLD vbp vbn VDD VSS vtoi
 
 * stages, crossed at the closure
 * Node nk lags n(k-1) by one stage delay, so PHk comes from nk.

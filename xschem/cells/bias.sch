@@ -92,7 +92,7 @@ C {lab_pin.sym} -20 900 0 0 {name=l49 lab=ctat}
 C {lab_pin.sym} 20 870 0 1 {name=l50 lab=cdrain}
 C {lab_pin.sym} 20 900 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 930 0 1 {name=l52 lab=VSS}
-T {2048 fins: senses its own Vgs across R4, so the current falls as Vth does; large, so its noise is small against 0.4 mA} 40 840 0 0 0.2 0.2 {}
+T {2048 fins: senses its own Vgs across R4, so the current falls as Vth does. In weak inversion its white noise is 2qI whatever the fins, so the V-to-I filters this reference} 40 840 0 0 0.2 0.2 {}
 C {nfet.sym} 400 900 0 0 {name=M12 model=nmos_slvt nfin=2048 l=100n}
 C {lab_pin.sym} 380 900 0 0 {name=l53 lab=cdrain}
 C {lab_pin.sym} 420 870 0 1 {name=l54 lab=cpmos}

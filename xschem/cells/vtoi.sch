@@ -22,6 +22,7 @@ C {ipin.sym} -300 -640 0 0 {name=p15 lab=BANDT12}
 C {ipin.sym} -300 -610 0 0 {name=p16 lab=BANDT13}
 C {ipin.sym} -300 -580 0 0 {name=p17 lab=BANDT14}
 C {iopin.sym} -300 -550 0 0 {name=p18 lab=IVTOI}
+C {ipin.sym} -300 -535 0 0 {name=p23 lab=HOLD}
 C {opin.sym} -300 -520 0 0 {name=p19 lab=VBP}
 C {opin.sym} -300 -490 0 0 {name=p20 lab=VBN}
 C {iopin.sym} -300 -460 0 0 {name=p21 lab=VDD}
@@ -34,17 +35,17 @@ C {lab_pin.sym} 20 70 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=VDD}
 T {256 fins: diode for the bias's 0.75 mA flat current} 40 30 0 0 0.2 0.2 {}
 C {pfet.sym} 420 100 0 0 {name=M2 model=pmos_lvt nfin=500 l=40n}
-C {lab_pin.sym} 400 100 0 0 {name=l5 lab=IVTOI}
+C {lab_pin.sym} 400 100 0 0 {name=l5 lab=quiet}
 C {lab_pin.sym} 440 130 0 1 {name=l6 lab=VBN}
 C {lab_pin.sym} 440 70 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 440 100 0 1 {name=l8 lab=VDD}
-T {500 fins: fixed starving current, about twice the bias's flat IVTOI, so the band centres hold over temperature and supply} 460 30 0 0 0.2 0.2 {}
+T {500 fins: fixed starving current, about twice the bias's flat IVTOI, gated from the filtered copy} 460 30 0 0 0.2 0.2 {}
 C {pfet.sym} 840 100 0 0 {name=M3 model=pmos_lvt nfin=288 l=40n}
-C {lab_pin.sym} 820 100 0 0 {name=l9 lab=IVTOI}
+C {lab_pin.sym} 820 100 0 0 {name=l9 lab=quiet}
 C {lab_pin.sym} 860 130 0 1 {name=l10 lab=off}
 C {lab_pin.sym} 860 70 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 860 100 0 1 {name=l12 lab=VDD}
-T {288 fins: about 0.8 mA offset} 880 30 0 0 0.2 0.2 {}
+T {288 fins: about 0.8 mA offset, from the filtered copy as M2} 880 30 0 0 0.2 0.2 {}
 C {nfet.sym} 0 400 0 0 {name=M4 model=nmos_lvt nfin=3072 l=40n}
 C {lab_pin.sym} -20 400 0 0 {name=l13 lab=off}
 C {lab_pin.sym} 20 370 0 1 {name=l14 lab=off}
@@ -233,3 +234,35 @@ C {lab_pin.sym} 20 6370 0 1 {name=l242 lab=VBN}
 C {lab_pin.sym} 20 6430 0 1 {name=l243 lab=VSS}
 C {lab_pin.sym} 20 6400 0 1 {name=l244 lab=VSS}
 T {matches M11: removes the offset share that M11 carries} 40 6330 0 0 0.2 0.2 {}
+C {res.sym} 0 7000 0 0 {name=R3 value="\{200k*rscale\}" m=1}
+C {lab_pin.sym} 0 6970 0 0 {name=l245 lab=IVTOI}
+C {lab_pin.sym} 0 7030 0 0 {name=l246 lab=quiet}
+T {200k with C1: a 40 kHz pole on the reference's white noise, far under the loop bandwidth, and its own noise lies under the ring's} 40 6940 0 0 0.2 0.2 {}
+C {capa.sym} 420 7000 0 0 {name=C1 value="\{20p*cscale\}" m=1}
+C {lab_pin.sym} 420 6970 0 0 {name=l247 lab=VDD}
+C {lab_pin.sym} 420 7030 0 0 {name=l248 lab=quiet}
+T {20p to VDD: holds the source-gate voltage of M2 and M3 against supply ripple above the pole} 460 6940 0 0 0.2 0.2 {}
+C {nfet.sym} 840 7000 0 0 {name=M61 model=nmos_lvt nfin=48 l=20n}
+C {lab_pin.sym} 820 7000 0 0 {name=l249 lab=HOLD}
+C {lab_pin.sym} 860 6970 0 1 {name=l250 lab=IVTOI}
+C {lab_pin.sym} 860 7030 0 1 {name=l251 lab=quiet}
+C {lab_pin.sym} 860 7000 0 1 {name=l252 lab=VSS}
+T {bypass of R3 while HOLD is high: C1 follows within the bias wait, the search and every restart} 880 6940 0 0 0.2 0.2 {}
+C {pfet.sym} 1260 7000 0 0 {name=M62 model=pmos_lvt nfin=48 l=20n}
+C {lab_pin.sym} 1240 7000 0 0 {name=l253 lab=holdb}
+C {lab_pin.sym} 1280 6970 0 1 {name=l254 lab=IVTOI}
+C {lab_pin.sym} 1280 7030 0 1 {name=l255 lab=quiet}
+C {lab_pin.sym} 1280 7000 0 1 {name=l256 lab=VDD}
+T {PMOS half of the bypass: the gate sits near mid-supply, where one device alone conducts weakly at ss} 1300 6940 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 7000 0 0 {name=M63 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1660 7000 0 0 {name=l257 lab=HOLD}
+C {lab_pin.sym} 1700 6970 0 1 {name=l258 lab=VDD}
+C {lab_pin.sym} 1700 7030 0 1 {name=l259 lab=holdb}
+C {lab_pin.sym} 1700 7000 0 1 {name=l260 lab=VDD}
+T {HOLD inverter} 1720 6940 0 0 0.2 0.2 {}
+C {nfet.sym} 2100 7000 0 0 {name=M64 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2080 7000 0 0 {name=l261 lab=HOLD}
+C {lab_pin.sym} 2120 6970 0 1 {name=l262 lab=holdb}
+C {lab_pin.sym} 2120 7030 0 1 {name=l263 lab=VSS}
+C {lab_pin.sym} 2120 7000 0 1 {name=l264 lab=VSS}
+T {HOLD inverter} 2140 6940 0 0 0.2 0.2 {}
