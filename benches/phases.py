@@ -57,8 +57,9 @@ def start_state(cells, band, vtune, step):
             f".tran {step:.3e} {START:.3e} 0 {step:.3e}"]
     data = sim.run(deck("\n".join(body), "Nominal ring for the start state"), "nominal", ["all"])
 
-    # Keep the nodes of the circuit, not device internals, currents or sources
-    sources = {"vdd", "tunesource"} | {f"bandsource{bit}" for bit in range(tuning.BITS)}
+    # Keep the nodes of the circuit, not device internals, currents or sources. VDD stays, because with uic
+    # a capacitor to VDD (the V-to-I's filter) starts from the node voltages given, the others at 0 V.
+    sources = {"tunesource"} | {f"bandsource{bit}" for bit in range(tuning.BITS)}
     state = {name: float(values[-1]) for name, values in data.items()
              if name != "time" and "#" not in name and name not in sources}
     if "xring.n0" not in state or "ph0" not in state:

@@ -407,7 +407,7 @@ Findings of the review of the second landing
 --------------------------------------------
 
 The landed design was read as a whole, once for faults between the blocks and once for figures that measure
-something other than their rows. S1 to S4, S6, S7, S8 and S12 are mended. The others stay open in
+something other than their rows. S1 to S4, S6, S7 and S12 are mended, and S8 is mended in part. The others stay open in
 ``signoff/pending`` under the case named.
 
 .. list-table::
@@ -496,7 +496,7 @@ something other than their rows. S1 to S4, S6, S7, S8 and S12 are mended. The ot
    * - S12
      - At ss and -40 °C the ring stops after four edges and N = 18 ends in cal_fail.
      - Dead part inside the specification
-     - Rows at ss and -40 °C run the oscillator and model benches there. The flat starving current of
+     - Rows at ss and -40 °C run the oscillator and model benches there. The Vgs-over-R starving current of
        S8 puts band 15 well above 4.5 GHz there, and the oscillator bench sizes its start-up run from its
        own table and the controller's bias wait, so it runs at any legal point.
      - ``oscillator`` and ``model`` at ss, -40 °C; ``doc/crossings.md``.
@@ -512,7 +512,7 @@ something other than their rows. S1 to S4, S6, S7, S8 and S12 are mended. The ot
 Findings of the review of the third landing
 -------------------------------------------
 
-The landing with absolute lock, the first CPU cut and the flat reference was read for faults across the loop,
+The landing with absolute lock, the first CPU cut and the Vgs-over-R reference was read for faults across the loop,
 with short runs of the bias and V-to-I alone. T1 is mended and T5 is cut in part. The others stay open in
 ``signoff/pending`` under the row or case named.
 

@@ -261,3 +261,43 @@ def test_window_offset_fails_on_missing_or_garbled_input(hertz):
     print(f"band frequencies {hertz}")
     with pytest.raises(ValueError):
         tuning.window_offset(hertz, 4.0e9)
+
+
+# HOLD and the V-to-I's reference filter
+
+def test_fixture_holds_hold_low_unless_asked_and_wires_it_to_the_ring():
+    print("fixtures with HOLD low and high")
+    bands = ["0"] * tuning.BITS
+    for hold, level in ((False, "0"), (True, "vdd")):
+        lines = tuning.fixture("dc 0.35", bands, hold=hold)
+        assert f"rhold {level} hold 1k" in lines
+        ring = [line for line in lines if line.startswith("xring ")]
+        assert len(ring) == 1 and " ivtoi hold ph_en " in ring[0]
+
+
+def test_bias_state_gives_the_filtered_gate_against_vdd(typical, monkeypatch):
+    print("bias state from a stand-in operating point")
+    data = {"v(xbias.ctat)": np.array([0.25]), "v(xbias.cdrain)": np.array([0.5]),
+            "v(xbias.cpmos)": np.array([0.4]), "v(ivtoi)": np.array([0.36])}
+    monkeypatch.setattr(sim, "deck", lambda body, title, levels=(): body)
+    monkeypatch.setattr(sim, "run", lambda text, stem, vectors: {name: data[name] for name in vectors})
+    tuning.bias_state.cache_clear()
+    try:
+        state = tuning.bias_state("xdut.")
+    finally:
+        tuning.bias_state.cache_clear()
+    assert state["xdut.xbias.ctat"] == pytest.approx(0.25)
+    assert state["xdut.xring.xvtoi.quiet"] == pytest.approx(0.36 - 0.7)
+
+
+def test_bias_state_fails_without_the_diode_voltage(typical, monkeypatch):
+    print("bias state from a run that lacks v(ivtoi)")
+    data = {"v(xbias.ctat)": np.array([0.25]), "v(xbias.cdrain)": np.array([0.5]), "v(xbias.cpmos)": np.array([0.4])}
+    monkeypatch.setattr(sim, "deck", lambda body, title, levels=(): body)
+    monkeypatch.setattr(sim, "run", lambda text, stem, vectors: {name: data[name] for name in vectors})
+    tuning.bias_state.cache_clear()
+    try:
+        with pytest.raises(KeyError):
+            tuning.bias_state()
+    finally:
+        tuning.bias_state.cache_clear()

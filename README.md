@@ -120,8 +120,8 @@ prescaler's MUX select inverted (aimed at `prescaler_div3`), the band search kee
 in release runs only (`release = true`), because its three model runs would lengthen CI's fault phase,
 which the other four fill. It has not been run on the model of this release.
 
-This release draws the ring's starving current from a flat reference, so every row at ss and -40 °C is
-met: the ring starts there, band 15 reaches 5.86 GHz and N = 18 locks. The transistor loop bench places
+This release draws the ring's starving current from a Vgs-over-R reference, which starves the ring far
+less at ss and -40 °C than the beta multiplier did, so every row there is met: the ring starts there, band 15 reaches 5.86 GHz and N = 18 locks. The transistor loop bench places
 its reference from the delay of REF's path, measured at the corner, and its three rows are met. With R and
 C at -20 % against slow devices the smallest band overlap is 14.14 %, against 30 %, because the ring's
 fixed current follows 1/R while the band steps follow C, and that row stands in `signoff/pending`. The

@@ -29,7 +29,7 @@ Dual-Mode Frequency Synthesizer for GSM and Wideband CDMA in 0.5 µm CMOS", Sect
 | late_sampler | Flip-flop that samples UP or DN about 200 ps after REF and raises LATE on a phase error past the lock window |
 | charge_pump | Current-steering pump, ICP x 1.5 µA, with a dummy branch held at VCTRL by a unity-gain amplifier |
 | loop_filter | R1 8 kΩ with C1 12 pF, C2 0.25 pF, R3 3 kΩ with C3 0.3 pF, and a clamp of VCTRL and C1 to a 1 kΩ / 1 kΩ divider of its own, switched on only while HOLD |
-| vtoi | A fixed starving current copied from the bias's flat reference, and a differential V-to-I of VTUNE - VMID whose tuning legs follow the band |
+| vtoi | A fixed starving current copied from the bias's Vgs-over-R reference through a 40 kHz filter, and a differential V-to-I of VTUNE - VMID whose tuning legs follow the band |
 | ring | Four current-starved pseudo-differential stages with a 15-step thermometer capacitor bank on each node |
 | phase_buffer | Gated inverter chain per phase, held low while PH_EN is low |
 | prescaler, counters | Divide by N = 4P - S, with P = ceil(N/4) and S = 4P - N |
@@ -265,8 +265,10 @@ After a longer standby, write recal with mode 1, which takes the cold-start path
 
 ### Temperature drift
 
-The ring's starving current comes from a flat reference, so the band that the search picks holds its
-target while the chip's temperature moves, up to the span that the `drift` bench gives: 98.58 °C at tt,
+The ring's starving current comes from a Vgs-over-R reference. It is not flat: its current falls about
+16 % from -40 to 125 °C (807, 764 and 679 µA at tt, bias alone, in the design review's third-landing
+finding T2) and goes as 1/R. The band that the search picks therefore holds its target while the chip's
+temperature moves only up to the span that the `drift` bench gives: 98.58 °C at tt,
 122.4 °C at ss and 115.0 °C at ff (drift bench on the trees of commits 9d19d05 and c73e94a, schematic),
 against the 165 °C of the specified range. A chip calibrated at one end of the range can therefore drift about 100 °C before the
 loop runs out of window, and should be recalibrated (recal with mode 1) if its temperature may move
@@ -282,7 +284,7 @@ net. Doubling it shows how much room the design leaves for real parasitics. The 
 loop at tt run with doubled wire load in CI (table above). The oscillator figures come from its bench at
 wire = 3e-16 on commit d5f1eda, the PFD figures from `make wire2x` on the 96-fin starving devices of an
 earlier release (the PFD's cells are unchanged since), and the loop at ss and ff from `make loop-wire2x` on
-the cells before the flat reference, with a 48 ps lead and 300 ns of settling, and the loop at tt from the CI run of commit 5309d0f. `doc/margins.md` gives all of them with their runs.
+the cells before the Vgs-over-R reference, with a 48 ps lead and 300 ns of settling, and the loop at tt from the CI run of commit 5309d0f. `doc/margins.md` gives all of them with their runs.
 
 | Row | Limit | Kit load, worst corner | Doubled load, worst corner | Run |
 |---|---|---|---|---|
@@ -307,7 +309,7 @@ release's cells the oscillator, model and phases benches were run again at A to 
 9d19d05, schematic and model). At A the ring starts 4.66 ns after a supply ramp, band 15 reaches 5.86 GHz
 and every target locks: cold start takes 1.666 µs and relock 466.0 ns. Two figures are missed at the
 crossings, although no row holds them there: at C the smallest band overlap is 14.14 %, because the
-flat reference follows 1/R and widens the band steps, and the loop gain is 22.79 % from typical at B and
+Vgs-over-R reference follows 1/R and widens the band steps, and the loop gain is 22.79 % from typical at B and
 19.01 % at C. The pump, PFD and prescaler benches were run at every crossing on earlier cells only.
 
 ## Controller layout
@@ -329,8 +331,8 @@ These come from the flow's own reports of the run in `doc/flow.md`.
 |---|---|---|
 | Jitter (stretch) | 4.56 ps at ss, against 4 ps | The flat reference that sets the ring's fixed starving current carries 3.06 ps. |
 | Relock (stretch) | 302.5 ns at tt, 425.9 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period, and relock is timed to the last time the absolute phase error exceeds 5 ps. |
-| Temperature span of a calibrated band | 98.58 °C at tt, 122.4 °C at ss and 115.0 °C at ff, against 165 °C | The flat reference falls about 8 % in frequency from -40 to 125 °C once the noisy PTAT share was cut (`doc/attempts/temperature_span_3.md`). |
+| Temperature span of a calibrated band | 98.58 °C at tt, 122.4 °C at ss and 115.0 °C at ff, against 165 °C | With the Vgs-over-R reference the ring falls about 8 % in frequency from -40 to 125 °C, since the noisy PTAT share was cut (`doc/attempts/temperature_span_3.md`). |
 | Supply pushing at 4.0 GHz | +1.31 to +1.70 MHz/mV at tt, ss and ff, +2.14 MHz/mV at ss and -40 °C, against 1.0 | The reference and the drains of its output devices follow the supply (`doc/attempts/supply_pushing_3.md`). |
-| Band overlap at ss with R and C at -20 % | 14.14 %, against 30 % | The flat reference's current follows 1/R and widens the band steps, while the tuning range does not grow with it (`doc/crossings.md`). |
+| Band overlap at ss with R and C at -20 % | 14.14 %, against 30 % | The Vgs-over-R reference's current follows 1/R and widens the band steps, while the tuning range does not grow with it (`doc/crossings.md`). |
 | Doubled wire load at ss | 4.337 GHz top of range, 58.94 ps PFD reset pulse | The top bands and the PFD's delays have too little margin for twice the kit's wire load (`doc/margins.md`). |
 | Loop gain at ff, 125 °C and 0.665 V | 22.79 % from typical, against 15 % | The pump unit's PTAT half is largest there while Kvco is high (`doc/crossings.md`). |
