@@ -513,7 +513,7 @@ Findings of the review of the third landing
 -------------------------------------------
 
 The landing with absolute lock, the first CPU cut and the Vgs-over-R reference was read for faults across the loop,
-with short runs of the bias and V-to-I alone. T1 is mended and T5 is cut in part. The others stay open in
+with short runs of the bias and V-to-I alone. T1 and T3 are mended, and T5 is cut in part. The others stay open in
 ``signoff/pending`` under the row or case named.
 
 .. list-table::
@@ -546,9 +546,13 @@ with short runs of the bias and V-to-I alone. T1 is mended and T5 is cut in part
      - The bias gives 3.06 ps of the 4.56 ps jitter at ss. Its reference runs in weak inversion, where
        white current noise is 2qI whatever the fin count.
      - Eats the jitter margin
-     - Open. A low-pass of a few hundred kHz before the V-to-I's mirror, bypassed during the bias wait
-       and HOLD.
-     - ``case.vmid_noise``.
+     - Mended. R3 (200 kohm) and C1 (20 pF to VDD) of the V-to-I put a 40 kHz pole before its
+       fixed-branch mirror, which also filters M9 and the V-to-I's diode, and M61 and M62 bypass R3 while
+       HOLD is high. A pole of a few hundred kHz let the resistor's own noise through near the loop
+       bandwidth (``doc/noise.md``, Reference filter). The bias gives 0.68 ps and the total is 3.30 ps at ss;
+       bias_ready reads 67.60 ns at ss and hold_restart 0.193 counts (signoff sim on the tree of commit
+       90cdd7f).
+     - ``noise`` at ss with the bias and the ring's groups printed; ``bias_ready``; ``hold_restart``.
    * - T4
      - The reference follows 1/R while the band steps follow C, so at ss with R and C at -20 % the
        smallest band overlap is 14.14 % against 30 %.

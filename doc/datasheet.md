@@ -214,23 +214,24 @@ carry none. The rows marked missed that are not stretch rows stand in `signoff/p
 The noise bench estimates the integrated jitter at ss and 4.0 GHz, from 10 kHz to 125 MHz, by shaping
 each block's noise with the fitted closed loop (11.5 MHz bandwidth and 58.3° margin at N = 16 there).
 These are estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker
-coefficients, from the noise bench in the CI run of commit f34ee04.
+coefficients, from the noise bench at ss, signoff sim on the tree of commit 90cdd7f (schematic).
 
 | Source | Jitter at ss | Budget |
 |---|---|---|
-| Ring (stages, band banks, V-to-I) | 3.00 ps | 3.5 ps |
-| Bias (3.03 ps through the V-to-I, 0.38 ps through the pump) | 3.06 ps | 1.5 ps with the pump |
+| Ring (stages 2.53 ps, band banks 0.17 ps, V-to-I 1.25 ps) | 2.82 ps | 3.5 ps |
+| Bias (0.57 ps through the V-to-I, 0.38 ps through the pump) | 0.68 ps | 1.5 ps with the pump |
 | Charge pump | 1.24 ps | (with the bias) |
 | Filter resistors R1 and R3 | 0.91 ps | 1.2 ps |
 | Reference buffer | 0.03 ps | 1.5 ps with the PFD |
 | PFD | 0.27 ps | (with the reference buffer) |
 | Divider | 0.12 ps | 1.0 ps |
-| Total | 4.56 ps | 5 ps (stretch 4 ps) |
+| Total | 3.30 ps | 5 ps (stretch 4 ps) |
 
-The bias and the pump together exceed their share of the budget, mostly through the flat reference that
-sets the ring's fixed starving current, whose devices sit near weak inversion. The total meets the limit
-but not the stretch goal. The phase buffers, the tap buffers and the reference source's own noise are not
-included, and the bias's two paths are summed as if they were uncorrelated.
+The bias's reference runs in weak inversion, where its white current noise does not fall with fins, so
+the V-to-I filters it at 40 kHz before the mirror of its fixed branch. The filter is bypassed while HOLD is
+high (`doc/noise.md`, Reference filter). The total meets the limit and the stretch goal. The phase
+buffers, the tap buffers and the reference source's own noise are not included, and the bias's two paths
+are summed as if they were uncorrelated.
 
 ![Phase noise by source](plots/phase_noise_ss.png)
 
@@ -329,7 +330,6 @@ These come from the flow's own reports of the run in `doc/flow.md`.
 
 | Row | Figure | Reason |
 |---|---|---|
-| Jitter (stretch) | 4.56 ps at ss, against 4 ps | The flat reference that sets the ring's fixed starving current carries 3.06 ps. |
 | Relock (stretch) | 302.5 ns at tt, 425.9 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period, and relock is timed to the last time the absolute phase error exceeds 5 ps. |
 | Temperature span of a calibrated band | 98.58 °C at tt, 122.4 °C at ss and 115.0 °C at ff, against 165 °C | With the Vgs-over-R reference the ring falls about 8 % in frequency from -40 to 125 °C, since the noisy PTAT share was cut (`doc/attempts/temperature_span_3.md`). |
 | Supply pushing at 4.0 GHz | +1.31 to +1.70 MHz/mV at tt, ss and ff, +2.14 MHz/mV at ss and -40 °C, against 1.0 | The reference and the drains of its output devices follow the supply (`doc/attempts/supply_pushing_3.md`). |

@@ -80,31 +80,29 @@ draws `doc/plots/phase_noise_ss.png` from it with `tools/plots.py`. The jitter r
 
 ## Results
 
-The table comes from the `noise` bench at ss (0.665 V, 125 °C, passives +20 %) in the CI run of commit
-6235455, on the schematic with the 1440-fin starving devices and the 8 kohm and 12 pF filter
-(2026-12-22). The ring's tuning run and the front end ran at 2 ps and the kicks at 1 ps. It took 429 s of
-CPU time on a machine that gave unchanged benches 1.42 to 1.52 times the CPU time of the run before.
+The table comes from the `noise` bench at ss (0.665 V, 125 °C, passives +20 %), signoff sim on the tree
+of commit 90cdd7f (2026-12-24), on the schematic with the reference filter in the V-to-I. The ring's
+tuning run and the front end ran at 2 ps and the kicks at 1 ps. It took 276 s of CPU time.
 `make noise-halfstep`, run once on commit 891f46b, gave 4.3846 ps in all and 3.1922 ps for the ring's line
 at 1 ps, against 4.3723 and 3.2107 ps at 2 ps.
 
 | Source | Jitter, ps rms | Budget, ps rms |
 |---|---|---|
-| Ring (stages, banks, V-to-I) | 3.03 | 3.5 |
-| Bias | 2.70 | 1.5 with the pump |
-| Pump | 1.28 | (with the bias) |
-| Filter (R1, R3) | 0.95 | 1.2 |
-| Reference buffer | 0.04 | 1.5 with the PFD |
+| Ring (stages 2.53, banks 0.17, V-to-I 1.25) | 2.82 | 3.5 |
+| Bias (0.57 through the V-to-I, 0.38 through the pump) | 0.68 | 1.5 with the pump |
+| Pump | 1.24 | (with the bias) |
+| Filter (R1, R3) | 0.91 | 1.2 |
+| Reference buffer | 0.03 | 1.5 with the PFD |
 | PFD | 0.27 | (with the reference buffer) |
 | Divider | 0.12 | 1.0 |
-| Total | 4.37 | 5 (stretch 4) |
+| Total | 3.30 | 5 (stretch 4) |
 
-The total meets the 5 ps limit and misses the 4 ps stretch goal. The bias reaches the output mostly through
-the V-to-I (2.65 ps), and 0.49 ps through the pump. The bias and the pump together exceed the 1.5 ps that
-the budget gives them. The ring's line of the budget, shaped by the planned loop rather than the corner's,
-is 3.21 ps against its 3.5 ps share (`ring_jitter_ps`), against 3.16 ps in the run of commit bc663a3: the
-2 ps step gives 0.02 ps of that, and the rest came with the ring run's start from the operating point.
+The total meets the 5 ps limit and the 4 ps stretch goal. Before the filter the bias gave 3.06 ps and the
+total was 4.56 ps (CI run of commit 4548e5e). The V-to-I's line includes the filter resistor R3. The ring's
+line of the budget, shaped by the planned loop rather than the corner's, is 3.03 ps against its 3.5 ps
+share (`ring_jitter_ps`).
 
-Of the pump's 1.28 ps, the switch drivers' edges give 0.09 ps. The rest is current noise while both
+Of the pump's 1.24 ps, the switch drivers' edges give 0.09 ps. The rest is current noise while both
 currents flow. Its largest sources are the code switches that connect the gates of the 64-fin current
 sources to their bias lines (NM59 and NM57), whose channel noise reaches those gates unfiltered.
 
@@ -115,35 +113,48 @@ the V-to-I and the pump as if they were uncorrelated. Both are open (`signoff/pe
 
 The plot is the same run, drawn by `make noise-plot`.
 
-## Bias noise and VMID start-up
+## Reference filter
 
-The bias and the pump together exceed the 1.5 ps that the jitter budget gives them, mostly through the
-VMID divider's resistors (R2 and R3 of `bias`), whose noise reaches the ring through the V-to-I's centre
-current. C1 of `bias` (1 pF) filters it only above about 32 MHz at tt. A larger C1 cannot be used on its
-own, because VMID then rises too slowly after power-up:
+The ring's fixed starving current is copied from the bias's Vgs-over-R reference (M11 to M14 and M9 of
+`bias`). Those devices run at about 0.2 µA a fin, in weak inversion, where white current noise is 2qI
+whatever the fin count, so more fins do not lower it. Before the filter they gave 3.03 ps of the bias's
+3.06 ps at ss, through the V-to-I. The V-to-I therefore takes the gate of its fixed-branch mirror (M2 and
+M3 of `vtoi`, node quiet) from its diode M1 through R3 (200 kohm), with C1 (20 pF) to VDD. The pole lies at
+40 kHz, far under the loop bandwidth of 9 to 12 MHz, and the loop's high-pass removes what passes below it.
+C1 goes to VDD so that the mirror's source-gate voltage, and with it the fixed current, holds against
+supply ripple above the pole.
 
-- The bias must settle within the controller's bias wait of 64 reference cycles (256 ns). The
-  `bias_startup` bench ramps VDD in 2 ns with every node at 0 V, the V-to-I and the pump's mirrors as loads,
-  and the filter clamped to VMID as during the bias wait. The bias currents settle within 1 ns, but VMID
-  reaches 1 % of its final value only after 515, 635 and 344 ns at tt, ss and ff with C1 as drawn,
-  because it charges the filter's C1 (10 pF then, 12 pF now) through the clamp. At the end of the bias wait VMID is still 6.4,
-  10.2 and 2.5 % low. With C1 at 10 pF VMID settles after 603 and 694 ns at tt and ss, and at 20 pF after
-  678 and 733 ns (the same bench on edited copies of the schematic).
-- The oscillator bench started the ring from a supply ramp and needed it running within 15 ns. With C1
-  at 20 pF the ring gave only 5 PH0 edges in that time at ss (its start-up deck, run by hand on the edited
-  schematic), so the bench would have failed. The start-up run now ends after seven full swings of PH0,
-  at the latest 60 ns after the ramp plus eight periods of band 0, so a slow start costs only its own
-  length. The 20 pF case was not run again.
+The filter resistor's own noise passes below the pole, and the mirror's gm/I of about 25 per volt turns it
+into current noise, so R and C were weighed with `.noise` runs of the bias, the V-to-I in band 7 at VMID
+and one 1440-fin starving device at ss. These were one-off decks on the cells of commit 4548e5e with the
+filter edited in, not kept in the project. The table gives the starving current's noise over its DC value,
+per root hertz.
 
-In the run of an earlier release that this analysis used, with the pump at 1.32 ps, the bias had to fall from 1.80 to about 0.7 ps, and the runs of this release make the gap larger. A hand calculation of the divider's
-noise through the loop in the table above scales its share by about 0.18 with C1 at 10 pF and 0.10 at
-20 pF, which would do if the divider is most of the 1.73 ps. This was not confirmed with the noise bench,
-because neither value can stay in the design. Meeting the budget therefore takes a VMID
-that starts fast and is filtered in lock, for example a faster start-up path for VMID or a separate,
-filtered VMID for the V-to-I, and both change more than `bias`.
+| Filter | 100 kHz | 1 MHz | 10 MHz |
+|---|---|---|---|
+| None | 8.7e-8 | 7.9e-8 | 7.8e-8 |
+| 40 kohm and 15 pF before M9's gate in `bias` (265 kHz) | 6.1e-7 | 1.7e-7 | 5.0e-8 |
+| 40 kohm and 15 pF before the V-to-I's mirror | 2.8e-7 | 8.5e-8 | 4.2e-8 |
+| 100 kohm and 20 pF before the V-to-I's mirror | 2.9e-7 | 5.5e-8 | 4.1e-8 |
+| 200 kohm and 20 pF before the V-to-I's mirror (drawn) | 2.4e-7 | 4.9e-8 | 4.1e-8 |
 
-`make bias-startup` runs the `bias_startup` bench at tt, ss and ff. No row uses it, so `signoff run`
-leaves it out.
+A filter before M9's gate leaves M9's own noise, and a pole of a few hundred kHz lets the resistor's noise
+through near the loop bandwidth. Before the mirror, with the pole at 40 kHz, what is left at 10 MHz is the
+starving device itself and the V-to-I's output mirror.
+
+The filter would take microseconds to settle, so M61 and M62 of `vtoi` (48 fins each) short R3 while HOLD
+is high. HOLD is high from reset through the bias wait, the band search and the alignment, and in every
+restart, so C1 follows the reference within the bias wait. In lock and in standby HOLD is low and the
+filter is in. The `bias_startup` bench ramps VDD in 2 ns with every node at 0 V and HOLD high. The bias
+settled within 1 % after 42.96, 67.60 and 25.63 ns at tt, ss and ff, against 40.44, 59.50 and 24.93 ns
+before the filter (CI run of commit 4548e5e; after it, signoff sim on the tree of commit 90cdd7f). The `hold_restart` row read 0.193 counts at
+ss, against 0.163 before (same tree).
+
+A deck that starts from a supply ramp with HOLD low must preset the filtered gate. `tuning.bias_state`
+gives it against VDD, because C1 holds the source-gate voltage through the ramp. A deck that starts with
+`uic` from a saved state must keep VDD in it for the same reason.
+
+`make bias-startup` runs the `bias_startup` bench at tt, ss and ff.
 
 ## Limits of the estimate
 
