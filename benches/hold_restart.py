@@ -68,7 +68,7 @@ def hold_edge(time, hold, level):
 
 
 def window_counts(time, ph0, level, windows, ratio=RATIO):
-    """{step: PH0 rising edges in [open, close) divided by ratio}, the controller's FB count of each window.
+    """{step: PH0 rising edges in [open, close) divided by ratio}, which stands for the controller's FB count.
 
     A window outside the waveform, or one in which the ring stopped, fails.
     """

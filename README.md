@@ -125,9 +125,10 @@ less at ss and -40 °C than the beta multiplier did, so every row there is met: 
 its reference from the delay of REF's path, measured at the corner, and its three rows are met. With R and
 C at -20 % against slow devices the smallest band overlap is 14.14 %, against 30 %, because the ring's
 fixed current follows 1/R while the band steps follow C, and that row stands in `signoff/pending`. The
-project rows for the temperature span of a calibrated
-band and for supply pushing are missed after three recorded attempts and stand there too. The stretch
-goals for relock (250 ns) and jitter (4 ps) are missed.
+project rows for the temperature span of a calibrated band and for supply pushing are missed after three
+recorded attempts and stand there too. The V-to-I filters the reference at 40 kHz before its fixed-branch
+mirror, so the bias's share of the jitter estimate fell from 3.06 to 0.68 ps at ss and the 4 ps stretch goal
+is met. The stretch goal for relock (250 ns) is missed.
 
 The margins with doubled wire loads are in `doc/margins.md` and the crossings of the corners in
 `doc/crossings.md`. Their misses stand in `signoff/pending` as open cases, with the findings of the
