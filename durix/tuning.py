@@ -240,13 +240,17 @@ def window_frequencies(time, ph0, level, segments, short_ok=False):
 
 
 @functools.lru_cache(maxsize=None)
-def bias_state(prefix=""):
+def bias_state(prefix="", ramp=None, band=8, vtune=None):
     """{node: volts} of the bias's reference at its operating point, for the .ic of a deck whose supply ramps.
 
     The reference holds its state on 3.2 pF and comes up in about 60 ns from 0 V, which a deck that starts
     its ring from a supply ramp can't wait for. The V-to-I's filtered gate (quiet) takes some microseconds
     with HOLD low, and its capacitor goes to VDD, so it is given against VDD: the ramp then lifts it to the
     voltage of the V-to-I's diode. prefix is the path of the bias instance's parent, such as "xdut.".
+
+    With the ramp's length in seconds, the gate's value is corrected by what the ramp itself puts on it,
+    from a short run of bias and ring through the same ramp in `band`, at `vtune` in volts or as a
+    parameter expression (VMID if None).
     """
     _, vdd, _, _ = sim.corner()
     nodes = ("ctat", "cdrain", "cpmos")
@@ -259,9 +263,42 @@ def bias_state(prefix=""):
              ".tran 1e-10 1e-9 0 1e-10"]
     data = sim.run(sim.deck("\n".join(lines), "Bias at its operating point"), "bias_state",
                    [f"v(xbias.{node})" for node in nodes] + ["v(ivtoi)"])
-    state = {f"{prefix}xbias.{node}": float(data[f"v(xbias.{node})"][0]) for node in nodes}
-    state[f"{prefix}xring.xvtoi.quiet"] = float(data["v(ivtoi)"][0]) - vdd
-    return state
+    state = {f"xbias.{node}": float(data[f"v(xbias.{node})"][0]) for node in nodes}
+    state["xring.xvtoi.quiet"] = float(data["v(ivtoi)"][0]) - vdd
+    if ramp is not None:
+        state["xring.xvtoi.quiet"] += ramp_offset(state, ramp, band, vtune)
+    return {prefix + node: volts for node, volts in state.items()}
+
+
+# A ramp run reads the filtered gate this long after the ramp, when the V-to-I's diode has settled
+RAMP_SETTLE = 5e-9
+RAMP_STEP = 2e-12
+
+
+def ramp_offset(state, ramp, band, vtune):
+    """Volts to add to the filtered gate's preset so that it meets the V-to-I's diode after a supply ramp.
+
+    During the ramp the mirror's gate charge moves the gate by a few tenths of a millivolt, which its
+    40 kHz filter would keep through a whole loop run as a frequency offset that drifts.
+    """
+    tune = "{vdd/2}" if vtune is None else vtune if isinstance(vtune, str) else f"{vtune:.6f}"
+
+    # Raise the band bits with the supply, since a level on an unpowered bank leaves a singular matrix
+    rising = f"PWL(0 0 {ramp:.3e} {{vdd}})"
+    bands = [rising if bit < band else "0" for bit in range(BITS)]
+    lines = fixture(tune, bands)
+    lines[0] = f"vsup vdd 0 PWL(0 0 {ramp:.3e} {{vdd}})"
+    preset = " ".join(f"v({node})={volts:.6f}" for node, volts in state.items())
+    lines += [f".ic {preset} v(vmid)={{vdd/2}}",
+              f".tran {RAMP_STEP:.3e} {ramp + RAMP_SETTLE:.6e} 0 {RAMP_STEP:.3e}"]
+    vectors = ["v(xring.xvtoi.quiet)", "v(ivtoi)"]
+    data = sim.run(sim.deck("\n".join(lines), "Bias and ring through a supply ramp", levels=["ring.sp"]),
+                   "bias_ramp", vectors)
+    gate, diode = (data[vector][-1] for vector in vectors)
+    offset = float(diode - gate)
+    print(f"  bias ramp: the filtered gate lands {-offset * 1e3:+.4f} mV from the V-to-I's diode after a "
+          f"{ramp * 1e12:g} ps ramp, so its preset moves by {offset * 1e3:+.4f} mV", flush=True)
+    return offset
 
 
 def preset(target_ghz, measure_curves=None, step=STEP):

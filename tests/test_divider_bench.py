@@ -66,7 +66,7 @@ def test_sources_rise_with_the_supply_and_step_later():
 
 def test_the_ring_drives_one_divider_and_copies_clock_the_rest(monkeypatch):
     print("writing a deck of three dividers, one held")
-    monkeypatch.setattr(divider.tuning, "bias_state", lambda prefix="": {f"{prefix}xbias.ctat": 0.25})
+    monkeypatch.setattr(divider.tuning, "bias_state", lambda prefix="", *args: {f"{prefix}xbias.ctat": 0.25})
     resets = {12: [(1 * NS, 0)], 13: [(0.2 * NS, 0), (0.6 * NS, 1), (1.1 * NS, 0)], 18: []}
     text = divider.testbench(5 * NS, 2e-12, resets, [(0.0, 15)], None)
     instances = re.findall(r"(?m)^xdiv(\d+) (\S+) (.*) rst\1 fb\1 vdd 0 divider$", text)

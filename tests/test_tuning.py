@@ -301,3 +301,40 @@ def test_bias_state_fails_without_the_diode_voltage(typical, monkeypatch):
             tuning.bias_state()
     finally:
         tuning.bias_state.cache_clear()
+
+
+def test_bias_state_moves_the_filtered_gate_by_the_ramp_offset(typical, monkeypatch):
+    print("bias state corrected by a stand-in ramp run")
+    runs = {"bias_state": {"v(xbias.ctat)": np.array([0.25]), "v(xbias.cdrain)": np.array([0.5]),
+                           "v(xbias.cpmos)": np.array([0.4]), "v(ivtoi)": np.array([0.36])},
+            "bias_ramp": {"v(xring.xvtoi.quiet)": np.array([0.0, 0.3596]), "v(ivtoi)": np.array([0.0, 0.3601])}}
+    decks = []
+    monkeypatch.setattr(sim, "deck", lambda body, title, levels=(): decks.append(body) or body)
+    monkeypatch.setattr(sim, "run", lambda text, stem, vectors: {name: runs[stem][name] for name in vectors})
+    tuning.bias_state.cache_clear()
+    try:
+        state = tuning.bias_state("xdut.", 100e-12, 12, 0.34)
+    finally:
+        tuning.bias_state.cache_clear()
+
+    # The gate lands 0.5 mV low, so its preset rises by 0.5 mV
+    assert state["xdut.xring.xvtoi.quiet"] == pytest.approx(0.36 - 0.7 + 0.0005, abs=1e-9)
+    ramp = decks[-1]
+    assert "vsup vdd 0 PWL(0 0 1.000e-10 {vdd})" in ramp and "vtune tunesource 0 0.340000" in ramp
+    assert "v(xring.xvtoi.quiet)=-0.340000" in ramp and "rhold 0 hold 1k" in ramp
+    assert "vband11 bandsource11 0 PWL(0 0 1.000e-10 {vdd})" in ramp and "vband12 bandsource12 0 0" in ramp
+
+
+def test_bias_state_ramp_fails_without_the_gate(typical, monkeypatch):
+    print("bias state from a ramp run that lacks the filtered gate")
+    runs = {"bias_state": {"v(xbias.ctat)": np.array([0.25]), "v(xbias.cdrain)": np.array([0.5]),
+                           "v(xbias.cpmos)": np.array([0.4]), "v(ivtoi)": np.array([0.36])},
+            "bias_ramp": {"v(ivtoi)": np.array([0.0, 0.3601])}}
+    monkeypatch.setattr(sim, "deck", lambda body, title, levels=(): body)
+    monkeypatch.setattr(sim, "run", lambda text, stem, vectors: {name: runs[stem][name] for name in vectors})
+    tuning.bias_state.cache_clear()
+    try:
+        with pytest.raises(KeyError):
+            tuning.bias_state("", 100e-12)
+    finally:
+        tuning.bias_state.cache_clear()
