@@ -142,7 +142,9 @@ def testbench(segments, step, temp=None, vdd=None):
     bands = [staircase(["{vdd}" if bit < band else "0" for band, *_ in segments], segments) for bit in range(BITS)]
     # Hold only the ring apart. VMID is the divider's own value at the operating point anyway, and with it
     # held as well the operating point failed at tt, -40 C and 0.69 V.
-    lines = supply + fixture(tune, bands) + [
+    # Close the reference filter's bypass, as HOLD does through the band search: with the filter in, each
+    # step of VBN moved the filtered gate through the mirror's drain capacitance for the rest of the run
+    lines = supply + fixture(tune, bands, hold=True) + [
         ".ic v(xring.n0)=0 v(xring.n4)={vdd}",
 
         # Guide the operating point to the bias's running state: without it the band-end run at ss and

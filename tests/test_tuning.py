@@ -338,3 +338,9 @@ def test_bias_state_ramp_fails_without_the_gate(typical, monkeypatch):
             tuning.bias_state("", 100e-12)
     finally:
         tuning.bias_state.cache_clear()
+
+
+def test_tuning_runs_close_the_filter_bypass(typical):
+    print("a tuning deck holds HOLD high")
+    lines = tuning.testbench(tuning.schedule([(10, 0.0)]), 2e-12).splitlines()
+    assert "rhold vdd hold 1k" in lines and "rhold 0 hold 1k" not in lines
