@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
 """Charge pump bench"""
 
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
 import numpy as np
 
-from durix import measure, sim
+from durix import measure, mismatch, sim
 
 LEVELS = []
 CODES = (12, 15, 16, 18)
@@ -25,6 +29,14 @@ SETTLE = 1.5e-9
 WINDOW_MIN = 1e-9
 
 INPUTS = ("up", "upb", "dn", "dnb")
+
+# Mismatch at DC, at tt only
+SPREAD_CORNER = "tt"
+SPREAD_CODES = (12, 18)
+SEEDS = tuple(range(201, 261))
+SIDE_BY_SIDE = 2
+VARIED = r"^x(bias|pump)\."
+READING = re.compile(r"^pump_point (up|down) (\d+)\s*$\s*^i\(vctl\) = (\S+)\s*$\s*^i\(vipump\) = (\S+)\s*$", re.M)
 
 
 def driver(net, pulses):
@@ -125,6 +137,105 @@ def leakage(vdd):
     return np.abs(current).max() * 1e9
 
 
+def dc_top(code, vdd):
+    """Bias and pump at code with VCTRL held at VMID, each input tied to a DC source of its own."""
+    bits = [(code >> bit) & 1 for bit in range(5)]
+    lines = [".options itl1=500",
+             " ".join([".nodeset"] + [f"v(xpump.{net})={vdd / 2:.6f}" for net in ("dummy", "rep", "zrep", "zbuf")]),
+             f"vsupply vdd 0 {vdd:.6f}",
+             f"vctl vctrl 0 {vdd / 2:.6f}",
+             "xbias vdd 0 ipump_bias ivtoi iota vmid bias",
+             "vipump ipump ipump_bias 0",
+             "xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ipump iota vctrl vdd 0 charge_pump",
+             "nvtoi ivtoi ivtoi vdd vdd pmos_lvt nfin=12 l=60n",
+             f"ven en 0 {vdd:.6f}"]
+    lines += [f"vicp{bit} icp{bit} 0 {vdd * bits[bit]:.6f}" for bit in range(5)]
+    lines += [f"v{net} {net} 0 0" for net in INPUTS]
+    return lines
+
+
+def dc_control(vdd):
+    """Control lines: an operating point with UP on and one with DN on, at each code of SPREAD_CODES."""
+    lines = [".control", "set num_threads=1", "option numdgt=10"]
+    for code in SPREAD_CODES:
+        lines += [f"alter vicp{bit} dc = {vdd * ((code >> bit) & 1):.6f}" for bit in range(5)]
+        for side, levels in (("up", (vdd, 0, 0, vdd)), ("down", (0, vdd, vdd, 0))):
+            lines += [f"alter v{net} dc = {level:.6f}" for net, level in zip(INPUTS, levels)]
+            lines += ["op", f"echo pump_point {side} {code}", "print i(vctl)", "print i(vipump)"]
+    return lines + [".endc"]
+
+
+def readings(log, stem):
+    """{(side, code): (uA into VCTRL, uA of the unit)} from the log of one DC run, every point present once."""
+    found = {}
+    for side, code, current, unit in READING.findall(log):
+        key = (side, int(code))
+        if key in found:
+            raise sim.SimulationError(f"{stem}: {side} at code {code} is printed twice")
+        try:
+            values = float(current) * 1e6, float(unit) * 1e6
+        except ValueError:
+            raise sim.SimulationError(f"{stem}: {side} at code {code} reads {current!r} and {unit!r}") from None
+        if not np.all(np.isfinite(values)):
+            raise sim.SimulationError(f"{stem}: {side} at code {code} is not finite")
+        found[key] = (values[0] if side == "up" else -values[0], values[1])
+    missing = [f"{side} {code}" for code in SPREAD_CODES for side in ("up", "down") if (side, code) not in found]
+    if missing:
+        raise sim.SimulationError(f"{stem}: no reading of {', '.join(missing)}")
+    return found
+
+
+def dc_run(cells, vdd, temperature, seed):
+    """Up and down currents at each spread code for one seed (None: no shift), in uA, with the unit."""
+    circuit, shifts = mismatch.vary(cells, dc_top(SPREAD_CODES[0], vdd), seed, only=VARIED)
+    stem = "spread_nominal" if seed is None else f"spread_seed{seed}"
+    lines = [f"* Pump currents at DC, {'no shift' if seed is None else f'seed {seed}'}",
+             f'.include "{sim.environment("SIGNOFF_HEADER")}"', circuit.strip(), *dc_control(vdd), ".end", ""]
+    where = sim.folder()
+    (where / f"{stem}.sp").write_text("\n".join(lines))
+    with sim.core_slot():
+        log, code, cpu = sim.ngspice(where, stem, sim.MINUTES, slot=False)
+    sim.CPU[stem] = cpu
+    if code is None or code:
+        raise sim.SimulationError(f"{stem}: ngspice {'ran over its time' if code is None else f'exited with {code}'}")
+    trouble = sim.troubles(log)
+    if trouble:
+        raise sim.SimulationError(f"{stem}: {trouble[0].strip()}; see {where / stem}.log")
+    sim.check_temperature(where / f"{stem}.log", temperature)
+    varied = sum(1 for path in shifts if re.match(VARIED, path))
+    return readings(log, stem), varied, cpu
+
+
+def spread(vdd, temperature):
+    """Three sigma of the up and down currents' spread over SEEDS at the spread codes, in percent."""
+    cells = mismatch.subcircuits(Path(sim.environment("SIGNOFF_NETLIST")).read_text())
+    nominal, varied, _ = dc_run(cells, vdd, temperature, None)
+    print(f"spread at DC, VCTRL at VMID, {len(SEEDS)} seeds, {varied} devices of the bias and pump varied, "
+          f"{mismatch.SIGMA_ONE_FIN * 1e3:g} mV on one fin", flush=True)
+    names = [(side, code) for code in SPREAD_CODES for side in ("up", "down")]
+    print("no shift: " + ", ".join(f"{side} {code} {nominal[side, code][0]:.4f} uA" for side, code in names)
+          + f", unit {nominal[names[0]][1]:.4f} uA", flush=True)
+
+    # Run the seeds two at a time
+    with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
+        runs = list(pool.map(lambda seed: dc_run(cells, vdd, temperature, seed), SEEDS))
+    cpu = 0.0
+    for seed, (found, _, seconds) in zip(SEEDS, runs):
+        cpu += seconds
+        print(f"seed {seed}: " + ", ".join(f"{side} {code} {found[side, code][0]:.4f}" for side, code in names)
+              + f" uA, unit {found[names[0]][1]:.4f} uA", flush=True)
+
+    samples = {f"{side} {code}": [found[side, code][0] for found, _, _ in runs] for side, code in names}
+    worst, sigmas = measure.current_spread_pct(samples, {f"{side} {code}": nominal[side, code][0] for side, code in names})
+    units = [found[names[0]][1] for found, _, _ in runs]
+    unit_sigma = measure.current_spread_pct({"unit": units}, {"unit": nominal[names[0]][1]})[1]["unit"]
+    for name, sigma in sigmas.items():
+        print(f"sigma of {name}: {sigma:.3f} %", flush=True)
+    print(f"sigma of the unit: {unit_sigma:.3f} %; three sigma, worst of the four: {worst:.3f} %; "
+          f"{cpu + sim.CPU['spread_nominal']:.1f} s of ngspice CPU", flush=True)
+    return worst
+
+
 def main():
     step = sim.switch("DURIX_PUMP_STEP", STEP)
     name, vdd, temperature, params = sim.corner()
@@ -151,6 +262,13 @@ def main():
     # Measure the leakage with the pump tri-stated
     print("running the DC sweep with EN low", flush=True)
     leak = leakage(vdd)
+
+    # Measure the spread from mismatch
+    spread_pct = None
+    if name == SPREAD_CORNER:
+        spread_pct = spread(vdd, temperature)
+    else:
+        print(f"the spread from mismatch is measured at {SPREAD_CORNER} only", flush=True)
     print(f"ngspice CPU time {sim.cpu_total():.0f} s", flush=True)
 
     sim.report("up_ua", up)
@@ -160,6 +278,8 @@ def main():
     sim.report("icp_r1_mv", icp_r1)
     sim.report("leakage_na", leak)
     sim.report("ipump_ua", ipump)
+    if spread_pct is not None:
+        sim.report("icp_spread_3sigma_pct", spread_pct)
 
 
 if __name__ == "__main__":

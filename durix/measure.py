@@ -469,6 +469,30 @@ def spacing_statistics(errors):
     return float(np.max(np.abs(mean) + 3 * sigma)), float(np.max(np.abs(mean))), float(np.max(sigma))
 
 
+def current_spread_pct(samples, nominal):
+    """(worst, sigmas): three sigma of each current over seeds as a share of its nominal, in percent.
+
+    samples maps each current's name to its values over the seeds, nominal maps the same names to the
+    value with no threshold shift. sigmas holds the sample standard deviation of each current over its
+    nominal, in percent, and worst is three times the largest of them.
+    """
+    if not samples or not isinstance(samples, dict) or not isinstance(nominal, dict):
+        raise ValueError("samples and nominal must map each current's name to its values")
+    if set(samples) != set(nominal):
+        raise ValueError(f"samples name {sorted(samples)} but nominal names {sorted(nominal)}")
+    sigmas, counts = {}, set()
+    for name, values in samples.items():
+        series = _series(values, f"samples of {name}")
+        counts.add(series.size)
+        middle = _number(nominal[name], f"nominal {name}")
+        if middle <= 0 or np.any(series <= 0):
+            raise ValueError(f"{name}: a current of zero or of the wrong sign")
+        sigmas[name] = 100 * float(np.std(series / middle, ddof=1))
+    if len(counts) > 1:
+        raise ValueError(f"the currents hold different numbers of seeds: {sorted(counts)}")
+    return 3 * max(sigmas.values()), sigmas
+
+
 def settling_time(time, volts, target, tolerance, start):
     """Time after start at which volts last leaves target +- tolerance, interpolated.
 
