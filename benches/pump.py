@@ -13,6 +13,8 @@ LEVELS = []
 CODES = (12, 15, 16, 18)
 R1_CODE = 16
 R1_OHMS = 8e3
+# The bias's IPUMP carries 16 pump units, which the pump's input mirror takes whole
+IPUMP_UNITS = 16
 OFFSETS = (-0.13, 0.0, 0.13)
 EDGE = 20e-12
 UP_PULSE = (1e-9, 4e-9)
@@ -36,6 +38,9 @@ SPREAD_CODES = (12, 18)
 SEEDS = tuple(range(201, 261))
 SIDE_BY_SIDE = 2
 VARIED = r"^x(bias|pump)\."
+# A direct Newton step that meets a singular matrix falls back to gmin stepping, which sim.troubles excuses
+# once it completes; such a warning right before the stepping is excused with it
+RESOLVED = re.compile(r"^Warning: singular matrix:.*\n\s*(?=^Note: Starting (dynamic gmin|source|true gmin) stepping$)", re.M)
 READING = re.compile(r"^pump_point (up|down) (\d+)\s*$\s*^i\(vctl\) = (\S+)\s*$\s*^i\(vipump\) = (\S+)\s*$", re.M)
 
 
@@ -113,7 +118,7 @@ def currents(code, vdd, vctrl, step):
     data = sim.run(deck, stem, ["i(vctl)", "i(vipump)", "v(up)", "v(dn)", "v(xpump.dummy)"])
     up = pulse_current(data, "up", vdd / 2) * 1e6
     down = -pulse_current(data, "dn", vdd / 2) * 1e6
-    ipump = window_mean(data["time"], data["i(vipump)"], 0, UP_PULSE[0]) * 1e6
+    ipump = window_mean(data["time"], data["i(vipump)"], 0, UP_PULSE[0]) * 1e6 / IPUMP_UNITS
     if min(up, down, ipump) <= 0:
         raise sim.SimulationError(f"VCTRL {vctrl:.4f} V: up {up:.3f} uA, down {down:.3f} uA, unit {ipump:.3f} uA")
     dummy = data["v(xpump.dummy)"]
@@ -173,7 +178,7 @@ def readings(log, stem):
         if key in found:
             raise sim.SimulationError(f"{stem}: {side} at code {code} is printed twice")
         try:
-            values = float(current) * 1e6, float(unit) * 1e6
+            values = float(current) * 1e6, float(unit) * 1e6 / IPUMP_UNITS
         except ValueError:
             raise sim.SimulationError(f"{stem}: {side} at code {code} reads {current!r} and {unit!r}") from None
         if not np.all(np.isfinite(values)):
@@ -198,7 +203,7 @@ def dc_run(cells, vdd, temperature, seed):
     sim.CPU[stem] = cpu
     if code is None or code:
         raise sim.SimulationError(f"{stem}: ngspice {'ran over its time' if code is None else f'exited with {code}'}")
-    trouble = sim.troubles(log)
+    trouble = sim.troubles(RESOLVED.sub("", log))
     if trouble:
         raise sim.SimulationError(f"{stem}: {trouble[0].strip()}; see {where / stem}.log")
     sim.check_temperature(where / f"{stem}.log", temperature)
