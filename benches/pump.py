@@ -13,8 +13,8 @@ LEVELS = []
 CODES = (12, 15, 16, 18)
 R1_CODE = 16
 R1_OHMS = 8e3
-# The bias's IPUMP carries 16 pump units, which the pump's input mirror takes whole
-IPUMP_UNITS = 16
+# The bias's IPUMP carries 32 pump units, which the pump's input mirror takes whole
+IPUMP_UNITS = 32
 OFFSETS = (-0.13, 0.0, 0.13)
 EDGE = 20e-12
 UP_PULSE = (1e-9, 4e-9)

@@ -31,19 +31,19 @@ C {lab_pin.sym} 380 0 0 0 {name=l5 lab=IPUMP}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=vbn}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
-T {matches M1: 16 units into M3} 440 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 800 0 0 0 {name=M1 model=pmos_lvt nfin=768 l=1000n}
+T {768 fins, half of M1: 16 units into M3} 440 -60 0 0 0.2 0.2 {}
+C {pfet.sym} 800 0 0 0 {name=M1 model=pmos_lvt nfin=1536 l=1000n}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=IPUMP}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=IPUMP}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {768 fins, 1 um: the 16-unit input at 0.04 uA a fin, near the old diode's VDD - 0.3 V, so the bias's outputs see the same drain voltage} 840 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 0 0 0 {name=M3 model=nmos_lvt nfin=585 l=3000n}
+T {1536 fins, 1 um: the 32-unit input at 0.04 uA a fin, near the old diode's VDD - 0.3 V, so the bias's outputs see the same drain voltage} 840 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 0 0 0 {name=M3 model=nmos_lvt nfin=1188 l=3000n}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=vbn}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-T {585 fins, 3 um: 16 units at 36 fins a unit, and 9 more to trim the 1.5 % that the legs at VMID gain over the diode} 1240 -60 0 0 0.2 0.2 {}
+T {1188 fins, 3 um: 16 units at 72 fins a unit, and 36 more to trim the 3 % that the legs at VMID gain over the diode} 1240 -60 0 0 0.2 0.2 {}
 C {pfet.sym} 1600 0 0 0 {name=M5 model=pmos_lvt nfin=8 l=60n}
 C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=IOTA}
 C {lab_pin.sym} 1620 30 0 1 {name=l18 lab=vbo}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l26 lab=vbo}
 C {lab_pin.sym} 2420 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 2420 0 0 1 {name=l28 lab=VSS}
 T {OTA tail reference, 5 uA} 2440 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 2800 0 0 0 {name=M7 model=pmos_lvt nfin=960 l=3000n}
+C {pfet.sym} 2800 0 0 0 {name=M7 model=pmos_lvt nfin=1920 l=3000n}
 C {lab_pin.sym} 2780 0 0 0 {name=l29 lab=vbpa}
 C {lab_pin.sym} 2820 30 0 1 {name=l30 lab=repup}
 C {lab_pin.sym} 2820 -30 0 1 {name=l31 lab=VDD}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l34 lab=rep}
 C {lab_pin.sym} 20 330 0 1 {name=l35 lab=repdn}
 C {lab_pin.sym} 20 300 0 1 {name=l36 lab=VSS}
 T {16 fins, as M8} 40 240 0 0 0.2 0.2 {}
-C {nfet.sym} 400 300 0 0 {name=M10 model=nmos_lvt nfin=576 l=3000n}
+C {nfet.sym} 400 300 0 0 {name=M10 model=nmos_lvt nfin=1152 l=3000n}
 C {lab_pin.sym} 380 300 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} 420 270 0 1 {name=l38 lab=repdn}
 C {lab_pin.sym} 420 330 0 1 {name=l39 lab=VSS}
@@ -83,7 +83,7 @@ T {16 down units} 440 240 0 0 0.2 0.2 {}
 C {capa.sym} 800 300 0 0 {name=C1 value="\{0.5p*cscale\}" m=1 footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 800 270 0 0 {name=l41 lab=vbpa}
 C {lab_pin.sym} 800 330 0 0 {name=l42 lab=zrep}
-T {0.5p: replica loop near 9 MHz, no peaking} 840 240 0 0 0.2 0.2 {}
+T {0.5p: Miller compensation of the replica loop} 840 240 0 0 0.2 0.2 {}
 C {res.sym} 1200 300 0 0 {name=R1 value="\{40k*rscale\}" m=1 footprint=1206 device=resistor}
 C {lab_pin.sym} 1200 270 0 0 {name=l43 lab=zrep}
 C {lab_pin.sym} 1200 330 0 0 {name=l44 lab=rep}
@@ -168,18 +168,18 @@ C {res.sym} 400 900 0 0 {name=R2 value="\{5k*rscale\}" m=1 footprint=1206 device
 C {lab_pin.sym} 400 870 0 0 {name=l95 lab=zbuf}
 C {lab_pin.sym} 400 930 0 0 {name=l96 lab=dummy}
 T {5k: cancels the output-stage zero} 440 840 0 0 0.2 0.2 {}
-C {pfet.sym} 800 900 0 0 {name=M23 model=pmos_lvt nfin=60 l=3000n}
+C {pfet.sym} 800 900 0 0 {name=M23 model=pmos_lvt nfin=120 l=3000n}
 C {lab_pin.sym} 780 900 0 0 {name=l97 lab=gateup0}
 C {lab_pin.sym} 820 930 0 1 {name=l98 lab=upsum}
 C {lab_pin.sym} 820 870 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 820 900 0 1 {name=l100 lab=VDD}
-T {1 unit up, 60 fins, 3 um a unit: 0.03 uA a fin for matching, saturated up to VDD - 0.2 V} 840 840 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 900 0 0 {name=M24 model=nmos_lvt nfin=36 l=3000n}
+T {1 unit up, 120 fins, 3 um a unit: 0.015 uA a fin, for matching and saturation up to VDD - 0.2 V} 840 840 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 900 0 0 {name=M24 model=nmos_lvt nfin=72 l=3000n}
 C {lab_pin.sym} 1180 900 0 0 {name=l101 lab=gatedn0}
 C {lab_pin.sym} 1220 870 0 1 {name=l102 lab=dnsum}
 C {lab_pin.sym} 1220 930 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1220 900 0 1 {name=l104 lab=VSS}
-T {1 unit down, 36 fins, 3 um a unit: 0.05 uA a fin for matching, saturated down to 0.2 V} 1240 840 0 0 0.2 0.2 {}
+T {1 unit down, 72 fins, 3 um a unit: 0.025 uA a fin, for matching and saturation down to 0.2 V} 1240 840 0 0 0.2 0.2 {}
 C {pfet.sym} 1600 900 0 0 {name=M25 model=pmos_rvt nfin=1 l=20n}
 C {lab_pin.sym} 1580 900 0 0 {name=l105 lab=code0b}
 C {lab_pin.sym} 1620 930 0 1 {name=l106 lab=gateup0}
@@ -216,13 +216,13 @@ C {lab_pin.sym} 420 1170 0 1 {name=l126 lab=code0b}
 C {lab_pin.sym} 420 1230 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 420 1200 0 1 {name=l128 lab=VSS}
 T {code inverter} 440 1140 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1200 0 0 {name=M31 model=pmos_lvt nfin=120 l=3000n}
+C {pfet.sym} 800 1200 0 0 {name=M31 model=pmos_lvt nfin=240 l=3000n}
 C {lab_pin.sym} 780 1200 0 0 {name=l129 lab=gateup1}
 C {lab_pin.sym} 820 1230 0 1 {name=l130 lab=upsum}
 C {lab_pin.sym} 820 1170 0 1 {name=l131 lab=VDD}
 C {lab_pin.sym} 820 1200 0 1 {name=l132 lab=VDD}
 T {2 units up} 840 1140 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 1200 0 0 {name=M32 model=nmos_lvt nfin=72 l=3000n}
+C {nfet.sym} 1200 1200 0 0 {name=M32 model=nmos_lvt nfin=144 l=3000n}
 C {lab_pin.sym} 1180 1200 0 0 {name=l133 lab=gatedn1}
 C {lab_pin.sym} 1220 1170 0 1 {name=l134 lab=dnsum}
 C {lab_pin.sym} 1220 1230 0 1 {name=l135 lab=VSS}
@@ -264,13 +264,13 @@ C {lab_pin.sym} 420 1470 0 1 {name=l158 lab=code1b}
 C {lab_pin.sym} 420 1530 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 420 1500 0 1 {name=l160 lab=VSS}
 T {code inverter} 440 1440 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1500 0 0 {name=M39 model=pmos_lvt nfin=240 l=3000n}
+C {pfet.sym} 800 1500 0 0 {name=M39 model=pmos_lvt nfin=480 l=3000n}
 C {lab_pin.sym} 780 1500 0 0 {name=l161 lab=gateup2}
 C {lab_pin.sym} 820 1530 0 1 {name=l162 lab=upsum}
 C {lab_pin.sym} 820 1470 0 1 {name=l163 lab=VDD}
 C {lab_pin.sym} 820 1500 0 1 {name=l164 lab=VDD}
 T {4 units up} 840 1440 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 1500 0 0 {name=M40 model=nmos_lvt nfin=144 l=3000n}
+C {nfet.sym} 1200 1500 0 0 {name=M40 model=nmos_lvt nfin=288 l=3000n}
 C {lab_pin.sym} 1180 1500 0 0 {name=l165 lab=gatedn2}
 C {lab_pin.sym} 1220 1470 0 1 {name=l166 lab=dnsum}
 C {lab_pin.sym} 1220 1530 0 1 {name=l167 lab=VSS}
@@ -312,13 +312,13 @@ C {lab_pin.sym} 420 1770 0 1 {name=l190 lab=code2b}
 C {lab_pin.sym} 420 1830 0 1 {name=l191 lab=VSS}
 C {lab_pin.sym} 420 1800 0 1 {name=l192 lab=VSS}
 T {code inverter} 440 1740 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1800 0 0 {name=M47 model=pmos_lvt nfin=480 l=3000n}
+C {pfet.sym} 800 1800 0 0 {name=M47 model=pmos_lvt nfin=960 l=3000n}
 C {lab_pin.sym} 780 1800 0 0 {name=l193 lab=gateup3}
 C {lab_pin.sym} 820 1830 0 1 {name=l194 lab=upsum}
 C {lab_pin.sym} 820 1770 0 1 {name=l195 lab=VDD}
 C {lab_pin.sym} 820 1800 0 1 {name=l196 lab=VDD}
 T {8 units up} 840 1740 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 1800 0 0 {name=M48 model=nmos_lvt nfin=288 l=3000n}
+C {nfet.sym} 1200 1800 0 0 {name=M48 model=nmos_lvt nfin=576 l=3000n}
 C {lab_pin.sym} 1180 1800 0 0 {name=l197 lab=gatedn3}
 C {lab_pin.sym} 1220 1770 0 1 {name=l198 lab=dnsum}
 C {lab_pin.sym} 1220 1830 0 1 {name=l199 lab=VSS}
@@ -360,13 +360,13 @@ C {lab_pin.sym} 420 2070 0 1 {name=l222 lab=code3b}
 C {lab_pin.sym} 420 2130 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 420 2100 0 1 {name=l224 lab=VSS}
 T {code inverter} 440 2040 0 0 0.2 0.2 {}
-C {pfet.sym} 800 2100 0 0 {name=M55 model=pmos_lvt nfin=960 l=3000n}
+C {pfet.sym} 800 2100 0 0 {name=M55 model=pmos_lvt nfin=1920 l=3000n}
 C {lab_pin.sym} 780 2100 0 0 {name=l225 lab=gateup4}
 C {lab_pin.sym} 820 2130 0 1 {name=l226 lab=upsum}
 C {lab_pin.sym} 820 2070 0 1 {name=l227 lab=VDD}
 C {lab_pin.sym} 820 2100 0 1 {name=l228 lab=VDD}
 T {16 units up} 840 2040 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 2100 0 0 {name=M56 model=nmos_lvt nfin=576 l=3000n}
+C {nfet.sym} 1200 2100 0 0 {name=M56 model=nmos_lvt nfin=1152 l=3000n}
 C {lab_pin.sym} 1180 2100 0 0 {name=l229 lab=gatedn4}
 C {lab_pin.sym} 1220 2070 0 1 {name=l230 lab=dnsum}
 C {lab_pin.sym} 1220 2130 0 1 {name=l231 lab=VSS}
