@@ -61,13 +61,13 @@ C {res.sym} 1200 300 0 0 {name=R2 value="\{10k*rscale\}" m=1 footprint=1206 devi
 C {lab_pin.sym} 1200 270 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 1200 330 0 0 {name=l32 lab=VMID}
 T {10k: VMID for the V-to-I's tuning branch alone} 1240 240 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 300 0 0 {name=M3 model=pmos_lvt nfin=128 l=100n}
+C {pfet.sym} 1600 300 0 0 {name=M3 model=pmos_lvt nfin=1280 l=1000n}
 C {lab_pin.sym} 1580 300 0 0 {name=l33 lab=vbp}
 C {lab_pin.sym} 1620 330 0 1 {name=l34 lab=vbp}
 C {lab_pin.sym} 1620 270 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 1620 300 0 1 {name=l36 lab=VDD}
-T {64 fins, 100n: 1:1 mirror, small Vds error} 1640 240 0 0 0.2 0.2 {}
-C {pfet.sym} 0 600 0 0 {name=M4 model=pmos_lvt nfin=128 l=100n}
+T {1280 fins, 1 um: 1:1 mirror at 0.05 uA a fin, the old VDD - 0.3 V on vbp, and many fins for its threshold mismatch} 1640 240 0 0 0.2 0.2 {}
+C {pfet.sym} 0 600 0 0 {name=M4 model=pmos_lvt nfin=1280 l=1000n}
 C {lab_pin.sym} -20 600 0 0 {name=l37 lab=vbp}
 C {lab_pin.sym} 20 630 0 1 {name=l38 lab=vbn}
 C {lab_pin.sym} 20 570 0 1 {name=l39 lab=VDD}
@@ -115,12 +115,12 @@ C {lab_pin.sym} 1620 870 0 1 {name=l64 lab=VDD}
 C {lab_pin.sym} 1620 900 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1620 930 0 1 {name=l66 lab=cdrain}
 T {matches M13} 1640 840 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1200 0 0 {name=M15 model=pmos_lvt nfin=16 l=100n}
+C {pfet.sym} 0 1200 0 0 {name=M15 model=pmos_lvt nfin=160 l=1000n}
 C {lab_pin.sym} -20 1200 0 0 {name=l67 lab=vbp}
 C {lab_pin.sym} 20 1170 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} 20 1200 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 20 1230 0 1 {name=l70 lab=cdrain}
-T {16 fins of the core current: starts the loop} 40 1140 0 0 0.2 0.2 {}
+T {160 fins of the core current, as M3: starts the loop with 8 uA} 40 1140 0 0 0.2 0.2 {}
 C {capa.sym} 400 1200 0 0 {name=C2 value="\{3.2p*cscale\}" m=1}
 C {lab_pin.sym} 400 1170 0 1 {name=l71 lab=cdrain}
 C {lab_pin.sym} 400 1230 0 1 {name=l72 lab=VSS}

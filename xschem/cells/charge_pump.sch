@@ -276,12 +276,12 @@ C {lab_pin.sym} 1220 1470 0 1 {name=l166 lab=dnsum}
 C {lab_pin.sym} 1220 1530 0 1 {name=l167 lab=VSS}
 C {lab_pin.sym} 1220 1500 0 1 {name=l168 lab=VSS}
 T {4 units down} 1240 1440 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 1500 0 0 {name=M41 model=pmos_rvt nfin=1 l=20n}
+C {pfet.sym} 1600 1500 0 0 {name=M41 model=pmos_rvt nfin=2 l=20n}
 C {lab_pin.sym} 1580 1500 0 0 {name=l169 lab=code2b}
 C {lab_pin.sym} 1620 1530 0 1 {name=l170 lab=gateup2}
 C {lab_pin.sym} 1620 1470 0 1 {name=l171 lab=vbpa}
 C {lab_pin.sym} 1620 1500 0 1 {name=l172 lab=VDD}
-T {RVT pass: little leakage onto vbpa} 1640 1440 0 0 0.2 0.2 {}
+T {RVT pass, 2 fins: the legs' gate leakage drops little across it} 1640 1440 0 0 0.2 0.2 {}
 C {pfet.sym} 2000 1500 0 0 {name=M42 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1980 1500 0 0 {name=l173 lab=ICP2}
 C {lab_pin.sym} 2020 1530 0 1 {name=l174 lab=gateup2}
@@ -324,12 +324,12 @@ C {lab_pin.sym} 1220 1770 0 1 {name=l198 lab=dnsum}
 C {lab_pin.sym} 1220 1830 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 1220 1800 0 1 {name=l200 lab=VSS}
 T {8 units down} 1240 1740 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 1800 0 0 {name=M49 model=pmos_rvt nfin=1 l=20n}
+C {pfet.sym} 1600 1800 0 0 {name=M49 model=pmos_rvt nfin=4 l=20n}
 C {lab_pin.sym} 1580 1800 0 0 {name=l201 lab=code3b}
 C {lab_pin.sym} 1620 1830 0 1 {name=l202 lab=gateup3}
 C {lab_pin.sym} 1620 1770 0 1 {name=l203 lab=vbpa}
 C {lab_pin.sym} 1620 1800 0 1 {name=l204 lab=VDD}
-T {RVT pass: little leakage onto vbpa} 1640 1740 0 0 0.2 0.2 {}
+T {RVT pass, 4 fins, as M41} 1640 1740 0 0 0.2 0.2 {}
 C {pfet.sym} 2000 1800 0 0 {name=M50 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1980 1800 0 0 {name=l205 lab=ICP3}
 C {lab_pin.sym} 2020 1830 0 1 {name=l206 lab=gateup3}
@@ -372,12 +372,12 @@ C {lab_pin.sym} 1220 2070 0 1 {name=l230 lab=dnsum}
 C {lab_pin.sym} 1220 2130 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 1220 2100 0 1 {name=l232 lab=VSS}
 T {16 units down} 1240 2040 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 2100 0 0 {name=M57 model=pmos_rvt nfin=1 l=20n}
+C {pfet.sym} 1600 2100 0 0 {name=M57 model=pmos_rvt nfin=8 l=20n}
 C {lab_pin.sym} 1580 2100 0 0 {name=l233 lab=code4b}
 C {lab_pin.sym} 1620 2130 0 1 {name=l234 lab=gateup4}
 C {lab_pin.sym} 1620 2070 0 1 {name=l235 lab=vbpa}
 C {lab_pin.sym} 1620 2100 0 1 {name=l236 lab=VDD}
-T {RVT pass: little leakage onto vbpa} 1640 2040 0 0 0.2 0.2 {}
+T {RVT pass, 8 fins, as M41} 1640 2040 0 0 0.2 0.2 {}
 C {pfet.sym} 2000 2100 0 0 {name=M58 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1980 2100 0 0 {name=l237 lab=ICP4}
 C {lab_pin.sym} 2020 2130 0 1 {name=l238 lab=gateup4}
