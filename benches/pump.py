@@ -13,8 +13,8 @@ LEVELS = []
 CODES = (12, 15, 16, 18)
 R1_CODE = 16
 R1_OHMS = 8e3
-# The bias's IPUMP carries 32 pump units, which the pump's input mirror takes whole
-IPUMP_UNITS = 32
+# The bias's IPUMP carries 64 pump units, which the pump's input mirror takes whole
+IPUMP_UNITS = 64
 OFFSETS = (-0.13, 0.0, 0.13)
 EDGE = 20e-12
 UP_PULSE = (1e-9, 4e-9)
@@ -145,7 +145,8 @@ def leakage(vdd):
 def dc_top(code, vdd):
     """Bias and pump at code with VCTRL held at VMID, each input tied to a DC source of its own."""
     bits = [(code >> bit) & 1 for bit in range(5)]
-    lines = [".options itl1=500",
+    # Go straight to gmin stepping: the direct Newton step fails at these points and took half of the CPU
+    lines = [".options itl1=500 noopiter",
              " ".join([".nodeset"] + [f"v(xpump.{net})={vdd / 2:.6f}" for net in ("dummy", "rep", "zrep", "zbuf")]),
              f"vsupply vdd 0 {vdd:.6f}",
              f"vctl vctrl 0 {vdd / 2:.6f}",
