@@ -38,9 +38,6 @@ SPREAD_CODES = (12, 18)
 SEEDS = tuple(range(201, 261))
 SIDE_BY_SIDE = 2
 VARIED = r"^x(bias|pump)\."
-# A direct Newton step that meets a singular matrix falls back to gmin stepping, which sim.troubles excuses
-# once it completes; such a warning right before the stepping is excused with it
-RESOLVED = re.compile(r"^Warning: singular matrix:.*\n\s*(?=^Note: Starting (dynamic gmin|source|true gmin) stepping$)", re.M)
 READING = re.compile(r"^pump_point (up|down) (\d+)\s*$\s*^i\(vctl\) = (\S+)\s*$\s*^i\(vipump\) = (\S+)\s*$", re.M)
 
 
@@ -204,7 +201,7 @@ def dc_run(cells, vdd, temperature, seed):
     sim.CPU[stem] = cpu
     if code is None or code:
         raise sim.SimulationError(f"{stem}: ngspice {'ran over its time' if code is None else f'exited with {code}'}")
-    trouble = sim.troubles(RESOLVED.sub("", log))
+    trouble = sim.troubles(log)
     if trouble:
         raise sim.SimulationError(f"{stem}: {trouble[0].strip()}; see {where / stem}.log")
     sim.check_temperature(where / f"{stem}.log", temperature)

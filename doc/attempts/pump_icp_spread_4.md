@@ -1,0 +1,54 @@
+# Pump current spread, attempt 4: a low-density core, a 64-unit input and a refitted mix
+
+## Change
+
+After attempt 3 the core's NMOS pair, the PTAT copy M16 and the pump's replica path set most of the
+spread. For a device of current I at J a fin, sigma(dI/I) is (gm/I) x 15 mV x root(J / I), so at a given
+current only a lower (gm/I) x root(J) helps, and in weak inversion that means a lower density. The
+schematic of commit f1322c8 changes these devices:
+
+| Cell | Device | Attempt 3 | Attempt 4 |
+|---|---|---|---|
+| bias | M1, M2 (core pair) | 128, 512 fins, K = 4 | 1280, 10240 fins, K = 8 |
+| bias | R1 | 818.75 ohm | 1136 ohm |
+| bias | M6, M10 (vbn copies) | 8, 10 fins | 80, 100 fins |
+| bias | M8 (flat copy), M16 (PTAT copy) | 128, 64 fins | 237, 1546 fins |
+| charge_pump | M1, M2 (input mirror) | 1536 and 768 fins, 1 um | 6400 and 1600 fins, 3 um |
+| charge_pump | M3, M10 | 1188, 1152 fins, 3 um | 2376, 2304 fins, 6 um |
+| charge_pump | down legs | 72 fins a unit, 3 um | 144 fins a unit, 6 um |
+| charge_pump | M12 to M15 (replica OTA) | 4 fins | 32 fins |
+
+The core still draws 64 uA a branch, now at 0.05 uA a fin in M1, and every copy of vbn keeps its current
+with ten times the fins. IPUMP carries 64 units (115 uA at tt). The long pump mirrors keep the input
+diode near VDD - 0.3 V and the down legs at 0.0125 uA a fin, so that they stay in saturation down to
+VCTRL = 0.2 V at ss.
+
+The long legs do not gain over their diode at ss as the 60 nm legs did, so with the old mix Icp at N = 16
+would have followed the corners differently. M8 and M16 were therefore refitted from scratch operating
+points at tt, ss and ff, with each copy doubled in turn to split the flat and PTAT parts, so that Icp at
+N = 16 stays at its values before attempt 1 (28.62, 28.29 and 32.49 uA at tt, ss and ff).
+
+## Runs
+
+Each figure is from `signoff sim signoff/durix.toml pump` on the schematic of commit f1322c8.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| icp_spread_3sigma_pct | 7.60 % | | |
+| unit current (ipump_ua) | 1.7945 uA | 1.7714 uA | 2.0127 uA |
+| up, down at code 16 | 28.51, 28.55 uA | 27.99, 28.01 uA | 32.40, 32.43 uA |
+| pump_matching | 0.46 % | 2.28 % | 0.31 % |
+| pump_current | 0.85 % | 1.51 % | 0.90 % |
+| pump_leakage | 0.030 nA | 0.034 nA | 0.047 nA |
+| ngspice CPU | 166 s | 45 s | 52 s |
+
+At tt the sigmas were 2.38 % (up, code 12), 2.44 % (down, code 12), 2.38 % (up, code 18) and 2.53 %
+(down, code 18), and the unit's 2.35 %, over 60 seeds, so the row is met. Icp at N = 16 is within 1.0 %
+of its old value at every corner (28.53, 28.00 and 32.42 uA).
+
+The mismatch part took 130.1 s of ngspice CPU in this run. Each operating point first tried a direct
+Newton step that failed and then fell back to gmin stepping, so the bench now skips that step
+(`noopiter`), which halves the CPU of a seed and gives the same currents within 1e-8.
+
+The bias and pump now draw about 280 uA more than before attempt 1 at tt: 124 uA in the core, 113 uA in
+IPUMP, and 45 uA in the pump's M3 and replica branches.
