@@ -577,5 +577,8 @@ with short runs of the bias and V-to-I alone. T1 is mended and T5 is cut in part
      - The pump unit is a 4-fin and a 2-fin copy of weak-inversion devices, about 24 % sigma in Icp with
        15 mV at one fin, while the smallest bandwidth is 6.70 MHz at ss and -40 °C.
      - Breaks bandwidth at 3 sigma
-     - Open. Size the unit's mirrors for a 3-sigma Icp spread under 10 %.
-     - ``case.pump_unit_mismatch``.
+     - Mended. The bias core runs at 0.05 uA a fin with K = 8, IPUMP carries 64 units, and the pump's
+       mirrors and legs are 1 to 6 um devices of hundreds to thousands of fins. The project row
+       pump_icp_spread reads 7.60 % at three sigma against 10 % (pump bench at tt on the schematic of
+       commit f1322c8, 60 seeds), for about 250 uA more in the bias and pump at tt.
+     - ``pump_icp_spread`` row; note "Pump current spread, attempt 4".

@@ -22,7 +22,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l5 lab=vbn}
 C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=vbn}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {1280 fins at 64 uA: 0.05 uA a fin, low gm/I x root of the density for its threshold mismatch and the copies'} 440 -60 0 0 0.2 0.2 {}
+T {1280 fins at 64 uA: 0.05 uA a fin, so that threshold mismatch moves the core and its copies little} 440 -60 0 0 0.2 0.2 {}
 C {res.sym} 800 0 0 0 {name=R1 value="\{1136*rscale\}" m=1 footprint=1206 device=resistor}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=rs}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=VSS}

@@ -50,5 +50,7 @@ The mismatch part took 130.1 s of ngspice CPU in this run. Each operating point 
 Newton step that failed and then fell back to gmin stepping, so the bench now skips that step
 (`noopiter`), which halves the CPU of a seed and gives the same currents within 1e-8.
 
-The bias and pump now draw about 280 uA more than before attempt 1 at tt: 124 uA in the core, 113 uA in
-IPUMP, and 45 uA in the pump's M3 and replica branches.
+The bias and pump now draw about 250 uA more than before attempt 1 at tt. A scratch operating point of
+both cells with the pump idle, with the V-to-I's current in a diode load as in the pump bench, drew
+1.414 mA from VDD against 1.163 mA with the cells before attempt 1. The core, IPUMP and the pump's M3 and
+replica branches take the difference.
