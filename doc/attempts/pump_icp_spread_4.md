@@ -54,3 +54,28 @@ The bias and pump now draw about 250 uA more than before attempt 1 at tt. A scra
 both cells with the pump idle, with the V-to-I's current in a diode load as in the pump bench, drew
 1.414 mA from VDD against 1.163 mA with the cells before attempt 1. The core, IPUMP and the pump's M3 and
 replica branches take the difference.
+
+## Loop and bias
+
+The model bench was run at each corner on the tree of commit 38b1b08 (the schematic of commit f1322c8
+with one reworded note), and the bias_startup bench after it. Each figure is from the model fitted to
+the schematic.
+
+| Figure | tt | ss | ss, -40 C | ff |
+|---|---|---|---|---|
+| loop_gain_mhz | 669.16 MHz | 706.87 MHz | 551.02 MHz | 715.52 MHz |
+| loop_gain_spread_pct | 0.50 % | 6.16 % | 17.25 % | 7.46 % |
+| unit current, up and down | 1.7816, 1.7843 uA | 1.7492, 1.7511 uA | 1.2498, 1.2515 uA | 2.0247, 2.0267 uA |
+| bw_min_mhz | 8.947 MHz | 8.523 MHz | 6.654 MHz | 11.130 MHz |
+| relock_ns | 331.3 ns | 598 ns or more | 598 ns or more | 200.6 ns |
+| bias_settle_ns (bias_startup) | 40.54 ns | 59.50 ns | | 24.93 ns |
+| ngspice CPU, model bench | 219 s | 472 s | 537 s | 409 s |
+
+The loop gain at tt is 0.50 % from the typical value that the model bench divides by, so
+loop_gain_typical holds, and loop_gain_spread is met at tt, ss and ff. The smallest bandwidth at ss and
+-40 C is 6.65 MHz against 6.70 MHz before attempt 1.
+
+The relock row is missed at ss and at ss and -40 C, against 426.46 ns and 467.2 ns with the cells before
+attempt 1. In the N = 12 run at ss the phase error is still -5.8 ps at the first standby, 400 ns after
+LOCK, and VTUNE is still creeping by about 0.1 mV, so no wake settles within the 5 ps limit before the
+window ends. This has not been traced yet.
