@@ -581,5 +581,5 @@ with short runs of the bias and V-to-I alone. T1 is mended and T5 is cut in part
        mirrors and legs are 1 to 6 um devices of hundreds to thousands of fins. The project row
        pump_icp_spread reads 7.60 % at three sigma against 10 % (pump bench at tt on the schematic of
        commit f1322c8, 60 seeds), for about 250 uA more in the bias and pump at tt. The model bench on
-       these cells misses relock at ss (598 ns or more), not yet traced.
+       these cells misses relock at ss (598 ns or more, a static phase offset near -5.8 ps), not yet traced.
      - ``pump_icp_spread`` row; note "Pump current spread, attempt 4".

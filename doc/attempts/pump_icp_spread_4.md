@@ -75,7 +75,8 @@ The loop gain at tt is 0.50 % from the typical value that the model bench divide
 loop_gain_typical holds, and loop_gain_spread is met at tt, ss and ff. The smallest bandwidth at ss and
 -40 C is 6.65 MHz against 6.70 MHz before attempt 1.
 
-The relock row is missed at ss and at ss and -40 C, against 426.46 ns and 467.2 ns with the cells before
-attempt 1. In the N = 12 run at ss the phase error is still -5.8 ps at the first standby, 400 ns after
-LOCK, and VTUNE is still creeping by about 0.1 mV, so no wake settles within the 5 ps limit before the
-window ends. This has not been traced yet.
+The relock row is missed at ss and at ss and -40 C. The model bench on the cells before attempt 1, run
+at ss from a scratch copy of commit a45ef5c, read 426.5 ns and 467.2 ns there, so the sizing causes it. In
+the N = 12 run at ss the phase error holds near -5.8 ps from the first standby on, while VTUNE stays
+within 0.01 mV of 0.31525 V from 1950 to 2500 ns. The loop settles to a static phase offset just outside
+the 5 ps limit, so no wake counts as relocked. Its source in the fitted pump has not been traced yet.
