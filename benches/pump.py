@@ -13,8 +13,6 @@ LEVELS = []
 CODES = (12, 15, 16, 18)
 R1_CODE = 16
 R1_OHMS = 8e3
-# The bias's IPUMP carries 64 pump units, which the pump's input mirror takes whole
-IPUMP_UNITS = 64
 OFFSETS = (-0.13, 0.0, 0.13)
 EDGE = 20e-12
 UP_PULSE = (1e-9, 4e-9)
@@ -115,7 +113,7 @@ def currents(code, vdd, vctrl, step):
     data = sim.run(deck, stem, ["i(vctl)", "i(vipump)", "v(up)", "v(dn)", "v(xpump.dummy)"])
     up = pulse_current(data, "up", vdd / 2) * 1e6
     down = -pulse_current(data, "dn", vdd / 2) * 1e6
-    ipump = window_mean(data["time"], data["i(vipump)"], 0, UP_PULSE[0]) * 1e6 / IPUMP_UNITS
+    ipump = window_mean(data["time"], data["i(vipump)"], 0, UP_PULSE[0]) * 1e6
     if min(up, down, ipump) <= 0:
         raise sim.SimulationError(f"VCTRL {vctrl:.4f} V: up {up:.3f} uA, down {down:.3f} uA, unit {ipump:.3f} uA")
     dummy = data["v(xpump.dummy)"]
@@ -142,8 +140,7 @@ def leakage(vdd):
 def dc_top(code, vdd):
     """Bias and pump at code with VCTRL held at VMID, each input tied to a DC source of its own."""
     bits = [(code >> bit) & 1 for bit in range(5)]
-    # Go straight to gmin stepping: the direct Newton step fails at these points and took half of the CPU
-    lines = [".options itl1=500 noopiter",
+    lines = [".options itl1=500",
              " ".join([".nodeset"] + [f"v(xpump.{net})={vdd / 2:.6f}" for net in ("dummy", "rep", "zrep", "zbuf")]),
              f"vsupply vdd 0 {vdd:.6f}",
              f"vctl vctrl 0 {vdd / 2:.6f}",
@@ -176,7 +173,7 @@ def readings(log, stem):
         if key in found:
             raise sim.SimulationError(f"{stem}: {side} at code {code} is printed twice")
         try:
-            values = float(current) * 1e6, float(unit) * 1e6 / IPUMP_UNITS
+            values = float(current) * 1e6, float(unit) * 1e6
         except ValueError:
             raise sim.SimulationError(f"{stem}: {side} at code {code} reads {current!r} and {unit!r}") from None
         if not np.all(np.isfinite(values)):

@@ -260,10 +260,9 @@ def deck(body, title, levels=()):
     return "\n".join(lines + [body.strip(), ".end", ""])
 
 
-# A stepping run that ngspice reports as completed has found the operating point, and so has the direct
-# Newton step whose singular matrix sent ngspice into it
-STEPPING = re.compile(r"^(?:Warning: singular matrix:.*\n\s*)?Note: Starting (dynamic gmin|source|true gmin) stepping$"
-                      r".*?^Note: .*stepping completed$", re.M | re.S)
+# A stepping run that ngspice reports as completed has found the operating point
+STEPPING = re.compile(r"^Note: Starting (dynamic gmin|source|true gmin) stepping$.*?^Note: .*stepping completed$",
+                      re.M | re.S)
 
 
 # A `stop when` breakpoint that was met ends the run early on purpose
@@ -273,8 +272,8 @@ BREAKPOINT = re.compile(r"^\d+ : condition met: stop\s+when .*\n\s*^doAnalyses: 
 def troubles(log):
     """Lines of an ngspice log that void its run.
 
-    A singular matrix met inside a gmin or source stepping that then completed, or just before one, is
-    left out, because the stepping is how ngspice resolves it (the loop deck's supply starts at 0 V). So is the pause of a
+    A singular matrix met inside a gmin or source stepping that then completed is left out, because the
+    stepping is how ngspice resolves it (the loop deck's supply starts at 0 V). So is the pause of a
     breakpoint that a deck's setup set.
     """
     kept = BREAKPOINT.sub("", STEPPING.sub("", log))

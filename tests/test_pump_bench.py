@@ -70,7 +70,7 @@ def test_missing_or_garbled_samples_fail(samples, nominal):
 def log_of(points):
     lines = ["Circuit: pump"]
     for side, code, current in points:
-        lines += [f"pump_point {side} {code}", f"i(vctl) = {current}", "i(vipump) = 1.145600e-04"]
+        lines += [f"pump_point {side} {code}", f"i(vctl) = {current}", "i(vipump) = 1.790000e-06"]
     return "\n".join(lines) + "\n"
 
 

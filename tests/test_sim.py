@@ -24,16 +24,6 @@ def test_singular_matrix_without_completed_stepping_fails():
     assert sim.troubles(log) == ["Warning: singular matrix:  check nodes n.x1#di and vsup#branch"]
 
 
-def test_singular_matrix_of_the_direct_step_before_a_completed_stepping_passes():
-    log = "Warning: singular matrix:  check node xfilter_held.holdb\n\n" + RESOLVED
-    assert sim.troubles(log) == []
-
-
-def test_singular_matrix_before_a_stepping_that_never_completes_fails():
-    log = "Warning: singular matrix:  check node a\n\nNote: Starting dynamic gmin stepping\n"
-    assert sim.troubles(log) == ["Warning: singular matrix:  check node a"]
-
-
 def test_singular_matrix_after_the_stepping_fails():
     log = RESOLVED + "Warning: singular matrix:  check nodes a and b\n"
     assert sim.troubles(log) == ["Warning: singular matrix:  check nodes a and b"]

@@ -20,30 +20,30 @@ C {iopin.sym} -400 -290 0 1 {name=p13 lab=VCTRL}
 C {iopin.sym} -400 -260 0 1 {name=p14 lab=VDD}
 C {iopin.sym} -400 -230 0 1 {name=p15 lab=VSS}
 T {charge_pump} -400 -710 0 0 0.4 0.4 {}
-C {pfet.sym} 0 0 0 0 {name=M8 model=pmos_rvt nfin=16 l=20n}
+C {pfet.sym} 0 0 0 0 {name=M8 model=pmos_rvt nfin=2 l=20n}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=VSS}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=rep}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=repup}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {16 fins at 16 units: same drop as M63 at code 16} 40 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 400 0 0 0 {name=M2 model=pmos_lvt nfin=1600 l=3000n}
+T {2 fins at 3 uA: same drop as M63 at code 16} 40 -60 0 0 0.2 0.2 {}
+C {pfet.sym} 400 0 0 0 {name=M2 model=pmos_lvt nfin=20 l=60n}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=IPUMP}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=vbn}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
-T {1600 fins, a quarter of M1: 16 units into M3} 440 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 800 0 0 0 {name=M1 model=pmos_lvt nfin=6400 l=3000n}
+T {20 fins: 9 uA into M3} 440 -60 0 0 0.2 0.2 {}
+C {pfet.sym} 800 0 0 0 {name=M1 model=pmos_lvt nfin=4 l=60n}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=IPUMP}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=IPUMP}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {6400 fins, 3 um: the 64-unit input at 0.018 uA a fin, near the old diode's VDD - 0.3 V, so the bias's outputs see the same drain voltage} 840 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 0 0 0 {name=M3 model=nmos_lvt nfin=2376 l=6000n}
+T {4 fins: VDD - 0.3 V at the 1.8 uA unit} 840 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 0 0 0 {name=M3 model=nmos_lvt nfin=21 l=60n}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=vbn}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-T {2376 fins, 6 um: 16 units at 144 fins a unit, and 72 more to trim the legs' gain over the diode at VMID} 1240 -60 0 0 0.2 0.2 {}
+T {21 fins for 5 units: trims the 5 % that legs at VMID gain over the diode} 1240 -60 0 0 0.2 0.2 {}
 C {pfet.sym} 1600 0 0 0 {name=M5 model=pmos_lvt nfin=8 l=60n}
 C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=IOTA}
 C {lab_pin.sym} 1620 30 0 1 {name=l18 lab=vbo}
@@ -62,28 +62,28 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l26 lab=vbo}
 C {lab_pin.sym} 2420 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 2420 0 0 1 {name=l28 lab=VSS}
 T {OTA tail reference, 5 uA} 2440 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 2800 0 0 0 {name=M7 model=pmos_lvt nfin=1920 l=3000n}
+C {pfet.sym} 2800 0 0 0 {name=M7 model=pmos_lvt nfin=8 l=60n}
 C {lab_pin.sym} 2780 0 0 0 {name=l29 lab=vbpa}
 C {lab_pin.sym} 2820 30 0 1 {name=l30 lab=repup}
 C {lab_pin.sym} 2820 -30 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 2820 0 0 1 {name=l32 lab=VDD}
-T {16 units: replica at the density of the up legs} 2840 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 0 300 0 0 {name=M9 model=nmos_rvt nfin=16 l=20n}
+T {2 units: replica at the switch density of code 16} 2840 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 0 300 0 0 {name=M9 model=nmos_rvt nfin=2 l=20n}
 C {lab_pin.sym} -20 300 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 20 270 0 1 {name=l34 lab=rep}
 C {lab_pin.sym} 20 330 0 1 {name=l35 lab=repdn}
 C {lab_pin.sym} 20 300 0 1 {name=l36 lab=VSS}
-T {16 fins, as M8} 40 240 0 0 0.2 0.2 {}
-C {nfet.sym} 400 300 0 0 {name=M10 model=nmos_lvt nfin=2304 l=6000n}
+T {2 fins at 3 uA: same drop as M65 at code 16} 40 240 0 0 0.2 0.2 {}
+C {nfet.sym} 400 300 0 0 {name=M10 model=nmos_lvt nfin=8 l=60n}
 C {lab_pin.sym} 380 300 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} 420 270 0 1 {name=l38 lab=repdn}
 C {lab_pin.sym} 420 330 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l40 lab=VSS}
-T {16 down units} 440 240 0 0 0.2 0.2 {}
+T {2 down units} 440 240 0 0 0.2 0.2 {}
 C {capa.sym} 800 300 0 0 {name=C1 value="\{0.5p*cscale\}" m=1 footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 800 270 0 0 {name=l41 lab=vbpa}
 C {lab_pin.sym} 800 330 0 0 {name=l42 lab=zrep}
-T {0.5p: Miller compensation of the replica loop} 840 240 0 0 0.2 0.2 {}
+T {0.5p: replica loop near 9 MHz, no peaking} 840 240 0 0 0.2 0.2 {}
 C {res.sym} 1200 300 0 0 {name=R1 value="\{40k*rscale\}" m=1 footprint=1206 device=resistor}
 C {lab_pin.sym} 1200 270 0 0 {name=l43 lab=zrep}
 C {lab_pin.sym} 1200 330 0 0 {name=l44 lab=rep}
@@ -94,25 +94,25 @@ C {lab_pin.sym} 1620 270 0 1 {name=l46 lab=tail2}
 C {lab_pin.sym} 1620 330 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1620 300 0 1 {name=l48 lab=VSS}
 T {2.5 uA tail} 1640 240 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 300 0 0 {name=M12 model=nmos_slvt nfin=32 l=40n}
+C {nfet.sym} 2000 300 0 0 {name=M12 model=nmos_slvt nfin=4 l=40n}
 C {lab_pin.sym} 1980 300 0 0 {name=l49 lab=rep}
 C {lab_pin.sym} 2020 270 0 1 {name=l50 lab=load2}
 C {lab_pin.sym} 2020 330 0 1 {name=l51 lab=tail2}
 C {lab_pin.sym} 2020 300 0 1 {name=l52 lab=VSS}
-T {SLVT in weak inversion: input range down to VMID - 0.13 V at ff; 32 fins for a small offset of the replica} 2040 240 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 300 0 0 {name=M13 model=nmos_slvt nfin=32 l=40n}
+T {SLVT in weak inversion: input range down to VMID - 0.13 V at ff} 2040 240 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 300 0 0 {name=M13 model=nmos_slvt nfin=4 l=40n}
 C {lab_pin.sym} 2380 300 0 0 {name=l53 lab=VCTRL}
 C {lab_pin.sym} 2420 270 0 1 {name=l54 lab=vbpa}
 C {lab_pin.sym} 2420 330 0 1 {name=l55 lab=tail2}
 C {lab_pin.sym} 2420 300 0 1 {name=l56 lab=VSS}
 T {matches M12} 2440 240 0 0 0.2 0.2 {}
-C {pfet.sym} 2800 300 0 0 {name=M14 model=pmos_lvt nfin=32 l=60n}
+C {pfet.sym} 2800 300 0 0 {name=M14 model=pmos_lvt nfin=4 l=60n}
 C {lab_pin.sym} 2780 300 0 0 {name=l57 lab=load2}
 C {lab_pin.sym} 2820 330 0 1 {name=l58 lab=load2}
 C {lab_pin.sym} 2820 270 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 2820 300 0 1 {name=l60 lab=VDD}
-T {32 fins: vbpa rests near the unit gate voltage, small offset} 2840 240 0 0 0.2 0.2 {}
-C {pfet.sym} 0 600 0 0 {name=M15 model=pmos_lvt nfin=32 l=60n}
+T {vbpa rests near the unit gate voltage} 2840 240 0 0 0.2 0.2 {}
+C {pfet.sym} 0 600 0 0 {name=M15 model=pmos_lvt nfin=4 l=60n}
 C {lab_pin.sym} -20 600 0 0 {name=l61 lab=load2}
 C {lab_pin.sym} 20 630 0 1 {name=l62 lab=vbpa}
 C {lab_pin.sym} 20 570 0 1 {name=l63 lab=VDD}
@@ -168,18 +168,18 @@ C {res.sym} 400 900 0 0 {name=R2 value="\{5k*rscale\}" m=1 footprint=1206 device
 C {lab_pin.sym} 400 870 0 0 {name=l95 lab=zbuf}
 C {lab_pin.sym} 400 930 0 0 {name=l96 lab=dummy}
 T {5k: cancels the output-stage zero} 440 840 0 0 0.2 0.2 {}
-C {pfet.sym} 800 900 0 0 {name=M23 model=pmos_lvt nfin=120 l=3000n}
+C {pfet.sym} 800 900 0 0 {name=M23 model=pmos_lvt nfin=4 l=60n}
 C {lab_pin.sym} 780 900 0 0 {name=l97 lab=gateup0}
 C {lab_pin.sym} 820 930 0 1 {name=l98 lab=upsum}
 C {lab_pin.sym} 820 870 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 820 900 0 1 {name=l100 lab=VDD}
-T {1 unit up, 120 fins, 3 um a unit: 0.015 uA a fin, for matching and saturation up to VDD - 0.2 V} 840 840 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 900 0 0 {name=M24 model=nmos_lvt nfin=144 l=6000n}
+T {1 unit up, 4 fins a unit: weak inversion} 840 840 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 900 0 0 {name=M24 model=nmos_lvt nfin=4 l=60n}
 C {lab_pin.sym} 1180 900 0 0 {name=l101 lab=gatedn0}
 C {lab_pin.sym} 1220 870 0 1 {name=l102 lab=dnsum}
 C {lab_pin.sym} 1220 930 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1220 900 0 1 {name=l104 lab=VSS}
-T {1 unit down, 144 fins, 6 um a unit: 0.0125 uA a fin for matching, saturated down to 0.2 V} 1240 840 0 0 0.2 0.2 {}
+T {1 unit down} 1240 840 0 0 0.2 0.2 {}
 C {pfet.sym} 1600 900 0 0 {name=M25 model=pmos_rvt nfin=1 l=20n}
 C {lab_pin.sym} 1580 900 0 0 {name=l105 lab=code0b}
 C {lab_pin.sym} 1620 930 0 1 {name=l106 lab=gateup0}
@@ -216,13 +216,13 @@ C {lab_pin.sym} 420 1170 0 1 {name=l126 lab=code0b}
 C {lab_pin.sym} 420 1230 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 420 1200 0 1 {name=l128 lab=VSS}
 T {code inverter} 440 1140 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1200 0 0 {name=M31 model=pmos_lvt nfin=240 l=3000n}
+C {pfet.sym} 800 1200 0 0 {name=M31 model=pmos_lvt nfin=8 l=60n}
 C {lab_pin.sym} 780 1200 0 0 {name=l129 lab=gateup1}
 C {lab_pin.sym} 820 1230 0 1 {name=l130 lab=upsum}
 C {lab_pin.sym} 820 1170 0 1 {name=l131 lab=VDD}
 C {lab_pin.sym} 820 1200 0 1 {name=l132 lab=VDD}
-T {2 units up} 840 1140 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 1200 0 0 {name=M32 model=nmos_lvt nfin=288 l=6000n}
+T {2 units up, 4 fins a unit: weak inversion} 840 1140 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1200 0 0 {name=M32 model=nmos_lvt nfin=8 l=60n}
 C {lab_pin.sym} 1180 1200 0 0 {name=l133 lab=gatedn1}
 C {lab_pin.sym} 1220 1170 0 1 {name=l134 lab=dnsum}
 C {lab_pin.sym} 1220 1230 0 1 {name=l135 lab=VSS}
@@ -264,24 +264,24 @@ C {lab_pin.sym} 420 1470 0 1 {name=l158 lab=code1b}
 C {lab_pin.sym} 420 1530 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 420 1500 0 1 {name=l160 lab=VSS}
 T {code inverter} 440 1440 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1500 0 0 {name=M39 model=pmos_lvt nfin=480 l=3000n}
+C {pfet.sym} 800 1500 0 0 {name=M39 model=pmos_lvt nfin=16 l=60n}
 C {lab_pin.sym} 780 1500 0 0 {name=l161 lab=gateup2}
 C {lab_pin.sym} 820 1530 0 1 {name=l162 lab=upsum}
 C {lab_pin.sym} 820 1470 0 1 {name=l163 lab=VDD}
 C {lab_pin.sym} 820 1500 0 1 {name=l164 lab=VDD}
-T {4 units up} 840 1440 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 1500 0 0 {name=M40 model=nmos_lvt nfin=576 l=6000n}
+T {4 units up, 4 fins a unit: weak inversion} 840 1440 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1500 0 0 {name=M40 model=nmos_lvt nfin=16 l=60n}
 C {lab_pin.sym} 1180 1500 0 0 {name=l165 lab=gatedn2}
 C {lab_pin.sym} 1220 1470 0 1 {name=l166 lab=dnsum}
 C {lab_pin.sym} 1220 1530 0 1 {name=l167 lab=VSS}
 C {lab_pin.sym} 1220 1500 0 1 {name=l168 lab=VSS}
 T {4 units down} 1240 1440 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 1500 0 0 {name=M41 model=pmos_rvt nfin=2 l=20n}
+C {pfet.sym} 1600 1500 0 0 {name=M41 model=pmos_rvt nfin=1 l=20n}
 C {lab_pin.sym} 1580 1500 0 0 {name=l169 lab=code2b}
 C {lab_pin.sym} 1620 1530 0 1 {name=l170 lab=gateup2}
 C {lab_pin.sym} 1620 1470 0 1 {name=l171 lab=vbpa}
 C {lab_pin.sym} 1620 1500 0 1 {name=l172 lab=VDD}
-T {RVT pass, 2 fins: the legs' gate leakage drops little across it} 1640 1440 0 0 0.2 0.2 {}
+T {RVT pass: little leakage onto vbpa} 1640 1440 0 0 0.2 0.2 {}
 C {pfet.sym} 2000 1500 0 0 {name=M42 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1980 1500 0 0 {name=l173 lab=ICP2}
 C {lab_pin.sym} 2020 1530 0 1 {name=l174 lab=gateup2}
@@ -312,24 +312,24 @@ C {lab_pin.sym} 420 1770 0 1 {name=l190 lab=code2b}
 C {lab_pin.sym} 420 1830 0 1 {name=l191 lab=VSS}
 C {lab_pin.sym} 420 1800 0 1 {name=l192 lab=VSS}
 T {code inverter} 440 1740 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1800 0 0 {name=M47 model=pmos_lvt nfin=960 l=3000n}
+C {pfet.sym} 800 1800 0 0 {name=M47 model=pmos_lvt nfin=32 l=60n}
 C {lab_pin.sym} 780 1800 0 0 {name=l193 lab=gateup3}
 C {lab_pin.sym} 820 1830 0 1 {name=l194 lab=upsum}
 C {lab_pin.sym} 820 1770 0 1 {name=l195 lab=VDD}
 C {lab_pin.sym} 820 1800 0 1 {name=l196 lab=VDD}
-T {8 units up} 840 1740 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 1800 0 0 {name=M48 model=nmos_lvt nfin=1152 l=6000n}
+T {8 units up, 4 fins a unit: weak inversion} 840 1740 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1800 0 0 {name=M48 model=nmos_lvt nfin=32 l=60n}
 C {lab_pin.sym} 1180 1800 0 0 {name=l197 lab=gatedn3}
 C {lab_pin.sym} 1220 1770 0 1 {name=l198 lab=dnsum}
 C {lab_pin.sym} 1220 1830 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 1220 1800 0 1 {name=l200 lab=VSS}
 T {8 units down} 1240 1740 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 1800 0 0 {name=M49 model=pmos_rvt nfin=4 l=20n}
+C {pfet.sym} 1600 1800 0 0 {name=M49 model=pmos_rvt nfin=1 l=20n}
 C {lab_pin.sym} 1580 1800 0 0 {name=l201 lab=code3b}
 C {lab_pin.sym} 1620 1830 0 1 {name=l202 lab=gateup3}
 C {lab_pin.sym} 1620 1770 0 1 {name=l203 lab=vbpa}
 C {lab_pin.sym} 1620 1800 0 1 {name=l204 lab=VDD}
-T {RVT pass, 4 fins, as M41} 1640 1740 0 0 0.2 0.2 {}
+T {RVT pass: little leakage onto vbpa} 1640 1740 0 0 0.2 0.2 {}
 C {pfet.sym} 2000 1800 0 0 {name=M50 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1980 1800 0 0 {name=l205 lab=ICP3}
 C {lab_pin.sym} 2020 1830 0 1 {name=l206 lab=gateup3}
@@ -360,24 +360,24 @@ C {lab_pin.sym} 420 2070 0 1 {name=l222 lab=code3b}
 C {lab_pin.sym} 420 2130 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 420 2100 0 1 {name=l224 lab=VSS}
 T {code inverter} 440 2040 0 0 0.2 0.2 {}
-C {pfet.sym} 800 2100 0 0 {name=M55 model=pmos_lvt nfin=1920 l=3000n}
+C {pfet.sym} 800 2100 0 0 {name=M55 model=pmos_lvt nfin=64 l=60n}
 C {lab_pin.sym} 780 2100 0 0 {name=l225 lab=gateup4}
 C {lab_pin.sym} 820 2130 0 1 {name=l226 lab=upsum}
 C {lab_pin.sym} 820 2070 0 1 {name=l227 lab=VDD}
 C {lab_pin.sym} 820 2100 0 1 {name=l228 lab=VDD}
-T {16 units up} 840 2040 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 2100 0 0 {name=M56 model=nmos_lvt nfin=2304 l=6000n}
+T {16 units up, 4 fins a unit: weak inversion} 840 2040 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 2100 0 0 {name=M56 model=nmos_lvt nfin=64 l=60n}
 C {lab_pin.sym} 1180 2100 0 0 {name=l229 lab=gatedn4}
 C {lab_pin.sym} 1220 2070 0 1 {name=l230 lab=dnsum}
 C {lab_pin.sym} 1220 2130 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 1220 2100 0 1 {name=l232 lab=VSS}
 T {16 units down} 1240 2040 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 2100 0 0 {name=M57 model=pmos_rvt nfin=8 l=20n}
+C {pfet.sym} 1600 2100 0 0 {name=M57 model=pmos_rvt nfin=1 l=20n}
 C {lab_pin.sym} 1580 2100 0 0 {name=l233 lab=code4b}
 C {lab_pin.sym} 1620 2130 0 1 {name=l234 lab=gateup4}
 C {lab_pin.sym} 1620 2070 0 1 {name=l235 lab=vbpa}
 C {lab_pin.sym} 1620 2100 0 1 {name=l236 lab=VDD}
-T {RVT pass, 8 fins, as M41} 1640 2040 0 0 0.2 0.2 {}
+T {RVT pass: little leakage onto vbpa} 1640 2040 0 0 0.2 0.2 {}
 C {pfet.sym} 2000 2100 0 0 {name=M58 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1980 2100 0 0 {name=l237 lab=ICP4}
 C {lab_pin.sym} 2020 2130 0 1 {name=l238 lab=gateup4}
