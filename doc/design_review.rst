@@ -581,9 +581,10 @@ with short runs of the bias and V-to-I alone. T1 and T3 are mended, and T5 is cu
      - The pump unit is a 4-fin and a 2-fin copy of weak-inversion devices, about 24 % sigma in Icp with
        15 mV at one fin, while the smallest bandwidth is 6.70 MHz at ss and -40 °C.
      - Breaks bandwidth at 3 sigma
-     - Mended. The bias core runs at 0.05 uA a fin with K = 8, IPUMP carries 64 units, and the pump's
-       mirrors and legs are 1 to 6 um devices of hundreds to thousands of fins. The project row
-       pump_icp_spread reads 7.60 % at three sigma against 10 % (pump bench at tt on the schematic of
-       commit f1322c8, 60 seeds), for about 250 uA more in the bias and pump at tt. The model bench on
-       these cells misses relock at ss (598 ns or more, a static phase offset near -5.8 ps), not yet traced.
-     - ``pump_icp_spread`` row; note "Pump current spread, attempt 4".
+     - Open after four recorded attempts. The project row pump_icp_spread measures it: 123.50 % at three
+       sigma on the pump as drawn (pump bench at tt, 60 seeds, tree of commit 73b85ec). The fourth
+       attempt met the row at 7.60 % with a 0.05 uA-a-fin bias core, a 64-unit IPUMP and 3 to 6 um legs
+       of 120 and 144 fins a unit (commit f1322c8), but the model bench on those cells missed relock at
+       ss and at ss and -40 °C through a static phase offset near -5.8 ps, not yet traced, so it was not
+       kept.
+     - ``pump_icp_spread`` row in ``signoff/pending``; notes "Pump current spread, attempt 1" to 4.

@@ -80,3 +80,13 @@ at ss from a scratch copy of commit a45ef5c, read 426.5 ns and 467.2 ns there, s
 the N = 12 run at ss the phase error holds near -5.8 ps from the first standby on, while VTUNE stays
 within 0.01 mV of 0.31525 V from 1950 to 2500 ns. The loop settles to a static phase offset just outside
 the 5 ps limit, so no wake counts as relocked. Its source in the fitted pump has not been traced yet.
+
+## Not kept
+
+Relock is a locked row, so these cells were not kept. The pump and the bias's pump unit stay as drawn
+before attempt 1, where the pump bench at tt reads 123.50 % (sigma 41.17 % up and 38.53 % down at code 12,
+and 35.38 % for the unit, 60 seeds, signoff sim on the tree of commit 73b85ec, schematic), and the row
+stands in `signoff/pending`. The legs of this attempt carry about 36 times the drain capacitance of the
+drawn legs at the switched nodes, which may be where the static offset comes from. That was not checked.
+Channel length is not credited by the specification's mismatch, so a leg at 1 um and 4 fins a unit
+would keep the drawn drain capacitance and lower gm/I from about 27 to about 9 per volt. That was not run.
