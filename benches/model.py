@@ -8,11 +8,10 @@ from durix import model, sim
 LEVELS = ["ring.sp", "divider.sp"]
 
 # Icp x R1 x Kvco at N = 16 and typical, from this bench at tt (signoff sim of the model bench at tt on
-# 2026-12-23, on the tree of commit 2ed475f: the bands taken from the oscillator bench's 48-point run, which
-# read 665.85 MHz against 661.93 MHz from the centre and window-end runs before). Retake it whenever the pump,
-# the bias, the V-to-I, the ring, R1 or the band measurement changes: the loop_gain_typical row fails a stale
-# value.
-TYPICAL_LOOP_GAIN_HZ = 665.845e6
+# 2026-12-24, on the tree of commit 11307dc: the V-to-I with its reference filter, which read 665.74 MHz
+# against 665.85 MHz on the tree of commit 2ed475f). Retake it whenever the pump, the bias, the V-to-I, the
+# ring, R1 or the band measurement changes: the loop_gain_typical row fails a stale value.
+TYPICAL_LOOP_GAIN_HZ = 665.735e6
 LOOP_GAIN_RATIO = 16
 
 # Closed-loop step, under the logic's 5 ps output delay, with the comb's points an eighth of it apart.

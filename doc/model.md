@@ -29,7 +29,9 @@ cycles benches (`durix/sim.py`, shared runs). Until commit 2ed475f the bench mea
 the window ends of the bands around each target in two runs of its own; at tt the fit from the 48 points
 moved the typical loop gain from 661.93 to 665.85 MHz, the bandwidths from 8.908 and 11.910 MHz to 8.981
 and 12.024 MHz and the worst relock from 302.54 to 302.42 ns, with the same cold start of 1.666 µs
-(signoff sim of the model bench at tt on the trees before and after that commit).
+(signoff sim of the model bench at tt on the trees before and after that commit). With the V-to-I's
+reference filter, whose bypass is closed in the band runs as in the band search, it read 665.74 MHz
+(tree of commit 11307dc), which is the typical value now.
 
 Each oscillator point is measured over two periods of a frequency guessed from typical band spacing and
 gain. A window end that gives fewer than two rising edges there is measured again in its own transient,
