@@ -1,0 +1,36 @@
+# Reference filter in the V-to-I
+
+The V-to-I takes the gate of its fixed-branch mirror (node quiet) from its diode through R3 (200 kohm),
+with C1 (20 pF) to VDD, and M61 and M62 bypass R3 while HOLD is high. The filter's pole lies at 40 kHz, so
+every bench that starts the ring away from its operating point with HOLD low must start quiet exactly
+where it will settle. Three benches failed on that before they were changed.
+
+## Phases bench: the ring stopped
+
+The first seed stopped after one PH0 edge (signoff sim of the phases bench at tt on the tree of commit
+90cdd7f). Each seed starts with `uic` from the nominal ring's saved node voltages, and VDD was left out of
+them as a source node. With `uic` a capacitor starts from the node voltages given and takes 0 V for the
+others, so C1 started with quiet 0.34 V above a VDD of 0 V and quiet sat at 1.04 V once VDD was applied.
+That switched the fixed branch off. VDD is now kept in the saved state (commit 6d8ed6f), and the bench
+read 1.864 ps at tt against 1.801 ps before the filter.
+
+## Loop bench: the supply ramp moved quiet
+
+The transistor loop at tt held only within 11.81 ps, with a static offset of -7.79 ps, against 3.32 ps
+before the filter (signoff sim of the loop bench at tt on the tree of commit 90cdd7f). The loop deck
+ramps VDD in 100 ps with HOLD low, and quiet was preset against VDD from the operating point. During
+the ramp the mirror's gate charge moved quiet by -0.22 mV, about 0.6 % of the fixed current, and the
+filter kept that offset through the run, so the loop started with a frequency error that then drifted.
+`tuning.bias_state` now runs bias and ring through the same ramp once at the corner and moves quiet's
+preset by what the ramp put on it (commit c1dacaa). The loop then held within 5.58 ps, still 0.74 mV of
+VTUNE away from its preset at the end.
+
+## Tuning runs: each staircase step moved quiet
+
+The rest came from the preset itself. The tuning runs step the band and VTUNE in one transient with HOLD
+low, and each step of VBN moved quiet through M2's drain capacitance for the rest of the run, so the
+preset for 4.0 GHz came out 0.63 mV above its value before the filter (0.351933 against 0.351303 V at
+tt). The band search runs with HOLD high, so the tuning runs now close the bypass too (commit 6d0c15c).
+The preset is back at 0.351303 V, and the loop at tt held within 3.58 ps with a static offset of
+-2.75 ps and 7.43 mW (signoff sim of the loop bench at tt on the tree of commit 6d0c15c, schematic). The
+noise bench's kick and frozen runs keep HOLD low, as in lock, and start from the operating point.
