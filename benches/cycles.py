@@ -275,6 +275,7 @@ def main():
     before = model.cpu_seconds()
     text = sim.deck(loop.bench(vdd, band, state["vtune"], stop, step, lead_ps + delay * 1e12, jump, start, timed=False),
                     f"durix_pll cycles in lock, N = {N}, band {band}", LEVELS)
+    text = tuning.filter_preset(text, "cycles_ramp", loop.RAMP, "xdut.")
     text = text.replace("\n.tran ", "\n.save " + " ".join(TRANSISTOR_VECTORS) + "\n.tran ", 1)
     data = sim.run(text, "cycles_transistors", TRANSISTOR_VECTORS)
     print(f"transistors: {model.cpu_seconds() - before:.0f} s of ngspice CPU time", flush=True)

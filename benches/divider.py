@@ -107,9 +107,7 @@ def testbench(stop, step, resets, bands, vtune):
 
     # Start VMID at VDD/2, because its 1 pF settles over 5 ns and left the ring 13 % slow at the release, and
     # the bias's reference at its operating point, which it reaches only about 60 ns after a supply ramp
-    start = f"{{vdd/2+{tuning.WINDOW}}}" if vtune is None else vtune[0][1]
-    preset = tuning.bias_state("", RAMP, bands[0][1], start)
-    lines.append(".ic v(vmid)={vdd/2} " + " ".join(f"v({node})={volts:.6f}" for node, volts in preset.items()))
+    lines.append(".ic v(vmid)={vdd/2} " + " ".join(f"v({node})={volts:.6f}" for node, volts in tuning.bias_state().items()))
     lines.append(f".tran {step:.3e} {stop:.6e} 0 {step:.3e}")
     return "\n".join(lines)
 

@@ -158,11 +158,10 @@ def dut(codes):
     ]
 
 
-def preset_nodes(start, vdd, band=None, vtune=None):
+def preset_nodes(start, vdd):
     """.ic text for durix_pll under a supply ramp: start's nodes, the bias's reference, the V-to-I's filtered gate
-    and the clamp's divider. With a band, the filtered gate is corrected for the ramp in that band at vtune."""
-    bias = tuning.bias_state("xdut.") if band is None else tuning.bias_state("xdut.", RAMP, band, vtune)
-    nodes = start | bias | {"xdut.xlf.vhold": vdd / 2}
+    and the clamp's divider."""
+    nodes = start | tuning.bias_state("xdut.") | {"xdut.xlf.vhold": vdd / 2}
     return " ".join(f"v({node})={volts:.6f}" for node, volts in nodes.items())
 
 
@@ -190,7 +189,7 @@ def bench(vdd, band, vtune, stop, step, lead_ps=START_PS, jump=None, start=None,
     ]
     lines += dut(codes)
     lines += [
-        ".ic " + preset_nodes(start, vdd, band, vtune) + f" v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0 v(span)=0",
+        ".ic " + preset_nodes(start, vdd) + f" v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0 v(span)=0",
         ".save v(xdut.ref) v(fb) v(late) v(xdut.vtune) v(ph0) v(pump_en) i(vsup)",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
     ]
@@ -240,7 +239,9 @@ def run(vdd, band, vtune, stem="loop", step=MAX_STEP, settle=SETTLE, lead_ps=STA
     # Leave room for the reference to start on the second FB edge, then settle
     stop = RELEASE + 2.5 * REF_PERIOD + settle
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    data = sim.run(sim.deck(bench(vdd, band, vtune, stop, step, lead_ps), title, LEVELS), stem,
+    text = tuning.filter_preset(sim.deck(bench(vdd, band, vtune, stop, step, lead_ps), title, LEVELS),
+                                f"{stem}_ramp", RAMP, "xdut.")
+    data = sim.run(text, stem,
                    ["v(fb)", "v(late)", "v(xdut.ref)", "v(xdut.vtune)", "v(ph0)", "v(pump_en)", "i(vsup)"])
     ref, errors, figures = figures_of(data, vdd)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started

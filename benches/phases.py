@@ -53,7 +53,7 @@ def start_state(cells, band, vtune, step):
     """
     circuit, shifts = mismatch.vary(cells, top(band, vtune), None)
     body = [circuit, ".ic v(xring.n0)=0 v(xring.n4)={vdd}",
-            tuning.NODESET,
+            tuning.RING_NODESET,
             f".tran {step:.3e} {START:.3e} 0 {step:.3e}"]
     data = sim.run(deck("\n".join(body), "Nominal ring for the start state"), "nominal", ["all"])
 

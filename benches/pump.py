@@ -140,7 +140,9 @@ def leakage(vdd):
 def dc_top(code, vdd):
     """Bias and pump at code with VCTRL held at VMID, each input tied to a DC source of its own."""
     bits = [(code >> bit) & 1 for bit in range(5)]
-    lines = [".options itl1=500",
+    # Go straight to gmin stepping: the direct Newton step met a singular matrix at some seeds, and took
+    # half of the CPU
+    lines = [".options itl1=500 noopiter",
              " ".join([".nodeset"] + [f"v(xpump.{net})={vdd / 2:.6f}" for net in ("dummy", "rep", "zrep", "zbuf")]),
              f"vsupply vdd 0 {vdd:.6f}",
              f"vctl vctrl 0 {vdd / 2:.6f}",

@@ -1,6 +1,7 @@
 """Ring oscillator tuning curves"""
 
 import functools
+import re
 
 import numpy as np
 
@@ -21,6 +22,10 @@ PERIODS = 2
 MARGIN = 0.9
 LOAD = "6f"
 NODESET = ".nodeset v(xbias.ctat)={0.4*vdd} v(xbias.cdrain)={0.7*vdd} v(xbias.cpmos)={0.55*vdd}"
+
+# Guide the V-to-I's diode and filtered gate too in a deck with the ring: without them the band run at
+# ss and -40 C found no operating point once the filter was in
+RING_NODESET = NODESET + " v(ivtoi)={0.5*vdd} v(xring.xvtoi.quiet)={0.5*vdd}"
 
 # Band centres and gain at typical, used only to size the measuring windows. The line is up to 27 % above
 # the oscillator bench's table at tt (band 15 at the window's bottom), and a window holds two periods of
@@ -149,7 +154,7 @@ def testbench(segments, step, temp=None, vdd=None):
 
         # Guide the operating point to the bias's running state: without it the band-end run at ss and
         # -40 C lost the reference loop and stopped on a singular matrix.
-        NODESET,
+        RING_NODESET,
         f".tran {step:.3e} {segments[-1][4]:.6e} 0 {step:.3e}",
     ]
 
@@ -242,17 +247,14 @@ def window_frequencies(time, ph0, level, segments, short_ok=False):
 
 
 @functools.lru_cache(maxsize=None)
-def bias_state(prefix="", ramp=None, band=8, vtune=None):
+def bias_state(prefix=""):
     """{node: volts} of the bias's reference at its operating point, for the .ic of a deck whose supply ramps.
 
     The reference holds its state on 3.2 pF and comes up in about 60 ns from 0 V, which a deck that starts
     its ring from a supply ramp can't wait for. The V-to-I's filtered gate (quiet) takes some microseconds
-    with HOLD low, and its capacitor goes to VDD, so it is given against VDD: the ramp then lifts it to the
-    voltage of the V-to-I's diode. prefix is the path of the bias instance's parent, such as "xdut.".
-
-    With the ramp's length in seconds, the gate's value is corrected by what the ramp itself puts on it,
-    from a short run of bias and ring through the same ramp in `band`, at `vtune` in volts or as a
-    parameter expression (VMID if None).
+    with HOLD low, and its capacitor goes to VDD, so it is given against VDD: the ramp then lifts it to about
+    the voltage of the V-to-I's diode, and filter_preset corrects it in the deck itself. prefix is the path
+    of the bias instance's parent, such as "xdut.".
     """
     _, vdd, _, _ = sim.corner()
     nodes = ("ctat", "cdrain", "cpmos")
@@ -265,42 +267,36 @@ def bias_state(prefix="", ramp=None, band=8, vtune=None):
              ".tran 1e-10 1e-9 0 1e-10"]
     data = sim.run(sim.deck("\n".join(lines), "Bias at its operating point"), "bias_state",
                    [f"v(xbias.{node})" for node in nodes] + ["v(ivtoi)"])
-    state = {f"xbias.{node}": float(data[f"v(xbias.{node})"][0]) for node in nodes}
-    state["xring.xvtoi.quiet"] = float(data["v(ivtoi)"][0]) - vdd
-    if ramp is not None:
-        state["xring.xvtoi.quiet"] += ramp_offset(state, ramp, band, vtune)
-    return {prefix + node: volts for node, volts in state.items()}
+    state = {f"{prefix}xbias.{node}": float(data[f"v(xbias.{node})"][0]) for node in nodes}
+    state[f"{prefix}xring.xvtoi.quiet"] = float(data["v(ivtoi)"][0]) - vdd
+    return state
 
 
-# A ramp run reads the filtered gate this long after the ramp, when the V-to-I's diode has settled
+# A deck's own ramp run reads the filtered gate this long after the ramp, when the V-to-I's diode has settled
 RAMP_SETTLE = 5e-9
-RAMP_STEP = 2e-12
 
 
-def ramp_offset(state, ramp, band, vtune):
-    """Volts to add to the filtered gate's preset so that it meets the V-to-I's diode after a supply ramp.
+def filter_preset(text, stem, ramp, prefix=""):
+    """The deck text with the filtered gate's .ic moved so that it meets the V-to-I's diode after the ramp.
 
-    During the ramp the mirror's gate charge moves the gate by a few tenths of a millivolt, which its
-    40 kHz filter would keep through a whole loop run as a frequency offset that drifts.
+    During the supply ramp the mirror's gate charge moves the gate by a few tenths of a millivolt, which its
+    40 kHz filter would keep through the whole run as a frequency offset that drifts. A copy of the deck
+    that stops RAMP_SETTLE after the ramp measures it.
     """
-    tune = "{vdd/2}" if vtune is None else vtune if isinstance(vtune, str) else f"{vtune:.6f}"
-
-    # Raise the band bits with the supply, since a level on an unpowered bank leaves a singular matrix
-    rising = f"PWL(0 0 {ramp:.3e} {{vdd}})"
-    bands = [rising if bit < band else "0" for bit in range(BITS)]
-    lines = fixture(tune, bands)
-    lines[0] = f"vsup vdd 0 PWL(0 0 {ramp:.3e} {{vdd}})"
-    preset = " ".join(f"v({node})={volts:.6f}" for node, volts in state.items())
-    lines += [f".ic {preset} v(vmid)={{vdd/2}}",
-              f".tran {RAMP_STEP:.3e} {ramp + RAMP_SETTLE:.6e} 0 {RAMP_STEP:.3e}"]
-    vectors = ["v(xring.xvtoi.quiet)", "v(ivtoi)"]
-    data = sim.run(sim.deck("\n".join(lines), "Bias and ring through a supply ramp", levels=["ring.sp"]),
-                   "bias_ramp", vectors)
-    gate, diode = (data[vector][-1] for vector in vectors)
-    offset = float(diode - gate)
-    print(f"  bias ramp: the filtered gate lands {-offset * 1e3:+.4f} mV from the V-to-I's diode after a "
-          f"{ramp * 1e12:g} ps ramp, so its preset moves by {offset * 1e3:+.4f} mV", flush=True)
-    return offset
+    gate, diode = f"v({prefix}xring.xvtoi.quiet)", f"v({prefix}ivtoi)"
+    preset = re.search(r"(?m)^\.ic .*?" + re.escape(gate) + r"=(\S+)", text)
+    tran = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+)$", text)
+    if preset is None or tran is None:
+        raise sim.SimulationError(f"{stem}: the deck has no .ic of {gate} or no .tran to shorten")
+    lines = [line for line in text.split("\n") if not line.lower().startswith(".save")]
+    short = "\n".join(lines).replace(tran.group(0), f".tran {tran.group(1)} {ramp + RAMP_SETTLE:.6e} 0 {tran.group(3)}")
+    data = sim.run(short, stem, [gate, diode])
+    offset = float(data[diode][-1] - data[gate][-1])
+    print(f"  {stem}: the filtered gate lands {-offset * 1e3:+.4f} mV from the V-to-I's diode after the ramp, so "
+          f"its preset moves by {offset * 1e3:+.4f} mV", flush=True)
+    volts = float(preset.group(1)) + offset
+    start, stop = preset.span(1)
+    return text[:start] + f"{volts:.6f}" + text[stop:]
 
 
 def preset(target_ghz, measure_curves=None, step=STEP):

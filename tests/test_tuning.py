@@ -303,44 +303,59 @@ def test_bias_state_fails_without_the_diode_voltage(typical, monkeypatch):
         tuning.bias_state.cache_clear()
 
 
-def test_bias_state_moves_the_filtered_gate_by_the_ramp_offset(typical, monkeypatch):
-    print("bias state corrected by a stand-in ramp run")
-    runs = {"bias_state": {"v(xbias.ctat)": np.array([0.25]), "v(xbias.cdrain)": np.array([0.5]),
-                           "v(xbias.cpmos)": np.array([0.4]), "v(ivtoi)": np.array([0.36])},
-            "bias_ramp": {"v(xring.xvtoi.quiet)": np.array([0.0, 0.3596]), "v(ivtoi)": np.array([0.0, 0.3601])}}
-    decks = []
-    monkeypatch.setattr(sim, "deck", lambda body, title, levels=(): decks.append(body) or body)
-    monkeypatch.setattr(sim, "run", lambda text, stem, vectors: {name: runs[stem][name] for name in vectors})
-    tuning.bias_state.cache_clear()
-    try:
-        state = tuning.bias_state("xdut.", 100e-12, 12, 0.34)
-    finally:
-        tuning.bias_state.cache_clear()
-
-    # The gate lands 0.5 mV low, so its preset rises by 0.5 mV
-    assert state["xdut.xring.xvtoi.quiet"] == pytest.approx(0.36 - 0.7 + 0.0005, abs=1e-9)
-    ramp = decks[-1]
-    assert "vsup vdd 0 PWL(0 0 1.000e-10 {vdd})" in ramp and "vtune tunesource 0 0.340000" in ramp
-    assert "v(xring.xvtoi.quiet)=-0.340000" in ramp and "rhold 0 hold 1k" in ramp
-    assert "vband11 bandsource11 0 PWL(0 0 1.000e-10 {vdd})" in ramp and "vband12 bandsource12 0 0" in ramp
+DECK = "\n".join(["* loop", "vsup vdd 0 PWL(0 0 1.000e-10 {vdd})",
+                   ".ic v(xdut.vctrl)=0.351 v(xdut.xring.xvtoi.quiet)=-0.362348 v(xdut.vmid)=0.35",
+                   ".save v(fb)", ".tran 2.000e-12 2.440000e-07 0 2.000e-12", ".end", ""])
 
 
-def test_bias_state_ramp_fails_without_the_gate(typical, monkeypatch):
-    print("bias state from a ramp run that lacks the filtered gate")
-    runs = {"bias_state": {"v(xbias.ctat)": np.array([0.25]), "v(xbias.cdrain)": np.array([0.5]),
-                           "v(xbias.cpmos)": np.array([0.4]), "v(ivtoi)": np.array([0.36])},
-            "bias_ramp": {"v(ivtoi)": np.array([0.0, 0.3601])}}
-    monkeypatch.setattr(sim, "deck", lambda body, title, levels=(): body)
-    monkeypatch.setattr(sim, "run", lambda text, stem, vectors: {name: runs[stem][name] for name in vectors})
-    tuning.bias_state.cache_clear()
-    try:
-        with pytest.raises(KeyError):
-            tuning.bias_state("", 100e-12)
-    finally:
-        tuning.bias_state.cache_clear()
+def test_filter_preset_moves_the_gate_by_what_the_ramp_put_on_it(monkeypatch):
+    print("filtered gate preset from a stand-in ramp run")
+    runs = []
+
+    def run(text, stem, vectors):
+        runs.append((text, stem, vectors))
+        return {"v(xdut.xring.xvtoi.quiet)": np.array([0.0, 0.3374]), "v(xdut.ivtoi)": np.array([0.0, 0.3379])}
+    monkeypatch.setattr(sim, "run", run)
+    text = tuning.filter_preset(DECK, "loop_ramp", 100e-12, "xdut.")
+
+    # The gate lands 0.5 mV low, so its preset rises by 0.5 mV, and nothing else changes
+    assert "v(xdut.xring.xvtoi.quiet)=-0.361848 " in text
+    assert text.replace("-0.361848", "-0.362348") == DECK
+    short, stem, vectors = runs[0]
+    assert stem == "loop_ramp" and vectors == ["v(xdut.xring.xvtoi.quiet)", "v(xdut.ivtoi)"]
+    assert ".tran 2.000e-12 5.100000e-09 0 2.000e-12" in short and ".save" not in short
+
+
+def test_filter_preset_lowers_the_gate_when_it_lands_high(monkeypatch):
+    print("filtered gate preset when the ramp leaves it high")
+    monkeypatch.setattr(sim, "run", lambda text, stem, vectors: {"v(xring.xvtoi.quiet)": np.array([0.3381]),
+                                                                "v(ivtoi)": np.array([0.3379])})
+    text = tuning.filter_preset(DECK.replace("xdut.", ""), "ramp", 100e-12)
+    assert "v(xring.xvtoi.quiet)=-0.362548 " in text
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("xdut.xring.xvtoi.quiet", "xdut.other"),
+                                  DECK.replace(".tran 2.000e-12 2.440000e-07 0 2.000e-12", "")])
+def test_filter_preset_fails_without_the_preset_or_the_run(deck, monkeypatch):
+    monkeypatch.setattr(sim, "run", lambda text, stem, vectors: pytest.fail("no run may start"))
+    with pytest.raises(sim.SimulationError):
+        tuning.filter_preset(deck, "loop_ramp", 100e-12, "xdut.")
+
+
+def test_filter_preset_fails_on_a_run_without_the_gate(monkeypatch):
+    monkeypatch.setattr(sim, "run", lambda text, stem, vectors: {"v(xdut.ivtoi)": np.array([0.3379])})
+    with pytest.raises(KeyError):
+        tuning.filter_preset(DECK, "loop_ramp", 100e-12, "xdut.")
 
 
 def test_tuning_runs_close_the_filter_bypass(typical):
     print("a tuning deck holds HOLD high")
     lines = tuning.testbench(tuning.schedule([(10, 0.0)]), 2e-12).splitlines()
     assert "rhold vdd hold 1k" in lines and "rhold 0 hold 1k" not in lines
+
+
+def test_tuning_runs_guide_the_filtered_gate(typical):
+    print("a tuning deck gives the V-to-I's diode and filtered gate a nodeset")
+    text = tuning.testbench(tuning.schedule([(10, 0.0)]), 2e-12)
+    nodeset = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert len(nodeset) == 1 and "v(xring.xvtoi.quiet)={0.5*vdd}" in nodeset[0] and "v(xbias.ctat)" in nodeset[0]
