@@ -151,8 +151,10 @@ before the filter (CI run of commit 4548e5e; after it, signoff sim on the tree o
 ss, against 0.163 before (same tree).
 
 A deck that starts from a supply ramp with HOLD low must preset the filtered gate. `tuning.bias_state`
-gives it against VDD, because C1 holds the source-gate voltage through the ramp. A deck that starts with
-`uic` from a saved state must keep VDD in it for the same reason.
+gives it against VDD, because C1 holds the source-gate voltage through the ramp, and `tuning.filter_preset`
+corrects it from a short copy of the deck through the ramp. A deck that starts with `uic` from a saved state
+must keep VDD in it for the same reason. `doc/failures/reference_filter.md` gives the failures behind these
+rules.
 
 `make bias-startup` runs the `bias_startup` bench at tt, ss and ff.
 

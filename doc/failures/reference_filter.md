@@ -21,9 +21,9 @@ before the filter (signoff sim of the loop bench at tt on the tree of commit 90c
 ramps VDD in 100 ps with HOLD low, and quiet was preset against VDD from the operating point. During
 the ramp the mirror's gate charge moved quiet by -0.22 mV, about 0.6 % of the fixed current, and the
 filter kept that offset through the run, so the loop started with a frequency error that then drifted.
-`tuning.bias_state` now runs bias and ring through the same ramp once at the corner and moves quiet's
-preset by what the ramp put on it (commit c1dacaa). The loop then held within 5.58 ps, still 0.74 mV of
-VTUNE away from its preset at the end.
+A run of bias and ring alone through the same ramp, which moved quiet's preset by what the ramp put on
+it (commit c1dacaa), left the loop at tt within 5.58 ps, still 0.74 mV of VTUNE away from its preset at
+the end.
 
 ## Tuning runs: each staircase step moved quiet
 
@@ -34,3 +34,21 @@ tt). The band search runs with HOLD high, so the tuning runs now close the bypas
 The preset is back at 0.351303 V, and the loop at tt held within 3.58 ps with a static offset of
 -2.75 ps and 7.43 mW (signoff sim of the loop bench at tt on the tree of commit 6d0c15c, schematic). The
 noise bench's kick and frozen runs keep HOLD low, as in lock, and start from the operating point.
+
+## Cycles bench: the stand-in deck missed at ss
+
+In the `.ci/run` of commit 23358da on a clean clone, the transistor cycles at ss started 7.52 ps off
+against -1.88 ps in the model, ran 6.5 MHz slow (3.9905 against 3.9970 GHz before the filter), and counted
+15 and then 17 PH0 edges in two reference periods, so lock_cycles read 2 against 0. The ramp run of bias
+and ring alone had moved quiet's preset by +0.50 mV at ss, which did not match what the ramp does in the
+whole durix_pll deck. `tuning.filter_preset` now runs a copy of the loop or cycles deck itself for 5 ns
+after the ramp and moves the preset by the difference between quiet and the V-to-I's diode there
+(commit 0f309e5).
+
+## Band run at ss and -40 °C: no operating point
+
+In the same CI run the 48-point band run at ss and -40 °C, which the oscillator and model benches share,
+found no operating point (gmin and source stepping failed, "Timestep too small" on xbias.vbp), with HOLD
+high and with HOLD low alike, so the seven rows there had no figure. With a nodeset of VDD/2 on the
+V-to-I's diode and on quiet, beside the bias's own, it converges (`tuning.RING_NODESET`, commit 0f309e5;
+signoff sim of the oscillator bench at ss and -40 °C).
