@@ -272,31 +272,34 @@ def bias_state(prefix=""):
     return state
 
 
-# A deck's own ramp run reads the filtered gate this long after the ramp, when the V-to-I's diode has settled
-RAMP_SETTLE = 5e-9
+# A deck's own ramp run reads the filtered gate this long after the ramp, when it has stopped moving
+RAMP_SETTLE = 1e-9
 
 
 def filter_preset(text, stem, ramp, prefix=""):
-    """The deck text with the filtered gate's .ic moved so that it meets the V-to-I's diode after the ramp.
+    """The deck text with the filtered gate's .ic moved so that it lands on its operating point after the ramp.
 
-    During the supply ramp the mirror's gate charge moves the gate by a few tenths of a millivolt, which its
-    40 kHz filter would keep through the whole run as a frequency offset that drifts. A copy of the deck
-    that stops RAMP_SETTLE after the ramp measures it.
+    The .ic must be bias_state's value, the V-to-I's diode voltage at the operating point less VDD. During
+    the supply ramp the mirror's gate charge moves the gate by a few tenths of a millivolt, which its 40 kHz
+    filter would keep through the whole run as a frequency offset. A copy of the deck that stops
+    RAMP_SETTLE after the ramp measures that move. The diode itself is still settling then (0.3 mV high at
+    ss after 5 ns), so the target is its operating point, not its voltage in the copy.
     """
-    gate, diode = f"v({prefix}xring.xvtoi.quiet)", f"v({prefix}ivtoi)"
+    _, vdd, _, _ = sim.corner()
+    gate = f"v({prefix}xring.xvtoi.quiet)"
     preset = re.search(r"(?m)^\.ic .*?" + re.escape(gate) + r"=(\S+)", text)
     tran = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+)$", text)
     if preset is None or tran is None:
         raise sim.SimulationError(f"{stem}: the deck has no .ic of {gate} or no .tran to shorten")
     lines = [line for line in text.split("\n") if not line.lower().startswith(".save")]
     short = "\n".join(lines).replace(tran.group(0), f".tran {tran.group(1)} {ramp + RAMP_SETTLE:.6e} 0 {tran.group(3)}")
-    data = sim.run(short, stem, [gate, diode])
-    offset = float(data[diode][-1] - data[gate][-1])
-    print(f"  {stem}: the filtered gate lands {-offset * 1e3:+.4f} mV from the V-to-I's diode after the ramp, so "
-          f"its preset moves by {offset * 1e3:+.4f} mV", flush=True)
-    volts = float(preset.group(1)) + offset
-    start, stop = preset.span(1)
-    return text[:start] + f"{volts:.6f}" + text[stop:]
+    data = sim.run(short, stem, [gate])
+    start = float(preset.group(1))
+    offset = float(start + vdd - data[gate][-1])
+    print(f"  {stem}: the ramp leaves the filtered gate {-offset * 1e3:+.4f} mV from the V-to-I's diode at its "
+          f"operating point, so its preset moves by {offset * 1e3:+.4f} mV", flush=True)
+    begin, end = preset.span(1)
+    return text[:begin] + f"{start + offset:.6f}" + text[end:]
 
 
 def preset(target_ghz, measure_curves=None, step=STEP):

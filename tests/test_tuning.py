@@ -308,41 +308,40 @@ DECK = "\n".join(["* loop", "vsup vdd 0 PWL(0 0 1.000e-10 {vdd})",
                    ".save v(fb)", ".tran 2.000e-12 2.440000e-07 0 2.000e-12", ".end", ""])
 
 
-def test_filter_preset_moves_the_gate_by_what_the_ramp_put_on_it(monkeypatch):
+def test_filter_preset_moves_the_gate_by_what_the_ramp_put_on_it(typical, monkeypatch):
     print("filtered gate preset from a stand-in ramp run")
     runs = []
 
     def run(text, stem, vectors):
         runs.append((text, stem, vectors))
-        return {"v(xdut.xring.xvtoi.quiet)": np.array([0.0, 0.3374]), "v(xdut.ivtoi)": np.array([0.0, 0.3379])}
+        return {"v(xdut.xring.xvtoi.quiet)": np.array([0.0, 0.337152])}
     monkeypatch.setattr(sim, "run", run)
     text = tuning.filter_preset(DECK, "loop_ramp", 100e-12, "xdut.")
 
-    # The gate lands 0.5 mV low, so its preset rises by 0.5 mV, and nothing else changes
+    # The gate lands 0.5 mV under 0.337652 V, its operating point, so its preset rises by 0.5 mV
     assert "v(xdut.xring.xvtoi.quiet)=-0.361848 " in text
     assert text.replace("-0.361848", "-0.362348") == DECK
     short, stem, vectors = runs[0]
-    assert stem == "loop_ramp" and vectors == ["v(xdut.xring.xvtoi.quiet)", "v(xdut.ivtoi)"]
-    assert ".tran 2.000e-12 5.100000e-09 0 2.000e-12" in short and ".save" not in short
+    assert stem == "loop_ramp" and vectors == ["v(xdut.xring.xvtoi.quiet)"]
+    assert ".tran 2.000e-12 1.100000e-09 0 2.000e-12" in short and ".save" not in short
 
 
-def test_filter_preset_lowers_the_gate_when_it_lands_high(monkeypatch):
+def test_filter_preset_lowers_the_gate_when_it_lands_high(typical, monkeypatch):
     print("filtered gate preset when the ramp leaves it high")
-    monkeypatch.setattr(sim, "run", lambda text, stem, vectors: {"v(xring.xvtoi.quiet)": np.array([0.3381]),
-                                                                "v(ivtoi)": np.array([0.3379])})
+    monkeypatch.setattr(sim, "run", lambda text, stem, vectors: {"v(xring.xvtoi.quiet)": np.array([0.337852])})
     text = tuning.filter_preset(DECK.replace("xdut.", ""), "ramp", 100e-12)
     assert "v(xring.xvtoi.quiet)=-0.362548 " in text
 
 
 @pytest.mark.parametrize("deck", [DECK.replace("xdut.xring.xvtoi.quiet", "xdut.other"),
                                   DECK.replace(".tran 2.000e-12 2.440000e-07 0 2.000e-12", "")])
-def test_filter_preset_fails_without_the_preset_or_the_run(deck, monkeypatch):
+def test_filter_preset_fails_without_the_preset_or_the_run(typical, deck, monkeypatch):
     monkeypatch.setattr(sim, "run", lambda text, stem, vectors: pytest.fail("no run may start"))
     with pytest.raises(sim.SimulationError):
         tuning.filter_preset(deck, "loop_ramp", 100e-12, "xdut.")
 
 
-def test_filter_preset_fails_on_a_run_without_the_gate(monkeypatch):
+def test_filter_preset_fails_on_a_run_without_the_gate(typical, monkeypatch):
     monkeypatch.setattr(sim, "run", lambda text, stem, vectors: {"v(xdut.ivtoi)": np.array([0.3379])})
     with pytest.raises(KeyError):
         tuning.filter_preset(DECK, "loop_ramp", 100e-12, "xdut.")

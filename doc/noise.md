@@ -152,7 +152,7 @@ ss, against 0.163 before (same tree).
 
 A deck that starts from a supply ramp with HOLD low must preset the filtered gate. `tuning.bias_state`
 gives it against VDD, because C1 holds the source-gate voltage through the ramp, and `tuning.filter_preset`
-corrects it from a short copy of the deck through the ramp. A deck that starts with `uic` from a saved state
+corrects it from a short copy of the deck through the ramp, against the diode's operating point. A deck that starts with `uic` from a saved state
 must keep VDD in it for the same reason. `doc/failures/reference_filter.md` gives the failures behind these
 rules.
 

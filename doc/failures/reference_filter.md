@@ -41,9 +41,13 @@ In the `.ci/run` of commit 23358da on a clean clone, the transistor cycles at ss
 against -1.88 ps in the model, ran 6.5 MHz slow (3.9905 against 3.9970 GHz before the filter), and counted
 15 and then 17 PH0 edges in two reference periods, so lock_cycles read 2 against 0. The ramp run of bias
 and ring alone had moved quiet's preset by +0.50 mV at ss, which did not match what the ramp does in the
-whole durix_pll deck. `tuning.filter_preset` now runs a copy of the loop or cycles deck itself for 5 ns
-after the ramp and moves the preset by the difference between quiet and the V-to-I's diode there
-(commit 0f309e5).
+whole durix_pll deck. A copy of the cycles deck itself through the ramp (commit 0f309e5) moved it by
++0.51 mV and still ran 6.7 MHz slow with the same two wrong counts, because at ss the V-to-I's diode is
+still 0.3 mV above its operating point 5 ns after the ramp, and the copy aimed quiet at it. The gate stops
+moving within the ramp, so `tuning.filter_preset` now runs the copy for 1 ns after the ramp and aims quiet
+at the diode's operating point from `tuning.bias_state`. At ss and 125 °C the HOLD-low operating point
+lies 0.18 mV higher again, from leakage through R3, which the 40 kHz filter reaches only after
+microseconds, so a run of 100 ns starts at the HOLD-high point that the model's bands were fitted at.
 
 ## Band run at ss and -40 °C: no operating point
 
