@@ -67,7 +67,8 @@ def bench(vdd, band, vtune, stop, step):
     ]
     lines += loop.dut(codes)
     lines += [
-        f".ic v(xdut.vctrl)={vtune:.6f} v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0 v(span)=0",
+        f".ic v(xdut.vctrl)={vtune:.6f} v(xdut.vmid)={vdd / 2:.6f} v(ramp)=0 v(span)=0 "
+        f"v(xdut.xring.xvtoi.quiet)={tuning.bias_state('xdut.')['xdut.xring.xvtoi.quiet']:.6f}",
         ".save v(xdut.ref) v(fb) v(xdut.ck) v(xdut.xdiv.out) v(div_rst) v(pump_en) v(xdut.vtune)",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
     ]
@@ -86,6 +87,7 @@ def main():
           f"{stop * 1e9:.1f} ns", flush=True)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     deck = sim.deck(bench(vdd, band, vtune, stop, MAX_STEP), f"durix_pll wake, N = {N}, band {band}", LEVELS)
+    deck = tuning.filter_preset(deck, "loop_wake_ramp", loop.RAMP, "xdut.")
     data = sim.run(deck, "loop_wake", ["v(xdut.ref)", "v(fb)", "v(xdut.ck)", "v(xdut.xdiv.out)", "v(div_rst)",
                                        "v(pump_en)", "v(xdut.vtune)"], minutes=60)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
