@@ -56,3 +56,10 @@ found no operating point (gmin and source stepping failed, "Timestep too small" 
 high and with HOLD low alike, so the seven rows there had no figure. With a nodeset of VDD/2 on the
 V-to-I's diode and on quiet, beside the bias's own, it converges (`tuning.RING_NODESET`, commit 0f309e5;
 signoff sim of the oscillator bench at ss and -40 °C).
+
+## Drift bench at ff: no figure (open)
+
+In the `.ci/run` of commit 667d6bc the drift bench at ff stopped in its 42.5 °C window run on a singular
+matrix at the bypass's gate (xring.xvtoi.holdb) and the V-to-I's diode, so temperature_span has no figure
+at ff. The cause has not been traced and nothing is fixed yet. The row stands in `signoff/pending` with
+this failure.
