@@ -216,10 +216,12 @@ def figures_of(data, vdd):
     ph0 = measure.crossings(time, data["v(ph0)"], vdd / 2, "rise")
     counts = measure.require_counts(ph0, window, N)
     inside = ph0[(ph0 >= window[0]) & (ph0 < window[-1])]
-    figures = {
-        "initial_error_ps": errors[0] * 1e12,
-        "static_offset_ps": measure.static_offset(errors, last=HOLD_CYCLES) * 1e12,
+    figures = {"initial_error_ps": errors[0] * 1e12}
+    figures |= settling_tail(ref, errors)
+    figures |= {
         "hold_error_ps": measure.hold_error(errors, last=HOLD_CYCLES) * 1e12,
+        "hold_slope_ps_per_cycle": measure.hold_slope(errors, last=HOLD_CYCLES) * 1e12,
+        "hold_mean_ps": measure.hold_mean(errors, last=HOLD_CYCLES) * 1e12,
         "power_mw": measure.power(time, data["i(vsup)"], vdd, window[0], window[-1]) * 1e3,
         "fout_ghz": (inside.size - 1) / (inside[-1] - inside[0]) * 1e-9,
         "hold_counts_min": int(counts.min()),
@@ -227,6 +229,30 @@ def figures_of(data, vdd):
         "vtune_end": float(np.interp(window[-1], time, data["v(xdut.vtune)"])),
     }
     return ref, errors, figures
+
+
+def settling_tail(ref, errors):
+    """Static offset and time constant of the tail, or no figures, with the reason printed, if it can't be fitted.
+
+    A tail that has already settled into noise has no time constant to fit, but its hold error is still a
+    valid figure, so the bench goes on without these two.
+    """
+    # Keep the undershoot out of the fit
+    far = int(np.argmin(errors) if errors[0] > 0 else np.argmax(errors))
+    if far >= errors.size - measure.TAIL_CYCLES:
+        print(f"static offset not fitted: the undershoot, {errors[far] * 1e12:+.2f} ps at {ref[far] * 1e9:.1f} ns, "
+              f"lies inside the last {measure.TAIL_CYCLES} cycles", flush=True)
+        return {}
+
+    # Fit the last cycles
+    try:
+        offset, tau = measure.settling_tail(ref, errors)
+    except ValueError as error:
+        print(f"static offset not fitted: {error}", flush=True)
+        return {}
+    print(f"tail over the last {measure.TAIL_CYCLES} cycles: {tau * 1e9:.1f} ns toward {offset * 1e12:+.3f} ps",
+          flush=True)
+    return {"static_offset_ps": offset * 1e12, "tail_tau_ns": tau * 1e9}
 
 
 def run(vdd, band, vtune, stem="loop", step=MAX_STEP, settle=SETTLE, lead_ps=START_PS):

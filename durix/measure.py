@@ -1,9 +1,15 @@
 """Waveform measurements."""
 
 import numpy as np
+from scipy import optimize
 from scipy.signal import windows
 
 EDGES = ("rise", "fall", "both")
+
+# Fit the last 24 cycles, about one time constant of the filter's 100 ns tail. Over 16 the asymptote
+# moves by some 18 times the noise on each error, against 7 times over 24, and a longer window reaches
+# back to the undershoot, whose faster modes pull the asymptote picoseconds off.
+TAIL_CYCLES = 24
 
 
 def _series(values, name, length=2):
@@ -277,10 +283,78 @@ def hold_error(errors, last=16):
     return float(np.max(np.abs(tail)))
 
 
-def static_offset(errors, last=16):
-    """Mean of the last `last` phase errors."""
+def hold_mean(errors, last=16):
+    """Mean of the last `last` phase errors, which is not the static offset while the tail still decays."""
     last = _count(last, "last", 2)
     return float(np.mean(_series(errors, "errors", last)[-last:]))
+
+
+# The cycles bench reads the window mean under this name
+static_offset = hold_mean
+
+
+def hold_slope(errors, last=16):
+    """Slope of a least-squares line through the last `last` phase errors, per reference cycle."""
+    last = _count(last, "last", 3)
+    tail = _series(errors, "errors", last)[-last:]
+    return float(np.polyfit(np.arange(last), tail, 1)[0])
+
+
+def settling_tail(ref_times, errors, last=TAIL_CYCLES):
+    """(asymptote, tau) of a + b exp(-(t - t0) / tau) fitted to the last `last` phase errors.
+
+    t are the REF edges and t0 the first one fitted. The asymptote is the loop's static offset. The fit
+    raises ValueError when the errors do not decay toward an asymptote within the window, or when the
+    window leaves tau uncertain by more than half its value. Keep the loop's undershoot out of the
+    window, because a single exponential fitted across it reads an asymptote far off.
+    """
+    last = _count(last, "last", 6)
+    times = _increasing(ref_times, "ref_times", last)
+    errors = _series(errors, "errors", last)
+    if errors.size != times.size:
+        raise ValueError(f"{errors.size} errors against {times.size} REF edges")
+    times, errors = times[-last:], errors[-last:]
+
+    # Count time in cycles and scale the errors to unit spread
+    step = float(np.median(np.diff(times)))
+    x = (times - times[0]) / step
+    middle, spread = float(np.mean(errors)), float(np.ptp(errors))
+    if spread == 0:
+        raise ValueError("the errors do not change over the window, so they hold no tail to fit")
+    y = (errors - middle) / spread
+
+    # Solve a and b by least squares for each tau
+    def solve(tau):
+        basis = np.c_[np.ones_like(x), np.exp(-x / tau)]
+        coefficients = np.linalg.lstsq(basis, y, rcond=None)[0]
+        residual = y - basis @ coefficients
+        return float(residual @ residual), coefficients
+
+    # Search tau on a log grid, then refine between its neighbours
+    grid = np.geomspace(1.0, 100 * x[-1], 400)
+    best = int(np.argmin([solve(tau)[0] for tau in grid]))
+    if best in (0, grid.size - 1):
+        raise ValueError(f"the best time constant lies at the end of the {grid[0] * step * 1e9:.3g} to "
+                         f"{grid[-1] * step * 1e9:.3g} ns searched, so the errors do not decay toward an asymptote")
+    found = optimize.minimize_scalar(lambda log_tau: solve(np.exp(log_tau))[0], method="bounded",
+                                     bounds=(np.log(grid[best - 1]), np.log(grid[best + 1])))
+    if not found.success:
+        raise ValueError(f"the fit of the tail did not converge: {found.message}")
+    tau = float(np.exp(found.x))
+    residual, (a, b) = solve(tau)
+
+    # Reject a tau that the window does not determine
+    decay = np.exp(-x / tau)
+    jacobian = np.c_[np.ones_like(x), decay, b * x / tau ** 2 * decay]
+    try:
+        covariance = np.linalg.inv(jacobian.T @ jacobian) * residual / (x.size - 3)
+    except np.linalg.LinAlgError:
+        raise ValueError("the tail's amplitude and time constant can't be told apart") from None
+    uncertainty = float(np.sqrt(covariance[2, 2]))
+    if not np.isfinite(uncertainty) or uncertainty > tau / 2:
+        raise ValueError(f"tau of {tau * step * 1e9:.3g} ns is uncertain by {uncertainty * step * 1e9:.3g} ns, "
+                         "more than half, so the window does not determine it")
+    return float(middle + a * spread), tau * step
 
 
 def halving_time(ref_times, errors):

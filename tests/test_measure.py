@@ -342,6 +342,7 @@ def test_hold_error_finds_the_worst_in_either_order(first, second, worst):
 
 def test_hold_error_includes_a_steady_offset():
     assert measure.hold_error(np.full(20, -12 * PS)) == pytest.approx(12 * PS)
+    assert measure.hold_mean(np.full(20, -12 * PS)) == pytest.approx(-12 * PS)
     assert measure.static_offset(np.full(20, -12 * PS)) == pytest.approx(-12 * PS)
 
 
@@ -358,14 +359,14 @@ def test_hold_error_passes_a_settled_ripple():
     tail = (2.0 + np.where(np.arange(16) % 2, 1.0, -1.0)) * PS
     assert measure.hold_error(np.r_[np.full(4, 40 * PS), tail]) == pytest.approx(3 * PS)
     assert measure.hold_error(np.r_[np.full(4, 40 * PS), tail]) <= 5 * PS
-    assert measure.static_offset(np.r_[np.full(4, 40 * PS), tail]) == pytest.approx(2 * PS)
+    assert measure.hold_mean(np.r_[np.full(4, 40 * PS), tail]) == pytest.approx(2 * PS)
 
 
 def test_hold_error_rejects_bad_input():
     with pytest.raises(ValueError):
-        measure.static_offset(np.ones(15) * PS)
+        measure.hold_mean(np.ones(15) * PS)
     with pytest.raises(ValueError):
-        measure.static_offset(None)
+        measure.hold_mean(None)
     with pytest.raises(ValueError):
         measure.hold_error(np.ones(15) * PS)
     with pytest.raises(ValueError):
@@ -374,6 +375,105 @@ def test_hold_error_rejects_bad_input():
         measure.hold_error(None)
     with pytest.raises(ValueError):
         measure.hold_error(np.ones(20) * PS, last=1)
+
+
+# settling tail and hold slope
+
+def tail(asymptote_ps, start_ps, tau=100 * NS, cycles=58):
+    """REF edges every 4 ns and errors that decay from start_ps toward asymptote_ps."""
+    ref = 14 * NS + 4 * NS * np.arange(cycles)
+    return ref, (asymptote_ps + (start_ps - asymptote_ps) * np.exp(-(ref - ref[0]) / tau)) * PS
+
+
+@pytest.mark.parametrize("asymptote, start", [(0.15, -12.0), (-3.0, 9.0)])
+def test_settling_tail_finds_the_asymptote_either_side(asymptote, start):
+    ref, errors = tail(asymptote, start)
+    offset, tau = measure.settling_tail(ref, errors)
+    print(f"tail from {start} ps: {offset / PS:+.4f} ps, {tau / NS:.2f} ns")
+    assert offset == pytest.approx(asymptote * PS, abs=0.1 * PS)
+    assert tau == pytest.approx(100 * NS, rel=0.03)
+
+    # The hold slope points toward the asymptote
+    slope = measure.hold_slope(errors)
+    assert np.sign(slope) == np.sign(asymptote - start)
+
+
+def test_settling_tail_is_not_the_window_mean():
+    # The tail of the loop at tt: from -4.06 ps at the hold window's start toward +0.15 ps
+    ref, errors = tail(0.15, 0.15 - 4.21 * np.exp(42 * 4 / 105), tau=105 * NS)
+    print(f"hold window from {errors[-16] / PS:.2f} to {errors[-1] / PS:.2f} ps")
+    assert errors[-16] == pytest.approx(-4.06 * PS, abs=0.05 * PS)
+    assert measure.settling_tail(ref, errors)[0] == pytest.approx(0.15 * PS, abs=0.1 * PS)
+    assert measure.hold_mean(errors) < -2.5 * PS
+
+
+def test_settling_tail_holds_through_ripple():
+    ref, errors = tail(0.15, -12.0)
+    ripple = np.where(np.arange(ref.size) % 2, 0.02, -0.02) * PS
+    offset, tau = measure.settling_tail(ref, errors + ripple)
+    assert offset == pytest.approx(0.15 * PS, abs=0.1 * PS)
+    assert tau == pytest.approx(100 * NS, rel=0.05)
+
+
+def test_settling_tail_tells_twice_the_asymptote_or_half_the_tau():
+    ref, single = tail(2.0, -10.0)
+    _, double = tail(4.0, -10.0)
+    _, quick = tail(2.0, -10.0, tau=50 * NS, cycles=58)
+    assert measure.settling_tail(ref, double)[0] == pytest.approx(4 * PS, abs=0.1 * PS)
+    assert measure.settling_tail(ref, double)[0] - measure.settling_tail(ref, single)[0] > 1.5 * PS
+    assert measure.settling_tail(ref, quick)[1] == pytest.approx(50 * NS, rel=0.03)
+
+
+def test_settling_tail_fits_only_the_last_cycles():
+    # An undershoot before the window must not count
+    ref, errors = tail(0.15, -12.0)
+    errors[:20] = 30 * PS
+    offset, tau = measure.settling_tail(ref, errors, last=24)
+    assert offset == pytest.approx(0.15 * PS, abs=0.1 * PS)
+    assert tau == pytest.approx(100 * NS, rel=0.03)
+
+
+def test_hold_slope_of_a_ramp_either_way():
+    ramp = np.r_[np.full(4, 50.0), np.arange(16) * 0.13] * PS
+    assert measure.hold_slope(ramp) == pytest.approx(0.13 * PS)
+    assert measure.hold_slope(-ramp) == pytest.approx(-0.13 * PS)
+    assert measure.hold_slope(np.full(20, -3 * PS)) == pytest.approx(0, abs=1e-6 * PS)
+
+
+def test_settling_tail_rejects_bad_input():
+    ref, errors = tail(0.15, -12.0)
+    rng = np.random.default_rng(2)
+    bad = [
+        (None, errors),
+        (ref, None),
+        ([], []),
+        (ref[-20:], errors[-20:]),
+        (ref, np.r_[errors[:-1], np.nan]),
+        (ref, np.r_[errors[:-1], np.inf]),
+        (ref[:-1], errors),
+        (ref[::-1], errors),
+        (ref, errors.reshape(2, -1)),
+        (ref.astype(str), ["late"] * ref.size),
+        (ref, np.full(ref.size, 2 * PS)),
+        (ref, np.linspace(-4, -2, ref.size) * PS),
+        (ref, (1 + np.exp((ref - ref[0]) / (50 * NS))) * PS),
+        (ref, rng.normal(0, 0.02, ref.size) * PS),
+    ]
+    for times, values in bad:
+        with pytest.raises(ValueError):
+            measure.settling_tail(times, values)
+    with pytest.raises(ValueError):
+        measure.settling_tail(ref, errors, last=5)
+    with pytest.raises(ValueError):
+        measure.settling_tail(ref, errors, last=24.0)
+
+
+def test_hold_slope_rejects_bad_input():
+    for errors in (None, [], np.ones(15) * PS, np.r_[np.ones(19), np.nan] * PS, ["flat"] * 20):
+        with pytest.raises(ValueError):
+            measure.hold_slope(errors)
+    with pytest.raises(ValueError):
+        measure.hold_slope(np.ones(20) * PS, last=2)
 
 
 # halving time

@@ -88,15 +88,30 @@ PFD, the LATE sampler and the wire on REF) from the same REFCLK source, and plac
 delay, 10.4 ps at tt and 12.1 ps with doubled wire load. The start circuit also takes out its own 3.5 ps of
 bridge delay. It asks for 36.5 ps at the PFD, and the ring's short first FB period after the supply ramp
 adds about 4 ps, so the loop started 40.2 ps off at tt and 41.0 ps with doubled wire load. It held within
-3.32 ps and 4.57 ps (static offsets -2.75 and -3.53 ps), at 7.43 and 7.50 mW, with 1470 and 1491 s of
+3.32 ps and 4.57 ps (window means -2.75 and -3.53 ps), at 7.43 and 7.50 mW, with 1470 and 1491 s of
 ngspice CPU (signoff sim of the loop bench at tt on the tree of commit 8b45b07, schematic). Before this the
 lead was placed at REFCLK, and the CI run of commit f34ee04 started 25.8 ps off at the PFD, under the
 bench's floor, and gave no figure.
 
 The loop bench in earlier releases led by 36 ps at REFCLK and settled for 230 ns after the reference starts, with a 2 ps
 maximum step. It fails if the loop starts less than 30 ps off in phase. The hold error is the largest
-absolute phase error over the last 16 reference cycles, and the static offset, their mean, is printed
-apart. A run with a 48 ps lead at tt (`signoff sim signoff/durix.toml loop --corner tt`, 2026-12-22,
+absolute phase error over the last 16 reference cycles, static offset included. The bench also prints
+these figures of the tail.
+
+| Figure | Meaning |
+|---|---|
+| `static_offset_ps` | Asymptote of a + b exp(-t / tau) fitted to the last 24 phase errors |
+| `tail_tau_ns` | Time constant tau of that fit |
+| `hold_slope_ps_per_cycle` | Slope of a least-squares line through the last 16 phase errors |
+| `hold_mean_ps` | Mean of the last 16 phase errors |
+
+While the tail still decays over the hold window, its mean is not the static offset. Note that the fit
+must start after the undershoot, because a single exponential fitted across it reads an asymptote far
+off. When the undershoot falls inside the last 24 cycles, or the fit leaves tau uncertain by more than
+half (a tail already settled into noise, for example), the bench prints why and reports neither
+`static_offset_ps` nor `tail_tau_ns`.
+
+A run with a 48 ps lead at tt (`signoff sim signoff/durix.toml loop --corner tt`, 2026-12-22,
 schematic) started 48.1 ps off, undershot to -6.4 ps near 100 ns and held within 3.92 ps, with the error
 still decaying from -3.9 to -2.3 ps over the hold window. With doubled wire load it started 46.3 ps off
 and held within 3.22 ps. Each took about 1990 s of ngspice CPU time. The lead was then cut to 36 ps so that
