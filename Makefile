@@ -11,7 +11,7 @@ VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 MODEL_LOGIC := model/durix_model.sv model/sequence.sv $(CONTROLLER)
 
-.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-start150 loop-wire2x loop-wake wire2x oscillator-step oscillator-halfstep model-halfstep standby bias-startup cycles cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep drift crossings divider-halfstep prescaler-halfstep noise-halfstep pfd-halfstep pump-halfstep hold-clamp hold-restart hold-restart-long hold-restart-halfstep clean
+.PHONY: all netlists model logic test signoff check loop loop-halfstep loop-start150 loop-wire2x loop-wake wire2x oscillator-step oscillator-halfstep model-halfstep standby bias-startup characterise cycles-halfstep ring-noise noise noise-plot flow layout-plot phases phases-halfstep drift crossings divider-halfstep prescaler-halfstep noise-halfstep pfd-halfstep pump-halfstep hold-clamp hold-restart hold-restart-long hold-restart-halfstep clean
 
 all: netlists model logic
 
@@ -40,10 +40,10 @@ build/model/durix_model.vvp: $(MODEL_LOGIC)
 test: netlists model
 	$(PYTHON) -m pytest -q tests
 
-# One worker for every run of the spec phase (32 of them), so that every bench starts at once, the loop with
+# One worker for every run of the spec phase (37 of them), so that every bench starts at once, the loop with
 # doubled wire load among them, although it comes last in row order. The benches other than the transistor
 # loops run at low priority (signoff/durix.toml) and fill the cores that the loops leave.
-SIGNOFF_JOBS ?= 36
+SIGNOFF_JOBS ?= 37
 
 signoff: netlists model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
@@ -132,12 +132,12 @@ phases-halfstep: netlists
 drift: netlists
 	signoff sim signoff/durix.toml drift --corner $(CORNER)
 
-cycles: netlists model
-	signoff sim signoff/durix.toml cycles --corner $(CORNER)
+characterise: netlists model
+	signoff sim signoff/durix.toml characterise --corner $(CORNER)
 
-# Same cycles with the transistor deck's maximum time step halved
+# Same characterisation with the transistor cycles' maximum time step halved
 cycles-halfstep: netlists model
-	DURIX_CYCLES_STEP=1e-12 signoff sim signoff/durix.toml cycles --corner $(CORNER)
+	DURIX_CYCLES_STEP=1e-12 signoff sim signoff/durix.toml characterise --corner $(CORNER)
 
 ring-noise: netlists
 	signoff sim signoff/durix.toml ring_noise --corner $(CORNER)

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Locked cycles on transistors against the model"""
 
 import numpy as np
@@ -50,23 +49,13 @@ FILTER_NODES = {"vctrl": "xdut.vctrl", "c1top": "xdut.xlf.c1top", "vtune": "xdut
 TRANSISTOR_VECTORS = ["v(xdut.ref)", "v(fb)", "v(pump_en)", "v(ph0)"] + [f"v({node})" for node in FILTER_NODES.values()]
 
 
-def fit_corner(vdd, rscale, cscale):
-    """Measure the blocks on transistors at the corner and return the model's fit at N = 16.
+def fit_corner(vdd, rscale, cscale, table, pump, pfd, timing, bands, borrowed, fmax):
+    """The model's fit at N = 16 for the cycles, from the blocks measured at the corner.
 
-    The blocks are measured as the model bench measures them at the corner (bands at VMID and the window
-    ends around every N's target and of band 15, the pump at codes 12, 16 and 18, the PFD, the divider at
-    N = 16 and its fmax), so that those decks run once for both benches (sim.SHARED). The lock band is then
-    measured at its estimated lock point, in a run of its own, and its fit moved onto that point; the pump's
-    fit takes code N alone, which it then holds exactly.
+    The lock band is measured at its estimated lock point, in a run of its own, and its fit moved onto that
+    point; the pump's fit takes code N alone, which it then holds exactly.
     """
-    table, pump, pfd, timing = model.measure_blocks(N)
-    bands, borrowed = model.fit_bands_sparse(table)
-    top = max(model.band_frequency(bands, model.BANDS - 1, offset) for offset in model.OFFSETS)
-    fmax, bound = model.measure_fmax(top)
-    print(f"  divider fmax {'at least ' if bound else ''}{fmax * 1e-9:.3f} GHz, CPU so far {model.cpu_seconds():.0f} s",
-          flush=True)
-
-    # The lock band at its own point
+    bands = list(bands)
     band = min(range(model.BANDS), key=lambda index: abs(table[(index, 0.0)] - TARGET_HZ))
     estimate = cycles.lock_estimate(table[(band, 0.0)], TARGET_HZ, tuning.KVCO_GHZ_PER_V * 1e9, model.WINDOW)
     print(f"measuring band {band} at VMID{estimate:+.4f} V", flush=True)
@@ -227,15 +216,9 @@ def transistor_state(data, vdd):
     return state, moment
 
 
-def main():
-    corner, vdd, temp, params = sim.corner()
-    rscale, cscale = params.get("rscale", 1.0), params.get("cscale", 1.0)
-    step = sim.switch("DURIX_CYCLES_STEP", loop.MAX_STEP)
-    print(f"cycles bench at {corner}: VDD {vdd} V, {temp} C, rscale {rscale}, cscale {cscale}, "
-          f"wire {params.get('wire')}", flush=True)
-
-    # Fit the model at the corner
-    fit = fit_corner(vdd, rscale, cscale)
+def transistor_cycles(fit, vdd, rscale, cscale, step):
+    """Settle the model at the corner, step it from lock, run the same cycles on transistors and report the
+    cycles' figures and the model's agreement."""
     band, tune, kvco = model.lock_point(fit["bands"], TARGET_HZ)
     if band in fit["borrowed"]:
         raise model.FitError(f"{TARGET_HZ * 1e-9:.1f} GHz lies in band {band}, whose slope was not measured")
@@ -326,8 +309,3 @@ def main():
           f"transistors {halving * 1e9:.3f} ns", flush=True)
     sim.report("model_halving_ns", model_halving * 1e9)
     sim.report("agreement_pct", cycles.agreement_pct(model_halving, halving))
-    sim.report("cpu_s", model.cpu_seconds())
-
-
-if __name__ == "__main__":
-    sim.serve(main, "cycles")

@@ -1,7 +1,4 @@
-#!/usr/bin/env python3
-"""Behavioural model bench"""
-
-from concurrent.futures import ThreadPoolExecutor
+"""Behavioural model fitted at a corner"""
 
 from durix import model, sim
 
@@ -21,28 +18,29 @@ LOOP_GAIN_RATIO = 16
 STEP = 4e-12
 
 
-def main():
-    corner, vdd, temp, params = sim.corner()
-    rscale, cscale = params.get("rscale", 1.0), params.get("cscale", 1.0)
-    print(f"model bench at {corner}: VDD {vdd} V, {temp} C, rscale {rscale}, cscale {cscale}", flush=True)
-    step = sim.switch("DURIX_MODEL_STEP", STEP)
-    table, pump, pfd, timing = model.measure_blocks(LOOP_GAIN_RATIO)
-
-    # Fit the bands
+def band_fits(table):
+    """Fit every band from the tuning table, print the fits and return (bands, borrowed)."""
     bands, borrowed = model.fit_bands_sparse(table)
     print("band  centre GHz  slope GHz/V  curvature GHz/V^2  (fit, schematic)", flush=True)
     for band, (centre, slope, curve) in enumerate(bands):
         note = f"  slope and curvature of band {borrowed[band]}" if band in borrowed else ""
         print(f"{band:4d}  {centre * 1e-9:10.3f}  {slope * 1e-9:11.3f}  {curve * 1e-9:17.3f}{note}", flush=True)
+    return bands, borrowed
 
-    # Find the divider's fmax above the fastest band
+
+def divider_fmax(bands):
+    """The divider's highest frequency above the ring's fastest band (a lower bound where it held at the
+    search's top)."""
     top = max(model.band_frequency(bands, model.BANDS - 1, offset) for offset in model.OFFSETS)
     print(f"measuring divider fmax above the ring's fastest {top * 1e-9:.3f} GHz", flush=True)
     fmax, bound = model.measure_fmax(top)
     print(f"  divider fmax {'at least ' if bound else ''}{fmax * 1e-9:.3f} GHz, CPU so far {model.cpu_seconds():.0f} s",
           flush=True)
+    return fmax
 
-    # Fit the pump
+
+def linear_loop(bands, borrowed, pump, pfd, timing, fmax, vdd, rscale, cscale):
+    """Fit the pump, report the linear loop's figures over N and return the model's fit at the corner."""
     unit_up, unit_down, mismatch = model.fit_pump(pump["up"], pump["down"])
     print(f"  unit current up {unit_up * 1e6:.4f} uA, down {unit_down * 1e6:.4f} uA, apart {mismatch:+.3f} %", flush=True)
     print(f"  leakage into the filter: pump {pump['pump_leak'] * 1e9:+.4f} nA, HOLD gate {pump['hold_leak'] * 1e9:+.4f} nA",
@@ -85,20 +83,24 @@ def main():
     sim.report("divider_delay_ps", timing[LOOP_GAIN_RATIO][0] * 1e12)
     sim.report("t_fix_ps", timing[LOOP_GAIN_RATIO][1] * 1e12)
     sim.report("divider_fmax_ghz", fmax * 1e-9)
+    fit = model.model_parameters(vdd, rscale, cscale, list(bands), pump, pfd, timing, fmax, LOOP_GAIN_RATIO)
+    return fit
 
-    # Run the closed loop with durix_ctrl through d_cosim
-    fit = model.model_parameters(vdd, rscale, cscale, bands, pump, pfd, timing, fmax, LOOP_GAIN_RATIO)
+
+def start_closed_loop(pool, fit, step):
+    """Submit the closed-loop runs with durix_ctrl through d_cosim to pool, one a ratio in its own folder."""
     print(f"model: standby lasts {model.STANDBY_CYCLES} reference cycles, with the fitted leakage onto the filter "
           f"(pump and HOLD gate) scaled by {model.drift():.1f}, so the filter drifts as in "
           f"{model.STANDBY_MODELLED * 1e6:.0f} us of standby; the ring's phase is then turned by "
           f"{', '.join(f'{phase:g}' for phase in model.WAKE_PHASES)} of a period before each wake", flush=True)
-    cold, relock = {}, {}
-
-    # Run the ratios side by side, each in its own folder
     print(f"running the model at N = {', '.join(map(str, model.MODEL_RATIOS))} side by side: cold start, then "
           f"{len(model.WAKE_PHASES)} standby and wake cycles, {step * 1e12:g} ps steps", flush=True)
-    with ThreadPoolExecutor(len(model.MODEL_RATIOS)) as pool:
-        runs = [pool.submit(model.run_model, fit, n, sim.folder() / f"model_n{n}", step) for n in model.MODEL_RATIOS]
+    return [pool.submit(model.run_model, fit, n, sim.folder() / f"model_n{n}", step) for n in model.MODEL_RATIOS]
+
+
+def closed_loop_figures(runs, borrowed):
+    """Report the cold start and the longest relock from the closed-loop runs of start_closed_loop."""
+    cold, relock = {}, {}
     for n, run in zip(model.MODEL_RATIOS, runs):
         (ref, fb, changes), marks, cpu = run.result()
 
@@ -137,7 +139,3 @@ def main():
     longest = model.worst(relock, max)
     print(f"model: longest relock at N = {longest[0][0]} with the ring turned {longest[0][1]:g} period", flush=True)
     sim.report("relock_ns", longest[1] * 1e9)
-
-
-if __name__ == "__main__":
-    sim.serve(main, "model")

@@ -1,5 +1,4 @@
-#!/usr/bin/env python3
-"""Oscillator bench"""
+"""Ring range, overlap, supply pushing and start-up"""
 
 import numpy as np
 
@@ -138,16 +137,8 @@ def pushing_mhz_per_mv(low_hz, high_hz, step_v):
     return (high_hz - low_hz) / 1e6 / (2 * step_v * 1e3)
 
 
-def main():
-    corner, vdd, temp, _ = sim.corner()
-    step = sim.switch("DURIX_OSCILLATOR_STEP", STEP)
-    print(f"oscillator bench at {corner}: VDD {vdd} V, {temp} C, window VMID +-{WINDOW} V, "
-          f"{step * 1e12:.2f} ps maximum step", flush=True)
-
-    # Measure all bands at both ends of the window and at VMID
-    points = [(band, offset) for band in range(tuning.BITS, -1, -1) for offset in OFFSETS]
-    print(f"simulating {len(points)} band and VTUNE points in one transient", flush=True)
-    table = tuning.curves(points, step=step, stem="bands")
+def range_figures(table):
+    """Print the bands over the window, keep them for the tuning plot, and report range, overlap and Kvco."""
     print("band  f(VMID-0.13)  f(VMID)  f(VMID+0.13) GHz  Kvco GHz/V", flush=True)
     for band in range(tuning.BITS + 1):
         low, mid, high = (table[(band, offset)] / 1e9 for offset in OFFSETS)
@@ -169,7 +160,9 @@ def main():
     print(f"Kvco taken in band {centre}, the band centred nearest {KVCO_AT_GHZ} GHz", flush=True)
     sim.report("kvco_ghz_per_v", kvco)
 
-    # Hold the 4.0 GHz point's offset from VMID and move the supply
+
+def supply_pushing(table, vdd, step):
+    """Hold the 4.0 GHz point's offset from VMID, move the supply by -+10 mV and report the pushing."""
     band = nearest_band(table, PUSHING_AT_GHZ * 1e9)
     offset, _ = tuning.window_offset([table[(band, end)] for end in OFFSETS], PUSHING_AT_GHZ * 1e9)
     if offset is None:
@@ -182,7 +175,9 @@ def main():
     print(f"pushing: {low / 1e9:.5f} GHz at the low supply, {high / 1e9:.5f} GHz at the high", flush=True)
     sim.report("pushing_mhz_per_mv", pushing_mhz_per_mv(low, high, PUSHING_STEP))
 
-    # Start from a supply ramp with every node at 0 V
+
+def ring_startup(table, vdd, step):
+    """Start the ring from a supply ramp with every node at 0 V and report when PH0 swings fully."""
     stop = startup_stop(slowest_hz(table))
     print(f"startup: band {STARTUP_BAND}, VDD ramp of {RAMP * 1e9:.0f} ns from 0 V, all nodes at 0 V, "
           f"up to {stop * 1e9:.1f} ns, stopping after {STARTUP_SWINGS} full swings of PH0", flush=True)
@@ -191,7 +186,3 @@ def main():
     data = sim.run(text, "startup", ["v(ph0)"], setup=[command])
     print(f"startup: the run ended at {data['time'][-1] * 1e9:.2f} ns", flush=True)
     sim.report("startup_ns", startup_time(data["time"], data["v(ph0)"], vdd) * 1e9)
-
-
-if __name__ == "__main__":
-    sim.serve(main, "oscillator")

@@ -110,10 +110,10 @@ def codes(n):
 def measure_bands(stem="model_bands", step=BAND_STEP):
     """Ring frequency in every band at both window ends and VMID, from one transient.
 
-    This is the oscillator bench's own band run at its 2 ps step, point for point, so that the deck runs once
-    at a corner for the oscillator, model and cycles benches (sim.SHARED). Measuring only the centres and
-    the ends of the bands around each target took two runs of the model's own, 173 to 217 s of CPU at tt
-    (signoff sim of the model bench at tt on the tree of commit efd4cb0).
+    These are the oscillator bench's points at its 2 ps step, so that one run at a corner gives both the
+    ring's range and the model's bands. Measuring only the centres and the ends of the bands around each
+    target took two runs of the model's own, 173 to 217 s of CPU at tt (signoff sim of the model bench at
+    tt on the tree of commit efd4cb0).
     """
     points = [(band, offset) for band in range(BANDS - 1, -1, -1) for offset in OFFSETS]
     return tuning.curves(points, step, stem)
@@ -1139,10 +1139,10 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def measure_blocks(ratio=16):
+def measure_blocks(ratio=16, band_step=BAND_STEP):
     """Block measurements on the schematic at this corner, with the divider at N = ratio alone."""
     print(f"measuring {BANDS} bands at both window ends and VMID", flush=True)
-    table = measure_bands()
+    table = measure_bands(step=band_step)
     print(f"  {len(table)} oscillator points, CPU so far {cpu_seconds():.0f} s", flush=True)
 
     print(f"measuring the pump at codes {PUMP_CODES}, leakage and the clamp", flush=True)

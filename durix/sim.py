@@ -2,11 +2,9 @@
 
 import contextlib
 import fcntl
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -41,182 +39,6 @@ SLOTTED = True
 
 class SimulationError(RuntimeError):
     pass
-
-
-# Shared runs. The benches at one corner run some decks that are the same once their paths are read (the
-# band run of the oscillator, model and cycles benches, the model and cycles benches' pump, PFD, divider and
-# fmax runs, the preset's probes). Such a deck runs once: the first bench to ask for it holds a lock on its
-# key in SHARED while it runs and keeps its data, log and events there, and a bench that asks for the same
-# deck waits on that lock and reads the results instead of running it again. The key is a hash of the deck
-# with every include read in place, less its comments and the subcircuits that nothing in it calls (signoff
-# writes each bench's own list of cells), of the control lines that the run adds, of the .spiceinit that
-# ngspice reads and of the ngspice binary. Only a run that passed every check of run() is kept. SHARED is set
-# under signoff alone (SIGNOFF_DIR), so tests and scratch runs share nothing unless they ask.
-SHARED = ROOT / "build" / "shared_runs" if os.environ.get("SIGNOFF_DIR") else None
-INCLUDE = re.compile(r"^\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.I)
-ABSOLUTE = re.compile(r"(/[^\s\"'\]\[(),]+)")
-SHARED_FILES = ("dat", "vcd", "log")
-
-
-def _file_hash(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"{path} is missing")
-    return hashlib.sha256(path.read_bytes()).hexdigest()
-
-
-def _inlined(text, seen=frozenset()):
-    """Lines of a deck with each include read in its place, continuation lines joined, comments and blank
-    lines left out, in lower case as ngspice reads them."""
-    lines = []
-    for raw in text.split("\n"):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        found = INCLUDE.match(line)
-        if found:
-            path = Path(found.group(1))
-            if path in seen:
-                raise SimulationError(f"{path} includes itself")
-            if not path.is_file():
-                raise SimulationError(f"{path} is missing")
-            lines += _inlined(path.read_text(errors="replace"), seen | {path})
-            continue
-        # Any other file that a line names by its absolute path (a simulator image, a data file)
-        line += "".join(f" {_file_hash(name)}" for name in ABSOLUTE.findall(line) if Path(name).is_file())
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.lower())
-    return lines
-
-
-def _called(line):
-    """Name of the subcircuit that an instance line calls: its last word before the parameters."""
-    words = [word for word in line.split() if word != "params:"]
-    named = [word for word in words[1:] if "=" not in word]
-    return named[-1] if named else None
-
-
-def key_text(text):
-    """A deck as its key reads it: every include in place, comments out, and only the subcircuits that the
-    deck's top level calls, directly or through others, in the order of their names."""
-    top, blocks, current = [], [], None
-    for line in _inlined(text):
-        if line.startswith(".subckt"):
-            current = [line]
-            continue
-        if current is not None:
-            current.append(line)
-            if line.startswith(".ends"):
-                blocks.append(current)
-                current = None
-            continue
-        top.append(line)
-    if current is not None:
-        raise SimulationError(f"subcircuit {current[0].split()[1]} has no .ends")
-    bodies = {}
-    for block in blocks:
-        bodies.setdefault(block[0].split()[1], []).append(block)
-    wanted, queue = set(), [_called(line) for line in top if line.startswith("x")]
-    while queue:
-        name = queue.pop()
-        if name in wanted or name not in bodies:
-            continue
-        wanted.add(name)
-        queue += [_called(line) for block in bodies[name] for line in block[1:] if line.startswith("x")]
-    # Subcircuits in the order of their names, since each bench's list of cells orders them its own way; a
-    # name defined twice keeps its definitions in the order they came
-    kept = [line for name in sorted(wanted) for block in bodies[name] for line in block]
-    return "\n".join(top + kept)
-
-
-def run_key(text, control):
-    """Key of a run: its deck as key_text reads it, its control lines (osdi images by content), ngspice's
-    .spiceinit and binary."""
-    digest = hashlib.sha256(key_text(text).encode())
-    for line in control:
-        words = line.split()
-        if len(words) == 2 and words[0] in ("pre_osdi", "osdi"):
-            line = f"{words[0]} {_file_hash(words[1])}"
-        digest.update(b"\n" + line.encode())
-    init = Path(os.environ.get("SPICE_USERINIT_DIR") or ".") / ".spiceinit"
-    digest.update(b"\n.spiceinit\n" + ("\n".join(_inlined(init.read_text())).encode() if init.is_file() else b"none"))
-    binary = shutil.which("ngspice")
-    if binary:
-        stat = os.stat(binary)
-        digest.update(f"\nngspice {binary} {stat.st_size} {stat.st_mtime_ns}".encode())
-    return digest.hexdigest()
-
-
-@contextlib.contextmanager
-def shared_run(key, store=None):
-    """Hold the lock of run `key` in `store` (default SHARED) for the body, waiting while another holds it.
-
-    Yields the folder of the kept run, or None where none is kept yet (or no store is set)."""
-    store = store or SHARED
-    if store is None:
-        yield None
-        return
-    store = Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    with open(store / f"{key}.lock", "a") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        try:
-            kept = store / key
-            yield kept if (kept / "source").is_file() else None
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
-
-
-@contextlib.contextmanager
-def try_shared_run(key, store=None):
-    """Take the lock of run `key` in `store` (default SHARED) for the body if no other holder has it.
-
-    Yields (held, kept): held is False while another bench holds the key, and kept is the folder of the kept
-    run or None. With no store set it yields (True, None)."""
-    store = store or SHARED
-    if store is None:
-        yield True, None
-        return
-    store = Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    with open(store / f"{key}.lock", "a") as handle:
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            yield False, None
-            return
-        try:
-            kept = store / key
-            yield True, kept if (kept / "source").is_file() else None
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
-
-
-def keep_run(key, where, stem, cpu, store=None):
-    """Keep the data, events and log of run STEM in folder `where` under `key`, with where it came from."""
-    store = Path(store or SHARED)
-    partial = store / f"{key}.partial"
-    shutil.rmtree(partial, ignore_errors=True)
-    partial.mkdir(parents=True)
-    for suffix in SHARED_FILES:
-        source = Path(where) / f"{stem}.{suffix}"
-        if source.is_file():
-            shutil.copyfile(source, partial / f"run.{suffix}")
-    (partial / "source").write_text(f"{Path(where) / stem}\n{cpu:.1f}\n")
-    shutil.rmtree(store / key, ignore_errors=True)
-    partial.rename(store / key)
-
-
-def take_run(kept, where, stem):
-    """Copy a kept run's files into folder `where` as STEM.*; return (its source, its CPU seconds)."""
-    for suffix in SHARED_FILES:
-        source = Path(kept) / f"run.{suffix}"
-        if source.is_file():
-            shutil.copyfile(source, Path(where) / f"{stem}.{suffix}")
-    origin, cpu = (Path(kept) / "source").read_text().split("\n")[:2]
-    return origin, float(cpu)
 
 
 def environment(name):
@@ -437,31 +259,12 @@ def run(text, stem, vectors, minutes=MINUTES, setup=(), events=(), resample=Fals
     control += [f"wrdata {data.name} " + " ".join(vectors), ".endc"]
     if "\n.end\n" not in text:
         raise SimulationError(f"{stem}: the deck has no .end line")
-    key = run_key(text, [line.replace(f"{stem}.vcd", "STEM.vcd").replace(data.name, "STEM.dat") for line in control])
     text = text.replace("\n.end\n", "\n" + "\n".join(control) + "\n.end\n")
     (where / f"{stem}.sp").write_text(text)
-    # A bench takes a deck's key only while it holds a core slot, so that a holder is always running: one
-    # that waited for a slot with the key held kept an unslotted loop waiting behind it on two cores
-    while True:
-        with core_slot():
-            with try_shared_run(key) as (held, kept):
-                if held and kept is not None:
-                    origin, first_cpu = take_run(kept, where, stem)
-                    CPU[stem] = CPU.get(stem, 0.0)
-                    print(f"  {stem}: the same deck as {origin}, which ran once in {first_cpu:.0f} s of ngspice "
-                          "CPU; its results are read here (0 s)", flush=True)
-                    return checked(where, stem, (where / f"{stem}.log").read_text(), 0, minutes)
-                if held:
-                    log, code, cpu = ngspice(where, stem, minutes, slot=False)
-                    CPU[stem] = CPU.get(stem, 0.0) + cpu
-                    print(f"  {stem}: {cpu:.0f} s of ngspice CPU", flush=True)
-                    found = checked(where, stem, log, code, minutes)
-                    if SHARED is not None:
-                        keep_run(key, where, stem, cpu)
-                    return found
-        # Another bench is running this deck: wait for it without a slot, then read what it kept
-        with shared_run(key):
-            pass
+    log, code, cpu = ngspice(where, stem, minutes)
+    CPU[stem] = CPU.get(stem, 0.0) + cpu
+    print(f"  {stem}: {cpu:.0f} s of ngspice CPU", flush=True)
+    return checked(where, stem, log, code, minutes)
 
 
 def checked(where, stem, log, code, minutes):

@@ -27,6 +27,17 @@ NODESET = ".nodeset v(xbias.ctat)={0.4*vdd} v(xbias.cdrain)={0.7*vdd} v(xbias.cp
 # ss and -40 C found no operating point once the filter was in
 RING_NODESET = NODESET + " v(ivtoi)={0.5*vdd} v(xring.xvtoi.quiet)={0.5*vdd}"
 
+
+def ring_nodeset(hold):
+    """RING_NODESET with the reference filter's bypass gate (holdb) at the level that HOLD gives it.
+
+    A nodeset fixes its node's row in the first Newton steps of the operating point. Without one, holdb's
+    row there held only the small HOLD inverter, started off with HOLD at 0 V, and at ff and 42.5 C the
+    solver found it singular before gmin stepping, which the run's log check fails.
+    """
+    return RING_NODESET + (" v(xring.xvtoi.holdb)=0" if hold else " v(xring.xvtoi.holdb)={vdd}")
+
+
 # Band centres and gain at typical, used only to size the measuring windows. The line is up to 27 % above
 # the oscillator bench's table at tt (band 15 at the window's bottom), and a window holds two periods of
 # a ring that runs down to 0.72 of its guess.
@@ -154,7 +165,7 @@ def testbench(segments, step, temp=None, vdd=None):
 
         # Guide the operating point to the bias's running state: without it the band-end run at ss and
         # -40 C lost the reference loop and stopped on a singular matrix.
-        RING_NODESET,
+        ring_nodeset(hold=True),
         f".tran {step:.3e} {segments[-1][4]:.6e} 0 {step:.3e}",
     ]
 

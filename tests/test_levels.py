@@ -27,12 +27,15 @@ def subcircuits(text):
     return defined, instances
 
 
-def module_of(bench):
-    script = re.search(r"benches/(\w+)\.py", bench["command"])[0]
+def levels_of(bench):
+    """The hand-written levels that a bench's script includes, by the script's argument where it serves
+    several benches."""
+    found = re.search(r"benches/(\w+)\.py(?:\s+(\w+))?", bench["command"])
+    script, argument = found[0].split()[0], found[2]
     specification = importlib.util.spec_from_file_location(Path(script).stem, ROOT / script)
     module = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(module)
-    return module
+    return module.LEVELS_OF[argument] if argument else module.LEVELS
 
 
 @pytest.mark.parametrize("bench", BENCHES, ids=[bench["name"] for bench in BENCHES])
@@ -44,7 +47,7 @@ def test_bench_cells_are_library_cells(bench):
 @pytest.mark.parametrize("bench", BENCHES, ids=[bench["name"] for bench in BENCHES])
 def test_every_instance_resolves(bench):
     cells = bench["cell"] if isinstance(bench["cell"], list) else [bench["cell"]]
-    levels = module_of(bench).LEVELS
+    levels = levels_of(bench)
 
     # Gather what the bench's deck holds
     texts = [(ROOT / "build" / "netlist" / f"{cell}.spice").read_text() for cell in cells]

@@ -298,14 +298,13 @@ def test_serve_prints_the_bench_cpu_time_last_and_fails_on_an_error(capsys):
     assert captured.out.splitlines()[-1].startswith("broken bench CPU time: ")
 
 
-def shared_setup(monkeypatch, tmp_path, code=0, log="done\n"):
-    """A store in tmp_path, a header and a cell file, and a stand-in ngspice that counts its runs and writes
-    a data file whose value is the count, so that a run read from the store shows the first run's value."""
-    store, work = tmp_path / "store", tmp_path / "work"
+def fake_ngspice(monkeypatch, tmp_path, code=0, log="done\n"):
+    """A bench folder in tmp_path and a stand-in ngspice that counts its runs and writes a data file whose
+    value is the count."""
+    work = tmp_path / "work"
     work.mkdir()
-    monkeypatch.setattr(sim, "SHARED", store)
     monkeypatch.setenv("SIGNOFF_DIR", str(work))
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    monkeypatch.setattr(sim, "SLOTS", tmp_path / "slots")
     calls = []
 
     def ngspice(where, stem, minutes, slot=True):
@@ -316,160 +315,29 @@ def shared_setup(monkeypatch, tmp_path, code=0, log="done\n"):
         return log, code, 7.0
 
     monkeypatch.setattr(sim, "ngspice", ngspice)
-    return store, calls
+    return work, calls
 
 
-def shared_deck(tmp_path, cell_text, header_name="header.spice", title="a"):
-    """A deck as sim.deck writes it, whose header and cells lie at paths named after header_name."""
-    header = tmp_path / header_name
-    header.write_text("* corner tt\n.temp 25\n")
-    cell = tmp_path / f"cells_{header_name}"
-    cell.write_text(cell_text)
-    return f'* {title}\n.include "{header}"\n.include "{cell}"\nr1 a 0 1k\nx1 a x\n.tran 1p 1n\n.end\n'
-
-
-def test_shared_runs_run_a_deck_once_and_read_it_after(monkeypatch, tmp_path, capsys):
-    print("running one deck under two stems, titles and header paths, then a deck whose cell differs")
-    store, calls = shared_setup(monkeypatch, tmp_path)
+def test_every_run_goes_to_ngspice_and_keeps_nothing_outside_its_folder(monkeypatch, tmp_path):
+    print("the same deck under two stems runs twice, and only the bench's own folder is written")
+    work, calls = fake_ngspice(monkeypatch, tmp_path)
+    deck = "* a\nr1 a 0 1k\n.tran 1p 1n\n.end\n"
     sim.CPU.clear()
-    first = sim.run(shared_deck(tmp_path, ".subckt x a\n.ends\n", "h1.spice", "first bench"), "one", ["v(a)"])
-    second = sim.run(shared_deck(tmp_path, ".subckt x a\n.ends\n", "h2.spice", "second bench"), "two", ["v(a)"])
-    assert calls == ["one"]
-    assert first["v(a)"][0] == 1 and second["v(a)"][0] == 1
-    assert sim.CPU == {"one": 7.0, "two": 0.0}
-    assert "the same deck as" in capsys.readouterr().out
-    # A cell whose content differs is another deck, though its path is the same
-    third = sim.run(shared_deck(tmp_path, ".subckt x a b\n.ends\n", "h2.spice", "second bench"), "three", ["v(a)"])
-    assert calls == ["one", "three"] and third["v(a)"][0] == 2
-    # A subcircuit that nothing calls, as another bench's list of cells adds, leaves the deck the same
-    sim.run(shared_deck(tmp_path, ".subckt x a b\n.ends\n.subckt unused a\nr1 a 0 1\n.ends\n", "h3.spice"), "five",
-            ["v(a)"])
-    assert calls == ["one", "three"]
-    # Other vectors are another run too
-    sim.run(shared_deck(tmp_path, ".subckt x a\n.ends\n", "h2.spice"), "four", ["v(b)"])
-    assert calls[-1] == "four"
+    first = sim.run(deck, "one", ["v(a)"])
+    second = sim.run(deck, "two", ["v(a)"])
+    assert calls == ["one", "two"]
+    assert first["v(a)"][0] == 1 and second["v(a)"][0] == 2
+    assert sim.CPU == {"one": 7.0, "two": 7.0}
+    assert {path.name for path in tmp_path.iterdir()} <= {"work", "slots"}
+    assert {path.suffix for path in work.iterdir()} == {".sp", ".dat", ".log"}
+    assert not hasattr(sim, "SHARED")
 
 
-def test_key_text_keeps_the_called_subcircuits_and_fails_on_a_broken_one(tmp_path):
-    print("a deck's key keeps what its top level calls through two levels, drops the rest, and fails on an "
-          "unclosed subcircuit")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt outer a\nXinner a\n+ inner w=2\n.ends\n.subckt inner a\nr1 a 0 1\n.ends\n"
-                     ".subckt spare a\nr1 a 0 2\n.ends\n")
-    text = sim.key_text(f'* title\n.include "{cells}"\nx1 a outer params: k=1\n.end\n')
-    assert ".subckt outer a" in text and ".subckt inner a" in text and "spare" not in text
-    assert "xinner a inner w=2" in text and "title" not in text
-    # The same cells listed in another order read the same
-    cells.write_text(".subckt spare a\nr1 a 0 2\n.ends\n.subckt inner a\nr1 a 0 1\n.ends\n"
-                     ".subckt outer a\nXinner a\n+ inner w=2\n.ends\n")
-    assert sim.key_text(f'* other title\n.include "{cells}"\nx1 a outer params: k=1\n.end\n') == text
-    cells.write_text(".subckt outer a\nr1 a 0 1\n")
-    with pytest.raises(sim.SimulationError, match="no .ends"):
-        sim.key_text(f'* title\n.include "{cells}"\nx1 a outer\n.end\n')
-
-
-def test_shared_runs_keep_no_failed_run(monkeypatch, tmp_path):
-    print("a run that fails is not kept, so the next bench runs it again and fails on its own")
-    store, calls = shared_setup(monkeypatch, tmp_path, log="Error: Timestep too small\n")
-    deck = shared_deck(tmp_path, ".subckt x a\n.ends\n")
+def test_a_failed_run_fails_every_time(monkeypatch, tmp_path):
+    print("a run whose log holds a failure raises, and the next run of the same deck runs and fails again")
+    _, calls = fake_ngspice(monkeypatch, tmp_path, log="Error: Timestep too small\n")
+    deck = "* a\nr1 a 0 1k\n.tran 1p 1n\n.end\n"
     for stem in ("one", "two"):
-        with pytest.raises(sim.SimulationError):
+        with pytest.raises(sim.SimulationError, match="Timestep too small"):
             sim.run(deck, stem, ["v(a)"])
     assert calls == ["one", "two"]
-    assert not [path for path in store.iterdir() if path.is_dir()]
-
-
-def test_shared_runs_fail_on_a_missing_include_and_ignore_an_unfinished_entry(monkeypatch, tmp_path):
-    print("a deck that includes a missing file fails before running; a kept folder without its source line is "
-          "run again")
-    store, calls = shared_setup(monkeypatch, tmp_path)
-    with pytest.raises(sim.SimulationError, match="missing"):
-        sim.run('* t\n.include "/nonexistent/header.spice"\nr1 a 0 1k\n.end\n', "gone", ["v(a)"])
-    assert calls == []
-    deck = shared_deck(tmp_path, ".subckt x a\n.ends\n")
-    sim.run(deck, "one", ["v(a)"])
-    kept = [path for path in store.iterdir() if path.is_dir()]
-    assert len(kept) == 1
-    (kept[0] / "source").unlink()
-    assert sim.run(deck, "two", ["v(a)"])["v(a)"][0] == 2
-    assert calls == ["one", "two"]
-
-
-def test_shared_run_waits_for_the_run_that_holds_its_key(tmp_path):
-    print("a second bench asking for a key that another holds waits until it is released")
-    import threading
-    import time
-
-    got, started = [], time.monotonic()
-    with sim.shared_run("k", tmp_path) as kept:
-        assert kept is None
-
-        def other():
-            with sim.shared_run("k", tmp_path) as found:
-                got.append((found, time.monotonic() - started))
-
-        waiter = threading.Thread(target=other)
-        waiter.start()
-        time.sleep(0.3)
-        assert got == []
-    waiter.join(5)
-    assert len(got) == 1 and got[0][0] is None and got[0][1] >= 0.3
-
-
-def test_shared_runs_are_off_outside_signoff(monkeypatch, tmp_path):
-    print("with no store every run goes to ngspice")
-    store, calls = shared_setup(monkeypatch, tmp_path)
-    monkeypatch.setattr(sim, "SHARED", None)
-    deck = shared_deck(tmp_path, ".subckt x a\n.ends\n")
-    sim.run(deck, "one", ["v(a)"])
-    sim.run(deck, "two", ["v(a)"])
-    assert calls == ["one", "two"] and not store.exists()
-
-
-def test_a_run_takes_its_key_only_inside_a_core_slot(monkeypatch, tmp_path):
-    print("a run waiting for a core slot holds no key, so an unslotted loop can take that deck meanwhile; once "
-          "the slot is free the run reads what the loop kept")
-    import threading
-    import time
-
-    store, calls = shared_setup(monkeypatch, tmp_path)
-    slots = tmp_path / "slots"
-    monkeypatch.setattr(sim, "SLOTS", slots)
-    monkeypatch.setattr(sim, "slot_count", lambda folder=None: 1)
-    deck = shared_deck(tmp_path, ".subckt x a\n.ends\n")
-    got = []
-    with sim.core_slot(1, slots, poll=0.01):
-        waiter = threading.Thread(target=lambda: got.append(sim.run(deck, "slotted", ["v(a)"])))
-        waiter.start()
-        time.sleep(0.3)
-        assert got == [] and calls == []
-        for lock in store.glob("*.lock"):
-            with open(lock, "a") as handle:
-                sim.fcntl.flock(handle, sim.fcntl.LOCK_EX | sim.fcntl.LOCK_NB)
-                sim.fcntl.flock(handle, sim.fcntl.LOCK_UN)
-        # The loop bench takes no slot and runs the deck itself
-        monkeypatch.setattr(sim, "SLOTTED", False)
-        sim.run(deck, "loop", ["v(a)"])
-        monkeypatch.setattr(sim, "SLOTTED", True)
-    waiter.join(5)
-    assert calls == ["loop"] and got[0]["v(a)"][0] == 1
-
-
-def test_a_run_waits_for_the_bench_that_runs_its_deck_and_reads_it(monkeypatch, tmp_path):
-    print("while another bench holds a deck's key the run waits without a slot, then reads the kept run")
-    import threading
-    import time
-
-    store, calls = shared_setup(monkeypatch, tmp_path)
-    monkeypatch.setattr(sim, "SLOTS", tmp_path / "slots")
-    deck = shared_deck(tmp_path, ".subckt x a\n.ends\n")
-    sim.run(deck, "first", ["v(a)"])
-    key = next(path.stem for path in store.glob("*.lock"))
-    got = []
-    with sim.shared_run(key, store):
-        waiter = threading.Thread(target=lambda: got.append(sim.run(deck, "second", ["v(a)"])))
-        waiter.start()
-        time.sleep(0.3)
-        assert got == []
-    waiter.join(5)
-    assert calls == ["first"] and got[0]["v(a)"][0] == 1

@@ -1,12 +1,12 @@
 # Locked cycles
 
-The whole transistor loop takes about 40 minutes of CPU a corner, so at every corner the `cycles` bench
-stands in for it with two shorter runs. The behavioural model settles the loop from a phase step, and the
+The whole transistor loop takes about 40 minutes of CPU a corner, so at every corner the `characterise`
+bench stands in for it with two shorter runs. The behavioural model settles the loop from a phase step, and the
 transistors then run 18 reference cycles from the model's settled state, with a 30 ps reference step after
 the first 8. The model runs the same cycles again from the transistors' own state, and the two runs are
 compared. The bench judges four rows: `lock_corners` from the model, and `lock_cycles`, `ref_spur` and
-`model_agreement` from the transistors. `benches/cycles.py` runs it, with its measurements in
-`durix/cycles.py`.
+`model_agreement` from the transistors. `benches/cycles.py` holds these runs, which
+`benches/characterise.py` calls after the model's fit, with their measurements in `durix/cycles.py`.
 
 ## Runs
 
@@ -17,11 +17,11 @@ it does not time the first FB period, because on transistors that period runs fa
 ramp's kick on VTUNE, and a start timed from it lands 10 to 20 ps further from lock. The pump is enabled a
 quarter period before that edge.
 
-1. The blocks are measured on transistors at the corner and the model is fitted, in the model bench's own
-   runs: every band at both window ends and VMID in the oscillator bench's 48-point run, the pump at codes
-   12, 16 and 18, the PFD's reset pulse and offset from the pfd bench's phase cases, the divider's delay at
-   N = 16 and its fmax above band 15's top. These decks are the same as the model bench's at the corner, so
-   CI runs each once for both benches (`durix/sim.py`, shared runs). The band nearest 4.0 GHz is then
+1. The blocks are measured on transistors at the corner and the model is fitted: every band at both window
+   ends and VMID in one 48-point run, the pump at codes 12, 16 and 18, the PFD's reset pulse and offset
+   from the pfd bench's phase cases, the divider's delay at N = 16 and its fmax above band 15's top. The
+   characterise bench measures them once at each corner and reports the ring's range, the linear loop and
+   the closed-loop model's cold start and relock from the same fit before these cycles. The band nearest 4.0 GHz is then
    measured at its estimated lock point in a run of its own, and the band's quadratic fit is moved by a
    constant onto it. The pump's fit takes code 16 alone, which it then holds exactly.
 2. The model settles from a 150 ps phase step for 800 ns, long enough for the tail of the filter's zero to

@@ -2,8 +2,8 @@
 
 The model stands in for the analog loop in the long runs (cold start, band search, standby and wake) and
 gives the bandwidth and phase margin of the loop. It is fitted at each corner from block simulations of the
-schematic, which `benches/model.py` runs through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` before it fits and
-uses the model. Every figure it prints is the model's, fitted to the schematic.
+schematic, which `benches/characterise.py` runs through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` before it
+fits and uses the model (`benches/model.py` holds the fit and the closed-loop runs). Every figure it prints is the model's, fitted to the schematic.
 
 ## Parts
 
@@ -23,9 +23,10 @@ is a DC solution, so a 30 ps pulse on its `kick` input starts it. Its `offset` i
 1 GHz per (VDD x 1 ns), which lets a pulse of a few hundred picoseconds turn the ring's phase by a known
 fraction of a cycle during standby.
 
-Every band is measured at both window ends and VMID in one transient, the oscillator bench's own band run
-point for point at its 2 ps step, so that at a corner the deck runs once for the oscillator, model and
-cycles benches (`durix/sim.py`, shared runs). Until commit 2ed475f the bench measured the 16 centres and
+Every band is measured at both window ends and VMID in one transient at a 2 ps step. At tt, ss and ff the
+characterise bench (`benches/characterise.py`) takes the ring's range and overlap from that same run, then
+fits the model, runs it and goes on to the transistor cycles. At ss and -40 °C the model bench, the same
+script without the cycles, runs its own. Until commit 2ed475f the bench measured the 16 centres and
 the window ends of the bands around each target in two runs of its own; at tt the fit from the 48 points
 moved the typical loop gain from 661.93 to 665.85 MHz, the bandwidths from 8.908 and 11.910 MHz to 8.981
 and 12.024 MHz and the worst relock from 302.54 to 302.42 ns, with the same cold start of 1.666 µs
