@@ -29,13 +29,16 @@ RING_NODESET = NODESET + " v(ivtoi)={0.5*vdd} v(xring.xvtoi.quiet)={0.5*vdd}"
 
 
 def ring_nodeset(hold):
-    """RING_NODESET with the reference filter's bypass gate (holdb) at the level that HOLD gives it.
+    """RING_NODESET with the reference filter's bypass, HOLD and its inverse holdb, at the levels of `hold`.
 
-    A nodeset fixes its node's row in the first Newton steps of the operating point. Without one, holdb's
-    row there held only the small HOLD inverter, started off with HOLD at 0 V, and at ff and 42.5 C the
-    solver found it singular before gmin stepping, which the run's log check fails.
+    A nodeset fixes its node in the first Newton steps of the operating point, where the others start at
+    0 V. Without the bypass, holdb's row held only the small HOLD inverter at zero bias, and at ff and
+    42.5 C the solver found it singular before gmin stepping, which the run's log check fails. holdb alone
+    contradicted HOLD at 0 V, and the band centres at ss and -40 C then found no operating point.
     """
-    return RING_NODESET + (" v(xring.xvtoi.holdb)=0" if hold else " v(xring.xvtoi.holdb)={vdd}")
+    if hold:
+        return RING_NODESET + " v(hold)={vdd} v(xring.xvtoi.holdb)=0"
+    return RING_NODESET + " v(hold)=0 v(xring.xvtoi.holdb)={vdd}"
 
 
 # Band centres and gain at typical, used only to size the measuring windows. The line is up to 27 % above

@@ -362,12 +362,12 @@ def test_tuning_runs_guide_the_filtered_gate(typical):
 
 def test_ring_nodeset_sets_the_bypass_gate_from_hold():
     print("ring nodesets with HOLD high and low")
-    assert tuning.ring_nodeset(hold=True) == tuning.RING_NODESET + " v(xring.xvtoi.holdb)=0"
-    assert tuning.ring_nodeset(hold=False) == tuning.RING_NODESET + " v(xring.xvtoi.holdb)={vdd}"
+    assert tuning.ring_nodeset(hold=True) == tuning.RING_NODESET + " v(hold)={vdd} v(xring.xvtoi.holdb)=0"
+    assert tuning.ring_nodeset(hold=False) == tuning.RING_NODESET + " v(hold)=0 v(xring.xvtoi.holdb)={vdd}"
 
 
 def test_tuning_runs_guide_the_bypass_gate_low(typical):
-    print("a tuning deck, with HOLD high, gives holdb a nodeset of 0 V")
+    print("a tuning deck, with HOLD high, gives HOLD a nodeset of VDD and holdb one of 0 V")
     text = tuning.testbench(tuning.schedule([(10, 0.0)]), 2e-12)
     nodeset = [line for line in text.splitlines() if line.startswith(".nodeset")]
     assert nodeset == [tuning.ring_nodeset(hold=True)] and "rhold vdd hold 1k" in text.splitlines()
