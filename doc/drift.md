@@ -67,9 +67,9 @@ window loses the target first.
 
 | Corner | Span | Smallest case | Bench CPU time |
 |---|---|---|---|
-| tt | 98.58 °C | 4.0 GHz, band 7 picked at -40 °C, held to 58.6 °C | 446 s |
-| ss | 122.4 °C | 4.5 GHz, band 12 picked at -40 °C, held to 82.4 °C | 478 s |
-| ff | 115.0 °C | 4.5 GHz, band 5 picked at -40 °C, held to 75.0 °C | 490 s |
+| tt | 98.55 °C | 4.0 GHz, band 7 picked at -40 °C, held to 58.6 °C | 281 s |
+| ss | 122.37 °C | 4.5 GHz, band 12 picked at -40 °C, held to 82.4 °C | 260 s |
+| ff | 114.98 °C | 4.5 GHz, band 5 picked at -40 °C, held to 75.0 °C | 273 s |
 
 | Target | Calibrated at | Band, tt | Span, tt | Band, ss | Span, ss | Band, ff | Span, ff |
 |---|---|---|---|---|---|---|---|
@@ -80,7 +80,8 @@ window loses the target first.
 | 4.0 GHz | 125 °C | 9 | 158.9 °C | 12 | 150.2 °C | 5 | 165.0 °C |
 | 4.5 GHz | 125 °C | 11 | 153.5 °C | 14 | 130.3 °C | 7 | 164.8 °C |
 
-The runs are the drift bench at tt and ff on the tree of commit 9d19d05 and at ss on that of commit
-c73e94a, which changed no cell (schematic). The row is missed at every corner and stands in
-`signoff/pending`; the first figures, on the VMID branch, were 55.4 °C at tt and 66.2 °C at ss
-(`doc/attempts`).
+The runs are the drift bench at tt and ss on the tree of commit d25c06f and at ff on that of commit
+7281679 with the same tuning deck (schematic). The V-to-I's reference filter is in these cells, and its
+bypass is closed in the tuning runs, so the spans match those before it to 0.03 °C. The row is missed at
+every corner and stands in `signoff/pending`; the first figures, on the VMID branch, were 55.4 °C at tt
+and 66.2 °C at ss (`doc/attempts`).

@@ -57,9 +57,39 @@ high and with HOLD low alike, so the seven rows there had no figure. With a node
 V-to-I's diode and on quiet, beside the bias's own, it converges (`tuning.RING_NODESET`, commit 0f309e5;
 signoff sim of the oscillator bench at ss and -40 °C).
 
-## Drift bench at ff: no figure (open)
+## Drift bench at ff: singular matrix at the bypass
 
-In the `.ci/run` of commit 667d6bc the drift bench at ff stopped in its 42.5 °C window run on a singular
-matrix at the bypass's gate (xring.xvtoi.holdb) and the V-to-I's diode, so temperature_span has no figure
-at ff. The cause has not been traced and nothing is fixed yet. The row stands in `signoff/pending` with
-this failure.
+The drift bench at ff stopped in its 42.5 °C window run on "singular matrix: check nodes
+xring.xvtoi.holdb and ivtoi", so temperature_span had no figure at ff (the `.ci/run` of commit 667d6bc,
+and signoff sim of the drift bench at ff on the tree of commit a2b3de9). The warning came from the direct
+Newton step of the operating point. ngspice then found the operating point by gmin stepping and ran the
+transient to its end, but the bench's log check fails a run with a singular matrix outside a stepping.
+The nodeset's values were not at fault. They are fractions of VDD, not values taken at the corner's
+temperature, and the run stayed singular with ivtoi and quiet preset at their operating point of 0.3805 V.
+
+A nodeset fixes its node during the first Newton steps, where every other node starts at 0 V. The
+bypass's gate holdb had none, so its row held only the HOLD inverter (two fins a device) at zero bias,
+and at ff and 42.5 °C the solver found it singular. The same deck at ff ran clean at 40, 45, -40 and
+125 °C.
+Short copies of the tuning deck, at each corner at nine temperatures from -40 to 125 °C with six first
+bands and offsets, failed in this way at ff and 42.5 °C for three first points and nowhere else. A
+nodeset on holdb alone contradicted HOLD, which still started at 0 V, and the band centres at ss and
+-40 °C then found no operating point (signoff sim of the drift bench at ss on the tree of commit
+6dd5580). That version went into commit 47856cc.
+
+The tuning decks now preset HOLD at VDD and holdb at 0 V beside the other nodes
+(`tuning.ring_nodeset`, commit d25c06f). Short copies of the tuning deck then found the operating point
+in all 534 cases tried, every 7.5 °C from -40 to 125 °C at each corner, and at VDD ±10 mV at the
+corner's own temperature, -40, 42.5 and 125 °C, with six first points each. The drift bench read the following.
+
+| Corner | temperature_span_c | Run |
+|---|---|---|
+| tt | 98.55 °C | signoff sim on the tree of commit d25c06f |
+| ss | 122.37 °C | signoff sim on the tree of commit d25c06f |
+| ff | 114.98 °C | signoff sim on the tree of commit 7281679 with the change of d25c06f |
+
+The fifteen transients of these runs, repeated without HOLD and holdb in the nodeset, reached the same
+operating point, to the six digits that ngspice prints, on every node of the bias and the V-to-I. Only the floating nodes behind the
+band banks' open switches, which leakage alone sets, moved, by up to 1.1 mV at -40 °C. The window
+frequencies moved by up to 7.7 ppm at -40 °C and 0.3 ppm at 42.5 and 125 °C. The phases bench runs with
+HOLD low and keeps `tuning.RING_NODESET`.
