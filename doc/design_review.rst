@@ -588,3 +588,61 @@ with short runs of the bias and V-to-I alone. T1 and T3 are mended, and T5 is cu
        ss and at ss and -40 °C through a static phase offset near -5.8 ps, not yet traced, so it was not
        kept.
      - ``pump_icp_spread`` row in ``signoff/pending``; notes "Pump current spread, attempt 1" to 4.
+
+Findings of the review of the fourth landing
+--------------------------------------------
+
+The landing with the reference filter, the two-core cut and the pump's mismatch row was read for faults across
+the loop and for figures that measure something other than their rows. U3 to U5 are mended. U1 and U2 stay open
+in ``signoff/pending`` under the row or case named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - Up and down pump currents differ by about 20 % sigma from mismatch, so on real parts the loop settles
+       at a static phase offset of several picoseconds, which lock_typical, lock_corners and relock do not
+       allow for since they judge the absolute error against 5 ps. No row measured it.
+     - Breaks lock and relock on real parts
+     - Open. A row for the three-sigma zero-charge offset of PFD and pump over fixed seeds, and a pump
+       sized for matching.
+     - ``case.pump_offset`` in ``signoff/pending``.
+   * - U2
+     - pump_icp_spread reads 123.50 % against 10 %, so bandwidth leaves its limits at one sigma at ss and
+       -40 °C and at ff.
+     - Breaks bandwidth on real parts
+     - Open. The fourth sizing attempt's bias core, with the pump input mirror's area at long length.
+     - ``pump_icp_spread`` row in ``signoff/pending``.
+   * - U3
+     - The loop bench's hold window lay on the loop's own decaying tail, and the static offset it printed
+       was the window's mean.
+     - Figure conservative, label wrong
+     - Mended. The loop bench fits an exponential to the last 24 reference cycles and prints its asymptote
+       as the static offset, with the time constant, the window's slope in ps a cycle and its mean beside
+       hold_error_ps, which is unchanged.
+     - ``tests/test_measure.py`` (a 100 ns tail either side of its asymptote gives it within 0.1 ps and
+       the slope's sign); ``loop`` at tt.
+   * - U4
+     - Benches shared runs: ``durix/sim.py`` kept each deck's results in ``build/shared_runs`` and handed
+       them to any bench that ran the same deck, so a bench's log was not the whole record of its rows.
+     - Breaks a rule of the sign-off
+     - Mended. The store is gone, and every bench runs its own decks. ``benches/characterise.py`` measures
+       the blocks once at tt, ss and ff and gives the ring's range and pushing, the model's rows and the
+       transistor cycles. The oscillator and model benches are the same script without the cycles, at ss
+       and -40 °C and with R and C against the process.
+     - ``tests/test_sim.py`` (a deck asked for twice runs twice and writes only its bench's folder);
+       the CPU table of the whole ``.ci/run`` (``doc/failures/ci_time.md``).
+   * - U5
+     - The drift bench stopped at ff on a singular matrix at the reference filter's bypass, and the
+       relock stretch miss was printed without being written as a miss.
+     - A row without a figure, a miss not written down
+     - Mended. The tuning decks' nodeset presets the bypass gate's inverse (holdb) with HOLD, and the drift
+       bench reads 114.98 °C at ff. The stretch miss stands in the results tables and in
+       ``signoff/pending`` as ``case.relock_stretch``.
+     - ``drift`` at tt, ss and ff in CI.

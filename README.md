@@ -166,7 +166,7 @@ everything that failed is on the open list, `signoff/pending`.
 | `make oscillator-step` | The ring's frequency at its fastest point, band 15 at VMID + 0.13 V, at the 2 ps step of the oscillator bench and at 1 ps, at tt, ss and ff, to show that the tuning curves have converged. CI leaves it out. |
 | `make oscillator-halfstep` | The whole oscillator bench at 1 ps, half its step, at tt, ss and ff. |
 | `make loop-wake` | The whole transistor loop at `CORNER` from lock through standby and wake, with the controller's release sequence. It prints the first FB edge after the release and the phase error of the first pairs (`doc/bringup.md`). |
-| `make cycles` | The cycles bench at `CORNER`: the model's settling run and the transistor cycles started in lock. `make cycles-halfstep` repeats it with a 1 ps transistor step. |
+| `make characterise` | The characterise bench at `CORNER`: the blocks measured once, the ring's range and pushing, the model's fit and closed-loop runs, then the model's settling run and the transistor cycles started in lock. `make cycles-halfstep` repeats it with a 1 ps transistor step. |
 | `make model-halfstep` | The model bench with its closed-loop runs at 2 ps, half their step, at `CORNER`, to show that its figures have converged. |
 | `make divider-halfstep`, `make prescaler-halfstep`, `make noise-halfstep`, `make pfd-halfstep`, `make pump-halfstep` | Each of those benches with its maximum time step halved (at `CORNER`, at ss for noise, and at tt, ss and ff for pfd and pump), to show that its figures have converged (`doc/failures/ci_time.md`). |
 | `make phases` | The 40 mismatch seeds of the phases bench at `CORNER`. `make phases-halfstep` repeats them with a 1 ps step. |
@@ -182,7 +182,7 @@ everything that failed is on the open list, `signoff/pending`.
 | `make flow` | Runs `durix_ctrl` through the OpenROAD flow on the ASAP7 kit into `build/flow`. `make layout-plot` then draws `doc/plots/controller_layout.png`. |
 | `make logic` | Compiles `durix_ctrl` with Icarus. |
 | `make model` | Compiles the model's Verilog-A with OpenVAF and its logic with Icarus. |
-| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff 36 workers (`SIGNOFF_JOBS`), one for each run of the spec phase, so that every bench starts at once. The two transistor loops keep a core each while they run, and every other simulation waits for one of the cores that the running loops leave (`durix/sim.py`, core slots), so that the machine never runs more simulations than it has cores and no core idles once the loops have ended. A deck that several benches run at one corner, the same once its includes are read and its uncalled subcircuits left out, runs once: the other benches wait for it and read its data and log (`durix/sim.py`, shared runs). The oscillator, model and cycles benches share the 48-point band run this way, the model and cycles benches the pump, PFD, divider and fmax runs, and the loop, phases and noise benches the preset's runs. Every bench but `loop` and `cycles` also runs at nice 19. |
+| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff 37 workers (`SIGNOFF_JOBS`), one for each run of the spec phase, so that every bench starts at once. The two transistor loops keep a core each while they run, and every other simulation waits for one of the cores that the running loops leave (`durix/sim.py`, core slots), so that the machine never runs more simulations than it has cores and no core idles once the loops have ended. Benches share no runs: each runs every deck that its figures come from. One script, `benches/characterise.py`, measures the blocks once a corner and gives the ring's, the model's and the transistor cycles' rows at tt, ss and ff; the oscillator and model benches are the same script without the cycles, at ss and -40 °C and with R and C against the process. Every bench but `loop` and `characterise` also runs at nice 19. |
 
 `.ci/run` installs the Python packages and calls `make check`.
 
