@@ -111,6 +111,12 @@ off. When the undershoot falls inside the last 24 cycles, or the fit leaves tau 
 half (a tail already settled into noise, for example), the bench prints why and reports neither
 `static_offset_ps` nor `tail_tau_ns`.
 
+At tt the loop started 41.37 ps off and held within 4.06 ps. Over its last 24 cycles the error decays with a
+time constant of 95.6 ns toward -0.22 ps, which is the static offset, while the hold window's mean is
+-3.01 ps and its slope +0.115 ps a cycle (signoff sim of the loop bench at tt on the tree of commit e8e077f,
+schematic, 1913 s of CPU). The hold window still lies on that tail, so lock_typical and lock_wire2x are
+conservative by about 3 ps. The run was not lengthened, because its CPU is the sign-off's largest.
+
 A run with a 48 ps lead at tt (`signoff sim signoff/durix.toml loop --corner tt`, 2026-12-22,
 schematic) started 48.1 ps off, undershot to -6.4 ps near 100 ns and held within 3.92 ps, with the error
 still decaying from -3.9 to -2.3 ps over the hold window. With doubled wire load it started 46.3 ps off
