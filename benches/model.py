@@ -4,10 +4,10 @@ from durix import model, sim
 
 LEVELS = ["ring.sp", "divider.sp"]
 
-# Icp x R1 x Kvco at N = 16 and typical, from this bench at tt (signoff sim of the model bench at tt on
-# 2026-12-24, on the tree of commit 11307dc: the V-to-I with its reference filter, which read 665.74 MHz
-# against 665.85 MHz on the tree of commit 2ed475f). Retake it whenever the pump, the bias, the V-to-I, the
-# ring, R1 or the band measurement changes: the loop_gain_typical row fails a stale value.
+# Icp x R1 x Kvco at N = 16 and typical (signoff sim of the model bench at tt on the tree of commit 11307dc,
+# with the V-to-I's reference filter; the characterise bench at tt read 665.735 MHz again on the changes of
+# commit 47856cc). Retake it whenever the pump, the bias, the V-to-I, the ring, R1 or the band measurement
+# changes: the loop_gain_typical row fails a stale value.
 TYPICAL_LOOP_GAIN_HZ = 665.735e6
 LOOP_GAIN_RATIO = 16
 
