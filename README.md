@@ -116,9 +116,10 @@ routed GDS (`doc/flow.md`). Five faults are planted, each a patch that signoff a
 prescaler's MUX select inverted (aimed at `prescaler_div3`), the band search keeping the band farther from
 32 counts (aimed at `logic_bench`), the pump's bit-4 legs drawn at twice their size (aimed at
 `pump_current`), the controller's clock period written in ns in an SDC that is in ps (aimed at
-`flow_setup`) and the V-to-I's tuning legs left on as in band 0 (aimed at `bandwidth_high`). The last runs
-in release runs only (`release = true`), because its three model runs would lengthen CI's fault phase,
-which the other four fill. It has not been run on the model of this release.
+`flow_setup`) and the V-to-I's tuning legs left on as in band 0 (aimed at `bandwidth_high_cold`, the model
+bench at ss and -40 °C). The last runs in release runs only (`release = true`), to keep its 650 s of CPU out
+of the sign-off. Its patch applied to a copy of the tree of commit 47856cc read 19.46 MHz there against 15 MHz
+(signoff sim of the model bench, model fitted to the schematic); `signoff run --release` was not run.
 
 This release draws the ring's starving current from a Vgs-over-R reference, which starves the ring far
 less at ss and -40 °C than the beta multiplier did, so every row there is met: the ring starts there, band 15 reaches 5.86 GHz and N = 18 locks. The transistor loop bench places
@@ -128,7 +129,8 @@ fixed current follows 1/R while the band steps follow C, and that row stands in 
 project rows for the temperature span of a calibrated band and for supply pushing are missed after three
 recorded attempts and stand there too. The V-to-I filters the reference at 40 kHz before its fixed-branch
 mirror, so the bias's share of the jitter estimate fell from 3.06 to 0.68 ps at ss and the 4 ps stretch goal
-is met. The stretch goal for relock (250 ns) is missed.
+is met. The stretch goal for relock (250 ns) is missed at tt and ss and stands in `signoff/pending` as
+`case.relock_stretch`.
 
 The margins with doubled wire loads are in `doc/margins.md` and the crossings of the corners in
 `doc/crossings.md`. Their misses stand in `signoff/pending` as open cases, with the findings of the
