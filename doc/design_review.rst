@@ -638,7 +638,9 @@ in ``signoff/pending`` under the row or case named.
      - Mended. The store is gone, and every bench runs its own decks. ``benches/characterise.py`` measures
        the blocks once at tt, ss and ff and gives the ring's range and pushing, the model's rows and the
        transistor cycles. The oscillator and model benches are the same script without the cycles, at ss
-       and -40 °C and with R and C against the process.
+       and -40 °C and with R and C against the process. The clean-clone ``.ci/run`` of commit 5b286f5 took
+       273 CPU-minutes on 8 cores and left no ``build/shared_runs``; on two cores it does not finish
+       (``case.bench_time``).
      - ``tests/test_sim.py`` (a deck asked for twice runs twice and writes only its bench's folder);
        the CPU table of the whole ``.ci/run`` (``doc/failures/ci_time.md``).
    * - U5
@@ -646,6 +648,7 @@ in ``signoff/pending`` under the row or case named.
        relock stretch miss was printed without being written as a miss.
      - A row without a figure, a miss not written down
      - Mended. The tuning decks' nodeset presets the bypass gate's inverse (holdb) with HOLD, and the drift
-       bench reads 114.98 °C at ff. The stretch miss stands in the results tables and in
+       bench reads 98.55, 122.37 and 114.98 °C at tt, ss and ff in the clean-clone ``.ci/run`` of commit
+       5b286f5 (still under its 165 °C). The stretch miss stands in the results tables and in
        ``signoff/pending`` as ``case.relock_stretch``.
      - ``drift`` at tt, ss and ff in CI.

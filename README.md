@@ -22,8 +22,8 @@ wake from the reference clock.
 
 The table gives every row of the specification and the project's own rows, at tt (0.70 V, 25 °C), ss
 (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), and the rows held at ss with
-the chip at -40 °C. Every figure is the one that the run of `.ci/run` on a clean clone of commit e090169
-printed (2026-12-23, on a machine of 8 cores). The analog blocks are schematics, since nothing analog is drawn
+the chip at -40 °C. Every figure is the one that the run of `.ci/run` on a clean clone of commit 5b286f5
+printed (2026-12-24, on a machine of 8 cores). The analog blocks are schematics, since nothing analog is drawn
 on the kit, and the source column says whether a figure comes from the schematic, from the behavioural
 model fitted to it at the same corner, or from the controller's routed layout. Jitter figures are
 estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker coefficients
@@ -31,9 +31,9 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| Output range, lowest frequency | at most 3.0 GHz | 1.41 GHz | 0.97 GHz | 2.14 GHz | `oscillator`, schematic |
-| Output range, highest frequency | at least 4.5 GHz | 6.36 GHz | 5.24 GHz | 7.66 GHz | `oscillator`, schematic |
-| Smallest overlap of adjacent bands | at least 30 % | 50.39 % | 38.27 % | 57.53 % | `oscillator`, schematic |
+| Output range, lowest frequency | at most 3.0 GHz | 1.41 GHz | 0.97 GHz | 2.14 GHz | `characterise`, schematic |
+| Output range, highest frequency | at least 4.5 GHz | 6.36 GHz | 5.24 GHz | 7.66 GHz | `characterise`, schematic |
+| Smallest overlap of adjacent bands | at least 30 % | 50.38 % | 38.26 % | 57.52 % | `characterise`, schematic |
 | Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic, every period |
 | Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | `prescaler`, schematic, every period |
 | Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic, every period |
@@ -42,38 +42,39 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 | Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | `prescaler`, schematic |
 | Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | `divider`, schematic |
 | Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | `divider`, schematic |
-| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 3.32 ps (started 40.2 ps off) | – | – | `loop`, schematic |
-| Same, doubled wire load | at most 5 ps | 4.57 ps (started 41.0 ps off) | – | – | `loop`, schematic |
+| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 4.06 ps (started 41.4 ps off, static offset -0.22 ps) | – | – | `loop`, schematic |
+| Same, doubled wire load | at most 5 ps | 4.80 ps (started 36.9 ps off, static offset -0.17 ps) | – | – | `loop`, schematic |
 | Power at 4.0 GHz, all phases loaded | at most 13 mW | 7.43 mW | – | – | `loop`, schematic |
-| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.18 ps | 2.13 ps | 0.471 ps | `cycles`, model |
-| Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | `cycles`, schematic |
-| Reference spur at 4.0 GHz | at most -35 dBc | -64.81 dBc | -61.39 dBc | -71.29 dBc | `cycles`, schematic |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 0.61 % | 7.69 % | 1.29 % | `cycles`, model and schematic |
-| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.666 µs | 1.538 µs | 1.538 µs | `model`, model |
-| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 302.4 ns | 426.5 ns | 193.3 ns | `model`, model |
-| Relock (stretch) | at most 250 ns | 302.4 ns | 426.5 ns | 193.3 ns | `model`, model |
-| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 8.98 MHz | 8.43 MHz | 11.65 MHz | `model`, model |
-| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 12.02 MHz | 12.60 MHz | 13.32 MHz | `model`, model |
-| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.90° | 57.36° | 56.62° | `model`, model |
-| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 6.40 % | 7.50 % | `model`, model |
-| Loop gain apart from its typical constant at tt (project row) | at most 1 % | 0.00 % | – | – | `model`, model |
+| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.18 ps | 2.12 ps | 0.47 ps | `characterise`, model |
+| Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | `characterise`, schematic |
+| Reference spur at 4.0 GHz | at most -35 dBc | -65.38 dBc | -61.57 dBc | -77.11 dBc | `characterise`, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 0.01 % | 9.26 % | 0.97 % | `characterise`, model and schematic |
+| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.666 µs | 1.538 µs | 1.538 µs | `characterise`, model |
+| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 302.4 ns | 426.5 ns | 193.5 ns | `characterise`, model |
+| Relock (stretch) | at most 250 ns | 302.4 ns, missed | 426.5 ns, missed | 193.5 ns | `characterise`, model |
+| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 8.98 MHz | 8.43 MHz | 11.65 MHz | `characterise`, model |
+| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 12.02 MHz | 12.60 MHz | 13.32 MHz | `characterise`, model |
+| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.90° | 57.36° | 56.62° | `characterise`, model |
+| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 6.40 % | 7.50 % | `characterise`, model |
+| Loop gain apart from its typical constant at tt (project row) | at most 1 % | 0.00 % | – | – | `characterise`, model |
 | Highest frequency, ss at -40 °C | at least 4.5 GHz | – | 5.857 GHz | – | `oscillator`, schematic |
-| Smallest band overlap, ss at -40 °C | at least 30 % | – | 45.95 % | – | `oscillator`, schematic |
+| Smallest band overlap, ss at -40 °C | at least 30 % | – | 45.94 % | – | `oscillator`, schematic |
 | Highest frequency, ss with R and C at -20 % | at least 4.5 GHz | – | 6.257 GHz | – | `oscillator`, schematic |
-| Smallest band overlap, ss with R and C at -20 % | at least 30 % | – | 14.14 %, missed | – | `oscillator`, schematic |
+| Smallest band overlap, ss with R and C at -20 % | at least 30 % | – | 14.13 %, missed | – | `oscillator`, schematic |
 | Smallest band overlap, ff with R and C at +20 % | at least 30 % | – | – | 60.20 % | `oscillator`, schematic |
 | Cold start, ss at -40 °C | at most 3 µs | – | 1.666 µs | – | `model`, model |
-| Relock, ss at -40 °C | at most 500 ns | – | 467 ns | – | `model`, model |
+| Relock, ss at -40 °C | at most 500 ns | – | 466.6 ns | – | `model`, model |
 | Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 6.71 MHz | – | `model`, model |
 | Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 10.22 MHz | – | `model`, model |
-| Phase margin, smallest, ss at -40 °C | at least 50° | – | 59.28° | – | `model`, model |
-| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 4.56 ps | – | `noise`, schematic, estimate |
-| Same (stretch) | at most 4 ps | – | 4.56 ps | – | `noise`, schematic, estimate |
-| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.22 ps | – | `noise`, schematic, estimate |
-| Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 1.80 ps | 1.66 ps | 2.11 ps | `phases`, schematic, 40 seeds |
-| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.213 % | 2.29 % | 0.29 % | `pump`, schematic |
+| Phase margin, smallest, ss at -40 °C | at least 50° | – | 59.29° | – | `model`, model |
+| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 3.39 ps | – | `noise`, schematic, estimate |
+| Same (stretch) | at most 4 ps | – | 3.39 ps | – | `noise`, schematic, estimate |
+| Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.14 ps | – | `noise`, schematic, estimate |
+| Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 1.86 ps | 1.76 ps | 2.21 ps | `phases`, schematic, 40 seeds |
+| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.213 % | 2.29 % | 0.286 % | `pump`, schematic |
 | Pump up and down apart, worst over codes (project row) | at most 5 % | 0.148 % | 0.437 % | 0.209 % | `pump`, schematic |
 | Pump leakage onto VCTRL, EN low (project row) | at most 1 nA | 0.0301 nA | 0.0353 nA | 0.0466 nA | `pump`, schematic |
+| Pump current's three-sigma spread from mismatch, 60 seeds (project row) | at most 10 % | 123.50 %, missed | – | – | `pump`, schematic |
 | PFD pulses while RST is high (project row) | 0 | 0 | 0 | 0 | `pfd`, schematic |
 | PFD reset pulse (project row) | at most 50 ps | 36.71 ps | 49.16 ps | 29.32 ps | `pfd`, schematic |
 | LATE wrong at ±100 and ±400 ps (project row) | 0 | 0 | 0 | 0 | `pfd`, schematic |
@@ -83,10 +84,10 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 | Controller setup slack, slow and fast, 5 % derate | at least 0 ns | 0.0377 ns | – | – | `flow`, routed layout |
 | Controller hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0252 ns | – | – | `flow`, routed layout |
 | Routing DRC markers, antenna nets, unrouted and open nets | 0 | 0 | – | – | `flow`, routed layout |
-| Bias, VMID and starving current ready after a supply ramp (project row) | at most 256 ns | 40.4 ns | 59.5 ns | 24.9 ns | `bias_startup`, schematic |
-| Band search count after a restart from a rail, first window, N = 12 (project row) | at most 1 count | – | 0.163 counts | – | `hold_restart`, schematic |
-| Temperature span that a calibrated band holds (project row) | at least 165 °C | 98.58 °C, missed | 122.4 °C, missed | 115.0 °C, missed | `drift`, schematic |
-| Supply pushing at 4.0 GHz, VTUNE - VMID held (project row) | at most 1.0 MHz/mV | +1.31 MHz/mV, missed | +1.36 MHz/mV, missed | +1.70 MHz/mV, missed | `oscillator`, schematic |
+| Bias, VMID and starving current ready after a supply ramp (project row) | at most 256 ns | 43.0 ns | 67.6 ns | 25.6 ns | `bias_startup`, schematic |
+| Band search count after a restart from a rail, first window, N = 12 (project row) | at most 1 count | – | 0.193 counts | – | `hold_restart`, schematic |
+| Temperature span that a calibrated band holds (project row) | at least 165 °C | 98.55 °C, missed | 122.37 °C, missed | 114.98 °C, missed | `drift`, schematic |
+| Supply pushing at 4.0 GHz, VTUNE - VMID held (project row) | at most 1.0 MHz/mV | +1.31 MHz/mV, missed | +1.36 MHz/mV, missed | +1.70 MHz/mV, missed | `characterise`, schematic |
 
 The ring, bias, V-to-I and every other analog block run as transistors in the loop bench. It measures the
 band and VTUNE for 4.0 GHz at the corner, ramps the supply from 0 V, times the first FB period after the
@@ -94,7 +95,7 @@ divider's release and starts the reference ahead of the third FB edge by 36.5 ps
 delay of REF's path that it measures at the corner first, so the loop starts about 40 ps off in phase,
 and at least 30 ps off or the bench fails. It settles for 230 ns and judges the last 16 reference cycles by
 their largest absolute phase error, the static offset included, and each of them must hold exactly 16
-PH0 edges (`doc/bringup.md`). The cycles bench settles the model at every corner from a 150 ps step for
+PH0 edges (`doc/bringup.md`). The characterise bench settles the model at every corner from a 150 ps step for
 800 ns and judges it the same way, then runs the transistors from the model's settled state with a 30 ps
 reference step (`doc/cycles.md`). Both read the phase error where REF and FB enter the PFD. The model runs
 `durix_ctrl` itself through d_cosim and Icarus for the cold start and the wakes, and times relock to the
@@ -136,20 +137,16 @@ The margins with doubled wire loads are in `doc/margins.md` and the crossings of
 `doc/crossings.md`. Their misses stand in `signoff/pending` as open cases, with the findings of the
 design review that are not mended yet.
 
-`.ci/run` was run whole on a clean clone of commit e090169, with an empty HOME, on a machine of 8 cores
-from 20:41 on 2026-12-23, alone. It took 47 minutes 20 s and 313 CPU-minutes of benches with the faults.
-The spec phase passed 49 of its 52 items in 2386 s, and the three that failed (band_overlap_rc_low,
-temperature_span and supply_pushing) are in `signoff/pending`. The fault phase caught all four planted
-faults in 414 s, and the run ended in `SIGNOFF OPEN` with exit 0. The longest bench was the loop with
-doubled wire load, 2381 s of CPU. This machine gives the same decks about 1.38 times the CPU of the
-machine of the run before (commit 5309d0f, 244 CPU-minutes). `doc/failures/ci_time.md` gives every
-bench's CPU time. On two cores (`taskset -c 0,1`) `.ci/run` of commit f6a6006 (the same tree, with text
-changes) took 114 minutes 57 s and 225 CPU-minutes of benches with the faults on a machine that gives these
-decks about 0.7 times the CPU of the one above, longest the loop with doubled wire load (1583 s). It was red
-only because the bias_startup bench at ss waited past its 30-minute time-out for a core slot; it now has
-CI's 120 minutes, as the other benches have. With that, commit 4548e5e ran green on two cores of the same
-machine in 121 minutes 23 s and 237 CPU-minutes, over CI's 120 minutes. `case.bench_time` stays open,
-since the sign-off needs about 10 % less CPU to finish inside the 110 minutes aimed at on two cores.
+`.ci/run` was run whole on a clean clone of commit 5b286f5, with an empty HOME, on a machine of 8 cores
+from 19:21 on 2026-12-24, alone. It took 45 minutes 22 s and 273 CPU-minutes of benches with the faults.
+Its 747 tests passed. The spec phase passed 49 of its 53 items in 2294 s, and the four that failed
+(band_overlap_rc_low, temperature_span, supply_pushing and pump_icp_spread) are in `signoff/pending`. The
+fault phase caught all four planted faults in 400 s, and the run ended in `SIGNOFF OPEN` with exit 0. The
+longest bench was the loop with doubled wire load, 2023 s of CPU. No bench reads another's runs. The same
+tree under `taskset -c 0,1` (commit fc9d735) ran 131 minutes and ended in `SIGNOFF FAIL`, because the
+characterise, phases, noise, flow and logic benches and the pump at tt reached their 120-minute time-outs
+while they waited for core slots, so the sign-off does not fit two cores, and `case.bench_time` stays
+open. `doc/failures/ci_time.md` gives every bench's CPU time in both runs.
 
 ## Running it
 

@@ -139,75 +139,76 @@ cold-start path instead.
 
 ## Performance
 
-The table below is the spec table that `signoff run` wrote in the run of `.ci/run` on a clean clone of
-commit e090169 (2026-12-23, on a machine of 8 cores), with each row's worst figure, the corner where it
+The table below gives the figures of the run of `.ci/run` on a clean clone of commit 5b286f5 (2026-12-24,
+on a machine of 8 cores), with each row's worst figure, the corner where it
 fell, and the least and greatest figure over the corners that the row holds. The README's results table
 gives the same run's figures at each corner. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C,
 passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), with some rows at ss with the chip at -40 °C or
 with R and C against the process. The analog blocks are schematics with the kit's wire load on every local
-net, since nothing analog is drawn. Rows of the model bench and the settling row of the cycles bench come
-from the behavioural model fitted at the same corner, and jitter figures are estimates from device noise
+net, since nothing analog is drawn. Rows of the model bench, the model's rows of the characterise bench and
+its settling row come from the behavioural model fitted at the same corner, and jitter figures are estimates from device noise
 and simulated sensitivities, with BSIM-CMG's default flicker coefficients because the kit's model cards
 carry none. The rows marked missed that are not stretch rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency of the slowest band over the control window | at most 3 | 2.1438 | GHz | ff | 0.96597 | 2.1438 | met on the schematic |
-| Highest frequency of the fastest band over the control window | at least 4.5 | 5.2429 | GHz | ss | 5.2429 | 7.6574 | met on the schematic |
-| Smallest overlap of adjacent bands, as a share of the narrower band | at least 30 | 38.267 | % | ss | 38.267 | 57.527 | met on the schematic |
+| Lowest frequency of the slowest band over the control window | at most 3 | 2.1438 | GHz | ff | 0.96598 | 2.1438 | met on the schematic |
+| Highest frequency of the fastest band over the control window | at least 4.5 | 5.2428 | GHz | ss | 5.2428 | 7.6573 | met on the schematic |
+| Smallest overlap of adjacent bands, as a share of the narrower band | at least 30 | 38.261 | % | ss | 38.261 | 57.521 | met on the schematic |
 | Prescaler ratio in /3 at 4.5 GHz input | at least 2.99, at most 3.01 | 3 |  | tt | 3 | 3 | met on the schematic |
 | Prescaler ratio in /4 at 4.5 GHz input | at least 3.99, at most 4.01 | 4 |  | tt | 4 | 4 | met on the schematic |
 | Highest input frequency at which /3 and /4 both hold | at least 5.4 | 20 | GHz | tt | 20 | 20 | met on the schematic (stretch) |
 | Values of N from 12 to 18 that the divider misses, fed by the ring at 4.5 GHz and at its fastest band and control voltage | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Largest absolute phase error, static offset included, over the last 16 reference cycles of the transistor loop | at most 5 | 3.32 | ps | tt | 3.32 | 3.32 | met on the schematic |
-| Largest absolute phase error, static offset included, over the last 16 cycles of the behavioural settling run (model) | at most 5 | 2.125 | ps | ss | 0.471 | 2.125 | met on the schematic |
+| Largest absolute phase error, static offset included, over the last 16 reference cycles of the transistor loop | at most 5 | 4.0556 | ps | tt | 4.0556 | 4.0556 | met on the schematic |
+| Largest absolute phase error, static offset included, over the last 16 cycles of the behavioural settling run (model) | at most 5 | 2.125 | ps | ss | 0.47 | 2.125 | met on the schematic |
 | Transistor reference cycles with a wrong divider count or a correction of the wrong sign | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Reference spur at 4.0 GHz from the transistor cycles started in lock | at most -35 | -61.388 | dBc | ss | -71.295 | -61.388 | met on the schematic |
-| Supply power at 4.0 GHz with all eight phases loaded | at most 13 | 7.4279 | mW | tt | 7.4279 | 7.4279 | met on the schematic |
-| Model against transistors on the time to halve a phase step, interpolated between reference edges | at most 20 | 7.6895 | % | ss | 0.60706 | 7.6895 | met on the schematic |
+| Reference spur at 4.0 GHz from the transistor cycles started in lock | at most -35 | -61.569 | dBc | ss | -77.112 | -61.569 | met on the schematic |
+| Supply power at 4.0 GHz with all eight phases loaded | at most 13 | 7.4277 | mW | tt | 7.4277 | 7.4277 | met on the schematic |
+| Model against transistors on the time to halve a phase step, interpolated between reference edges | at most 20 | 9.2609 | % | ss | 0.009955 | 9.2609 | met on the schematic |
 | Cold start with band search to the lock flag, worst of N = 12, 16, 18 | at most 3 | 1.666 | us | tt | 1.538 | 1.666 | met on the schematic |
-| Relock from standby until the absolute phase error stays within 5 ps, worst of N = 12, 16, 18 | at most 500 | 426.46 | ns | ss | 193.3 | 426.46 | met on the schematic |
-| relock_stretch | at most 250 | 426.46 | ns | ss | 193.3 | 426.46 | missed on the schematic (stretch) |
-| Smallest closed-loop bandwidth over N = 12 to 18 | at least 6 | 8.4294 | MHz | ss | 8.4294 | 11.648 | met on the schematic |
-| Largest closed-loop bandwidth over N = 12 to 18 | at most 15 | 13.319 | MHz | ff | 12.024 | 13.319 | met on the schematic |
-| Smallest phase margin over N = 12 to 18 | at least 50 | 56.616 | deg | ff | 56.616 | 58.904 | met on the schematic |
+| Relock from standby until the absolute phase error stays within 5 ps, worst of N = 12, 16, 18 | at most 500 | 426.46 | ns | ss | 193.55 | 426.46 | met on the schematic |
+| relock_stretch | at most 250 | 426.46 | ns | ss | 193.55 | 426.46 | missed on the schematic (stretch) |
+| Smallest closed-loop bandwidth over N = 12 to 18 | at least 6 | 8.429 | MHz | ss | 8.429 | 11.647 | met on the schematic |
+| Largest closed-loop bandwidth over N = 12 to 18 | at most 15 | 13.318 | MHz | ff | 12.024 | 13.318 | met on the schematic |
+| Smallest phase margin over N = 12 to 18 | at least 50 | 56.615 | deg | ff | 56.615 | 58.904 | met on the schematic |
 | Highest frequency of the fastest band over the control window, ss at -40 C | at least 4.5 | 5.8568 | GHz | ss temp=-40 | 5.8568 | 5.8568 | met on the schematic |
-| Smallest overlap of adjacent bands, ss at -40 C | at least 30 | 45.946 | % | ss temp=-40 | 45.946 | 45.946 | met on the schematic |
-| Highest frequency of the fastest band over the control window, ss with R and C at -20 % | at least 4.5 | 6.2568 | GHz | ss cscale=0.8 rscale=0.8 | 6.2568 | 6.2568 | met on the schematic |
-| Smallest overlap of adjacent bands, ss with R and C at -20 % | at least 30 | 14.136 | % | ss cscale=0.8 rscale=0.8 | 14.136 | 14.136 | missed on the schematic |
-| Smallest overlap of adjacent bands, ff with R and C at +20 % | at least 30 | 60.2 | % | ff cscale=1.2 rscale=1.2 | 60.2 | 60.2 | met on the schematic |
+| Smallest overlap of adjacent bands, ss at -40 C | at least 30 | 45.943 | % | ss temp=-40 | 45.943 | 45.943 | met on the schematic |
+| Highest frequency of the fastest band over the control window, ss with R and C at -20 % | at least 4.5 | 6.2567 | GHz | ss cscale=0.8 rscale=0.8 | 6.2567 | 6.2567 | met on the schematic |
+| Smallest overlap of adjacent bands, ss with R and C at -20 % | at least 30 | 14.127 | % | ss cscale=0.8 rscale=0.8 | 14.127 | 14.127 | missed on the schematic |
+| Smallest overlap of adjacent bands, ff with R and C at +20 % | at least 30 | 60.196 | % | ff cscale=1.2 rscale=1.2 | 60.196 | 60.196 | met on the schematic |
 | Cold start with band search to the lock flag, worst of N = 12, 16, 18, ss at -40 C | at most 3 | 1.666 | us | ss temp=-40 | 1.666 | 1.666 | met on the schematic |
-| Relock from standby until the absolute phase error stays within 5 ps, ss at -40 C | at most 500 | 467.2 | ns | ss temp=-40 | 467.2 | 467.2 | met on the schematic |
-| Smallest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at least 6 | 6.7137 | MHz | ss temp=-40 | 6.7137 | 6.7137 | met on the schematic |
-| Largest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at most 15 | 10.222 | MHz | ss temp=-40 | 10.222 | 10.222 | met on the schematic |
+| Relock from standby until the absolute phase error stays within 5 ps, ss at -40 C | at most 500 | 466.62 | ns | ss temp=-40 | 466.62 | 466.62 | met on the schematic |
+| Smallest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at least 6 | 6.7133 | MHz | ss temp=-40 | 6.7133 | 6.7133 | met on the schematic |
+| Largest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at most 15 | 10.221 | MHz | ss temp=-40 | 10.221 | 10.221 | met on the schematic |
 | Smallest phase margin over N = 12 to 18, ss at -40 C | at least 50 | 59.285 | deg | ss temp=-40 | 59.285 | 59.285 | met on the schematic |
-| Integrated jitter, 10 kHz to 125 MHz, at 4.0 GHz (estimate) | at most 5 | 4.562 | ps | ss | 4.562 | 4.562 | met on the schematic |
-| jitter_stretch | at most 4 | 4.562 | ps | ss | 4.562 | 4.562 | missed on the schematic (stretch) |
-| Worst adjacent phase-spacing error at 3 sigma, 4.0 GHz | at most 3 | 2.1109 | ps | ff | 1.6621 | 2.1109 | met on the schematic |
+| Integrated jitter, 10 kHz to 125 MHz, at 4.0 GHz (estimate) | at most 5 | 3.3935 | ps | ss | 3.3935 | 3.3935 | met on the schematic |
+| jitter_stretch | at most 4 | 3.3935 | ps | ss | 3.3935 | 3.3935 | met on the schematic (stretch) |
+| Worst adjacent phase-spacing error at 3 sigma, 4.0 GHz | at most 3 | 2.2057 | ps | ff | 1.7628 | 2.2057 | met on the schematic |
 | prescaler_div3_wire2x | at least 2.99, at most 3.01 | 3 |  | tt wire=3e-16 | 3 | 3 | met on the schematic |
 | prescaler_div4_wire2x | at least 3.99, at most 4.01 | 4 |  | tt wire=3e-16 | 4 | 4 | met on the schematic |
 | prescaler_margin_wire2x | at least 5.4 | 15.883 | GHz | ss wire=3e-16 | 15.883 | 20 | met on the schematic (stretch) |
-| lock_wire2x | at most 5 | 4.5661 | ps | tt wire=3e-16 | 4.5661 | 4.5661 | met on the schematic |
+| lock_wire2x | at most 5 | 4.8019 | ps | tt wire=3e-16 | 4.8019 | 4.8019 | met on the schematic |
 | Failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Bench scenarios that ran to their end and passed | at least 6 | 14 |  | tt | 14 | 14 | met |
 | Outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast libraries, 5 % derate | at least 0 | 0.0377 | ns | tt | 0.0377 | 0.0377 | met |
 | Worst hold slack, slow and fast libraries, 5 % derate | at least 0 | 0.0252 | ns | tt | 0.0252 | 0.0252 | met |
 | Routing DRC markers and unrouted nets after the flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Smallest span of temperature within -40 to 125 C, containing the calibration temperature (-40 or 125 C), over which the band whose VMID frequency is nearest the target at calibration still reaches the target within VMID +-0.13 V, over targets 3.0, 4.0 and 4.5 GHz (window ends quadratic in temperature through -40, 42.5 and 125 C, schematic) | at least 165 | 98.578 | C | tt | 98.578 | 122.39 | missed on the schematic |
-| Ring frequency change per mV of VDD at VDD -10 mV and +10 mV of the corner, in the band centred nearest 4.0 GHz at VMID, at the VTUNE - VMID that gives 4.0 GHz at the corner's VDD, held as VTUNE follows VDD/2 | at least -1, at most 1 | 1.6996 | MHz/mV | ff | 1.3057 | 1.6996 | missed on the schematic |
-| Ring's share of integrated jitter, 10 kHz to 125 MHz, at 4.0 GHz after the plan's loop (estimate) | at most 3.5 | 3.2183 | ps | ss | 3.2183 | 3.2183 | met on the schematic |
+| Smallest span of temperature within -40 to 125 C, containing the calibration temperature (-40 or 125 C), over which the band whose VMID frequency is nearest the target at calibration still reaches the target within VMID +-0.13 V, over targets 3.0, 4.0 and 4.5 GHz (window ends quadratic in temperature through -40, 42.5 and 125 C, schematic) | at least 165 | 98.55 | C | tt | 98.55 | 122.37 | missed on the schematic |
+| Ring frequency change per mV of VDD at VDD -10 mV and +10 mV of the corner, in the band centred nearest 4.0 GHz at VMID, at the VTUNE - VMID that gives 4.0 GHz at the corner's VDD, held as VTUNE follows VDD/2 | at least -1, at most 1 | 1.6997 | MHz/mV | ff | 1.3057 | 1.6997 | missed on the schematic |
+| Ring's share of integrated jitter, 10 kHz to 125 MHz, at 4.0 GHz after the plan's loop (estimate) | at most 3.5 | 3.1431 | ps | ss | 3.1431 | 3.1431 | met on the schematic |
 | Values of N from 12 to 18 whose first FB edge after DIV_RST is not on the first prescaler edge, or whose second is not N input edges later | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Up and down pump currents apart, worst over the control window and codes 12, 15, 16 and 18 | at most 5 | 0.43718 | % | ss | 0.14814 | 0.43718 | met on the schematic |
 | Up or down pump current against code x unit at VMID, worst over codes 12, 15, 16 and 18 | at most 5 | 2.2856 | % | ss | 0.21309 | 2.2856 | met on the schematic |
 | Pump leakage onto VCTRL with EN low, worst over the control window | at most 1 | 0.046555 | nA | ff | 0.03007 | 0.046555 | met on the schematic |
-| Largest miss of the band search's count (PH0 rising edges over N = 12) in the first search window after HOLD rises, band 8, filter started at 0 V and at VDD, against the ring with VTUNE at an ideal VDD/2 (3 ps maximum step) | at most 1 | 0.16268 | counts | ss | 0.16268 | 0.16268 | met on the schematic |
+| Three sigma of the up or down pump current's spread from threshold mismatch (15 mV on one fin over the root of the fin count, every device of the bias and pump), over its value with no shift, worst of up and down at codes 12 and 18 with VCTRL at VMID, at DC over 60 fixed seeds | at most 10 | 123.5 | % | tt | 123.5 | 123.5 | missed on the schematic |
+| Largest miss of the band search's count (PH0 rising edges over N = 12) in the first search window after HOLD rises, band 8, filter started at 0 V and at VDD, against the ring with VTUNE at an ideal VDD/2 (3 ps maximum step) | at most 1 | 0.19255 | counts | ss | 0.19255 | 0.19255 | met on the schematic |
 | UP or DN pulses while RST is held high with FB stopped | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Common minimum width of UP and DN in phase | at most 50 | 49.16 | ps | ss | 29.317 | 49.16 | met on the schematic |
 | Cycles in which LATE is set by a phase error of 100 ps or less, or clear at 400 ps, either sign | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Icp x R1 x Kvco at N = 16 apart from the typical value that the model bench divides by, at tt | at most 1 | 4.0802e-05 | % | tt | 4.0802e-05 | 4.0802e-05 | met on the schematic |
-| Icp x R1 x Kvco at N = 16 apart from its typical value (model fitted at the corner) | at most 15 | 7.5007 | % | ff | 4.0802e-05 | 7.5007 | met on the schematic |
-| Latest time after a 2 ns supply ramp at which VMID, IPUMP, IOTA, IVTOI or a ring stage's starving current last leaves 1 % of its final value, against the controller's 64-cycle bias wait | at most 256 | 59.504 | ns | ss | 24.933 | 59.504 | met on the schematic |
+| Icp x R1 x Kvco at N = 16 apart from the typical value that the model bench divides by, at tt | at most 1 | 1.1268e-05 | % | tt | 1.1268e-05 | 1.1268e-05 | met on the schematic |
+| Icp x R1 x Kvco at N = 16 apart from its typical value (model fitted at the corner) | at most 15 | 7.5029 | % | ff | 1.1268e-05 | 7.5029 | met on the schematic |
+| Latest time after a 2 ns supply ramp at which VMID, IPUMP, IOTA, IVTOI or a ring stage's starving current last leaves 1 % of its final value, against the controller's 64-cycle bias wait | at most 256 | 67.603 | ns | ss | 25.625 | 67.603 | met on the schematic |
 
 ## Jitter by source
 

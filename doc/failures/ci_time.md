@@ -604,3 +604,103 @@ read, where in the run before the oscillator ran them). The longest bench was th
 load, 1762 s (29 CPU-minutes). The two runs of the same decks on one machine, 225 and 237 CPU-minutes and
 115 and 121 minutes on two cores, show that the sign-off sits at CI's limit on two cores: it needs about
 10 % less CPU to finish inside 110 minutes on a machine like this one. `case.bench_time` stays open.
+
+## Attempt 7: no shared runs, one characterisation a corner
+
+The run store of attempt 6 broke the sign-off's rule that benches share no results, so it was taken out of
+`durix/sim.py`, and every bench now runs every deck that its figures come from. To keep the CPU that the
+store saved, the oscillator, model and cycles benches at tt, ss and ff became one bench, `characterise`
+(`benches/characterise.py`). It measures the bands (one 48-point run), the pump, the PFD, the divider and
+its fmax once, reports the ring's range, overlap and supply pushing from that band run, fits the model,
+starts the three closed-loop model runs and, beside them, runs the model's settling run and the transistor
+cycles. The oscillator bench (bands, range and the ring's start from a supply ramp) and the model bench
+(blocks and model) are the same script without the cycles, and run only at the points of their rows: ss at
+-40 °C, ss with R and C at -20 % and ff with R and C at +20 % for the oscillator, ss at -40 °C for the model.
+At ss and -40 °C both run the 48-point band run, since each needs it and they share nothing. The faults are
+unchanged but for the V-to-I legs fault, which is aimed at the model bench's row at ss and -40 °C.
+
+| Bench at one corner | CPU time (s), signoff sim beside other runs on 8 cores |
+|---|---|
+| characterise tt, ss, ff | 1436, 1399, 1446 |
+| oscillator ss at -40 °C, with pushing and start-up | 439 to 453 |
+| model ss at -40 °C | 639 |
+| loop tt | 1913 |
+
+These were signoff sim runs on the trees of commits 47856cc and e8e077f. The characterise bench costs about
+1450 s a corner against 1058 to 1113 s for the cycles bench alone in the CI run of commit 667d6bc, where the
+model and oscillator benches at the same corners read the cycles bench's runs. Every figure that it gives
+is the same as the separate benches gave within a tenth of its margin (loop gain at tt 665.735 MHz, relock
+302.53, 426.46 and 193.55 ns, agreement 0.80, 9.26 and 1.18 %).
+
+### The run of commit fc9d735 on two cores: stopped by the benches' time-outs
+
+`.ci/run` of commit fc9d735 ran on a clean clone with an empty HOME under `taskset -c 0,1`, alone, from
+17:02 to 19:13 on 2026-12-24 (131 minutes, more than CI's 120). Its pytest suite passed (747 tests). The
+spec phase ended at its benches' 120-minute time-outs with characterise at tt, ss and ff, phases at tt, ss
+and ff, noise at ss, pump at tt, flow and logic unfinished: every bench starts at once, so a bench's
+time-out runs while it waits for a core slot behind the two loops and the other benches. The fault phase
+caught three of its four faults; the fourth, the pump fault, counted as not caught because pump_current had
+no figure at tt. The run printed `SIGNOFF FAIL` and exited 2.
+
+| Bench, corner (finished runs only) | CPU time (s) |
+|---|---|
+| loop tt, kit and doubled wire load | 2269, 2394 |
+| hold_restart ss | 985 |
+| divider tt, ss, ff | 425, 404, 474 |
+| model ss at -40 °C | 674 |
+| oscillator ss at -40 °C, ss with R and C at -20 %, ff with R and C at +20 % | 423, 210, 408 |
+| drift tt, ss, ff | 265, 342, 325 |
+| pfd tt, ss, ff | 100, 88, 91 |
+| pump ss, ff | 35, 44 |
+| prescaler tt, ss, ff, then each with doubled wire load | 33, 48, 46, 44, 97, 42 |
+| bias_startup tt, ss, ff | 10, 8, 12 |
+| faults: prescaler tt, ss, ff; pump tt, ss, ff | 64, 61, 58; 91, 35, 42 |
+| finished runs | 10 647 s = 177 CPU-minutes |
+
+The machine gave the loop deck 2269 s where the two-core run of commit 4548e5e took 1732 s of the same
+deck, 1.31 times as much, and the whole run of 237 CPU-minutes there would take about 310 here, 155 minutes
+on two cores. With the unfinished benches at about their eight-core CPU (below), this run would have
+needed about 270 CPU-minutes. The sign-off does not fit two cores of this machine, and `case.bench_time`
+stays open with this run and its table. What is left to cut is the transistor runs (the two loops and the
+three corners' cycles take about 45 % of the CPU): a cycles run shorter than eight locked cycles plus ten
+after the step, or a loop run that starts nearer lock, would change rows' figures and were not tried here.
+
+### The run of commit 5b286f5 on eight cores
+
+`.ci/run` of commit 5b286f5 (the tree above with comment and README changes) ran on a clean clone with an
+empty HOME on all 8 cores of the same machine, alone, from 19:21 to 20:06 on 2026-12-24: **45 minutes
+22 s**. Its pytest suite passed (747 tests). The spec phase passed 49 of its 53 items in 2294 s, the four
+failed items being rows in `signoff/pending` (band_overlap_rc_low, temperature_span, supply_pushing and
+pump_icp_spread), and the fault phase caught all four faults in 400 s. The run printed `SIGNOFF OPEN durix
+(not signed off)` and exited 0, and it left no `build/shared_runs`.
+
+| Bench, corner | CPU time (s) |
+|---|---|
+| loop tt, kit and doubled wire load | 2011, 2023 |
+| characterise tt, ss, ff | 1253, 1245, 1266 |
+| hold_restart ss | 1033 |
+| divider tt, ss, ff | 363, 390, 454 |
+| model ss at -40 °C | 561 |
+| oscillator ss at -40 °C, ss with R and C at -20 %, ff with R and C at +20 % | 371, 238, 417 |
+| phases tt, ss, ff | 341, 332, 360 |
+| drift tt, ss, ff | 310, 319, 334 |
+| noise ss | 315 |
+| pfd tt, ss, ff | 85, 78, 81 |
+| pump tt, ss, ff | 78, 40, 43 |
+| prescaler tt, ss, ff, then each with doubled wire load | 35, 37, 35, 34, 90, 33 |
+| bias_startup tt, ss, ff | 6, 11, 8 |
+| flow | 653 |
+| logic | 7 |
+| spec phase | 15 286 |
+| fault phase (flow 796, prescaler 163, pump 147, logic about 6) | 1 112 |
+| whole run, benches | 16 398 s = 273 CPU-minutes |
+
+The longest bench was the loop with doubled wire load, 2023 s (34 CPU-minutes). The sum is 273 CPU-minutes
+against the 220 that two cores allow, where the CI run of commit 667d6bc with shared runs took 253 on a
+machine of the same kind. The characterise benches take 3764 s where the cycles, model and oscillator
+benches at tt, ss and ff took 3984 s there (cycles 1113, 1058 and 1104 s, model 216, 228 and 97 s,
+oscillator 50, 57 and 61 s), so the merge saves CPU on its own. The rest of the rise comes from the decks
+that benches no longer read from the store, since the oscillator and model benches at ss and -40 °C each
+run the band run and the phases, noise and loop benches each run their own preset, and from the machine,
+which varied through the day (the loop deck took 1913 s in a signoff sim beside a few other runs, 2011 s
+here and 2269 s on two cores).
