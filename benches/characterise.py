@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from benches import cycles, loop, oscillator
 from benches import model as loop_model
-from durix import model, sim, tuning
+from durix import model, sim
 
 # Parts of each bench. The oscillator and model benches hold the rows at the points where characterise does
 # not run (ss at -40 C, R and C against the process). The ring's start from a supply ramp is checked with the
@@ -33,9 +33,8 @@ def main(bench):
     if "blocks" in parts:
         table, pump, pfd, timing = model.measure_blocks(loop_model.LOOP_GAIN_RATIO, band_step)
     else:
-        points = [(band, offset) for band in range(tuning.BITS, -1, -1) for offset in oscillator.OFFSETS]
-        print(f"simulating {len(points)} band and VTUNE points in one transient", flush=True)
-        table = tuning.curves(points, step=band_step, stem="bands")
+        print(f"measuring {model.BANDS} bands at both window ends and VMID in one transient", flush=True)
+        table = model.measure_bands("bands", band_step)
 
     # Report the ring's figures from that band run
     oscillator.range_figures(table)
