@@ -40,10 +40,10 @@ build/model/durix_model.vvp: $(MODEL_LOGIC)
 test: netlists model
 	$(PYTHON) -m pytest -q tests
 
-# One worker for every run of the spec phase (37 of them), so that every bench starts at once, the loop with
+# One worker for every run of the spec phase (38 of them), so that every bench starts at once, the loop with
 # doubled wire load among them, although it comes last in row order. The benches other than the transistor
 # loops run at low priority (signoff/durix.toml) and fill the cores that the loops leave.
-SIGNOFF_JOBS ?= 37
+SIGNOFF_JOBS ?= 38
 
 signoff: netlists model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -15,8 +15,10 @@ PARTS = {
     "characterise": ("blocks", "range", "pushing", "model", "cycles"),
     "model": ("blocks", "range", "model"),
     "oscillator": ("bands", "range", "startup"),
+    "bandwidth": ("bands", "pump", "loop_gain"),
 }
-LEVELS_OF = {"characterise": cycles.LEVELS, "model": loop_model.LEVELS, "oscillator": oscillator.LEVELS}
+LEVELS_OF = {"characterise": cycles.LEVELS, "model": loop_model.LEVELS, "oscillator": oscillator.LEVELS,
+             "bandwidth": oscillator.LEVELS}
 
 
 def main(bench):
@@ -42,13 +44,20 @@ def main(bench):
         oscillator.supply_pushing(table, vdd, band_step)
     if "startup" in parts:
         oscillator.ring_startup(table, vdd, band_step)
+
+    # Report the linear loop alone where the closed loop does not run
+    if "loop_gain" in parts:
+        print(f"measuring the pump at codes {model.PUMP_CODES}, leakage and the clamp", flush=True)
+        pump = model.measure_pump(model.PUMP_CODES)
+        bands, borrowed = loop_model.band_fits(table)
+        loop_model.loop_gain(bands, borrowed, pump, rscale, cscale, band_step)
     if "model" not in parts:
         return
 
     # Fit the model and report the linear loop
     bands, borrowed = loop_model.band_fits(table)
     fmax = loop_model.divider_fmax(bands)
-    fit = loop_model.linear_loop(bands, borrowed, pump, pfd, timing, fmax, vdd, rscale, cscale)
+    fit = loop_model.linear_loop(bands, borrowed, pump, pfd, timing, fmax, vdd, rscale, cscale, band_step)
 
     # Run the closed loop beside the cycles, which need only the fit
     with ThreadPoolExecutor(len(model.MODEL_RATIOS)) as pool:

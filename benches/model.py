@@ -4,11 +4,11 @@ from durix import model, sim
 
 LEVELS = ["ring.sp", "divider.sp"]
 
-# Icp x R1 x Kvco at N = 16 and typical (signoff sim of the model bench at tt on the tree of commit 11307dc,
-# with the V-to-I's reference filter; the characterise bench at tt read 665.735 MHz again on the changes of
-# commit 47856cc). Retake it whenever the pump, the bias, the V-to-I, the ring, R1 or the band measurement
-# changes: the loop_gain_typical row fails a stale value.
-TYPICAL_LOOP_GAIN_HZ = 665.735e6
+# Icp x R1 x Kvco at N = 16 and typical, with Kvco the ring's slope at the lock point (signoff sim at tt of
+# the bandwidth bench, which runs the characterise bench's band, pump and lock-point decks, on the tree of
+# commit 808f9ab with the lock-point runs, 2026-12-25). Retake it whenever the pump, the bias, the V-to-I,
+# the ring, R1 or the band measurement changes: the loop_gain_typical row fails a stale value.
+TYPICAL_LOOP_GAIN_HZ = 690.464e6
 LOOP_GAIN_RATIO = 16
 
 # Closed-loop step, under the logic's 5 ps output delay, with the comb's points an eighth of it apart.
@@ -39,26 +39,29 @@ def divider_fmax(bands):
     return fmax
 
 
-def linear_loop(bands, borrowed, pump, pfd, timing, fmax, vdd, rscale, cscale):
-    """Fit the pump, report the linear loop's figures over N and return the model's fit at the corner."""
+def loop_gain(bands, borrowed, pump, rscale, cscale, step):
+    """Measure the ring at each N's lock point and report the linear loop's bandwidth, margin and loop gain."""
     unit_up, unit_down, mismatch = model.fit_pump(pump["up"], pump["down"])
     print(f"  unit current up {unit_up * 1e6:.4f} uA, down {unit_down * 1e6:.4f} uA, apart {mismatch:+.3f} %", flush=True)
-    print(f"  leakage into the filter: pump {pump['pump_leak'] * 1e9:+.4f} nA, HOLD gate {pump['hold_leak'] * 1e9:+.4f} nA",
-          flush=True)
+    print(f"measuring the ring at each N's lock point and {model.LOCK_SPAN * 1e3:.0f} mV either side", flush=True)
+    locks = model.measure_lock_points(bands, step=step)
+    print(f"  CPU so far {model.cpu_seconds():.0f} s", flush=True)
 
-    # Fit the linear loop at every N
+    # Fit the linear loop at every N on the ring's own slope at its lock point
     filter_values = model.filter_values(rscale, cscale)
     bandwidth, margin, gains = {}, {}, {}
-    print("N   band  VTUNE-VMID V  Kvco GHz/V  Icp uA  bandwidth MHz  margin deg  (fitted linear loop)", flush=True)
+    print("N   band  VTUNE-VMID V  Kvco GHz/V  band fit's  Icp uA  bandwidth MHz  margin deg  (linear loop, Kvco "
+          "of the schematic at the lock point)", flush=True)
     for n in model.RATIOS:
-        band, tune, kvco = model.lock_point(bands, n * model.REF_HZ)
+        band, tune, kvco = locks[n]
         if band in borrowed:
             raise model.FitError(f"N = {n} locks in band {band}, whose slope was not measured")
+        fitted = model.lock_point(bands, n * model.REF_HZ)[2]
         icp = n * (unit_up + unit_down) / 2
         bandwidth[n], margin[n] = model.loop_figures(icp, kvco, n, *filter_values)
         gains[n] = icp * filter_values[0] * kvco
-        print(f"{n:2d}  {band:4d}  {tune:+12.4f}  {kvco * 1e-9:10.3f}  {icp * 1e6:6.2f}  {bandwidth[n] * 1e-6:13.3f}  "
-              f"{margin[n]:10.2f}", flush=True)
+        print(f"{n:2d}  {band:4d}  {tune:+12.4f}  {kvco * 1e-9:10.3f}  {fitted * 1e-9:10.3f}  {icp * 1e6:6.2f}  "
+              f"{bandwidth[n] * 1e-6:13.3f}  {margin[n]:10.2f}", flush=True)
 
     # Report the linear loop's figures
     print("figures below come from the model fitted to the schematic at this corner", flush=True)
@@ -77,14 +80,22 @@ def linear_loop(bands, borrowed, pump, pfd, timing, fmax, vdd, rscale, cscale):
     sim.report("loop_gain_spread_pct", abs(spread))
     sim.report("unit_up_ua", unit_up * 1e6)
     sim.report("unit_down_ua", unit_down * 1e6)
+    return locks
+
+
+def linear_loop(bands, borrowed, pump, pfd, timing, fmax, vdd, rscale, cscale, step):
+    """Report the linear loop's figures over N and the blocks' fitted values, and return the model's fit at
+    the corner."""
+    print(f"  leakage into the filter: pump {pump['pump_leak'] * 1e9:+.4f} nA, HOLD gate {pump['hold_leak'] * 1e9:+.4f} nA",
+          flush=True)
+    loop_gain(bands, borrowed, pump, rscale, cscale, step)
     sim.report("reset_pulse_ps", pfd["reset_pulse"] * 1e12)
     sim.report("late_lag_ps", pfd["late_lag"] * 1e12)
     sim.report("late_lead_ps", pfd["late_lead"] * 1e12)
     sim.report("divider_delay_ps", timing[LOOP_GAIN_RATIO][0] * 1e12)
     sim.report("t_fix_ps", timing[LOOP_GAIN_RATIO][1] * 1e12)
     sim.report("divider_fmax_ghz", fmax * 1e-9)
-    fit = model.model_parameters(vdd, rscale, cscale, list(bands), pump, pfd, timing, fmax, LOOP_GAIN_RATIO)
-    return fit
+    return model.model_parameters(vdd, rscale, cscale, list(bands), pump, pfd, timing, fmax, LOOP_GAIN_RATIO)
 
 
 def start_closed_loop(pool, fit, step):

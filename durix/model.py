@@ -32,6 +32,13 @@ R1, C1, C2, R3, C3 = 8e3, 12e-12, 0.25e-12, 3e3, 0.3e-12
 CLAMP_NODES = ("vhold", "c1top")
 CLAMP_KEYS = ("ctrl", "zero", "source", "volts")
 
+# Ring runs at each N's lock point take the point and this far either side. Each point waits 1 ns after the
+# step to it: at 0.25 ns, the band run's wait, Kvco at ss and N = 18 read 2.70 GHz/V against 2.99 after
+# 1 ns and 2.99 over four times the periods (scratch runs of the lock-point deck at ss on the cells of
+# commit 808f9ab, 2026-12-25), since VTUNE and the V-to-I's nodes had not settled from the step before.
+LOCK_SPAN = 0.020
+LOCK_SETTLE = 1e-9
+
 # Periods of the longer windows for band ends that run far below their guessed frequency
 LONG_PERIODS = (8, 32)
 
@@ -134,7 +141,9 @@ def remeasure_short(found, step, stem, periods=LONG_PERIODS, temp=None):
 
 def _dc_blocks(vdd, fit_codes):
     """Pump and filter instances for one DC sweep of the control voltage over the window."""
+    # Preset each clamp's HOLD inverter, which at zero bias left the first Newton step singular at tt and -40 C
     lines = [".options itl1=500 itl2=200",
+             ".nodeset v(xfilter_held.holdb)=0 v(xfilter_free.holdb)={vdd}",
              "vsupply vdd 0 {vdd}",
              f"vsweep sweep 0 {vdd / 2:.6f}",
              "vhigh high 0 {vdd}"]
@@ -548,6 +557,61 @@ def lock_point(fits, hertz):
     if abs(offset) > WINDOW:
         raise FitError(f"band {band} reaches {hertz * 1e-9:.3f} GHz only at VMID{offset:+.3f} V, outside the window")
     return band, float(offset), float(slope + 2 * curve * offset)
+
+
+def lock_estimates(fits, ratios=RATIOS):
+    """{N: (band, VTUNE - VMID)} of each N's lock point on the band fits, in the band that the search keeps."""
+    return {n: lock_point(fits, n * REF_HZ)[:2] for n in ratios}
+
+
+def lock_run_points(estimates, span=LOCK_SPAN):
+    """The ring points that measure each lock point of lock_estimates: the estimate and span either side."""
+    return list(dict.fromkeys((band, offset + delta) for band, offset in estimates.values() for delta in (-span, 0.0, span)))
+
+
+def solve_lock(offsets, hertz, target):
+    """(VTUNE - VMID, Kvco in Hz/V) at which a quadratic through three measured points of one band runs at
+    target Hz.
+
+    The points must rise with VTUNE, and the root must lie within one span of the three points and inside
+    the window.
+    """
+    offsets = measure._increasing(offsets, "offsets", 3)
+    hertz = measure._series(hertz, "frequencies", 3)
+    target = measure._number(target, "target")
+    if offsets.size != 3 or hertz.size != 3:
+        raise FitError(f"a lock point needs three points, not {offsets.size} offsets and {hertz.size} frequencies")
+    if np.any(hertz <= 0) or np.any(np.diff(hertz) <= 0):
+        raise FitError("the ring does not rise with VTUNE around the lock point")
+    curve, slope, centre = np.polyfit(offsets - offsets[1], hertz, 2)
+    span = float(np.max(np.diff(offsets)))
+    roots = [root.real for root in np.roots([curve, slope, centre - target]) if abs(root.imag) < 1e-12]
+    roots = [root for root in roots if abs(root) <= 2 * span]
+    if not roots:
+        raise FitError(f"{target * 1e-9:.4f} GHz lies more than a span of {span * 1e3:.0f} mV beyond the points "
+                       f"measured around VMID{offsets[1]:+.4f} V")
+    root = min(roots, key=abs)
+    offset = float(offsets[1] + root)
+    if abs(offset) > WINDOW:
+        raise FitError(f"the lock point VMID{offset:+.4f} V lies outside the window")
+    return offset, float(slope + 2 * curve * root)
+
+
+def measure_lock_points(fits, ratios=RATIOS, step=BAND_STEP, stem="lock_points"):
+    """{N: (band, VTUNE - VMID, Kvco in Hz/V)} of the ring at each N's lock point, from one transient.
+
+    The band is the one whose VMID frequency is nearest N x 250 MHz, as the search keeps it, and the ring
+    runs at the point that its fit gives and LOCK_SPAN either side, from which the lock point and the
+    ring's own slope there are solved. The fit's slope alone read Kvco up to 16 % low at ff, where the
+    curves bend more than a quadratic through the window's ends.
+    """
+    estimates = lock_estimates(fits, ratios)
+    table = tuning.curves(lock_run_points(estimates), step, stem, settle=LOCK_SETTLE)
+    found = {}
+    for n, (band, offset) in estimates.items():
+        offsets = [offset - LOCK_SPAN, offset, offset + LOCK_SPAN]
+        found[n] = (band, *solve_lock(offsets, [table[(band, point)] for point in offsets], n * REF_HZ))
+    return found
 
 
 def fit_pump(up, down):

@@ -95,13 +95,15 @@ def guess_hz(band, offset, temp=None):
     return speed(temp) * (CENTRE_GHZ + STEP_GHZ * band + KVCO_GHZ_PER_V * offset) * 1e9
 
 
-def schedule(points, periods=PERIODS, first_settle=FIRST_SETTLE, temp=None):
-    """(band, offset, start, measure_from, stop) for each point, in the order given."""
+def schedule(points, periods=PERIODS, first_settle=FIRST_SETTLE, temp=None, settle=SETTLE):
+    """(band, offset, start, measure_from, stop) for each point, in the order given, each later point after
+    `settle` seconds."""
     if periods < 1:
         raise ValueError(f"a window needs at least one period, not {periods}")
     segments, start = [], 0.0
+    later = settle
     for index, (band, offset) in enumerate(points):
-        settle = first_settle if index == 0 else SETTLE
+        settle = first_settle if index == 0 else later
         length = (periods + 0.5) / (MARGIN * guess_hz(band, offset, temp))
         segments.append((band, offset, start, start + settle, start + settle + length))
         start += settle + length
@@ -179,7 +181,7 @@ def testbench(segments, step, temp=None, vdd=None):
     return "\n".join(lines)
 
 
-def curves(points, step=STEP, stem="tuning", periods=PERIODS, short_ok=False, temp=None, vdd=None):
+def curves(points, step=STEP, stem="tuning", periods=PERIODS, short_ok=False, temp=None, vdd=None, settle=SETTLE):
     """Frequency in Hz at each (band, VTUNE - VMID) point, from one transient of bias and ring.
 
     vdd, in volts, runs the transient at another supply than the corner's.
@@ -188,12 +190,13 @@ def curves(points, step=STEP, stem="tuning", periods=PERIODS, short_ok=False, te
     window holds fewer than two rising edges gives None, so the caller can decide what to do. Without it,
     such points are measured again over each count of LONG_PERIODS in turn, and fail if still short. temp
     runs the transient at that temperature in C instead of the corner's, and the run fails unless
-    ngspice's log shows it.
+    ngspice's log shows it. settle is the time that each point after the first waits before its window.
     """
-    table = windows(points, step, stem, periods, temp=temp, vdd=vdd)
+    table = windows(points, step, stem, periods, temp=temp, vdd=vdd, settle=settle)
     if short_ok:
         return table
-    return lengthen(table, lambda short, name, count: windows(short, step, name, count, temp=temp, vdd=vdd),
+    return lengthen(table, lambda short, name, count: windows(short, step, name, count, temp=temp, vdd=vdd,
+                                                              settle=settle),
                     stem, [count for count in LONG_PERIODS if count > periods], max((periods, *LONG_PERIODS)))
 
 
@@ -219,9 +222,9 @@ def lengthen(table, measure, stem, counts, longest):
     return table
 
 
-def windows(points, step, stem, periods, temp=None, vdd=None):
+def windows(points, step, stem, periods, temp=None, vdd=None, settle=SETTLE):
     """{point: Hz or None} from one transient, None where a window holds fewer than two rising edges."""
-    segments = schedule(points, periods, temp=temp)
+    segments = schedule(points, periods, temp=temp, settle=settle)
     text = sim.deck(testbench(segments, step, temp, vdd), "Ring tuning curves", levels=LEVELS)
     data = sim.run(text, stem, ["v(ph0)", "v(vdd)"])
     if temp is not None:

@@ -89,6 +89,79 @@ def test_lock_point_fails_outside_the_window():
         model.lock_point(fits, 12 * GHZ)
 
 
+# Lock points measured on the ring
+
+def test_lock_estimates_take_the_nearest_band_for_every_ratio():
+    fits = model.fit_bands(quadratic_table(CENTRES))
+    estimates = model.lock_estimates(fits)
+    assert sorted(estimates) == list(model.RATIOS)
+
+    # 3.0 GHz lies nearest band 5 (3.10 GHz), 4.5 GHz nearest band 9 (4.38 GHz)
+    assert estimates[12][0] == 5 and estimates[12][1] < 0
+    assert estimates[18][0] == 9 and estimates[18][1] > 0
+
+
+def test_lock_run_points_straddle_each_estimate_once():
+    points = model.lock_run_points({12: (5, -0.03), 13: (5, -0.03), 16: (8, 0.01)}, 0.02)
+    assert [band for band, _ in points] == [5, 5, 5, 8, 8, 8]
+    assert [offset for _, offset in points] == pytest.approx([-0.05, -0.03, -0.01, -0.01, 0.01, 0.03])
+
+
+def test_solve_lock_recovers_a_known_quadratic():
+    print("solving a band of 3.6 GHz/V and -2 GHz/V^2 for 4.0 GHz")
+    offsets = [0.0, 0.02, 0.04]
+    hertz = [3.95 * GHZ + 3.6 * GHZ * x - 2 * GHZ * x * x for x in offsets]
+    offset, kvco = model.solve_lock(offsets, hertz, 4.0 * GHZ)
+    assert 3.95 * GHZ + 3.6 * GHZ * offset - 2 * GHZ * offset ** 2 == pytest.approx(4.0 * GHZ, rel=1e-12)
+    assert kvco == pytest.approx(3.6 * GHZ - 4 * GHZ * offset, rel=1e-9)
+
+
+def test_solve_lock_reads_the_local_slope_of_a_bent_curve():
+    print("an S-shaped band, steep at VMID and flat at the window's bottom")
+    def ring(x):
+        return 2.93 * GHZ + 4.4 * GHZ * x - 40 * GHZ * x ** 3 * (x < 0)
+    curve, slope, centre = np.polyfit(model.OFFSETS, [ring(offset) for offset in model.OFFSETS], 2)
+    _, _, window_kvco = model.lock_point([(centre, slope, curve)], 3.0 * GHZ)
+    offsets = [0.016 - 0.02, 0.016, 0.016 + 0.02]
+    offset, kvco = model.solve_lock(offsets, [ring(x) for x in offsets], 3.0 * GHZ)
+    assert ring(offset) == pytest.approx(3.0 * GHZ, rel=1e-4)
+    assert kvco == pytest.approx(4.4 * GHZ, rel=0.01)
+    assert window_kvco < 0.95 * kvco
+
+
+def test_solve_lock_gives_twice_the_slope_of_a_band_twice_as_steep():
+    offsets = [-0.02, 0.0, 0.02]
+    _, single = model.solve_lock(offsets, [4.0 * GHZ + 3 * GHZ * x for x in offsets], 4.01 * GHZ)
+    _, double = model.solve_lock(offsets, [4.0 * GHZ + 6 * GHZ * x for x in offsets], 4.01 * GHZ)
+    assert double == pytest.approx(2 * single, rel=1e-9)
+
+
+@pytest.mark.parametrize("target, side", [(4.03 * GHZ, 1), (3.97 * GHZ, -1)])
+def test_solve_lock_finds_the_point_on_either_side(target, side):
+    offsets = [-0.02, 0.0, 0.02]
+    offset, _ = model.solve_lock(offsets, [4.0 * GHZ + 3 * GHZ * x for x in offsets], target)
+    assert offset == pytest.approx(side * 0.01, rel=1e-9)
+
+
+def test_solve_lock_fails_on_bad_points():
+    offsets = [-0.02, 0.0, 0.02]
+    rising = [3.94 * GHZ, 4.0 * GHZ, 4.06 * GHZ]
+    with pytest.raises(model.FitError, match="does not rise"):
+        model.solve_lock(offsets, rising[::-1], 4.0 * GHZ)
+    with pytest.raises(model.FitError, match="beyond the points"):
+        model.solve_lock(offsets, rising, 4.5 * GHZ)
+    with pytest.raises(model.FitError, match="outside the window"):
+        model.solve_lock([0.11, 0.13, 0.15], rising, 4.05 * GHZ)
+    with pytest.raises(ValueError):
+        model.solve_lock(offsets[:2], rising[:2], 4.0 * GHZ)
+    with pytest.raises(ValueError):
+        model.solve_lock(offsets, [3.94 * GHZ, np.nan, 4.06 * GHZ], 4.0 * GHZ)
+    with pytest.raises(ValueError):
+        model.solve_lock(offsets[::-1], rising, 4.0 * GHZ)
+    with pytest.raises(ValueError):
+        model.solve_lock(offsets, rising, None)
+
+
 # fit_pump and the HOLD clamp
 
 def test_fit_pump_gives_unit_currents_and_signed_mismatch():

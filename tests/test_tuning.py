@@ -52,6 +52,18 @@ def test_the_guess_lies_below_each_band_read_at_the_corners():
                 assert ghz > 0.72 * guess, (name, band, offset)
 
 
+def test_schedule_waits_the_settling_time_before_each_later_window(monkeypatch):
+    print("three points with the band run's wait and with 1 ns")
+    at(monkeypatch, "ss")
+    points = [(8, -0.02), (8, 0.0), (8, 0.02)]
+    for settle in (tuning.SETTLE, 1e-9):
+        segments = tuning.schedule(points, settle=settle)
+        assert segments[0][3] - segments[0][2] == pytest.approx(tuning.FIRST_SETTLE)
+        for before, after in zip(segments, segments[1:]):
+            assert after[2] == pytest.approx(before[4])
+            assert after[3] - after[2] == pytest.approx(settle)
+
+
 def test_cold_ss_windows_are_longer_in_every_segment(monkeypatch):
     print("scheduling the same points at ss hot and cold")
     points = [(band, offset) for band in (15, 8, 0) for offset in (-0.13, 0.0, 0.13)]
@@ -179,7 +191,7 @@ def test_curves_reports_a_failed_window_as_a_simulation_error(typical, monkeypat
 def test_curves_measures_short_points_again_over_more_periods(typical, monkeypatch):
     calls = []
 
-    def slow(points, step, stem, periods, temp=None, vdd=None):
+    def slow(points, step, stem, periods, temp=None, vdd=None, settle=None):
         calls.append((list(points), periods, stem))
         return {point: (None if periods < 32 and point[0] == 0 or periods < 8 and point[0] == 1 else 1.5 * GHZ)
                 for point in points}
@@ -193,7 +205,7 @@ def test_curves_measures_short_points_again_over_more_periods(typical, monkeypat
 
 def test_curves_fails_on_a_point_short_over_the_longest_windows(typical, monkeypatch):
     print("a point that stays short over 32 periods")
-    monkeypatch.setattr(tuning, "windows", lambda points, step, stem, periods, temp=None, vdd=None:
+    monkeypatch.setattr(tuning, "windows", lambda points, step, stem, periods, temp=None, vdd=None, settle=None:
                         {point: (None if point == (0, -0.13) else GHZ) for point in points})
     with pytest.raises(sim.SimulationError, match="band 0 at VMID-0.130 V gave too few edges over 32 periods"):
         tuning.curves([(0, -0.13), (8, 0.0)])
@@ -208,7 +220,7 @@ def test_curves_with_short_ok_returns_the_short_points_without_a_retry(typical, 
 def test_curves_keeps_the_supply_in_each_retry(typical, monkeypatch):
     supplies = []
 
-    def fake(points, step, stem, periods, temp=None, vdd=None):
+    def fake(points, step, stem, periods, temp=None, vdd=None, settle=None):
         supplies.append(vdd)
         return {point: (GHZ if periods > 2 else None) for point in points}
     monkeypatch.setattr(tuning, "windows", fake)
