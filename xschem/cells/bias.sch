@@ -39,12 +39,12 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l16 lab=vbp}
 C {lab_pin.sym} 1620 30 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l18 lab=VSS}
 T {RVT: pulls vbp down at power-up, leaks little at 125 C} 1640 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 0 300 0 0 {name=M8 model=nmos_lvt nfin=4 l=100n}
+C {nfet.sym} 0 300 0 0 {name=M8 model=nmos_lvt nfin=5 l=100n}
 C {lab_pin.sym} -20 300 0 0 {name=l19 lab=ctat}
 C {lab_pin.sym} 20 270 0 1 {name=l20 lab=IPUMP}
 C {lab_pin.sym} 20 330 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l22 lab=VSS}
-T {4 fins of the flat current: with M16, a 1.8 uA pump unit whose mix of flat and PTAT current offsets the fall of Kvco from ff to ss} 40 240 0 0 0.2 0.2 {}
+T {5 fins of the flat current: with M16, a 1.8 uA pump unit that rises about 25 % from -40 to 125 C, as far as the ring's slope falls} 40 240 0 0 0.2 0.2 {}
 C {nfet.sym} 400 300 0 0 {name=M9 model=nmos_lvt nfin=3840 l=100n}
 C {lab_pin.sym} 380 300 0 0 {name=l23 lab=ctat}
 C {lab_pin.sym} 420 270 0 1 {name=l24 lab=IVTOI}
@@ -129,9 +129,9 @@ C {capa.sym} 800 1200 0 0 {name=C3 value="\{3.2p*cscale\}" m=1}
 C {lab_pin.sym} 800 1170 0 1 {name=l73 lab=cpmos}
 C {lab_pin.sym} 800 1230 0 1 {name=l74 lab=VSS}
 T {3.2 pF: the same for the mirror gate, to VSS so a bench can start it at its operating point under a supply ramp} 840 1140 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 1200 0 0 {name=M16 model=nmos_lvt nfin=2 l=100n}
+C {nfet.sym} 1200 1200 0 0 {name=M16 model=nmos_lvt nfin=3 l=200n}
 C {lab_pin.sym} 1180 1200 0 0 {name=l75 lab=vbn}
 C {lab_pin.sym} 1220 1170 0 1 {name=l76 lab=IPUMP}
 C {lab_pin.sym} 1220 1200 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1220 1230 0 1 {name=l78 lab=VSS}
-T {2 fins of the PTAT core current: the other half of the pump unit} 1240 1140 0 0 0.2 0.2 {}
+T {3 fins at twice the core's length: about 0.39 of the PTAT core current, the pump unit's PTAT share} 1240 1140 0 0 0.2 0.2 {}

@@ -102,13 +102,13 @@ C {lab_pin.sym} 440 1330 0 1 {name=l46 lab=VBN}
 C {lab_pin.sym} 440 1270 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 440 1300 0 1 {name=l48 lab=VDD}
 T {1752 fins: tuning above band 5, the same in every band so that Kvco follows frequency there} 460 1230 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1600 0 0 {name=M12 model=pmos_lvt nfin=1104 l=40n}
+C {pfet.sym} 0 1600 0 0 {name=M12 model=pmos_lvt nfin=828 l=40n}
 C {lab_pin.sym} -20 1600 0 0 {name=l49 lab=tune}
 C {lab_pin.sym} 20 1630 0 1 {name=l50 lab=leg0}
 C {lab_pin.sym} 20 1570 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 20 1600 0 1 {name=l52 lab=VDD}
-T {1104 fins: leg 0, keeps band 0 overlapping at ss} 40 1530 0 0 0.2 0.2 {}
-C {nfet.sym} 420 1600 0 0 {name=M13 model=nmos_lvt nfin=1104 l=40n}
+T {828 fins: leg 0, keeps band 0 overlapping at ss and with R and C low} 40 1530 0 0 0.2 0.2 {}
+C {nfet.sym} 420 1600 0 0 {name=M13 model=nmos_lvt nfin=828 l=40n}
 C {lab_pin.sym} 400 1600 0 0 {name=l53 lab=off}
 C {lab_pin.sym} 440 1570 0 1 {name=l54 lab=leg0}
 C {lab_pin.sym} 440 1630 0 1 {name=l55 lab=VSS}
@@ -119,14 +119,14 @@ C {lab_pin.sym} 820 1600 0 0 {name=l57 lab=BANDT0}
 C {lab_pin.sym} 860 1630 0 1 {name=l58 lab=VBN}
 C {lab_pin.sym} 860 1570 0 1 {name=l59 lab=leg0}
 C {lab_pin.sym} 860 1600 0 1 {name=l60 lab=VDD}
-T {on below band 1} 880 1530 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1900 0 0 {name=M15 model=pmos_lvt nfin=768 l=40n}
+T {PMOS half of the leg 0 switch, on below band 1} 880 1530 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1900 0 0 {name=M15 model=pmos_lvt nfin=576 l=40n}
 C {lab_pin.sym} -20 1900 0 0 {name=l61 lab=tune}
 C {lab_pin.sym} 20 1930 0 1 {name=l62 lab=leg1}
 C {lab_pin.sym} 20 1870 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 20 1900 0 1 {name=l64 lab=VDD}
-T {768 fins: leg 1, keeps band 1 overlapping at ss} 40 1830 0 0 0.2 0.2 {}
-C {nfet.sym} 420 1900 0 0 {name=M16 model=nmos_lvt nfin=768 l=40n}
+T {576 fins: leg 1, keeps band 1 overlapping at ss and with R and C low} 40 1830 0 0 0.2 0.2 {}
+C {nfet.sym} 420 1900 0 0 {name=M16 model=nmos_lvt nfin=576 l=40n}
 C {lab_pin.sym} 400 1900 0 0 {name=l65 lab=off}
 C {lab_pin.sym} 440 1870 0 1 {name=l66 lab=leg1}
 C {lab_pin.sym} 440 1930 0 1 {name=l67 lab=VSS}
@@ -137,14 +137,14 @@ C {lab_pin.sym} 820 1900 0 0 {name=l69 lab=BANDT1}
 C {lab_pin.sym} 860 1930 0 1 {name=l70 lab=VBN}
 C {lab_pin.sym} 860 1870 0 1 {name=l71 lab=leg1}
 C {lab_pin.sym} 860 1900 0 1 {name=l72 lab=VDD}
-T {on below band 2} 880 1830 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2200 0 0 {name=M18 model=pmos_lvt nfin=544 l=40n}
+T {PMOS half of the leg 1 switch, on below band 2} 880 1830 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2200 0 0 {name=M18 model=pmos_lvt nfin=408 l=40n}
 C {lab_pin.sym} -20 2200 0 0 {name=l73 lab=tune}
 C {lab_pin.sym} 20 2230 0 1 {name=l74 lab=leg2}
 C {lab_pin.sym} 20 2170 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 20 2200 0 1 {name=l76 lab=VDD}
-T {544 fins: leg 2, keeps band 2 overlapping at ss} 40 2130 0 0 0.2 0.2 {}
-C {nfet.sym} 420 2200 0 0 {name=M19 model=nmos_lvt nfin=544 l=40n}
+T {408 fins: leg 2, keeps band 2 overlapping at ss and with R and C low} 40 2130 0 0 0.2 0.2 {}
+C {nfet.sym} 420 2200 0 0 {name=M19 model=nmos_lvt nfin=408 l=40n}
 C {lab_pin.sym} 400 2200 0 0 {name=l77 lab=off}
 C {lab_pin.sym} 440 2170 0 1 {name=l78 lab=leg2}
 C {lab_pin.sym} 440 2230 0 1 {name=l79 lab=VSS}
@@ -155,14 +155,14 @@ C {lab_pin.sym} 820 2200 0 0 {name=l81 lab=BANDT2}
 C {lab_pin.sym} 860 2230 0 1 {name=l82 lab=VBN}
 C {lab_pin.sym} 860 2170 0 1 {name=l83 lab=leg2}
 C {lab_pin.sym} 860 2200 0 1 {name=l84 lab=VDD}
-T {on below band 3} 880 2130 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2500 0 0 {name=M21 model=pmos_lvt nfin=392 l=40n}
+T {PMOS half of the leg 2 switch, on below band 3} 880 2130 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2500 0 0 {name=M21 model=pmos_lvt nfin=294 l=40n}
 C {lab_pin.sym} -20 2500 0 0 {name=l85 lab=tune}
 C {lab_pin.sym} 20 2530 0 1 {name=l86 lab=leg3}
 C {lab_pin.sym} 20 2470 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 20 2500 0 1 {name=l88 lab=VDD}
-T {392 fins: leg 3, keeps band 3 overlapping at ss} 40 2430 0 0 0.2 0.2 {}
-C {nfet.sym} 420 2500 0 0 {name=M22 model=nmos_lvt nfin=392 l=40n}
+T {294 fins: leg 3, keeps band 3 overlapping at ss and with R and C low} 40 2430 0 0 0.2 0.2 {}
+C {nfet.sym} 420 2500 0 0 {name=M22 model=nmos_lvt nfin=294 l=40n}
 C {lab_pin.sym} 400 2500 0 0 {name=l89 lab=off}
 C {lab_pin.sym} 440 2470 0 1 {name=l90 lab=leg3}
 C {lab_pin.sym} 440 2530 0 1 {name=l91 lab=VSS}
@@ -173,14 +173,14 @@ C {lab_pin.sym} 820 2500 0 0 {name=l93 lab=BANDT3}
 C {lab_pin.sym} 860 2530 0 1 {name=l94 lab=VBN}
 C {lab_pin.sym} 860 2470 0 1 {name=l95 lab=leg3}
 C {lab_pin.sym} 860 2500 0 1 {name=l96 lab=VDD}
-T {on below band 4} 880 2430 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2800 0 0 {name=M24 model=pmos_lvt nfin=120 l=40n}
+T {PMOS half of the leg 3 switch, on below band 4} 880 2430 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2800 0 0 {name=M24 model=pmos_lvt nfin=90 l=40n}
 C {lab_pin.sym} -20 2800 0 0 {name=l97 lab=tune}
 C {lab_pin.sym} 20 2830 0 1 {name=l98 lab=leg4}
 C {lab_pin.sym} 20 2770 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 20 2800 0 1 {name=l100 lab=VDD}
-T {120 fins: leg 4, keeps band 4 overlapping at ss} 40 2730 0 0 0.2 0.2 {}
-C {nfet.sym} 420 2800 0 0 {name=M25 model=nmos_lvt nfin=120 l=40n}
+T {90 fins: leg 4, keeps band 4 overlapping at ss and with R and C low} 40 2730 0 0 0.2 0.2 {}
+C {nfet.sym} 420 2800 0 0 {name=M25 model=nmos_lvt nfin=90 l=40n}
 C {lab_pin.sym} 400 2800 0 0 {name=l101 lab=off}
 C {lab_pin.sym} 440 2770 0 1 {name=l102 lab=leg4}
 C {lab_pin.sym} 440 2830 0 1 {name=l103 lab=VSS}
@@ -191,14 +191,14 @@ C {lab_pin.sym} 820 2800 0 0 {name=l105 lab=BANDT4}
 C {lab_pin.sym} 860 2830 0 1 {name=l106 lab=VBN}
 C {lab_pin.sym} 860 2770 0 1 {name=l107 lab=leg4}
 C {lab_pin.sym} 860 2800 0 1 {name=l108 lab=VDD}
-T {on below band 5} 880 2730 0 0 0.2 0.2 {}
-C {pfet.sym} 0 3100 0 0 {name=M27 model=pmos_lvt nfin=224 l=40n}
+T {PMOS half of the leg 4 switch, on below band 5} 880 2730 0 0 0.2 0.2 {}
+C {pfet.sym} 0 3100 0 0 {name=M27 model=pmos_lvt nfin=168 l=40n}
 C {lab_pin.sym} -20 3100 0 0 {name=l109 lab=tune}
 C {lab_pin.sym} 20 3130 0 1 {name=l110 lab=leg5}
 C {lab_pin.sym} 20 3070 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 20 3100 0 1 {name=l112 lab=VDD}
-T {224 fins: leg 5, keeps band 5 overlapping at ss} 40 3030 0 0 0.2 0.2 {}
-C {nfet.sym} 420 3100 0 0 {name=M28 model=nmos_lvt nfin=224 l=40n}
+T {168 fins: leg 5, keeps band 5 overlapping at ss and with R and C low} 40 3030 0 0 0.2 0.2 {}
+C {nfet.sym} 420 3100 0 0 {name=M28 model=nmos_lvt nfin=168 l=40n}
 C {lab_pin.sym} 400 3100 0 0 {name=l113 lab=off}
 C {lab_pin.sym} 440 3070 0 1 {name=l114 lab=leg5}
 C {lab_pin.sym} 440 3130 0 1 {name=l115 lab=VSS}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 820 3100 0 0 {name=l117 lab=BANDT5}
 C {lab_pin.sym} 860 3130 0 1 {name=l118 lab=VBN}
 C {lab_pin.sym} 860 3070 0 1 {name=l119 lab=leg5}
 C {lab_pin.sym} 860 3100 0 1 {name=l120 lab=VDD}
-T {on below band 6} 880 3030 0 0 0.2 0.2 {}
+T {PMOS half of the leg 5 switch, on below band 6} 880 3030 0 0 0.2 0.2 {}
 C {nfet.sym} 0 6100 0 0 {name=M57 model=nmos_lvt nfin=8640 l=40n}
 C {lab_pin.sym} -20 6100 0 0 {name=l229 lab=VBN}
 C {lab_pin.sym} 20 6070 0 1 {name=l230 lab=VBN}
@@ -266,3 +266,111 @@ C {lab_pin.sym} 2120 6970 0 1 {name=l262 lab=holdb}
 C {lab_pin.sym} 2120 7030 0 1 {name=l263 lab=VSS}
 C {lab_pin.sym} 2120 7000 0 1 {name=l264 lab=VSS}
 T {HOLD inverter} 2140 6940 0 0 0.2 0.2 {}
+C {nfet.sym} 1260 1600 0 0 {name=M65 model=nmos_lvt nfin=48 l=20n}
+C {lab_pin.sym} 1240 1600 0 0 {name=l265 lab=bandb0}
+C {lab_pin.sym} 1280 1570 0 1 {name=l266 lab=VBN}
+C {lab_pin.sym} 1280 1630 0 1 {name=l267 lab=leg0}
+C {lab_pin.sym} 1280 1600 0 1 {name=l268 lab=VSS}
+T {NMOS half: carries the leg's sink below VMID, where VBN leaves the PMOS half little drive} 1300 1530 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 1600 0 0 {name=M66 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1660 1600 0 0 {name=l269 lab=BANDT0}
+C {lab_pin.sym} 1700 1570 0 1 {name=l270 lab=VDD}
+C {lab_pin.sym} 1700 1630 0 1 {name=l271 lab=bandb0}
+C {lab_pin.sym} 1700 1600 0 1 {name=l272 lab=VDD}
+T {band bit inverter} 1720 1530 0 0 0.2 0.2 {}
+C {nfet.sym} 2100 1600 0 0 {name=M67 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2080 1600 0 0 {name=l273 lab=BANDT0}
+C {lab_pin.sym} 2120 1570 0 1 {name=l274 lab=bandb0}
+C {lab_pin.sym} 2120 1630 0 1 {name=l275 lab=VSS}
+C {lab_pin.sym} 2120 1600 0 1 {name=l276 lab=VSS}
+T {band bit inverter} 2140 1530 0 0 0.2 0.2 {}
+C {nfet.sym} 1260 1900 0 0 {name=M68 model=nmos_lvt nfin=48 l=20n}
+C {lab_pin.sym} 1240 1900 0 0 {name=l277 lab=bandb1}
+C {lab_pin.sym} 1280 1870 0 1 {name=l278 lab=VBN}
+C {lab_pin.sym} 1280 1930 0 1 {name=l279 lab=leg1}
+C {lab_pin.sym} 1280 1900 0 1 {name=l280 lab=VSS}
+T {NMOS half} 1300 1830 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 1900 0 0 {name=M69 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1660 1900 0 0 {name=l281 lab=BANDT1}
+C {lab_pin.sym} 1700 1870 0 1 {name=l282 lab=VDD}
+C {lab_pin.sym} 1700 1930 0 1 {name=l283 lab=bandb1}
+C {lab_pin.sym} 1700 1900 0 1 {name=l284 lab=VDD}
+T {band bit inverter} 1720 1830 0 0 0.2 0.2 {}
+C {nfet.sym} 2100 1900 0 0 {name=M70 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2080 1900 0 0 {name=l285 lab=BANDT1}
+C {lab_pin.sym} 2120 1870 0 1 {name=l286 lab=bandb1}
+C {lab_pin.sym} 2120 1930 0 1 {name=l287 lab=VSS}
+C {lab_pin.sym} 2120 1900 0 1 {name=l288 lab=VSS}
+T {band bit inverter} 2140 1830 0 0 0.2 0.2 {}
+C {nfet.sym} 1260 2200 0 0 {name=M71 model=nmos_lvt nfin=48 l=20n}
+C {lab_pin.sym} 1240 2200 0 0 {name=l289 lab=bandb2}
+C {lab_pin.sym} 1280 2170 0 1 {name=l290 lab=VBN}
+C {lab_pin.sym} 1280 2230 0 1 {name=l291 lab=leg2}
+C {lab_pin.sym} 1280 2200 0 1 {name=l292 lab=VSS}
+T {NMOS half} 1300 2130 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 2200 0 0 {name=M72 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1660 2200 0 0 {name=l293 lab=BANDT2}
+C {lab_pin.sym} 1700 2170 0 1 {name=l294 lab=VDD}
+C {lab_pin.sym} 1700 2230 0 1 {name=l295 lab=bandb2}
+C {lab_pin.sym} 1700 2200 0 1 {name=l296 lab=VDD}
+T {band bit inverter} 1720 2130 0 0 0.2 0.2 {}
+C {nfet.sym} 2100 2200 0 0 {name=M73 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2080 2200 0 0 {name=l297 lab=BANDT2}
+C {lab_pin.sym} 2120 2170 0 1 {name=l298 lab=bandb2}
+C {lab_pin.sym} 2120 2230 0 1 {name=l299 lab=VSS}
+C {lab_pin.sym} 2120 2200 0 1 {name=l300 lab=VSS}
+T {band bit inverter} 2140 2130 0 0 0.2 0.2 {}
+C {nfet.sym} 1260 2500 0 0 {name=M74 model=nmos_lvt nfin=48 l=20n}
+C {lab_pin.sym} 1240 2500 0 0 {name=l301 lab=bandb3}
+C {lab_pin.sym} 1280 2470 0 1 {name=l302 lab=VBN}
+C {lab_pin.sym} 1280 2530 0 1 {name=l303 lab=leg3}
+C {lab_pin.sym} 1280 2500 0 1 {name=l304 lab=VSS}
+T {NMOS half} 1300 2430 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 2500 0 0 {name=M75 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1660 2500 0 0 {name=l305 lab=BANDT3}
+C {lab_pin.sym} 1700 2470 0 1 {name=l306 lab=VDD}
+C {lab_pin.sym} 1700 2530 0 1 {name=l307 lab=bandb3}
+C {lab_pin.sym} 1700 2500 0 1 {name=l308 lab=VDD}
+T {band bit inverter} 1720 2430 0 0 0.2 0.2 {}
+C {nfet.sym} 2100 2500 0 0 {name=M76 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2080 2500 0 0 {name=l309 lab=BANDT3}
+C {lab_pin.sym} 2120 2470 0 1 {name=l310 lab=bandb3}
+C {lab_pin.sym} 2120 2530 0 1 {name=l311 lab=VSS}
+C {lab_pin.sym} 2120 2500 0 1 {name=l312 lab=VSS}
+T {band bit inverter} 2140 2430 0 0 0.2 0.2 {}
+C {nfet.sym} 1260 2800 0 0 {name=M77 model=nmos_lvt nfin=48 l=20n}
+C {lab_pin.sym} 1240 2800 0 0 {name=l313 lab=bandb4}
+C {lab_pin.sym} 1280 2770 0 1 {name=l314 lab=VBN}
+C {lab_pin.sym} 1280 2830 0 1 {name=l315 lab=leg4}
+C {lab_pin.sym} 1280 2800 0 1 {name=l316 lab=VSS}
+T {NMOS half} 1300 2730 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 2800 0 0 {name=M78 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1660 2800 0 0 {name=l317 lab=BANDT4}
+C {lab_pin.sym} 1700 2770 0 1 {name=l318 lab=VDD}
+C {lab_pin.sym} 1700 2830 0 1 {name=l319 lab=bandb4}
+C {lab_pin.sym} 1700 2800 0 1 {name=l320 lab=VDD}
+T {band bit inverter} 1720 2730 0 0 0.2 0.2 {}
+C {nfet.sym} 2100 2800 0 0 {name=M79 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2080 2800 0 0 {name=l321 lab=BANDT4}
+C {lab_pin.sym} 2120 2770 0 1 {name=l322 lab=bandb4}
+C {lab_pin.sym} 2120 2830 0 1 {name=l323 lab=VSS}
+C {lab_pin.sym} 2120 2800 0 1 {name=l324 lab=VSS}
+T {band bit inverter} 2140 2730 0 0 0.2 0.2 {}
+C {nfet.sym} 1260 3100 0 0 {name=M80 model=nmos_lvt nfin=48 l=20n}
+C {lab_pin.sym} 1240 3100 0 0 {name=l325 lab=bandb5}
+C {lab_pin.sym} 1280 3070 0 1 {name=l326 lab=VBN}
+C {lab_pin.sym} 1280 3130 0 1 {name=l327 lab=leg5}
+C {lab_pin.sym} 1280 3100 0 1 {name=l328 lab=VSS}
+T {NMOS half} 1300 3030 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 3100 0 0 {name=M81 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1660 3100 0 0 {name=l329 lab=BANDT5}
+C {lab_pin.sym} 1700 3070 0 1 {name=l330 lab=VDD}
+C {lab_pin.sym} 1700 3130 0 1 {name=l331 lab=bandb5}
+C {lab_pin.sym} 1700 3100 0 1 {name=l332 lab=VDD}
+T {band bit inverter} 1720 3030 0 0 0.2 0.2 {}
+C {nfet.sym} 2100 3100 0 0 {name=M82 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2080 3100 0 0 {name=l333 lab=BANDT5}
+C {lab_pin.sym} 2120 3070 0 1 {name=l334 lab=bandb5}
+C {lab_pin.sym} 2120 3130 0 1 {name=l335 lab=VSS}
+C {lab_pin.sym} 2120 3100 0 1 {name=l336 lab=VSS}
+T {band bit inverter} 2140 3030 0 0 0.2 0.2 {}
