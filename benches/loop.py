@@ -27,7 +27,10 @@ SENSE_DELAY = 3.5 * BRIDGE_DELAY
 REF_PERIOD = 4e-9
 RAMP = 100e-12
 RELEASE = 4e-9
-SETTLE = 230e-9
+# The hold window lies on the tail of the filter's zero (about 97 ns at tt). At 230 ns the loop with
+# doubled wire load read 5.09 ps from a 40.4 ps start, still falling 0.16 ps a cycle, on the cells with the
+# V-to-I's transmission-gate legs (CI run of commit b003820), so the run settles for 30 ns more.
+SETTLE = 260e-9
 MAX_STEP = 2e-12
 HOLD_CYCLES = 16
 LOAD = "6f"

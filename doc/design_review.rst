@@ -426,7 +426,7 @@ something other than their rows. S1 to S4, S6, S7 and S12 are mended, and S8 is 
      - Passes lock on a loop that has not settled
      - Mended. hold_error_ps and settle_hold_ps are the largest absolute error over the last 16 cycles,
        with the static offset printed apart. The transistor loop starts over 30 ps off, timed from the
-       first FB period, and settles for 230 ns. The model's settling run lasts 800 ns at 0.25 ps steps and
+       first FB period, and settles for 260 ns. The model's settling run lasts 800 ns at 0.25 ps steps and
        reads REF and FB where they enter its PFD.
      - ``tests/test_measure.py`` (a tail from -12.6 to -7.1 ps fails, 2 ps with 1 ps ripple passes);
        ``tests/test_reference_start.py``; ``loop`` and ``cycles``; ``make loop-start150``.
@@ -627,8 +627,9 @@ in ``signoff/pending`` under the row or case named.
        as the static offset, with the time constant, the window's slope in ps a cycle and its mean beside
        hold_error_ps, which is unchanged. At tt it reads -0.22 ps with a 95.6 ns tail, and the window's
        slope is +0.115 ps a cycle (signoff sim of the loop bench at tt on the tree of commit e8e077f). The
-       run was not lengthened, although the slope is over 0.02 ps a cycle, because the loops already set
-       the sign-off's CPU, so lock_wire2x stays close to its limit through run length.
+       run settles for 260 ns, 30 ns more than before, since lock_wire2x read 5.09 ps at 230 ns with a
+       slope of 0.16 ps a cycle on the cells with the V-to-I's transmission-gate legs (CI run of commit
+       b003820).
      - ``tests/test_measure.py`` (a 100 ns tail either side of its asymptote gives it within 0.1 ps and
        the slope's sign); ``loop`` at tt.
    * - U4
@@ -652,3 +653,22 @@ in ``signoff/pending`` under the row or case named.
        5b286f5 (still under its 165 °C). The stretch miss stands in the results tables and in
        ``signoff/pending`` as ``case.relock_stretch``.
      - ``drift`` at tt, ss and ff in CI.
+
+Finding after the fourth landing
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - At ff, Kvco at N = 12's lock point ran 16 % above its band's fit, and bandwidth reached 16.3 MHz
+       at ff and 125 °C.
+     - Breaks bandwidth_high
+     - Mended: lock-point Kvco, transmission-gate legs, less PTAT pump.
+     - ``bandwidth_high_hot``

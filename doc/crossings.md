@@ -4,9 +4,9 @@ The three sign-off corners pair slow devices with a hot chip and a low supply (s
 cold chip and a high supply (ff), and move the resistors and capacitors with the process. The
 specification's ranges (supply 0.7 V ± 5 %, -40 to 125 °C, passives ± 20 %) also allow the crossings
 below. Hot is slow on this kit. The ring's starving current now comes from a flat reference that goes as
-1/R, while half the pump unit still comes from the beta multiplier, whose current goes as T/R, so R and C
-that move against the devices change the band steps and the loop gain in ways that the corners never
-show. Each block's shortest bench is meant to run once at every crossing, outside CI.
+1/R, while the pump unit's PTAT share (about 0.44 of it at tt) comes from the beta multiplier, whose
+current goes as T/R, so R and C that move against the devices change the band steps and the loop gain in
+ways that the corners never show. Each block's shortest bench is meant to run once at every crossing, outside CI.
 
 | Crossing | Process | Temperature | Supply | rscale, cscale | `signoff sim` options |
 |---|---|---|---|---|---|
@@ -32,6 +32,36 @@ Give every parameter its own `--at`. A comma inside one `--at` starts a sweep, s
 header reads `.param rscale=cscale=0.8`. Check the first lines of `header.spice` in each run folder
 (temperature, `vdd`, `rscale` and `cscale`) before you read its figures.
 
+## Bandwidth at every crossing
+
+The `bandwidth` bench runs the band run, the pump sweep and the ring at each N's lock point, and reports the
+linear loop on the ring's own slope there (`doc/model.md`). It was run at every crossing of supply and
+temperature with each process, and at C and D, on the mended V-to-I and pump unit (signoff sim on the tree
+of commit 4cd87a9, 2026-12-25, schematic, the model fitted to it). CI holds the corners and ss at -40 °C
+through the characterise and model benches, and ff at 125 °C and 0.735 V through this bench.
+
+| Process | Temperature | Supply | rscale, cscale | Smallest bandwidth | Largest bandwidth | Smallest margin | Icp x R1 x Kvco at N = 16 |
+|---|---|---|---|---|---|---|---|
+| tt | 25 °C | 0.700 V | 1.0 | 8.64 MHz | 12.46 MHz | 58.7° | 683.2 MHz |
+| tt | -40 °C | 0.665 V | 1.0 | 8.43 MHz | 11.25 MHz | 59.1° | 641.7 MHz |
+| tt | -40 °C | 0.735 V | 1.0 | 9.01 MHz | 11.83 MHz | 59.0° | 645.7 MHz |
+| tt | 125 °C | 0.665 V | 1.0 | 9.31 MHz | 13.30 MHz | 58.4° | 733.6 MHz |
+| tt | 125 °C | 0.735 V | 1.0 | 10.10 MHz | 14.34 MHz | 57.9° | 785.2 MHz |
+| ss | 125 °C | 0.665 V | 1.2 | 8.44 MHz | 12.45 MHz | 57.5° | 698.9 MHz |
+| ss | 125 °C | 0.735 V | 1.2 | 9.12 MHz | 12.94 MHz | 57.1° | 755.2 MHz |
+| ss (A) | -40 °C | 0.665 V | 1.2 | 7.42 MHz | 11.02 MHz | 58.7° | 616.6 MHz |
+| ff | -40 °C | 0.735 V | 0.8 | 12.43 MHz | 14.08 MHz | 56.8° | 760.9 MHz |
+| ff | -40 °C | 0.665 V | 0.8 | 11.36 MHz | 12.63 MHz | 56.5° | 716.6 MHz |
+| ff | 125 °C | 0.735 V | 0.8 | 13.01 MHz | 14.43 MHz | 57.0° | 832.6 MHz |
+| ff (B) | 125 °C | 0.665 V | 0.8 | 11.95 MHz | 13.42 MHz | 56.7° | 773.0 MHz |
+| ss (C) | 125 °C | 0.665 V | 0.8 | 7.12 MHz | 9.85 MHz | 51.8° | 535.6 MHz |
+| ff (D) | -40 °C | 0.735 V | 1.2 | 8.83 MHz | 13.54 MHz | 56.5° | 744.4 MHz |
+
+Every bandwidth lies within 6 to 15 MHz, and the widest is ff at 125 °C and 0.735 V (N = 18, band 7). The
+loop gain at N = 16 is +21.9 % from its typical 683.2 MHz there, +13.1 % at B and -21.6 % at C, against
+the 15 % that the project row holds at tt, ss and ff, which `signoff/pending` lists as
+`case.crossing_loop_gain`. The bench was not run at ss, -40 °C and 0.735 V on these cells.
+
 ## Oscillator, model and phases on the flat reference
 
 The ring-dependent benches were run again at every crossing on the tree of commit 9d19d05 (`make
@@ -49,10 +79,6 @@ stopped it there, and gave the figures below.
 
 | Model (`model`) | Limit | A | B | C | D |
 |---|---|---|---|---|---|
-| Smallest bandwidth (`bw_min_mhz`) | at least 6 MHz | 6.70 MHz | 12.77 MHz | 7.84 MHz | 8.36 MHz |
-| Largest bandwidth (`bw_max_mhz`) | at most 15 MHz | 10.16 MHz | 13.83 MHz | 9.83 MHz | 12.85 MHz |
-| Smallest phase margin (`pm_min_deg`) | at least 50° | 59.3° | 56.9° | 53.2° | 57.1° |
-| Loop gain apart from typical (`loop_gain_spread_pct`) | at most 15 % | 15.51 % | 22.79 % | 19.01 % | 7.28 % |
 | Cold start (`cold_start_us`) | at most 3 µs | 1.666 µs | 1.538 µs | 1.538 µs | 1.666 µs |
 | Relock (`relock_ns`) | at most 500 ns | 466.0 ns | 193.3 ns | 239.1 ns | 358.1 ns |
 
@@ -66,10 +92,8 @@ machine to CI, so neither has a figure on these cells.
 Every row held at A in CI is met there: the ring starts, band 15 reaches 5.86 GHz, and N = 18 locks. The
 flat reference follows 1/R, so at C, where R and C are 20 % low on slow devices, the starving current and
 so the band steps grow while the tuning range does not, and the smallest overlap falls to 14.14 %
-(case.crossing_overlap). Half the pump unit still follows T/R, so the loop gain is 22.79 % from typical at
-B, 19.01 % at C and 15.51 % at A, against the 15 % that the project row asks at the corners
-(case.crossing_loop_gain). The loop gain row is judged at tt, ss and ff only. Supply pushing misses at
-every crossing, as at the corners.
+(case.crossing_overlap). Supply pushing misses at every crossing, as at the corners. The loop gain at the
+crossings on the present cells is given under Bandwidth at every crossing.
 
 ## Oscillator and model on the 1440-fin cells
 
@@ -88,20 +112,14 @@ further down hold the earlier runs on the 96-fin starving devices, for every ben
 
 | Model (`model`) | Limit | A | B | C | D |
 |---|---|---|---|---|---|
-| Smallest bandwidth (`bw_min_mhz`) | at least 6 MHz | 9.56 MHz | 12.46 MHz | 10.35 MHz | 7.45 MHz |
-| Largest bandwidth (`bw_max_mhz`) | at most 15 MHz | 13.28 MHz | 13.29 MHz | 13.99 MHz | 10.72 MHz |
-| Smallest phase margin (`pm_min_deg`) | at least 50° | 59.0° | 61.0° | 59.4° | 60.9° |
-| Loop gain apart from typical (`loop_gain_spread_pct`) | at most 15 % | 3.43 % | 7.77 % | 1.97 % | 18.67 % (missed) |
 | Cold start (`cold_start_us`) | at most 3 µs | no lock at N = 18 (bound 3.212 µs) | 1.54 µs | 1.54 µs | 1.67 µs |
 | Relock (`relock_ns`) | at most 500 ns | no lock at N = 18 (bound 560 ns) | 187.0 ns | 196.4 ns | 311.7 ns |
 | CPU time | | 941 s | 927 s | 904 s | 892 s |
 
-Three misses stand at the crossings on these cells, each listed in `signoff/pending`. At A (ss, -40 °C)
+Two misses stood at the crossings on these cells. At A (ss, -40 °C)
 the ring gave only 4 PH0 edges in the oscillator bench's start-up run after a 2 ns supply ramp, so the
 bench failed there (case.crossing_cold_startup), and N = 18 still never locks, because band 15 reaches
-4.5 GHz only at the top of its window (case.crossing_cold_top). At D (ff with R and C at +20 %) the loop
-gain at N = 16 is 18.67 % from typical against the 15 % of the project row (case.crossing_loop_gain).
-None of these was mended here.
+4.5 GHz only at the top of its window (case.crossing_cold_top). Both were mended by the flat reference.
 
 ## Block benches
 
@@ -239,11 +257,6 @@ Every figure in this section comes from the model fitted to the schematic at the
 
 | Model (`model`) | Limit | A | B | C | D |
 |---|---|---|---|---|---|
-| Smallest bandwidth, N = 12 to 18 (`bw_min_mhz`) | at least 6 MHz | 9.98 MHz | 10.84 MHz | 8.69 MHz | 7.90 MHz |
-| Largest bandwidth (`bw_max_mhz`) | at most 15 MHz | 13.81 MHz | 11.64 MHz | 11.94 MHz | 11.68 MHz |
-| Smallest phase margin (`pm_min_deg`) | at least 50° | 58.6° | 59.9° | 57.2° | 60.2° |
-| Loop gain apart from typical, N = 16 (`loop_gain_spread_pct`) | at most 15 % | 9.01 % | 6.47 % | 5.96 % | 12.5 % |
-| Icp x R1 x Kvco at N = 16 | none | 883 MHz | 758 MHz | 762 MHz | 709 MHz |
 | Cold start to LOCK, worst of N = 12, 16, 18 (`cold_start_us`) | at most 3 µs | none at N = 18 (cal_fail) | 1.67 µs | 1.54 µs | 1.67 µs |
 | Relock from standby to 5 ps (`relock_ns`) | at most 500 ns | 267 ns at N = 12, none at N = 18 | 197 ns | 212 ns | 302 ns |
 | Band and VTUNE - VMID at 4.0 GHz (N = 16) | | band 15, +0.042 V | band 6, -0.049 V | band 10, -0.041 V | band 11, -0.010 V |
@@ -252,15 +265,12 @@ Every figure in this section comes from the model fitted to the schematic at the
 | HOLD clamp resistance | | 5.99 kohm | 3.15 kohm | 3.70 kohm | 4.30 kohm |
 | CPU time | | 1322 s (wall) | 1142 s | 741 s | 738 s |
 
-At B, C and D every model row is met, and signoff recorded the figures, except the 250 ns relock stretch at D (302 ns). The loop-gain spread at D is taken against the typical loop gain of the same cells, 810.4 MHz; the run itself printed 11.38 % against 799.9 MHz, the typical of the present cells, because the bench's constant changed while it ran. At A the bench printed its linear-loop figures and the cold starts and wakes at N = 12 and 16, and then
+At B, C and D every model row is met, and signoff recorded the figures, except the 250 ns relock stretch at D (302 ns). At A the bench printed its linear-loop figures and the cold starts and wakes at N = 12 and 16, and then
 stopped at N = 18, so signoff recorded no figure for any model row there. The figures in the A column are
 the ones that the bench printed before it stopped.
 
-The loop gain holds at both crossings. At B the pump's unit current rises to 2.64 µA, and the 4.0 GHz
-lock falls to band 6 with Kvco of 2.49 GHz/V, 6.5 % under typical in all. At A the pump's unit current falls to 0.92 µA, and Kvco at the lock point rises to
-5.6 GHz/V because the 4.0 GHz lock moves up to band 15 and Kvco grows with the band (4.3 GHz/V in
-band 11 to 5.9 GHz/V in band 15). The product at N = 16 stays 9 % above typical, against the 15 % that
-the loop-gain row allows.
+At A the 4.0 GHz lock moved up to band 15, where Kvco grows with the band (4.3 GHz/V in band 11 to
+5.9 GHz/V in band 15).
 
 ## Misses and what was done
 

@@ -29,11 +29,11 @@ Dual-Mode Frequency Synthesizer for GSM and Wideband CDMA in 0.5 µm CMOS", Sect
 | late_sampler | Flip-flop that samples UP or DN about 200 ps after REF and raises LATE on a phase error past the lock window |
 | charge_pump | Current-steering pump, ICP x 1.5 µA, with a dummy branch held at VCTRL by a unity-gain amplifier |
 | loop_filter | R1 8 kΩ with C1 12 pF, C2 0.25 pF, R3 3 kΩ with C3 0.3 pF, and a clamp of VCTRL and C1 to a 1 kΩ / 1 kΩ divider of its own, switched on only while HOLD |
-| vtoi | A fixed starving current copied from the bias's Vgs-over-R reference through a 40 kHz filter, and a differential V-to-I of VTUNE - VMID whose tuning legs follow the band |
+| vtoi | A fixed starving current copied from the bias's Vgs-over-R reference through a 40 kHz filter, and a differential V-to-I of VTUNE - VMID whose tuning legs add to the tuning current in bands 0 to 5, each switched through a transmission gate |
 | ring | Four current-starved pseudo-differential stages with a 15-step thermometer capacitor bank on each node |
 | phase_buffer | Gated inverter chain per phase, held low while PH_EN is low |
 | prescaler, counters | Divide by N = 4P - S, with P = ceil(N/4) and S = 4P - N |
-| bias | A Vgs-over-R reference of 0.4 mA, which falls about 16 % from -40 to 125 °C and follows 1/R (design review T2 and T4), for the V-to-I's fixed current and half the pump unit; a beta multiplier for the other half, the amplifier bias and the reference's start; VMID = VDD/2 for the V-to-I's tuning branch |
+| bias | A Vgs-over-R reference of 0.4 mA, which falls about 16 % from -40 to 125 °C and follows 1/R (design review T2 and T4), for the V-to-I's fixed current and 0.56 of the pump unit at tt; a beta multiplier for the rest of the unit, the amplifier bias and the reference's start; VMID = VDD/2 for the V-to-I's tuning branch |
 
 ## Pins
 

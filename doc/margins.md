@@ -109,7 +109,7 @@ a 400 ps lag is caught with room to spare.
 
 The loop bench starts the whole transistor loop at N = 16 from the band and VTUNE that its preset finds
 for 4.0 GHz, with the reference timed to lead the third FB edge, and judges the largest absolute phase
-error over the last 16 reference cycles. The CI run has the loop at tt only, with a 36 ps lead and 230 ns
+error over the last 16 reference cycles. The CI run has the loop at tt only, with a 36.5 ps lead and 260 ns
 of settling. `make loop-wire2x` runs ss and ff with doubled wire load for 300 ns, because the tail of the
 filter's zero is slowest at ss. Its runs below were made with a 48 ps lead, before the lead was cut to
 36 ps, so they start further off than the CI run.

@@ -9,7 +9,7 @@ fits and uses the model (`benches/model.py` holds the fit and the closed-loop ru
 
 | Part | File | Fitted from |
 |---|---|---|
-| Oscillator | `model/vco.va` | Ring frequency at VMID in all 16 bands, and at both ends of the VMID ± 0.13 V window in band 15 and in the two bands around each of 3.0 to 4.5 GHz in 250 MHz steps (`durix/tuning.py`, 2 ps steps). Each band gets a quadratic in VTUNE - VMID. |
+| Oscillator | `model/vco.va` | Ring frequency in all 16 bands at VMID and at both ends of the VMID ± 0.13 V window, in one transient (`durix/tuning.py`, 2 ps steps). Each band gets a quadratic in VTUNE - VMID. The linear loop's Kvco comes from a second run at each N's lock point (see below). |
 | Loop filter and HOLD clamp | `model/filter.va` | R1, C1, C2, R3 and C3 as drawn, times the corner's rscale and cscale. The clamp's two gates, its divider and the gate leakage from a DC sweep of `loop_filter` (see below). |
 | Charge pump | `model/pump.va` | Up and down currents at codes 12, 16 and 18 and VMID, from a DC sweep of bias and pump. The unit currents are a least-squares fit through the origin. Leakage with EN low is the worst over the window. |
 | PFD | XSPICE flip-flops, AND and reset delay in the deck | Reset pulse from the pfd bench's phase cases, run at 2 ps steps. The PFD is balanced at the phase offset of the drawn PFD and pump together: with VCTRL held at VMID and the pump at code 16, FB is moved 10 ps either side of REF, and the offset is the FB minus REF at which a straight line through the net charge per cycle crosses zero. |
@@ -30,9 +30,8 @@ script without the cycles, runs its own. Until commit 2ed475f the bench measured
 the window ends of the bands around each target in two runs of its own; at tt the fit from the 48 points
 moved the typical loop gain from 661.93 to 665.85 MHz, the bandwidths from 8.908 and 11.910 MHz to 8.981
 and 12.024 MHz and the worst relock from 302.54 to 302.42 ns, with the same cold start of 1.666 µs
-(signoff sim of the model bench at tt on the trees before and after that commit). With the V-to-I's
-reference filter, whose bypass is closed in the band runs as in the band search, it read 665.74 MHz
-(tree of commit 11307dc), which is the typical value now.
+(signoff sim of the model bench at tt on the trees before and after that commit). The band runs close the
+V-to-I's reference filter's bypass, as the band search does.
 
 Each oscillator point is measured over two periods of a frequency guessed from typical band spacing and
 gain. A window end that gives fewer than two rising edges there is measured again in its own transient,
@@ -78,19 +77,26 @@ were taken with the clamp of VTUNE to VMID, whose gate leakage was -0.030 nA at 
 Bandwidth and phase margin come from the open loop Icp Z(s) Kvco e^(-sT/2) / (N s), with Z(s) the filter's
 impedance from the pump current to VTUNE and T the reference period. The delay of half a period stands for
 the PFD's sampling, and costs about 5 degrees of margin at the loop's crossover. For each N from 12 to 18
-the band is the one whose VMID frequency is nearest N x 250 MHz, as the search's last step keeps, and Kvco
-is the slope of that band's fit at the lock voltage. Icp is N times the mean of the fitted unit currents.
+the band is the one whose VMID frequency is nearest N x 250 MHz, as the search's last step keeps. The
+band's fit places the lock point, and one transient of the ring then runs that band at the point and 20 mV
+either side for every N, each point 1 ns after the step to it. A quadratic through those three points
+gives the lock point and the ring's own slope there, which is Kvco. The fit through the window's ends is
+not used for Kvco, because the tuning curves bend more than a quadratic: before the V-to-I's legs were
+switched through transmission gates, band 1 at ff and -40 °C ran 4.40 GHz/V at the lock point of N = 12
+against 3.78 GHz/V from its fit (`doc/failures/bandwidth.md`). Icp is N times the mean of the fitted unit
+currents.
 The margin is read at the crossover, with the delay's phase added exactly, and the bandwidth is the
 closed loop's -3 dB point on a grid of 1000 points a decade.
 
-`loop_gain_spread_pct` compares Icp x R1 x Kvco at N = 16 with its typical value of 721.126 MHz, which the
-model bench printed at tt on the cells of this release (2026-12-22, band centres at 2 ps). The value taken
-before, 711.546 MHz, was 1.35 % lower. A scratch run at tt of the model's band runs started with `uic` and
-a 20 ns settle, as before commit 1cf1c06, read band 10 at VMID - 0.13 V at 3.5530 GHz against 3.5392 GHz
-from the operating point, 0.39 % fast, while its centre and top agreed within 0.05 %. That window's error
-cut the fitted slope at the lock point from 3.729 to 3.679 GHz/V, which is the 1.35 %. The row loop_gain_typical holds that
-figure within 1 % at tt, so the constant must be taken again whenever the pump, the bias, the V-to-I, the
-ring or R1 changes.
+`loop_gain_spread_pct` compares Icp x R1 x Kvco at N = 16 with its typical value of 683.183 MHz, taken on
+the lock-point slope at tt by the bandwidth bench, which runs the characterise bench's band, pump and
+lock-point decks (signoff sim on the mended cells of commit 4cd87a9, 2026-12-25). The row
+loop_gain_typical holds that figure within 1 % at tt, so the constant must be taken again whenever the
+pump, the bias, the V-to-I, the ring or R1 changes.
+
+The `bandwidth` bench is the same script with the band run, the pump sweep and the lock-point run alone,
+and holds bandwidth and margin at ff with 125 °C at the corner's 0.735 V, where the pump's PTAT share and
+the ring's slope are both high and the model's closed loop does not run.
 
 ## Closed-loop runs
 

@@ -61,5 +61,7 @@ The first lock-point runs waited 0.25 ns after each step, as the band run does. 
 and the V-to-I's nodes follow it, so each window still carried part of the step before it: at ss and N = 18
 the slope read 2.70 GHz/V against 2.99 GHz/V after 1 ns, and 2.99 GHz/V over four times the periods (scratch
 runs of the lock-point deck at ss on the tree of commit 808f9ab). The lock-point run now waits 1 ns before
-each window. The band run still waits 0.25 ns, and its window ends carry the same kind of error, which was
-not measured here.
+each window. The band run still waits 0.25 ns. Its window ends agree within 0.01 % with a run that waits
+1 ns, and its centres read up to 0.2 % low (band 14 at VMID, 4.5689 against 4.5781 GHz), which moves a
+band's fitted centre but leaves range and overlap as they were (36.63 % either way; scratch band runs at ss
+on the tree of commit 4cd87a9).
