@@ -93,14 +93,16 @@ The ring, bias, V-to-I and every other analog block run as transistors in the lo
 band and VTUNE for 4.0 GHz at the corner, ramps the supply from 0 V, times the first FB period after the
 divider's release and starts the reference ahead of the third FB edge by 36.5 ps at the PFD, plus the
 delay of REF's path that it measures at the corner first, so the loop starts about 40 ps off in phase,
-and at least 30 ps off or the bench fails. It settles for 230 ns and judges the last 16 reference cycles by
+and at least 30 ps off or the bench fails. It settles for 260 ns and judges the last 16 reference cycles by
 their largest absolute phase error, the static offset included, and each of them must hold exactly 16
 PH0 edges (`doc/bringup.md`). The characterise bench settles the model at every corner from a 150 ps step for
 800 ns and judges it the same way, then runs the transistors from the model's settled state with a 30 ps
 reference step (`doc/cycles.md`). Both read the phase error where REF and FB enter the PFD. The model runs
 `durix_ctrl` itself through d_cosim and Icarus for the cold start and the wakes, and times relock to the
-last time the absolute phase error exceeds 5 ps (`doc/model.md`). Its bandwidth and margin include the
-PFD's sampling delay of half a reference period.
+last time the absolute phase error exceeds 5 ps (`doc/model.md`). Its bandwidth and margin take Kvco from
+the ring at each N's lock point, measured in the band that the search keeps and 20 mV either side, and
+include the PFD's sampling delay of half a reference period. The `bandwidth` bench runs the same band, pump
+and lock-point decks alone at ff with 125 °C.
 
 ![Lock transient](doc/plots/lock_transient_tt.png)
 
@@ -118,14 +120,19 @@ prescaler's MUX select inverted (aimed at `prescaler_div3`), the band search kee
 32 counts (aimed at `logic_bench`), the pump's bit-4 legs drawn at twice their size (aimed at
 `pump_current`), the controller's clock period written in ns in an SDC that is in ps (aimed at
 `flow_setup`) and the V-to-I's tuning legs left on as in band 0 (aimed at `bandwidth_high_cold`, the model
-bench at ss and -40 °C). The last runs in release runs only (`release = true`), to keep its 650 s of CPU out
-of the sign-off. Its patch applied to a copy of the tree of commit 47856cc read 19.46 MHz there against 15 MHz
-(signoff sim of the model bench, model fitted to the schematic); `signoff run --release` was not run.
+bench at ss and -40 °C). The last runs in release runs only (`release = true`), to keep its CPU out of the
+sign-off. Its patch applied to a copy of the tree of commit 4cd87a9 read 23.75 MHz there against 15 MHz
+(signoff sim of the model bench, model fitted to the schematic, stopped once that figure was printed);
+`signoff run --release` was not run.
 
 This release draws the ring's starving current from a Vgs-over-R reference, which starves the ring far
 less at ss and -40 °C than the beta multiplier did, so every row there is met: the ring starts there, band 15 reaches 5.86 GHz and N = 18 locks. The transistor loop bench places
-its reference from the delay of REF's path, measured at the corner, and its three rows are met. With R and
-C at -20 % against slow devices the smallest band overlap is 14.14 %, against 30 %, because the ring's
+its reference from the delay of REF's path, measured at the corner, and its three rows are met. The
+V-to-I's tuning legs are switched through transmission gates, so the legged bands are nearly straight, and
+the pump unit takes 0.44 of its current from the beta multiplier's PTAT core at tt, so it rises about 25 %
+from -40 to 125 °C. The bandwidth then stays within 7.12 to 14.43 MHz at every crossing of supply and
+temperature that was run (`doc/crossings.md`, `doc/failures/bandwidth.md`). With R and
+C at -20 % against slow devices the smallest band overlap is 15.35 %, against 30 %, because the ring's
 fixed current follows 1/R while the band steps follow C, and that row stands in `signoff/pending`. The
 project rows for the temperature span of a calibrated band and for supply pushing are missed after three
 recorded attempts and stand there too. The V-to-I filters the reference at 40 kHz before its fixed-branch
@@ -181,7 +188,7 @@ everything that failed is on the open list, `signoff/pending`.
 | `make flow` | Runs `durix_ctrl` through the OpenROAD flow on the ASAP7 kit into `build/flow`. `make layout-plot` then draws `doc/plots/controller_layout.png`. |
 | `make logic` | Compiles `durix_ctrl` with Icarus. |
 | `make model` | Compiles the model's Verilog-A with OpenVAF and its logic with Icarus. |
-| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff 37 workers (`SIGNOFF_JOBS`), one for each run of the spec phase, so that every bench starts at once. The two transistor loops keep a core each while they run, and every other simulation waits for one of the cores that the running loops leave (`durix/sim.py`, core slots), so that the machine never runs more simulations than it has cores and no core idles once the loops have ended. Benches share no runs: each runs every deck that its figures come from. One script, `benches/characterise.py`, measures the blocks once a corner and gives the ring's, the model's and the transistor cycles' rows at tt, ss and ff; the oscillator and model benches are the same script without the cycles, at ss and -40 °C and with R and C against the process. Every bench but `loop` and `characterise` also runs at nice 19. |
+| `make check` | Builds everything, runs the pytest suite, then `signoff run` on every configuration in `signoff/`. This is what CI runs. It gives signoff 38 workers (`SIGNOFF_JOBS`), one for each run of the spec phase, so that every bench starts at once. The two transistor loops keep a core each while they run, and every other simulation waits for one of the cores that the running loops leave (`durix/sim.py`, core slots), so that the machine never runs more simulations than it has cores and no core idles once the loops have ended. Benches share no runs: each runs every deck that its figures come from. One script, `benches/characterise.py`, measures the blocks once a corner and gives the ring's, the model's and the transistor cycles' rows at tt, ss and ff; the oscillator and model benches are the same script without the cycles, at ss and -40 °C and with R and C against the process, and the bandwidth bench the same script's linear loop alone, at ff with 125 °C. Every bench but `loop` and `characterise` also runs at nice 19. |
 
 `.ci/run` installs the Python packages and calls `make check`.
 

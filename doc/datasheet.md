@@ -27,7 +27,7 @@ Dual-Mode Frequency Synthesizer for GSM and Wideband CDMA in 0.5 µm CMOS", Sect
 | ref_buffer | Two inverters that square REFCLK into REF |
 | pfd | Tri-state phase-frequency detector with a delayed reset, held clear while the pump is off |
 | late_sampler | Flip-flop that samples UP or DN about 200 ps after REF and raises LATE on a phase error past the lock window |
-| charge_pump | Current-steering pump, ICP x 1.5 µA, with a dummy branch held at VCTRL by a unity-gain amplifier |
+| charge_pump | Current-steering pump of ICP times the bias's unit current IPUMP, with a dummy branch held at VCTRL by a unity-gain amplifier. The pump bench reads the unit as 1.770 µA at tt, 1.648 µA at ss and 2.072 µA at ff (clean-clone CI run of commit b003820, schematic), and code 16 gives 28.30, 26.88 and 33.16 µA up. |
 | loop_filter | R1 8 kΩ with C1 12 pF, C2 0.25 pF, R3 3 kΩ with C3 0.3 pF, and a clamp of VCTRL and C1 to a 1 kΩ / 1 kΩ divider of its own, switched on only while HOLD |
 | vtoi | A fixed starving current copied from the bias's Vgs-over-R reference through a 40 kHz filter, and a differential V-to-I of VTUNE - VMID whose tuning legs add to the tuning current in bands 0 to 5, each switched through a transmission gate |
 | ring | Four current-starved pseudo-differential stages with a 15-step thermometer capacitor bank on each node |
@@ -213,20 +213,21 @@ carry none. The rows marked missed that are not stretch rows stand in `signoff/p
 ## Jitter by source
 
 The noise bench estimates the integrated jitter at ss and 4.0 GHz, from 10 kHz to 125 MHz, by shaping
-each block's noise with the fitted closed loop (11.5 MHz bandwidth and 58.3° margin at N = 16 there).
-These are estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker
-coefficients, from the noise bench at ss, signoff sim on the tree of commit 90cdd7f (schematic).
+each block's noise with the fitted closed loop (10.85 MHz bandwidth and 58.8° margin at N = 16 there,
+with Kvco as the noise bench reads it at the ring's operating point, 2.625 GHz/V). These are estimates from
+device noise and simulated sensitivities, with BSIM-CMG's default flicker coefficients, from the noise
+bench at ss in the clean-clone CI run of commit b003820 (schematic).
 
 | Source | Jitter at ss | Budget |
 |---|---|---|
-| Ring (stages 2.53 ps, band banks 0.17 ps, V-to-I 1.25 ps) | 2.82 ps | 3.5 ps |
-| Bias (0.57 ps through the V-to-I, 0.38 ps through the pump) | 0.68 ps | 1.5 ps with the pump |
+| Ring (stages 2.67 ps, band banks 0.18 ps, V-to-I 1.32 ps) | 2.98 ps | 3.5 ps |
+| Bias (0.59 ps through the V-to-I, 0.36 ps through the pump) | 0.69 ps | 1.5 ps with the pump |
 | Charge pump | 1.24 ps | (with the bias) |
-| Filter resistors R1 and R3 | 0.91 ps | 1.2 ps |
+| Filter resistors R1 and R3 | 0.93 ps | 1.2 ps |
 | Reference buffer | 0.03 ps | 1.5 ps with the PFD |
-| PFD | 0.27 ps | (with the reference buffer) |
-| Divider | 0.12 ps | 1.0 ps |
-| Total | 3.30 ps | 5 ps (stretch 4 ps) |
+| PFD | 0.26 ps | (with the reference buffer) |
+| Divider | 0.11 ps | 1.0 ps |
+| Total | 3.45 ps | 5 ps (stretch 4 ps) |
 
 The bias's reference runs in weak inversion, where its white current noise does not fall with fins, so
 the V-to-I filters it at 40 kHz before the mirror of its fixed branch. The filter is bypassed while HOLD is
@@ -244,14 +245,15 @@ are summed as if they were uncorrelated.
 
 The tuning curves are the oscillator bench at tt and the lock transient the loop bench at tt, both from
 the run above. The V-to-I's tuning current is the same in bands 6 to 15, so Kvco follows the output
-frequency and the loop gain holds over corners. With the pump code equal to N, the bandwidth then grows
-from N = 12 to N = 18 (8.9 to 11.9 MHz at tt), with the PFD's sampling delay counted.
+frequency there, and in bands 0 to 5 the tuning legs add to it. With the pump code equal to N, the
+bandwidth grows from N = 12 to N = 18 (8.64 to 12.46 MHz at tt), with Kvco taken from the ring at each
+N's lock point and the PFD's sampling delay counted.
 
 ## Standby
 
 In standby the filter keeps its charge, and only the pump's and the HOLD gate's leakage move it. The
 controller does not refresh the filter, so relock holds only up to a certain standby. After the model
-bench's 10 µs of standby the worst relock was 302.5 ns at tt, 425.9 ns at ss and 193.2 ns at ff (CI run
+bench's 10 µs of standby the worst relock was 306.5 ns at tt, 429.2 ns at ss and 191.2 ns at ff (CI run
 above, model). The table gives the longest standby after which the model relocked within each limit at
 N = 12, from the leakage that the model fitted at each corner (`standby` bench, model). It comes from runs
 of an earlier release, before the 8 kohm and 12 pF filter, the absolute relock rule and the model's
@@ -309,10 +311,12 @@ and `make crossings` also runs the block benches at ff at 125 °C and 0.665 V (B
 and C moved against the process (C and D). `doc/crossings.md` gives every figure with its run. On this
 release's cells the oscillator, model and phases benches were run again at A to D (tree of commit
 9d19d05, schematic and model). At A the ring starts 4.66 ns after a supply ramp, band 15 reaches 5.86 GHz
-and every target locks: cold start takes 1.666 µs and relock 466.0 ns. Two figures are missed at the
-crossings, although no row holds them there: at C the smallest band overlap is 14.14 %, because the
-Vgs-over-R reference follows 1/R and widens the band steps, and the loop gain is 22.79 % from typical at B and
-19.01 % at C. The pump, PFD and prescaler benches were run at every crossing on earlier cells only.
+and every target locks: cold start takes 1.666 µs and relock 466.0 ns. The bandwidth bench was run at every
+crossing of supply and temperature with each process on the present cells, and every bandwidth lies within
+7.12 to 14.43 MHz with 51.8° of margin or more. Two figures are missed at the crossings, although no row
+holds them there: at C the smallest band overlap is 15.35 %, because the Vgs-over-R reference follows 1/R
+and widens the band steps, and the loop gain at N = 16 is +21.9 % from typical at ff, 125 °C and 0.735 V
+and -21.6 % at C. The pump, PFD and prescaler benches were run at every crossing on earlier cells only.
 
 ## Controller layout
 
@@ -331,9 +335,9 @@ These come from the flow's own reports of the run in `doc/flow.md`.
 
 | Row | Figure | Reason |
 |---|---|---|
-| Relock (stretch) | 302.5 ns at tt, 425.9 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period, and relock is timed to the last time the absolute phase error exceeds 5 ps. |
-| Temperature span of a calibrated band | 98.58 °C at tt, 122.4 °C at ss and 115.0 °C at ff, against 165 °C | With the Vgs-over-R reference the ring falls about 8 % in frequency from -40 to 125 °C, since the noisy PTAT share was cut (`doc/attempts/temperature_span_3.md`). |
-| Supply pushing at 4.0 GHz | +1.31 to +1.70 MHz/mV at tt, ss and ff, +2.14 MHz/mV at ss and -40 °C, against 1.0 | The reference and the drains of its output devices follow the supply (`doc/attempts/supply_pushing_3.md`). |
-| Band overlap at ss with R and C at -20 % | 14.14 %, against 30 % | The Vgs-over-R reference's current follows 1/R and widens the band steps, while the tuning range does not grow with it (`doc/crossings.md`). |
+| Relock (stretch) | 306.5 ns at tt, 429.2 ns at ss, against 250 ns | The loop's bandwidth of about 9 to 13 MHz sets the settling from a wake phase error of up to one VCO period, and relock is timed to the last time the absolute phase error exceeds 5 ps. |
+| Temperature span of a calibrated band | 98.50 °C at tt, 122.3 °C at ss and 110.6 °C at ff, against 165 °C | With the Vgs-over-R reference the ring falls about 8 % in frequency from -40 to 125 °C, since the noisy PTAT share was cut (`doc/attempts/temperature_span_3.md`). |
+| Supply pushing at 4.0 GHz | +1.31 to +1.68 MHz/mV at tt, ss and ff, +2.14 MHz/mV at ss and -40 °C, against 1.0 | The reference and the drains of its output devices follow the supply (`doc/attempts/supply_pushing_3.md`). |
+| Band overlap at ss with R and C at -20 % | 15.35 %, against 30 % | The Vgs-over-R reference's current follows 1/R and widens the band steps, while the tuning range does not grow with it (`doc/crossings.md`). |
 | Doubled wire load at ss | 4.337 GHz top of range, 58.94 ps PFD reset pulse | The top bands and the PFD's delays have too little margin for twice the kit's wire load (`doc/margins.md`). |
-| Loop gain at ff, 125 °C and 0.665 V | 22.79 % from typical, against 15 % | The pump unit's PTAT half is largest there while Kvco is high (`doc/crossings.md`). |
+| Loop gain at the crossings | +21.9 % from typical at ff, 125 °C and 0.735 V, -21.6 % at ss with R and C at -20 %, against 15 % | The pump unit's PTAT share is largest hot, and the ring's slope at N = 16 differs by band and process (`doc/crossings.md`). The bandwidth stays within 6 to 15 MHz there. |

@@ -58,13 +58,13 @@ is as drawn times rscale and cscale, and Kvco is the slope of the tuning curve a
 
 | Item | Value |
 |---|---|
-| Icp at code 16 | 27.77 µA |
+| Icp at code 16 | 26.86 µA |
 | R1, C1 | 9.6 kohm, 14.4 pF |
 | C2 | 0.300 pF |
 | R3, C3 | 3.6 kohm, 0.360 pF |
-| Band, VTUNE, Kvco | 12, 0.370 V, 2.822 GHz/V |
+| Band, VTUNE, Kvco | 12, 0.311 V, 2.625 GHz/V |
 | Sampling delay | 2 ns |
-| Bandwidth, phase margin | 12.18 MHz, 57.7° |
+| Bandwidth, phase margin | 10.85 MHz, 58.8° |
 
 ## Running it
 
@@ -80,26 +80,27 @@ draws `doc/plots/phase_noise_ss.png` from it with `tools/plots.py`. The jitter r
 
 ## Results
 
-The table comes from the `noise` bench at ss (0.665 V, 125 °C, passives +20 %), signoff sim on the tree
-of commit 90cdd7f (2026-12-24), on the schematic with the reference filter in the V-to-I. The ring's
-tuning run and the front end ran at 2 ps and the kicks at 1 ps. It took 276 s of CPU time.
+The table comes from the `noise` bench at ss (0.665 V, 125 °C, passives +20 %) in the clean-clone CI run
+of commit b003820 (2026-12-25), on the schematic with the V-to-I's transmission-gate legs and the pump unit
+of 5 flat and 3 long PTAT fins. The ring's tuning run and the front end ran at 2 ps and the kicks at 1 ps.
+It took 257 s of CPU time.
 `make noise-halfstep`, run once on commit 891f46b, gave 4.3846 ps in all and 3.1922 ps for the ring's line
 at 1 ps, against 4.3723 and 3.2107 ps at 2 ps.
 
 | Source | Jitter, ps rms | Budget, ps rms |
 |---|---|---|
-| Ring (stages 2.53, banks 0.17, V-to-I 1.25) | 2.82 | 3.5 |
-| Bias (0.57 through the V-to-I, 0.38 through the pump) | 0.68 | 1.5 with the pump |
+| Ring (stages 2.67, banks 0.18, V-to-I 1.32) | 2.98 | 3.5 |
+| Bias (0.59 through the V-to-I, 0.36 through the pump) | 0.69 | 1.5 with the pump |
 | Pump | 1.24 | (with the bias) |
-| Filter (R1, R3) | 0.91 | 1.2 |
+| Filter (R1, R3) | 0.93 | 1.2 |
 | Reference buffer | 0.03 | 1.5 with the PFD |
-| PFD | 0.27 | (with the reference buffer) |
-| Divider | 0.12 | 1.0 |
-| Total | 3.30 | 5 (stretch 4) |
+| PFD | 0.26 | (with the reference buffer) |
+| Divider | 0.11 | 1.0 |
+| Total | 3.45 | 5 (stretch 4) |
 
 The total meets the 5 ps limit and the 4 ps stretch goal. Before the filter the bias gave 3.06 ps and the
 total was 4.56 ps (CI run of commit 4548e5e). The V-to-I's line includes the filter resistor R3. The ring's
-line of the budget, shaped by the planned loop rather than the corner's, is 3.03 ps against its 3.5 ps
+line of the budget, shaped by the planned loop rather than the corner's, is 3.14 ps against its 3.5 ps
 share (`ring_jitter_ps`).
 
 Of the pump's 1.24 ps, the switch drivers' edges give 0.09 ps. The rest is current noise while both
