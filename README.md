@@ -22,8 +22,8 @@ wake from the reference clock.
 
 The table gives every row of the specification and the project's own rows, at tt (0.70 V, 25 °C), ss
 (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), and the rows held at ss with
-the chip at -40 °C. Every figure is the one that the run of `.ci/run` on a clean clone of commit 5b286f5
-printed (2026-12-24, on a machine of 8 cores). The analog blocks are schematics, since nothing analog is drawn
+the chip at -40 °C and at ff with the chip at 125 °C. Every figure is the one that the run of `.ci/run` on a clean clone of commit abafdf6
+printed (2026-12-25, on a machine of 8 cores). The analog blocks are schematics, since nothing analog is drawn
 on the kit, and the source column says whether a figure comes from the schematic, from the behavioural
 model fitted to it at the same corner, or from the controller's routed layout. Jitter figures are
 estimates from device noise and simulated sensitivities, with BSIM-CMG's default flicker coefficients
@@ -31,9 +31,9 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| Output range, lowest frequency | at most 3.0 GHz | 1.41 GHz | 0.97 GHz | 2.14 GHz | `characterise`, schematic |
-| Output range, highest frequency | at least 4.5 GHz | 6.36 GHz | 5.24 GHz | 7.66 GHz | `characterise`, schematic |
-| Smallest overlap of adjacent bands | at least 30 % | 50.38 % | 38.26 % | 57.52 % | `characterise`, schematic |
+| Output range, lowest frequency | at most 3.0 GHz | 1.31 GHz | 0.93 GHz | 1.93 GHz | `characterise`, schematic |
+| Output range, highest frequency | at least 4.5 GHz | 6.37 GHz | 5.24 GHz | 7.66 GHz | `characterise`, schematic |
+| Smallest overlap of adjacent bands | at least 30 % | 50.85 % | 36.63 % | 60.36 % | `characterise`, schematic |
 | Prescaler ratio in /3 at 4.5 GHz | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic, every period |
 | Prescaler ratio in /4 at 4.5 GHz | 3.99 to 4.01 | 4 | 4 | 4 | `prescaler`, schematic, every period |
 | Prescaler ratio in /3, doubled wire load | 2.99 to 3.01 | 3 | 3 | 3 | `prescaler`, schematic, every period |
@@ -42,39 +42,42 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 | Prescaler fmax, doubled wire load (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz | ≥ 20 GHz | `prescaler`, schematic |
 | Divider misses, N = 12 to 18, at 4.5 GHz and at band 15 | 0 | 0 | 0 | 0 | `divider`, schematic |
 | Divider wake misses, N = 12 to 18 (project row) | 0 | 0 | 0 | 0 | `divider`, schematic |
-| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 4.06 ps (started 41.4 ps off, static offset -0.22 ps) | – | – | `loop`, schematic |
-| Same, doubled wire load | at most 5 ps | 4.80 ps (started 36.9 ps off, static offset -0.17 ps) | – | – | `loop`, schematic |
-| Power at 4.0 GHz, all phases loaded | at most 13 mW | 7.43 mW | – | – | `loop`, schematic |
-| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.18 ps | 2.12 ps | 0.47 ps | `characterise`, model |
+| Transistor loop, largest absolute phase error over the last 16 cycles, 4.0 GHz | at most 5 ps | 2.80 ps (started 38.9 ps off, static offset -1.02 ps) | – | – | `loop`, schematic |
+| Same, doubled wire load | at most 5 ps | 3.60 ps (started 40.4 ps off, static offset -1.00 ps) | – | – | `loop`, schematic |
+| Power at 4.0 GHz, all phases loaded | at most 13 mW | 7.26 mW | – | – | `loop`, schematic |
+| Behavioural settling, largest absolute phase error over the last 16 cycles | at most 5 ps | 1.21 ps | 2.13 ps | 0.47 ps | `characterise`, model |
 | Transistor cycles with a wrong count or correction | 0 | 0 | 0 | 0 | `characterise`, schematic |
-| Reference spur at 4.0 GHz | at most -35 dBc | -65.38 dBc | -61.57 dBc | -77.11 dBc | `characterise`, schematic |
-| Model against transistors, halving time of a 30 ps step | at most 20 % | 0.01 % | 9.26 % | 0.97 % | `characterise`, model and schematic |
-| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.666 µs | 1.538 µs | 1.538 µs | `characterise`, model |
-| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 302.4 ns | 426.5 ns | 193.5 ns | `characterise`, model |
-| Relock (stretch) | at most 250 ns | 302.4 ns, missed | 426.5 ns, missed | 193.5 ns | `characterise`, model |
-| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 8.98 MHz | 8.43 MHz | 11.65 MHz | `characterise`, model |
-| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 12.02 MHz | 12.60 MHz | 13.32 MHz | `characterise`, model |
-| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.90° | 57.36° | 56.62° | `characterise`, model |
-| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 6.40 % | 7.50 % | `characterise`, model |
+| Reference spur at 4.0 GHz | at most -35 dBc | -66.19 dBc | -61.50 dBc | -73.89 dBc | `characterise`, schematic |
+| Model against transistors, halving time of a 30 ps step | at most 20 % | 0.30 % | 11.78 % | 1.64 % | `characterise`, model and schematic |
+| Cold start to LOCK, worst of N = 12, 16, 18 | at most 3 µs | 1.666 µs | 1.666 µs | 1.538 µs | `characterise`, model |
+| Relock from standby until the absolute phase error stays within 5 ps | at most 500 ns | 306.5 ns | 429.2 ns | 191.2 ns | `characterise`, model |
+| Relock (stretch) | at most 250 ns | 306.5 ns, missed | 429.2 ns, missed | 191.2 ns | `characterise`, model |
+| Bandwidth, smallest over N = 12 to 18 | at least 6 MHz | 8.64 MHz | 8.44 MHz | 12.43 MHz | `characterise`, model |
+| Bandwidth, largest over N = 12 to 18 | at most 15 MHz | 12.46 MHz | 12.45 MHz | 14.08 MHz | `characterise`, model |
+| Phase margin, smallest over N = 12 to 18 | at least 50° | 58.75° | 57.50° | 56.85° | `characterise`, model |
+| Loop gain apart from typical (project row) | at most 15 % | 0.00 % | 2.30 % | 11.38 % | `characterise`, model |
 | Loop gain apart from its typical constant at tt (project row) | at most 1 % | 0.00 % | – | – | `characterise`, model |
 | Highest frequency, ss at -40 °C | at least 4.5 GHz | – | 5.857 GHz | – | `oscillator`, schematic |
-| Smallest band overlap, ss at -40 °C | at least 30 % | – | 45.94 % | – | `oscillator`, schematic |
+| Smallest band overlap, ss at -40 °C | at least 30 % | – | 47.07 % | – | `oscillator`, schematic |
 | Highest frequency, ss with R and C at -20 % | at least 4.5 GHz | – | 6.257 GHz | – | `oscillator`, schematic |
-| Smallest band overlap, ss with R and C at -20 % | at least 30 % | – | 14.13 %, missed | – | `oscillator`, schematic |
-| Smallest band overlap, ff with R and C at +20 % | at least 30 % | – | – | 60.20 % | `oscillator`, schematic |
+| Smallest band overlap, ss with R and C at -20 % | at least 30 % | – | 15.35 %, missed | – | `oscillator`, schematic |
+| Smallest band overlap, ff with R and C at +20 % | at least 30 % | – | – | 61.01 % | `oscillator`, schematic |
 | Cold start, ss at -40 °C | at most 3 µs | – | 1.666 µs | – | `model`, model |
-| Relock, ss at -40 °C | at most 500 ns | – | 466.6 ns | – | `model`, model |
-| Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 6.71 MHz | – | `model`, model |
-| Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 10.22 MHz | – | `model`, model |
-| Phase margin, smallest, ss at -40 °C | at least 50° | – | 59.29° | – | `model`, model |
-| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 3.39 ps | – | `noise`, schematic, estimate |
-| Same (stretch) | at most 4 ps | – | 3.39 ps | – | `noise`, schematic, estimate |
+| Relock, ss at -40 °C | at most 500 ns | – | 467.7 ns | – | `model`, model |
+| Bandwidth, smallest, ss at -40 °C | at least 6 MHz | – | 7.42 MHz | – | `model`, model |
+| Bandwidth, largest, ss at -40 °C | at most 15 MHz | – | 11.02 MHz | – | `model`, model |
+| Phase margin, smallest, ss at -40 °C | at least 50° | – | 58.70° | – | `model`, model |
+| Bandwidth, smallest, ff at 125 °C, Kvco at each N's lock point (project row) | at least 6 MHz | – | – | 13.01 MHz | `bandwidth`, model |
+| Bandwidth, largest, ff at 125 °C, Kvco at each N's lock point (project row) | at most 15 MHz | – | – | 14.43 MHz | `bandwidth`, model |
+| Phase margin, smallest, ff at 125 °C, Kvco at each N's lock point (project row) | at least 50° | – | – | 56.96° | `bandwidth`, model |
+| Integrated jitter, 10 kHz to 125 MHz, 4.0 GHz | at most 5 ps | – | 3.45 ps | – | `noise`, schematic, estimate |
+| Same (stretch) | at most 4 ps | – | 3.45 ps | – | `noise`, schematic, estimate |
 | Ring's share of that jitter (project row) | at most 3.5 ps | – | 3.14 ps | – | `noise`, schematic, estimate |
-| Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 1.86 ps | 1.76 ps | 2.21 ps | `phases`, schematic, 40 seeds |
-| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.213 % | 2.29 % | 0.286 % | `pump`, schematic |
-| Pump up and down apart, worst over codes (project row) | at most 5 % | 0.148 % | 0.437 % | 0.209 % | `pump`, schematic |
-| Pump leakage onto VCTRL, EN low (project row) | at most 1 nA | 0.0301 nA | 0.0353 nA | 0.0466 nA | `pump`, schematic |
-| Pump current's three-sigma spread from mismatch, 60 seeds (project row) | at most 10 % | 123.50 %, missed | – | – | `pump`, schematic |
+| Adjacent phase spacing at 3 sigma, no trim | at most 3 ps | 1.88 ps | 1.70 ps | 2.29 ps | `phases`, schematic, 40 seeds |
+| Pump current against code x unit, codes 12 to 18 (project row) | at most 5 % | 0.186 % | 2.58 % | 0.220 % | `pump`, schematic |
+| Pump up and down apart, worst over codes (project row) | at most 5 % | 0.149 % | 0.421 % | 0.208 % | `pump`, schematic |
+| Pump leakage onto VCTRL, EN low (project row) | at most 1 nA | 0.0301 nA | 0.0304 nA | 0.0465 nA | `pump`, schematic |
+| Pump current's three-sigma spread from mismatch, 60 seeds (project row) | at most 10 % | 109.97 %, missed | – | – | `pump`, schematic |
 | PFD pulses while RST is high (project row) | 0 | 0 | 0 | 0 | `pfd`, schematic |
 | PFD reset pulse (project row) | at most 50 ps | 36.71 ps | 49.16 ps | 29.32 ps | `pfd`, schematic |
 | LATE wrong at ±100 and ±400 ps (project row) | 0 | 0 | 0 | 0 | `pfd`, schematic |
@@ -84,10 +87,10 @@ because the kit's model cards carry none. A dash marks a row set at fewer corner
 | Controller setup slack, slow and fast, 5 % derate | at least 0 ns | 0.0377 ns | – | – | `flow`, routed layout |
 | Controller hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0252 ns | – | – | `flow`, routed layout |
 | Routing DRC markers, antenna nets, unrouted and open nets | 0 | 0 | – | – | `flow`, routed layout |
-| Bias, VMID and starving current ready after a supply ramp (project row) | at most 256 ns | 43.0 ns | 67.6 ns | 25.6 ns | `bias_startup`, schematic |
+| Bias, VMID and starving current ready after a supply ramp (project row) | at most 256 ns | 42.5 ns | 67.0 ns | 25.2 ns | `bias_startup`, schematic |
 | Band search count after a restart from a rail, first window, N = 12 (project row) | at most 1 count | – | 0.193 counts | – | `hold_restart`, schematic |
-| Temperature span that a calibrated band holds (project row) | at least 165 °C | 98.55 °C, missed | 122.37 °C, missed | 114.98 °C, missed | `drift`, schematic |
-| Supply pushing at 4.0 GHz, VTUNE - VMID held (project row) | at most 1.0 MHz/mV | +1.31 MHz/mV, missed | +1.36 MHz/mV, missed | +1.70 MHz/mV, missed | `characterise`, schematic |
+| Temperature span that a calibrated band holds (project row) | at least 165 °C | 98.50 °C, missed | 122.31 °C, missed | 110.58 °C, missed | `drift`, schematic |
+| Supply pushing at 4.0 GHz, VTUNE - VMID held (project row) | at most 1.0 MHz/mV | +1.31 MHz/mV, missed | +1.35 MHz/mV, missed | +1.68 MHz/mV, missed | `characterise`, schematic |
 
 The ring, bias, V-to-I and every other analog block run as transistors in the loop bench. It measures the
 band and VTUNE for 4.0 GHz at the corner, ramps the supply from 0 V, times the first FB period after the
@@ -112,9 +115,9 @@ and lock-point decks alone at ff with 125 °C.
 
 ![Controller layout](doc/plots/controller_layout.png)
 
-The lock transient is the loop bench at tt in the CI run of commit 5309d0f. The tuning curves are the oscillator bench at tt
-(signoff sim on the tree of commit 9d19d05) and the phase noise the noise bench at ss of the run named
-above. The controller's layout is the flow bench's
+The lock transient is the loop bench at tt, the tuning curves the characterise bench's band run at tt and
+the phase noise the noise bench at ss, all from the run named above and drawn from their records by
+`tools/plots.py`. The controller's layout is the flow bench's
 routed GDS (`doc/flow.md`). Five faults are planted, each a patch that signoff applies to a copy: the
 prescaler's MUX select inverted (aimed at `prescaler_div3`), the band search keeping the band farther from
 32 counts (aimed at `logic_bench`), the pump's bit-4 legs drawn at twice their size (aimed at
@@ -144,16 +147,16 @@ The margins with doubled wire loads are in `doc/margins.md` and the crossings of
 `doc/crossings.md`. Their misses stand in `signoff/pending` as open cases, with the findings of the
 design review that are not mended yet.
 
-`.ci/run` was run whole on a clean clone of commit 5b286f5, with an empty HOME, on a machine of 8 cores
-from 19:21 on 2026-12-24, alone. It took 45 minutes 22 s and 273 CPU-minutes of benches with the faults.
-Its 747 tests passed. The spec phase passed 49 of its 53 items in 2294 s, and the four that failed
+`.ci/run` was run whole on a clean clone of commit abafdf6, with an empty HOME, on a machine of 8 cores
+from 08:40 on 2026-12-25, alone. It took 40 minutes 42 s and 256 CPU-minutes of benches with the faults.
+Its 758 tests passed. The spec phase passed 52 of its 56 items in 2035 s, and the four that failed
 (band_overlap_rc_low, temperature_span, supply_pushing and pump_icp_spread) are in `signoff/pending`. The
-fault phase caught all four planted faults in 400 s, and the run ended in `SIGNOFF OPEN` with exit 0. The
-longest bench was the loop with doubled wire load, 2023 s of CPU. No bench reads another's runs. The same
+fault phase caught all four planted faults in 371 s, and the run ended in `SIGNOFF OPEN` with exit 0. The
+longest bench was the loop with doubled wire load, 2000 s of CPU. No bench reads another's runs. The same
 tree under `taskset -c 0,1` (commit fc9d735) ran 131 minutes and ended in `SIGNOFF FAIL`, because the
 characterise, phases, noise, flow and logic benches and the pump at tt reached their 120-minute time-outs
 while they waited for core slots, so the sign-off does not fit two cores, and `case.bench_time` stays
-open. `doc/failures/ci_time.md` gives every bench's CPU time in both runs.
+open. `doc/failures/ci_time.md` gives every bench's CPU time in these runs.
 
 ## Running it
 
@@ -164,7 +167,7 @@ everything that failed is on the open list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Netlists the cells and runs the closed transistor loop at typical (`CORNER=ss` or `ff` for another corner), with the kit's and with doubled wire loads, printing the figures. Each run took about 28 minutes of CPU in the CI run of commit 5309d0f, most of it in the 244 ns transistor run. |
+| `make loop` | Netlists the cells and runs the closed transistor loop at typical (`CORNER=ss` or `ff` for another corner), with the kit's and with doubled wire loads, printing the figures. Each run took about 33 minutes of CPU in the CI run of commit abafdf6, most of it in the 260 ns transistor run. |
 | `make loop-halfstep` | The same loop with its 2 ps maximum step halved, to show that its figures have converged. |
 | `make loop-start150` | The loop started 165 ps off in phase, settling for 360 ns, at `CORNER`. |
 | `make loop-wire2x` | The loop with doubled wire loads at ss and ff, the corners that CI leaves out, settling 300 ns (`WIRE2X_CORNERS=ff` for one corner). |

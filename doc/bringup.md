@@ -116,6 +116,10 @@ time constant of 95.6 ns toward -0.22 ps, which is the static offset, while the 
 -3.01 ps and its slope +0.115 ps a cycle (signoff sim of the loop bench at tt on the tree of commit e8e077f,
 schematic, 1913 s of CPU). The hold window still lies on that tail, so lock_typical and lock_wire2x are
 conservative by about 3 ps. The run was not lengthened, because its CPU is the sign-off's largest.
+In the CI run of commit abafdf6, on the cells with the V-to-I's transmission-gate legs and with 260 ns of
+settling, the loop at tt started 38.93 ps off and held within 2.80 ps, with a 67.7 ns tail toward
+-1.02 ps, a window mean of -2.22 ps and a slope of +0.072 ps a cycle (schematic, 1910 s of ngspice CPU). With doubled wire load it started
+40.42 ps off and held within 3.60 ps, with a 67.8 ns tail toward -1.00 ps and a window mean of -2.72 ps.
 
 A run with a 48 ps lead at tt (`signoff sim signoff/durix.toml loop --corner tt`, 2026-12-22,
 schematic) started 48.1 ps off, undershot to -6.4 ps near 100 ns and held within 3.92 ps, with the error

@@ -139,11 +139,11 @@ cold-start path instead.
 
 ## Performance
 
-The table below gives the figures of the run of `.ci/run` on a clean clone of commit 5b286f5 (2026-12-24,
+The table below gives the figures of the run of `.ci/run` on a clean clone of commit abafdf6 (2026-12-25,
 on a machine of 8 cores), with each row's worst figure, the corner where it
 fell, and the least and greatest figure over the corners that the row holds. The README's results table
 gives the same run's figures at each corner. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C,
-passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), with some rows at ss with the chip at -40 °C or
+passives +20 %) and ff (0.735 V, -40 °C, passives -20 %), with some rows at ss with the chip at -40 °C, at ff with the chip at 125 °C, or
 with R and C against the process. The analog blocks are schematics with the kit's wire load on every local
 net, since nothing analog is drawn. Rows of the model bench, the model's rows of the characterise bench and
 its settling row come from the behavioural model fitted at the same corner, and jitter figures are estimates from device noise
@@ -152,63 +152,66 @@ carry none. The rows marked missed that are not stretch rows stand in `signoff/p
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency of the slowest band over the control window | at most 3 | 2.1438 | GHz | ff | 0.96598 | 2.1438 | met on the schematic |
-| Highest frequency of the fastest band over the control window | at least 4.5 | 5.2428 | GHz | ss | 5.2428 | 7.6573 | met on the schematic |
-| Smallest overlap of adjacent bands, as a share of the narrower band | at least 30 | 38.261 | % | ss | 38.261 | 57.521 | met on the schematic |
+| Lowest frequency of the slowest band over the control window | at most 3 | 1.9337 | GHz | ff | 0.92971 | 1.9337 | met on the schematic |
+| Highest frequency of the fastest band over the control window | at least 4.5 | 5.2443 | GHz | ss | 5.2443 | 7.6567 | met on the schematic |
+| Smallest overlap of adjacent bands, as a share of the narrower band | at least 30 | 36.629 | % | ss | 36.629 | 60.358 | met on the schematic |
 | Prescaler ratio in /3 at 4.5 GHz input | at least 2.99, at most 3.01 | 3 |  | tt | 3 | 3 | met on the schematic |
 | Prescaler ratio in /4 at 4.5 GHz input | at least 3.99, at most 4.01 | 4 |  | tt | 4 | 4 | met on the schematic |
 | Highest input frequency at which /3 and /4 both hold | at least 5.4 | 20 | GHz | tt | 20 | 20 | met on the schematic (stretch) |
 | Values of N from 12 to 18 that the divider misses, fed by the ring at 4.5 GHz and at its fastest band and control voltage | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Largest absolute phase error, static offset included, over the last 16 reference cycles of the transistor loop | at most 5 | 4.0556 | ps | tt | 4.0556 | 4.0556 | met on the schematic |
-| Largest absolute phase error, static offset included, over the last 16 cycles of the behavioural settling run (model) | at most 5 | 2.125 | ps | ss | 0.47 | 2.125 | met on the schematic |
+| Largest absolute phase error, static offset included, over the last 16 reference cycles of the transistor loop | at most 5 | 2.7995 | ps | tt | 2.7995 | 2.7995 | met on the schematic |
+| Largest absolute phase error, static offset included, over the last 16 cycles of the behavioural settling run (model) | at most 5 | 2.125 | ps | ss | 0.466 | 2.125 | met on the schematic |
 | Transistor reference cycles with a wrong divider count or a correction of the wrong sign | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Reference spur at 4.0 GHz from the transistor cycles started in lock | at most -35 | -61.569 | dBc | ss | -77.112 | -61.569 | met on the schematic |
-| Supply power at 4.0 GHz with all eight phases loaded | at most 13 | 7.4277 | mW | tt | 7.4277 | 7.4277 | met on the schematic |
-| Model against transistors on the time to halve a phase step, interpolated between reference edges | at most 20 | 9.2609 | % | ss | 0.009955 | 9.2609 | met on the schematic |
+| Reference spur at 4.0 GHz from the transistor cycles started in lock | at most -35 | -61.505 | dBc | ss | -73.888 | -61.505 | met on the schematic |
+| Supply power at 4.0 GHz with all eight phases loaded | at most 13 | 7.2628 | mW | tt | 7.2628 | 7.2628 | met on the schematic |
+| Model against transistors on the time to halve a phase step, interpolated between reference edges | at most 20 | 11.782 | % | ss | 0.30212 | 11.782 | met on the schematic |
 | Cold start with band search to the lock flag, worst of N = 12, 16, 18 | at most 3 | 1.666 | us | tt | 1.538 | 1.666 | met on the schematic |
-| Relock from standby until the absolute phase error stays within 5 ps, worst of N = 12, 16, 18 | at most 500 | 426.46 | ns | ss | 193.55 | 426.46 | met on the schematic |
-| relock_stretch | at most 250 | 426.46 | ns | ss | 193.55 | 426.46 | missed on the schematic (stretch) |
-| Smallest closed-loop bandwidth over N = 12 to 18 | at least 6 | 8.429 | MHz | ss | 8.429 | 11.647 | met on the schematic |
-| Largest closed-loop bandwidth over N = 12 to 18 | at most 15 | 13.318 | MHz | ff | 12.024 | 13.318 | met on the schematic |
-| Smallest phase margin over N = 12 to 18 | at least 50 | 56.615 | deg | ff | 56.615 | 58.904 | met on the schematic |
+| Relock from standby until the absolute phase error stays within 5 ps, worst of N = 12, 16, 18 | at most 500 | 429.19 | ns | ss | 191.18 | 429.19 | met on the schematic |
+| relock_stretch | at most 250 | 429.19 | ns | ss | 191.18 | 429.19 | missed on the schematic (stretch) |
+| Smallest closed-loop bandwidth over N = 12 to 18 | at least 6 | 8.4408 | MHz | ss | 8.4408 | 12.426 | met on the schematic |
+| Largest closed-loop bandwidth over N = 12 to 18 | at most 15 | 14.078 | MHz | ff | 12.452 | 14.078 | met on the schematic |
+| Smallest phase margin over N = 12 to 18 | at least 50 | 56.845 | deg | ff | 56.845 | 58.748 | met on the schematic |
 | Highest frequency of the fastest band over the control window, ss at -40 C | at least 4.5 | 5.8568 | GHz | ss temp=-40 | 5.8568 | 5.8568 | met on the schematic |
-| Smallest overlap of adjacent bands, ss at -40 C | at least 30 | 45.943 | % | ss temp=-40 | 45.943 | 45.943 | met on the schematic |
-| Highest frequency of the fastest band over the control window, ss with R and C at -20 % | at least 4.5 | 6.2567 | GHz | ss cscale=0.8 rscale=0.8 | 6.2567 | 6.2567 | met on the schematic |
-| Smallest overlap of adjacent bands, ss with R and C at -20 % | at least 30 | 14.127 | % | ss cscale=0.8 rscale=0.8 | 14.127 | 14.127 | missed on the schematic |
-| Smallest overlap of adjacent bands, ff with R and C at +20 % | at least 30 | 60.196 | % | ff cscale=1.2 rscale=1.2 | 60.196 | 60.196 | met on the schematic |
+| Smallest overlap of adjacent bands, ss at -40 C | at least 30 | 47.067 | % | ss temp=-40 | 47.067 | 47.067 | met on the schematic |
+| Highest frequency of the fastest band over the control window, ss with R and C at -20 % | at least 4.5 | 6.2569 | GHz | ss cscale=0.8 rscale=0.8 | 6.2569 | 6.2569 | met on the schematic |
+| Smallest overlap of adjacent bands, ss with R and C at -20 % | at least 30 | 15.353 | % | ss cscale=0.8 rscale=0.8 | 15.353 | 15.353 | missed on the schematic |
+| Smallest overlap of adjacent bands, ff with R and C at +20 % | at least 30 | 61.006 | % | ff cscale=1.2 rscale=1.2 | 61.006 | 61.006 | met on the schematic |
 | Cold start with band search to the lock flag, worst of N = 12, 16, 18, ss at -40 C | at most 3 | 1.666 | us | ss temp=-40 | 1.666 | 1.666 | met on the schematic |
-| Relock from standby until the absolute phase error stays within 5 ps, ss at -40 C | at most 500 | 466.62 | ns | ss temp=-40 | 466.62 | 466.62 | met on the schematic |
-| Smallest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at least 6 | 6.7133 | MHz | ss temp=-40 | 6.7133 | 6.7133 | met on the schematic |
-| Largest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at most 15 | 10.221 | MHz | ss temp=-40 | 10.221 | 10.221 | met on the schematic |
-| Smallest phase margin over N = 12 to 18, ss at -40 C | at least 50 | 59.285 | deg | ss temp=-40 | 59.285 | 59.285 | met on the schematic |
-| Integrated jitter, 10 kHz to 125 MHz, at 4.0 GHz (estimate) | at most 5 | 3.3935 | ps | ss | 3.3935 | 3.3935 | met on the schematic |
-| jitter_stretch | at most 4 | 3.3935 | ps | ss | 3.3935 | 3.3935 | met on the schematic (stretch) |
-| Worst adjacent phase-spacing error at 3 sigma, 4.0 GHz | at most 3 | 2.2057 | ps | ff | 1.7628 | 2.2057 | met on the schematic |
+| Relock from standby until the absolute phase error stays within 5 ps, ss at -40 C | at most 500 | 467.65 | ns | ss temp=-40 | 467.65 | 467.65 | met on the schematic |
+| Smallest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at least 6 | 7.4165 | MHz | ss temp=-40 | 7.4165 | 7.4165 | met on the schematic |
+| Largest closed-loop bandwidth over N = 12 to 18, ss at -40 C | at most 15 | 11.017 | MHz | ss temp=-40 | 11.017 | 11.017 | met on the schematic |
+| Smallest phase margin over N = 12 to 18, ss at -40 C | at least 50 | 58.697 | deg | ss temp=-40 | 58.697 | 58.697 | met on the schematic |
+| Integrated jitter, 10 kHz to 125 MHz, at 4.0 GHz (estimate) | at most 5 | 3.4453 | ps | ss | 3.4453 | 3.4453 | met on the schematic |
+| jitter_stretch | at most 4 | 3.4453 | ps | ss | 3.4453 | 3.4453 | met on the schematic (stretch) |
+| Worst adjacent phase-spacing error at 3 sigma, 4.0 GHz | at most 3 | 2.2856 | ps | ff | 1.6997 | 2.2856 | met on the schematic |
 | prescaler_div3_wire2x | at least 2.99, at most 3.01 | 3 |  | tt wire=3e-16 | 3 | 3 | met on the schematic |
 | prescaler_div4_wire2x | at least 3.99, at most 4.01 | 4 |  | tt wire=3e-16 | 4 | 4 | met on the schematic |
 | prescaler_margin_wire2x | at least 5.4 | 15.883 | GHz | ss wire=3e-16 | 15.883 | 20 | met on the schematic (stretch) |
-| lock_wire2x | at most 5 | 4.8019 | ps | tt wire=3e-16 | 4.8019 | 4.8019 | met on the schematic |
+| lock_wire2x | at most 5 | 3.5981 | ps | tt wire=3e-16 | 3.5981 | 3.5981 | met on the schematic |
 | Failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Bench scenarios that ran to their end and passed | at least 6 | 14 |  | tt | 14 | 14 | met |
 | Outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast libraries, 5 % derate | at least 0 | 0.0377 | ns | tt | 0.0377 | 0.0377 | met |
 | Worst hold slack, slow and fast libraries, 5 % derate | at least 0 | 0.0252 | ns | tt | 0.0252 | 0.0252 | met |
 | Routing DRC markers and unrouted nets after the flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Smallest span of temperature within -40 to 125 C, containing the calibration temperature (-40 or 125 C), over which the band whose VMID frequency is nearest the target at calibration still reaches the target within VMID +-0.13 V, over targets 3.0, 4.0 and 4.5 GHz (window ends quadratic in temperature through -40, 42.5 and 125 C, schematic) | at least 165 | 98.55 | C | tt | 98.55 | 122.37 | missed on the schematic |
-| Ring frequency change per mV of VDD at VDD -10 mV and +10 mV of the corner, in the band centred nearest 4.0 GHz at VMID, at the VTUNE - VMID that gives 4.0 GHz at the corner's VDD, held as VTUNE follows VDD/2 | at least -1, at most 1 | 1.6997 | MHz/mV | ff | 1.3057 | 1.6997 | missed on the schematic |
-| Ring's share of integrated jitter, 10 kHz to 125 MHz, at 4.0 GHz after the plan's loop (estimate) | at most 3.5 | 3.1431 | ps | ss | 3.1431 | 3.1431 | met on the schematic |
+| Smallest closed-loop bandwidth over N = 12 to 18, ff at 125 C, on the ring's slope at each N's lock point (model) | at least 6 | 13.013 | MHz | ff temp=125 | 13.013 | 13.013 | met on the schematic |
+| Largest closed-loop bandwidth over N = 12 to 18, ff at 125 C, on the ring's slope at each N's lock point (model) | at most 15 | 14.425 | MHz | ff temp=125 | 14.425 | 14.425 | met on the schematic |
+| Smallest phase margin over N = 12 to 18, ff at 125 C, on the ring's slope at each N's lock point (model) | at least 50 | 56.956 | deg | ff temp=125 | 56.956 | 56.956 | met on the schematic |
+| Smallest span of temperature within -40 to 125 C, containing the calibration temperature (-40 or 125 C), over which the band whose VMID frequency is nearest the target at calibration still reaches the target within VMID +-0.13 V, over targets 3.0, 4.0 and 4.5 GHz (window ends quadratic in temperature through -40, 42.5 and 125 C, schematic) | at least 165 | 98.5 | C | tt | 98.5 | 122.31 | missed on the schematic |
+| Ring frequency change per mV of VDD at VDD -10 mV and +10 mV of the corner, in the band centred nearest 4.0 GHz at VMID, at the VTUNE - VMID that gives 4.0 GHz at the corner's VDD, held as VTUNE follows VDD/2 | at least -1, at most 1 | 1.6823 | MHz/mV | ff | 1.3123 | 1.6823 | missed on the schematic |
+| Ring's share of integrated jitter, 10 kHz to 125 MHz, at 4.0 GHz after the plan's loop (estimate) | at most 3.5 | 3.1403 | ps | ss | 3.1403 | 3.1403 | met on the schematic |
 | Values of N from 12 to 18 whose first FB edge after DIV_RST is not on the first prescaler edge, or whose second is not N input edges later | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Up and down pump currents apart, worst over the control window and codes 12, 15, 16 and 18 | at most 5 | 0.43718 | % | ss | 0.14814 | 0.43718 | met on the schematic |
-| Up or down pump current against code x unit at VMID, worst over codes 12, 15, 16 and 18 | at most 5 | 2.2856 | % | ss | 0.21309 | 2.2856 | met on the schematic |
-| Pump leakage onto VCTRL with EN low, worst over the control window | at most 1 | 0.046555 | nA | ff | 0.03007 | 0.046555 | met on the schematic |
-| Three sigma of the up or down pump current's spread from threshold mismatch (15 mV on one fin over the root of the fin count, every device of the bias and pump), over its value with no shift, worst of up and down at codes 12 and 18 with VCTRL at VMID, at DC over 60 fixed seeds | at most 10 | 123.5 | % | tt | 123.5 | 123.5 | missed on the schematic |
-| Largest miss of the band search's count (PH0 rising edges over N = 12) in the first search window after HOLD rises, band 8, filter started at 0 V and at VDD, against the ring with VTUNE at an ideal VDD/2 (3 ps maximum step) | at most 1 | 0.19255 | counts | ss | 0.19255 | 0.19255 | met on the schematic |
+| Up and down pump currents apart, worst over the control window and codes 12, 15, 16 and 18 | at most 5 | 0.42119 | % | ss | 0.14946 | 0.42119 | met on the schematic |
+| Up or down pump current against code x unit at VMID, worst over codes 12, 15, 16 and 18 | at most 5 | 2.578 | % | ss | 0.18588 | 2.578 | met on the schematic |
+| Pump leakage onto VCTRL with EN low, worst over the control window | at most 1 | 0.046498 | nA | ff | 0.030127 | 0.046498 | met on the schematic |
+| Three sigma of the up or down pump current's spread from threshold mismatch (15 mV on one fin over the root of the fin count, every device of the bias and pump), over its value with no shift, worst of up and down at codes 12 and 18 with VCTRL at VMID, at DC over 60 fixed seeds | at most 10 | 109.97 | % | tt | 109.97 | 109.97 | missed on the schematic |
+| Largest miss of the band search's count (PH0 rising edges over N = 12) in the first search window after HOLD rises, band 8, filter started at 0 V and at VDD, against the ring with VTUNE at an ideal VDD/2 (3 ps maximum step) | at most 1 | 0.19251 | counts | ss | 0.19251 | 0.19251 | met on the schematic |
 | UP or DN pulses while RST is held high with FB stopped | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Common minimum width of UP and DN in phase | at most 50 | 49.16 | ps | ss | 29.317 | 49.16 | met on the schematic |
 | Cycles in which LATE is set by a phase error of 100 ps or less, or clear at 400 ps, either sign | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Icp x R1 x Kvco at N = 16 apart from the typical value that the model bench divides by, at tt | at most 1 | 1.1268e-05 | % | tt | 1.1268e-05 | 1.1268e-05 | met on the schematic |
-| Icp x R1 x Kvco at N = 16 apart from its typical value (model fitted at the corner) | at most 15 | 7.5029 | % | ff | 1.1268e-05 | 7.5029 | met on the schematic |
-| Latest time after a 2 ns supply ramp at which VMID, IPUMP, IOTA, IVTOI or a ring stage's starving current last leaves 1 % of its final value, against the controller's 64-cycle bias wait | at most 256 | 67.603 | ns | ss | 25.625 | 67.603 | met on the schematic |
+| Icp x R1 x Kvco at N = 16 apart from the typical value that the model bench divides by, at tt | at most 1 | 2.2701e-05 | % | tt | 2.2701e-05 | 2.2701e-05 | met on the schematic |
+| Icp x R1 x Kvco at N = 16 apart from its typical value (model fitted at the corner) | at most 15 | 11.379 | % | ff | 2.2701e-05 | 11.379 | met on the schematic |
+| Latest time after a 2 ns supply ramp at which VMID, IPUMP, IOTA, IVTOI or a ring stage's starving current last leaves 1 % of its final value, against the controller's 64-cycle bias wait | at most 256 | 67.004 | ns | ss | 25.225 | 67.004 | met on the schematic |
 
 ## Jitter by source
 
@@ -272,8 +275,8 @@ After a longer standby, write recal with mode 1, which takes the cold-start path
 The ring's starving current comes from a Vgs-over-R reference. It is not flat: its current falls about
 16 % from -40 to 125 °C (807, 764 and 679 µA at tt, bias alone, in the design review's third-landing
 finding T2) and goes as 1/R. The band that the search picks therefore holds its target while the chip's
-temperature moves only up to the span that the `drift` bench gives: 98.58 °C at tt,
-122.4 °C at ss and 115.0 °C at ff (drift bench on the trees of commits 9d19d05 and c73e94a, schematic),
+temperature moves only up to the span that the `drift` bench gives: 98.50 °C at tt,
+122.31 °C at ss and 110.58 °C at ff (drift bench in the CI run above, schematic),
 against the 165 °C of the specified range. A chip calibrated at one end of the range can therefore drift about 100 °C before the
 loop runs out of window, and should be recalibrated (recal with mode 1) if its temperature may move
 further. In band 7 at tt the ring falls by 1.9 MHz for each °C of rise at VMID, so a change of
@@ -288,7 +291,7 @@ net. Doubling it shows how much room the design leaves for real parasitics. The 
 loop at tt run with doubled wire load in CI (table above). The oscillator figures come from its bench at
 wire = 3e-16 on commit d5f1eda, the PFD figures from `make wire2x` on the 96-fin starving devices of an
 earlier release (the PFD's cells are unchanged since), and the loop at ss and ff from `make loop-wire2x` on
-the cells before the Vgs-over-R reference, with a 48 ps lead and 300 ns of settling, and the loop at tt from the CI run of commit 5309d0f. `doc/margins.md` gives all of them with their runs.
+the cells before the Vgs-over-R reference, with a 48 ps lead and 300 ns of settling, and the loop at tt from the CI run of commit abafdf6. `doc/margins.md` gives all of them with their runs.
 
 | Row | Limit | Kit load, worst corner | Doubled load, worst corner | Run |
 |---|---|---|---|---|
@@ -298,8 +301,8 @@ the cells before the Vgs-over-R reference, with a 48 ps lead and 300 ns of settl
 | Prescaler fmax (stretch) | at least 5.4 GHz | ≥ 20 GHz | 15.88 GHz (ss) | CI |
 | PFD reset pulse | at most 50 ps | 49.12 ps (ss) | 58.94 ps (ss), missed | `make wire2x` |
 | LATE wrong at ±100 and ±400 ps | 0 | 0 | 1 (ss), missed | `make wire2x` |
-| Hold error | at most 5 ps | 3.32 ps (tt) | 3.50 ps (ss), 0.41 ps (ff), 4.57 ps (tt) | `make loop-wire2x`, CI at tt |
-| Power | at most 13 mW | 7.43 mW (tt) | 6.73 mW (ff), 7.50 mW (tt) | `make loop-wire2x`, CI at tt |
+| Hold error | at most 5 ps | 2.80 ps (tt) | 3.50 ps (ss), 0.41 ps (ff), 3.60 ps (tt) | `make loop-wire2x`, CI at tt |
+| Power | at most 13 mW | 7.26 mW (tt) | 6.73 mW (ff), 7.33 mW (tt) | `make loop-wire2x`, CI at tt |
 
 With doubled wire load you lose the top of the range at ss (N = 18 can't lock there), and the PFD's reset
 pulse and LATE delay at ss leave their windows. The loop still holds within 5 ps at every corner.
@@ -308,10 +311,11 @@ pulse and LATE delay at ss leave their windows. The loop still holds within 5 ps
 
 The corners pair slow devices with hot and a low supply. The rows at ss and -40 °C (crossing A) run in CI,
 and `make crossings` also runs the block benches at ff at 125 °C and 0.665 V (B) and at ss and ff with R
-and C moved against the process (C and D). `doc/crossings.md` gives every figure with its run. On this
-release's cells the oscillator, model and phases benches were run again at A to D (tree of commit
-9d19d05, schematic and model). At A the ring starts 4.66 ns after a supply ramp, band 15 reaches 5.86 GHz
-and every target locks: cold start takes 1.666 µs and relock 466.0 ns. The bandwidth bench was run at every
+and C moved against the process (C and D). `doc/crossings.md` gives every figure with its run. At A the ring
+starts 4.66 ns after a supply ramp (tree of commit 9d19d05, schematic), band 15 reaches 5.86 GHz and every
+target locks: cold start takes 1.666 µs and relock 467.7 ns (CI run above, schematic and model). The
+oscillator, model and phases benches were run at B to D on the cells before the V-to-I's transmission-gate
+legs (tree of commit 9d19d05). The bandwidth bench was run at every
 crossing of supply and temperature with each process on the present cells, and every bandwidth lies within
 7.12 to 14.43 MHz with 51.8° of margin or more. Two figures are missed at the crossings, although no row
 holds them there: at C the smallest band overlap is 15.35 %, because the Vgs-over-R reference follows 1/R

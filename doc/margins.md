@@ -15,8 +15,8 @@ which come from the model's fitted linear loop. Each schematic figure comes from
 | CI run of commit 098ab64 | Every bench with the kit's wire load at tt, ss and ff. The prescaler at tt, ss and ff and the loop at tt, also with doubled wire load. |
 | `make wire2x` | The oscillator and pfd benches with doubled wire load at tt, ss and ff, on the cells and benches of that commit. |
 | CI run of commit 7f46fe1, and the oscillator at wire = 3e-16 on commit d5f1eda | The oscillator with both loads, on the 1440-fin cells of this release. |
-| CI run of commit 6235455 | The loop at tt with both loads, on the cells and the 8 kohm and 12 pF filter of this release. |
-| `make loop-wire2x` on this release | The loop bench with doubled wire load at ss and ff, with a 48 ps lead and 300 ns of settling. |
+| CI run of commit abafdf6 | The loop at tt with both loads, on the cells of this release (the V-to-I's tuning legs switched through transmission gates). |
+| `make loop-wire2x` on an earlier release | The loop bench with doubled wire load at ss and ff, with a 48 ps lead and 300 ns of settling, on the cells before the Vgs-over-R reference. |
 
 The first two runs were made on the 96-fin starving devices of an earlier release. The pfd cells have
 not changed since, and the pfd bench printed the same kit-load figures in the CI runs of 7f46fe1 and
@@ -116,26 +116,27 @@ filter's zero is slowest at ss. Its runs below were made with a 48 ps lead, befo
 
 | Row | Limit | Corner | Kit load | Doubled load | Margin change | Doubled-load run |
 |---|---|---|---|---|---|---|
-| Hold error | at most 5 ps | tt | 4.37 ps | 2.51 ps | +1.86 ps | CI run of commit 6235455 |
+| Hold error | at most 5 ps | tt | 2.80 ps | 3.60 ps | -0.80 ps | CI run of commit abafdf6 |
 | | | ss | not run | 3.50 ps | | `make loop-wire2x`, 48 ps lead |
 | | | ff | not run | 0.41 ps | | `make loop-wire2x`, 48 ps lead |
-| Power, all phases loaded | at most 13 mW | tt | 5.25 mW | 5.23 mW | +0.02 mW | CI run of commit 6235455 |
+| Power, all phases loaded | at most 13 mW | tt | 7.26 mW | 7.33 mW | -0.07 mW | CI run of commit abafdf6 |
 | | | ss | not run | 4.98 mW | | `make loop-wire2x` |
 | | | ff | not run | 6.73 mW | | `make loop-wire2x` |
 
 | Figure | tt, kit load | tt, doubled | ss, doubled | ff, doubled |
 |---|---|---|---|---|
-| Band, VTUNE preset | 10, 0.3451 V | 12, 0.3393 V | 15, 0.3424 V | 6, 0.3902 V |
-| First phase error | 36.6 ps | 34.7 ps | 39.8 ps | 49.0 ps |
-| Deepest undershoot | -8.2 ps at 96 ns | -3.2 ps at 128 ns | -4.7 ps at 124 ns | -32.6 ps at 60 ns |
-| Phase error over the hold window | -4.37 to -2.46 ps | -2.51 to -1.48 ps | -3.50 to -2.99 ps | -0.41 to +0.04 ps |
-| Static offset (mean over the window) | -3.27 ps | -1.97 ps | -3.24 ps | -0.17 ps |
-| ngspice CPU time of the transistor run | 2842 s | 2826 s | 2419 s | 2636 s |
+| Band, VTUNE preset | 8, 0.3513 V | 9, 0.3604 V | 15, 0.3424 V | 6, 0.3902 V |
+| First phase error | 38.9 ps | 40.4 ps | 39.8 ps | 49.0 ps |
+| Deepest undershoot | -6.5 ps at 112 ns | -10.1 ps at 100 ns | -4.7 ps at 124 ns | -32.6 ps at 60 ns |
+| Phase error over the hold window | -2.80 to -1.72 ps | -3.60 to -2.07 ps | -3.50 to -2.99 ps | -0.41 to +0.04 ps |
+| Static offset (mean over the window) | -2.22 ps | -2.72 ps | -3.24 ps | -0.17 ps |
+| ngspice CPU time of the transistor run | 1901 s | 1948 s | 2419 s | 2636 s |
 
-The tt runs are those of the CI run of commit 6235455, on a machine that gave unchanged benches 1.42 to
-1.52 times the CPU time of the run before, and the ss and ff runs those of `make loop-wire2x` on an earlier
-commit, all on the schematic. The tt loop with the kit's load now undershoots further than with doubled
-load, since its preset moved nearer lock (`doc/bringup.md`). At ss the window still holds about 0.5 ps of tail over a static offset of about -3 ps, which
+The tt runs are those of the CI run of commit abafdf6, and the ss and ff runs those of `make loop-wire2x`
+on an earlier commit, all on the schematic. The ss and ff runs were made on the cells before the Vgs-over-R
+reference and have not been run again on this release. At tt the doubled load undershoots
+further than the kit's load and its window sits 0.5 ps lower, so it keeps 1.4 ps of margin where the kit's
+load keeps 2.2 ps. At ss the window still holds about 0.5 ps of tail over a static offset of about -3 ps, which
 the PFD and pump set (-2.07 ps at ss, model bench), and the hold error of 3.50 ps keeps 1.5 ps of margin.
 At ff the loop undershoots deeply, to -32.6 ps from a 49 ps start, and rings out by 150 ns. The loop then
 holds within 0.41 ps.

@@ -139,28 +139,31 @@ The bench also checks that the controller set pump code N at LOCK.
 
 ## Results
 
-Every figure below is the model's, fitted to the schematic by the model bench in the CI run of commit
-6235455 at that corner. CPU time is that of the whole bench, on a machine that gave unchanged benches 1.42 to 1.52 times the CPU time of the run of commit bc663a3 (`doc/failures/ci_time.md`).
+Every figure below is the model's, fitted to the schematic at that corner in the CI run of commit abafdf6:
+by the characterise bench at tt, ss and ff and by the model bench at ss and -40 °C. The phase offset of PFD
+and pump is the schematic's. CPU time is that of the whole bench; the characterise bench's includes its
+transistor cycles.
 
 | Figure | Limit | tt | ss | ff | ss, -40 °C |
 |---|---|---|---|---|---|
-| Cold start, worst of N = 12, 16, 18 | at most 3 µs | 1.538 µs | 1.538 µs | 1.538 µs | at least 3.212 µs (N = 18 never locks) |
-| Relock, worst of N = 12, 16, 18 and four phases | at most 500 ns | 303.9 ns | 419.7 ns | 209.3 ns | at least 600 ns (N = 18) |
-| Worst relock at | | N = 12, turned 0 | N = 12, turned 0 | N = 12, turned 0 | N = 18 |
-| Bandwidth, smallest | at least 6 MHz | 8.66 MHz | 9.18 MHz | 9.86 MHz | 9.17 MHz |
-| Bandwidth, largest | at most 15 MHz | 12.91 MHz | 13.46 MHz | 11.38 MHz | 13.10 MHz |
-| Phase margin, smallest | at least 50° | 58.57° | 56.57° | 55.61° | 56.91° |
-| Loop gain, Icp x R1 x Kvco at N = 16 | | 721.13 MHz | 755.77 MHz | 623.20 MHz | 746.36 MHz |
-| Loop gain apart from typical | at most 15 % | 0.00 % | 4.80 % | 13.58 % | |
-| Phase offset of PFD and pump (schematic) | | -1.03 ps | -2.07 ps | -0.23 ps | -2.91 ps |
-| Oscillator points | | 36 | 32 | 32 | 26 |
-| Bench CPU time | | 464 s | 433 s | 462 s | 543 s |
+| Cold start, worst of N = 12, 16, 18 | at most 3 µs | 1.666 µs | 1.666 µs | 1.538 µs | 1.666 µs |
+| Relock, worst of N = 12, 16, 18 and four phases | at most 500 ns | 306.5 ns | 429.2 ns | 191.2 ns | 467.7 ns |
+| Worst relock at | | N = 12, turned 0 | N = 12, turned 0 | N = 12, turned 0.25 | N = 12, turned 0 |
+| Bandwidth, smallest | at least 6 MHz | 8.64 MHz | 8.44 MHz | 12.43 MHz | 7.42 MHz |
+| Bandwidth, largest | at most 15 MHz | 12.46 MHz | 12.45 MHz | 14.08 MHz | 11.02 MHz |
+| Phase margin, smallest | at least 50° | 58.75° | 57.50° | 56.85° | 58.70° |
+| Loop gain, Icp x R1 x Kvco at N = 16 | | 683.18 MHz | 698.88 MHz | 760.93 MHz | 616.62 MHz |
+| Loop gain apart from typical | at most 15 % | 0.00 % | 2.30 % | 11.38 % | 9.74 % (no row) |
+| Phase offset of PFD and pump (schematic) | | -1.06 ps | -2.07 ps | -0.33 ps | -3.10 ps |
+| Oscillator points | | 48 | 48 | 48 | 48 |
+| Bench CPU time | | 1234 s | 1238 s | 1250 s | 632 s |
 
-Turning the ring by 0 of a period now puts its first FB edge nearly a whole VCO period late (338.9 ps at
-N = 12 and tt), since the logic's longer output delay moves the release past a ring edge, so the four
-wakes span from about a quarter of a period to a whole one. The worst relock is that from a whole period at
-every corner. At ss and -40 °C N = 12 and 16 lock in 1.666 and 1.518 µs and relock within 456.0 and
-404.0 ns. The relock stretch goal of 250 ns is met at ff and missed at tt and ss.
+Turning the ring by 0 of a period puts its first FB edge nearly a whole VCO period late (347.2 ps at N = 12
+and tt), since the logic's output delay moves the release past a ring edge, so the four wakes span from
+about a quarter of a period to a whole one, and the worst relock is that from a whole period at tt, ss and
+ss with -40 °C. At ff the turn of 0 lands 29.3 ps off at N = 12, and the worst relock is that from a quarter
+turn (279.8 ps). At ss and -40 °C the worst relock is 467.7, 427.7 and 408.4 ns at N = 12, 16 and 18. The
+relock stretch goal of 250 ns is met at ff and missed at tt and ss.
 
 ## Longest standby
 

@@ -704,3 +704,42 @@ that benches no longer read from the store, since the oscillator and model bench
 run the band run and the phases, noise and loop benches each run their own preset, and from the machine,
 which varied through the day (the loop deck took 1913 s in a signoff sim beside a few other runs, 2011 s
 here and 2269 s on two cores).
+
+### The run of commit abafdf6 on eight cores
+
+`.ci/run` of commit abafdf6 (the V-to-I's transmission-gate legs, the pump unit drawn with less of the PTAT
+core, the new bandwidth bench at ff and 125 °C, and the loop settling for 260 ns) ran on a clean clone with
+an empty HOME on all 8 cores of the same machine, alone, from 08:40 to 09:21 on 2026-12-25: **40 minutes
+42 s**. Its pytest suite passed (758 tests). The spec phase passed 52 of its 56 items in 2035 s, the four
+failed items being rows in `signoff/pending` (band_overlap_rc_low, temperature_span, supply_pushing and
+pump_icp_spread), and the fault phase caught all four faults in 371 s. The run printed `SIGNOFF OPEN durix
+(not signed off)` and exited 0. The CPU times are those that each bench printed.
+
+| Bench, corner | CPU time (s) |
+|---|---|
+| loop tt, kit and doubled wire load | 1953, 2000 |
+| characterise tt, ss, ff | 1234, 1238, 1250 |
+| hold_restart ss | 783 |
+| model ss at -40 °C | 632 |
+| divider tt, ss, ff | 353, 341, 347 |
+| phases tt, ss, ff | 323, 308, 338 |
+| oscillator ss at -40 °C, ss with R and C at -20 %, ff with R and C at +20 % | 307, 186, 319 |
+| bandwidth ff at 125 °C | 296 |
+| drift tt, ss, ff | 246, 273, 256 |
+| noise ss | 261 |
+| pfd tt, ss, ff | 60, 60, 60 |
+| pump tt, ss, ff | 66, 27, 33 |
+| prescaler tt, ss, ff, then each with doubled wire load | 27, 27, 27, 26, 72, 26 |
+| bias_startup tt, ss, ff | 7, 7, 7 |
+| flow | 529 |
+| logic | 6 |
+| spec phase | 14 311 |
+| fault phase (flow 745, prescaler 144, pump 129, logic 7) | 1 025 |
+| whole run, benches | 15 336 s = 256 CPU-minutes |
+
+The longest bench was the loop with doubled wire load, 2000 s (33 CPU-minutes). Against the run of commit
+5b286f5 the new bandwidth bench adds 296 s and the loops settle for 260 ns instead of 230 ns, yet the
+loop at tt took 1953 s against 2011 s there, and most other benches less too, so the machine gave the same
+decks less CPU than on 2026-12-24. The sum of 256 CPU-minutes is
+still over the 220 that two cores allow, so `case.bench_time` stays open; this tree was not run on two
+cores.
