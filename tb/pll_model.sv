@@ -20,7 +20,8 @@ module pll_model (
 
   // Loop filter, pump and hold switch (ohm, farad, ampere)
   localparam real R1 = 8e3, C1 = 12e-12, C2 = 0.25e-12, R3 = 3e3, C3 = 0.3e-12;
-  localparam real UNIT = 1.5e-6;
+  // Pump unit current at tt from the pump bench in the clean-clone CI run of commit abafdf6 (schematic)
+  localparam real UNIT = 1.77e-6;
   localparam real HOLD_ON = 2e3;
   localparam real VDD = 0.7, VMID = 0.35, WINDOW = 0.13;
 
@@ -46,15 +47,15 @@ module pll_model (
   real frequency;
 
   // Load the band table at tt
-  // Frequencies in GHz at VMID - 0.13 V, VMID and VMID + 0.13 V, from the oscillator bench at tt
-  // (signoff sim signoff/durix.toml oscillator --corner tt), schematic, with the ring of commit ef7ad03.
+  // Frequencies in GHz at VMID - 0.13 V, VMID and VMID + 0.13 V, from the characterise bench's band run at
+  // tt in the clean-clone CI run of commit abafdf6, schematic, with the V-to-I's transmission-gate legs.
   task automatic load_typical();
-    f_low = '{0.976, 1.267, 1.593, 1.937, 2.284, 2.625, 2.957, 3.289,
-              3.618, 3.940, 4.263, 4.588, 4.910, 5.235, 5.562, 5.891};
-    f_mid = '{1.520, 1.840, 2.161, 2.478, 2.799, 3.123, 3.442, 3.764,
-              4.083, 4.407, 4.731, 5.055, 5.379, 5.704, 6.028, 6.354};
-    f_high = '{1.956, 2.302, 2.634, 2.953, 3.271, 3.594, 3.912, 4.232,
-               4.552, 4.879, 5.207, 5.528, 5.855, 6.177, 6.496, 6.823};
+    f_low = '{1.306, 1.635, 1.956, 2.262, 2.561, 2.837, 3.117, 3.373,
+              3.627, 3.872, 4.118, 4.362, 4.604, 4.842, 5.080, 5.317};
+    f_mid = '{1.661, 1.974, 2.282, 2.576, 2.866, 3.157, 3.433, 3.715,
+              3.991, 4.264, 4.528, 4.796, 5.054, 5.316, 5.570, 5.825};
+    f_high = '{1.968, 2.290, 2.598, 2.892, 3.181, 3.492, 3.771, 4.080,
+               4.382, 4.680, 4.970, 5.256, 5.540, 5.818, 6.093, 6.370};
     scale = 1.0;
   endtask
 

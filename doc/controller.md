@@ -101,9 +101,9 @@ it with `signoff sim signoff/durix.toml logic --corner tt`. `make logic` compile
 to `build/logic/durix_ctrl.vvp`, for d_cosim.
 
 The loop model is event-driven where the loop is digital and steps the filter and the oscillator phase
-every 125 ps with real numbers. It holds the band table of the oscillator bench at tt (schematic), a
-tri-state PFD with a 40 ps reset, the pump at ICP x 1.5 µA into the filter (R1 9 kohm with C1 10 pF,
-C2 0.25 pF, R3 3 kohm with C3 0.3 pF), a 2 kohm HOLD switch, a divider whose first FB edge after release
+every 125 ps with real numbers. It holds the band table of the characterise bench's band run at tt (schematic, CI run of commit
+abafdf6), a tri-state PFD with a 40 ps reset, the pump at ICP x 1.77 µA, the unit that the pump bench read
+at tt in that run, into the filter (R1 8 kohm with C1 12 pF, C2 0.25 pF, R3 3 kohm with C3 0.3 pF), a 2 kohm HOLD switch, a divider whose first FB edge after release
 comes on the first oscillator edge, and a LATE flip-flop clocked 200 ps after REF. Past the control
 window the model holds the frequency at the window's end, so a target outside it can't be reached.
 
@@ -115,17 +115,17 @@ not figures of the ngspice model or of the transistors.
 
 | Case | Result |
 |---|---|
-| Cold start at N = 12, 16, 18 | LOCK 1534, 1542 and 1534 ns after reset, in bands 5, 8 and 9 |
-| N from 16 to 12 while locked | LOCK 1286 ns after the write, in band 5, with no LOL |
-| Standby for 2 µs and wake | first FB edge 251 ps after the release, LOCK 384 ns after the wake, no search |
+| Cold start at N = 12, 16, 18 | LOCK 1662, 1542 and 1534 ns after reset, in bands 4, 8 and 10 |
+| N from 16 to 12 while locked | LOCK 1414 ns after the write, in band 4, with no LOL |
+| Standby for 2 µs and wake | first FB edge 252 ps after the release, LOCK 384 ns after the wake, no search |
 | Standby, N written, wake | search from the bias wait, LOCK 1284 ns after the wake at N = 18 |
 | Standby entered during the search | search restarted on wake, LOCK 1284 ns after it |
-| FB stopped for 400 ns in the search, then for 600 ns in lock | LOCK 1744 ns and 2108 ns after FB resumed, LOL set and cleared by writing 1 |
+| FB stopped for 400 ns in the search, then for 600 ns in lock | LOCK 1744 ns and 3900 ns after FB resumed, LOL set and cleared by writing 1 |
 | Band 15 at 3.6 GHz at VMID, N = 18 | cal_fail after one search, 994 ns after reset |
 | Band 15 reaching only 4.45 GHz, N = 18 | cal_fail after the second search returned band 15, 5850 ns after reset |
 | Band 0 at 3.5 GHz at VMID, N = 12 | cal_fail after one search, 1142 ns after reset |
 | Band 15 at 4.3 GHz at VMID, N = 18 | LOCK in band 15, 1514 ns after reset |
-| Table drifting by 12.8 % over 6 µs after lock at N = 16 | one search, LOCK in band 9 9.36 µs after the drift began, LOCK rising once |
+| Table drifting by 12.8 % over 6 µs after lock at N = 16 | one search, LOCK in band 9 9.23 µs after the drift began, LOCK rising once |
 
 The reset test drives every input unknown and then random, with a fixed seed, applies reset and clocks
 200 cycles of random bus traffic and FB. It counts the output bits that are ever unknown after reset.
