@@ -152,7 +152,9 @@ from 08:40 on 2026-12-25, alone. It took 40 minutes 42 s and 256 CPU-minutes of 
 Its 758 tests passed. The spec phase passed 52 of its 56 items in 2035 s, and the four that failed
 (band_overlap_rc_low, temperature_span, supply_pushing and pump_icp_spread) are in `signoff/pending`. The
 fault phase caught all four planted faults in 371 s, and the run ended in `SIGNOFF OPEN` with exit 0. The
-longest bench was the loop with doubled wire load, 2000 s of CPU. No bench reads another's runs. The same
+longest bench was the loop with doubled wire load, 2000 s of CPU. The run of commit 827c4c4, with the
+logic bench's band table retaken, printed the same figures at every row and corner from 09:30, in 46
+minutes 8 s and 291 CPU-minutes, the same decks taking about 14 % more CPU than an hour before. No bench reads another's runs. The same
 tree under `taskset -c 0,1` (commit fc9d735) ran 131 minutes and ended in `SIGNOFF FAIL`, because the
 characterise, phases, noise, flow and logic benches and the pump at tt reached their 120-minute time-outs
 while they waited for core slots, so the sign-off does not fit two cores, and `case.bench_time` stays

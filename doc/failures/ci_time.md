@@ -743,3 +743,16 @@ loop at tt took 1953 s against 2011 s there, and most other benches less too, so
 decks less CPU than on 2026-12-24. The sum of 256 CPU-minutes is
 still over the 220 that two cores allow, so `case.bench_time` stays open; this tree was not run on two
 cores.
+
+### The run of commit 827c4c4 on eight cores
+
+`.ci/run` of commit 827c4c4 (the tree above with the logic bench's band table and pump unit retaken, and
+documents) ran on a clean clone with an empty HOME on all 8 cores of the same machine, alone, from 09:30 to
+10:16 on 2026-12-25: **46 minutes 8 s**, exit 0, `SIGNOFF OPEN`. Its 758 tests passed, the spec phase
+passed 52 of its 56 items in 2298 s with the same four pending rows, and the fault phase caught all four
+faults in 444 s. Every row's figure at every corner was the same as in the run of commit abafdf6. The
+benches took 16 222 s in the spec phase and 1 266 s in the fault phase (flow 871, prescaler 190, pump 195,
+logic 9), 17 488 s = 291 CPU-minutes in all, about 14 % more than the same decks took an hour before: the
+loop at tt 2251 s against 1953 s, with doubled wire load 2292 s against 2000 s, characterise 1334, 1354
+and 1434 s, hold_restart 878 s, model at ss and -40 °C 691 s, bandwidth 336 s. The longest bench was the
+loop with doubled wire load, 2292 s (38 CPU-minutes).
