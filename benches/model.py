@@ -6,7 +6,7 @@ LEVELS = ["ring.sp", "divider.sp"]
 
 # Icp x R1 x Kvco at N = 16 and typical, with Kvco the ring's slope at the lock point (signoff sim at tt of
 # the bandwidth bench, which runs the characterise bench's band, pump and lock-point decks, on the tree of
-# commit 04a9a27 with the V-to-I's transmission-gate legs and the pump unit of 5 flat and 3 long PTAT fins,
+# commit 04a9a27 with the V-to-I's transmission-gate legs and the pump unit of 5 Vgs-over-R fins and 3 long PTAT fins,
 # 2026-12-25). Retake it whenever the pump, the bias, the V-to-I, the ring, R1 or the band measurement
 # changes: the loop_gain_typical row fails a stale value.
 TYPICAL_LOOP_GAIN_HZ = 683.183e6

@@ -44,13 +44,13 @@ C {lab_pin.sym} -20 300 0 0 {name=l19 lab=ctat}
 C {lab_pin.sym} 20 270 0 1 {name=l20 lab=IPUMP}
 C {lab_pin.sym} 20 330 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l22 lab=VSS}
-T {5 fins of the flat current: with M16, a 1.8 uA pump unit that rises about 25 % from -40 to 125 C, as far as the ring's slope falls} 40 240 0 0 0.2 0.2 {}
+T {5 fins of the Vgs-over-R current: with M16, a 1.8 uA pump unit that rises about 25 % from -40 to 125 C, as far as the ring's slope falls} 40 240 0 0 0.2 0.2 {}
 C {nfet.sym} 400 300 0 0 {name=M9 model=nmos_lvt nfin=3840 l=100n}
 C {lab_pin.sym} 380 300 0 0 {name=l23 lab=ctat}
 C {lab_pin.sym} 420 270 0 1 {name=l24 lab=IVTOI}
 C {lab_pin.sym} 420 330 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l26 lab=VSS}
-T {3840 fins: about 0.75 mA of the flat current, the V-to-I's fixed branch itself} 440 240 0 0 0.2 0.2 {}
+T {3840 fins: about 0.75 mA of the Vgs-over-R current, the V-to-I's fixed branch itself} 440 240 0 0 0.2 0.2 {}
 C {nfet.sym} 800 300 0 0 {name=M10 model=nmos_lvt nfin=10 l=100n}
 C {lab_pin.sym} 780 300 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 820 270 0 1 {name=l28 lab=IOTA}

@@ -33,13 +33,13 @@ C {lab_pin.sym} -20 100 0 0 {name=l1 lab=IVTOI}
 C {lab_pin.sym} 20 130 0 1 {name=l2 lab=IVTOI}
 C {lab_pin.sym} 20 70 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=VDD}
-T {256 fins: diode for the bias's 0.75 mA flat current} 40 30 0 0 0.2 0.2 {}
+T {256 fins: diode for the bias's 0.75 mA Vgs-over-R current} 40 30 0 0 0.2 0.2 {}
 C {pfet.sym} 420 100 0 0 {name=M2 model=pmos_lvt nfin=500 l=40n}
 C {lab_pin.sym} 400 100 0 0 {name=l5 lab=quiet}
 C {lab_pin.sym} 440 130 0 1 {name=l6 lab=VBN}
 C {lab_pin.sym} 440 70 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 440 100 0 1 {name=l8 lab=VDD}
-T {500 fins: fixed starving current, about twice the bias's flat IVTOI, gated from the filtered copy} 460 30 0 0 0.2 0.2 {}
+T {500 fins: fixed starving current, about twice the bias's Vgs-over-R IVTOI, gated from the filtered copy} 460 30 0 0 0.2 0.2 {}
 C {pfet.sym} 840 100 0 0 {name=M3 model=pmos_lvt nfin=288 l=40n}
 C {lab_pin.sym} 820 100 0 0 {name=l9 lab=quiet}
 C {lab_pin.sym} 860 130 0 1 {name=l10 lab=off}

@@ -3,7 +3,7 @@
 The three sign-off corners pair slow devices with a hot chip and a low supply (ss), fast devices with a
 cold chip and a high supply (ff), and move the resistors and capacitors with the process. The
 specification's ranges (supply 0.7 V ± 5 %, -40 to 125 °C, passives ± 20 %) also allow the crossings
-below. Hot is slow on this kit. The ring's starving current now comes from a flat reference that goes as
+below. Hot is slow on this kit. The ring's starving current now comes from a Vgs-over-R reference that goes as
 1/R, while the pump unit's PTAT share (about 0.44 of it at tt) comes from the beta multiplier, whose
 current goes as T/R, so R and C that move against the devices change the band steps and the loop gain in
 ways that the corners never show. Each block's shortest bench is meant to run once at every crossing, outside CI.
@@ -17,7 +17,7 @@ ways that the corners never show. Each block's shortest bench is meant to run on
 
 Crossing A also has rows of its own, which `signoff run` judges in CI: the oscillator bench's range
 and overlap, and the model bench's cold start, relock, bandwidth and margin, at ss and -40 °C. The block
-bench sections further down were made on earlier cells, before the flat reference, and were not made again.
+bench sections further down were made on earlier cells, before the Vgs-over-R reference, and were not made again.
 
 ## Running the crossings
 
@@ -62,7 +62,7 @@ loop gain at N = 16 is +21.9 % from its typical 683.2 MHz there, +13.1 % at B an
 the 15 % that the project row holds at tt, ss and ff, which `signoff/pending` lists as
 `case.crossing_loop_gain`. The bench was not run at ss, -40 °C and 0.735 V on these cells.
 
-## Oscillator, model and phases on the flat reference
+## Oscillator, model and phases on the Vgs-over-R reference
 
 The ring-dependent benches were run again at every crossing on the tree of commit 9d19d05 (`make
 crossings CROSSING_BENCHES="oscillator model phases" CROSSING_CORES=6`, schematic, the model fitted to
@@ -90,7 +90,7 @@ The phases bench at B was stopped after 29 of its 40 seeds, and at D it was not 
 machine to CI, so neither has a figure on these cells.
 
 Every row held at A in CI is met there: the ring starts, band 15 reaches 5.86 GHz, and N = 18 locks. The
-flat reference follows 1/R, so at C, where R and C are 20 % low on slow devices, the starving current and
+Vgs-over-R reference follows 1/R, so at C, where R and C are 20 % low on slow devices, the starving current and
 so the band steps grow while the tuning range does not, and the smallest overlap falls to 14.14 %
 (case.crossing_overlap). Supply pushing misses at every crossing, as at the corners. The loop gain at the
 crossings on the present cells is given under Bandwidth at every crossing.
@@ -119,7 +119,7 @@ further down hold the earlier runs on the 96-fin starving devices, for every ben
 Two misses stood at the crossings on these cells. At A (ss, -40 °C)
 the ring gave only 4 PH0 edges in the oscillator bench's start-up run after a 2 ns supply ramp, so the
 bench failed there (case.crossing_cold_startup), and N = 18 still never locks, because band 15 reaches
-4.5 GHz only at the top of its window (case.crossing_cold_top). Both were mended by the flat reference.
+4.5 GHz only at the top of its window (case.crossing_cold_top). Both were mended by the Vgs-over-R reference.
 
 ## Block benches
 
@@ -246,7 +246,7 @@ the first two windows at 2 ps, as the bench did before, for about an hour of CPU
 At ss the ideal ring counts 32.49 a window (3.046 GHz), the run from 0 V reads 32.42 with VTUNE 6.2 mV
 below VDD/2 over the window, and the run from VDD reads 32.67 with VTUNE 7.7 mV above it. At ff the bench does
 not run yet. Its runs stop with "Timestep too small" on the pump's UPB and DNB net, 0.9 ns in at 4 ps,
-15 ns in at 3 ps, and at the operating point of the start from 0 V at 2 ps. The cause has not been traced. On the cells before the flat reference the two-window form read
+15 ns in at 3 ps, and at the operating point of the start from 0 V at 2 ps. The cause has not been traced. On the cells before the Vgs-over-R reference the two-window form read
 0.294 counts at tt and 0.343 at ss (signoff sim on commit 2c29956).
 
 ## Loop gain and band

@@ -82,7 +82,7 @@ draws `doc/plots/phase_noise_ss.png` from it with `tools/plots.py`. The jitter r
 
 The table comes from the `noise` bench at ss (0.665 V, 125 °C, passives +20 %) in the clean-clone CI run
 of commit b003820 (2026-12-25), on the schematic with the V-to-I's transmission-gate legs and the pump unit
-of 5 flat and 3 long PTAT fins. The ring's tuning run and the front end ran at 2 ps and the kicks at 1 ps.
+of 5 Vgs-over-R fins and 3 long PTAT fins. The ring's tuning run and the front end ran at 2 ps and the kicks at 1 ps.
 It took 257 s of CPU time.
 `make noise-halfstep`, run once on commit 891f46b, gave 4.3846 ps in all and 3.1922 ps for the ring's line
 at 1 ps, against 4.3723 and 3.2107 ps at 2 ps.

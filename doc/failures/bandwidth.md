@@ -34,7 +34,7 @@ inverse, so the legged bands are nearly straight, and the legs have 0.75 of thei
 smallest band overlap at ss with R and C at -20 % at 15.35 % against 14.14 % before, and cuts the ring's
 slope at N = 12 and ff from 4.40 to 4.03 GHz/V. Smaller legs (0.65, with leg 0 at 0.85) gave 12 % at that
 crossing, a listed miss made worse by more than a tenth, and were not kept. The pump unit is now 5 fins of
-the flat reference and 3 fins of the core at twice its length (about 0.39 of the core current), so it rises
+the Vgs-over-R reference and 3 fins of the core at twice its length (about 0.39 of the core current), so it rises
 about 25 % over the temperature range. At tt it is 1.768 µA against 1.789 µA before.
 
 | Point | Before | After |
